@@ -1,0 +1,34 @@
+# khuskewrx receiver lane
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
+
+.PHONY: test unit signoff lane lane-swapped blocks corners clean
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	done; exit $$status
+
+lane:
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	@cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png build/lane_eye_$(CORNER).png && echo "eye: build/lane_eye_$(CORNER).png"
+
+lane-swapped:
+	signoff sim signoff/lane.toml lane_swapped --corner $(CORNER)
+
+blocks:
+	@for bench in $(BLOCK_BENCHES); do signoff sim signoff/lane.toml $$bench --corner $(CORNER) || exit 1; done
+
+corners:
+	signoff sim signoff/lane.toml lane rl trim soa --corner tt,ss_hot,ss_cold,ff_cold
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+"""Whole-lane PRBS7 run through the channel at one corner, with the figures of bench lane."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lanemeasure as lm  # noqa: E402
+
+# Codes and clock phase, fixed by hand on the lane through the channel at tt until the logic
+# finds them on the model. Each entry is (code, width, pin prefix).
+CODES = {
+    # code 7 over-equalises and leaves a negative second post-cursor near 20 mV
+    "ctle": (5, 3, "ctle"),
+    # cancels the first post-cursor, about 80 mV at the summing node
+    "tap1": (32, 6, "tap1_"),
+    # the second post-cursor is already slightly negative, and tap 2 can only subtract
+    "tap2": (0, 5, "tap2_"),
+    # near the main cursor (about 340 mV), where sign-sign LMS on the 1s would settle
+    "dlev": (54, 6, "dlev"),
+    # code 8 is the nominal zero of the even/odd skew
+    "trim": (8, 4, "trim"),
+}
+# Phase of the 5 GHz sine in degrees. At 100 the rising edge of cka falls within 5 ps of
+# the widest point of half A's summing-node eye, found by shifting its sampling instants.
+CLOCK_PHASE_DEG = 100.0
+
+BIT_COUNT = 350
+RESET_RELEASE_PS = 2000.0
+# dividers out of reset, the channel filled and the first CMOS 1:4 words out
+START_PS = 8000.0
+DATA_START_PS = 200.0
+EDGE_PS = 50.0
+DATA_SWING_V = 0.4
+CLOCK_AMPLITUDE_V = 0.3
+IREF_A = 100e-6
+TSTEP_MAX_PS = 4
+OPTRAN_NS = 80
+# rx_term holds its centre tap at 0.725 vcc with a divider of one material, at every corner
+PAD_CM_OF_VCC = 0.725
+# clkbuf's centre tap sits about 0.65 V below vcc
+CLOCK_CM_BELOW_VCC = 0.65
+
+ROOT = Path(__file__).resolve().parent.parent
+LANE_LEVEL = ROOT / "lane" / "rx_lane.sp"
+CHANNEL = ROOT / "channel" / "channel.sp"
+ERR_THRESHOLD_DECK = ROOT / "bench" / "err_threshold.sp"
+BRANCH_DECK = ROOT / "bench" / "tb_cmos_demux14.sp"
+
+CONVERTED = list(lm.LANE_MAP) + ["e0"]
+WORDS = list(lm.WORD_MAP)
+VECTORS = CONVERTED + WORDS + ["clk312", "ck_a", "ck_b", "sum_a", "cka", "i_vcc", "i_vdd", "i_iref"]
+SAVES = (CONVERTED + WORDS + ["clk312", "ck_a", "ck_b", "xlane.sum_ap", "xlane.sum_an", "xlane.cka_p",
+                              "xlane.cka_n", "vvcc#branch", "vvdd#branch", "viref#branch"])
+ERROR_PATTERN = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                           r"Timestep too small|no such command|Unable to open|Undefined parameter|"
+                           r"Too (few|many) parameters for subcircuit|unknown subckt", re.M)
+
+
+class LaneError(Exception):
+    pass
+
+
+def all_code_pins():
+    """(pin, 0 or 1) of every code, MSB first."""
+    pins = []
+    for name, (value, width, prefix) in CODES.items():
+        if not 0 <= value < 2 ** width:
+            raise LaneError(f"code {name} = {value} does not fit {width} bits")
+        pins += [(f"{prefix}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
+    return pins
+
+
+def prbs_pwl(bits, swing):
+    """PWL points of one side: linear edges of EDGE_PS, which is 30 ps from 20 to 80%.
+
+    The source starts at its mid level, so the coupling capacitors of the channel charge to
+    zero in the operating point and the data carries no decaying offset.
+    """
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for n, bit in enumerate(bits):
+        target = swing if bit else -swing
+        if target != level:
+            start = DATA_START_PS + n * lm.UI_PS
+            points += [(start, level), (start + EDGE_PS, target)]
+            level = target
+    return " ".join(f"{t:g}p {v:g}" for t, v in points)
+
+
+def supply(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise LaneError(f"{name} is not set to a number") from None
+
+
+def lane_deck(header, netlist, channel, swap, operating_point, bits):
+    lines = ["* khuskewrx lane through the channel", f".include {header}", f".include {netlist}",
+             f".include {LANE_LEVEL}", f".include {channel}", ""]
+
+    lines += ["* supplies and reference"]
+    lines += ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "viref irefsupply 0 {vdd}"]
+    lines += [f"iiref irefsupply iref {IREF_A:g}", ""]
+
+    # The sources ride on the receiver's own common mode, so the channel's coupling capacitors
+    # need no charge in the transient operating point.
+    lines += ["* far end", f"vdatacm datacm 0 {{{PAD_CM_OF_VCC:g}*vcc}}"]
+    if operating_point:
+        lines += [f"vsrcp srcp datacm {DATA_SWING_V:g}", f"vsrcn srcn datacm {-DATA_SWING_V:g}"]
+    else:
+        lines += [f"vsrcp srcp datacm pwl({prbs_pwl(bits, DATA_SWING_V)})",
+                  f"vsrcn srcn datacm pwl({prbs_pwl(bits, -DATA_SWING_V)})"]
+    lines += ["xchannel srcp srcn padp padn 0 channel", ""]
+
+    lines += ["* 5 GHz clock, 50 ohm a side, AC-coupled"]
+    lines.append(f"vclockcm clockcm 0 {{vcc-{CLOCK_CM_BELOW_VCC:g}}}")
+    for side, sign in (("p", 1), ("n", -1)):
+        if operating_point:
+            lines.append(f"vck{side} cksrc{side} clockcm 0")
+        else:
+            phase = CLOCK_PHASE_DEG + (0 if sign > 0 else 180)
+            lines.append(f"vck{side} cksrc{side} clockcm sin(0 {CLOCK_AMPLITUDE_V:g} 5g 0 0 {phase:g})")
+        lines += [f"rck{side} cksrc{side} ckr{side} 50", f"cck{side} ckr{side} ckin{side} 10p"]
+    lines.append("")
+
+    lines += ["* codes, swap and reset"]
+    levels = all_code_pins() + [("swap", int(swap))]
+    for pin, value in levels:
+        lines.append(f"v{pin} {pin} 0 {{vdd*{value}}}")
+    if operating_point:
+        lines.append("vrst rst_n 0 0")
+    else:
+        lines.append(f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE_PS:g}p 0 {RESET_RELEASE_PS + EDGE_PS:g}p {{vdd}})")
+    lines.append("")
+
+    code_pins = " ".join(pin for pin, _ in all_code_pins())
+    lines += ["xlane padp padn ckinp ckinn iref swap rst_n " + code_pins,
+              "+ d_a0 d_a1 d_a2 d_a3 d_b0 d_b1 d_b2 d_b3 e0 ck_a ck_b w0 w1 w2 w3 clk312 vcc vdd 0 rx_lane", ""]
+
+
+    if operating_point:
+        lines += [".end"]
+        return "\n".join(lines) + "\n"
+
+    stop_ps = DATA_START_PS + len(bits) * lm.UI_PS
+    # gmin and source stepping never find the whole lane's operating point (its static CMOS
+    # latches among hundreds of HBTs stall them), so it comes from ngspice's transient operating
+    # point alone, long enough for the slowest bias line (about 5 pF on 100 uA) to settle.
+    lines += [".control", "set num_threads=1", "save " + " ".join(SAVES),
+              f"optran 0 0 0 50p {OPTRAN_NS:g}n 0",
+              f"tran 1p {stop_ps:g}p 0 {TSTEP_MAX_PS}p",
+              "let sum_a = v(xlane.sum_ap) - v(xlane.sum_an)",
+              "let cka = v(xlane.cka_p) - v(xlane.cka_n)",
+              "let i_vcc = vvcc#branch", "let i_vdd = vvdd#branch", "let i_iref = viref#branch",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata lane.data " + " ".join(VECTORS), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck_path, log_path):
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = Path(log_path).read_text(errors="replace")
+    found = ERROR_PATTERN.search(text)
+    if done.returncode != 0 or found:
+        reason = text[found.start():].lstrip().split("\n", 1)[0].strip() if found else f"exit code {done.returncode}"
+        raise LaneError(f"ngspice failed on {deck_path.name}: {reason}; see {log_path}")
+    return text
+
+
+def side_deck(deck, header, netlist, folder, name, params):
+    """Run another bench deck with this corner's header and cells, and return its log text."""
+    if not deck.exists():
+        raise LaneError(f"{deck} is missing, so {name} cannot be measured")
+    body = deck.read_text().split("\n")[1:]
+    keep = []
+    for line in body:
+        word = line.strip().lower()
+        if word == ".end":
+            continue
+        if any(re.match(rf"\.param\s+{key}\s*=", word) for key in params):
+            continue
+        keep.append(line)
+    lines = [f"* {deck.name} for the lane", f".include {header}", f".include {netlist}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines + keep + [".end"]) + "\n")
+    return run_ngspice(path, folder / f"{name}.log")
+
+
+def printed_value(text, name):
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise LaneError(f"{name} was not printed")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise LaneError(f"{name} = {found[-1]} is not a number") from None
+    if not np.isfinite(value):
+        raise LaneError(f"{name} = {found[-1]}")
+    return value
+
+
+def measure(columns, bits, threshold_mv):
+    """Every figure of the run; threshold_mv None leaves the error path unjudged (and the run failed)."""
+    time = columns["time"]
+    stop = time[-1]
+    level = supply("SIGNOFF_VDD") / 2
+    t0 = DATA_START_PS
+
+    streams = {}
+    phases = {}
+    for name in lm.LANE_MAP:
+        centres, phase = lm.bit_centres(time, columns[name], level, lm.OCTET_PS, START_PS, stop)
+        streams[name] = (centres, lm.sample_bits(time, columns[name], level, centres))
+        phases[name] = phase
+    words = {}
+    for name in lm.WORD_MAP:
+        centres, _ = lm.bit_centres(time, columns[name], level, lm.WORD_PS, START_PS, stop, min_edges=2)
+        words[name] = (centres, lm.sample_bits(time, columns[name], level, centres))
+    anchor = phases["d_a0"]
+
+    offset, aligned = lm.align_lane(streams, words, bits, t0, anchor)
+    errors, distinct = lm.count_errors(aligned, bits)
+    figures = {"stream_errors": errors, "bits_checked": distinct}
+    if errors:
+        found = lm.slot_report(streams, words, bits, offset, anchor)
+        print(f"lane map that fits best under D = {offset}: {found}", file=sys.stderr)
+
+    half_a = sorted(set(int(n) for name in lm.HALF_A for n in aligned[name][0]))
+    figures["even_histories"] = lm.histories(half_a, bits)
+
+    instants = lm.sampling_instants(time, columns["cka"], START_PS - 4 * lm.OCTET_PS, stop)
+    parity = (lm.LANE_MAP["d_a0"] + offset) % 2
+    index = lm.assign_instants(instants, time, columns["sum_a"], bits, parity, t0)
+    figures["eye_height_mv"] = lm.eye_height_mv(instants, index, time, columns["sum_a"], bits, half_a)
+
+    if threshold_mv is not None:
+        centres, _ = lm.bit_centres(time, columns["e0"], level, lm.OCTET_PS, START_PS, stop)
+        e_bits = lm.sample_bits(time, columns["e0"], level, centres)
+        mismatches, judged = lm.error_path_mismatches(centres, e_bits, anchor, offset, instants, index, time,
+                                                      columns["sum_a"], threshold_mv)
+        figures["error_mismatches"] = mismatches
+        figures["error_bits_judged"] = judged
+
+    word_edges = lm.crossings(time, columns["clk312"], level, True)
+    first, last = lm.word_window(word_edges, START_PS, stop)
+    vcc = supply("SIGNOFF_VCC")
+    vdd = supply("SIGNOFF_VDD")
+    supplies = [(vcc, columns["i_vcc"]), (vdd, columns["i_vdd"]), (vdd, columns["i_iref"])]
+    figures["lane_energy_j"] = lm.supply_energy_j(time, supplies, first, last)
+    figures["energy_window_ps"] = last - first
+    figures["offset"] = offset
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--swap", action="store_true", help="run with swap = 1")
+    parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
+    parser.add_argument("--op", action="store_true", help="static inputs, for a settled state in place of an operating point")
+    parser.add_argument("--out", help="deck path for --deck-only (default: lane_op.sp or lane.sp in $SIGNOFF_DIR)")
+    parser.add_argument("--channel", default=str(CHANNEL), help="channel subcircuit file")
+    parser.add_argument("--err-threshold-deck", default=str(ERR_THRESHOLD_DECK))
+    parser.add_argument("--branch-deck", default=str(BRANCH_DECK))
+    args = parser.parse_args()
+
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    except KeyError as error:
+        print(f"lane: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    channel = Path(args.channel)
+    for path in (header, netlist, LANE_LEVEL, channel):
+        if not path.exists():
+            print(f"lane: {path} is missing", file=sys.stderr)
+            return 2
+
+    bits = lm.prbs7(BIT_COUNT)
+    try:
+        deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, args.op, bits)
+    except LaneError as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 2
+    if args.deck_only:
+        out = Path(args.out) if args.out else folder / ("lane_op.sp" if args.op else "lane.sp")
+        out.write_text(deck)
+        print(f"lane: deck written to {out}", file=sys.stderr)
+        return 0
+    if args.op:
+        print("lane: --op only writes a deck, with --deck-only", file=sys.stderr)
+        return 2
+
+    failures = []
+    threshold_mv = branch_uw = None
+    try:
+        path = folder / "lane.sp"
+        path.write_text(deck)
+        run_ngspice(path, folder / "lane.log")
+        columns = lm.read_columns(folder / "lane.data", VECTORS)
+    except (LaneError, lm.MeasureError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+
+    dlev = CODES["dlev"][0]
+    try:
+        text = side_deck(Path(args.err_threshold_deck), header, netlist, folder, "err_threshold", {"code": dlev})
+        threshold_mv = printed_value(text, "err_threshold_mv")
+    except LaneError as error:
+        failures.append(f"error path not checked: {error}")
+    try:
+        text = side_deck(Path(args.branch_deck), header, netlist, folder, "cmos_branch", {})
+        branch_uw = printed_value(text, "branch_power_uw")
+    except LaneError as error:
+        failures.append(f"energy incomplete: {error}")
+
+    try:
+        figures = measure(columns, bits, threshold_mv)
+    except (LaneError, lm.MeasureError) as error:
+        print(f"lane: measurement failed: {error}", file=sys.stderr)
+        return 1
+
+    errors = figures["stream_errors"] + figures.get("error_mismatches", 0)
+    print(f"bits_checked = {figures['bits_checked']}")
+    print(f"even_histories = {figures['even_histories']}")
+    print(f"eye_height_mv = {figures['eye_height_mv']:.2f}")
+    print(f"stream_errors = {figures['stream_errors']}")
+    if threshold_mv is not None:
+        print(f"err_threshold_mv = {threshold_mv:.2f}")
+        print(f"error_bits_judged = {figures['error_bits_judged']}")
+        print(f"error_mismatches = {figures['error_mismatches']}")
+        print(f"bit_errors = {errors}")
+    lane_uw = figures["lane_energy_j"] / (figures["energy_window_ps"] * 1e-12) * 1e6
+    print(f"lane_power_mw = {lane_uw / 1e3:.2f}")
+    if branch_uw is not None:
+        energy = lm.energy_pj_per_bit(figures["lane_energy_j"], figures["energy_window_ps"], branch_uw)
+        print(f"branch_power_uw = {branch_uw:.1f}")
+        print(f"energy_pj_per_bit = {energy:.3f}")
+    print(f"alignment D = {figures['offset']}", file=sys.stderr)
+
+    for failure in failures:
+        print(f"lane: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

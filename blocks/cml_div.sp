@@ -1,0 +1,97 @@
+* CML divide by 2 and 4 with synchronous reset release
+* Two master-slave dividers run from cka, the second clocked by the quadrature output of the first.
+* The slaves give the in-phase outputs and the inverted masters the quadrature outputs. rst_n is
+* converted to CML and retimed by two flip-flops on the falling edge of cka, and while it is
+* asserted a third transistor at the clock level of each slave takes its tail and pulls qp low.
+.subckt cml_div ckp ckn rst_n c2ip c2in c2qp c2qn c4ip c4in c4qp c4qn ib vcc vdd gnd
+
+* bias
+xmd ib ib gnd gnd sg13_lv_nmos w=2u l=0.5u ; 100 uA reference, 2u per 100 uA below
+
+* cka followers
+xqfp vcc ckp ksp gnd npn13G2 Nx=1
+xqfn vcc ckn ksn gnd npn13G2 Nx=1
+xrfp ksp gnd gnd rppd w=1u l=14u ; 0.4 mA at 1.5 V drives six clock pairs at 5 GHz
+xrfn ksn gnd gnd rppd w=1u l=14u
+ccw_ksp ksp gnd 16f ; 80 um to the six clock pairs
+ccw_ksn ksn gnd 16f
+
+* divide by 2
+* 0.58 mA on 520 ohm for 300 mV into three demultiplexers and the second divider. The tails
+* run about 15% above the mirror ratio because their drains sit higher than the diode. A larger
+* swing would take the hold pair below 0.5 V collector to emitter.
+xl2m c2in c2ip ksn ksp c2qn c2qp ib vcc gnd cml_latch hbt_nx=1 tail_w=10u load_r=520
+xr2sp vcc c2ip gnd rppd w=1u l=1.75u
+xr2sn vcc c2in gnd rppd w=1u l=1.75u
+xq2ssp c2in c2qn s2ds gnd npn13G2 Nx=1
+xq2ssn c2ip c2qp s2ds gnd npn13G2 Nx=1
+xq2shp c2in c2ip s2dh gnd npn13G2 Nx=1
+xq2shn c2ip c2in s2dh gnd npn13G2 Nx=1
+xq2scp s2ds ksp s2t gnd npn13G2 Nx=1
+xq2scn s2dh ksn s2t gnd npn13G2 Nx=1
+xq2sr c2ip rc s2t gnd npn13G2 Nx=1
+xm2st s2t ib gnd gnd sg13_lv_nmos w=10u l=0.5u
+
+* c2q followers
+* The second divider runs from c2q rather than c2i. Its edges then stay more than 100 ps away
+* from the changes of the first demultiplexer stage in both demultiplexers, which change on
+* the rising edge of their own 2.5 GHz clock.
+xqgp vcc c2qp gsp gnd npn13G2 Nx=1
+xqgn vcc c2qn gsn gnd npn13G2 Nx=1
+xrgp gsp gnd gnd rppd w=1u l=23u ; 0.25 mA, two clock pairs at 2.5 GHz
+xrgn gsn gnd gnd rppd w=1u l=23u
+
+* divide by 4
+* 0.35 mA on 850 ohm for 300 mV into three clock pins and a converter
+xl4m c4in c4ip gsn gsp c4qn c4qp ib vcc gnd cml_latch hbt_nx=1 tail_w=6u load_r=850
+xr4sp vcc c4ip gnd rppd w=1u l=3.03u
+xr4sn vcc c4in gnd rppd w=1u l=3.03u
+xq4ssp c4in c4qn s4ds gnd npn13G2 Nx=1
+xq4ssn c4ip c4qp s4ds gnd npn13G2 Nx=1
+xq4shp c4in c4ip s4dh gnd npn13G2 Nx=1
+xq4shn c4ip c4in s4dh gnd npn13G2 Nx=1
+xq4scp s4ds gsp s4t gnd npn13G2 Nx=1
+xq4scn s4dh gsn s4t gnd npn13G2 Nx=1
+xq4sr c4ip rc s4t gnd npn13G2 Nx=1
+xm4st s4t ib gnd gnd sg13_lv_nmos w=6u l=0.5u
+
+* reset level shift
+* Cascodes keep the lv switches away from vcc. Their bases sit at two VBE, so the switch drains
+* settle near 0.8 V.
+xmip rstb rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmin rstb rst_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xrb vcc vb gnd rppd w=0.5u l=35u ; 50 uA into two diodes
+xqb1 vb vb vb1 gnd npn13G2 Nx=1
+xqb2 vb1 vb1 gnd gnd npn13G2 Nx=1
+xrcp vcc rcp gnd rppd w=1u l=11.4u ; 3 kohm, 300 mV at 0.1 mA
+xrcn vcc rcn gnd rppd w=1u l=11.4u
+xqcp rcp vb cep gnd npn13G2 Nx=1
+xqcn rcn vb cen gnd npn13G2 Nx=1
+xmsp cep rst_n cs gnd sg13_lv_nmos w=2u l=0.13u
+xmsn cen rstb cs gnd sg13_lv_nmos w=2u l=0.13u
+xmcs cs ib gnd gnd sg13_lv_nmos w=2u l=0.5u ; 0.1 mA
+
+* reset retiming on the falling edge of cka
+* 0.23 mA on 1.3 kohm, each stage only has to settle within one cka period
+xlr1m rcp rcn ksp ksn r1mp r1mn ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=1300
+xlr1s r1mp r1mn ksn ksp r1p r1n ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=1300
+xlr2m r1p r1n ksp ksn r2mp r2mn ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=1300
+xlr2s r2mp r2mn ksn ksp rsp rsn ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=1300
+
+* reset level for the slaves
+* rc must sit 150 mV above the shifted clock high (1.66 V) while reset is asserted and 150 mV
+* below the clock common mode (1.51 V) once released, which a CML swing cannot give, so a
+* driver on shifted levels pulls a resistive divider from 1.82 V down to 1.35 V.
+xqdp vcc rsp dsp gnd npn13G2 Nx=1
+xqdn vcc rsn dsn gnd npn13G2 Nx=1
+xrdp dsp gnd gnd rppd w=0.5u l=29u ; 0.1 mA
+xrdn dsn gnd gnd rppd w=0.5u l=29u
+xqd1 rc dsn de gnd npn13G2 Nx=1
+xqd2 dd dsp de gnd npn13G2 Nx=1
+xqdd vcc vcc dd gnd npn13G2 Nx=1 ; diode keeps xqd2 below 1.4 V when it is off
+xmde de ib gnd gnd sg13_lv_nmos w=6.4u l=0.5u ; 0.32 mA moves rc by 0.47 V
+xrct vcc rc gnd rppd w=1u l=7.5u ; 2 kohm
+xrcg rc gnd gnd rppd w=1u l=20.7u ; 5.4 kohm, 1.82 V unloaded
+ccw_rc rc gnd 12f ; 60 um to both slaves
+
+.ends cml_div

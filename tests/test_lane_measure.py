@@ -1,0 +1,338 @@
+"""Tests of the lane measurements on signals with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import lanemeasure as lm  # noqa: E402
+import lane  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+T0 = 200.0
+SENT = np.array(lm.prbs7(340))
+
+
+def square(time, edges, first):
+    """A 0/1.2 V stream with ideal steps at the given times, starting at first."""
+    value = np.full(len(time), 1.2 * first)
+    level = first
+    for edge in edges:
+        level = 1 - level
+        value[time >= edge] = 1.2 * level
+    return value
+
+
+def stream_from_bits(bits, first_edge, period, stop):
+    """Fine time grid and a stream holding bits[k] from first_edge + k period, with 10 ps ramps."""
+    time = np.arange(0.0, stop, 1.0)
+    value = np.zeros_like(time)
+    for k, bit in enumerate(bits):
+        start = first_edge + k * period
+        value[(time >= start) & (time < start + period)] = 1.2 * bit
+    ramp = np.ones(11) / 11
+    return time, np.convolve(value, ramp, mode="same")
+
+
+# PRBS7
+
+def test_prbs7_known_start_and_period():
+    assert "".join(map(str, SENT[:28])) == "0000001000001100001010001111"
+    assert list(SENT[127:254]) == list(SENT[:127])
+    assert int(np.sum(SENT[:127])) == 64
+
+
+# crossings and bit centres
+
+def test_crossings_direction_and_time():
+    time = np.array([0.0, 10.0, 20.0, 30.0, 40.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0, 1.0])
+    assert np.allclose(lm.crossings(time, value, 0.25, True), [2.5, 22.5])
+    assert np.allclose(lm.crossings(time, value, 0.25, False), [17.5])
+
+
+def test_bit_centres_half_a_period_after_the_edges():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
+    time, value = stream_from_bits(bits, 123.0, 800.0, 123.0 + 800.0 * len(bits))
+    centres, phase = lm.bit_centres(time, value, 0.6, 800.0, 1000.0, time[-1])
+    assert phase == pytest.approx(523.0, abs=2.0)
+    assert np.allclose(np.diff(centres), 800.0)
+    assert centres[0] == pytest.approx(2123.0, abs=2.0)
+    assert list(lm.sample_bits(time, value, 0.6, centres)) == bits[2:len(centres) + 2]
+
+
+def test_bit_centres_refuse_a_stuck_stream():
+    time = np.arange(0.0, 10000.0, 1.0)
+    with pytest.raises(lm.MeasureError):
+        lm.bit_centres(time, np.full(len(time), 1.2), 0.6, 800.0, 0.0, time[-1])
+
+
+def test_bit_centres_refuse_edges_off_the_grid():
+    time = np.arange(0.0, 10000.0, 1.0)
+    value = square(time, [500.0, 1300.0, 2100.0, 2500.0, 3700.0, 4500.0], 0)
+    with pytest.raises(lm.MeasureError):
+        lm.bit_centres(time, value, 0.6, 800.0, 0.0, time[-1])
+
+
+# lane alignment
+
+def lane_streams(offset, anchor, exchange=()):
+    """Centres and bits of every stream as a perfect lane would give them under alignment offset."""
+    octets = np.arange(10, 40)
+    streams = {}
+    for name in lm.LANE_MAP:
+        source = dict(exchange).get(name, name)
+        n = 8 * octets + lm.LANE_MAP[source] + offset
+        streams[name] = (anchor + lm.OCTET_PS * octets + 30.0 * (name[2] == "b"), SENT[n])
+    words = {}
+    blocks = np.arange(3, 10)
+    for name, slot in lm.WORD_MAP.items():
+        j = 4 * blocks
+        centres = anchor + lm.OCTET_PS / 2 + lm.OCTET_PS * j + 15.0
+        words[name] = (centres, SENT[8 * j + slot + offset])
+    return streams, words
+
+
+def test_align_lane_finds_the_offset_with_no_errors():
+    anchor = 345.0
+    latency = 17
+    offset = int(np.floor((anchor - T0) / lm.UI_PS - latency))
+    streams, words = lane_streams(offset, anchor)
+    found, aligned = lm.align_lane(streams, words, SENT, T0, anchor)
+    assert found == offset
+    errors, distinct = lm.count_errors(aligned, SENT)
+    assert errors == 0
+    assert distinct == 8 * 30
+
+
+def test_align_lane_counts_a_single_flipped_bit():
+    anchor = 345.0
+    offset = int(np.floor((anchor - T0) / lm.UI_PS - 17))
+    streams, words = lane_streams(offset, anchor)
+    centres, bits = streams["d_b2"]
+    bits = bits.copy()
+    bits[5] ^= 1
+    streams["d_b2"] = (centres, bits)
+    _, aligned = lm.align_lane(streams, words, SENT, T0, anchor)
+    assert lm.count_errors(aligned, SENT)[0] == 1
+
+
+def test_align_lane_catches_exchanged_halves():
+    anchor = 345.0
+    offset = int(np.floor((anchor - T0) / lm.UI_PS - 17))
+    exchange = [("d_a1", "d_b1"), ("d_b1", "d_a1")]
+    streams, words = lane_streams(offset, anchor, exchange)
+    _, aligned = lm.align_lane(streams, words, SENT, T0, anchor)
+    assert lm.count_errors(aligned, SENT)[0] > 10
+
+
+def test_align_lane_refuses_a_missing_stream():
+    streams, words = lane_streams(0, 345.0)
+    del streams["d_a3"]
+    with pytest.raises(lm.MeasureError):
+        lm.align_lane(streams, words, SENT, T0, 345.0)
+
+
+# histories and eye
+
+def test_histories_need_two_periods_on_one_parity():
+    one_period = [n for n in range(6, 6 + 127) if n % 2 == 0]
+    two_periods = [n for n in range(6, 6 + 254) if n % 2 == 0]
+    assert lm.histories(one_period, SENT) == 64
+    assert lm.histories(two_periods, SENT) == 127
+
+
+def eye_signal(levels, first_bit):
+    """Summing node that holds levels[k] from 20 ps before to 20 ps after instant k, zero elsewhere."""
+    instants = 10000.0 + 200.0 * np.arange(len(levels))
+    time = np.sort(np.concatenate([instants - 20.0, instants + 20.0, [0.0, instants[-1] + 200.0]]))
+    summing = np.zeros_like(time)
+    for instant, level in zip(instants, levels):
+        summing[(time >= instant - 20.0) & (time <= instant + 20.0)] = level
+    return instants, first_bit + 2 * np.arange(len(levels)), time, summing
+
+
+def test_eye_height_known_levels_in_mv():
+    index = 40 + 2 * np.arange(60)
+    levels = np.where(SENT[index] == 1, 0.25, -0.15)
+    instants, index, time, summing = eye_signal(levels, 40)
+    assert lm.eye_height_mv(instants, index, time, summing, SENT, index) == pytest.approx(400.0)
+    assert lm.eye_height_mv(instants, index, time, -summing, SENT, index) == pytest.approx(-400.0)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_eye_height_takes_the_worst_in_either_order(worst_first):
+    index = 40 + 2 * np.arange(60)
+    levels = np.where(SENT[index] == 1, 0.25, -0.15)
+    ones = np.nonzero(SENT[index] == 1)[0]
+    zeros = np.nonzero(SENT[index] == 0)[0]
+    levels[ones[0] if worst_first else ones[-1]] = 0.10
+    levels[zeros[-1] if worst_first else zeros[0]] = -0.02
+    instants, index, time, summing = eye_signal(levels, 40)
+    assert lm.eye_height_mv(instants, index, time, summing, SENT, index) == pytest.approx(120.0)
+
+
+def test_eye_worst_pattern_on_odd_parity_in_the_first_period():
+    # The weak history ends at an odd bit of the first period, so half A only meets it in the second
+    weak = 61
+    pattern = tuple(SENT[weak - 6:weak + 1])
+    assert SENT[weak] == 1
+    index = 8 + 2 * np.arange(127)
+    levels = np.where(SENT[index] == 1, 0.3, -0.3)
+    for k, n in enumerate(index):
+        if tuple(SENT[n - 6:n + 1]) == pattern:
+            levels[k] = 0.05
+    assert weak + 127 in set(index)
+    instants, index, time, summing = eye_signal(levels, 8)
+    first_period = index[index < 8 + 127]
+    assert lm.eye_height_mv(instants, index, time, summing, SENT, first_period) == pytest.approx(600.0)
+    assert lm.eye_height_mv(instants, index, time, summing, SENT, index) == pytest.approx(350.0)
+    assert lm.histories(index, SENT) == 127
+
+
+def test_assign_instants_recovers_the_bits():
+    index = 40 + 2 * np.arange(60)
+    levels = np.where(SENT[index] == 1, 0.25, -0.15)
+    instants, index, time, summing = eye_signal(levels, 40)
+    found = lm.assign_instants(instants, time, summing, SENT, 0, T0)
+    assert list(found) == list(index)
+
+
+def test_assign_instants_refuse_a_wrong_clock_rate():
+    instants = 1000.0 + 100.0 * np.arange(20)
+    time = np.arange(0.0, 4000.0, 1.0)
+    with pytest.raises(lm.MeasureError):
+        lm.assign_instants(instants, time, np.zeros_like(time), SENT, 0, T0)
+
+
+# error path
+
+def test_error_path_judges_against_the_threshold():
+    index = 40 + 2 * np.arange(60)
+    levels = np.where(SENT[index] == 1, 0.25, -0.15)
+    levels[index == 44] = 0.31
+    levels[index == 52] = 0.205
+    instants, index, time, summing = eye_signal(levels, 40)
+    anchor = 400.0
+    offset = 44 - lm.ERROR_SLOT - 8 * 2
+    octets = np.arange(2, 9)
+    centres = anchor + lm.OCTET_PS * octets
+    n = 8 * octets + lm.ERROR_SLOT + offset
+    expected = np.array([int(np.interp(instants[index == k][0], time, summing) > 0.2) for k in n])
+    mismatches, judged = lm.error_path_mismatches(centres, expected, anchor, offset, instants, index, time,
+                                                  summing, 200.0)
+    # n = 52 sits 5 mV above the threshold and is not judged
+    assert list(n[:2]) == [44, 52]
+    assert (mismatches, judged) == (0, 6)
+
+    flipped = expected.copy()
+    flipped[:3] ^= 1
+    mismatches, judged = lm.error_path_mismatches(centres, flipped, anchor, offset, instants, index, time,
+                                                  summing, 200.0)
+    assert (mismatches, judged) == (2, 6)
+
+
+def test_error_path_with_nothing_to_judge_fails():
+    index = 40 + 2 * np.arange(10)
+    instants, index, time, summing = eye_signal(np.full(10, 0.2), 40)
+    with pytest.raises(lm.MeasureError):
+        lm.error_path_mismatches(np.array([400.0 + 800.0 * 5]), np.array([1]), 400.0, 0, instants, index, time,
+                                 summing, 200.0)
+
+
+# energy
+
+def test_supply_energy_known_value():
+    time = np.array([0.0, 1000.0, 5000.0, 9000.0])
+    vcc_current = np.full(4, -0.04)
+    vdd_current = np.array([-0.01, -0.01, -0.03, -0.03])
+    energy = lm.supply_energy_j(time, [(2.5, vcc_current), (1.2, vdd_current)], 1000.0, 4200.0)
+    # 100 mW from vcc, and vdd ramping from 10 mA at 1 ns to 30 mA at 5 ns, so 18 mA on average
+    expected = 0.1 * 3.2e-9 + 1.2 * 0.018 * 3.2e-9
+    assert energy == pytest.approx(expected, rel=1e-4)
+
+
+def test_supply_energy_refuses_a_supply_that_absorbs():
+    time = np.array([0.0, 5000.0])
+    with pytest.raises(lm.MeasureError):
+        lm.supply_energy_j(time, [(2.5, np.array([0.04, 0.04]))], 0.0, 3200.0)
+
+
+def test_energy_per_bit_adds_eight_branches():
+    # 150 mW for 3.2 ns carries 32 bits: 15 pJ a bit, and 8 x 1.5 mW adds 1.2 pJ
+    lane_energy = 0.15 * 3.2e-9
+    assert lm.energy_pj_per_bit(lane_energy, 3200.0, 1500.0) == pytest.approx(16.2)
+    with pytest.raises(lm.MeasureError):
+        lm.energy_pj_per_bit(lane_energy, 3200.0, float("nan"))
+
+
+def test_word_window_whole_periods_only():
+    edges = 1000.0 + 3200.0 * np.arange(6)
+    assert lm.word_window(edges, 2000.0, 30000.0) == (4200.0, 17000.0)
+    with pytest.raises(lm.MeasureError):
+        lm.word_window(np.array([1000.0, 2600.0, 4200.0]), 0.0, 30000.0)
+
+
+# files and decks
+
+def test_read_columns_case():
+    columns = lm.read_columns(CASES / "lane_columns.data", ["a", "b"])
+    assert columns["time"][3] == pytest.approx(30.0)
+    assert columns["b"][4] == pytest.approx(-0.2)
+
+
+def test_read_columns_garbled_and_missing():
+    with pytest.raises(lm.MeasureError):
+        lm.read_columns(CASES / "lane_garbled.data", ["a", "b"])
+    with pytest.raises(lm.MeasureError):
+        lm.read_columns(CASES / "lane_columns.data", ["a", "b", "c"])
+    with pytest.raises(lm.MeasureError):
+        lm.read_columns(CASES / "lane_absent.data", ["a", "b"])
+
+
+def test_missing_threshold_deck_fails(tmp_path):
+    with pytest.raises(lane.LaneError):
+        lane.side_deck(tmp_path / "absent.sp", tmp_path / "h.spice", tmp_path / "c.spice", tmp_path,
+                       "err_threshold", {"code": 3})
+
+
+def test_printed_value_must_be_a_number():
+    assert lane.printed_value("x\nerr_threshold_mv = 1.25e+02\n", "err_threshold_mv") == 125.0
+    with pytest.raises(lane.LaneError):
+        lane.printed_value("err_threshold_mv = nan\n", "err_threshold_mv")
+    with pytest.raises(lane.LaneError):
+        lane.printed_value("nothing here\n", "err_threshold_mv")
+
+
+def test_code_pins_msb_first():
+    pins = dict(lane.all_code_pins())
+    names = [pin for pin, _ in lane.all_code_pins()]
+    assert names[:3] == ["ctle2", "ctle1", "ctle0"]
+    assert "tap1_5" in pins and "trim3" in pins and "dlev0" in pins
+    value = sum(pins[f"tap1_{bit}"] << bit for bit in range(6))
+    assert value == lane.CODES["tap1"][0]
+
+
+def test_prbs_source_edges_and_sign():
+    assert lane.prbs_pwl([1, 1, 0], 0.4) == "0p 0 200p 0 250p 0.4 400p 0.4 450p -0.4"
+    assert lane.prbs_pwl([1, 1, 0], -0.4) == "0p 0 200p 0 250p -0.4 400p -0.4 450p 0.4"
+
+
+def test_read_columns_repeated_time_keeps_last(tmp_path):
+    path = tmp_path / "repeat.data"
+    rows = ["time a", "0 0", "1e-11 1", "2e-11 2", "2e-11 3", "3e-11 4"] + [f"{n}e-11 {n + 1}" for n in range(4, 12)]
+    path.write_text("\n".join(rows) + "\n")
+    columns = lm.read_columns(path, ["a"])
+    assert list(columns["time"][:4]) == pytest.approx([0.0, 10.0, 20.0, 30.0])
+    assert columns["a"][2] == pytest.approx(3.0)
+
+
+def test_read_columns_time_going_back_fails(tmp_path):
+    path = tmp_path / "back.data"
+    rows = ["time a"] + [f"{n}e-11 {n}" for n in range(12)] + ["5e-11 0"]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(lm.MeasureError):
+        lm.read_columns(path, ["a"])

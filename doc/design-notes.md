@@ -1,0 +1,49 @@
+# Design notes
+
+Each entry is a design failure met while building the lane, with its cause and the fix.
+
+## Front end
+
+- **CTLE peaking switch between the emitters.** A switch NMOS across the emitters (about 0.93 V) got only 0.27 V of gate drive from `vdd`. Each emitter now has its own capacitor with a switch to `gnd`, so each pair acts as one half of a capacitor between the emitters.
+- **CTLE tail current 14% high.** The tail drains sit at 0.93 V against 0.68 V on the diode, and the short channel raised the current. The tail width was scaled down to match.
+- **CTLE bias pin too high at ss_hot.** With a 2u/0.5u diode, `ib` reached 0.77 V against its 0.79 V limit. A 3u diode brings it to 0.67 V.
+- **ngspice loops in the front-end benches.** `ac lin 2` returns one point, `v(vdd)` reads zero in an ac plot, and vectors kept in `const` across plots fail. The benches use `lin 3`, take the code level from the operating point, and keep the worst return loss in shell variables.
+
+## Channel
+
+- **Ladder sections past their cutoff.** The first fit put each high-frequency loss branch into a single section, which pushed that section past its cutoff near 10 GHz. Branches at 3 GHz and above are now spread over every section.
+- **Coupling capacitors charged by the first bit.** The far end's 10 nF coupling capacitors take their charge from the operating point. A PWL that starts at +-0.4 V keeps the first bit as a baseline offset for about 1 us, so the lane's sources sit at 0 V during the operating point.
+
+## Clock buffer and swap
+
+- **Coupling-capacitor offset skewed the trim bench.** A sine started from zero left 19 mV of differential offset on the 10 pF bench capacitors, decaying over 1 ns, and moved the code-8 skew by 1.3 ps. The bench now starts the capacitors at their steady charge with `.ic`, and the code-8 skew is 0.02 ps.
+- **Trim span of only 2.9 ps.** One plain CML stage gave too little delay between the interpolator inputs. MIM capacitors of 42 fF a side on the delay stage's outputs give about 10 ps between them.
+- **Uneven trim steps.** The drains of all 16 tail units loaded the interpolator emitters, so steps grew to 0.61 ps near code 13 and one went negative. A 2k/2^b rppd in every branch and one always-on unit per pair bring the largest step to about 1.1 times the mean.
+- **clkswap tail at 0.29 V at ss_cold.** The select level from a `vcc` divider sat too low. A divider ratio of 0.58 lifts the tail to 0.38 V. The pull-down switch needs an NMOS cascode with its gate on `vdd`, because an off switch alone would see the 1.5 V select level at ff_cold.
+
+## Dividers and HBT demultiplexers
+
+- **NaN operating point with an ideal bias source.** An ideal 100 uA source into a diode's gate line throws the first iterations far off, and the HBT thermal nodes become NaN. The block benches give `.nodeset v(ib)=0.68`; in the lane the PMOS mirror of `rx_bias` feeds the line.
+- **Forcing the divider slaves by current injection.** Pulling a slave output with more than its tail current drove it to 1.62 V, reverse-biased the sample pair and stopped the transient at its first point. A third transistor at the clock level, driven from the retimed reset, now takes the slave's tail while reset is held.
+- **Reset driver over the Vce limit.** With its collector on `vcc` the driver sat at 1.63 to 1.77 V. A diode-connected npn in its collector brings it below the limit.
+- **Latches near saturation.** At 320 to 366 mV swing the demultiplexer latches had only 0.45 V across collector and emitter. Their loads were cut for about 300 mV.
+- **Divide-by-4 edges on demultiplexer B's first-stage changes.** With the /4 stage clocked from c2i, demux B sampled as its first stage changed. The /4 stage now runs from c2q, which leaves at least 148 ps of margin in both demultiplexers.
+- **Benches measured against a moving reference.** Phases taken from the first `cka` edge after release jumped by 200 ps when the retiming flip-flops got faster. The benches now measure from the divider's start edge.
+
+## CML to CMOS and the CMOS 1:4
+
+- **Converter duty cycle spread over corners.** One mirror-loaded CMOS stage has unequal rising and falling edges, and the inverter trip point moves with the corner, so the duty cycle spread from 45.9 to 52.9% (44% at ss_cold with 200 mV a side). Two stages of opposite polarity into a cross-coupled pair as strong as the inverters bring it to 48.9 to 51.5%.
+- **Converter common mode 70 mV above its reference.** A narrow PMOS load in the loop amplifier left the sense pair in triode. A 4u/0.5u load brings the error to at most 20 mV.
+- **Converter CMOS tail in triode.** At a target of 0.70 `vdd` the tail ran at 76% of its current at ss_cold. The target is now 0.75 `vdd`, with 16u/1u bias devices.
+- **Word capture 170 ps before the next shift.** With the divide-by-4 on the rising edge of `ck`, extra `clk312` wire would have eaten the hold margin. On the falling edge the capture sits 394 ps after the last shift and 406 ps before the next one at tt (283 and 517 ps at ff_cold).
+- **Comparisons read as redirections.** In a `.control` block ngspice takes `>` and `<` as redirections, so an error count silently read 0. The decks use `gt`, `lt`, `le` and `ne`.
+- **Measure windows outside the run.** ngspice returns 0 for an average over a window outside the run, and once gave 108 uW from a window starting at 0. The CMOS 1:4 deck presets every sample to -1, checks the windows, and exits non-zero without figures when one is missing.
+
+## DFE halves and error latch
+
+- **Diode-connected npn references went NaN.** The operating point failed at ff_cold, and at tt when fed from ideal sources. The cascode and threshold bias lines now come from rppd dividers (0.57 and 0.92 of `vcc`).
+- **Clock follower sinks over the lv limit.** The NMOS drains sat at 1.29 to 1.59 V. rppd drop resistors (1 kohm in `dfe_half`, 2 kohm in `err_latch`) bring them to at most 1.05 V.
+- **Tap DAC drains floating up at low codes.** With little current the tap tail rose towards the pair's emitters near 1.6 V. An HBT cascode on the bias line holds every DAC drain at or below 0.97 V.
+- **Threshold path over the Vce limit.** One cascode from the preamplifier to the DAC would have seen about 1.8 V. Two stacked HBTs share it.
+- **Threshold bench moved by self-heating.** A slow ramp let the HBTs warm (about 5 ns at Nx=1), which moved the threshold by up to 17 mV between runs. Samples of alternating sign keep the devices at one temperature.
+- **Repeated operating points were slow.** Each `alterparam`, `reset` and `op` cost about 12 s. One nested `.dc` sweep replaces them.
