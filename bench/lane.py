@@ -13,23 +13,23 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeasure as lm  # noqa: E402
 
-# Codes and clock phase, fixed by hand on the lane through the channel at tt until the logic
-# finds them on the model. Each entry is (code, width, pin prefix).
+# Codes and clock phase, fixed by hand until the logic finds them on the model. Each entry is
+# (code, width, pin prefix).
 CODES = {
-    # code 7 over-equalises and leaves a negative second post-cursor near 20 mV
+    # code 7 over-equalises and leaves a negative second post-cursor
     "ctle": (5, 3, "ctle"),
-    # cancels the first post-cursor, about 80 mV at the summing node
+    # 81 mV at the summing node leaves under 5 mV of first post-cursor at the sampling instant
     "tap1": (32, 6, "tap1_"),
-    # the second post-cursor is already slightly negative, and tap 2 can only subtract
+    # the second post-cursor is within 2 mV of zero, and tap 2 can only subtract
     "tap2": (0, 5, "tap2_"),
-    # near the main cursor (about 340 mV), where sign-sign LMS on the 1s would settle
-    "dlev": (54, 6, "dlev"),
+    # 94 mV, the mean level of a sampled 1 at tt, where sign-sign LMS on the 1s would settle
+    "dlev": (33, 6, "dlev"),
     # code 8 is the nominal zero of the even/odd skew
     "trim": (8, 4, "trim"),
 }
-# Phase of the 5 GHz sine in degrees. At 100 the rising edge of cka falls within 5 ps of
-# the widest point of half A's summing-node eye, found by shifting its sampling instants.
-CLOCK_PHASE_DEG = 100.0
+# Phase of the 5 GHz sine in degrees. At 46 the rising crossing of cka falls where half A's
+# summing-node eye is widest, 30 ps after the crossing that 100 degrees gave on the tt lane.
+CLOCK_PHASE_DEG = 46.0
 
 BIT_COUNT = 350
 RESET_RELEASE_PS = 2000.0
@@ -244,7 +244,9 @@ def measure(columns, bits, threshold_mv):
     figures["eye_height_mv"] = lm.eye_height_mv(instants, index, time, columns["sum_a"], bits, half_a)
 
     if threshold_mv is not None:
-        centres, _ = lm.bit_centres(time, columns["e0"], level, lm.OCTET_PS, START_PS, stop)
+        # The error demultiplexer is clocked as demultiplexer A and its converter is alike, so e0
+        # is sampled at d_a0's bit centres. A run of constant error bits has no edges of its own.
+        centres = streams["d_a0"][0]
         e_bits = lm.sample_bits(time, columns["e0"], level, centres)
         mismatches, judged = lm.error_path_mismatches(centres, e_bits, anchor, offset, instants, index, time,
                                                       columns["sum_a"], threshold_mv)
@@ -260,6 +262,28 @@ def measure(columns, bits, threshold_mv):
     figures["energy_window_ps"] = last - first
     figures["offset"] = offset
     return figures
+
+
+def write_eye(columns, instants, start, path, title):
+    """Half A's summing node folded on its 200 ps sampling period, centred on the sampling instant."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time, summing = columns["time"], columns["sum_a"] * 1e3
+    period = 2 * lm.UI_PS
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for instant in instants[instants >= start][:-1]:
+        window = (time >= instant - period) & (time <= instant + period)
+        axes.plot(time[window] - instant, summing[window], color="tab:blue", linewidth=0.4, alpha=0.35)
+    axes.axvline(0.0, color="black", linewidth=0.8)
+    axes.set_xlim(-period, period)
+    axes.set_xlabel("time from the rising edge of cka (ps)")
+    axes.set_ylabel("sum_ap - sum_an (mV)")
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def main():
@@ -329,6 +353,11 @@ def main():
     except (LaneError, lm.MeasureError) as error:
         print(f"lane: measurement failed: {error}", file=sys.stderr)
         return 1
+
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    instants = lm.sampling_instants(columns["time"], columns["cka"], START_PS, columns["time"][-1])
+    write_eye(columns, instants, START_PS, folder / "eye.png",
+              f"half A summing node, transistor lane at {corner}, swap {'on' if args.swap else 'off'}")
 
     errors = figures["stream_errors"] + figures.get("error_mismatches", 0)
     print(f"bits_checked = {figures['bits_checked']}")

@@ -16,23 +16,23 @@ ERROR_GUARD_MV = 20.0
 # own bit centre. The order inside an octet follows the demultiplexer's own wiring, so the
 # table must be measured again whenever hbt_demux14, cml_div or cmos_demux14 change.
 LANE_MAP = {
-    "d_a0": 6,
-    "d_a1": 4,
-    "d_a2": 2,
+    "d_a0": -6,
+    "d_a1": -4,
+    "d_a2": -2,
     "d_a3": 0,
-    "d_b0": 1,
-    "d_b1": 3,
+    "d_b0": -7,
+    "d_b1": -5,
     "d_b2": -3,
     "d_b3": -1,
 }
 WORD_MAP = {
-    "w0": -34,
-    "w1": -26,
-    "w2": -18,
-    "w3": -10,
+    "w0": -46,
+    "w1": -38,
+    "w2": -30,
+    "w3": -22,
 }
 # e0 holds the error bit of the even data bit 8 j + slot + D
-ERROR_SLOT = 6
+ERROR_SLOT = -6
 HALF_A = ("d_a0", "d_a1", "d_a2", "d_a3")
 
 

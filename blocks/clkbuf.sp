@@ -1,11 +1,4 @@
 * clkbuf: terminated clock input with an even path and a trimmed odd path
-*
-* The 5 GHz input is terminated in 100 ohm and limited by one CML stage. Each path then
-* blends that stage's output with a copy delayed by one more CML stage, in a phase
-* interpolator whose two tails share 17 units of current. The trim code moves binary-weighted
-* units from the direct pair to the delayed pair, so a higher code delays op/on more. The even
-* path is the same circuit with its code tied to 8, so the two paths match at code 8.
-
 .subckt clkbuf ckp ckn ep en op on trim3 trim2 trim1 trim0 ib vcc vdd gnd
 
 * input termination

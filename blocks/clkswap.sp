@@ -1,10 +1,4 @@
 * clkswap: two matched clock multiplexers that exchange the even and odd phases
-*
-* Each multiplexer is a select pair under two clock pairs with one pair of rppd loads, so it
-* switches and limits in one stage. Multiplexer A takes the even path when swap is low and the
-* inverted odd path when it is high, and multiplexer B does the opposite. Both are built the same
-* way, with the same select line on the same position, so neither output is favoured.
-
 .subckt clkswap ep en op on swap ckap ckan ckbp ckbn ib vcc vdd gnd
 
 * tail bias

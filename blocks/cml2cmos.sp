@@ -1,16 +1,4 @@
 * CML to CMOS converter
-*
-* Two emitter followers drop the CML pair through rppd resistors onto NMOS
-* sinks, and a common-mode loop sets the sink current so that the shifted
-* pair (xp, xn) sits at 0.75 vdd whatever VBE and the CML common mode do.
-* Two mirror-loaded NMOS stages of opposite polarity drive a cross-coupled
-* inverter pair, which averages their unequal rising and falling edges and
-* keeps the duty cycle near 50%. out is high while inp is above inn.
-*
-* Input window of the CMOS stages: a common mode of 0.75 to 1.10 V at
-* vdd = 1.2 V and 0.80 to 1.00 V at 1.14 V, with 100 mV or more a side.
-* The loop puts (xp + xn)/2 at 0.90 V at tt and 0.83 to 0.86 V at 1.14 V.
-
 .subckt cml2cmos inp inn out ib vcc vdd gnd
 
 * bias

@@ -1,8 +1,4 @@
 * CML divide by 2 and 4 with synchronous reset release
-* Two master-slave dividers run from cka, the second clocked by the quadrature output of the first.
-* The slaves give the in-phase outputs and the inverted masters the quadrature outputs. rst_n is
-* converted to CML and retimed by two flip-flops on the falling edge of cka, and while it is
-* asserted a third transistor at the clock level of each slave takes its tail and pulls qp low.
 .subckt cml_div ckp ckn rst_n c2ip c2in c2qp c2qn c4ip c4in c4qp c4qn ib vcc vdd gnd
 
 * bias

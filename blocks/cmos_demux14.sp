@@ -1,13 +1,4 @@
 * 1:4 demultiplexer on the word clock
-*
-* A four-stage shift register samples d on every falling edge of ck, which
-* is the middle of the bit because d leaves its converter just after the
-* rising edge. On each falling edge of clk312 the output register takes the
-* four newest bits, the oldest to q0. All flip-flops are static
-* transmission-gate master-slave stages.
-* Launching q on the falling edge gives the logic half a word period of
-* setup and of hold at its rising-edge capture, whatever its clock tree does.
-
 .subckt cmos_demux14 d ck clk312 q0 q1 q2 q3 vdd gnd
 
 * bit clock

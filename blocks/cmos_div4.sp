@@ -1,13 +1,4 @@
 * Divide-by-four word clock
-*
-* A two-stage Johnson counter (a <= not b, b <= a) gives 312.5 MHz with a
-* 50% duty cycle from static transmission-gate flip-flops. rst_n low clears
-* both stages asynchronously, so clk312 stays low while the dividers are held
-* and rises on the second falling edge of ck after release.
-* We count on the falling edge of ck. clk312 then falls about 300 ps after a
-* falling edge of ck, so cmos_demux14 takes its shift register midway between
-* two shift clocks at tt.
-
 .subckt cmos_div4 ck rst_n clk312 vdd gnd
 
 * clock and reset buffers

@@ -1,8 +1,4 @@
 * HBT CML 1:4 demultiplexer
-* A 1:2 on the 2.5 GHz clock splits the 5 Gb/s input into an early and a late stream, and a 1:2
-* on the 1.25 GHz clock splits each of those again. Every stage samples on both clock edges and
-* retimes the earlier sample by one extra latch, so its outputs change together just after the
-* rising edge of its own clock. q0 to q3 hold the bits of each group of four in time order.
 .subckt hbt_demux14 dp dn c2p c2n c4p c4n q0p q0n q1p q1n q2p q2n q3p q3n ib vcc gnd
 
 * bias

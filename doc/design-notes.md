@@ -47,3 +47,13 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Threshold path over the Vce limit.** One cascode from the preamplifier to the DAC would have seen about 1.8 V. Two stacked HBTs share it.
 - **Threshold bench moved by self-heating.** A slow ramp let the HBTs warm (about 5 ns at Nx=1), which moved the threshold by up to 17 mV between runs. Samples of alternating sign keep the devices at one temperature.
 - **Repeated operating points were slow.** Each `alterparam`, `reset` and `op` cost about 12 s. One nested `.dc` sweep replaces them.
+
+## Whole lane
+
+- **No operating point for the whole lane.** gmin and source stepping stall once the static CMOS latches of the CMOS 1:4 and the word-clock divider join the few hundred HBTs, and after 10 CPU minutes there was still none. The lane and the SOA bench now take their operating point from ngspice's transient operating point alone (`optran 0 0 0 50p 80n 0`), which is long enough for the slowest bias line (about 5 pF charged from 100 uA in `dfe_half`) to settle.
+- **Starting from zero with `uic` starved every block.** With ramped supplies and no operating point, `rx_bias`'s gate line (about 36 pF of PMOS gate on 100 uA) needed some 100 ns to come down, and the supply current sat at 9 mA instead of 47 mA. `.ic` values did not help, because the kit's OSDI devices take no initial condition. This is what led to the transient operating point above.
+- **T lines pass no DC in the transient operating point.** The stripline's 700 ps T line and the package's left the pads near 0 V and the receiver's centre tap at 26 mV. Both delays are now lossless LC ladders of 10 ps sections (cutoff near 32 GHz), and the channel's tests still hold its loss and pulse response.
+- **Lane map taken from the stand-ins.** On transistors the streams sat in other slots of each octet. The map is now the one that the transistor lane gives, and it agrees with the timing of `cml_div` and `hbt_demux14` from their own benches: B.q0, A.q0, B.q1, A.q1 and so on in time order.
+- **Error stream with no edges.** At `dlev` 54 the threshold (about 150 mV) sat above every sample, so `e0` never toggled and the stream could not be timed from its own edges. `e0` is now sampled at `d_a0`'s bit centres (the error demultiplexer is clocked like demultiplexer A), and `dlev` is 33.
+- **Small eye at the clock crossing.** With the bench clock at 100 degrees the eye at `cka`'s crossing was 15 mV while every bit was right, because the summing node's eye centre lies 30 to 40 ps after the clock pin's crossing. The clock phase is now 46 degrees. Note that the eye is read at the clock pin's crossing, not at the flip-flop's effective sampling instant, which lies somewhat later.
+- **Repeated time points in the waveform file.** ngspice's tiny steps at a breakpoint printed as one time, which the reader took for a broken time axis. It now keeps the last sample of each printed time and still fails on a time that goes back.

@@ -1,0 +1,31 @@
+# Blocks
+
+How each leaf of the lane works, for the blocks whose operation is not plain from their netlist. Sizes and their reasons are beside the devices in `blocks/`.
+
+## Clock buffer (clkbuf)
+
+The 5 GHz input is terminated in 100 ohm and limited by one CML stage. Each path then blends that stage's output with a copy delayed by one more CML stage, in a phase interpolator whose two tails share 17 units of current. The trim code moves binary-weighted units from the direct pair to the delayed pair, so a higher code delays op/on more. The even path is the same circuit with its code tied to 8, so the two paths match at code 8.
+
+## Clock swap (clkswap)
+
+Each multiplexer is a select pair under two clock pairs with one pair of rppd loads, so it switches and limits in one stage. Multiplexer A takes the even path when swap is low and the inverted odd path when it is high, and multiplexer B does the opposite. Both are built the same way, with the same select line on the same position, so neither output is favoured.
+
+## CML to CMOS converter (cml2cmos)
+
+Two emitter followers drop the CML pair through rppd resistors onto NMOS sinks, and a common-mode loop sets the sink current so that the shifted pair (xp, xn) sits at 0.75 vdd whatever VBE and the CML common mode do. Two mirror-loaded NMOS stages of opposite polarity drive a cross-coupled inverter pair, which averages their unequal rising and falling edges and keeps the duty cycle near 50%. out is high while inp is above inn. Input window of the CMOS stages: a common mode of 0.75 to 1.10 V at vdd = 1.2 V and 0.80 to 1.00 V at 1.14 V, with 100 mV or more a side. The loop puts (xp + xn)/2 at 0.90 V at tt and 0.83 to 0.86 V at 1.14 V.
+
+## Dividers (cml_div)
+
+Two master-slave dividers run from cka, the second clocked by the quadrature output of the first. The slaves give the in-phase outputs and the inverted masters the quadrature outputs. rst_n is converted to CML and retimed by two flip-flops on the falling edge of cka, and while it is asserted a third transistor at the clock level of each slave takes its tail and pulls qp low.
+
+## CMOS 1:4 (cmos_demux14)
+
+A four-stage shift register samples d on every falling edge of ck, which is the middle of the bit because d leaves its converter just after the rising edge. On each falling edge of clk312 the output register takes the four newest bits, the oldest to q0. All flip-flops are static transmission-gate master-slave stages. Launching q on the falling edge gives the logic half a word period of setup and of hold at its rising-edge capture, whatever its clock tree does.
+
+## Word-clock divider (cmos_div4)
+
+A two-stage Johnson counter (a <= not b, b <= a) gives 312.5 MHz with a 50% duty cycle from static transmission-gate flip-flops. rst_n low clears both stages asynchronously, so clk312 stays low while the dividers are held and rises on the second falling edge of ck after release. We count on the falling edge of ck. clk312 then falls about 300 ps after a falling edge of ck, so cmos_demux14 takes its shift register midway between two shift clocks at tt.
+
+## HBT 1:4 (hbt_demux14)
+
+A 1:2 on the 2.5 GHz clock splits the 5 Gb/s input into an early and a late stream, and a 1:2 on the 1.25 GHz clock splits each of those again. Every stage samples on both clock edges and retimes the earlier sample by one extra latch, so its outputs change together just after the rising edge of its own clock. q0 to q3 hold the bits of each group of four in time order.
