@@ -253,27 +253,20 @@ def ac_transfer(subckt, freq_step, points, include):
     else:
         drive = ["vsrcp srcp 0 dc 0 ac 0.5", "vsrcn srcn 0 dc 0 ac 0.5 180",
                  "rsrcp srcp inp 50", "rsrcn srcn inn 50"]
-    deck = "\n".join([
-        f"* ac transfer of {subckt}",
-        f".include {include}",
-        *drive,
-        f"xdut inp inn outp outn 0 {subckt}",
-        "rloadp outp 0 50",
-        "rloadn outn 0 50",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"ac lin {points + 1} 0 {freq_step * points:g}",
-        "wrdata ac.txt v(outp) v(outn)",
-        ".endc",
-        ".end",
-        "",
-    ])
+    deck = loaded_deck(f"* ac transfer of {subckt}", include, drive, subckt,
+                       f"ac lin {points + 1} 0 {freq_step * points:g}", "ac.txt")
     data = read_wrdata(run_ngspice(deck, ["ac.txt"])[0], 5)
     freq = data[:, 0]
     transfer = (data[:, 1] + 1j * data[:, 2]) - (data[:, 3] + 1j * data[:, 4])
     return freq, transfer
+
+
+def loaded_deck(title, include, drive, subckt, analysis, output):
+    """A deck with the two-port between 50 ohm loads, one analysis and its outputs written to a file."""
+    return "\n".join([title, f".include {include}", *drive, f"xdut inp inn outp outn 0 {subckt}",
+                      "rloadp outp 0 50", "rloadn outn 0 50", ".control", "set num_threads=1",
+                      "set wr_singlescale", "set wr_vecnames", analysis, f"wrdata {output} v(outp) v(outn)",
+                      ".endc", ".end", ""])
 
 
 def pulse_spectrum(freq, width, ramp, start):
@@ -307,26 +300,9 @@ def tran_pulse(subckt, include, width, ramp, start, stop):
     def pwl(sign):
         return " ".join(f"{t * 1e12:.3f}p {sign * v:g}" for t, v in zip(corners, levels))
 
-    deck = "\n".join([
-        f"* pulse response of {subckt}",
-        f".include {include}",
-        f"vsrcp srcp 0 pwl({pwl(1)})",
-        f"vsrcn srcn 0 pwl({pwl(-1)})",
-        "rsrcp srcp inp 50",
-        "rsrcn srcn inn 50",
-        f"xdut inp inn outp outn 0 {subckt}",
-        "rloadp outp 0 50",
-        "rloadn outn 0 50",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 0.5p {stop * 1e9:g}n 0 0.5p",
-        "wrdata tran.txt v(outp) v(outn)",
-        ".endc",
-        ".end",
-        "",
-    ])
+    drive = [f"vsrcp srcp 0 pwl({pwl(1)})", f"vsrcn srcn 0 pwl({pwl(-1)})", "rsrcp srcp inp 50", "rsrcn srcn inn 50"]
+    deck = loaded_deck(f"* pulse response of {subckt}", include, drive, subckt,
+                       f"tran 0.5p {stop * 1e9:g}n 0 0.5p", "tran.txt")
     data = read_wrdata(run_ngspice(deck, ["tran.txt"])[0], 3)
     return data[:, 0], data[:, 1] - data[:, 2]
 

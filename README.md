@@ -37,6 +37,8 @@ Every figure below comes from ngspice on the schematic netlists (no block is dra
 | largest voltage on any sg13_lv device | at most 1.32 V | 1.416 V at tt, 1.509 V at ff_cold (drain to bulk of `clkswap`'s select cascode) | soa |
 | residual skew, skew estimate shift, settling, logic rows, model agreement | | not built yet | |
 
+`doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from those lane runs (schematic), folded on its 200 ps sampling period, and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
+
 The eye height is read at the rising crossing of `cka` at half A's clock pins, not at the flip-flop's effective sampling instant. The run is 264 bits long and ngspice's devices make no noise, so no error rate follows from it.
 
 ## Running it

@@ -1,6 +1,6 @@
 # Blocks
 
-How each leaf of the lane works, for the blocks whose operation is not plain from their netlist. Sizes and their reasons are beside the devices in `blocks/`.
+How the leaves of the lane work where their netlists alone do not make it plain. Sizes and their reasons are beside the devices in `blocks/`, and the voltages and times quoted here come from each block's own testbench in `bench/` on the schematic at the corner named.
 
 ## Clock buffer (clkbuf)
 
