@@ -1,6 +1,9 @@
 # khuskewrx receiver lane
 
 PYTHON ?= python3
+# a verdict piped through tee must still fail the target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4

@@ -18,23 +18,23 @@ Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` jo
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (no block is drawn yet), from `signoff sim signoff/lane.toml BENCH --corner ...` runs of the benches named, with the codes and clock phase of the lane section. CI repeats them all with `signoff run`. The rows the lane misses, and the rows whose parts are not built, stand in `signoff/pending`.
+Every figure below comes from ngspice on the schematic netlists (no block is drawn yet), from one `signoff run signoff/lane.toml` of the benches named in a fresh clone, with the codes and clock phase of the lane section. The lane took about 48 CPU minutes a corner there, and the whole run 277 CPU minutes, or 52 minutes on 8 cores. The rows the lane misses, and the rows whose parts are not built, stand in `signoff/pending`.
 
 | Row | Limit | Figure | Bench and corners |
 |---|---|---|---|
-| PRBS7 errors through the channel | 0 | 0 of 264 bits at tt and at ss_cold; no figure at ss_hot, where ngspice stops at 31.6 ns (timestep too small in `cml_div`'s reset driver); ff_cold did not finish within the 40 minutes then allowed | lane |
-| bits compared | at least 254 | 264 at tt and ss_cold | lane |
-| seven-bit histories of half A | 127 | 127 at tt and ss_cold | lane |
-| eye height at half A's summing node | at least 60 mV at the slow corners | 158.9 mV at ss_cold, none at ss_hot (139.9 mV at tt) | lane |
+| PRBS7 errors through the channel | 0 | 0 of 264 bits at tt, ss_cold and ff_cold; no figure at ss_hot, where ngspice stops at 31.6 ns (timestep too small in `cml_div`'s reset driver) | lane |
+| bits compared | at least 254 | 264 at tt, ss_cold and ff_cold | lane |
+| seven-bit histories of half A | 127 | 127 at tt, ss_cold and ff_cold | lane |
+| eye height at half A's summing node | at least 60 mV at the slow corners | 158.9 mV at ss_cold, none at ss_hot (139.9 mV at tt, 94.9 mV at ff_cold) | lane |
 | energy per bit | at most 20 pJ | 12.52 pJ at tt (123.9 mW in the lane run, plus eight CMOS 1:4 branches of 0.166 mW) | lane, tb_cmos_demux14 |
-| PRBS7 errors with the clock swap on | 0 | 0 of 264 bits at tt, from a run at the earlier clock phase of 100 degrees and dlev 54, compared with the final lane map | lane_swapped |
+| PRBS7 errors with the clock swap on | 0 | 0 of 264 bits at tt through the same lane map, the alignment one bit later (eye 142.4 mV) | lane_swapped |
 | return loss, 0.1 to 7.5 GHz | at least 9 dB | 14.63 dB at tt, 11.07 dB worst (ss_hot) | rl |
 | largest trim step | at most 0.8 ps | 0.599 ps at tt, 0.780 ps worst (ss_hot) | trim |
 | smallest trim step | at least 0.01 ps | 0.484 ps at tt, 0.347 ps worst (ff_cold) | trim |
 | trim span | at least 6 ps | 8.13 ps at tt, 6.14 ps worst (ff_cold) | trim |
 | converter duty cycle | 45 to 55% | 49.7 to 51.4% over the four corners | tb_cml2cmos |
-| largest Vce of any npn13G2 | at most 1.6 V | 1.647 V at tt, 1.679 V at ff_cold (CTLE input transistor turned off by a static 1) | soa |
-| largest voltage on any sg13_lv device | at most 1.32 V | 1.416 V at tt, 1.509 V at ff_cold (drain to bulk of `clkswap`'s select cascode) | soa |
+| largest Vce of any npn13G2 | at most 1.6 V | 1.647 V at tt, 1.679 V at ff_cold (CTLE input transistor turned off by a static 1); no operating point at ss_hot | soa |
+| largest voltage on any sg13_lv device | at most 1.32 V | 1.416 V at tt, 1.509 V at ff_cold (drain to bulk of `clkswap`'s select cascode); no operating point at ss_hot | soa |
 | residual skew, skew estimate shift, settling, logic rows, model agreement | | not built yet | |
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from those lane runs (schematic), folded on its 200 ps sampling period, and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
@@ -47,7 +47,7 @@ The project needs the `signoff` command, ngspice and the IHP SG13G2 PDK under `$
 
 | Command | What it does |
 |---|---|
-| `make lane` | the transistor lane through the channel at tt: prints bits compared, errors, eye height and energy, and writes the eye to `build/lane_eye_tt.png` (about 40 CPU minutes) |
+| `make lane` | the transistor lane through the channel at tt: prints bits compared, errors, eye height and energy, and writes the eye to `build/lane_eye_tt.png` (about 45 CPU minutes) |
 | `make test` | the tests of the measurement code, then `signoff run` on every configuration in `signoff/`; this is what CI runs |
 | `make blocks` | every block testbench at tt |
 | `make corners` | the lane, return loss, trim and SOA benches at all four corners |

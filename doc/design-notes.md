@@ -57,3 +57,5 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Error stream with no edges.** At `dlev` 54 the threshold (about 150 mV) sat above every sample, so `e0` never toggled and the stream could not be timed from its own edges. `e0` is now sampled at `d_a0`'s bit centres (the error demultiplexer is clocked like demultiplexer A), and `dlev` is 33.
 - **Small eye at the clock crossing.** With the bench clock at 100 degrees the eye at `cka`'s crossing was 15 mV while every bit was right, because the summing node's eye centre lies 30 to 40 ps after the clock pin's crossing. The clock phase is now 46 degrees. Note that the eye is read at the clock pin's crossing, not at the flip-flop's effective sampling instant, which lies somewhat later.
 - **Repeated time points in the waveform file.** ngspice's tiny steps at a breakpoint printed as one time, which the reader took for a broken time axis. It now keeps the last sample of each printed time and still fails on a time that goes back.
+- **Open: the ss_hot lane stops at 31.6 ns.** ngspice reports a timestep too small in `cml_div`'s reset driver (`xqd1`), long after the reset was released, and the SOA bench's transient operating point stops the same way in a `cml2cmos` follower at ss_hot. The same stop came with trapezoidal and with Gear integration. The cause is not found yet. `tb_dfe_half` also failed its operating point at ss_hot, with the HBT self-heating model reporting NaN, which points at the self-heating node at 105 degrees C.
+- **Open: SOA in the static operating point.** A static 1 from the far end turns one CTLE input transistor off, and its Vce reaches 1.65 to 1.68 V with the collector at `vcc`. The select cascode of `clkswap` holds its drain at the select level, 1.35 to 1.51 V above its bulk. Both need circuit changes: a lower collector level or a higher emitter level in the CTLE, and a select path that keeps lv devices below 1.32 V in `clkswap`.
