@@ -281,12 +281,8 @@ def read_raw(text):
     except (StopIteration, ValueError):
         raise SoaError("the raw file is garbled") from None
     kind = plot.split(":", 1)[1].strip()
-    if "operating point" not in kind.lower() and "transient" not in kind.lower():
-        raise SoaError(f"the raw file holds {kind}, not an operating point or a transient")
-    try:
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-    except (StopIteration, ValueError):
-        raise SoaError("the raw file has no point count") from None
+    if "operating point" not in kind.lower():
+        raise SoaError(f"the raw file holds {kind}, not an operating point")
 
     names = []
     for line in lines[start:start + count]:
@@ -295,12 +291,10 @@ def read_raw(text):
             raise SoaError("the raw file's variable list is garbled")
         names.append((fields[1].lower(), fields[2]))
     numbers = " ".join(lines[values_at:]).split()
-    if points < 1 or len(numbers) != points * (count + 1):
-        raise SoaError(f"the raw file holds {len(numbers)} numbers for {points} points of {count} variables")
-    # the last point, less its index
-    last = numbers[-count:]
+    if len(numbers) != count + 1:
+        raise SoaError(f"the raw file holds {len(numbers) - 1} values for {count} variables")
     try:
-        values = [float(word) for word in last]
+        values = [float(word) for word in numbers[1:]]
     except ValueError:
         raise SoaError("the raw file's values are garbled") from None
 

@@ -97,21 +97,7 @@ def test_garbled_raw_fails():
                      "\t0\tv(a)\tvoltage\nValues:\n 0\t1.0\n")
 
 
-# settled state of a transient
-
-def test_raw_transient_takes_last_point():
-    text = ("Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\nVariables:\n"
-            "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\nValues:\n"
-            " 0\t0.0\n\t0.5\n\t2.0\n 1\t1e-9\n\t1.5\n\t0.25\n")
-    assert soa.read_raw(text) == {"a": 1.5, "b": 0.25}
-
-
-def test_raw_point_count_must_agree():
-    text = ("Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n"
-            "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0.0\n\t0.5\n 1\t1e-9\n\t1.5\n")
-    with pytest.raises(soa.SoaError):
-        soa.read_raw(text)
-
+# operating point from the transient operating point alone
 
 def test_settled_state_matches_operating_point():
     done = subprocess.run([sys.executable, SCRIPT, "--settle", "2n", os.path.join(CASES, "soa_worst_hbt_last.sp")],

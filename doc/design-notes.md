@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the lane, with its cause and the fix.
+Each entry is a design failure met while building the lane, with its cause and the fix. Figures come from ngspice on schematic netlists, in the block's own testbench in `bench/` or, under Whole lane, in the lane bench.
 
 ## Front end
 
@@ -59,3 +59,8 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Repeated time points in the waveform file.** ngspice's tiny steps at a breakpoint printed as one time, which the reader took for a broken time axis. It now keeps the last sample of each printed time and still fails on a time that goes back.
 - **Open: the ss_hot lane stops at 31.6 ns.** ngspice reports a timestep too small in `cml_div`'s reset driver (`xqd1`), long after the reset was released, and the SOA bench's transient operating point stops the same way in a `cml2cmos` follower at ss_hot. The same stop came with trapezoidal and with Gear integration. The cause is not found yet. `tb_dfe_half` also failed its operating point at ss_hot, with the HBT self-heating model reporting NaN, which points at the self-heating node at 105 degrees C.
 - **Open: SOA in the static operating point.** A static 1 from the far end turns one CTLE input transistor off, and its Vce reaches 1.65 to 1.68 V with the collector at `vcc`. The select cascode of `clkswap` holds its drain at the select level, 1.35 to 1.51 V above its bulk. Both need circuit changes: a lower collector level or a higher emitter level in the CTLE, and a select path that keeps lv devices below 1.32 V in `clkswap`.
+
+## Test and CI plumbing
+
+- **A failing verdict passed CI.** `make signoff` piped `signoff run` through `tee`, so the pipeline returned tee's status and a SIGNOFF FAIL left `.ci/run` at exit 0. The Makefile now runs its recipes in bash with `pipefail`.
+- **Repeated subcircuits stopped the SOA script.** signoff lists `cml_latch` beside its parents, so the cells file defines it three times. ngspice keeps the first and ignores the rest. The script now does the same when the repeats are identical, and fails when they differ.
