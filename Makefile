@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 
-.PHONY: test unit signoff lane lane-swapped blocks corners clean
+.PHONY: test unit signoff lane lane-swapped blocks corners model logic synth clean
 
 test: unit signoff
 
@@ -32,6 +32,25 @@ blocks:
 
 corners:
 	signoff sim signoff/lane.toml lane rl trim soa --corner tt,ss_hot,ss_cold,ff_cold
+
+# logic and the model
+RTL := $(sort $(wildcard rtl/*.sv))
+MODEL_SOURCES := $(sort $(wildcard model/*.sv))
+VERILATOR_JOBS ?= 2
+
+model: build/model/Vtb_top
+
+build/model/Vtb_top: tb/tb_top.sv $(RTL) $(MODEL_SOURCES)
+	@test -n "$(MODEL_SOURCES)" || { echo "model/rx_model.sv is missing"; exit 1; }
+	verilator --binary --timing -j $(VERILATOR_JOBS) -Wno-fatal --top-module tb_top \
+	  -Mdir build/model -o Vtb_top tb/tb_top.sv $(RTL) $(MODEL_SOURCES)
+
+logic: model
+	signoff sim signoff/lane.toml logic --corner tt
+
+synth:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -s tb/synth.ys
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,141 @@
+// Window counters for the skew measurement.
+// With 1100 slightly off frequency every clock period holds one data edge, which falls either in window A
+// (phase 0 sample to the next phase 180 sample) or in window B (phase 180 to the next phase 0). Each word
+// moves a hysteresis state between A and B, a change from A to B closes a beat, and the A and B counts
+// of four accepted beats are returned. A beat is accepted only if its length fits 100 to 300 ppm and the
+// phase 0 samples alternated as 1100 makes them in nearly every word.
+module rx_beat_count #(
+  parameter int BEAT_MIN_WORDS = 104,
+  parameter int BEAT_MAX_WORDS = 313,
+  parameter int BEATS          = 4,
+  parameter int TIMEOUT_WORDS  = 4096
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        swap,          // phase 0 samples at even word positions
+  input  logic [63:0] data,
+  input  logic        data_valid,
+  output logic        done,          // one cycle, ok low on a time-out
+  output logic        ok,
+  output logic [17:0] count_a,
+  output logic [17:0] count_b
+);
+  // per-word counts
+  logic [64:0] stream;
+  logic [5:0]  toggles_even, toggles_odd, repeats;
+  logic [5:0]  word_a, word_b;
+
+  assign stream = {data, previous};
+
+  always_comb begin
+    toggles_even = '0;
+    toggles_odd  = '0;
+    repeats      = '0;
+    for (int i = 0; i < 64; i += 2) begin
+      toggles_even = toggles_even + 6'(stream[i + 1] ^ stream[i]);
+      toggles_odd  = toggles_odd + 6'(stream[i + 2] ^ stream[i + 1]);
+    end
+    // successive phase 0 samples must differ under 1100
+    for (int i = 0; i < 64; i += 2)
+      repeats = repeats + 6'(swap ? (stream[i + 1] == (i == 0 ? previous_even : stream[i - 1]))
+                                  : (stream[i + 2] == stream[i]));
+  end
+
+  // Toggle i compares stream bits i and i+1, that is data[i-1] and data[i]. With the swap off the phase 0
+  // samples are the odd data bits, so the even toggles open with a phase 0 sample and belong to window A.
+  assign word_a = swap ? toggles_odd : toggles_even;
+  assign word_b = swap ? toggles_even : toggles_odd;
+
+  // hysteresis state and beats
+  typedef enum logic [1:0] {IDLE, SEEK, COUNT} phase_t;
+  phase_t      phase;
+  logic        previous;
+  logic        previous_even;
+  logic        in_a, state_known;
+  logic        to_a, to_b, closes_beat;
+  logic [12:0] words;
+  logic [9:0]  beat_words, beat_bad_words;
+  logic [13:0] beat_a, beat_b;
+  logic [2:0]  beats;
+  logic        beat_ok;
+
+  assign to_a        = word_a >= word_b + 6'd16;
+  assign to_b        = word_b >= word_a + 6'd16;
+  assign closes_beat = state_known && in_a && to_b;
+  assign beat_ok     = beat_words >= 10'(BEAT_MIN_WORDS) && beat_words <= 10'(BEAT_MAX_WORDS)
+                       && {beat_bad_words, 3'b000} <= 13'(beat_words);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase          <= IDLE;
+      previous       <= 1'b0;
+      previous_even  <= 1'b0;
+      in_a           <= 1'b0;
+      state_known    <= 1'b0;
+      words          <= '0;
+      beat_words     <= '0;
+      beat_bad_words <= '0;
+      beat_a         <= '0;
+      beat_b         <= '0;
+      beats          <= '0;
+      count_a        <= '0;
+      count_b        <= '0;
+      done           <= 1'b0;
+      ok             <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (data_valid) begin
+        previous      <= data[63];
+        previous_even <= data[62];
+      end
+
+      if (start) begin
+        phase       <= SEEK;
+        state_known <= 1'b0;
+        words       <= '0;
+        beats       <= '0;
+        count_a     <= '0;
+        count_b     <= '0;
+        ok          <= 1'b0;
+      end else if (phase != IDLE && data_valid) begin
+        words <= words + 1'b1;
+        if (to_a || to_b) begin
+          in_a        <= to_a;
+          state_known <= 1'b1;
+        end
+
+        // the word that closes a beat opens the next one
+        if (closes_beat) begin
+          beat_words     <= 10'd1;
+          beat_bad_words <= 10'(repeats > 6'd4);
+          beat_a         <= 14'(word_a);
+          beat_b         <= 14'(word_b);
+        end else if (beat_words != 10'h3FF) begin
+          beat_words     <= beat_words + 1'b1;
+          beat_bad_words <= beat_bad_words + 10'(repeats > 6'd4);
+          beat_a         <= beat_a + 14'(word_a);
+          beat_b         <= beat_b + 14'(word_b);
+        end
+
+        if (phase == SEEK && closes_beat) begin
+          phase <= COUNT;
+        end else if (phase == COUNT && closes_beat && beat_ok) begin
+          count_a <= count_a + 18'(beat_a);
+          count_b <= count_b + 18'(beat_b);
+          beats   <= beats + 1'b1;
+          if (beats == 3'(BEATS - 1)) begin
+            phase <= IDLE;
+            done  <= 1'b1;
+            ok    <= 1'b1;
+          end
+        end
+
+        if (words == 13'(TIMEOUT_WORDS - 1) && !(phase == COUNT && closes_beat && beat_ok
+                                                 && beats == 3'(BEATS - 1))) begin
+          phase     <= IDLE;
+          done      <= 1'b1;
+        end
+      end
+    end
+endmodule
