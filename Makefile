@@ -50,7 +50,7 @@ logic: model
 
 synth:
 	mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -s tb/synth.ys
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c tb/synth.tcl
 
 clean:
 	rm -rf build spec

@@ -22,6 +22,7 @@ module rx_beat_count #(
   output logic [17:0] count_b
 );
   // per-word counts
+  logic        previous, previous_even;
   logic [64:0] stream;
   logic [5:0]  toggles_even, toggles_odd, repeats;
   logic [5:0]  word_a, word_b;
@@ -50,8 +51,6 @@ module rx_beat_count #(
   // hysteresis state and beats
   typedef enum logic [1:0] {IDLE, SEEK, COUNT} phase_t;
   phase_t      phase;
-  logic        previous;
-  logic        previous_even;
   logic        in_a, state_known;
   logic        to_a, to_b, closes_beat;
   logic [12:0] words;

@@ -32,6 +32,7 @@ module rx_word_fifo #(
   logic [31:0] low_word;
   logic [3:0]  low_err;
   pointer_t    write_ptr, write_gray, read_gray_sync;
+  pointer_t    read_ptr, read_gray, write_gray_sync;
   logic        write_full, write_overflow;
   logic [71:0] memory [DEPTH];
 
@@ -73,7 +74,6 @@ module rx_word_fifo #(
       memory[write_ptr[DEPTH_LOG2-1:0]] <= {err, low_err, word, low_word};
 
   // read side
-  pointer_t read_ptr, read_gray, write_gray_sync;
   logic     read_rst_n, overflow_sync;
 
   assign read_rst_n = rst_ref_n;
