@@ -43,7 +43,7 @@ CODE_CHANGE_PS = 500.0
 # longer depends on the code once the emitter capacitors (about 150 ps) have settled.
 SHORT_END_PS = CODE_CHANGE_PS + PULSE_WINDOW_PS
 TAIL_BLEND_PS = 150.0
-TAIL_PASSES = 3
+TAIL_PASSES = 10
 CHANNEL_DELAY_PS = 700.0
 THRESHOLD_CTLE = 4
 RAMP_PS = 1000.0
