@@ -1,45 +1,108 @@
 #!/usr/bin/env python3
-"""Time of each bench run that signoff left under build/signoff."""
+"""CPU minutes of each bench run that signoff left under build/signoff, from the figures the runs print.
+
+Every process that a bench starts prints its own CPU time once, as `cpu_s = N`: a command bench
+from getrusage of itself and its children at the end, a deck from the kernel's count for its
+ngspice (`shell python3 $ROOT/bench/cputime.py --ngspice` as the last line of its control block).
+"""
 
 import argparse
+import math
+import os
+import re
+import resource
 import sys
 from pathlib import Path
 
+FIGURE = re.compile(r"^\s*cpu_s\s*=\s*(\S*)\s*$", re.M)
 
-def run_times(root):
-    """{(configuration, bench, corner): seconds} from each run's command file and log.
 
-    signoff writes NAME.log.cmd just before it starts a tool and NAME.log as the tool ends, and every run
-    holds one single-threaded ngspice at a time, so the gap is the run's CPU time within a few percent.
-    """
+def own_cpu_s():
+    """CPU seconds of this process and every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def process_cpu_s(pid, proc="/proc"):
+    """User and system CPU seconds of one process, from /proc/PID/stat."""
+    text = Path(proc, str(pid), "stat").read_text()
+    # the command name is in parentheses and may hold spaces
+    fields = text[text.rindex(")") + 2:].split()
+    ticks = int(fields[11]) + int(fields[12])
+    return ticks / os.sysconf("SC_CLK_TCK")
+
+
+def ngspice_ancestor(pid, proc="/proc"):
+    """The nearest ancestor of pid whose command is ngspice, or None."""
+    while pid > 1:
+        stat = Path(proc, str(pid), "stat").read_text()
+        name = stat[stat.index("(") + 1:stat.rindex(")")]
+        if name == "ngspice":
+            return pid
+        pid = int(stat[stat.rindex(")") + 2:].split()[1])
+    return None
+
+
+def printed_cpu_s(log):
+    """Sum of the cpu_s figures in one log; a log with none, or a garbled one, fails."""
+    found = FIGURE.findall(Path(log).read_text(errors="replace"))
+    if not found:
+        raise SystemExit(f"{log} prints no cpu_s, so its run has no CPU figure")
+    total = 0.0
+    for text in found:
+        try:
+            value = float(text)
+        except ValueError:
+            raise SystemExit(f"{log}: cpu_s = {text} is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise SystemExit(f"{log}: cpu_s = {text}")
+        total += value
+    return total
+
+
+def run_cpu(root):
+    """{(configuration, bench, corner): CPU seconds} over every tool log under root."""
     root = Path(root)
     if not root.is_dir():
         raise SystemExit(f"no run folder {root}")
-    times = {}
+    seconds = {}
     for command in sorted(root.glob("*/spec/*/*/*.log.cmd")):
         log = command.with_name(command.name.removesuffix(".cmd"))
         if not log.is_file():
             raise SystemExit(f"{command} has no log beside it, so its run did not end")
-        seconds = log.stat().st_mtime - command.stat().st_mtime
-        if seconds < 0:
-            raise SystemExit(f"{log} is older than its command file")
         configuration, _, bench, corner = command.parts[-5:-1]
         key = (configuration, bench, corner)
-        times[key] = times.get(key, 0.0) + seconds
-    if not times:
+        seconds[key] = seconds.get(key, 0.0) + printed_cpu_s(log)
+    if not seconds:
         raise SystemExit(f"no bench run under {root}")
-    return times
+    return seconds
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("root", help="signoff's output folder, e.g. build/signoff")
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("root", nargs="?", help="signoff's output folder, e.g. build/signoff")
+    parser.add_argument("--ngspice", action="store_true", help="print the CPU time of the ngspice that runs this")
     args = parser.parse_args(argv)
-    times = run_times(args.root)
-    width = max(len(bench) for _, bench, _ in times)
-    for (configuration, bench, corner), seconds in sorted(times.items()):
-        print(f"{configuration:12} {bench:{width}} {corner:10} {seconds / 60:7.2f} CPU min")
-    print(f"{'total':12} {'':{width}} {'':10} {sum(times.values()) / 60:7.2f} CPU min")
+
+    if args.ngspice:
+        pid = ngspice_ancestor(os.getppid())
+        if pid is None:
+            print("cputime: not started from ngspice", file=sys.stderr)
+            return 1
+        # ngspice's progress line has no newline at its end
+        print(f"\ncpu_s = {process_cpu_s(pid):.2f}")
+        return 0
+    if not args.root:
+        parser.error("give the run folder, or --ngspice")
+
+    seconds = run_cpu(args.root)
+    width = max(len(bench) for _, bench, _ in seconds)
+    for (configuration, bench, corner), value in sorted(seconds.items()):
+        print(f"{configuration:12} {bench:{width}} {corner:10} {value / 60:7.2f} CPU min")
+    print(f"{'total':12} {'':{width}} {'':10} {sum(seconds.values()) / 60:7.2f} CPU min")
     return 0
 
 

@@ -73,5 +73,6 @@ meas tran fine_flip when q_diff=0 rise=1 from=0.6n
 let fine_edge = 215p + 400p*floor((fine_flip - 215p)/400p)
 let err_threshold_mv = 1000*($fine_start_value + 5e6*(fine_edge - 200p))
 echo err_threshold_mv = $&err_threshold_mv
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeasure as lm  # noqa: E402
+from cputime import own_cpu_s  # noqa: E402
 
 # Codes and clock phase, fixed by hand until the logic finds them on the model. Each entry is
 # (code, width, pin prefix).
@@ -188,7 +189,7 @@ def side_deck(deck, header, netlist, folder, name, params):
             continue
         if any(re.match(rf"\.param\s+{key}\s*=", word) for key in params):
             continue
-        keep.append(line)
+        keep.append(line.replace("$ROOT", str(ROOT)))
     lines = [f"* {deck.name} for the lane", f".include {header}", f".include {netlist}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     path = folder / f"{name}.sp"
@@ -383,4 +384,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(f"cpu_s = {own_cpu_s():.1f}")
+    sys.exit(status)

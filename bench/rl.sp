@@ -84,5 +84,6 @@ print c_total_ff c_pad_esd_ff
 echo "return_loss_db = $worst_db"
 echo "rl_worst_freq_ghz = $worst_ghz"
 echo "rl_worst_code = $worst_code"
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end

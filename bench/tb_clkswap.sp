@@ -163,5 +163,6 @@ else
   let d = 1e3 * pbuf
   echo power_clkbuf_mw = $&d
 end
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end

@@ -43,6 +43,7 @@ echo "duty_cycle_pct = $&duty_cycle_pct"
 echo "delay_ps = $&delay_ps"
 echo "delay_skew_ps = $&delay_skew_ps"
 echo "power_mw = $&power_mw"
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 
 .end

@@ -165,5 +165,6 @@ let supply = -(v(vcc)*i(vcc) + v(vdd)*i(vdd))
 meas tran supply_avg avg supply from=8.6n to=9.4n
 let power_mw = 1000*supply_avg
 echo "power_mw = $&power_mw"
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end

@@ -117,6 +117,7 @@ else
   echo "word clock edges, samples or power window missing"
   quit 1
 end
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 
 .end

@@ -54,6 +54,7 @@ echo "held_max_v = $&held_max_v"
 echo "release_to_edge_cycles = $&release_to_edge_cycles"
 echo "ck_to_clk312_ps = $&ck_to_clk312_ps"
 echo "power_mw = $&power_mw"
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 
 .end

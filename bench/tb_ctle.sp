@@ -66,5 +66,6 @@ foreach code 0 1 2 3 4 5 6 7
   let cin_c{$code}_ff = imag(i(visp)/v(inp))[2]/(2*pi*5e9)*1e15
   print dc_gain_c{$code}_db gain_5g_c{$code}_db peaking_c{$code}_db cin_c{$code}_ff
 end
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end

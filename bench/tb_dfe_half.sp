@@ -194,5 +194,6 @@ let main_swing_mv = 1000*abs(sum_high - sum_low)
 let summer_gain = abs(sum_high - sum_low)/abs(input_high - input_low)
 echo main_swing_mv = $&main_swing_mv
 echo summer_gain = $&summer_gain
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end

@@ -104,5 +104,6 @@ meas tran average_power avg supply_power from=1.0n to=3.0n
 let power_mw = 1000*average_power
 echo "err_ck_to_q_ps = $&ck_to_q_ps"
 echo "err_power_mw = $&power_mw"
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end

@@ -178,5 +178,6 @@ let supply = -(v(vcca)*i(vcca) + v(vdda)*i(vdda))
 meas tran supply_avg avg supply from=6.4n to=8n
 let demux_power_mw = 1000*supply_avg
 echo "demux_power_mw = $&demux_power_mw"
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end

@@ -112,5 +112,6 @@ let pin_min_v = vecmin(pins)
 let pin_max_v = vecmax(pins)
 let power_mw = -i(vdd)*v(vdd)*1e3
 print ib_min_ua ib_max_ua pin_min_v pin_max_v power_mw
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end

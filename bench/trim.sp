@@ -93,5 +93,6 @@ else
   echo span_ps = $&span
   echo skew_code8_ps = $&skew8
 end
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end
