@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,23 +15,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeasure as lm  # noqa: E402
 from cputime import own_cpu_s  # noqa: E402
 
-# Codes and clock phase, fixed by hand until the logic finds them on the model. Each entry is
-# (code, width, pin prefix).
-CODES = {
-    # code 7 over-equalises and leaves a negative second post-cursor
-    "ctle": (5, 3, "ctle"),
-    # 81 mV at the summing node leaves under 5 mV of first post-cursor at the sampling instant
-    "tap1": (32, 6, "tap1_"),
-    # the second post-cursor is within 2 mV of zero, and tap 2 can only subtract
-    "tap2": (0, 5, "tap2_"),
-    # 94 mV, the mean level of a sampled 1 at tt, where sign-sign LMS on the 1s would settle
-    "dlev": (33, 6, "dlev"),
-    # code 8 is the nominal zero of the even/odd skew
-    "trim": (8, 4, "trim"),
-}
-# Phase of the 5 GHz sine in degrees. At 46 the rising crossing of cka falls where half A's
-# summing-node eye is widest, 30 ps after the crossing that 100 degrees gave on the tt lane.
-CLOCK_PHASE_DEG = 46.0
+# Width and pin prefix of each code
+CODE_PINS = {"ctle": (3, "ctle"), "tap1": (6, "tap1_"), "tap2": (5, "tap2_"), "dlev": (6, "dlev"), "trim": (4, "trim")}
+
+
+@dataclass(frozen=True)
+class Setup:
+    """Codes and clock phase for the transistor lane, and where half A's flip-flop samples."""
+
+    codes: dict
+    clock_phase_deg: float
+    # effective sampling instant of half A after the rising crossing of cka
+    sampling_delay_ps: float
+    found_by: str
+
+
+# Set by hand until bench/model.py trains the logic on the model. The sampling delay is left at
+# the clock pin's crossing, because only the model's block simulation measures it.
+HAND_SETUP = Setup(
+    codes={
+        # code 7 over-equalises and leaves a negative second post-cursor
+        "ctle": 5,
+        # 81 mV at the summing node leaves under 5 mV of first post-cursor at the sampling instant
+        "tap1": 32,
+        # the second post-cursor is within 2 mV of zero, and tap 2 can only subtract
+        "tap2": 0,
+        # 94 mV, the mean level of a sampled 1 at tt, where sign-sign LMS on the 1s would settle
+        "dlev": 33,
+        # code 8 is the nominal zero of the even/odd skew
+        "trim": 8,
+    },
+    # At 46 degrees the rising crossing of cka falls where half A's summing-node eye is widest
+    # on the tt lane, 30 ps after the crossing that 100 degrees gave.
+    clock_phase_deg=46.0,
+    sampling_delay_ps=0.0,
+    found_by="hand",
+)
+SETUP_KEYS = ("ctle", "tap1", "tap2", "dlev", "trim", "clock_phase_deg", "sampling_delay_ps")
 
 BIT_COUNT = 350
 RESET_RELEASE_PS = 2000.0
@@ -68,14 +89,48 @@ class LaneError(Exception):
     pass
 
 
-def all_code_pins():
+def all_code_pins(codes=None):
     """(pin, 0 or 1) of every code, MSB first."""
+    codes = HAND_SETUP.codes if codes is None else codes
     pins = []
-    for name, (value, width, prefix) in CODES.items():
+    for name, (width, prefix) in CODE_PINS.items():
+        value = codes[name]
         if not 0 <= value < 2 ** width:
             raise LaneError(f"code {name} = {value} does not fit {width} bits")
         pins += [(f"{prefix}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
     return pins
+
+
+def lane_setup(header, netlist, folder):
+    """Codes, clock phase and sampling delay from training the logic on the model at this corner.
+
+    Until bench/model.py is there, the hand-set codes stand. A model that is there but fails, or
+    returns something unusable, fails the lane.
+    """
+    if not (Path(__file__).resolve().parent / "model.py").exists():
+        return HAND_SETUP
+    import model
+
+    try:
+        found = model.train(header, netlist, folder)
+    except Exception as error:
+        raise LaneError(f"training on the model failed: {error}") from None
+    missing = [key for key in SETUP_KEYS if key not in found]
+    if missing:
+        raise LaneError(f"the model returned no {', '.join(missing)}")
+    try:
+        codes = {name: int(found[name]) for name in CODE_PINS}
+        phase = float(found["clock_phase_deg"])
+        delay = float(found["sampling_delay_ps"])
+    except (TypeError, ValueError):
+        raise LaneError(f"the model returned a code or time that is not a number: {found}") from None
+    if any(codes[name] != found[name] for name in CODE_PINS):
+        raise LaneError(f"the model returned a code that is not a whole number: {found}")
+    if not (np.isfinite(phase) and np.isfinite(delay) and 0 <= delay < lm.UI_PS):
+        raise LaneError(f"clock phase {phase} degrees or sampling delay {delay} ps is unusable")
+    setup = Setup(codes, phase % 360.0, delay, "model")
+    all_code_pins(setup.codes)
+    return setup
 
 
 def prbs_pwl(bits, swing):
@@ -102,7 +157,50 @@ def supply(name):
         raise LaneError(f"{name} is not set to a number") from None
 
 
-def lane_deck(header, netlist, channel, swap, operating_point, bits):
+def subcircuit_bodies(text):
+    """{name: [body, ...]} of every .subckt in a netlist, with comments, case and spacing removed."""
+    logical = []
+    for line in text.splitlines():
+        line = re.split(r";|(?:^|\s)\$\s", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+    bodies = {}
+    name = None
+    for line in logical:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if name is not None:
+                raise LaneError(f"subcircuit {words[1]} starts inside {name}")
+            name, body = words[1], [" ".join(words)]
+        elif words[0] == ".ends":
+            if name is None:
+                raise LaneError("an .ends closes no subcircuit")
+            bodies.setdefault(name, []).append("\n".join(body))
+            name = None
+        elif name is not None:
+            body.append(" ".join(words))
+    if name is not None:
+        raise LaneError(f"subcircuit {name} has no .ends")
+    return bodies
+
+
+def check_repeated_subcircuits(text):
+    """Fail when a subcircuit is defined more than once with different contents.
+
+    signoff writes a listed leaf again inside every listed parent, and ngspice keeps the first
+    definition, so a parent could silently run on an older copy of its child.
+    """
+    for name, bodies in subcircuit_bodies(text).items():
+        if len(set(bodies)) > 1:
+            raise LaneError(f"subcircuit {name} is defined {len(bodies)} times, and the definitions differ")
+
+
+def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None):
+    setup = HAND_SETUP if setup is None else setup
     lines = ["* khuskewrx lane through the channel", f".include {header}", f".include {netlist}",
              f".include {LANE_LEVEL}", f".include {channel}", ""]
 
@@ -126,13 +224,13 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits):
         if operating_point:
             lines.append(f"vck{side} cksrc{side} clockcm 0")
         else:
-            phase = CLOCK_PHASE_DEG + (0 if sign > 0 else 180)
+            phase = setup.clock_phase_deg + (0 if sign > 0 else 180)
             lines.append(f"vck{side} cksrc{side} clockcm sin(0 {CLOCK_AMPLITUDE_V:g} 5g 0 0 {phase:g})")
         lines += [f"rck{side} cksrc{side} ckr{side} 50", f"cck{side} ckr{side} ckin{side} 10p"]
     lines.append("")
 
     lines += ["* codes, swap and reset"]
-    levels = all_code_pins() + [("swap", int(swap))]
+    levels = all_code_pins(setup.codes) + [("swap", int(swap))]
     for pin, value in levels:
         lines.append(f"v{pin} {pin} 0 {{vdd*{value}}}")
     if operating_point:
@@ -141,7 +239,7 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits):
         lines.append(f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE_PS:g}p 0 {RESET_RELEASE_PS + EDGE_PS:g}p {{vdd}})")
     lines.append("")
 
-    code_pins = " ".join(pin for pin, _ in all_code_pins())
+    code_pins = " ".join(pin for pin, _ in all_code_pins(setup.codes))
     lines += ["xlane padp padn ckinp ckinn iref swap rst_n " + code_pins,
               "+ d_a0 d_a1 d_a2 d_a3 d_b0 d_b1 d_b2 d_b3 e0 ck_a ck_b w0 w1 w2 w3 clk312 vcc vdd 0 rx_lane", ""]
 
@@ -210,7 +308,7 @@ def printed_value(text, name):
     return value
 
 
-def measure(columns, bits, threshold_mv):
+def measure(columns, bits, threshold_mv, sampling_delay_ps=0.0):
     """Every figure of the run; threshold_mv None leaves the error path unjudged (and the run failed)."""
     time = columns["time"]
     stop = time[-1]
@@ -223,11 +321,14 @@ def measure(columns, bits, threshold_mv):
         centres, phase = lm.bit_centres(time, columns[name], level, lm.OCTET_PS, START_PS, stop)
         streams[name] = (centres, lm.sample_bits(time, columns[name], level, centres))
         phases[name] = phase
-    words = {}
-    for name in lm.WORD_MAP:
-        centres, _ = lm.bit_centres(time, columns[name], level, lm.WORD_PS, START_PS, stop, min_edges=2)
-        words[name] = (centres, lm.sample_bits(time, columns[name], level, centres))
     anchor = phases["d_a0"]
+
+    # The logic captures the word on the rising edge of clk312.
+    captures = lm.crossings(time, columns["clk312"], level, True)
+    captures = captures[(captures >= START_PS) & (captures <= stop)]
+    if len(captures) < 2:
+        raise LaneError(f"only {len(captures)} rising edges of clk312 after {START_PS:.0f} ps")
+    words = {name: (captures, lm.sample_bits(time, columns[name], level, captures)) for name in lm.WORD_MAP}
 
     offset, aligned = lm.align_lane(streams, words, bits, t0, anchor)
     errors, distinct = lm.count_errors(aligned, bits)
@@ -237,25 +338,28 @@ def measure(columns, bits, threshold_mv):
         print(f"lane map that fits best under D = {offset}: {found}", file=sys.stderr)
 
     half_a = sorted(set(int(n) for name in lm.HALF_A for n in aligned[name][0]))
-    figures["even_histories"] = lm.histories(half_a, bits)
-
-    instants = lm.sampling_instants(time, columns["cka"], START_PS - 4 * lm.OCTET_PS, stop)
+    crossings = lm.sampling_instants(time, columns["cka"], START_PS - 4 * lm.OCTET_PS, stop)
+    instants = crossings + sampling_delay_ps
+    instants = instants[instants <= stop]
     parity = (lm.LANE_MAP["d_a0"] + offset) % 2
     index = lm.assign_instants(instants, time, columns["sum_a"], bits, parity, t0)
-    figures["eye_height_mv"] = lm.eye_height_mv(instants, index, time, columns["sum_a"], bits, half_a)
+    eye_bits = sorted(set(half_a) & set(int(n) for n in index))
+    figures["eye_height_mv"] = lm.eye_height_mv(instants, index, time, columns["sum_a"], bits, eye_bits)
+    figures["even_histories"] = lm.histories(eye_bits, bits)
+    figures["instants"] = instants
 
     if threshold_mv is not None:
         # The error demultiplexer is clocked as demultiplexer A and its converter is alike, so e0
         # is sampled at d_a0's bit centres. A run of constant error bits has no edges of its own.
         centres = streams["d_a0"][0]
         e_bits = lm.sample_bits(time, columns["e0"], level, centres)
-        mismatches, judged = lm.error_path_mismatches(centres, e_bits, anchor, offset, instants, index, time,
-                                                      columns["sum_a"], threshold_mv)
+        mismatches, judged_zero, judged_one = lm.error_path_mismatches(
+            centres, e_bits, anchor, offset, instants, index, time, columns["sum_a"], threshold_mv)
         figures["error_mismatches"] = mismatches
-        figures["error_bits_judged"] = judged
+        figures["error_judged_0"] = judged_zero
+        figures["error_judged_1"] = judged_one
 
-    word_edges = lm.crossings(time, columns["clk312"], level, True)
-    first, last = lm.word_window(word_edges, START_PS, stop)
+    first, last = lm.word_window(captures, START_PS, stop)
     vcc = supply("SIGNOFF_VCC")
     vdd = supply("SIGNOFF_VDD")
     supplies = [(vcc, columns["i_vcc"]), (vdd, columns["i_vdd"]), (vdd, columns["i_iref"])]
@@ -263,6 +367,20 @@ def measure(columns, bits, threshold_mv):
     figures["energy_window_ps"] = last - first
     figures["offset"] = offset
     return figures
+
+
+def failures_of(figures, demux_errors):
+    """Reasons the lane's figures cannot stand, beyond what the rows judge."""
+    reasons = []
+    if "error_mismatches" in figures:
+        for value in (0, 1):
+            count = figures[f"error_judged_{value}"]
+            if count < lm.ERROR_JUDGED_MIN:
+                reasons.append(f"only {count} judged error samples that should read {value}, "
+                               f"fewer than {lm.ERROR_JUDGED_MIN}")
+    if demux_errors is not None and demux_errors != 0:
+        reasons.append(f"the CMOS 1:4 bench reports {demux_errors:g} word errors")
+    return reasons
 
 
 def write_eye(columns, instants, start, path, title):
@@ -279,7 +397,7 @@ def write_eye(columns, instants, start, path, title):
         axes.plot(time[window] - instant, summing[window], color="tab:blue", linewidth=0.4, alpha=0.35)
     axes.axvline(0.0, color="black", linewidth=0.8)
     axes.set_xlim(-period, period)
-    axes.set_xlabel("time from the rising edge of cka (ps)")
+    axes.set_xlabel("time from half A's sampling instant (ps)")
     axes.set_ylabel("sum_ap - sum_an (mV)")
     axes.set_title(title, fontsize=9)
     figure.tight_layout()
@@ -310,10 +428,15 @@ def main():
         if not path.exists():
             print(f"lane: {path} is missing", file=sys.stderr)
             return 2
+    if args.op and not args.deck_only:
+        print("lane: --op only writes a deck, with --deck-only", file=sys.stderr)
+        return 2
 
     bits = lm.prbs7(BIT_COUNT)
     try:
-        deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, args.op, bits)
+        check_repeated_subcircuits(netlist.read_text())
+        setup = HAND_SETUP if args.deck_only else lane_setup(header.resolve(), netlist.resolve(), folder)
+        deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, args.op, bits, setup)
     except LaneError as error:
         print(f"lane: {error}", file=sys.stderr)
         return 2
@@ -322,12 +445,16 @@ def main():
         out.write_text(deck)
         print(f"lane: deck written to {out}", file=sys.stderr)
         return 0
-    if args.op:
-        print("lane: --op only writes a deck, with --deck-only", file=sys.stderr)
-        return 2
 
+    try:
+        return run_lane(args, header, netlist, folder, bits, setup, deck)
+    finally:
+        print(f"cpu_s = {own_cpu_s():.1f}")
+
+
+def run_lane(args, header, netlist, folder, bits, setup, deck):
     failures = []
-    threshold_mv = branch_uw = None
+    threshold_mv = branch_uw = demux_errors = None
     try:
         path = folder / "lane.sp"
         path.write_text(deck)
@@ -337,27 +464,28 @@ def main():
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
-    dlev = CODES["dlev"][0]
     try:
-        text = side_deck(Path(args.err_threshold_deck), header, netlist, folder, "err_threshold", {"code": dlev})
+        text = side_deck(Path(args.err_threshold_deck), header, netlist, folder, "err_threshold",
+                         {"code": setup.codes["dlev"]})
         threshold_mv = printed_value(text, "err_threshold_mv")
     except LaneError as error:
         failures.append(f"error path not checked: {error}")
     try:
         text = side_deck(Path(args.branch_deck), header, netlist, folder, "cmos_branch", {})
         branch_uw = printed_value(text, "branch_power_uw")
+        demux_errors = printed_value(text, "demux_errors")
     except LaneError as error:
-        failures.append(f"energy incomplete: {error}")
+        failures.append(f"CMOS 1:4 bench incomplete: {error}")
 
     try:
-        figures = measure(columns, bits, threshold_mv)
+        figures = measure(columns, bits, threshold_mv, setup.sampling_delay_ps)
     except (LaneError, lm.MeasureError) as error:
         print(f"lane: measurement failed: {error}", file=sys.stderr)
         return 1
+    failures += failures_of(figures, demux_errors)
 
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
-    instants = lm.sampling_instants(columns["time"], columns["cka"], START_PS, columns["time"][-1])
-    write_eye(columns, instants, START_PS, folder / "eye.png",
+    write_eye(columns, figures["instants"], START_PS, folder / "eye.png",
               f"half A summing node, transistor lane at {corner}, swap {'on' if args.swap else 'off'}")
 
     errors = figures["stream_errors"] + figures.get("error_mismatches", 0)
@@ -367,7 +495,8 @@ def main():
     print(f"stream_errors = {figures['stream_errors']}")
     if threshold_mv is not None:
         print(f"err_threshold_mv = {threshold_mv:.2f}")
-        print(f"error_bits_judged = {figures['error_bits_judged']}")
+        print(f"error_judged_0 = {figures['error_judged_0']}")
+        print(f"error_judged_1 = {figures['error_judged_1']}")
         print(f"error_mismatches = {figures['error_mismatches']}")
         print(f"bit_errors = {errors}")
     lane_uw = figures["lane_energy_j"] / (figures["energy_window_ps"] * 1e-12) * 1e6
@@ -376,7 +505,9 @@ def main():
         energy = lm.energy_pj_per_bit(figures["lane_energy_j"], figures["energy_window_ps"], branch_uw)
         print(f"branch_power_uw = {branch_uw:.1f}")
         print(f"energy_pj_per_bit = {energy:.3f}")
-    print(f"alignment D = {figures['offset']}", file=sys.stderr)
+    print(f"lane: codes {setup.codes}, clock phase {setup.clock_phase_deg:g} degrees, sampling "
+          f"{setup.sampling_delay_ps:g} ps after cka, set by {setup.found_by}; alignment D = {figures['offset']}",
+          file=sys.stderr)
 
     for failure in failures:
         print(f"lane: {failure}", file=sys.stderr)
@@ -384,6 +515,4 @@ def main():
 
 
 if __name__ == "__main__":
-    status = main()
-    print(f"cpu_s = {own_cpu_s():.1f}")
-    sys.exit(status)
+    sys.exit(main())

@@ -9,6 +9,8 @@ OCTET_PS = 8 * UI_PS
 WORD_PS = 32 * UI_PS
 HISTORY_BITS = 7
 ERROR_GUARD_MV = 20.0
+# judged error samples needed of each expected value, so that a stuck e0 cannot pass
+ERROR_JUDGED_MIN = 4
 
 # Lane map, as measured on the behavioural stand-ins. The converter output of octet j holds
 # bit 8 j + slot + D, where j counts d_a0's bit centres and D is the one alignment of the run.
@@ -259,22 +261,23 @@ def error_path_mismatches(e_centres, e_bits, anchor_phase, offset, instants, bit
                           threshold_mv):
     """Error bits against the sign of the summing node less the threshold for their own even bit.
 
-    Samples within ERROR_GUARD_MV of the threshold are not judged. Returns (mismatches, judged).
+    Samples within ERROR_GUARD_MV of the threshold are not judged. Returns the mismatches and
+    how many samples were judged that should read 0 and 1.
     """
     n = 8 * _octets(e_centres, anchor_phase) + ERROR_SLOT + offset
     where = {int(k): i for i, k in enumerate(bit_index)}
-    mismatches = judged = 0
+    mismatches = 0
+    judged = [0, 0]
     for k, bit in zip(n, e_bits):
         if int(k) not in where:
             continue
         level = float(np.interp(instants[where[int(k)]], time, summing)) * 1e3 - threshold_mv
         if abs(level) < ERROR_GUARD_MV:
             continue
-        judged += 1
-        mismatches += int(bit != (level > 0))
-    if judged == 0:
-        raise MeasureError("no error bit could be judged against the summing node")
-    return mismatches, judged
+        expected = int(level > 0)
+        judged[expected] += 1
+        mismatches += int(bit != expected)
+    return mismatches, judged[0], judged[1]
 
 
 def supply_energy_j(time, supplies, start, stop):

@@ -51,17 +51,14 @@ cw_sum_bn sum_bn gnd 20f
 
 * error latch and its dummy on half B
 xerr sum_ap sum_an cka_p cka_n err_p err_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_erra vcc vdd gnd err_latch
-xerrdummy sum_bp sum_bn ckb_p ckb_n errdummy_p errdummy_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_errb vcc vdd gnd err_latch
-* 100 um to the error demultiplexer, and the same stub on the dummy
+xerrdummy sum_bp sum_bn ckb_p ckb_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_errb vcc vdd gnd err_latch_load
+* 100 um to the error demultiplexer
 cw_err_p err_p gnd 20f
 cw_err_n err_n gnd 20f
-cw_errdummy_p errdummy_p gnd 20f
-cw_errdummy_n errdummy_n gnd 20f
 
-* dividers, the second one only a clock load on ckb
+* divider, and its clock input stage as the load on ckb
 xdiv cka_p cka_n rst_n c2i_p c2i_n c2q_p c2q_n c4i_p c4i_n c4q_p c4q_n ib_diva vcc vdd gnd cml_div
-xdivdummy ckb_p ckb_n rst_n divdummy_2ip divdummy_2in divdummy_2qp divdummy_2qn
-+ divdummy_4ip divdummy_4in divdummy_4qp divdummy_4qn ib_divb vcc vdd gnd cml_div
+xdivdummy ckb_p ckb_n ib_divb vcc vdd gnd cml_div_load
 * 200 um to the three demultiplexers and two converters
 cw_c2i_p c2i_p gnd 40f
 cw_c2i_n c2i_n gnd 40f
@@ -125,6 +122,17 @@ cw_ck_b ck_b gnd 40f
 * CMOS 1:4 on d_a0 and the word clock
 xwords d_a0 ck_a clk312 w0 w1 w2 w3 vdd gnd cmos_demux14
 xdiv4 ck_a rst_n clk312 vdd gnd cmos_div4
+
+* clock inputs of the other eight CMOS 1:4, four on each converted clock
+* ck_a also clocks the error stream's 1:4 in the product, so it carries five in all with xwords.
+xwordload_a1 ck_a clk312 vdd gnd cmos_demux14_load
+xwordload_a2 ck_a clk312 vdd gnd cmos_demux14_load
+xwordload_a3 ck_a clk312 vdd gnd cmos_demux14_load
+xwordload_e ck_a clk312 vdd gnd cmos_demux14_load
+xwordload_b0 ck_b clk312 vdd gnd cmos_demux14_load
+xwordload_b1 ck_b clk312 vdd gnd cmos_demux14_load
+xwordload_b2 ck_b clk312 vdd gnd cmos_demux14_load
+xwordload_b3 ck_b clk312 vdd gnd cmos_demux14_load
 * 200 um word clock to the logic
 cw_clk312 clk312 gnd 40f
 .ends rx_lane

@@ -222,25 +222,24 @@ def test_error_path_judges_against_the_threshold():
     centres = anchor + lm.OCTET_PS * octets
     n = 8 * octets + lm.ERROR_SLOT + offset
     expected = np.array([int(np.interp(instants[index == k][0], time, summing) > 0.2) for k in n])
-    mismatches, judged = lm.error_path_mismatches(centres, expected, anchor, offset, instants, index, time,
-                                                  summing, 200.0)
+    result = lm.error_path_mismatches(centres, expected, anchor, offset, instants, index, time, summing, 200.0)
     # n = 52 sits 5 mV above the threshold and is not judged
     assert list(n[:2]) == [44, 52]
-    assert (mismatches, judged) == (0, 6)
+    assert list(expected) == [1, 1, 1, 0, 1, 1, 0]
+    assert result == (0, 2, 4)
 
     flipped = expected.copy()
     flipped[:3] ^= 1
-    mismatches, judged = lm.error_path_mismatches(centres, flipped, anchor, offset, instants, index, time,
-                                                  summing, 200.0)
-    assert (mismatches, judged) == (2, 6)
+    result = lm.error_path_mismatches(centres, flipped, anchor, offset, instants, index, time, summing, 200.0)
+    assert result == (2, 2, 4)
 
 
-def test_error_path_with_nothing_to_judge_fails():
+def test_error_path_with_nothing_to_judge_counts_none():
     index = 40 + 2 * np.arange(10)
     instants, index, time, summing = eye_signal(np.full(10, 0.2), 40)
-    with pytest.raises(lm.MeasureError):
-        lm.error_path_mismatches(np.array([400.0 + 800.0 * 5]), np.array([1]), 400.0, 0, instants, index, time,
-                                 summing, 200.0)
+    result = lm.error_path_mismatches(np.array([400.0 + 800.0 * 5]), np.array([1]), 400.0, 0, instants, index,
+                                      time, summing, 200.0)
+    assert result == (0, 0, 0)
 
 
 # energy
@@ -313,7 +312,12 @@ def test_code_pins_msb_first():
     assert names[:3] == ["ctle2", "ctle1", "ctle0"]
     assert "tap1_5" in pins and "trim3" in pins and "dlev0" in pins
     value = sum(pins[f"tap1_{bit}"] << bit for bit in range(6))
-    assert value == lane.CODES["tap1"][0]
+    assert value == lane.HAND_SETUP.codes["tap1"]
+    codes = dict(lane.HAND_SETUP.codes, tap2=19)
+    pins = dict(lane.all_code_pins(codes))
+    assert [pins[f"tap2_{bit}"] for bit in range(4, -1, -1)] == [1, 0, 0, 1, 1]
+    with pytest.raises(lane.LaneError):
+        lane.all_code_pins(dict(codes, dlev=64))
 
 
 def test_prbs_source_edges_and_sign():
