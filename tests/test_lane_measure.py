@@ -340,3 +340,152 @@ def test_read_columns_time_going_back_fails(tmp_path):
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(lm.MeasureError):
         lm.read_columns(path, ["a"])
+
+
+# whole lane on synthetic waveforms
+
+LANE_BITS = np.array(lm.prbs7(lane.BIT_COUNT))
+ANCHOR = 345.0
+OFFSET = -16
+FIRST_CROSSING = 4817.0
+DELAY = 35.0
+# Half A decides the even bits from bit 26 on, one every cka period
+FIRST_DECIDED = 26
+THRESHOLD_MV = 200.0
+WEAK_ONE, WEAK_ZERO, OUTSIDE_ONE = 0.11, -0.03, 0.01
+
+
+def held(time, starts, values, width):
+    """A 0/1.2 V signal holding values[k] from starts[k] for width ps, with 10 ps ramps."""
+    signal = np.zeros_like(time)
+    for start, value in zip(starts, values):
+        signal[(time >= start) & (time < start + width)] = 1.2 * value
+    return np.convolve(signal, np.ones(11) / 11, mode="same")
+
+
+def bit(n):
+    return int(LANE_BITS[n]) if 0 <= n < len(LANE_BITS) else 0
+
+
+def summing_levels(first_decided):
+    """Level at each decision of half A: 0.25 V for a 1, -0.15 V for a 0, and three odd ones."""
+    decided = first_decided + 2 * np.arange(170)
+    levels = np.array([0.25 if bit(n) else -0.15 for n in decided])
+    ones = [k for k, n in enumerate(decided) if bit(n) and 100 < n < 300]
+    zeros = [k for k, n in enumerate(decided) if not bit(n) and 100 < n < 300]
+    levels[ones[3]] = WEAK_ONE
+    levels[zeros[5]] = WEAK_ZERO
+    # before any compared bit, so it must stay out of the eye
+    early_one = [k for k, n in enumerate(decided) if bit(n) and n < 60][0]
+    levels[early_one] = OUTSIDE_ONE
+    return decided, levels
+
+
+def synthetic_lane(stuck_e0=None, word_launch="falling", error_slot=lm.ERROR_SLOT):
+    stop = lane.DATA_START_PS + lane.BIT_COUNT * lm.UI_PS
+    time = np.arange(0.0, stop, 1.0)
+    columns = {"time": time}
+
+    octets = np.arange(0, 45)
+    for name, slot in lm.LANE_MAP.items():
+        shift = 30.0 if name.startswith("d_b") else 0.0
+        values = [bit(8 * j + slot + OFFSET) for j in octets]
+        columns[name] = held(time, ANCHOR + lm.OCTET_PS * octets - 400.0 + shift, values, lm.OCTET_PS)
+
+    captures = ANCHOR + 400.0 + 15.0 + lm.OCTET_PS * 4 * np.arange(0, 11)
+    columns["clk312"] = held(time, captures, np.ones(len(captures)), lm.WORD_PS / 2)
+    launch = captures - lm.WORD_PS / 2 if word_launch == "falling" else captures + 50.0
+    for name, slot in lm.WORD_MAP.items():
+        values = [bit(8 * int(np.rint((c - ANCHOR - 400.0) / lm.OCTET_PS)) + slot + OFFSET) for c in captures]
+        columns[name] = held(time, launch, values, lm.WORD_PS)
+
+    crossings = FIRST_CROSSING + 2 * lm.UI_PS * np.arange(170)
+    columns["cka"] = 0.3 * np.sin(2 * np.pi * (time - FIRST_CROSSING) / (2 * lm.UI_PS))
+    decided, levels = summing_levels(FIRST_DECIDED)
+    summing = np.zeros_like(time)
+    for instant, level in zip(crossings + DELAY, levels):
+        summing[np.abs(time - instant) <= 10.0] = level
+    columns["sum_a"] = summing
+
+    level_of = dict(zip(decided, levels))
+    errors = [int(level_of.get(8 * j + error_slot + OFFSET, 0.0) * 1e3 > THRESHOLD_MV) for j in octets]
+    if stuck_e0 is not None:
+        errors = [stuck_e0] * len(octets)
+    columns["e0"] = held(time, ANCHOR + lm.OCTET_PS * octets - 400.0, errors, lm.OCTET_PS)
+
+    columns["i_vcc"] = np.full(len(time), -0.02)
+    columns["i_vdd"] = np.full(len(time), -0.01)
+    columns["i_iref"] = np.full(len(time), -0.001)
+    return columns
+
+
+@pytest.fixture
+def supplies(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VCC", "2.5")
+
+
+def test_synthetic_lane_known_figures(supplies):
+    figures = lane.measure(synthetic_lane(), LANE_BITS, THRESHOLD_MV, DELAY)
+    assert figures["offset"] == OFFSET
+    assert figures["stream_errors"] == 0
+    assert figures["bits_checked"] == 8 * 33
+    assert figures["eye_height_mv"] == pytest.approx(1e3 * (WEAK_ONE - WEAK_ZERO), abs=0.01)
+    assert figures["even_histories"] == 127
+    assert figures["error_mismatches"] == 0
+    assert figures["error_judged_0"] >= lm.ERROR_JUDGED_MIN
+    assert figures["error_judged_1"] >= lm.ERROR_JUDGED_MIN
+    assert lane.failures_of(figures, 0) == []
+    # 50 mW from vcc, 12 mW from vdd and 1.2 mW through the reference, over the seven whole word
+    # periods between the captures at 10360 and 32760 ps
+    assert figures["energy_window_ps"] == pytest.approx(7 * lm.WORD_PS, abs=0.5)
+    assert figures["lane_energy_j"] == pytest.approx(0.0632 * 7 * lm.WORD_PS * 1e-12, rel=1e-4)
+
+
+def test_synthetic_lane_eye_at_the_crossing_differs(supplies):
+    figures = lane.measure(synthetic_lane(), LANE_BITS, THRESHOLD_MV, 0.0)
+    assert figures["eye_height_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_synthetic_lane_with_the_other_parity(supplies, monkeypatch):
+    # Half A on the odd bits: the lane map and the alignment both move by one bit.
+    offset = OFFSET + 1
+    monkeypatch.setattr(sys.modules[__name__], "OFFSET", offset)
+    monkeypatch.setattr(sys.modules[__name__], "FIRST_DECIDED", FIRST_DECIDED + 1)
+    figures = lane.measure(synthetic_lane(), LANE_BITS, THRESHOLD_MV, DELAY)
+    assert figures["offset"] == offset
+    assert figures["stream_errors"] == 0
+    assert figures["eye_height_mv"] == pytest.approx(1e3 * (WEAK_ONE - WEAK_ZERO), abs=0.01)
+    assert figures["error_mismatches"] == 0
+
+
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_synthetic_lane_stuck_e0_fails(supplies, stuck):
+    figures = lane.measure(synthetic_lane(stuck_e0=stuck), LANE_BITS, THRESHOLD_MV, DELAY)
+    judged = figures[f"error_judged_{1 - stuck}"]
+    assert judged >= lm.ERROR_JUDGED_MIN
+    assert figures["error_mismatches"] == judged
+
+
+def test_stuck_e0_with_no_judged_ones_fails(supplies):
+    # With the threshold above every 1, a stuck-low e0 meets no sample it could get wrong.
+    figures = lane.measure(synthetic_lane(stuck_e0=0), LANE_BITS, 300.0, DELAY)
+    assert figures["error_mismatches"] == 0
+    assert figures["error_judged_1"] == 0
+    assert any("should read 1" in reason for reason in lane.failures_of(figures, 0))
+
+
+def test_synthetic_lane_wrong_error_slot_mismatches(supplies):
+    figures = lane.measure(synthetic_lane(error_slot=lm.ERROR_SLOT + 2), LANE_BITS, THRESHOLD_MV, DELAY)
+    assert figures["error_mismatches"] > 3
+
+
+def test_word_launched_on_the_capture_edge_fails(supplies):
+    figures = lane.measure(synthetic_lane(word_launch="rising"), LANE_BITS, THRESHOLD_MV, DELAY)
+    assert figures["stream_errors"] > 10
+
+
+def test_demux_errors_fail_the_lane(supplies):
+    figures = lane.measure(synthetic_lane(), LANE_BITS, THRESHOLD_MV, DELAY)
+    assert lane.failures_of(figures, 0) == []
+    assert lane.failures_of(figures, 2)
