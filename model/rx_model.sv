@@ -26,6 +26,10 @@ module rx_model (
   // parameters from the params file
   real pulse_step_ps, pulse_start_ps, cursor_ps;
   real pulse_mv [8][$];
+  localparam int PULSE_POINTS = 2048;
+  real pulse_now [PULSE_POINTS];
+  int pulse_count, pulse_code;
+  real pulse_span_ps;
   real tap1_mv [64], tap1_previous_mv [64], tap2_mv [32], tap2_previous_mv [32];
   real dlev_mv [64], trim_ps [16];
   real ppm_1100, ppm_prbs, far_end_phase_ps;
@@ -148,6 +152,10 @@ module rx_model (
     if (pulse_step_ps <= 0.0) $fatal(1, "rx_model: pulse_step_ps must be positive");
     for (int code = 0; code < 8; code++) load_pulse(code);
     cursor_ps = scalar("cursor_ps");
+    pulse_count = pulse_mv[0].size();
+    if (pulse_count > PULSE_POINTS) $fatal(1, "rx_model: pulses longer than %0d points", PULSE_POINTS);
+    pulse_span_ps = pulse_start_ps + pulse_step_ps * real'(pulse_count - 1);
+    pulse_code = -1;
 
     fill("tap1_mv", 64, scratch);          tap1_mv = scratch;
     fill("tap1_previous_mv", 64, scratch); tap1_previous_mv = scratch;
@@ -222,24 +230,29 @@ module rx_model (
   endfunction
 
   // pulse response of the present CTLE code, linear between points
+  function automatic void select_pulse();
+    pulse_code = int'(ctle);
+    for (int i = 0; i < pulse_count; i++) pulse_now[i] = pulse_mv[pulse_code][i];
+  endfunction
+
   function automatic real pulse_at(real age_ps);
     real position = (age_ps - pulse_start_ps) / pulse_step_ps;
     int index;
     real fraction;
-    if (position < 0.0 || position >= real'(pulse_mv[ctle].size() - 1)) return 0.0;
+    if (position < 0.0 || position >= real'(pulse_count - 1)) return 0.0;
     index = int'($floor(position));
     fraction = position - real'(index);
-    return pulse_mv[ctle][index] * (1.0 - fraction) + pulse_mv[ctle][index + 1] * fraction;
+    return pulse_now[index] * (1.0 - fraction) + pulse_now[index + 1] * fraction;
   endfunction
 
   function automatic real far_end_at(real time_ps);
     real total = 0.0;
-    real span = pulse_start_ps + pulse_step_ps * real'(pulse_mv[0].size() - 1);
     launch_until(time_ps);
+    if (int'(ctle) != pulse_code) select_pulse();
     for (longint n = launch_count - 1; n >= 0 && n > launch_count - HISTORY; n--) begin
       int index = int'(n % HISTORY);
       real age = time_ps - far_launch[index];
-      if (age > span) break;
+      if (age > pulse_span_ps) break;
       total += far_bit[index] * pulse_at(age);
     end
     return total;
@@ -247,18 +260,11 @@ module rx_model (
 
   // the far-end bit whose main cursor this instant samples
   function automatic real far_end_truth(real time_ps);
-    real best = 1e9;
-    real bit_value = 0.0;
-    for (longint n = launch_count - 1; n >= 0 && n > launch_count - HISTORY; n--) begin
-      int index = int'(n % HISTORY);
-      real distance = time_ps - far_launch[index] - cursor_ps;
-      if (distance < 0.0) distance = -distance;
-      if (distance < best) begin
-        best = distance;
-        bit_value = far_bit[index];
-      end
-    end
-    return bit_value;
+    longint newest = launch_count - 1;
+    real period = bit_period_ps();
+    longint back = longint'((far_launch[int'(newest % HISTORY)] - (time_ps - cursor_ps)) / period);
+    if (back < 0 || back >= HISTORY - 1 || newest - back < 0) return 0.0;
+    return far_bit[int'((newest - back) % HISTORY)];
   endfunction
 
   function automatic real past_decision(longint back);
