@@ -49,22 +49,23 @@ THRESHOLD_CTLE = 4
 RAMP_PS = 1000.0
 DLEV_SETTINGS = [0, 1, 2, 4, 8, 16, 32, 63]
 DLEV_DWELL_PS = 100.0
-PULSE_MAX_STEP_PS = 20.0
+PULSE_MAX_STEP_PS = 10.0
 
 CLOCK_SETTLE_PS = 1200.0
 TAP_SETTINGS = [(0, 0), (24, 12), (48, 24)]
 TAP_WINDOW_PS = 1600.0
 TAP_PATTERN = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 1, 0, 0, 1, 0, 1]
 TRIM_CODES = 16
-TRIM_DWELL_PS = CLOCK_PS
+TRIM_DWELL_PS = 2 * CLOCK_PS
 # summing-node crossings of the ladder, from cka's rising crossing
 LADDER_FIRST_PS = -5.0
-LADDER_STEP_PS = 1.5
+LADDER_STEP_PS = 2.5
 LADDER_COUNT = 24
 # data path and clock path delays from the bench sources, as measured at tt; the ladder is placed with them
-DATA_DELAY_GUESS_PS = 62.0
-CLOCK_DELAY_GUESS_PS = 95.0
+DATA_DELAY_GUESS_PS = 50.0
+CLOCK_DELAY_GUESS_PS = 29.0
 CLOCK_PHASE_DEG = 0.0
+CLOCK_MAX_STEP_PS = 4.0
 
 ERROR_PATTERN = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                            r"Timestep too small|no such command|Unable to open|Undefined parameter|"
@@ -131,8 +132,8 @@ def far_end_lines(points):
             f"vsrcn srcn datacm pwl({pwl_text(points, -1.0)})"]
 
 
-def summers(clock_a, clock_b):
-    """ctle to both halves with their error latch and dummy, and the lane's wire loads."""
+def summers(clock_a, clock_b, error_latch="err_latch"):
+    """ctle to both halves with the error latch (or its input-stage copy) and the dummy, and the lane's wire loads."""
     tap1 = " ".join(f"tap1_{bit}" for bit in reversed(range(6)))
     tap2 = " ".join(f"tap2_{bit}" for bit in reversed(range(5)))
     dlev = " ".join(f"dlev{bit}" for bit in reversed(range(6)))
@@ -144,10 +145,9 @@ def summers(clock_a, clock_b):
         f"xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n {clock_b} qb_p qb_n sum_bp sum_bn {tap1} {tap2} ib_dfeb vcc vdd 0 dfe_half",
         "cw_qa_p qa_p 0 30f", "cw_qa_n qa_n 0 30f", "cw_qb_p qb_p 0 30f", "cw_qb_n qb_n 0 30f",
         "cw_sum_ap sum_ap 0 20f", "cw_sum_an sum_an 0 20f", "cw_sum_bp sum_bp 0 20f", "cw_sum_bn sum_bn 0 20f",
-        f"xerr sum_ap sum_an {clock_a} err_p err_n {dlev} ib_erra vcc vdd 0 err_latch",
-        f"xerrdummy sum_bp sum_bn {clock_b} errdummy_p errdummy_n {dlev} ib_errb vcc vdd 0 err_latch",
-        "cw_err_p err_p 0 20f", "cw_err_n err_n 0 20f", "cw_errdummy_p errdummy_p 0 20f",
-        "cw_errdummy_n errdummy_n 0 20f", ""]
+        (f"xerr sum_ap sum_an {clock_a} err_p err_n {dlev} ib_erra vcc vdd 0 err_latch" if error_latch == "err_latch"
+         else f"xerr sum_ap sum_an {clock_a} {dlev} ib_erra vcc vdd 0 err_latch_load"),
+        f"xerrdummy sum_bp sum_bn {clock_b} {dlev} ib_errb vcc vdd 0 err_latch_load", ""]
 
 
 def control(stop_ps, max_step_ps, saves, lets, vectors, data_name):
@@ -315,7 +315,7 @@ def clock_schedule():
         period += tap_periods
     ladder_start = period
     trims = [(ladder_start + code * int(TRIM_DWELL_PS / CLOCK_PS), code) for code in range(TRIM_CODES)]
-    stop_period = ladder_start + LADDER_COUNT
+    stop_period = max(ladder_start + LADDER_COUNT, trims[-1][0] + int(TRIM_DWELL_PS / CLOCK_PS))
     return taps, tap_periods, ladder_start, trims, stop_period
 
 
@@ -345,12 +345,12 @@ def clock_deck(header, netlist):
     tap_schedule1.append((clock_source_zero_ps(ladder_start) - 100.0, 0))
     tap_schedule2 = [(0.0, 0)] + [(clock_source_zero_ps(p) - 100.0, t2) for p, _, t2 in taps[1:]]
     tap_schedule2.append((clock_source_zero_ps(ladder_start) - 100.0, 0))
-    trim_schedule = [(0.0, 8)] + [(clock_source_zero_ps(p) + 100.0, code) for p, code in trims]
+    trim_schedule = [(0.0, 8)] + [(clock_source_zero_ps(p) - 50.0, code) for p, code in trims]
 
     lines = ["* khuskewrx block simulation: clocks, sampling instant, trim and tap weights",
              f".include {header}", f".include {netlist}", f".include {FAR_END}", ""]
     lines += supplies_and_bias()
-    lines += far_end_lines(data_pwl(edges, 1 if TAP_PATTERN[0] == 0 else -1))
+    lines += far_end_lines(data_pwl(edges, 0))
     lines += ["xfar srcp srcn padp padn 0 far_end", "xterm padp padn vcc 0 rx_term", ""]
     lines += ["* 5 GHz clock, 50 ohm a side, AC-coupled", f"vclockcm clockcm 0 {{vcc-{CLOCK_CM_BELOW_VCC:g}}}"]
     for side, phase in (("p", CLOCK_PHASE_DEG), ("n", CLOCK_PHASE_DEG + 180.0)):
@@ -361,19 +361,19 @@ def clock_deck(header, netlist):
               "cw_ckinp ckinp 0 20f", "cw_ckinn ckinn 0 20f", "cw_cke_p cke_p 0 10f", "cw_cke_n cke_n 0 10f",
               "cw_cko_p cko_p 0 10f", "cw_cko_n cko_n 0 10f", "cw_cka_p cka_p 0 60f", "cw_cka_n cka_n 0 60f",
               "cw_ckb_p ckb_p 0 60f", "cw_ckb_n ckb_n 0 60f", ""]
-    lines += ["* dividers on both clocks, held in reset",
-              "vrst rst_n 0 0",
-              "xdiv cka_p cka_n rst_n c2i_p c2i_n c2q_p c2q_n c4i_p c4i_n c4q_p c4q_n ib_diva vcc vdd 0 cml_div",
-              "xdivdummy ckb_p ckb_n rst_n dd2ip dd2in dd2qp dd2qn dd4ip dd4in dd4qp dd4qn ib_divb vcc vdd 0 cml_div",
-              ""]
+    # The divider on cka is its clock input stage too, the copy that loads ckb in the lane, because
+    # the 60 transistors behind it load cka no further and would double the run time.
+    lines += ["* divider clock inputs",
+              "xdiv cka_p cka_n ib_diva vcc vdd 0 cml_div_load",
+              "xdivdummy ckb_p ckb_n ib_divb vcc vdd 0 cml_div_load", ""]
     lines += ["* codes", "vswap swap 0 0"] + static_codes("ctle", 3, THRESHOLD_CTLE)
     lines += code_pwl("tap1_", 6, tap_schedule1) + code_pwl("tap2_", 5, tap_schedule2)
     lines += static_codes("dlev", 6, 32) + code_pwl("trim", 4, trim_schedule) + [""]
-    lines += summers("cka_p cka_n", "ckb_p ckb_n")
+    lines += summers("cka_p cka_n", "ckb_p ckb_n", "err_latch_load")
     saves = ["sum_ap", "sum_an", "cka_p", "cka_n", "ckb_p", "ckb_n", "qa_p", "qa_n", "qb_p", "qb_n"]
     lets = ["sum_a = v(sum_ap) - v(sum_an)", "cka = v(cka_p) - v(cka_n)", "ckb = v(ckb_p) - v(ckb_n)",
             "qa = v(qa_p) - v(qa_n)", "qb = v(qb_p) - v(qb_n)"]
-    lines += control(stop, 2, saves, lets, ["sum_a", "cka", "ckb", "qa", "qb"], "clock.data")
+    lines += control(stop, CLOCK_MAX_STEP_PS, saves, lets, ["sum_a", "cka", "ckb", "qa", "qb"], "clock.data")
     timing = {"taps": taps, "tap_periods": tap_periods, "ladder_start": ladder_start, "trims": trims,
               "stop": stop}
     return "\n".join(lines) + "\n", timing
@@ -434,15 +434,22 @@ def sampling_instant(columns, timing):
 
 
 def clock_figures(columns, timing):
+    """Trim table from the last period of each code, rising and falling crossings averaged, the
+    delay of cka's rising crossing after the sine's, and cka's slope there in mV/ps."""
     time = columns["time"]
-    cka_edges = crossings(time, columns["cka"], True)
-    ckb_edges = crossings(time, columns["ckb"], True)
+    edges = {(name, rising): crossings(time, columns[name], rising)
+             for name in ("cka", "ckb") for rising in (True, False)}
     trim = []
     for period, code in timing["trims"]:
         last = period + int(TRIM_DWELL_PS / CLOCK_PS) - 1
-        cka = nearest_after(cka_edges, clock_source_zero_ps(last) + CLOCK_DELAY_GUESS_PS - CLOCK_PS / 2)
-        ckb = nearest_after(ckb_edges, cka + 10.0)
-        trim.append(ckb - cka - UI_PS)
+        delays = []
+        for rising in (True, False):
+            start = clock_source_zero_ps(last) + CLOCK_DELAY_GUESS_PS - CLOCK_PS / 2 - (0.0 if rising else UI_PS)
+            cka = nearest_after(edges[("cka", rising)], start)
+            ckb = nearest_after(edges[("ckb", rising)], cka + 10.0)
+            delays.append(ckb - cka - UI_PS)
+        trim.append(np.mean(delays))
+    cka_edges = edges[("cka", True)]
     reference = clock_source_zero_ps(timing["ladder_start"])
     cka = nearest_after(cka_edges, reference + CLOCK_DELAY_GUESS_PS - CLOCK_PS / 2)
     slope = np.gradient(columns["cka"], time)
@@ -484,18 +491,17 @@ def tap_weights(columns, timing, instant_ps):
         if np.linalg.matrix_rank(design) < design.shape[1]:
             raise BlockError("the tap pattern does not separate the four decisions")
         solution = np.linalg.lstsq(design, difference, rcond=None)[0]
-        weights[setting] = solution[:4]
+        weights[setting] = dict(zip(("tap1_mv", "tap2_mv", "tap1_previous_mv", "tap2_previous_mv"), solution[:4]))
     return weights
 
 
 def tap_tables(weights):
     """Weights against every code, linear between the measured settings and through zero."""
     table = {}
-    for index, (name, size, column) in enumerate((("tap1_mv", 64, 0), ("tap1_previous_mv", 64, 2),
-                                                  ("tap2_mv", 32, 1), ("tap2_previous_mv", 32, 3))):
+    for name, size in (("tap1_mv", 64), ("tap1_previous_mv", 64), ("tap2_mv", 32), ("tap2_previous_mv", 32)):
         position = 0 if name.startswith("tap1") else 1
         codes = [0] + [setting[position] for setting in TAP_SETTINGS[1:]]
-        values = [0.0] + [weights[setting][column] for setting in TAP_SETTINGS[1:]]
+        values = [0.0] + [weights[setting][name] for setting in TAP_SETTINGS[1:]]
         slope = (values[-1] - values[-2]) / (codes[-1] - codes[-2])
         grid = np.arange(size)
         entries = np.interp(grid, codes, values)

@@ -217,7 +217,7 @@ def need(figures, names, what):
     return [figures[name] for name in names]
 
 
-def train(tables, settings, folder, name="train"):
+def train_run(tables, settings, folder, name="train"):
     params = Path(folder) / f"{name}.params"
     write_params(params, tables, settings)
     trace = Path(folder) / f"{name}_trace.csv"
@@ -248,31 +248,39 @@ def corner_tables(header, netlist, folder):
 
 def trained_codes(tables, folder):
     """Training with the logic; when the code found wants another instant, once more there."""
-    result = train(tables, SETTINGS, folder)
+    result = train_run(tables, SETTINGS, folder)
     codes = {name: int(result[name]) for name in ("ctle", "tap1", "tap2", "dlev", "trim")}
     cursor = best_cursor(tables, codes["ctle"])
     if abs(cursor - tables["cursor_ps"]) > 10.0:
         tables["cursor_ps"] = cursor
-        result = train(tables, SETTINGS, folder, "train_again")
+        result = train_run(tables, SETTINGS, folder, "train_again")
         codes = {name: int(result[name]) for name in ("ctle", "tap1", "tap2", "dlev", "trim")}
     return codes, result
 
 
-def lane_codes(header, netlist, folder, corner, bits, data_start_ps=200.0):
-    """Codes the logic finds on the model at this corner, with the lane's clock phase and eye.
+def train(header, netlist, folder, corner=None, bits=None, data_start_ps=200.0):
+    """Codes the logic finds on the model at this corner, with the lane's clock phase and the model's eye.
 
-    Returns the codes, the bench clock phase in degrees, half A's effective sampling instant after
-    cka's rising crossing in ps, and the model's eye height at half A's summing node over the
-    lane's own bits (mV).
+    Returns ctle, tap1, tap2, dlev and trim, the bench clock phase in degrees for far-end bits
+    launched from data_start_ps, half A's effective sampling instant after cka's rising crossing
+    (sampling_delay_ps), and the model's eye height at half A's summing node over the given bits
+    (model_eye_mv, over two PRBS7 periods when no bits are given).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     check_binary()
     tables, figures = corner_tables(Path(header), Path(netlist), folder)
-    codes, _ = trained_codes(tables, folder)
-    eye = eye_height_mv(tables, codes, list(bits), tables["cursor_ps"])
-    return {"codes": codes, "clock_phase_deg": clock_phase_deg(figures, tables["cursor_ps"], data_start_ps),
-            "sample_ps": figures["sample_ps"], "model_eye_mv": eye, "corner": corner}
+    codes, result = trained_codes(tables, folder)
+    eye_bits = list(bits) if bits is not None else prbs7(2 * 127 + 40)
+    found = dict(codes)
+    found.update({
+        "clock_phase_deg": clock_phase_deg(figures, tables["cursor_ps"], data_start_ps),
+        "sampling_delay_ps": figures["sample_ps"],
+        "model_eye_mv": eye_height_mv(tables, codes, eye_bits, tables["cursor_ps"]),
+        "settle_us": result["settle_us"],
+        "corner": corner or os.environ.get("SIGNOFF_CORNER", ""),
+    })
+    return found
 
 
 def prbs7(count, seed=0x7F):

@@ -102,3 +102,100 @@ def test_garbled_or_missing_data_fails(tmp_path):
         blocksim.read_columns(CASES / "blocksim_garbled.data", ["sum_a", "pre"])
     with pytest.raises(blocksim.BlockError):
         blocksim.read_columns(tmp_path / "missing.data", ["sum_a", "pre"])
+
+
+def clock_columns(rising_ps=12.0, falling_ps=6.0, trim_of=lambda code: 0.45 * (code - 8)):
+    """Ladder and trim part of the clock deck with known instants and trim delays."""
+    taps, tap_periods, ladder_start, trims, stop_period = blocksim.clock_schedule()
+    time = np.arange(0.0, blocksim.clock_source_zero_ps(stop_period + 1), 0.25)
+    cka_rise = np.array([blocksim.clock_source_zero_ps(p) + blocksim.CLOCK_DELAY_GUESS_PS
+                         for p in range(stop_period + 1)])
+    phase = 2 * np.pi * (time - cka_rise[0]) / blocksim.CLOCK_PS
+    cka = 0.3 * np.sin(phase)
+    trim_at = np.zeros_like(time)
+    for period, code in trims:
+        trim_at[time >= blocksim.clock_source_zero_ps(period) - 50.0] = trim_of(code)
+    ckb = 0.3 * np.sin(phase - 2 * np.pi * (blocksim.UI_PS + trim_at) / blocksim.CLOCK_PS)
+
+    summing = np.full_like(time, -0.2)
+    qa = np.full_like(time, -0.25)
+    level = -1.0
+    for k, offset in enumerate(blocksim.ladder_offsets()):
+        edge = cka_rise[ladder_start + k] + offset
+        new = -level
+        summing = np.where(time >= edge - 100.0, 0.2 * np.tanh((time - edge) / 8.0) * new, summing) \
+            if k == 0 else np.where(time >= edge - 100.0, 0.2 * np.tanh((time - edge) / 8.0) * new, summing)
+        instant = rising_ps if new > 0 else falling_ps
+        decided = new if offset < instant else level
+        start = cka_rise[ladder_start + k] + 40.0
+        qa = np.where(time >= start, 0.25 * decided, qa)
+        level = new
+    columns = {"time": time, "cka": cka, "ckb": ckb, "sum_a": summing, "qa": qa, "qb": np.zeros_like(time)}
+    timing = {"taps": taps, "tap_periods": tap_periods, "ladder_start": ladder_start, "trims": trims}
+    return columns, timing
+
+
+def test_sampling_instant_of_each_edge_and_their_order():
+    for rising, falling in ((12.0, 6.0), (6.0, 12.0)):
+        columns, timing = clock_columns(rising, falling)
+        found = blocksim.sampling_instant(columns, timing)
+        assert found[True] == pytest.approx(rising, abs=2.5)
+        assert found[False] == pytest.approx(falling, abs=2.5)
+        assert (found[True] > found[False]) == (rising > falling)
+
+
+def test_sampling_instant_outside_the_ladder_fails():
+    columns, timing = clock_columns(80.0, 80.0)
+    with pytest.raises(blocksim.BlockError, match="bracket"):
+        blocksim.sampling_instant(columns, timing)
+
+
+def test_trim_table_and_clock_delay():
+    def trim_of(code):
+        return 0.45 * (code - 8) + 0.1 * np.sin(code)
+
+    columns, timing = clock_columns(trim_of=trim_of)
+    trim, delay, slope = blocksim.clock_figures(columns, timing)
+    assert trim == pytest.approx([trim_of(code) for code in range(16)], abs=0.02)
+    assert delay == pytest.approx(blocksim.CLOCK_DELAY_GUESS_PS, abs=0.02)
+    assert slope == pytest.approx(0.3e3 * 2 * np.pi / blocksim.CLOCK_PS, rel=0.01)
+
+
+def tap_columns(weights):
+    """Tap part of the clock deck: the summing node at half A's instants from known weights."""
+    taps, tap_periods, ladder_start, trims, stop_period = blocksim.clock_schedule()
+    time = np.arange(0.0, blocksim.clock_source_zero_ps(ladder_start), 1.0)
+    summing = np.zeros_like(time)
+    qa = np.zeros_like(time)
+    qb = np.zeros_like(time)
+    pattern = [1.0 if bit else -1.0 for bit in blocksim.TAP_PATTERN]
+    cka_rise = lambda p: blocksim.clock_source_zero_ps(p) + blocksim.CLOCK_DELAY_GUESS_PS  # noqa: E731
+    cka = 0.3 * np.sin(2 * np.pi * (time - cka_rise(0)) / blocksim.CLOCK_PS)
+    for period, tap1, tap2 in taps:
+        w1, w1p, w2, w2p = weights[(tap1, tap2)]
+        for k in range(tap_periods):
+            bit = lambda i: pattern[i % len(pattern)]  # noqa: E731
+            a = 2 * k + 2
+            edge = cka_rise(period + k)
+            value = 150.0 * bit(a) + 20.0 * bit(a - 1) + 8.0 * bit(a + 1)
+            value -= w1 * bit(a - 1) + w1p * bit(a - 3) + w2 * bit(a - 2) + w2p * bit(a - 4)
+            summing[(time >= edge - 60.0) & (time < edge + 140.0)] = value / 1e3
+            qa[(time >= edge + 40.0) & (time < edge + 240.0)] = 0.25 * bit(a)
+            qb[(time >= edge - 60.0) & (time < edge + 140.0)] = 0.25 * bit(a - 1)
+    columns = {"time": time, "cka": cka, "sum_a": summing, "qa": qa, "qb": qb}
+    return columns, {"taps": taps, "tap_periods": tap_periods}
+
+
+def test_tap_weights_from_the_differences():
+    weights = {(0, 0): (0.0, 0.0, 0.0, 0.0), (24, 12): (28.0, 1.4, 13.0, 0.5), (48, 24): (56.0, 2.8, 26.0, 1.0)}
+    columns, timing = tap_columns(weights)
+    found = blocksim.tap_weights(columns, timing, 1.5)
+    for setting in ((24, 12), (48, 24)):
+        expected = dict(zip(("tap1_mv", "tap1_previous_mv", "tap2_mv", "tap2_previous_mv"), weights[setting]))
+        for name, value in expected.items():
+            assert found[setting][name] == pytest.approx(value, abs=0.01)
+    tables = blocksim.tap_tables(found)
+    assert tables["tap1_mv"][48] == pytest.approx(56.0, abs=0.01)
+    assert tables["tap1_mv"][63] == pytest.approx(56.0 * 63 / 48, abs=0.05)
+    assert tables["tap2_previous_mv"][12] == pytest.approx(0.5, abs=0.01)
+    assert tables["tap2_mv"][31] == pytest.approx(26.0 * 31 / 24, abs=0.05)
