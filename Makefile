@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 
-.PHONY: test unit signoff lane lane-swapped blocks corners model logic synth clean
+.PHONY: test unit signoff lane lane-swapped blocks corners model logic synth training-trace clean
 
 test: unit signoff
 
@@ -47,6 +47,14 @@ build/model/Vtb_top: tb/tb_top.sv $(RTL) $(MODEL_SOURCES)
 
 logic: model
 	signoff sim signoff/lane.toml logic --corner tt
+
+# codes during the model bench's training at tt, for doc/model.md
+TRAINING_TRACE := build/signoff/lane.sim.model/spec/model/tt/train_trace.csv
+
+training-trace: model
+	signoff sim signoff/lane.toml model --corner tt
+	$(PYTHON) bench/plot_training.py $(TRAINING_TRACE) doc/plots/training_trace.png \
+	  --title "codes during training, model bench at tt (model on block simulations of the schematic)"
 
 synth:
 	mkdir -p build/synth

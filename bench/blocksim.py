@@ -47,8 +47,10 @@ TAIL_PASSES = 10
 CHANNEL_DELAY_PS = 700.0
 THRESHOLD_CTLE = 4
 RAMP_PS = 1000.0
-DLEV_SETTINGS = [0, 1, 2, 4, 8, 16, 32, 63]
-DLEV_DWELL_PS = 100.0
+# The DAC's large switches settle in about 300 ps, so each setting is held 400 ps.
+DLEV_SETTINGS = [0, 21, 42, 63]
+DLEV_DWELL_PS = 400.0
+DLEV_SETTLED_MV = 2.0
 PULSE_MAX_STEP_PS = 10.0
 
 CLOCK_SETTLE_PS = 1200.0
@@ -183,8 +185,8 @@ def pulse_schedule():
     ramp_launch = last + PULSE_END_PS - CHANNEL_DELAY_PS + 100.0
     codes.append((ramp_launch, THRESHOLD_CTLE))
     points += [(ramp_launch, level * DATA_SWING_V), (ramp_launch + RAMP_PS, -level * DATA_SWING_V)]
-    ramp = (ramp_launch + CHANNEL_DELAY_PS + 200.0, ramp_launch + RAMP_PS + CHANNEL_DELAY_PS)
-    dlev_start = ramp[1] + 100.0
+    dlev_start = ramp_launch + RAMP_PS + CHANNEL_DELAY_PS + 300.0
+    ramp = (ramp_launch + CHANNEL_DELAY_PS + 200.0, dlev_start)
     dlev = [(0.0, 0)] + [(dlev_start + k * DLEV_DWELL_PS, code) for k, code in enumerate(DLEV_SETTINGS)]
     dlev_reads = [dlev_start + (k + 1) * DLEV_DWELL_PS - 5.0 for k in range(len(DLEV_SETTINGS))]
     stop = dlev_start + len(DLEV_SETTINGS) * DLEV_DWELL_PS
@@ -259,43 +261,41 @@ def pulse_responses(columns, steps):
 def threshold_table(columns, timing):
     """Summing-node level at which the error latch flips, for every dlev code, in mV.
 
-    The preamplifier's transfer comes from the slow ramp at code 0, and each binary setting's
-    threshold current from the drop it causes while the input is held. The latch flips where the
-    preamplifier output crosses zero, and the DAC's units add.
+    The preamplifier's transfer comes from the slow ramp at code 0, and the threshold current of
+    each dlev setting from the drop it causes while the input is held. The latch flips where the
+    preamplifier output crosses zero, and the codes between the settings are linear.
     """
     time, summing, pre = columns["time"], columns["sum_a"] * 1e3, columns["pre"] * 1e3
     start, stop = timing["ramp"]
-    rising = (time >= start) & (time <= stop)
-    if np.count_nonzero(rising) < 10:
+    ramp = (time >= start) & (time <= stop)
+    if np.count_nonzero(ramp) < 10:
         raise BlockError("too few points on the threshold ramp")
-    order = np.argsort(summing[rising])
-    ramp_sum, ramp_pre = summing[rising][order], pre[rising][order]
-    if np.any(np.diff(ramp_pre) < -1.0) or ramp_pre[0] > 0.0:
-        raise BlockError("the error latch preamplifier is not monotonic on the ramp, or the ramp starts above its zero")
-    slope = np.polyfit(ramp_sum[-20:], ramp_pre[-20:], 1)[0]
+    order = np.argsort(summing[ramp])
+    ramp_sum, ramp_pre = summing[ramp][order], pre[ramp][order]
+    if np.any(np.diff(ramp_pre) < -1.0) or ramp_pre[0] > 0.0 or ramp_pre[-1] < 0.0:
+        raise BlockError("the error latch preamplifier is not monotonic on the ramp, or the ramp misses its zero")
+    top = ramp_sum > ramp_sum[-1] - 40.0
+    slope = np.polyfit(ramp_sum[top], ramp_pre[top], 1)[0]
+
+    def transfer(level):
+        if level <= ramp_sum[-1]:
+            return float(np.interp(level, ramp_sum, ramp_pre))
+        return float(ramp_pre[-1] + (level - ramp_sum[-1]) * slope)
 
     def level_at(value):
         if value <= ramp_pre[-1]:
             return float(np.interp(value, ramp_pre, ramp_sum))
         return float(ramp_sum[-1] + (value - ramp_pre[-1]) / slope)
 
-    drops = {}
-    for code, read in zip(DLEV_SETTINGS, timing["dlev_reads"]):
-        held_sum = np.interp(read, time, summing)
-        held_pre = np.interp(read, time, pre)
-        transfer = np.interp(held_sum, ramp_sum, ramp_pre)
-        drops[code] = transfer - held_pre
-    units = [drops[1 << bit] - drops[0] for bit in range(6)]
     thresholds = []
-    for code in range(DLEV_CODES):
-        drop = drops[0] + sum(units[bit] for bit in range(6) if code >> bit & 1)
+    for code, read in zip(DLEV_SETTINGS, timing["dlev_reads"]):
+        held_pre = np.interp(read, time, pre)
+        earlier = np.interp(read - 150.0, time, pre) - transfer(np.interp(read - 150.0, time, summing))
+        drop = transfer(np.interp(read, time, summing)) - held_pre
+        if abs(drop + earlier) > DLEV_SETTLED_MV:
+            raise BlockError(f"the threshold at dlev code {code} has not settled ({-earlier:.1f} to {drop:.1f} mV)")
         thresholds.append(level_at(drop))
-    thresholds = np.array(thresholds)
-    superposed = thresholds[63]
-    measured = level_at(drops[63])
-    if abs(superposed - measured) > 0.05 * abs(measured) + 1.0:
-        raise BlockError(f"the dlev units do not add: {superposed:.1f} mV against {measured:.1f} mV at code 63")
-    return thresholds
+    return np.interp(np.arange(DLEV_CODES), DLEV_SETTINGS, thresholds)
 
 
 # clocks, sampling instant, trim and taps

@@ -58,16 +58,18 @@ def test_pulse_deck_that_stops_early_fails():
         blocksim.pulse_responses(short, timing["steps"])
 
 
-def threshold_waveform(unit_mv=1.7, offset_mv=3.0, gain=0.9, bend=0.0):
+def threshold_waveform(unit_mv=1.7, offset_mv=3.0, gain=0.9, settle_ps=0.0):
     timing = blocksim.pulse_schedule()
     time = np.arange(0.0, timing["stop"] + 10.0, 1.0)
     start, stop = timing["ramp"]
-    summing = np.interp(time, [start, stop], [-150.0, 150.0])
+    summing = np.interp(time, [start, stop], [-150.0, 120.0])
     code = np.zeros_like(time)
     for switch, value in timing["dlev"]:
-        code[time >= switch] = value
-    drop = unit_mv * code + bend * code ** 2
-    pre = gain * summing + offset_mv - drop
+        if settle_ps:
+            code = np.where(time >= switch, code + (value - code) * (1 - np.exp(-(time - switch) / settle_ps)), code)
+        else:
+            code[time >= switch] = value
+    pre = gain * summing + offset_mv - unit_mv * code
     return timing, {"time": time, "sum_a": summing / 1e3, "pre": pre / 1e3}
 
 
@@ -81,12 +83,12 @@ def test_threshold_table_of_a_linear_dac():
 def test_threshold_table_follows_the_gain():
     timing, columns = threshold_waveform(gain=0.45)
     table = blocksim.threshold_table(columns, timing)
-    assert table[40] == pytest.approx((1.7 * 40 - 3.0) / 0.45, abs=0.1)
+    assert table[42] == pytest.approx((1.7 * 42 - 3.0) / 0.45, abs=0.1)
 
 
-def test_threshold_units_that_do_not_add_fail():
-    timing, columns = threshold_waveform(bend=0.03)
-    with pytest.raises(blocksim.BlockError, match="do not add"):
+def test_threshold_that_has_not_settled_fails():
+    timing, columns = threshold_waveform(settle_ps=200.0)
+    with pytest.raises(blocksim.BlockError, match="not settled"):
         blocksim.threshold_table(columns, timing)
 
 
