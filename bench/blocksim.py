@@ -47,9 +47,13 @@ TAIL_PASSES = 10
 CHANNEL_DELAY_PS = 700.0
 THRESHOLD_CTLE = 4
 RAMP_PS = 1000.0
-# The DAC's large switches settle in about 300 ps, so each setting is held 400 ps.
-DLEV_SETTINGS = [0, 21, 42, 63]
-DLEV_DWELL_PS = 400.0
+# The DAC leaves code 0 early and then only turns bits on, because from code 0, or with a bit
+# turning off, it takes more than 300 ps to settle, while a bit turning on takes about 100 ps.
+# Code 0 is read in the operating point, before the first step arrives.
+DLEV_SETTINGS = [16, 48, 63]
+DLEV_DWELL_PS = 300.0
+DLEV_ZERO_READ_PS = 600.0
+DLEV_FIRST_PS = 1000.0
 DLEV_SETTLED_MV = 2.0
 PULSE_MAX_STEP_PS = 10.0
 
@@ -187,8 +191,9 @@ def pulse_schedule():
     points += [(ramp_launch, level * DATA_SWING_V), (ramp_launch + RAMP_PS, -level * DATA_SWING_V)]
     dlev_start = ramp_launch + RAMP_PS + CHANNEL_DELAY_PS + 300.0
     ramp = (ramp_launch + CHANNEL_DELAY_PS + 200.0, dlev_start)
-    dlev = [(0.0, 0)] + [(dlev_start + k * DLEV_DWELL_PS, code) for k, code in enumerate(DLEV_SETTINGS)]
-    dlev_reads = [dlev_start + (k + 1) * DLEV_DWELL_PS - 5.0 for k in range(len(DLEV_SETTINGS))]
+    dlev = [(0.0, 0), (DLEV_FIRST_PS, DLEV_SETTINGS[0])]
+    dlev += [(dlev_start + k * DLEV_DWELL_PS, code) for k, code in enumerate(DLEV_SETTINGS) if k]
+    dlev_reads = [dlev_start + k * DLEV_DWELL_PS - 5.0 for k in range(1, len(DLEV_SETTINGS) + 1)]
     stop = dlev_start + len(DLEV_SETTINGS) * DLEV_DWELL_PS
     return {"points": points, "ramp": ramp, "rising": level < 0, "dlev": dlev, "dlev_reads": dlev_reads,
             "codes": codes, "steps": steps, "stop": stop}
@@ -261,9 +266,10 @@ def pulse_responses(columns, steps):
 def threshold_table(columns, timing):
     """Summing-node level at which the error latch flips, for every dlev code, in mV.
 
-    The preamplifier's transfer comes from the slow ramp at code 0, and the threshold current of
-    each dlev setting from the drop it causes while the input is held. The latch flips where the
-    preamplifier output crosses zero, and the codes between the settings are linear.
+    The ramp runs at the first setting, so the preamplifier output crosses zero at that setting's
+    threshold. Every other setting's threshold current is the drop it causes against the ramp's
+    transfer at a held level (code 0's in the operating point), and the latch flips where the
+    preamplifier output crosses zero. The codes between the settings are linear.
     """
     time, summing, pre = columns["time"], columns["sum_a"] * 1e3, columns["pre"] * 1e3
     start, stop = timing["ramp"]
@@ -283,19 +289,24 @@ def threshold_table(columns, timing):
         return float(ramp_pre[-1] + (level - ramp_sum[-1]) * slope)
 
     def level_at(value):
+        if value < ramp_pre[0]:
+            raise BlockError(f"a threshold lies below the ramp ({value:.1f} mV against {ramp_pre[0]:.1f} mV)")
         if value <= ramp_pre[-1]:
             return float(np.interp(value, ramp_pre, ramp_sum))
         return float(ramp_sum[-1] + (value - ramp_pre[-1]) / slope)
 
-    thresholds = []
+    def drop_at(read):
+        return transfer(np.interp(read, time, summing)) - np.interp(read, time, pre)
+
+    codes = [0]
+    thresholds = [level_at(drop_at(DLEV_ZERO_READ_PS))]
     for code, read in zip(DLEV_SETTINGS, timing["dlev_reads"]):
-        held_pre = np.interp(read, time, pre)
-        earlier = np.interp(read - 150.0, time, pre) - transfer(np.interp(read - 150.0, time, summing))
-        drop = transfer(np.interp(read, time, summing)) - held_pre
-        if abs(drop + earlier) > DLEV_SETTLED_MV:
-            raise BlockError(f"the threshold at dlev code {code} has not settled ({-earlier:.1f} to {drop:.1f} mV)")
+        drop, earlier = drop_at(read), drop_at(read - 150.0)
+        if abs(drop - earlier) > DLEV_SETTLED_MV:
+            raise BlockError(f"the threshold at dlev code {code} has not settled ({earlier:.1f} to {drop:.1f} mV)")
+        codes.append(code)
         thresholds.append(level_at(drop))
-    return np.interp(np.arange(DLEV_CODES), DLEV_SETTINGS, thresholds)
+    return np.interp(np.arange(DLEV_CODES), codes, thresholds)
 
 
 # clocks, sampling instant, trim and taps

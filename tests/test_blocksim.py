@@ -63,6 +63,7 @@ def threshold_waveform(unit_mv=1.7, offset_mv=3.0, gain=0.9, settle_ps=0.0):
     time = np.arange(0.0, timing["stop"] + 10.0, 1.0)
     start, stop = timing["ramp"]
     summing = np.interp(time, [start, stop], [-150.0, 120.0])
+    summing[time < start - 2000.0] = 4.0
     code = np.zeros_like(time)
     for switch, value in timing["dlev"]:
         if settle_ps:
@@ -77,13 +78,16 @@ def test_threshold_table_of_a_linear_dac():
     timing, columns = threshold_waveform()
     table = blocksim.threshold_table(columns, timing)
     codes = np.arange(64)
-    assert table == pytest.approx((1.7 * codes - 3.0) / 0.9, abs=0.05)
+    expected = (1.7 * codes - 3.0) / 0.9
+    assert table[[0, 16, 48, 63]] == pytest.approx(expected[[0, 16, 48, 63]], abs=0.05)
+    assert table == pytest.approx(expected, abs=0.05)
 
 
 def test_threshold_table_follows_the_gain():
     timing, columns = threshold_waveform(gain=0.45)
     table = blocksim.threshold_table(columns, timing)
-    assert table[42] == pytest.approx((1.7 * 42 - 3.0) / 0.45, abs=0.1)
+    assert table[48] == pytest.approx((1.7 * 48 - 3.0) / 0.45, abs=0.1)
+    assert table[0] == pytest.approx(-3.0 / 0.45, abs=0.1)
 
 
 def test_threshold_that_has_not_settled_fails():

@@ -64,3 +64,15 @@ Each entry is a design failure met while building the lane, with its cause and t
 
 - **A failing verdict passed CI.** `make signoff` piped `signoff run` through `tee`, so the pipeline returned tee's status and a SIGNOFF FAIL left `.ci/run` at exit 0. The Makefile now runs its recipes in bash with `pipefail`.
 - **Repeated subcircuits stopped the SOA script.** signoff lists `cml_latch` beside its parents, so the cells file defines it three times. ngspice keeps the first and ignores the rest. The script now does the same when the repeats are identical, and fails when they differ.
+
+## Model
+
+- **First pulse deck cost 316 CPU seconds at tt.** Each CTLE code waited out the channel's 750 ps delay and a 2 ns tail in its own window. The steps are now launched 1 ns apart, so each one travels down the channel while the last code is still on the summing node, and the earlier steps are taken out of every window by superposition. Each code is seen to an age of 1.5 ns and shares the last code's slow tail beyond.
+- **Tails of -30 mV on every pulse.** The first way of taking out the earlier steps fitted a straight line to the 150 ps before each step and extended it over the window, which missed the channel's slow tail by up to 30 mV by the end of a 3 ns window. Superposition with the measured steps, repeated until the shared tail stops changing, leaves under 0.3 mV on a synthetic case of the same shape.
+- **Summing node offset by 150 mV in the clock deck.** The data PWL started at a full level, so the coupling capacitors of the far-end driver took that level as their charge, and every later bit swung about it. The source now starts at its middle level, as the lane's does.
+- **First clock deck cost 263 CPU seconds at tt.** Two whole `cml_div` and a whole error latch and its dummy hung on the clocks and summing nodes. The deck now uses the input-stage copies `cml_div_load` and `err_latch_load` on both clocks, which load them the same way, and costs about 70 CPU seconds.
+- **Timestep too small at 178 ps in `xdfea.xqmain_p`.** With a 20 ps maximum step the pulse deck stopped before any data arrived. It runs through at 10 ps.
+- **Trim table scattered by 0.5 ps.** One clock period a code, read on the rising crossing only, gave steps between -1 and +1.1 ps. Each code now holds two periods and the table averages the rising and falling crossings of the second.
+- **Threshold DAC not settled.** Going from dlev 21 to 42 turns three bits off and three on, and the threshold was still moving by 15 mV after 300 ps. The settings now only turn bits on (0, 16, 48, 63), and each reading is checked against the one 150 ps earlier.
+- **Model twice as slow as needed.** The pulse of the present CTLE code was read from a queue inside an array of queues on every one of 30 terms a UI, and the sampled bit was found by a search of the history. The present pulse is now copied into a plain array when the code changes, and the sampled bit comes from the bit period, which halved the CPU time of a training run.
+- **Verilator 5.046 stops with an internal error** on a whole-queue copy out of a string-keyed table of queues. The params reader copies value by value.
