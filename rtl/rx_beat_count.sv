@@ -19,7 +19,10 @@ module rx_beat_count #(
   output logic        done,          // one cycle, ok low on a time-out
   output logic        ok,
   output logic [17:0] count_a,
-  output logic [17:0] count_b
+  output logic [17:0] count_b,
+  output logic [7:0]  changes,       // hysteresis changes since start, saturating
+  output logic [7:0]  rejected_length,
+  output logic [7:0]  rejected_pattern
 );
   // per-word counts
   logic        previous, previous_even;
@@ -57,13 +60,14 @@ module rx_beat_count #(
   logic [9:0]  beat_words, beat_bad_words;
   logic [13:0] beat_a, beat_b;
   logic [2:0]  beats;
-  logic        beat_ok;
+  logic        beat_ok, length_ok, pattern_ok;
 
   assign to_a        = word_a >= word_b + 6'd16;
   assign to_b        = word_b >= word_a + 6'd16;
   assign closes_beat = state_known && in_a && to_b;
-  assign beat_ok     = beat_words >= 10'(BEAT_MIN_WORDS) && beat_words <= 10'(BEAT_MAX_WORDS)
-                       && {beat_bad_words, 3'b000} <= 13'(beat_words);
+  assign length_ok   = beat_words >= 10'(BEAT_MIN_WORDS) && beat_words <= 10'(BEAT_MAX_WORDS);
+  assign pattern_ok  = {beat_bad_words, 3'b000} <= 13'(beat_words);
+  assign beat_ok     = length_ok && pattern_ok;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -80,6 +84,9 @@ module rx_beat_count #(
       beats          <= '0;
       count_a        <= '0;
       count_b        <= '0;
+      changes        <= '0;
+      rejected_length  <= '0;
+      rejected_pattern <= '0;
       done           <= 1'b0;
       ok             <= 1'b0;
     end else begin
@@ -96,12 +103,17 @@ module rx_beat_count #(
         beats       <= '0;
         count_a     <= '0;
         count_b     <= '0;
+        changes     <= '0;
+        rejected_length  <= '0;
+        rejected_pattern <= '0;
         ok          <= 1'b0;
       end else if (phase != IDLE && data_valid) begin
         words <= words + 1'b1;
         if (to_a || to_b) begin
           in_a        <= to_a;
           state_known <= 1'b1;
+          if (state_known && in_a != to_a && changes != '1)
+            changes <= changes + 1'b1;
         end
 
         // the word that closes a beat opens the next one
@@ -116,6 +128,11 @@ module rx_beat_count #(
           beat_a         <= beat_a + 14'(word_a);
           beat_b         <= beat_b + 14'(word_b);
         end
+
+        if (phase == COUNT && closes_beat && !length_ok && rejected_length != '1)
+          rejected_length <= rejected_length + 1'b1;
+        if (phase == COUNT && closes_beat && length_ok && !pattern_ok && rejected_pattern != '1)
+          rejected_pattern <= rejected_pattern + 1'b1;
 
         if (phase == SEEK && closes_beat) begin
           phase <= COUNT;

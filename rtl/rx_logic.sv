@@ -55,12 +55,14 @@ module rx_logic (
   logic        measure_start, measure_done, measure_ok;
   logic [17:0] count_a, count_b;
   logic        swap_state;
+  logic [7:0]  beat_changes, rejected_length, rejected_pattern;
 
   rx_beat_count windows (
     .clk(clk_ref), .rst_n(rst_ref_n), .start(measure_start), .swap(swap_state),
     .data(data), .data_valid(data_valid),
     .done(measure_done), .ok(measure_ok),
-    .count_a(count_a), .count_b(count_b)
+    .count_a(count_a), .count_b(count_b),
+    .changes(beat_changes), .rejected_length(rejected_length), .rejected_pattern(rejected_pattern)
   );
 
   // sequencer
@@ -123,6 +125,7 @@ module rx_logic (
     .status(status), .codes(codes),
     .first_direct(first_direct), .first_swapped(first_swapped), .first_estimate(first_estimate),
     .last_direct(last_direct), .last_swapped(last_swapped), .last_estimate(last_estimate),
-    .prbs_errors(prbs_errors), .prbs_bits(prbs_bits)
+    .prbs_errors(prbs_errors), .prbs_bits(prbs_bits),
+    .beat_log({8'b0, beat_changes, rejected_pattern, rejected_length})
   );
 endmodule

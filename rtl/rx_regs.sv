@@ -27,7 +27,8 @@ module rx_regs (
   input  logic [15:0] last_swapped,
   input  logic [15:0] last_estimate,
   input  logic [31:0] prbs_errors,
-  input  logic [31:0] prbs_bits
+  input  logic [31:0] prbs_bits,
+  input  logic [31:0] beat_log
 );
   localparam logic [7:0] STATUS        = 8'h00;
   localparam logic [7:0] CONTROL       = 8'h04;
@@ -42,6 +43,7 @@ module rx_regs (
   localparam logic [7:0] LAST_AVERAGE  = 8'h28;
   localparam logic [7:0] PRBS_ERRORS   = 8'h2C;
   localparam logic [7:0] PRBS_BITS     = 8'h30;
+  localparam logic [7:0] BEAT_LOG      = 8'h34;
 
   // codes are packed alike in CODES and FORCE_VALUE
   localparam logic [31:0] VALUE_MASK = 32'h3F1F_3FF7;
@@ -69,6 +71,7 @@ module rx_regs (
       LAST_AVERAGE:  prdata = {{16{last_estimate[15]}}, last_estimate};
       PRBS_ERRORS:   prdata = prbs_errors;
       PRBS_BITS:     prdata = prbs_bits;
+      BEAT_LOG:      prdata = beat_log;
       default:       mapped = 1'b0;
     endcase
   end

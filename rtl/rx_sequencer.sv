@@ -356,7 +356,10 @@ module rx_sequencer #(
             swap_next         <= 1'b0;
             timer             <= '0;
             state             <= S_HOLD;
-            after_hold        <= new_code == trim ? AFTER_FAILED : AFTER_MEASURE;
+            if (new_code == trim)
+              after_hold <= AFTER_FAILED;
+            else
+              after_hold <= AFTER_MEASURE;
           end
         end
 

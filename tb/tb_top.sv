@@ -52,6 +52,7 @@ module tb_top;
   localparam logic [7:0] LAST_AVERAGE  = 8'h28;
   localparam logic [7:0] PRBS_ERRORS   = 8'h2C;
   localparam logic [7:0] PRBS_BITS     = 8'h30;
+  localparam logic [7:0] BEAT_LOG      = 8'h34;
 
   localparam int STATE_WAIT_PRBS = 7;
   localparam int STATE_RUN       = 9;
@@ -143,6 +144,7 @@ module tb_top;
 
   // case settings
   string case_name = "train";
+  string display_name;
   string trace_file;
   int    run_us = 800;
   int    release_delay_us = 2;
@@ -210,6 +212,7 @@ module tb_top;
   task automatic train(input bit must_run);
     bit finished;
     wait_calibration(finished);
+    if (check_estimate || check_phases) print_estimates();
     apb_read(STATUS, status);
     if (status[8]) begin
       // S2: the codes must not move while the far end still sends 1100
@@ -222,6 +225,9 @@ module tb_top;
       apb_read(STATUS, status);
       if (status[4:0] != STATE_WAIT_PRBS && reason == "")
         reason = $sformatf("state %0d while waiting for PRBS7", status[4:0]);
+      // The far end changes pattern on a whole microsecond of simulation time, where a far end that ran
+      // 1100 at a whole multiple of 100 ppm is back at the phase it started with.
+      #(1000000 - $time % 1000000);
       pattern = 2'd0;
       run_until(int'(since_reset_us()) + release_delay_us);
       apb_write(CONTROL, 32'h1);
@@ -265,14 +271,16 @@ module tb_top;
       reason = $sformatf("%0d clk312 edges while the dividers were held", clock_edges_while_held);
     if (unready_resets != 0 && reason == "")
       reason = $sformatf("%0d divider resets with the word side out of reset", unready_resets);
-    if (reason == "") $display("case %s = pass", case_name);
-    else              $display("case %s = fail: %s", case_name, reason);
+    if (reason == "") $display("case %s = pass", display_name);
+    else              $display("case %s = fail: %s", display_name, reason);
   endtask
 
   initial begin
     bit finished;
     reason = "";
     void'($value$plusargs("case=%s", case_name));
+    display_name = case_name;
+    void'($value$plusargs("name=%s", display_name));
     void'($value$plusargs("run_us=%d", run_us));
     void'($value$plusargs("release_delay_us=%d", release_delay_us));
     void'($value$plusargs("wait_before_us=%d", wait_before_us));
@@ -349,6 +357,10 @@ module tb_top;
         apb_read(STATUS, status);
         $display("trim = %0d", trim);
         $display("status = %h", status);
+        apb_read(BEAT_LOG, value);
+        $display("rejected_length = %0d", value[7:0]);
+        $display("rejected_pattern = %0d", value[15:8]);
+        $display("window_changes = %0d", value[23:16]);
         if (status[8])
           reason = $sformatf("calibration reported success at trim %0d", trim);
         else if (status[20:16] == 0)
