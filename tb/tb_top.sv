@@ -46,6 +46,9 @@ module tb_top;
   // register map of rx_logic
   localparam logic [7:0] STATUS        = 8'h00;
   localparam logic [7:0] CONTROL       = 8'h04;
+  localparam logic [7:0] CODES         = 8'h08;
+  localparam logic [7:0] FORCE_ENABLE  = 8'h0C;
+  localparam logic [7:0] FORCE_VALUE   = 8'h10;
   localparam logic [7:0] FIRST_DIRECT  = 8'h14;
   localparam logic [7:0] FIRST_SWAPPED = 8'h18;
   localparam logic [7:0] FIRST_AVERAGE = 8'h1C;
@@ -80,6 +83,19 @@ module tb_top;
     value = prdata;
     @(negedge clk_ref);
     psel = 1'b0; penable = 1'b0;
+  endtask
+
+  task automatic apb_access(input logic write, input logic [7:0] address, input logic [31:0] value,
+                            output logic [31:0] read_value, output logic error);
+    @(negedge clk_ref);
+    psel = 1'b1; penable = 1'b0; pwrite = write; paddr = address; pwdata = value;
+    @(negedge clk_ref);
+    penable = 1'b1;
+    #1;
+    error = pslverr;
+    read_value = prdata;
+    @(negedge clk_ref);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
   endtask
 
   function automatic real since_reset_us();
@@ -264,6 +280,8 @@ module tb_top;
       reason = "run too short to show settling";
     if (cal_done_us > 100.0 && reason == "")
       reason = $sformatf("calibration took %0.1f us", cal_done_us);
+    if (status[21] && reason == "")
+      reason = "the word FIFO overflowed";
   endtask
 
   task automatic report_case();
@@ -365,6 +383,34 @@ module tb_top;
           reason = $sformatf("calibration reported success at trim %0d", trim);
         else if (status[20:16] == 0)
           reason = "no failure reported";
+        report_case();
+      end
+
+      // logic bench: read and force of every code, refused accesses
+      "registers": begin
+        logic [31:0] forced, read_back;
+        logic        error;
+        pattern = 2'd1;
+        reset_and_start();
+        run_until(5);
+        forced = {2'b0, 6'd45, 3'b0, 5'd19, 2'b0, 6'd37, 4'd11, 1'b0, 3'd6};
+        apb_write(FORCE_VALUE, forced);
+        apb_write(FORCE_ENABLE, 32'h1F);
+        apb_read(CODES, read_back);
+        if (read_back[29:0] != forced[29:0])
+          reason = $sformatf("codes read %h with %h forced", read_back, forced);
+        else if (ctle != 3'd6 || trim != 4'd11 || tap1 != 6'd37 || tap2 != 5'd19 || dlev != 6'd45)
+          reason = "forced codes did not reach the outputs";
+        apb_write(FORCE_ENABLE, 32'h0);
+        apb_read(CODES, read_back);
+        if (reason == "" && (read_back[2:0] != 3'd4 || read_back[13:8] != 6'd0 || read_back[29:24] != 6'd32))
+          reason = $sformatf("codes read %h after the force was released", read_back);
+        apb_access(1'b1, STATUS, 32'hFFFF_FFFF, read_back, error);
+        if (reason == "" && !error) reason = "a write to the status register was accepted";
+        apb_access(1'b0, 8'hFC, 32'h0, read_back, error);
+        if (reason == "" && !error) reason = "a read of an unmapped address was accepted";
+        apb_access(1'b0, CONTROL, 32'h0, read_back, error);
+        if (reason == "" && error) reason = "a read of the control register was refused";
         report_case();
       end
 
