@@ -1,0 +1,209 @@
+# Receiver logic
+
+`rx_logic` takes the 32-bit words that the CMOS 1:4 delivers at 312.5 MHz and hands them on as 64-bit words at 156.25 MHz. It also brings the slice up: it resets the dividers, trims the skew between the two half-rate latches, waits until software says the far end sends PRBS7, adapts the CTLE, both DFE taps and the error threshold, and then keeps adapting while the PRBS7 checker counts errors. Every code can be read and forced over APB.
+
+The word clock `clk312` comes out of `cml_div` and `cmos_div4`, so it stops whenever the logic holds the dividers in reset. We therefore run almost everything on `clk_ref`, the free-running 156.25 MHz clock from the SoC that also clocks the APB. Only the 2:1 word step and the write side of its FIFO run on `clk312`. The two domains meet at that FIFO and its synchronisers and nowhere else.
+
+| File | Contents |
+|---|---|
+| rtl/rx_logic.sv | top level, code forcing, status word |
+| rtl/rx_word_fifo.sv | 2:1 word step, dual-clock FIFO with gray pointers |
+| rtl/rx_sequencer.sv | start-up sequencer and the trim loop |
+| rtl/rx_beat_count.sv | window counters and beat detection |
+| rtl/rx_divide.sv | sequential divider for the estimates and trim moves |
+| rtl/rx_lms.sv | sign-sign LMS |
+| rtl/rx_prbs_check.sv | self-synchronising PRBS7 checker |
+| rtl/rx_regs.sv | APB registers |
+| rtl/rx_sync.sv, rtl/rx_reset_sync.sv | synchronisers |
+
+## Ports
+
+| Port | Width | Direction | Meaning |
+|---|---|---|---|
+| clk_ref | 1 | in | 156.25 MHz, free-running, also the APB clock |
+| rst_n | 1 | in | asynchronous assertion, released on `clk_ref` inside |
+| clk312 | 1 | in | word clock, stops while `div_rst_n` is low |
+| word | 32 | in | launched on the falling edge of `clk312`, captured on its rising edge; `word[0]` is the earliest bit |
+| err | 4 | in | `err[k]` is the error-latch sample taken with `word[8k+1]` |
+| ctle, tap1, tap2, dlev, trim | 3, 6, 5, 6, 4 | out | codes |
+| swap | 1 | out | clock swap, changed only while `div_rst_n` is low |
+| div_rst_n | 1 | out | divider reset, low holds `cml_div` and `cmos_div4` |
+| data | 64 | out | two words in time order on `clk_ref`, `data[0]` the earliest bit |
+| data_valid | 1 | out | `data` holds a new word this cycle |
+| psel, penable, pwrite, paddr, pwdata | 1, 1, 1, 8, 32 | in | APB |
+| prdata, pready, pslverr | 32, 1, 1 | out | APB, no wait states |
+
+## Word path
+
+On `clk312` the logic pairs two words with their error bits into one 72-bit entry and writes it to an eight-entry FIFO. The read side takes one entry per `clk_ref` cycle while the FIFO is not empty. Both clocks come from the same reference, so the FIFO sits at a steady fill and `data_valid` is high on every cycle once the words flow. A full FIFO drops the entry and sets a sticky overflow bit in the status register.
+
+Holding the dividers is the hazard here (review case S1). `div_rst_n` is asserted from `clk_ref`, so it can cut a `clk312` pulse short, and a runt pulse would reach some flip-flops and not others. The sequencer therefore first drops `word_run`, which resets the whole write side and the FIFO pointers asynchronously. Only two `clk_ref` cycles later does it assert `div_rst_n`, and the swap and trim change two cycles after that. When the dividers are released, the write side leaves reset through a reset synchroniser on `clk312`, so it starts only once `clk312` runs again. No count lives on `clk312`: the window counters, LMS integrators and the PRBS7 checker all work on the 64-bit words on `clk_ref`, so nothing needs to be carried across a divider hold.
+
+## Sequencer
+
+| Code | State | What happens | Leaves for |
+|---|---|---|---|
+| 0 | RESET | LMS and trim loop to their reset values | HOLD |
+| 1 | HOLD | word side in reset, dividers held for 32 cycles, swap and trim applied | RESTART |
+| 2 | RESTART | dividers released, 16 words discarded | MEASURE, WAIT_PRBS or FAIL_CONVERGE |
+| 3 | MEASURE | window counters run over four accepted beats | ESTIMATE |
+| 4 | ESTIMATE | one division for the estimate, then the trim loop decides | HOLD or STEP |
+| 5, 6 | STEP, MOVE | step measured on the last move, then estimate / step | HOLD |
+| 7 | WAIT_PRBS | calibration done, LMS held until the PRBS7 bit is set | ADAPT |
+| 8 | ADAPT | LMS runs | RUN |
+| 9 | RUN | LMS keeps running, checker counts from zero | |
+| 16 to 20 | FAIL_CLOCK, FAIL_MEASURE, FAIL_CONVERGE, FAIL_WAIT, FAIL_ADAPT | stays there until restart or reset, LMS stopped | |
+
+Each failure state has its own status bit, and none of them is ever reported as done. The limits are counted in `clk_ref` cycles or in 64-bit words:
+
+| Failure | Condition |
+|---|---|
+| FAIL_CLOCK | fewer than 16 words within 1024 cycles (6.6 us) of a divider release |
+| FAIL_MEASURE | four accepted beats not found within 4096 words (26.2 us) |
+| FAIL_CONVERGE | no stop after six iterations, or a move that the trim range cannot make; the best code seen is kept |
+| FAIL_WAIT | PRBS7 bit not set within 200 us of calibration done |
+| FAIL_ADAPT | not 20 us of adaptation with 1024 clean words in a row (65,536 bits) within 300 us |
+
+The wait state exists because LMS on 1100 has no unique solution (d(n-2) = -d(n)), so the taps would wander if adaptation started before the far end changed pattern (review case S2). Software sets the PRBS7 bit once the far end has switched.
+
+## Skew calibration
+
+The far end sends 1100 at +200 ppm and both taps stay at zero. Every 200 ps clock period then holds exactly one data edge, and the edge drifts through the period once a microsecond. For each period we take the XOR of the phase 0 sample and the following phase 180 sample (window A) and of the phase 180 sample and the next phase 0 sample (window B). If the phase 180 clock is late by s, window A is 100 ps + s long and catches that much more of the drifting edge, so over whole beats
+
+    skew = (T/2) (NA - NB) / (NA + NB),   T = 200 ps
+
+With the swap off the phase 0 samples are the odd bits of the word (half A), and with it on they are the even bits (half B). We never exchange lanes. The window A and B counts simply change places while the swap is on (review case R1), so both estimates are labelled by clock phase. Everything that belongs to one half, such as a latch's aperture, enters the two estimates with opposite signs. For example, a clock-path skew c = +1.5 ps with half B 2.0 ps faster than half A reads -0.5 ps direct and +3.5 ps swapped, and the average returns c.
+
+A 64-bit word holds 32 periods. Each word gives a count for A and one for B, and a hysteresis state moves to A when A leads by 16 or more and to B when B leads by 16 or more. A change from A to B closes a beat. A beat is accepted only if it is 104 to 313 words long (100 to 300 ppm) and if in at most one word in eight the phase 0 samples repeat more than four times, as they never do under 1100 away from the edge (review case R4). Counts are summed over four accepted beats, because a count over a broken beat would be off by up to T/8. At 0 ppm with the edge parked near a sampling instant, jitter flips the state at random and gives beats of the wrong length. A silent far end or PRBS7 gives no state change at all. All of these end in FAIL_MEASURE.
+
+The estimate is kept in signed LSB of (T/2)/4096, about 0.024 ps. Each iteration measures with the swap off, holds the dividers to set the swap, measures again, and averages. The trim loop then:
+
+1. stops at the present code when the average is at most 16 LSB (below 0.4 ps),
+2. stops when the code moved by one and the average changed sign, and keeps the better of the two codes,
+3. fails after the sixth iteration,
+4. otherwise moves the trim by the average divided by the step measured on the last move, rounded, by at least one code.
+
+The first move uses the nominal 0.5 ps step. A measured step of the wrong sign or below 8 LSB is taken as 8 LSB, and one above 64 LSB as 64 LSB. A higher code delays the odd clock more, so a positive estimate moves the code down. The real step changes by nearly a factor of two between ss_hot and ff_cold (review case R8). With 0.7 ps steps and a raw skew of +2.45 ps, for example, the first move of five codes overshoots to -1.05 ps, the measured step of 0.7 ps then gives a move of two codes back, and the loop stops at +0.35 ps on code 5.
+
+## Adaptation
+
+The error latch compares half A's summing node with `dlev`, and `err[k]` belongs to data bit 8k+1. Only samples whose data bit is 1 are used, and each votes e = +1 if the node was above `dlev` and -1 otherwise. Data bits count as +1 and -1.
+
+| Code | Vote | Integrator limit | Reset code |
+|---|---|---|---|
+| dlev | e | 128 | 32 |
+| tap1 | e d(n-1) | 256 | 0 |
+| tap2 | e d(n-2) | 256 | 0 |
+| ctle | e d(n-3) | 2048 | 4 |
+
+The votes of a word (up to eight) are added to each integrator on every `clk_ref` cycle. When an integrator reaches its limit, the code steps by one towards the sign and the integrator restarts from zero. Codes saturate at their ends. A higher tap code subtracts more of its decision from the summing node, and a higher CTLE code peaks more. Sign-sign LMS dithers for ever, so a code counts as settled once it stays within one code of its final value for the rest of a run at least 200 us longer (review case R11).
+
+## PRBS7 checker
+
+Each bit is compared with the XOR of the bits six and seven before it (x^7 + x^6 + 1). The checker needs no alignment and locks as soon as seven correct bits have passed, but one wrong bit counts three times. The first word after every divider release only fills the history. The counts saturate at 2^32 - 1 and are cleared on entry to ADAPT and to RUN, so in RUN they hold the errors and bits since training ended.
+
+## Registers
+
+All registers are 32 bits wide at word addresses. A write to a read-only register or any access outside the map is refused with `pslverr`.
+
+| Address | Name | Access | Contents |
+|---|---|---|---|
+| 0x00 | STATUS | read | sequencer state, calibration done, failures, iterations |
+| 0x04 | CONTROL | read, write | bit 0: far end sends PRBS7; bit 1: restart (write 1, reads 0) |
+| 0x08 | CODES | read | the codes at the outputs, with `swap` and `div_rst_n` |
+| 0x0C | FORCE_ENABLE | read, write | bit 0 ctle, 1 trim, 2 tap1, 3 tap2, 4 dlev |
+| 0x10 | FORCE_VALUE | read, write | forced codes, packed as in CODES |
+| 0x14 | FIRST_DIRECT | read | first estimate with the swap off, signed LSB of 100 ps / 4096 |
+| 0x18 | FIRST_SWAPPED | read | first estimate with the swap on |
+| 0x1C | FIRST_AVERAGE | read | average of the two, at the reset trim code |
+| 0x20, 0x24, 0x28 | LAST_DIRECT, LAST_SWAPPED, LAST_AVERAGE | read | the same for the last iteration |
+| 0x2C | PRBS_ERRORS | read | checker mismatches |
+| 0x30 | PRBS_BITS | read | bits checked |
+| 0x34 | BEAT_LOG | read | last measurement: beats refused for length (7:0), for pattern (15:8), window changes (23:16) |
+
+| STATUS bits | Meaning |
+|---|---|
+| 4:0 | sequencer state, codes as in the sequencer table |
+| 8 | calibration done |
+| 16 | FAIL_CLOCK |
+| 17 | FAIL_MEASURE |
+| 18 | FAIL_CONVERGE |
+| 19 | FAIL_WAIT |
+| 20 | FAIL_ADAPT |
+| 21 | word FIFO overflowed |
+| 26:24 | trim loop iterations |
+
+| CODES and FORCE_VALUE bits | Code |
+|---|---|
+| 2:0 | ctle |
+| 7:4 | trim |
+| 13:8 | tap1 |
+| 20:16 | tap2 |
+| 29:24 | dlev |
+| 30, 31 | swap, div_rst_n (CODES only) |
+
+A forced code goes to the output at once and the logic behind it keeps running. Forcing `trim` during calibration makes the loop measure at the forced code.
+
+## Testbench
+
+`tb/tb_top.sv` holds `rx_logic`, the real-number model `rx_model`, the 6.4 ns `clk_ref`, reset and an APB driver. `make model` builds it with Verilator into `build/model/Vtb_top`, and a case runs as `build/model/Vtb_top +params=FILE +case=NAME`. The harness reads the logic only through its ports and APB. It also counts `clk312` edges while the dividers are held, counts `clk312` high pulses shorter than 1.4 ns, and checks at every fall of `div_rst_n` that the word side is already in reset. Any of these turns a case into a failure.
+
+| Plusarg | Default | Use |
+|---|---|---|
+| +params=FILE | | model parameters |
+| +case=NAME | train | case to run |
+| +name=NAME | the case | name on the verdict line |
+| +run_us=N | 800 | end of a training run, from reset |
+| +trace=FILE | | CSV of every code, one row a microsecond |
+| +wait_before_us=N | 0 | time in WAIT_PRBS with 1100 still on, before the pattern changes |
+| +release_delay_us=N | 2 | time from the pattern change to the PRBS7 bit |
+| +ref_phase_ps=N | 0 | delay of `clk_ref` against the model's clocks |
+| +expect_ps, +expect_direct_ps, +expect_swapped_ps, +tolerance_ps | 0.3 ps tolerance | estimates the case must return |
+| +code_min, +code_max | 0, 15 | trim codes a calibration may end on |
+
+The harness changes the far end's pattern on a whole microsecond of simulation time. A far end that ran 1100 at a whole multiple of 100 ppm is then back at the phase it started with, which is the phase the model's parameters choose for PRBS7.
+
+`train` and `calibrate` are the cases the model, lane and skew benches call. `train` prints the final codes, `settle_us` (the first microsecond from which every code stays within one code of its final value, or the whole run when less than 200 us of run follows it), `cal_done`, `failed`, `prbs_errors` and `prbs_bits`. `calibrate` prints the first estimates labelled by clock phase, the final trim code, `cal_done` and `failed`.
+
+## Logic bench
+
+The bench `logic` (`python3 tb/run_cases.py`, or `make logic`) runs every case below on its own parameter set, written by `tb/cases.py` into `tests/cases/logic_*.params`, then the reset test in Icarus. It prints `failed_cases`, `cases_run` and `reset_unknown_outputs`, lists each case with its verdict and reason, and exits non-zero when a case cannot run or the harness binary is missing or older than its sources. The model's pulse responses there are synthetic: a 70 ps pole plus a 250 ps tail that the CTLE takes away near code 5, a main cursor of 117 mV at code 4, 0.5 ps of random jitter and 2 mV of noise.
+
+| Case | Review case | Settings | Passes when |
+|---|---|---|---|
+| train_run | R3, R11 | 1.2 ps clock skew, 0.5 ps trim steps | reset to RUN with zero PRBS7 errors, settled within 500 us and 200 us before the end of an 800 us run, calibration within 100 us, no `clk312` edge while held |
+| skew_c_pos_d_neg | R1 | c = +1.5 ps, d = -2.0 ps | estimates return c + d, c - d and c within 0.3 ps, trim ends on code 5 |
+| skew_c_neg_d_pos | R1 | c = -1.8 ps, d = +1.2 ps | the same, trim on code 11 or 12 |
+| parked_first_phase, parked_second_phase | R4 | 0 ppm, sampling instants on the edge, 1 ps jitter | calibration fails, no success reported |
+| silent_far_end | R4 | no far end, noise only | the same |
+| prbs_in_place_of_1100 | R4 | PRBS7 during calibration | the same |
+| trim_0p7_skew_2p45, trim_0p7_skew_3p2 | R8 | 0.7 ps steps | trim on codes 4 to 5, and 3 to 4 |
+| trim_0p36_skew_2p45, trim_0p36_skew_3p2 | R8 | 0.36 ps steps | trim on codes 1 to 2, and 0 |
+| trim_0p8_skew_midway, trim_0p8_skew_midway_far | R8 | 0.8 ps steps, skew midway between codes 7 and 8, or 4 and 5 | trim on one of the two codes |
+| truncated_pulse | S1 | `clk_ref` delayed by 1.7 ns | at least one cut `clk312` pulse, then as train_run over 350 us |
+| late_pattern | S2 | 40 us of 1100 in WAIT_PRBS | no code moves and the state stays WAIT_PRBS until the bit is set, then as train_run |
+| registers | | | every code forced and read back, refused accesses |
+| offset_a_plus, offset_a_minus, offset_b_plus, offset_b_minus | | 15 mV offset on one latch | estimate within 0.3 ps of c, then as train_run over 350 us |
+| seeds | | raw skews drawn from seeds 1 and 2 | each calibration returns its seed's raw skew within 0.3 ps, the difference within 0.15 ps |
+
+The Icarus test (`tb/tb_reset.sv`) holds reset for ten cycles, releases it and checks every output for unknown bits on each of the next 400 `clk_ref` cycles, while the sequencer holds and releases the dividers.
+
+`tests/faults/logic_windows_fixed.patch` leaves the window counters in place with the swap on, as exchanging lanes would. The logic bench must then fail, and it does so in the R1, offset and seed cases.
+
+## Results
+
+From one run of the logic bench (`signoff sim signoff/lane.toml logic`, no corner, model on the parameter sets above): 21 cases run, none failed, no output unknown after reset, 108 CPU seconds.
+
+| Figure | Value | Case |
+|---|---|---|
+| first estimate, c = +1.5 ps, d = -2.0 ps | -0.56 ps direct, +3.54 ps swapped, +1.49 ps average | skew_c_pos_d_neg |
+| first estimate, c = -1.8 ps, d = +1.2 ps | -0.66 ps direct, -2.93 ps swapped, -1.81 ps average | skew_c_neg_d_pos |
+| calibration done | 20.4 us after reset, and 31.5 us in the R8 cases that start 2.45 ps or more away | train_run, trim_* |
+| training | codes settled 49 us after reset, 0 errors in 7.57 million bits after training | train_run |
+| 15 mV latch offset | averages of +1.20, +1.10, +1.25 and +1.17 ps for c = +1.2 ps | offset_* |
+
+A beat boundary falls on a word boundary, so each estimate can be off by up to 32 periods in 20,000, about 0.16 ps, and the direct and swapped estimates above show it. Their average was within 0.1 ps of c in every case. A latch offset moves the direct and swapped estimates by up to 0.4 ps in opposite directions, and the swap takes it out of the average.
+
+## Synthesis
+
+`make synth` reads the RTL with `read_slang`, maps it to `sg13g2_stdcell` at the typical corner and fails on any latch, unmapped cell or net with more than one driver. The last run gave 8244 cells and 142,573 um2, of which 1408 flip-flops (48% of the area). The FIFO's 576 entry bits are the largest single part.
