@@ -59,6 +59,8 @@ module rx_beat_count #(
   logic [12:0] words;
   logic [9:0]  beat_words, beat_bad_words;
   logic [13:0] beat_a, beat_b;
+  logic [5:0]  last_b, open_a, open_last_b;
+  logic [17:0] closed_a, closed_b;
   logic [2:0]  beats;
   logic        beat_ok, length_ok, pattern_ok;
 
@@ -68,6 +70,12 @@ module rx_beat_count #(
   assign length_ok   = beat_words >= 10'(BEAT_MIN_WORDS) && beat_words <= 10'(BEAT_MAX_WORDS);
   assign pattern_ok  = {beat_bad_words, 3'b000} <= 13'(beat_words);
   assign beat_ok     = length_ok && pattern_ok;
+
+  // A beat closes at a word boundary, while the edge crossed phase 0 inside that word or the one
+  // before. We move both ends of the beat to the crossing, which leaves the A periods before it in the
+  // closing word and the B periods after it in the word before, so the count spans whole drift periods.
+  assign closed_a = 18'(beat_a) + 18'(word_a) - 18'(open_a);
+  assign closed_b = 18'(beat_b) + 18'(open_last_b) - 18'(last_b);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -81,6 +89,9 @@ module rx_beat_count #(
       beat_bad_words <= '0;
       beat_a         <= '0;
       beat_b         <= '0;
+      last_b         <= '0;
+      open_a         <= '0;
+      open_last_b    <= '0;
       beats          <= '0;
       count_a        <= '0;
       count_b        <= '0;
@@ -108,7 +119,8 @@ module rx_beat_count #(
         rejected_pattern <= '0;
         ok          <= 1'b0;
       end else if (phase != IDLE && data_valid) begin
-        words <= words + 1'b1;
+        words  <= words + 1'b1;
+        last_b <= word_b;
         if (to_a || to_b) begin
           in_a        <= to_a;
           state_known <= 1'b1;
@@ -118,6 +130,8 @@ module rx_beat_count #(
 
         // the word that closes a beat opens the next one
         if (closes_beat) begin
+          open_a         <= word_a;
+          open_last_b    <= last_b;
           beat_words     <= 10'd1;
           beat_bad_words <= 10'(repeats > 6'd4);
           beat_a         <= 14'(word_a);
@@ -137,8 +151,8 @@ module rx_beat_count #(
         if (phase == SEEK && closes_beat) begin
           phase <= COUNT;
         end else if (phase == COUNT && closes_beat && beat_ok) begin
-          count_a <= count_a + 18'(beat_a);
-          count_b <= count_b + 18'(beat_b);
+          count_a <= count_a + closed_a;
+          count_b <= count_b + closed_b;
           beats   <= beats + 1'b1;
           if (beats == 3'(BEATS - 1)) begin
             phase <= IDLE;
