@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - Exchanging the demultiplexer lanes while the clock swap is on gives b2 b1 b4 b3. The window counters then read the wrong windows, the swapped estimate is the negative of the direct one, and their average cancels the clock skew.
      - serious
      - One lane map for both swap states. The logic exchanges its window A and B counters, never its lanes, and the model fills its lanes from sampling times.
-     - Bench ``lane_swapped`` carries PRBS7 through the transistor lane with the swap on and the same lane map (row ``prbs_errors_swapped``). Logic and model cases with unequal clock-path and half-bound skew are not built yet.
+     - Bench ``lane_swapped`` carries PRBS7 through the transistor lane with the swap on and the same lane map (row ``prbs_errors_swapped``). Logic bench cases ``skew_c_pos_d_neg`` and ``skew_c_neg_d_pos`` must return c + d direct, c - d swapped and c on average, and the planted fault ``logic_windows_fixed`` fails them.
    * - R2
      - The error latch loaded only half A's summing node (2.7 to 3.5 ps), and ``cka`` alone drove the error latch and divider clocks (up to 6 ps). With 10% area mismatch per npn13G2 instance the worst of 20 seeds reaches about 1.6 ps. Both exceed 1.5 ps, and the swap averages them out of the estimate without trimming them.
      - serious
@@ -26,12 +26,12 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - Holding the dividers in reset stops ``clk312``, so a sequencer on that clock can never release the reset. Switching the swap while the dividers run leaves a runt or an extra edge.
      - serious
      - Sequencer and registers on the free-running ``clk_ref``. The swap changes only while ``cml_div`` is held, and its reset is released through two CML flip-flops on ``cka``.
-     - ``bench/tb_cml_div.sp`` releases the reset at several phases and checks the output phase. The logic case and the ten-phase bench at ss_cold and ff_cold are not built yet.
+     - ``bench/tb_cml_div.sp`` releases the reset at several phases and checks the output phase. Logic bench case ``train_run`` runs from reset to run with the model stopping ``clk312`` while the dividers are held, and fails on any ``clk312`` edge while they are held. The ten-phase bench at ss_cold and ff_cold is not built yet.
    * - R4
      - At 0 ppm with the data edge parked near a sampling instant, or with a silent far end, jitter makes short false beats with NA close to NB, and calibration reports success near the reset code.
      - serious
      - Accept a beat only if its length fits 100 to 300 ppm (104 to 313 words) and only while successive phase 0 samples differ as 1100 makes them.
-     - Logic cases (0 ppm parked, silent far end, PRBS7 in place of 1100) are not built yet.
+     - Logic bench cases ``parked_first_phase`` and ``parked_second_phase`` (0 ppm, sampling instants on the edge), ``silent_far_end`` and ``prbs_in_place_of_1100`` must end in FAIL_MEASURE with calibration never reported done.
    * - R5
      - One emitter follower leaves the converter's CMOS gates at 1.34 to 1.62 V, above ``vdd`` and the 1.32 V limit. Two VBE drops leave 0.46 V at ss_cold.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - A fixed 0.5 ps trim step limit-cycles at ss_hot (0.7 ps steps) and undershoots at ff_cold (0.36 ps steps), so calibration times out for part of the raw skews.
      - serious
      - Divide the estimate by the step measured on the last move, stop below 0.4 ps or on a sign change between neighbouring codes, allow six iterations.
-     - Logic cases with 0.7 and 0.36 ps tables are not built yet. Bench ``trim`` measures the real step at every corner.
+     - Logic bench cases ``trim_0p7_skew_2p45``, ``trim_0p7_skew_3p2``, ``trim_0p36_skew_2p45``, ``trim_0p36_skew_3p2``, ``trim_0p8_skew_midway`` and ``trim_0p8_skew_midway_far`` must end on the codes that bracket zero within six iterations and 100 us. Bench ``trim`` measures the real step at every corner.
    * - R9
      - CPU time was costed for the lane only. Bisection searches and repeated block runs reach 330 to 440 CPU minutes.
      - serious
@@ -66,17 +66,17 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - Sign-sign LMS dithers for ever, so "stays settled" has no end.
      - minor
      - Settled means within one code of the final value for the rest of a run at least 200 us longer.
-     - The model run to 1 ms is not built yet.
+     - The harness's ``train`` case reports ``settle_us`` by this rule, and gives the whole run when less than 200 us follow. Logic bench case ``train_run`` (800 us) requires it. The model run to 1 ms is not built yet.
    * - S1
      - ``div_rst_n`` is asserted from ``clk_ref``, asynchronous to ``clk312``. Asserted just after a ``clk312`` edge, it leaves a short pulse that some word-clock flip-flops see and others miss, which can corrupt the FIFO pointers and the 2:1 state.
      - serious
      - Transfer the counts, hold every word-clock register and both FIFO sides in reset before the dividers are held, and release them synchronously once ``clk312`` runs again.
-     - A truncated-pulse case in the logic bench. The logic is not built yet, so the rule stands in ``signoff/pending``.
+     - Logic bench case ``truncated_pulse`` must see at least one cut ``clk312`` pulse, and every training case checks at each fall of ``div_rst_n`` that the word side is already in reset, then trains to zero PRBS7 errors.
    * - S2
      - Adaptation starts while the far end still sends 1100. LMS on 1100 has no unique solution (d(n-2) = -d(n)), so the codes wander or the sequencer times out.
      - serious
      - A calibration-done status bit and a wait state that holds LMS until a register bit says the far end sends PRBS7.
-     - A logic case with a late pattern change. Not built yet, listed in ``signoff/pending``.
+     - Logic bench case ``late_pattern`` holds 1100 for 40 us after calibration and must see no code move and the state stay in WAIT_PRBS until the bit is set, then train to zero PRBS7 errors.
    * - S3
      - ``cmos_demux14`` launches the word on the rising edge of ``clk312`` and the logic captures on the same edge after its clock tree, so hold fails at ff_cold.
      - serious
