@@ -10,7 +10,7 @@ BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_cl
 
 .PHONY: test unit signoff lane lane-swapped blocks corners model logic synth clean
 
-test: unit signoff
+test: unit model signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

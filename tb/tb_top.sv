@@ -129,6 +129,7 @@ module tb_top;
   int  samples = 0;
   int  trace_fd = 0;
   logic [5:0] code_value [MAX_SAMPLES][5];
+  real        sample_us [MAX_SAMPLES];
 
   task automatic sample_codes();
     if (samples < MAX_SAMPLES) begin
@@ -137,6 +138,7 @@ module tb_top;
       code_value[samples][2] = 6'(tap2);
       code_value[samples][3] = dlev;
       code_value[samples][4] = 6'(trim);
+      sample_us[samples] = since_reset_us();
       samples++;
     end
     if (trace_fd != 0)
@@ -174,6 +176,7 @@ module tb_top;
   logic [31:0] status, value;
   real   cal_done_us;
   int    settle_index;
+  real   settle_time;
   string reason;
 
   task automatic reset_and_start();
@@ -256,12 +259,15 @@ module tb_top;
     $display("tap2 = %0d", tap2);
     $display("dlev = %0d", dlev);
     $display("trim = %0d", trim);
+    // The codes may have moved in to stay at any time after the last sample outside, so the settle
+    // time is the first sample inside. A settle time needs 200 us of run behind it, else the whole run
+    // is reported.
     settle_index = settled_sample();
-    // a settle time needs 200 us of run behind it, else the whole run is reported
-    if (real'(run_us) - real'(settle_index) < 200.0)
+    settle_time = settle_index < samples ? sample_us[settle_index] : real'(run_us);
+    if (real'(run_us) - settle_time < 200.0)
       $display("settle_us = %0d", run_us);
     else
-      $display("settle_us = %0d", settle_index);
+      $display("settle_us = %0.1f", settle_time);
     $display("cal_done = %0d", status[8]);
     $display("cal_done_us = %0.1f", cal_done_us);
     $display("failed = %0d", status[20:16] != 0);
@@ -274,9 +280,9 @@ module tb_top;
     if (must_run && value == 0 && reason == "") reason = "no PRBS7 bits checked";
     if (must_run && status[4:0] != STATE_RUN && reason == "")
       reason = $sformatf("state %0d, status %h", status[4:0], status);
-    if (must_run && real'(settle_index) > 500.0 && reason == "")
-      reason = $sformatf("settled at %0d us", settle_index);
-    if (must_run && real'(run_us) - real'(settle_index) < 200.0 && reason == "")
+    if (must_run && settle_time > 500.0 && reason == "")
+      reason = $sformatf("settled at %0.1f us", settle_time);
+    if (must_run && real'(run_us) - settle_time < 200.0 && reason == "")
       reason = "run too short to show settling";
     if (cal_done_us > 100.0 && reason == "")
       reason = $sformatf("calibration took %0.1f us", cal_done_us);
@@ -411,6 +417,35 @@ module tb_top;
         if (reason == "" && !error) reason = "a read of an unmapped address was accepted";
         apb_access(1'b0, CONTROL, 32'h0, read_back, error);
         if (reason == "" && error) reason = "a read of the control register was refused";
+        report_case();
+      end
+
+      // logic bench: the settle rule on traces with known answers
+      "settle_rule": begin
+        int expected [4] = '{29, 0, 61, 12};
+        for (int trace = 0; trace < 4; trace++) begin
+          samples = 100;
+          for (int k = 0; k < samples; k++) begin
+            for (int c = 0; c < 5; c++) code_value[k][c] = 6'd20;
+            case (trace)
+              // tap1 climbs to 20 and comes within one code at sample 29
+              0: code_value[k][1] = k < 30 ? 6'(k * 2 / 3) : 6'd20;
+              // dither of one code either way never leaves the band
+              1: code_value[k][3] = 6'd20 + 6'(k % 3) - 6'd1;
+              // trim jumps by two at sample 60, then back, the final value at 20
+              2: code_value[k][4] = k == 60 ? 6'd22 : 6'd20;
+              // ctle two codes low before sample 12, final code 21 with dither down to 20
+              3: code_value[k][0] = k < 12 ? 6'd19 : 6'd21 - 6'(k % 2);
+            endcase
+          end
+          // the last sample sets the final values
+          code_value[samples - 1][3] = 6'd20;
+          code_value[samples - 1][0] = trace == 3 ? 6'd21 : 6'd20;
+          if (settled_sample() != expected[trace] && reason == "")
+            reason = $sformatf("trace %0d settled at sample %0d, expected %0d", trace, settled_sample(),
+                               expected[trace]);
+        end
+        samples = 0;
         report_case();
       end
 
