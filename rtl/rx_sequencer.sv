@@ -186,10 +186,10 @@ module rx_sequencer #(
       last_swapped      <= '0;
       last_estimate     <= '0;
     end else if (restart) begin
+      // HOLD stops the dividers two cycles after the word side is in reset
       state         <= S_RESET;
       timer         <= '0;
       word_run      <= 1'b0;
-      div_rst_n     <= 1'b0;
       lms_clear     <= 1'b1;
       lms_enable    <= 1'b0;
       prbs_clear    <= 1'b1;

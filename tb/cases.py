@@ -136,6 +136,7 @@ CASES = [
     ("late_pattern", "late_pattern", {}, ["+run_us=350", "+wait_before_us=40", "+release_delay_us=5"]),
     ("registers", "registers", {}, []),
     ("settle_rule", "settle_rule", {}, []),
+    ("restart", "restart", {}, ["+run_us=300"]),
     ("offset_a_plus", "train_run", {"offset_a_mv": 15.0}, ["+run_us=350", "+expect_ps=1.2"]),
     ("offset_a_minus", "train_run", {"offset_a_mv": -15.0}, ["+run_us=350", "+expect_ps=1.2"]),
     ("offset_b_plus", "train_run", {"offset_b_mv": 15.0}, ["+run_us=350", "+expect_ps=1.2"]),

@@ -353,6 +353,35 @@ module tb_top;
         report_case();
       end
 
+      // logic bench: a restart from RUN goes through calibration and training again
+      "restart": begin
+        bit in_run = 0;
+        pattern = 2'd1;
+        reset_and_start();
+        wait_calibration(finished);
+        #(1000000 - $time % 1000000);
+        pattern = 2'd0;
+        run_until(int'(since_reset_us()) + release_delay_us);
+        apb_write(CONTROL, 32'h1);
+        while (!in_run && since_reset_us() < 300.0) begin
+          run_until(int'(since_reset_us()) + 1);
+          apb_read(STATUS, status);
+          in_run = status[4:0] == STATE_RUN;
+        end
+        if (!in_run) begin
+          reason = $sformatf("first training ended in state %0d", status[4:0]);
+        end else begin
+          // the far end goes back to 1100, and the same write clears the PRBS7 bit
+          #(1000000 - $time % 1000000);
+          pattern = 2'd1;
+          apb_write(CONTROL, 32'h2);
+          reset_release = $realtime;
+          samples = 0;
+          train(1'b1);
+        end
+        report_case();
+      end
+
       // logic bench: calibration must succeed, return c and end on an allowed code
       "calibrate_check": begin
         pattern = 2'd1;
