@@ -46,12 +46,16 @@ module tb_top;
   // register map of rx_logic
   localparam logic [7:0] STATUS        = 8'h00;
   localparam logic [7:0] CONTROL       = 8'h04;
+  localparam logic [7:0] CODES         = 8'h08;
+  localparam logic [7:0] FORCE_ENABLE  = 8'h0C;
+  localparam logic [7:0] FORCE_VALUE   = 8'h10;
   localparam logic [7:0] FIRST_DIRECT  = 8'h14;
   localparam logic [7:0] FIRST_SWAPPED = 8'h18;
   localparam logic [7:0] FIRST_AVERAGE = 8'h1C;
   localparam logic [7:0] LAST_AVERAGE  = 8'h28;
   localparam logic [7:0] PRBS_ERRORS   = 8'h2C;
   localparam logic [7:0] PRBS_BITS     = 8'h30;
+  localparam logic [7:0] BEAT_LOG      = 8'h34;
 
   localparam int STATE_WAIT_PRBS = 7;
   localparam int STATE_RUN       = 9;
@@ -79,6 +83,19 @@ module tb_top;
     value = prdata;
     @(negedge clk_ref);
     psel = 1'b0; penable = 1'b0;
+  endtask
+
+  task automatic apb_access(input logic write, input logic [7:0] address, input logic [31:0] value,
+                            output logic [31:0] read_value, output logic error);
+    @(negedge clk_ref);
+    psel = 1'b1; penable = 1'b0; pwrite = write; paddr = address; pwdata = value;
+    @(negedge clk_ref);
+    penable = 1'b1;
+    #1;
+    error = pslverr;
+    read_value = prdata;
+    @(negedge clk_ref);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
   endtask
 
   function automatic real since_reset_us();
@@ -112,6 +129,7 @@ module tb_top;
   int  samples = 0;
   int  trace_fd = 0;
   logic [5:0] code_value [MAX_SAMPLES][5];
+  real        sample_us [MAX_SAMPLES];
 
   task automatic sample_codes();
     if (samples < MAX_SAMPLES) begin
@@ -120,6 +138,7 @@ module tb_top;
       code_value[samples][2] = 6'(tap2);
       code_value[samples][3] = dlev;
       code_value[samples][4] = 6'(trim);
+      sample_us[samples] = since_reset_us();
       samples++;
     end
     if (trace_fd != 0)
@@ -143,6 +162,7 @@ module tb_top;
 
   // case settings
   string case_name = "train";
+  string display_name;
   string trace_file;
   int    run_us = 800;
   int    release_delay_us = 2;
@@ -156,6 +176,7 @@ module tb_top;
   logic [31:0] status, value;
   real   cal_done_us;
   int    settle_index;
+  real   settle_time;
   string reason;
 
   task automatic reset_and_start();
@@ -210,6 +231,7 @@ module tb_top;
   task automatic train(input bit must_run);
     bit finished;
     wait_calibration(finished);
+    if (check_estimate || check_phases) print_estimates();
     apb_read(STATUS, status);
     if (status[8]) begin
       // S2: the codes must not move while the far end still sends 1100
@@ -222,6 +244,9 @@ module tb_top;
       apb_read(STATUS, status);
       if (status[4:0] != STATE_WAIT_PRBS && reason == "")
         reason = $sformatf("state %0d while waiting for PRBS7", status[4:0]);
+      // The far end changes pattern on a whole microsecond of simulation time, where a far end that ran
+      // 1100 at a whole multiple of 100 ppm is back at the phase it started with.
+      #(1000000 - $time % 1000000);
       pattern = 2'd0;
       run_until(int'(since_reset_us()) + release_delay_us);
       apb_write(CONTROL, 32'h1);
@@ -234,12 +259,15 @@ module tb_top;
     $display("tap2 = %0d", tap2);
     $display("dlev = %0d", dlev);
     $display("trim = %0d", trim);
+    // The codes may have moved in to stay at any time after the last sample outside, so the settle
+    // time is the first sample inside. A settle time needs 200 us of run behind it, else the whole run
+    // is reported.
     settle_index = settled_sample();
-    // a settle time needs 200 us of run behind it, else the whole run is reported
-    if (real'(run_us) - real'(settle_index) < 200.0)
+    settle_time = settle_index < samples ? sample_us[settle_index] : real'(run_us);
+    if (real'(run_us) - settle_time < 200.0)
       $display("settle_us = %0d", run_us);
     else
-      $display("settle_us = %0d", settle_index);
+      $display("settle_us = %0.1f", settle_time);
     $display("cal_done = %0d", status[8]);
     $display("cal_done_us = %0.1f", cal_done_us);
     $display("failed = %0d", status[20:16] != 0);
@@ -252,12 +280,14 @@ module tb_top;
     if (must_run && value == 0 && reason == "") reason = "no PRBS7 bits checked";
     if (must_run && status[4:0] != STATE_RUN && reason == "")
       reason = $sformatf("state %0d, status %h", status[4:0], status);
-    if (must_run && real'(settle_index) > 500.0 && reason == "")
-      reason = $sformatf("settled at %0d us", settle_index);
-    if (must_run && real'(run_us) - real'(settle_index) < 200.0 && reason == "")
+    if (must_run && settle_time > 500.0 && reason == "")
+      reason = $sformatf("settled at %0.1f us", settle_time);
+    if (must_run && real'(run_us) - settle_time < 200.0 && reason == "")
       reason = "run too short to show settling";
     if (cal_done_us > 100.0 && reason == "")
       reason = $sformatf("calibration took %0.1f us", cal_done_us);
+    if (status[21] && reason == "")
+      reason = "the word FIFO overflowed";
   endtask
 
   task automatic report_case();
@@ -265,14 +295,16 @@ module tb_top;
       reason = $sformatf("%0d clk312 edges while the dividers were held", clock_edges_while_held);
     if (unready_resets != 0 && reason == "")
       reason = $sformatf("%0d divider resets with the word side out of reset", unready_resets);
-    if (reason == "") $display("case %s = pass", case_name);
-    else              $display("case %s = fail: %s", case_name, reason);
+    if (reason == "") $display("case %s = pass", display_name);
+    else              $display("case %s = fail: %s", display_name, reason);
   endtask
 
   initial begin
     bit finished;
     reason = "";
     void'($value$plusargs("case=%s", case_name));
+    display_name = case_name;
+    void'($value$plusargs("name=%s", display_name));
     void'($value$plusargs("run_us=%d", run_us));
     void'($value$plusargs("release_delay_us=%d", release_delay_us));
     void'($value$plusargs("wait_before_us=%d", wait_before_us));
@@ -321,6 +353,35 @@ module tb_top;
         report_case();
       end
 
+      // logic bench: a restart from RUN goes through calibration and training again
+      "restart": begin
+        bit in_run = 0;
+        pattern = 2'd1;
+        reset_and_start();
+        wait_calibration(finished);
+        #(1000000 - $time % 1000000);
+        pattern = 2'd0;
+        run_until(int'(since_reset_us()) + release_delay_us);
+        apb_write(CONTROL, 32'h1);
+        while (!in_run && since_reset_us() < 300.0) begin
+          run_until(int'(since_reset_us()) + 1);
+          apb_read(STATUS, status);
+          in_run = status[4:0] == STATE_RUN;
+        end
+        if (!in_run) begin
+          reason = $sformatf("first training ended in state %0d", status[4:0]);
+        end else begin
+          // the far end goes back to 1100, and the same write clears the PRBS7 bit
+          #(1000000 - $time % 1000000);
+          pattern = 2'd1;
+          apb_write(CONTROL, 32'h2);
+          reset_release = $realtime;
+          samples = 0;
+          train(1'b1);
+        end
+        report_case();
+      end
+
       // logic bench: calibration must succeed, return c and end on an allowed code
       "calibrate_check": begin
         pattern = 2'd1;
@@ -349,10 +410,71 @@ module tb_top;
         apb_read(STATUS, status);
         $display("trim = %0d", trim);
         $display("status = %h", status);
+        apb_read(BEAT_LOG, value);
+        $display("rejected_length = %0d", value[7:0]);
+        $display("rejected_pattern = %0d", value[15:8]);
+        $display("window_changes = %0d", value[23:16]);
         if (status[8])
           reason = $sformatf("calibration reported success at trim %0d", trim);
         else if (status[20:16] == 0)
           reason = "no failure reported";
+        report_case();
+      end
+
+      // logic bench: read and force of every code, refused accesses
+      "registers": begin
+        logic [31:0] forced, read_back;
+        logic        error;
+        pattern = 2'd1;
+        reset_and_start();
+        run_until(5);
+        forced = {2'b0, 6'd45, 3'b0, 5'd19, 2'b0, 6'd37, 4'd11, 1'b0, 3'd6};
+        apb_write(FORCE_VALUE, forced);
+        apb_write(FORCE_ENABLE, 32'h1F);
+        apb_read(CODES, read_back);
+        if (read_back[29:0] != forced[29:0])
+          reason = $sformatf("codes read %h with %h forced", read_back, forced);
+        else if (ctle != 3'd6 || trim != 4'd11 || tap1 != 6'd37 || tap2 != 5'd19 || dlev != 6'd45)
+          reason = "forced codes did not reach the outputs";
+        apb_write(FORCE_ENABLE, 32'h0);
+        apb_read(CODES, read_back);
+        if (reason == "" && (read_back[2:0] != 3'd4 || read_back[13:8] != 6'd0 || read_back[29:24] != 6'd32))
+          reason = $sformatf("codes read %h after the force was released", read_back);
+        apb_access(1'b1, STATUS, 32'hFFFF_FFFF, read_back, error);
+        if (reason == "" && !error) reason = "a write to the status register was accepted";
+        apb_access(1'b0, 8'hFC, 32'h0, read_back, error);
+        if (reason == "" && !error) reason = "a read of an unmapped address was accepted";
+        apb_access(1'b0, CONTROL, 32'h0, read_back, error);
+        if (reason == "" && error) reason = "a read of the control register was refused";
+        report_case();
+      end
+
+      // logic bench: the settle rule on traces with known answers
+      "settle_rule": begin
+        int expected [4] = '{29, 0, 61, 12};
+        for (int trace = 0; trace < 4; trace++) begin
+          samples = 100;
+          for (int k = 0; k < samples; k++) begin
+            for (int c = 0; c < 5; c++) code_value[k][c] = 6'd20;
+            case (trace)
+              // tap1 climbs to 20 and comes within one code at sample 29
+              0: code_value[k][1] = k < 30 ? 6'(k * 2 / 3) : 6'd20;
+              // dither of one code either way never leaves the band
+              1: code_value[k][3] = 6'd20 + 6'(k % 3) - 6'd1;
+              // trim jumps by two at sample 60, then back, the final value at 20
+              2: code_value[k][4] = k == 60 ? 6'd22 : 6'd20;
+              // ctle two codes low before sample 12, final code 21 with dither down to 20
+              3: code_value[k][0] = k < 12 ? 6'd19 : 6'd21 - 6'(k % 2);
+            endcase
+          end
+          // the last sample sets the final values
+          code_value[samples - 1][3] = 6'd20;
+          code_value[samples - 1][0] = trace == 3 ? 6'd21 : 6'd20;
+          if (settled_sample() != expected[trace] && reason == "")
+            reason = $sformatf("trace %0d settled at sample %0d, expected %0d", trace, settled_sample(),
+                               expected[trace]);
+        end
+        samples = 0;
         report_case();
       end
 
