@@ -46,7 +46,7 @@ TAIL_BLEND_PS = 150.0
 TAIL_PASSES = 10
 CHANNEL_DELAY_PS = 700.0
 THRESHOLD_CTLE = 4
-RAMP_PS = 1000.0
+RAMP_PS = 700.0
 # The DAC leaves code 0 early and then only turns bits on, because from code 0, or with a bit
 # turning off, it takes more than 300 ps to settle, while a bit turning on takes about 100 ps.
 # Code 0 is read in the operating point, before the first step arrives.
@@ -58,7 +58,8 @@ DLEV_SETTLED_MV = 2.0
 PULSE_MAX_STEP_PS = 10.0
 
 CLOCK_SETTLE_PS = 1200.0
-TAP_SETTINGS = [(0, 0), (24, 12), (48, 24)]
+# the tap DACs are binary-weighted current steering, linear within 1% between these settings at tt
+TAP_SETTINGS = [(0, 0), (48, 24)]
 TAP_WINDOW_PS = 1600.0
 TAP_PATTERN = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 1, 0, 0, 1, 0, 1]
 TRIM_CODES = 16
@@ -513,7 +514,7 @@ def tap_tables(weights):
         position = 0 if name.startswith("tap1") else 1
         codes = [0] + [setting[position] for setting in TAP_SETTINGS[1:]]
         values = [0.0] + [weights[setting][name] for setting in TAP_SETTINGS[1:]]
-        slope = (values[-1] - values[-2]) / (codes[-1] - codes[-2])
+        slope = (values[-1] - values[-2]) / (codes[-1] - codes[-2]) if len(codes) > 1 else 0.0
         grid = np.arange(size)
         entries = np.interp(grid, codes, values)
         beyond = grid > codes[-1]

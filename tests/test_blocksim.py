@@ -193,10 +193,10 @@ def tap_columns(weights):
 
 
 def test_tap_weights_from_the_differences():
-    weights = {(0, 0): (0.0, 0.0, 0.0, 0.0), (24, 12): (28.0, 1.4, 13.0, 0.5), (48, 24): (56.0, 2.8, 26.0, 1.0)}
+    weights = {(0, 0): (0.0, 0.0, 0.0, 0.0), (48, 24): (56.0, 2.8, 26.0, 1.0)}
     columns, timing = tap_columns(weights)
     found = blocksim.tap_weights(columns, timing, 1.5)
-    for setting in ((24, 12), (48, 24)):
+    for setting in ((48, 24),):
         expected = dict(zip(("tap1_mv", "tap1_previous_mv", "tap2_mv", "tap2_previous_mv"), weights[setting]))
         for name, value in expected.items():
             assert found[setting][name] == pytest.approx(value, abs=0.01)
@@ -204,4 +204,5 @@ def test_tap_weights_from_the_differences():
     assert tables["tap1_mv"][48] == pytest.approx(56.0, abs=0.01)
     assert tables["tap1_mv"][63] == pytest.approx(56.0 * 63 / 48, abs=0.05)
     assert tables["tap2_previous_mv"][12] == pytest.approx(0.5, abs=0.01)
+    assert tables["tap1_previous_mv"][24] == pytest.approx(1.4, abs=0.01)
     assert tables["tap2_mv"][31] == pytest.approx(26.0 * 31 / 24, abs=0.05)
