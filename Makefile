@@ -54,7 +54,7 @@ TRAINING_TRACE := build/signoff/lane.sim.model/spec/model/tt/train_trace.csv
 training-trace: model
 	signoff sim signoff/lane.toml model --corner tt
 	$(PYTHON) bench/plot_training.py $(TRAINING_TRACE) doc/plots/training_trace.png \
-	  --title "codes during training, model bench at tt (model on block simulations of the schematic)"
+	  --title "model bench at tt, block simulations of the schematic"
 
 synth:
 	mkdir -p build/synth
