@@ -48,10 +48,10 @@ CHANNEL_DELAY_PS = 700.0
 THRESHOLD_CTLE = 4
 RAMP_PS = 700.0
 # The DAC leaves code 0 early and then only turns bits on, because from code 0, or with a bit
-# turning off, it takes more than 300 ps to settle, while a bit turning on takes about 100 ps.
-# Code 0 is read in the operating point, before the first step arrives.
+# turning off, it takes more than 300 ps to settle. A bit turning on takes about 100 ps at tt
+# and over 300 ps at ss_hot. Code 0 is read in the operating point, before the first step arrives.
 DLEV_SETTINGS = [16, 48, 63]
-DLEV_DWELL_PS = 300.0
+DLEV_DWELL_PS = 500.0
 DLEV_ZERO_READ_PS = 600.0
 DLEV_FIRST_PS = 1000.0
 DLEV_SETTLED_MV = 2.0
@@ -326,7 +326,10 @@ def clock_schedule():
         taps.append((period, tap1, tap2))
         period += tap_periods
     ladder_start = period
-    trims = [(ladder_start + code * int(TRIM_DWELL_PS / CLOCK_PS), code) for code in range(TRIM_CODES)]
+    # Gray order, so that each change switches one DAC bit. A carry from 7 to 8 in binary order
+    # left code 8 reading 0.9 ps short after two periods.
+    order = [index ^ (index >> 1) for index in range(TRIM_CODES)]
+    trims = [(ladder_start + index * int(TRIM_DWELL_PS / CLOCK_PS), code) for index, code in enumerate(order)]
     stop_period = max(ladder_start + LADDER_COUNT, trims[-1][0] + int(TRIM_DWELL_PS / CLOCK_PS))
     return taps, tap_periods, ladder_start, trims, stop_period
 
@@ -451,7 +454,7 @@ def clock_figures(columns, timing):
     time = columns["time"]
     edges = {(name, rising): crossings(time, columns[name], rising)
              for name in ("cka", "ckb") for rising in (True, False)}
-    trim = []
+    trim = np.full(TRIM_CODES, np.nan)
     for period, code in timing["trims"]:
         last = period + int(TRIM_DWELL_PS / CLOCK_PS) - 1
         delays = []
@@ -460,13 +463,15 @@ def clock_figures(columns, timing):
             cka = nearest_after(edges[("cka", rising)], start)
             ckb = nearest_after(edges[("ckb", rising)], cka + 10.0)
             delays.append(ckb - cka - UI_PS)
-        trim.append(np.mean(delays))
+        trim[code] = np.mean(delays)
+    if np.any(np.isnan(trim)):
+        raise BlockError("the trim sweep missed a code")
     cka_edges = edges[("cka", True)]
     reference = clock_source_zero_ps(timing["ladder_start"])
     cka = nearest_after(cka_edges, reference + CLOCK_DELAY_GUESS_PS - CLOCK_PS / 2)
     slope = np.gradient(columns["cka"], time)
     edge_rate = float(np.interp(cka, time, slope)) * 1e3
-    return np.array(trim), cka - reference, edge_rate
+    return trim, cka - reference, edge_rate
 
 
 def tap_weights(columns, timing, instant_ps):
