@@ -30,6 +30,8 @@ OFFSET_MV = 15.0
 NOMINAL_CTLE = 4
 RUN_US = 800
 SEED = 1
+# the model asserts error-free PRBS7 for 10 us from here, inside the specification's 500 us
+DEADLINE_US = 490.0
 
 SETTINGS = {
     "ppm_1100": 200.0,
@@ -219,7 +221,7 @@ def need(figures, names, what):
 
 def train_run(tables, settings, folder, name="train"):
     params = Path(folder) / f"{name}.params"
-    write_params(params, tables, settings)
+    write_params(params, tables, dict(settings, training_deadline_us=DEADLINE_US))
     trace = Path(folder) / f"{name}_trace.csv"
     figures = run_model(params, "train", folder, name, [f"+run_us={RUN_US}", f"+trace={trace}"])
     need(figures, ["ctle", "tap1", "tap2", "dlev", "trim", "settle_us", "failed", "prbs_errors", "prbs_bits"], name)
