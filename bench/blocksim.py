@@ -63,7 +63,8 @@ TAP_SETTINGS = [(0, 0), (48, 24)]
 TAP_WINDOW_PS = 1600.0
 TAP_PATTERN = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 1, 0, 0, 1, 0, 1]
 TRIM_CODES = 16
-TRIM_DWELL_PS = 2 * CLOCK_PS
+TRIM_DWELL_PERIODS = 2
+TRIM_MSB_EXTRA_PERIODS = 3
 # summing-node crossings of the ladder, from cka's rising crossing
 LADDER_FIRST_PS = -5.0
 LADDER_STEP_PS = 2.5
@@ -327,10 +328,16 @@ def clock_schedule():
         period += tap_periods
     ladder_start = period
     # Gray order, so that each change switches one DAC bit. A carry from 7 to 8 in binary order
-    # left code 8 reading 0.9 ps short after two periods.
+    # left code 8 reading 0.9 ps short after two periods, and the MSB turning on alone still
+    # left code 12 a picosecond short, so that code is held longer.
     order = [index ^ (index >> 1) for index in range(TRIM_CODES)]
-    trims = [(ladder_start + index * int(TRIM_DWELL_PS / CLOCK_PS), code) for index, code in enumerate(order)]
-    stop_period = max(ladder_start + LADDER_COUNT, trims[-1][0] + int(TRIM_DWELL_PS / CLOCK_PS))
+    trims = []
+    period = ladder_start
+    for index, code in enumerate(order):
+        dwell = TRIM_DWELL_PERIODS + (TRIM_MSB_EXTRA_PERIODS if index and (code ^ order[index - 1]) == 8 else 0)
+        trims.append((period, code, dwell))
+        period += dwell
+    stop_period = max(ladder_start + LADDER_COUNT, period)
     return taps, tap_periods, ladder_start, trims, stop_period
 
 
@@ -360,7 +367,7 @@ def clock_deck(header, netlist):
     tap_schedule1.append((clock_source_zero_ps(ladder_start) - 100.0, 0))
     tap_schedule2 = [(0.0, 0)] + [(clock_source_zero_ps(p) - 100.0, t2) for p, _, t2 in taps[1:]]
     tap_schedule2.append((clock_source_zero_ps(ladder_start) - 100.0, 0))
-    trim_schedule = [(0.0, 8)] + [(clock_source_zero_ps(p) - 50.0, code) for p, code in trims]
+    trim_schedule = [(0.0, 8)] + [(clock_source_zero_ps(p) - 50.0, code) for p, code, _ in trims]
 
     lines = ["* khuskewrx block simulation: clocks, sampling instant, trim and tap weights",
              f".include {header}", f".include {netlist}", f".include {FAR_END}", ""]
@@ -455,8 +462,8 @@ def clock_figures(columns, timing):
     edges = {(name, rising): crossings(time, columns[name], rising)
              for name in ("cka", "ckb") for rising in (True, False)}
     trim = np.full(TRIM_CODES, np.nan)
-    for period, code in timing["trims"]:
-        last = period + int(TRIM_DWELL_PS / CLOCK_PS) - 1
+    for period, code, dwell in timing["trims"]:
+        last = period + dwell - 1
         delays = []
         for rising in (True, False):
             start = clock_source_zero_ps(last) + CLOCK_DELAY_GUESS_PS - CLOCK_PS / 2 - (0.0 if rising else UI_PS)

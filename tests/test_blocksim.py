@@ -119,7 +119,7 @@ def clock_columns(rising_ps=12.0, falling_ps=6.0, trim_of=lambda code: 0.45 * (c
     phase = 2 * np.pi * (time - cka_rise[0]) / blocksim.CLOCK_PS
     cka = 0.3 * np.sin(phase)
     trim_at = np.zeros_like(time)
-    for period, code in trims:
+    for period, code, _ in trims:
         trim_at[time >= blocksim.clock_source_zero_ps(period) - 50.0] = trim_of(code)
     ckb = 0.3 * np.sin(phase - 2 * np.pi * (blocksim.UI_PS + trim_at) / blocksim.CLOCK_PS)
 
