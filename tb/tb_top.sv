@@ -402,22 +402,39 @@ module tb_top;
         report_case();
       end
 
-      // logic bench: calibration must time out and report it
-      "calibrate_fail", "calibrate_fail_prbs", "calibrate_fail_silent": begin
-        pattern = case_name == "calibrate_fail_prbs" ? 2'd0 : case_name == "calibrate_fail_silent" ? 2'd2 : 2'd1;
+      // logic bench: a time-out must end in its own failure state, never in a success
+      "expect_failure": begin
+        int start_pattern = 1, later_pattern = 0, send_release = 1, fail_bit = 17;
+        void'($value$plusargs("start_pattern=%d", start_pattern));
+        void'($value$plusargs("later_pattern=%d", later_pattern));
+        void'($value$plusargs("release=%d", send_release));
+        void'($value$plusargs("fail_bit=%d", fail_bit));
+        pattern = 2'(start_pattern);
         reset_and_start();
         wait_calibration(finished);
         apb_read(STATUS, status);
+        if (status[8]) begin
+          #(1000000 - $time % 1000000);
+          pattern = 2'(later_pattern);
+          run_until(int'(since_reset_us()) + release_delay_us);
+          if (send_release != 0) apb_write(CONTROL, 32'h1);
+          run_until(run_us);
+          apb_read(STATUS, status);
+        end
         $display("trim = %0d", trim);
-        $display("status = %h", status);
+        $display("state = %0d", status[4:0]);
+        $display("cal_done = %0d", status[8]);
+        $display("failures = %0d", status[20:16]);
         apb_read(BEAT_LOG, value);
         $display("rejected_length = %0d", value[7:0]);
         $display("rejected_pattern = %0d", value[15:8]);
         $display("window_changes = %0d", value[23:16]);
-        if (status[8])
+        if (status[4:0] == STATE_RUN)
+          reason = "training reached RUN";
+        else if (fail_bit == 17 && status[8])
           reason = $sformatf("calibration reported success at trim %0d", trim);
-        else if (status[20:16] == 0)
-          reason = "no failure reported";
+        else if (!status[fail_bit])
+          reason = $sformatf("status %h without failure bit %0d", status, fail_bit);
         report_case();
       end
 
