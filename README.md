@@ -2,7 +2,7 @@
 
 khuskewrx is a 10 Gb/s NRZ receiver slice for the backplane ports of a switch ASIC, on IHP SG13G2. It takes the differential signal at the pads and delivers 32-bit words at 312.5 MHz, which the logic turns into 64-bit words at 156.25 MHz. The fast path is npn13G2 current-mode logic on a 2.5 V supply (`vcc`), clocked at half rate from a 5 GHz clock. Bias, trim, the slow demultiplexer and the logic are sg13_lv CMOS on 1.2 V (`vdd`).
 
-What sets it apart is its even/odd skew calibration. The two half-rate DFE flip-flops are treated as the two quantizers of a time-interleaved converter. With the far end sending 1100 slightly off frequency, counters record where adjacent samples disagree, the two clock phases are swapped between the flip-flops and the count is repeated, and the average of the two steps a 4-bit delay trim on the odd clock. The swap takes each flip-flop's own offset and aperture out of the estimate. The trim and the swap are in the transistor lane. The logic that counts and steps the trim is not built yet.
+What sets it apart is its even/odd skew calibration. The two half-rate DFE flip-flops are treated as the two quantizers of a time-interleaved converter. With the far end sending 1100 slightly off frequency, counters record where adjacent samples disagree, the two clock phases are swapped between the flip-flops and the count is repeated, and the average of the two steps a 4-bit delay trim on the odd clock. The swap takes each flip-flop's own offset and aperture out of the estimate. The trim and the swap are in the transistor lane, and the logic that counts and steps the trim is in `rtl/` (described in `doc/logic.md`).
 
 ```
  far end      channel                    receiver
@@ -50,6 +50,9 @@ The project needs the `signoff` command, ngspice and the IHP SG13G2 PDK under `$
 | `make lane` | the transistor lane through the channel at tt: prints bits compared, errors, eye height and energy, and writes the eye to `build/lane_eye_tt.png` (about 45 CPU minutes) |
 | `make test` | the tests of the measurement code, then `signoff run` on every configuration in `signoff/`; this is what CI runs |
 | `make blocks` | every block testbench at tt |
+| `make model` | builds the logic with the real-number model in Verilator (`build/model/Vtb_top`), which the model, lane, skew and logic benches run |
+| `make logic` | the logic bench: every case of `tb/cases.py` and the Icarus reset test |
+| `make synth` | the logic through Yosys to the kit's standard cells, failing on any latch or multiple driver |
 | `make corners` | the lane, return loss, trim and SOA benches at all four corners |
 
 ## The lane run
@@ -87,7 +90,7 @@ The lane map (which bit of each group of eight every converter output holds) com
 
 ## What is not built yet
 
-The real-number model, the SystemVerilog logic with its testbench and flow, the skew bench, the drawn `dfe_half`, the planted faults, the datasheet and the porting note are not built yet. Each stands in `signoff/pending`, beside every row of the specification that is not met, with its figure.
+The real-number model, the logic's flow, the skew bench, the drawn `dfe_half`, the planted faults, the datasheet and the porting note are not built yet. Each stands in `signoff/pending`, beside every row of the specification that is not met, with its figure.
 
 ## Repository
 

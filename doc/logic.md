@@ -161,9 +161,9 @@ A forced code goes to the output at once and the logic behind it keeps running. 
 | +expect_ps, +expect_direct_ps, +expect_swapped_ps, +tolerance_ps | 0.3 ps tolerance | estimates the case must return |
 | +code_min, +code_max | 0, 15 | trim codes a calibration may end on |
 
-The harness changes the far end's pattern on a whole microsecond of simulation time. A far end that ran 1100 at a whole multiple of 100 ppm is then back at the phase it started with, which is the phase the model's parameters choose for PRBS7.
+The harness changes the far end's pattern, either way, on a whole microsecond of simulation time. A far end that ran 1100 at a whole multiple of 100 ppm is then back at the phase it started with, which is the phase the model's parameters choose for PRBS7.
 
-`train` and `calibrate` are the cases the model, lane and skew benches call. `train` prints the final codes, `settle_us` (the first microsecond from which every code stays within one code of its final value, or the whole run when less than 200 us of run follows it), `cal_done`, `failed`, `prbs_errors` and `prbs_bits`. `calibrate` prints the first estimates labelled by clock phase, the final trim code, `cal_done` and `failed`.
+`train` and `calibrate` are the cases the model, lane and skew benches call. `train` prints the final codes, `settle_us`, `cal_done`, `failed`, `prbs_errors` and `prbs_bits`. The codes are sampled once a microsecond, and `settle_us` is the time of the first sample from which every code stays within one code of its final value. Since the codes may have moved into the band at any time after the last sample outside it, we take the sample inside. When less than 200 us of run follow, `settle_us` is the whole run. `calibrate` prints the first estimates labelled by clock phase, the final trim code, `cal_done` and `failed`.
 
 ## Logic bench
 
@@ -174,32 +174,39 @@ The bench `logic` (`python3 tb/run_cases.py`, or `make logic`) runs every case b
 | train_run | R3, R11 | 1.2 ps clock skew, 0.5 ps trim steps | reset to RUN with zero PRBS7 errors, settled within 500 us and 200 us before the end of an 800 us run, calibration within 100 us, no `clk312` edge while held |
 | skew_c_pos_d_neg | R1 | c = +1.5 ps, d = -2.0 ps | estimates return c + d, c - d and c within 0.3 ps, trim ends on code 5 |
 | skew_c_neg_d_pos | R1 | c = -1.8 ps, d = +1.2 ps | the same, trim on code 11 or 12 |
-| parked_first_phase, parked_second_phase | R4 | 0 ppm, sampling instants on the edge, 1 ps jitter | calibration fails, no success reported |
+| parked_first_phase, parked_second_phase | R4 | 0 ppm, sampling instants on the edge, 1 ps jitter | FAIL_MEASURE, calibration never reported done |
 | silent_far_end | R4 | no far end, noise only | the same |
 | prbs_in_place_of_1100 | R4 | PRBS7 during calibration | the same |
+| no_word_clock | R3 | `clk312` starts 20 us after each divider release | FAIL_CLOCK |
+| no_prbs_release | S2 | PRBS7 bit never set | FAIL_WAIT |
+| far_end_stays_1100 | S2 | PRBS7 bit set while the far end still sends 1100 | FAIL_ADAPT |
 | trim_0p7_skew_2p45, trim_0p7_skew_3p2 | R8 | 0.7 ps steps | trim on codes 4 to 5, and 3 to 4 |
 | trim_0p36_skew_2p45, trim_0p36_skew_3p2 | R8 | 0.36 ps steps | trim on codes 1 to 2, and 0 |
 | trim_0p8_skew_midway, trim_0p8_skew_midway_far | R8 | 0.8 ps steps, skew midway between codes 7 and 8, or 4 and 5 | trim on one of the two codes |
 | truncated_pulse | S1 | `clk_ref` delayed by 1.7 ns | at least one cut `clk312` pulse, then as train_run over 350 us |
 | late_pattern | S2 | 40 us of 1100 in WAIT_PRBS | no code moves and the state stays WAIT_PRBS until the bit is set, then as train_run |
 | registers | | | every code forced and read back, refused accesses |
+| settle_rule | R11 | synthetic code traces | the settle rule gives the known first settled sample of four traces |
+| restart | | restart from RUN with 1100 back on | calibration and training again, as train_run over 300 us from the restart |
 | offset_a_plus, offset_a_minus, offset_b_plus, offset_b_minus | | 15 mV offset on one latch | estimate within 0.3 ps of c, then as train_run over 350 us |
 | seeds | | raw skews drawn from seeds 1 and 2 | each calibration returns its seed's raw skew within 0.3 ps, the difference within 0.15 ps |
 
 The Icarus test (`tb/tb_reset.sv`) holds reset for ten cycles, releases it and checks every output for unknown bits on each of the next 400 `clk_ref` cycles, while the sequencer holds and releases the dividers.
 
-`tests/faults/logic_windows_fixed.patch` leaves the window counters in place with the swap on, as exchanging lanes would. The logic bench must then fail, and it does so in the R1, offset and seed cases.
+`tests/faults/logic_windows_fixed.patch` leaves the window counters in place with the swap on, as exchanging lanes would. The logic bench must then fail. In signoff's copy with the patch, 16 of 23 cases failed, among them both R1 cases, the R8 cases (the average no longer moves with the trim) and train_run.
 
 ## Results
 
-From one run of the logic bench (`signoff sim signoff/lane.toml logic`, no corner, model on the parameter sets above): 21 cases run, none failed, no output unknown after reset, 108 CPU seconds.
+From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 26 cases run, one failed, no output unknown after reset, 84 CPU seconds by getrusage.
+
+The failing case is no_word_clock. The model restarts `clk312` 2.4 ns after every divider release whatever `divider_start_ps` says, so the logic trains to RUN where it should report FAIL_CLOCK. The start delay in `model/rx_model.sv` is a static variable with an initializer inside the UI loop, which is set once at time zero (Verilator warns IMPLICITSTATIC). The case stays in and will pass once the model waits.
 
 | Figure | Value | Case |
 |---|---|---|
 | first estimate, c = +1.5 ps, d = -2.0 ps | -0.54 ps direct, +3.52 ps swapped, +1.49 ps average | skew_c_pos_d_neg |
 | first estimate, c = -1.8 ps, d = +1.2 ps | -0.68 ps direct, -2.91 ps swapped, -1.81 ps average | skew_c_neg_d_pos |
 | calibration done | 20.4 us after reset, and 31.5 us in the R8 cases that start 2.45 ps or more away | train_run, trim_* |
-| training | codes settled 49 us after reset, 0 errors in 7.57 million bits after training | train_run |
+| training | codes settled 50.9 us after reset, 0 errors in 7.57 million bits after training | train_run |
 | 15 mV latch offset | averages of +1.20, +1.12, +1.27 and +1.17 ps for c = +1.2 ps | offset_* |
 
 The direct and swapped estimates scatter by about 0.1 ps, and their average was within 0.1 ps of c in every case. Over eight seeds at c = +2.45 ps (trim_0p7_skew_2p45 with its seed changed) the averages ranged from 2.34 to 2.49 ps. A latch offset moves the direct and swapped estimates by up to 0.4 ps in opposite directions, and the swap takes it out of the average.
