@@ -70,7 +70,7 @@ module rx_logic (
   logic        lms_clear, lms_enable;
   logic [3:0]  trim_state;
   logic [4:0]  state_code;
-  logic        cal_done, fail_clock, fail_measure, fail_converge, fail_wait, fail_adapt;
+  logic        cal_done, fail_clock, fail_measure, fail_converge, fail_wait, fail_adapt, trim_at_end;
   logic [2:0]  iterations;
   logic [15:0] first_direct, first_swapped, first_estimate;
   logic [15:0] last_direct, last_swapped, last_estimate;
@@ -84,7 +84,7 @@ module rx_logic (
     .measure_start(measure_start), .measure_done(measure_done), .measure_ok(measure_ok),
     .count_a(count_a), .count_b(count_b),
     .state_code(state_code), .cal_done(cal_done),
-    .fail_clock(fail_clock), .fail_measure(fail_measure), .fail_converge(fail_converge),
+    .fail_clock(fail_clock), .fail_measure(fail_measure), .fail_converge(fail_converge), .trim_at_end(trim_at_end),
     .fail_wait(fail_wait), .fail_adapt(fail_adapt), .iterations(iterations),
     .first_direct(first_direct), .first_swapped(first_swapped), .first_estimate(first_estimate),
     .last_direct(last_direct), .last_swapped(last_swapped), .last_estimate(last_estimate)
@@ -112,7 +112,7 @@ module rx_logic (
   assign dlev = force_enable[4] ? force_value[29:24] : lms_dlev;
   assign swap = swap_state;
 
-  assign status = {5'b0, iterations, 2'b0, fifo_overflow, fail_adapt, fail_wait, fail_converge,
+  assign status = {5'b0, iterations, 1'b0, trim_at_end, fifo_overflow, fail_adapt, fail_wait, fail_converge,
                    fail_measure, fail_clock, 7'b0, cal_done, 3'b0, state_code};
   assign codes  = {div_rst_n, swap, dlev, 3'b0, tap2, 2'b0, tap1, trim, 1'b0, ctle};
 

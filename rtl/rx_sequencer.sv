@@ -47,6 +47,7 @@ module rx_sequencer #(
   output logic        fail_clock,
   output logic        fail_measure,
   output logic        fail_converge,
+  output logic        trim_at_end,
   output logic        fail_wait,
   output logic        fail_adapt,
   output logic [2:0]  iterations,
@@ -171,6 +172,7 @@ module rx_sequencer #(
       fail_clock        <= 1'b0;
       fail_measure      <= 1'b0;
       fail_converge     <= 1'b0;
+      trim_at_end       <= 1'b0;
       fail_wait         <= 1'b0;
       fail_adapt        <= 1'b0;
       iterations        <= '0;
@@ -200,6 +202,7 @@ module rx_sequencer #(
       fail_clock    <= 1'b0;
       fail_measure  <= 1'b0;
       fail_converge <= 1'b0;
+      trim_at_end   <= 1'b0;
       fail_wait     <= 1'b0;
       fail_adapt    <= 1'b0;
     end else begin
@@ -356,10 +359,14 @@ module rx_sequencer #(
             swap_next         <= 1'b0;
             timer             <= '0;
             state             <= S_HOLD;
-            if (new_code == trim)
-              after_hold <= AFTER_FAILED;
-            else
+            // A move past the end of the trim range ends the loop at that end. The link still works
+            // there, so this is reported beside calibration done rather than as a failure.
+            if (new_code == trim) begin
+              trim_at_end <= 1'b1;
+              after_hold  <= AFTER_CALIBRATED;
+            end else begin
               after_hold <= AFTER_MEASURE;
+            end
           end
         end
 

@@ -135,6 +135,8 @@ CASES = [
      ["+code_min=7", "+code_max=8"]),
     ("trim_0p8_skew_midway_far", "calibrate_check", {**halves(2.8, 0.0), "trim_ps": trim_table(0.8, 0.0)},
      ["+code_min=4", "+code_max=5"]),
+    ("trim_0p36_skew_4p4_past_end", "calibrate_check",
+     {**halves(4.4, 0.0), "trim_ps": trim_table(0.36, 0.0)}, ["+code_min=0", "+code_max=0", "+status_bit=22"]),
     ("truncated_pulse", "truncated_pulse", {}, ["+run_us=350", "+ref_phase_ps=1700"]),
     ("late_pattern", "late_pattern", {}, ["+run_us=350", "+wait_before_us=40", "+release_delay_us=5"]),
     ("registers", "registers", {}, []),

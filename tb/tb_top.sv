@@ -169,6 +169,7 @@ module tb_top;
   int    wait_before_us = 0;
   int    cal_limit_us = 300;
   int    code_min = 0, code_max = 15;
+  int    status_bit = -1;
   real   expect_ps = 0.0, expect_direct_ps = 0.0, expect_swapped_ps = 0.0, tolerance_ps = 0.3;
   bit    check_estimate = 0, check_phases = 0;
 
@@ -311,6 +312,7 @@ module tb_top;
     void'($value$plusargs("cal_limit_us=%d", cal_limit_us));
     void'($value$plusargs("code_min=%d", code_min));
     void'($value$plusargs("code_max=%d", code_max));
+    void'($value$plusargs("status_bit=%d", status_bit));
     void'($value$plusargs("tolerance_ps=%f", tolerance_ps));
     if ($value$plusargs("expect_ps=%f", expect_ps)) check_estimate = 1;
     if ($value$plusargs("expect_direct_ps=%f", expect_direct_ps)
@@ -399,6 +401,8 @@ module tb_top;
           reason = $sformatf("trim %0d outside %0d to %0d", trim, code_min, code_max);
         else if (cal_done_us > 100.0 && reason == "")
           reason = $sformatf("calibration took %0.1f us", cal_done_us);
+        else if (status_bit >= 0 && !status[status_bit] && reason == "")
+          reason = $sformatf("status %h without bit %0d", status, status_bit);
         report_case();
       end
 

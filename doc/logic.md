@@ -60,7 +60,7 @@ Each failure state has its own status bit, and none of them is ever reported as 
 |---|---|
 | FAIL_CLOCK | fewer than 16 words within 1024 cycles (6.6 us) of a divider release |
 | FAIL_MEASURE | four accepted beats not found within 4096 words (26.2 us) |
-| FAIL_CONVERGE | no stop after six iterations, or a move that the trim range cannot make; the best code seen is kept |
+| FAIL_CONVERGE | no stop after six iterations; the best code seen is kept |
 | FAIL_WAIT | PRBS7 bit not set within 200 us of calibration done |
 | FAIL_ADAPT | not 20 us of adaptation with 1024 clean words in a row (65,536 bits) within 300 us |
 
@@ -80,8 +80,9 @@ The estimate is kept in signed LSB of (T/2)/4096, about 0.024 ps. Each iteration
 
 1. stops at the present code when the average is at most 16 LSB (below 0.4 ps),
 2. stops when the code moved by one and the average changed sign, and keeps the better of the two codes,
-3. fails after the sixth iteration,
-4. otherwise moves the trim by the average divided by the step measured on the last move, rounded, by at least one code.
+3. stops at an end of the trim range when the move would go past it, and sets the trim-at-end status bit,
+4. fails after the sixth iteration,
+5. otherwise moves the trim by the average divided by the step measured on the last move, rounded, by at least one code.
 
 The first move uses the nominal 0.5 ps step. A measured step of the wrong sign or below 8 LSB is taken as 8 LSB, and one above 64 LSB as 64 LSB. A higher code delays the odd clock more, so a positive estimate moves the code down. The real step changes by nearly a factor of two between ss_hot and ff_cold (review case R8). With 0.7 ps steps and a raw skew of +2.45 ps, for example, the first move of five codes overshoots to -1.05 ps, the measured step of 0.7 ps then gives a move of two codes back, and the loop stops at +0.35 ps on code 5.
 
@@ -131,6 +132,7 @@ All registers are 32 bits wide at word addresses. A write to a read-only registe
 | 19 | FAIL_WAIT |
 | 20 | FAIL_ADAPT |
 | 21 | word FIFO overflowed |
+| 22 | calibration stopped at an end of the trim range |
 | 26:24 | trim loop iterations |
 
 | CODES and FORCE_VALUE bits | Code |
@@ -183,6 +185,7 @@ The bench `logic` (`python3 tb/run_cases.py`, or `make logic`) runs every case b
 | trim_0p7_skew_2p45, trim_0p7_skew_3p2 | R8 | 0.7 ps steps | trim on codes 4 to 5, and 3 to 4 |
 | trim_0p36_skew_2p45, trim_0p36_skew_3p2 | R8 | 0.36 ps steps | trim on codes 1 to 2, and 0 |
 | trim_0p8_skew_midway, trim_0p8_skew_midway_far | R8 | 0.8 ps steps, skew midway between codes 7 and 8, or 4 and 5 | trim on one of the two codes |
+| trim_0p36_skew_4p4_past_end | R8 | 0.36 ps steps, +4.4 ps raw skew, past code 0 | calibration done on code 0 with the trim-at-end bit |
 | truncated_pulse | S1 | `clk_ref` delayed by 1.7 ns | at least one cut `clk312` pulse, then as train_run over 350 us |
 | late_pattern | S2 | 40 us of 1100 in WAIT_PRBS | no code moves and the state stays WAIT_PRBS until the bit is set, then as train_run |
 | registers | | | every code forced and read back, refused accesses |
