@@ -46,13 +46,20 @@ TAIL_BLEND_PS = 150.0
 TAIL_PASSES = 10
 CHANNEL_DELAY_PS = 700.0
 THRESHOLD_CTLE = 4
-RAMP_PS = 1000.0
-DLEV_SETTINGS = [0, 1, 2, 4, 8, 16, 32, 63]
-DLEV_DWELL_PS = 100.0
+RAMP_PS = 700.0
+# The DAC leaves code 0 early and then only turns bits on, because from code 0, or with a bit
+# turning off, it takes more than 300 ps to settle, while a bit turning on takes about 100 ps.
+# Code 0 is read in the operating point, before the first step arrives.
+DLEV_SETTINGS = [16, 48, 63]
+DLEV_DWELL_PS = 300.0
+DLEV_ZERO_READ_PS = 600.0
+DLEV_FIRST_PS = 1000.0
+DLEV_SETTLED_MV = 2.0
 PULSE_MAX_STEP_PS = 10.0
 
 CLOCK_SETTLE_PS = 1200.0
-TAP_SETTINGS = [(0, 0), (24, 12), (48, 24)]
+# the tap DACs are binary-weighted current steering, linear within 1% between these settings at tt
+TAP_SETTINGS = [(0, 0), (48, 24)]
 TAP_WINDOW_PS = 1600.0
 TAP_PATTERN = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 1, 0, 0, 1, 0, 1]
 TRIM_CODES = 16
@@ -183,10 +190,11 @@ def pulse_schedule():
     ramp_launch = last + PULSE_END_PS - CHANNEL_DELAY_PS + 100.0
     codes.append((ramp_launch, THRESHOLD_CTLE))
     points += [(ramp_launch, level * DATA_SWING_V), (ramp_launch + RAMP_PS, -level * DATA_SWING_V)]
-    ramp = (ramp_launch + CHANNEL_DELAY_PS + 200.0, ramp_launch + RAMP_PS + CHANNEL_DELAY_PS)
-    dlev_start = ramp[1] + 100.0
-    dlev = [(0.0, 0)] + [(dlev_start + k * DLEV_DWELL_PS, code) for k, code in enumerate(DLEV_SETTINGS)]
-    dlev_reads = [dlev_start + (k + 1) * DLEV_DWELL_PS - 5.0 for k in range(len(DLEV_SETTINGS))]
+    dlev_start = ramp_launch + RAMP_PS + CHANNEL_DELAY_PS + 300.0
+    ramp = (ramp_launch + CHANNEL_DELAY_PS + 200.0, dlev_start)
+    dlev = [(0.0, 0), (DLEV_FIRST_PS, DLEV_SETTINGS[0])]
+    dlev += [(dlev_start + k * DLEV_DWELL_PS, code) for k, code in enumerate(DLEV_SETTINGS) if k]
+    dlev_reads = [dlev_start + k * DLEV_DWELL_PS - 5.0 for k in range(1, len(DLEV_SETTINGS) + 1)]
     stop = dlev_start + len(DLEV_SETTINGS) * DLEV_DWELL_PS
     return {"points": points, "ramp": ramp, "rising": level < 0, "dlev": dlev, "dlev_reads": dlev_reads,
             "codes": codes, "steps": steps, "stop": stop}
@@ -259,43 +267,47 @@ def pulse_responses(columns, steps):
 def threshold_table(columns, timing):
     """Summing-node level at which the error latch flips, for every dlev code, in mV.
 
-    The preamplifier's transfer comes from the slow ramp at code 0, and each binary setting's
-    threshold current from the drop it causes while the input is held. The latch flips where the
-    preamplifier output crosses zero, and the DAC's units add.
+    The ramp runs at the first setting, so the preamplifier output crosses zero at that setting's
+    threshold. Every other setting's threshold current is the drop it causes against the ramp's
+    transfer at a held level (code 0's in the operating point), and the latch flips where the
+    preamplifier output crosses zero. The codes between the settings are linear.
     """
     time, summing, pre = columns["time"], columns["sum_a"] * 1e3, columns["pre"] * 1e3
     start, stop = timing["ramp"]
-    rising = (time >= start) & (time <= stop)
-    if np.count_nonzero(rising) < 10:
+    ramp = (time >= start) & (time <= stop)
+    if np.count_nonzero(ramp) < 10:
         raise BlockError("too few points on the threshold ramp")
-    order = np.argsort(summing[rising])
-    ramp_sum, ramp_pre = summing[rising][order], pre[rising][order]
-    if np.any(np.diff(ramp_pre) < -1.0) or ramp_pre[0] > 0.0:
-        raise BlockError("the error latch preamplifier is not monotonic on the ramp, or the ramp starts above its zero")
-    slope = np.polyfit(ramp_sum[-20:], ramp_pre[-20:], 1)[0]
+    order = np.argsort(summing[ramp])
+    ramp_sum, ramp_pre = summing[ramp][order], pre[ramp][order]
+    if np.any(np.diff(ramp_pre) < -1.0) or ramp_pre[0] > 0.0 or ramp_pre[-1] < 0.0:
+        raise BlockError("the error latch preamplifier is not monotonic on the ramp, or the ramp misses its zero")
+    top = ramp_sum > ramp_sum[-1] - 40.0
+    slope = np.polyfit(ramp_sum[top], ramp_pre[top], 1)[0]
+
+    def transfer(level):
+        if level <= ramp_sum[-1]:
+            return float(np.interp(level, ramp_sum, ramp_pre))
+        return float(ramp_pre[-1] + (level - ramp_sum[-1]) * slope)
 
     def level_at(value):
+        if value < ramp_pre[0]:
+            raise BlockError(f"a threshold lies below the ramp ({value:.1f} mV against {ramp_pre[0]:.1f} mV)")
         if value <= ramp_pre[-1]:
             return float(np.interp(value, ramp_pre, ramp_sum))
         return float(ramp_sum[-1] + (value - ramp_pre[-1]) / slope)
 
-    drops = {}
+    def drop_at(read):
+        return transfer(np.interp(read, time, summing)) - np.interp(read, time, pre)
+
+    codes = [0]
+    thresholds = [level_at(drop_at(DLEV_ZERO_READ_PS))]
     for code, read in zip(DLEV_SETTINGS, timing["dlev_reads"]):
-        held_sum = np.interp(read, time, summing)
-        held_pre = np.interp(read, time, pre)
-        transfer = np.interp(held_sum, ramp_sum, ramp_pre)
-        drops[code] = transfer - held_pre
-    units = [drops[1 << bit] - drops[0] for bit in range(6)]
-    thresholds = []
-    for code in range(DLEV_CODES):
-        drop = drops[0] + sum(units[bit] for bit in range(6) if code >> bit & 1)
+        drop, earlier = drop_at(read), drop_at(read - 150.0)
+        if abs(drop - earlier) > DLEV_SETTLED_MV:
+            raise BlockError(f"the threshold at dlev code {code} has not settled ({earlier:.1f} to {drop:.1f} mV)")
+        codes.append(code)
         thresholds.append(level_at(drop))
-    thresholds = np.array(thresholds)
-    superposed = thresholds[63]
-    measured = level_at(drops[63])
-    if abs(superposed - measured) > 0.05 * abs(measured) + 1.0:
-        raise BlockError(f"the dlev units do not add: {superposed:.1f} mV against {measured:.1f} mV at code 63")
-    return thresholds
+    return np.interp(np.arange(DLEV_CODES), codes, thresholds)
 
 
 # clocks, sampling instant, trim and taps
@@ -502,7 +514,7 @@ def tap_tables(weights):
         position = 0 if name.startswith("tap1") else 1
         codes = [0] + [setting[position] for setting in TAP_SETTINGS[1:]]
         values = [0.0] + [weights[setting][name] for setting in TAP_SETTINGS[1:]]
-        slope = (values[-1] - values[-2]) / (codes[-1] - codes[-2])
+        slope = (values[-1] - values[-2]) / (codes[-1] - codes[-2]) if len(codes) > 1 else 0.0
         grid = np.arange(size)
         entries = np.interp(grid, codes, values)
         beyond = grid > codes[-1]

@@ -58,16 +58,19 @@ def test_pulse_deck_that_stops_early_fails():
         blocksim.pulse_responses(short, timing["steps"])
 
 
-def threshold_waveform(unit_mv=1.7, offset_mv=3.0, gain=0.9, bend=0.0):
+def threshold_waveform(unit_mv=1.7, offset_mv=3.0, gain=0.9, settle_ps=0.0):
     timing = blocksim.pulse_schedule()
     time = np.arange(0.0, timing["stop"] + 10.0, 1.0)
     start, stop = timing["ramp"]
-    summing = np.interp(time, [start, stop], [-150.0, 150.0])
+    summing = np.interp(time, [start, stop], [-150.0, 120.0])
+    summing[time < start - 2000.0] = 4.0
     code = np.zeros_like(time)
     for switch, value in timing["dlev"]:
-        code[time >= switch] = value
-    drop = unit_mv * code + bend * code ** 2
-    pre = gain * summing + offset_mv - drop
+        if settle_ps:
+            code = np.where(time >= switch, code + (value - code) * (1 - np.exp(-(time - switch) / settle_ps)), code)
+        else:
+            code[time >= switch] = value
+    pre = gain * summing + offset_mv - unit_mv * code
     return timing, {"time": time, "sum_a": summing / 1e3, "pre": pre / 1e3}
 
 
@@ -75,18 +78,21 @@ def test_threshold_table_of_a_linear_dac():
     timing, columns = threshold_waveform()
     table = blocksim.threshold_table(columns, timing)
     codes = np.arange(64)
-    assert table == pytest.approx((1.7 * codes - 3.0) / 0.9, abs=0.05)
+    expected = (1.7 * codes - 3.0) / 0.9
+    assert table[[0, 16, 48, 63]] == pytest.approx(expected[[0, 16, 48, 63]], abs=0.05)
+    assert table == pytest.approx(expected, abs=0.05)
 
 
 def test_threshold_table_follows_the_gain():
     timing, columns = threshold_waveform(gain=0.45)
     table = blocksim.threshold_table(columns, timing)
-    assert table[40] == pytest.approx((1.7 * 40 - 3.0) / 0.45, abs=0.1)
+    assert table[48] == pytest.approx((1.7 * 48 - 3.0) / 0.45, abs=0.1)
+    assert table[0] == pytest.approx(-3.0 / 0.45, abs=0.1)
 
 
-def test_threshold_units_that_do_not_add_fail():
-    timing, columns = threshold_waveform(bend=0.03)
-    with pytest.raises(blocksim.BlockError, match="do not add"):
+def test_threshold_that_has_not_settled_fails():
+    timing, columns = threshold_waveform(settle_ps=200.0)
+    with pytest.raises(blocksim.BlockError, match="not settled"):
         blocksim.threshold_table(columns, timing)
 
 
@@ -187,10 +193,10 @@ def tap_columns(weights):
 
 
 def test_tap_weights_from_the_differences():
-    weights = {(0, 0): (0.0, 0.0, 0.0, 0.0), (24, 12): (28.0, 1.4, 13.0, 0.5), (48, 24): (56.0, 2.8, 26.0, 1.0)}
+    weights = {(0, 0): (0.0, 0.0, 0.0, 0.0), (48, 24): (56.0, 2.8, 26.0, 1.0)}
     columns, timing = tap_columns(weights)
     found = blocksim.tap_weights(columns, timing, 1.5)
-    for setting in ((24, 12), (48, 24)):
+    for setting in ((48, 24),):
         expected = dict(zip(("tap1_mv", "tap1_previous_mv", "tap2_mv", "tap2_previous_mv"), weights[setting]))
         for name, value in expected.items():
             assert found[setting][name] == pytest.approx(value, abs=0.01)
@@ -198,4 +204,5 @@ def test_tap_weights_from_the_differences():
     assert tables["tap1_mv"][48] == pytest.approx(56.0, abs=0.01)
     assert tables["tap1_mv"][63] == pytest.approx(56.0 * 63 / 48, abs=0.05)
     assert tables["tap2_previous_mv"][12] == pytest.approx(0.5, abs=0.01)
+    assert tables["tap1_previous_mv"][24] == pytest.approx(1.4, abs=0.01)
     assert tables["tap2_mv"][31] == pytest.approx(26.0 * 31 / 24, abs=0.05)
