@@ -200,7 +200,7 @@ The Icarus test (`tb/tb_reset.sv`) holds reset for ten cycles, releases it and c
 
 ## Results
 
-From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 26 cases run, one failed, no output unknown after reset, 84 CPU seconds by getrusage.
+From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 27 cases run, one failed, no output unknown after reset, 88 CPU seconds by getrusage.
 
 The failing case is no_word_clock. The model restarts `clk312` 2.4 ns after every divider release whatever `divider_start_ps` says, so the logic trains to RUN where it should report FAIL_CLOCK. The start delay in `model/rx_model.sv` is a static variable with an initializer inside the UI loop, which is set once at time zero (Verilator warns IMPLICITSTATIC). The case stays in and will pass once the model waits.
 
@@ -216,4 +216,4 @@ The direct and swapped estimates scatter by about 0.1 ps, and their average was 
 
 ## Synthesis
 
-`make synth` reads the RTL with `read_slang`, maps it to `sg13g2_stdcell` at the typical corner and fails on any latch, unmapped cell or net with more than one driver. The last run gave 8244 cells and 142,573 um2, of which 1408 flip-flops (48% of the area). The FIFO's 576 entry bits are the largest single part.
+`make synth` reads the RTL with `read_slang`, maps it to `sg13g2_stdcell` at the typical corner and fails on any latch, unmapped cell or net with more than one driver. The last run gave 8434 cells and 145,280 um2 at the typical corner, of which 1427 flip-flops take 48% of the area. The FIFO's 576 entry bits are the largest single part.
