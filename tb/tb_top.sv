@@ -52,7 +52,6 @@ module tb_top;
   localparam logic [7:0] FIRST_DIRECT  = 8'h14;
   localparam logic [7:0] FIRST_SWAPPED = 8'h18;
   localparam logic [7:0] FIRST_AVERAGE = 8'h1C;
-  localparam logic [7:0] LAST_AVERAGE  = 8'h28;
   localparam logic [7:0] PRBS_ERRORS   = 8'h2C;
   localparam logic [7:0] PRBS_BITS     = 8'h30;
   localparam logic [7:0] BEAT_LOG      = 8'h34;
@@ -145,7 +144,7 @@ module tb_top;
       $fdisplay(trace_fd, "%0.1f,%0d,%0d,%0d,%0d,%0d", since_reset_us(), ctle, tap1, tap2, dlev, trim);
   endtask
 
-  // first sample from which every code stays in_band one code of its final value
+  // first sample from which every code stays within one code of its final value
   function automatic int settled_sample();
     int first = samples;
     for (int k = samples - 1; k >= 0; k--) begin
