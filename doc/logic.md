@@ -35,7 +35,7 @@ The word clock `clk312` comes out of `cml_div` and `cmos_div4`, so it stops when
 
 ## Word path
 
-On `clk312` the logic pairs two words with their error bits into one 72-bit entry and writes it to an eight-entry FIFO. The read side takes one entry per `clk_ref` cycle while the FIFO is not empty. Both clocks come from the same reference, so the FIFO sits at a steady fill and `data_valid` is high on every cycle once the words flow. A full FIFO drops the entry and sets a sticky overflow bit in the status register.
+On `clk312` the logic pairs two words with their error bits into one 72-bit entry and writes it to an eight-entry FIFO. The read side takes one entry per `clk_ref` cycle while the FIFO is not empty. `clk_ref` must be locked to the 5 GHz clock, and then the FIFO sits at a steady fill and `data_valid` is high on every cycle once the words flow. A full FIFO drops the entry and sets a sticky overflow bit in the status register, so a `clk_ref` slower than the words shows there, while a faster one only leaves gaps in `data_valid`.
 
 Holding the dividers is the hazard here (review case S1). `div_rst_n` is asserted from `clk_ref`, so it can cut a `clk312` pulse short, and a runt pulse would reach some flip-flops and not others. The sequencer therefore first drops `word_run`, which resets the whole write side and the FIFO pointers asynchronously. Only two `clk_ref` cycles later does it assert `div_rst_n`, and the swap and trim change two cycles after that. When the dividers are released, the write side leaves reset through a reset synchroniser on `clk312`, so it starts only once `clk312` runs again. No count lives on `clk312`: the window counters, LMS integrators and the PRBS7 checker all work on the 64-bit words on `clk_ref`, so nothing needs to be carried across a divider hold.
 
