@@ -45,12 +45,12 @@ Holding the dividers is the hazard here (review case S1). `div_rst_n` is asserte
 |---|---|---|---|
 | 0 | RESET | LMS and trim loop to their reset values | HOLD |
 | 1 | HOLD | word side in reset, dividers held for 32 cycles, swap and trim applied | RESTART |
-| 2 | RESTART | dividers released, 16 words discarded | MEASURE, WAIT_PRBS or FAIL_CONVERGE |
-| 3 | MEASURE | window counters run over four accepted beats | ESTIMATE |
+| 2 | RESTART | dividers released, 16 words discarded | MEASURE, WAIT_PRBS, FAIL_CONVERGE or FAIL_CLOCK |
+| 3 | MEASURE | window counters run over four accepted beats | ESTIMATE or FAIL_MEASURE |
 | 4 | ESTIMATE | one division for the estimate, then the trim loop decides | HOLD or STEP |
 | 5, 6 | STEP, MOVE | step measured on the last move, then estimate / step | HOLD |
-| 7 | WAIT_PRBS | calibration done, LMS held until the PRBS7 bit is set | ADAPT |
-| 8 | ADAPT | LMS runs | RUN |
+| 7 | WAIT_PRBS | calibration done, LMS held until the PRBS7 bit is set | ADAPT or FAIL_WAIT |
+| 8 | ADAPT | LMS runs | RUN or FAIL_ADAPT |
 | 9 | RUN | LMS keeps running, checker counts from zero | |
 | 16 to 20 | FAIL_CLOCK, FAIL_MEASURE, FAIL_CONVERGE, FAIL_WAIT, FAIL_ADAPT | stays there until restart or reset, LMS stopped | |
 
@@ -72,7 +72,7 @@ The far end sends 1100 at +200 ppm and both taps stay at zero. Every 200 ps cloc
 
     skew = (T/2) (NA - NB) / (NA + NB),   T = 200 ps
 
-With the swap off the phase 0 samples are the odd bits of the word (half A), and with it on they are the even bits (half B). We never exchange lanes. The window A and B counts simply change places while the swap is on (review case R1), so both estimates are labelled by clock phase. Everything that belongs to one half, such as a latch's aperture, enters the two estimates with opposite signs. For example, a clock-path skew c = +1.5 ps with half B 2.0 ps faster than half A reads -0.5 ps direct and +3.5 ps swapped, and the average returns c.
+With the swap off the phase 0 samples are the odd bits of the word (half A), and with it on they are the even bits (half B). We never exchange lanes. The window A and B counts simply change places while the swap is on (review case R1), so both estimates are labelled by clock phase. Everything that belongs to one half, such as a latch's aperture, enters the two estimates with opposite signs. For example, a clock-path skew c = +1.5 ps with half B sampling 2.0 ps earlier than half A reads -0.5 ps direct and +3.5 ps swapped, and the average returns c.
 
 A 64-bit word holds 32 periods. Each word gives a count for A and one for B, and a hysteresis state moves to A when A leads by 16 or more and to B when B leads by 16 or more. A change from A to B closes a beat. A beat is accepted only if it is 104 to 313 words long (100 to 300 ppm) and if in at most one word in eight the phase 0 samples repeat more than four times, as they never do under 1100 away from the edge (review case R4). Counts are summed over four accepted beats, because a count over a broken beat would be off by up to T/8. A beat closes at a word boundary while the edge crossed phase 0 inside that word or the one before, so both ends of every beat are moved to the crossing: the A periods of the closing word before the crossing are added and the B periods of the word before it after the crossing are taken off. Without that, four beats could span 32 periods more or less than four drift periods, an error of up to 0.16 ps. At 0 ppm with the edge parked near a sampling instant, jitter flips the state at random and gives beats of the wrong length. A silent far end or PRBS7 gives no state change at all. All of these end in FAIL_MEASURE. Note that in the logic bench every refused beat fails on its length. None of the model's three patterns makes a beat of the right length whose phase 0 samples do not alternate, so no case shows the alternation rule refusing a beat on its own.
 
