@@ -407,7 +407,7 @@ module tb_top;
 
       // logic bench: a time-out must end in its own failure state, never in a success
       "expect_failure": begin
-        int start_pattern = 1, later_pattern = 0, send_release = 1, fail_bit = 17;
+        int start_pattern = 1, later_pattern = 0, send_release = 1, fail_bit = 17, refusals = 0;
         void'($value$plusargs("start_pattern=%d", start_pattern));
         void'($value$plusargs("later_pattern=%d", later_pattern));
         void'($value$plusargs("release=%d", send_release));
@@ -434,6 +434,8 @@ module tb_top;
         $display("window_changes = %0d", value[23:16]);
         if (status[4:0] == STATE_RUN)
           reason = "training reached RUN";
+        else if ($value$plusargs("pattern_refusals=%d", refusals) && value[15:8] < 8'(refusals))
+          reason = $sformatf("%0d beats refused for their pattern, fewer than %0d", value[15:8], refusals);
         else if (fail_bit == 17 && status[8])
           reason = $sformatf("calibration reported success at trim %0d", trim);
         else if (!status[fail_bit])

@@ -74,7 +74,7 @@ The far end sends 1100 at +200 ppm and both taps stay at zero. Every 200 ps cloc
 
 With the swap off the phase 0 samples are the odd bits of the word (half A), and with it on they are the even bits (half B). We never exchange lanes. The window A and B counts simply change places while the swap is on (review case R1), so both estimates are labelled by clock phase. Everything that belongs to one half, such as a latch's aperture, enters the two estimates with opposite signs. For example, a clock-path skew c = +1.5 ps with half B sampling 2.0 ps earlier than half A reads -0.5 ps direct and +3.5 ps swapped, and the average returns c.
 
-A 64-bit word holds 32 periods. Each word gives a count for A and one for B, and a hysteresis state moves to A when A leads by 16 or more and to B when B leads by 16 or more. A change from A to B closes a beat. A beat is accepted only if it is 104 to 313 words long (100 to 300 ppm) and if in at most one word in eight the phase 0 samples repeat more than four times, as they never do under 1100 away from the edge (review case R4). Counts are summed over four accepted beats, because a count over a broken beat would be off by up to T/8. A beat closes at a word boundary while the edge crossed phase 0 inside that word or the one before, so both ends of every beat are moved to the crossing: the A periods of the closing word before the crossing are added and the B periods of the word before it after the crossing are taken off. Without that, four beats could span 32 periods more or less than four drift periods, an error of up to 0.16 ps. At 0 ppm with the edge parked near a sampling instant, jitter flips the state at random and gives beats of the wrong length. A silent far end or PRBS7 gives no state change at all. All of these end in FAIL_MEASURE. Note that in the logic bench every refused beat fails on its length. None of the model's three patterns makes a beat of the right length whose phase 0 samples do not alternate, so no case shows the alternation rule refusing a beat on its own.
+A 64-bit word holds 32 periods. Each word gives a count for A and one for B, and a hysteresis state moves to A when A leads by 16 or more and to B when B leads by 16 or more. A change from A to B closes a beat. A beat is accepted only if it is 104 to 313 words long (100 to 300 ppm) and if in at most one word in eight the phase 0 samples repeat more than four times, as they never do under 1100 away from the edge (review case R4). Counts are summed over four accepted beats, because a count over a broken beat would be off by up to T/8. A beat closes at a word boundary while the edge crossed phase 0 inside that word or the one before, so both ends of every beat are moved to the crossing: the A periods of the closing word before the crossing are added and the B periods of the word before it after the crossing are taken off. Without that, four beats could span 32 periods more or less than four drift periods, an error of up to 0.16 ps. At 0 ppm with the edge parked near a sampling instant, jitter flips the state at random and gives beats of the wrong length. A silent far end or PRBS7 gives no state change at all. All of these end in FAIL_MEASURE. The parked cases of the logic bench are refused on length. The alternation rule shows on its own with 10 ps of random jitter at the far end, where beats of the right length come with phase 0 samples that repeat in more than one word in eight.
 
 The estimate is kept in signed LSB of (T/2)/4096, about 0.024 ps. Each iteration measures with the swap off, holds the dividers to set the swap, measures again, and averages. The trim loop then:
 
@@ -177,7 +177,8 @@ The bench `logic` (`python3 tb/run_cases.py`, or `make logic`) runs every case b
 | skew_c_pos_d_neg | R1 | c = +1.5 ps, d = -2.0 ps | estimates return c + d, c - d and c within 0.3 ps, trim ends on code 5 |
 | skew_c_neg_d_pos | R1 | c = -1.8 ps, d = +1.2 ps | the same, trim on code 11 or 12 |
 | parked_first_phase, parked_second_phase | R4 | 0 ppm, sampling instants on the edge, 1 ps jitter | FAIL_MEASURE, calibration never reported done |
-| silent_far_end | R4 | no far end, noise only | the same |
+| far_end_jitter_10ps | R4 | 10 ps rms random jitter | FAIL_MEASURE with beats refused for their pattern |
+| silent_far_end | R4 | no far end, noise only | FAIL_MEASURE, calibration never reported done |
 | prbs_in_place_of_1100 | R4 | PRBS7 during calibration | the same |
 | no_word_clock | R3 | `clk312` starts 20 us after each divider release | FAIL_CLOCK |
 | no_prbs_release | S2 | PRBS7 bit never set | FAIL_WAIT |
