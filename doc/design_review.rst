@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - At 0 ppm with the data edge parked near a sampling instant, or with a silent far end, jitter makes short false beats with NA close to NB, and calibration reports success near the reset code.
      - serious
      - Accept a beat only if its length fits 100 to 300 ppm (104 to 313 words) and only while successive phase 0 samples differ as 1100 makes them.
-     - Logic bench cases ``parked_first_phase`` and ``parked_second_phase`` (0 ppm, sampling instants on the edge), ``silent_far_end`` and ``prbs_in_place_of_1100`` must end in FAIL_MEASURE with calibration never reported done.
+     - Logic bench cases ``parked_first_phase`` and ``parked_second_phase`` (0 ppm, sampling instants on the edge), ``silent_far_end`` and ``prbs_in_place_of_1100`` must end in FAIL_MEASURE with calibration never reported done. Case ``far_end_jitter_10ps`` shows the alternation rule refusing beats of the right length.
    * - R5
      - One emitter follower leaves the converter's CMOS gates at 1.34 to 1.62 V, above ``vdd`` and the 1.32 V limit. Two VBE drops leave 0.46 V at ss_cold.
      - serious
