@@ -1,9 +1,9 @@
 // Window counters for the skew measurement.
-// With 1100 slightly off frequency every clock period holds one data edge, which falls either in window A
-// (phase 0 sample to the next phase 180 sample) or in window B (phase 180 to the next phase 0). Each word
-// moves a hysteresis state between A and B, a change from A to B closes a beat, and the A and B counts
-// of four accepted beats are returned. A beat is accepted only if its length fits 100 to 300 ppm and the
-// phase 0 samples alternated as 1100 makes them in nearly every word.
+// With 1100 slightly off frequency every clock period holds one data edge, in window A (phase 0 sample
+// to the next phase 180 sample) or in window B (phase 180 to the next phase 0). Each word moves a
+// hysteresis state between A and B, and a change from A to B closes a beat. The A and B counts of four
+// beats are returned, each accepted only if its length fits 100 to 300 ppm and its phase 0 samples
+// alternated as 1100 makes them in nearly every word.
 module rx_beat_count #(
   parameter int BEAT_MIN_WORDS = 104,
   parameter int BEAT_MAX_WORDS = 313,
