@@ -201,7 +201,7 @@ The Icarus test (`tb/tb_reset.sv`) holds reset for ten cycles, releases it and c
 
 ## Results
 
-From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 27 cases run, one failed, no output unknown after reset, 88 CPU seconds by getrusage.
+From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 28 cases run, one failed, no output unknown after reset, 74 CPU seconds by getrusage.
 
 The failing case is no_word_clock. The model restarts `clk312` 2.4 ns after every divider release whatever `divider_start_ps` says, so the logic trains to RUN where it should report FAIL_CLOCK. The start delay in `model/rx_model.sv` is a static variable with an initializer inside the UI loop, which is set once at time zero (Verilator warns IMPLICITSTATIC). The case stays in and will pass once the model waits.
 
