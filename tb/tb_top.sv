@@ -52,7 +52,6 @@ module tb_top;
   localparam logic [7:0] FIRST_DIRECT  = 8'h14;
   localparam logic [7:0] FIRST_SWAPPED = 8'h18;
   localparam logic [7:0] FIRST_AVERAGE = 8'h1C;
-  localparam logic [7:0] LAST_AVERAGE  = 8'h28;
   localparam logic [7:0] PRBS_ERRORS   = 8'h2C;
   localparam logic [7:0] PRBS_BITS     = 8'h30;
   localparam logic [7:0] BEAT_LOG      = 8'h34;
@@ -145,7 +144,7 @@ module tb_top;
       $fdisplay(trace_fd, "%0.1f,%0d,%0d,%0d,%0d,%0d", since_reset_us(), ctle, tap1, tap2, dlev, trim);
   endtask
 
-  // first sample from which every code stays in_band one code of its final value
+  // first sample from which every code stays within one code of its final value
   function automatic int settled_sample();
     int first = samples;
     for (int k = samples - 1; k >= 0; k--) begin
@@ -169,6 +168,7 @@ module tb_top;
   int    wait_before_us = 0;
   int    cal_limit_us = 300;
   int    code_min = 0, code_max = 15;
+  int    status_bit = -1;
   real   expect_ps = 0.0, expect_direct_ps = 0.0, expect_swapped_ps = 0.0, tolerance_ps = 0.3;
   bit    check_estimate = 0, check_phases = 0;
 
@@ -311,6 +311,7 @@ module tb_top;
     void'($value$plusargs("cal_limit_us=%d", cal_limit_us));
     void'($value$plusargs("code_min=%d", code_min));
     void'($value$plusargs("code_max=%d", code_max));
+    void'($value$plusargs("status_bit=%d", status_bit));
     void'($value$plusargs("tolerance_ps=%f", tolerance_ps));
     if ($value$plusargs("expect_ps=%f", expect_ps)) check_estimate = 1;
     if ($value$plusargs("expect_direct_ps=%f", expect_direct_ps)
@@ -399,25 +400,46 @@ module tb_top;
           reason = $sformatf("trim %0d outside %0d to %0d", trim, code_min, code_max);
         else if (cal_done_us > 100.0 && reason == "")
           reason = $sformatf("calibration took %0.1f us", cal_done_us);
+        else if (status_bit >= 0 && !status[status_bit] && reason == "")
+          reason = $sformatf("status %h without bit %0d", status, status_bit);
         report_case();
       end
 
-      // logic bench: calibration must time out and report it
-      "calibrate_fail", "calibrate_fail_prbs", "calibrate_fail_silent": begin
-        pattern = case_name == "calibrate_fail_prbs" ? 2'd0 : case_name == "calibrate_fail_silent" ? 2'd2 : 2'd1;
+      // logic bench: a time-out must end in its own failure state, never in a success
+      "expect_failure": begin
+        int start_pattern = 1, later_pattern = 0, send_release = 1, fail_bit = 17, refusals = 0;
+        void'($value$plusargs("start_pattern=%d", start_pattern));
+        void'($value$plusargs("later_pattern=%d", later_pattern));
+        void'($value$plusargs("release=%d", send_release));
+        void'($value$plusargs("fail_bit=%d", fail_bit));
+        pattern = 2'(start_pattern);
         reset_and_start();
         wait_calibration(finished);
         apb_read(STATUS, status);
+        if (status[8]) begin
+          #(1000000 - $time % 1000000);
+          pattern = 2'(later_pattern);
+          run_until(int'(since_reset_us()) + release_delay_us);
+          if (send_release != 0) apb_write(CONTROL, 32'h1);
+          run_until(run_us);
+          apb_read(STATUS, status);
+        end
         $display("trim = %0d", trim);
-        $display("status = %h", status);
+        $display("state = %0d", status[4:0]);
+        $display("cal_done = %0d", status[8]);
+        $display("failures = %0d", status[20:16]);
         apb_read(BEAT_LOG, value);
         $display("rejected_length = %0d", value[7:0]);
         $display("rejected_pattern = %0d", value[15:8]);
         $display("window_changes = %0d", value[23:16]);
-        if (status[8])
+        if (status[4:0] == STATE_RUN)
+          reason = "training reached RUN";
+        else if ($value$plusargs("pattern_refusals=%d", refusals) && value[15:8] < 8'(refusals))
+          reason = $sformatf("%0d beats refused for their pattern, fewer than %0d", value[15:8], refusals);
+        else if (fail_bit == 17 && status[8])
           reason = $sformatf("calibration reported success at trim %0d", trim);
-        else if (status[20:16] == 0)
-          reason = "no failure reported";
+        else if (!status[fail_bit])
+          reason = $sformatf("status %h without failure bit %0d", status, fail_bit);
         report_case();
       end
 

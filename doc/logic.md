@@ -35,7 +35,7 @@ The word clock `clk312` comes out of `cml_div` and `cmos_div4`, so it stops when
 
 ## Word path
 
-On `clk312` the logic pairs two words with their error bits into one 72-bit entry and writes it to an eight-entry FIFO. The read side takes one entry per `clk_ref` cycle while the FIFO is not empty. Both clocks come from the same reference, so the FIFO sits at a steady fill and `data_valid` is high on every cycle once the words flow. A full FIFO drops the entry and sets a sticky overflow bit in the status register.
+On `clk312` the logic pairs two words with their error bits into one 72-bit entry and writes it to an eight-entry FIFO. The read side takes one entry per `clk_ref` cycle while the FIFO is not empty. `clk_ref` must be locked to the 5 GHz clock, and then the FIFO sits at a steady fill and `data_valid` is high on every cycle once the words flow. A full FIFO drops the entry and sets a sticky overflow bit in the status register, so a `clk_ref` slower than the words shows there, while a faster one only leaves gaps in `data_valid`.
 
 Holding the dividers is the hazard here (review case S1). `div_rst_n` is asserted from `clk_ref`, so it can cut a `clk312` pulse short, and a runt pulse would reach some flip-flops and not others. The sequencer therefore first drops `word_run`, which resets the whole write side and the FIFO pointers asynchronously. Only two `clk_ref` cycles later does it assert `div_rst_n`, and the swap and trim change two cycles after that. When the dividers are released, the write side leaves reset through a reset synchroniser on `clk312`, so it starts only once `clk312` runs again. No count lives on `clk312`: the window counters, LMS integrators and the PRBS7 checker all work on the 64-bit words on `clk_ref`, so nothing needs to be carried across a divider hold.
 
@@ -45,12 +45,12 @@ Holding the dividers is the hazard here (review case S1). `div_rst_n` is asserte
 |---|---|---|---|
 | 0 | RESET | LMS and trim loop to their reset values | HOLD |
 | 1 | HOLD | word side in reset, dividers held for 32 cycles, swap and trim applied | RESTART |
-| 2 | RESTART | dividers released, 16 words discarded | MEASURE, WAIT_PRBS or FAIL_CONVERGE |
-| 3 | MEASURE | window counters run over four accepted beats | ESTIMATE |
+| 2 | RESTART | dividers released, 16 words discarded | MEASURE, WAIT_PRBS, FAIL_CONVERGE or FAIL_CLOCK |
+| 3 | MEASURE | window counters run over four accepted beats | ESTIMATE or FAIL_MEASURE |
 | 4 | ESTIMATE | one division for the estimate, then the trim loop decides | HOLD or STEP |
 | 5, 6 | STEP, MOVE | step measured on the last move, then estimate / step | HOLD |
-| 7 | WAIT_PRBS | calibration done, LMS held until the PRBS7 bit is set | ADAPT |
-| 8 | ADAPT | LMS runs | RUN |
+| 7 | WAIT_PRBS | calibration done, LMS held until the PRBS7 bit is set | ADAPT or FAIL_WAIT |
+| 8 | ADAPT | LMS runs | RUN or FAIL_ADAPT |
 | 9 | RUN | LMS keeps running, checker counts from zero | |
 | 16 to 20 | FAIL_CLOCK, FAIL_MEASURE, FAIL_CONVERGE, FAIL_WAIT, FAIL_ADAPT | stays there until restart or reset, LMS stopped | |
 
@@ -60,7 +60,7 @@ Each failure state has its own status bit, and none of them is ever reported as 
 |---|---|
 | FAIL_CLOCK | fewer than 16 words within 1024 cycles (6.6 us) of a divider release |
 | FAIL_MEASURE | four accepted beats not found within 4096 words (26.2 us) |
-| FAIL_CONVERGE | no stop after six iterations, or a move that the trim range cannot make; the best code seen is kept |
+| FAIL_CONVERGE | no stop after six iterations; the best code seen is kept |
 | FAIL_WAIT | PRBS7 bit not set within 200 us of calibration done |
 | FAIL_ADAPT | not 20 us of adaptation with 1024 clean words in a row (65,536 bits) within 300 us |
 
@@ -72,16 +72,17 @@ The far end sends 1100 at +200 ppm and both taps stay at zero. Every 200 ps cloc
 
     skew = (T/2) (NA - NB) / (NA + NB),   T = 200 ps
 
-With the swap off the phase 0 samples are the odd bits of the word (half A), and with it on they are the even bits (half B). We never exchange lanes. The window A and B counts simply change places while the swap is on (review case R1), so both estimates are labelled by clock phase. Everything that belongs to one half, such as a latch's aperture, enters the two estimates with opposite signs. For example, a clock-path skew c = +1.5 ps with half B 2.0 ps faster than half A reads -0.5 ps direct and +3.5 ps swapped, and the average returns c.
+With the swap off the phase 0 samples are the odd bits of the word (half A), and with it on they are the even bits (half B). We never exchange lanes. The window A and B counts simply change places while the swap is on (review case R1), so both estimates are labelled by clock phase. Everything that belongs to one half, such as a latch's aperture, enters the two estimates with opposite signs. For example, a clock-path skew c = +1.5 ps with half B sampling 2.0 ps earlier than half A reads -0.5 ps direct and +3.5 ps swapped, and the average returns c.
 
-A 64-bit word holds 32 periods. Each word gives a count for A and one for B, and a hysteresis state moves to A when A leads by 16 or more and to B when B leads by 16 or more. A change from A to B closes a beat. A beat is accepted only if it is 104 to 313 words long (100 to 300 ppm) and if in at most one word in eight the phase 0 samples repeat more than four times, as they never do under 1100 away from the edge (review case R4). Counts are summed over four accepted beats, because a count over a broken beat would be off by up to T/8. A beat closes at a word boundary while the edge crossed phase 0 inside that word or the one before, so both ends of every beat are moved to the crossing: the A periods of the closing word before the crossing are added and the B periods of the word before it after the crossing are taken off. Without that, four beats could span 32 periods more or less than four drift periods, an error of up to 0.16 ps. At 0 ppm with the edge parked near a sampling instant, jitter flips the state at random and gives beats of the wrong length. A silent far end or PRBS7 gives no state change at all. All of these end in FAIL_MEASURE.
+A 64-bit word holds 32 periods. Each word gives a count for A and one for B, and a hysteresis state moves to A when A leads by 16 or more and to B when B leads by 16 or more. A change from A to B closes a beat. A beat is accepted only if it is 104 to 313 words long (100 to 300 ppm) and if in at most one word in eight the phase 0 samples repeat more than four times, as they never do under 1100 away from the edge (review case R4). Counts are summed over four accepted beats, because a count over a broken beat would be off by up to T/8. A beat closes at a word boundary while the edge crossed phase 0 inside that word or the one before, so both ends of every beat are moved to the crossing: the A periods of the closing word before the crossing are added and the B periods of the word before it after the crossing are taken off. Without that, four beats could span 32 periods more or less than four drift periods, an error of up to 0.16 ps. At 0 ppm with the edge parked near a sampling instant, jitter flips the state at random and gives beats of the wrong length. A silent far end or PRBS7 gives no state change at all. All of these end in FAIL_MEASURE. The parked cases of the logic bench are refused on length. The alternation rule shows on its own with 10 ps of random jitter at the far end, where beats of the right length come with phase 0 samples that repeat in more than one word in eight.
 
 The estimate is kept in signed LSB of (T/2)/4096, about 0.024 ps. Each iteration measures with the swap off, holds the dividers to set the swap, measures again, and averages. The trim loop then:
 
 1. stops at the present code when the average is at most 16 LSB (below 0.4 ps),
 2. stops when the code moved by one and the average changed sign, and keeps the better of the two codes,
-3. fails after the sixth iteration,
-4. otherwise moves the trim by the average divided by the step measured on the last move, rounded, by at least one code.
+3. stops at an end of the trim range when the move would go past it, and sets the trim-at-end status bit,
+4. fails after the sixth iteration,
+5. otherwise moves the trim by the average divided by the step measured on the last move, rounded, by at least one code.
 
 The first move uses the nominal 0.5 ps step. A measured step of the wrong sign or below 8 LSB is taken as 8 LSB, and one above 64 LSB as 64 LSB. A higher code delays the odd clock more, so a positive estimate moves the code down. The real step changes by nearly a factor of two between ss_hot and ff_cold (review case R8). With 0.7 ps steps and a raw skew of +2.45 ps, for example, the first move of five codes overshoots to -1.05 ps, the measured step of 0.7 ps then gives a move of two codes back, and the loop stops at +0.35 ps on code 5.
 
@@ -131,6 +132,7 @@ All registers are 32 bits wide at word addresses. A write to a read-only registe
 | 19 | FAIL_WAIT |
 | 20 | FAIL_ADAPT |
 | 21 | word FIFO overflowed |
+| 22 | calibration stopped at an end of the trim range |
 | 26:24 | trim loop iterations |
 
 | CODES and FORCE_VALUE bits | Code |
@@ -161,9 +163,9 @@ A forced code goes to the output at once and the logic behind it keeps running. 
 | +expect_ps, +expect_direct_ps, +expect_swapped_ps, +tolerance_ps | 0.3 ps tolerance | estimates the case must return |
 | +code_min, +code_max | 0, 15 | trim codes a calibration may end on |
 
-The harness changes the far end's pattern on a whole microsecond of simulation time. A far end that ran 1100 at a whole multiple of 100 ppm is then back at the phase it started with, which is the phase the model's parameters choose for PRBS7.
+The harness changes the far end's pattern, either way, on a whole microsecond of simulation time. A far end that ran 1100 at a whole multiple of 100 ppm is then back at the phase it started with, which is the phase the model's parameters choose for PRBS7.
 
-`train` and `calibrate` are the cases the model, lane and skew benches call. `train` prints the final codes, `settle_us` (the first microsecond from which every code stays within one code of its final value, or the whole run when less than 200 us of run follows it), `cal_done`, `failed`, `prbs_errors` and `prbs_bits`. `calibrate` prints the first estimates labelled by clock phase, the final trim code, `cal_done` and `failed`.
+`train` and `calibrate` are the cases the model, lane and skew benches call. `train` prints the final codes, `settle_us`, `cal_done`, `failed`, `prbs_errors` and `prbs_bits`. The codes are sampled once a microsecond, and `settle_us` is the time of the first sample from which every code stays within one code of its final value. Since the codes may have moved into the band at any time after the last sample outside it, we take the sample inside. When less than 200 us of run follow, `settle_us` is the whole run. `calibrate` prints the first estimates labelled by clock phase, the final trim code, `cal_done` and `failed`.
 
 ## Logic bench
 
@@ -174,36 +176,45 @@ The bench `logic` (`python3 tb/run_cases.py`, or `make logic`) runs every case b
 | train_run | R3, R11 | 1.2 ps clock skew, 0.5 ps trim steps | reset to RUN with zero PRBS7 errors, settled within 500 us and 200 us before the end of an 800 us run, calibration within 100 us, no `clk312` edge while held |
 | skew_c_pos_d_neg | R1 | c = +1.5 ps, d = -2.0 ps | estimates return c + d, c - d and c within 0.3 ps, trim ends on code 5 |
 | skew_c_neg_d_pos | R1 | c = -1.8 ps, d = +1.2 ps | the same, trim on code 11 or 12 |
-| parked_first_phase, parked_second_phase | R4 | 0 ppm, sampling instants on the edge, 1 ps jitter | calibration fails, no success reported |
-| silent_far_end | R4 | no far end, noise only | the same |
+| parked_first_phase, parked_second_phase | R4 | 0 ppm, sampling instants on the edge, 1 ps jitter | FAIL_MEASURE, calibration never reported done |
+| far_end_jitter_10ps | R4 | 10 ps rms random jitter | FAIL_MEASURE with beats refused for their pattern |
+| silent_far_end | R4 | no far end, noise only | FAIL_MEASURE, calibration never reported done |
 | prbs_in_place_of_1100 | R4 | PRBS7 during calibration | the same |
+| no_word_clock | R3 | `clk312` starts 20 us after each divider release | FAIL_CLOCK |
+| no_prbs_release | S2 | PRBS7 bit never set | FAIL_WAIT |
+| far_end_stays_1100 | S2 | PRBS7 bit set while the far end still sends 1100 | FAIL_ADAPT |
 | trim_0p7_skew_2p45, trim_0p7_skew_3p2 | R8 | 0.7 ps steps | trim on codes 4 to 5, and 3 to 4 |
 | trim_0p36_skew_2p45, trim_0p36_skew_3p2 | R8 | 0.36 ps steps | trim on codes 1 to 2, and 0 |
 | trim_0p8_skew_midway, trim_0p8_skew_midway_far | R8 | 0.8 ps steps, skew midway between codes 7 and 8, or 4 and 5 | trim on one of the two codes |
+| trim_0p36_skew_4p4_past_end | R8 | 0.36 ps steps, +4.4 ps raw skew, past code 0 | calibration done on code 0 with the trim-at-end bit |
 | truncated_pulse | S1 | `clk_ref` delayed by 1.7 ns | at least one cut `clk312` pulse, then as train_run over 350 us |
 | late_pattern | S2 | 40 us of 1100 in WAIT_PRBS | no code moves and the state stays WAIT_PRBS until the bit is set, then as train_run |
 | registers | | | every code forced and read back, refused accesses |
+| settle_rule | R11 | synthetic code traces | the settle rule gives the known first settled sample of four traces |
+| restart | | restart from RUN with 1100 back on | calibration and training again, as train_run over 300 us from the restart |
 | offset_a_plus, offset_a_minus, offset_b_plus, offset_b_minus | | 15 mV offset on one latch | estimate within 0.3 ps of c, then as train_run over 350 us |
 | seeds | | raw skews drawn from seeds 1 and 2 | each calibration returns its seed's raw skew within 0.3 ps, the difference within 0.15 ps |
 
 The Icarus test (`tb/tb_reset.sv`) holds reset for ten cycles, releases it and checks every output for unknown bits on each of the next 400 `clk_ref` cycles, while the sequencer holds and releases the dividers.
 
-`tests/faults/logic_windows_fixed.patch` leaves the window counters in place with the swap on, as exchanging lanes would. The logic bench must then fail, and it does so in the R1, offset and seed cases.
+`tests/faults/logic_windows_fixed.patch` leaves the window counters in place with the swap on, as exchanging lanes would. The logic bench must then fail. In signoff's copy with the patch, 16 of 23 cases failed, among them both R1 cases, the R8 cases (the average no longer moves with the trim) and train_run.
 
 ## Results
 
-From one run of the logic bench (`signoff sim signoff/lane.toml logic`, no corner, model on the parameter sets above): 21 cases run, none failed, no output unknown after reset, 108 CPU seconds.
+From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 28 cases run, one failed, no output unknown after reset, 74 CPU seconds by getrusage.
+
+The failing case is no_word_clock. The model restarts `clk312` 2.4 ns after every divider release whatever `divider_start_ps` says, so the logic trains to RUN where it should report FAIL_CLOCK. The start delay in `model/rx_model.sv` is a static variable with an initializer inside the UI loop, which is set once at time zero (Verilator warns IMPLICITSTATIC). The case stays in and will pass once the model waits.
 
 | Figure | Value | Case |
 |---|---|---|
 | first estimate, c = +1.5 ps, d = -2.0 ps | -0.54 ps direct, +3.52 ps swapped, +1.49 ps average | skew_c_pos_d_neg |
 | first estimate, c = -1.8 ps, d = +1.2 ps | -0.68 ps direct, -2.91 ps swapped, -1.81 ps average | skew_c_neg_d_pos |
 | calibration done | 20.4 us after reset, and 31.5 us in the R8 cases that start 2.45 ps or more away | train_run, trim_* |
-| training | codes settled 49 us after reset, 0 errors in 7.57 million bits after training | train_run |
+| training | codes settled 50.9 us after reset, 0 errors in 7.57 million bits after training | train_run |
 | 15 mV latch offset | averages of +1.20, +1.12, +1.27 and +1.17 ps for c = +1.2 ps | offset_* |
 
 The direct and swapped estimates scatter by about 0.1 ps, and their average was within 0.1 ps of c in every case. Over eight seeds at c = +2.45 ps (trim_0p7_skew_2p45 with its seed changed) the averages ranged from 2.34 to 2.49 ps. A latch offset moves the direct and swapped estimates by up to 0.4 ps in opposite directions, and the swap takes it out of the average.
 
 ## Synthesis
 
-`make synth` reads the RTL with `read_slang`, maps it to `sg13g2_stdcell` at the typical corner and fails on any latch, unmapped cell or net with more than one driver. The last run gave 8244 cells and 142,573 um2, of which 1408 flip-flops (48% of the area). The FIFO's 576 entry bits are the largest single part.
+`make synth` reads the RTL with `read_slang`, maps it to `sg13g2_stdcell` at the typical corner and fails on any latch, unmapped cell or net with more than one driver. The last run gave 8434 cells and 145,280 um2 at the typical corner, of which 1427 flip-flops take 48% of the area. The FIFO's 576 entry bits are the largest single part.
