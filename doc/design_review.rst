@@ -87,3 +87,38 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - serious
      - The lane run compares each error bit at its converter with the sign of the summing node minus the threshold, for the data bit it belongs to, and counts mismatches as bit errors.
      - ``bench/lane.py`` at every corner, counted in ``lane.bit_errors``.
+   * - L7
+     - ``ck_a`` drove one ``cmos_demux14``, ``cmos_div4`` and 40 fF, where the product hangs five CMOS 1:4 clock inputs on it. ``ck_b`` drove only 40 fF against four in the product.
+     - serious
+     - ``blocks/cmos_demux14_load.sp`` copies the bit-clock and word-clock inputs of ``cmos_demux14``. The lane places four on ``ck_a`` (three data and the error stream, beside the real ``xwords``) and four on ``ck_b``, each also loading ``clk312``.
+     - The lane bench at every corner, through the word timing that bench ``lane`` compares.
+   * - L8
+     - About 34 error samples a run, and with ``dlev`` at the mean level of a 1 the judged ones are mostly 0s. A stuck-low ``e0`` passed.
+     - serious
+     - The lane counts judged error samples by the value they should read and fails when either count is below ``ERROR_JUDGED_MIN`` (4).
+     - ``tests/test_lane_measure.py``: a synthetic lane with ``e0`` stuck at 0 and at 1, and one whose threshold leaves no 1 to judge.
+   * - L9
+     - The word was timed from its own transitions, and ``demux_errors`` of the CMOS 1:4 bench was ignored, so a word launched on the wrong edge of ``clk312`` still compared clean.
+     - serious
+     - The word is sampled at the rising crossings of ``clk312``, where the logic captures it, and a nonzero or missing ``demux_errors`` fails the lane.
+     - A synthetic lane whose words change just after the capture edge, and a unit test of the failure on ``demux_errors``.
+   * - L10
+     - ``lane.measure()`` had no test. A half-A parity off by one, ``i_iref`` left out of the energy and a wrong error slot all passed.
+     - serious
+     - A synthetic lane with known eye, alignment, error bits and supply currents.
+     - ``tests/test_lane_measure.py`` with half A on either parity. Each of those three mutants, a stuck ``e0``, an eye read without the sampling delay and an eye over bits no stream compared fails a test.
+   * - L11
+     - A lane run cost 48 CPU minutes a corner, half in the transient operating point and half at 4.1 CPU s a bit, so CI could not land on two cores.
+     - serious
+     - See the design notes under Whole lane for the cause and the settings. The dummies on half B and ``ckb`` are copies of the input stages (``err_latch_load``, ``cml_div_load``), not whole blocks. Every bench prints ``cpu_s`` from getrusage or from the kernel's count for its ngspice, and ``bench/cputime.py`` adds them up.
+     - ``bench/cputime.py`` over ``build/signoff`` after every run, which fails on a bench that prints no CPU time.
+   * - L12
+     - The eye was read at the crossing of ``cka``, not at the flip-flop's effective sampling instant.
+     - minor
+     - ``lane_setup()`` returns the codes, the clock phase and the sampling delay after ``cka`` together, from the model's training once ``bench/model.py`` is there. Histories are counted on the bits the eye used.
+     - The synthetic lane, whose eye at the clock crossing is zero. Until the model is merged the delay is 0 and ``codes_from_model`` stands in ``signoff/pending``.
+   * - L14
+     - ``cml_latch`` is listed beside its parents, so the cells file defines it three times and nothing checked that the copies agree.
+     - minor
+     - ``bench/lane.py`` compares every repeated subcircuit in the cells file and fails before simulating when two definitions differ.
+     - ``tests/test_lane_measure.py`` with identical and differing repeats.

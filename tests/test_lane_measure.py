@@ -489,3 +489,21 @@ def test_demux_errors_fail_the_lane(supplies):
     figures = lane.measure(synthetic_lane(), LANE_BITS, THRESHOLD_MV, DELAY)
     assert lane.failures_of(figures, 0) == []
     assert lane.failures_of(figures, 2)
+
+
+# repeated subcircuits in the cells file
+
+def test_identical_repeats_pass():
+    text = (CASES / "lane_repeat_same.sp").read_text()
+    assert len(lane.subcircuit_bodies(text)["cml_latch"]) == 2
+    lane.check_repeated_subcircuits(text)
+
+
+def test_differing_repeats_fail():
+    with pytest.raises(lane.LaneError, match="cml_latch"):
+        lane.check_repeated_subcircuits((CASES / "lane_repeat_differs.sp").read_text())
+
+
+def test_unclosed_subcircuit_fails():
+    with pytest.raises(lane.LaneError):
+        lane.subcircuit_bodies(".subckt a x y\nr1 x y 1k\n")
