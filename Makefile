@@ -20,11 +20,11 @@ signoff:
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	done; exit $$status
 
-lane:
+lane: model
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 	@cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png build/lane_eye_$(CORNER).png && echo "eye: build/lane_eye_$(CORNER).png"
 
-lane-swapped:
+lane-swapped: model
 	signoff sim signoff/lane.toml lane_swapped --corner $(CORNER)
 
 blocks:

@@ -28,6 +28,7 @@ class Setup:
     # effective sampling instant of half A after the rising crossing of cka
     sampling_delay_ps: float
     found_by: str
+    model_eye_mv: float = None
 
 
 # Set by hand until bench/model.py trains the logic on the model. The sampling delay is left at
@@ -63,6 +64,7 @@ DATA_SWING_V = 0.4
 CLOCK_AMPLITUDE_V = 0.3
 IREF_A = 100e-6
 TSTEP_MAX_PS = 4
+TRAPEZOIDAL_XMU = 0.49
 OPTRAN_NS = 80
 # rx_term holds its centre tap at 0.725 vcc with a divider of one material, at every corner
 PAD_CM_OF_VCC = 0.725
@@ -101,18 +103,18 @@ def all_code_pins(codes=None):
     return pins
 
 
-def lane_setup(header, netlist, folder):
+def lane_setup(header, netlist, folder, bits):
     """Codes, clock phase and sampling delay from training the logic on the model at this corner.
 
-    Until bench/model.py is there, the hand-set codes stand. A model that is there but fails, or
-    returns something unusable, fails the lane.
+    Without bench/model.py the hand-set codes stand. A model that is there but fails, or returns
+    something unusable, fails the lane.
     """
     if not (Path(__file__).resolve().parent / "model.py").exists():
         return HAND_SETUP
     import model
 
     try:
-        found = model.train(header, netlist, folder)
+        found = model.train(header, netlist, folder / "model", bits=bits, data_start_ps=DATA_START_PS)
     except Exception as error:
         raise LaneError(f"training on the model failed: {error}") from None
     missing = [key for key in SETUP_KEYS if key not in found]
@@ -128,7 +130,10 @@ def lane_setup(header, netlist, folder):
         raise LaneError(f"the model returned a code that is not a whole number: {found}")
     if not (np.isfinite(phase) and np.isfinite(delay) and 0 <= delay < lm.UI_PS):
         raise LaneError(f"clock phase {phase} degrees or sampling delay {delay} ps is unusable")
-    setup = Setup(codes, phase % 360.0, delay, "model")
+    model_eye = found.get("model_eye_mv")
+    if model_eye is not None and not np.isfinite(float(model_eye)):
+        raise LaneError(f"the model's eye height is {model_eye}")
+    setup = Setup(codes, phase % 360.0, delay, "model", None if model_eye is None else float(model_eye))
     all_code_pins(setup.codes)
     return setup
 
@@ -252,7 +257,10 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
     # gmin and source stepping never find the whole lane's operating point (its static CMOS
     # latches among hundreds of HBTs stall them), so it comes from ngspice's transient operating
     # point alone, long enough for the slowest bias line (about 5 pF on 100 uA) to settle.
-    lines += [".control", "set num_threads=1", "save " + " ".join(SAVES),
+    # Pure trapezoidal integration keeps a numerical ringing alive in the channel's lossless LC
+    # ladders at the ESD-loaded pads, which cost the transient operating point most of its time.
+    # A slight damping (xmu below 0.5) removes it.
+    lines += [".control", "set num_threads=1", f"option xmu={TRAPEZOIDAL_XMU:g}", "save " + " ".join(SAVES),
               f"optran 0 0 0 50p {OPTRAN_NS:g}n 0",
               f"tran 1p {stop_ps:g}p 0 {TSTEP_MAX_PS}p",
               "let sum_a = v(xlane.sum_ap) - v(xlane.sum_an)",
@@ -435,7 +443,7 @@ def main():
     bits = lm.prbs7(BIT_COUNT)
     try:
         check_repeated_subcircuits(netlist.read_text())
-        setup = HAND_SETUP if args.deck_only else lane_setup(header.resolve(), netlist.resolve(), folder)
+        setup = HAND_SETUP if args.deck_only else lane_setup(header.resolve(), netlist.resolve(), folder, bits)
         deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, args.op, bits, setup)
     except LaneError as error:
         print(f"lane: {error}", file=sys.stderr)
@@ -501,6 +509,10 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
         print(f"bit_errors = {errors}")
     lane_uw = figures["lane_energy_j"] / (figures["energy_window_ps"] * 1e-12) * 1e6
     print(f"lane_power_mw = {lane_uw / 1e3:.2f}")
+    if setup.model_eye_mv is not None:
+        print(f"model_eye_mv = {setup.model_eye_mv:.2f}")
+        error_pct = 100 * abs(setup.model_eye_mv - figures["eye_height_mv"]) / abs(figures["eye_height_mv"])
+        print(f"model_eye_error_pct = {error_pct:.1f}")
     if branch_uw is not None:
         energy = lm.energy_pj_per_bit(figures["lane_energy_j"], figures["energy_window_ps"], branch_uw)
         print(f"branch_power_uw = {branch_uw:.1f}")

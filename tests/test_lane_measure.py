@@ -507,3 +507,50 @@ def test_differing_repeats_fail():
 def test_unclosed_subcircuit_fails():
     with pytest.raises(lane.LaneError):
         lane.subcircuit_bodies(".subckt a x y\nr1 x y 1k\n")
+
+
+# codes from the model
+
+class FakeModel:
+    def __init__(self, found=None, error=None):
+        self.found, self.error = found, error
+
+    def train(self, header, netlist, folder, bits=None, data_start_ps=None):
+        if self.error:
+            raise self.error
+        return dict(self.found)
+
+
+GOOD_TRAINING = {"ctle": 4, "tap1": 30, "tap2": 2, "dlev": 35, "trim": 9, "clock_phase_deg": 412.0,
+                 "sampling_delay_ps": 33.5, "model_eye_mv": 150.0}
+
+
+def test_setup_from_the_model(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "model", FakeModel(GOOD_TRAINING))
+    setup = lane.lane_setup(tmp_path / "h", tmp_path / "n", tmp_path, [0, 1])
+    assert setup.codes == {"ctle": 4, "tap1": 30, "tap2": 2, "dlev": 35, "trim": 9}
+    assert setup.clock_phase_deg == pytest.approx(52.0)
+    assert setup.sampling_delay_ps == pytest.approx(33.5)
+    assert setup.model_eye_mv == pytest.approx(150.0)
+    assert setup.found_by == "model"
+    deck = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1], setup)
+    assert "sin(0 0.3 5g 0 0 52)" in deck and "vtap2_1 tap2_1 0 {vdd*1}" in deck
+
+
+@pytest.mark.parametrize("change", [{"tap1": 64}, {"dlev": 3.5}, {"sampling_delay_ps": float("nan")},
+                                    {"sampling_delay_ps": -5.0}, {"clock_phase_deg": "late"}])
+def test_unusable_training_fails(monkeypatch, tmp_path, change):
+    monkeypatch.setitem(sys.modules, "model", FakeModel(dict(GOOD_TRAINING, **change)))
+    with pytest.raises(lane.LaneError):
+        lane.lane_setup(tmp_path / "h", tmp_path / "n", tmp_path, [0, 1])
+
+
+def test_missing_figure_or_failed_training_fails(monkeypatch, tmp_path):
+    found = dict(GOOD_TRAINING)
+    del found["sampling_delay_ps"]
+    monkeypatch.setitem(sys.modules, "model", FakeModel(found))
+    with pytest.raises(lane.LaneError):
+        lane.lane_setup(tmp_path / "h", tmp_path / "n", tmp_path, [0, 1])
+    monkeypatch.setitem(sys.modules, "model", FakeModel(error=RuntimeError("no binary")))
+    with pytest.raises(lane.LaneError, match="no binary"):
+        lane.lane_setup(tmp_path / "h", tmp_path / "n", tmp_path, [0, 1])
