@@ -60,6 +60,11 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Open: the ss_hot lane stops at 31.6 ns.** ngspice reports a timestep too small in `cml_div`'s reset driver (`xqd1`), long after the reset was released, and the SOA bench's transient operating point stops the same way in a `cml2cmos` follower at ss_hot. The same stop came with trapezoidal and with Gear integration. The cause is not found yet. `tb_dfe_half` also failed its operating point at ss_hot, with the HBT self-heating model reporting NaN, which points at the self-heating node at 105 degrees C.
 - **Open: SOA in the static operating point.** A static 1 from the far end turns one CTLE input transistor off, and its Vce reaches 1.65 to 1.68 V with the collector at `vcc`. The select cascode of `clkswap` holds its drain at the select level, 1.35 to 1.51 V above its bulk. Both need circuit changes: a lower collector level or a higher emitter level in the CTLE, and a select path that keeps lv devices below 1.32 V in `clkswap`.
 
+- **The transient operating point cost 24 CPU minutes.** We first suspected the lane's running sources, but ngspice's `optran` keeps the circuit time at zero and advances a time of its own, so the 5 GHz sine and the PWL data stay at their values at t = 0 throughout. The cost came from the channel. With the far end at its mid level, as the coupling capacitors need, pure trapezoidal integration keeps a numerical ringing alive in the lossless LC delay ladders against the ESD diodes at the pads, and the operating point followed it with steps of a few ps. A deck of the channel and `rx_term` alone shows it in seconds: 2,511 steps in 12 ns with the far end at mid level, 651 with it at +-0.4 V and 414 without the ESD diodes. Its 80 ns `optran` took 55,088 Newton iterations with 3,860 rejected steps, close to the lane's 52,382 and 4,075. The lane now sets `option xmu=0.49`, a slight damping of the trapezoidal rule. The channel's `optran` then takes 3,537 iterations with 32 rejected steps, and the pads of a 35 ns PRBS7 run at a 4 ps maximum step stay within 4.6 mV of a 0.5 ps reference (4.0 mV with pure trapezoidal integration). Gear integration also removes the ringing but leaves 13 mV at 4 ps, and `xmu=0.45` leaves 14 mV.
+- **Whole blocks as dummy loads.** The dummy divider on `ckb` was a whole `cml_div` (63 HBTs) and the dummy error latch a whole `err_latch` (22). `cml_div_load` keeps the divider's clock followers, their pull-downs and wire, and one Nx=6 pair on the sum of the six clock-pair tails (5 HBTs). `err_latch_load` keeps the preamplifier with its threshold DAC, the master's sampling pair and the clock followers, with the clock pairs merged into Nx=2 pairs (13 HBTs). The shared collectors of the merged pairs hang from a diode one VBE below `vcc`, because a resistor would let an off transistor's collector rise to `vcc` and over the Vce limit.
+- **Eight CMOS 1:4 clock inputs missing.** `ck_a` carried one `cmos_demux14` where the product has five, and `ck_b` none of its four. `cmos_demux14_load` copies both clock inputs of the block, and the lane places four on each clock, also on `clk312`.
+- **A larger maximum step stopped the lane.** At 8 ps the transient stopped at 0.43 ns with a timestep too small in the follower of `xcvt10`, the converter of `ck_b`.
+
 ## Logic
 
 Figures here come from the logic bench (Verilator, the RTL around the real-number model on the parameter sets of `tb/cases.py`), which runs at no corner.
@@ -74,6 +79,10 @@ Figures here come from the logic bench (Verilator, the RTL around the real-numbe
 
 - **A failing verdict passed CI.** `make signoff` piped `signoff run` through `tee`, so the pipeline returned tee's status and a SIGNOFF FAIL left `.ci/run` at exit 0. The Makefile now runs its recipes in bash with `pipefail`.
 - **Repeated subcircuits stopped the SOA script.** signoff lists `cml_latch` beside its parents, so the cells file defines it three times. ngspice keeps the first and ignores the rest. The script now does the same when the repeats are identical, and fails when they differ.
+- **Copies of `cml_latch` never compared in the lane.** The lane ran on whichever copy ngspice kept. `bench/lane.py` now compares every repeated subcircuit of the cells file and stops before simulating when two differ.
+- **CPU time taken from file dates.** `bench/cputime.py` took the gap between a run's command file and its log, which is wall time and grows with the load from other jobs. Every bench now prints `cpu_s`, and the script adds those up. ngspice's own `rusage` figures cannot serve: on this build its "analysis time" follows the wall clock (4.7 s reported for 2.2 s of CPU with two runs sharing one core). A deck therefore ends its control block with `shell python3 $ROOT/bench/cputime.py --ngspice`, which reads the kernel's count for the ngspice process that started it.
+- **Words compared however they were launched.** The lane timed `w0..w3` from their own transitions, so a word launched on the capture edge still compared clean. The words are now sampled at the rising crossings of `clk312`, where the logic captures them, and `demux_errors` of the CMOS 1:4 bench fails the lane.
+- **A stuck error bit passed.** With `dlev` at the mean level of a 1, most judged error samples should read 0, so `e0` stuck low gave no mismatch. The lane now counts the judged samples that should read 0 and 1 apart, and fails when either count is below four.
 
 ## Model
 
