@@ -46,12 +46,12 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - Tap 1 settles to about 95% within its UI. A model with static DAC tables treats it as settled and uses up the 20% agreement budget.
      - serious
      - The model takes the tap weights seen at the sampling instant, per code and corner, from a block run.
-     - ``bench/tb_dfe_half.sp`` prints the settling of tap 1. The model and row ``model_eye`` are not built yet.
+     - ``bench/tb_dfe_half.sp`` prints the settling of tap 1. ``bench/blocksim.py`` measures each tap's weight on d(n-1) and d(n-3) (tap 1) and on d(n-2) and d(n-4) (tap 2) at half A's sampling instant at every corner, and the model subtracts both. Row ``model_eye`` compares the model with the transistors.
    * - R8
      - A fixed 0.5 ps trim step limit-cycles at ss_hot (0.7 ps steps) and undershoots at ff_cold (0.36 ps steps), so calibration times out for part of the raw skews.
      - serious
      - Divide the estimate by the step measured on the last move, stop below 0.4 ps or on a sign change between neighbouring codes, allow six iterations.
-     - Logic bench cases ``trim_0p7_skew_2p45``, ``trim_0p7_skew_3p2``, ``trim_0p36_skew_2p45``, ``trim_0p36_skew_3p2``, ``trim_0p8_skew_midway`` and ``trim_0p8_skew_midway_far`` must end on the codes that bracket zero within six iterations and 100 us. Bench ``trim`` measures the real step at every corner.
+     - Logic bench cases ``trim_0p7_skew_2p45``, ``trim_0p7_skew_3p2``, ``trim_0p36_skew_2p45``, ``trim_0p36_skew_3p2``, ``trim_0p8_skew_midway`` and ``trim_0p8_skew_midway_far`` must end on the codes that bracket zero within six iterations and 100 us. Bench ``trim`` measures the real step at every corner, and row ``settle`` holds the model bench's calibration on each corner's own trim table.
    * - R9
      - CPU time was costed for the lane only. Bisection searches and repeated block runs reach 330 to 440 CPU minutes.
      - serious
