@@ -93,7 +93,7 @@ Figures here come from the logic bench (Verilator, the RTL around the real-numbe
 - **Summing node offset by 150 mV in the clock deck.** The data PWL started at a full level, so the coupling capacitors of the far-end driver took that level as their charge, and every later bit swung about it. The source now starts at its middle level, as the lane's does.
 - **First clock deck cost 263 CPU seconds at tt.** Two whole `cml_div` and a whole error latch and its dummy hung on the clocks and summing nodes. The deck now uses the input-stage copies `cml_div_load` and `err_latch_load` on both clocks, which load them the same way, and costs about 70 CPU seconds.
 - **Timestep too small at 178 ps in `xdfea.xqmain_p`.** With a 20 ps maximum step the pulse deck stopped before any data arrived. It runs through at 10 ps.
-- **Trim table scattered by 0.5 ps.** One clock period a code, read on the rising crossing only, gave steps between -1 and +1.1 ps. Each code now holds two periods and the table averages the rising and falling crossings of the second.
+- **Trim table scattered by 0.5 ps.** One clock period a code, read on the rising crossing only, gave steps between -1 and +1.1 ps. Each code now holds two periods and the table averages the rising and falling crossings of the last. In binary order the carry from 7 to 8 still left code 8 0.9 ps short, because a DAC bit turning off settles slowly, so the codes now step in Gray order. The MSB turning on alone left code 12 a picosecond short, so that code is held five periods. The table at tt is then monotonic with steps of 0.34 to 0.67 ps (model bench at tt, schematic).
 - **Threshold DAC not settled.** Going from dlev 21 to 42 turns three bits off and three on, and the threshold was still moving by 15 mV after 300 ps. The settings now only turn bits on (0, 16, 48, 63), and each reading is checked against the one 150 ps earlier.
 - **Model twice as slow as needed.** The pulse of the present CTLE code was read from a queue inside an array of queues on every one of 30 terms a UI, and the sampled bit was found by a search of the history. The present pulse is now copied into a plain array when the code changes, and the sampled bit comes from the bit period, which halved the CPU time of a training run.
 - **Verilator 5.046 stops with an internal error** on a whole-queue copy out of a string-keyed table of queues. The params reader copies value by value.
