@@ -271,7 +271,7 @@ module rx_model (
     return decision[int'((slot - back) % HISTORY)];
   endfunction
 
-  // one UI: half A owns odd slots with the swap off and even slots with it on
+  // one UI: half A owns the phase-0 (even) slots with the swap off and the odd ones with it on
   function automatic void decide_slot(output real summing_mv, output real sampled_bit);
     bit phase_zero = (slot % 2 == 0);
     bit half_a = swap ? !phase_zero : phase_zero;
@@ -294,7 +294,7 @@ module rx_model (
     sampled_bit = far_end_truth(instant);
   endfunction
 
-  // sign-sign LMS sees only half A's error samples, so they are taken on half A's slots
+  // error latch on half A's summing node
   function automatic bit error_sample(real summing_mv);
     return summing_mv + offset_err_mv > dlev_mv[dlev];
   endfunction

@@ -71,8 +71,23 @@ The bench clock phase for the transistor lane follows from these: the phase that
 
 The horizontal margin is an estimate from the model's tables over two PRBS7 periods with the trained codes. It assumes Gaussian jitter and noise and proves no error rate.
 
+## Results
+
+The model bench at each corner, on block simulations of the schematic netlists (`signoff sim signoff/lane.toml model`). The bench clock phase follows from the cursor and the sampling instant. The PRBS7 counts come from the logic's checker after training.
+
+| Corner | ctle, tap1, tap2, dlev, trim | Cursor (ps) | Instant after cka (ps) | settle_us | skew_shift_ps | Eye (mV) | h_margin_ui | PRBS7 errors in bits | CPU s (blocks, all) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7, 15, 0, 46, 8 | 910 | 1.6 | 59.9 | 0.049 | 178.0 | 0.679 | 0 in 7.66e6 | 166, 192 |
+| ss_hot | 6, 22, 0, 42, 8 | 915 | 2.2 | 51.9 | 0.122 | 178.8 | 0.679 | 0 in 7.66e6 | 172, 195 |
+| ss_cold | 7, 6, 0, 62, 8 | 920 | -1.3 | 173.9 | 0.147 | 192.0 | 0.669 | 0 in 7.66e6 | 155, 174 |
+| ff_cold | 7, 6, 2, 41, 8 | 910 | -1.6 | 54.9 | 0.073 | 155.3 | 0.679 | 0 in 7.66e6 | 160, 180 |
+
+The sampling instant is found to within about 2.5 ps (the ladder's step for each edge), so it reads as zero within that at every corner. At tt the trim table is monotonic, with steps of 0.34 to 0.67 ps and 8.2 ps from code 0 to 15, and the tap DACs give 1.15 mV a code (tap 1) and 1.34 mV a code (tap 2) at the summing node. What remains of the value before, at the sampling instant, is -4% of tap 1 and -14% of tap 2, so both overshoot slightly rather than settle short.
+
+The block simulations take 152 to 181 CPU s a corner in all runs so far, against the 120 s that the run-time plan gives them, and the model with the logic about 25 s. The first working runs at tt took 139 s and 21 s.
+
 ## Training trace
 
 ![Codes during training at tt](plots/training_trace.png)
 
-`make training-trace` draws `doc/plots/training_trace.png` from the trace of the model bench's training run at tt (`build/signoff/lane.sim.model/spec/model/tt/train_trace.csv`).
+The plot comes from the training run of the model bench at tt in the table above. `make training-trace` runs that bench again and redraws `doc/plots/training_trace.png` from its trace (`build/signoff/lane.sim.model/spec/model/tt/train_trace.csv`).
