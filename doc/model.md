@@ -12,7 +12,7 @@ where T = 100 ps, c is `cursor_ps` (the instant after a launch where half A samp
 
     v_k = sum_m a_m p_ctle(t_k - t_m) - w1(tap1) d(k-1) - w1'(tap1) d(k-3) - w2(tap2) d(k-2) - w2'(tap2) d(k-4) + n_k
 
-with p_ctle the pulse response of the present CTLE code (linear between its 5 ps points), d the latches' own earlier decisions (+1 or -1) and n_k Gaussian noise with sigma `noise_mv`. The primed weights hold what is left of the value before: tap 1 switches only one UI before the instant and settles to about 95%, so part of d(k-3) is still on the node. The decision is d(k) = sign(v_k + offset of the latch), so an untrimmed latch offset moves rising and falling crossings in opposite directions, as it does in silicon.
+with p_ctle the pulse response of the present CTLE code (linear between its 5 ps points), d the latches' own earlier decisions (+1 or -1) and n_k Gaussian noise with sigma `noise_mv`. The primed weights hold what is left of the value before, because tap 1 switches only one UI before the instant and need not have settled there. The plan expected about 5% of d(k-3) to remain, and the block simulation at tt finds -4%, a slight overshoot. The decision is d(k) = sign(v_k + offset of the latch), so an untrimmed latch offset moves rising and falling crossings in opposite directions, as it does in silicon.
 
 For example, at tt the bench samples 910 ps after a launch, where CTLE code 7 gives a main cursor of about 110 mV and a first post-cursor of about 18 mV. Tap 1 settles at code 15, about 17 mV at 1.15 mV a code, which cancels it, and what is left of the eye is set by the precursor and the long tail of the stripline.
 
