@@ -77,14 +77,16 @@ The model bench at each corner, on block simulations of the schematic netlists (
 
 | Corner | ctle, tap1, tap2, dlev, trim | Cursor (ps) | Instant after cka (ps) | settle_us | skew_shift_ps | Eye (mV) | h_margin_ui | PRBS7 errors in bits | CPU s (blocks, all) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 15, 0, 46, 8 | 910 | 1.6 | 59.9 | 0.049 | 178.0 | 0.679 | 0 in 7.66e6 | 166, 192 |
-| ss_hot | 6, 22, 0, 42, 8 | 915 | 2.2 | 51.9 | 0.122 | 178.8 | 0.679 | 0 in 7.66e6 | 172, 195 |
-| ss_cold | 7, 6, 0, 62, 8 | 920 | -1.3 | 173.9 | 0.147 | 192.0 | 0.669 | 0 in 7.66e6 | 155, 174 |
-| ff_cold | 7, 6, 2, 41, 8 | 910 | -1.6 | 54.9 | 0.073 | 155.3 | 0.679 | 0 in 7.66e6 | 160, 180 |
+| tt | 7, 16, 0, 46, 8 | 910 | 1.6 | 59.9 | 0.073 | 177.9 | 0.679 | 0 in 7.66e6 | 64, 83 |
+| ss_hot | 6, 22, 0, 42, 8 | 915 | 2.2 | 51.9 | 0.122 | 178.8 | 0.679 | 0 in 7.66e6 | 74, 95 |
+| ss_cold | 6, 9, 0, 58, 8 | 920 | -1.3 | not settled in 800 | 0.244 | 180.4 | 0.679 | 0 in 7.66e6 | 86, 109 |
+| ff_cold | 7, 6, 2, 41, 8 | 910 | -1.6 | 54.9 | 0.073 | 155.3 | 0.679 | 0 in 7.66e6 | 95, 120 |
 
 The sampling instant is found to within about 2.5 ps (the ladder's step for each edge), so it reads as zero within that at every corner. At tt the trim table is monotonic, with steps of 0.34 to 0.67 ps and 8.2 ps from code 0 to 15, and the tap DACs give 1.15 mV a code (tap 1) and 1.34 mV a code (tap 2) at the summing node. What remains of the value before, at the sampling instant, is -4% of tap 1 and -14% of tap 2, so both overshoot slightly rather than settle short.
 
-The block simulations take 152 to 181 CPU s a corner in all runs so far, against the 120 s that the run-time plan gives them, and the model with the logic about 25 s. The first working runs at tt took 139 s and 21 s.
+At ss_cold the CTLE code never settles. Its loop follows the third post-cursor, which is +1.1 mV at code 6 and -0.3 mV at code 7 there, so the code moves between 6 and 7 every few hundred microseconds, and `dlev` (58 against 62) and tap 1 (9 against 6) follow it by more than one code. An earlier run at ss_cold on tables within 0.1 mV of these settled at 173.9 us with the CTLE at 7, so the figure there depends on when the last move happens to fall.
+
+The block simulations take 64 to 95 CPU s a corner on KLU, within the 120 s that the run-time plan gives them, and the model with the logic about 20 s. The first working runs at tt, on the default solver, took 139 s and 21 s.
 
 ## Training trace
 
