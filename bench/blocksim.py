@@ -66,12 +66,14 @@ TRIM_CODES = 16
 TRIM_DWELL_PERIODS = 2
 TRIM_MSB_EXTRA_PERIODS = 3
 # summing-node crossings of the ladder, from cka's rising crossing
-LADDER_FIRST_PS = -5.0
+LADDER_FIRST_PS = -30.0
 LADDER_STEP_PS = 2.5
 LADDER_COUNT = 24
-# data path and clock path delays from the bench sources, as measured at tt; the ladder is placed with them
-DATA_DELAY_GUESS_PS = 50.0
+# Data and clock path delays from the bench sources and half A's instant after cka, as measured
+# at tt. The ladder and the tap pattern are placed with them, and the ladder spans +-30 ps.
+DATA_DELAY_GUESS_PS = 71.0
 CLOCK_DELAY_GUESS_PS = 29.0
+SAMPLE_GUESS_PS = 0.0
 CLOCK_PHASE_DEG = 0.0
 CLOCK_MAX_STEP_PS = 4.0
 
@@ -352,7 +354,8 @@ def clock_deck(header, netlist):
 
     # taps: the pattern repeats every 16 bits, launched half a bit ahead of half A's instants
     edges = []
-    first_bit_ps = clock_source_zero_ps(taps[0][0]) + CLOCK_DELAY_GUESS_PS + 35.0 - DATA_DELAY_GUESS_PS - UI_PS / 2
+    first_bit_ps = (clock_source_zero_ps(taps[0][0]) + CLOCK_DELAY_GUESS_PS + SAMPLE_GUESS_PS
+                    - DATA_DELAY_GUESS_PS - UI_PS / 2)
     bit_count = int(len(TAP_SETTINGS) * TAP_WINDOW_PS / UI_PS)
     for n in range(bit_count):
         edges.append((first_bit_ps + n * UI_PS, 1 if TAP_PATTERN[n % len(TAP_PATTERN)] else -1))
@@ -619,7 +622,8 @@ def main():
         print(f"{name} = {value:.2f}")
     for code in range(CTLE_CODES):
         pulse = tables[f"pulse_ctle{code}_mv"]
-        print(f"ctle{code}_peak_mv = {pulse.max():.1f} at {PULSE_STEP_PS * pulse.argmax():.0f} ps")
+        print(f"ctle{code}_peak_mv = {pulse.max():.1f}")
+        print(f"ctle{code}_peak_age_ps = {PULSE_START_PS + PULSE_STEP_PS * pulse.argmax():.0f}")
     print("cpu_s = %.1f" % resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
     return 0
 

@@ -2,7 +2,6 @@
 """Real-number model with the logic at one corner: bench model, and the training that the lane calls."""
 
 import argparse
-import math
 import os
 import re
 import resource
