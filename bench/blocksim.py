@@ -71,7 +71,7 @@ LADDER_STEP_PS = 2.5
 LADDER_COUNT = 24
 # Data and clock path delays from the bench sources and half A's instant after cka, as measured
 # at tt. The ladder and the tap pattern are placed with them, and the ladder spans +-30 ps.
-DATA_DELAY_GUESS_PS = 71.0
+DATA_DELAY_GUESS_PS = 29.0
 CLOCK_DELAY_GUESS_PS = 29.0
 SAMPLE_GUESS_PS = 0.0
 CLOCK_PHASE_DEG = 0.0
