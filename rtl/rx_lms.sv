@@ -13,6 +13,7 @@ module rx_lms #(
   input  logic        rst_n,
   input  logic        clear,         // back to the reset codes
   input  logic        enable,
+  input  logic        ctle_hold,
   input  logic [63:0] data,
   input  logic [7:0]  data_err,      // data_err[k] belongs to data[8k+1]
   input  logic        data_valid,
@@ -107,7 +108,9 @@ module rx_lms #(
         end
 
         // CTLE
-        if (next_ctle >= 13'(CTLE_LIMIT)) begin
+        if (ctle_hold) begin
+          sum_ctle <= '0;
+        end else if (next_ctle >= 13'(CTLE_LIMIT)) begin
           sum_ctle <= '0;
           if (ctle != '1) ctle <= ctle + 1'b1;
         end else if (next_ctle <= -13'(CTLE_LIMIT)) begin

@@ -66,8 +66,11 @@ module rx_logic (
   );
 
   // sequencer
+  logic [2:0]  lms_ctle;
+  logic [5:0]  lms_tap1, lms_dlev;
+  logic [4:0]  lms_tap2;
   logic        restart, prbs_release;
-  logic        lms_clear, lms_enable;
+  logic        lms_clear, lms_enable, ctle_hold;
   logic [3:0]  trim_state;
   logic [4:0]  state_code;
   logic        cal_done, fail_clock, fail_measure, fail_converge, fail_wait, fail_adapt, trim_at_end;
@@ -79,7 +82,7 @@ module rx_logic (
     .clk(clk_ref), .rst_n(rst_ref_n), .restart(restart), .prbs_release(prbs_release),
     .data_valid(data_valid), .word_run(word_run), .div_rst_n(div_rst_n),
     .swap(swap_state), .trim(trim_state),
-    .lms_clear(lms_clear), .lms_enable(lms_enable),
+    .lms_clear(lms_clear), .lms_enable(lms_enable), .ctle_hold(ctle_hold), .ctle_code(lms_ctle),
     .prbs_clear(prbs_clear), .prbs_clean_words(prbs_clean_words),
     .measure_start(measure_start), .measure_done(measure_done), .measure_ok(measure_ok),
     .count_a(count_a), .count_b(count_b),
@@ -91,12 +94,8 @@ module rx_logic (
   );
 
   // adaptation
-  logic [2:0] lms_ctle;
-  logic [5:0] lms_tap1, lms_dlev;
-  logic [4:0] lms_tap2;
-
   rx_lms lms (
-    .clk(clk_ref), .rst_n(rst_ref_n), .clear(lms_clear), .enable(lms_enable),
+    .clk(clk_ref), .rst_n(rst_ref_n), .clear(lms_clear), .enable(lms_enable), .ctle_hold(ctle_hold),
     .data(data), .data_err(data_err), .data_valid(data_valid),
     .ctle(lms_ctle), .tap1(lms_tap1), .tap2(lms_tap2), .dlev(lms_dlev)
   );

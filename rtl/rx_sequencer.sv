@@ -16,6 +16,8 @@ module rx_sequencer #(
   parameter int         WAIT_TIMEOUT   = 31250,   // 200 us
   parameter int         ADAPT_MIN      = 3125,    // 20 us
   parameter int         ADAPT_TIMEOUT  = 46875,   // 300 us
+  parameter int         CTLE_QUIET     = 7813,    // 50 us
+  parameter int         CTLE_LIMIT     = 31250,   // 200 us
   parameter int         CLEAN_WORDS    = 1024
 ) (
   input  logic        clk,
@@ -31,6 +33,8 @@ module rx_sequencer #(
   output logic [3:0]  trim,
   output logic        lms_clear,
   output logic        lms_enable,
+  output logic        ctle_hold,
+  input  logic [2:0]  ctle_code,
   output logic        prbs_clear,
   input  logic [15:0] prbs_clean_words,
 
@@ -147,6 +151,33 @@ module rx_sequencer #(
   end
 
   assign state_code = state;
+
+  // time since the CTLE code last moved
+  logic [2:0]  ctle_seen;
+  logic [16:0] ctle_quiet;
+  logic        ctle_moved;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ctle_seen  <= '0;
+      ctle_quiet <= '0;
+      ctle_moved <= 1'b0;
+    end else begin
+      ctle_seen <= ctle_code;
+      if (state != S_ADAPT)
+        ctle_moved <= 1'b0;
+      else if (ctle_code != ctle_seen)
+        ctle_moved <= 1'b1;
+      if (ctle_code != ctle_seen)
+        ctle_quiet <= '0;
+      else if (ctle_quiet != '1)
+        ctle_quiet <= ctle_quiet + 1'b1;
+    end
+
+  // The CTLE follows the third post-cursor, which can lie between two codes, and the taps and dlev
+  // follow every CTLE move by several codes. The CTLE is therefore held from RUN on, once it has moved
+  // and then been quiet for 50 us, or has had 200 us, while the taps and dlev keep tracking.
+  assign ctle_hold = state == S_RUN;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -384,7 +415,8 @@ module rx_sequencer #(
         end
 
         S_ADAPT: begin
-          if (timer >= 17'(ADAPT_MIN) && prbs_clean_words >= 16'(CLEAN_WORDS)) begin
+          if (timer >= 17'(ADAPT_MIN) && prbs_clean_words >= 16'(CLEAN_WORDS)
+              && ((ctle_moved && ctle_quiet >= 17'(CTLE_QUIET)) || timer >= 17'(CTLE_LIMIT))) begin
             prbs_clear <= 1'b1;
             state      <= S_RUN;
           end else if (timer == 17'(ADAPT_TIMEOUT)) begin

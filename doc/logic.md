@@ -51,7 +51,7 @@ Holding the dividers is the hazard here (review case S1). `div_rst_n` is asserte
 | 5, 6 | STEP, MOVE | step measured on the last move, then estimate / step | HOLD |
 | 7 | WAIT_PRBS | calibration done, LMS held until the PRBS7 bit is set | ADAPT or FAIL_WAIT |
 | 8 | ADAPT | LMS runs | RUN or FAIL_ADAPT |
-| 9 | RUN | LMS keeps running, checker counts from zero | |
+| 9 | RUN | CTLE held, taps and dlev keep adapting, checker counts from zero | |
 | 16 to 20 | FAIL_CLOCK, FAIL_MEASURE, FAIL_CONVERGE, FAIL_WAIT, FAIL_ADAPT | stays there until restart or reset, LMS stopped | |
 
 Each failure state has its own status bit, and none of them is ever reported as done. The limits are counted in `clk_ref` cycles or in 64-bit words:
@@ -62,7 +62,7 @@ Each failure state has its own status bit, and none of them is ever reported as 
 | FAIL_MEASURE | four accepted beats not found within 4096 words (26.2 us) |
 | FAIL_CONVERGE | no stop after six iterations; the best code seen is kept |
 | FAIL_WAIT | PRBS7 bit not set within 200 us of calibration done |
-| FAIL_ADAPT | not 20 us of adaptation with 1024 clean words in a row (65,536 bits) within 300 us |
+| FAIL_ADAPT | the conditions for RUN not met within 300 us of adaptation |
 
 The wait state exists because LMS on 1100 has no unique solution (d(n-2) = -d(n)), so the taps would wander if adaptation started before the far end changed pattern (review case S2). Software sets the PRBS7 bit once the far end has switched.
 
@@ -96,6 +96,8 @@ The error latch compares half A's summing node with `dlev`, and `err[k]` belongs
 | tap1 | e d(n-1) | 256 | 0 |
 | tap2 | e d(n-2) | 256 | 0 |
 | ctle | e d(n-3) | 2048 | 4 |
+
+ADAPT ends, and RUN begins, once it has run for 20 us, the PRBS7 checker has seen 1024 clean words in a row (65,536 bits), and the CTLE has either moved and then stayed for 50 us or had 200 us. From then on the CTLE is held and the taps and `dlev` keep adapting. We hold it because its loop follows the third post-cursor, which can lie between two codes, and the taps and `dlev` follow every CTLE move by several codes, so the codes would never settle.
 
 The votes of a word (up to eight) are added to each integrator on every `clk_ref` cycle. When an integrator reaches its limit, the code steps by one towards the sign and the integrator restarts from zero. Codes saturate at their ends. A higher tap code subtracts more of its decision from the summing node, and a higher CTLE code peaks more. Sign-sign LMS dithers for ever, so a code counts as settled once it stays within one code of its final value for the rest of a run at least 200 us longer (review case R11).
 
@@ -201,7 +203,7 @@ The Icarus test (`tb/tb_reset.sv`) holds reset for ten cycles, releases it and c
 
 ## Results
 
-From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 28 cases run, one failed, no output unknown after reset, 74 CPU seconds by getrusage.
+From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 28 cases run, one failed, no output unknown after reset, 81 CPU seconds by getrusage.
 
 The failing case is no_word_clock. The model restarts `clk312` 2.4 ns after every divider release whatever `divider_start_ps` says, so the logic trains to RUN where it should report FAIL_CLOCK. The start delay in `model/rx_model.sv` is a static variable with an initializer inside the UI loop, which is set once at time zero (Verilator warns IMPLICITSTATIC). The case stays in and will pass once the model waits.
 
@@ -210,11 +212,11 @@ The failing case is no_word_clock. The model restarts `clk312` 2.4 ns after ever
 | first estimate, c = +1.5 ps, d = -2.0 ps | -0.54 ps direct, +3.52 ps swapped, +1.49 ps average | skew_c_pos_d_neg |
 | first estimate, c = -1.8 ps, d = +1.2 ps | -0.68 ps direct, -2.91 ps swapped, -1.81 ps average | skew_c_neg_d_pos |
 | calibration done | 20.4 us after reset, and 31.5 us in the R8 cases that start 2.45 ps or more away | train_run, trim_* |
-| training | codes settled 50.9 us after reset, 0 errors in 7.57 million bits after training | train_run |
+| training | codes settled 50.9 us after reset, 0 errors in 7.01 million bits after training | train_run |
 | 15 mV latch offset | averages of +1.20, +1.12, +1.27 and +1.17 ps for c = +1.2 ps | offset_* |
 
 The direct and swapped estimates scatter by about 0.1 ps, and their average was within 0.1 ps of c in every case. Over eight seeds at c = +2.45 ps (trim_0p7_skew_2p45 with its seed changed) the averages ranged from 2.34 to 2.49 ps. A latch offset moves the direct and swapped estimates by up to 0.4 ps in opposite directions, and the swap takes it out of the average.
 
 ## Synthesis
 
-`make synth` reads the RTL with `read_slang`, maps it to `sg13g2_stdcell` at the typical corner and fails on any latch, unmapped cell or net with more than one driver. The last run gave 8434 cells and 145,280 um2 at the typical corner, of which 1427 flip-flops take 48% of the area. The FIFO's 576 entry bits are the largest single part.
+`make synth` reads the RTL with `read_slang`, maps it to `sg13g2_stdcell` at the typical corner and fails on any latch, unmapped cell or net with more than one driver. The last run gave 8523 cells and 146,937 um2 at the typical corner, of which 1448 flip-flops take 48% of the area. The FIFO's 576 entry bits are the largest single part.
