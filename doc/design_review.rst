@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - Sign-sign LMS dithers for ever, so "stays settled" has no end.
      - minor
      - Settled means within one code of the final value for the rest of a run at least 200 us longer.
-     - The harness's ``train`` case reports ``settle_us`` by this rule, and gives the whole run when less than 200 us follow. Logic bench case ``train_run`` (800 us) requires it. The model run to 1 ms is not built yet.
+     - The harness's ``train`` case reports ``settle_us`` by this rule, and gives the whole run when less than 200 us follow. Logic bench case ``train_run`` (800 us) requires it, and ``settle_rule`` checks the rule on traces with known answers. The CTLE is held in RUN, because its optimum can lie between two codes and the other codes follow each of its moves. The model run to 1 ms is not built yet.
    * - S1
      - ``div_rst_n`` is asserted from ``clk_ref``, asynchronous to ``clk312``. Asserted just after a ``clk312`` edge, it leaves a short pulse that some word-clock flip-flops see and others miss, which can corrupt the FIFO pointers and the 2:1 state.
      - serious

@@ -72,7 +72,7 @@ Figures here come from the logic bench (Verilator, the RTL around the real-numbe
 - **Estimate off by up to 0.16 ps from where a beat ends.** A beat closed at a word boundary, while the edge crossed phase 0 somewhere inside that word or the one before, so four beats spanned up to 32 periods more or less than four drift periods. Each end of the beat is now moved to the crossing, using the A count of the closing word and the B count of the word before. The direct and swapped estimates of skew_c_pos_d_neg moved from -0.56 and +3.54 ps to -0.54 and +3.52 ps (c + d = -0.5, c - d = +3.5 ps). Over eight seeds at c = +2.45 ps the averages still scatter by about 0.05 ps.
 - **Training codes depended on when the far end changed pattern.** The model's far end keeps the phase that 1100 at +200 ppm left it, which moves by 200 ps a microsecond, so a pattern change a few cycles later put the sampling instant up to half a UI off the eye centre. Sign-sign LMS then settled on tap1 10 and dlev 45 in place of 24 and 51, with the error samples balanced. The harness now changes the pattern both ways on a whole microsecond of simulation time, where the far end is back at its starting phase. A restart that went back to 1100 off the microsecond left tap1 at 48 and the codes unsettled after 300 us. The model should set the PRBS7 phase itself.
 - **Calibration failed when the skew lay past the trim range.** A move that the range could not make ended in FAIL_CONVERGE, so with 0.36 ps steps a raw skew of +3.6 ps stopped the slice at code 0 with 0.72 ps left, which the link could have run with. The loop now stops at that end of the range with calibration done and a status bit of its own (case trim_0p36_skew_4p4_past_end).
-- **Codes never settled at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the CTLE moved between them every few hundred microseconds and `dlev` and tap 1 followed by three and four codes (model bench at ss_cold, schematic). ADAPT now ends only once the CTLE has moved and then stayed for 50 us, or after 200 us, and the CTLE is held in RUN while the taps and `dlev` keep tracking.
+- **Codes never settled at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the CTLE moved between them every few hundred microseconds and `dlev` and tap 1 followed by three and four codes (model bench at ss_cold, schematic). ADAPT now ends only once the CTLE has moved and then stayed for 50 us, or after 200 us, and the CTLE is held in RUN while the taps and `dlev` keep tracking. The model bench at ss_cold then settled at 58.9 us with the CTLE held at 6, and 0 PRBS7 errors in 6.97 million bits (schematic).
 - **Restart stopped the dividers with the word side still running.** A restart from RUN dropped `word_run` and `div_rst_n` in the same cycle, so a `clk312` pulse cut short by the divider reset could reach the word-side registers (review case S1). The harness's check at every fall of `div_rst_n` caught it in the restart case. A restart now only drops `word_run` and leaves the divider reset to HOLD, two cycles later.
 - **APB writes lost in Verilator.** The harness drove the APB with nonblocking assignments right after the rising edge of `clk_ref`, and under `--timing` the register block sometimes saw the next cycle's values, so the PRBS7 bit never arrived and training ended in FAIL_WAIT. The harness now drives the APB on the falling edge.
 - **slang refused use before declaration.** Yosys's `read_slang` stops on signals used above their declaration, which Verilator accepts. Declarations now come first.
