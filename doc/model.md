@@ -12,7 +12,7 @@ where T = 100 ps, c is `cursor_ps` (the instant after a launch where half A samp
 
     v_k = sum_m a_m p_ctle(t_k - t_m) - w1(tap1) d(k-1) - w1'(tap1) d(k-3) - w2(tap2) d(k-2) - w2'(tap2) d(k-4) + n_k
 
-with p_ctle the pulse response of the present CTLE code (linear between its 5 ps points), d the latches' own earlier decisions (+1 or -1) and n_k Gaussian noise with sigma `noise_mv`. The primed weights hold what is left of the value before, because tap 1 switches only one UI before the instant and need not have settled there. The plan expected about 5% of d(k-3) to remain, and the block simulation at tt finds -4%, a slight overshoot. The decision is d(k) = sign(v_k + offset of the latch), so an untrimmed latch offset moves rising and falling crossings in opposite directions, as it does in silicon.
+with p_ctle the pulse response of the present CTLE code (linear between its 5 ps points), d the latches' own earlier decisions (+1 or -1) and n_k Gaussian noise with sigma `noise_mv`. The primed weights hold what is left of the value before, because tap 1 switches only one UI before the instant and need not have settled there. The plan expected about 5% of d(k-3) to remain, and the block simulation at tt finds -3%, a slight overshoot. The decision is d(k) = sign(v_k + offset of the latch), so an untrimmed latch offset moves rising and falling crossings in opposite directions, as it does in silicon.
 
 For example, at tt the bench samples 910 ps after a launch, where CTLE code 7 gives a main cursor of about 110 mV and a first post-cursor of about 18 mV. Tap 1 settles at code 15, about 17 mV at 1.15 mV a code, which cancels it, and what is left of the eye is set by the precursor and the long tail of the stripline.
 
@@ -77,16 +77,16 @@ The model bench at each corner, on block simulations of the schematic netlists (
 
 | Corner | ctle, tap1, tap2, dlev, trim | Cursor (ps) | Instant after cka (ps) | settle_us | skew_shift_ps | Eye (mV) | h_margin_ui | PRBS7 errors in bits | CPU s (blocks, all) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 16, 0, 46, 8 | 910 | 1.6 | 59.9 | 0.073 | 177.9 | 0.679 | 0 in 7.66e6 | 64, 83 |
-| ss_hot | 6, 22, 0, 42, 8 | 915 | 2.2 | 51.9 | 0.122 | 178.8 | 0.679 | 0 in 7.66e6 | 74, 95 |
-| ss_cold | 6, 9, 0, 58, 8 | 920 | -1.3 | not settled in 800 | 0.244 | 180.4 | 0.679 | 0 in 7.66e6 | 86, 109 |
-| ff_cold | 7, 6, 2, 41, 8 | 910 | -1.6 | 54.9 | 0.073 | 155.3 | 0.679 | 0 in 7.66e6 | 95, 120 |
+| tt | 7, 16, 0, 46, 8 | 910 | 0.1 | 61.9 | 0.073 | 178.2 | 0.679 | 0 in 7.66e6 | 78, 102 |
+| ss_hot | 6, 22, 0, 42, 8 | 915 | 3.3 | 48.9 | 0.122 | 179.0 | 0.679 | 0 in 7.66e6 | 87, 112 |
+| ss_cold | 7, 6, 0, 62, 8 | 920 | -0.2 | not settled in 800 | 0.244 | 192.0 | 0.669 | 0 in 7.66e6 | 94, 117 |
+| ff_cold | 7, 6, 2, 41, 8 | 910 | -0.6 | 54.9 | 0.073 | 155.3 | 0.679 | 0 in 7.66e6 | 99, 126 |
 
-The sampling instant is found to within about 2.5 ps (the ladder's step for each edge), so it reads as zero within that at every corner. At tt the trim table is monotonic, with steps of 0.34 to 0.67 ps and 8.2 ps from code 0 to 15, and the tap DACs give 1.15 mV a code (tap 1) and 1.34 mV a code (tap 2) at the summing node. What remains of the value before, at the sampling instant, is -4% of tap 1 and -14% of tap 2, so both overshoot slightly rather than settle short.
+The sampling instant is found to within about 2.5 ps (the ladder's step for each edge), so it reads as zero within that at every corner. At tt the trim table is monotonic, with steps of 0.42 to 0.67 ps and 8.2 ps from code 0 to 15, and the tap DACs give 1.15 mV a code (tap 1) and 1.31 mV a code (tap 2) at the summing node. What remains of the value before, at the sampling instant, is -3% of tap 1 and -12% of tap 2, so both overshoot slightly rather than settle short.
 
 At ss_cold the CTLE code never settles. Its loop follows the third post-cursor, which is +1.1 mV at code 6 and -0.3 mV at code 7 there, so the code moves between 6 and 7 every few hundred microseconds, and `dlev` (58 against 62) and tap 1 (9 against 6) follow it by more than one code. An earlier run at ss_cold on tables within 0.1 mV of these settled at 173.9 us with the CTLE at 7, so the figure there depends on when the last move happens to fall.
 
-The block simulations take 64 to 95 CPU s a corner on KLU, within the 120 s that the run-time plan gives them, and the model with the logic about 20 s. The first working runs at tt, on the default solver, took 139 s and 21 s.
+The block simulations take 78 to 99 CPU s a corner on KLU, within the 120 s that the run-time plan gives them, and the model with the logic about 25 s. The first working runs at tt, on the default solver, took 139 s and 21 s.
 
 ## Training trace
 
