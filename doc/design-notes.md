@@ -101,4 +101,4 @@ Figures here come from the logic bench (Verilator, the RTL around the real-numbe
 - **Block simulations over their budget.** After the restructuring above the two decks still took 152 to 181 CPU s a corner against 120. Most of it was the default sparse solver on the channel's long ladder: with `option klu` the pulse deck runs in 18 s instead of 95 at tt, the clock deck in 49 s instead of 65, and the tables agree within 0.1 mV and 0.01 ps. Both decks found their operating points on KLU at all four corners.
 - **Threshold DAC still settling at ss_hot.** Turning on dlev bit 5 moved the threshold by 3.6 mV in the last 150 ps of a 300 ps hold at ss_hot, against under 0.5 mV at tt. Each setting is now held 500 ps.
 - **Open: the threshold DAC's range is short at ss_cold.** At ss_cold dlev 63 gives 122.6 mV at the summing node, against a mean level of a sampled 1 of 121.4 mV with the codes trained there, so `dlev` settles at its top code and sign-sign LMS on it has no room (model bench at ss_cold, schematic). The plan asks for 120% of the main cursor, and the DAC gives about 100% at that corner. `err_latch` needs a larger unit current or load at ss_cold.
-- **Open: the CTLE code dithers at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moves between them every few hundred microseconds. `dlev` and tap 1 follow by four and three codes, so the codes never stay within one code of their final values, and `settle_us` reads 800 (the whole run) in both runs on KLU. On the default solver's tables, within 0.1 mV of these, the last move fell before 174 us and the row passed. The CTLE loop needs hysteresis or a longer integrator, or must stop once the taps have settled (model bench at ss_cold, schematic).
+- **Open: the CTLE code dithers at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moves between them every few hundred microseconds. `dlev` and tap 1 follow by four and three codes, so the codes never stay within one code of their final values, and `settle_us` reads 800 (the whole run) in both runs on KLU. On the default solver's tables, which agree with KLU's within 0.1 mV at tt, the last move fell before 174 us and the row passed. The CTLE loop needs hysteresis or a longer integrator, or must stop once the taps have settled (model bench at ss_cold, schematic).

@@ -84,7 +84,7 @@ The model bench at each corner, on block simulations of the schematic netlists (
 
 The sampling instant is found to within about 2.5 ps (the ladder's step for each edge), so it reads as zero within that at every corner. At tt the trim table is monotonic, with steps of 0.42 to 0.67 ps and 8.2 ps from code 0 to 15, and the tap DACs give 1.15 mV a code (tap 1) and 1.31 mV a code (tap 2) at the summing node. What remains of the value before, at the sampling instant, is -3% of tap 1 and -12% of tap 2, so both overshoot slightly rather than settle short.
 
-At ss_cold the CTLE code never settles. Its loop follows the third post-cursor, which is +1.1 mV at code 6 and -0.3 mV at code 7 there, so the code moves between 6 and 7 every few hundred microseconds, and `dlev` (58 against 62) and tap 1 (9 against 6) follow it by more than one code. An earlier run at ss_cold on tables within 0.1 mV of these settled at 173.9 us with the CTLE at 7, so the figure there depends on when the last move happens to fall.
+At ss_cold the CTLE code never settles. Its loop follows the third post-cursor, which is +1.1 mV at code 6 and -0.3 mV at code 7 there, so the code moves between 6 and 7 every few hundred microseconds, and `dlev` (58 against 62) and tap 1 (9 against 6) follow it by more than one code. An earlier run at ss_cold on the default solver's tables (which agree with KLU's within 0.1 mV at tt) settled at 173.9 us with the CTLE at 7, so the figure there depends on when the last move happens to fall.
 
 The block simulations take 78 to 99 CPU s a corner on KLU, within the 120 s that the run-time plan gives them, and the model with the logic about 25 s. The first working runs at tt, on the default solver, took 139 s and 21 s.
 
