@@ -46,6 +46,7 @@ module rx_model (
   real next_launch_ps;
   logic [6:0] prbs_state;
   int pattern_phase;
+  logic [1:0] launched_pattern;
 
   // decisions, indexed by slot
   real decision [HISTORY];
@@ -219,7 +220,17 @@ module rx_model (
     endcase
   endfunction
 
+  // The far end starts PRBS7 on its own grid from far_end_phase_ps at ppm_prbs, so the phase that
+  // 1100 at ppm_1100 happened to reach does not carry over into PRBS7.
+  function automatic void start_prbs_grid();
+    real period = UI_PS / (1.0 + ppm_prbs * 1e-6);
+    real grid = $ceil((next_launch_ps - far_end_phase_ps) / period);
+    next_launch_ps = far_end_phase_ps + grid * period;
+  endfunction
+
   function automatic void launch_until(real time_ps);
+    if (pattern == 2'd0 && launched_pattern != 2'd0) start_prbs_grid();
+    launched_pattern = pattern;
     while (next_launch_ps <= time_ps) begin
       int index = int'(launch_count % HISTORY);
       far_bit[index] = next_far_bit();
@@ -311,6 +322,7 @@ module rx_model (
     next_launch_ps = far_end_phase_ps;
     prbs_state = 7'h7F;
     pattern_phase = 3;
+    launched_pattern = 2'd0;
     checked_bits = 0;
     bit_errors = 0;
     recent_errors = 0;

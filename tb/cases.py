@@ -140,6 +140,9 @@ CASES = [
      {**halves(4.4, 0.0), "trim_ps": trim_table(0.36, 0.0)}, ["+code_min=0", "+code_max=0", "+status_bit=22"]),
     ("truncated_pulse", "truncated_pulse", {}, ["+run_us=350", "+ref_phase_ps=1700"]),
     ("late_pattern", "late_pattern", {}, ["+run_us=350", "+wait_before_us=40", "+release_delay_us=5"]),
+    # tap1 and dlev cancel the first post-cursor and match the main cursor at CTLE code 5
+    ("pattern_change_mid_drift", "train_run", {},
+     ["+run_us=350", "+pattern_delay_ps=250000", "+expect_tap1=24", "+expect_dlev=51"]),
     ("registers", "registers", {}, []),
     ("settle_rule", "settle_rule", {}, []),
     ("restart", "restart", {}, ["+run_us=300"]),

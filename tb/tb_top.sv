@@ -166,6 +166,9 @@ module tb_top;
   int    run_us = 800;
   int    release_delay_us = 2;
   int    wait_before_us = 0;
+  int    pattern_delay_ps = 0;
+  int    expect_tap1 = -1, expect_dlev = -1;
+  localparam int CODE_TOLERANCE = 2;
   int    cal_limit_us = 300;
   int    code_min = 0, code_max = 15;
   int    status_bit = -1;
@@ -244,9 +247,7 @@ module tb_top;
       apb_read(STATUS, status);
       if (status[4:0] != STATE_WAIT_PRBS && reason == "")
         reason = $sformatf("state %0d while waiting for PRBS7", status[4:0]);
-      // The far end changes pattern on a whole microsecond of simulation time, where a far end that ran
-      // 1100 at a whole multiple of 100 ppm is back at the phase it started with.
-      #(1000000 - $time % 1000000);
+      #(pattern_delay_ps);
       pattern = 2'd0;
       run_until(int'(since_reset_us()) + release_delay_us);
       apb_write(CONTROL, 32'h1);
@@ -286,6 +287,12 @@ module tb_top;
       reason = "run too short to show settling";
     if (cal_done_us > 100.0 && reason == "")
       reason = $sformatf("calibration took %0.1f us", cal_done_us);
+    if (expect_tap1 >= 0 && (int'(tap1) > expect_tap1 + CODE_TOLERANCE || int'(tap1) < expect_tap1 - CODE_TOLERANCE)
+        && reason == "")
+      reason = $sformatf("tap1 %0d against %0d", tap1, expect_tap1);
+    if (expect_dlev >= 0 && (int'(dlev) > expect_dlev + CODE_TOLERANCE || int'(dlev) < expect_dlev - CODE_TOLERANCE)
+        && reason == "")
+      reason = $sformatf("dlev %0d against %0d", dlev, expect_dlev);
     if (status[21] && reason == "")
       reason = "the word FIFO overflowed";
   endtask
@@ -308,6 +315,9 @@ module tb_top;
     void'($value$plusargs("run_us=%d", run_us));
     void'($value$plusargs("release_delay_us=%d", release_delay_us));
     void'($value$plusargs("wait_before_us=%d", wait_before_us));
+    void'($value$plusargs("pattern_delay_ps=%d", pattern_delay_ps));
+    void'($value$plusargs("expect_tap1=%d", expect_tap1));
+    void'($value$plusargs("expect_dlev=%d", expect_dlev));
     void'($value$plusargs("cal_limit_us=%d", cal_limit_us));
     void'($value$plusargs("code_min=%d", code_min));
     void'($value$plusargs("code_max=%d", code_max));
@@ -360,7 +370,6 @@ module tb_top;
         pattern = 2'd1;
         reset_and_start();
         wait_calibration(finished);
-        #(1000000 - $time % 1000000);
         pattern = 2'd0;
         run_until(int'(since_reset_us()) + release_delay_us);
         apb_write(CONTROL, 32'h1);
@@ -373,7 +382,6 @@ module tb_top;
           reason = $sformatf("first training ended in state %0d", status[4:0]);
         end else begin
           // the far end goes back to 1100, and the same write clears the PRBS7 bit
-          #(1000000 - $time % 1000000);
           pattern = 2'd1;
           apb_write(CONTROL, 32'h2);
           reset_release = $realtime;
@@ -417,7 +425,6 @@ module tb_top;
         wait_calibration(finished);
         apb_read(STATUS, status);
         if (status[8]) begin
-          #(1000000 - $time % 1000000);
           pattern = 2'(later_pattern);
           run_until(int'(since_reset_us()) + release_delay_us);
           if (send_release != 0) apb_write(CONTROL, 32'h1);

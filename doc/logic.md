@@ -161,11 +161,13 @@ A forced code goes to the output at once and the logic behind it keeps running. 
 | +trace=FILE | | CSV of every code, one row a microsecond |
 | +wait_before_us=N | 0 | time in WAIT_PRBS with 1100 still on, before the pattern changes |
 | +release_delay_us=N | 2 | time from the pattern change to the PRBS7 bit |
+| +pattern_delay_ps=N | 0 | extra delay of the change to PRBS7 in `train` |
 | +ref_phase_ps=N | 0 | delay of `clk_ref` against the model's clocks |
 | +expect_ps, +expect_direct_ps, +expect_swapped_ps, +tolerance_ps | 0.3 ps tolerance | estimates the case must return |
 | +code_min, +code_max | 0, 15 | trim codes a calibration may end on |
+| +expect_tap1, +expect_dlev | | codes a training run must end within two codes of |
 
-The harness changes the far end's pattern, either way, on a whole microsecond of simulation time. A far end that ran 1100 at a whole multiple of 100 ppm is then back at the phase it started with, which is the phase the model's parameters choose for PRBS7.
+The harness changes the far end's pattern as soon as the case calls for it, at no particular time. The model starts PRBS7 on its own grid, so the phase that 1100 reached by then does not matter, and `+pattern_delay_ps` moves the change on purpose.
 
 `train` and `calibrate` are the cases the model, lane and skew benches call. `train` prints the final codes, `settle_us`, `cal_done`, `failed`, `prbs_errors` and `prbs_bits`. The codes are sampled once a microsecond, and `settle_us` is the time of the first sample from which every code stays within one code of its final value. Since the codes may have moved into the band at any time after the last sample outside it, we take the sample inside. When less than 200 us of run follow, `settle_us` is the whole run. `calibrate` prints the first estimates labelled by clock phase, the final trim code, `cal_done` and `failed`.
 
@@ -191,6 +193,7 @@ The bench `logic` (`python3 tb/run_cases.py`, or `make logic`) runs every case b
 | trim_0p36_skew_4p4_past_end | R8 | 0.36 ps steps, +4.4 ps raw skew, past code 0 | calibration done on code 0 with the trim-at-end bit |
 | truncated_pulse | S1 | `clk_ref` delayed by 1.7 ns | at least one cut `clk312` pulse, then as train_run over 350 us |
 | late_pattern | S2 | 40 us of 1100 in WAIT_PRBS | no code moves and the state stays WAIT_PRBS until the bit is set, then as train_run |
+| pattern_change_mid_drift | S2 | change to PRBS7 250 ns later, where 1100 has drifted half a UI | as train_run over 350 us, with tap1 within two codes of 24 and `dlev` of 51 (first post-cursor and main cursor at CTLE code 5) |
 | registers | | | every code forced and read back, refused accesses |
 | settle_rule | R11 | synthetic code traces | the settle rule gives the known first settled sample of four traces |
 | restart | | restart from RUN with 1100 back on | calibration and training again, as train_run over 300 us from the restart |

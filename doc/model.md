@@ -4,7 +4,7 @@
 
 ## Summing node
 
-Far-end bit m, with symbol a_m = +1 or -1 (0 for a silent far end), is launched at t_m. PRBS7 bits come one UI apart, and 1100 at +200 ppm comes every 100 ps / (1 + 200e-6), so its edges drift through the 200 ps clock period once a microsecond. The latch that owns slot k samples at
+Far-end bit m, with symbol a_m = +1 or -1 (0 for a silent far end), is launched at t_m. 1100 at +200 ppm comes every 100 ps / (1 + 200e-6), so its edges drift through the 200 ps clock period once a microsecond. PRBS7 runs at `ppm_prbs` on a grid of its own, far_end_phase_ps + m T / (1 + ppm_prbs 1e-6) from time zero, and when the pattern changes to PRBS7 the first bit goes on the next grid point. The sampling point under PRBS7 therefore does not depend on when the pattern changed or on where 1100 had drifted by then. The latch that owns slot k samples at
 
     t_k = k T + c + a_half + (skew of the O path, if it uses the O path) + j_k
 
@@ -36,7 +36,7 @@ Every parameter is read from the file named by `+params=FILE`, one `name value [
 | dlev_mv | 64 | error-latch threshold at the summing node |
 | trim_ps | 16 | O-path delay less 100 ps, through clkbuf and clkswap |
 | ppm_1100, ppm_prbs | 1 each | far-end frequency offset of each pattern |
-| far_end_phase_ps | 1 | far-end launch offset, used to park an edge at an instant |
+| far_end_phase_ps | 1 | far-end launch offset of the first bit and of the PRBS7 grid, used to park an edge at an instant |
 | rj_ps, noise_mv | 1 each | random jitter and summing-node noise, rms |
 | offset_a_mv, offset_b_mv, offset_err_mv | 1 each | untrimmed latch offsets |
 | aperture_a_ps, aperture_b_ps | 1 each | half-bound sampling delays |
