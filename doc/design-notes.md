@@ -70,7 +70,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 Figures here come from the logic bench (Verilator, the RTL around the real-number model on the parameter sets of `tb/cases.py`), which runs at no corner.
 
 - **Estimate off by up to 0.16 ps from where a beat ends.** A beat closed at a word boundary, while the edge crossed phase 0 somewhere inside that word or the one before, so four beats spanned up to 32 periods more or less than four drift periods. Each end of the beat is now moved to the crossing, using the A count of the closing word and the B count of the word before. The direct and swapped estimates of skew_c_pos_d_neg moved from -0.56 and +3.54 ps to -0.54 and +3.52 ps (c + d = -0.5, c - d = +3.5 ps). Over eight seeds at c = +2.45 ps the averages still scatter by about 0.05 ps.
-- **Training codes depended on when the far end changed pattern.** The model's far end keeps the phase that 1100 at +200 ppm left it, which moves by 200 ps a microsecond, so a pattern change a few cycles later put the sampling instant up to half a UI off the eye centre. Sign-sign LMS then settled on tap1 10 and dlev 45 in place of 24 and 51, with the error samples balanced. The harness now changes the pattern both ways on a whole microsecond of simulation time, where the far end is back at its starting phase. A restart that went back to 1100 off the microsecond left tap1 at 48 and the codes unsettled after 300 us. The model should set the PRBS7 phase itself.
+- **Training codes depended on when the far end changed pattern.** The model's far end keeps the phase that 1100 at +200 ppm left it, which moves by 200 ps a microsecond, so a pattern change a few cycles later put the sampling instant up to half a UI off the eye centre. Sign-sign LMS then settled on tap1 10 and dlev 45 in place of 24 and 51, with the error samples balanced. The harness then changed the pattern both ways on a whole microsecond of simulation time, where the far end is back at its starting phase, because a restart that went back to 1100 off the microsecond left tap1 at 48 and the codes unsettled after 300 us. Now that the model starts PRBS7 on its own grid (see Model), the harness changes the pattern whenever the case calls for it.
 - **Calibration failed when the skew lay past the trim range.** A move that the range could not make ended in FAIL_CONVERGE, so with 0.36 ps steps a raw skew of +3.6 ps stopped the slice at code 0 with 0.72 ps left, which the link could have run with. The loop now stops at that end of the range with calibration done and a status bit of its own (case trim_0p36_skew_4p4_past_end).
 - **Codes never settled at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the CTLE moved between them every few hundred microseconds and `dlev` and tap 1 followed by three and four codes (model bench at ss_cold, schematic). ADAPT now ends only once the CTLE has moved and then stayed for 50 us, or after 200 us, and the CTLE is held in RUN while the taps and `dlev` keep tracking. The model bench at ss_cold then settled at 58.9 us with the CTLE held at 6, and 0 PRBS7 errors in 6.97 million bits (schematic).
 - **Restart stopped the dividers with the word side still running.** A restart from RUN dropped `word_run` and `div_rst_n` in the same cycle, so a `clk312` pulse cut short by the divider reset could reach the word-side registers (review case S1). The harness's check at every fall of `div_rst_n` caught it in the restart case. A restart now only drops `word_run` and leaves the divider reset to HOLD, two cycles later.
@@ -101,5 +101,7 @@ Figures here come from the logic bench (Verilator, the RTL around the real-numbe
 - **First post-cursor at the summing node against the pads.** A held-out cursor check put the channel's first post-cursor at 0.45 of the main cursor at the pads, while the summing node's eye suggested about 0.8 there. The model's pulse responses (model bench at tt, schematic) show that the CTLE and the summer add almost no first post-cursor of their own: at CTLE code 0 it is 0.43 of the main cursor at the summing node, and codes 4 and 7 bring it to 0.08 and -0.05. Their bandwidth is therefore not what closes the eye. The eye also holds the precursor (0.17 to 0.19 of the main cursor at every code) and the stripline's long tail (post-cursors 2 to 15 add up to 0.65 of the main cursor at code 0 and 0.32 at code 4), and an eye read as one post-cursor lumps all of these together.
 - **Block simulations over their budget.** After the restructuring above the two decks still took 152 to 181 CPU s a corner against 120. Most of it was the default sparse solver on the channel's long ladder: with `option klu` the pulse deck runs in 18 s instead of 95 at tt, the clock deck in 49 s instead of 65, and the tables agree within 0.1 mV and 0.01 ps. Both decks found their operating points on KLU at all four corners.
 - **Threshold DAC still settling at ss_hot.** Turning on dlev bit 5 moved the threshold by 3.6 mV in the last 150 ps of a 300 ps hold at ss_hot, against under 0.5 mV at tt. Each setting is now held 500 ps.
+- **Word clock restarted straight after every divider release.** The first word's slot was a static variable with an initializer inside the UI loop, so it was set once at time zero and `divider_start_ps` had no effect on any later release (Verilator's IMPLICITSTATIC warning). The logic bench's no_word_clock case reached RUN where FAIL_CLOCK was due. The slot is now assigned apart from its declaration, and the case ends in FAIL_CLOCK.
+- **PRBS7 started at the phase 1100 left behind.** The far end went on launching from wherever 1100 at +200 ppm had drifted (200 ps a microsecond), so the sampling point under PRBS7 depended on when the pattern changed. With the change 250 ns off the microsecond, training ended on tap1 50 and dlev 34 instead of 24 and 51, still with no PRBS7 error. PRBS7 now runs on its own grid from `far_end_phase_ps` at `ppm_prbs`, and its first bit goes on the next grid point. The logic bench's case pattern_change_mid_drift checks the codes after such a change.
 - **Open: the threshold DAC's range is short at ss_cold.** At ss_cold dlev 63 gives 122.6 mV at the summing node, against a mean level of a sampled 1 of 121.4 mV with the codes trained there, so `dlev` settles at its top code and sign-sign LMS on it has no room (model bench at ss_cold, schematic). The plan asks for 120% of the main cursor, and the DAC gives about 100% at that corner. `err_latch` needs a larger unit current or load at ss_cold.
 - **Open: the CTLE code dithers at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moves between them every few hundred microseconds. `dlev` and tap 1 follow by four and three codes, so the codes never stay within one code of their final values, and `settle_us` reads 800 (the whole run) in both runs on KLU. On the default solver's tables, which agree with KLU's within 0.1 mV at tt, the last move fell before 174 us and the row passed. The CTLE loop needs hysteresis or a longer integrator, or must stop once the taps have settled (model bench at ss_cold, schematic).
