@@ -103,5 +103,5 @@ Figures here come from the logic bench (Verilator, the RTL around the real-numbe
 - **Threshold DAC still settling at ss_hot.** Turning on dlev bit 5 moved the threshold by 3.6 mV in the last 150 ps of a 300 ps hold at ss_hot, against under 0.5 mV at tt. Each setting is now held 500 ps.
 - **Word clock restarted straight after every divider release.** The first word's slot was a static variable with an initializer inside the UI loop, so it was set once at time zero and `divider_start_ps` had no effect on any later release (Verilator's IMPLICITSTATIC warning). The logic bench's no_word_clock case reached RUN where FAIL_CLOCK was due. The slot is now assigned apart from its declaration, and the case ends in FAIL_CLOCK.
 - **PRBS7 started at the phase 1100 left behind.** The far end went on launching from wherever 1100 at +200 ppm had drifted (200 ps a microsecond), so the sampling point under PRBS7 depended on when the pattern changed. With the change 250 ns off the microsecond, training ended on tap1 50 and dlev 34 instead of 24 and 51, still with no PRBS7 error. PRBS7 now runs on its own grid from `far_end_phase_ps` at `ppm_prbs`, and its first bit goes on the next grid point. The logic bench's case pattern_change_mid_drift checks the codes after such a change.
-- **Open: the threshold DAC's range is short at ss_cold.** At ss_cold dlev 63 gives 122.6 mV at the summing node, against a mean level of a sampled 1 of 121.4 mV with the codes trained there, so `dlev` settles at its top code and sign-sign LMS on it has no room (model bench at ss_cold, schematic). The plan asks for 120% of the main cursor, and the DAC gives about 100% at that corner. `err_latch` needs a larger unit current or load at ss_cold.
-- **Open: the CTLE code dithers at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moves between them every few hundred microseconds. `dlev` and tap 1 follow by four and three codes, so the codes never stay within one code of their final values, and `settle_us` reads 800 (the whole run) in both runs on KLU. On the default solver's tables, which agree with KLU's within 0.1 mV at tt, the last move fell before 174 us and the row passed. The CTLE loop needs hysteresis or a longer integrator, or must stop once the taps have settled (model bench at ss_cold, schematic).
+- **Open: the threshold DAC's range is short at ss_cold.** At ss_cold dlev 63 gives 122.6 mV at the summing node, against a mean level of a sampled 1 of 121.4 mV with the codes trained there, so `dlev` settles at its top code and sign-sign LMS on it has no room (model bench at ss_cold, schematic). The plan asks for 120% of the main cursor, and the DAC gives about 100% at that corner. `err_latch` needs a larger unit current or load at ss_cold. With the CTLE now held at 6 there, the latest model bench at ss_cold ends on `dlev` 57, which leaves the loop six codes of room, but the DAC's range is unchanged.
+- **CTLE code dithered at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moved between them every few hundred microseconds. `dlev` and tap 1 followed by four and three codes, and `settle_us` read 800 (the whole run) in both runs on KLU. The logic now holds the CTLE in RUN once it has moved and then stayed for 50 us (see Logic). The model bench at ss_cold (schematic) then holds it at 6 from 50.2 us, keeps tap 1 within 10 to 11 and `dlev` within 56 to 57 after 100 us, and gives `settle_us` 55.2 with 0 PRBS7 errors in 7.00 million bits.

@@ -206,19 +206,19 @@ The Icarus test (`tb/tb_reset.sv`) holds reset for ten cycles, releases it and c
 
 ## Results
 
-From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 28 cases run, one failed, no output unknown after reset, 81 CPU seconds by getrusage.
+From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 29 cases run, one failed, no output unknown after reset, 85 CPU seconds by getrusage.
 
-The failing case is no_word_clock. The model restarts `clk312` 2.4 ns after every divider release whatever `divider_start_ps` says, so the logic trains to RUN where it should report FAIL_CLOCK. The start delay in `model/rx_model.sv` is a static variable with an initializer inside the UI loop, which is set once at time zero (Verilator warns IMPLICITSTATIC). The case stays in and will pass once the model waits.
+The failing case is far_end_jitter_10ps. Calibration refuses 10 beats for their pattern and then accepts four, ending on trim 5, where FAIL_MEASURE is due. The case passed while the model restarted `clk312` straight after every divider release, and the model's fix for that moved the word alignment. The refusal at 10 ps rms jitter depends on the draw: with the seed changed to 2 to 9, seeds 2 and 5 also calibrate (10 and 13 beats refused), and the other six end in FAIL_MEASURE with 22 to 24 refused. The case stays in as a miss until the alternation rule refuses such a far end reliably.
 
 | Figure | Value | Case |
 |---|---|---|
-| first estimate, c = +1.5 ps, d = -2.0 ps | -0.54 ps direct, +3.52 ps swapped, +1.49 ps average | skew_c_pos_d_neg |
+| first estimate, c = +1.5 ps, d = -2.0 ps | -0.54 ps direct, +3.49 ps swapped, +1.46 ps average | skew_c_pos_d_neg |
 | first estimate, c = -1.8 ps, d = +1.2 ps | -0.68 ps direct, -2.91 ps swapped, -1.81 ps average | skew_c_neg_d_pos |
-| calibration done | 20.4 us after reset, and 31.5 us in the R8 cases that start 2.45 ps or more away | train_run, trim_* |
-| training | codes settled 50.9 us after reset, 0 errors in 7.01 million bits after training | train_run |
-| 15 mV latch offset | averages of +1.20, +1.12, +1.27 and +1.17 ps for c = +1.2 ps | offset_* |
+| calibration done | 20.4 us after reset, and 31.5 us where the skew starts 2.45 ps away | train_run, trim_0p7_skew_2p45 |
+| training | codes settled 43.4 us after reset on ctle 5, tap1 24, tap2 6, dlev 51, 0 errors in 7.09 million bits after training | train_run |
+| 15 mV latch offset | averages of +1.22, +1.15, +1.27 and +1.25 ps for c = +1.2 ps | offset_a_plus, offset_a_minus, offset_b_plus, offset_b_minus |
 
-The direct and swapped estimates scatter by about 0.1 ps, and their average was within 0.1 ps of c in every case. Over eight seeds at c = +2.45 ps (trim_0p7_skew_2p45 with its seed changed) the averages ranged from 2.34 to 2.49 ps. A latch offset moves the direct and swapped estimates by up to 0.4 ps in opposite directions, and the swap takes it out of the average.
+The direct and swapped estimates scatter by about 0.1 ps, and their average was within 0.1 ps of c in every case. Over eight seeds at c = +2.45 ps (trim_0p7_skew_2p45 with its seed changed, before the model's word clock was fixed) the averages ranged from 2.34 to 2.49 ps. A latch offset moves the direct and swapped estimates by up to 0.4 ps in opposite directions, and the swap takes it out of the average.
 
 ## Synthesis
 

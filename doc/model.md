@@ -77,14 +77,16 @@ The model bench at each corner, on block simulations of the schematic netlists (
 
 | Corner | ctle, tap1, tap2, dlev, trim | Cursor (ps) | Instant after cka (ps) | settle_us | skew_shift_ps | Eye (mV) | h_margin_ui | PRBS7 errors in bits | CPU s (blocks, all) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 16, 0, 46, 8 | 910 | 0.1 | 61.9 | 0.073 | 178.2 | 0.679 | 0 in 7.66e6 | 78, 102 |
+| tt | 7, 17, 0, 45, 8 | 910 | 0.1 | 57.2 | 0.098 | 176.4 | 0.679 | 0 in 6.96e6 | 80, 104 |
 | ss_hot | 6, 22, 0, 42, 8 | 915 | 3.3 | 48.9 | 0.122 | 179.0 | 0.679 | 0 in 7.66e6 | 87, 112 |
-| ss_cold | 7, 6, 0, 62, 8 | 920 | -0.2 | not settled in 800 | 0.244 | 192.0 | 0.669 | 0 in 7.66e6 | 94, 117 |
+| ss_cold | 6, 11, 0, 57, 8 | 920 | -0.2 | 55.2 | 0.195 | 176.4 | 0.679 | 0 in 7.00e6 | 102, 128 |
 | ff_cold | 7, 6, 2, 41, 8 | 910 | -0.6 | 54.9 | 0.073 | 155.3 | 0.679 | 0 in 7.66e6 | 99, 126 |
 
 The sampling instant is found to within about 2.5 ps (the ladder's step for each edge), so it reads as zero within that at every corner. At tt the trim table is monotonic, with steps of 0.42 to 0.67 ps and 8.2 ps from code 0 to 15, and the tap DACs give 1.15 mV a code (tap 1) and 1.31 mV a code (tap 2) at the summing node. What remains of the value before, at the sampling instant, is -3% of tap 1 and -12% of tap 2, so both overshoot slightly rather than settle short.
 
-At ss_cold the CTLE code never settles. Its loop follows the third post-cursor, which is +1.1 mV at code 6 and -0.3 mV at code 7 there, so the code moves between 6 and 7 every few hundred microseconds, and `dlev` (58 against 62) and tap 1 (9 against 6) follow it by more than one code. An earlier run at ss_cold on the default solver's tables (which agree with KLU's within 0.1 mV at tt) settled at 173.9 us with the CTLE at 7, so the figure there depends on when the last move happens to fall.
+The tt and ss_cold rows come from runs with the logic holding the CTLE in RUN and with the model's word clock and PRBS7 phase fixed (see the design notes). The ss_hot and ff_cold rows are from earlier runs without these changes.
+
+At ss_cold the CTLE loop follows the third post-cursor, which was +1.1 mV at code 6 and -0.3 mV at code 7 there. Before the logic held the CTLE, the code moved between 6 and 7 every few hundred microseconds and `dlev` and tap 1 followed it by more than one code, so the codes never settled in 800 us. The CTLE is now held at 6 from 50.2 us, after 100 us tap 1 stays between 10 and 11 and `dlev` between 56 and 57, and the codes count as settled from 55.2 us.
 
 The block simulations take 78 to 99 CPU s a corner on KLU, within the 120 s that the run-time plan gives them, and the model with the logic about 25 s. The first working runs at tt, on the default solver, took 139 s and 21 s.
 
