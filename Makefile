@@ -42,6 +42,7 @@ model: build/model/Vtb_top
 
 build/model/Vtb_top: tb/tb_top.sv $(RTL) $(MODEL_SOURCES)
 	@test -n "$(MODEL_SOURCES)" || { echo "model/rx_model.sv is missing"; exit 1; }
+	@mkdir -p build/model
 	verilator --binary --timing -j $(VERILATOR_JOBS) -Wno-fatal --top-module tb_top \
 	  -Mdir build/model -o Vtb_top tb/tb_top.sv $(RTL) $(MODEL_SOURCES)
 
