@@ -370,11 +370,11 @@ module rx_model (
       end
 
       // divider start: the first word begins a random even number of bits after the start delay
-      // Assign first apart from its declaration, because an initializer in this static block runs only
-      // once at time zero and every later release would restart from that slot.
       if (!running) begin
         longint first;
         bit first_phase_zero;
+        // Assigned apart from the declaration, because an initializer in this static block would run
+        // once at time zero and every later release would restart from that slot.
         first = slot + longint'($ceil(divider_start_ps / UI_PS));
         first += 2 * longint'(uniform() * 16.0);
         // word[0] is half B's bit, so the word starts on half B's slot
