@@ -1,0 +1,174 @@
+"""Effective sampling instants, skew and trim table from the skew bench's waveforms."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+PERIOD_PS = 200.0
+HALF_PS = PERIOD_PS / 2
+# slave output read well after it has followed the master, and before the next edge
+DECISION_DELAY_PS = 100.0
+# master read after the clock pin's rising crossing, latest first
+READ_DELAYS_PS = (30.0, 25.0, 20.0, 15.0, 10.0)
+# a master reading above this share of its largest value is taken as saturated
+LINEAR_SHARE = 0.6
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class LadderPoint:
+    label: str       # which ladder: raw or residual
+    swap: int
+    phase: int       # 0 or 180, the clock phase whose sampler takes this edge
+    polarity: int    # +1 for a rising data edge, -1 for a falling one
+    offset: float    # from the predicted instant, ps
+    edge: float      # source edge time (middle of the ramp), ps
+
+
+def sampler(swap, phase):
+    """Latch that samples a clock phase: half A has phase 0 with the swap off."""
+    return "a" if (phase == 0) == (swap == 0) else "b"
+
+
+def clock_edges(time, clock):
+    edges = []
+    above = clock > 0
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    for i in index:
+        edges.append(time[i] - clock[i] * (time[i + 1] - time[i]) / (clock[i + 1] - clock[i]))
+    return np.array(edges)
+
+
+def value_at(time, value, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"no waveform at {at:.1f} ps")
+    return float(np.interp(at, time, value))
+
+
+def read_points(points, columns, latency_ps):
+    """Decision and master readings for each ladder point.
+
+    latency_ps is about how far the sampling latch's clock crossing lies after the source edge
+    that it just catches. Any value within 90 ps of that finds the right crossing.
+    """
+    time = columns["time"]
+    edges = {"a": clock_edges(time, columns["cka"]), "b": clock_edges(time, columns["ckb"])}
+    readings = []
+    for point in points:
+        latch = sampler(point.swap, point.phase)
+        crossings = edges[latch]
+        if len(crossings) == 0:
+            raise MeasureError(f"clock of half {latch.upper()} never rises")
+        aim = point.edge + latency_ps
+        nearest = crossings[np.argmin(np.abs(crossings - aim))]
+        if abs(nearest - aim) > 0.9 * HALF_PS:
+            raise MeasureError(f"no rising clock of half {latch.upper()} near {aim:.1f} ps")
+        decision = value_at(time, columns[f"q_{latch}"], nearest + DECISION_DELAY_PS)
+        masters = [value_at(time, columns[f"master_{latch}"], nearest + delay) for delay in READ_DELAYS_PS]
+        # both normalised so that positive means the latch took the level after the edge
+        readings.append((point, nearest, decision * point.polarity, np.array(masters) * point.polarity))
+    return readings
+
+
+def flip_offset(offsets, decisions, masters):
+    """Edge offset at which the decision flips, for one latch and one edge direction.
+
+    decisions[i] > 0 where the latch took the new level (edge ahead of the instant), and the
+    offsets ascend, so the decisions must run from positive to negative with exactly one change.
+    masters[i] holds the normalised master readings at READ_DELAYS_PS. The flip lies where the
+    master reading crosses zero between the two points that bracket the change, read at the
+    latest delay at which neither point is saturated.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    masters = np.asarray(masters, dtype=float)
+    if len(offsets) < 2 or masters.shape != (len(offsets), len(READ_DELAYS_PS)):
+        raise MeasureError("a ladder needs at least two points with every master reading")
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("ladder offsets must ascend")
+    if not np.all(np.isfinite(masters)) or not np.all(np.isfinite(decisions)):
+        raise MeasureError("non-finite reading on the ladder")
+    took = decisions > 0
+    changes = np.nonzero(took[:-1] != took[1:])[0]
+    if len(changes) == 0:
+        side = "ahead of" if took[0] else "behind"
+        raise MeasureError(f"every edge of the ladder fell {side} the instant, so the flip lies outside it")
+    if len(changes) > 1 or not took[0]:
+        raise MeasureError(f"decisions along the ladder are not monotonic: {took.astype(int).tolist()}")
+    i = changes[0]
+    full = np.max(np.abs(masters))
+    for column in range(len(READ_DELAYS_PS)):
+        early, late = masters[i, column], masters[i + 1, column]
+        if early <= 0 or late >= 0:
+            continue
+        if max(early, -late) > LINEAR_SHARE * full:
+            continue
+        return offsets[i] + early / (early - late) * (offsets[i + 1] - offsets[i])
+    raise MeasureError(f"no master reading brackets the flip between {offsets[i]:g} and {offsets[i + 1]:g} ps "
+                       "without saturating")
+
+
+def instants(readings):
+    """Effective sampling instant of each (label, swap, phase), in ps within the source period.
+
+    Rising and falling edges are averaged, which takes the latch's offset out.
+    """
+    groups = {}
+    for point, _, decision, masters in readings:
+        key = (point.label, point.swap, point.phase)
+        base = (point.edge - point.offset) % PERIOD_PS
+        groups.setdefault(key, {}).setdefault(point.polarity, []).append((point.offset, decision, masters, base))
+    result = {}
+    for key, by_polarity in groups.items():
+        if set(by_polarity) != {1, -1}:
+            raise MeasureError(f"ladder {key} lacks a rising or a falling edge")
+        flips = []
+        for polarity in (1, -1):
+            rows = sorted(by_polarity[polarity], key=lambda row: row[0])
+            bases = {round(row[3], 6) for row in rows}
+            if len(bases) != 1:
+                raise MeasureError(f"ladder {key} is not centred on one instant")
+            try:
+                flip = flip_offset([r[0] for r in rows], [r[1] for r in rows], [r[2] for r in rows])
+            except MeasureError as error:
+                edge = "rising" if polarity > 0 else "falling"
+                raise MeasureError(f"ladder {key}, {edge} edges: {error}") from None
+            flips.append(rows[0][3] + flip)
+        result[key] = {"instant": (flips[0] + flips[1]) / 2, "rising": flips[0], "falling": flips[1]}
+    return result
+
+
+def skew_ps(found, label, swap):
+    """Phase 180 instant less the phase 0 instant less half a period, by clock phase."""
+    try:
+        early = found[(label, swap, 0)]["instant"]
+        late = found[(label, swap, 180)]["instant"]
+    except KeyError:
+        raise MeasureError(f"no instants for ladder {label} with swap {swap}") from None
+    skew = (late - early - HALF_PS) % PERIOD_PS
+    return skew - PERIOD_PS if skew > HALF_PS else skew
+
+
+def trim_delays(time, cka, ckb, windows):
+    """Odd-path delay at each trim code: ckb's rising crossing after cka's, less half a period."""
+    rising_a, rising_b = clock_edges(time, cka), clock_edges(time, ckb)
+    table = {}
+    for code, start, stop in windows:
+        inside = rising_a[(rising_a >= start) & (rising_a < stop)]
+        if len(inside) == 0:
+            raise MeasureError(f"no rising clock of half A while trim code {code} is measured")
+        delays = []
+        for edge in inside:
+            later = rising_b[rising_b > edge]
+            if len(later) == 0:
+                raise MeasureError(f"no rising clock of half B after {edge:.1f} ps")
+            delays.append(later[0] - edge - HALF_PS)
+        if code in table:
+            raise MeasureError(f"trim code {code} measured twice")
+        table[code] = float(np.mean(delays))
+    if sorted(table) != list(range(16)):
+        raise MeasureError(f"trim table holds codes {sorted(table)}, not 0 to 15")
+    return [table[code] for code in range(16)]
