@@ -10,12 +10,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeasure as lm  # noqa: E402
 import skewmeasure as sm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LOADS = ROOT / "bench" / "skew_loads.sp"
 FAR_END = ROOT / "channel" / "far_end.sp"
 
 PERIOD_PS = sm.PERIOD_PS
@@ -28,23 +29,28 @@ DATA_SWING_V = 0.4
 # linear 0 to 100%, which is 30 ps from 20 to 80% as at the far end
 EDGE_PS = 50.0
 CODE_EDGE_PS = 20.0
-TSTEP_MAX_PS = 2.0
+# An 8 ps maximum step stopped at 2.9 ns with timestep too small in clkbuf.
+TSTEP_MAX_PS = 4.0
 
 # The CTLE sits at the lane's code. The taps are off, as during calibration.
 CTLE_CODE = 5
 
-# Source-edge times, within each 200 ps period of the bench clock, at which the phase 0 and
-# phase 180 samplers decide on a flip. The clock source crosses zero rising at the start of
-# every period. These only centre the ladders and need not be exact.
-PREDICTED_PS = {0: 18.0, 180: 118.0}
-OFFSETS_PS = (-9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
-RESIDUAL_OFFSETS_PS = (-4.5, -1.5, 1.5, 4.5)
+# Source-edge times within each 200 ps period of the bench clock (whose source crosses zero
+# rising at the start of every period) at which the phase 0 and phase 180 samplers flip, from
+# the tt run without mismatch. They only centre the first ladders.
+PREDICTED_PS = {0: 21.6, 180: 121.2}
+RAW_OFFSETS_PS = (-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0)
+RESIDUAL_OFFSETS_PS = (-1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0)
+# clock pin crossing less the source edge that the latch just catches
+LATENCY_PS = 7.0
 
-START_PERIODS = 5
-SWAP_SETTLE_PERIODS = 8
+START_PERIODS = 3
+SWAP_SETTLE_PERIODS = 5
 TRIM_SETTLE_PERIODS = 1
-TRIM_MEASURE_PERIODS = 1
-GRAY_CODES = [n ^ (n >> 1) for n in range(16)]
+# Switching the MSB disturbs clkbuf's bias line for about half a nanosecond.
+MSB_SETTLE_PERIODS = 4
+# reversed Gray order from the reset code, so that each step flips one bit
+TRIM_ORDER = [n ^ (n >> 1) for n in reversed(range(16))]
 
 ERROR_PATTERN = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                            r"Timestep too small|no such command|Unable to open|Undefined parameter|"
@@ -59,13 +65,13 @@ class SkewError(Exception):
 
 @dataclass
 class Schedule:
-    """Everything that one transient drives, and what it must be measured for."""
-    edges: list = field(default_factory=list)          # (time, level +1 or -1)
+    """What one transient drives, and the ladder points and trim windows to measure."""
+    time: float = START_PERIODS * PERIOD_PS
+    edges: list = field(default_factory=list)
     swap: list = field(default_factory=lambda: [(0.0, 0)])
     code: list = field(default_factory=lambda: [(0.0, RESET_CODE)])
-    samples: list = field(default_factory=list)        # sm.LadderPoint
-    trim_windows: list = field(default_factory=list)   # (code, start, stop)
-    time: float = 0.0
+    samples: list = field(default_factory=list)
+    trim_windows: list = field(default_factory=list)
     level: int = -1
 
     def edge(self, at):
@@ -74,13 +80,14 @@ class Schedule:
         return self.level
 
     def ladder(self, swap, predicted, offsets, label):
-        """Edges at both phases of each period, first with phase 0 rising, then with it falling.
+        """Data edges at both phases of every period, first with phase 0 rising, then falling.
 
-        Every measured edge follows the previous one by about half a period, so all of them
-        see the same history. Lead periods set that history up and are not measured.
+        Each measured edge follows the one before it by about half a period, so all of them see
+        the same history. The lead periods set up that history and are not measured.
         """
         if self.level != -1:
-            self.edge(self.time + predicted[0] - PERIOD_PS)
+            self.edge(self.time + predicted[0])
+            self.time += PERIOD_PS
         for polarity in (1, -1):
             if polarity == -1:
                 self.edge(self.time + predicted[0])
@@ -95,32 +102,30 @@ class Schedule:
 
     def trim_table(self, codes):
         for code in codes:
-            self.code.append((self.time, code))
-            self.time += TRIM_SETTLE_PERIODS * PERIOD_PS
-            self.trim_windows.append((code, self.time, self.time + TRIM_MEASURE_PERIODS * PERIOD_PS))
-            self.time += TRIM_MEASURE_PERIODS * PERIOD_PS
+            if code != self.code[-1][1]:
+                msb = (code ^ self.code[-1][1]) & 8
+                self.code.append((self.time, code))
+                self.time += (MSB_SETTLE_PERIODS if msb else TRIM_SETTLE_PERIODS) * PERIOD_PS
+            self.trim_windows.append((code, self.time, self.time + PERIOD_PS))
+            self.time += PERIOD_PS
 
-    def set_code(self, code, settle_periods):
+    def switch(self, swap, code, settle_periods):
         self.code.append((self.time, code))
-        self.time += settle_periods * PERIOD_PS
-
-    def set_swap(self, swap, settle_periods):
         self.swap.append((self.time, swap))
         self.time += settle_periods * PERIOD_PS
 
 
-def raw_schedule(predicted=PREDICTED_PS, offsets=OFFSETS_PS):
-    schedule = Schedule(time=START_PERIODS * PERIOD_PS)
+def raw_schedule(predicted=PREDICTED_PS, offsets=RAW_OFFSETS_PS):
+    schedule = Schedule()
     schedule.ladder(0, predicted, offsets, "raw")
-    schedule.trim_table(GRAY_CODES)
-    schedule.set_code(RESET_CODE, 0)
-    schedule.set_swap(1, SWAP_SETTLE_PERIODS)
+    schedule.trim_table(TRIM_ORDER)
+    schedule.switch(1, RESET_CODE, SWAP_SETTLE_PERIODS)
     schedule.ladder(1, predicted, offsets, "raw")
     return schedule
 
 
 def residual_schedule(code, predicted, offsets=RESIDUAL_OFFSETS_PS):
-    schedule = Schedule(time=START_PERIODS * PERIOD_PS, code=[(0.0, code)])
+    schedule = Schedule(code=[(0.0, code)])
     schedule.ladder(0, predicted, offsets, "residual")
     return schedule
 
@@ -145,7 +150,7 @@ def data_pwl(edges, sign):
 
 
 def deck(header, netlist, schedule, stop_ps, data_file, vdd):
-    lines = ["* khuskewrx skew bench", f".include {header}", f".include {netlist}", f".include {LOADS}",
+    lines = ["* khuskewrx skew bench", f".include {header}", f".include {netlist}",
              f".include {FAR_END}", ""]
 
     lines += ["* supplies and reference", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vdd iref {IREF_A:g}"]
@@ -193,17 +198,17 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd):
               "cw_sum_ap sum_ap 0 20f", "cw_sum_an sum_an 0 20f", "cw_sum_bp sum_bp 0 20f", "cw_sum_bn sum_bn 0 20f", ""]
 
     dlev = " ".join(["dlev"] + ["zero"] * 5)
-    lines += ["* error latch and its dummy",
+    lines += ["* error latch on half A, its input-stage copy on half B",
               f"xerr sum_ap sum_an cka_p cka_n err_p err_n {dlev} ib_erra vcc vdd 0 err_latch",
-              f"xerrdummy sum_bp sum_bn ckb_p ckb_n errdummy_p errdummy_n {dlev} ib_errb vcc vdd 0 err_latch",
-              "cw_err_p err_p 0 20f", "cw_err_n err_n 0 20f", "cw_errdummy_p errdummy_p 0 20f",
-              "cw_errdummy_n errdummy_n 0 20f", ""]
+              f"xerrdummy sum_bp sum_bn ckb_p ckb_n {dlev} ib_errb vcc vdd 0 err_latch_load",
+              "cw_err_p err_p 0 20f", "cw_err_n err_n 0 20f", ""]
 
-    lines += ["* divider clock input and its dummy, HBT 1:4 inputs",
-              "xdivload cka_p cka_n ib_diva vcc 0 div_clock_load",
-              "xdivdummy ckb_p ckb_n ib_divb vcc 0 div_clock_load",
-              "xdmxa qa_p qa_n ib_dmxa vcc 0 demux_input_load",
-              "xdmxb qb_p qb_n ib_dmxb vcc 0 demux_input_load", ""]
+    # No divider runs in this bench, so both clocks carry cml_div's clock input stage.
+    lines += ["* divider clock inputs, HBT 1:4 inputs",
+              "xdivload cka_p cka_n ib_diva vcc vdd 0 cml_div_load",
+              "xdivdummy ckb_p ckb_n ib_divb vcc vdd 0 cml_div_load",
+              "xdmxa qa_p qa_n ib_dmxa vcc 0 hbt_demux14_load",
+              "xdmxb qb_p qb_n ib_dmxb vcc 0 hbt_demux14_load", ""]
 
     saves = ["cka_p", "cka_n", "ckb_p", "ckb_n", "xdfea.master_p", "xdfea.master_n", "xdfeb.master_p",
              "xdfeb.master_n", "qa_p", "qa_n", "qb_p", "qb_n", "sum_ap", "sum_an", "sum_bp", "sum_bn"]
@@ -229,6 +234,7 @@ def run_ngspice(path, log_path):
         raise SkewError(f"ngspice failed on {path.name}: {reason}; see {log_path}")
 
 
+
 def supply(name):
     try:
         return float(os.environ[name])
@@ -237,8 +243,8 @@ def supply(name):
 
 
 def simulate(name, header, netlist, schedule, folder):
-    stop = schedule.time + PERIOD_PS
     path = folder / f"{name}.sp"
+    stop = schedule.time + PERIOD_PS
     path.write_text(deck(header, netlist, schedule, stop, f"{name}.data", supply("SIGNOFF_VDD")))
     run_ngspice(path, folder / f"{name}.log")
     try:
@@ -247,34 +253,142 @@ def simulate(name, header, netlist, schedule, folder):
         raise SkewError(str(error)) from None
 
 
+def measure_raw(columns, schedule):
+    """Instants, both raw skews, the trim table and half A's summing-node edge."""
+    readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
+    found = sm.instants(readings)
+    trim = sm.trim_delays(columns["time"], columns["cka"], columns["ckb"], schedule.trim_windows)
+    first = min(point.edge for point in schedule.samples) - PERIOD_PS
+    last = max(point.edge for point in schedule.samples if point.swap == 0) + PERIOD_PS
+    edge = sm.summing_edge(columns["time"], columns["sum_a"], first, last)
+    return found, trim, edge
+
+
+# model settings of the calibration run
+CALIBRATION_PPM = 200.0
+CALIBRATION_RJ_PS = 0.3
+PULSE_STEP_PS = 2.0
+
+
+def calibration_params(found, trim, edge, seed):
+    """Params file of the model for the calibrate case, from this run's transistor figures.
+
+    The model sees ideal 1100 edges with the slope and swing measured at half A's summing node.
+    The taps stay at zero during calibration, so their tables are zero here.
+    """
+    direct = sm.skew_ps(found, "raw", 0)
+    swapped = sm.skew_ps(found, "raw", 1)
+    half_bound = (direct - swapped) / 2
+    amplitude, slope = edge
+    rise = 2 * amplitude / slope
+    span = np.arange(0.0, sm.HALF_PS + rise + 2 * PULSE_STEP_PS, PULSE_STEP_PS)
+    pulse = amplitude * (np.clip(span / rise, 0, 1) - np.clip((span - sm.HALF_PS) / rise, 0, 1))
+
+    def offset_mv(swap, phase):
+        flips = found[("raw", swap, phase)]
+        return slope * (flips["rising"] - flips["falling"]) / 2
+
+    lines = ["# skew bench: the model's calibrate case on this run's raw skews and trim table"]
+    lines += ["pulse_step_ps %g" % PULSE_STEP_PS, "pulse_start_ps 0", "cursor_ps %.3f" % ((rise + sm.HALF_PS) / 2)]
+    lines += ["pulse_ctle%d_mv %s" % (code, " ".join("%.4f" % v for v in pulse)) for code in range(8)]
+    lines += ["tap1_mv " + " ".join(["0"] * 64), "tap1_previous_mv " + " ".join(["0"] * 64),
+              "tap2_mv " + " ".join(["0"] * 32), "tap2_previous_mv " + " ".join(["0"] * 32)]
+    lines += ["dlev_mv " + " ".join("%.3f" % (1.2 * amplitude * code / 63) for code in range(64))]
+    lines += ["trim_ps " + " ".join("%.4f" % value for value in trim)]
+    lines += ["ppm_1100 %g" % CALIBRATION_PPM, "ppm_prbs 0", "far_end_phase_ps 0",
+              "rj_ps %g" % CALIBRATION_RJ_PS, "noise_mv 0"]
+    lines += ["offset_a_mv %.4f" % offset_mv(0, 0), "offset_b_mv %.4f" % offset_mv(0, 180), "offset_err_mv 0"]
+    # By clock phase, the swap moves only what belongs to one half.
+    lines += ["aperture_a_ps %.4f" % (-half_bound / 2), "aperture_b_ps %.4f" % (half_bound / 2),
+              "clock_skew_ps %.4f" % ((direct + swapped) / 2 - trim[RESET_CODE])]
+    lines += ["divider_start_ps 1000", "training_deadline_us 0", "seed %d" % seed]
+    return "\n".join(lines) + "\n"
+
+
+MODEL = ROOT / "build" / "model" / "Vtb_top"
+MODEL_SOURCES = ["tb/*.sv", "rtl/*.sv", "model/*.sv"]
+
+
+def calibrate(params_path, log_path):
+    """Trim code that the logic finds on the model, and the model's first estimate."""
+    if not MODEL.exists():
+        raise SkewError(f"{MODEL.relative_to(ROOT)} is missing; build it with make model")
+    built = MODEL.stat().st_mtime
+    for pattern in MODEL_SOURCES:
+        for source in ROOT.glob(pattern):
+            if source.stat().st_mtime > built:
+                raise SkewError(f"{MODEL.relative_to(ROOT)} is older than {source.relative_to(ROOT)}; run make model")
+    with open(log_path, "w") as log:
+        done = subprocess.run([str(MODEL), f"+params={params_path}", "+case=calibrate"], stdout=log,
+                              stderr=subprocess.STDOUT, cwd=params_path.parent)
+    text = Path(log_path).read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^%(Error|Fatal)", text):
+        raise SkewError(f"the model's calibrate case failed; see {log_path}")
+    values = {}
+    for name in ("trim", "cal_done", "failed", "estimate_ps"):
+        found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+        if len(found) != 1:
+            raise SkewError(f"the calibrate case printed {name} {len(found)} times; see {log_path}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SkewError(f"the calibrate case printed {name} = {found[0]}") from None
+    if values["failed"] != 0 or values["cal_done"] != 1:
+        raise SkewError(f"the logic's calibration did not finish on the model; see {log_path}")
+    code = int(values["trim"])
+    if code != values["trim"] or not 0 <= code <= 15:
+        raise SkewError(f"the calibrate case ended on trim {values['trim']}")
+    return code, values["estimate_ps"]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--offsets", help="comma-separated ladder offsets in ps, for design work")
-    parser.add_argument("--predicted", help="phase 0 and phase 180 instants in ps, for design work")
-    parser.add_argument("--latency", type=float, default=60.0)
+    parser.add_argument("--trim", type=int, choices=range(16), metavar="CODE",
+                        help="measure the residual at this code instead of the model's, for design work")
     args = parser.parse_args()
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    except KeyError as error:
-        print(f"skew: {error.args[0]} is not set", file=sys.stderr)
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    except (KeyError, ValueError) as error:
+        print(f"skew: {error} in the environment", file=sys.stderr)
         return 2
-    predicted = dict(PREDICTED_PS)
-    if args.predicted:
-        predicted[0], predicted[180] = (float(x) for x in args.predicted.split(","))
-    offsets = tuple(float(x) for x in args.offsets.split(",")) if args.offsets else OFFSETS_PS
-    schedule = raw_schedule(predicted, offsets)
-    columns = simulate("skew_raw", header, netlist, schedule, folder)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
-    readings = sm.read_points(schedule.samples, columns, args.latency)
-    for point, crossing, decision, masters in readings:
-        print(point.swap, point.phase, point.polarity, point.offset, f"{crossing - point.edge:.1f}",
-              f"{decision:+.3f}", " ".join(f"{m:+.3f}" for m in masters))
-    print(sm.trim_delays(columns["time"], columns["cka"], columns["ckb"], schedule.trim_windows))
-    found = sm.instants(readings)
-    print(found)
+
+    try:
+        schedule = raw_schedule()
+        columns = simulate("skew_raw", header, netlist, schedule, folder)
+        found, trim, edge = measure_raw(columns, schedule)
+        direct, swapped = sm.skew_ps(found, "raw", 0), sm.skew_ps(found, "raw", 1)
+        print(f"raw_skew_direct_ps = {direct:.3f}")
+        print(f"raw_skew_swapped_ps = {swapped:.3f}")
+        print(f"trim_span_ps = {trim[15] - trim[0]:.3f}")
+        print(f"summing_slope_mv_per_ps = {edge[1]:.2f}")
+
+        if args.trim is None:
+            params = folder / "skew_calibrate.params"
+            params.write_text(calibration_params(found, trim, edge, seed))
+            code, estimate = calibrate(params, folder / "skew_calibrate.log")
+            print(f"estimate_ps = {estimate:.3f}")
+        else:
+            code = args.trim
+            print(f"skew: residual at trim code {code} as asked, not from the model", file=sys.stderr)
+        print(f"trim_code = {code}")
+
+        predicted = {0: found[("raw", 0, 0)]["instant"],
+                     180: found[("raw", 0, 180)]["instant"] + trim[code] - trim[RESET_CODE]}
+        schedule = residual_schedule(code, predicted)
+        columns = simulate("skew_residual", header, netlist, schedule, folder)
+        readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
+        residual = sm.skew_ps(sm.instants(readings), "residual", 0)
+    except (SkewError, sm.MeasureError) as error:
+        print(f"skew: {error}", file=sys.stderr)
+        return 1
+
+    print(f"residual_signed_ps = {residual:.3f}")
+    print(f"residual_ps = {abs(residual):.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -172,3 +172,16 @@ def trim_delays(time, cka, ckb, windows):
     if sorted(table) != list(range(16)):
         raise MeasureError(f"trim table holds codes {sorted(table)}, not 0 to 15")
     return [table[code] for code in range(16)]
+
+
+def summing_edge(time, summing, start, stop):
+    """Half the peak-to-peak swing (mV) and the steepest slope (mV/ps) of a summing node."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"too few summing-node samples between {start:.0f} and {stop:.0f} ps")
+    t, v = time[inside], summing[inside] * 1e3
+    amplitude = (np.max(v) - np.min(v)) / 2
+    slope = np.max(np.abs(np.diff(v) / np.diff(t)))
+    if not amplitude > 0 or not slope > 0:
+        raise MeasureError("the summing node does not move")
+    return float(amplitude), float(slope)

@@ -1,0 +1,18 @@
+* hbt_demux14_load: hbt_demux14's data input stage, the flip-flop output load in the skew bench
+.subckt hbt_demux14_load dp dn ib vcc gnd
+
+* bias
+xmd ib ib gnd gnd sg13_lv_nmos w=2u l=0.5u ; same mirror as hbt_demux14
+
+* 2.5 GHz clock held as cml_div leaves it in reset
+xrclock vcc c2n gnd rppd w=1u l=1.75u ; 520 ohm, the divider's load
+xmclock c2n ib gnd gnd sg13_lv_nmos w=10u l=0.5u ; 0.5 mA, the divider's tail
+xqf2p vcc vcc k2p gnd npn13G2 Nx=1
+xqf2n vcc c2n k2n gnd npn13G2 Nx=1
+xrf2p k2p gnd gnd rppd w=0.5u l=19.2u ; 0.15 mA as in hbt_demux14
+xrf2n k2n gnd gnd rppd w=0.5u l=19.2u
+
+* the two first-stage latches on dp and dn, one tracking and one holding
+xl1 dp dn k2p k2n l1p l1n ib vcc gnd cml_latch hbt_nx=1 tail_w=5u load_r=1100
+xl4 dp dn k2n k2p l4p l4n ib vcc gnd cml_latch hbt_nx=1 tail_w=5u load_r=1100
+.ends hbt_demux14_load
