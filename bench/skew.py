@@ -40,15 +40,15 @@ CTLE_CODE = 5
 # the tt run without mismatch. They only centre the first ladders.
 PREDICTED_PS = {0: 21.6, 180: 121.2}
 RAW_OFFSETS_PS = (-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0)
-RESIDUAL_OFFSETS_PS = (-1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0)
+RESIDUAL_OFFSETS_PS = (-1.2, -0.6, -0.3, 0.0, 0.3, 0.6, 1.2)
 # clock pin crossing less the source edge that the latch just catches
 LATENCY_PS = 7.0
 
-START_PERIODS = 3
+START_PERIODS = 2
 SWAP_SETTLE_PERIODS = 5
 TRIM_SETTLE_PERIODS = 1
 # Switching the MSB disturbs clkbuf's bias line for about half a nanosecond.
-MSB_SETTLE_PERIODS = 4
+MSB_SETTLE_PERIODS = 3
 # reversed Gray order from the reset code, so that each step flips one bit
 TRIM_ORDER = [n ^ (n >> 1) for n in reversed(range(16))]
 
@@ -309,36 +309,43 @@ MODEL = ROOT / "build" / "model" / "Vtb_top"
 MODEL_SOURCES = ["tb/*.sv", "rtl/*.sv", "model/*.sv"]
 
 
-def calibrate(params_path, log_path):
-    """Trim code that the logic finds on the model, and the model's first estimate."""
-    if not MODEL.exists():
-        raise SkewError(f"{MODEL.relative_to(ROOT)} is missing; build it with make model")
-    built = MODEL.stat().st_mtime
-    for pattern in MODEL_SOURCES:
-        for source in ROOT.glob(pattern):
-            if source.stat().st_mtime > built:
-                raise SkewError(f"{MODEL.relative_to(ROOT)} is older than {source.relative_to(ROOT)}; run make model")
-    with open(log_path, "w") as log:
-        done = subprocess.run([str(MODEL), f"+params={params_path}", "+case=calibrate"], stdout=log,
-                              stderr=subprocess.STDOUT, cwd=params_path.parent)
-    text = Path(log_path).read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^%(Error|Fatal)", text):
-        raise SkewError(f"the model's calibrate case failed; see {log_path}")
+def calibration_result(text):
+    """Trim code and first estimate from the calibrate case's output; a failed calibration raises."""
     values = {}
     for name in ("trim", "cal_done", "failed", "estimate_ps"):
-        found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
         if len(found) != 1:
-            raise SkewError(f"the calibrate case printed {name} {len(found)} times; see {log_path}")
+            raise SkewError(f"the calibrate case printed {name} {len(found)} times")
         try:
             values[name] = float(found[0])
         except ValueError:
             raise SkewError(f"the calibrate case printed {name} = {found[0]}") from None
     if values["failed"] != 0 or values["cal_done"] != 1:
-        raise SkewError(f"the logic's calibration did not finish on the model; see {log_path}")
+        raise SkewError("the logic's calibration did not finish on the model")
     code = int(values["trim"])
     if code != values["trim"] or not 0 <= code <= 15:
-        raise SkewError(f"the calibrate case ended on trim {values['trim']}")
+        raise SkewError(f"the calibrate case ended on trim {values['trim']:g}")
     return code, values["estimate_ps"]
+
+
+def calibrate(params_path, log_path, model=MODEL, sources=None):
+    """Run the logic on the model from reset through calibration, with this run's params file."""
+    if not model.exists():
+        raise SkewError(f"{model} is missing; build it with make model")
+    sources = [path for pattern in MODEL_SOURCES for path in ROOT.glob(pattern)] if sources is None else sources
+    for source in sources:
+        if source.stat().st_mtime > model.stat().st_mtime:
+            raise SkewError(f"{model} is older than {source}; run make model")
+    with open(log_path, "w") as log:
+        done = subprocess.run([str(model), f"+params={params_path}", "+case=calibrate"], stdout=log,
+                              stderr=subprocess.STDOUT, cwd=params_path.parent)
+    text = Path(log_path).read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^%(Error|Fatal)", text):
+        raise SkewError(f"the model's calibrate case failed; see {log_path}")
+    try:
+        return calibration_result(text)
+    except SkewError as error:
+        raise SkewError(f"{error}; see {log_path}") from None
 
 
 def main():

@@ -11,7 +11,7 @@ DECISION_DELAY_PS = 100.0
 # master read after the clock pin's rising crossing, latest first
 READ_DELAYS_PS = (30.0, 25.0, 20.0, 15.0, 10.0)
 # a master reading above this share of its largest value is taken as saturated
-LINEAR_SHARE = 0.6
+LINEAR_SHARE = 0.45
 
 
 class MeasureError(Exception):

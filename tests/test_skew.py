@@ -1,0 +1,262 @@
+"""Tests of the skew bench's measurements on signals with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import skew  # noqa: E402
+import skewmeasure as sm  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PREDICTED = {0: 21.6, 180: 121.2}
+CLOCK_PS = {0: 28.7, 180: 128.7}
+STEP_PS = 0.5
+
+
+def master_value(offset, flip, since_crossing):
+    """A latch that regenerates from an imbalance proportional to how early the edge came."""
+    gain = 0.02 * np.exp(since_crossing / 6.0)
+    return 0.36 * np.tanh(gain * (flip - offset))
+
+
+def synthetic(schedule, flips, clock_ps=CLOCK_PS):
+    """Waveforms of a bench run whose latches flip at the given offsets.
+
+    flips maps (swap, phase, polarity) to the flip offset. Each latch's q and master hold the
+    response to the ladder point that its clock edge catches until its next clock edge.
+    """
+    stop = schedule.time + sm.PERIOD_PS
+    time = np.arange(0.0, stop, STEP_PS)
+    columns = {"time": time}
+    # the swap hands half A the odd clock and half B the even one
+    swapped = np.zeros_like(time, dtype=bool)
+    for at, swap in schedule.swap:
+        swapped[time >= at] = bool(swap)
+    for name, phase in (("cka", 0), ("ckb", 180)):
+        own = np.sin(2 * np.pi * (time - clock_ps[phase]) / sm.PERIOD_PS)
+        other = np.sin(2 * np.pi * (time - clock_ps[180 - phase]) / sm.PERIOD_PS)
+        columns[name] = np.where(swapped, other, own)
+    for latch in "ab":
+        columns[f"q_{latch}"] = np.full_like(time, -0.25)
+        columns[f"master_{latch}"] = np.full_like(time, -0.3)
+    for point in schedule.samples:
+        latch = sm.sampler(point.swap, point.phase)
+        clock_phase = point.phase
+        crossing = clock_ps[clock_phase] + sm.PERIOD_PS * round((point.edge - clock_ps[clock_phase]) / sm.PERIOD_PS)
+        flip = flips[(point.swap, point.phase, point.polarity)]
+        window = (time >= crossing) & (time < crossing + sm.PERIOD_PS)
+        took_new = point.offset < flip
+        columns[f"q_{latch}"][window] = 0.25 * point.polarity * (1 if took_new else -1)
+        columns[f"master_{latch}"][window] = point.polarity * master_value(point.offset, flip, time[window] - crossing)
+    for name in ("sum_a", "sum_b"):
+        columns[name] = 0.2 * np.sin(2 * np.pi * time / 400.0)
+    return columns
+
+
+FLIPS = {(0, 0, 1): 0.4, (0, 0, -1): -0.2, (0, 180, 1): 0.9, (0, 180, -1): 0.5,
+         (1, 0, 1): -0.6, (1, 0, -1): -1.1, (1, 180, 1): 0.2, (1, 180, -1): -0.4}
+
+
+def test_known_flips_give_instants_and_skew():
+    schedule = skew.residual_schedule(8, PREDICTED, offsets=tuple(np.arange(-1.2, 1.25, 0.1)))
+    readings = sm.read_points(schedule.samples, synthetic(schedule, FLIPS), skew.LATENCY_PS)
+    found = sm.instants(readings)
+    phase0, phase180 = found[("residual", 0, 0)], found[("residual", 0, 180)]
+    assert phase0["rising"] == pytest.approx(PREDICTED[0] + 0.4, abs=0.02)
+    assert phase0["falling"] == pytest.approx(PREDICTED[0] - 0.2, abs=0.02)
+    assert phase0["instant"] == pytest.approx(PREDICTED[0] + 0.1, abs=0.02)
+    assert phase180["instant"] == pytest.approx(PREDICTED[180] + 0.7, abs=0.02)
+    assert sm.skew_ps(found, "residual", 0) == pytest.approx(0.6 - 0.4, abs=0.03)
+
+
+def test_coarse_ladder_interpolates_between_decisions():
+    schedule = skew.raw_schedule(PREDICTED)
+    found = sm.instants(sm.read_points(schedule.samples, synthetic(schedule, FLIPS), skew.LATENCY_PS))
+    assert sm.skew_ps(found, "raw", 0) == pytest.approx(0.7 - 0.1 - 0.4, abs=0.1)
+    assert sm.skew_ps(found, "raw", 1) == pytest.approx(-0.1 + 0.85 - 0.4, abs=0.1)
+
+
+def test_swap_on_takes_phase_0_from_half_b():
+    assert sm.sampler(0, 0) == "a" and sm.sampler(0, 180) == "b"
+    assert sm.sampler(1, 0) == "b" and sm.sampler(1, 180) == "a"
+    # half B's clock leads half A's by half a period with the swap on
+    schedule = skew.raw_schedule(PREDICTED)
+    columns = synthetic(schedule, FLIPS)
+    readings = sm.read_points([p for p in schedule.samples if p.swap == 1], columns, skew.LATENCY_PS)
+    for point, crossing, _, _ in readings:
+        assert (crossing - CLOCK_PS[point.phase]) % sm.PERIOD_PS == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("late, early, expected", [(121.2, 21.6, -0.4), (122.0, 21.6, 0.4), (121.6, 22.0, -0.4)])
+def test_skew_sign_in_both_orders(late, early, expected):
+    found = {("x", 0, 0): {"instant": early}, ("x", 0, 180): {"instant": late}}
+    assert sm.skew_ps(found, "x", 0) == pytest.approx(expected)
+
+
+def test_falling_and_rising_edges_are_not_exchanged():
+    flips = dict(FLIPS)
+    flips[(0, 0, 1)], flips[(0, 0, -1)] = flips[(0, 0, -1)], flips[(0, 0, 1)]
+    schedule = skew.residual_schedule(8, PREDICTED, offsets=tuple(np.arange(-1.2, 1.25, 0.1)))
+    found = sm.instants(sm.read_points(schedule.samples, synthetic(schedule, flips), skew.LATENCY_PS))
+    assert found[("residual", 0, 0)]["rising"] == pytest.approx(PREDICTED[0] - 0.2, abs=0.02)
+    assert found[("residual", 0, 0)]["falling"] == pytest.approx(PREDICTED[0] + 0.4, abs=0.02)
+
+
+def test_flip_outside_the_ladder_fails():
+    flips = dict(FLIPS)
+    flips[(0, 180, 1)] = 5.0
+    schedule = skew.residual_schedule(8, PREDICTED)
+    readings = sm.read_points(schedule.samples, synthetic(schedule, flips), skew.LATENCY_PS)
+    with pytest.raises(sm.MeasureError, match="outside"):
+        sm.instants(readings)
+
+
+@pytest.mark.parametrize("decisions", [[1, -1, 1, -1], [-1, -1, 1, 1], [1, 1, 1, 1]])
+def test_decisions_that_do_not_flip_once_fail(decisions):
+    masters = np.tile(np.array(decisions, dtype=float)[:, None] * 0.05, (1, len(sm.READ_DELAYS_PS)))
+    with pytest.raises(sm.MeasureError):
+        sm.flip_offset([-1.0, 0.0, 1.0, 2.0], decisions, masters)
+
+
+def test_garbled_readings_fail():
+    masters = np.full((3, len(sm.READ_DELAYS_PS)), 0.05)
+    masters[1, 2] = np.nan
+    with pytest.raises(sm.MeasureError, match="non-finite"):
+        sm.flip_offset([0.0, 1.0, 2.0], [1, 1, -1], masters)
+    with pytest.raises(sm.MeasureError, match="ascend"):
+        sm.flip_offset([0.0, 2.0, 1.0], [1, 1, -1], np.abs(masters))
+    with pytest.raises(sm.MeasureError, match="every master reading"):
+        sm.flip_offset([0.0, 1.0], [1, -1], [[0.1], [-0.1]])
+
+
+def test_missing_clock_fails():
+    schedule = skew.residual_schedule(8, PREDICTED)
+    columns = synthetic(schedule, FLIPS)
+    columns["ckb"] = np.full_like(columns["time"], -0.3)
+    with pytest.raises(sm.MeasureError, match="never rises"):
+        sm.read_points(schedule.samples, columns, skew.LATENCY_PS)
+
+
+def clocks_with_trim(schedule, delays):
+    time = np.arange(0.0, schedule.time + sm.PERIOD_PS, STEP_PS)
+    cka = np.sin(2 * np.pi * (time - CLOCK_PS[0]) / sm.PERIOD_PS)
+    shift = np.zeros_like(time)
+    for at, code in schedule.code:
+        shift[time >= at + 20.0] = delays[code]
+    ckb = np.sin(2 * np.pi * (time - CLOCK_PS[180] - shift) / sm.PERIOD_PS)
+    return time, cka, ckb
+
+
+def test_trim_table_in_code_order():
+    delays = [0.55 * code - 4.4 + (0.2 if code == 11 else 0.0) for code in range(16)]
+    schedule = skew.raw_schedule(PREDICTED)
+    table = sm.trim_delays(*clocks_with_trim(schedule, delays), schedule.trim_windows)
+    assert table == pytest.approx(delays, abs=0.01)
+
+
+def test_trim_table_missing_a_code_fails():
+    schedule = skew.raw_schedule(PREDICTED)
+    time, cka, ckb = clocks_with_trim(schedule, [0.5 * code for code in range(16)])
+    with pytest.raises(sm.MeasureError, match="not 0 to 15"):
+        sm.trim_delays(time, cka, ckb, schedule.trim_windows[:-1])
+    flat = np.full_like(cka, -0.2)
+    with pytest.raises(sm.MeasureError, match="no rising clock of half A"):
+        sm.trim_delays(time, flat, ckb, schedule.trim_windows)
+
+
+def test_schedule_gives_each_edge_the_same_history():
+    schedule = skew.raw_schedule(PREDICTED)
+    edges = dict(schedule.edges)
+    times = np.array(sorted(edges))
+    levels = np.array([edges[t] for t in times])
+    assert np.all(levels[1:] != levels[:-1])
+    for point in schedule.samples:
+        index = np.searchsorted(times, point.edge)
+        assert levels[index] == point.polarity
+        assert point.edge - times[index - 1] == pytest.approx(sm.HALF_PS, abs=7.0)
+    assert sorted(code for code, _, _ in schedule.trim_windows) == list(range(16))
+    assert {(p.swap, p.phase, p.polarity) for p in schedule.samples} == set(FLIPS)
+
+
+def test_msb_change_gets_the_long_settle():
+    schedule = skew.raw_schedule(PREDICTED)
+    starts = {code: start for code, start, _ in schedule.trim_windows}
+    changes = dict((code, at) for at, code in schedule.code)
+    assert starts[4] - changes[4] == skew.MSB_SETTLE_PERIODS * sm.PERIOD_PS
+    assert starts[5] - changes[5] == skew.TRIM_SETTLE_PERIODS * sm.PERIOD_PS
+
+
+def raw_found(direct, swapped):
+    """Instants whose raw skews are the given ones, with half A's offset showing on its edges."""
+    return {("raw", 0, 0): {"instant": 21.6, "rising": 21.9, "falling": 21.3},
+            ("raw", 0, 180): {"instant": 121.6 + direct, "rising": 121.6 + direct, "falling": 121.6 + direct},
+            ("raw", 1, 0): {"instant": 21.6, "rising": 21.6, "falling": 21.6},
+            ("raw", 1, 180): {"instant": 121.6 + swapped, "rising": 121.6 + swapped, "falling": 121.6 + swapped}}
+
+
+def params(text):
+    values = {}
+    for line in text.splitlines():
+        if line and not line.startswith("#"):
+            name, *numbers = line.split()
+            values[name] = [float(n) for n in numbers]
+    return values
+
+
+@pytest.mark.parametrize("direct, swapped", [(1.0, -0.2), (-0.2, 1.0)])
+def test_calibration_params_split_clock_and_half_skew(direct, swapped):
+    trim = [0.5 * code - 4.0 + 0.1 for code in range(16)]
+    values = params(skew.calibration_params(raw_found(direct, swapped), trim, (100.0, 15.0), 7))
+    assert values["clock_skew_ps"][0] == pytest.approx((direct + swapped) / 2 - 0.1)
+    assert values["aperture_b_ps"][0] - values["aperture_a_ps"][0] == pytest.approx((direct - swapped) / 2)
+    # half A's rising flip is 0.6 ps after its falling one: +0.3 ps at 15 mV/ps
+    assert values["offset_a_mv"][0] == pytest.approx(4.5)
+    assert values["offset_b_mv"][0] == pytest.approx(0.0)
+    assert values["trim_ps"] == pytest.approx(trim, abs=1e-4)
+    assert values["seed"] == [7.0]
+    pulse = np.array(values["pulse_ctle0_mv"])
+    assert pulse.max() == pytest.approx(100.0)
+    # 1100 edges from -100 to +100 mV at 15 mV/ps
+    assert np.max(np.diff(pulse)) / values["pulse_step_ps"][0] * 2 == pytest.approx(15.0, rel=0.02)
+
+
+def test_calibration_result_reads_the_code():
+    text = (CASES / "skew_calibrate_done.txt").read_text()
+    assert skew.calibration_result(text) == (9, pytest.approx(-0.415))
+
+
+@pytest.mark.parametrize("case, message", [("skew_calibrate_failed.txt", "did not finish"),
+                                           ("skew_calibrate_garbled.txt", "trim = nine"),
+                                           ("skew_calibrate_truncated.txt", "trim 0 times")])
+def test_calibration_result_fails_on_bad_output(case, message):
+    with pytest.raises(skew.SkewError, match=message):
+        skew.calibration_result((CASES / case).read_text())
+
+
+def test_calibration_needs_a_model_newer_than_its_sources(tmp_path):
+    model = tmp_path / "Vtb_top"
+    with pytest.raises(skew.SkewError, match="missing"):
+        skew.calibrate(tmp_path / "p", tmp_path / "log", model=model, sources=[])
+    model.write_text("#!/bin/sh\ncat " + str(CASES / "skew_calibrate_done.txt") + "\n")
+    model.chmod(0o755)
+    source = tmp_path / "rx_model.sv"
+    source.write_text("module rx_model; endmodule\n")
+    import os
+    os.utime(model, (1000, 1000))
+    with pytest.raises(skew.SkewError, match="older than"):
+        skew.calibrate(tmp_path / "p", tmp_path / "log", model=model, sources=[source])
+    os.utime(model, None)
+    os.utime(source, (1000, 1000))
+    assert skew.calibrate(tmp_path / "p", tmp_path / "log", model=model, sources=[source])[0] == 9
+
+
+def test_a_model_that_stops_fails(tmp_path):
+    model = tmp_path / "Vtb_top"
+    model.write_text("#!/bin/sh\necho '%Fatal: rx_model: parameter seed is missing'\nexit 1\n")
+    model.chmod(0o755)
+    with pytest.raises(skew.SkewError, match="calibrate case failed"):
+        skew.calibrate(tmp_path / "p", tmp_path / "log", model=model, sources=[])
