@@ -37,9 +37,11 @@ CTLE_CODE = 5
 
 # Source-edge times within each 200 ps period of the bench clock (whose source crosses zero
 # rising at the start of every period) at which the phase 0 and phase 180 samplers flip, from
-# the tt run without mismatch. They only centre the first ladders.
+# the tt run without mismatch. They only centre the first ladders, which must also reach the
+# flips that a latch's offset moves by up to 3 ps, one way on rising edges and the other way
+# on falling ones.
 PREDICTED_PS = {0: 21.6, 180: 121.2}
-RAW_OFFSETS_PS = (-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0)
+RAW_OFFSETS_PS = (-5.0, -3.5, -2.0, -1.0, 0.0, 1.0, 2.0, 3.5, 5.0)
 RESIDUAL_OFFSETS_PS = (-1.2, -0.6, -0.3, 0.0, 0.3, 0.6, 1.2)
 # clock pin crossing less the source edge that the latch just catches
 LATENCY_PS = 7.0
@@ -82,19 +84,20 @@ class Schedule:
     def ladder(self, swap, predicted, offsets, label):
         """Data edges at both phases of every period, first with phase 0 rising, then falling.
 
+        predicted maps (phase, polarity) to the source-edge time of the flip within a period.
         Each measured edge follows the one before it by about half a period, so all of them see
         the same history. The lead periods set up that history and are not measured.
         """
         if self.level != -1:
-            self.edge(self.time + predicted[0])
+            self.edge(self.time + predicted[(0, -1)])
             self.time += PERIOD_PS
         for polarity in (1, -1):
             if polarity == -1:
-                self.edge(self.time + predicted[0])
+                self.edge(self.time + predicted[(0, 1)])
                 self.time += PERIOD_PS
             for index, offset in enumerate((offsets[0],) + tuple(offsets)):
-                for phase in (0, 180):
-                    at = self.time + predicted[phase] + offset
+                for phase, sign in ((0, polarity), (180, -polarity)):
+                    at = self.time + predicted[(phase, sign)] + offset
                     level = self.edge(at)
                     if index > 0:
                         self.samples.append(sm.LadderPoint(label, swap, phase, level, offset, at))
@@ -115,7 +118,13 @@ class Schedule:
         self.time += settle_periods * PERIOD_PS
 
 
+def by_edge(instants):
+    """The same prediction for rising and falling edges of each phase."""
+    return {(phase, polarity): at for phase, at in instants.items() for polarity in (1, -1)}
+
+
 def raw_schedule(predicted=PREDICTED_PS, offsets=RAW_OFFSETS_PS):
+    predicted = by_edge(predicted)
     schedule = Schedule()
     schedule.ladder(0, predicted, offsets, "raw")
     schedule.trim_table(TRIM_ORDER)
@@ -382,8 +391,9 @@ def main():
             print(f"skew: residual at trim code {code} as asked, not from the model", file=sys.stderr)
         print(f"trim_code = {code}")
 
-        predicted = {0: found[("raw", 0, 0)]["instant"],
-                     180: found[("raw", 0, 180)]["instant"] + trim[code] - trim[RESET_CODE]}
+        shift = {0: 0.0, 180: trim[code] - trim[RESET_CODE]}
+        predicted = {(phase, polarity): found[("raw", 0, phase)][edge] + shift[phase]
+                     for phase in (0, 180) for polarity, edge in ((1, "rising"), (-1, "falling"))}
         schedule = residual_schedule(code, predicted)
         columns = simulate("skew_residual", header, netlist, schedule, folder)
         readings = sm.read_points(schedule.samples, columns, LATENCY_PS)

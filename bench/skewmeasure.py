@@ -80,7 +80,8 @@ def flip_offset(offsets, decisions, masters):
     offsets ascend, so the decisions must run from positive to negative with exactly one change.
     masters[i] holds the normalised master readings at READ_DELAYS_PS. The flip lies where the
     master reading crosses zero between the two points that bracket the change, read at the
-    latest delay at which neither point is saturated.
+    latest delay at which neither point is near saturation, or else the least saturated one.
+    It never leaves the bracket.
     """
     offsets = np.asarray(offsets, dtype=float)
     decisions = np.asarray(decisions, dtype=float)
@@ -99,16 +100,18 @@ def flip_offset(offsets, decisions, masters):
     if len(changes) > 1 or not took[0]:
         raise MeasureError(f"decisions along the ladder are not monotonic: {took.astype(int).tolist()}")
     i = changes[0]
-    full = np.max(np.abs(masters))
-    for column in range(len(READ_DELAYS_PS)):
-        early, late = masters[i, column], masters[i + 1, column]
-        if early <= 0 or late >= 0:
-            continue
-        if max(early, -late) > LINEAR_SHARE * full:
-            continue
-        return offsets[i] + early / (early - late) * (offsets[i + 1] - offsets[i])
-    raise MeasureError(f"no master reading brackets the flip between {offsets[i]:g} and {offsets[i + 1]:g} ps "
-                       "without saturating")
+    early, late = masters[i], masters[i + 1]
+    signed = (early > 0) & (late < 0)
+    share = np.maximum(early, -late) / np.max(np.abs(masters))
+    usable = np.nonzero(signed & (share <= LINEAR_SHARE))[0]
+    if len(usable) == 0:
+        usable = np.nonzero(signed)[0]
+        usable = usable[np.argsort(share[usable])]
+    if len(usable) == 0:
+        # no reading agrees with the decisions: the middle of the bracket is the best we know
+        return (offsets[i] + offsets[i + 1]) / 2
+    column = usable[0]
+    return offsets[i] + early[column] / (early[column] - late[column]) * (offsets[i + 1] - offsets[i])
 
 
 def instants(readings):

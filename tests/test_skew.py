@@ -62,7 +62,7 @@ FLIPS = {(0, 0, 1): 0.4, (0, 0, -1): -0.2, (0, 180, 1): 0.9, (0, 180, -1): 0.5,
 
 
 def test_known_flips_give_instants_and_skew():
-    schedule = skew.residual_schedule(8, PREDICTED, offsets=tuple(np.arange(-1.2, 1.25, 0.1)))
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED), offsets=tuple(np.arange(-1.2, 1.25, 0.1)))
     readings = sm.read_points(schedule.samples, synthetic(schedule, FLIPS), skew.LATENCY_PS)
     found = sm.instants(readings)
     phase0, phase180 = found[("residual", 0, 0)], found[("residual", 0, 180)]
@@ -100,7 +100,7 @@ def test_skew_sign_in_both_orders(late, early, expected):
 def test_falling_and_rising_edges_are_not_exchanged():
     flips = dict(FLIPS)
     flips[(0, 0, 1)], flips[(0, 0, -1)] = flips[(0, 0, -1)], flips[(0, 0, 1)]
-    schedule = skew.residual_schedule(8, PREDICTED, offsets=tuple(np.arange(-1.2, 1.25, 0.1)))
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED), offsets=tuple(np.arange(-1.2, 1.25, 0.1)))
     found = sm.instants(sm.read_points(schedule.samples, synthetic(schedule, flips), skew.LATENCY_PS))
     assert found[("residual", 0, 0)]["rising"] == pytest.approx(PREDICTED[0] - 0.2, abs=0.02)
     assert found[("residual", 0, 0)]["falling"] == pytest.approx(PREDICTED[0] + 0.4, abs=0.02)
@@ -109,7 +109,7 @@ def test_falling_and_rising_edges_are_not_exchanged():
 def test_flip_outside_the_ladder_fails():
     flips = dict(FLIPS)
     flips[(0, 180, 1)] = 5.0
-    schedule = skew.residual_schedule(8, PREDICTED)
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
     readings = sm.read_points(schedule.samples, synthetic(schedule, flips), skew.LATENCY_PS)
     with pytest.raises(sm.MeasureError, match="outside"):
         sm.instants(readings)
@@ -134,7 +134,7 @@ def test_garbled_readings_fail():
 
 
 def test_missing_clock_fails():
-    schedule = skew.residual_schedule(8, PREDICTED)
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
     columns = synthetic(schedule, FLIPS)
     columns["ckb"] = np.full_like(columns["time"], -0.3)
     with pytest.raises(sm.MeasureError, match="never rises"):
@@ -260,3 +260,21 @@ def test_a_model_that_stops_fails(tmp_path):
     model.chmod(0o755)
     with pytest.raises(skew.SkewError, match="calibrate case failed"):
         skew.calibrate(tmp_path / "p", tmp_path / "log", model=model, sources=[])
+
+
+def test_residual_ladder_centres_each_edge_on_its_own_flip():
+    predicted = {(0, 1): 21.9, (0, -1): 21.3, (180, 1): 122.4, (180, -1): 120.8}
+    schedule = skew.residual_schedule(9, predicted)
+    for point in schedule.samples:
+        assert (point.edge - point.offset) % sm.PERIOD_PS == pytest.approx(predicted[(point.phase, point.polarity)])
+    assert schedule.code == [(0.0, 9)]
+
+
+def test_flip_stays_inside_the_decision_bracket():
+    columns = len(sm.READ_DELAYS_PS)
+    saturated = np.array([[0.3] * columns, [0.3] * columns, [-0.3] * columns])
+    assert sm.flip_offset([0.0, 1.0, 2.0], [1, 1, -1], saturated) == pytest.approx(1.5)
+    disagreeing = np.array([[0.3] * columns, [-0.01] * columns, [-0.3] * columns])
+    assert sm.flip_offset([0.0, 1.0, 2.0], [1, 1, -1], disagreeing) == pytest.approx(1.5)
+    lopsided = np.array([[0.3] * columns, [0.02] * columns, [-0.06] * columns])
+    assert sm.flip_offset([0.0, 1.0, 2.0], [1, 1, -1], lopsided) == pytest.approx(1.25)

@@ -60,6 +60,16 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Open: the ss_hot lane stops at 31.6 ns.** ngspice reports a timestep too small in `cml_div`'s reset driver (`xqd1`), long after the reset was released, and the SOA bench's transient operating point stops the same way in a `cml2cmos` follower at ss_hot. The same stop came with trapezoidal and with Gear integration. The cause is not found yet. `tb_dfe_half` also failed its operating point at ss_hot, with the HBT self-heating model reporting NaN, which points at the self-heating node at 105 degrees C.
 - **Open: SOA in the static operating point.** A static 1 from the far end turns one CTLE input transistor off, and its Vce reaches 1.65 to 1.68 V with the collector at `vcc`. The select cascode of `clkswap` holds its drain at the select level, 1.35 to 1.51 V above its bulk. Both need circuit changes: a lower collector level or a higher emitter level in the CTLE, and a select path that keeps lv devices below 1.32 V in `clkswap`.
 
+## Skew bench
+
+Figures here come from `bench/skew.py` on schematic netlists at tt without mismatch, run by hand with the kit's models.
+
+- **Master read during tracking.** Reading the master latch 10 ps after the clock pin's crossing put the flip 1.4 to 2.4 ps early, because the master still follows the summing node then. The flip now comes from the flip-flop's decision, and the master reading only interpolates between the two ladder points around it, at the latest delay (up to 30 ps) where neither of them is near saturation.
+- **Coarse ladder off by 0.16 ps.** With 1 ps between data edges, the interpolated skew differed by 0.16 ps from a ladder with 0.25 ps steps, because the master reading saturates within 0.3 ps on the late side of the flip and is curved on the early side. The residual is therefore measured on a ladder with 0.3 ps steps. The raw skews keep 1 ps steps to hold the run time, and their error goes into the calibration as estimator error.
+- **Trim table read before the MSB had settled.** Stepping the codes in Gray order with 200 ps to settle gave 1.14 ps at code 12, about 1 ps short, because switching eight units disturbs clkbuf's bias line for about 600 ps. Smaller steps settle within about 0.1 ps in 330 ps. The codes now run in reversed Gray order from code 8, and the one MSB change gets 600 ps.
+- **Larger time steps stop the run.** A maximum step of 8 ps stopped at 2.9 ns with timestep too small in clkbuf, and 5 ps stopped at 3.2 ns in the CTLE's input pair. The bench keeps 4 ps, as the lane does.
+- **Solver tolerance near the flip.** Between `reltol` 1e-3 and 1e-4 the flips moved by up to 0.1 ps on a ladder with 0.1 ps steps. The bench keeps the project's 1e-3, so a flip is known to about 0.1 ps and a skew (four flips) to about 0.05 ps.
+
 ## Test and CI plumbing
 
 - **A failing verdict passed CI.** `make signoff` piped `signoff run` through `tee`, so the pipeline returned tee's status and a SIGNOFF FAIL left `.ci/run` at exit 0. The Makefile now runs its recipes in bash with `pipefail`.
