@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - The error latch loaded only half A's summing node (2.7 to 3.5 ps), and ``cka`` alone drove the error latch and divider clocks (up to 6 ps). With 10% area mismatch per npn13G2 instance the worst of 20 seeds reaches about 1.6 ps. Both exceed 1.5 ps, and the swap averages them out of the estimate without trimming them.
      - serious
      - A dummy error latch on half B's summing node and ``ckb``, a dummy divider on ``ckb``, equal routes, clock pairs of four or more instances with edges of at least 25 mV/ps.
-     - ``lane/rx_lane.sp`` carries both dummies. The skew bench and the planted fault that drops B's dummy are not built yet.
+     - ``lane/rx_lane.sp`` carries both dummies. Bench ``skew`` loads both halves as the lane does (the error latch on A and its input-stage copy on B, ``cml_div``'s clock input stage on both clocks, the HBT 1:4 input stage on both flip-flop outputs and the lane's wire capacitors), drives them from the CTLE, and holds rows ``residual_skew`` (20 seeds) and ``residual_skew_corners``. The planted fault that drops B's dummy is not built yet.
    * - R3
      - Holding the dividers in reset stops ``clk312``, so a sequencer on that clock can never release the reset. Switching the swap while the dividers run leaves a runt or an extra edge.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - CPU time was costed for the lane only. Bisection searches and repeated block runs reach 330 to 440 CPU minutes.
      - serious
      - All four data edges in one transient, a secant search, short block benches, faults aimed at short benches.
-     - ``.ci/run`` prints the time of every bench run.
+     - ``.ci/run`` prints the time of every bench run. Bench ``skew`` puts the data edges of both swap states and all 16 trim codes in one transient and the residual in a second, and prints its own CPU time (``cpu_s``).
    * - R10
      - rsil spreads from about 68 ohm (ff_cold) to 142 ohm (ss_hot) differential, so the return loss holds only if pad, ESD, CTLE input and wire stay at most 190 fF a side.
      - minor
