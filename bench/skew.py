@@ -41,13 +41,13 @@ CTLE_CODE = 5
 # flips that a latch's offset moves by up to 3 ps, one way on rising edges and the other way
 # on falling ones.
 PREDICTED_PS = {0: 21.6, 180: 121.2}
-RAW_OFFSETS_PS = (-5.0, -3.5, -2.0, -1.0, 0.0, 1.0, 2.0, 3.5, 5.0)
+RAW_OFFSETS_PS = (-5.0, -3.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.5, 5.0)
 RESIDUAL_OFFSETS_PS = (-1.2, -0.6, -0.3, 0.0, 0.3, 0.6, 1.2)
 # clock pin crossing less the source edge that the latch just catches
 LATENCY_PS = 7.0
 
 START_PERIODS = 2
-SWAP_SETTLE_PERIODS = 5
+SWAP_SETTLE_PERIODS = 4
 TRIM_SETTLE_PERIODS = 1
 # Switching the MSB disturbs clkbuf's bias line for about half a nanosecond.
 MSB_SETTLE_PERIODS = 3
