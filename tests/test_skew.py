@@ -57,8 +57,9 @@ def synthetic(schedule, flips, clock_ps=CLOCK_PS):
     return columns
 
 
-FLIPS = {(0, 0, 1): 0.4, (0, 0, -1): -0.2, (0, 180, 1): 0.9, (0, 180, -1): 0.5,
-         (1, 0, 1): -0.6, (1, 0, -1): -1.1, (1, 180, 1): 0.2, (1, 180, -1): -0.4}
+# off every ladder point, so that no reading sits exactly on a flip
+FLIPS = {(0, 0, 1): 0.43, (0, 0, -1): -0.17, (0, 180, 1): 0.92, (0, 180, -1): 0.56,
+         (1, 0, 1): -0.62, (1, 0, -1): -1.13, (1, 180, 1): 0.22, (1, 180, -1): -0.38}
 
 
 def test_known_flips_give_instants_and_skew():
@@ -66,18 +67,18 @@ def test_known_flips_give_instants_and_skew():
     readings = sm.read_points(schedule.samples, synthetic(schedule, FLIPS), skew.LATENCY_PS)
     found = sm.instants(readings)
     phase0, phase180 = found[("residual", 0, 0)], found[("residual", 0, 180)]
-    assert phase0["rising"] == pytest.approx(PREDICTED[0] + 0.4, abs=0.02)
-    assert phase0["falling"] == pytest.approx(PREDICTED[0] - 0.2, abs=0.02)
-    assert phase0["instant"] == pytest.approx(PREDICTED[0] + 0.1, abs=0.02)
-    assert phase180["instant"] == pytest.approx(PREDICTED[180] + 0.7, abs=0.02)
-    assert sm.skew_ps(found, "residual", 0) == pytest.approx(0.6 - 0.4, abs=0.03)
+    assert phase0["rising"] == pytest.approx(PREDICTED[0] + 0.43, abs=0.02)
+    assert phase0["falling"] == pytest.approx(PREDICTED[0] - 0.17, abs=0.02)
+    assert phase0["instant"] == pytest.approx(PREDICTED[0] + 0.13, abs=0.02)
+    assert phase180["instant"] == pytest.approx(PREDICTED[180] + 0.74, abs=0.02)
+    assert sm.skew_ps(found, "residual", 0) == pytest.approx(0.74 - 0.13 - 0.4, abs=0.03)
 
 
 def test_coarse_ladder_interpolates_between_decisions():
     schedule = skew.raw_schedule(PREDICTED)
     found = sm.instants(sm.read_points(schedule.samples, synthetic(schedule, FLIPS), skew.LATENCY_PS))
-    assert sm.skew_ps(found, "raw", 0) == pytest.approx(0.7 - 0.1 - 0.4, abs=0.1)
-    assert sm.skew_ps(found, "raw", 1) == pytest.approx(-0.1 + 0.85 - 0.4, abs=0.1)
+    assert sm.skew_ps(found, "raw", 0) == pytest.approx(0.74 - 0.13 - 0.4, abs=0.1)
+    assert sm.skew_ps(found, "raw", 1) == pytest.approx(-0.08 + 0.875 - 0.4, abs=0.1)
 
 
 def test_swap_on_takes_phase_0_from_half_b():
@@ -102,8 +103,8 @@ def test_falling_and_rising_edges_are_not_exchanged():
     flips[(0, 0, 1)], flips[(0, 0, -1)] = flips[(0, 0, -1)], flips[(0, 0, 1)]
     schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED), offsets=tuple(np.arange(-1.2, 1.25, 0.1)))
     found = sm.instants(sm.read_points(schedule.samples, synthetic(schedule, flips), skew.LATENCY_PS))
-    assert found[("residual", 0, 0)]["rising"] == pytest.approx(PREDICTED[0] - 0.2, abs=0.02)
-    assert found[("residual", 0, 0)]["falling"] == pytest.approx(PREDICTED[0] + 0.4, abs=0.02)
+    assert found[("residual", 0, 0)]["rising"] == pytest.approx(PREDICTED[0] - 0.17, abs=0.02)
+    assert found[("residual", 0, 0)]["falling"] == pytest.approx(PREDICTED[0] + 0.43, abs=0.02)
 
 
 def test_flip_outside_the_ladder_fails():
