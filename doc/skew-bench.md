@@ -27,7 +27,7 @@ Each latch is measured on rising and on falling edges. A latch offset moves the 
 
 by clock phase, so with the swap on phase 0 belongs to half B. A positive skew means the odd sampler is late, as in the logic's estimate.
 
-For example, at tt without mismatch the phase 0 sampler flipped at 21.70 ps (rising) and 21.24 ps (falling) after the clock source's rising zero crossing, and the phase 180 sampler at 121.57 and 121.00 ps, so the skew at code 8 was -0.19 ps.
+For example, at tt without mismatch a residual ladder at code 8 found the phase 0 sampler flipping 21.70 ps (rising edges) and 21.24 ps (falling edges) after the clock source's rising zero crossing, and the phase 180 sampler at 121.57 and 121.00 ps. The instants are 21.47 and 121.28 ps, so the skew at code 8 is -0.19 ps.
 
 ## Run
 
@@ -35,8 +35,8 @@ Each run makes two transients, one ngspice at a time.
 
 | Transient | Content | Length |
 |---|---|---|
-| raw | ladder of 9 offsets (1 ps apart near the middle, 5 ps wide) with the swap off, the 16 trim codes, the swap turned on, the same ladder again | 18 ns |
-| residual | ladder of 7 offsets (0.3 ps apart near the middle) at the code found, swap off, centred on each edge's raw flip moved by the trim table | 4 ns |
+| raw | ladder of 13 offsets (0.5 ps apart in the middle 2 ps, 5 ps wide) with the swap off, the 16 trim codes, the swap turned on, the same ladder again | 19 ns |
+| residual | ladder of 7 offsets (0.3 ps apart in the middle, 1.2 ps wide) at the code found with the swap off, each edge centred on its own raw flip moved by the trim table | 4 ns |
 
 The trim table is the delay from `cka`'s rising crossing to `ckb`'s, less 100 ps, with the swap off, at each code. The codes run in reversed Gray order from code 8 so that every step flips one bit. The step that flips the MSB gets 600 ps to settle and the others 200 ps, each before a 200 ps measurement.
 
@@ -58,6 +58,6 @@ Rows `residual_skew` (20 mismatch seeds at tt) and `residual_skew_corners` (ever
 
 ## Accuracy
 
-A flip is known to about 0.1 ps, which is how far the flips moved between `reltol` 1e-3 and 1e-4. Two residual runs at code 8 on different ladders gave -0.19 and -0.15 ps. The raw ladder's 1 ps steps leave up to about 0.3 ps of error on a single flip (0.16 ps on the tt skew), which reaches the calibration as estimator error but not the residual, because the residual is measured again on its own finer ladder.
+A flip is known to about 0.1 ps, which is how far the flips moved between `reltol` 1e-3 and 1e-4, and two residual runs at code 8 on different ladders gave -0.19 and -0.15 ps. The raw ladder is coarser, and its error reaches the calibration as estimator error but not the residual, because the residual is measured again on its own finer ladder. With 1 ps steps it had been off by up to 0.34 ps (ff_cold).
 
-Note that the trim code also moves the even sampler a little. At tt the phase 0 instant was 21.47 ps at code 8 and 21.57 ps at code 9, which the model does not know about and the residual run does include.
+Note that the trim code also moves the even sampler a little. At tt the phase 0 instant was 21.47 ps at code 8 and 21.57 ps at code 9. The model does not know about this, and the residual run includes it.
