@@ -279,3 +279,21 @@ def test_flip_stays_inside_the_decision_bracket():
     assert sm.flip_offset([0.0, 1.0, 2.0], [1, 1, -1], disagreeing) == pytest.approx(1.5)
     lopsided = np.array([[0.3] * columns, [0.02] * columns, [-0.06] * columns])
     assert sm.flip_offset([0.0, 1.0, 2.0], [1, 1, -1], lopsided) == pytest.approx(1.25)
+
+
+def test_deck_loads_both_halves_alike():
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
+    deck = skew.deck(Path("header.spice"), Path("cells.spice"), schedule, schedule.time, "run.data", 1.2)
+    instances = [line.split() for line in deck.splitlines() if line[:1] in ("x", "c")]
+
+    def loads(*nets):
+        return sorted((words[-1] if words[0].startswith("x") else words[-1] + " " + words[0][:3])
+                      for words in instances if set(nets) <= set(words[1:-1]))
+
+    assert loads("sum_bp", "sum_bn", "ckb_p", "ckb_n") == ["dfe_half", "err_latch_load"]
+    assert loads("sum_ap", "sum_an", "cka_p", "cka_n") == ["dfe_half", "err_latch"]
+    assert loads("cka_p", "cka_n") == [name.replace("err_latch_load", "err_latch") for name in loads("ckb_p", "ckb_n")]
+    assert loads("qa_p", "qa_n") == loads("qb_p", "qb_n")
+    wires = {words[0]: words[-1] for words in instances if words[0].startswith("cw_")}
+    for net in ("cka_p", "sum_ap", "qa_p"):
+        assert wires[f"cw_{net}"] == wires[f"cw_{net.replace('a', 'b', 1)}"]
