@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FAR_END = ROOT / "channel" / "far_end.sp"
 
 PERIOD_PS = sm.PERIOD_PS
+# the logic's trim code after reset, where the raw skews are taken
 RESET_CODE = 8
 IREF_A = 100e-6
 CLOCK_AMPLITUDE_V = 0.3
@@ -29,7 +30,7 @@ DATA_SWING_V = 0.4
 # linear 0 to 100%, which is 30 ps from 20 to 80% as at the far end
 EDGE_PS = 50.0
 CODE_EDGE_PS = 20.0
-# An 8 ps maximum step stopped at 2.9 ns with timestep too small in clkbuf.
+# Maximum steps of 5 and 8 ps stopped with timestep too small, in the CTLE and in clkbuf.
 TSTEP_MAX_PS = 4.0
 
 # The CTLE sits at the lane's code. The taps are off, as during calibration.
@@ -191,6 +192,7 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd):
         points = [(at, (code >> bit) & 1) for at, code in schedule.code]
         lines.append(f"vtrim{bit} trim{bit} 0 pwl({step_pwl(points, vdd, CODE_EDGE_PS)})")
     lines.append(f"vswap swap 0 pwl({step_pwl(schedule.swap, vdd, CODE_EDGE_PS)})")
+    # dlev at code 32, mid-scale, as only the error latch's load on half A matters here
     lines += ["vzero zero 0 0", "vdlev dlev 0 {vdd}", ""]
 
     lines += ["* clock buffer and swap",

@@ -15,7 +15,7 @@ The skew bench (`bench/skew.py`, bench `skew`) measures how far the two DFE latc
 | 1:4 inputs | `hbt_demux14_load` on both flip-flop outputs | the first-stage latches with the 2.5 GHz clock held as in reset |
 | bias | `rx_bias` from a 100 uA reference | |
 
-The taps are at code 0 and the swap and trim are driven by PWL sources, as calibration leaves them.
+There is no channel, so the data edges at the summing nodes (about 16 mV/ps at tt) are steeper than those of 1100 after the stripline. The taps are at code 0, as during calibration, and the swap and trim are driven by PWL sources.
 
 ## Effective sampling instant
 
