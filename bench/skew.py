@@ -43,7 +43,7 @@ CTLE_CODE = 5
 # on falling ones.
 PREDICTED_PS = {0: 21.6, 180: 121.2}
 RAW_OFFSETS_PS = (-5.0, -3.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.5, 5.0)
-RESIDUAL_OFFSETS_PS = (-1.2, -0.6, -0.3, 0.0, 0.3, 0.6, 1.2)
+RESIDUAL_OFFSETS_PS = (-3.0, -1.8, -1.0, -0.5, 0.0, 0.5, 1.0, 1.8, 3.0)
 # clock pin crossing less the source edge that the latch just catches
 LATENCY_PS = 7.0
 
