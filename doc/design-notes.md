@@ -71,7 +71,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Larger time steps stop the run.** A maximum step of 8 ps stopped at 2.9 ns with timestep too small in clkbuf, and 5 ps stopped at 3.2 ns in the CTLE's input pair. The bench keeps 4 ps, as the lane does.
 - **Solver tolerance near the flip.** Between `reltol` 1e-3 and 1e-4 the flips moved by up to 0.1 ps on a ladder with 0.1 ps steps. The bench keeps the project's 1e-3. Two residual runs at code 8 on different ladders gave -0.19 and -0.15 ps.
 - **Residual ladder too narrow under large offsets.** In seeds 3 and 5 at tt a latch's rising flip moved by 1 to 1.3 ps between the raw run and the residual run, so with 1.2 ps either way seed 5's residual ladder missed it. The residual ladder now reaches 3 ps either way.
-- **Open: latch offsets of tens of millivolts.** Half the distance between a latch's rising and falling flips, times the summing node's slope, gave offsets from -33 to +44 mV over seeds 1 to 6 at tt, against 0.5 to 4 mV without mismatch. By hand, the kit's 10% area mismatch on one npn13G2 of `dfe_half`'s main pair moves its current by 10%, which is about 18 mV on the 300 ohm summing node (the 270 ohm degeneration does not help, because the pair's current is set by the tail). These offsets do not fully average out over rising and falling edges. In seed 2 half B's mean flip moved by 1.2 ps between the swap states, the raw skews were 0.69 and -1.65 ps, and the residual at the code found was 1.20 ps. The main pair (and any other single-instance pair on the data path) needs the same treatment as the clock pairs.
+- **Open: latch offsets of tens of millivolts.** Half the distance between a latch's rising and falling flips, times the summing node's slope, gave offsets from -33 to +44 mV over seeds 1 to 6 at tt, against 0.5 to 4 mV at the corners without mismatch. The kit's 10% area mismatch on a single npn13G2 pair accounts for only about 3 mV, so the source is not found yet. These offsets do not fully average out over rising and falling edges. In seed 2 half B's mean flip moved by 1.2 ps between the swap states, the raw skews were 0.69 and -1.65 ps, and the residual at the code found was 1.20 ps.
 
 ## Test and CI plumbing
 
