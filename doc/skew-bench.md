@@ -60,4 +60,6 @@ Rows `residual_skew` (20 mismatch seeds at tt) and `residual_skew_corners` (ever
 
 A flip is known to about 0.1 ps, which is how far the flips moved between `reltol` 1e-3 and 1e-4, and two residual runs at code 8 on different ladders gave -0.19 and -0.15 ps. The raw ladder is coarser, and its error reaches the calibration as estimator error but not the residual, because the residual is measured again on its own finer ladder. With 1 ps steps it had been off by up to 0.34 ps (ff_cold).
 
+Under mismatch the flips also depend on the order in which the ladder sends its offsets, by a picosecond or more (see the design notes, Skew bench), so figures from seeds are less certain than those at the corners.
+
 Note that the trim code also moves the even sampler a little. At tt the phase 0 instant was 21.47 ps at code 8 and 21.57 ps at code 9. The model does not know about this, and the residual run includes it.
