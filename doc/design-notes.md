@@ -65,7 +65,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 Figures here come from `bench/skew.py` on schematic netlists, run by hand or by `signoff sim`, at tt without mismatch unless a seed or corner is named.
 
 - **Master read during tracking.** Reading the master latch 10 ps after the clock pin's crossing put the flip 1.4 to 2.4 ps early, because the master still follows the summing node then. The flip now comes from the flip-flop's decision, and the master reading only interpolates between the two ladder points around it, at the latest delay (up to 30 ps) where neither of them is near saturation.
-- **Coarse raw ladder misled the calibration.** The master reading saturates within 0.3 ps on the late side of a flip and is curved on the early side, so with 1 ps between data edges a flip was off by up to 0.3 ps. The raw skew came out -0.36 ps at tt where a ladder with 0.25 ps steps gave -0.19 ps, and the logic moved to code 9 on it. At ff_cold it came out 0.08 ps where the residual ladder measured -0.26 ps at the same code. The raw ladder now has 0.5 ps steps in its middle 2 ps, and the residual ladder 0.3 ps steps.
+- **Coarse raw ladder misled the calibration.** The master reading saturates within 0.3 ps on the late side of a flip and is curved on the early side, so with 1 ps between data edges a flip was off by up to 0.3 ps. The raw skew came out -0.36 ps at tt where a ladder with 0.25 ps steps gave -0.19 ps, and the logic moved to code 9 on it. At ff_cold it came out 0.08 ps where the residual ladder measured -0.26 ps at the same code. The raw and residual ladders now have 0.5 ps steps in their middle 2 ps.
 - **Latch offset moved flips off the ladder.** The first raw ladder spanned 3 ps either way, and in seed 2 half B's rising flip lay beyond it, because that latch's rising and falling flips were 3.1 ps apart. The raw ladder now spans 5 ps either way, and the residual ladder is centred on each edge's own raw flip rather than on their mean.
 - **Trim table read before the MSB had settled.** Stepping the codes in Gray order with 200 ps to settle gave 1.14 ps at code 12, about 1 ps short, because switching eight units disturbs clkbuf's bias line for about 600 ps. Smaller steps settle within about 0.1 ps in 330 ps. The codes now run in reversed Gray order from code 8, and the one MSB change gets 600 ps.
 - **Larger time steps stop the run.** A maximum step of 8 ps stopped at 2.9 ns with timestep too small in clkbuf, and 5 ps stopped at 3.2 ns in the CTLE's input pair. The bench keeps 4 ps, as the lane does.

@@ -35,8 +35,8 @@ Each run makes two transients, one ngspice at a time.
 
 | Transient | Content | Length |
 |---|---|---|
-| raw | ladder of 13 offsets (0.5 ps apart in the middle 2 ps, 5 ps wide) with the swap off, the 16 trim codes, the swap turned on, the same ladder again | 19 ns |
-| residual | ladder of 7 offsets (0.3 ps apart in the middle, 1.2 ps wide) at the code found with the swap off, each edge centred on its own raw flip moved by the trim table | 4 ns |
+| raw | ladder of 13 offsets (0.5 ps apart in the middle 2 ps, 5 ps wide) with the swap off, the 16 trim codes, the swap turned on, the same ladder again | 20 ns |
+| residual | ladder of 9 offsets (0.5 ps apart in the middle 2 ps, 3 ps wide) at the code found with the swap off, each edge centred on its own raw flip moved by the trim table | 5 ns |
 
 The trim table is the delay from `cka`'s rising crossing to `ckb`'s, less 100 ps, with the swap off, at each code. The codes run in reversed Gray order from code 8 so that every step flips one bit. The step that flips the MSB gets 600 ps to settle and the others 200 ps, each before a 200 ps measurement.
 
