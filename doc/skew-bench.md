@@ -56,6 +56,27 @@ Between the two transients the logic calibrates on the model (`build/model/Vtb_t
 
 Rows `residual_skew` (20 mismatch seeds at tt) and `residual_skew_corners` (every corner without mismatch) judge `residual_ps`. The kit's mismatch comes in through signoff's header, which takes the `_mismatch` model sections and sets `.option seed` from the sample number.
 
+## Results
+
+Schematic netlists, run by `signoff sim signoff/lane.toml skew` at tt with seeds 1 to 8. The corner runs were made one step earlier, with 1 ps steps on the raw ladder and a residual ladder 1.2 ps wide, and are not repeated on the present bench.
+
+| Run | Raw skew, swap off (ps) | Raw skew, swap on (ps) | Code | Residual (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | -0.32 | -0.31 | 9 | 0.35 | 191 |
+| tt seed 1 | -1.33 | -1.05 | 11 | 0.05 | 177 |
+| tt seed 2 | 0.69 | -1.65 | 8 | 1.20 | 253 |
+| tt seed 3 | 2.18 | 1.37 | 5 | 1.12 | 222 |
+| tt seed 4 | 0.83 | -0.47 | 8 | 1.25 | 194 |
+| tt seed 5 | 2.67 | 1.01 | 5 | 1.49 | 191 |
+| tt seed 6 | 3.46 | 2.00 | 4 | 1.97 | 212 |
+| tt seed 7 | 2.07 | 1.97 | 5 | 0.48 | 184 |
+| tt seed 8 | 3.68 | 0.56 | 5 | 2.76 | 214 |
+| ss_hot, earlier bench | -0.43 | -0.43 | 9 | 0.48 | 263 |
+| ss_cold, earlier bench | -0.41 | -0.40 | 9 | 0.43 | 210 |
+| ff_cold, earlier bench | 0.08 | -0.10 | 8 | 0.26 | 223 |
+
+Seeds 6 and 8 miss the 1.5 ps limit. In both the raw skews differ by 1.5 to 3.1 ps between the swap states, so half of that difference belongs to one half, and the swap averages it out of the estimate. Every run also costs more than the 2 CPU minutes that the run-time plan gives the bench.
+
 ## Accuracy
 
 A flip is known to about 0.1 ps, which is how far the flips moved between `reltol` 1e-3 and 1e-4, and two residual runs at code 8 on different ladders gave -0.19 and -0.15 ps. The raw ladder is coarser, and its error reaches the calibration as estimator error but not the residual, because the residual is measured again on its own finer ladder. With 1 ps steps it had been off by up to 0.34 ps (ff_cold).
