@@ -35,8 +35,8 @@ Each run makes two transients, one ngspice at a time.
 
 | Transient | Content | Length |
 |---|---|---|
-| raw | ladder of 13 offsets (0.5 ps apart in the middle 2 ps, 5 ps wide) with the swap off, the 16 trim codes, the swap turned on, the same ladder again | 20 ns |
-| residual | ladder of 9 offsets (0.5 ps apart in the middle 2 ps, 3 ps wide) at the code found with the swap off, each edge centred on its own raw flip moved by the trim table | 5 ns |
+| raw | ladder of 13 offsets (0.5 ps apart in the middle 2 ps, reaching 5 ps either way) with the swap off, the 16 trim codes, the swap turned on, the same ladder again | 20 ns |
+| residual | ladder of 9 offsets (0.5 ps apart in the middle 2 ps, reaching 3 ps either way) at the code found with the swap off, each edge centred on its own raw flip moved by the trim table | 5 ns |
 
 The trim table is the delay from `cka`'s rising crossing to `ckb`'s, less 100 ps, with the swap off, at each code. The codes run in reversed Gray order from code 8 so that every step flips one bit. The step that flips the MSB gets 600 ps to settle and the others 200 ps, each before a 200 ps measurement.
 
@@ -75,7 +75,7 @@ Schematic netlists, run by `signoff sim signoff/lane.toml skew` at tt with seeds
 | ss_cold, earlier bench | -0.41 | -0.40 | 9 | 0.43 | 210 |
 | ff_cold, earlier bench | 0.08 | -0.10 | 8 | 0.26 | 223 |
 
-Seeds 6 and 8 miss the 1.5 ps limit. In both the raw skews differ by 1.5 to 3.1 ps between the swap states, so half of that difference belongs to one half, and the swap averages it out of the estimate. Every run also costs more than the 2 CPU minutes that the run-time plan gives the bench.
+Seeds 6 and 8 miss the 1.5 ps limit. In them the raw skews differ by 1.5 and 3.1 ps between the swap states, so half of that difference belongs to one half, and the swap averages it out of the estimate. Every run also costs more than the 2 CPU minutes that the run-time plan gives the bench.
 
 ## Accuracy
 
