@@ -58,7 +58,7 @@ Rows `residual_skew` (20 mismatch seeds at tt) and `residual_skew_corners` (ever
 
 ## Results
 
-Schematic netlists, run by `signoff sim signoff/lane.toml skew` at tt with seeds 1 to 8. The corner runs were made one step earlier, with 1 ps steps on the raw ladder and a residual ladder 1.2 ps wide, and are not repeated on the present bench.
+Schematic netlists, run by `signoff sim signoff/lane.toml skew` at tt with seeds 1 to 8 and at each corner without mismatch.
 
 | Run | Raw skew, swap off (ps) | Raw skew, swap on (ps) | Code | Residual (ps) | CPU (s) |
 |---|---|---|---|---|---|
@@ -71,9 +71,9 @@ Schematic netlists, run by `signoff sim signoff/lane.toml skew` at tt with seeds
 | tt seed 6 | 3.46 | 2.00 | 4 | 1.97 | 212 |
 | tt seed 7 | 2.07 | 1.97 | 5 | 0.48 | 184 |
 | tt seed 8 | 3.68 | 0.56 | 5 | 2.76 | 214 |
-| ss_hot, earlier bench | -0.43 | -0.43 | 9 | 0.48 | 263 |
-| ss_cold, earlier bench | -0.41 | -0.40 | 9 | 0.43 | 210 |
-| ff_cold, earlier bench | 0.08 | -0.10 | 8 | 0.26 | 223 |
+| ss_hot | -0.35 | -0.35 | 9 | 0.58 | 333 |
+| ss_cold | -0.28 | -0.32 | 8 | 0.25 | 234 |
+| ff_cold | -0.13 | -0.20 | 8 | 0.07 | 230 |
 
 Seeds 6 and 8 miss the 1.5 ps limit. In them the raw skews differ by 1.5 and 3.1 ps between the swap states, so half of that difference belongs to one half, and the swap averages it out of the estimate. Every run also costs more than the 2 CPU minutes that the run-time plan gives the bench.
 
