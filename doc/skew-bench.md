@@ -79,7 +79,7 @@ Seeds 6 and 8 miss the 1.5 ps limit. In them the raw skews differ by 1.5 and 3.1
 
 ## Accuracy
 
-A flip is known to about 0.1 ps, which is how far the flips moved between `reltol` 1e-3 and 1e-4, and two residual runs at code 8 on different ladders gave -0.19 and -0.15 ps. The raw ladder is coarser, and its error reaches the calibration as estimator error but not the residual, because the residual is measured again on its own finer ladder. With 1 ps steps it had been off by up to 0.34 ps (ff_cold).
+A flip is known to about 0.1 ps, which is how far the flips moved between `reltol` 1e-3 and 1e-4, and two residual runs at code 8 on different ladders gave -0.19 and -0.15 ps. The raw ladder has coarser outer steps, and its error reaches the calibration as estimator error but not the residual, because the residual is measured again on its own finer ladder. With 1 ps steps it had been off by up to 0.34 ps (ff_cold), and with the present steps the ff_cold raw skew (-0.13 ps) and the residual at the same code (-0.07 ps) agree within 0.06 ps.
 
 Under mismatch the flips also depend on the order in which the ladder sends its offsets, by a picosecond or more (see the design notes, Skew bench), so figures from seeds are less certain than those at the corners.
 
