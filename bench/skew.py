@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+"""Even/odd skew of the latch pair before and after calibration, at one corner or mismatch seed."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lanemeasure as lm  # noqa: E402
+import skewmeasure as sm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FAR_END = ROOT / "channel" / "far_end.sp"
+
+PERIOD_PS = sm.PERIOD_PS
+# the logic's trim code after reset, where the raw skews are taken
+RESET_CODE = 8
+IREF_A = 100e-6
+CLOCK_AMPLITUDE_V = 0.3
+CLOCK_CM_BELOW_VCC = 0.65
+COUPLING_F = 10e-12
+DATA_SWING_V = 0.4
+# linear 0 to 100%, which is 30 ps from 20 to 80% as at the far end
+EDGE_PS = 50.0
+CODE_EDGE_PS = 20.0
+# Maximum steps of 5 and 8 ps stopped with timestep too small, in the CTLE and in clkbuf.
+TSTEP_MAX_PS = 4.0
+
+# The CTLE sits at the lane's code. The taps are off, as during calibration.
+CTLE_CODE = 5
+
+# Source-edge times within each 200 ps period of the bench clock (whose source crosses zero
+# rising at the start of every period) at which the phase 0 and phase 180 samplers flip, from
+# the tt run without mismatch. They only centre the first ladders, which must also reach the
+# flips that a latch's offset moves by up to 3 ps, one way on rising edges and the other way
+# on falling ones.
+PREDICTED_PS = {0: 21.6, 180: 121.2}
+RAW_OFFSETS_PS = (-5.0, -3.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.5, 5.0)
+RESIDUAL_OFFSETS_PS = (-3.0, -1.8, -1.0, -0.5, 0.0, 0.5, 1.0, 1.8, 3.0)
+# clock pin crossing less the source edge that the latch just catches
+LATENCY_PS = 7.0
+
+START_PERIODS = 2
+SWAP_SETTLE_PERIODS = 4
+TRIM_SETTLE_PERIODS = 1
+# Switching the MSB disturbs clkbuf's bias line for about half a nanosecond.
+MSB_SETTLE_PERIODS = 3
+# reversed Gray order from the reset code, so that each step flips one bit
+TRIM_ORDER = [n ^ (n >> 1) for n in reversed(range(16))]
+
+ERROR_PATTERN = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                           r"Timestep too small|no such command|Unable to open|Undefined parameter|"
+                           r"Too (few|many) parameters for subcircuit|unknown subckt", re.M)
+
+VECTORS = ["cka", "ckb", "master_a", "master_b", "q_a", "q_b", "sum_a", "sum_b"]
+
+
+class SkewError(Exception):
+    pass
+
+
+@dataclass
+class Schedule:
+    """What one transient drives, and the ladder points and trim windows to measure."""
+    time: float = START_PERIODS * PERIOD_PS
+    edges: list = field(default_factory=list)
+    swap: list = field(default_factory=lambda: [(0.0, 0)])
+    code: list = field(default_factory=lambda: [(0.0, RESET_CODE)])
+    samples: list = field(default_factory=list)
+    trim_windows: list = field(default_factory=list)
+    level: int = -1
+
+    def edge(self, at):
+        self.level = -self.level
+        self.edges.append((at, self.level))
+        return self.level
+
+    def ladder(self, swap, predicted, offsets, label):
+        """Data edges at both phases of every period, first with phase 0 rising, then falling.
+
+        predicted maps (phase, polarity) to the source-edge time of the flip within a period.
+        Each measured edge follows the one before it by about half a period, so all of them see
+        the same history. The lead periods set up that history and are not measured.
+        """
+        if self.level != -1:
+            self.edge(self.time + predicted[(0, -1)])
+            self.time += PERIOD_PS
+        for polarity in (1, -1):
+            if polarity == -1:
+                self.edge(self.time + predicted[(0, 1)])
+                self.time += PERIOD_PS
+            for index, offset in enumerate((offsets[0],) + tuple(offsets)):
+                for phase, sign in ((0, polarity), (180, -polarity)):
+                    at = self.time + predicted[(phase, sign)] + offset
+                    level = self.edge(at)
+                    if index > 0:
+                        self.samples.append(sm.LadderPoint(label, swap, phase, level, offset, at))
+                self.time += PERIOD_PS
+
+    def trim_table(self, codes):
+        for code in codes:
+            if code != self.code[-1][1]:
+                msb = (code ^ self.code[-1][1]) & 8
+                self.code.append((self.time, code))
+                self.time += (MSB_SETTLE_PERIODS if msb else TRIM_SETTLE_PERIODS) * PERIOD_PS
+            self.trim_windows.append((code, self.time, self.time + PERIOD_PS))
+            self.time += PERIOD_PS
+
+    def switch(self, swap, code, settle_periods):
+        self.code.append((self.time, code))
+        self.swap.append((self.time, swap))
+        self.time += settle_periods * PERIOD_PS
+
+
+def by_edge(instants):
+    """The same prediction for rising and falling edges of each phase."""
+    return {(phase, polarity): at for phase, at in instants.items() for polarity in (1, -1)}
+
+
+def raw_schedule(predicted=PREDICTED_PS, offsets=RAW_OFFSETS_PS):
+    predicted = by_edge(predicted)
+    schedule = Schedule()
+    schedule.ladder(0, predicted, offsets, "raw")
+    schedule.trim_table(TRIM_ORDER)
+    schedule.switch(1, RESET_CODE, SWAP_SETTLE_PERIODS)
+    schedule.ladder(1, predicted, offsets, "raw")
+    return schedule
+
+
+def residual_schedule(code, predicted, offsets=RESIDUAL_OFFSETS_PS):
+    schedule = Schedule(code=[(0.0, code)])
+    schedule.ladder(0, predicted, offsets, "residual")
+    return schedule
+
+
+def step_pwl(points, high, edge_ps):
+    """PWL of a level that steps at the given times, each step a linear ramp of edge_ps."""
+    out = [(0.0, points[0][1] * high)]
+    for at, value in points[1:]:
+        out += [(at, out[-1][1]), (at + edge_ps, value * high)]
+    return " ".join(f"{t:.3f}p {v:.6g}" for t, v in out)
+
+
+def data_pwl(edges, sign):
+    """One side of the data source; each edge is centred on its time and the source starts at 0 V."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for at, target in edges:
+        value = sign * target * DATA_SWING_V
+        points += [(at - EDGE_PS / 2, level), (at + EDGE_PS / 2, value)]
+        level = value
+    return " ".join(f"{t:.3f}p {v:.6g}" for t, v in points)
+
+
+def deck(header, netlist, schedule, stop_ps, data_file, vdd):
+    lines = ["* khuskewrx skew bench", f".include {header}", f".include {netlist}",
+             f".include {FAR_END}", ""]
+
+    lines += ["* supplies and reference", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vdd iref {IREF_A:g}"]
+    lines += ["xbias iref ib_ctle ib_dfea ib_dfeb ib_erra ib_errb ib_clkbuf ib_clkswap ib_diva ib_divb",
+              "+ ib_dmxa ib_dmxb " + " ".join(["vdd"] * 12) + " vdd 0 rx_bias", ""]
+
+    lines += ["* 5 GHz clock, 50 ohm a side, AC-coupled", f"vclockcm clockcm 0 {{vcc-{CLOCK_CM_BELOW_VCC:g}}}"]
+    for side, sign in (("p", 1), ("n", -1)):
+        lines += [f"vck{side} cksrc{side} clockcm sin(0 {sign * CLOCK_AMPLITUDE_V:g} 5g)",
+                  f"rck{side} cksrc{side} ckr{side} 50", f"cck{side} ckr{side} ckin{side} {COUPLING_F:g}"]
+    lines += ["cw_ckinp ckinp 0 20f", "cw_ckinn ckinn 0 20f"]
+    # Start the coupling capacitors at their steady AC charge, which would otherwise decay
+    # over 1 ns as a differential offset that skews the odd path.
+    ac_charge = CLOCK_AMPLITUDE_V / (6.2832 * 5e9 * COUPLING_F * 100)
+    lines += [f".ic v(ckrp)={{vcc-{CLOCK_CM_BELOW_VCC:g}-{ac_charge:.6g}}} "
+              f"v(ckrn)={{vcc-{CLOCK_CM_BELOW_VCC:g}+{ac_charge:.6g}}}", ""]
+
+    lines += ["* far end, pads and CTLE", "vdatacm datacm 0 0"]
+    lines += [f"vsrcp srcp datacm pwl({data_pwl(schedule.edges, 1)})",
+              f"vsrcn srcn datacm pwl({data_pwl(schedule.edges, -1)})"]
+    lines += ["xfar srcp srcn padp padn 0 far_end", "xterm padp padn vcc 0 rx_term"]
+    ctle_bits = [(CTLE_CODE >> bit) & 1 for bit in (2, 1, 0)]
+    lines += ["xctle padp padn ctle_p ctle_n " + " ".join(f"ctle{b}" for b in (2, 1, 0)) + " ib_ctle vcc vdd 0 ctle"]
+    lines += [f"vctle{b} ctle{b} 0 {{vdd*{value}}}" for b, value in zip((2, 1, 0), ctle_bits)]
+    lines += ["cw_ctle_p ctle_p 0 40f", "cw_ctle_n ctle_n 0 40f", ""]
+
+    lines += ["* trim, swap, taps and threshold"]
+    for bit in range(4):
+        points = [(at, (code >> bit) & 1) for at, code in schedule.code]
+        lines.append(f"vtrim{bit} trim{bit} 0 pwl({step_pwl(points, vdd, CODE_EDGE_PS)})")
+    lines.append(f"vswap swap 0 pwl({step_pwl(schedule.swap, vdd, CODE_EDGE_PS)})")
+    # dlev at code 32, mid-scale, as only the error latch's load on half A matters here
+    lines += ["vzero zero 0 0", "vdlev dlev 0 {vdd}", ""]
+
+    lines += ["* clock buffer and swap",
+              "xclkbuf ckinp ckinn cke_p cke_n cko_p cko_n trim3 trim2 trim1 trim0 ib_clkbuf vcc vdd 0 clkbuf",
+              "xclkswap cke_p cke_n cko_p cko_n swap cka_p cka_n ckb_p ckb_n ib_clkswap vcc vdd 0 clkswap",
+              "cw_cke_p cke_p 0 10f", "cw_cke_n cke_n 0 10f", "cw_cko_p cko_p 0 10f", "cw_cko_n cko_n 0 10f",
+              "cw_cka_p cka_p 0 60f", "cw_cka_n cka_n 0 60f", "cw_ckb_p ckb_p 0 60f", "cw_ckb_n ckb_n 0 60f", ""]
+
+    taps = " ".join(["zero"] * 11)
+    lines += ["* both halves with taps off",
+              f"xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an {taps} ib_dfea vcc vdd 0 dfe_half",
+              f"xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn {taps} ib_dfeb vcc vdd 0 dfe_half",
+              "cw_qa_p qa_p 0 30f", "cw_qa_n qa_n 0 30f", "cw_qb_p qb_p 0 30f", "cw_qb_n qb_n 0 30f",
+              "cw_sum_ap sum_ap 0 20f", "cw_sum_an sum_an 0 20f", "cw_sum_bp sum_bp 0 20f", "cw_sum_bn sum_bn 0 20f", ""]
+
+    dlev = " ".join(["dlev"] + ["zero"] * 5)
+    lines += ["* error latch on half A, its input-stage copy on half B",
+              f"xerr sum_ap sum_an cka_p cka_n err_p err_n {dlev} ib_erra vcc vdd 0 err_latch",
+              f"xerrdummy sum_bp sum_bn ckb_p ckb_n {dlev} ib_errb vcc vdd 0 err_latch_load",
+              "cw_err_p err_p 0 20f", "cw_err_n err_n 0 20f", ""]
+
+    # No divider runs in this bench, so both clocks carry cml_div's clock input stage.
+    lines += ["* divider clock inputs, HBT 1:4 inputs",
+              "xdivload cka_p cka_n ib_diva vcc vdd 0 cml_div_load",
+              "xdivdummy ckb_p ckb_n ib_divb vcc vdd 0 cml_div_load",
+              "xdmxa qa_p qa_n ib_dmxa vcc 0 hbt_demux14_load",
+              "xdmxb qb_p qb_n ib_dmxb vcc 0 hbt_demux14_load", ""]
+
+    saves = ["cka_p", "cka_n", "ckb_p", "ckb_n", "xdfea.master_p", "xdfea.master_n", "xdfeb.master_p",
+             "xdfeb.master_n", "qa_p", "qa_n", "qb_p", "qb_n", "sum_ap", "sum_an", "sum_bp", "sum_bn"]
+    lines += [".control", "set num_threads=1", "save " + " ".join(saves),
+              f"tran 1p {stop_ps:.1f}p 0 {TSTEP_MAX_PS:g}p",
+              "let cka = v(cka_p) - v(cka_n)", "let ckb = v(ckb_p) - v(ckb_n)",
+              "let master_a = v(xdfea.master_p) - v(xdfea.master_n)",
+              "let master_b = v(xdfeb.master_p) - v(xdfeb.master_n)",
+              "let q_a = v(qa_p) - v(qa_n)", "let q_b = v(qb_p) - v(qb_n)",
+              "let sum_a = v(sum_ap) - v(sum_an)", "let sum_b = v(sum_bp) - v(sum_bn)",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {data_file} " + " ".join(VECTORS), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(path, log_path):
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, stdout=log, stderr=subprocess.STDOUT)
+    text = Path(log_path).read_text(errors="replace")
+    found = ERROR_PATTERN.search(text)
+    if done.returncode != 0 or found:
+        reason = text[found.start():].lstrip().split("\n", 1)[0].strip() if found else f"exit code {done.returncode}"
+        raise SkewError(f"ngspice failed on {path.name}: {reason}; see {log_path}")
+
+
+
+def supply(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise SkewError(f"{name} is not set to a number") from None
+
+
+def simulate(name, header, netlist, schedule, folder):
+    path = folder / f"{name}.sp"
+    stop = schedule.time + PERIOD_PS
+    path.write_text(deck(header, netlist, schedule, stop, f"{name}.data", supply("SIGNOFF_VDD")))
+    run_ngspice(path, folder / f"{name}.log")
+    try:
+        return lm.read_columns(folder / f"{name}.data", VECTORS)
+    except lm.MeasureError as error:
+        raise SkewError(str(error)) from None
+
+
+def measure_raw(columns, schedule):
+    """Instants, both raw skews, the trim table and half A's summing-node edge."""
+    readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
+    found = sm.instants(readings)
+    trim = sm.trim_delays(columns["time"], columns["cka"], columns["ckb"], schedule.trim_windows)
+    first = min(point.edge for point in schedule.samples) - PERIOD_PS
+    last = max(point.edge for point in schedule.samples if point.swap == 0) + PERIOD_PS
+    edge = sm.summing_edge(columns["time"], columns["sum_a"], first, last)
+    return found, trim, edge
+
+
+# model settings of the calibration run
+CALIBRATION_PPM = 200.0
+CALIBRATION_RJ_PS = 0.3
+PULSE_STEP_PS = 2.0
+
+
+def calibration_params(found, trim, edge, seed):
+    """Params file of the model for the calibrate case, from this run's transistor figures.
+
+    The model sees ideal 1100 edges with the slope and swing measured at half A's summing node.
+    The taps stay at zero during calibration, so their tables are zero here.
+    """
+    direct = sm.skew_ps(found, "raw", 0)
+    swapped = sm.skew_ps(found, "raw", 1)
+    half_bound = (direct - swapped) / 2
+    amplitude, slope = edge
+    rise = 2 * amplitude / slope
+    span = np.arange(0.0, sm.HALF_PS + rise + 2 * PULSE_STEP_PS, PULSE_STEP_PS)
+    pulse = amplitude * (np.clip(span / rise, 0, 1) - np.clip((span - sm.HALF_PS) / rise, 0, 1))
+
+    def offset_mv(swap, phase):
+        flips = found[("raw", swap, phase)]
+        return slope * (flips["rising"] - flips["falling"]) / 2
+
+    lines = ["# skew bench: the model's calibrate case on this run's raw skews and trim table"]
+    lines += ["pulse_step_ps %g" % PULSE_STEP_PS, "pulse_start_ps 0", "cursor_ps %.3f" % ((rise + sm.HALF_PS) / 2)]
+    lines += ["pulse_ctle%d_mv %s" % (code, " ".join("%.4f" % v for v in pulse)) for code in range(8)]
+    lines += ["tap1_mv " + " ".join(["0"] * 64), "tap1_previous_mv " + " ".join(["0"] * 64),
+              "tap2_mv " + " ".join(["0"] * 32), "tap2_previous_mv " + " ".join(["0"] * 32)]
+    lines += ["dlev_mv " + " ".join("%.3f" % (1.2 * amplitude * code / 63) for code in range(64))]
+    lines += ["trim_ps " + " ".join("%.4f" % value for value in trim)]
+    lines += ["ppm_1100 %g" % CALIBRATION_PPM, "ppm_prbs 0", "far_end_phase_ps 0",
+              "rj_ps %g" % CALIBRATION_RJ_PS, "noise_mv 0"]
+    lines += ["offset_a_mv %.4f" % offset_mv(0, 0), "offset_b_mv %.4f" % offset_mv(0, 180), "offset_err_mv 0"]
+    # By clock phase, the swap moves only what belongs to one half.
+    lines += ["aperture_a_ps %.4f" % (-half_bound / 2), "aperture_b_ps %.4f" % (half_bound / 2),
+              "clock_skew_ps %.4f" % ((direct + swapped) / 2 - trim[RESET_CODE])]
+    lines += ["divider_start_ps 1000", "training_deadline_us 0", "seed %d" % seed]
+    return "\n".join(lines) + "\n"
+
+
+MODEL = ROOT / "build" / "model" / "Vtb_top"
+MODEL_SOURCES = ["tb/*.sv", "rtl/*.sv", "model/*.sv"]
+
+
+def calibration_result(text):
+    """Trim code and first estimate from the calibrate case's output; a failed calibration raises."""
+    values = {}
+    for name in ("trim", "cal_done", "failed", "estimate_ps"):
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if len(found) != 1:
+            raise SkewError(f"the calibrate case printed {name} {len(found)} times")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SkewError(f"the calibrate case printed {name} = {found[0]}") from None
+    if values["failed"] != 0 or values["cal_done"] != 1:
+        raise SkewError("the logic's calibration did not finish on the model")
+    code = int(values["trim"])
+    if code != values["trim"] or not 0 <= code <= 15:
+        raise SkewError(f"the calibrate case ended on trim {values['trim']:g}")
+    return code, values["estimate_ps"]
+
+
+def calibrate(params_path, log_path, model=MODEL, sources=None):
+    """Run the logic on the model from reset through calibration, with this run's params file."""
+    if not model.exists():
+        raise SkewError(f"{model} is missing; build it with make model")
+    sources = [path for pattern in MODEL_SOURCES for path in ROOT.glob(pattern)] if sources is None else sources
+    for source in sources:
+        if source.stat().st_mtime > model.stat().st_mtime:
+            raise SkewError(f"{model} is older than {source}; run make model")
+    with open(log_path, "w") as log:
+        done = subprocess.run([str(model), f"+params={params_path}", "+case=calibrate"], stdout=log,
+                              stderr=subprocess.STDOUT, cwd=params_path.parent)
+    text = Path(log_path).read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^%(Error|Fatal)", text):
+        raise SkewError(f"the model's calibrate case failed; see {log_path}")
+    try:
+        return calibration_result(text)
+    except SkewError as error:
+        raise SkewError(f"{error}; see {log_path}") from None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--trim", type=int, choices=range(16), metavar="CODE",
+                        help="measure the residual at this code instead of the model's, for design work")
+    args = parser.parse_args()
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    except (KeyError, ValueError) as error:
+        print(f"skew: {error} in the environment", file=sys.stderr)
+        return 2
+
+    try:
+        schedule = raw_schedule()
+        columns = simulate("skew_raw", header, netlist, schedule, folder)
+        found, trim, edge = measure_raw(columns, schedule)
+        direct, swapped = sm.skew_ps(found, "raw", 0), sm.skew_ps(found, "raw", 1)
+        print(f"raw_skew_direct_ps = {direct:.3f}")
+        print(f"raw_skew_swapped_ps = {swapped:.3f}")
+        print(f"trim_span_ps = {trim[15] - trim[0]:.3f}")
+        print(f"summing_slope_mv_per_ps = {edge[1]:.2f}")
+
+        if args.trim is None:
+            params = folder / "skew_calibrate.params"
+            params.write_text(calibration_params(found, trim, edge, seed))
+            code, estimate = calibrate(params, folder / "skew_calibrate.log")
+            print(f"estimate_ps = {estimate:.3f}")
+        else:
+            code = args.trim
+            print(f"skew: residual at trim code {code} as asked, not from the model", file=sys.stderr)
+        print(f"trim_code = {code}")
+
+        shift = {0: 0.0, 180: trim[code] - trim[RESET_CODE]}
+        predicted = {(phase, polarity): found[("raw", 0, phase)][edge] + shift[phase]
+                     for phase in (0, 180) for polarity, edge in ((1, "rising"), (-1, "falling"))}
+        schedule = residual_schedule(code, predicted)
+        columns = simulate("skew_residual", header, netlist, schedule, folder)
+        readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
+        residual = sm.skew_ps(sm.instants(readings), "residual", 0)
+    except (SkewError, sm.MeasureError) as error:
+        print(f"skew: {error}", file=sys.stderr)
+        return 1
+
+    print(f"residual_signed_ps = {residual:.3f}")
+    print(f"residual_ps = {abs(residual):.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -77,6 +77,19 @@ Figures here come from the logic bench (Verilator, the RTL around the real-numbe
 - **APB writes lost in Verilator.** The harness drove the APB with nonblocking assignments right after the rising edge of `clk_ref`, and under `--timing` the register block sometimes saw the next cycle's values, so the PRBS7 bit never arrived and training ended in FAIL_WAIT. The harness now drives the APB on the falling edge.
 - **slang refused use before declaration.** Yosys's `read_slang` stops on signals used above their declaration, which Verilator accepts. Declarations now come first.
 - **Icarus needs an explicit cast for an enum ternary.** A conditional between two enum constants assigned to an enum failed to elaborate, so the sequencer assigns it in an if statement.
+## Skew bench
+
+Figures here come from `bench/skew.py` on schematic netlists, run by hand or by `signoff sim`, at tt without mismatch unless a seed or corner is named.
+
+- **Master read during tracking.** Reading the master latch 10 ps after the clock pin's crossing put the flip 1.4 to 2.4 ps early, because the master still follows the summing node then. The flip now comes from the flip-flop's decision, and the master reading only interpolates between the two ladder points around it, at the latest delay (up to 30 ps) where neither of them is near saturation.
+- **Coarse raw ladder misled the calibration.** The master reading saturates within 0.3 ps on the late side of a flip and is curved on the early side, so with 1 ps between data edges a flip was off by up to 0.3 ps. The raw skew came out -0.36 ps at tt where a ladder with 0.25 ps steps gave -0.19 ps, and the logic moved to code 9 on it. At ff_cold it came out 0.08 ps where the residual ladder measured -0.26 ps at the same code. The raw and residual ladders now have 0.5 ps steps in their middle 2 ps.
+- **Latch offset moved flips off the ladder.** The first raw ladder spanned 3 ps either way, and in seed 2 half B's rising flip lay beyond it, because that latch's rising and falling flips were 3.1 ps apart. The raw ladder now spans 5 ps either way, and the residual ladder is centred on each edge's own raw flip rather than on their mean.
+- **Trim table read before the MSB had settled.** Stepping the codes in Gray order with 200 ps to settle gave 1.14 ps at code 12, about 1 ps short, because switching eight units disturbs clkbuf's bias line for about 600 ps. Smaller steps settle within about 0.1 ps in 330 ps. The codes now run in reversed Gray order from code 8, and the one MSB change gets 600 ps.
+- **Larger time steps stop the run.** A maximum step of 8 ps stopped at 2.9 ns with timestep too small in clkbuf, and 5 ps stopped at 3.2 ns in the CTLE's input pair. The bench keeps 4 ps, as the lane does.
+- **Solver tolerance near the flip.** Between `reltol` 1e-3 and 1e-4 the flips moved by up to 0.1 ps on a ladder with 0.1 ps steps. The bench keeps the project's 1e-3. Two residual runs at code 8 on different ladders gave -0.19 and -0.15 ps.
+- **Residual ladder too narrow under large offsets.** In seeds 3 and 5 at tt a latch's rising flip moved by 1 to 1.3 ps between the raw run and the residual run, so with 1.2 ps either way seed 5's residual ladder missed it. The residual ladder now reaches 3 ps either way.
+- **Open: the flips depend on the order of the ladder.** In seed 4 at tt the raw skews were 0.83 and -0.47 ps with the offsets in ascending order, and 1.95 and 1.00 ps with the same offsets sent outside in, alternating sides. With 1100 at one phase at a time (each latch deciding 1 and 0 in turn, as during calibration) every falling flip lay beyond +5 ps while the rising ones lay within 0 to 2.5 ps. So a latch's decision depends on its earlier decisions by a picosecond or more under mismatch, through the master's memory of its last state or its own heating. The bench keeps the ascending order, in which both flips of a latch see runs of equal decisions, until the latch's memory is understood, and its figures under mismatch carry that uncertainty.
+- **Open: latch offsets of tens of millivolts.** Half the distance between a latch's rising and falling flips, times the summing node's slope, gave offsets from -33 to +44 mV over seeds 1 to 6 at tt, against 0.5 to 4 mV at the corners without mismatch. The kit's 10% area mismatch on a single npn13G2 pair accounts for only about 3 mV, so the source is not found yet. These offsets do not fully average out over rising and falling edges. In seed 2 half B's mean flip moved by 1.2 ps between the swap states, the raw skews were 0.69 and -1.65 ps, and the residual at the code found was 1.20 ps.
 
 ## Test and CI plumbing
 
