@@ -1,21 +1,15 @@
 * rl: differential return loss of rx_term and ctle from 0.1 to 7.5 GHz
 
-* stand-in for the main-pair inputs of both dfe_half and 100 um of wire
-.subckt rl_dfe_stand_in inp inn vcc gnd
-xqa1 vcc inp ea gnd npn13G2 Nx=4
-xqa2 vcc inn ea gnd npn13G2 Nx=4
-itaila ea gnd 2m
-xqb1 vcc inp eb gnd npn13G2 Nx=4
-xqb2 vcc inn eb gnd npn13G2 Nx=4
-itailb eb gnd 2m
-cwp inp gnd 20f
-cwn inn gnd 20f
-.ends rl_dfe_stand_in
-
 * supplies and bias
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-iref vdd ib 100u
+iref vdd iref 100u
+xbias iref ib ib_dfea ib_dfeb ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare
++ ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare
++ ib_spare ib_spare ib_spare vdd 0 rx_bias
+* The unused mirror outputs must be loaded, because a floating one leaves the gate line without a direct operating point.
+xmspare ib_spare ib_spare 0 0 sg13_lv_nmos w=80u l=0.5u ng=16 ; 20 outputs of 100 uA
+.nodeset v(iref)=0.56 v(xbias.pref)=0.54 v(ib)=0.7 v(ib_dfea)=0.43 v(ib_dfeb)=0.43 v(ib_spare)=0.59
 
 * code pins
 vc2 ctle2 0 0
@@ -33,7 +27,22 @@ ccn cn padn 10n
 * receiver front end
 xterm padp padn vcc 0 rx_term
 xctle padp padn outp outn ctle2 ctle1 ctle0 ib vcc vdd 0 ctle
-xload outp outn vcc 0 rl_dfe_stand_in
+
+* both dfe_half inputs on 200 um of wire, as in the lane, with their clocks and tap inputs held
+vcc_load vcc_load 0 {vcc}
+vckp ckp_source 0 {vcc-0.05}
+vckn ckn_source 0 {vcc-0.35}
+rckp ckp_source ckp 150
+rckn ckn_source ckn 150
+vtap_p tp 0 {vcc-0.13}
+vtap_n tn 0 {vcc-0.39}
+vhigh high 0 {vdd}
+cw_ctle_p outp 0 40f
+cw_ctle_n outn 0 40f
+xdfe_a outp outn tp tn tp tn ckp ckn qa_p qa_n sum_a_p sum_a_n
++ high 0 0 0 0 0 0 0 0 0 0 ib_dfea vcc_load vdd 0 dfe_half
+xdfe_b outp outn tn tp tn tp ckn ckp qb_p qb_n sum_b_p sum_b_n
++ high 0 0 0 0 0 0 0 0 0 0 ib_dfeb vcc_load vdd 0 dfe_half
 
 * pad and ESD alone, for the capacitance a side
 xpad_only tpadp tpadn vcc 0 rx_term

@@ -6,8 +6,11 @@ xq1 outn inp ep gnd npn13G2 Nx=2 ; 2.2 mA a side, small base capacitance
 xq2 outp inn en gnd npn13G2 Nx=2
 
 * loads
-xrlp vcc outp gnd rppd w=4u l=1.28u ; 100 ohm, DC gain about 0.47, output common mode near vcc - 0.22 V
-xrln vcc outn gnd rppd w=4u l=1.28u
+* The common resistor drops 0.18 V on both sides. A static input turns one side nearly off, and its
+* collector would otherwise rise to vcc and take the Vce of that transistor above 1.6 V.
+xrcommon vcc load_top gnd rppd w=10u l=1.28u ; 40 ohm carries both sides, 4.4 mA
+xrlp load_top outp gnd rppd w=4u l=1.28u ; 100 ohm, DC gain about 0.47, output common mode near vcc - 0.40 V
+xrln load_top outn gnd rppd w=4u l=1.28u
 
 * degeneration
 xrdeg ep en gnd rppd w=2u l=2.65u ; 380 ohm keeps 800 mVppd linear on 2.2 mA
@@ -32,7 +35,14 @@ xs0p s0p ctle0 gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ; scaled with its capacit
 xs0n s0n ctle0 gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2
 
 * tail mirror
-xmb ib ib gnd gnd sg13_lv_nmos w=3u l=0.5u ; 100 uA at 0.55 to 0.67 V over the corners
-xmtp ep ib gnd gnd sg13_lv_nmos w=52.5u l=0.5u ng=6 ; 2.2 mA, drain at most 1.0 V
-xmtn en ib gnd gnd sg13_lv_nmos w=52.5u l=0.5u ng=6
+* The tails are cascoded, because their drains on the emitters move with the data and the plain
+* mirror's current followed them. The resistor lifts the cascode gates above the mirror gate, so
+* the mirror drains sit near 0.27 V in the reference and in both tails alike.
+xrcascode ib mirror_gate gnd rppd w=0.5u l=3.6u ; 2 kohm, 0.2 V at 100 uA
+xmbc mirror_gate ib mirror_drain gnd sg13_lv_nmos w=12u l=0.5u ; same density as the tail cascodes
+xmb mirror_drain mirror_gate gnd gnd sg13_lv_nmos w=6u l=0.5u ; 100 uA
+xmcp ep ib tail_p gnd sg13_lv_nmos w=264u l=0.5u ng=24 ; wide for a low VGS, so the tail keeps 0.27 V
+xmcn en ib tail_n gnd sg13_lv_nmos w=264u l=0.5u ng=24
+xmtp tail_p mirror_gate gnd gnd sg13_lv_nmos w=117u l=0.5u ng=12 ; 2.2 mA
+xmtn tail_n mirror_gate gnd gnd sg13_lv_nmos w=117u l=0.5u ng=12
 .ends ctle

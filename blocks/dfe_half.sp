@@ -24,7 +24,7 @@ xqmain_p sumn inp main_emitter_p gnd npn13G2 Nx=1 ; 0.6 mA, Nx=1 keeps the colle
 xqmain_n sump inn main_emitter_n gnd npn13G2 Nx=1
 xrmain_degen_p main_emitter_p main_tail gnd rppd w=2u l=1.83u ; 270 ohm for a gain near 0.9 and +-0.3 V linear range
 xrmain_degen_n main_emitter_n main_tail gnd rppd w=2u l=1.83u
-xrmain_drop main_tail main_drain gnd rppd w=4u l=5.95u ; 400 ohm drops 0.48 V so the NMOS drain stays near 0.8 V
+xrmain_drop main_tail main_drain gnd rppd w=4u l=3.6u ; 250 ohm drops 0.3 V, so the NMOS drain stays near 0.45 V under the lower CTLE output
 xmmain main_drain ib gnd gnd sg13_lv_nmos w=192u l=1u ng=48 ; 1.2 mA
 
 * tap 1

@@ -3,8 +3,8 @@
 
 * pads
 * The kit's bondpad model is empty, so each pad is an explicit capacitor.
-cpadp padp gnd 80f
-cpadn padn gnd 80f
+cpadp padp gnd 88f
+cpadn padn gnd 88f
 
 * 50 um from the pads to the termination and the CTLE
 cw_padp padp gnd 10f
