@@ -8,7 +8,7 @@ xbias iref ib_ctle ib_dfea ib_dfeb ib_erra ib_errb ib_spare ib_spare ib_spare ib
 + ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare
 + ib_spare ib_spare ib_spare vdd 0 rx_bias
 
-* The unused mirror outputs must be loaded, because a floating one leaves the gate line without a direct operating point.
+* spare mirror outputs
 xmspare ib_spare ib_spare 0 0 sg13_lv_nmos w=72u l=0.5u ng=12 ; 18 outputs of 100 uA
 
 * far end, 800 mVppd into the matched pads, DC-coupled on the pad common mode

@@ -7,9 +7,8 @@ iref vdd iref 100u
 xbias iref ib ib_dfea ib_dfeb ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare
 + ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare
 + ib_spare ib_spare ib_spare vdd 0 rx_bias
-* The unused mirror outputs must be loaded, because a floating one leaves the gate line without a direct operating point.
+* spare mirror outputs
 xmspare ib_spare ib_spare 0 0 sg13_lv_nmos w=80u l=0.5u ng=16 ; 20 outputs of 100 uA
-.nodeset v(iref)=0.56 v(xbias.pref)=0.54 v(ib)=0.7 v(ib_dfea)=0.43 v(ib_dfeb)=0.43 v(ib_spare)=0.59
 
 * code pins
 vc2 ctle2 0 0
@@ -45,6 +44,76 @@ xdfe_a outp outn tp tn tp tn ckp ckn qa_p qa_n sum_a_p sum_a_n
 + high 0 0 0 0 0 0 0 0 0 0 ib_dfea vcc_load vdd 0 dfe_half
 xdfe_b outp outn tn tp tn tp ckn ckp qb_p qb_n sum_b_p sum_b_n
 + high 0 0 0 0 0 0 0 0 0 0 ib_dfeb vcc_load vdd 0 dfe_half
+
+* start for the operating point
+* At ss_hot with self-heating no operating point converges from zero. These node sets on the thermal
+* nodes and bias lines come from bench/nodesets.py on this bench's DC temperature sweep from -45 to
+* 105 C at ss_hot, and they serve as the start at every corner.
+.nodeset v(ib)=0.747
+.nodeset v(ib_dfea)=0.46
+.nodeset v(ib_dfeb)=0.46
+.nodeset v(ib_spare)=0.596
+.nodeset v(iref)=0.631
+.nodeset v(xbias.pref)=0.439
+.nodeset v(xctle.mirror_drain)=0.283
+.nodeset v(xctle.mirror_gate)=0.541
+.nodeset v(xctle.xq1.t)=13.9
+.nodeset v(xctle.xq2.t)=13.9
+.nodeset v(xdfe_a.vbias)=1.34
+.nodeset v(xdfe_a.xqclock_follower_n.t)=7.8
+.nodeset v(xdfe_a.xqclock_follower_p.t)=6.26
+.nodeset v(xdfe_a.xqmain_n.t)=6.65
+.nodeset v(xdfe_a.xqmain_p.t)=6.93
+.nodeset v(xdfe_a.xqmaster_clock_hold1.t)=3.92
+.nodeset v(xdfe_a.xqmaster_clock_hold2.t)=3.92
+.nodeset v(xdfe_a.xqmaster_clock_track1.t)=0.00165
+.nodeset v(xdfe_a.xqmaster_clock_track2.t)=0.00165
+.nodeset v(xdfe_a.xqmaster_hold_n.t)=6.56
+.nodeset v(xdfe_a.xqmaster_hold_p.t)=0.00881
+.nodeset v(xdfe_a.xqmaster_track_n.t)=0.000796
+.nodeset v(xdfe_a.xqmaster_track_p.t)=0.000464
+.nodeset v(xdfe_a.xqslave_clock_hold1.t)=0.00396
+.nodeset v(xdfe_a.xqslave_clock_hold2.t)=0.00396
+.nodeset v(xdfe_a.xqslave_clock_track1.t)=6.63
+.nodeset v(xdfe_a.xqslave_clock_track2.t)=6.63
+.nodeset v(xdfe_a.xqslave_hold_n.t)=0.00104
+.nodeset v(xdfe_a.xqslave_hold_p.t)=8.32e-07
+.nodeset v(xdfe_a.xqslave_track_n.t)=5.44
+.nodeset v(xdfe_a.xqslave_track_p.t)=0.0058
+.nodeset v(xdfe_a.xqtap1_cascode.t)=1.28
+.nodeset v(xdfe_a.xqtap1_n.t)=0.00049
+.nodeset v(xdfe_a.xqtap1_p.t)=0.875
+.nodeset v(xdfe_a.xqtap2_cascode.t)=3.48e-05
+.nodeset v(xdfe_a.xqtap2_n.t)=3.3e-07
+.nodeset v(xdfe_a.xqtap2_p.t)=1.02e-05
+.nodeset v(xdfe_b.vbias)=1.34
+.nodeset v(xdfe_b.xqclock_follower_n.t)=6.26
+.nodeset v(xdfe_b.xqclock_follower_p.t)=7.8
+.nodeset v(xdfe_b.xqmain_n.t)=6.93
+.nodeset v(xdfe_b.xqmain_p.t)=6.64
+.nodeset v(xdfe_b.xqmaster_clock_hold1.t)=0.00159
+.nodeset v(xdfe_b.xqmaster_clock_hold2.t)=0.00159
+.nodeset v(xdfe_b.xqmaster_clock_track1.t)=3.74
+.nodeset v(xdfe_b.xqmaster_clock_track2.t)=3.74
+.nodeset v(xdfe_b.xqmaster_hold_n.t)=8.73e-05
+.nodeset v(xdfe_b.xqmaster_hold_p.t)=0.00142
+.nodeset v(xdfe_b.xqmaster_track_n.t)=2.92
+.nodeset v(xdfe_b.xqmaster_track_p.t)=5.43
+.nodeset v(xdfe_b.xqslave_clock_hold1.t)=6.65
+.nodeset v(xdfe_b.xqslave_clock_hold2.t)=6.65
+.nodeset v(xdfe_b.xqslave_clock_track1.t)=0.00361
+.nodeset v(xdfe_b.xqslave_clock_track2.t)=0.00361
+.nodeset v(xdfe_b.xqslave_hold_n.t)=0.00531
+.nodeset v(xdfe_b.xqslave_hold_p.t)=5.4
+.nodeset v(xdfe_b.xqslave_track_n.t)=0.000121
+.nodeset v(xdfe_b.xqslave_track_p.t)=0.00133
+.nodeset v(xdfe_b.xqtap1_cascode.t)=1.28
+.nodeset v(xdfe_b.xqtap1_n.t)=0.874
+.nodeset v(xdfe_b.xqtap1_p.t)=0.000489
+.nodeset v(xdfe_b.xqtap2_cascode.t)=3.48e-05
+.nodeset v(xdfe_b.xqtap2_n.t)=1.02e-05
+.nodeset v(xdfe_b.xqtap2_p.t)=3.3e-07
+.nodeset v(xterm.tap)=1.68
 
 .control
 op

@@ -15,7 +15,7 @@ Every block of the lane keeps to the levels below, so that any leaf can be simul
 | Kind | Common mode | Swing per side | Used for |
 |---|---|---|---|
 | CML logic | vcc - 0.30 V to vcc - 0.12 V | 200 to 400 mV | latch outputs, clocks between blocks, divider and demultiplexer outputs |
-| CML linear | vcc - 0.40 V to vcc - 0.15 V | up to 300 mV | CTLE output, summing nodes |
+| CML linear | vcc - 0.55 V to vcc - 0.15 V | up to 300 mV | CTLE output (near vcc - 0.40 V), summing nodes |
 | Receiver input | set by `rx_term` near 0.72 vcc | | pads and CTLE input |
 
 A clock enters every block at CML logic level. A block whose clock pair sits below a data pair shifts the clock down inside, with emitter followers, so the clock pin's load is the follower's base. Emitter followers may be loaded by rppd resistors to `gnd`.
