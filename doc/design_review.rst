@@ -87,3 +87,28 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - serious
      - The lane run compares each error bit at its converter with the sign of the summing node minus the threshold, for the data bit it belongs to, and counts mismatches as bit errors.
      - ``bench/lane.py`` at every corner, counted in ``lane.bit_errors``.
+   * - L1
+     - The CTLE input pair reached Vce 1.647 V (tt), 1.657 V (ss_cold) and 1.679 V (ff_cold) in the lane's operating point, above the model's 1.6 V limit. A static 1 from the far end nearly turns one input transistor off, and its collector hung 100 ohm below ``vcc``.
+     - serious
+     - A common 40 ohm rppd above both CTLE loads, and ``dfe_half``'s main drop resistor cut from 400 to 250 ohm to keep its tail NMOS out of triode under the lower CTLE output.
+     - Bench ``front_end_op``: static 800 mVppd of either sign, worst CTLE Vce 1.384 V (ss_hot), 1.433 V (ss_cold), 1.442 V (tt), 1.483 V (ff_cold), worst ``dfe_half`` Vce 1.272 V, main tail drain at least 0.55 V (schematic). Row ``soa_vce`` on the whole lane is run after merging.
+   * - L4
+     - ``dfe_half`` had no operating point at ss_hot. With self-heating at 105 C the direct solution, gmin and source stepping and the transient operating point all failed, and every node turned NaN.
+     - serious
+     - Self-heating stays on. ``front_end_op`` reaches the corner through a DC temperature sweep from -45 C, and ``rl`` and ``tb_ctle`` start from node sets on every thermal node and bias line, taken from that sweep by ``bench/nodesets.py``.
+     - ``front_end_op`` and ``rl`` converge at all four corners. ``tb_dfe_half``, ``tb_err_latch`` and ``err_threshold`` do not have such a start yet and stay listed in ``signoff/pending``.
+   * - L5
+     - ``rl`` and ``tb_ctle`` loaded the CTLE with Nx=4 followers on ideal 2 mA sources, ``tb_dfe_half`` was driven from an ideal source through 100 ohm and clocked from pulse sources, and the error-latch benches were driven from 300 ohm.
+     - serious
+     - ``rl`` and ``tb_ctle`` load the CTLE with both ``dfe_half`` instances on the lane's 40 fF wires, with bias from ``rx_bias``.
+     - ``rl`` at all four corners. The ``dfe_half`` and error-latch benches are not rebuilt yet and stay listed in ``signoff/pending``.
+   * - L13
+     - Pad and ESD came to 142 fF a side, below the 150 fF of the specification.
+     - minor
+     - An 88 fF pad capacitor in ``rx_term``.
+     - ``rl`` prints 150.0 fF a side at tt, and row ``return_loss`` at every corner.
+   * - L15
+     - The CTLE tail current moved with the data (2.337 against 2.226 mA at ff_cold), because each tail drain sat on an emitter.
+     - minor
+     - Cascoded tails with a 2 kohm rppd between ``ib`` and the mirror gate, so the reference and both tails keep their drains near 0.27 V.
+     - ``front_end_op`` prints the difference between the two tails under a static input: at most 18 uA of 2.2 mA (ss_hot).
