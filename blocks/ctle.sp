@@ -37,8 +37,8 @@ xs0n s0n ctle0 gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2
 * tail mirror
 * The tails are cascoded, because their drains on the emitters move with the data and the plain
 * mirror's current followed them. The resistor lifts the cascode gates above the mirror gate, so
-* the mirror drains sit near 0.27 V in the reference and in both tails alike.
-xrcascode ib mirror_gate gnd rppd w=0.5u l=3.6u ; 2 kohm, 0.2 V at 100 uA
+* the mirror drains sit near 0.1 V in the reference and in both tails alike.
+xrcascode ib mirror_gate gnd rppd w=0.5u l=2.7u ; 1.5 kohm, 0.15 V at 100 uA keeps ib below 0.79 V at ss_hot
 xmbc mirror_gate ib mirror_drain gnd sg13_lv_nmos w=3u l=0.5u ; same density as the tail cascodes
 xmb mirror_drain mirror_gate gnd gnd sg13_lv_nmos w=6u l=0.5u ; 100 uA
 xmcp ep ib tail_p gnd sg13_lv_nmos w=66u l=0.5u ng=6 ; narrow, because its drain capacitance on the emitter sets the peaking at code 0
