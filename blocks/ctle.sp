@@ -6,8 +6,8 @@ xq1 outn inp ep gnd npn13G2 Nx=2 ; 2.2 mA a side, small base capacitance
 xq2 outp inn en gnd npn13G2 Nx=2
 
 * loads
-* The common resistor drops 0.18 V on both sides. A static input turns one side nearly off, and its
-* collector would otherwise rise to vcc and take the Vce of that transistor above 1.6 V.
+* The common resistor drops 0.18 V on both sides. A static input starves one side, and its
+* collector would otherwise rise close to vcc and take that transistor's Vce above 1.6 V.
 xrcommon vcc load_top gnd rppd w=10u l=1.28u ; 40 ohm carries both sides, 4.4 mA
 xrlp load_top outp gnd rppd w=4u l=1.28u ; 100 ohm, DC gain about 0.47, output common mode near vcc - 0.40 V
 xrln load_top outn gnd rppd w=4u l=1.28u
@@ -43,6 +43,6 @@ xmbc mirror_gate ib mirror_drain gnd sg13_lv_nmos w=3u l=0.5u ; same density as 
 xmb mirror_drain mirror_gate gnd gnd sg13_lv_nmos w=6u l=0.5u ; 100 uA
 xmcp ep ib tail_p gnd sg13_lv_nmos w=66u l=0.5u ng=6 ; narrow, because its drain capacitance on the emitter sets the peaking at code 0
 xmcn en ib tail_n gnd sg13_lv_nmos w=66u l=0.5u ng=6
-xmtp tail_p mirror_gate gnd gnd sg13_lv_nmos w=117u l=0.5u ng=12 ; 2.2 mA
-xmtn tail_n mirror_gate gnd gnd sg13_lv_nmos w=117u l=0.5u ng=12
+xmtp tail_p mirror_gate gnd gnd sg13_lv_nmos w=108u l=0.5u ng=12 ; 2.3 mA at tt in front_end_op, below the 22:1 width ratio
+xmtn tail_n mirror_gate gnd gnd sg13_lv_nmos w=108u l=0.5u ng=12
 .ends ctle

@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - The CTLE input pair reached Vce 1.647 V (tt), 1.657 V (ss_cold) and 1.679 V (ff_cold) in the lane's operating point, above the model's 1.6 V limit. A static 1 from the far end nearly turns one input transistor off, and its collector hung 100 ohm below ``vcc``.
      - serious
      - A common 40 ohm rppd above both CTLE loads, and ``dfe_half``'s main drop resistor cut from 400 to 250 ohm to keep its tail NMOS out of triode under the lower CTLE output.
-     - Bench ``front_end_op``: static 800 mVppd of either sign, worst CTLE Vce 1.354 V (ss_hot), 1.400 V (ss_cold), 1.405 V (tt), 1.442 V (ff_cold), worst ``dfe_half`` Vce 1.287 V, main tail drain at least 0.51 V (schematic). Row ``soa_vce`` on the whole lane is run after merging.
+     - Bench ``front_end_op``: static 800 mVppd of either sign, worst CTLE Vce 1.369 V (ss_hot), 1.423 V (ss_cold), 1.424 V (tt), 1.463 V (ff_cold), worst ``dfe_half`` Vce 1.263 V, main tail drain at least 0.53 V (schematic). ``tb_ctle`` keeps the peaking monotonic from 1.0 to 1.3 dB at code 0 to 10.3 to 11.8 dB at code 7. Row ``soa_vce`` on the whole lane is run after merging.
    * - L4
      - ``dfe_half`` had no operating point at ss_hot. With self-heating at 105 C the direct solution, gmin and source stepping and the transient operating point all failed, and every node turned NaN.
      - serious
@@ -111,4 +111,4 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - The CTLE tail current moved with the data (2.337 against 2.226 mA at ff_cold), because each tail drain sat on an emitter.
      - minor
      - Cascoded tails with a 1.5 kohm rppd between ``ib`` and the mirror gate. The cascodes stay narrow (66 um) to keep the peaking at code 0 low, and the lift stays small to keep ``ib`` below 0.79 V.
-     - ``front_end_op`` prints the difference between the two tails under a static input: 58 to 83 uA of 2.2 mA, so the fix is partial and stays listed in ``signoff/pending``.
+     - ``front_end_op`` prints the difference between the two tails under a static input: 51 to 76 uA of 2.3 mA, so the fix is partial and stays listed in ``signoff/pending``.
