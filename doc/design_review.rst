@@ -101,12 +101,12 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - ``rl`` and ``tb_ctle`` loaded the CTLE with Nx=4 followers on ideal 2 mA sources, ``tb_dfe_half`` was driven from an ideal source through 100 ohm and clocked from pulse sources, and the error-latch benches were driven from 300 ohm.
      - serious
      - ``rl`` and ``tb_ctle`` load the CTLE with both ``dfe_half`` instances on the lane's 40 fF wires, with bias from ``rx_bias``.
-     - ``rl`` at all four corners. The ``dfe_half`` and error-latch benches are not rebuilt yet and stay listed in ``signoff/pending``.
+     - ``rl`` and ``tb_ctle`` at all four corners. The ``dfe_half`` and error-latch benches are not rebuilt yet and stay listed in ``signoff/pending``.
    * - L13
      - Pad and ESD came to 142 fF a side, below the 150 fF of the specification.
      - minor
      - An 88 fF pad capacitor in ``rx_term``.
-     - ``rl`` prints 150.0 fF a side at tt, and row ``return_loss`` at every corner.
+     - ``rl`` prints 150.0 fF a side at tt (147.8 to 151.9 fF over the corners). Row ``return_loss``: 14.18 dB (tt), 10.76 dB (ss_hot), 14.37 dB (ss_cold), 12.61 dB (ff_cold), schematic.
    * - L15
      - The CTLE tail current moved with the data (2.337 against 2.226 mA at ff_cold), because each tail drain sat on an emitter.
      - minor
