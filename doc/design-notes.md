@@ -7,7 +7,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **CTLE peaking switch between the emitters.** A switch NMOS across the emitters (about 0.93 V) got only 0.27 V of gate drive from `vdd`. Each emitter now has its own capacitor with a switch to `gnd`, so each pair acts as one half of a capacitor between the emitters.
 - **CTLE tail current 14% high.** The tail drains sit at 0.93 V against 0.68 V on the diode, and the short channel raised the current. The tail width was scaled down to match.
 - **CTLE bias pin too high at ss_hot.** With a 2u/0.5u diode, `ib` reached 0.77 V against its 0.79 V limit. A 3u diode brings it to 0.67 V.
-- **CTLE input pair above the Vce limit.** A static 1 from the far end nearly turns one input transistor off, and with its collector 100 ohm below `vcc` it reached 1.65 to 1.68 V in the lane's operating point. A common 40 ohm rppd above both loads drops 0.18 V on both sides. In `front_end_op` (schematic, static 800 mVppd of either sign) the worst CTLE Vce is now 1.369 V at ss_hot, 1.423 V at ss_cold, 1.424 V at tt and 1.463 V at ff_cold.
+- **CTLE input pair above the Vce limit.** A static 1 from the far end starves one input transistor, and with its collector 100 ohm below `vcc` it reached 1.65 to 1.68 V in the lane's operating point. A common 40 ohm rppd above both loads drops 0.18 V on both sides. In `front_end_op` (schematic, static 800 mVppd of either sign) the worst CTLE Vce is now 1.369 V at ss_hot, 1.423 V at ss_cold, 1.424 V at tt and 1.463 V at ff_cold.
 - **CTLE tail current moved with the data.** Each tail NMOS sat directly on an emitter, so its drain followed the data and its current changed with it (2.337 against 2.226 mA at ff_cold in the lane). The tails are now cascoded, with the cascode gates on `ib` and a 1.5 kohm rppd between `ib` and the mirror gate. In `front_end_op` the two tails still differ by 51 to 76 uA of 2.3 mA under a static input (ff_cold and ss_hot), so this is only partly fixed. The tails run near 0.1 V, where the cascode gains little, and neither the cascode gates nor the cascode width can go higher (see the next two entries).
 - **CTLE bias pin above its limit with a 2 kohm lift.** With 2 kohm between `ib` and the mirror gate the pin reached 0.81 V at ss_hot in `tb_ctle`, above the 0.79 V that the `rx_bias` mirror allows. 1.5 kohm brings it to 0.790 V at ss_hot, at the limit, and 0.75 V or less at the other corners (`tb_ctle`).
 - **Wide tail cascodes raised the peaking at code 0.** With 264 um cascodes the two tails differed by at most 18 uA, but the cascode drains added about 200 fF to each emitter and the peaking at code 0 rose from 0.7 to 4.3 dB (`tb_ctle`, tt). 132 um gave 2.5 dB at ss_hot. The cascodes are now 66 um, and `tb_ctle` gives 1.0 to 1.3 dB at code 0 and 10.3 to 11.8 dB at code 7 over the four corners, monotonic in the code.
@@ -54,7 +54,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Repeated operating points were slow.** Each `alterparam`, `reset` and `op` cost about 12 s. One nested `.dc` sweep replaces them.
 
 - **dfe_half main tail near triode after the CTLE change.** The CTLE output common mode fell by about 0.19 V with the new common load, which took the same amount off the main pair's tail drain. The drop resistor is now 250 ohm instead of 400 ohm. In `front_end_op` the main tail drain sits at 0.53 V or more (ss_cold, schematic).
-- **No operating point at ss_hot.** With self-heating at 105 C neither the direct solution nor gmin or source stepping converges for the front end with both halves and their error latches, and the transient operating point ends in a timestep too small after minutes of CPU. The VBIC limiter's NaN message comes up at every corner, on the first iteration, and is not the cause by itself. A DC temperature sweep from -45 C to the corner's temperature converges at every point, because each point starts from the one before, so `front_end_op` takes its figures at the last point of such a sweep with self-heating on (40 CPU s at ss_hot).
+- **No operating point at ss_hot.** With self-heating at 105 C neither the direct solution nor gmin or source stepping converges for the front end with both halves and their error latches, and the transient operating point ends in a timestep too small after minutes of CPU. The VBIC limiter's NaN message comes up at every corner, on the first iteration, and is not the cause by itself. A DC temperature sweep from -45 C to the corner's temperature converges at every point, because each point starts from the one before, so `front_end_op` takes its figures at the last point of such a sweep with self-heating on (30 CPU s at ss_hot). An ac analysis always solves its own operating point, so `rl` and `tb_ctle` start from node sets on every thermal node and bias line, printed by `bench/nodesets.py` from the same sweep of each bench at ss_hot. With them the ss_hot operating point converges in about 50 CPU s, and the other corners still converge.
 - **Disabling the fallback starved the operating point.** `optran 0 0 0 100p 2n 0` turns off the direct solution and both stepping methods, so the operating point came from a 2 ns transient and `rx_bias` had not settled. No bench sets `optran` this way.
 
 ## Whole lane
