@@ -54,29 +54,29 @@ ctn tsrcn tpadn 10n
 * At ss_hot with self-heating no operating point converges from zero. These node sets on the thermal
 * nodes and bias lines come from bench/nodesets.py on this bench's DC temperature sweep from -45 to
 * 105 C at ss_hot, and they serve as the start at every corner.
-.nodeset v(ib)=0.747
+.nodeset v(ib)=0.79
 .nodeset v(ib_dfea)=0.46
 .nodeset v(ib_dfeb)=0.46
 .nodeset v(ib_spare)=0.596
 .nodeset v(iref)=0.631
 .nodeset v(xbias.pref)=0.439
-.nodeset v(xctle.mirror_drain)=0.283
-.nodeset v(xctle.mirror_gate)=0.541
-.nodeset v(xctle.xq1.t)=13.9
-.nodeset v(xctle.xq2.t)=13.9
+.nodeset v(xctle.mirror_drain)=0.111
+.nodeset v(xctle.mirror_gate)=0.633
+.nodeset v(xctle.xq1.t)=14.5
+.nodeset v(xctle.xq2.t)=14.5
 .nodeset v(xdfe_a.vbias)=1.34
 .nodeset v(xdfe_a.xqclock_follower_n.t)=7.8
 .nodeset v(xdfe_a.xqclock_follower_p.t)=6.26
-.nodeset v(xdfe_a.xqmain_n.t)=6.65
-.nodeset v(xdfe_a.xqmain_p.t)=6.93
+.nodeset v(xdfe_a.xqmain_n.t)=6.76
+.nodeset v(xdfe_a.xqmain_p.t)=7.05
 .nodeset v(xdfe_a.xqmaster_clock_hold1.t)=3.92
 .nodeset v(xdfe_a.xqmaster_clock_hold2.t)=3.92
 .nodeset v(xdfe_a.xqmaster_clock_track1.t)=0.00165
 .nodeset v(xdfe_a.xqmaster_clock_track2.t)=0.00165
 .nodeset v(xdfe_a.xqmaster_hold_n.t)=6.56
 .nodeset v(xdfe_a.xqmaster_hold_p.t)=0.00881
-.nodeset v(xdfe_a.xqmaster_track_n.t)=0.000796
-.nodeset v(xdfe_a.xqmaster_track_p.t)=0.000464
+.nodeset v(xdfe_a.xqmaster_track_n.t)=0.000793
+.nodeset v(xdfe_a.xqmaster_track_p.t)=0.000463
 .nodeset v(xdfe_a.xqslave_clock_hold1.t)=0.00396
 .nodeset v(xdfe_a.xqslave_clock_hold2.t)=0.00396
 .nodeset v(xdfe_a.xqslave_clock_track1.t)=6.63
@@ -86,24 +86,24 @@ ctn tsrcn tpadn 10n
 .nodeset v(xdfe_a.xqslave_track_n.t)=5.44
 .nodeset v(xdfe_a.xqslave_track_p.t)=0.0058
 .nodeset v(xdfe_a.xqtap1_cascode.t)=1.28
-.nodeset v(xdfe_a.xqtap1_n.t)=0.00049
-.nodeset v(xdfe_a.xqtap1_p.t)=0.875
+.nodeset v(xdfe_a.xqtap1_n.t)=0.000491
+.nodeset v(xdfe_a.xqtap1_p.t)=0.876
 .nodeset v(xdfe_a.xqtap2_cascode.t)=3.48e-05
 .nodeset v(xdfe_a.xqtap2_n.t)=3.3e-07
-.nodeset v(xdfe_a.xqtap2_p.t)=1.02e-05
+.nodeset v(xdfe_a.xqtap2_p.t)=1.03e-05
 .nodeset v(xdfe_b.vbias)=1.34
 .nodeset v(xdfe_b.xqclock_follower_n.t)=6.26
 .nodeset v(xdfe_b.xqclock_follower_p.t)=7.8
-.nodeset v(xdfe_b.xqmain_n.t)=6.93
-.nodeset v(xdfe_b.xqmain_p.t)=6.64
+.nodeset v(xdfe_b.xqmain_n.t)=7.04
+.nodeset v(xdfe_b.xqmain_p.t)=6.76
 .nodeset v(xdfe_b.xqmaster_clock_hold1.t)=0.00159
 .nodeset v(xdfe_b.xqmaster_clock_hold2.t)=0.00159
-.nodeset v(xdfe_b.xqmaster_clock_track1.t)=3.74
-.nodeset v(xdfe_b.xqmaster_clock_track2.t)=3.74
+.nodeset v(xdfe_b.xqmaster_clock_track1.t)=3.75
+.nodeset v(xdfe_b.xqmaster_clock_track2.t)=3.75
 .nodeset v(xdfe_b.xqmaster_hold_n.t)=8.73e-05
 .nodeset v(xdfe_b.xqmaster_hold_p.t)=0.00142
 .nodeset v(xdfe_b.xqmaster_track_n.t)=2.92
-.nodeset v(xdfe_b.xqmaster_track_p.t)=5.43
+.nodeset v(xdfe_b.xqmaster_track_p.t)=5.42
 .nodeset v(xdfe_b.xqslave_clock_hold1.t)=6.65
 .nodeset v(xdfe_b.xqslave_clock_hold2.t)=6.65
 .nodeset v(xdfe_b.xqslave_clock_track1.t)=0.00361
@@ -113,10 +113,10 @@ ctn tsrcn tpadn 10n
 .nodeset v(xdfe_b.xqslave_track_n.t)=0.000121
 .nodeset v(xdfe_b.xqslave_track_p.t)=0.00133
 .nodeset v(xdfe_b.xqtap1_cascode.t)=1.28
-.nodeset v(xdfe_b.xqtap1_n.t)=0.874
-.nodeset v(xdfe_b.xqtap1_p.t)=0.000489
+.nodeset v(xdfe_b.xqtap1_n.t)=0.876
+.nodeset v(xdfe_b.xqtap1_p.t)=0.00049
 .nodeset v(xdfe_b.xqtap2_cascode.t)=3.48e-05
-.nodeset v(xdfe_b.xqtap2_n.t)=1.02e-05
+.nodeset v(xdfe_b.xqtap2_n.t)=1.03e-05
 .nodeset v(xdfe_b.xqtap2_p.t)=3.3e-07
 .nodeset v(xpad_only.tap)=1.75
 .nodeset v(xterm.tap)=1.68
