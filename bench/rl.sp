@@ -1,21 +1,14 @@
 * rl: differential return loss of rx_term and ctle from 0.1 to 7.5 GHz
 
-* stand-in for the main-pair inputs of both dfe_half and 100 um of wire
-.subckt rl_dfe_stand_in inp inn vcc gnd
-xqa1 vcc inp ea gnd npn13G2 Nx=4
-xqa2 vcc inn ea gnd npn13G2 Nx=4
-itaila ea gnd 2m
-xqb1 vcc inp eb gnd npn13G2 Nx=4
-xqb2 vcc inn eb gnd npn13G2 Nx=4
-itailb eb gnd 2m
-cwp inp gnd 20f
-cwn inn gnd 20f
-.ends rl_dfe_stand_in
-
 * supplies and bias
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-iref vdd ib 100u
+iref vdd iref 100u
+xbias iref ib ib_dfea ib_dfeb ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare
++ ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare
++ ib_spare ib_spare ib_spare vdd 0 rx_bias
+* spare mirror outputs
+xmspare ib_spare ib_spare 0 0 sg13_lv_nmos w=80u l=0.5u ng=16 ; 20 outputs of 100 uA
 
 * code pins
 vc2 ctle2 0 0
@@ -33,7 +26,22 @@ ccn cn padn 10n
 * receiver front end
 xterm padp padn vcc 0 rx_term
 xctle padp padn outp outn ctle2 ctle1 ctle0 ib vcc vdd 0 ctle
-xload outp outn vcc 0 rl_dfe_stand_in
+
+* both dfe_half inputs on 200 um of wire, as in the lane, with their clocks and tap inputs held
+vcc_load vcc_load 0 {vcc}
+vckp ckp_source 0 {vcc-0.05}
+vckn ckn_source 0 {vcc-0.35}
+rckp ckp_source ckp 150
+rckn ckn_source ckn 150
+vtap_p tp 0 {vcc-0.13}
+vtap_n tn 0 {vcc-0.39}
+vhigh high 0 {vdd}
+cw_ctle_p outp 0 40f
+cw_ctle_n outn 0 40f
+xdfe_a outp outn tp tn tp tn ckp ckn qa_p qa_n sum_a_p sum_a_n
++ high 0 0 0 0 0 0 0 0 0 0 ib_dfea vcc_load vdd 0 dfe_half
+xdfe_b outp outn tn tp tn tp ckn ckp qb_p qb_n sum_b_p sum_b_n
++ high 0 0 0 0 0 0 0 0 0 0 ib_dfeb vcc_load vdd 0 dfe_half
 
 * pad and ESD alone, for the capacitance a side
 xpad_only tpadp tpadn vcc 0 rx_term
@@ -41,6 +49,77 @@ vtp tsrcp 0 dc 0 ac 0.5
 vtn tsrcn 0 dc 0 ac 0.5 180
 ctp tsrcp tpadp 10n
 ctn tsrcn tpadn 10n
+
+* start for the operating point
+* At ss_hot with self-heating no operating point converges from zero. These node sets on the thermal
+* nodes and bias lines come from bench/nodesets.py on this bench's DC temperature sweep from -45 to
+* 105 C at ss_hot, and they serve as the start at every corner.
+.nodeset v(ib)=0.79
+.nodeset v(ib_dfea)=0.46
+.nodeset v(ib_dfeb)=0.46
+.nodeset v(ib_spare)=0.596
+.nodeset v(iref)=0.631
+.nodeset v(xbias.pref)=0.439
+.nodeset v(xctle.mirror_drain)=0.111
+.nodeset v(xctle.mirror_gate)=0.633
+.nodeset v(xctle.xq1.t)=14.5
+.nodeset v(xctle.xq2.t)=14.5
+.nodeset v(xdfe_a.vbias)=1.34
+.nodeset v(xdfe_a.xqclock_follower_n.t)=7.8
+.nodeset v(xdfe_a.xqclock_follower_p.t)=6.26
+.nodeset v(xdfe_a.xqmain_n.t)=6.76
+.nodeset v(xdfe_a.xqmain_p.t)=7.05
+.nodeset v(xdfe_a.xqmaster_clock_hold1.t)=3.92
+.nodeset v(xdfe_a.xqmaster_clock_hold2.t)=3.92
+.nodeset v(xdfe_a.xqmaster_clock_track1.t)=0.00165
+.nodeset v(xdfe_a.xqmaster_clock_track2.t)=0.00165
+.nodeset v(xdfe_a.xqmaster_hold_n.t)=6.56
+.nodeset v(xdfe_a.xqmaster_hold_p.t)=0.00881
+.nodeset v(xdfe_a.xqmaster_track_n.t)=0.000793
+.nodeset v(xdfe_a.xqmaster_track_p.t)=0.000463
+.nodeset v(xdfe_a.xqslave_clock_hold1.t)=0.00396
+.nodeset v(xdfe_a.xqslave_clock_hold2.t)=0.00396
+.nodeset v(xdfe_a.xqslave_clock_track1.t)=6.63
+.nodeset v(xdfe_a.xqslave_clock_track2.t)=6.63
+.nodeset v(xdfe_a.xqslave_hold_n.t)=0.00104
+.nodeset v(xdfe_a.xqslave_hold_p.t)=8.32e-07
+.nodeset v(xdfe_a.xqslave_track_n.t)=5.44
+.nodeset v(xdfe_a.xqslave_track_p.t)=0.0058
+.nodeset v(xdfe_a.xqtap1_cascode.t)=1.28
+.nodeset v(xdfe_a.xqtap1_n.t)=0.000491
+.nodeset v(xdfe_a.xqtap1_p.t)=0.876
+.nodeset v(xdfe_a.xqtap2_cascode.t)=3.48e-05
+.nodeset v(xdfe_a.xqtap2_n.t)=3.3e-07
+.nodeset v(xdfe_a.xqtap2_p.t)=1.03e-05
+.nodeset v(xdfe_b.vbias)=1.34
+.nodeset v(xdfe_b.xqclock_follower_n.t)=6.26
+.nodeset v(xdfe_b.xqclock_follower_p.t)=7.8
+.nodeset v(xdfe_b.xqmain_n.t)=7.04
+.nodeset v(xdfe_b.xqmain_p.t)=6.76
+.nodeset v(xdfe_b.xqmaster_clock_hold1.t)=0.00159
+.nodeset v(xdfe_b.xqmaster_clock_hold2.t)=0.00159
+.nodeset v(xdfe_b.xqmaster_clock_track1.t)=3.75
+.nodeset v(xdfe_b.xqmaster_clock_track2.t)=3.75
+.nodeset v(xdfe_b.xqmaster_hold_n.t)=8.73e-05
+.nodeset v(xdfe_b.xqmaster_hold_p.t)=0.00142
+.nodeset v(xdfe_b.xqmaster_track_n.t)=2.92
+.nodeset v(xdfe_b.xqmaster_track_p.t)=5.42
+.nodeset v(xdfe_b.xqslave_clock_hold1.t)=6.65
+.nodeset v(xdfe_b.xqslave_clock_hold2.t)=6.65
+.nodeset v(xdfe_b.xqslave_clock_track1.t)=0.00361
+.nodeset v(xdfe_b.xqslave_clock_track2.t)=0.00361
+.nodeset v(xdfe_b.xqslave_hold_n.t)=0.00531
+.nodeset v(xdfe_b.xqslave_hold_p.t)=5.4
+.nodeset v(xdfe_b.xqslave_track_n.t)=0.000121
+.nodeset v(xdfe_b.xqslave_track_p.t)=0.00133
+.nodeset v(xdfe_b.xqtap1_cascode.t)=1.28
+.nodeset v(xdfe_b.xqtap1_n.t)=0.876
+.nodeset v(xdfe_b.xqtap1_p.t)=0.00049
+.nodeset v(xdfe_b.xqtap2_cascode.t)=3.48e-05
+.nodeset v(xdfe_b.xqtap2_n.t)=1.03e-05
+.nodeset v(xdfe_b.xqtap2_p.t)=3.3e-07
+.nodeset v(xpad_only.tap)=1.75
+.nodeset v(xterm.tap)=1.68
 
 .control
 op

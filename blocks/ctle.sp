@@ -6,8 +6,11 @@ xq1 outn inp ep gnd npn13G2 Nx=2 ; 2.2 mA a side, small base capacitance
 xq2 outp inn en gnd npn13G2 Nx=2
 
 * loads
-xrlp vcc outp gnd rppd w=4u l=1.28u ; 100 ohm, DC gain about 0.47, output common mode near vcc - 0.22 V
-xrln vcc outn gnd rppd w=4u l=1.28u
+* The common resistor drops 0.18 V on both sides. A static input starves one side, and its
+* collector would otherwise rise close to vcc and take that transistor's Vce above 1.6 V.
+xrcommon vcc load_top gnd rppd w=10u l=1.28u ; 40 ohm carries both sides, 4.4 mA
+xrlp load_top outp gnd rppd w=4u l=1.28u ; 100 ohm, DC gain about 0.47, output common mode near vcc - 0.40 V
+xrln load_top outn gnd rppd w=4u l=1.28u
 
 * degeneration
 xrdeg ep en gnd rppd w=2u l=2.65u ; 380 ohm keeps 800 mVppd linear on 2.2 mA
@@ -32,7 +35,14 @@ xs0p s0p ctle0 gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ; scaled with its capacit
 xs0n s0n ctle0 gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2
 
 * tail mirror
-xmb ib ib gnd gnd sg13_lv_nmos w=3u l=0.5u ; 100 uA at 0.55 to 0.67 V over the corners
-xmtp ep ib gnd gnd sg13_lv_nmos w=52.5u l=0.5u ng=6 ; 2.2 mA, drain at most 1.0 V
-xmtn en ib gnd gnd sg13_lv_nmos w=52.5u l=0.5u ng=6
+* The tails are cascoded, because their drains on the emitters move with the data and the plain
+* mirror's current followed them. The resistor lifts the cascode gates above the mirror gate, so
+* the mirror drains sit near 0.1 V in the reference and in both tails alike.
+xrcascode ib mirror_gate gnd rppd w=0.5u l=2.7u ; 1.5 kohm, 0.15 V at 100 uA keeps ib below 0.79 V at ss_hot
+xmbc mirror_gate ib mirror_drain gnd sg13_lv_nmos w=3u l=0.5u ; same density as the tail cascodes
+xmb mirror_drain mirror_gate gnd gnd sg13_lv_nmos w=6u l=0.5u ; 100 uA
+xmcp ep ib tail_p gnd sg13_lv_nmos w=66u l=0.5u ng=6 ; narrow, because its drain capacitance on the emitter sets the peaking at code 0
+xmcn en ib tail_n gnd sg13_lv_nmos w=66u l=0.5u ng=6
+xmtp tail_p mirror_gate gnd gnd sg13_lv_nmos w=108u l=0.5u ng=12 ; 2.3 mA at tt in front_end_op, below the 22:1 width ratio
+xmtn tail_n mirror_gate gnd gnd sg13_lv_nmos w=108u l=0.5u ng=12
 .ends ctle
