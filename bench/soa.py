@@ -1,17 +1,15 @@
 #!/usr/bin/env python3
-"""Largest Vce of any npn13G2 and largest voltage on any sg13_lv device in a deck's operating point.
+"""Safe operating area of every npn13G2 and sg13_lv device over a transient, for bench soa."""
 
-Usage: soa.py [--settle SECONDS] DECK. The deck instantiates the cells with static inputs, and its
-own analyses and .control blocks are dropped. With --settle the operating point comes from ngspice's
-transient operating point alone (optran, run for that long), for a deck whose DC solution gmin and
-source stepping can't find.
-"""
-
+import argparse
 import os
 import re
 import subprocess
 import sys
 import tempfile
+from pathlib import Path
+
+import numpy as np
 
 KIT_NAME = "ihp-sg13g2"
 HBT = "npn13g2"
@@ -19,11 +17,43 @@ LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PORTS = {HBT: ("c", "b", "e", "bn"), LV_MOS[0]: ("d", "g", "s", "b"), LV_MOS[1]: ("d", "g", "s", "b")}
 GROUND = ("0", "gnd")
 DEPTH_LIMIT = 64
-TIMEOUT_S = 1800
+
+# An npn13G2 counts as conducting above this collector current, about 1% of the smallest tail.
+CONDUCTING_A = 10e-6
+
+# Kit devices that carry no check of their own.
+UNCHECKED = {
+    "rppd": "poly resistor, the kit's model gives it no voltage limit",
+    "rsil": "silicided poly resistor, the kit's model gives it no voltage limit",
+    "rhigh": "high-ohmic poly resistor, the kit's model gives it no voltage limit",
+    "cap_cmim": "MIM capacitor, the kit's model gives it no voltage limit",
+    "diodevdd_2kv": "pad ESD diode, reverse biased between pad and supply in normal operation",
+    "diodevss_2kv": "pad ESD diode, reverse biased between pad and ground in normal operation",
+}
+# Ideal elements, by first letter: estimated wire loads, the channel model and the bench's sources.
+ELEMENTS = {
+    "c": "ideal capacitor: estimated wire load (cw_*), channel ladder or bench coupling",
+    "r": "ideal resistor: channel ladder or bench source impedance",
+    "l": "ideal inductor: channel ladder and package",
+    "v": "bench source",
+    "i": "bench source",
+}
+
+# Reset and swap sequence of the lane run (ps). The dividers are released, held again while the
+# swap changes, as the logic does it, and released once more. Each run lasts one word-clock period.
+RELEASE_PS = 400.0
+RUN_PS = 3200.0
+HOLD_PS = 600.0
+EDGE_PS = 50.0
+BIT_COUNT = 90
+TSTEP_MAX_PS = 10
 
 # Cards that would run their own analysis or trim the saved vectors.
 DROPPED_CARDS = (".op", ".tran", ".ac", ".dc", ".noise", ".tf", ".pz", ".sens", ".disto",
                  ".four", ".meas", ".measure", ".print", ".plot", ".save", ".probe", ".end")
+FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                     r"iteration limit|no such command|Unable to open|Undefined parameter|"
+                     r"Too (few|many) parameters for subcircuit|unknown subckt|singular matrix", re.M | re.I)
 
 
 class SoaError(Exception):
@@ -33,6 +63,8 @@ class SoaError(Exception):
 def kit_root():
     return os.path.realpath(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_NAME))
 
+
+# netlist reading
 
 def strip_comment(line):
     line = line.split(";", 1)[0]
@@ -101,14 +133,18 @@ def include_path(word, parent):
 
 def circuit_of(definition):
     """A definition without the places it was read from."""
-    ports, body = definition
-    return ports, [instance[:3] for instance in body]
+    ports, body, elements = definition
+    return ports, [instance[:3] for instance in body], [element[:2] for element in elements]
 
 
 def read_netlist(deck):
-    """Subcircuit definitions, top-level instances and global nets of a deck and its includes."""
+    """Subcircuits, top-level instances and elements, and global nets of a deck and its includes.
+
+    A subcircuit is (ports, instances, elements); an instance is (name, nets, subcircuit, where)
+    and an element (name, letter, where).
+    """
     definitions = {}
-    top = []
+    top = ([], [])
     global_nets = set()
     stack = []
     seen = set()
@@ -143,16 +179,16 @@ def read_netlist(deck):
                     if "=" in word or word == "params:":
                         break
                     ports.append(word)
-                stack.append((words[1], ports, [], where))
+                stack.append((words[1], ports, [], [], where))
             elif card == ".ends":
                 if not stack:
                     raise SoaError(f"{where}: .ends without .subckt")
-                name, ports, body, start = stack.pop()
+                name, ports, body, elements, start = stack.pop()
                 # ngspice keeps the first definition and ignores a repeat, which is harmless
                 # only where the two are the same
-                if name in definitions and circuit_of(definitions[name]) != circuit_of((ports, body)):
+                if name in definitions and circuit_of(definitions[name]) != circuit_of((ports, body, elements)):
                     raise SoaError(f"{start}: subcircuit {name} defined twice, differently")
-                definitions.setdefault(name, (ports, body))
+                definitions.setdefault(name, (ports, body, elements))
             elif card.startswith("x"):
                 nets = []
                 for word in words[1:]:
@@ -162,19 +198,26 @@ def read_netlist(deck):
                 if not nets:
                     raise SoaError(f"{where}: instance {card} names no subcircuit")
                 instance = (card, nets[:-1], nets[-1], where)
-                (stack[-1][2] if stack else top).append(instance)
+                (stack[-1][2] if stack else top[0]).append(instance)
+            elif not card.startswith("."):
+                (stack[-1][3] if stack else top[1]).append((card, card[0], where))
 
     visit(deck, True)
     if stack:
-        raise SoaError(f"{stack[-1][3]}: .subckt {stack[-1][0]} has no .ends")
+        raise SoaError(f"{stack[-1][4]}: .subckt {stack[-1][0]} has no .ends")
     return definitions, top, global_nets
 
 
 def flatten(definitions, top, global_nets):
-    """Every kit HBT and lv MOS as (instance path, kind, {port: hierarchical net})."""
-    devices = []
+    """Every checked device as (instance path, kind, {port: net}), and a count of the unchecked ones by kind.
 
-    def expand(instances, prefix, mapping, depth):
+    Any device that is neither checked nor listed in UNCHECKED or ELEMENTS is an error.
+    """
+    devices = []
+    unchecked = {}
+    unknown = []
+
+    def expand(instances, elements, prefix, mapping, depth):
         if depth > DEPTH_LIMIT:
             raise SoaError(f"subcircuits nest deeper than {DEPTH_LIMIT} under {prefix}")
 
@@ -185,6 +228,12 @@ def flatten(definitions, top, global_nets):
                 return net
             return prefix + net
 
+        for name, letter, where in elements:
+            if letter in ELEMENTS:
+                unchecked[letter] = unchecked.get(letter, 0) + 1
+            else:
+                unknown.append(f"{prefix}{name} ({where})")
+
         for name, nets, subckt, where in instances:
             path = prefix + name
             resolved = [net_name(net) for net in nets]
@@ -193,28 +242,29 @@ def flatten(definitions, top, global_nets):
                     raise SoaError(f"{where}: {path} has {len(resolved)} nodes, {subckt} has {len(PORTS[subckt])}")
                 devices.append((path, subckt, dict(zip(PORTS[subckt], resolved))))
             elif subckt in definitions:
-                ports, body = definitions[subckt]
+                ports, body, inner = definitions[subckt]
                 if len(ports) != len(resolved):
                     raise SoaError(f"{where}: {path} has {len(resolved)} nodes, {subckt} has {len(ports)}")
-                expand(body, path + ".", dict(zip(ports, resolved)), depth + 1)
+                expand(body, inner, path + ".", dict(zip(ports, resolved)), depth + 1)
+            elif subckt in UNCHECKED:
+                unchecked[subckt] = unchecked.get(subckt, 0) + 1
+            else:
+                unknown.append(f"{path} ({subckt}, {where})")
 
-    expand(top, "", {}, 0)
-    return devices
+    expand(top[0], top[1], "", {}, 0)
+    if unknown:
+        shown = ", ".join(unknown[:5]) + (f" and {len(unknown) - 5} more" if len(unknown) > 5 else "")
+        raise SoaError(f"{len(unknown)} device(s) are neither checked nor listed as unchecked: {shown}")
+    return devices, unchecked
 
 
-def run_deck(deck, settle=None):
-    """Run the deck's operating point, or its settled state, and return every node voltage by name."""
-    deck = os.path.realpath(deck)
-    folder = os.path.dirname(deck)
-    try:
-        with open(deck) as handle:
-            lines = handle.read().splitlines()
-    except OSError as problem:
-        raise SoaError(f"cannot read {deck}: {problem.strerror}") from None
+# simulation
+
+def analysis_free(text, folder):
+    """A deck's lines without its analyses and .control blocks, with its own includes made absolute."""
+    lines = text.splitlines()
     if not lines:
-        raise SoaError(f"{deck} is empty")
-
-    # Copy the deck with its own includes made absolute, and without analyses.
+        raise SoaError("the deck is empty")
     copy = [lines[0]]
     in_control = False
     dropping = False
@@ -239,135 +289,263 @@ def run_deck(deck, settle=None):
                 words[1] = f'"{local}"' if re.search(r"\s", local) else local
                 line = " ".join(words)
         copy.append(line)
+    return copy
 
+
+def saved_vectors(devices):
+    """Nets at every checked device's terminals, and each npn13G2's collector current."""
+    nets = sorted({net for _, _, ports in devices for net in ports.values() if net not in GROUND})
+    currents = [collector_current(path) for path, kind, _ in devices if kind == HBT]
+    return nets + currents
+
+
+def collector_current(path):
+    return f"@q.{path}.qnpn13g2[ic]"
+
+
+def control_block(names, raw, stop_ps, settle_ns, max_step_ps):
+    lines = [".control", "set num_threads=1"]
+    for start in range(0, len(names), 40):
+        lines.append("save " + " ".join(names[start:start + 40]))
+    if settle_ns:
+        lines.append(f"optran 0 0 0 50p {settle_ns:g}n 0")
+    lines += [f"tran 1p {stop_ps:g}p 0 {max_step_ps:g}p", "set filetype=binary", f"write {raw}", ".endc", ".end", ""]
+    return lines
+
+
+def run_ngspice(lines, names, folder, stop_ps, settle_ns, log_path=None):
+    """Run the deck's transient, saving the given vectors, and return them by name."""
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         environment["SPICE_USERINIT_DIR"] = os.path.join(kit_root(), "libs.tech", "ngspice")
         environment["PDK"] = KIT_NAME
-
     with tempfile.TemporaryDirectory() as work:
-        raw = os.path.join(work, "op.raw")
-        if settle is None:
-            analysis = ["op"]
-        else:
-            analysis = [f"optran 0 0 0 50p {settle:g} 0", "op"]
-        copy += [".control", "set num_threads=1", "option sparse", *analysis, "set filetype=ascii",
-                 f"write {raw} all", ".endc", ".end", ""]
-        with open(os.path.join(work, "soa.sp"), "w") as handle:
-            handle.write("\n".join(copy))
-        try:
-            done = subprocess.run(["ngspice", "-b", os.path.join(work, "soa.sp")], cwd=folder, env=environment,
-                                  capture_output=True, text=True, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise SoaError(f"ngspice took more than {TIMEOUT_S} s") from None
+        raw = os.path.join(work, "soa.raw")
+        deck = os.path.join(work, "soa.sp")
+        text = "\n".join(lines + control_block(names, raw, stop_ps, settle_ns, min(TSTEP_MAX_PS, stop_ps / 20)))
+        with open(deck, "w") as handle:
+            handle.write(text)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
         log = done.stdout + done.stderr
-        failed = [line for line in log.splitlines()
-                  if re.search(r"^\s*error|aborted|iteration limit|too small", line, re.I)]
+        if log_path:
+            Path(log_path).write_text(log)
+            Path(log_path).with_suffix(".sp").write_text(text)
+        failed = FAILURE.search(log)
         if done.returncode != 0 or failed or not os.path.isfile(raw):
-            detail = "\n".join(failed[:8]) or log[-2000:]
-            raise SoaError(f"ngspice operating point failed (exit {done.returncode}):\n{detail}")
-        with open(raw) as handle:
+            detail = log[failed.start():].split("\n", 1)[0].strip() if failed else log[-1500:]
+            raise SoaError(f"ngspice failed (exit {done.returncode}): {detail}")
+        with open(raw, "rb") as handle:
             return read_raw(handle.read())
 
 
-def read_raw(text):
-    """Node voltages of an ASCII raw file holding one operating point."""
-    lines = text.splitlines()
+def read_raw(data):
+    """Vectors of a binary ngspice raw file holding one real transient, by lower-case name."""
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SoaError("the raw file is garbled: no binary section")
     try:
-        plot = next(line for line in lines if line.startswith("Plotname:"))
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise SoaError("the raw file is garbled") from None
-    kind = plot.split(":", 1)[1].strip()
-    if "operating point" not in kind.lower():
-        raise SoaError(f"the raw file holds {kind}, not an operating point")
+        header = data[:marker].decode("ascii").splitlines()
+        fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in header if ":" in line}
+        plot = fields["Plotname"]
+        flags = fields["Flags"]
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = header.index("Variables:") + 1
+    except (UnicodeDecodeError, KeyError, ValueError):
+        raise SoaError("the raw file's header is garbled") from None
+    if "transient" not in plot.lower():
+        raise SoaError(f"the raw file holds {plot}, not a transient")
+    if "complex" in flags:
+        raise SoaError("the raw file holds complex data")
 
     names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) != 3:
+    for line in header[start:start + count]:
+        words = line.split()
+        if len(words) < 3 or not words[0].isdigit():
             raise SoaError("the raw file's variable list is garbled")
-        names.append((fields[1].lower(), fields[2]))
-    numbers = " ".join(lines[values_at:]).split()
-    if len(numbers) != count + 1:
-        raise SoaError(f"the raw file holds {len(numbers) - 1} values for {count} variables")
-    try:
-        values = [float(word) for word in numbers[1:]]
-    except ValueError:
-        raise SoaError("the raw file's values are garbled") from None
+        names.append(words[1].lower())
+    if len(names) != count:
+        raise SoaError(f"the raw file lists {len(names)} of its {count} variables")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points or points < 2:
+        raise SoaError(f"the raw file holds {len(body)} bytes for {points} points of {count} variables")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise SoaError("the raw file holds values that are not finite")
 
-    voltages = {}
-    for (name, kind), value in zip(names, values):
-        if kind == "voltage":
-            match = re.fullmatch(r"v\((.*)\)", name)
-            voltages[match.group(1) if match else name] = value
-    return voltages
-
-
-def node_voltage(voltages, net, device):
-    if net in voltages:
-        return voltages[net]
-    if net in GROUND:
-        return 0.0
-    raise SoaError(f"node {net} of {device} is missing from the operating point")
+    vectors = {}
+    for index, name in enumerate(names):
+        match = re.fullmatch(r"[vi]\((.*)\)", name)
+        vectors[match.group(1) if match else name] = values[:, index]
+    return vectors
 
 
-def worst_devices(devices, voltages):
-    """Largest Vce of any HBT and largest terminal-to-terminal voltage of any lv MOS."""
-    hbt = None
-    mos = None
-    for path, kind, nets in devices:
-        volts = {port: node_voltage(voltages, net, path) for port, net in nets.items()}
+# figures
+
+def terminal_waves(devices, vectors, points):
+    """Terminal voltages of each device over time: {path: {port: array}}."""
+    zero = np.zeros(points)
+    waves = {}
+    for path, _, ports in devices:
+        volts = {}
+        for port, net in ports.items():
+            if net in GROUND:
+                volts[port] = zero
+            elif net in vectors:
+                volts[port] = vectors[net]
+            else:
+                raise SoaError(f"node {net} of {path} is missing from the simulation")
+        waves[path] = volts
+    return waves
+
+
+def worst_devices(devices, vectors):
+    """The worst device and instant of each figure, as {figure: (value, path, time index, detail)}."""
+    if "time" not in vectors:
+        raise SoaError("the simulation has no time vector")
+    points = len(vectors["time"])
+    waves = terminal_waves(devices, vectors, points)
+    worst = {}
+
+    def keep(figure, value, path, index, detail, larger):
+        if figure not in worst or (value > worst[figure][0] if larger else value < worst[figure][0]):
+            worst[figure] = (float(value), path, int(index), detail)
+
+    for path, kind, _ in devices:
+        volts = waves[path]
         if kind == HBT:
             vce = volts["c"] - volts["e"]
-            if hbt is None or vce > hbt[0]:
-                hbt = (vce, path, nets)
+            vbc = volts["b"] - volts["c"]
+            veb = volts["e"] - volts["b"]
+            for figure, wave in (("vce_max_v", vce), ("vbc_max_v", vbc), ("veb_max_v", veb)):
+                index = int(np.argmax(wave))
+                keep(figure, wave[index], path, index, "", True)
+            name = collector_current(path)
+            if name not in vectors:
+                raise SoaError(f"collector current of {path} is missing from the simulation")
+            conducting = vectors[name] > CONDUCTING_A
+            if np.any(conducting):
+                masked = np.where(conducting, vce, np.inf)
+                index = int(np.argmin(masked))
+                keep("vce_on_min_v", vce[index], path, index, f"{vectors[name][index] * 1e3:.3f} mA", False)
         else:
-            for index, first in enumerate(PORTS[kind]):
-                for second in PORTS[kind][index + 1:]:
-                    across = abs(volts[first] - volts[second])
-                    if mos is None or across > mos[0]:
-                        mos = (across, path, kind, first, second)
-    return hbt, mos
+            stacked = np.vstack([volts[port] for port in PORTS[kind]])
+            across = stacked.max(axis=0) - stacked.min(axis=0)
+            index = int(np.argmax(across))
+            high = PORTS[kind][int(np.argmax(stacked[:, index]))]
+            low = PORTS[kind][int(np.argmin(stacked[:, index]))]
+            keep("lv_max_v", across[index], path, index, f"{kind}, {high} above {low}", True)
+    return worst
+
+
+FIGURES = (
+    ("vce_max_v", "largest collector-emitter voltage"),
+    ("vce_on_min_v", f"smallest collector-emitter voltage while conducting (over {CONDUCTING_A * 1e6:g} uA)"),
+    ("vbc_max_v", "largest forward base-collector voltage"),
+    ("veb_max_v", "largest reverse emitter-base voltage"),
+    ("lv_max_v", "largest voltage between two terminals of an sg13_lv device"),
+)
+
+
+def report(devices, unchecked, vectors, worst):
+    hbt_count = sum(1 for device in devices if device[1] == HBT)
+    time_ps = vectors["time"] * 1e12
+    print(f"checked {hbt_count} npn13G2 and {len(devices) - hbt_count} sg13_lv devices "
+          f"at {len(time_ps)} instants from 0 to {time_ps[-1]:.0f} ps")
+    print("unchecked: " + ", ".join(f"{count} {kind}" for kind, count in sorted(unchecked.items())))
+    missing = [figure for figure, _ in FIGURES if figure not in worst]
+    if missing:
+        raise SoaError(f"no figure for {', '.join(missing)}: no device of that kind"
+                       + (" conducts" if missing == ["vce_on_min_v"] else ""))
+    for figure, words in FIGURES:
+        value, path, index, detail = worst[figure]
+        print(f"{figure} = {value:.4f}")
+        print(f"  {words}: {path} at {time_ps[index]:.1f} ps" + (f" ({detail})" if detail else ""))
+
+
+# decks
+
+def lane_soa_deck(header, netlist, folder):
+    """The lane's own deck with the reset and swap sequence in place of its static levels."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import lane
+    import lanemeasure
+
+    text = lane.lane_deck(header, netlist, lane.CHANNEL, False, False, lanemeasure.prbs7(BIT_COUNT))
+    lines = analysis_free(text, str(folder))
+    second_release = RELEASE_PS + RUN_PS + HOLD_PS
+    stop_ps = second_release + RUN_PS
+    hold = RELEASE_PS + RUN_PS
+    swap = hold + HOLD_PS / 2
+
+    def pwl(points):
+        return "pwl(" + " ".join(f"{time:g}p {level}" for time, level in points) + ")"
+
+    sequence = {
+        "vrst": "vrst rst_n 0 " + pwl([(0, 0), (RELEASE_PS, 0), (RELEASE_PS + EDGE_PS, "{vdd}"), (hold, "{vdd}"),
+                                       (hold + EDGE_PS, 0), (second_release, 0),
+                                       (second_release + EDGE_PS, "{vdd}")]),
+        "vswap": "vswap swap 0 " + pwl([(0, 0), (swap, 0), (swap + EDGE_PS, "{vdd}")]),
+    }
+    for source, line in sequence.items():
+        found = [index for index, old in enumerate(lines) if old.split()[:1] == [source]]
+        if len(found) != 1:
+            raise SoaError(f"the lane deck has {len(found)} lines for source {source}, expected one")
+        lines[found[0]] = line
+    return lines, stop_ps, lane.OPTRAN_NS
+
+
+def parse_time(text, unit):
+    scale = {"": 1.0, "s": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([munpf]?)s?", text.strip().lower())
+    if not match:
+        raise SoaError(f"{text} is not a time")
+    value = float(match.group(1)) * scale[match.group(2)] / unit
+    if not value > 0:
+        raise SoaError(f"{text} is not a positive time")
+    return value
 
 
 def main(arguments):
-    settle = None
-    if len(arguments) == 3 and arguments[0] == "--settle":
-        try:
-            settle = float(arguments[1].lower().removesuffix("s").replace("n", "e-9").replace("u", "e-6"))
-        except ValueError:
-            settle = -1.0
-        if not settle > 0:
-            print(f"soa: --settle takes a time, not {arguments[1]}", file=sys.stderr)
-            return 2
-        arguments = arguments[2:]
-    if len(arguments) != 1:
-        print("usage: soa.py [--settle SECONDS] DECK", file=sys.stderr)
-        return 2
-    deck = arguments[0]
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", nargs="?", help="a deck with its own sources; without it, the lane at $SIGNOFF_CORNER")
+    parser.add_argument("--stop", default="100p", help="transient length for a deck of its own (default 100p)")
+    parser.add_argument("--settle", help="run a transient operating point of this length first")
+    args = parser.parse_args(arguments)
 
     try:
-        if not os.path.isfile(deck):
-            raise SoaError(f"no deck at {deck}")
-        devices = flatten(*read_netlist(deck))
+        if args.deck:
+            deck = Path(args.deck)
+            if not deck.is_file():
+                raise SoaError(f"no deck at {deck}")
+            folder = deck.resolve().parent
+            lines = analysis_free(deck.read_text(), str(folder))
+            stop_ps = parse_time(args.stop, 1e-12)
+            settle_ns = parse_time(args.settle, 1e-9) if args.settle else None
+            source = deck
+            log = None
+        else:
+            try:
+                header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+                netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+                folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+            except KeyError as error:
+                raise SoaError(f"{error.args[0]} is not set, and no deck was given") from None
+            lines, stop_ps, settle_ns = lane_soa_deck(header, netlist, folder)
+            source = folder / "soa_lane.sp"
+            source.write_text("\n".join(lines + [".end", ""]))
+            log = folder / "soa_run.log"
+
+        devices, unchecked = flatten(*read_netlist(str(source)))
         hbt_count = sum(1 for device in devices if device[1] == HBT)
         if hbt_count == 0 or hbt_count == len(devices):
             raise SoaError(f"found {hbt_count} npn13G2 and {len(devices) - hbt_count} sg13_lv devices, need both")
-        hbt, mos = worst_devices(devices, run_deck(deck, settle))
+        vectors = run_ngspice(lines, saved_vectors(devices), str(folder), stop_ps, settle_ns, log)
+        worst = worst_devices(devices, vectors)
+        report(devices, unchecked, vectors, worst)
     except SoaError as problem:
         print(f"soa: {problem}", file=sys.stderr)
         return 1
-
-    vce, path, nets = hbt
-    print(f"checked {hbt_count} npn13G2 and {len(devices) - hbt_count} sg13_lv devices")
-    print(f"vce_max_v = {vce:.4f}")
-    print(f"worst npn13G2 is {path} with collector {nets['c']} and emitter {nets['e']}")
-    across, path, kind, first, second = mos
-    print(f"lv_max_v = {across:.4f}")
-    print(f"worst sg13_lv is {path} ({kind}) between {first} and {second}")
     return 0
 
 

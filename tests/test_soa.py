@@ -1,9 +1,11 @@
-"""Tests of the safe-operating-area measurement."""
+"""Tests of the safe-operating-area bench."""
 
 import os
 import subprocess
 import sys
+import tomllib
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -13,9 +15,11 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import soa  # noqa: E402
 
+FIGURES = ("vce_max_v", "vce_on_min_v", "vbc_max_v", "veb_max_v", "lv_max_v")
 
-def run(case):
-    done = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, case)],
+
+def run(case, *options):
+    done = subprocess.run([sys.executable, SCRIPT, *options, os.path.join(CASES, case)],
                           capture_output=True, text=True, timeout=300)
     figures = {}
     plain = []
@@ -24,30 +28,123 @@ def run(case):
             name, value = line.split("=")
             figures[name.strip()] = float(value)
         else:
-            plain.append(line)
+            plain.append(line.strip())
     return done.returncode, figures, plain, done.stderr
 
 
-# known voltages, worst device in both orders
+def row_limit(name):
+    with open(os.path.join(ROOT, "signoff", "lane.toml"), "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    found = [row for row in rows if row["name"] == name]
+    assert len(found) == 1, name
+    return found[0]
+
+
+# known answers at known instants
+
+def test_known_values_and_instants():
+    code, figures, plain, message = run("soa_known.sp", "--stop", "200p")
+    assert code == 0, message
+    assert figures == {"vce_max_v": pytest.approx(1.55, abs=1e-3), "vce_on_min_v": pytest.approx(0.62, abs=1e-3),
+                       "vbc_max_v": pytest.approx(0.40, abs=1e-3), "veb_max_v": pytest.approx(0.90, abs=1e-3),
+                       "lv_max_v": pytest.approx(1.25, abs=1e-3)}
+    assert "largest collector-emitter voltage: xon.xq at 60.0 ps" in plain
+    assert any(line.startswith("smallest collector-emitter voltage while conducting (over 10 uA): xon.xq at 140.0 ps")
+               for line in plain)
+    assert "largest forward base-collector voltage: xsat.xq at 100.0 ps" in plain
+    assert "largest reverse emitter-base voltage: xrev.xq at 30.0 ps" in plain
+    assert "largest voltage between two terminals of an sg13_lv device: xn.xm at 170.0 ps " \
+           "(sg13_lv_nmos, d above s)" in plain
+    assert "checked 4 npn13G2 and 2 sg13_lv devices at" in plain[0]
+
+
+def test_reverse_base_fails_its_row():
+    code, figures, _, message = run("soa_reverse_base.sp")
+    assert code == 0, message
+    assert figures["veb_max_v"] == pytest.approx(1.1, abs=1e-3)
+    row = row_limit("soa_veb")
+    assert row["figure"] == "soa.veb_max_v"
+    assert figures["veb_max_v"] > row["max"]
+
+
+def test_every_figure_has_a_row():
+    for name, figure in (("soa_vce_on", "vce_on_min_v"), ("soa_vbc", "vbc_max_v"), ("soa_veb", "veb_max_v")):
+        assert row_limit(name)["figure"] == f"soa.{figure}"
+
+
+# worst device, unequal values in both orders
 
 def test_worst_hbt_first():
-    code, figures, plain, _ = run("soa_worst_hbt_first.sp")
-    assert code == 0
-    assert figures == {"vce_max_v": pytest.approx(1.40, abs=1e-4), "lv_max_v": pytest.approx(1.30, abs=1e-4)}
-    assert "worst npn13G2 is xone.xh.xq with collector hc1 and emitter he1" in plain
-    assert "worst sg13_lv is xtwo.xp.xm (sg13_lv_pmos) between g and s" in plain
-    assert "checked 3 npn13G2 and 4 sg13_lv devices" in plain
+    code, figures, plain, message = run("soa_worst_hbt_first.sp")
+    assert code == 0, message
+    assert figures["vce_max_v"] == pytest.approx(1.40, abs=1e-4)
+    assert figures["lv_max_v"] == pytest.approx(1.30, abs=1e-4)
+    assert "largest collector-emitter voltage: xone.xh.xq at 0.0 ps" in plain
+    assert "largest voltage between two terminals of an sg13_lv device: xtwo.xp.xm at 0.0 ps " \
+           "(sg13_lv_pmos, s above g)" in plain
+    assert "checked 3 npn13G2 and 4 sg13_lv devices at" in plain[0]
 
 
 def test_worst_hbt_last():
-    code, figures, plain, _ = run("soa_worst_hbt_last.sp")
-    assert code == 0
-    assert figures == {"vce_max_v": pytest.approx(1.40, abs=1e-4), "lv_max_v": pytest.approx(1.30, abs=1e-4)}
-    assert "worst npn13G2 is xtwo.xh.xq with collector hc2 and emitter he2" in plain
-    assert "worst sg13_lv is xone.xp.xm (sg13_lv_pmos) between g and s" in plain
+    code, figures, plain, message = run("soa_worst_hbt_last.sp")
+    assert code == 0, message
+    assert figures["vce_max_v"] == pytest.approx(1.40, abs=1e-4)
+    assert figures["lv_max_v"] == pytest.approx(1.30, abs=1e-4)
+    assert "largest collector-emitter voltage: xtwo.xh.xq at 0.0 ps" in plain
+    assert "largest voltage between two terminals of an sg13_lv device: xone.xp.xm at 0.0 ps " \
+           "(sg13_lv_pmos, s above g)" in plain
 
 
-# failures
+def synthetic(first, second):
+    """Two HBTs and two NMOS whose terminal voltages and currents come from the two dictionaries."""
+    devices = []
+    vectors = {"time": np.array([0.0, 1e-12, 2e-12])}
+    for name, values in (("xa", first), ("xb", second)):
+        devices.append((f"{name}.xq", "npn13g2", {"c": f"{name}c", "b": f"{name}b", "e": f"{name}e", "bn": "0"}))
+        devices.append((f"{name}.xm", "sg13_lv_nmos", {"d": f"{name}d", "g": f"{name}g", "s": "0", "b": "0"}))
+        for port in "cbedg":
+            vectors[f"{name}{port}"] = np.array(values[port], dtype=float)
+        vectors[soa.collector_current(f"{name}.xq")] = np.array(values["ic"], dtype=float)
+    return devices, vectors
+
+
+HIGH = {"c": [1.0, 1.5, 1.0], "b": [0.8, 0.8, 1.3], "e": [0.0, 0.0, 1.9], "ic": [1e-3, 1e-3, 0.0],
+        "d": [1.0, 1.2, 1.0], "g": [0.0, 0.0, 0.0]}
+LOW = {"c": [0.6, 1.2, 1.2], "b": [0.8, 0.7, 1.6], "e": [0.0, 0.0, 1.6], "ic": [1e-3, 1e-3, 0.0],
+       "d": [1.1, 0.9, 0.9], "g": [0.0, 0.0, 0.0]}
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_worst_picked_in_both_orders(order):
+    first, second = (HIGH, LOW) if order == "worst first" else (LOW, HIGH)
+    high, low = ("xa", "xb") if order == "worst first" else ("xb", "xa")
+    devices, vectors = synthetic(first, second)
+    worst = soa.worst_devices(devices, vectors)
+    assert worst["vce_max_v"][:3] == (pytest.approx(1.5), f"{high}.xq", 1)
+    assert worst["vbc_max_v"][:3] == (pytest.approx(0.4), f"{low}.xq", 2)
+    assert worst["veb_max_v"][:3] == (pytest.approx(0.6), f"{high}.xq", 2)
+    assert worst["vce_on_min_v"][:3] == (pytest.approx(0.6), f"{low}.xq", 0)
+    assert worst["lv_max_v"][:3] == (pytest.approx(1.2), f"{high}.xm", 1)
+
+
+def test_conducting_threshold():
+    values = dict(LOW, ic=[soa.CONDUCTING_A * 0.9, soa.CONDUCTING_A * 1.1, 0.0])
+    devices, vectors = synthetic(values, values)
+    worst = soa.worst_devices(devices, vectors)
+    assert worst["vce_on_min_v"][:3] == (pytest.approx(1.2), "xa.xq", 1)
+
+
+def test_vce_keeps_its_sign():
+    devices, vectors = synthetic(HIGH, LOW)
+    vectors["xac"] = np.array([0.1, 0.1, 0.1])
+    vectors["xbc"] = np.array([1.1, 1.1, 1.1])
+    vectors["xae"] = np.array([1.7, 1.7, 1.7])
+    vectors["xbe"] = np.array([0.1, 0.1, 0.1])
+    worst = soa.worst_devices(devices, vectors)
+    assert worst["vce_max_v"][:2] == (pytest.approx(1.0), "xb.xq")
+
+
+# inputs that must fail
 
 @pytest.mark.parametrize("case", ["soa_unsolvable.sp", "soa_garbled.sp", "soa_bad_card.sp",
                                   "soa_no_devices.sp", "soa_not_there.sp"])
@@ -58,61 +155,76 @@ def test_bad_deck_fails(case):
     assert message.startswith("soa: ")
 
 
-# hierarchy and lookup
-
-def test_flatten_names_two_levels():
-    devices = soa.flatten(*soa.read_netlist(os.path.join(CASES, "soa_worst_hbt_first.sp")))
-    found = {path: (kind, nets) for path, kind, nets in devices}
-    assert sorted(found) == ["xone.xh.xq", "xone.xn.xm", "xone.xp.xm", "xreverse.xq",
-                             "xtwo.xh.xq", "xtwo.xn.xm", "xtwo.xp.xm"]
-    assert found["xone.xh.xq"] == ("npn13g2", {"c": "hc1", "b": "xone.xh.b", "e": "he1", "bn": "0"})
-    assert found["xtwo.xn.xm"] == ("sg13_lv_nmos", {"d": "md2", "g": "xtwo.xn.g", "s": "ms2", "b": "0"})
-    assert found["xtwo.xp.xm"] == ("sg13_lv_pmos", {"d": "ms2", "g": "0", "s": "ps2", "b": "ps2"})
+@pytest.mark.parametrize("case, device", [("soa_unlisted_kit.sp", "xlong (npn13g2l"),
+                                          ("soa_unlisted_element.sp", "xclamp.dclamp")])
+def test_unlisted_device_fails(case, device):
+    code, figures, _, message = run(case)
+    assert code != 0 and figures == {}
+    assert "neither checked nor listed" in message and device in message
 
 
 def test_missing_node_fails():
-    devices = [("x1.xq", "npn13g2", {"c": "x1.c", "b": "x1.b", "e": "gnd", "bn": "0"})]
-    with pytest.raises(soa.SoaError, match="x1.b"):
-        soa.worst_devices(devices, {"x1.c": 1.0})
+    devices, vectors = synthetic(HIGH, LOW)
+    del vectors["xbb"]
+    with pytest.raises(soa.SoaError, match="xbb"):
+        soa.worst_devices(devices, vectors)
 
 
-def test_vce_keeps_its_sign():
-    devices = [("xa", "npn13g2", {"c": "c1", "b": "b1", "e": "e1", "bn": "0"}),
-               ("xb", "npn13g2", {"c": "c2", "b": "b2", "e": "e2", "bn": "0"}),
-               ("xm", "sg13_lv_nmos", {"d": "c1", "g": "b1", "s": "e1", "b": "0"})]
-    voltages = {"c1": 1.2, "b1": 0.9, "e1": 0.1, "c2": 0.1, "b2": 0.4, "e2": 1.5}
-    hbt, mos = soa.worst_devices(devices, voltages)
-    assert hbt[0] == pytest.approx(1.1) and hbt[1] == "xa"
-    assert mos[0] == pytest.approx(1.2) and mos[3:] == ("d", "b")
+def test_missing_current_fails():
+    devices, vectors = synthetic(HIGH, LOW)
+    del vectors[soa.collector_current("xa.xq")]
+    with pytest.raises(soa.SoaError, match="collector current of xa.xq"):
+        soa.worst_devices(devices, vectors)
 
 
-def test_garbled_raw_fails():
+def raw_file(plot="Transient Analysis", points=2, values=None, names=("time", "v(a)")):
+    header = (f"Title: x\nPlotname: {plot}\nFlags: real\nNo. Variables: {len(names)}\nNo. Points: {points}\n"
+              "Variables:\n" + "".join(f"\t{n}\t{name}\tvoltage\n" for n, name in enumerate(names)) + "Binary:\n")
+    if values is None:
+        values = np.arange(points * len(names), dtype=float)
+    return header.encode() + np.asarray(values, dtype="<f8").tobytes()
+
+
+def test_raw_file_is_read():
+    vectors = soa.read_raw(raw_file(points=3))
+    assert list(vectors["time"]) == [0.0, 2.0, 4.0]
+    assert list(vectors["a"]) == [1.0, 3.0, 5.0]
+
+
+@pytest.mark.parametrize("data", [
+    raw_file()[:-8],
+    raw_file().replace(b"Binary:\n", b"Values:\n"),
+    raw_file().replace(b"No. Points: 2", b"No. Points: two"),
+    raw_file(plot="Operating Point"),
+    raw_file(values=[0.0, 1.0, 1e-12, float("nan")]),
+    raw_file().replace(b"\t1\tv(a)\tvoltage\n", b""),
+    b"",
+])
+def test_garbled_raw_fails(data):
     with pytest.raises(soa.SoaError):
-        soa.read_raw("Title: x\nPlotname: Operating Point\nNo. Variables: 2\nVariables:\n\t0\tv(a)\tvoltage\n")
-    with pytest.raises(soa.SoaError):
-        soa.read_raw("Title: x\nPlotname: Operating Point\nNo. Variables: 2\nVariables:\n"
-                     "\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\nValues:\n 0\t1.0\n")
-    with pytest.raises(soa.SoaError):
-        soa.read_raw("Title: x\nPlotname: Transient Analysis\nNo. Variables: 1\nVariables:\n"
-                     "\t0\tv(a)\tvoltage\nValues:\n 0\t1.0\n")
+        soa.read_raw(data)
 
 
-# operating point from the transient operating point alone
+# the lane's own deck with the reset and swap sequence
 
-def test_settled_state_matches_operating_point():
-    done = subprocess.run([sys.executable, SCRIPT, "--settle", "2n", os.path.join(CASES, "soa_worst_hbt_last.sp")],
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stderr
-    figures = dict(line.replace(" ", "").split("=") for line in done.stdout.splitlines() if "=" in line)
-    assert float(figures["vce_max_v"]) == pytest.approx(1.40, abs=1e-3)
-    assert float(figures["lv_max_v"]) == pytest.approx(1.30, abs=1e-3)
+def test_lane_deck_sequence(tmp_path):
+    lines, stop_ps, settle_ns = soa.lane_soa_deck("/h/header.spice", "/h/cells.spice", tmp_path)
+    rst = [line for line in lines if line.startswith("vrst ")]
+    swap = [line for line in lines if line.startswith("vswap ")]
+    assert rst == ["vrst rst_n 0 pwl(0p 0 400p 0 450p {vdd} 3600p {vdd} 3650p 0 4200p 0 4250p {vdd})"]
+    assert swap == ["vswap swap 0 pwl(0p 0 3900p 0 3950p {vdd})"]
+    assert stop_ps == 7400
+    assert settle_ns > 0
+    assert not any(line.strip().lower().startswith((".control", ".tran", "tran ", ".end")) for line in lines)
+    assert any(line.startswith("xlane ") for line in lines)
 
 
-@pytest.mark.parametrize("time", ["0", "-1n", "soon"])
-def test_settle_needs_a_positive_time(time):
-    done = subprocess.run([sys.executable, SCRIPT, "--settle", time, os.path.join(CASES, "soa_worst_hbt_last.sp")],
-                          capture_output=True, text=True, timeout=60)
-    assert done.returncode != 0 and done.stdout == ""
+def test_lane_deck_without_a_swap_source_fails(tmp_path, monkeypatch):
+    import lane
+    original = lane.lane_deck
+    monkeypatch.setattr(lane, "lane_deck", lambda *args: original(*args).replace("vswap swap", "vother swap"))
+    with pytest.raises(soa.SoaError, match="vswap"):
+        soa.lane_soa_deck("/h/header.spice", "/h/cells.spice", tmp_path)
 
 
 # repeated subcircuits, as ngspice keeps the first
@@ -127,3 +239,17 @@ def test_different_repeat_fails():
     code, figures, _, message = run("soa_repeat_differs.sp")
     assert code != 0 and figures == {}
     assert "defined twice" in message
+
+
+@pytest.mark.parametrize("time", ["0", "-1n", "soon"])
+def test_times_must_be_positive(time):
+    code, figures, _, message = run("soa_worst_hbt_last.sp", f"--stop={time}")
+    assert code != 0 and figures == {}
+    assert message.startswith("soa: ")
+
+
+def test_settled_state_matches():
+    code, figures, _, message = run("soa_worst_hbt_last.sp", "--settle", "2n")
+    assert code == 0, message
+    assert figures["vce_max_v"] == pytest.approx(1.40, abs=1e-3)
+    assert figures["lv_max_v"] == pytest.approx(1.30, abs=1e-3)

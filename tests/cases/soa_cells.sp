@@ -30,3 +30,18 @@ xn md ms gnd soa_nmos
 xp ps ms gnd soa_pmos
 rload hc he 10k $ not a kit device
 .ends soa_slice
+
+* HBT with every terminal a port
+.subckt soa_hbt_pins c b e gnd
+xq c b e gnd npn13G2 Nx=1
+.ends soa_hbt_pins
+
+* HBT with its emitter on its base
+.subckt soa_hbt_tied c b gnd
+xq c b b gnd npn13G2 Nx=1
+.ends soa_hbt_tied
+
+* NMOS with every terminal a port
+.subckt soa_nmos_pins d g s b
+xm d g s b sg13_lv_nmos w=1u l=0.13u
+.ends soa_nmos_pins
