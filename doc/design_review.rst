@@ -87,3 +87,8 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - serious
      - The lane run compares each error bit at its converter with the sign of the summing node minus the threshold, for the data bit it belongs to, and counts mismatches as bit errors.
      - ``bench/lane.py`` at every corner, counted in ``lane.bit_errors``.
+   * - L6
+     - The SOA figure came from one transient operating point with the clocks stopped, the dividers in reset and the swap at 0. Only Vce was checked on the HBTs, devices of unknown kinds were skipped without a word, and a test passed an HBT at Vbe = -1.1 V.
+     - serious
+     - Bench ``soa`` takes the worst over a transient on the lane's own deck with the clocks and PRBS7 running, through reset release in both swap states, the swap changed while the dividers are held. It checks Vce, Vce while conducting, forward Vbc and reverse Veb on every npn13G2 and every terminal pair of every sg13_lv device, and stops on any device that is neither checked nor listed with a reason.
+     - Rows ``soa_vce``, ``soa_lv``, ``soa_vce_on``, ``soa_vbc`` and ``soa_veb`` at every corner, and ``tests/test_soa.py``, in which an HBT at Vbe = -1.1 V fails ``soa_veb``.
