@@ -6,9 +6,10 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+CROSSED_BENCHES := rl trim tb_ctle tb_rx_bias tb_dfe_half err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 
-.PHONY: test unit signoff lane lane-swapped blocks corners clean
+.PHONY: test unit signoff lane lane-swapped blocks corners crossed clean
 
 test: unit signoff
 
@@ -32,6 +33,11 @@ blocks:
 
 corners:
 	signoff sim signoff/lane.toml lane rl trim soa --corner tt,ss_hot,ss_cold,ff_cold
+
+# Crossed corners live outside signoff/*.toml, so CI never runs them. Two benches run at a time.
+crossed:
+	signoff sim signoff/crossed/lane_crossed.toml $(CROSSED_BENCHES) -j 2 --out build/signoff/crossed \
+	  | tee build/crossed.log
 
 clean:
 	rm -rf build spec

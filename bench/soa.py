@@ -40,13 +40,16 @@ ELEMENTS = {
 }
 
 # Reset and swap sequence of the lane run (ps). The dividers are released, held again while the
-# swap changes, as the logic does it, and released once more. Each run lasts one word-clock period.
+# swap changes, as the logic does it, and released once more. Each run lasts half a word-clock
+# period, in which every divider state and every CML level of the data path comes by.
 RELEASE_PS = 400.0
-RUN_PS = 3200.0
+RUN_PS = 1600.0
 HOLD_PS = 600.0
 EDGE_PS = 50.0
 BIT_COUNT = 90
 TSTEP_MAX_PS = 10
+# both sides of the far end's coupling capacitors
+COUPLING = ("xchannel.xfar_end.drvp", "xchannel.linep", "xchannel.xfar_end.drvn", "xchannel.linen")
 
 # Cards that would run their own analysis or trim the saved vectors.
 DROPPED_CARDS = (".op", ".tran", ".ac", ".dc", ".noise", ".tf", ".pz", ".sens", ".disto",
@@ -488,11 +491,28 @@ def lane_soa_deck(header, netlist, folder):
         "vswap": "vswap swap 0 " + pwl([(0, 0), (swap, 0), (swap + EDGE_PS, "{vdd}")]),
     }
     for source, line in sequence.items():
-        found = [index for index, old in enumerate(lines) if old.split()[:1] == [source]]
-        if len(found) != 1:
-            raise SoaError(f"the lane deck has {len(found)} lines for source {source}, expected one")
-        lines[found[0]] = line
+        lines[source_line(lines, source)] = line
+
+    # Hold the far end at its first bit until the first edge. From 0 V the whole data path sits
+    # balanced, and the transient operating point then takes about eight times as long.
+    for source in ("vsrcp", "vsrcn"):
+        index = source_line(lines, source)
+        match = re.fullmatch(r"(\S+ \S+ \S+ pwl\()(.*)(\))", lines[index].strip())
+        if not match:
+            raise SoaError(f"the lane deck's {source} is not a PWL source")
+        words = match.group(2).split()
+        if len(words) < 6 or len(words) % 2:
+            raise SoaError(f"the lane deck's {source} has too few PWL points")
+        words[1] = words[3] = words[5]
+        lines[index] = match.group(1) + " ".join(words) + match.group(3)
     return lines, stop_ps, lane.OPTRAN_NS
+
+
+def source_line(lines, source):
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [source]]
+    if len(found) != 1:
+        raise SoaError(f"the lane deck has {len(found)} lines for source {source}, expected one")
+    return found[0]
 
 
 def parse_time(text, unit):
@@ -540,9 +560,16 @@ def main(arguments):
         hbt_count = sum(1 for device in devices if device[1] == HBT)
         if hbt_count == 0 or hbt_count == len(devices):
             raise SoaError(f"found {hbt_count} npn13G2 and {len(devices) - hbt_count} sg13_lv devices, need both")
-        vectors = run_ngspice(lines, saved_vectors(devices), str(folder), stop_ps, settle_ns, log)
+        extra = [] if args.deck else list(COUPLING)
+        vectors = run_ngspice(lines, saved_vectors(devices) + extra, str(folder), stop_ps, settle_ns, log)
         worst = worst_devices(devices, vectors)
         report(devices, unchecked, vectors, worst)
+        if extra:
+            missing = [net for net in extra if net not in vectors]
+            if missing:
+                raise SoaError(f"{', '.join(missing)} missing from the simulation")
+            held = [vectors[before][0] - vectors[after][0] for before, after in zip(COUPLING[::2], COUPLING[1::2])]
+            print(f"the far end's coupling capacitors start at {(held[0] - held[1]) * 1e3:.1f} mV differential")
     except SoaError as problem:
         print(f"soa: {problem}", file=sys.stderr)
         return 1
