@@ -47,7 +47,7 @@ RUN_PS = 1600.0
 HOLD_PS = 600.0
 EDGE_PS = 50.0
 BIT_COUNT = 90
-TSTEP_MAX_PS = 10
+TSTEP_MAX_PS = 4
 # both sides of the far end's coupling capacitors
 COUPLING = ("xchannel.xfar_end.drvp", "xchannel.linep", "xchannel.xfar_end.drvn", "xchannel.linen")
 
