@@ -1,8 +1,6 @@
-* tb_clkswap: clock swap in both states, driven by clkbuf at trim code 8
+* tb_clkswap: clock swap in both states, driven by clkbuf at trim code 8 and loaded by the lane's clock inputs
 
-.param swapon = 0
 .param fclk = 5g
-.param ccouple = 10p
 
 * supplies and bias, clkswap on its own supply sources
 vcc vcc 0 {vcc}
@@ -11,42 +9,87 @@ vccs vccs 0 {vcc}
 vdds vdds 0 {vdd}
 iibb vdd ibb 100u
 iibs vdds ibs 100u
+iibdfea vdd ibdfea 100u
+iibdfeb vdd ibdfeb 100u
+iiberra vdd iberra 100u
+iiberrb vdd iberrb 100u
+iibdiva vdd ibdiva 100u
+iibdivb vdd ibdivb 100u
 
-* 5 GHz clock, 1.2 Vppd open circuit, 50 ohm a side, AC-coupled
-vsp sp 0 sin(0 0.3 {fclk})
-vsn sn 0 sin(0 -0.3 {fclk})
-rsp sp sq 50
-rsn sn sr 50
-csp sq ckp {ccouple}
-csn sr ckn {ccouple}
+* 5 GHz clock, 1.2 Vppd open circuit, 50 ohm a side
+* The sources sit on clkbuf's own centre tap instead of behind the lane's 10 pF coupling
+* capacitors, which carry no DC and 3 ohm at 5 GHz. Behind capacitors the charge from the
+* operating point would need 1 ns to settle, and an offset of about 19 mV skews the odd path by
+* about 1 ps. The sine starts at zero, so that the operating point leaves every HBT at the
+* temperature of a running clock. From a static clock the delays drift by 0.3 ps/ns for 8 ns.
+bsp sp 0 v = v(xbuf.ct) + 0.3*sin(6.2832*{fclk}*time)
+bsn sn 0 v = v(xbuf.ct) - 0.3*sin(6.2832*{fclk}*time)
+rsp sp ckinp 50
+rsn sn ckinn 50
 
-* Start the coupling capacitors at their steady-state AC charge to avoid a slow input offset.
-.ic v(sq)={-0.3/(6.2832*fclk*ccouple*100)} v(sr)={0.3/(6.2832*fclk*ccouple*100)}
-
-* trim code 8 and the swap level
+* trim code 8, swap off until 0.8 ns and on from 0.83 ns
 vt3 trim3 0 {vdd}
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
-vswap swap 0 {vdd*swapon}
+vswap swap 0 pwl(0 0 800p 0 830p {vdd})
 
-xbuf ckp ckn ep en op on trim3 trim2 trim1 trim0 ibb vcc vdd 0 clkbuf
-xswap ep en op on swap ckap ckan ckbp ckbn ibs vccs vdds 0 clkswap
-xloada ckap ckan lane_clock_load
-xloadb ckbp ckbn lane_clock_load
+* dividers released early
+vrst rst_src 0 pwl(0 0 50p 0 80p {vdd})
+rrst rst_src rst_n 500
 
-* Stand-in for the three clock inputs on each output (dfe_half, err_latch, cml_div), each an
-* emitter-follower base of 20 fF and 100 um of wire (20 fF) a side.
-.subckt lane_clock_load p n
-cdfep p 0 40f
-cdfen n 0 40f
-cerrp p 0 40f
-cerrn n 0 40f
-cdivp p 0 40f
-cdivn n 0 40f
-.ends lane_clock_load
+* clock path
+xbuf ckinp ckinn ep en op on trim3 trim2 trim1 trim0 ibb vcc vdd 0 clkbuf
+xswap ep en op on swap cka_p cka_n ckb_p ckb_n ibs vccs vdds 0 clkswap
+
+* lane wires
+cw_ckinp ckinp 0 20f
+cw_ckinn ckinn 0 20f
+cw_ep ep 0 10f
+cw_en en 0 10f
+cw_op op 0 10f
+cw_on on 0 10f
+cw_cka_p cka_p 0 60f
+cw_cka_n cka_n 0 60f
+cw_ckb_p ckb_p 0 60f
+cw_ckb_n ckb_n 0 60f
+
+* CTLE output, 100 ohm a side, with a small static difference so that both flip-flops hold
+vdp dsrcp 0 {vcc-0.25}
+vdn dsrcn 0 {vcc-0.3}
+rdp dsrcp ctle_p 100
+rdn dsrcn ctle_n 100
+
+* cka: half A, the error latch and the divider
+xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an
++ 0 0 0 0 0 0 0 0 0 0 0 ibdfea vcc vdd 0 dfe_half
+xerr sum_ap sum_an cka_p cka_n err_p err_n 0 0 0 0 0 0 iberra vcc vdd 0 err_latch
+xdiv cka_p cka_n rst_n c2i_p c2i_n c2q_p c2q_n c4i_p c4i_n c4q_p c4q_n ibdiva vcc vdd 0 cml_div
+
+* ckb: half B and the dummies
+xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn
++ 0 0 0 0 0 0 0 0 0 0 0 ibdfeb vcc vdd 0 dfe_half
+xerrdummy sum_bp sum_bn ckb_p ckb_n errdummy_p errdummy_n 0 0 0 0 0 0 iberrb vcc vdd 0 err_latch
+xdivdummy ckb_p ckb_n rst_n divdummy_2ip divdummy_2in divdummy_2qp divdummy_2qn
++ divdummy_4ip divdummy_4in divdummy_4qp divdummy_4qn ibdivb vcc vdd 0 cml_div
+
+* wires on the nets that the clock loads drive
+cw_qa_p qa_p 0 30f
+cw_qa_n qa_n 0 30f
+cw_qb_p qb_p 0 30f
+cw_qb_n qb_n 0 30f
+cw_sum_ap sum_ap 0 20f
+cw_sum_an sum_an 0 20f
+cw_sum_bp sum_bp 0 20f
+cw_sum_bn sum_bn 0 20f
 
 .control
+* Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
+* stepping then fails or not with the order of the netlist. The operating point comes from a
+* transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half.
+optran 0 0 0 50p 60n 0
+tran 1p 1.6n 0 2p
+
 let failed = 0
 let delay_a = vector(2)
 let delay_b = vector(2)
@@ -54,24 +97,25 @@ let skew = vector(2)
 let edge_a = vector(2)
 let edge_b = vector(2)
 let power = vector(2)
+let de = v(ep) - v(en)
+let do = v(op) - v(on)
+let da = v(cka_p) - v(cka_n)
+let db = v(ckb_p) - v(ckb_n)
+let sa = deriv(da)
+let sb = deriv(db)
+let pw = -(i(vccs) * v(vccs) + i(vdds) * v(vdds))
+
+* one window a swap state, from 0.4 ns with the swap off and from 1.2 ns with it on
 let s = 0
 while s < 2
-  alterparam swapon = $&s
-  reset
-  tran 1p 0.75n 0 2p
+  let wfrom = 400p + s*800p
+  let wto = wfrom + 350p
 
-  let de = v(ep) - v(en)
-  let do = v(op) - v(on)
-  let da = v(ckap) - v(ckan)
-  let db = v(ckbp) - v(ckbn)
-  let sa = deriv(da)
-  let sb = deriv(db)
-
-  * reference edges: even rising and odd falling after 0.4 ns
+  * reference edges: even rising and odd falling
   let te = -1
-  let to = -1
-  meas tran te when de=0 rise=1 td=0.4n
-  meas tran to when do=0 fall=1 td=0.4n
+  let to_edge = -1
+  meas tran te when de=0 rise=1 td=$&wfrom
+  meas tran to_edge when do=0 fall=1 td=$&wfrom
 
   * output crossings, searched from the even edge
   let tar = -1
@@ -82,7 +126,7 @@ while s < 2
   meas tran taf when da=0 fall=1 td=$&te
   meas tran tbr when db=0 rise=1 td=$&te
   meas tran tbf when db=0 fall=1 td=$&te
-  if te < 0 or to < 0 or tar < 0 or taf < 0 or tbr < 0 or tbf < 0
+  if te < 0 or to_edge < 0 or tar < 0 or taf < 0 or tbr < 0 or tbf < 0
     let failed = failed + 1
   end
 
@@ -102,66 +146,81 @@ while s < 2
   * delays from the path each output takes, skew of the odd output over the even one
   if s = 0
     let delay_a[0] = 1e12 * (tar - te)
-    let delay_b[0] = 1e12 * (tbr - to)
+    let delay_b[0] = 1e12 * (tbr - to_edge)
     let skew[0] = 1e12 * (tbr - tar) - 100
   else
-    let delay_a[1] = 1e12 * (tar - to)
+    let delay_a[1] = 1e12 * (tar - to_edge)
     let delay_b[1] = 1e12 * (tbr - te)
     let skew[1] = 1e12 * (tar - tbr) - 100
   end
   let edge_a[s] = 1e-9 * (sar - saf - abs(sar + saf)) / 2
   let edge_b[s] = 1e-9 * (sbr - sbf - abs(sbr + sbf)) / 2
 
-  let pw = -(i(vccs) * v(vccs) + i(vdds) * v(vdds))
   let pavg = -1
-  meas tran pavg avg pw from=0.35n to=0.75n
+  meas tran pavg avg pw from=$&wfrom to=$&wto
   if pavg < 0
     let failed = failed + 1
   end
   let power[s] = 1e3 * pavg
-
-  let pwbuf = -(i(vcc) * v(vcc) + i(vdd) * v(vdd))
-  let pbuf = -1
-  meas tran pbuf avg pwbuf from=0.35n to=0.75n
-  if pbuf < 0
-    let failed = failed + 1
-  end
   let s = s + 1
 end
 
+* largest voltage across any lv device of clkswap over the whole run: its nodes against the
+* gnd bulk, and the switch drains against their gates
+let lv = vector(9)
+let lv[0] = vecmax(v(xswap.k0))
+let lv[1] = vecmax(v(xswap.k1))
+let lv[2] = vecmax(v(xswap.ta))
+let lv[3] = vecmax(v(xswap.tb))
+let lv[4] = vecmax(v(ibs))
+let lv[5] = vecmax(v(vdds))
+let lv[6] = vecmax(abs(v(xswap.k0) - v(swap)))
+let lv[7] = vecmax(abs(v(xswap.k1) - v(xswap.swapb)))
+let lv[8] = vecmax(abs(v(xswap.ta) - v(ibs)))
+
+* select levels in each state
+meas tran sel0_off find v(xswap.sel0) at=700p
+meas tran sel1_off find v(xswap.sel1) at=700p
+meas tran sel0_on find v(xswap.sel0) at=1500p
+meas tran sel1_on find v(xswap.sel1) at=1500p
+
 if failed > 0
   echo error: no figures printed after $&failed failed measurements
-else
-  let d = delay_a[0]
-  echo delay_a_swap0_ps = $&d
-  let d = delay_b[0]
-  echo delay_b_swap0_ps = $&d
-  let d = delay_a[1]
-  echo delay_a_swap1_ps = $&d
-  let d = delay_b[1]
-  echo delay_b_swap1_ps = $&d
-  let d = skew[0]
-  echo skew_swap0_ps = $&d
-  let d = skew[1]
-  echo skew_swap1_ps = $&d
-  let d = edge_a[0]
-  echo edge_a_swap0_mv_per_ps = $&d
-  let d = edge_b[0]
-  echo edge_b_swap0_mv_per_ps = $&d
-  let d = edge_a[1]
-  echo edge_a_swap1_mv_per_ps = $&d
-  let d = edge_b[1]
-  echo edge_b_swap1_mv_per_ps = $&d
-  let ea = vecmin(edge_a)
-  let eb = vecmin(edge_b)
-  let d = (ea + eb - abs(ea - eb)) / 2
-  echo edge_min_mv_per_ps = $&d
-  let d = power[0]
-  echo power_swap0_mw = $&d
-  let d = power[1]
-  echo power_swap1_mw = $&d
-  let d = 1e3 * pbuf
-  echo power_clkbuf_mw = $&d
+  quit 1
 end
+let d = delay_a[0]
+echo delay_a_swap0_ps = $&d
+let d = delay_b[0]
+echo delay_b_swap0_ps = $&d
+let d = delay_a[1]
+echo delay_a_swap1_ps = $&d
+let d = delay_b[1]
+echo delay_b_swap1_ps = $&d
+let d = skew[0]
+echo skew_swap0_ps = $&d
+let d = skew[1]
+echo skew_swap1_ps = $&d
+let d = edge_a[0]
+echo edge_a_swap0_mv_per_ps = $&d
+let d = edge_b[0]
+echo edge_b_swap0_mv_per_ps = $&d
+let d = edge_a[1]
+echo edge_a_swap1_mv_per_ps = $&d
+let d = edge_b[1]
+echo edge_b_swap1_mv_per_ps = $&d
+let ea = vecmin(edge_a)
+let eb = vecmin(edge_b)
+let d = (ea + eb - abs(ea - eb)) / 2
+echo edge_min_mv_per_ps = $&d
+let d = power[0]
+echo power_swap0_mw = $&d
+let d = power[1]
+echo power_swap1_mw = $&d
+echo select_high_v = $&sel0_off
+echo select_low_v = $&sel1_off
+let d = sel0_on - sel1_on
+echo select_swapped_difference_v = $&d
+let d = vecmax(lv)
+echo lv_max_v = $&d
 .endc
 .end

@@ -1,13 +1,14 @@
 * tb_cml2cmos: 1.25 GHz CML clock into cml2cmos
 
-.param period=800p swing=0.3 cmdrop=0.15 edge=30p rsource=200
+.param period=800p swing=0.3 cmdrop=0.15 edge=30p rsource=2.6k
 
 * supplies
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
+vdmx vdmx 0 {vdd}
 ibias vdd ib 100u
 
-* CML clock, 300 mV a side from 200 ohm with 30 ps edges
+* CML clock, 300 mV a side from the 2.6 kohm load of an hbt_demux14 output stage
 vclkp srcp 0 pulse({vcc-cmdrop-swing/2} {vcc-cmdrop+swing/2} 100p {edge} {edge} {period/2-edge} {period})
 vclkn srcn 0 pulse({vcc-cmdrop+swing/2} {vcc-cmdrop-swing/2} 100p {edge} {edge} {period/2-edge} {period})
 rsrcp srcp inp {rsource}
@@ -15,8 +16,10 @@ rsrcn srcn inn {rsource}
 
 xdut inp inn out ib vcc vdd 0 cml2cmos
 
-* clock fan-out of one converter: five cmos_demux14 ck pins, cmos_div4 and wire
-cload out 0 40f
+* a cmos_demux14 data input at the end of 50 um of wire, its shift clock running at the bit rate
+vshift shift 0 pulse(0 {vdd} 500p 30p 30p {period/2-30p} {period})
+xload out shift 0 q0 q1 q2 q3 vdmx 0 cmos_demux14
+cw_out out 0 10f
 
 .control
 tran 2p 12n

@@ -1,34 +1,22 @@
 * tb_cml_div: reset release, frequencies, quadrature, power and start phase of cml_div
 
-* stand-in for a demultiplexer clock pin (a follower pair, 10k on c2 and 15k on c4)
-.subckt demux_pin_load inp inn vcc gnd load=10k
-xqp vcc inp ep gnd npn13G2 Nx=1
-xqn vcc inn en gnd npn13G2 Nx=1
-rep ep gnd {load}
-ren en gnd {load}
-.ends demux_pin_load
-
-* stand-in for a cml2cmos input, with its 100 um of wire
-.subckt converter_load inp inn vcc gnd
-xqp vcc inp ep gnd npn13G2 Nx=1
-xqn vcc inn en gnd npn13G2 Nx=1
-rep ep gnd 15k
-ren en gnd 15k
-cwp inp gnd 20f
-cwn inn gnd 20f
-.ends converter_load
-
-* supplies, with the stand-in loads on their own vcc so that power covers the divider alone
+* supplies, the loads on their own vcc so that power covers the divider alone
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vccl vccl 0 {vcc}
+vddl vddl 0 {vdd}
 iib vdd ib 100u
+iibdmxa vddl ibdmxa 100u
+iibdmxb vddl ibdmxb 100u
+iibdmxe vddl ibdmxe 100u
+iibcvta vddl ibcvta 100u
+iibcvtb vddl ibcvtb 100u
 
-* cka as a CML clock through 150 ohm, rising through zero at 0 modulo 200 ps
-vckp ckp_src 0 pulse({vcc-0.3} {vcc} 185p 30p 30p 70p 200p)
-vckn ckn_src 0 pulse({vcc} {vcc-0.3} 185p 30p 30p 70p 200p)
-rckp ckp_src ckp 150
-rckn ckn_src ckn 150
+* cka as clkswap delivers it, 75 ohm a side with 12 ps edges, rising through zero at 0 modulo 200 ps
+vckp ckp_src 0 pulse({vcc-0.3} {vcc} 194p 12p 12p 88p 200p)
+vckn ckn_src 0 pulse({vcc} {vcc-0.3} 194p 12p 12p 88p 200p)
+rckp ckp_src ckp 75
+rckn ckn_src ckn 75
 
 * rst_n released four times, 25, 75, 125 and 175 ps after a cka rising edge, and asserted
 * again 850 ps after each release
@@ -40,31 +28,50 @@ rrst rst_src rst_n 500
 
 xdiv ckp ckn rst_n c2ip c2in c2qp c2qn c4ip c4in c4qp c4qn ib vcc vdd 0 cml_div
 
-* c2q to demux A and the error demux, c2i to demux B
-xlq2a c2qp c2qn vccl 0 demux_pin_load
-xlq2e c2qp c2qn vccl 0 demux_pin_load
-xli2b c2ip c2in vccl 0 demux_pin_load
+* static data into the demultiplexers, as a dfe_half output holds it through 300 ohm
+vdp dsrcp 0 {vcc-0.1}
+vdn dsrcn 0 {vcc-0.35}
+rdp dsrcp dp 300
+rdn dsrcn dn 300
+
+* demux A and the error demux on the quadrature clocks, demux B on the in-phase clocks
+xdmxa dp dn c2qp c2qn c4qp c4qn a0p a0n a1p a1n a2p a2n a3p a3n ibdmxa vccl 0 hbt_demux14
+xdmxe dp dn c2qp c2qn c4qp c4qn e0p e0n e1p e1n e2p e2n e3p e3n ibdmxe vccl 0 hbt_demux14
+xdmxb dp dn c2ip c2in c4ip c4in b0p b0n b1p b1n b2p b2n b3p b3n ibdmxb vccl 0 hbt_demux14
+
+* word-clock converters and the lane's clock wires
+xcvta c4qp c4qn ck_a ibcvta vccl vddl 0 cml2cmos
+xcvtb c4ip c4in ck_b ibcvtb vccl vddl 0 cml2cmos
+cw_c2ip c2ip 0 40f
+cw_c2in c2in 0 40f
 cw_c2qp c2qp 0 40f
 cw_c2qn c2qn 0 40f
-cw_c2ip c2ip 0 30f
-cw_c2in c2in 0 30f
-
-* c4q to demux A, the error demux and a converter, c4i to demux B and a converter
-xlq4a c4qp c4qn vccl 0 demux_pin_load load=15k
-xlq4e c4qp c4qn vccl 0 demux_pin_load load=15k
-xlq4c c4qp c4qn vccl 0 converter_load
-xli4b c4ip c4in vccl 0 demux_pin_load load=15k
-xli4c c4ip c4in vccl 0 converter_load
+cw_c4ip c4ip 0 40f
+cw_c4in c4in 0 40f
 cw_c4qp c4qp 0 40f
 cw_c4qn c4qn 0 40f
-cw_c4ip c4ip 0 30f
-cw_c4in c4in 0 30f
+cw_ck_a ck_a 0 40f
+cw_ck_b ck_b 0 40f
 
-* An ideal bias source drives the diode's gate line far off in the first operating point
-* iterations and the HBT thermal nodes then turn to NaN, so the operating point starts at 0.68 V.
-.nodeset v(ib)=0.68
+* An ideal bias source drives a diode's gate line far off in the first operating point
+* iterations and the HBT thermal nodes then turn to NaN, so the lines start near their values.
+.nodeset v(ib)=0.68 v(ibdmxa)=0.68 v(ibdmxb)=0.68 v(ibdmxe)=0.68 v(ibcvta)=0.45 v(ibcvtb)=0.45
 
 .control
+* every npn13G2 of the divider, for the smallest Vce while it conducts
+set devices = ( xqfp xqfn xq2ssp xq2ssn xq2shp xq2shn xq2scp xq2scn xq2sr xqgp xqgn )
+set devices = ( $devices xq4ssp xq4ssn xq4shp xq4shn xq4scp xq4scn xq4sr )
+set devices = ( $devices xqb1 xqb2 xqcp xqcn xqdp xqdn xqd1 xqd2 xqdd )
+foreach latch xl2m xl4m xlr1m xlr1s xlr2m xlr2s
+  foreach q xqsp xqsn xqhp xqhn xqcp xqcn
+    set devices = ( $devices $latch.$q )
+  end
+end
+save all
+foreach dev $devices
+  save @q.xdiv.$dev.qnpn13g2[vbe] @q.xdiv.$dev.qnpn13g2[vbc] @q.xdiv.$dev.qnpn13g2[ic]
+end
+
 tran 4p 9.6n
 
 let c2i = v(c2ip)-v(c2in)
@@ -159,6 +166,24 @@ echo "c2i_swing_mv = $&c2i_swing_mv"
 echo "c2q_swing_mv = $&c2q_swing_mv"
 echo "c4i_swing_mv = $&c4i_swing_mv"
 echo "c4q_swing_mv = $&c4q_swing_mv"
+
+* Smallest Vce of a device carrying more than 10 uA, from the junction voltages inside the
+* series resistances, after the first release. Samples before 1.2 ns are taken as off.
+let late = time gt 1.2n
+let vce_min = 10
+let vce_min_device = 0
+let n = 0
+foreach dev $devices
+  let vce = @q.xdiv.$dev.qnpn13g2[vbe] - @q.xdiv.$dev.qnpn13g2[vbc]
+  let on = late * (@q.xdiv.$dev.qnpn13g2[ic] gt 10u)
+  let low = vecmin(vce*on + 10*(1 - on))
+  if low lt vce_min
+    let vce_min = low
+    set vce_min_device = $dev
+  end
+end
+echo "vce_min_v = $&vce_min"
+echo "lowest vce in $vce_min_device"
 
 * power over the same period, bias current included
 let supply = -(v(vcc)*i(vcc) + v(vdd)*i(vdd))

@@ -1,6 +1,6 @@
 * tb_cmos_demux14: one CMOS 1:4 branch with its converters and divider
 
-.param period=800p edge=30p rsource=200 swing=0.3
+.param period=800p edge=30p swing=0.3
 .param hi={vcc-0.15+swing/2} lo={vcc-0.15-swing/2}
 
 * supplies, the demultiplexer on its own source
@@ -10,13 +10,13 @@ vdmx vdmx 0 {vdd}
 ibck vdd ibck 100u
 ibd vdd ibd 100u
 
-* CML bit clock, rising crossings at 115 ps + n*800 ps
+* CML bit clock from the 850 ohm loads of cml_div's divide-by-4, rising crossings at 115 ps + n*800 ps
 vckp srcckp 0 pulse({lo} {hi} 100p {edge} {edge} {period/2-edge} {period})
 vckn srcckn 0 pulse({hi} {lo} 100p {edge} {edge} {period/2-edge} {period})
-rckp srcckp ckp {rsource}
-rckn srcckn ckn {rsource}
+rckp srcckp ckp 850
+rckn srcckn ckn 850
 
-* CML data, 30 ps after each clock rise as from the HBT 1:4
+* CML data from the 2.6 kohm loads of the HBT 1:4, 30 ps after each clock rise
 * 40 bits of PRBS7 (x^7 + x^6 + 1), about half of them transitions like the
 * whole sequence, so that the branch power carries a typical data activity
 vdatp srcdp 0 pwl(0 {lo} 0.930n {lo} 0.960n {hi} 1.730n {hi} 1.760n {lo} 2.530n {lo}
@@ -28,8 +28,8 @@ vdatp srcdp 0 pwl(0 {lo} 0.930n {lo} 0.960n {hi} 1.730n {hi} 1.760n {lo} 2.530n 
 + 24.160n {lo} 25.730n {lo} 25.760n {hi} 29.730n {hi} 29.760n {lo} 30.530n {lo}
 + 30.560n {hi} 31.330n {hi} 31.360n {lo})
 bdatn srcdn 0 v = {2*(vcc-0.15)} - v(srcdp)
-rdp srcdp dp {rsource}
-rdn srcdn dn {rsource}
+rdp srcdp dp 2.6k
+rdn srcdn dn 2.6k
 
 * divider reset released between clock edges
 vrst rst_n 0 pwl(0 0 2.03n 0 2.06n {vdd})

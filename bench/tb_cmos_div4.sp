@@ -1,14 +1,22 @@
 * tb_cmos_div4: division, reset and power of cmos_div4
 
-.param period=800p edge=30p
+.param period=800p edge=30p swing=0.3
+.param hi={vcc-0.15+swing/2} lo={vcc-0.15-swing/2}
 
 * supplies, the divider on its own source
+vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
+ibck vdd ibck 100u
 
-* 1.25 GHz CMOS clock from 200 ohm with 30 ps edges
-vck cksrc 0 pulse(0 {vdd} 100p {edge} {edge} {period/2-edge} {period})
-rck cksrc ck 200
+* 1.25 GHz CML clock from the 850 ohm loads of cml_div's divide-by-4, through the word-clock converter
+vckp srcckp 0 pulse({lo} {hi} 100p {edge} {edge} {period/2-edge} {period})
+vckn srcckn 0 pulse({hi} {lo} 100p {edge} {edge} {period/2-edge} {period})
+rckp srcckp ckp 850
+rckn srcckn ckn 850
+xcvck ckp ckn ck ibck vcc vdd 0 cml2cmos
+* five cmos_demux14 clock pins and 200 um of wire
+cckrest ck 0 60f
 
 * reset held at start, released between clock edges, asserted again while running
 vrst rst_n 0 pwl(0 0 2.03n 0 2.06n {vdd} 13.43n {vdd} 13.46n 0 18.03n 0 18.06n {vdd})

@@ -1,32 +1,14 @@
 * tb_hbt_demux14: divider and both data demultiplexers with marked 5 Gb/s streams, lane map
 
-* stand-in for a demultiplexer clock pin (a follower pair, 10k on c2 and 15k on c4)
-.subckt demux_pin_load inp inn vcc gnd load=10k
-xqp vcc inp ep gnd npn13G2 Nx=1
-xqn vcc inn en gnd npn13G2 Nx=1
-rep ep gnd {load}
-ren en gnd {load}
-.ends demux_pin_load
-
-* stand-in for a cml2cmos input, with its 100 um of wire
-.subckt converter_load inp inn vcc gnd
-xqp vcc inp ep gnd npn13G2 Nx=1
-xqn vcc inn en gnd npn13G2 Nx=1
-rep ep gnd 15k
-ren en gnd 15k
-cwp inp gnd 20f
-cwn inn gnd 20f
-.ends converter_load
-
-* stand-in for a dfe_half output, 300 ohm collector load swinging 300 mV
-.subckt flipflop_source pattern outp outn vcc gnd
-bp srcp gnd v=v(vcc)-0.15+v(pattern)
-bn srcn gnd v=v(vcc)-0.15-v(pattern)
-rp srcp outp 300
-rn srcn outn 300
+* dfe_half output: its 160 ohm slave loads swinging 260 mV about vcc - 0.26 V
+.subckt flipflop_output pattern outp outn vcc gnd
+bp srcp gnd v=v(vcc)-0.26+0.867*v(pattern)
+bn srcn gnd v=v(vcc)-0.26-0.867*v(pattern)
+rp srcp outp 160
+rn srcn outn 160
 cwp outp gnd 30f
 cwn outn gnd 30f
-.ends flipflop_source
+.ends flipflop_output
 
 * supplies, demux A on its own pair for the power figure
 vcc vcc 0 {vcc}
@@ -36,12 +18,23 @@ vdda vdda 0 {vdd}
 iibd vdd ibd 100u
 iiba vdda iba 100u
 iibb vdd ibb 100u
+iibe vdd ibe 100u
+iibc0 vdd ibc0 100u
+iibc1 vdd ibc1 100u
+iibc2 vdd ibc2 100u
+iibc3 vdd ibc3 100u
+iibc4 vdd ibc4 100u
+iibc5 vdd ibc5 100u
+iibc6 vdd ibc6 100u
+iibc7 vdd ibc7 100u
+iibc8 vdd ibc8 100u
+iibc9 vdd ibc9 100u
 
-* cka through 150 ohm, rising through zero at 0 modulo 200 ps
-vckp ckp_src 0 pulse({vcc-0.3} {vcc} 185p 30p 30p 70p 200p)
-vckn ckn_src 0 pulse({vcc} {vcc-0.3} 185p 30p 30p 70p 200p)
-rckp ckp_src ckp 150
-rckn ckn_src ckn 150
+* cka as clkswap delivers it, 75 ohm a side with 12 ps edges, rising through zero at 0 modulo 200 ps
+vckp ckp_src 0 pulse({vcc-0.3} {vcc} 194p 12p 12p 88p 200p)
+vckn ckn_src 0 pulse({vcc} {vcc-0.3} 194p 12p 12p 88p 200p)
+rckp ckp_src ckp 75
+rckn ckn_src ckn 75
 
 * rst_n released 100 ps after the cka edge at 1000 ps
 vrst rst_src 0 pwl(0 0 1085p 0 1115p {vdd})
@@ -63,40 +56,73 @@ vpatb patb 0 pwl(0p 0.15 1425p 0.15 1455p -0.15 2625p -0.15 2655p 0.15 2825p 0.1
 + 7425p -0.15 7455p 0.15 7625p 0.15 7655p -0.15 8225p -0.15 8255p 0.15 8425p 0.15 8455p -0.15
 + 8625p -0.15 8655p 0.15 9025p 0.15 9055p -0.15 9425p -0.15 9455p 0.15 10025p 0.15 10055p -0.15
 + 10225p -0.15 10255p 0.15) td=100p
-xsrca pata da_p da_n vcc 0 flipflop_source
-xsrcb patb db_p db_n vcc 0 flipflop_source
+xsrca pata da_p da_n vcc 0 flipflop_output
+xsrcb patb db_p db_n vcc 0 flipflop_output
 
 * demux A on c2q and c4q, demux B on c2i and c4i
 xdmxa da_p da_n c2qp c2qn c4qp c4qn pa0 na0 pa1 na1 pa2 na2 pa3 na3 iba vcca 0 hbt_demux14
 xdmxb db_p db_n c2ip c2in c4ip c4in pb0 nb0 pb1 nb1 pb2 nb2 pb3 nb3 ibb vcc 0 hbt_demux14
 
-* converters on every output
-xla0 pa0 na0 vcc 0 converter_load
-xla1 pa1 na1 vcc 0 converter_load
-xla2 pa2 na2 vcc 0 converter_load
-xla3 pa3 na3 vcc 0 converter_load
-xlb0 pb0 nb0 vcc 0 converter_load
-xlb1 pb1 nb1 vcc 0 converter_load
-xlb2 pb2 nb2 vcc 0 converter_load
-xlb3 pb3 nb3 vcc 0 converter_load
+* 50 um from each demultiplexer output to its converter
+cw_pa0 pa0 0 10f
+cw_na0 na0 0 10f
+cw_pa1 pa1 0 10f
+cw_na1 na1 0 10f
+cw_pa2 pa2 0 10f
+cw_na2 na2 0 10f
+cw_pa3 pa3 0 10f
+cw_na3 na3 0 10f
+cw_pb0 pb0 0 10f
+cw_nb0 nb0 0 10f
+cw_pb1 pb1 0 10f
+cw_nb1 nb1 0 10f
+cw_pb2 pb2 0 10f
+cw_nb2 nb2 0 10f
+cw_pb3 pb3 0 10f
+cw_nb3 nb3 0 10f
 
-* the error demux and the clock converters on the divider outputs, with the wires
-xle2 c2qp c2qn vcc 0 demux_pin_load
-xle4 c4qp c4qn vcc 0 demux_pin_load load=15k
-xlc4q c4qp c4qn vcc 0 converter_load
-xlc4i c4ip c4in vcc 0 converter_load
+* converters on every output and on both word clocks, each with 50 um of wire on its output
+xca0 pa0 na0 ca0 ibc0 vcc vdd 0 cml2cmos
+xca1 pa1 na1 ca1 ibc1 vcc vdd 0 cml2cmos
+xca2 pa2 na2 ca2 ibc2 vcc vdd 0 cml2cmos
+xca3 pa3 na3 ca3 ibc3 vcc vdd 0 cml2cmos
+xcb0 pb0 nb0 cb0 ibc4 vcc vdd 0 cml2cmos
+xcb1 pb1 nb1 cb1 ibc5 vcc vdd 0 cml2cmos
+xcb2 pb2 nb2 cb2 ibc6 vcc vdd 0 cml2cmos
+xcb3 pb3 nb3 cb3 ibc7 vcc vdd 0 cml2cmos
+xck_a c4qp c4qn ck_a ibc8 vcc vdd 0 cml2cmos
+xck_b c4ip c4in ck_b ibc9 vcc vdd 0 cml2cmos
+cw_ca0 ca0 0 10f
+cw_ca1 ca1 0 10f
+cw_ca2 ca2 0 10f
+cw_ca3 ca3 0 10f
+cw_cb0 cb0 0 10f
+cw_cb1 cb1 0 10f
+cw_cb2 cb2 0 10f
+cw_cb3 cb3 0 10f
+cw_ck_a ck_a 0 40f
+cw_ck_b ck_b 0 40f
+
+* the error demultiplexer on the quadrature clocks, its input held by a static error bit
+xsrce pate de_p de_n vcc 0 flipflop_output
+vpate pate 0 0.15
+xdmxe de_p de_n c2qp c2qn c4qp c4qn pe0 ne0 pe1 ne1 pe2 ne2 pe3 ne3 ibe vcc 0 hbt_demux14
+
+* divider output wires
 cw_c2qp c2qp 0 40f
 cw_c2qn c2qn 0 40f
-cw_c2ip c2ip 0 30f
-cw_c2in c2in 0 30f
+cw_c2ip c2ip 0 40f
+cw_c2in c2in 0 40f
 cw_c4qp c4qp 0 40f
 cw_c4qn c4qn 0 40f
-cw_c4ip c4ip 0 30f
-cw_c4in c4in 0 30f
+cw_c4ip c4ip 0 40f
+cw_c4in c4in 0 40f
 
 * An ideal bias source drives the diode's gate line far off in the first operating point
 * iterations and the HBT thermal nodes then turn to NaN, so the operating point starts at 0.68 V.
-.nodeset v(ibd)=0.68 v(iba)=0.68 v(ibb)=0.68
+.nodeset v(ibd)=0.68 v(iba)=0.68 v(ibb)=0.68 v(ibe)=0.68
+.nodeset v(ibc0)=0.45 v(ibc1)=0.45 v(ibc2)=0.45 v(ibc3)=0.45 v(ibc4)=0.45
+.nodeset v(ibc5)=0.45 v(ibc6)=0.45 v(ibc7)=0.45 v(ibc8)=0.45 v(ibc9)=0.45
 
 .control
 tran 4p 8.1n

@@ -1,81 +1,130 @@
-* trim: odd-path delay of clkbuf through clkswap against the trim code
+* trim: odd-path delay of clkbuf through clkswap into the lane's clock inputs, codes 0 to 15 in one run
 
-.param code = 0
 .param fclk = 5g
-.param ccouple = 10p
+.param tstart = 0.4n
+.param tcode = 1.0n
+.param tedge = 30p
 
 * supplies and bias
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iibb vdd ibb 100u
 iibs vdd ibs 100u
+iibdfea vdd ibdfea 100u
+iibdfeb vdd ibdfeb 100u
+iiberra vdd iberra 100u
+iiberrb vdd iberrb 100u
+iibdiva vdd ibdiva 100u
+iibdivb vdd ibdivb 100u
 
-* 5 GHz clock, 1.2 Vppd open circuit, 50 ohm a side, AC-coupled
-vsp sp 0 sin(0 0.3 {fclk})
-vsn sn 0 sin(0 -0.3 {fclk})
-rsp sp sq 50
-rsn sn sr 50
-csp sq ckp {ccouple}
-csn sr ckn {ccouple}
+* 5 GHz clock, 1.2 Vppd open circuit, 50 ohm a side
+* The sources sit on clkbuf's own centre tap instead of behind the lane's 10 pF coupling
+* capacitors, which carry no DC and 3 ohm at 5 GHz. Behind capacitors the charge from the
+* operating point would need 1 ns to settle, and an offset of about 19 mV skews the odd path by
+* about 1 ps. The sine starts at zero, so that the operating point leaves every HBT at the
+* temperature of a running clock. From a static clock the delays drift by 0.3 ps/ns for 8 ns.
+bsp sp 0 v = v(xbuf.ct) + 0.3*sin(6.2832*{fclk}*time)
+bsn sn 0 v = v(xbuf.ct) - 0.3*sin(6.2832*{fclk}*time)
+rsp sp ckinp 50
+rsn sn ckinn 50
 
-* The coupling capacitors start with the AC part of their steady-state charge (0.3 V times
-* Xc over the 100 ohm loop a side). Started from zero they would hold a differential offset of
-* about 19 mV that decays over 1 ns and skews the odd path by about 1 ps.
-.ic v(sq)={-0.3/(6.2832*fclk*ccouple*100)} v(sr)={0.3/(6.2832*fclk*ccouple*100)}
-
-* trim code and swap
-vt3 trim3 0 {vdd*floor(code/8)}
-vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0 trim0 0 {vdd*(code-2*floor(code/2))}
+* trim code counts up from 0, one code every tcode after tstart
+vt0 trim0 0 pulse(0 {vdd} {tstart+tcode-tedge/2} {tedge} {tedge} {tcode-tedge} {2*tcode})
+vt1 trim1 0 pulse(0 {vdd} {tstart+2*tcode-tedge/2} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
+vt2 trim2 0 pulse(0 {vdd} {tstart+4*tcode-tedge/2} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
+vt3 trim3 0 pulse(0 {vdd} {tstart+8*tcode-tedge/2} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
 vswap swap 0 0
 
-xbuf ckp ckn ep en op on trim3 trim2 trim1 trim0 ibb vcc vdd 0 clkbuf
-xswap ep en op on swap ckap ckan ckbp ckbn ibs vcc vdd 0 clkswap
-xloada ckap ckan lane_clock_load
-xloadb ckbp ckbn lane_clock_load
+* dividers released early, so that they run as they do during calibration
+vrst rst_src 0 pwl(0 0 50p 0 80p {vdd})
+rrst rst_src rst_n 500
 
-* Stand-in for the three clock inputs on each output (dfe_half, err_latch, cml_div), each an
-* emitter-follower base of 20 fF and 100 um of wire (20 fF) a side.
-.subckt lane_clock_load p n
-cdfep p 0 40f
-cdfen n 0 40f
-cerrp p 0 40f
-cerrn n 0 40f
-cdivp p 0 40f
-cdivn n 0 40f
-.ends lane_clock_load
+* clock path
+xbuf ckinp ckinn cke_p cke_n cko_p cko_n trim3 trim2 trim1 trim0 ibb vcc vdd 0 clkbuf
+xswap cke_p cke_n cko_p cko_n swap cka_p cka_n ckb_p ckb_n ibs vcc vdd 0 clkswap
+
+* lane wires
+cw_ckinp ckinp 0 20f
+cw_ckinn ckinn 0 20f
+cw_cke_p cke_p 0 10f
+cw_cke_n cke_n 0 10f
+cw_cko_p cko_p 0 10f
+cw_cko_n cko_n 0 10f
+cw_cka_p cka_p 0 60f
+cw_cka_n cka_n 0 60f
+cw_ckb_p ckb_p 0 60f
+cw_ckb_n ckb_n 0 60f
+
+* CTLE output, 100 ohm a side, with a small static difference so that both flip-flops hold
+vdp dsrcp 0 {vcc-0.25}
+vdn dsrcn 0 {vcc-0.3}
+rdp dsrcp ctle_p 100
+rdn dsrcn ctle_n 100
+
+* cka: half A, the error latch and the divider
+xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an
++ 0 0 0 0 0 0 0 0 0 0 0 ibdfea vcc vdd 0 dfe_half
+xerr sum_ap sum_an cka_p cka_n err_p err_n 0 0 0 0 0 0 iberra vcc vdd 0 err_latch
+xdiv cka_p cka_n rst_n c2i_p c2i_n c2q_p c2q_n c4i_p c4i_n c4q_p c4q_n ibdiva vcc vdd 0 cml_div
+
+* ckb: half B and the dummies
+xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn
++ 0 0 0 0 0 0 0 0 0 0 0 ibdfeb vcc vdd 0 dfe_half
+xerrdummy sum_bp sum_bn ckb_p ckb_n errdummy_p errdummy_n 0 0 0 0 0 0 iberrb vcc vdd 0 err_latch
+xdivdummy ckb_p ckb_n rst_n divdummy_2ip divdummy_2in divdummy_2qp divdummy_2qn
++ divdummy_4ip divdummy_4in divdummy_4qp divdummy_4qn ibdivb vcc vdd 0 cml_div
+
+* wires on the nets that the clock loads drive
+cw_qa_p qa_p 0 30f
+cw_qa_n qa_n 0 30f
+cw_qb_p qb_p 0 30f
+cw_qb_n qb_n 0 30f
+cw_sum_ap sum_ap 0 20f
+cw_sum_an sum_an 0 20f
+cw_sum_bp sum_bp 0 20f
+cw_sum_bn sum_bn 0 20f
 
 .control
+* window times as in the .param lines above
+let t0 = 400p
+let tc = 1000p
 let ncycle = 2
 let delay = vector(16)
 let failed = 0
+* Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
+* stepping then fails or not with the order of the netlist. The operating point comes from a
+* transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half.
+optran 0 0 0 50p 60n 0
+tran 1p 16.4n 0 2p
+
+* In each code window, two rising crossings of cka from 450 ps on, each paired with the next
+* ckb rising crossing. After the step from code 7 to 8 the delay needs those 450 ps to settle
+* within 0.02 ps. Each pair is measured as one interval, because a time that meas returns keeps
+* only 0.01 ps at 16 ns.
+let da = v(cka_p) - v(cka_n)
+let db = v(ckb_p) - v(ckb_n)
 let k = 0
 while k < 16
-  alterparam code = $&k
-  reset
-  tran 1p 0.58n 0 2p
-
-  * rising crossings of cka after 0.2 ns, each paired with the next ckb rising crossing
-  let da = v(ckap) - v(ckan)
-  let db = v(ckbp) - v(ckbn)
+  let from = t0 + k*tc + 450p
   let sum = 0
+  let cycles = vector(ncycle)
   let j = 1
   while j <= ncycle
     let ta = -1
-    meas tran ta when da=0 rise=$&j td=0.2n
-    let tstart = ta + 50p
-    let tb = -1
-    meas tran tb when db=0 rise=1 td=$&tstart
-    if ta < 0 or tb < 0
+    meas tran ta when da=0 rise=$&j td=$&from
+    let after = ta + 50p
+    let gap = -1
+    meas tran gap trig da val=0 rise=$&j td=$&from targ db val=0 rise=1 td=$&after
+    if ta < 0 or gap < 0
       let failed = failed + 1
     end
-    let sum = sum + tb - ta
+    let sum = sum + gap
+    let cycles[j-1] = 1e12 * (gap - 100p)
     let j = j + 1
   end
   let dk = 1e12 * (sum / ncycle - 100p)
   let delay[k] = dk
-  echo code $&k delay_ps $&dk
+  echo code $&k delay_ps $&dk cycles $&cycles
   let k = k + 1
 end
 
@@ -83,6 +132,7 @@ end
 let step = delay[1,15] - delay[0,14]
 if failed > 0
   echo error: no figures printed after $&failed missing crossings
+  quit 1
 else
   let step_max = vecmax(step)
   let step_min = vecmin(step)

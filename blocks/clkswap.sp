@@ -5,18 +5,19 @@
 xmb ib ib gnd gnd sg13_lv_nmos w=4u l=0.5u     ; 100 uA reference unit
 
 * swap to select levels, sel0 high for swap = 0
+* Each level comes from a split rppd divider whose lowest part a switch shorts. The switch
+* drain then never rises above 0.26 vcc (0.69 V at ff_cold), where a cascode under the select
+* node saw 1.35 to 1.51 V to its bulk.
 xpsw swapb swap vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnsw swapb swap gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xrs0t vcc sel0 gnd rppd w=0.5u l=15.9u         ; 8.4k over 11.6k puts the high level near 1.4 V
-xrs0b sel0 gnd gnd rppd w=0.5u l=22u
-xrs0p sel0 k0 gnd rppd w=0.5u l=27.2u          ; 14.3k pulls the low level near 1.05 V
-xms0c k0 vdd j0 gnd sg13_lv_nmos w=1u l=0.13u   ; cascode, an off switch alone would see the high level (1.5 V at ff_cold)
-xms0 j0 swap gnd gnd sg13_lv_nmos w=1u l=0.13u
+xrs0t vcc sel0 gnd rppd w=0.5u l=15.9u         ; 8.4k over 11.6k puts the high level at 0.58 vcc
+xrs0m sel0 k0 gnd rppd w=0.5u l=12u            ; 6.3k over 14.7k puts the low level at 0.43 vcc
+xrs0b k0 gnd gnd rppd w=0.5u l=9.9u            ; 5.3k
+xms0 k0 swap gnd gnd sg13_lv_nmos w=4u l=0.13u  ; about 150 ohm on, 0.6% of the divider
 xrs1t vcc sel1 gnd rppd w=0.5u l=15.9u
-xrs1b sel1 gnd gnd rppd w=0.5u l=22u
-xrs1p sel1 k1 gnd rppd w=0.5u l=27.2u
-xms1c k1 vdd j1 gnd sg13_lv_nmos w=1u l=0.13u
-xms1 j1 swapb gnd gnd sg13_lv_nmos w=1u l=0.13u
+xrs1m sel1 k1 gnd rppd w=0.5u l=12u
+xrs1b k1 gnd gnd rppd w=0.5u l=9.9u
+xms1 k1 swapb gnd gnd sg13_lv_nmos w=4u l=0.13u
 
 * multiplexer A
 xqaxp1 ckan ep eax gnd npn13G2 Nx=1    ; four instances a side average the 10% area mismatch

@@ -78,12 +78,16 @@ xlr2s r2mp r2mn ksn ksp rsp rsn ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=1
 * rc must sit 150 mV above the shifted clock high (1.66 V) while reset is asserted and 150 mV
 * below the clock common mode (1.51 V) once released, which a CML swing cannot give, so a
 * driver on shifted levels pulls a resistive divider from 1.82 V down to 1.35 V.
+* The driver bases sit on taps 0.3 V down the follower pull-downs. From the follower outputs
+* the pulling device saturated at ss_hot (Vce 0.28 V, Vbc +0.5 V), and the transient stopped.
 xqdp vcc rsp dsp gnd npn13G2 Nx=1
 xqdn vcc rsn dsn gnd npn13G2 Nx=1
-xrdp dsp gnd gnd rppd w=0.5u l=29u ; 0.1 mA
-xrdn dsn gnd gnd rppd w=0.5u l=29u
-xqd1 rc dsn de gnd npn13G2 Nx=1
-xqd2 dd dsp de gnd npn13G2 Nx=1
+xrdp dsp tsp gnd rppd w=0.5u l=5.6u ; 3 kohm, 0.3 V at 0.1 mA
+xrdn dsn tsn gnd rppd w=0.5u l=5.6u
+xrdpg tsp gnd gnd rppd w=0.5u l=23.3u ; 12.3 kohm, 0.1 mA in all
+xrdng tsn gnd gnd rppd w=0.5u l=23.3u
+xqd1 rc tsn de gnd npn13G2 Nx=1
+xqd2 dd tsp de gnd npn13G2 Nx=1
 xqdd vcc vcc dd gnd npn13G2 Nx=1 ; diode keeps xqd2 below 1.4 V when it is off
 xmde de ib gnd gnd sg13_lv_nmos w=6.4u l=0.5u ; 0.32 mA moves rc by 0.47 V
 xrct vcc rc gnd rppd w=1u l=7.5u ; 2 kohm
