@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cputime import own_cpu_s  # noqa: E402
+
 KIT_NAME = "ihp-sg13g2"
 HBT = "npn13g2"
 LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -306,8 +309,10 @@ def collector_current(path):
     return f"@q.{path}.qnpn13g2[ic]"
 
 
-def control_block(names, raw, stop_ps, settle_ns, max_step_ps):
+def control_block(names, raw, stop_ps, settle_ns, xmu, max_step_ps):
     lines = [".control", "set num_threads=1"]
+    if xmu is not None:
+        lines.append(f"option xmu={xmu:g}")
     for start in range(0, len(names), 40):
         lines.append("save " + " ".join(names[start:start + 40]))
     if settle_ns:
@@ -316,7 +321,7 @@ def control_block(names, raw, stop_ps, settle_ns, max_step_ps):
     return lines
 
 
-def run_ngspice(lines, names, folder, stop_ps, settle_ns, log_path=None):
+def run_ngspice(lines, names, folder, stop_ps, settle_ns, xmu=None, log_path=None):
     """Run the deck's transient, saving the given vectors, and return them by name."""
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
@@ -325,7 +330,7 @@ def run_ngspice(lines, names, folder, stop_ps, settle_ns, log_path=None):
     with tempfile.TemporaryDirectory() as work:
         raw = os.path.join(work, "soa.raw")
         deck = os.path.join(work, "soa.sp")
-        text = "\n".join(lines + control_block(names, raw, stop_ps, settle_ns, min(TSTEP_MAX_PS, stop_ps / 20)))
+        text = "\n".join(lines + control_block(names, raw, stop_ps, settle_ns, xmu, min(TSTEP_MAX_PS, stop_ps / 20)))
         with open(deck, "w") as handle:
             handle.write(text)
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
@@ -470,7 +475,6 @@ def report(devices, unchecked, vectors, worst):
 
 def lane_soa_deck(header, netlist, folder):
     """The lane's own deck with the reset and swap sequence in place of its static levels."""
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
     import lane
     import lanemeasure
 
@@ -493,19 +497,7 @@ def lane_soa_deck(header, netlist, folder):
     for source, line in sequence.items():
         lines[source_line(lines, source)] = line
 
-    # Hold the far end at its first bit until the first edge. From 0 V the whole data path sits
-    # balanced, and the transient operating point then takes about eight times as long.
-    for source in ("vsrcp", "vsrcn"):
-        index = source_line(lines, source)
-        match = re.fullmatch(r"(\S+ \S+ \S+ pwl\()(.*)(\))", lines[index].strip())
-        if not match:
-            raise SoaError(f"the lane deck's {source} is not a PWL source")
-        words = match.group(2).split()
-        if len(words) < 6 or len(words) % 2:
-            raise SoaError(f"the lane deck's {source} has too few PWL points")
-        words[1] = words[3] = words[5]
-        lines[index] = match.group(1) + " ".join(words) + match.group(3)
-    return lines, stop_ps, lane.OPTRAN_NS
+    return lines, stop_ps, lane.OPTRAN_NS, lane.TRAPEZOIDAL_XMU
 
 
 def source_line(lines, source):
@@ -542,6 +534,7 @@ def main(arguments):
             lines = analysis_free(deck.read_text(), str(folder))
             stop_ps = parse_time(args.stop, 1e-12)
             settle_ns = parse_time(args.settle, 1e-9) if args.settle else None
+            xmu = None
             source = deck
             log = None
         else:
@@ -551,7 +544,7 @@ def main(arguments):
                 folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
             except KeyError as error:
                 raise SoaError(f"{error.args[0]} is not set, and no deck was given") from None
-            lines, stop_ps, settle_ns = lane_soa_deck(header, netlist, folder)
+            lines, stop_ps, settle_ns, xmu = lane_soa_deck(header, netlist, folder)
             source = folder / "soa_lane.sp"
             source.write_text("\n".join(lines + [".end", ""]))
             log = folder / "soa_run.log"
@@ -561,7 +554,7 @@ def main(arguments):
         if hbt_count == 0 or hbt_count == len(devices):
             raise SoaError(f"found {hbt_count} npn13G2 and {len(devices) - hbt_count} sg13_lv devices, need both")
         extra = [] if args.deck else list(COUPLING)
-        vectors = run_ngspice(lines, saved_vectors(devices) + extra, str(folder), stop_ps, settle_ns, log)
+        vectors = run_ngspice(lines, saved_vectors(devices) + extra, str(folder), stop_ps, settle_ns, xmu, log)
         worst = worst_devices(devices, vectors)
         report(devices, unchecked, vectors, worst)
         if extra:
@@ -570,6 +563,7 @@ def main(arguments):
                 raise SoaError(f"{', '.join(missing)} missing from the simulation")
             held = [vectors[before][0] - vectors[after][0] for before, after in zip(COUPLING[::2], COUPLING[1::2])]
             print(f"the far end's coupling capacitors start at {(held[0] - held[1]) * 1e3:.1f} mV differential")
+            print(f"cpu_s = {own_cpu_s():.1f}")
     except SoaError as problem:
         print(f"soa: {problem}", file=sys.stderr)
         return 1
