@@ -29,7 +29,7 @@ UNCHECKED = {
     "rppd": "poly resistor, the kit's model gives it no voltage limit",
     "rsil": "silicided poly resistor, the kit's model gives it no voltage limit",
     "rhigh": "high-ohmic poly resistor, the kit's model gives it no voltage limit",
-    "cap_cmim": "MIM capacitor, the kit's model gives it no voltage limit",
+    "cap_cmim": "MIM capacitor, breakdown at least 15 V in the kit's process specification",
     "diodevdd_2kv": "pad ESD diode, reverse biased between pad and supply in normal operation",
     "diodevss_2kv": "pad ESD diode, reverse biased between pad and ground in normal operation",
 }
@@ -50,6 +50,7 @@ RUN_PS = 1600.0
 HOLD_PS = 600.0
 EDGE_PS = 50.0
 BIT_COUNT = 90
+# At 10 ps the self-heating of a cml2cmos follower turned NaN at 235 ps and the run stopped.
 TSTEP_MAX_PS = 4
 # both sides of the far end's coupling capacitors
 COUPLING = ("xchannel.xfar_end.drvp", "xchannel.linep", "xchannel.xfar_end.drvn", "xchannel.linen")

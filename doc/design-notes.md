@@ -63,6 +63,8 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **The transient operating point cost 24 CPU minutes.** We first suspected the lane's running sources, but ngspice's `optran` keeps the circuit time at zero and advances a time of its own, so the 5 GHz sine and the PWL data stay at their values at t = 0 throughout. The cost came from the channel. With the far end at its mid level, as the coupling capacitors need, pure trapezoidal integration keeps a numerical ringing alive in the lossless LC delay ladders against the ESD diodes at the pads, and the operating point followed it with steps of a few ps. A deck of the channel and `rx_term` alone shows it in seconds: 2,511 steps in 12 ns with the far end at mid level, 651 with it at +-0.4 V and 414 without the ESD diodes. Its 80 ns `optran` took 55,088 Newton iterations with 3,860 rejected steps, close to the lane's 52,382 and 4,075. The lane now sets `option xmu=0.49`, a slight damping of the trapezoidal rule. The channel's `optran` then takes 3,537 iterations with 32 rejected steps, and the pads of a 35 ns PRBS7 run at a 4 ps maximum step stay within 4.6 mV of a 0.5 ps reference (4.0 mV with pure trapezoidal integration). Gear integration also removes the ringing but leaves 13 mV at 4 ps, and `xmu=0.45` leaves 14 mV.
 - **Whole blocks as dummy loads.** The dummy divider on `ckb` was a whole `cml_div` (63 HBTs) and the dummy error latch a whole `err_latch` (22). `cml_div_load` keeps the divider's clock followers, their pull-downs and wire, and one Nx=6 pair on the sum of the six clock-pair tails (5 HBTs). `err_latch_load` keeps the preamplifier with its threshold DAC, the master's sampling pair and the clock followers, with the clock pairs merged into Nx=2 pairs (13 HBTs). The shared collectors of the merged pairs hang from a diode one VBE below `vcc`, because a resistor would let an off transistor's collector rise to `vcc` and over the Vce limit.
 - **Eight CMOS 1:4 clock inputs missing.** `ck_a` carried one `cmos_demux14` where the product has five, and `ck_b` none of its four. `cmos_demux14_load` copies both clock inputs of the block, and the lane places four on each clock, also on `clk312`.
+- **SOA transient stopped at 235 ps.** With a 10 ps maximum step the self-heating limiter of the `xcvt10` follower received NaN and the step shrank to 1e-23 s, as in the lane at 8 ps. The SOA bench now uses the lane's 4 ps.
+- **SOA operating point as slow as the lane's.** The first transient version of the SOA bench spent over 10 CPU minutes in its transient operating point at tt, because it took the lane's mid-level far end without the lane's `option xmu=0.49`. Holding the far end at its first bit also made it fast (2.8 CPU minutes), but it left 62 mV on the coupling capacitors. The bench now sets the lane's `xmu` and keeps the mid-level far end, and the whole run costs 4.1 CPU minutes at tt.
 - **A larger maximum step stopped the lane.** At 8 ps the transient stopped at 0.43 ns with a timestep too small in the follower of `xcvt10`, the converter of `ck_b`.
 
 ## Logic

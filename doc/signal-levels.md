@@ -34,19 +34,19 @@ CMOS signals swing from `gnd` to `vdd`. Code pins (`ctle2..0`, `tap1_5..0`, `tap
 
 ## Safe operating area
 
-Every device of the lane must stay inside the limits below at every corner, over the whole of normal operation. The bench `soa` checks this on the lane's own netlist, as `bench/lane.py` builds it, with the clocks and PRBS7 data running. After the transient operating point it holds the dividers in reset for 0.4 ns, releases them for one word-clock period (3.2 ns), holds them again while the swap goes from 0 to 1, as the logic does it, and releases them for another word-clock period. The worst value of each figure over that transient is printed together with the device and the instant.
+Every device of the lane must stay inside the limits below at every corner, over the whole of normal operation. The bench `soa` checks this on the lane's own netlist, as `bench/lane.py` builds it with the hand-set codes, with the clocks and PRBS7 data running. After the transient operating point it holds the dividers in reset for 0.4 ns, releases them for 1.6 ns, holds them again for 0.6 ns while the swap goes from 0 to 1, as the logic does it, and releases them for another 1.6 ns. The run costs about 4 CPU minutes a corner. The worst value of each figure over that transient is printed together with the device and the instant.
 
 | Row | Device | Limit at every corner | Source of the limit |
 |---|---|---|---|
-| `soa_vce` | npn13G2 | collector-emitter voltage at most 1.6 V (we aim for 1.4 V) | the model card's `vce_max`, BVCEO 1.4 to 1.6 V |
+| `soa_vce` | npn13G2 | collector-emitter voltage at most 1.6 V (we aim for 1.4 V) | the model card's `vce_max`, and BVCEO of 1.4 V (least) to 1.6 V (target) in the same specification |
 | `soa_vce_on` | npn13G2 | collector-emitter voltage at least 0.5 V while the collector current is over 10 uA | our own rule against saturation |
 | `soa_vbc` | npn13G2 | forward base-collector voltage at most 0.56 V | the model is fitted for Vbe up to 0.96 V at Vce down to 0.4 V |
-| `soa_veb` | npn13G2 | reverse emitter-base voltage at most 1.0 V | the smallest BVEBO in the kit's process specification (section npn13g2) |
+| `soa_veb` | npn13G2 | reverse emitter-base voltage at most 1.0 V | the smallest BVEBO in the kit's SG13G2 Process Specification (Rev. 1.2, section 3.1) |
 | `soa_lv` | sg13_lv MOS | at most 1.32 V between any two terminals | |
 
-The 10 uA threshold is about 1% of the smallest tail in the lane, so a switch that is turning off is not counted as saturated. Note that a reverse-biased emitter-base junction beyond BVEBO degrades the current gain for good, so an off transistor in a CML pair must not see its base pulled more than 1.0 V below its emitter, even during a reset.
+The 10 uA threshold is a fifth of the 50 uA that the lightest followers (in `cml2cmos`) carry, so a transistor that is only starting to turn on is not counted. Note that a reverse-biased emitter-base junction beyond BVEBO degrades the current gain for good, so an off transistor in a CML pair must not see its base pulled more than 1.0 V below its emitter, even during a reset.
 
-Devices that carry no check are listed by name in `bench/soa.py`, each with its reason: the kit's resistors (rppd, rsil, rhigh), the MIM capacitor (cap_cmim, whose breakdown is at least 15 V), the pad ESD diodes, and the ideal elements of the wire loads, the channel and the bench sources. Any other device (another kit HBT, an hv MOS or a bare SPICE diode, for example) stops the bench with an error.
+Devices that carry no check are listed by name in `bench/soa.py`, each with its reason: the kit's resistors (rppd, rsil, rhigh), the MIM capacitor (cap_cmim, whose breakdown is at least 15 V in the same specification), the pad ESD diodes, and the ideal elements of the wire loads, the channel and the bench sources. Any other device (another kit HBT, an hv MOS or a bare SPICE diode, for example) stops the bench with an error.
 
 ## Wire loads
 
