@@ -40,6 +40,53 @@ The upper bound of the `ib` pins (vdd - 0.35 V) moves with the supply, so it is 
 
 ## Results
 
-RESULTS
+Figures come from the schematic netlists in each block's own testbench, one run per bench and crossing. "no op" means that ngspice found no operating point, which fails the run, and a dash means that the bench was not run at that crossing. The `tb_dfe_half` figures come from the blocks before the front end's change to the CTLE and to `dfe_half`'s main drop resistor, every other figure from the blocks after it. Every `ib` pin stays between 0.30 V and vdd - 0.35 V at every crossing.
+
+| Crossing | rl return loss (dB) | tb_ctle tail drain (V) | tb_rx_bias ib pins (V) | tb_dfe_half loop (ps) | tb_clkswap edge (mV/ps), lv (V) | tb_cml_div /2, /4 (GHz) |
+|---|---|---|---|---|---|---|
+| ss_fastpass_hot | 13.62 | no op | 0.448 to 0.755 | no op | no op | 2.501, 1.253 |
+| ff_slowpass_cold | 14.34 | 0.283 | 0.399 to 0.616 | 46.3 | 35.9, 1.291 | 2.502, 1.253 |
+| slowdev_fastpass_cold | 12.47 | - | 0.486 to 0.712 | 41.9 | 32.3, 1.182 | 2.506, 1.253 |
+| fastdev_slowpass_cold | no op | - | 0.399 to 0.616 | 41.4 | no op | 2.502, 1.252 |
+| ss_cold_high | 14.35 | - | 0.488 to 0.718 | 46.6 | 34.6, 1.308 | 2.502, 1.253 |
+| ff_hot_low | no op | - | 0.359 to 0.655 | no op | no op | - |
+| vdd_low_vcc_high | 13.90 | - | 0.441 to 0.661 | 41.4 | 38.3, 1.177 | - |
+| vdd_high_vcc_low | no op | - | 0.405 to 0.710 | no op | 29.6, 1.287 | - |
+| sf_cold_low | 13.86 | - | 0.464 to 0.689 | 42.0 | no op | - |
+| fs_hot_low | 12.11 | - | 0.379 to 0.677 | no op | 29.7, 1.163 | - |
+
+The CML to CMOS and CMOS benches:
+
+| Crossing | tb_hbt_demux14 errors | tb_cml2cmos duty (%) | tb_cmos_demux14 errors | tb_cmos_div4 ratio | err_threshold (mV) |
+|---|---|---|---|---|---|
+| ss_fastpass_hot | no op | - | - | - | - |
+| ff_slowpass_cold | - | - | - | - | - |
+| slowdev_fastpass_cold | 0 | - | - | - | - |
+| fastdev_slowpass_cold | 0 | - | - | - | - |
+| ss_cold_high | - | - | - | - | - |
+| ff_hot_low | - | - | - | - | - |
+| vdd_low_vcc_high | - | - | - | - | - |
+| vdd_high_vcc_low | - | - | - | - | - |
+| sf_cold_low | - | - | - | - | - |
+| fs_hot_low | - | - | - | - | - |
+
+## Failures
+
+Every failure below is a block that stops, not a row that is missed by a margin. Apart from the one in `fastdev_slowpass_cold`, ngspice reports that the self-heating limiter of an npn13G2 received NaN, then fails the transient operating point, which is the failure that the design review lists for `dfe_half` at ss_hot. It comes at every crossing at 105 °C with typical or fast HBTs, and once at -40 °C.
+
+| Bench | Crossing | What happens |
+|---|---|---|
+| tb_dfe_half | ss_fastpass_hot, ff_hot_low, vdd_high_vcc_low, fs_hot_low | no operating point, NaN in the self-heating of `xa.xqmain_p` |
+| tb_clkswap | ss_fastpass_hot, ff_hot_low, sf_cold_low | no operating point, NaN in the self-heating limiter |
+| tb_clkswap | fastdev_slowpass_cold | no operating point, timestep too small in `xbuf.xqde1` |
+| rl | fastdev_slowpass_cold, ff_hot_low, vdd_high_vcc_low | no operating point, NaN in the self-heating limiter, after which ngspice kept running and was stopped |
+| tb_ctle | ss_fastpass_hot | as for rl |
+| tb_hbt_demux14 | ss_fastpass_hot | no operating point, NaN in the self-heating limiter |
+
+`tb_cml_div` divides correctly at every crossing that it ran, but it prints `vce_min_v = 10` with "latch.: no such variable" at each of them, because ngspice reads `$latch.$q` as a variable named `latch.`. Its Vce figure is therefore not measured anywhere, at the locked corners too.
+
+The crossings that a locked corner can reach by changing only temperature and supplies stand as rows of the project's own in `signoff/lane.toml`, so CI runs them: `loop_delay_ff_hot_low` and `clock_edges_ff_hot_low` (ff_cold at 105 °C, vdd 1.14 V, vcc 2.375 V) and `loop_delay_vdd_high_vcc_low` (tt at 105 °C, vdd 1.26 V, vcc 2.375 V). The others mix MOS, passive and HBT corners in a way that no locked corner has, so they stay in this sweep.
 
 ## What was run
+
+The sweep ran with `signoff sim` on `signoff/crossed/lane_crossed.toml`, with two ngspice processes at a time, in parts, because the benches' costs differ widely: about 1 CPU second for `tb_rx_bias`, 30 to 45 for the front end's `rl` and `tb_ctle`, 55 to 65 for `tb_clkswap`, 95 to 110 for `tb_dfe_half`, 105 to 170 for `tb_cml_div` and about 230 for `tb_hbt_demux14`. The benches after `tb_hbt_demux14` (`tb_cml2cmos`, `tb_cmos_demux14`, `tb_cmos_div4`, `err_threshold`) and the later `tb_ctle` crossings did not run in the time we had, and neither did the trim bench, so they are left for the next sweep. `make crossed` runs every bench of the list at every crossing.
