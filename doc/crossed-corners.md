@@ -40,7 +40,7 @@ The upper bound of the `ib` pins (vdd - 0.35 V) moves with the supply, so it is 
 
 ## Results
 
-Figures come from the schematic netlists in each block's own testbench, one run per bench and crossing. "no op" means that ngspice found no operating point, which fails the run, and a dash means that the bench was not run at that crossing. The `tb_dfe_half` figures come from the blocks before the front end's change to the CTLE and to `dfe_half`'s main drop resistor, every other figure from the blocks after it. Every `ib` pin stays between 0.30 V and vdd - 0.35 V at every crossing.
+Figures come from the schematic netlists in each block's own testbench, one run per bench and crossing. "no op" means that ngspice found no operating point, which fails the run, and a dash means that the bench was not run at that crossing. The `tb_dfe_half` and `tb_clkswap` figures come from the blocks before the front end's change to the CTLE and to `dfe_half`'s main drop resistor (which `tb_clkswap` carries as a clock load), every other figure from the blocks after it. Every `ib` pin stays between 0.30 V and vdd - 0.35 V at every crossing.
 
 | Crossing | rl return loss (dB) | tb_ctle tail drain (V) | tb_rx_bias ib pins (V) | tb_dfe_half loop (ps) | tb_clkswap edge (mV/ps), lv (V) | tb_cml_div /2, /4 (GHz) |
 |---|---|---|---|---|---|---|
@@ -72,20 +72,20 @@ The CML to CMOS and CMOS benches:
 
 ## Failures
 
-Every failure below is a block that stops, not a row that is missed by a margin. Apart from the one in `fastdev_slowpass_cold`, ngspice reports that the self-heating limiter of an npn13G2 received NaN, then fails the transient operating point, which is the failure that the design review lists for `dfe_half` at ss_hot. It comes at every crossing at 105 °C with typical or fast HBTs, and once at -40 °C.
+Every failure below is a block that stops, not a row that is missed by a margin. Apart from the one in `fastdev_slowpass_cold`, ngspice reports that the self-heating limiter of an npn13G2 received NaN, then fails the transient operating point, which is the failure that the design review lists for `dfe_half` at ss_hot. `tb_dfe_half` meets it at every crossing at 105 °C (all four have typical or fast HBTs), and `tb_clkswap` and `tb_hbt_demux14` meet it at -40 °C too.
 
 | Bench | Crossing | What happens |
 |---|---|---|
 | tb_dfe_half | ss_fastpass_hot, ff_hot_low, vdd_high_vcc_low, fs_hot_low | no operating point, NaN in the self-heating of `xa.xqmain_p` |
-| tb_clkswap | ss_fastpass_hot, ff_hot_low, sf_cold_low | no operating point, NaN in the self-heating limiter |
+| tb_clkswap | ss_fastpass_hot, ff_hot_low, sf_cold_low | no operating point, NaN in the self-heating limiter (before the front-end change; at ff_hot_low it now runs, see below) |
 | tb_clkswap | fastdev_slowpass_cold | no operating point, timestep too small in `xbuf.xqde1` |
 | rl | fastdev_slowpass_cold, ff_hot_low, vdd_high_vcc_low | no operating point, NaN in the self-heating limiter, after which ngspice kept running and was stopped |
 | tb_ctle | ss_fastpass_hot | as for rl |
-| tb_hbt_demux14 | ss_fastpass_hot | no operating point, NaN in the self-heating limiter |
+| tb_hbt_demux14 | ss_fastpass_hot, ss_cold_high | no operating point, NaN in the self-heating limiter |
 
 `tb_cml_div` divides correctly at every crossing that it ran, but it prints `vce_min_v = 10` with "latch.: no such variable" at each of them, because ngspice reads `$latch.$q` as a variable named `latch.`. Its Vce figure is therefore not measured anywhere, at the locked corners too.
 
-The crossings that a locked corner can reach by changing only temperature and supplies stand as rows of the project's own in `signoff/lane.toml`, so CI runs them: `loop_delay_ff_hot_low` and `clock_edges_ff_hot_low` (ff_cold at 105 °C, vdd 1.14 V, vcc 2.375 V) and `loop_delay_vdd_high_vcc_low` (tt at 105 °C, vdd 1.26 V, vcc 2.375 V). The others mix MOS, passive and HBT corners in a way that no locked corner has, so they stay in this sweep.
+The crossings that a locked corner can reach by changing only temperature and supplies stand as rows of the project's own in `signoff/lane.toml`, so CI runs them: `loop_delay_ff_hot_low` and `clock_edges_ff_hot_low` (ff_cold at 105 °C, vdd 1.14 V, vcc 2.375 V) and `loop_delay_vdd_high_vcc_low` (tt at 105 °C, vdd 1.26 V, vcc 2.375 V). The others mix MOS, passive and HBT corners in a way that no locked corner has, so they stay in this sweep. On the blocks after the front-end change, `signoff sim signoff/lane.toml tb_dfe_half tb_clkswap` gave no operating point for both `loop_delay` rows, and 34.2 mV/ps for `clock_edges_ff_hot_low`, which is met. A failing `tb_dfe_half` run costs about 4 CPU minutes (230 and 244 CPU seconds here), where one that runs through costs about 1.6.
 
 ## What was run
 
