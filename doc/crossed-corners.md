@@ -59,16 +59,16 @@ The CML to CMOS and CMOS benches:
 
 | Crossing | tb_hbt_demux14 errors | tb_cml2cmos duty (%) | tb_cmos_demux14 errors | tb_cmos_div4 ratio | err_threshold (mV) |
 |---|---|---|---|---|---|
-| ss_fastpass_hot | no op | - | - | - | - |
-| ff_slowpass_cold | - | - | - | - | - |
-| slowdev_fastpass_cold | 0 | - | - | - | - |
-| fastdev_slowpass_cold | 0 | - | - | - | - |
-| ss_cold_high | - | - | - | - | - |
-| ff_hot_low | - | - | - | - | - |
-| vdd_low_vcc_high | - | - | - | - | - |
-| vdd_high_vcc_low | - | - | - | - | - |
-| sf_cold_low | - | - | - | - | - |
-| fs_hot_low | - | - | - | - | - |
+| ss_fastpass_hot | no op | 50.9 | 0 | 4.000 | 86.7 |
+| ff_slowpass_cold | 0 | 51.4 | 0 | 4.000 | 102.7 |
+| slowdev_fastpass_cold | 0 | 50.0 | 0 | 4.000 | 70.7 |
+| fastdev_slowpass_cold | 0 | 51.4 | 0 | 4.000 | 98.7 |
+| ss_cold_high | no op | 51.1 | 0 | 4.000 | 82.7 |
+| ff_hot_low | - | 51.6 | 0 | 4.000 | 100.7 |
+| vdd_low_vcc_high | - | 51.1 | 0 | 4.000 | 84.7 |
+| vdd_high_vcc_low | - | 51.5 | 0 | 4.000 | 100.7 |
+| sf_cold_low | - | 49.5 | 0 | 4.000 | 78.7 |
+| fs_hot_low | - | 52.2 | 0 | 4.000 | 104.7 |
 
 ## Failures
 
@@ -89,4 +89,4 @@ The crossings that a locked corner can reach by changing only temperature and su
 
 ## What was run
 
-The sweep ran with `signoff sim` on `signoff/crossed/lane_crossed.toml`, with two ngspice processes at a time, in parts, because the benches' costs differ widely: about 1 CPU second for `tb_rx_bias`, 30 to 45 for the front end's `rl` and `tb_ctle`, 55 to 65 for `tb_clkswap`, 95 to 110 for `tb_dfe_half`, 105 to 170 for `tb_cml_div` and about 230 for `tb_hbt_demux14`. The benches after `tb_hbt_demux14` (`tb_cml2cmos`, `tb_cmos_demux14`, `tb_cmos_div4`, `err_threshold`) and the later `tb_ctle` crossings did not run in the time we had, and neither did the trim bench, so they are left for the next sweep. `make crossed` runs every bench of the list at every crossing.
+The sweep ran with `signoff sim` on `signoff/crossed/lane_crossed.toml`, with two ngspice processes at a time and in parts, because the benches' costs differ widely: about 1 CPU second for `tb_rx_bias`, 10 for `err_threshold`, 20 to 30 for `tb_cmos_demux14`, 30 to 45 for the front end's `rl`, `tb_ctle` and `tb_cml2cmos`, 55 to 65 for `tb_clkswap`, 95 to 110 for `tb_dfe_half`, 105 to 170 for `tb_cml_div` and 175 to 230 for `tb_hbt_demux14`. The 104 runs that finished took 76 CPU minutes by the figure each prints, not counting the runs that were stopped after a failed operating point. Left for the next sweep are `tb_ctle` after the front-end change at eight crossings, `tb_cml_div` and `tb_hbt_demux14` at the last five crossings of the table, and the trim bench. `make crossed` runs every bench of its list at every crossing.
