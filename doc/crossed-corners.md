@@ -1,0 +1,92 @@
+# Crossed corners
+
+The four locked corners move everything together: tt is typical throughout, ss_hot and ss_cold put slow MOS, slow passives, slow HBTs and low supplies side by side, and ff_cold puts the fast ones with high supplies. The specification allows any mix inside its ranges (each supply 5% either way, -40 to 105 °C, and each of MOS, resistors, capacitors and HBTs at its own corner), and a block can fail where one part is slow and another fast. We therefore run each block's shortest bench once at ten crossings. This is a sweep outside CI, started by `make crossed`, and its configuration lives in `signoff/crossed/lane_crossed.toml`, where CI's loop over `signoff/*.toml` does not see it.
+
+## Crossings
+
+| Crossing | MOS | res, cap | HBT | vdd | vcc | Temperature | What it stresses |
+|---|---|---|---|---|---|---|---|
+| ss_fastpass_hot | ss | bcs | bcs | 1.14 V | 2.375 V | 105 °C | slow CMOS and bias against fast CML |
+| ff_slowpass_cold | ff | wcs | wcs | 1.26 V | 2.625 V | -40 °C | fast CMOS against slow CML at high supply |
+| slowdev_fastpass_cold | ss | bcs | wcs | 1.14 V | 2.375 V | -40 °C | small swings and drops on slow transistors (headroom) |
+| fastdev_slowpass_cold | ff | wcs | bcs | 1.26 V | 2.625 V | -40 °C | large swings and drops on fast transistors (breakdown) |
+| ss_cold_high | ss | wcs | wcs | 1.26 V | 2.625 V | -40 °C | slow parts at high supply |
+| ff_hot_low | ff | bcs | bcs | 1.14 V | 2.375 V | 105 °C | fast parts, hot, at low supply |
+| vdd_low_vcc_high | tt | typ | typ | 1.14 V | 2.625 V | -40 °C | CML levels high against CMOS levels low |
+| vdd_high_vcc_low | tt | typ | typ | 1.26 V | 2.375 V | 105 °C | CML levels low against CMOS levels high |
+| sf_cold_low | sf | typ | typ | 1.14 V | 2.375 V | -40 °C | slow NMOS against fast PMOS |
+| fs_hot_low | fs | typ | typ | 1.14 V | 2.375 V | 105 °C | fast NMOS against slow PMOS |
+
+## Benches and rows
+
+Each block is judged by the shortest bench that exercises it. The trim bench is left out, because its code sweep costs 4.6 CPU minutes a corner, and `tb_clkswap` covers `clkbuf` and `clkswap` instead. The rows below are the project's own, each taken from the specification, the architecture or the signal levels. Figures without a row are recorded for comparison with the locked corners.
+
+| Row | Bench figure | Limit | Rule |
+|---|---|---|---|
+| return_loss | `rl.return_loss_db` | at least 9 dB | the specification's return loss |
+| ctle_tail_drain | `tb_ctle.tail_drain_v` | at most 1.1 V | an lv NMOS tail under an HBT pair |
+| ctle_bias_pin | `tb_ctle.ib_v` | at least 0.30 V | a block's `ib` pin |
+| bias_pin_low | `tb_rx_bias.pin_min_v` | at least 0.30 V | every `ib` pin |
+| loop_delay | `tb_dfe_half.ck_to_q_plus_settle_ps` | at most 85 ps | the DFE loop budget |
+| clock_edges | `tb_clkswap.edge_min_mv_per_ps` | at least 25 mV/ps | clock edges at the latches |
+| clkswap_lv | `tb_clkswap.lv_max_v` | at most 1.32 V | the lv SOA limit |
+| divider_vce | `tb_cml_div.vce_min_v` | at least 0.5 V | Vce of a conducting HBT |
+| hbt_demux | `tb_hbt_demux14.demux_errors` | 0 | bits in the wrong place |
+| converter_duty | `tb_cml2cmos.duty_cycle_pct` | 45 to 55% | the converter's duty cycle |
+| cmos_demux | `tb_cmos_demux14.demux_errors` | 0 | bits in the wrong place |
+| word_clock_ratio | `tb_cmos_div4.division_ratio` | 3.95 to 4.05 | `cmos_div4` divides by four |
+
+The upper bound of the `ib` pins (vdd - 0.35 V) moves with the supply, so it is read from `tb_rx_bias.pin_max_v` by hand below.
+
+## Results
+
+Figures come from the schematic netlists in each block's own testbench, one run per bench and crossing. "no op" means that ngspice found no operating point, which fails the run, and a dash means that the bench was not run at that crossing. The `tb_dfe_half` and `tb_clkswap` figures come from the blocks before the front end's change to the CTLE and to `dfe_half`'s main drop resistor (which `tb_clkswap` carries as a clock load), every other figure from the blocks after it. Every `ib` pin stays between 0.30 V and vdd - 0.35 V at every crossing.
+
+| Crossing | rl return loss (dB) | tb_ctle tail drain (V) | tb_rx_bias ib pins (V) | tb_dfe_half loop (ps) | tb_clkswap edge (mV/ps), lv (V) | tb_cml_div /2, /4 (GHz) |
+|---|---|---|---|---|---|---|
+| ss_fastpass_hot | 13.62 | no op | 0.448 to 0.755 | no op | no op | 2.501, 1.253 |
+| ff_slowpass_cold | 14.34 | 0.283 | 0.399 to 0.616 | 46.3 | 35.9, 1.291 | 2.502, 1.253 |
+| slowdev_fastpass_cold | 12.47 | - | 0.486 to 0.712 | 41.9 | 32.3, 1.182 | 2.506, 1.253 |
+| fastdev_slowpass_cold | no op | - | 0.399 to 0.616 | 41.4 | no op | 2.502, 1.252 |
+| ss_cold_high | 14.35 | - | 0.488 to 0.718 | 46.6 | 34.6, 1.308 | 2.502, 1.253 |
+| ff_hot_low | no op | - | 0.359 to 0.655 | no op | no op | - |
+| vdd_low_vcc_high | 13.90 | - | 0.441 to 0.661 | 41.4 | 38.3, 1.177 | - |
+| vdd_high_vcc_low | no op | - | 0.405 to 0.710 | no op | 29.6, 1.287 | - |
+| sf_cold_low | 13.86 | - | 0.464 to 0.689 | 42.0 | no op | - |
+| fs_hot_low | 12.11 | - | 0.379 to 0.677 | no op | 29.7, 1.163 | - |
+
+The CML to CMOS and CMOS benches:
+
+| Crossing | tb_hbt_demux14 errors | tb_cml2cmos duty (%) | tb_cmos_demux14 errors | tb_cmos_div4 ratio | err_threshold (mV) |
+|---|---|---|---|---|---|
+| ss_fastpass_hot | no op | 50.9 | 0 | 4.000 | 86.7 |
+| ff_slowpass_cold | 0 | 51.4 | 0 | 4.000 | 102.7 |
+| slowdev_fastpass_cold | 0 | 50.0 | 0 | 4.000 | 70.7 |
+| fastdev_slowpass_cold | 0 | 51.4 | 0 | 4.000 | 98.7 |
+| ss_cold_high | no op | 51.1 | 0 | 4.000 | 82.7 |
+| ff_hot_low | - | 51.6 | 0 | 4.000 | 100.7 |
+| vdd_low_vcc_high | - | 51.1 | 0 | 4.000 | 84.7 |
+| vdd_high_vcc_low | - | 51.5 | 0 | 4.000 | 100.7 |
+| sf_cold_low | - | 49.5 | 0 | 4.000 | 78.7 |
+| fs_hot_low | - | 52.2 | 0 | 4.000 | 104.7 |
+
+## Failures
+
+Every failure below is a block that stops, not a row that is missed by a margin. Apart from the one in `fastdev_slowpass_cold`, ngspice reports that the self-heating limiter of an npn13G2 received NaN, then fails the transient operating point, which is the failure that the design review lists for `dfe_half` at ss_hot. `tb_dfe_half` meets it at every crossing at 105 °C (all four have typical or fast HBTs), and `tb_clkswap` and `tb_hbt_demux14` meet it at -40 °C too.
+
+| Bench | Crossing | What happens |
+|---|---|---|
+| tb_dfe_half | ss_fastpass_hot, ff_hot_low, vdd_high_vcc_low, fs_hot_low | no operating point, NaN in the self-heating of `xa.xqmain_p` |
+| tb_clkswap | ss_fastpass_hot, ff_hot_low, sf_cold_low | no operating point, NaN in the self-heating limiter (before the front-end change; at ff_hot_low it now runs, see below) |
+| tb_clkswap | fastdev_slowpass_cold | no operating point, timestep too small in `xbuf.xqde1` |
+| rl | fastdev_slowpass_cold, ff_hot_low, vdd_high_vcc_low | no operating point, NaN in the self-heating limiter, after which ngspice kept running and was stopped |
+| tb_ctle | ss_fastpass_hot | as for rl |
+| tb_hbt_demux14 | ss_fastpass_hot, ss_cold_high | no operating point, NaN in the self-heating limiter |
+
+`tb_cml_div` divides correctly at every crossing that it ran, but it prints `vce_min_v = 10` with "latch.: no such variable" at each of them, because ngspice reads `$latch.$q` as a variable named `latch.`. Its Vce figure is therefore not measured anywhere, at the locked corners too.
+
+The crossings that a locked corner can reach by changing only temperature and supplies stand as rows of the project's own in `signoff/lane.toml`, so CI runs them: `loop_delay_ff_hot_low` and `clock_edges_ff_hot_low` (ff_cold at 105 °C, vdd 1.14 V, vcc 2.375 V) and `loop_delay_vdd_high_vcc_low` (tt at 105 °C, vdd 1.26 V, vcc 2.375 V). The others mix MOS, passive and HBT corners in a way that no locked corner has, so they stay in this sweep. On the blocks after the front-end change, `signoff sim signoff/lane.toml tb_dfe_half tb_clkswap` gave no operating point for both `loop_delay` rows, and 34.2 mV/ps for `clock_edges_ff_hot_low`, which is met. A failing `tb_dfe_half` run costs about 4 CPU minutes (230 and 244 CPU seconds here), where one that runs through costs about 1.6.
+
+## What was run
+
+The sweep ran with `signoff sim` on `signoff/crossed/lane_crossed.toml`, with two ngspice processes at a time and in parts, because the benches' costs differ widely: about 1 CPU second for `tb_rx_bias`, 10 for `err_threshold`, 20 to 30 for `tb_cmos_demux14`, 30 to 45 for the front end's `rl`, `tb_ctle` and `tb_cml2cmos`, 55 to 65 for `tb_clkswap`, 95 to 110 for `tb_dfe_half`, 105 to 170 for `tb_cml_div` and 175 to 230 for `tb_hbt_demux14`. The 104 runs that finished took 76 CPU minutes by the figure each prints, not counting the runs that were stopped after a failed operating point. Left for the next sweep are `tb_ctle` after the front-end change at eight crossings, `tb_cml_div` and `tb_hbt_demux14` at the last five crossings of the table, and the trim bench. `make crossed` runs every bench of its list at every crossing.
