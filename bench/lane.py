@@ -65,6 +65,7 @@ CLOCK_AMPLITUDE_V = 0.3
 IREF_A = 100e-6
 TSTEP_MAX_PS = 4
 TRAPEZOIDAL_XMU = 0.49
+LINEAR_SOLVER = "sparse"
 OPTRAN_NS = 80
 # rx_term holds its centre tap at 0.725 vcc with a divider of one material, at every corner
 PAD_CM_OF_VCC = 0.725
@@ -260,7 +261,8 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
     # Pure trapezoidal integration keeps a numerical ringing alive in the channel's lossless LC
     # ladders at the ESD-loaded pads, which cost the transient operating point most of its time.
     # A slight damping (xmu below 0.5) removes it.
-    lines += [".control", "set num_threads=1", f"option xmu={TRAPEZOIDAL_XMU:g}", "save " + " ".join(SAVES),
+    lines += [".control", "set num_threads=1", f"option {LINEAR_SOLVER} xmu={TRAPEZOIDAL_XMU:g}",
+              "save " + " ".join(SAVES),
               f"optran 0 0 0 50p {OPTRAN_NS:g}n 0",
               f"tran 1p {stop_ps:g}p 0 {TSTEP_MAX_PS}p",
               "let sum_a = v(xlane.sum_ap) - v(xlane.sum_an)",
