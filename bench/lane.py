@@ -25,7 +25,7 @@ class Setup:
 
     codes: dict
     clock_phase_deg: float
-    # effective sampling instant of half A after the rising crossing of cka
+    # effective sampling instant of half A after the rising crossing of cka, negative when before it
     sampling_delay_ps: float
     found_by: str
     model_eye_mv: float = None
@@ -65,7 +65,8 @@ CLOCK_AMPLITUDE_V = 0.3
 IREF_A = 100e-6
 TSTEP_MAX_PS = 4
 TRAPEZOIDAL_XMU = 0.49
-LINEAR_SOLVER = "sparse"
+# KLU kept the tt lane's bits and eye and saved a quarter of its CPU time
+LINEAR_SOLVER = "klu"
 OPTRAN_NS = 80
 # rx_term holds its centre tap at 0.725 vcc with a divider of one material, at every corner
 PAD_CM_OF_VCC = 0.725
@@ -129,7 +130,7 @@ def lane_setup(header, netlist, folder, bits):
         raise LaneError(f"the model returned a code or time that is not a number: {found}") from None
     if any(codes[name] != found[name] for name in CODE_PINS):
         raise LaneError(f"the model returned a code that is not a whole number: {found}")
-    if not (np.isfinite(phase) and np.isfinite(delay) and 0 <= delay < lm.UI_PS):
+    if not (np.isfinite(phase) and np.isfinite(delay) and -lm.UI_PS / 2 < delay < lm.UI_PS):
         raise LaneError(f"clock phase {phase} degrees or sampling delay {delay} ps is unusable")
     model_eye = found.get("model_eye_mv")
     if model_eye is not None and not np.isfinite(float(model_eye)):

@@ -538,11 +538,16 @@ def test_setup_from_the_model(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("change", [{"tap1": 64}, {"dlev": 3.5}, {"sampling_delay_ps": float("nan")},
-                                    {"sampling_delay_ps": -5.0}, {"clock_phase_deg": "late"}])
+                                    {"sampling_delay_ps": -60.0}, {"clock_phase_deg": "late"}])
 def test_unusable_training_fails(monkeypatch, tmp_path, change):
     monkeypatch.setitem(sys.modules, "model", FakeModel(dict(GOOD_TRAINING, **change)))
     with pytest.raises(lane.LaneError):
         lane.lane_setup(tmp_path / "h", tmp_path / "n", tmp_path, [0, 1])
+
+
+def test_sampling_instant_just_before_the_crossing(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "model", FakeModel(dict(GOOD_TRAINING, sampling_delay_ps=-0.8)))
+    assert lane.lane_setup(tmp_path / "h", tmp_path / "n", tmp_path, [0, 1]).sampling_delay_ps == pytest.approx(-0.8)
 
 
 def test_missing_figure_or_failed_training_fails(monkeypatch, tmp_path):
