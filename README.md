@@ -39,7 +39,7 @@ Every figure below comes from ngspice on the schematic netlists (no block is dra
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from those lane runs (schematic), folded on its 200 ps sampling period, and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
 
-The eye height is read at the rising crossing of `cka` at half A's clock pins, not at the flip-flop's effective sampling instant. The run is 264 bits long and ngspice's devices make no noise, so no error rate follows from it.
+The run is 264 bits long and ngspice's devices make no noise, so no error rate follows from it.
 
 ## Running it
 
@@ -54,9 +54,11 @@ The project needs the `signoff` command, ngspice and the IHP SG13G2 PDK under `$
 
 ## The lane run
 
-`bench/lane.py` runs as signoff's command bench `lane` (and `lane_swapped` with the clock swap on). It writes one deck with the corner's models, every block, the lane, the channel and the bench sources, and runs it in ngspice with one thread. The far end sends 350 bits of PRBS7 at 10 Gb/s with 30 ps edges. The dividers leave reset at 2 ns, and bits are compared from 8 ns on, which gives 264 distinct bits. Each converter output is sampled in the middle of its 800 ps bits, found from the stream's own transitions, and all eight streams and the four outputs of the one transistor CMOS 1:4 are compared with the bits sent under one alignment. The error stream is compared with the sign of the summing node less the error latch's threshold, which `bench/err_threshold.sp` measures at the same corner, and its mismatches count as bit errors. The energy is the supply energy over whole word periods, plus eight more CMOS 1:4 branches from `bench/tb_cmos_demux14.sp`, divided by the bits carried.
+`bench/lane.py` runs as signoff's command bench `lane` (and `lane_swapped` with the clock swap on). It first trains the logic on the real-number model at the corner (`bench/model.py`), which gives the codes, the bench clock's phase and half A's effective sampling instant after the rising crossing of `cka`. It then writes one deck with the corner's models, every block, the lane, the channel and the bench sources, and runs it in ngspice with one thread. The far end sends 350 bits of PRBS7 at 10 Gb/s with 30 ps edges. The dividers leave reset at 2 ns, and bits are compared from 8 ns on, which gives 264 distinct bits. Each converter output is sampled in the middle of its 800 ps bits, found from the stream's own transitions. The four outputs of the one transistor CMOS 1:4 are sampled at the rising crossings of `clk312`, where the logic captures them, and all twelve are compared with the bits sent under one alignment. The eye is read at half A's effective sampling instant, over the bits that the streams compared.
 
-The whole lane has no DC operating point that ngspice's gmin and source stepping find, so the run starts from ngspice's transient operating point (80 ns at 50 ps steps). The channel's delays are LC ladders for the same reason, because a T line passes no DC there.
+The error stream is compared with the sign of the summing node less the error latch's threshold, which `bench/err_threshold.sp` measures at the same corner, and its mismatches count as bit errors. Samples within 20 mV of the threshold are not judged, and the run fails when fewer than four judged samples should read 0, or fewer than four should read 1. It also fails when `bench/tb_cmos_demux14.sp` reports word errors. The energy is the supply energy over whole word periods, plus eight more CMOS 1:4 branches from that bench, divided by the bits carried.
+
+The whole lane has no DC operating point that ngspice's gmin and source stepping find, so the run starts from ngspice's transient operating point (80 ns at 50 ps steps). The channel's delays are LC ladders for the same reason, because a T line passes no DC there. The deck sets `option klu xmu=0.49`: the slight damping of the trapezoidal rule keeps a numerical ringing out of those ladders, and the transient runs with a 4 ps maximum step. Every bench prints its CPU time as `cpu_s`, and `python3 bench/cputime.py build/signoff` adds them up by bench and corner.
 
 Until the logic finds them on the model, the codes and the clock phase are fixed by hand in `bench/lane.py`:
 
