@@ -444,22 +444,29 @@ def main():
         return 2
 
     bits = lm.prbs7(BIT_COUNT)
-    try:
-        check_repeated_subcircuits(netlist.read_text())
-        setup = HAND_SETUP if args.deck_only else lane_setup(header.resolve(), netlist.resolve(), folder, bits)
-        deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, args.op, bits, setup)
-    except LaneError as error:
-        print(f"lane: {error}", file=sys.stderr)
-        return 2
     if args.deck_only:
+        try:
+            check_repeated_subcircuits(netlist.read_text())
+            deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, args.op, bits)
+        except LaneError as error:
+            print(f"lane: {error}", file=sys.stderr)
+            return 2
         out = Path(args.out) if args.out else folder / ("lane_op.sp" if args.op else "lane.sp")
         out.write_text(deck)
         print(f"lane: deck written to {out}", file=sys.stderr)
         return 0
 
     try:
+        try:
+            check_repeated_subcircuits(netlist.read_text())
+            setup = lane_setup(header.resolve(), netlist.resolve(), folder, bits)
+            deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, False, bits, setup)
+        except LaneError as error:
+            print(f"lane: {error}", file=sys.stderr)
+            return 2
         return run_lane(args, header, netlist, folder, bits, setup, deck)
     finally:
+        # the training on the model is simulated too, so a run that stops there still has a CPU figure
         print(f"cpu_s = {own_cpu_s():.1f}")
 
 
