@@ -37,7 +37,7 @@ Every figure below comes from ngspice on the schematic netlists (no block is dra
 | largest voltage on any sg13_lv device | at most 1.32 V | 1.416 V at tt, 1.509 V at ff_cold (drain to bulk of `clkswap`'s select cascode); no operating point at ss_hot | soa |
 | residual skew, skew estimate shift, settling, logic rows, model agreement | | not built yet | |
 
-`doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from those lane runs (schematic), folded on its 200 ps sampling period, and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
+`doc/plots/eye_tt.png` shows half A's summing node from the lane run at tt with the codes trained on the model (schematic), folded on its 200 ps sampling period around half A's effective sampling instant. `doc/plots/eye_ss_cold.png` comes from the first lane with hand-set codes, folded around the crossing of `cka`, and `doc/plots/channel_loss.png` shows the channel's loss from its ngspice model.
 
 The run is 264 bits long and ngspice's devices make no noise, so no error rate follows from it.
 
@@ -47,7 +47,7 @@ The project needs the `signoff` command, ngspice and the IHP SG13G2 PDK under `$
 
 | Command | What it does |
 |---|---|
-| `make lane` | the transistor lane through the channel at tt: prints bits compared, errors, eye height and energy, and writes the eye to `build/lane_eye_tt.png` (about 45 CPU minutes) |
+| `make lane` | the transistor lane through the channel at tt: prints bits compared, errors, eye height and energy, and writes the eye to `build/lane_eye_tt.png` (about 16 CPU minutes with the training on the model) |
 | `make test` | the tests of the measurement code, then `signoff run` on every configuration in `signoff/`; this is what CI runs |
 | `make blocks` | every block testbench at tt |
 | `make corners` | the lane, return loss, trim and SOA benches at all four corners |

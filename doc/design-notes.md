@@ -61,7 +61,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Open: SOA in the static operating point.** A static 1 from the far end turns one CTLE input transistor off, and its Vce reaches 1.65 to 1.68 V with the collector at `vcc`. The select cascode of `clkswap` holds its drain at the select level, 1.35 to 1.51 V above its bulk. Both need circuit changes: a lower collector level or a higher emitter level in the CTLE, and a select path that keeps lv devices below 1.32 V in `clkswap`.
 
 - **The transient operating point cost 24 CPU minutes.** We first suspected the lane's running sources, but ngspice's `optran` keeps the circuit time at zero and advances a time of its own, so the 5 GHz sine and the PWL data stay at their values at t = 0 throughout. The cost came from the channel. With the far end at its mid level, as the coupling capacitors need, pure trapezoidal integration keeps a numerical ringing alive in the lossless LC delay ladders against the ESD diodes at the pads, and the operating point followed it with steps of a few ps. A deck of the channel and `rx_term` alone shows it in seconds: 2,511 steps in 12 ns with the far end at mid level, 651 with it at +-0.4 V and 414 without the ESD diodes. Its 80 ns `optran` took 55,088 Newton iterations with 3,860 rejected steps, close to the lane's 52,382 and 4,075. The lane now sets `option xmu=0.49`, a slight damping of the trapezoidal rule. The channel's `optran` then takes 3,537 iterations with 32 rejected steps, and the pads of a 35 ns PRBS7 run at a 4 ps maximum step stay within 4.6 mV of a 0.5 ps reference (4.0 mV with pure trapezoidal integration). Gear integration also removes the ringing but leaves 13 mV at 4 ps, and `xmu=0.45` leaves 14 mV.
-- **Whole blocks as dummy loads.** The dummy divider on `ckb` was a whole `cml_div` (63 HBTs) and the dummy error latch a whole `err_latch` (22). `cml_div_load` keeps the divider's clock followers, their pull-downs and wire, and one Nx=6 pair on the sum of the six clock-pair tails (5 HBTs). `err_latch_load` keeps the preamplifier with its threshold DAC, the master's sampling pair and the clock followers, with the clock pairs merged into Nx=2 pairs (13 HBTs). The shared collectors of the merged pairs hang from a diode one VBE below `vcc`, because a resistor would let an off transistor's collector rise to `vcc` and over the Vce limit.
+- **Whole blocks as dummy loads.** The dummy divider on `ckb` was a whole `cml_div` (63 HBTs) and the dummy error latch a whole `err_latch` (22). `cml_div_load` keeps the divider's clock followers, their pull-downs and wire, and one Nx=6 pair on the sum of the six clock-pair tails (5 HBTs). `err_latch_load` keeps the preamplifier with its threshold DAC, the master's sampling pair and the clock followers, with the clock pairs merged into Nx=2 pairs (13 HBTs). The shared collectors of the merged pairs hang from a diode one VBE below `vcc`, because a resistor would let an off transistor's collector rise to `vcc` and over the Vce limit. We compared the copies with their blocks in a small-signal run at tt (clock pins at their common mode, 1 to 10 GHz): the summing-node input is 3.28 to 3.37 fF on `err_latch` and 3.28 to 3.40 fF on `err_latch_load`, its clock pin 1.96 to 2.11 fF against 1.96 to 2.16 fF, and the clock pin of `cml_div` 2.03 to 2.48 fF against 2.03 to 2.40 fF on `cml_div_load`.
 - **Eight CMOS 1:4 clock inputs missing.** `ck_a` carried one `cmos_demux14` where the product has five, and `ck_b` none of its four. `cmos_demux14_load` copies both clock inputs of the block, and the lane places four on each clock, also on `clk312`.
 - **A larger maximum step stopped the lane.** At 8 ps the transient stopped at 0.43 ns, and at 6 ps at 5.01 ns, each time with a timestep too small in the input follower (`xqfn`) of `xcvt10`, the converter of `ck_b`. The lane keeps its 4 ps maximum step.
 - **No error sample that should read 1 could be judged.** On the tt lane with the hand-set codes (schematic, 4 ps maximum step) the 16 error samples taken on a 1 all sat within 19 mV of the 94.7 mV threshold at the crossing of `cka`, so only the 17 on a 0 were judged and the lane fails its error-path check. `e0` read 1 on nine of them whose level was below the threshold, so the error latch decides at another instant, or with another threshold, than the summing node shows at the clock crossing. Moving the reading 20 or 35 ps later judged two and one samples on a 1 and found five mismatches. The error latch's own sampling instant is not measured yet.
