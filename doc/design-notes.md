@@ -64,7 +64,20 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Whole blocks as dummy loads.** The dummy divider on `ckb` was a whole `cml_div` (63 HBTs) and the dummy error latch a whole `err_latch` (22). `cml_div_load` keeps the divider's clock followers, their pull-downs and wire, and one Nx=6 pair on the sum of the six clock-pair tails (5 HBTs). `err_latch_load` keeps the preamplifier with its threshold DAC, the master's sampling pair and the clock followers, with the clock pairs merged into Nx=2 pairs (13 HBTs). The shared collectors of the merged pairs hang from a diode one VBE below `vcc`, because a resistor would let an off transistor's collector rise to `vcc` and over the Vce limit. We compared the copies with their blocks in a small-signal run at tt (clock pins at their common mode, 1 to 10 GHz): the summing-node input is 3.28 to 3.37 fF on `err_latch` and 3.28 to 3.40 fF on `err_latch_load`, its clock pin 1.96 to 2.11 fF against 1.96 to 2.16 fF, and the clock pin of `cml_div` 2.03 to 2.48 fF against 2.03 to 2.40 fF on `cml_div_load`.
 - **Eight CMOS 1:4 clock inputs missing.** `ck_a` carried one `cmos_demux14` where the product has five, and `ck_b` none of its four. `cmos_demux14_load` copies both clock inputs of the block, and the lane places four on each clock, also on `clk312`.
 - **A larger maximum step stopped the lane.** At 8 ps the transient stopped at 0.43 ns, and at 6 ps at 5.01 ns, each time with a timestep too small in the input follower (`xqfn`) of `xcvt10`, the converter of `ck_b`. The lane keeps its 4 ps maximum step.
-- **No error sample that should read 1 could be judged.** On the tt lane with the hand-set codes (schematic, 4 ps maximum step) the 16 error samples taken on a 1 all sat within 19 mV of the 94.7 mV threshold at the crossing of `cka`, so only the 17 on a 0 were judged and the lane fails its error-path check. `e0` read 1 on nine of them whose level was below the threshold, so the error latch decides at another instant, or with another threshold, than the summing node shows at the clock crossing. Moving the reading 20 or 35 ps later judged two and one samples on a 1 and found five mismatches. The error latch's own sampling instant is not measured yet.
+- **Lane cost by setting.** Runs of `bench/lane.py` at tt on the schematic, with the hand-set codes unless noted. CPU time is getrusage of the script and its children, so it includes the threshold and CMOS 1:4 side decks and, in the last row, the block simulations and training on the model.
+
+  | Loads | Integration, solver, maximum step | Bits compared, errors | Eye | CPU |
+  |---|---|---|---|---|
+  | whole dummies, first lane | trapezoidal, sparse, 4 ps | 264, 0 | 139.9 mV | 48 min |
+  | input-stage copies | xmu 0.49, sparse, 4 ps | 264, 0 | 139.31 mV | 20.0 min |
+  | input-stage copies | xmu 0.49, KLU, 4 ps | 264, 0 | 139.31 mV | 15.2 min |
+  | input-stage copies | xmu 0.49, sparse, 6 ps | stopped at 5.01 ns | | |
+  | input-stage copies | xmu 0.49, sparse, 8 ps | stopped at 0.43 ns | | |
+  | input-stage copies, codes from the model | xmu 0.49, KLU, 4 ps | 264, 0 | 179.83 mV | 16.1 min |
+
+  The transient operating point now takes about 3.3 CPU minutes of these. The rest is the 35 ns transient at about 24 CPU s a ns, bound by the 4 ps maximum step.
+- **No error sample that should read 1 could be judged.** On the tt lane with the hand-set codes (schematic, 4 ps maximum step) the 16 error samples taken on a 1 all sat within 19 mV of the 94.7 mV threshold at the crossing of `cka`, so only the 17 on a 0 were judged and the lane fails its error-path check. `e0` read 1 on nine of them whose level was below the threshold, so the error latch decides at another instant, or with another threshold, than the summing node shows at the clock crossing. Moving the reading 20 or 35 ps later judged two and one samples on a 1 and found five mismatches. The error latch's own sampling instant is not measured yet. With the codes from the model (`dlev` 46, threshold 128.7 mV) the tt lane judged 24 samples on a 0, none on a 1, and three of the 24 read 1.
+- **ss_hot lane stops at 31.6 ns.** With the reset driver of `cml_div` on its new taps, the ss_hot lane (hand-set codes) still stops at 31.6 ns with a timestep too small of 5e-24 s, now at the collector of a hold-pair transistor in the error demultiplexer (`xdmxe.xl15.xqhp`). The training on the model did not reach the lane there, because the model's threshold table did not settle at `dlev` 48.
 
 ## Logic
 
