@@ -99,10 +99,11 @@ def main(argv=None):
         parser.error("give the run folder, or --ngspice")
 
     seconds = run_cpu(args.root)
+    first = max(len(configuration) for configuration, _, _ in seconds)
     width = max(len(bench) for _, bench, _ in seconds)
     for (configuration, bench, corner), value in sorted(seconds.items()):
-        print(f"{configuration:12} {bench:{width}} {corner:10} {value / 60:7.2f} CPU min")
-    print(f"{'total':12} {'':{width}} {'':10} {sum(seconds.values()) / 60:7.2f} CPU min")
+        print(f"{configuration:{first}} {bench:{width}} {corner:10} {value / 60:7.2f} CPU min")
+    print(f"{'total':{first}} {'':{width}} {'':10} {sum(seconds.values()) / 60:7.2f} CPU min")
     return 0
 
 
