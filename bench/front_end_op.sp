@@ -155,5 +155,6 @@ echo ctle_vce_max_v = $&ctle_vce_worst
 echo dfe_vce_max_v = $&dfe_vce_worst
 echo dfe_main_drain_min_v = $&main_drain_min
 echo ctle_tail_spread_ua = $&tail_spread_ua
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end
