@@ -82,10 +82,12 @@ Each entry is a design failure met while building the lane, with its cause and t
   | input-stage copies | xmu 0.49, sparse, 6 ps | stopped at 5.01 ns | | |
   | input-stage copies | xmu 0.49, sparse, 8 ps | stopped at 0.43 ns | | |
   | input-stage copies, codes from the model | xmu 0.49, KLU, 4 ps | 264, 0 | 179.83 mV | 16.1 min |
+  | input-stage copies, repaired front end and clocks | xmu 0.49, KLU, 4 ps | 264, 0 | 141.04 mV | 14.9 min |
 
   With the same loads, `xmu 0.49` and KLU keep the 264 compared bits and move the eye by 0.54 mV. The transient operating point fell from about 23 to 3.3 CPU minutes. The rest is the 35 ns transient, bound by the 4 ps maximum step.
 - **No error sample that should read 1 could be judged.** On the tt lane with the hand-set codes (schematic, 4 ps maximum step) the 16 error samples taken on a 1 all sat within 19 mV of the 94.7 mV threshold at the crossing of `cka`, so only the 17 on a 0 were judged and the lane fails its error-path check. `e0` read 1 on nine of them whose level was below the threshold, so the error latch decides at another instant, or with another threshold, than the summing node shows at the clock crossing. Moving the reading 20 or 35 ps later judged two and one samples on a 1 and found five mismatches. The error latch's own sampling instant is not measured yet. With the codes from the model (`dlev` 46, threshold 128.7 mV) the tt lane judged 24 samples on a 0, none on a 1, and three of the 24 read 1. The swapped lane at tt shows the same three, with 264 bits compared and no stream error.
 - **ss_hot lane stops at 31.6 ns.** With the reset driver of `cml_div` on its new taps, the ss_hot lane (hand-set codes) still stops at 31.6 ns with a timestep too small of 5e-24 s, now at the collector of a hold-pair transistor in the error demultiplexer (`xdmxe.xl15.xqhp`). The training on the model did not reach the lane there, because the model's threshold table did not settle at `dlev` 48.
+- **Training stops on the repaired front end.** With the CTLE, `dfe_half` and `rx_term` of the front-end repair merged, the model's pulse deck (`blocksim_pulse`) fails its transient operating point at tt with a timestep too small, so `make lane` stops before the transistor lane. The same lane with the hand-set codes runs through (last row of the table above).
 
 ## Logic
 
