@@ -25,7 +25,7 @@ class Setup:
 
     codes: dict
     clock_phase_deg: float
-    # effective sampling instant of half A after the rising crossing of cka
+    # effective sampling instant of half A after the rising crossing of cka, negative when before it
     sampling_delay_ps: float
     found_by: str
     model_eye_mv: float = None
@@ -65,6 +65,8 @@ CLOCK_AMPLITUDE_V = 0.3
 IREF_A = 100e-6
 TSTEP_MAX_PS = 4
 TRAPEZOIDAL_XMU = 0.49
+# KLU kept the tt lane's bits and eye and saved a quarter of its CPU time
+LINEAR_SOLVER = "klu"
 OPTRAN_NS = 80
 # rx_term holds its centre tap at 0.725 vcc with a divider of one material, at every corner
 PAD_CM_OF_VCC = 0.725
@@ -128,7 +130,7 @@ def lane_setup(header, netlist, folder, bits):
         raise LaneError(f"the model returned a code or time that is not a number: {found}") from None
     if any(codes[name] != found[name] for name in CODE_PINS):
         raise LaneError(f"the model returned a code that is not a whole number: {found}")
-    if not (np.isfinite(phase) and np.isfinite(delay) and 0 <= delay < lm.UI_PS):
+    if not (np.isfinite(phase) and np.isfinite(delay) and -lm.UI_PS / 2 < delay < lm.UI_PS):
         raise LaneError(f"clock phase {phase} degrees or sampling delay {delay} ps is unusable")
     model_eye = found.get("model_eye_mv")
     if model_eye is not None and not np.isfinite(float(model_eye)):
@@ -260,7 +262,8 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
     # Pure trapezoidal integration keeps a numerical ringing alive in the channel's lossless LC
     # ladders at the ESD-loaded pads, which cost the transient operating point most of its time.
     # A slight damping (xmu below 0.5) removes it.
-    lines += [".control", "set num_threads=1", f"option xmu={TRAPEZOIDAL_XMU:g}", "save " + " ".join(SAVES),
+    lines += [".control", "set num_threads=1", f"option {LINEAR_SOLVER} xmu={TRAPEZOIDAL_XMU:g}",
+              "save " + " ".join(SAVES),
               f"optran 0 0 0 50p {OPTRAN_NS:g}n 0",
               f"tran 1p {stop_ps:g}p 0 {TSTEP_MAX_PS}p",
               "let sum_a = v(xlane.sum_ap) - v(xlane.sum_an)",
@@ -441,22 +444,29 @@ def main():
         return 2
 
     bits = lm.prbs7(BIT_COUNT)
-    try:
-        check_repeated_subcircuits(netlist.read_text())
-        setup = HAND_SETUP if args.deck_only else lane_setup(header.resolve(), netlist.resolve(), folder, bits)
-        deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, args.op, bits, setup)
-    except LaneError as error:
-        print(f"lane: {error}", file=sys.stderr)
-        return 2
     if args.deck_only:
+        try:
+            check_repeated_subcircuits(netlist.read_text())
+            deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, args.op, bits)
+        except LaneError as error:
+            print(f"lane: {error}", file=sys.stderr)
+            return 2
         out = Path(args.out) if args.out else folder / ("lane_op.sp" if args.op else "lane.sp")
         out.write_text(deck)
         print(f"lane: deck written to {out}", file=sys.stderr)
         return 0
 
     try:
+        try:
+            check_repeated_subcircuits(netlist.read_text())
+            setup = lane_setup(header.resolve(), netlist.resolve(), folder, bits)
+            deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, False, bits, setup)
+        except LaneError as error:
+            print(f"lane: {error}", file=sys.stderr)
+            return 2
         return run_lane(args, header, netlist, folder, bits, setup, deck)
     finally:
+        # the training on the model is simulated too, so a run that stops there still has a CPU figure
         print(f"cpu_s = {own_cpu_s():.1f}")
 
 

@@ -70,11 +70,28 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Open: SOA in the static operating point.** A static 1 from the far end turns one CTLE input transistor off, and its Vce reaches 1.65 to 1.68 V with the collector at `vcc`. The select cascode of `clkswap` holds its drain at the select level, 1.35 to 1.51 V above its bulk. Both need circuit changes: a lower collector level or a higher emitter level in the CTLE, and a select path that keeps lv devices below 1.32 V in `clkswap`.
 
 - **The transient operating point cost 24 CPU minutes.** We first suspected the lane's running sources, but ngspice's `optran` keeps the circuit time at zero and advances a time of its own, so the 5 GHz sine and the PWL data stay at their values at t = 0 throughout. The cost came from the channel. With the far end at its mid level, as the coupling capacitors need, pure trapezoidal integration keeps a numerical ringing alive in the lossless LC delay ladders against the ESD diodes at the pads, and the operating point followed it with steps of a few ps. A deck of the channel and `rx_term` alone shows it in seconds: 2,511 steps in 12 ns with the far end at mid level, 651 with it at +-0.4 V and 414 without the ESD diodes. Its 80 ns `optran` took 55,088 Newton iterations with 3,860 rejected steps, close to the lane's 52,382 and 4,075. The lane now sets `option xmu=0.49`, a slight damping of the trapezoidal rule. The channel's `optran` then takes 3,537 iterations with 32 rejected steps, and the pads of a 35 ns PRBS7 run at a 4 ps maximum step stay within 4.6 mV of a 0.5 ps reference (4.0 mV with pure trapezoidal integration). Gear integration also removes the ringing but leaves 13 mV at 4 ps, and `xmu=0.45` leaves 14 mV.
-- **Whole blocks as dummy loads.** The dummy divider on `ckb` was a whole `cml_div` (63 HBTs) and the dummy error latch a whole `err_latch` (22). `cml_div_load` keeps the divider's clock followers, their pull-downs and wire, and one Nx=6 pair on the sum of the six clock-pair tails (5 HBTs). `err_latch_load` keeps the preamplifier with its threshold DAC, the master's sampling pair and the clock followers, with the clock pairs merged into Nx=2 pairs (13 HBTs). The shared collectors of the merged pairs hang from a diode one VBE below `vcc`, because a resistor would let an off transistor's collector rise to `vcc` and over the Vce limit.
+- **Whole blocks as dummy loads.** The dummy divider on `ckb` was a whole `cml_div` (63 HBTs) and the dummy error latch a whole `err_latch` (22). `cml_div_load` keeps the divider's clock followers, their pull-downs and wire, and one Nx=6 pair on the sum of the six clock-pair tails (5 HBTs). `err_latch_load` keeps the preamplifier with its threshold DAC, the master's sampling pair and the clock followers, with the clock pairs merged into Nx=2 pairs (13 HBTs). The shared collectors of the merged pairs hang from a diode one VBE below `vcc`, because a resistor would let an off transistor's collector rise to `vcc` and over the Vce limit. We compared the copies with their blocks in a small-signal run at tt (clock pins at their common mode, 1 to 10 GHz): the summing-node input is 3.28 to 3.37 fF on `err_latch` and 3.28 to 3.40 fF on `err_latch_load`, its clock pin 1.96 to 2.11 fF against 1.96 to 2.16 fF, and the clock pin of `cml_div` 2.03 to 2.48 fF against 2.03 to 2.40 fF on `cml_div_load`.
 - **Eight CMOS 1:4 clock inputs missing.** `ck_a` carried one `cmos_demux14` where the product has five, and `ck_b` none of its four. `cmos_demux14_load` copies both clock inputs of the block, and the lane places four on each clock, also on `clk312`.
 - **SOA transient stopped at 235 ps.** With a 10 ps maximum step the self-heating limiter of the `xcvt10` follower received NaN and the step shrank to 1e-23 s, as in the lane at 8 ps. The SOA bench now uses the lane's 4 ps.
 - **SOA operating point as slow as the lane's.** The first transient version of the SOA bench spent over 10 CPU minutes in its transient operating point at tt, because it took the lane's mid-level far end without the lane's `option xmu=0.49`. Holding the far end at its first bit also made it fast (2.8 CPU minutes), but it left 62 mV on the coupling capacitors. The bench now sets the lane's `xmu` and keeps the mid-level far end, and the whole run costs 4.1 CPU minutes at tt.
-- **A larger maximum step stopped the lane.** At 8 ps the transient stopped at 0.43 ns with a timestep too small in the follower of `xcvt10`, the converter of `ck_b`.
+- **A larger maximum step stopped the lane.** At 8 ps the transient stopped at 0.43 ns, and at 6 ps at 5.01 ns, each time with a timestep too small in the input follower (`xqfn`) of `xcvt10`, the converter of `ck_b`. The lane keeps its 4 ps maximum step.
+- **Lane cost by setting.** Runs of `bench/lane.py` at tt on the schematic, with the hand-set codes unless noted. CPU time is getrusage of the script and its children, so it includes the threshold and CMOS 1:4 side decks and, in the last row, the block simulations and training on the model.
+
+  | Loads | Integration, solver, maximum step | Bits compared, errors | Eye | CPU |
+  |---|---|---|---|---|
+  | whole dummies, first lane | trapezoidal, sparse, 4 ps | 264, 0 | 139.9 mV | 48 min |
+  | input-stage copies | trapezoidal, sparse, 4 ps | 264, 0 | 139.85 mV | 39.7 min |
+  | input-stage copies | xmu 0.49, sparse, 4 ps | 264, 0 | 139.31 mV | 20.0 min |
+  | input-stage copies | xmu 0.49, KLU, 4 ps | 264, 0 | 139.31 mV | 15.2 min |
+  | input-stage copies | xmu 0.49, sparse, 6 ps | stopped at 5.01 ns | | |
+  | input-stage copies | xmu 0.49, sparse, 8 ps | stopped at 0.43 ns | | |
+  | input-stage copies, codes from the model | xmu 0.49, KLU, 4 ps | 264, 0 | 179.83 mV | 16.1 min |
+  | input-stage copies, repaired front end and clocks | xmu 0.49, KLU, 4 ps | 264, 0 | 141.04 mV | 14.9 min |
+
+  With the same loads, `xmu 0.49` and KLU keep the 264 compared bits and move the eye by 0.54 mV. The transient operating point fell from about 23 to 3.3 CPU minutes. The rest is the 35 ns transient, bound by the 4 ps maximum step.
+- **No error sample that should read 1 could be judged.** On the tt lane with the hand-set codes (schematic, 4 ps maximum step) the 16 error samples taken on a 1 all sat within 19 mV of the 94.7 mV threshold at the crossing of `cka`, so only the 17 on a 0 were judged and the lane fails its error-path check. `e0` read 1 on nine of them whose level was below the threshold, so the error latch decides at another instant, or with another threshold, than the summing node shows at the clock crossing. Moving the reading 20 or 35 ps later judged two and one samples on a 1 and found five mismatches. The error latch's own sampling instant is not measured yet. With the codes from the model (`dlev` 46, threshold 128.7 mV) the tt lane judged 24 samples on a 0, none on a 1, and three of the 24 read 1. The swapped lane at tt shows the same three, with 264 bits compared and no stream error.
+- **ss_hot lane stops at 31.6 ns.** With the reset driver of `cml_div` on its new taps, the ss_hot lane (hand-set codes) still stops at 31.6 ns with a timestep too small of 5e-24 s, now at the collector of a hold-pair transistor in the error demultiplexer (`xdmxe.xl15.xqhp`). The training on the model did not reach the lane there, because the model's threshold table did not settle at `dlev` 48.
+- **Training stops on the repaired front end.** With the CTLE, `dfe_half` and `rx_term` of the front-end repair merged, the model's pulse deck (`blocksim_pulse`) fails its transient operating point at tt with a timestep too small, so `make lane` stops before the transistor lane. The same lane with the hand-set codes runs through (last row of the table above).
 
 ## Logic
 
