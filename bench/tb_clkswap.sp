@@ -83,6 +83,10 @@ cw_sum_an sum_an 0 20f
 cw_sum_bp sum_bp 0 20f
 cw_sum_bn sum_bn 0 20f
 
+* The first step of the transient operating point below turned NaN at ff_cold until 1 Gohm went
+* from every node to ground, which moves no node by more than a nanoampere's drop.
+.option rshunt=1e9
+
 .control
 * Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
 * stepping then fails or not with the order of the netlist. The operating point comes from a
@@ -220,6 +224,7 @@ echo select_high_v = $&sel0_off
 echo select_low_v = $&sel1_off
 let d = sel0_on - sel1_on
 echo select_swapped_difference_v = $&d
+echo lv node maxima: k0 k1 ta tb ib vdd, switch k0 k1 and tail drain to gate: $&lv
 let d = vecmax(lv)
 echo lv_max_v = $&d
 .endc

@@ -58,19 +58,29 @@ cw_ck_b ck_b 0 40f
 .nodeset v(ib)=0.68 v(ibdmxa)=0.68 v(ibdmxb)=0.68 v(ibdmxe)=0.68 v(ibcvta)=0.45 v(ibcvtb)=0.45
 
 .control
-* every npn13G2 of the divider, for the smallest Vce while it conducts
-set devices = ( xqfp xqfn xq2ssp xq2ssn xq2shp xq2shn xq2scp xq2scn xq2sr xqgp xqgn )
-set devices = ( $devices xq4ssp xq4ssn xq4shp xq4shn xq4scp xq4scn xq4sr )
-set devices = ( $devices xqb1 xqb2 xqcp xqcn xqdp xqdn xqd1 xqd2 xqdd )
-foreach latch xl2m xl4m xlr1m xlr1s xlr2m xlr2s
-  foreach q xqsp xqsn xqhp xqhn xqcp xqcn
-    set devices = ( $devices $latch.$q )
-  end
-end
+* device currents for the Vce check
 save all
-foreach dev $devices
-  save @q.xdiv.$dev.qnpn13g2[vbe] @q.xdiv.$dev.qnpn13g2[vbc] @q.xdiv.$dev.qnpn13g2[ic]
-end
+save @q.xdiv.xqfp.qnpn13g2[ic] @q.xdiv.xqfn.qnpn13g2[ic] @q.xdiv.xq2ssp.qnpn13g2[ic]
+save @q.xdiv.xq2ssn.qnpn13g2[ic] @q.xdiv.xq2shp.qnpn13g2[ic] @q.xdiv.xq2shn.qnpn13g2[ic]
+save @q.xdiv.xq2scp.qnpn13g2[ic] @q.xdiv.xq2scn.qnpn13g2[ic] @q.xdiv.xq2sr.qnpn13g2[ic]
+save @q.xdiv.xqgp.qnpn13g2[ic] @q.xdiv.xqgn.qnpn13g2[ic] @q.xdiv.xq4ssp.qnpn13g2[ic]
+save @q.xdiv.xq4ssn.qnpn13g2[ic] @q.xdiv.xq4shp.qnpn13g2[ic] @q.xdiv.xq4shn.qnpn13g2[ic]
+save @q.xdiv.xq4scp.qnpn13g2[ic] @q.xdiv.xq4scn.qnpn13g2[ic] @q.xdiv.xq4sr.qnpn13g2[ic]
+save @q.xdiv.xqb1.qnpn13g2[ic] @q.xdiv.xqb2.qnpn13g2[ic] @q.xdiv.xqcp.qnpn13g2[ic]
+save @q.xdiv.xqcn.qnpn13g2[ic] @q.xdiv.xqdp.qnpn13g2[ic] @q.xdiv.xqdn.qnpn13g2[ic]
+save @q.xdiv.xqd1.qnpn13g2[ic] @q.xdiv.xqd2.qnpn13g2[ic] @q.xdiv.xqdd.qnpn13g2[ic]
+save @q.xdiv.xl2m.xqsp.qnpn13g2[ic] @q.xdiv.xl2m.xqsn.qnpn13g2[ic] @q.xdiv.xl2m.xqhp.qnpn13g2[ic]
+save @q.xdiv.xl2m.xqhn.qnpn13g2[ic] @q.xdiv.xl2m.xqcp.qnpn13g2[ic] @q.xdiv.xl2m.xqcn.qnpn13g2[ic]
+save @q.xdiv.xl4m.xqsp.qnpn13g2[ic] @q.xdiv.xl4m.xqsn.qnpn13g2[ic] @q.xdiv.xl4m.xqhp.qnpn13g2[ic]
+save @q.xdiv.xl4m.xqhn.qnpn13g2[ic] @q.xdiv.xl4m.xqcp.qnpn13g2[ic] @q.xdiv.xl4m.xqcn.qnpn13g2[ic]
+save @q.xdiv.xlr1m.xqsp.qnpn13g2[ic] @q.xdiv.xlr1m.xqsn.qnpn13g2[ic] @q.xdiv.xlr1m.xqhp.qnpn13g2[ic]
+save @q.xdiv.xlr1m.xqhn.qnpn13g2[ic] @q.xdiv.xlr1m.xqcp.qnpn13g2[ic] @q.xdiv.xlr1m.xqcn.qnpn13g2[ic]
+save @q.xdiv.xlr1s.xqsp.qnpn13g2[ic] @q.xdiv.xlr1s.xqsn.qnpn13g2[ic] @q.xdiv.xlr1s.xqhp.qnpn13g2[ic]
+save @q.xdiv.xlr1s.xqhn.qnpn13g2[ic] @q.xdiv.xlr1s.xqcp.qnpn13g2[ic] @q.xdiv.xlr1s.xqcn.qnpn13g2[ic]
+save @q.xdiv.xlr2m.xqsp.qnpn13g2[ic] @q.xdiv.xlr2m.xqsn.qnpn13g2[ic] @q.xdiv.xlr2m.xqhp.qnpn13g2[ic]
+save @q.xdiv.xlr2m.xqhn.qnpn13g2[ic] @q.xdiv.xlr2m.xqcp.qnpn13g2[ic] @q.xdiv.xlr2m.xqcn.qnpn13g2[ic]
+save @q.xdiv.xlr2s.xqsp.qnpn13g2[ic] @q.xdiv.xlr2s.xqsn.qnpn13g2[ic] @q.xdiv.xlr2s.xqhp.qnpn13g2[ic]
+save @q.xdiv.xlr2s.xqhn.qnpn13g2[ic] @q.xdiv.xlr2s.xqcp.qnpn13g2[ic] @q.xdiv.xlr2s.xqcn.qnpn13g2[ic]
 
 tran 4p 9.6n
 
@@ -167,23 +177,266 @@ echo "c2q_swing_mv = $&c2q_swing_mv"
 echo "c4i_swing_mv = $&c4i_swing_mv"
 echo "c4q_swing_mv = $&c4q_swing_mv"
 
-* Smallest Vce of a device carrying more than 10 uA, from the junction voltages inside the
-* series resistances, after the first release. Samples before 1.2 ns are taken as off.
+* Smallest Vce of every npn13G2 in the divider while it carries more than 10 uA, from its
+* terminals, after the first release (1.2 ns)
 let late = time gt 1.2n
-let vce_min = 10
-let vce_min_device = 0
-let n = 0
-foreach dev $devices
-  let vce = @q.xdiv.$dev.qnpn13g2[vbe] - @q.xdiv.$dev.qnpn13g2[vbc]
-  let on = late * (@q.xdiv.$dev.qnpn13g2[ic] gt 10u)
-  let low = vecmin(vce*on + 10*(1 - on))
-  if low lt vce_min
-    let vce_min = low
-    set vce_min_device = $dev
-  end
-end
-echo "vce_min_v = $&vce_min"
-echo "lowest vce in $vce_min_device"
+let vce_low = vector(63)
+let on = late*(@q.xdiv.xqfp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(vcc) - v(xdiv.ksp))*on + 10*(1 - on))
+let vce_low[0] = low
+echo vce q.xdiv.xqfp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqfn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(vcc) - v(xdiv.ksn))*on + 10*(1 - on))
+let vce_low[1] = low
+echo vce q.xdiv.xqfn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq2ssp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c2in) - v(xdiv.s2ds))*on + 10*(1 - on))
+let vce_low[2] = low
+echo vce q.xdiv.xq2ssp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq2ssn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c2ip) - v(xdiv.s2ds))*on + 10*(1 - on))
+let vce_low[3] = low
+echo vce q.xdiv.xq2ssn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq2shp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c2in) - v(xdiv.s2dh))*on + 10*(1 - on))
+let vce_low[4] = low
+echo vce q.xdiv.xq2shp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq2shn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c2ip) - v(xdiv.s2dh))*on + 10*(1 - on))
+let vce_low[5] = low
+echo vce q.xdiv.xq2shn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq2scp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.s2ds) - v(xdiv.s2t))*on + 10*(1 - on))
+let vce_low[6] = low
+echo vce q.xdiv.xq2scp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq2scn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.s2dh) - v(xdiv.s2t))*on + 10*(1 - on))
+let vce_low[7] = low
+echo vce q.xdiv.xq2scn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq2sr.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c2ip) - v(xdiv.s2t))*on + 10*(1 - on))
+let vce_low[8] = low
+echo vce q.xdiv.xq2sr.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqgp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(vcc) - v(xdiv.gsp))*on + 10*(1 - on))
+let vce_low[9] = low
+echo vce q.xdiv.xqgp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqgn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(vcc) - v(xdiv.gsn))*on + 10*(1 - on))
+let vce_low[10] = low
+echo vce q.xdiv.xqgn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq4ssp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c4in) - v(xdiv.s4ds))*on + 10*(1 - on))
+let vce_low[11] = low
+echo vce q.xdiv.xq4ssp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq4ssn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c4ip) - v(xdiv.s4ds))*on + 10*(1 - on))
+let vce_low[12] = low
+echo vce q.xdiv.xq4ssn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq4shp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c4in) - v(xdiv.s4dh))*on + 10*(1 - on))
+let vce_low[13] = low
+echo vce q.xdiv.xq4shp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq4shn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c4ip) - v(xdiv.s4dh))*on + 10*(1 - on))
+let vce_low[14] = low
+echo vce q.xdiv.xq4shn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq4scp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.s4ds) - v(xdiv.s4t))*on + 10*(1 - on))
+let vce_low[15] = low
+echo vce q.xdiv.xq4scp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq4scn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.s4dh) - v(xdiv.s4t))*on + 10*(1 - on))
+let vce_low[16] = low
+echo vce q.xdiv.xq4scn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq4sr.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c4ip) - v(xdiv.s4t))*on + 10*(1 - on))
+let vce_low[17] = low
+echo vce q.xdiv.xq4sr.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqb1.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.vb) - v(xdiv.vb1))*on + 10*(1 - on))
+let vce_low[18] = low
+echo vce q.xdiv.xqb1.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqb2.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.vb1) - 0)*on + 10*(1 - on))
+let vce_low[19] = low
+echo vce q.xdiv.xqb2.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqcp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.rcp) - v(xdiv.cep))*on + 10*(1 - on))
+let vce_low[20] = low
+echo vce q.xdiv.xqcp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqcn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.rcn) - v(xdiv.cen))*on + 10*(1 - on))
+let vce_low[21] = low
+echo vce q.xdiv.xqcn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqdp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(vcc) - v(xdiv.dsp))*on + 10*(1 - on))
+let vce_low[22] = low
+echo vce q.xdiv.xqdp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqdn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(vcc) - v(xdiv.dsn))*on + 10*(1 - on))
+let vce_low[23] = low
+echo vce q.xdiv.xqdn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqd1.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.rc) - v(xdiv.de))*on + 10*(1 - on))
+let vce_low[24] = low
+echo vce q.xdiv.xqd1.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqd2.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.dd) - v(xdiv.de))*on + 10*(1 - on))
+let vce_low[25] = low
+echo vce q.xdiv.xqd2.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqdd.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(vcc) - v(xdiv.dd))*on + 10*(1 - on))
+let vce_low[26] = low
+echo vce q.xdiv.xqdd.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl2m.xqsp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c2qp) - v(xdiv.xl2m.ds))*on + 10*(1 - on))
+let vce_low[27] = low
+echo vce q.xdiv.xl2m.xqsp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl2m.xqsn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c2qn) - v(xdiv.xl2m.ds))*on + 10*(1 - on))
+let vce_low[28] = low
+echo vce q.xdiv.xl2m.xqsn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl2m.xqhp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c2qp) - v(xdiv.xl2m.dh))*on + 10*(1 - on))
+let vce_low[29] = low
+echo vce q.xdiv.xl2m.xqhp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl2m.xqhn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c2qn) - v(xdiv.xl2m.dh))*on + 10*(1 - on))
+let vce_low[30] = low
+echo vce q.xdiv.xl2m.xqhn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl2m.xqcp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xl2m.ds) - v(xdiv.xl2m.tail))*on + 10*(1 - on))
+let vce_low[31] = low
+echo vce q.xdiv.xl2m.xqcp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl2m.xqcn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xl2m.dh) - v(xdiv.xl2m.tail))*on + 10*(1 - on))
+let vce_low[32] = low
+echo vce q.xdiv.xl2m.xqcn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl4m.xqsp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c4qp) - v(xdiv.xl4m.ds))*on + 10*(1 - on))
+let vce_low[33] = low
+echo vce q.xdiv.xl4m.xqsp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl4m.xqsn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c4qn) - v(xdiv.xl4m.ds))*on + 10*(1 - on))
+let vce_low[34] = low
+echo vce q.xdiv.xl4m.xqsn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl4m.xqhp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c4qp) - v(xdiv.xl4m.dh))*on + 10*(1 - on))
+let vce_low[35] = low
+echo vce q.xdiv.xl4m.xqhp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl4m.xqhn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(c4qn) - v(xdiv.xl4m.dh))*on + 10*(1 - on))
+let vce_low[36] = low
+echo vce q.xdiv.xl4m.xqhn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl4m.xqcp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xl4m.ds) - v(xdiv.xl4m.tail))*on + 10*(1 - on))
+let vce_low[37] = low
+echo vce q.xdiv.xl4m.xqcp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xl4m.xqcn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xl4m.dh) - v(xdiv.xl4m.tail))*on + 10*(1 - on))
+let vce_low[38] = low
+echo vce q.xdiv.xl4m.xqcn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1m.xqsp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r1mn) - v(xdiv.xlr1m.ds))*on + 10*(1 - on))
+let vce_low[39] = low
+echo vce q.xdiv.xlr1m.xqsp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1m.xqsn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r1mp) - v(xdiv.xlr1m.ds))*on + 10*(1 - on))
+let vce_low[40] = low
+echo vce q.xdiv.xlr1m.xqsn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1m.xqhp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r1mn) - v(xdiv.xlr1m.dh))*on + 10*(1 - on))
+let vce_low[41] = low
+echo vce q.xdiv.xlr1m.xqhp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1m.xqhn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r1mp) - v(xdiv.xlr1m.dh))*on + 10*(1 - on))
+let vce_low[42] = low
+echo vce q.xdiv.xlr1m.xqhn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1m.xqcp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xlr1m.ds) - v(xdiv.xlr1m.tail))*on + 10*(1 - on))
+let vce_low[43] = low
+echo vce q.xdiv.xlr1m.xqcp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1m.xqcn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xlr1m.dh) - v(xdiv.xlr1m.tail))*on + 10*(1 - on))
+let vce_low[44] = low
+echo vce q.xdiv.xlr1m.xqcn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1s.xqsp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r1n) - v(xdiv.xlr1s.ds))*on + 10*(1 - on))
+let vce_low[45] = low
+echo vce q.xdiv.xlr1s.xqsp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1s.xqsn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r1p) - v(xdiv.xlr1s.ds))*on + 10*(1 - on))
+let vce_low[46] = low
+echo vce q.xdiv.xlr1s.xqsn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1s.xqhp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r1n) - v(xdiv.xlr1s.dh))*on + 10*(1 - on))
+let vce_low[47] = low
+echo vce q.xdiv.xlr1s.xqhp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1s.xqhn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r1p) - v(xdiv.xlr1s.dh))*on + 10*(1 - on))
+let vce_low[48] = low
+echo vce q.xdiv.xlr1s.xqhn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1s.xqcp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xlr1s.ds) - v(xdiv.xlr1s.tail))*on + 10*(1 - on))
+let vce_low[49] = low
+echo vce q.xdiv.xlr1s.xqcp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr1s.xqcn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xlr1s.dh) - v(xdiv.xlr1s.tail))*on + 10*(1 - on))
+let vce_low[50] = low
+echo vce q.xdiv.xlr1s.xqcn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2m.xqsp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r2mn) - v(xdiv.xlr2m.ds))*on + 10*(1 - on))
+let vce_low[51] = low
+echo vce q.xdiv.xlr2m.xqsp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2m.xqsn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r2mp) - v(xdiv.xlr2m.ds))*on + 10*(1 - on))
+let vce_low[52] = low
+echo vce q.xdiv.xlr2m.xqsn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2m.xqhp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r2mn) - v(xdiv.xlr2m.dh))*on + 10*(1 - on))
+let vce_low[53] = low
+echo vce q.xdiv.xlr2m.xqhp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2m.xqhn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.r2mp) - v(xdiv.xlr2m.dh))*on + 10*(1 - on))
+let vce_low[54] = low
+echo vce q.xdiv.xlr2m.xqhn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2m.xqcp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xlr2m.ds) - v(xdiv.xlr2m.tail))*on + 10*(1 - on))
+let vce_low[55] = low
+echo vce q.xdiv.xlr2m.xqcp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2m.xqcn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xlr2m.dh) - v(xdiv.xlr2m.tail))*on + 10*(1 - on))
+let vce_low[56] = low
+echo vce q.xdiv.xlr2m.xqcn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2s.xqsp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.rsn) - v(xdiv.xlr2s.ds))*on + 10*(1 - on))
+let vce_low[57] = low
+echo vce q.xdiv.xlr2s.xqsp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2s.xqsn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.rsp) - v(xdiv.xlr2s.ds))*on + 10*(1 - on))
+let vce_low[58] = low
+echo vce q.xdiv.xlr2s.xqsn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2s.xqhp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.rsn) - v(xdiv.xlr2s.dh))*on + 10*(1 - on))
+let vce_low[59] = low
+echo vce q.xdiv.xlr2s.xqhp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2s.xqhn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.rsp) - v(xdiv.xlr2s.dh))*on + 10*(1 - on))
+let vce_low[60] = low
+echo vce q.xdiv.xlr2s.xqhn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2s.xqcp.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xlr2s.ds) - v(xdiv.xlr2s.tail))*on + 10*(1 - on))
+let vce_low[61] = low
+echo vce q.xdiv.xlr2s.xqcp.qnpn13g2 $&low
+let on = late*(@q.xdiv.xlr2s.xqcn.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.xlr2s.dh) - v(xdiv.xlr2s.tail))*on + 10*(1 - on))
+let vce_low[62] = low
+echo vce q.xdiv.xlr2s.xqcn.qnpn13g2 $&low
+let vce_min_v = vecmin(vce_low)
+echo "vce_min_v = $&vce_min_v"
+let reset_driver_vce_min_v = vecmin(vce_low[24,25])
+echo "reset_driver_vce_min_v = $&reset_driver_vce_min_v"
 
 * power over the same period, bias current included
 let supply = -(v(vcc)*i(vcc) + v(vdd)*i(vdd))

@@ -1,9 +1,6 @@
 * trim: odd-path delay of clkbuf through clkswap into the lane's clock inputs, codes 0 to 15 in one run
 
 .param fclk = 5g
-.param tstart = 0.4n
-.param tcode = 1.0n
-.param tedge = 30p
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -28,11 +25,16 @@ bsn sn 0 v = v(xbuf.ct) - 0.3*sin(6.2832*{fclk}*time)
 rsp sp ckinp 50
 rsn sn ckinn 50
 
-* trim code counts up from 0, one code every tcode after tstart
-vt0 trim0 0 pulse(0 {vdd} {tstart+tcode-tedge/2} {tedge} {tedge} {tcode-tedge} {2*tcode})
-vt1 trim1 0 pulse(0 {vdd} {tstart+2*tcode-tedge/2} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
-vt2 trim2 0 pulse(0 {vdd} {tstart+4*tcode-tedge/2} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
-vt3 trim3 0 pulse(0 {vdd} {tstart+8*tcode-tedge/2} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
+* trim code counts up from 0 in windows of 1 ns after 0.4 ns, with 1 ns more for code 8 and
+* 0.4 ns more for codes 4 and 12, whose steps move more current units
+vt0 trim0 0 pwl(0 0 1385p 0 1415p {vdd} 2385p {vdd} 2415p 0 3385p 0 3415p {vdd}
++ 4385p {vdd} 4415p 0 5785p 0 5815p {vdd} 6785p {vdd} 6815p 0 7785p 0 7815p {vdd}
++ 8785p {vdd} 8815p 0 10785p 0 10815p {vdd} 11785p {vdd} 11815p 0 12785p 0 12815p {vdd}
++ 13785p {vdd} 13815p 0 15185p 0 15215p {vdd} 16185p {vdd} 16215p 0 17185p 0 17215p {vdd})
+vt1 trim1 0 pwl(0 0 2385p 0 2415p {vdd} 4385p {vdd} 4415p 0 6785p 0 6815p {vdd}
++ 8785p {vdd} 8815p 0 11785p 0 11815p {vdd} 13785p {vdd} 13815p 0 16185p 0 16215p {vdd})
+vt2 trim2 0 pwl(0 0 4385p 0 4415p {vdd} 8785p {vdd} 8815p 0 13785p 0 13815p {vdd})
+vt3 trim3 0 pwl(0 0 8785p 0 8815p {vdd})
 vswap swap 0 0
 
 * dividers released early, so that they run as they do during calibration
@@ -84,10 +86,13 @@ cw_sum_an sum_an 0 20f
 cw_sum_bp sum_bp 0 20f
 cw_sum_bn sum_bn 0 20f
 
+* The first step of the transient operating point below turned NaN at ff_cold until 1 Gohm went
+* from every node to ground, which moves no node by more than a nanoampere's drop.
+.option rshunt=1e9
+
 .control
-* window times as in the .param lines above
-let t0 = 400p
-let tc = 1000p
+* measuring starts in each window, 450 ps after its code edge
+compose starts values 0.85e-9 1.85e-9 2.85e-9 3.85e-9 5.25e-9 6.25e-9 7.25e-9 8.25e-9 10.25e-9 11.25e-9 12.25e-9 13.25e-9 14.65e-9 15.65e-9 16.65e-9 17.65e-9
 let ncycle = 2
 let delay = vector(16)
 let failed = 0
@@ -95,17 +100,17 @@ let failed = 0
 * stepping then fails or not with the order of the netlist. The operating point comes from a
 * transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half.
 optran 0 0 0 50p 60n 0
-tran 1p 16.4n 0 2p
+tran 1p 18.2n 0 2p
 
-* In each code window, two rising crossings of cka from 450 ps on, each paired with the next
-* ckb rising crossing. After the step from code 7 to 8 the delay needs those 450 ps to settle
-* within 0.02 ps. Each pair is measured as one interval, because a time that meas returns keeps
+* In each code window, two rising crossings of cka, each paired with the next ckb rising
+* crossing. After the step from code 7 to 8 the delay moved by 0.06 ps between the two cycles
+* at ss_hot when measured 450 ps after the edge, hence the longer windows. Each pair is measured as one interval, because a time that meas returns keeps
 * only 0.01 ps at 16 ns.
 let da = v(cka_p) - v(cka_n)
 let db = v(ckb_p) - v(ckb_n)
 let k = 0
 while k < 16
-  let from = t0 + k*tc + 450p
+  let from = starts[k]
   let sum = 0
   let cycles = vector(ncycle)
   let j = 1

@@ -87,3 +87,18 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - serious
      - The lane run compares each error bit at its converter with the sign of the summing node minus the threshold, for the data bit it belongs to, and counts mismatches as bit errors.
      - ``bench/lane.py`` at every corner, counted in ``lane.bit_errors``.
+   * - L2
+     - The select pull-down cascode of ``clkswap`` held its drain at the select level (0.58 vcc) with its bulk on ``gnd``: 1.416 V at tt, 1.345 V at ss_cold and 1.509 V at ff_cold from drain to bulk, above the 1.32 V limit of every sg13_lv device.
+     - serious
+     - Each select level comes from a three-part rppd divider whose lowest part (0.26 vcc) a plain NMOS shorts, so no lv device of ``clkswap`` sees more than its ``vdd`` or about 0.7 V.
+     - ``bench/tb_clkswap.sp`` prints ``lv_max_v`` over both swap states and the slowest edge at the clock pins at every corner (@L2FIG@). Row ``soa_lv`` covers the lane.
+   * - L3
+     - After reset release the reset driver ``xqd1`` of ``cml_div`` ran at Vce 0.28 V with Vbc +0.50 V at ss_hot, and the ss_hot divider bench and lane stopped with a timestep too small.
+     - serious
+     - The driver bases sit on taps 0.3 V down the follower pull-downs.
+     - ``bench/tb_cml_div.sp`` runs to its end at all four corners and prints ``vce_min_v``, the smallest Vce of a conducting npn13G2 in the divider (@L3FIG@). The ss_hot lane run is still to be repeated.
+   * - L5
+     - The clock-path benches loaded their blocks with stand-ins: 3 x 40 fF a side on ``clkswap`` in ``trim.sp``, from which the trim rows and the model's trim table come, follower pairs on ideal resistors for the demultiplexer and converter clock pins, and a 200 ohm source for ``cml2cmos``, whose source in the lane is the 2.6 kohm load of ``hbt_demux14``.
+     - serious
+     - Each bench carries instances of the blocks that load its block in the lane, with the lane's wires, and is driven through the previous stage's output impedance (75 ohm from ``clkswap``, 160 ohm from ``dfe_half``, 2.6 kohm and 850 ohm from the HBT stages).
+     - Rows ``trim_step``, ``trim_monotonic`` and ``trim_span`` at every corner (@L5FIG@), and the block benches ``tb_clkswap``, ``tb_cml_div``, ``tb_hbt_demux14``, ``tb_cml2cmos``, ``tb_cmos_demux14`` and ``tb_cmos_div4`` at all four corners.

@@ -8,7 +8,7 @@ The 5 GHz input is terminated in 100 ohm and limited by one CML stage. Each path
 
 ## Clock swap (clkswap)
 
-Each multiplexer is a select pair under two clock pairs with one pair of rppd loads, so it switches and limits in one stage. Multiplexer A takes the even path when swap is low and the inverted odd path when it is high, and multiplexer B does the opposite. Both are built the same way, with the same select line on the same position, so neither output is favoured.
+Each multiplexer is a select pair under two clock pairs with one pair of rppd loads, so it switches and limits in one stage. Multiplexer A takes the even path when swap is low and the inverted odd path when it is high, and multiplexer B does the opposite. Both are built the same way, with the same select line on the same position, so neither output is favoured. Each select line sits on an rppd divider of `vcc` at 0.58 `vcc` when selected and 0.43 `vcc` when not, and the low level is made by an NMOS that shorts the lowest 0.26 `vcc` of the divider, so no lv device in the block sees more than `vdd`.
 
 ## CML to CMOS converter (cml2cmos)
 
@@ -16,7 +16,7 @@ Two emitter followers drop the CML pair through rppd resistors onto NMOS sinks, 
 
 ## Dividers (cml_div)
 
-Two master-slave dividers run from cka, the second clocked by the quadrature output of the first. The slaves give the in-phase outputs and the inverted masters the quadrature outputs. rst_n is converted to CML and retimed by two flip-flops on the falling edge of cka, and while it is asserted a third transistor at the clock level of each slave takes its tail and pulls qp low.
+Two master-slave dividers run from cka, the second clocked by the quadrature output of the first. The slaves give the in-phase outputs and the inverted masters the quadrature outputs. rst_n is converted to CML and retimed by two flip-flops on the falling edge of cka, and while it is asserted a third transistor at the clock level of each slave takes its tail and pulls qp low. The pair that drives that level takes its bases 0.3 V down the follower pull-downs, which keeps it out of saturation at ss_hot.
 
 ## CMOS 1:4 (cmos_demux14)
 

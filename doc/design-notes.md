@@ -21,6 +21,13 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Uneven trim steps.** The drains of all 16 tail units loaded the interpolator emitters, so steps grew to 0.61 ps near code 13 and one went negative. A 2k/2^b rppd in every branch and one always-on unit per pair bring the largest step to about 1.1 times the mean.
 - **clkswap tail at 0.29 V at ss_cold.** The select level from a `vcc` divider sat too low. A divider ratio of 0.58 lifts the tail to 0.38 V. The pull-down switch needs an NMOS cascode with its gate on `vdd`, because an off switch alone would see the 1.5 V select level at ff_cold.
 
+- **clkswap select cascode above the lv limit.** The cascode under each select divider held its drain at the select level (0.58 `vcc`) with its bulk on `gnd`, 1.35 to 1.51 V from drain to bulk. Each select line now hangs from a three-part rppd divider, and a plain NMOS shorts the lowest part (0.26 `vcc`) for the low level. The switch drain then rises to at most @LVK@, and the largest voltage on any lv device of `clkswap` over both swap states is @LVMAX@ (`tb_clkswap`, four corners).
+- **Trim bench loaded by capacitors.** `trim.sp` hung 3 x 40 fF a side on each `clkswap` output, where the lane has the clock followers of `dfe_half`, `err_latch` and `cml_div`, whose input capacitance depends on what the followers drive. The trim and swap benches now carry instances of all three on `cka` and their matches on `ckb`, with the lane's wires. @TRIMSHIFT@
+- **No operating point with the real clock loads.** Newton iterations from zero turned the HBT thermal nodes to NaN, and gmin stepping then converged or not with small changes to the netlist (a 1 mohm resistor in series with each clock source decided it). A current kick to break the balance of the flip-flops made it worse. Both benches now take their operating point from a transient of 60 ns with static sources (`optran`), long enough for the 7 pF bias line of each `dfe_half`, in about 25 CPU s.
+- **Coupling capacitors in a transient operating point.** `optran` charges the 10 pF coupling capacitors only through the 2 kohm centre tap, so after 20 ns the clock input sat at 0.72 V instead of 1.85 V. The bench sources now sit on `clkbuf`'s own centre tap, which the capacitors do in steady state, and the 3 ohm that they add at 5 GHz is the same on both sides.
+- **Delays drifted after a static clock.** With the clock at its peak during the operating point, every HBT settled at the temperature of a static state, and the odd-path delay then drifted by 0.3 ps/ns for 8 ns while the devices warmed to a running clock. The sine now starts at zero, so the operating point holds every clock pair at half current, which is close to the running average.
+- **Trim steps settle slowly after the MSB.** With the codes stepped by PWL in one transient, the delay after the step from code 7 to 8 still moved by 0.06 ps between two cycles measured 450 ps after the edge (ss_hot). Code 8 now gets 1 ns more to settle and codes 4 and 12 get 0.4 ns more. One transient of 18.2 ns costs @TRIMCPU@ CPU s a corner at tt, against @STATICCPU@ CPU s for each code run on its own from an operating point, and code 7 and 8 agree with such runs within @STATICDIFF@ ps at tt.
+
 ## Dividers and HBT demultiplexers
 
 - **NaN operating point with an ideal bias source.** An ideal 100 uA source into a diode's gate line throws the first iterations far off, and the HBT thermal nodes become NaN. The block benches give `.nodeset v(ib)=0.68`; in the lane the PMOS mirror of `rx_bias` feeds the line.
@@ -28,6 +35,8 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Reset driver over the Vce limit.** With its collector on `vcc` the driver sat at 1.63 to 1.77 V. A diode-connected npn in its collector brings it below the limit.
 - **Latches near saturation.** At 320 to 366 mV swing the demultiplexer latches had only 0.45 V across collector and emitter. Their loads were cut for about 300 mV.
 - **Divide-by-4 edges on demultiplexer B's first-stage changes.** With the /4 stage clocked from c2i, demux B sampled as its first stage changed. The /4 stage now runs from c2q, which leaves at least 148 ps of margin in both demultiplexers.
+- **Reset driver saturated at ss_hot.** After reset release `xqd1` pulled `rc` down to about 1.2 V while its emitter sat one VBE below the follower output, so it ran at Vce 0.28 V with Vbc +0.50 V at 105 degrees C. The ss_hot divider bench run to 40 ns stopped at 31.285 ns and the lane at 31.6 ns, both with a timestep too small. The driver bases now sit on taps 0.3 V down the follower pull-downs (3 kohm over 12.3 kohm). `tb_cml_div` runs to its end at all four corners and prints the smallest Vce of a conducting npn13G2 in the divider, @VCEMIN@.
+- **Divider bench loaded by follower stand-ins.** `tb_cml_div` hung ideal resistors on follower pairs where the lane has three `hbt_demux14` and two `cml2cmos`, and `tb_hbt_demux14` did the same for its converters. Both now carry instances of those blocks, and take `cka` from 75 ohm with 12 ps edges as `clkswap` drives it (35 mV/ps at tt in `tb_clkswap`).
 - **Benches measured against a moving reference.** Phases taken from the first `cka` edge after release jumped by 200 ps when the retiming flip-flops got faster. The benches now measure from the divider's start edge.
 
 ## CML to CMOS and the CMOS 1:4
