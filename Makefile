@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 
-.PHONY: test unit signoff lane lane-swapped blocks corners clean
+.PHONY: test unit signoff lane lane-swapped blocks corners model logic synth training-trace clean
 
-test: unit signoff
+test: unit model signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -20,11 +20,11 @@ signoff:
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	done; exit $$status
 
-lane:
+lane: model
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 	@cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png build/lane_eye_$(CORNER).png && echo "eye: build/lane_eye_$(CORNER).png"
 
-lane-swapped:
+lane-swapped: model
 	signoff sim signoff/lane.toml lane_swapped --corner $(CORNER)
 
 blocks:
@@ -32,6 +32,33 @@ blocks:
 
 corners:
 	signoff sim signoff/lane.toml lane rl trim soa --corner tt,ss_hot,ss_cold,ff_cold
+
+# logic and the model
+RTL := $(sort $(wildcard rtl/*.sv))
+MODEL_SOURCES := $(sort $(wildcard model/*.sv))
+VERILATOR_JOBS ?= 2
+
+model: build/model/Vtb_top
+
+build/model/Vtb_top: tb/tb_top.sv $(RTL) $(MODEL_SOURCES)
+	@test -n "$(MODEL_SOURCES)" || { echo "model/rx_model.sv is missing"; exit 1; }
+	verilator --binary --timing -j $(VERILATOR_JOBS) -Wno-fatal --top-module tb_top \
+	  -Mdir build/model -o Vtb_top tb/tb_top.sv $(RTL) $(MODEL_SOURCES)
+
+logic: model
+	signoff sim signoff/lane.toml logic --corner tt
+
+# codes during the model bench's training at tt, for doc/model.md
+TRAINING_TRACE := build/signoff/lane.sim.model/spec/model/tt/train_trace.csv
+
+training-trace: model
+	signoff sim signoff/lane.toml model --corner tt
+	$(PYTHON) bench/plot_training.py $(TRAINING_TRACE) doc/plots/training_trace.png \
+	  --title "codes during training, model bench at tt (model on block simulations of the schematic)"
+
+synth:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c tb/synth.tcl
 
 clean:
 	rm -rf build spec

@@ -227,5 +227,6 @@ echo select_swapped_difference_v = $&d
 echo lv node maxima: k0 k1 ta tb ib vdd, switch k0 k1 and tail drain to gate: $&lv
 let d = vecmax(lv)
 echo lv_max_v = $&d
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end

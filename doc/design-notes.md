@@ -69,7 +69,39 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Open: the ss_hot lane stops at 31.6 ns.** ngspice reports a timestep too small in `cml_div`'s reset driver (`xqd1`), long after the reset was released, and the SOA bench's transient operating point stops the same way in a `cml2cmos` follower at ss_hot. The same stop came with trapezoidal and with Gear integration. The cause is not found yet. `tb_dfe_half` also failed its operating point at ss_hot, with the HBT self-heating model reporting NaN, which points at the self-heating node at 105 degrees C.
 - **Open: SOA in the static operating point.** A static 1 from the far end turns one CTLE input transistor off, and its Vce reaches 1.65 to 1.68 V with the collector at `vcc`. The select cascode of `clkswap` holds its drain at the select level, 1.35 to 1.51 V above its bulk. Both need circuit changes: a lower collector level or a higher emitter level in the CTLE, and a select path that keeps lv devices below 1.32 V in `clkswap`.
 
+- **The transient operating point cost 24 CPU minutes.** We first suspected the lane's running sources, but ngspice's `optran` keeps the circuit time at zero and advances a time of its own, so the 5 GHz sine and the PWL data stay at their values at t = 0 throughout. The cost came from the channel. With the far end at its mid level, as the coupling capacitors need, pure trapezoidal integration keeps a numerical ringing alive in the lossless LC delay ladders against the ESD diodes at the pads, and the operating point followed it with steps of a few ps. A deck of the channel and `rx_term` alone shows it in seconds: 2,511 steps in 12 ns with the far end at mid level, 651 with it at +-0.4 V and 414 without the ESD diodes. Its 80 ns `optran` took 55,088 Newton iterations with 3,860 rejected steps, close to the lane's 52,382 and 4,075. The lane now sets `option xmu=0.49`, a slight damping of the trapezoidal rule. The channel's `optran` then takes 3,537 iterations with 32 rejected steps, and the pads of a 35 ns PRBS7 run at a 4 ps maximum step stay within 4.6 mV of a 0.5 ps reference (4.0 mV with pure trapezoidal integration). Gear integration also removes the ringing but leaves 13 mV at 4 ps, and `xmu=0.45` leaves 14 mV.
+- **Whole blocks as dummy loads.** The dummy divider on `ckb` was a whole `cml_div` (63 HBTs) and the dummy error latch a whole `err_latch` (22). `cml_div_load` keeps the divider's clock followers, their pull-downs and wire, and one Nx=6 pair on the sum of the six clock-pair tails (5 HBTs). `err_latch_load` keeps the preamplifier with its threshold DAC, the master's sampling pair and the clock followers, with the clock pairs merged into Nx=2 pairs (13 HBTs). The shared collectors of the merged pairs hang from a diode one VBE below `vcc`, because a resistor would let an off transistor's collector rise to `vcc` and over the Vce limit.
+- **Eight CMOS 1:4 clock inputs missing.** `ck_a` carried one `cmos_demux14` where the product has five, and `ck_b` none of its four. `cmos_demux14_load` copies both clock inputs of the block, and the lane places four on each clock, also on `clk312`.
+- **A larger maximum step stopped the lane.** At 8 ps the transient stopped at 0.43 ns, and at 6 ps at 5.01 ns, each time with a timestep too small in the input follower (`xqfn`) of `xcvt10`, the converter of `ck_b`. The lane keeps its 4 ps maximum step.
+- **No error sample that should read 1 could be judged.** On the tt lane with the hand-set codes (schematic, 4 ps maximum step) the 16 error samples taken on a 1 all sat within 19 mV of the 94.7 mV threshold at the crossing of `cka`, so only the 17 on a 0 were judged and the lane fails its error-path check. `e0` read 1 on nine of them whose level was below the threshold, so the error latch decides at another instant, or with another threshold, than the summing node shows at the clock crossing. Moving the reading 20 or 35 ps later judged two and one samples on a 1 and found five mismatches. The error latch's own sampling instant is not measured yet.
+
+## Logic
+
+Figures here come from the logic bench (Verilator, the RTL around the real-number model on the parameter sets of `tb/cases.py`), which runs at no corner.
+
+- **Estimate off by up to 0.16 ps from where a beat ends.** A beat closed at a word boundary, while the edge crossed phase 0 somewhere inside that word or the one before, so four beats spanned up to 32 periods more or less than four drift periods. Each end of the beat is now moved to the crossing, using the A count of the closing word and the B count of the word before. The direct and swapped estimates of skew_c_pos_d_neg moved from -0.56 and +3.54 ps to -0.54 and +3.52 ps (c + d = -0.5, c - d = +3.5 ps). Over eight seeds at c = +2.45 ps the averages still scatter by about 0.05 ps.
+- **Training codes depended on when the far end changed pattern.** The model's far end keeps the phase that 1100 at +200 ppm left it, which moves by 200 ps a microsecond, so a pattern change a few cycles later put the sampling instant up to half a UI off the eye centre. Sign-sign LMS then settled on tap1 10 and dlev 45 in place of 24 and 51, with the error samples balanced. The harness now changes the pattern on a whole microsecond of simulation time, where the far end is back at its starting phase. The model should set the PRBS7 phase itself.
+- **APB writes lost in Verilator.** The harness drove the APB with nonblocking assignments right after the rising edge of `clk_ref`, and under `--timing` the register block sometimes saw the next cycle's values, so the PRBS7 bit never arrived and training ended in FAIL_WAIT. The harness now drives the APB on the falling edge.
+- **slang refused use before declaration.** Yosys's `read_slang` stops on signals used above their declaration, which Verilator accepts. Declarations now come first.
+- **Icarus needs an explicit cast for an enum ternary.** A conditional between two enum constants assigned to an enum failed to elaborate, so the sequencer assigns it in an if statement.
+
 ## Test and CI plumbing
 
 - **A failing verdict passed CI.** `make signoff` piped `signoff run` through `tee`, so the pipeline returned tee's status and a SIGNOFF FAIL left `.ci/run` at exit 0. The Makefile now runs its recipes in bash with `pipefail`.
 - **Repeated subcircuits stopped the SOA script.** signoff lists `cml_latch` beside its parents, so the cells file defines it three times. ngspice keeps the first and ignores the rest. The script now does the same when the repeats are identical, and fails when they differ.
+- **Copies of `cml_latch` never compared in the lane.** The lane ran on whichever copy ngspice kept. `bench/lane.py` now compares every repeated subcircuit of the cells file and stops before simulating when two differ.
+- **CPU time taken from file dates.** `bench/cputime.py` took the gap between a run's command file and its log, which is wall time and grows with the load from other jobs. Every bench now prints `cpu_s`, and the script adds those up. ngspice's own `rusage` figures cannot serve: on this build its "analysis time" follows the wall clock (4.7 s reported for 2.2 s of CPU with two runs sharing one core). A deck therefore ends its control block with `shell python3 $ROOT/bench/cputime.py --ngspice`, which reads the kernel's count for the ngspice process that started it.
+- **Words compared however they were launched.** The lane timed `w0..w3` from their own transitions, so a word launched on the capture edge still compared clean. The words are now sampled at the rising crossings of `clk312`, where the logic captures them, and `demux_errors` of the CMOS 1:4 bench fails the lane.
+- **A stuck error bit passed.** With `dlev` at the mean level of a 1, most judged error samples should read 0, so `e0` stuck low gave no mismatch. The lane now counts the judged samples that should read 0 and 1 apart, and fails when either count is below four.
+
+## Model
+
+- **First pulse deck cost 316 CPU seconds at tt.** Each CTLE code waited out the channel's 750 ps delay and a 2 ns tail in its own window. The steps are now launched 1 ns apart, so each one travels down the channel while the last code is still on the summing node, and the earlier steps are taken out of every window by superposition. Each code is seen to an age of 1.5 ns and shares the last code's slow tail beyond.
+- **Tails of -30 mV on every pulse.** The first way of taking out the earlier steps fitted a straight line to the 150 ps before each step and extended it over the window, which missed the channel's slow tail by up to 30 mV by the end of a 3 ns window. Superposition with the measured steps, repeated until the shared tail stops changing, leaves under 0.3 mV on a synthetic case of the same shape.
+- **Summing node offset by 150 mV in the clock deck.** The data PWL started at a full level, so the coupling capacitors of the far-end driver took that level as their charge, and every later bit swung about it. The source now starts at its middle level, as the lane's does.
+- **First clock deck cost 263 CPU seconds at tt.** Two whole `cml_div` and a whole error latch and its dummy hung on the clocks and summing nodes. The deck now uses the input-stage copies `cml_div_load` and `err_latch_load` on both clocks, which load them the same way, and costs about 70 CPU seconds.
+- **Timestep too small at 178 ps in `xdfea.xqmain_p`.** With a 20 ps maximum step the pulse deck stopped before any data arrived. It runs through at 10 ps.
+- **Trim table scattered by 0.5 ps.** One clock period a code, read on the rising crossing only, gave steps between -1 and +1.1 ps. Each code now holds two periods and the table averages the rising and falling crossings of the second.
+- **Threshold DAC not settled.** Going from dlev 21 to 42 turns three bits off and three on, and the threshold was still moving by 15 mV after 300 ps. The settings now only turn bits on (0, 16, 48, 63), and each reading is checked against the one 150 ps earlier.
+- **Model twice as slow as needed.** The pulse of the present CTLE code was read from a queue inside an array of queues on every one of 30 terms a UI, and the sampled bit was found by a search of the history. The present pulse is now copied into a plain array when the code changes, and the sampled bit comes from the bit period, which halved the CPU time of a training run.
+- **Verilator 5.046 stops with an internal error** on a whole-queue copy out of a string-keyed table of queues. The params reader copies value by value.
