@@ -66,12 +66,11 @@ xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an
 xerr sum_ap sum_an cka_p cka_n err_p err_n 0 0 0 0 0 0 iberra vcc vdd 0 err_latch
 xdiv cka_p cka_n rst_n c2i_p c2i_n c2q_p c2q_n c4i_p c4i_n c4q_p c4q_n ibdiva vcc vdd 0 cml_div
 
-* ckb: half B and the dummies
+* ckb: half B and the input-stage copies that the lane hangs on it
 xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn
 + 0 0 0 0 0 0 0 0 0 0 0 ibdfeb vcc vdd 0 dfe_half
-xerrdummy sum_bp sum_bn ckb_p ckb_n errdummy_p errdummy_n 0 0 0 0 0 0 iberrb vcc vdd 0 err_latch
-xdivdummy ckb_p ckb_n rst_n divdummy_2ip divdummy_2in divdummy_2qp divdummy_2qn
-+ divdummy_4ip divdummy_4in divdummy_4qp divdummy_4qn ibdivb vcc vdd 0 cml_div
+xerrdummy sum_bp sum_bn ckb_p ckb_n 0 0 0 0 0 0 iberrb vcc vdd 0 err_latch_load
+xdivdummy ckb_p ckb_n ibdivb vcc vdd 0 cml_div_load
 
 * wires on the nets that the clock loads drive
 cw_qa_p qa_p 0 30f
