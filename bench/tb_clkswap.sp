@@ -82,9 +82,10 @@ cw_sum_an sum_an 0 20f
 cw_sum_bp sum_bp 0 20f
 cw_sum_bn sum_bn 0 20f
 
-* The first step of the transient operating point below turned NaN at ff_cold until 1 Gohm went
-* from every node to ground, which moves no node by more than a nanoampere's drop.
-.option rshunt=1e9
+* The first step of the transient operating point below turned NaN at ff_cold, and 1 Gohm from
+* every node to ground (a nanoampere's drop at most) cured it only until the dummies changed.
+* Gear integration starts it at every corner but ss_hot.
+.option rshunt=1e9 method=gear
 
 .control
 * Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
