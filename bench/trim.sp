@@ -85,9 +85,10 @@ cw_sum_an sum_an 0 20f
 cw_sum_bp sum_bp 0 20f
 cw_sum_bn sum_bn 0 20f
 
-* The first step of the transient operating point below turned NaN at ff_cold until 1 Gohm went
-* from every node to ground, which moves no node by more than a nanoampere's drop.
-.option rshunt=1e9
+* The first step of the transient operating point below turned NaN at ff_cold and ss_hot with
+* trapezoidal integration. Gear integration and 1 Gohm from every node to ground (a nanoampere's
+* drop at most) start it at every corner.
+.option rshunt=1e9 method=gear
 
 .control
 * measuring starts in each window, 450 ps after its code edge
