@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - Holding the dividers in reset stops ``clk312``, so a sequencer on that clock can never release the reset. Switching the swap while the dividers run leaves a runt or an extra edge.
      - serious
      - Sequencer and registers on the free-running ``clk_ref``. The swap changes only while ``cml_div`` is held, and its reset is released through two CML flip-flops on ``cka``.
-     - ``bench/tb_cml_div.sp`` releases the reset at several phases and checks the output phase. Logic bench case ``train_run`` runs from reset to run with the model stopping ``clk312`` while the dividers are held, and fails on any ``clk312`` edge while they are held. The ten-phase bench at ss_cold and ff_cold is not built yet.
+     - ``bench/tb_cml_div.sp`` releases the reset at several phases and checks the output phase. Logic bench case ``train_run`` runs from reset to run with the model stopping ``clk312`` while the dividers are held, and fails on any ``clk312`` edge while they are held. ``bench/tb_div_restart.sp`` toggles the swap and the reset at ten phases of ``cka`` and prints the shortest ``clk312`` half-period, but has not been run at ss_cold and ff_cold yet.
    * - R4
      - At 0 ppm with the data edge parked near a sampling instant, or with a silent far end, jitter makes short false beats with NA close to NB, and calibration reports success near the reset code.
      - serious
@@ -91,12 +91,12 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - The select pull-down cascode of ``clkswap`` held its drain at the select level (0.58 vcc) with its bulk on ``gnd``: 1.416 V at tt, 1.345 V at ss_cold and 1.509 V at ff_cold from drain to bulk, above the 1.32 V limit of every sg13_lv device.
      - serious
      - Each select level comes from a three-part rppd divider whose lowest part (0.26 vcc) a plain NMOS shorts, so no lv device of ``clkswap`` sees more than its ``vdd`` or about 0.7 V.
-     - ``bench/tb_clkswap.sp`` prints ``lv_max_v`` over both swap states and the slowest edge at the clock pins at every corner (@L2FIG@). Row ``soa_lv`` covers the lane.
+     - ``bench/tb_clkswap.sp`` prints ``lv_max_v`` over both swap states and the slowest edge at the clock pins at every corner (1.29 V at ff_cold, gate to drain of the switch that is on). Its edges at ss_hot are 22.8 mV/ps, short of 25 mV/ps, which stays open. Row ``soa_lv`` covers the lane.
    * - L3
      - After reset release the reset driver ``xqd1`` of ``cml_div`` ran at Vce 0.28 V with Vbc +0.50 V at ss_hot, and the ss_hot divider bench and lane stopped with a timestep too small.
      - serious
      - The driver bases sit on taps 0.3 V down the follower pull-downs.
-     - ``bench/tb_cml_div.sp`` runs to its end at all four corners and prints ``vce_min_v``, the smallest Vce of a conducting npn13G2 in the divider (@L3FIG@). The ss_hot lane run is still to be repeated.
+     - ``bench/tb_cml_div.sp`` runs to its end at all four corners and prints ``vce_min_v``, the smallest Vce of a conducting npn13G2 in the divider. The driver keeps 0.61 V at ss_hot, but the latch pairs reach 0.29 V there, which stays open. The ss_hot lane run is still to be repeated.
    * - L5
      - The clock-path benches loaded their blocks with stand-ins: 3 x 40 fF a side on ``clkswap`` in ``trim.sp``, from which the trim rows and the model's trim table come, follower pairs on ideal resistors for the demultiplexer and converter clock pins, and a 200 ohm source for ``cml2cmos``, whose source in the lane is the 2.6 kohm load of ``hbt_demux14``.
      - serious
