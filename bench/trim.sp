@@ -25,8 +25,9 @@ bsn sn 0 v = v(xbuf.ct) - 0.3*sin(6.2832*{fclk}*time)
 rsp sp ckinp 50
 rsn sn ckinn 50
 
-* trim code counts up from 0 in windows of 1 ns after 0.4 ns, with 1 ns more for code 8 and
-* 0.4 ns more for codes 4 and 12, whose steps move more current units
+* trim code counts up from 0 in windows of 1 ns after 0.4 ns. Code 8 gets 1 ns more and codes 4
+* and 12 get 0.4 ns more, because 450 ps after the step from code 7 to 8 the delay still moved by
+* 0.06 ps from one cycle to the next at ss_hot.
 vt0 trim0 0 pwl(0 0 1385p 0 1415p {vdd} 2385p {vdd} 2415p 0 3385p 0 3415p {vdd}
 + 4385p {vdd} 4415p 0 5785p 0 5815p {vdd} 6785p {vdd} 6815p 0 7785p 0 7815p {vdd}
 + 8785p {vdd} 8815p 0 10785p 0 10815p {vdd} 11785p {vdd} 11815p 0 12785p 0 12815p {vdd}
@@ -103,9 +104,8 @@ optran 0 0 0 50p 60n 0
 tran 1p 18.2n 0 2p
 
 * In each code window, two rising crossings of cka, each paired with the next ckb rising
-* crossing. After the step from code 7 to 8 the delay moved by 0.06 ps between the two cycles
-* at ss_hot when measured 450 ps after the edge, hence the longer windows. Each pair is measured as one interval, because a time that meas returns keeps
-* only 0.01 ps at 16 ns.
+* crossing. Each pair is measured as one interval, because a time that meas returns keeps only
+* 0.01 ps at 16 ns.
 let da = v(cka_p) - v(cka_n)
 let db = v(ckb_p) - v(ckb_n)
 let k = 0

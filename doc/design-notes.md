@@ -22,12 +22,12 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **clkswap tail at 0.29 V at ss_cold.** The select level from a `vcc` divider sat too low. A divider ratio of 0.58 lifts the tail to 0.38 V. The pull-down switch needs an NMOS cascode with its gate on `vdd`, because an off switch alone would see the 1.5 V select level at ff_cold.
 
 - **clkswap select cascode above the lv limit.** The cascode under each select divider held its drain at the select level (0.58 `vcc`) with its bulk on `gnd`, 1.35 to 1.51 V from drain to bulk. Each select line now hangs from a three-part rppd divider, and a plain NMOS shorts the lowest part (0.26 `vcc`) for the low level. The switch drain then sits at 0.69 V at ff_cold and peaks at 0.84 V while the swap changes. The largest voltage on any lv device of `clkswap` over both swap states is now the gate-to-drain voltage of the switch that is on, 1.29 V at ff_cold and 1.23 V at tt (`tb_clkswap`, schematic).
-- **Trim bench loaded by capacitors.** `trim.sp` hung 3 x 40 fF a side on each `clkswap` output, where the lane has the clock followers of `dfe_half`, `err_latch` and `cml_div`, whose input capacitance depends on what the followers drive. The trim and swap benches now carry instances of all three on `cka` and their matches on `ckb`, with the lane's wires.
-- **No operating point with the real clock loads.** Newton iterations from zero turned the HBT thermal nodes to NaN, and gmin stepping then converged or not with small changes to the netlist (a 1 mohm resistor in series with each clock source decided it). A current kick to break the balance of the flip-flops made it worse. Both benches now take their operating point from a transient of 60 ns with static sources (`optran`), long enough for the 7 pF bias line of each `dfe_half`, in about 25 CPU s. Its first step still turned NaN at ff_cold and ss_hot with trapezoidal integration. Gear integration with 1 Gohm from every node to ground (`rshunt`) starts the trim bench at all four corners, and the swap bench at all but ss_cold.
+- **Trim bench loaded by capacitors.** `trim.sp` hung 3 x 40 fF a side on each `clkswap` output, where the lane has the clock followers of `dfe_half`, `err_latch` and `cml_div`, whose input capacitance depends on what the followers drive. The trim and swap benches now carry instances of all three on `cka`, and on `ckb` half B's `dfe_half` with the lane's input-stage copies (`err_latch_load`, `cml_div_load`), with the lane's wires. On the schematic the largest step is now 0.590 ps at tt and 0.765 ps at ss_hot, the smallest 0.385 ps and the span 6.39 ps at ff_cold (0.599, 0.780, 0.347 and 6.14 ps before).
+- **No operating point with the real clock loads.** Newton iterations from zero turned the HBT thermal nodes to NaN, and gmin stepping then converged or not with small changes to the netlist (a 1 mohm resistor in series with each clock source decided it). A current kick to break the balance of the flip-flops made it worse. Both benches now take their operating point from a transient of 60 ns with static sources (`optran`), long enough for the 7 pF bias line of each `dfe_half`, in about 25 CPU s. Its first step still turned NaN at ff_cold and ss_hot with trapezoidal integration. Gear integration with 1 Gohm from every node to ground (`rshunt`) starts the trim bench at all four corners, and the swap bench at all but ss_cold, where only trapezoidal integration starts it. Gear moves the trim steps by about 0.01 ps against trapezoidal at tt.
 - **Coupling capacitors in a transient operating point.** `optran` charges the 10 pF coupling capacitors only through the 2 kohm centre tap, so after 20 ns the clock input sat at 0.72 V instead of 1.85 V. The bench sources now sit on `clkbuf`'s own centre tap, which the capacitors do in steady state, and the 3 ohm that they add at 5 GHz is the same on both sides.
 - **Open: clock edges at ss_hot.** With the real clock inputs on both outputs, the slowest edge at the `dfe_half` clock pins is 22.8 mV/ps at ss_hot (33.8 mV/ps at tt, 39.9 mV/ps at ff_cold), short of the 25 mV/ps that the skew budget assumes. The select levels also close to 1.23 and 1.06 V there, because the select pair's base current drops the selected level across the 4.9 kohm divider. Tails of 4.5 mA on 67 ohm loads would keep the 300 mV swing and give about 12% more slope for 2.4 mW, and a divider of half the resistance would hold the select levels. Neither is simulated yet.
 - **Delays drifted after a static clock.** With the clock at its peak during the operating point, every HBT settled at the temperature of a static state, and the odd-path delay then drifted by 0.3 ps/ns for 8 ns while the devices warmed to a running clock. The sine now starts at zero, so the operating point holds every clock pair at half current, which is close to the running average.
-- **Trim steps settle slowly after the MSB.** With the codes stepped by PWL in one transient, the delay after the step from code 7 to 8 still moved by 0.06 ps between two cycles measured 450 ps after the edge (ss_hot). Code 8 now gets 1 ns more to settle and codes 4 and 12 get 0.4 ns more. One transient of 18.2 ns costs @TRIMCPU@ CPU s a corner at tt, against @STATICCPU@ CPU s for each code run on its own from an operating point, and code 7 and 8 agree with such runs within @STATICDIFF@ ps at tt.
+- **Trim steps settle slowly after the MSB.** With the codes stepped by PWL in one transient, the delay after the step from code 7 to 8 still moved by 0.06 ps between two cycles measured 450 ps after the edge (ss_hot). Code 8 now gets 1 ns more to settle and codes 4 and 12 get 0.4 ns more. The two cycles measured for each code now agree within 0.002 ps. One transient of 18.2 ns costs 229 CPU s at tt and 288 CPU s at ss_cold, against about 50 CPU s for each code run on its own from an operating point (800 CPU s for 16 codes).
 
 ## Dividers and HBT demultiplexers
 
