@@ -67,9 +67,12 @@ cw_ck_a ck_a 0 60f
 cw_ck_b ck_b 0 40f
 cload clk312 0 80f
 
-.nodeset v(ib)=0.68 v(ibcvta)=0.45 v(ibcvtb)=0.45
+* Newton iterations from zero turned the HBT thermal nodes to NaN at ss_cold, so the operating
+* point comes from a transient with static sources, as in the trim bench.
+.option rshunt=1e9
 
 .control
+optran 0 0 0 50p 20n 0
 tran 5p 62.6n
 
 * every crossing of clk312 through vdd/2
