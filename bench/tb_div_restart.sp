@@ -1,6 +1,6 @@
 * tb_div_restart: word clock through swap and divider reset at ten phases of cka
 
-.param tseg = 5.6n
+.param tseg = 10n
 .param thold = 1n
 .param tswap = 0.5n
 .param tedge = 30p
@@ -73,18 +73,18 @@ cload clk312 0 80f
 
 .control
 optran 0 0 0 50p 20n 0
-tran 5p 62.6n
+tran 5p 107n
 
 * every crossing of clk312 through vdd/2
 let half = v(vdd)[0]/2
-let times = vector(80)
+let times = vector(120)
 let n = 0
 let found = 1
 while found
   let c = n + 1
   let t = -1
   meas tran t when v(clk312)=$&half cross=$&c
-  if t gt 0 and n lt 80
+  if t gt 0 and n lt 120
     let times[n] = t
     let n = n + 1
   else
@@ -92,14 +92,15 @@ while found
   end
 end
 
-* Half-periods that hold a reset assertion were cut by it and are counted apart. Each segment
-* must give at least two whole half-periods after its release.
+* Half-periods that hold a reset assertion were cut by it and are counted apart. The dividers
+* need about 2.6 ns from release to the first clk312 edge, so each 10 ns segment gives about
+* four whole half-periods.
 let asserts = vector(10)
 let k = 0
 while k lt 10
-  let asserts[k] = 1n + (k+1)*5.6n + 20p*(k+1)
+  let asserts[k] = 1n + (k+1)*10n + 20p*(k+1)
   if k = 9
-    let asserts[k] = 1n + 10*5.6n + 10p
+    let asserts[k] = 1n + 10*10n + 10p
   end
   let k = k + 1
 end
