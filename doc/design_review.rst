@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - The clock-path benches loaded their blocks with stand-ins: 3 x 40 fF a side on ``clkswap`` in ``trim.sp``, from which the trim rows and the model's trim table come, follower pairs on ideal resistors for the demultiplexer and converter clock pins, and a 200 ohm source for ``cml2cmos``, whose source in the lane is the 2.6 kohm load of ``hbt_demux14``.
      - serious
      - Each bench carries instances of the blocks that load its block in the lane, with the lane's wires, and is driven through the previous stage's output impedance (75 ohm from ``clkswap``, 160 ohm from ``dfe_half``, 2.6 kohm and 850 ohm from the HBT stages).
-     - Rows ``trim_step``, ``trim_monotonic`` and ``trim_span`` at every corner (largest step 0.765 ps at ss_hot, smallest 0.385 ps and span 6.39 ps at ff_cold), and the block benches ``tb_clkswap``, ``tb_cml_div``, ``tb_hbt_demux14``, ``tb_cml2cmos``, ``tb_cmos_demux14`` and ``tb_cmos_div4`` at all four corners.
+     - Rows ``trim_step``, ``trim_monotonic`` and ``trim_span`` at every corner (largest step 0.765 ps at ss_hot, smallest 0.385 ps and span 6.39 ps at ff_cold), and the block benches ``tb_cml_div``, ``tb_cml2cmos`` and ``tb_cmos_div4`` at all four corners, ``tb_clkswap`` at all but ss_cold, and ``tb_hbt_demux14`` and ``tb_cmos_demux14`` at tt only so far.
    * - L7
      - ``ck_a`` drove one ``cmos_demux14``, ``cmos_div4`` and 40 fF, where the product hangs five CMOS 1:4 clock inputs on it. ``ck_b`` drove only 40 fF against four in the product.
      - serious
