@@ -66,12 +66,11 @@ xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an
 xerr sum_ap sum_an cka_p cka_n err_p err_n 0 0 0 0 0 0 iberra vcc vdd 0 err_latch
 xdiv cka_p cka_n rst_n c2i_p c2i_n c2q_p c2q_n c4i_p c4i_n c4q_p c4q_n ibdiva vcc vdd 0 cml_div
 
-* ckb: half B and the dummies
+* ckb: half B and the input-stage copies that the lane hangs on it
 xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn
 + 0 0 0 0 0 0 0 0 0 0 0 ibdfeb vcc vdd 0 dfe_half
-xerrdummy sum_bp sum_bn ckb_p ckb_n errdummy_p errdummy_n 0 0 0 0 0 0 iberrb vcc vdd 0 err_latch
-xdivdummy ckb_p ckb_n rst_n divdummy_2ip divdummy_2in divdummy_2qp divdummy_2qn
-+ divdummy_4ip divdummy_4in divdummy_4qp divdummy_4qn ibdivb vcc vdd 0 cml_div
+xerrdummy sum_bp sum_bn ckb_p ckb_n 0 0 0 0 0 0 iberrb vcc vdd 0 err_latch_load
+xdivdummy ckb_p ckb_n ibdivb vcc vdd 0 cml_div_load
 
 * wires on the nets that the clock loads drive
 cw_qa_p qa_p 0 30f
@@ -82,6 +81,11 @@ cw_sum_ap sum_ap 0 20f
 cw_sum_an sum_an 0 20f
 cw_sum_bp sum_bp 0 20f
 cw_sum_bn sum_bn 0 20f
+
+* The first step of the transient operating point below turned NaN at ff_cold, and 1 Gohm from
+* every node to ground (a nanoampere's drop at most) cured it only until the dummies changed.
+* Gear integration starts it at every corner but ss_hot.
+.option rshunt=1e9 method=gear
 
 .control
 * Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
@@ -220,6 +224,7 @@ echo select_high_v = $&sel0_off
 echo select_low_v = $&sel1_off
 let d = sel0_on - sel1_on
 echo select_swapped_difference_v = $&d
+echo lv node maxima: k0 k1 ta tb ib vdd, switch k0 k1 and tail drain to gate: $&lv
 let d = vecmax(lv)
 echo lv_max_v = $&d
 shell python3 $ROOT/bench/cputime.py --ngspice

@@ -1,9 +1,6 @@
 * trim: odd-path delay of clkbuf through clkswap into the lane's clock inputs, codes 0 to 15 in one run
 
 .param fclk = 5g
-.param tstart = 0.4n
-.param tcode = 1.0n
-.param tedge = 30p
 
 * supplies and bias
 vcc vcc 0 {vcc}
@@ -28,11 +25,17 @@ bsn sn 0 v = v(xbuf.ct) - 0.3*sin(6.2832*{fclk}*time)
 rsp sp ckinp 50
 rsn sn ckinn 50
 
-* trim code counts up from 0, one code every tcode after tstart
-vt0 trim0 0 pulse(0 {vdd} {tstart+tcode-tedge/2} {tedge} {tedge} {tcode-tedge} {2*tcode})
-vt1 trim1 0 pulse(0 {vdd} {tstart+2*tcode-tedge/2} {tedge} {tedge} {2*tcode-tedge} {4*tcode})
-vt2 trim2 0 pulse(0 {vdd} {tstart+4*tcode-tedge/2} {tedge} {tedge} {4*tcode-tedge} {8*tcode})
-vt3 trim3 0 pulse(0 {vdd} {tstart+8*tcode-tedge/2} {tedge} {tedge} {8*tcode-tedge} {16*tcode})
+* trim code counts up from 0 in windows of 1 ns after 0.4 ns. Code 8 gets 1 ns more and codes 4
+* and 12 get 0.4 ns more, because 450 ps after the step from code 7 to 8 the delay still moved by
+* 0.06 ps from one cycle to the next at ss_hot.
+vt0 trim0 0 pwl(0 0 1385p 0 1415p {vdd} 2385p {vdd} 2415p 0 3385p 0 3415p {vdd}
++ 4385p {vdd} 4415p 0 5785p 0 5815p {vdd} 6785p {vdd} 6815p 0 7785p 0 7815p {vdd}
++ 8785p {vdd} 8815p 0 10785p 0 10815p {vdd} 11785p {vdd} 11815p 0 12785p 0 12815p {vdd}
++ 13785p {vdd} 13815p 0 15185p 0 15215p {vdd} 16185p {vdd} 16215p 0 17185p 0 17215p {vdd})
+vt1 trim1 0 pwl(0 0 2385p 0 2415p {vdd} 4385p {vdd} 4415p 0 6785p 0 6815p {vdd}
++ 8785p {vdd} 8815p 0 11785p 0 11815p {vdd} 13785p {vdd} 13815p 0 16185p 0 16215p {vdd})
+vt2 trim2 0 pwl(0 0 4385p 0 4415p {vdd} 8785p {vdd} 8815p 0 13785p 0 13815p {vdd})
+vt3 trim3 0 pwl(0 0 8785p 0 8815p {vdd})
 vswap swap 0 0
 
 * dividers released early, so that they run as they do during calibration
@@ -67,12 +70,11 @@ xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an
 xerr sum_ap sum_an cka_p cka_n err_p err_n 0 0 0 0 0 0 iberra vcc vdd 0 err_latch
 xdiv cka_p cka_n rst_n c2i_p c2i_n c2q_p c2q_n c4i_p c4i_n c4q_p c4q_n ibdiva vcc vdd 0 cml_div
 
-* ckb: half B and the dummies
+* ckb: half B and the input-stage copies that the lane hangs on it
 xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn
 + 0 0 0 0 0 0 0 0 0 0 0 ibdfeb vcc vdd 0 dfe_half
-xerrdummy sum_bp sum_bn ckb_p ckb_n errdummy_p errdummy_n 0 0 0 0 0 0 iberrb vcc vdd 0 err_latch
-xdivdummy ckb_p ckb_n rst_n divdummy_2ip divdummy_2in divdummy_2qp divdummy_2qn
-+ divdummy_4ip divdummy_4in divdummy_4qp divdummy_4qn ibdivb vcc vdd 0 cml_div
+xerrdummy sum_bp sum_bn ckb_p ckb_n 0 0 0 0 0 0 iberrb vcc vdd 0 err_latch_load
+xdivdummy ckb_p ckb_n ibdivb vcc vdd 0 cml_div_load
 
 * wires on the nets that the clock loads drive
 cw_qa_p qa_p 0 30f
@@ -84,10 +86,14 @@ cw_sum_an sum_an 0 20f
 cw_sum_bp sum_bp 0 20f
 cw_sum_bn sum_bn 0 20f
 
+* The first step of the transient operating point below turned NaN at ff_cold and ss_hot with
+* trapezoidal integration. Gear integration and 1 Gohm from every node to ground (a nanoampere's
+* drop at most) start it at every corner.
+.option rshunt=1e9 method=gear
+
 .control
-* window times as in the .param lines above
-let t0 = 400p
-let tc = 1000p
+* measuring starts in each window, 450 ps after its code edge
+compose starts values 0.85e-9 1.85e-9 2.85e-9 3.85e-9 5.25e-9 6.25e-9 7.25e-9 8.25e-9 10.25e-9 11.25e-9 12.25e-9 13.25e-9 14.65e-9 15.65e-9 16.65e-9 17.65e-9
 let ncycle = 2
 let delay = vector(16)
 let failed = 0
@@ -95,17 +101,16 @@ let failed = 0
 * stepping then fails or not with the order of the netlist. The operating point comes from a
 * transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half.
 optran 0 0 0 50p 60n 0
-tran 1p 16.4n 0 2p
+tran 1p 18.2n 0 2p
 
-* In each code window, two rising crossings of cka from 450 ps on, each paired with the next
-* ckb rising crossing. After the step from code 7 to 8 the delay needs those 450 ps to settle
-* within 0.02 ps. Each pair is measured as one interval, because a time that meas returns keeps
-* only 0.01 ps at 16 ns.
+* In each code window, two rising crossings of cka, each paired with the next ckb rising
+* crossing. Each pair is measured as one interval, because a time that meas returns keeps only
+* 0.01 ps at 16 ns.
 let da = v(cka_p) - v(cka_n)
 let db = v(ckb_p) - v(ckb_n)
 let k = 0
 while k < 16
-  let from = t0 + k*tc + 450p
+  let from = starts[k]
   let sum = 0
   let cycles = vector(ncycle)
   let j = 1

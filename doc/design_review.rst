@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - Holding the dividers in reset stops ``clk312``, so a sequencer on that clock can never release the reset. Switching the swap while the dividers run leaves a runt or an extra edge.
      - serious
      - Sequencer and registers on the free-running ``clk_ref``. The swap changes only while ``cml_div`` is held, and its reset is released through two CML flip-flops on ``cka``.
-     - ``bench/tb_cml_div.sp`` releases the reset at several phases and checks the output phase. Logic bench case ``train_run`` runs from reset to run with the model stopping ``clk312`` while the dividers are held, and fails on any ``clk312`` edge while they are held. The ten-phase bench at ss_cold and ff_cold is not built yet.
+     - ``bench/tb_cml_div.sp`` releases the reset at several phases and checks the output phase. Logic bench case ``train_run`` runs from reset to run with the model stopping ``clk312`` while the dividers are held, and fails on any ``clk312`` edge while they are held. ``bench/tb_div_restart.sp`` toggles the swap and the reset at ten phases of ``cka`` and prints the shortest ``clk312`` half-period, but has not been run at ss_cold and ff_cold yet.
    * - R4
      - At 0 ppm with the data edge parked near a sampling instant, or with a silent far end, jitter makes short false beats with NA close to NB, and calibration reports success near the reset code.
      - serious
@@ -92,6 +92,21 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - serious
      - Bench ``soa`` takes the worst over a transient on the lane's own deck with the clocks and PRBS7 running, through reset release in both swap states, the swap changed while the dividers are held. It checks Vce, Vce while conducting, forward Vbc and reverse Veb on every npn13G2 and every terminal pair of every sg13_lv device, and stops on any device that is neither checked nor listed with a reason.
      - Rows ``soa_vce``, ``soa_lv``, ``soa_vce_on``, ``soa_vbc`` and ``soa_veb`` at every corner, and ``tests/test_soa.py``, in which an HBT at Vbe = -1.1 V fails ``soa_veb``.
+   * - L2
+     - The select pull-down cascode of ``clkswap`` held its drain at the select level (0.58 vcc) with its bulk on ``gnd``: 1.416 V at tt, 1.345 V at ss_cold and 1.509 V at ff_cold from drain to bulk, above the 1.32 V limit of every sg13_lv device.
+     - serious
+     - Each select level comes from a three-part rppd divider whose lowest part (0.26 vcc) a plain NMOS shorts, so no lv device of ``clkswap`` sees more than its ``vdd`` or about 0.7 V.
+     - ``bench/tb_clkswap.sp`` prints ``lv_max_v`` over both swap states and the slowest edge at the clock pins at every corner (1.29 V at ff_cold, gate to drain of the switch that is on). Its edges at ss_hot are 22.8 mV/ps, short of 25 mV/ps, which stays open. Row ``soa_lv`` covers the lane.
+   * - L3
+     - After reset release the reset driver ``xqd1`` of ``cml_div`` ran at Vce 0.28 V with Vbc +0.50 V at ss_hot, and the ss_hot divider bench and lane stopped with a timestep too small.
+     - serious
+     - The driver bases sit on taps 0.3 V down the follower pull-downs.
+     - ``bench/tb_cml_div.sp`` runs to its end at all four corners and prints ``vce_min_v``, the smallest Vce of a conducting npn13G2 in the divider. The driver keeps 0.61 V at ss_hot, but the latch pairs reach 0.29 V there, which stays open. The ss_hot lane run is still to be repeated.
+   * - L5
+     - The clock-path benches loaded their blocks with stand-ins: 3 x 40 fF a side on ``clkswap`` in ``trim.sp``, from which the trim rows and the model's trim table come, follower pairs on ideal resistors for the demultiplexer and converter clock pins, and a 200 ohm source for ``cml2cmos``, whose source in the lane is the 2.6 kohm load of ``hbt_demux14``.
+     - serious
+     - Each bench carries instances of the blocks that load its block in the lane, with the lane's wires, and is driven through the previous stage's output impedance (75 ohm from ``clkswap``, 160 ohm from ``dfe_half``, 2.6 kohm and 850 ohm from the HBT stages).
+     - Rows ``trim_step``, ``trim_monotonic`` and ``trim_span`` at every corner (largest step 0.765 ps at ss_hot, smallest 0.385 ps and span 6.39 ps at ff_cold), and the block benches ``tb_cml_div``, ``tb_cml2cmos`` and ``tb_cmos_div4`` at all four corners, ``tb_clkswap`` at all but ss_cold, and ``tb_hbt_demux14`` and ``tb_cmos_demux14`` at tt only so far.
    * - L7
      - ``ck_a`` drove one ``cmos_demux14``, ``cmos_div4`` and 40 fF, where the product hangs five CMOS 1:4 clock inputs on it. ``ck_b`` drove only 40 fF against four in the product.
      - serious

@@ -26,6 +26,14 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Uneven trim steps.** The drains of all 16 tail units loaded the interpolator emitters, so steps grew to 0.61 ps near code 13 and one went negative. A 2k/2^b rppd in every branch and one always-on unit per pair bring the largest step to about 1.1 times the mean.
 - **clkswap tail at 0.29 V at ss_cold.** The select level from a `vcc` divider sat too low. A divider ratio of 0.58 lifts the tail to 0.38 V. The pull-down switch needs an NMOS cascode with its gate on `vdd`, because an off switch alone would see the 1.5 V select level at ff_cold.
 
+- **clkswap select cascode above the lv limit.** The cascode under each select divider held its drain at the select level (0.58 `vcc`) with its bulk on `gnd`, 1.35 to 1.51 V from drain to bulk. Each select line now hangs from a three-part rppd divider, and a plain NMOS shorts the lowest part (0.26 `vcc`) for the low level. The switch drain then sits at 0.69 V at ff_cold and peaks at 0.84 V while the swap changes. The largest voltage on any lv device of `clkswap` over both swap states is now the gate-to-drain voltage of the switch that is on, 1.29 V at ff_cold and 1.23 V at tt (`tb_clkswap`, schematic).
+- **Trim bench loaded by capacitors.** `trim.sp` hung 3 x 40 fF a side on each `clkswap` output, where the lane has the clock followers of `dfe_half`, `err_latch` and `cml_div`, whose input capacitance depends on what the followers drive. The trim and swap benches now carry instances of all three on `cka`, and on `ckb` half B's `dfe_half` with the lane's input-stage copies (`err_latch_load`, `cml_div_load`), with the lane's wires. On the schematic the largest step is now 0.590 ps at tt and 0.765 ps at ss_hot, the smallest 0.385 ps and the span 6.39 ps at ff_cold (0.599, 0.780, 0.347 and 6.14 ps before).
+- **No operating point with the real clock loads.** Newton iterations from zero turned the HBT thermal nodes to NaN, and gmin stepping then converged or not with small changes to the netlist (a 1 mohm resistor in series with each clock source decided it). A current kick to break the balance of the flip-flops made it worse. Both benches now take their operating point from a transient of 60 ns with static sources (`optran`), long enough for the 7 pF bias line of each `dfe_half`, in about 25 CPU s. Its first step still turned NaN at ff_cold and ss_hot with trapezoidal integration. Gear integration with 1 Gohm from every node to ground (`rshunt`) starts the trim bench at all four corners, and the swap bench at all but ss_cold, where only trapezoidal integration starts it. Gear moves the trim steps by about 0.01 ps against trapezoidal at tt.
+- **Coupling capacitors in a transient operating point.** `optran` charges the 10 pF coupling capacitors only through the 2 kohm centre tap, so after 20 ns the clock input sat at 0.72 V instead of 1.85 V. The bench sources now sit on `clkbuf`'s own centre tap, which the capacitors do in steady state, and the 3 ohm that they add at 5 GHz is the same on both sides.
+- **Open: clock edges at ss_hot.** With the real clock inputs on both outputs, the slowest edge at the `dfe_half` clock pins is 22.8 mV/ps at ss_hot (33.8 mV/ps at tt, 39.9 mV/ps at ff_cold), short of the 25 mV/ps that the skew budget assumes. The select levels also close to 1.23 and 1.06 V there, because the select pair's base current drops the selected level across the 4.9 kohm divider. Tails of 4.5 mA on 67 ohm loads would keep the 300 mV swing and give about 12% more slope for 2.4 mW, and a divider of half the resistance would hold the select levels. Neither is simulated yet.
+- **Delays drifted after a static clock.** With the clock at its peak during the operating point, every HBT settled at the temperature of a static state, and the odd-path delay then drifted by 0.3 ps/ns for 8 ns while the devices warmed to a running clock. The sine now starts at zero, so the operating point holds every clock pair at half current, which is close to the running average.
+- **Trim steps settle slowly after the MSB.** With the codes stepped by PWL in one transient, the delay after the step from code 7 to 8 still moved by 0.06 ps between two cycles measured 450 ps after the edge (ss_hot). Code 8 now gets 1 ns more to settle and codes 4 and 12 get 0.4 ns more. The two cycles measured for each code now agree within 0.002 ps. One transient of 18.2 ns costs 229 CPU s at tt and 288 CPU s at ss_cold, against about 50 CPU s for each code run on its own from an operating point (800 CPU s for 16 codes).
+
 ## Dividers and HBT demultiplexers
 
 - **NaN operating point with an ideal bias source.** An ideal 100 uA source into a diode's gate line throws the first iterations far off, and the HBT thermal nodes become NaN. The block benches give `.nodeset v(ib)=0.68`; in the lane the PMOS mirror of `rx_bias` feeds the line.
@@ -33,6 +41,9 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Reset driver over the Vce limit.** With its collector on `vcc` the driver sat at 1.63 to 1.77 V. A diode-connected npn in its collector brings it below the limit.
 - **Latches near saturation.** At 320 to 366 mV swing the demultiplexer latches had only 0.45 V across collector and emitter. Their loads were cut for about 300 mV.
 - **Divide-by-4 edges on demultiplexer B's first-stage changes.** With the /4 stage clocked from c2i, demux B sampled as its first stage changed. The /4 stage now runs from c2q, which leaves at least 148 ps of margin in both demultiplexers.
+- **Reset driver saturated at ss_hot.** After reset release `xqd1` pulled `rc` down to about 1.2 V while its emitter sat one VBE below the follower output, so it ran at Vce 0.28 V with Vbc +0.50 V at 105 degrees C. The ss_hot divider bench run to 40 ns stopped at 31.285 ns and the lane at 31.6 ns, both with a timestep too small. The driver bases now sit on taps 0.3 V down the follower pull-downs (3 kohm over 12.3 kohm). `tb_cml_div` runs to its end at all four corners, and the driver keeps at least 0.61 V at ss_hot (0.76 V at tt, 0.85 V at ss_cold, 0.88 V at ff_cold). The bench also prints the smallest Vce of any conducting npn13G2 in the divider, and that is still short of 0.5 V in the latches (see the next entry).
+- **Open: latch pairs of the divider below 0.5 V.** The sample and hold pairs of every CML latch take their bases from full-swing outputs on the same rail as their collectors, so a conducting device sits at VBE less the 300 mV swing, and lower while it switches. `tb_cml_div` gives 0.40 V at tt, 0.43 V at ss_cold, 0.47 V at ff_cold and 0.29 V at ss_hot (`xl2m`'s sample pair, the divide-by-2 slave's hold pair and the reset retiming latches). A swing cut to 200 mV would hold about 0.5 V at rest at ss_hot but not while switching. Emitter followers between each latch's outputs and the bases it drives would add one VBE to every pair, at the cost of power and a new timing check of the dividers and the demultiplexers, which is not done yet.
+- **Divider bench loaded by follower stand-ins.** `tb_cml_div` hung ideal resistors on follower pairs where the lane has three `hbt_demux14` and two `cml2cmos`, and `tb_hbt_demux14` did the same for its converters. Both now carry instances of those blocks, and take `cka` from 75 ohm with 12 ps edges as `clkswap` drives it (35 mV/ps at tt in `tb_clkswap`).
 - **Benches measured against a moving reference.** Phases taken from the first `cka` edge after release jumped by 200 ps when the retiming flip-flops got faster. The benches now measure from the divider's start edge.
 
 ## CML to CMOS and the CMOS 1:4
