@@ -11,7 +11,7 @@ BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_cl
 
 .PHONY: test unit signoff lane lane-swapped blocks corners crossed model logic synth training-trace clean
 
-test: unit model signoff
+test: unit synth model signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
