@@ -92,7 +92,8 @@ while found
   end
 end
 
-* Half-periods that hold a reset assertion were cut by it and are counted apart. The dividers
+* Half-periods within 0.5 ns of a reset assertion were cut by it and are counted apart. At
+* ss_cold an edge already on its way still reaches clk312 185 ps after the assertion. The dividers
 * need about 2.6 ns from release to the first clk312 edge, so each 10 ns segment gives about
 * four whole half-periods.
 let asserts = vector(10)
@@ -114,7 +115,7 @@ while i lt n - 1
   let cut = 0
   let k = 0
   while k lt 10
-    if asserts[k] gt t1 and asserts[k] lt t2 + 100p
+    if asserts[k] gt t1 - 500p and asserts[k] lt t2 + 500p
       let cut = 1
     end
     let k = k + 1
