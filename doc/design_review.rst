@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - Holding the dividers in reset stops ``clk312``, so a sequencer on that clock can never release the reset. Switching the swap while the dividers run leaves a runt or an extra edge.
      - serious
      - Sequencer and registers on the free-running ``clk_ref``. The swap changes only while ``cml_div`` is held, and its reset is released through two CML flip-flops on ``cka``.
-     - ``bench/tb_cml_div.sp`` releases the reset at several phases and checks the output phase. Logic bench case ``train_run`` runs from reset to run with the model stopping ``clk312`` while the dividers are held, and fails on any ``clk312`` edge while they are held. ``bench/tb_div_restart.sp`` toggles the swap and the reset at ten phases of ``cka`` and prints the shortest ``clk312`` half-period: 1.516 ns at ss_cold away from the assertions, and a 282 ps pulse where an edge passes just after an assertion, which the word-clock registers meet while held in reset (S1).
+     - ``bench/tb_cml_div.sp`` releases the reset at several phases and checks the output phase. Logic bench case ``train_run`` runs from reset to run with the model stopping ``clk312`` while the dividers are held, and fails on any ``clk312`` edge while they are held. ``bench/tb_div_restart.sp`` toggles the swap and the reset at ten phases of ``cka`` and prints the shortest ``clk312`` half-period: 1.516 ns at ss_cold and 1.565 ns at ff_cold away from the assertions, and a pulse of 282 ps (241 ps) where an edge passes just after an assertion, which the word-clock registers meet while held in reset (S1).
    * - R4
      - At 0 ppm with the data edge parked near a sampling instant, or with a silent far end, jitter makes short false beats with NA close to NB, and calibration reports success near the reset code.
      - serious

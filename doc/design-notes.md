@@ -38,7 +38,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Divide-by-4 edges on demultiplexer B's first-stage changes.** With the /4 stage clocked from c2i, demux B sampled as its first stage changed. The /4 stage now runs from c2q, which leaves at least 148 ps of margin in both demultiplexers.
 - **Reset driver saturated at ss_hot.** After reset release `xqd1` pulled `rc` down to about 1.2 V while its emitter sat one VBE below the follower output, so it ran at Vce 0.28 V with Vbc +0.50 V at 105 degrees C. The ss_hot divider bench run to 40 ns stopped at 31.285 ns and the lane at 31.6 ns, both with a timestep too small. The driver bases now sit on taps 0.3 V down the follower pull-downs (3 kohm over 12.3 kohm). `tb_cml_div` runs to its end at all four corners, and the driver keeps at least 0.61 V at ss_hot (0.76 V at tt, 0.85 V at ss_cold, 0.88 V at ff_cold). The bench also prints the smallest Vce of any conducting npn13G2 in the divider, and that is still short of 0.5 V in the latches (see the next entry).
 - **Open: latch pairs of the divider below 0.5 V.** The sample and hold pairs of every CML latch take their bases from full-swing outputs on the same rail as their collectors, so a conducting device sits at VBE less the 300 mV swing, and lower while it switches. `tb_cml_div` gives 0.40 V at tt, 0.43 V at ss_cold, 0.47 V at ff_cold and 0.29 V at ss_hot (`xl2m`'s sample pair, the divide-by-2 slave's hold pair and the reset retiming latches). A swing cut to 200 mV would hold about 0.5 V at rest at ss_hot but not while switching. Emitter followers between each latch's outputs and the bases it drives would add one VBE to every pair, at the cost of power and a new timing check of the dividers and the demultiplexers, which is not done yet.
-- **Runt word clock at reset assertion.** `tb_div_restart` asserts the divider reset at ten phases of `cka`, changes the swap while the dividers are held and releases them. At ss_cold a `clk312` edge already on its way came through 185 ps after the assertion and left a 282 ps high pulse, while every half-period away from the assertions stayed at 1.516 ns or more (35 of them). The pulse reaches only word-clock registers that the logic holds in reset before it asserts `div_rst_n`, so the circuit is left as it is.
+- **Runt word clock at reset assertion.** `tb_div_restart` asserts the divider reset at ten phases of `cka`, changes the swap while the dividers are held and releases them. At ss_cold a `clk312` edge already on its way came through 185 ps after the assertion and left a 282 ps high pulse, while every half-period away from the assertions stayed at 1.516 ns or more (35 of them). At ff_cold the figures are 241 ps and 1.565 ns. The pulse reaches only word-clock registers that the logic holds in reset before it asserts `div_rst_n`, so the circuit is left as it is.
 - **Divider bench loaded by follower stand-ins.** `tb_cml_div` hung ideal resistors on follower pairs where the lane has three `hbt_demux14` and two `cml2cmos`, and `tb_hbt_demux14` did the same for its converters. Both now carry instances of those blocks, and take `cka` from 75 ohm with 12 ps edges as `clkswap` drives it (35 mV/ps at tt in `tb_clkswap`).
 - **Benches measured against a moving reference.** Phases taken from the first `cka` edge after release jumped by 200 ps when the retiming flip-flops got faster. The benches now measure from the divider's start edge.
 
