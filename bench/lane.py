@@ -81,9 +81,9 @@ BRANCH_DECK = ROOT / "bench" / "tb_cmos_demux14.sp"
 
 CONVERTED = list(lm.LANE_MAP) + ["e0"]
 WORDS = list(lm.WORD_MAP)
-VECTORS = CONVERTED + WORDS + ["clk312", "ck_a", "ck_b", "sum_a", "cka", "i_vcc", "i_vdd", "i_iref"]
+VECTORS = CONVERTED + WORDS + ["clk312", "ck_a", "ck_b", "sum_a", "cka", "err_q", "i_vcc", "i_vdd", "i_iref"]
 SAVES = (CONVERTED + WORDS + ["clk312", "ck_a", "ck_b", "xlane.sum_ap", "xlane.sum_an", "xlane.cka_p",
-                              "xlane.cka_n", "vvcc#branch", "vvdd#branch", "viref#branch"])
+                              "xlane.cka_n", "xlane.err_p", "xlane.err_n", "vvcc#branch", "vvdd#branch", "viref#branch"])
 ERROR_PATTERN = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                            r"Timestep too small|no such command|Unable to open|Undefined parameter|"
                            r"Too (few|many) parameters for subcircuit|unknown subckt", re.M)
@@ -268,6 +268,7 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
               f"tran 1p {stop_ps:g}p 0 {TSTEP_MAX_PS}p",
               "let sum_a = v(xlane.sum_ap) - v(xlane.sum_an)",
               "let cka = v(xlane.cka_p) - v(xlane.cka_n)",
+              "let err_q = v(xlane.err_p) - v(xlane.err_n)",
               "let i_vcc = vvcc#branch", "let i_vdd = vvdd#branch", "let i_iref = viref#branch",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata lane.data " + " ".join(VECTORS), ".endc", ".end"]
@@ -319,8 +320,8 @@ def printed_value(text, name):
     return value
 
 
-def measure(columns, bits, threshold_mv, sampling_delay_ps=0.0):
-    """Every figure of the run; threshold_mv None leaves the error path unjudged (and the run failed)."""
+def measure(columns, bits, sampling_delay_ps=0.0):
+    """Every figure of the run."""
     time = columns["time"]
     stop = time[-1]
     level = supply("SIGNOFF_VDD") / 2
@@ -351,6 +352,7 @@ def measure(columns, bits, threshold_mv, sampling_delay_ps=0.0):
     half_a = sorted(set(int(n) for name in lm.HALF_A for n in aligned[name][0]))
     crossings = lm.sampling_instants(time, columns["cka"], START_PS - 4 * lm.OCTET_PS, stop)
     instants = crossings + sampling_delay_ps
+    crossings = crossings[instants <= stop]
     instants = instants[instants <= stop]
     parity = (lm.LANE_MAP["d_a0"] + offset) % 2
     index = lm.assign_instants(instants, time, columns["sum_a"], bits, parity, t0)
@@ -359,16 +361,15 @@ def measure(columns, bits, threshold_mv, sampling_delay_ps=0.0):
     figures["even_histories"] = lm.histories(eye_bits, bits)
     figures["instants"] = instants
 
-    if threshold_mv is not None:
-        # The error demultiplexer is clocked as demultiplexer A and its converter is alike, so e0
-        # is sampled at d_a0's bit centres. A run of constant error bits has no edges of its own.
-        centres = streams["d_a0"][0]
-        e_bits = lm.sample_bits(time, columns["e0"], level, centres)
-        mismatches, judged_zero, judged_one = lm.error_path_mismatches(
-            centres, e_bits, anchor, offset, instants, index, time, columns["sum_a"], threshold_mv)
-        figures["error_mismatches"] = mismatches
-        figures["error_judged_0"] = judged_zero
-        figures["error_judged_1"] = judged_one
+    # The error demultiplexer is clocked as demultiplexer A and its converter is alike, so e0 is
+    # sampled at d_a0's bit centres. A run of constant error bits has no edges of its own.
+    centres = streams["d_a0"][0]
+    e_bits = lm.sample_bits(time, columns["e0"], level, centres)
+    mismatches, judged_zero, judged_one = lm.error_path_mismatches(
+        centres, e_bits, anchor, offset, crossings, instants, index, time, columns["err_q"], columns["sum_a"])
+    figures["error_mismatches"] = mismatches
+    figures["error_judged_0"] = judged_zero
+    figures["error_judged_1"] = judged_one
 
     first, last = lm.word_window(captures, START_PS, stop)
     vcc = supply("SIGNOFF_VCC")
@@ -383,12 +384,11 @@ def measure(columns, bits, threshold_mv, sampling_delay_ps=0.0):
 def failures_of(figures, demux_errors):
     """Reasons the lane's figures cannot stand, beyond what the rows judge."""
     reasons = []
-    if "error_mismatches" in figures:
-        for value in (0, 1):
-            count = figures[f"error_judged_{value}"]
-            if count < lm.ERROR_JUDGED_MIN:
-                reasons.append(f"only {count} judged error samples that should read {value}, "
-                               f"fewer than {lm.ERROR_JUDGED_MIN}")
+    for value in (0, 1):
+        count = figures[f"error_judged_{value}"]
+        if count < lm.ERROR_JUDGED_MIN:
+            reasons.append(f"only {count} judged error samples that should read {value}, "
+                           f"fewer than {lm.ERROR_JUDGED_MIN}")
     if demux_errors is not None and demux_errors != 0:
         reasons.append(f"the CMOS 1:4 bench reports {demux_errors:g} word errors")
     return reasons
@@ -487,7 +487,7 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
                          {"code": setup.codes["dlev"]})
         threshold_mv = printed_value(text, "err_threshold_mv")
     except LaneError as error:
-        failures.append(f"error path not checked: {error}")
+        failures.append(f"error threshold not measured: {error}")
     try:
         text = side_deck(Path(args.branch_deck), header, netlist, folder, "cmos_branch", {})
         branch_uw = printed_value(text, "branch_power_uw")
@@ -496,7 +496,7 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
         failures.append(f"CMOS 1:4 bench incomplete: {error}")
 
     try:
-        figures = measure(columns, bits, threshold_mv, setup.sampling_delay_ps)
+        figures = measure(columns, bits, setup.sampling_delay_ps)
     except (LaneError, lm.MeasureError) as error:
         print(f"lane: measurement failed: {error}", file=sys.stderr)
         return 1
@@ -506,17 +506,17 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
     write_eye(columns, figures["instants"], START_PS, folder / "eye.png",
               f"half A summing node, transistor lane at {corner}, swap {'on' if args.swap else 'off'}")
 
-    errors = figures["stream_errors"] + figures.get("error_mismatches", 0)
+    errors = figures["stream_errors"] + figures["error_mismatches"]
     print(f"bits_checked = {figures['bits_checked']}")
     print(f"even_histories = {figures['even_histories']}")
     print(f"eye_height_mv = {figures['eye_height_mv']:.2f}")
     print(f"stream_errors = {figures['stream_errors']}")
     if threshold_mv is not None:
         print(f"err_threshold_mv = {threshold_mv:.2f}")
-        print(f"error_judged_0 = {figures['error_judged_0']}")
-        print(f"error_judged_1 = {figures['error_judged_1']}")
-        print(f"error_mismatches = {figures['error_mismatches']}")
-        print(f"bit_errors = {errors}")
+    print(f"error_judged_0 = {figures['error_judged_0']}")
+    print(f"error_judged_1 = {figures['error_judged_1']}")
+    print(f"error_mismatches = {figures['error_mismatches']}")
+    print(f"bit_errors = {errors}")
     lane_uw = figures["lane_energy_j"] / (figures["energy_window_ps"] * 1e-12) * 1e6
     print(f"lane_power_mw = {lane_uw / 1e3:.2f}")
     if setup.model_eye_mv is not None:

@@ -9,7 +9,13 @@ OCTET_PS = 8 * UI_PS
 WORD_PS = 32 * UI_PS
 HISTORY_BITS = 7
 ERROR_GUARD_MV = 20.0
-# judged error samples needed of each expected value, so that a stuck e0 cannot pass
+# The error latch's slave holds its decision from about 40 ps after cka's rising crossing until
+# the next one, so its output is read late in that window, 150 ps after the crossing.
+ERROR_READ_PS = 150.0
+# A regenerated decision swings about 240 mV a side, so a smaller output is not yet a decision.
+ERROR_DECIDED_MV = 100.0
+# Judged error samples needed of each expected value. A stuck e0 of either value then shows at
+# least four mismatches, and a run with fewer cannot tell a working error path from a stuck one.
 ERROR_JUDGED_MIN = 4
 
 # Lane map, as measured on the behavioural stand-ins. The converter output of octet j holds
@@ -257,13 +263,17 @@ def eye_height_mv(instants, bit_index, time, summing, sent, wanted):
     return float(np.min(level[value == 1]) - np.max(level[value == 0]))
 
 
-def error_path_mismatches(e_centres, e_bits, anchor_phase, offset, instants, bit_index, time, summing,
-                          threshold_mv):
-    """Error bits against the sign of the summing node less the threshold for their own even bit.
+def error_path_mismatches(e_centres, e_bits, anchor_phase, offset, crossings, instants, bit_index, time,
+                          latch_output, summing):
+    """Error bits against the error latch's own decision for their even bit.
 
-    Samples within ERROR_GUARD_MV of the threshold are not judged. Returns the mismatches and
-    how many samples were judged that should read 0 and 1.
+    The decision is the latch output read ERROR_READ_PS after the cka crossing that took it, and
+    an output under ERROR_DECIDED_MV is not judged. A decision of 1 where the summing node lies
+    more than ERROR_GUARD_MV below zero, under every threshold code, also counts as a mismatch.
+    Returns the mismatches and how many samples were judged that should read 0 and 1.
     """
+    if len(crossings) < len(bit_index) or len(instants) != len(bit_index):
+        raise MeasureError("fewer cka crossings than decided bits")
     n = 8 * _octets(e_centres, anchor_phase) + ERROR_SLOT + offset
     where = {int(k): i for i, k in enumerate(bit_index)}
     mismatches = 0
@@ -271,12 +281,15 @@ def error_path_mismatches(e_centres, e_bits, anchor_phase, offset, instants, bit
     for k, bit in zip(n, e_bits):
         if int(k) not in where:
             continue
-        level = float(np.interp(instants[where[int(k)]], time, summing)) * 1e3 - threshold_mv
-        if abs(level) < ERROR_GUARD_MV:
+        i = where[int(k)]
+        decision = float(np.interp(crossings[i] + ERROR_READ_PS, time, latch_output)) * 1e3
+        if abs(decision) < ERROR_DECIDED_MV:
             continue
-        expected = int(level > 0)
+        expected = int(decision > 0)
         judged[expected] += 1
         mismatches += int(bit != expected)
+        level = float(np.interp(instants[i], time, summing)) * 1e3
+        mismatches += int(expected == 1 and level < -ERROR_GUARD_MV)
     return mismatches, judged[0], judged[1]
 
 
