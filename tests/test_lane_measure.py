@@ -210,36 +210,80 @@ def test_assign_instants_refuse_a_wrong_clock_rate():
 
 # error path
 
-def test_error_path_judges_against_the_threshold():
-    index = 40 + 2 * np.arange(60)
-    levels = np.where(SENT[index] == 1, 0.25, -0.15)
-    levels[index == 44] = 0.31
-    levels[index == 52] = 0.205
+def latch_signal(instants, levels, threshold_mv, swing=0.25):
+    """Error latch output: the decision at each instant, held from 40 ps after it for one period."""
+    time = np.arange(0.0, instants[-1] + 400.0, 1.0)
+    output = np.full(len(time), -swing)
+    for instant, level in zip(instants, levels):
+        window = (time >= instant + 40.0) & (time < instant + 240.0)
+        output[window] = swing if level * 1e3 > threshold_mv else -swing
+    return time, output
+
+
+def error_case(levels, threshold_mv, swing=0.25):
     instants, index, time, summing = eye_signal(levels, 40)
+    latch_time, output = latch_signal(instants, levels, threshold_mv, swing)
     anchor = 400.0
     offset = 44 - lm.ERROR_SLOT - 8 * 2
     octets = np.arange(2, 9)
     centres = anchor + lm.OCTET_PS * octets
     n = 8 * octets + lm.ERROR_SLOT + offset
-    expected = np.array([int(np.interp(instants[index == k][0], time, summing) > 0.2) for k in n])
-    result = lm.error_path_mismatches(centres, expected, anchor, offset, instants, index, time, summing, 200.0)
-    # n = 52 sits 5 mV above the threshold and is not judged
+    summing_fine = np.interp(latch_time, time, summing)
+    decided = np.array([int(levels[index == k][0] * 1e3 > threshold_mv) for k in n])
+    return dict(e_centres=centres, anchor_phase=anchor, offset=offset, crossings=instants, instants=instants,
+                bit_index=index, time=latch_time, latch_output=output, summing=summing_fine), n, decided
+
+
+def test_error_path_judges_against_the_latch_decision():
+    index = 40 + 2 * np.arange(60)
+    levels = np.where(SENT[index] == 1, 0.25, -0.15)
+    levels[index == 52] = 0.205
+    # The latch decides at 215 mV, above the 205 mV sample, so n = 52 must read 0.
+    case, n, decided = error_case(levels, 215.0)
     assert list(n[:2]) == [44, 52]
-    assert list(expected) == [1, 1, 1, 0, 1, 1, 0]
-    assert result == (0, 2, 4)
+    assert list(decided) == [1, 0, 1, 0, 1, 1, 0]
+    case_args = dict(case)
+    assert lm.error_path_mismatches(e_bits=decided, **case_args) == (0, 3, 4)
 
-    flipped = expected.copy()
+    flipped = decided.copy()
     flipped[:3] ^= 1
-    result = lm.error_path_mismatches(centres, flipped, anchor, offset, instants, index, time, summing, 200.0)
-    assert result == (2, 2, 4)
+    assert lm.error_path_mismatches(e_bits=flipped, **case_args) == (3, 3, 4)
 
 
-def test_error_path_with_nothing_to_judge_counts_none():
-    index = 40 + 2 * np.arange(10)
-    instants, index, time, summing = eye_signal(np.full(10, 0.2), 40)
-    result = lm.error_path_mismatches(np.array([400.0 + 800.0 * 5]), np.array([1]), 400.0, 0, instants, index,
-                                      time, summing, 200.0)
-    assert result == (0, 0, 0)
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_error_path_stuck_bit_mismatches_every_other_value(stuck):
+    index = 40 + 2 * np.arange(60)
+    levels = np.where(SENT[index] == 1, 0.25, -0.15)
+    case, n, decided = error_case(levels, 200.0)
+    result = lm.error_path_mismatches(e_bits=np.full(len(n), stuck), **case)
+    assert result[0] == result[2 - stuck] == int(np.sum(decided != stuck))
+
+
+def test_error_path_small_latch_output_is_not_judged():
+    index = 40 + 2 * np.arange(60)
+    levels = np.where(SENT[index] == 1, 0.25, -0.15)
+    case, n, decided = error_case(levels, 200.0, swing=0.05)
+    assert lm.error_path_mismatches(e_bits=decided, **case) == (0, 0, 0)
+
+
+def test_error_path_one_below_zero_is_a_mismatch():
+    # A latch that reads 1 on every sample, as with its inputs exchanged, agrees with e0 but not
+    # with the summing node where it lies far below every threshold.
+    index = 40 + 2 * np.arange(60)
+    levels = np.where(SENT[index] == 1, 0.25, -0.15)
+    case, n, decided = error_case(levels, -300.0)
+    zeros = int(np.sum(SENT[n] == 0))
+    assert zeros > 0
+    assert lm.error_path_mismatches(e_bits=decided, **case) == (zeros, 0, len(n))
+
+
+def test_error_path_needs_a_crossing_for_every_bit():
+    index = 40 + 2 * np.arange(60)
+    levels = np.where(SENT[index] == 1, 0.25, -0.15)
+    case, n, decided = error_case(levels, 200.0)
+    case["crossings"] = case["crossings"][:-1]
+    with pytest.raises(lm.MeasureError):
+        lm.error_path_mismatches(e_bits=decided, **case)
 
 
 # energy
@@ -381,7 +425,7 @@ def summing_levels(first_decided):
     return decided, levels
 
 
-def synthetic_lane(stuck_e0=None, word_launch="falling", error_slot=lm.ERROR_SLOT):
+def synthetic_lane(stuck_e0=None, word_launch="falling", error_slot=lm.ERROR_SLOT, latch_threshold_mv=THRESHOLD_MV):
     stop = lane.DATA_START_PS + lane.BIT_COUNT * lm.UI_PS
     time = np.arange(0.0, stop, 1.0)
     columns = {"time": time}
@@ -407,8 +451,12 @@ def synthetic_lane(stuck_e0=None, word_launch="falling", error_slot=lm.ERROR_SLO
         summing[np.abs(time - instant) <= 10.0] = level
     columns["sum_a"] = summing
 
+    latch = np.full(len(time), -0.25)
+    for instant, level in zip(crossings + DELAY, levels):
+        latch[(time >= instant + 40.0) & (time < instant + 240.0)] = 0.25 if level * 1e3 > latch_threshold_mv else -0.25
+    columns["err_q"] = latch
     level_of = dict(zip(decided, levels))
-    errors = [int(level_of.get(8 * j + error_slot + OFFSET, 0.0) * 1e3 > THRESHOLD_MV) for j in octets]
+    errors = [int(level_of.get(8 * j + error_slot + OFFSET, -1.0) * 1e3 > latch_threshold_mv) for j in octets]
     if stuck_e0 is not None:
         errors = [stuck_e0] * len(octets)
     columns["e0"] = held(time, ANCHOR + lm.OCTET_PS * octets - 400.0, errors, lm.OCTET_PS)
@@ -426,7 +474,7 @@ def supplies(monkeypatch):
 
 
 def test_synthetic_lane_known_figures(supplies):
-    figures = lane.measure(synthetic_lane(), LANE_BITS, THRESHOLD_MV, DELAY)
+    figures = lane.measure(synthetic_lane(), LANE_BITS, DELAY)
     assert figures["offset"] == OFFSET
     assert figures["stream_errors"] == 0
     assert figures["bits_checked"] == 8 * 33
@@ -442,8 +490,15 @@ def test_synthetic_lane_known_figures(supplies):
     assert figures["lane_energy_j"] == pytest.approx(0.0632 * 7 * lm.WORD_PS * 1e-12, rel=1e-4)
 
 
+def test_synthetic_lane_latch_threshold_below_the_static_figure(supplies):
+    # The latch decides at 100 mV, so the weak 1 at 110 mV reads 1, and e0 follows the latch.
+    figures = lane.measure(synthetic_lane(latch_threshold_mv=100.0), LANE_BITS, DELAY)
+    assert figures["error_mismatches"] == 0
+    assert lane.failures_of(figures, 0) == []
+
+
 def test_synthetic_lane_eye_at_the_crossing_differs(supplies):
-    figures = lane.measure(synthetic_lane(), LANE_BITS, THRESHOLD_MV, 0.0)
+    figures = lane.measure(synthetic_lane(), LANE_BITS, 0.0)
     assert figures["eye_height_mv"] == pytest.approx(0.0, abs=0.01)
 
 
@@ -452,7 +507,7 @@ def test_synthetic_lane_with_the_other_parity(supplies, monkeypatch):
     offset = OFFSET + 1
     monkeypatch.setattr(sys.modules[__name__], "OFFSET", offset)
     monkeypatch.setattr(sys.modules[__name__], "FIRST_DECIDED", FIRST_DECIDED + 1)
-    figures = lane.measure(synthetic_lane(), LANE_BITS, THRESHOLD_MV, DELAY)
+    figures = lane.measure(synthetic_lane(), LANE_BITS, DELAY)
     assert figures["offset"] == offset
     assert figures["stream_errors"] == 0
     assert figures["eye_height_mv"] == pytest.approx(1e3 * (WEAK_ONE - WEAK_ZERO), abs=0.01)
@@ -461,32 +516,32 @@ def test_synthetic_lane_with_the_other_parity(supplies, monkeypatch):
 
 @pytest.mark.parametrize("stuck", [0, 1])
 def test_synthetic_lane_stuck_e0_fails(supplies, stuck):
-    figures = lane.measure(synthetic_lane(stuck_e0=stuck), LANE_BITS, THRESHOLD_MV, DELAY)
+    figures = lane.measure(synthetic_lane(stuck_e0=stuck), LANE_BITS, DELAY)
     judged = figures[f"error_judged_{1 - stuck}"]
     assert judged >= lm.ERROR_JUDGED_MIN
     assert figures["error_mismatches"] == judged
 
 
 def test_stuck_e0_with_no_judged_ones_fails(supplies):
-    # With the threshold above every 1, a stuck-low e0 meets no sample it could get wrong.
-    figures = lane.measure(synthetic_lane(stuck_e0=0), LANE_BITS, 300.0, DELAY)
+    # With the latch's threshold above every 1, a stuck-low e0 meets no sample it could get wrong.
+    figures = lane.measure(synthetic_lane(stuck_e0=0, latch_threshold_mv=300.0), LANE_BITS, DELAY)
     assert figures["error_mismatches"] == 0
     assert figures["error_judged_1"] == 0
     assert any("should read 1" in reason for reason in lane.failures_of(figures, 0))
 
 
 def test_synthetic_lane_wrong_error_slot_mismatches(supplies):
-    figures = lane.measure(synthetic_lane(error_slot=lm.ERROR_SLOT + 2), LANE_BITS, THRESHOLD_MV, DELAY)
+    figures = lane.measure(synthetic_lane(error_slot=lm.ERROR_SLOT + 2), LANE_BITS, DELAY)
     assert figures["error_mismatches"] > 3
 
 
 def test_word_launched_on_the_capture_edge_fails(supplies):
-    figures = lane.measure(synthetic_lane(word_launch="rising"), LANE_BITS, THRESHOLD_MV, DELAY)
+    figures = lane.measure(synthetic_lane(word_launch="rising"), LANE_BITS, DELAY)
     assert figures["stream_errors"] > 10
 
 
 def test_demux_errors_fail_the_lane(supplies):
-    figures = lane.measure(synthetic_lane(), LANE_BITS, THRESHOLD_MV, DELAY)
+    figures = lane.measure(synthetic_lane(), LANE_BITS, DELAY)
     assert lane.failures_of(figures, 0) == []
     assert lane.failures_of(figures, 2)
 
