@@ -101,6 +101,9 @@ Each entry is a design failure met while building the lane, with its cause and t
 
   With the same loads, `xmu 0.49` and KLU keep the 264 compared bits and move the eye by 0.54 mV. The transient operating point fell from about 23 to 3.3 CPU minutes. The rest is the 35 ns transient, bound by the 4 ps maximum step.
 - **No error sample that should read 1 could be judged.** On the tt lane with the hand-set codes (schematic, 4 ps maximum step) the 16 error samples taken on a 1 all sat within 19 mV of the 94.7 mV threshold at the crossing of `cka`, so only the 17 on a 0 were judged and the lane fails its error-path check. `e0` read 1 on nine of them whose level was below the threshold, so the error latch decides at another instant, or with another threshold, than the summing node shows at the clock crossing. Moving the reading 20 or 35 ps later judged two and one samples on a 1 and found five mismatches. The error latch's own sampling instant is not measured yet. With the codes from the model (`dlev` 46, threshold 128.7 mV) the tt lane judged 24 samples on a 0, none on a 1, and three of the 24 read 1. The swapped lane at tt shows the same three, with 264 bits compared and no stream error.
+- **Error bits judged against a threshold the latch does not have.** With the codes from the model (`dlev` 46) the tt lane found three of 24 judged error samples reading 1 below the 128.7 mV that `err_threshold` measures (schematic). The slot was right: against the summing node, `e0` fits slot -6 with one mismatch at best and every other even slot with eight or more. A point sample fits the error bits best about 5 ps before half A's instant with a threshold near 104 mV, 25 mV below the static figure, and with the hand-set codes (`dlev` 33) near 78 mV against 94.7 mV. The latch does not act as a point sampler, though. Samples on a summing node still rising by about 2 mV/ps read 0 at 112 mV while flat ones read 1 at 105 mV. We also drove a lone `err_latch` at `dlev` 46 with the lane's recorded summing node and clock, and it decided 1 on one of 134 samples (threshold above 123 mV), so we have not found what lowers the threshold in the lane. Because `dlev` settles at the mean level of a 1, every 1 sits within about 20 mV of this uncertain threshold and no guard band left a 1 to judge. The lane now saves the error latch output (`err_p - err_n`) and judges each `e0` sample against the latch's own decision, read 150 ps after the `cka` crossing that took it, wherever the output exceeds 100 mV. A decision of 1 where the summing node lies more than 20 mV below zero, under every threshold code, also counts as a mismatch, so a latch with exchanged inputs still fails. The minimum of four judged samples of each value is kept.
+
+  On the integrated front end at tt, with the codes above (the training itself stops, see below), the lane compared 264 bits with no stream error and judged 22 error samples that should read 0 and 11 that should read 1, with no mismatch (eye 177.8 mV, 12.24 pJ/bit, 850 CPU s). Every latch output was above 158 mV 60 ps after its crossing. On the same waveforms a stuck `e0` gives 11 mismatches (low) or 22 (high), and slots -10, -8, -4 and -2 give 17, 15, 10 and 15.
 - **ss_hot lane stops at 31.6 ns.** With the reset driver of `cml_div` on its new taps, the ss_hot lane (hand-set codes) still stops at 31.6 ns with a timestep too small of 5e-24 s, now at the collector of a hold-pair transistor in the error demultiplexer (`xdmxe.xl15.xqhp`). The training on the model did not reach the lane there, because the model's threshold table did not settle at `dlev` 48.
 - **Training stops on the repaired front end.** With the CTLE, `dfe_half` and `rx_term` of the front-end repair merged, the model's pulse deck (`blocksim_pulse`) fails its transient operating point at tt with a timestep too small, so `make lane` stops before the transistor lane. The same lane with the hand-set codes runs through (last row of the table above).
 
