@@ -56,6 +56,9 @@ DLEV_ZERO_READ_PS = 600.0
 DLEV_FIRST_PS = 1000.0
 DLEV_SETTLED_MV = 2.0
 PULSE_MAX_STEP_PS = 10.0
+# the lane's transient operating point and trapezoidal damping
+OPTRAN_NS = 80
+TRAPEZOIDAL_XMU = 0.49
 
 CLOCK_SETTLE_PS = 1200.0
 # the tap DACs are binary-weighted current steering, linear within 1% between these settings at tt
@@ -160,10 +163,16 @@ def summers(clock_a, clock_b, error_latch="err_latch"):
         f"xerrdummy sum_bp sum_bn {clock_b} {dlev} ib_errb vcc vdd 0 err_latch_load", ""]
 
 
-def control(stop_ps, max_step_ps, saves, lets, vectors, data_name):
+def control(stop_ps, max_step_ps, saves, lets, vectors, data_name, transient_op=False):
     # KLU runs the pulse deck, with the channel's long ladder, in a fifth of the time of the
     # default solver, and both decks give the same tables within 0.1 mV and 0.01 ps at tt.
-    return [".control", "set num_threads=1", "option klu", "save " + " ".join(saves),
+    options = ["option klu"]
+    if transient_op:
+        # With the cascoded CTLE tails no DC operating point converges for the pulse deck (NaN in
+        # the input pair's self-heating), so it takes the lane's transient operating point and its
+        # damped trapezoidal rule, which keeps the channel's LC ladders from ringing at the pads.
+        options = [f"option klu xmu={TRAPEZOIDAL_XMU:g}", f"optran 0 0 0 50p {OPTRAN_NS:g}n 0"]
+    return [".control", "set num_threads=1"] + options[:1] + ["save " + " ".join(saves)] + options[1:] + [
             f"tran 1p {stop_ps:g}p 0 {max_step_ps:g}p"] + [f"let {text}" for text in lets] + [
             "set wr_singlescale", "set wr_vecnames", f"wrdata {data_name} " + " ".join(vectors), ".endc", ".end"]
 
@@ -220,7 +229,8 @@ def pulse_deck(header, netlist):
     lines += summers("cka_p cka_n", "ckb_p ckb_n")
     saves = ["sum_ap", "sum_an", "xerr.pre_p", "xerr.pre_n"]
     lets = ["sum_a = v(sum_ap) - v(sum_an)", "pre = v(xerr.pre_p) - v(xerr.pre_n)"]
-    lines += control(timing["stop"], PULSE_MAX_STEP_PS, saves, lets, ["sum_a", "pre"], "pulse.data")
+    lines += control(timing["stop"], PULSE_MAX_STEP_PS, saves, lets, ["sum_a", "pre"], "pulse.data",
+                     transient_op=True)
     return "\n".join(lines) + "\n", timing
 
 
