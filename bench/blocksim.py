@@ -410,7 +410,8 @@ def clock_deck(header, netlist):
     saves = ["sum_ap", "sum_an", "cka_p", "cka_n", "ckb_p", "ckb_n", "qa_p", "qa_n", "qb_p", "qb_n"]
     lets = ["sum_a = v(sum_ap) - v(sum_an)", "cka = v(cka_p) - v(cka_n)", "ckb = v(ckb_p) - v(ckb_n)",
             "qa = v(qa_p) - v(qa_n)", "qb = v(qb_p) - v(qb_n)"]
-    lines += control(stop, CLOCK_MAX_STEP_PS, saves, lets, ["sum_a", "cka", "ckb", "qa", "qb"], "clock.data")
+    lines += control(stop, CLOCK_MAX_STEP_PS, saves, lets, ["sum_a", "cka", "ckb", "qa", "qb"], "clock.data",
+                     transient_op=True)
     timing = {"taps": taps, "tap_periods": tap_periods, "ladder_start": ladder_start, "trims": trims,
               "stop": stop}
     return "\n".join(lines) + "\n", timing
