@@ -56,7 +56,10 @@ DLEV_ZERO_READ_PS = 600.0
 DLEV_FIRST_PS = 1000.0
 DLEV_SETTLED_MV = 2.0
 PULSE_MAX_STEP_PS = 10.0
-# the lane's transient operating point and trapezoidal damping
+# The pulse deck damps the trapezoidal rule as the lane does, against ringing in the channel's
+# LC ladders. The clock deck has no channel, and its transient operating point turned NaN in its
+# first step at ss_hot and ff_cold with trapezoidal integration, so it runs Gear with 1 Gohm
+# from every node, as the trim bench does.
 OPTRAN_NS = 80
 TRAPEZOIDAL_XMU = 0.49
 
@@ -163,17 +166,16 @@ def summers(clock_a, clock_b, error_latch="err_latch"):
         f"xerrdummy sum_bp sum_bn {clock_b} {dlev} ib_errb vcc vdd 0 err_latch_load", ""]
 
 
-def control(stop_ps, max_step_ps, saves, lets, vectors, data_name, transient_op=False):
+def control(stop_ps, max_step_ps, saves, lets, vectors, data_name, integration):
     # KLU runs the pulse deck, with the channel's long ladder, in a fifth of the time of the
     # default solver, and both decks give the same tables within 0.1 mV and 0.01 ps at tt.
-    options = ["option klu"]
-    if transient_op:
-        # With the cascoded CTLE tails no DC operating point converges for the pulse deck (NaN in
-        # the input pair's self-heating), so it takes the lane's transient operating point and its
-        # damped trapezoidal rule, which keeps the channel's LC ladders from ringing at the pads.
-        options = [f"option klu xmu={TRAPEZOIDAL_XMU:g}", f"optran 0 0 0 50p {OPTRAN_NS:g}n 0"]
-    return [".control", "set num_threads=1"] + options[:1] + ["save " + " ".join(saves)] + options[1:] + [
-            f"tran 1p {stop_ps:g}p 0 {max_step_ps:g}p"] + [f"let {text}" for text in lets] + [
+    # With the cascoded CTLE tails no DC operating point converges (NaN in the HBT self-heating),
+    # so both decks take the lane's transient operating point instead.
+    options = {"trapezoidal": f"option klu xmu={TRAPEZOIDAL_XMU:g}",
+               "gear": "option klu rshunt=1e9 method=gear"}[integration]
+    return [".control", "set num_threads=1", options, "save " + " ".join(saves),
+            f"optran 0 0 0 50p {OPTRAN_NS:g}n 0", f"tran 1p {stop_ps:g}p 0 {max_step_ps:g}p"] + [
+            f"let {text}" for text in lets] + [
             "set wr_singlescale", "set wr_vecnames", f"wrdata {data_name} " + " ".join(vectors), ".endc", ".end"]
 
 
@@ -230,7 +232,7 @@ def pulse_deck(header, netlist):
     saves = ["sum_ap", "sum_an", "xerr.pre_p", "xerr.pre_n"]
     lets = ["sum_a = v(sum_ap) - v(sum_an)", "pre = v(xerr.pre_p) - v(xerr.pre_n)"]
     lines += control(timing["stop"], PULSE_MAX_STEP_PS, saves, lets, ["sum_a", "pre"], "pulse.data",
-                     transient_op=True)
+                     "trapezoidal")
     return "\n".join(lines) + "\n", timing
 
 
@@ -411,7 +413,7 @@ def clock_deck(header, netlist):
     lets = ["sum_a = v(sum_ap) - v(sum_an)", "cka = v(cka_p) - v(cka_n)", "ckb = v(ckb_p) - v(ckb_n)",
             "qa = v(qa_p) - v(qa_n)", "qb = v(qb_p) - v(qb_n)"]
     lines += control(stop, CLOCK_MAX_STEP_PS, saves, lets, ["sum_a", "cka", "ckb", "qa", "qb"], "clock.data",
-                     transient_op=True)
+                     "gear")
     timing = {"taps": taps, "tap_periods": tap_periods, "ladder_start": ladder_start, "trims": trims,
               "stop": stop}
     return "\n".join(lines) + "\n", timing
