@@ -56,11 +56,10 @@ DLEV_ZERO_READ_PS = 600.0
 DLEV_FIRST_PS = 1000.0
 DLEV_SETTLED_MV = 2.0
 PULSE_MAX_STEP_PS = 10.0
-# The pulse deck damps the trapezoidal rule as the lane does, against ringing in the channel's
-# LC ladders. The clock deck has no channel, and its transient operating point turned NaN in its
-# first step at ss_hot and ff_cold with trapezoidal integration, so it runs Gear with 1 Gohm
-# from every node, as the trim bench does.
-OPTRAN_NS = 80
+# With the cascoded CTLE tails the operating point turned NaN in the HBT self-heating at every
+# corner, so both decks start from the node sets of tb_ctle. An 80 ns transient operating point,
+# as in the lane, left the pulse deck at 9 mA of vcc against 21 mA. The pulse deck also damps the
+# trapezoidal rule as the lane does, against ringing in the channel's LC ladders.
 TRAPEZOIDAL_XMU = 0.49
 
 CLOCK_SETTLE_PS = 1200.0
@@ -166,16 +165,30 @@ def summers(clock_a, clock_b, error_latch="err_latch"):
         f"xerrdummy sum_bp sum_bn {clock_b} {dlev} ib_errb vcc vdd 0 err_latch_load", ""]
 
 
-def control(stop_ps, max_step_ps, saves, lets, vectors, data_name, integration):
+def start_cards():
+    """Node sets of tb_ctle on the thermal nodes and bias lines, renamed to this bench's instances."""
+    deck = ROOT / "bench" / "tb_ctle.sp"
+    try:
+        cards = [line.strip() for line in deck.read_text().splitlines() if line.startswith(".nodeset")]
+    except OSError as error:
+        raise BlockError(f"cannot read the node sets: {error}") from None
+    renamed = []
+    for card in cards:
+        node = card[card.index("v(") + 2:card.index(")")]
+        if node == "ib_spare":
+            continue
+        node = {"ib": "ib_ctle"}.get(node, node).replace("xdfe_a.", "xdfea.").replace("xdfe_b.", "xdfeb.")
+        renamed.append(f".nodeset v({node}){card[card.index(')') + 1:]}")
+    if not any(".t)" in card for card in renamed):
+        raise BlockError(f"{deck} holds no node set on a thermal node")
+    return ["* start for the operating point"] + renamed + [""]
+
+
+def control(stop_ps, max_step_ps, saves, lets, vectors, data_name, options="option klu"):
     # KLU runs the pulse deck, with the channel's long ladder, in a fifth of the time of the
     # default solver, and both decks give the same tables within 0.1 mV and 0.01 ps at tt.
-    # With the cascoded CTLE tails no DC operating point converges (NaN in the HBT self-heating),
-    # so both decks take the lane's transient operating point instead.
-    options = {"trapezoidal": f"option klu xmu={TRAPEZOIDAL_XMU:g}",
-               "gear": "option klu rshunt=1e9 method=gear"}[integration]
-    return [".control", "set num_threads=1", options, "save " + " ".join(saves),
-            f"optran 0 0 0 50p {OPTRAN_NS:g}n 0", f"tran 1p {stop_ps:g}p 0 {max_step_ps:g}p"] + [
-            f"let {text}" for text in lets] + [
+    return start_cards() + [".control", "set num_threads=1", options, "save " + " ".join(saves),
+            f"tran 1p {stop_ps:g}p 0 {max_step_ps:g}p"] + [f"let {text}" for text in lets] + [
             "set wr_singlescale", "set wr_vecnames", f"wrdata {data_name} " + " ".join(vectors), ".endc", ".end"]
 
 
@@ -232,7 +245,7 @@ def pulse_deck(header, netlist):
     saves = ["sum_ap", "sum_an", "xerr.pre_p", "xerr.pre_n"]
     lets = ["sum_a = v(sum_ap) - v(sum_an)", "pre = v(xerr.pre_p) - v(xerr.pre_n)"]
     lines += control(timing["stop"], PULSE_MAX_STEP_PS, saves, lets, ["sum_a", "pre"], "pulse.data",
-                     "trapezoidal")
+                     f"option klu xmu={TRAPEZOIDAL_XMU:g}")
     return "\n".join(lines) + "\n", timing
 
 
@@ -412,8 +425,7 @@ def clock_deck(header, netlist):
     saves = ["sum_ap", "sum_an", "cka_p", "cka_n", "ckb_p", "ckb_n", "qa_p", "qa_n", "qb_p", "qb_n"]
     lets = ["sum_a = v(sum_ap) - v(sum_an)", "cka = v(cka_p) - v(cka_n)", "ckb = v(ckb_p) - v(ckb_n)",
             "qa = v(qa_p) - v(qa_n)", "qb = v(qb_p) - v(qb_n)"]
-    lines += control(stop, CLOCK_MAX_STEP_PS, saves, lets, ["sum_a", "cka", "ckb", "qa", "qb"], "clock.data",
-                     "gear")
+    lines += control(stop, CLOCK_MAX_STEP_PS, saves, lets, ["sum_a", "cka", "ckb", "qa", "qb"], "clock.data")
     timing = {"taps": taps, "tap_periods": tap_periods, "ladder_start": ladder_start, "trims": trims,
               "stop": stop}
     return "\n".join(lines) + "\n", timing
