@@ -77,18 +77,18 @@ The model bench at each corner, on block simulations of the schematic netlists (
 
 | Corner | ctle, tap1, tap2, dlev, trim | Cursor (ps) | Instant after cka (ps) | settle_us | skew_shift_ps | Eye (mV) | h_margin_ui | PRBS7 errors in bits | CPU s (blocks, all) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 17, 0, 45, 8 | 910 | 0.1 | 57.2 | 0.098 | 176.4 | 0.679 | 0 in 6.96e6 | 80, 104 |
-| ss_hot | 6, 22, 0, 42, 8 | 915 | 3.3 | 48.9 | 0.122 | 179.0 | 0.679 | 0 in 7.66e6 | 87, 112 |
-| ss_cold | 6, 11, 0, 57, 8 | 920 | -0.2 | 55.2 | 0.195 | 176.4 | 0.679 | 0 in 7.00e6 | 102, 128 |
-| ff_cold | 7, 6, 2, 41, 8 | 910 | -0.6 | 54.9 | 0.073 | 155.3 | 0.679 | 0 in 7.66e6 | 99, 126 |
+| tt | 7, 10, 0, 46, 8 | 915 | -0.4 | 83.2 | 0.098 | 177.8 | 0.679 | 0 in 6.78e6 | 70, 90 |
+| ss_hot | 6, 19, 0, 43, 8 | 920 | 2.6 | 68.2 | 0.049 | 174.8 | 0.659 | 0 in 6.83e6 | 70, 91 |
+| ss_cold | 6, 11, 0, 56, 8 | 920 | -0.8 | 74.2 | 0.098 | 168.5 | 0.659 | 0 in 6.83e6 | 79, 102 |
+| ff_cold | 7, 7, 1, 40, 8 | 910 | -1.1 | 56.2 | 0.049 | 148.4 | 0.669 | 0 in 6.98e6 | 74, 99 |
 
-The sampling instant is found to within about 2.5 ps (the ladder's step for each edge), so it reads as zero within that at every corner. At tt the trim table is monotonic, with steps of 0.42 to 0.67 ps and 8.2 ps from code 0 to 15, and the tap DACs give 1.15 mV a code (tap 1) and 1.31 mV a code (tap 2) at the summing node. What remains of the value before, at the sampling instant, is -3% of tap 1 and -12% of tap 2, so both overshoot slightly rather than settle short.
+All four rows come from one run of `signoff sim signoff/lane.toml model` over the four corners, on the repaired CTLE, `dfe_half` and `rx_term`, with both decks started from node sets (see the design notes).
 
-The tt and ss_cold rows come from runs with the logic holding the CTLE in RUN and with the model's word clock and PRBS7 phase fixed (see the design notes). The ss_hot and ff_cold rows are from earlier runs without these changes.
+The sampling instant is found to within about 2.5 ps (the ladder's step for each edge), so at every corner it reads as zero within about one step. At tt the trim table is monotonic, with steps of 0.43 to 0.66 ps and 8.18 ps from code 0 to 15, and the tap DACs give 1.14 mV a code (tap 1) and 1.34 mV a code (tap 2) at the summing node. What remains of the value before, at the sampling instant, is -4% of tap 1 and -15% of tap 2, so both overshoot slightly rather than settle short. Note that the step from trim code 0 to 1 is negative at ss_hot (-0.61 ps) and ss_cold (-0.45 ps), while every other step lies between 0.40 and 0.99 ps. The logic stays at code 8 at every corner, so training does not reach it.
 
-At ss_cold the CTLE loop follows the third post-cursor, which was +1.1 mV at code 6 and -0.3 mV at code 7 there. Before the logic held the CTLE, the code moved between 6 and 7 every few hundred microseconds and `dlev` and tap 1 followed it by more than one code, so the codes never settled in 800 us. The CTLE is now held at 6 from 50.2 us, after 100 us tap 1 stays between 10 and 11 and `dlev` between 56 and 57, and the codes count as settled from 55.2 us.
+At ss_cold the CTLE loop follows the third post-cursor, which is small and changes sign between codes 6 and 7 there. The logic holds the CTLE once it has moved and then stayed for 50 us. In the ss_cold run the CTLE last moved at 67.2 us and stays at 6, and after 100 us tap 1 stays between 11 and 12 and `dlev` between 55 and 56. Note that `dlev` 63 gives 123.0 mV at ss_cold, so the threshold DAC keeps only seven codes of room above the trained value there.
 
-The block simulations take 78 to 99 CPU s a corner on KLU, within the 120 s that the run-time plan gives them, and the model with the logic about 25 s. The first working runs at tt, on the default solver, took 139 s and 21 s.
+The block simulations take 70 to 79 CPU s a corner on KLU, within the 120 s that the run-time plan gives them, and the model with the logic about 20 to 24 s.
 
 ## Training trace
 
