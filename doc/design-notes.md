@@ -102,7 +102,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   With the same loads, `xmu 0.49` and KLU keep the 264 compared bits and move the eye by 0.54 mV. The transient operating point fell from about 23 to 3.3 CPU minutes. The rest is the 35 ns transient, bound by the 4 ps maximum step.
 - **No error sample that should read 1 could be judged.** On the tt lane with the hand-set codes (schematic, 4 ps maximum step) the 16 error samples taken on a 1 all sat within 19 mV of the 94.7 mV threshold at the crossing of `cka`, so only the 17 on a 0 were judged and the lane fails its error-path check. `e0` read 1 on nine of them whose level was below the threshold, so the error latch decides at another instant, or with another threshold, than the summing node shows at the clock crossing. Moving the reading 20 or 35 ps later judged two and one samples on a 1 and found five mismatches. The error latch's own sampling instant is not measured yet. With the codes from the model (`dlev` 46, threshold 128.7 mV) the tt lane judged 24 samples on a 0, none on a 1, and three of the 24 read 1. The swapped lane at tt shows the same three, with 264 bits compared and no stream error.
 - **ss_hot lane stops at 31.6 ns.** With the reset driver of `cml_div` on its new taps, the ss_hot lane (hand-set codes) still stops at 31.6 ns with a timestep too small of 5e-24 s, now at the collector of a hold-pair transistor in the error demultiplexer (`xdmxe.xl15.xqhp`). The training on the model did not reach the lane there, because the model's threshold table did not settle at `dlev` 48.
-- **Training stops on the repaired front end.** With the CTLE, `dfe_half` and `rx_term` of the front-end repair merged, the model's pulse deck (`blocksim_pulse`) fails its transient operating point at tt with a timestep too small, so `make lane` stops before the transistor lane. The same lane with the hand-set codes runs through (last row of the table above).
+- **Training stops on the repaired front end.** With the CTLE, `dfe_half` and `rx_term` of the front-end repair merged, the model's pulse deck (`blocksim_pulse`) fails its transient operating point at tt with a timestep too small, so `make lane` stops before the transistor lane. The same lane with the hand-set codes runs through (last row of the table above). The block simulations now start from node sets (see Model), and the model bench trains at all four corners.
 
 ## Logic
 
@@ -157,4 +157,4 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **PRBS7 started at the phase 1100 left behind.** The far end went on launching from wherever 1100 at +200 ppm had drifted (200 ps a microsecond), so the sampling point under PRBS7 depended on when the pattern changed. With the change 250 ns off the microsecond, training ended on tap1 50 and dlev 34 instead of 24 and 51, still with no PRBS7 error. PRBS7 now runs on its own grid from `far_end_phase_ps` at `ppm_prbs`, and its first bit goes on the next grid point. The logic bench's case pattern_change_mid_drift checks the codes after such a change.
 - **Open: the threshold DAC's range is short at ss_cold.** At ss_cold dlev 63 gives 122.6 mV at the summing node, against a mean level of a sampled 1 of 121.4 mV with the codes trained there, so `dlev` settles at its top code and sign-sign LMS on it has no room (model bench at ss_cold, schematic). The plan asks for 120% of the main cursor, and the DAC gives about 100% at that corner. `err_latch` needs a larger unit current or load at ss_cold. With the CTLE now held at 6 there, the latest model bench at ss_cold ends on `dlev` 57, which leaves the loop six codes of room, but the DAC's range is unchanged.
 - **CTLE code dithered at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moved between them every few hundred microseconds. `dlev` and tap 1 followed by four and three codes, and `settle_us` read 800 (the whole run) in both runs on KLU. The logic now holds the CTLE in RUN once it has moved and then stayed for 50 us (see Logic). The model bench at ss_cold (schematic) then holds it at 6 from 50.2 us, keeps tap 1 within 10 to 11 and `dlev` within 56 to 57 after 100 us, and gives `settle_us` 55.2 with 0 PRBS7 errors in 7.00 million bits.
-- **No operating point for the block simulations on the repaired front end.** With the cascoded CTLE tails, the pulse deck's operating point failed at tt with a timestep too small, and the HBT self-heating of the CTLE input pair (`xctle.xq1`) turned NaN. The clock deck still started at tt, but not at ss_hot or ff_cold. We first gave both decks the lane's transient operating point (`optran` of 80 ns). The pulse deck then started at every corner, the clock deck still not at ss_hot (`xerrdummy`) or ff_cold (`xclkbuf.xqde1`), and where they started they were unsettled. The pulse deck drew 9.1 mA from `vcc` against 21.3 mA in a true operating point, and the clock deck 22.9 against 44.5 mA at tt, so 80 ns is far too short for these decks to settle. On those tables, training ended at `dlev` 63 and the tap DACs read 0.43 mV a code against 1.14 mV. A 300 ns `optran` settled the clock deck (44.4 mA) but cost 147 CPU s for that deck alone. Both decks now take the node sets of `tb_ctle` (made by `bench/nodesets.py` at ss_hot) on the thermal nodes and bias lines, and find a true operating point at all four corners. The pulse deck keeps the lane's `xmu=0.49` because it carries the channel's LC ladders. At tt the pulse deck costs 21 CPU s and the clock deck about 50 CPU s.
+- **No operating point for the block simulations on the repaired front end.** With the cascoded CTLE tails, the pulse deck's operating point failed at tt with a timestep too small, and the HBT self-heating of the CTLE input pair (`xctle.xq1`) turned NaN. The clock deck still started at tt, but not at ss_hot or ff_cold. We first gave both decks the lane's transient operating point (`optran` of 80 ns). The pulse deck then started at every corner, the clock deck still not at ss_hot (`xerrdummy`) or ff_cold (`xclkbuf.xqde1`), and where they started they were unsettled. The pulse deck drew 9.1 mA from `vcc` against 21.3 mA in a true operating point, and the clock deck 22.9 against 44.5 mA at tt, so 80 ns is far too short for these decks to settle. On those tables, training ended at `dlev` 63 and the tap DACs read 0.43 mV a code against 1.14 mV. A 300 ns `optran` settled the clock deck (44.4 mA) but cost 147 CPU s for that deck alone. Both decks now take the node sets of `tb_ctle` (made by `bench/nodesets.py` at ss_hot) on the thermal nodes and bias lines, and find a true operating point at all four corners. The pulse deck keeps the lane's `xmu=0.49` because it carries the channel's LC ladders. The model bench (schematic) then spends 70 to 79 CPU s a corner on the two decks.
