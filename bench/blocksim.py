@@ -165,9 +165,8 @@ def summers(clock_a, clock_b, error_latch="err_latch"):
         f"xerrdummy sum_bp sum_bn {clock_b} {dlev} ib_errb vcc vdd 0 err_latch_load", ""]
 
 
-def start_cards():
+def start_cards(deck=ROOT / "bench" / "tb_ctle.sp"):
     """Node sets of tb_ctle on the thermal nodes and bias lines, renamed to this bench's instances."""
-    deck = ROOT / "bench" / "tb_ctle.sp"
     try:
         cards = [line.strip() for line in deck.read_text().splitlines() if line.startswith(".nodeset")]
     except OSError as error:

@@ -206,3 +206,24 @@ def test_tap_weights_from_the_differences():
     assert tables["tap2_previous_mv"][12] == pytest.approx(0.5, abs=0.01)
     assert tables["tap1_previous_mv"][24] == pytest.approx(1.4, abs=0.01)
     assert tables["tap2_mv"][31] == pytest.approx(26.0 * 31 / 24, abs=0.05)
+
+
+def test_start_cards_renamed_to_the_bench():
+    cards = blocksim.start_cards(CASES / "blocksim_nodesets.sp")
+    assert cards[1:-1] == [".nodeset v(ib_ctle)=0.79", ".nodeset v(xctle.xq1.t)=14.5",
+                           ".nodeset v(xdfea.vbias)=1.34", ".nodeset v(xdfeb.xqmain_n.t)=6.76"]
+
+
+def test_start_cards_of_the_front_end_bench():
+    cards = blocksim.start_cards()
+    assert any(card.startswith(".nodeset v(xdfea.") for card in cards)
+    assert not any("xdfe_a." in card or "ib_spare" in card for card in cards)
+
+
+def test_start_cards_missing_or_without_thermal_node(tmp_path):
+    with pytest.raises(blocksim.BlockError):
+        blocksim.start_cards(tmp_path / "missing.sp")
+    deck = tmp_path / "bias_only.sp"
+    deck.write_text(".nodeset v(ib)=0.79\n")
+    with pytest.raises(blocksim.BlockError):
+        blocksim.start_cards(deck)
