@@ -9,7 +9,7 @@ CORNER ?= tt
 CROSSED_BENCHES := rl tb_ctle tb_rx_bias tb_dfe_half err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 
-.PHONY: test unit signoff lane lane-swapped blocks corners crossed model logic synth training-trace clean
+.PHONY: test unit signoff lane lane-swapped blocks corners crossed model logic logic-r1 synth training-trace clean
 
 test: unit synth model signoff
 
@@ -54,6 +54,12 @@ build/model/Vtb_top: tb/tb_top.sv $(RTL) $(MODEL_SOURCES)
 
 logic: model
 	signoff sim signoff/lane.toml logic --corner tt
+
+# the cases with unequal clock-path and half-bound skew alone, failing unless both pass
+logic-r1: model
+	@mkdir -p build/logic-r1
+	SIGNOFF_DIR=build/logic-r1 $(PYTHON) tb/run_cases.py --only skew_c_pos_d_neg skew_c_neg_d_pos | tee build/logic-r1/run.log
+	@grep -q '^failed_cases = 0$$' build/logic-r1/run.log
 
 # codes during the model bench's training at tt, for doc/model.md
 TRAINING_TRACE := build/signoff/lane.sim.model/spec/model/tt/train_trace.csv
