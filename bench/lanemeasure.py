@@ -149,15 +149,26 @@ def align_lane(streams, words, sent, t0, anchor_phase, max_latency_ui=127):
         indexed[name] = (8 * _octets(centres, anchor_phase + OCTET_PS / 2) + WORD_MAP[name], np.asarray(bits))
     sent = np.asarray(sent)
 
+    # A word holds bits shifted in up to 4.4 ns before its capture, so the first word of a run can
+    # carry bits from before the streams' window, while the CMOS 1:4 was still starting. Word bits
+    # older than the oldest bit the streams compare are left out.
+    first_stream_bit = min(int(np.min(indexed[name][0])) for name in LANE_MAP if len(indexed[name][0]))
+
+    def kept(name, index, n):
+        keep = (n >= 0) & (n < len(sent))
+        if name in WORD_MAP:
+            keep &= index >= first_stream_bit
+        return keep
+
     # latency of d_a0 in UI is (anchor_phase - t0) / UI - D
     base = (anchor_phase - t0) / UI_PS
     best = None
     for latency in range(0, max_latency_ui):
         offset = int(math.floor(base - latency))
         errors = compared = 0
-        for index, bits in indexed.values():
+        for name, (index, bits) in indexed.items():
             n = index + offset
-            keep = (n >= 0) & (n < len(sent))
+            keep = kept(name, index, n)
             errors += int(np.sum(sent[n[keep]] != bits[keep]))
             compared += int(np.sum(keep))
         if compared == 0:
@@ -171,7 +182,7 @@ def align_lane(streams, words, sent, t0, anchor_phase, max_latency_ui=127):
     result = {}
     for name, (index, bits) in indexed.items():
         n = index + offset
-        keep = (n >= 0) & (n < len(sent))
+        keep = kept(name, index, n)
         result[name] = (n[keep], bits[keep])
     return offset, result
 

@@ -120,6 +120,28 @@ def test_align_lane_counts_a_single_flipped_bit():
     assert lm.count_errors(aligned, SENT)[0] == 1
 
 
+def test_align_lane_leaves_out_word_bits_older_than_the_streams():
+    anchor = 345.0
+    offset = int(np.floor((anchor - T0) / lm.UI_PS - 17))
+    streams, words = lane_streams(offset, anchor)
+    first = min(int(np.min(8 * lm._octets(c, anchor) + lm.LANE_MAP[name])) for name, (c, _) in streams.items())
+    centres, bits = words["w0"]
+    index = 8 * lm._octets(centres, anchor + lm.OCTET_PS / 2) + lm.WORD_MAP["w0"]
+    early = int(np.nonzero(index < first)[0][-1])
+    late = int(np.nonzero(index >= first)[0][0])
+
+    start_up = bits.copy()
+    start_up[early] ^= 1
+    _, aligned = lm.align_lane(streams, dict(words, w0=(centres, start_up)), SENT, T0, anchor)
+    assert lm.count_errors(aligned, SENT)[0] == 0
+    assert np.min(aligned["w0"][0]) >= first + offset
+
+    inside = bits.copy()
+    inside[late] ^= 1
+    _, aligned = lm.align_lane(streams, dict(words, w0=(centres, inside)), SENT, T0, anchor)
+    assert lm.count_errors(aligned, SENT)[0] == 1
+
+
 def test_align_lane_catches_exchanged_halves():
     anchor = 345.0
     offset = int(np.floor((anchor - T0) / lm.UI_PS - 17))
