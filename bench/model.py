@@ -13,6 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocksim  # noqa: E402
+from cputime import own_cpu_s  # noqa: E402
+from lanemeasure import prbs7  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "Vtb_top"
@@ -284,15 +286,6 @@ def train(header, netlist, folder, corner=None, bits=None, data_start_ps=200.0):
     return found
 
 
-def prbs7(count, seed=0x7F):
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -340,9 +333,13 @@ def main():
     print(f"eye_height_mv = {eye:.1f}")
     print(f"h_margin_ui = {margin:.3f}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # every exit prints the CPU figure, a failed run too
+    try:
+        status = main()
+    finally:
+        print(f"cpu_s = {own_cpu_s():.1f}", flush=True)
+    sys.exit(status)

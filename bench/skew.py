@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -13,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocksim  # noqa: E402
+from cputime import own_cpu_s  # noqa: E402
 import lanemeasure as lm  # noqa: E402
 import skewmeasure as sm  # noqa: E402
 
@@ -223,6 +224,9 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd):
 
     saves = ["cka_p", "cka_n", "ckb_p", "ckb_n", "xdfea.master_p", "xdfea.master_n", "xdfeb.master_p",
              "xdfeb.master_n", "qa_p", "qa_n", "qb_p", "qb_n", "sum_ap", "sum_an", "sum_bp", "sum_bn"]
+    # The repaired CTLE's self-heating turns NaN in a plain operating point, so the deck starts
+    # from tb_ctle's node sets on the thermal nodes and bias lines, as the block simulations do.
+    lines += blocksim.start_cards()
     lines += [".control", "set num_threads=1", "save " + " ".join(saves),
               f"tran 1p {stop_ps:.1f}p 0 {TSTEP_MAX_PS:g}p",
               "let cka = v(cka_p) - v(cka_n)", "let ckb = v(ckb_p) - v(ckb_n)",
@@ -400,16 +404,19 @@ def main():
         columns = simulate("skew_residual", header, netlist, schedule, folder)
         readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
         residual = sm.skew_ps(sm.instants(readings), "residual", 0)
-    except (SkewError, sm.MeasureError) as error:
+    except (SkewError, sm.MeasureError, blocksim.BlockError) as error:
         print(f"skew: {error}", file=sys.stderr)
         return 1
 
     print(f"residual_signed_ps = {residual:.3f}")
     print(f"residual_ps = {abs(residual):.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # every exit prints the CPU figure, a failed run too
+    try:
+        status = main()
+    finally:
+        print(f"cpu_s = {own_cpu_s():.1f}", flush=True)
+    sys.exit(status)

@@ -564,7 +564,6 @@ def main(arguments):
                 raise SoaError(f"{', '.join(missing)} missing from the simulation")
             held = [vectors[before][0] - vectors[after][0] for before, after in zip(COUPLING[::2], COUPLING[1::2])]
             print(f"the far end's coupling capacitors start at {(held[0] - held[1]) * 1e3:.1f} mV differential")
-            print(f"cpu_s = {own_cpu_s():.1f}")
     except SoaError as problem:
         print(f"soa: {problem}", file=sys.stderr)
         return 1
@@ -572,4 +571,9 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    # every exit prints the CPU figure, a failed run too
+    try:
+        status = main(sys.argv[1:])
+    finally:
+        print(f"cpu_s = {own_cpu_s():.1f}", flush=True)
+    sys.exit(status)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the cases of tb/cases.py around the model in Verilator, and the reset test in Icarus."""
 import argparse
+import resource
 import os
 import re
 import subprocess
@@ -161,6 +162,8 @@ def main(argv=None):
         print(f"reset_unknown_outputs = {unknown}")
     for problem in cannot_run:
         print(f"cannot run: {problem}", file=sys.stderr)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 1 if cannot_run else 0
 
 

@@ -29,6 +29,8 @@ def run(case, *options):
             figures[name.strip()] = float(value)
         else:
             plain.append(line.strip())
+    # the CPU figure comes with every exit, a failed run too
+    assert figures.pop("cpu_s") >= 0.0
     return done.returncode, figures, plain, done.stderr
 
 
