@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic against the kit's model files, with nothing simulated. A second reading of the plan added cases S1 to S4. Each row gives the failing case, its severity, the fix that the plan now carries, and the test or run that covers it. Where that test is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic against the kit's model files, with nothing simulated. A second reading of the plan added cases S1 to S4, and a review of the first transistor lane, block by block, added cases L1 to L15. Each row gives the failing case, its severity, the fix that the plan now carries, and the test or run that covers it. Where that test is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +85,13 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
    * - S4
      - The model makes its own error bits, so crossed error-latch outputs or a wrong decimation phase pass every row while the real receiver cannot adapt.
      - serious
-     - The lane run compares each error bit at its converter with the sign of the summing node minus the threshold, for the data bit it belongs to, and counts mismatches as bit errors.
-     - ``bench/lane.py`` at every corner, counted in ``lane.bit_errors``.
-   * - L6
-     - The SOA figure came from one transient operating point with the clocks stopped, the dividers in reset and the swap at 0. Only Vce was checked on the HBTs, devices of unknown kinds were skipped without a word, and a test passed an HBT at Vbe = -1.1 V.
+     - The lane run compares each error bit at its converter with the error latch's own decision for the data bit it belongs to, and a decision of 1 on a summing node more than 20 mV below zero, so crossed outputs and a wrong decimation phase count as bit errors. The latch's threshold against ``dlev`` is not judged in the lane, because the static threshold bench and the lane disagree by about 25 mV (open in ``signoff/pending``).
+     - ``bench/lane.py`` at every corner, counted in ``lane.bit_errors``, and ``tests/test_lane_measure.py`` with stuck, exchanged and misplaced error bits.
+   * - L1
+     - The CTLE input pair reached Vce 1.647 V (tt), 1.657 V (ss_cold) and 1.679 V (ff_cold) in the lane's operating point, above the model's 1.6 V limit. A static 1 from the far end nearly turns one input transistor off, and its collector hung 100 ohm below ``vcc``.
      - serious
-     - Bench ``soa`` takes the worst over a transient on the lane's own deck with the clocks and PRBS7 running, through reset release in both swap states, the swap changed while the dividers are held. It checks Vce, Vce while conducting, forward Vbc and reverse Veb on every npn13G2 and every terminal pair of every sg13_lv device, and stops on any device that is neither checked nor listed with a reason.
-     - Rows ``soa_vce``, ``soa_lv``, ``soa_vce_on``, ``soa_vbc`` and ``soa_veb`` at every corner, and ``tests/test_soa.py``, in which an HBT at Vbe = -1.1 V fails ``soa_veb``.
+     - A common 40 ohm rppd above both CTLE loads, and ``dfe_half``'s main drop resistor cut from 400 to 250 ohm to keep its tail NMOS out of triode under the lower CTLE output.
+     - Bench ``front_end_op``: static 800 mVppd of either sign, worst CTLE Vce 1.369 V (ss_hot), 1.423 V (ss_cold), 1.424 V (tt), 1.463 V (ff_cold), worst ``dfe_half`` Vce 1.263 V, main tail drain at least 0.53 V (schematic). ``tb_ctle`` keeps the peaking monotonic from 1.0 to 1.3 dB at code 0 to 10.3 to 11.8 dB at code 7. Row ``soa_vce`` on the whole lane is run after merging.
    * - L2
      - The select pull-down cascode of ``clkswap`` held its drain at the select level (0.58 vcc) with its bulk on ``gnd``: 1.416 V at tt, 1.345 V at ss_cold and 1.509 V at ff_cold from drain to bulk, above the 1.32 V limit of every sg13_lv device.
      - serious
@@ -102,11 +102,26 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - serious
      - The driver bases sit on taps 0.3 V down the follower pull-downs.
      - ``bench/tb_cml_div.sp`` runs to its end at all four corners and prints ``vce_min_v``, the smallest Vce of a conducting npn13G2 in the divider. The driver keeps 0.61 V at ss_hot, but the latch pairs reach 0.29 V there, which stays open. The ss_hot lane run is still to be repeated.
+   * - L4
+     - ``dfe_half`` had no operating point at ss_hot. With self-heating at 105 C the direct solution, gmin and source stepping and the transient operating point all failed, and every node turned NaN.
+     - serious
+     - Self-heating stays on. ``front_end_op`` reaches the corner through a DC temperature sweep from -45 C, and ``rl`` and ``tb_ctle`` start from node sets on every thermal node and bias line, taken from that sweep by ``bench/nodesets.py``.
+     - ``front_end_op`` and ``rl`` converge at all four corners. ``tb_dfe_half``, ``tb_err_latch`` and ``err_threshold`` do not have such a start yet and stay listed in ``signoff/pending``.
    * - L5
      - The clock-path benches loaded their blocks with stand-ins: 3 x 40 fF a side on ``clkswap`` in ``trim.sp``, from which the trim rows and the model's trim table come, follower pairs on ideal resistors for the demultiplexer and converter clock pins, and a 200 ohm source for ``cml2cmos``, whose source in the lane is the 2.6 kohm load of ``hbt_demux14``.
      - serious
      - Each bench carries instances of the blocks that load its block in the lane, with the lane's wires, and is driven through the previous stage's output impedance (75 ohm from ``clkswap``, 160 ohm from ``dfe_half``, 2.6 kohm and 850 ohm from the HBT stages).
      - Rows ``trim_step``, ``trim_monotonic`` and ``trim_span`` at every corner (largest step 0.765 ps at ss_hot, smallest 0.385 ps and span 6.39 ps at ff_cold), and the block benches ``tb_cml_div``, ``tb_cml2cmos`` and ``tb_cmos_div4`` at all four corners, ``tb_clkswap`` at all but ss_cold, and ``tb_hbt_demux14`` and ``tb_cmos_demux14`` at tt only so far.
+   * - L5
+     - ``rl`` and ``tb_ctle`` loaded the CTLE with Nx=4 followers on ideal 2 mA sources, ``tb_dfe_half`` was driven from an ideal source through 100 ohm and clocked from pulse sources, and the error-latch benches were driven from 300 ohm.
+     - serious
+     - ``rl`` and ``tb_ctle`` load the CTLE with both ``dfe_half`` instances on the lane's 40 fF wires, with bias from ``rx_bias``.
+     - ``rl`` and ``tb_ctle`` at all four corners. The ``dfe_half`` and error-latch benches are not rebuilt yet and stay listed in ``signoff/pending``.
+   * - L6
+     - The SOA figure came from one transient operating point with the clocks stopped, the dividers in reset and the swap at 0. Only Vce was checked on the HBTs, devices of unknown kinds were skipped without a word, and a test passed an HBT at Vbe = -1.1 V.
+     - serious
+     - Bench ``soa`` takes the worst over a transient on the lane's own deck with the clocks and PRBS7 running, through reset release in both swap states, the swap changed while the dividers are held. It checks Vce, Vce while conducting, forward Vbc and reverse Veb on every npn13G2 and every terminal pair of every sg13_lv device, and stops on any device that is neither checked nor listed with a reason.
+     - Rows ``soa_vce``, ``soa_lv``, ``soa_vce_on``, ``soa_vbc`` and ``soa_veb`` at every corner, and ``tests/test_soa.py``, in which an HBT at Vbe = -1.1 V fails ``soa_veb``.
    * - L7
      - ``ck_a`` drove one ``cmos_demux14``, ``cmos_div4`` and 40 fF, where the product hangs five CMOS 1:4 clock inputs on it. ``ck_b`` drove only 40 fF against four in the product.
      - serious
@@ -115,8 +130,8 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
    * - L8
      - About 34 error samples a run, and with ``dlev`` at the mean level of a 1 the judged ones are mostly 0s. A stuck-low ``e0`` passed.
      - serious
-     - The lane counts judged error samples by the value they should read and fails when either count is below ``ERROR_JUDGED_MIN`` (4).
-     - ``tests/test_lane_measure.py``: a synthetic lane with ``e0`` stuck at 0 and at 1, and one whose threshold leaves no 1 to judge.
+     - The lane counts judged error samples by the value they should read and fails when either count is below ``ERROR_JUDGED_MIN`` (4). Because ``dlev`` settles at the mean level of a 1, every 1 sat within 20 mV of the static threshold and none could be judged, so each sample is now judged against the latch's own decision, which its outputs show 150 ps after the clock.
+     - ``tests/test_lane_measure.py``: a synthetic lane with ``e0`` stuck at 0 and at 1, a latch output too small to judge, and exchanged inputs. On the tt lane waveforms a stuck ``e0`` gives 11 or 22 mismatches and a wrong slot 10 to 17.
    * - L9
      - The word was timed from its own transitions, and ``demux_errors`` of the CMOS 1:4 bench was ignored, so a word launched on the wrong edge of ``clk312`` still compared clean.
      - serious
@@ -131,37 +146,22 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - A lane run cost 48 CPU minutes a corner, half in the transient operating point and half at 4.1 CPU s a bit, so CI could not land on two cores.
      - serious
      - See the design notes under Whole lane for the cause and the settings. The dummies on half B and ``ckb`` are copies of the input stages (``err_latch_load``, ``cml_div_load``), not whole blocks. Every bench prints ``cpu_s`` from getrusage or from the kernel's count for its ngspice, and ``bench/cputime.py`` adds them up.
-     - ``bench/cputime.py`` over ``build/signoff`` after every run, which fails on a bench that prints no CPU time.
+     - ``bench/cputime.py`` over ``build/signoff`` after every run, which fails on a bench that prints no CPU time. The clean-clone CI run of commit b024e4e cost 169.5 CPU minutes (33 minutes on 8 cores), with the lane at 15 to 20 CPU minutes a corner, over the lane's target of 13 and the run's aim of 150, so the budget stays open in ``signoff/pending`` (``ci_time``).
    * - L12
      - The eye was read at the crossing of ``cka``, not at the flip-flop's effective sampling instant.
      - minor
      - ``lane_setup()`` returns the codes, the clock phase and the sampling delay after ``cka`` together, from the model's training once ``bench/model.py`` is there. Histories are counted on the bits the eye used.
      - The synthetic lane, whose eye at the clock crossing is zero. Until the model is merged the delay is 0 and ``codes_from_model`` stands in ``signoff/pending``.
-   * - L14
-     - ``cml_latch`` is listed beside its parents, so the cells file defines it three times and nothing checked that the copies agree.
-     - minor
-     - ``bench/lane.py`` compares every repeated subcircuit in the cells file and fails before simulating when two definitions differ.
-     - ``tests/test_lane_measure.py`` with identical and differing repeats.
-   * - L1
-     - The CTLE input pair reached Vce 1.647 V (tt), 1.657 V (ss_cold) and 1.679 V (ff_cold) in the lane's operating point, above the model's 1.6 V limit. A static 1 from the far end nearly turns one input transistor off, and its collector hung 100 ohm below ``vcc``.
-     - serious
-     - A common 40 ohm rppd above both CTLE loads, and ``dfe_half``'s main drop resistor cut from 400 to 250 ohm to keep its tail NMOS out of triode under the lower CTLE output.
-     - Bench ``front_end_op``: static 800 mVppd of either sign, worst CTLE Vce 1.369 V (ss_hot), 1.423 V (ss_cold), 1.424 V (tt), 1.463 V (ff_cold), worst ``dfe_half`` Vce 1.263 V, main tail drain at least 0.53 V (schematic). ``tb_ctle`` keeps the peaking monotonic from 1.0 to 1.3 dB at code 0 to 10.3 to 11.8 dB at code 7. Row ``soa_vce`` on the whole lane is run after merging.
-   * - L4
-     - ``dfe_half`` had no operating point at ss_hot. With self-heating at 105 C the direct solution, gmin and source stepping and the transient operating point all failed, and every node turned NaN.
-     - serious
-     - Self-heating stays on. ``front_end_op`` reaches the corner through a DC temperature sweep from -45 C, and ``rl`` and ``tb_ctle`` start from node sets on every thermal node and bias line, taken from that sweep by ``bench/nodesets.py``.
-     - ``front_end_op`` and ``rl`` converge at all four corners. ``tb_dfe_half``, ``tb_err_latch`` and ``err_threshold`` do not have such a start yet and stay listed in ``signoff/pending``.
-   * - L5
-     - ``rl`` and ``tb_ctle`` loaded the CTLE with Nx=4 followers on ideal 2 mA sources, ``tb_dfe_half`` was driven from an ideal source through 100 ohm and clocked from pulse sources, and the error-latch benches were driven from 300 ohm.
-     - serious
-     - ``rl`` and ``tb_ctle`` load the CTLE with both ``dfe_half`` instances on the lane's 40 fF wires, with bias from ``rx_bias``.
-     - ``rl`` and ``tb_ctle`` at all four corners. The ``dfe_half`` and error-latch benches are not rebuilt yet and stay listed in ``signoff/pending``.
    * - L13
      - Pad and ESD came to 142 fF a side, below the 150 fF of the specification.
      - minor
      - An 88 fF pad capacitor in ``rx_term``.
      - ``rl`` prints 150.0 fF a side at tt (147.8 to 151.9 fF over the corners). Row ``return_loss``: 14.18 dB (tt), 10.76 dB (ss_hot), 14.37 dB (ss_cold), 12.61 dB (ff_cold), schematic.
+   * - L14
+     - ``cml_latch`` is listed beside its parents, so the cells file defines it three times and nothing checked that the copies agree.
+     - minor
+     - ``bench/lane.py`` compares every repeated subcircuit in the cells file and fails before simulating when two definitions differ.
+     - ``tests/test_lane_measure.py`` with identical and differing repeats.
    * - L15
      - The CTLE tail current moved with the data (2.337 against 2.226 mA at ff_cold), because each tail drain sat on an emitter.
      - minor

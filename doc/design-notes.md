@@ -78,8 +78,8 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Error stream with no edges.** At `dlev` 54 the threshold (about 150 mV) sat above every sample, so `e0` never toggled and the stream could not be timed from its own edges. `e0` is now sampled at `d_a0`'s bit centres (the error demultiplexer is clocked like demultiplexer A), and `dlev` is 33.
 - **Small eye at the clock crossing.** With the bench clock at 100 degrees the eye at `cka`'s crossing was 15 mV while every bit was right, because the summing node's eye centre lies 30 to 40 ps after the clock pin's crossing. The clock phase is now 46 degrees. Note that the eye is read at the clock pin's crossing, not at the flip-flop's effective sampling instant, which lies somewhat later.
 - **Repeated time points in the waveform file.** ngspice's tiny steps at a breakpoint printed as one time, which the reader took for a broken time axis. It now keeps the last sample of each printed time and still fails on a time that goes back.
-- **Open: the ss_hot lane stops at 31.6 ns.** ngspice reports a timestep too small in `cml_div`'s reset driver (`xqd1`), long after the reset was released, and the SOA bench's transient operating point stops the same way in a `cml2cmos` follower at ss_hot. The same stop came with trapezoidal and with Gear integration. The cause is not found yet. `tb_dfe_half` also failed its operating point at ss_hot, with the HBT self-heating model reporting NaN, which points at the self-heating node at 105 degrees C.
-- **Open: SOA in the static operating point.** A static 1 from the far end turns one CTLE input transistor off, and its Vce reaches 1.65 to 1.68 V with the collector at `vcc`. The select cascode of `clkswap` holds its drain at the select level, 1.35 to 1.51 V above its bulk. Both need circuit changes: a lower collector level or a higher emitter level in the CTLE, and a select path that keeps lv devices below 1.32 V in `clkswap`.
+- **The ss_hot lane stopped at 31.6 ns in `cml_div`'s reset driver.** The driver (`xqd1`) saturated after reset release (Vce 0.28 V, Vbc +0.50 V at 105 degrees C), and ngspice reported a timestep too small there with trapezoidal and with Gear integration. Its bases now sit on taps 0.3 V down the follower pull-downs (see Dividers). The ss_hot lane still stops at 31.6 ns, now at the collector of a hold pair in the error demultiplexer (`xdmxe.xl15.xqhp`), because every CML latch's hold pair runs at VBE less the swing. That stays open in `signoff/pending` (`cml_latch_headroom`).
+- **SOA in the static operating point.** A static 1 from the far end turned one CTLE input transistor off, and its Vce reached 1.65 to 1.68 V with the collector at `vcc`. The select cascode of `clkswap` held its drain at the select level, 1.35 to 1.51 V above its bulk. The CTLE now has a common load above both sides and `clkswap` a shorted divider tap (see Front end and Clock buffer and swap). The SOA bench now takes the worst over a transient with the clocks running, which finds other devices over the limits while they switch (`signoff/pending`).
 
 - **The transient operating point cost 24 CPU minutes.** We first suspected the lane's running sources, but ngspice's `optran` keeps the circuit time at zero and advances a time of its own, so the 5 GHz sine and the PWL data stay at their values at t = 0 throughout. The cost came from the channel. With the far end at its mid level, as the coupling capacitors need, pure trapezoidal integration keeps a numerical ringing alive in the lossless LC delay ladders against the ESD diodes at the pads, and the operating point followed it with steps of a few ps. A deck of the channel and `rx_term` alone shows it in seconds: 2,511 steps in 12 ns with the far end at mid level, 651 with it at +-0.4 V and 414 without the ESD diodes. Its 80 ns `optran` took 55,088 Newton iterations with 3,860 rejected steps, close to the lane's 52,382 and 4,075. The lane now sets `option xmu=0.49`, a slight damping of the trapezoidal rule. The channel's `optran` then takes 3,537 iterations with 32 rejected steps, and the pads of a 35 ns PRBS7 run at a 4 ps maximum step stay within 4.6 mV of a 0.5 ps reference (4.0 mV with pure trapezoidal integration). Gear integration also removes the ringing but leaves 13 mV at 4 ps, and `xmu=0.45` leaves 14 mV.
 - **Whole blocks as dummy loads.** The dummy divider on `ckb` was a whole `cml_div` (63 HBTs) and the dummy error latch a whole `err_latch` (22). `cml_div_load` keeps the divider's clock followers, their pull-downs and wire, and one Nx=6 pair on the sum of the six clock-pair tails (5 HBTs). `err_latch_load` keeps the preamplifier with its threshold DAC, the master's sampling pair and the clock followers, with the clock pairs merged into Nx=2 pairs (13 HBTs). The shared collectors of the merged pairs hang from a diode one VBE below `vcc`, because a resistor would let an off transistor's collector rise to `vcc` and over the Vce limit. We compared the copies with their blocks in a small-signal run at tt (clock pins at their common mode, 1 to 10 GHz): the summing-node input is 3.28 to 3.37 fF on `err_latch` and 3.28 to 3.40 fF on `err_latch_load`, its clock pin 1.96 to 2.11 fF against 1.96 to 2.16 fF, and the clock pin of `cml_div` 2.03 to 2.48 fF against 2.03 to 2.40 fF on `cml_div_load`.
@@ -107,6 +107,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   On the integrated front end at tt, with the codes above (the training itself stops, see below), the lane compared 264 bits with no stream error and judged 22 error samples that should read 0 and 11 that should read 1, with no mismatch (eye 177.8 mV, 12.24 pJ/bit, 850 CPU s). Every latch output was above 158 mV 60 ps after its crossing. On the same waveforms a stuck `e0` gives 11 mismatches (low) or 22 (high), and slots -10, -8, -4 and -2 give 17, 15, 10 and 15.
 - **ss_hot lane stops at 31.6 ns.** With the reset driver of `cml_div` on its new taps, the ss_hot lane (hand-set codes) still stops at 31.6 ns with a timestep too small of 5e-24 s, now at the collector of a hold-pair transistor in the error demultiplexer (`xdmxe.xl15.xqhp`). The training on the model did not reach the lane there, because the model's threshold table did not settle at `dlev` 48.
 - **Training stops on the repaired front end.** With the CTLE, `dfe_half` and `rx_term` of the front-end repair merged, the model's pulse deck (`blocksim_pulse`) fails its transient operating point at tt with a timestep too small, so `make lane` stops before the transistor lane. The same lane with the hand-set codes runs through (last row of the table above). The block simulations now start from node sets (see Model), and the model bench trains at all four corners.
+- **First word of the ss_cold lane held a start-up bit.** In the clean-clone CI run at ss_cold (model codes, schematic) the streams compared clean, but the first word, captured at 9.0 ns, read bit 16 wrong in `w0`. That word holds bits shifted in up to 4.4 ns before its capture, so its oldest bit passed the converter at 4.65 ns, while the CMOS 1:4 was still starting and long before the streams' window opens at 8 ns. Word bits older than the oldest bit the streams compare are now left out, as the streams' own are. The same waveforms then give 0 errors in 264 bits at ss_cold and unchanged figures at tt.
 
 ## Logic
 
@@ -133,6 +134,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Residual ladder too narrow under large offsets.** In seeds 3 and 5 at tt a latch's rising flip moved by 1 to 1.3 ps between the raw run and the residual run, so with 1.2 ps either way seed 5's residual ladder missed it. The residual ladder now reaches 3 ps either way.
 - **Open: the flips depend on the order of the ladder.** In seed 4 at tt the raw skews were 0.83 and -0.47 ps with the offsets in ascending order, and 1.95 and 1.00 ps with the same offsets sent outside in, alternating sides. With 1100 at one phase at a time (each latch deciding 1 and 0 in turn, as during calibration) every falling flip lay beyond +5 ps while the rising ones lay within 0 to 2.5 ps. So a latch's decision depends on its earlier decisions by a picosecond or more under mismatch, through the master's memory of its last state or its own heating. The bench keeps the ascending order, in which both flips of a latch see runs of equal decisions, until the latch's memory is understood, and its figures under mismatch carry that uncertainty.
 - **Open: latch offsets of tens of millivolts.** Half the distance between a latch's rising and falling flips, times the summing node's slope, gave offsets from -33 to +44 mV over seeds 1 to 6 at tt, against 0.5 to 4 mV at the corners without mismatch. The kit's 10% area mismatch on a single npn13G2 pair accounts for only about 3 mV, so the source is not found yet. These offsets do not fully average out over rising and falling edges. In seed 2 half B's mean flip moved by 1.2 ps between the swap states, the raw skews were 0.69 and -1.65 ps, and the residual at the code found was 1.20 ps.
+- **No operating point on the repaired front end.** In the clean-clone CI run the skew deck's operating point failed at tt and in 16 of the 20 seeds, with the self-heating of the CTLE's input pair (`xctle.xq1`) turning NaN, as in the model's block simulations. The skew deck now starts from the same node sets of `tb_ctle` on the thermal nodes and bias lines.
 
 ## Test and CI plumbing
 
@@ -142,6 +144,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **CPU time taken from file dates.** `bench/cputime.py` took the gap between a run's command file and its log, which is wall time and grows with the load from other jobs. Every bench now prints `cpu_s`, and the script adds those up. ngspice's own `rusage` figures cannot serve: on this build its "analysis time" follows the wall clock (4.7 s reported for 2.2 s of CPU with two runs sharing one core). A deck therefore ends its control block with `shell python3 $ROOT/bench/cputime.py --ngspice`, which reads the kernel's count for the ngspice process that started it.
 - **Words compared however they were launched.** The lane timed `w0..w3` from their own transitions, so a word launched on the capture edge still compared clean. The words are now sampled at the rising crossings of `clk312`, where the logic captures them, and `demux_errors` of the CMOS 1:4 bench fails the lane.
 - **A stuck error bit passed.** With `dlev` at the mean level of a 1, most judged error samples should read 0, so `e0` stuck low gave no mismatch. The lane now counts the judged samples that should read 0 and 1 apart, and fails when either count is below four.
+- **Failed runs printed no CPU figure.** In the clean-clone CI run `bench/cputime.py` stopped on the logic bench, which printed no `cpu_s`, and would have stopped next on the skew runs that failed, which printed theirs only after a result. The logic runner now prints its figure, and the skew, SOA and model scripts print it on every exit, a failed run too.
 
 ## Model
 
