@@ -145,6 +145,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Words compared however they were launched.** The lane timed `w0..w3` from their own transitions, so a word launched on the capture edge still compared clean. The words are now sampled at the rising crossings of `clk312`, where the logic captures them, and `demux_errors` of the CMOS 1:4 bench fails the lane.
 - **A stuck error bit passed.** With `dlev` at the mean level of a 1, most judged error samples should read 0, so `e0` stuck low gave no mismatch. The lane now counts the judged samples that should read 0 and 1 apart, and fails when either count is below four.
 - **Failed runs printed no CPU figure.** In the clean-clone CI run `bench/cputime.py` stopped on the logic bench, which printed no `cpu_s`, and would have stopped next on the skew runs that failed, which printed theirs only after a result. The logic runner now prints its figure, and the skew, SOA and model scripts print it on every exit, a failed run too.
+- **Planted fault aimed at a row that already failed.** The window-counter fault (`tests/faults/logic_windows_fixed.patch`) was aimed at `logic_failures`, which fails on the clean logic too while `far_end_jitter_10ps` misses, so it could not turn a passing item into a failing one. It is now aimed at `make logic-r1`, the two cases with unequal clock-path and half-bound skew alone, which pass on the clean logic and both fail with the patch applied (checked on a patched copy, and caught in the clean-clone CI run).
 
 ## Model
 
