@@ -119,6 +119,8 @@ CASES = [
      {"ppm_1100": 0.0, "cursor_ps": round(crossing_age() + 100.0, 2), "clock_skew_ps": 0.0,
       "aperture_a_ps": 0.0, "aperture_b_ps": 0.0, "rj_ps": 1.0}, []),
     ("far_end_jitter_10ps", "expect_failure", {"rj_ps": 10.0}, ["+pattern_refusals=1"]),
+    # a jittery far end well inside the run limit must still calibrate
+    ("far_end_jitter_2ps", "calibrate_check", {"rj_ps": 2.0}, ["+expect_ps=1.2", "+code_min=5", "+code_max=6"]),
     ("silent_far_end", "expect_failure", {}, ["+start_pattern=2"]),
     ("prbs_in_place_of_1100", "expect_failure", {}, ["+start_pattern=0"]),
     ("no_word_clock", "expect_failure", {"divider_start_ps": 2.0e7}, ["+fail_bit=16"]),
