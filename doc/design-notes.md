@@ -121,6 +121,8 @@ Figures here come from the logic bench (Verilator, the RTL around the real-numbe
 - **APB writes lost in Verilator.** The harness drove the APB with nonblocking assignments right after the rising edge of `clk_ref`, and under `--timing` the register block sometimes saw the next cycle's values, so the PRBS7 bit never arrived and training ended in FAIL_WAIT. The harness now drives the APB on the falling edge.
 - **slang refused use before declaration.** Yosys's `read_slang` stops on signals used above their declaration, which Verilator accepts. Declarations now come first.
 - **Icarus needs an explicit cast for an enum ternary.** A conditional between two enum constants assigned to an enum failed to elaborate, so the sequencer assigns it in an if statement.
+- **A far end with 10 ps rms of jitter calibrated on some seeds.** With that much jitter a beat has phase 0 repeats in 11% to 16% of its words, against the limit of one word in eight, so a few beats of every measurement passed and seeds 1, 2 and 5 of far_end_jitter_10ps calibrated (seed 1 on trim 5 after ten refusals). Their estimate would have been worth little, because one beat scatters by about 0.75 ps there and the eight beats of an iteration still by about 0.27 ps, more than the 0.2 ps allowed for the estimator. A second rule now limits the runs in which repeats start to three in eight words. Those runs are 9 to 21 a beat in the clean cases, including 15 mV latch offsets, which stretch one run rather than add runs, and 120 to 164 at 10 ps, so every beat is refused and seeds 1 to 9 end in FAIL_MEASURE. The first version counted runs of the phase 0 samples, and with 4 ps rms of jitter its calibrations read between 1.12 and 1.64 ps for c = +1.2 ps, four of the five seeds 0.29 to 0.44 ps high. Those runs fall at the ends of beats, so the limit picked beats by where the hysteresis had closed them. Counting at phase 180, in the middle of the beat, gave 1.15 to 1.39 ps on the same seeds.
+
 ## Skew bench
 
 Figures here come from `bench/skew.py` on schematic netlists, run by hand or by `signoff sim`, at tt without mismatch unless a seed or corner is named.

@@ -74,7 +74,16 @@ The far end sends 1100 at +200 ppm and both taps stay at zero. Every 200 ps cloc
 
 With the swap off the phase 0 samples are the odd bits of the word (half A), and with it on they are the even bits (half B). We never exchange lanes. The window A and B counts simply change places while the swap is on (review case R1), so both estimates are labelled by clock phase. Everything that belongs to one half, such as a latch's aperture, enters the two estimates with opposite signs. For example, a clock-path skew c = +1.5 ps with half B sampling 2.0 ps earlier than half A reads -0.5 ps direct and +3.5 ps swapped, and the average returns c.
 
-A 64-bit word holds 32 periods. Each word gives a count for A and one for B, and a hysteresis state moves to A when A leads by 16 or more and to B when B leads by 16 or more. A change from A to B closes a beat. A beat is accepted only if it is 104 to 313 words long (100 to 300 ppm) and if in at most one word in eight the phase 0 samples repeat more than four times, as they never do under 1100 away from the edge (review case R4). Counts are summed over four accepted beats, because a count over a broken beat would be off by up to T/8. A beat closes at a word boundary while the edge crossed phase 0 inside that word or the one before, so both ends of every beat are moved to the crossing: the A periods of the closing word before the crossing are added and the B periods of the word before it after the crossing are taken off. Without that, four beats could span 32 periods more or less than four drift periods, an error of up to 0.16 ps. At 0 ppm with the edge parked near a sampling instant, jitter flips the state at random and gives beats of the wrong length. A silent far end or PRBS7 gives no state change at all. All of these end in FAIL_MEASURE. The parked cases of the logic bench are refused on length. The alternation rule shows on its own with 10 ps of random jitter at the far end, where beats of the right length come with phase 0 samples that repeat in more than one word in eight.
+A 64-bit word holds 32 periods. Each word gives a count for A and one for B, and a hysteresis state moves to A when A leads by 16 or more and to B when B leads by 16 or more. A change from A to B closes a beat. Counts are summed over four accepted beats, because a count over a broken beat would be off by up to T/8. A beat closes at a word boundary while the edge crossed phase 0 inside that word or the one before, so both ends of every beat are moved to the crossing: the A periods of the closing word before the crossing are added and the B periods of the word before it after the crossing are taken off. Without that, four beats could span 32 periods more or less than four drift periods, an error of up to 0.16 ps.
+
+A beat is accepted only if it is 104 to 313 words long (100 to 300 ppm) and if its samples alternate as 1100 makes them (review case R4). Under 1100 successive samples of one phase always differ, except while the edge passes that phase. Two rules check this:
+
+1. in at most one word in eight may the phase 0 samples repeat more than four times,
+2. the repeats of the phase 180 samples may start at most three times in eight words, which is 58 times in a beat of 156 words.
+
+A clean edge passing phase 180 gives one run of repeats, however long a latch offset makes that run, and the 0.5 ps of jitter and 2 mV of noise of the logic bench give 9 to 21 runs a beat. Random jitter splits the run into many more, about 13 a beat per ps rms, so the second rule refuses a far end with more than about 4 ps rms of jitter. Up to there, the average of the eight beats of one iteration scatters by less than 0.2 ps. We count the runs at phase 180 because that crossing lies in the middle of a beat. The runs at phase 0 fall where beats end and are shared between two beats wherever the hysteresis happened to close them, so a limit on them would pick beats by the way their counts came out.
+
+At 0 ppm with the edge parked near a sampling instant, jitter flips the state at random and gives beats of the wrong length. A silent far end or PRBS7 gives no state change at all. All of these end in FAIL_MEASURE. The parked cases of the logic bench are refused on length, and with 10 ps rms of jitter every beat is refused for its pattern.
 
 The estimate is kept in signed LSB of (T/2)/4096, about 0.024 ps. Each iteration measures with the swap off, holds the dividers to set the swap, measures again, and averages. The trim loop then:
 
@@ -182,6 +191,7 @@ The bench `logic` (`python3 tb/run_cases.py`, or `make logic`) runs every case b
 | skew_c_neg_d_pos | R1 | c = -1.8 ps, d = +1.2 ps | the same, trim on code 11 or 12 |
 | parked_first_phase, parked_second_phase | R4 | 0 ppm, sampling instants on the edge, 1 ps jitter | FAIL_MEASURE, calibration never reported done |
 | far_end_jitter_10ps | R4 | 10 ps rms random jitter | FAIL_MEASURE with beats refused for their pattern |
+| far_end_jitter_2ps | R4 | 2 ps rms random jitter | estimate within 0.3 ps of c = +1.2 ps, trim on code 5 or 6 |
 | silent_far_end | R4 | no far end, noise only | FAIL_MEASURE, calibration never reported done |
 | prbs_in_place_of_1100 | R4 | PRBS7 during calibration | the same |
 | no_word_clock | R3 | `clk312` starts 20 us after each divider release | FAIL_CLOCK |
@@ -202,13 +212,29 @@ The bench `logic` (`python3 tb/run_cases.py`, or `make logic`) runs every case b
 
 The Icarus test (`tb/tb_reset.sv`) holds reset for ten cycles, releases it and checks every output for unknown bits on each of the next 400 `clk_ref` cycles, while the sequencer holds and releases the dividers.
 
-`tests/faults/logic_windows_fixed.patch` leaves the window counters in place with the swap on, as exchanging lanes would. The logic bench must then fail. In signoff's copy with the patch, 16 of 23 cases failed, among them both R1 cases, the R8 cases (the average no longer moves with the trim) and train_run.
+`tests/faults/logic_windows_fixed.patch` leaves the window counters in place with the swap on, as exchanging lanes would. The logic bench must then fail. In a copy of the present RTL with the patch, 16 of 30 cases fail, among them both R1 cases, the R8 cases (the average no longer moves with the trim), far_end_jitter_2ps and the offset cases.
 
 ## Results
 
-From one run of the logic bench (`tb/run_cases.py`, no corner, model on the parameter sets above): 29 cases run, one failed, no output unknown after reset, 85 CPU seconds by getrusage.
+From one run of the logic bench (`signoff sim signoff/lane.toml logic`, no corner, model on the parameter sets above): 30 cases run, none failed, no output unknown after reset, 37.4 CPU seconds by getrusage.
 
-The failing case is far_end_jitter_10ps. Calibration refuses 10 beats for their pattern and then accepts four, ending on trim 5, where FAIL_MEASURE is due. The case passed while the model restarted `clk312` straight after every divider release, and the model's fix for that moved the word alignment. The refusal at 10 ps rms jitter depends on the draw: with the seed changed to 2 to 9, seeds 2 and 5 also calibrate (10 and 13 beats refused), and the other six end in FAIL_MEASURE with 22 to 24 refused. The case stays in as a miss until the alternation rule refuses such a far end reliably.
+In far_end_jitter_10ps all 25 beats that end within the 4096 words are refused for their pattern and the calibration ends in FAIL_MEASURE at trim 8. The case ends the same way with its seed changed to each of 2 to 9.
+
+The limit on phase 180 runs comes from a sweep of `rj_ps` on the parameters of train_run (c = +1.2 ps), with seeds 1 to 3 at every value, in a copy of the RTL that printed every beat. The scatter is the rms spread of one beat's estimate about the mean of its measurement, and the average of the eight beats of an iteration scatters about 2.8 times less. Calibration is the outcome of the same settings on the bench's harness with seeds 1 to 5.
+
+| Jitter (ps rms) | Runs a beat, mean | Scatter of one beat | Calibration, first average |
+|---|---|---|---|
+| 0.5 | 15 | 0.20 ps | done at 20.4 us, 1.05 to 1.27 ps |
+| 1 | 19 | 0.22 ps | done, 1.12 to 1.25 ps |
+| 2 | 31 | 0.36 ps | done, 1.17 to 1.27 ps |
+| 3 | 45 | 0.47 ps | done, 1.10 to 1.54 ps |
+| 4 | 58 | 0.47 ps | done after 30.5 to 102.8 us, 1.15 to 1.39 ps |
+| 5 | 72 | 0.55 ps | FAIL_MEASURE |
+| 6 | 86 | 0.62 ps | FAIL_MEASURE |
+| 8 | 113 | 0.69 ps | FAIL_MEASURE |
+| 10 | 141 | 0.75 ps | FAIL_MEASURE |
+
+On the parameters of the model bench at tt (block simulations of the schematic), the same copy of the RTL counted 12 to 20 runs a beat in the calibration with no offset and with each of the four 15 mV latch offsets, and refused no beat.
 
 | Figure | Value | Case |
 |---|---|---|
@@ -222,4 +248,4 @@ The direct and swapped estimates scatter by about 0.1 ps, and their average was 
 
 ## Synthesis
 
-`make synth` reads the RTL with `read_slang`, maps it to `sg13g2_stdcell` at the typical corner and fails on any latch, unmapped cell or net with more than one driver. The last run gave 8523 cells and 146,937 um2 at the typical corner, of which 1448 flip-flops take 48% of the area. The FIFO's 576 entry bits are the largest single part.
+`make synth` reads the RTL with `read_slang`, maps it to `sg13g2_stdcell` at the typical corner and fails on any latch, unmapped cell or net with more than one driver. The last run gave 8881 cells and 151,136 um2 at the typical corner, of which 1463 flip-flops take 47% of the area. The FIFO's 576 entry bits are the largest single part.
