@@ -1,27 +1,40 @@
-* tb_cml2cmos: 1.25 GHz CML clock into cml2cmos
+* tb_cml2cmos: 1.25 GHz CML clock into cml2cmos, driven and loaded as the ck_b converter
 
-.param period=800p swing=0.3 cmdrop=0.15 edge=30p rsource=2.6k
+.param period=800p itail=0.35m edge=30p
 
-* supplies
+* supplies, the clock source and the loads on their own rails so that power covers the converter alone
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
+vccs vccs 0 {vcc}
 vdmx vdmx 0 {vdd}
 ibias vdd ib 100u
 
-* CML clock, 300 mV a side from the 2.6 kohm load of an hbt_demux14 output stage
-vclkp srcp 0 pulse({vcc-cmdrop-swing/2} {vcc-cmdrop+swing/2} 100p {edge} {edge} {period/2-edge} {period})
-vclkn srcn 0 pulse({vcc-cmdrop+swing/2} {vcc-cmdrop-swing/2} 100p {edge} {edge} {period/2-edge} {period})
-rsrcp srcp inp {rsource}
-rsrcn srcn inn {rsource}
+* c4i as the divide-by-4 slave of cml_div delivers it
+* Its 0.35 mA tail switches between two 850 ohm rppd loads, the same devices as in cml_div, so
+* the swing follows the resistor corner. 15 fF a side stands for the latch collectors and the
+* demultiplexer's clock followers on c4i, which with the 200 um wire gives the 61 ps edge (20 to
+* 80%) that c4i shows in the ff_cold lane.
+xrsrcp vccs inp 0 rppd w=1u l=3.03u ; 850 ohm, as xr4sp in cml_div
+xrsrcn vccs inn 0 rppd w=1u l=3.03u
+iclkn inn 0 pulse(0 {itail} 100p {edge} {edge} {period/2-edge} {period})
+iclkp inp 0 pulse({itail} 0 100p {edge} {edge} {period/2-edge} {period})
+cout_p inp 0 15f
+cout_n inn 0 15f
+cw_inp inp 0 40f
+cw_inn inn 0 40f
 
 xdut inp inn out ib vcc vdd 0 cml2cmos
 
-* a cmos_demux14 data input at the end of 50 um of wire, its shift clock running at the bit rate
-vshift shift 0 pulse(0 {vdd} 500p 30p 30p {period/2-30p} {period})
-xload out shift 0 q0 q1 q2 q3 vdmx 0 cmos_demux14
-cw_out out 0 10f
+* ck_b: the clock inputs of four CMOS 1:4 at the end of 200 um of wire
+vclk312 clk312 0 0
+xload0 out clk312 vdmx 0 cmos_demux14_load
+xload1 out clk312 vdmx 0 cmos_demux14_load
+xload2 out clk312 vdmx 0 cmos_demux14_load
+xload3 out clk312 vdmx 0 cmos_demux14_load
+cw_out out 0 40f
 
 .control
+save all @q.xdut.xqfp.qnpn13g2[ic] @q.xdut.xqfn.qnpn13g2[ic]
 tran 2p 12n
 let half = v(vdd)[0]/2
 let vdiff = v(inp) - v(inn)
@@ -34,6 +47,17 @@ meas tran cm_p avg v(xdut.xp) from=8n to=11.2n
 meas tran cm_n avg v(xdut.xn) from=8n to=11.2n
 meas tran i_vcc avg i(vcc) from=8n to=11.2n
 meas tran i_vdd avg i(vdd) from=8n to=11.2n
+meas tran swing_low min v(inp) from=8n to=11.2n
+meas tran swing_high max v(inp) from=8n to=11.2n
+
+* smallest follower current and largest forward Vbc of either follower over two periods
+meas tran ifp_min min @q.xdut.xqfp.qnpn13g2[ic] from=8n to=11.2n
+meas tran ifn_min min @q.xdut.xqfn.qnpn13g2[ic] from=8n to=11.2n
+let vbc_p = v(inp) - v(vcc)
+let vbc_n = v(inn) - v(vcc)
+meas tran vbc_p_max max vbc_p from=8n to=11.2n
+meas tran vbc_n_max max vbc_n from=8n to=11.2n
+
 let delay_rise = t_out_rise - t_in_rise
 let delay_fall = t_out_fall - t_in_fall
 let cmos_input_cm_v = (cm_p + cm_n)/2
@@ -41,11 +65,17 @@ let duty_cycle_pct = 100*(t_out_fall - t_out_rise)/(t_out_next - t_out_rise)
 let delay_ps = 1e12*(delay_rise + delay_fall)/2
 let delay_skew_ps = 1e12*(delay_fall - delay_rise)
 let power_mw = -1e3*(i_vcc*v(vcc)[0] + i_vdd*v(vdd)[0])
+let input_swing_mv = 1e3*(swing_high - swing_low)
+let follower_min_ua = 1e6*((ifp_min lt ifn_min)*ifp_min + (ifp_min ge ifn_min)*ifn_min)
+let follower_vbc_max_v = (vbc_p_max gt vbc_n_max)*vbc_p_max + (vbc_p_max le vbc_n_max)*vbc_n_max
 echo "cmos_input_cm_v = $&cmos_input_cm_v"
 echo "duty_cycle_pct = $&duty_cycle_pct"
 echo "delay_ps = $&delay_ps"
 echo "delay_skew_ps = $&delay_skew_ps"
 echo "power_mw = $&power_mw"
+echo "input_swing_mv = $&input_swing_mv"
+echo "follower_min_ua = $&follower_min_ua"
+echo "follower_vbc_max_v = $&follower_vbc_max_v"
 shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 
