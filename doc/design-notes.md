@@ -67,7 +67,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   These are `signoff sim` runs of `tb_cml2cmos` on the schematic (the old bench gave 49.8 to 51.7%). The forward Vbc of the followers stays at or below 0 V at every corner, since the high input level is `vcc` itself.
 - **ff_cold stops blamed on the `ck_b` converter.** The ff_cold lane stopped at 22.1 ns, and the ff_cold SOA transient at the first step of its transient operating point, both with a timestep too small and ngspice naming `xcvt10.xqfn`. That name follows the netlist order and not the fault, because `xcvt10.xqfn` is the last npn13G2 in `lane/rx_lane.sp`. We reran the SOA bench's ff_cold deck by hand (schematic, about 25 CPU s to the stop). It named the same follower with `xcvt10` moved onto `c4q`, fed from another `rx_bias` output or left without its `ck_b` loads. With `xcvt10` placed ahead of `xcvt0` it named `xcvt9.xqfn`, and with self-heating off in every converter follower it named `xdmxe.xl15.xqcn`, the last HBT ahead of the converters. With KLU it named `xctle.xq1`, the first HBT. The lane deck with the ff_cold codes from the model (7, 7, 1, 40, 8) and its clock phase (201.94 degrees) stopped at 22.12 ns as in CI, and stopped at the same instant with self-heating off in every converter follower. Up to the stop every converter follower of that run stayed between 0.81 and 0.85 V of VBE and within 0.7 K of ambient, and no npn13G2 in the lane had more than 0.36 V of forward Vbc. A deck with `cml_div`, its three demultiplexers, `xcvt9`, `xcvt10` and their lane loads, biased from `rx_bias` and started like the lane, ran 12 ns at ff_cold with the followers between 27 and 92 uA, and 6 ns with a 10 ps maximum step.
 
-  At both stops ngspice reports a NaN in the VBIC temperature limiter. With self-heating off in every HBT the SOA start runs through, and the lane deck runs past 22.12 ns (we stopped it at 23 ns). The SOA start also runs through with self-heating off in the slave latches of `dfe_half` alone (their data pairs or their clock pairs), and it still stops with it off in the CTLE, in the error latches, in `clkbuf` and `clkswap`, or in the rest of `dfe_half`. The start is marginal, though, because leaving out any one converter (`xcvt0` or `xcvt10`) also lets it through. The lane at 22.12 ns is no more telling. The same deck at 202.0 degrees ran to 25 ns. With self-heating off in the slave latches of `dfe_half` it still stopped at 22.12 ns, and with it off in the CTLE's input pair alone (the hottest HBTs, 15.5 K above ambient) it ran to 23 ns, where we stopped it. Turning off 15 K in the CTLE also moves the whole data path, so that run does not prove the source either. The device where the NaN starts is not found yet, and the converter is not changed.
+  At both stops ngspice reports a NaN in the VBIC temperature limiter. With self-heating off in every HBT the SOA start runs through, and the lane deck runs past 22.12 ns (we stopped it at 23 ns). The SOA start also runs through with self-heating off in the slave latches of `dfe_half` alone (their data pairs or their clock pairs), and it still stops with it off in the CTLE, in the error latches, in `clkbuf` and `clkswap`, or in the rest of `dfe_half`. The start is marginal, though, because leaving out any one converter (`xcvt0` or `xcvt10`) also lets it through. The lane at 22.12 ns is no more telling. The same deck at 202.0 degrees ran to 25 ns. With self-heating off in the slave latches of `dfe_half` it still stopped at 22.12 ns, and with it off in the CTLE's input pair alone (the hottest HBTs, 15.5 K above ambient) it ran to 23 ns, where we stopped it. With self-heating on in the CTLE's input pair alone and off everywhere else it also ran to 23 ns, so neither part carries the stop by itself, and we read it as a marginal Newton failure that small changes to the lane move or remove. The device where the NaN starts is not found yet, and the converter is not changed.
 
 ## DFE halves and error latch
 
