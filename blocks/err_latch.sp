@@ -42,21 +42,51 @@ xmdlev_source5 threshold_dac ib dlev_bit5 gnd sg13_lv_nmos w=22.4u l=1u ng=32
 xmdlev_switch5 dlev_bit5 dlev5 gnd gnd sg13_lv_nmos w=64u l=0.13u ng=32
 
 * clock level shift
-xqclock_follower_p vcc ckp clock_low_p gnd npn13G2 Nx=1 ; 0.3 mA
-xqclock_follower_n vcc ckn clock_low_n gnd npn13G2 Nx=1
-xrclock_drop_p clock_low_p clock_drain_p gnd rppd w=0.5u l=3.6u ; 2 kohm drops 0.6 V, so the NMOS drain stays under 1.1 V
-xrclock_drop_n clock_low_n clock_drain_n gnd rppd w=0.5u l=3.6u
+xqclock_follower_p vcc ckp clock_emitter_p gnd npn13G2 Nx=1 ; 0.3 mA
+xqclock_follower_n vcc ckn clock_emitter_n gnd npn13G2 Nx=1
+xrclock_tap_p clock_emitter_p clock_low_p gnd rppd w=1u l=2.3u ; 660 ohm puts the clock pairs 0.2 V lower, under the shifted data bases
+xrclock_tap_n clock_emitter_n clock_low_n gnd rppd w=1u l=2.3u
+xrclock_drop_p clock_low_p clock_drain_p gnd rppd w=0.5u l=2.6u ; 1.34 kohm, the NMOS drain stays under 1.1 V
+xrclock_drop_n clock_low_n clock_drain_n gnd rppd w=0.5u l=2.6u
 xmclock_follower_p clock_drain_p ib gnd gnd sg13_lv_nmos w=48u l=1u ng=12
 xmclock_follower_n clock_drain_n ib gnd gnd sg13_lv_nmos w=48u l=1u ng=12
 
+* base level shift
+* Every latch pair base hangs below the node that drives it, as in cml_latch, so that a device
+* turning on under a low collector keeps 0.5 V at ss_hot. Each divider is rppd over rhigh (about
+* 23 uA), and the capacitors carry the edges past it. The master outputs have two taps, the lower
+* one for the slave's sampling pair, whose collectors sit lower than the master's.
+xrshift_pre_p pre_p pre_shift_p gnd rppd w=0.5u l=16u ; 0.18 V
+xrshift_pre_n pre_n pre_shift_n gnd rppd w=0.5u l=16u
+xrground_pre_p pre_shift_p gnd gnd rhigh w=0.5u l=28u
+xrground_pre_n pre_shift_n gnd gnd rhigh w=0.5u l=28u
+xcshift_pre_p pre_p pre_shift_p cap_cmim w=3u l=3u ; about 15 fF
+xcshift_pre_n pre_n pre_shift_n cap_cmim w=3u l=3u
+xrshift_master_p master_p master_shift_p gnd rppd w=0.5u l=12u ; 0.15 V
+xrshift_master_n master_n master_shift_n gnd rppd w=0.5u l=12u
+xrshift2_master_p master_shift_p master_low_p gnd rppd w=0.5u l=4u ; 0.2 V in all
+xrshift2_master_n master_shift_n master_low_n gnd rppd w=0.5u l=4u
+xrground_master_p master_low_p gnd gnd rhigh w=0.5u l=26u
+xrground_master_n master_low_n gnd gnd rhigh w=0.5u l=26u
+xcshift_master_p master_p master_shift_p cap_cmim w=3u l=3u
+xcshift_master_n master_n master_shift_n cap_cmim w=3u l=3u
+xcshift2_master_p master_shift_p master_low_p cap_cmim w=3u l=3u
+xcshift2_master_n master_shift_n master_low_n cap_cmim w=3u l=3u
+xrshift_q_p qp q_shift_p gnd rppd w=0.5u l=14u ; 0.17 V
+xrshift_q_n qn q_shift_n gnd rppd w=0.5u l=14u
+xrground_q_p q_shift_p gnd gnd rhigh w=0.5u l=28u
+xrground_q_n q_shift_n gnd gnd rhigh w=0.5u l=28u
+xcshift_q_p qp q_shift_p cap_cmim w=3u l=3u
+xcshift_q_n qn q_shift_n cap_cmim w=3u l=3u
+
 * master latch, transparent while ckp is low
-xrmaster_common vcc master_top gnd rppd w=2u l=0.89u ; 150 ohm puts the outputs near vcc - 0.21 V
-xrmaster_p master_top master_p gnd rppd w=2u l=2.84u ; 400 ohm for 240 mV a side
-xrmaster_n master_top master_n gnd rppd w=2u l=2.84u
-xqmaster_track_p master_n pre_p master_track gnd npn13G2 Nx=1 ; 0.6 mA
-xqmaster_track_n master_p pre_n master_track gnd npn13G2 Nx=1
-xqmaster_hold_p master_n master_p master_hold gnd npn13G2 Nx=1
-xqmaster_hold_n master_p master_n master_hold gnd npn13G2 Nx=1
+xrmaster_common vcc master_top gnd rppd w=2u l=0.89u ; 150 ohm puts the outputs near vcc - 0.18 V
+xrmaster_p master_top master_p gnd rppd w=2u l=1.8u ; 267 ohm for 160 mV a side
+xrmaster_n master_top master_n gnd rppd w=2u l=1.8u
+xqmaster_track_p master_n pre_shift_p master_track gnd npn13G2 Nx=1 ; 0.6 mA
+xqmaster_track_n master_p pre_shift_n master_track gnd npn13G2 Nx=1
+xqmaster_hold_p master_n master_shift_p master_hold gnd npn13G2 Nx=1
+xqmaster_hold_n master_p master_shift_n master_hold gnd npn13G2 Nx=1
 xqmaster_clock_track1 master_track clock_low_n master_tail gnd npn13G2 Nx=1 ; clock pairs of four instances average their mismatch
 xqmaster_clock_track2 master_track clock_low_n master_tail gnd npn13G2 Nx=1
 xqmaster_clock_hold1 master_hold clock_low_p master_tail gnd npn13G2 Nx=1
@@ -64,13 +94,13 @@ xqmaster_clock_hold2 master_hold clock_low_p master_tail gnd npn13G2 Nx=1
 xmmaster master_tail ib gnd gnd sg13_lv_nmos w=96u l=1u ng=24 ; 0.6 mA
 
 * slave latch, transparent while ckp is high
-xrslave_common vcc slave_top gnd rppd w=2u l=0.89u ; 150 ohm puts q near vcc - 0.24 V
-xrslave_p slave_top qp gnd rppd w=2u l=2.06u ; 300 ohm for 240 mV a side into the demultiplexer
-xrslave_n slave_top qn gnd rppd w=2u l=2.06u
-xqslave_track_p qn master_p slave_track gnd npn13G2 Nx=1 ; 0.8 mA
-xqslave_track_n qp master_n slave_track gnd npn13G2 Nx=1
-xqslave_hold_p qn qp slave_hold gnd npn13G2 Nx=1
-xqslave_hold_n qp qn slave_hold gnd npn13G2 Nx=1
+xrslave_common vcc slave_top gnd rppd w=2u l=0.89u ; 150 ohm puts q near vcc - 0.22 V, close to dfe_half's outputs
+xrslave_p slave_top qp gnd rppd w=2u l=1.67u ; 250 ohm for 200 mV a side into the demultiplexer
+xrslave_n slave_top qn gnd rppd w=2u l=1.67u
+xqslave_track_p qn master_low_p slave_track gnd npn13G2 Nx=1 ; 0.8 mA
+xqslave_track_n qp master_low_n slave_track gnd npn13G2 Nx=1
+xqslave_hold_p qn q_shift_p slave_hold gnd npn13G2 Nx=1
+xqslave_hold_n qp q_shift_n slave_hold gnd npn13G2 Nx=1
 xqslave_clock_track1 slave_track clock_low_p slave_tail gnd npn13G2 Nx=1
 xqslave_clock_track2 slave_track clock_low_p slave_tail gnd npn13G2 Nx=1
 xqslave_clock_hold1 slave_hold clock_low_n slave_tail gnd npn13G2 Nx=1

@@ -42,19 +42,27 @@ xmdlev_source5 threshold_dac ib dlev_bit5 gnd sg13_lv_nmos w=22.4u l=1u ng=32
 xmdlev_switch5 dlev_bit5 dlev5 gnd gnd sg13_lv_nmos w=64u l=0.13u ng=32
 
 * clock level shift
-xqclock_follower_p vcc ckp clock_low_p gnd npn13G2 Nx=1 ; 0.3 mA
-xqclock_follower_n vcc ckn clock_low_n gnd npn13G2 Nx=1
-xrclock_drop_p clock_low_p clock_drain_p gnd rppd w=0.5u l=3.6u ; 2 kohm
-xrclock_drop_n clock_low_n clock_drain_n gnd rppd w=0.5u l=3.6u
+xqclock_follower_p vcc ckp clock_emitter_p gnd npn13G2 Nx=1 ; 0.3 mA
+xqclock_follower_n vcc ckn clock_emitter_n gnd npn13G2 Nx=1
+xrclock_tap_p clock_emitter_p clock_low_p gnd rppd w=1u l=2.3u ; 660 ohm
+xrclock_tap_n clock_emitter_n clock_low_n gnd rppd w=1u l=2.3u
+xrclock_drop_p clock_low_p clock_drain_p gnd rppd w=0.5u l=2.6u ; 1.34 kohm
+xrclock_drop_n clock_low_n clock_drain_n gnd rppd w=0.5u l=2.6u
 xmclock_follower_p clock_drain_p ib gnd gnd sg13_lv_nmos w=48u l=1u ng=12
 xmclock_follower_n clock_drain_n ib gnd gnd sg13_lv_nmos w=48u l=1u ng=12
 
 * master latch input
 * The sampling pair's bases load pre_p and pre_n as in err_latch, and it carries the master
 * tail while the clock tracks. Nothing reads this copy's decision, so its collectors share one load.
-xrmaster_collector vcc master_collector gnd rppd w=2u l=3.62u ; 500 ohm, collectors near vcc - 0.3 V as in err_latch
-xqmaster_track_p master_collector pre_p master_track gnd npn13G2 Nx=1
-xqmaster_track_n master_collector pre_n master_track gnd npn13G2 Nx=1
+xrshift_pre_p pre_p pre_shift_p gnd rppd w=0.5u l=16u ; same base shift as err_latch
+xrshift_pre_n pre_n pre_shift_n gnd rppd w=0.5u l=16u
+xrground_pre_p pre_shift_p gnd gnd rhigh w=0.5u l=28u
+xrground_pre_n pre_shift_n gnd gnd rhigh w=0.5u l=28u
+xcshift_pre_p pre_p pre_shift_p cap_cmim w=3u l=3u
+xcshift_pre_n pre_n pre_shift_n cap_cmim w=3u l=3u
+xrmaster_collector vcc master_collector gnd rppd w=2u l=2.97u ; 420 ohm, collectors near vcc - 0.25 V as in err_latch
+xqmaster_track_p master_collector pre_shift_p master_track gnd npn13G2 Nx=1
+xqmaster_track_n master_collector pre_shift_n master_track gnd npn13G2 Nx=1
 xqmaster_clock_track master_track clock_low_n master_tail gnd npn13G2 Nx=2 ; two instances in err_latch
 xqmaster_clock_hold clock_collector clock_low_p master_tail gnd npn13G2 Nx=2
 xmmaster master_tail ib gnd gnd sg13_lv_nmos w=96u l=1u ng=24 ; 0.6 mA
