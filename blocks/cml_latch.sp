@@ -17,7 +17,7 @@ xrshift_dp dp shift_dp gnd rppd w=0.5u l={input_shift_l}
 xrshift_dn dn shift_dn gnd rppd w=0.5u l={input_shift_l}
 xrground_dp shift_dp gnd gnd rhigh w=0.5u l=28u
 xrground_dn shift_dn gnd gnd rhigh w=0.5u l=28u
-xcshift_dp dp shift_dp cap_cmim w=3u l=3u ; about 15 fF, twice the base it drives
+xcshift_dp dp shift_dp cap_cmim w=3u l=3u
 xcshift_dn dn shift_dn cap_cmim w=3u l=3u
 xrshift_qp qp shift_qp gnd rppd w=0.5u l=12u ; 0.15 V at ss_hot
 xrshift_qn qn shift_qn gnd rppd w=0.5u l=12u

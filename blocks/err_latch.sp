@@ -54,30 +54,33 @@ xmclock_follower_n clock_drain_n ib gnd gnd sg13_lv_nmos w=48u l=1u ng=12
 * base level shift
 * Every latch pair base hangs below the node that drives it, as in cml_latch, so that a device
 * turning on under a low collector keeps 0.5 V at ss_hot. Each divider is rppd over rhigh (about
-* 23 uA), and the capacitors carry the edges past it. The master outputs have two taps, the lower
-* one for the slave's sampling pair, whose collectors sit lower than the master's.
+* 23 uA). Its capacitor is about eleven times the base node's own, as the resistors' ratio asks,
+* so a small decision passes at once with the divider's DC gain. With 15 fF the master remembered
+* its last state for a few hundred ps and missed 40 mV decisions.
 xrshift_pre_p pre_p pre_shift_p gnd rppd w=0.5u l=16u ; 0.18 V
 xrshift_pre_n pre_n pre_shift_n gnd rppd w=0.5u l=16u
 xrground_pre_p pre_shift_p gnd gnd rhigh w=0.5u l=28u
 xrground_pre_n pre_shift_n gnd gnd rhigh w=0.5u l=28u
-xcshift_pre_p pre_p pre_shift_p cap_cmim w=3u l=3u ; about 15 fF
-xcshift_pre_n pre_n pre_shift_n cap_cmim w=3u l=3u
-xrshift_master_p master_p master_shift_p gnd rppd w=0.5u l=12u ; 0.15 V
+xcshift_pre_p pre_p pre_shift_p cap_cmim w=10u l=10u ; about 150 fF
+xcshift_pre_n pre_n pre_shift_n cap_cmim w=10u l=10u
+xrshift_master_p master_p master_shift_p gnd rppd w=0.5u l=12u ; 0.15 V for the master hold pair
 xrshift_master_n master_n master_shift_n gnd rppd w=0.5u l=12u
-xrshift2_master_p master_shift_p master_low_p gnd rppd w=0.5u l=4u ; 0.2 V in all
-xrshift2_master_n master_shift_n master_low_n gnd rppd w=0.5u l=4u
-xrground_master_p master_low_p gnd gnd rhigh w=0.5u l=26u
-xrground_master_n master_low_n gnd gnd rhigh w=0.5u l=26u
-xcshift_master_p master_p master_shift_p cap_cmim w=3u l=3u
-xcshift_master_n master_n master_shift_n cap_cmim w=3u l=3u
-xcshift2_master_p master_shift_p master_low_p cap_cmim w=3u l=3u
-xcshift2_master_n master_shift_n master_low_n cap_cmim w=3u l=3u
+xrground_master_p master_shift_p gnd gnd rhigh w=0.5u l=28u
+xrground_master_n master_shift_n gnd gnd rhigh w=0.5u l=28u
+xcshift_master_p master_p master_shift_p cap_cmim w=10u l=10u
+xcshift_master_n master_n master_shift_n cap_cmim w=10u l=10u
+xrshift2_master_p master_p master_low_p gnd rppd w=0.5u l=16u ; 0.2 V for the slave's sampling pair, whose collectors sit lower
+xrshift2_master_n master_n master_low_n gnd rppd w=0.5u l=16u
+xrground2_master_p master_low_p gnd gnd rhigh w=0.5u l=28u
+xrground2_master_n master_low_n gnd gnd rhigh w=0.5u l=28u
+xcshift2_master_p master_p master_low_p cap_cmim w=10u l=10u
+xcshift2_master_n master_n master_low_n cap_cmim w=10u l=10u
 xrshift_q_p qp q_shift_p gnd rppd w=0.5u l=14u ; 0.17 V
 xrshift_q_n qn q_shift_n gnd rppd w=0.5u l=14u
 xrground_q_p q_shift_p gnd gnd rhigh w=0.5u l=28u
 xrground_q_n q_shift_n gnd gnd rhigh w=0.5u l=28u
-xcshift_q_p qp q_shift_p cap_cmim w=3u l=3u
-xcshift_q_n qn q_shift_n cap_cmim w=3u l=3u
+xcshift_q_p qp q_shift_p cap_cmim w=10u l=10u
+xcshift_q_n qn q_shift_n cap_cmim w=10u l=10u
 
 * master latch, transparent while ckp is low
 xrmaster_common vcc master_top gnd rppd w=2u l=0.89u ; 150 ohm puts the outputs near vcc - 0.18 V

@@ -58,8 +58,8 @@ xrshift_pre_p pre_p pre_shift_p gnd rppd w=0.5u l=16u ; same base shift as err_l
 xrshift_pre_n pre_n pre_shift_n gnd rppd w=0.5u l=16u
 xrground_pre_p pre_shift_p gnd gnd rhigh w=0.5u l=28u
 xrground_pre_n pre_shift_n gnd gnd rhigh w=0.5u l=28u
-xcshift_pre_p pre_p pre_shift_p cap_cmim w=3u l=3u
-xcshift_pre_n pre_n pre_shift_n cap_cmim w=3u l=3u
+xcshift_pre_p pre_p pre_shift_p cap_cmim w=10u l=10u
+xcshift_pre_n pre_n pre_shift_n cap_cmim w=10u l=10u
 xrmaster_collector vcc master_collector gnd rppd w=2u l=2.97u ; 420 ohm, collectors near vcc - 0.25 V as in err_latch
 xqmaster_track_p master_collector pre_shift_p master_track gnd npn13G2 Nx=1
 xqmaster_track_n master_collector pre_shift_n master_track gnd npn13G2 Nx=1
