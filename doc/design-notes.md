@@ -46,6 +46,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Runt word clock at reset assertion.** `tb_div_restart` asserts the divider reset at ten phases of `cka`, changes the swap while the dividers are held and releases them. At ss_cold a `clk312` edge already on its way came through 185 ps after the assertion and left a 282 ps high pulse, while every half-period away from the assertions stayed at 1.516 ns or more (35 of them). At ff_cold the figures are 241 ps and 1.565 ns. The pulse reaches only word-clock registers that the logic holds in reset before it asserts `div_rst_n`, so the circuit is left as it is.
 - **Divider bench loaded by follower stand-ins.** `tb_cml_div` hung ideal resistors on follower pairs where the lane has three `hbt_demux14` and two `cml2cmos`, and `tb_hbt_demux14` did the same for its converters. Both now carry instances of those blocks, and take `cka` from 75 ohm with 12 ps edges as `clkswap` drives it (35 mV/ps at tt in `tb_clkswap`).
 - **Benches measured against a moving reference.** Phases taken from the first `cka` edge after release jumped by 200 ps when the retiming flip-flops got faster. The benches now measure from the divider's start edge.
+- **Latch pairs below 0.5 V in the demultiplexers.** A pair device of a CML latch turns on at a clock edge while its partner already holds its collector low. With its base on a full-swing output it then has VBE at 10 uA less the swing across it, about 0.64 V less 0.30 V at ss_hot. A hand deck of `tb_hbt_demux14` that prints the smallest Vce of every conducting npn13G2 (schematic) gave 0.28 V in the 2.5 GHz latches of the error demultiplexer. Every pair base of `cml_latch` now hangs about 0.15 V below the node that drives it, on a 6.3 kohm rppd over a 92 kohm rhigh with a small MIM capacitor across the rppd, and the demultiplexer latches swing 220 mV instead of 300 mV. The shift takes the same 0.15 V from the clock pairs, and a data input that crosses while the latch tracks takes half its swing more, so the clock pins of `hbt_demux14` now hang 0.1 V below their followers (330 ohm taps at 0.3 mA). `xl1` and `xl4` take the flip-flop outputs, which already sit 0.13 V down, and shift them by only 0.05 V. In the hand deck every demultiplexer device then keeps at least 0.525 V at ss_hot (sample pairs of `xl3` and `xl5`, clock pairs 0.585 V) and 0.6 V at tt and ss_cold. `tb_hbt_demux14` (`signoff sim`, schematic) decodes without error with the same lane map at ss_hot and tt and draws 10.95 and 12.40 mW a demultiplexer, against 6.86 mW at ss_hot before. The latches of `cml_div` take the same base shift, but its clock followers have no tap, so there its clock pairs lose the 0.15 V (0.41 V at ss_hot in the reset retiming latches in the same hand deck).
 
 ## CML to CMOS and the CMOS 1:4
 
@@ -68,6 +69,8 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **dfe_half main tail near triode after the CTLE change.** The CTLE output common mode fell by about 0.19 V with the new common load, which took the same amount off the main pair's tail drain. The drop resistor is now 250 ohm instead of 400 ohm. In `front_end_op` the main tail drain sits at 0.53 V or more (ss_cold, schematic).
 - **No operating point at ss_hot.** With self-heating at 105 C neither the direct solution nor gmin or source stepping converges for the front end with both halves and their error latches, and the transient operating point ends in a timestep too small after minutes of CPU. The VBIC limiter's NaN message comes up at every corner, on the first iteration, and is not the cause by itself. A DC temperature sweep from -45 C to the corner's temperature converges at every point, because each point starts from the one before, so `front_end_op` takes its figures at the last point of such a sweep with self-heating on (30 CPU s at ss_hot). An ac analysis always solves its own operating point, so `rl` and `tb_ctle` start from node sets on every thermal node and bias line, printed by `bench/nodesets.py` from the same sweep of each bench at ss_hot. With them the ss_hot operating point converges in about 50 CPU s, and the other corners still converge.
 - **Disabling the fallback starved the operating point.** `optran 0 0 0 100p 2n 0` turns off the direct solution and both stepping methods, so the operating point came from a 2 ns transient and `rx_bias` had not settled. No bench sets `optran` this way.
+- **Error latch pairs below 0.5 V.** A hand deck of `err_latch` loaded by `hbt_demux14_load` (schematic, toggling input, 300 ohm drive as in `tb_err_latch`) gave 0.26 V at ss_hot on the master's sampling pair and 0.30 to 0.34 V on the other latch pairs. The pair bases now hang below their drivers as in `cml_latch`: 0.18 V from the preamplifier, 0.15 V from the master outputs for the master's hold pair, 0.2 V for the slave's sampling pair, whose collectors sit lower, and 0.17 V for the slave's hold pair. The master swings 160 mV and the slave 200 mV a side, and the clock pairs hang 0.2 V below their followers (660 ohm taps). The preamplifier pair is then the lowest device at ss_hot with 0.52 V, and every latch pair keeps 0.56 V. The price is at ss_cold, where the master tail drain sits near 0.25 V and its current is about 10% lower.
+- **Shift dividers that remembered the last decision.** With 15 fF across each shift resistor the divider passed about two thirds of a step at once and the rest over a few hundred ps, so after a change the master's hold pair still saw the old state and pulled the master back. The latch then missed +-40 mV inputs at code 0, and `tb_err_latch` read 167 mV at code 0 at ss_hot. Capacitors of about 150 fF (10u by 10u), some eleven times the base node's own, match the dividers' DC ratio. The latch then resolves +-5 mV at ss_hot and +-3 mV at tt in the hand deck, where the latch before the change missed +-3 mV at tt. `tb_err_latch` (`signoff sim`, schematic) gives 2.7, 84.7 and 160.7 mV at codes 0, 32 and 63 at tt and -5.3, 78.7 and 162.7 mV at ss_hot, with 28.5 and 34.4 ps from clock to q. The demultiplexer latches keep their small capacitors, because their inputs are full-swing decisions.
 
 ## Whole lane
 
