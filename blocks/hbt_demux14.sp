@@ -37,17 +37,19 @@ xl5 l1p l1n k2p k2n lp ln ib vcc gnd cml_latch hbt_nx=1 tail_w=5u load_r=800
 
 * 1:2 of the early stream on c4
 * 0.115 mA on 1.9 kohm for 220 mV, 400 ps bits in and 800 ps bits out
+* The output latches keep 2.6 kohm (300 mV), because the converters misread a 220 mV swing in
+* the lane. Their bases hang 0.2 V lower to make up for it.
 xl6 ep en k4p k4n f1p f1n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=1900
 xl7 f1p f1n k4n k4p f2p f2n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=1900
-xl8 f2p f2n k4p k4n q0p q0n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=1900
+xl8 f2p f2n k4p k4n q0p q0n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=2600 input_shift_l=16u hold_shift_l=18u
 xl9 ep en k4n k4p g1p g1n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=1900
-xl10 g1p g1n k4p k4n q2p q2n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=1900
+xl10 g1p g1n k4p k4n q2p q2n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=2600 input_shift_l=16u hold_shift_l=18u
 
 * 1:2 of the late stream on c4
 xl11 lp ln k4p k4n h1p h1n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=1900
 xl12 h1p h1n k4n k4p h2p h2n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=1900
-xl13 h2p h2n k4p k4n q1p q1n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=1900
+xl13 h2p h2n k4p k4n q1p q1n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=2600 input_shift_l=16u hold_shift_l=18u
 xl14 lp ln k4n k4p m1p m1n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=1900
-xl15 m1p m1n k4p k4n q3p q3n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=1900
+xl15 m1p m1n k4p k4n q3p q3n ib vcc gnd cml_latch hbt_nx=1 tail_w=2u load_r=2600 input_shift_l=16u hold_shift_l=18u
 
 .ends hbt_demux14
