@@ -46,7 +46,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Runt word clock at reset assertion.** `tb_div_restart` asserts the divider reset at ten phases of `cka`, changes the swap while the dividers are held and releases them. At ss_cold a `clk312` edge already on its way came through 185 ps after the assertion and left a 282 ps high pulse, while every half-period away from the assertions stayed at 1.516 ns or more (35 of them). At ff_cold the figures are 241 ps and 1.565 ns. The pulse reaches only word-clock registers that the logic holds in reset before it asserts `div_rst_n`, so the circuit is left as it is.
 - **Divider bench loaded by follower stand-ins.** `tb_cml_div` hung ideal resistors on follower pairs where the lane has three `hbt_demux14` and two `cml2cmos`, and `tb_hbt_demux14` did the same for its converters. Both now carry instances of those blocks, and take `cka` from 75 ohm with 12 ps edges as `clkswap` drives it (35 mV/ps at tt in `tb_clkswap`).
 - **Benches measured against a moving reference.** Phases taken from the first `cka` edge after release jumped by 200 ps when the retiming flip-flops got faster. The benches now measure from the divider's start edge.
-- **Latch pairs below 0.5 V in the demultiplexers.** A pair device of a CML latch turns on at a clock edge while its partner already holds its collector low. With its base on a full-swing output it then has VBE at 10 uA less the swing across it, about 0.64 V less 0.30 V at ss_hot. A hand deck of `tb_hbt_demux14` that prints the smallest Vce of every conducting npn13G2 (schematic) gave 0.28 V in the 2.5 GHz latches of the error demultiplexer. Every pair base of `cml_latch` now hangs about 0.15 V below the node that drives it, on a 6.3 kohm rppd over a 92 kohm rhigh with a small MIM capacitor across the rppd, and the demultiplexer latches swing 220 mV instead of 300 mV, except the four output latches (see the next entry). The shift takes the same 0.15 V from the clock pairs, and a data input that crosses while the latch tracks takes half its swing more, so the clock pins of `hbt_demux14` now hang 0.1 V below their followers (330 ohm taps at 0.3 mA). `xl1` and `xl4` take the flip-flop outputs, which already sit 0.13 V down, and shift them by only 0.05 V. In the hand deck every demultiplexer device then keeps at least 0.525 V at ss_hot (sample pairs of `xl3` and `xl5`, clock pairs of the output latches 0.541 V), and with all latches at 220 mV every device kept 0.6 V at tt and ss_cold. `tb_hbt_demux14` (`signoff sim`, schematic, output latches still at 220 mV) decoded without error with the same lane map at ss_hot and tt and drew 10.95 and 12.40 mW a demultiplexer, against 6.86 mW at ss_hot before. The latches of `cml_div` take the same base shift, but its clock followers have no tap, so there its clock pairs lose the 0.15 V (0.41 V at ss_hot in the reset retiming latches in the same hand deck).
+- **Latch pairs below 0.5 V in the demultiplexers.** A pair device of a CML latch turns on at a clock edge while its partner already holds its collector low. With its base on a full-swing output it then has VBE at 10 uA less the swing across it, about 0.64 V less 0.30 V at ss_hot. A hand deck of `tb_hbt_demux14` that prints the smallest Vce of every conducting npn13G2 (schematic) gave 0.28 V in the 2.5 GHz latches of the error demultiplexer. Every pair base of `cml_latch` now hangs about 0.15 V below the node that drives it, on a 6.3 kohm rppd over a 92 kohm rhigh with a small MIM capacitor across the rppd, and the demultiplexer latches swing 220 mV instead of 300 mV, except the four output latches (see the next entry). The shift takes the same 0.15 V from the clock pairs, and a data input that crosses while the latch tracks takes half its swing more, so the clock pins of `hbt_demux14` now hang 0.1 V below their followers (330 ohm taps at 0.3 mA). `xl1` and `xl4` take the flip-flop outputs, which already sit 0.13 V down, and shift them by only 0.05 V. In the hand deck every demultiplexer device then keeps at least 0.525 V at ss_hot (sample pairs of `xl3` and `xl5`, clock pairs of the output latches 0.541 V), and with all latches at 220 mV every device kept 0.6 V at tt and ss_cold. `tb_hbt_demux14` (`signoff sim`, schematic, output latches still at 220 mV) decoded without error with the same lane map at ss_hot and tt and drew 10.95 and 12.40 mW a demultiplexer, against 6.86 mW at ss_hot before. With the output latches back at 300 mV (next entry) it decodes without error with the same map at tt, with outputs of +-0.25 V and 12.36 mW. The latches of `cml_div` take the same base shift, but its clock followers have no tap, so there its clock pairs lose the 0.15 V (0.41 V at ss_hot in the reset retiming latches in the same hand deck).
 - **Converters misread a 220 mV demultiplexer output.** With the output latches at 1.9 kohm the tt lane stopped in its measurement, because `d_a1` and `d_a2` had transitions spread by 218 ps on the 800 ps grid. A copy of the lane deck that saved the demultiplexer's nodes showed clean outputs of demultiplexer A on the clock grid, but only +-0.15 V differential in the lane (+-0.18 V in `tb_hbt_demux14`), and the converters' edges no longer followed them. In `tb_hbt_demux14` at tt the converter delay had already grown from 313 to 340 ps to 376 to 414 ps. The output latches are back at 2.6 kohm, and their bases hang 0.2 V lower (`input_shift_l=16u`, `hold_shift_l=18u`) to keep 0.5 V under the larger swing.
 
 ## CML to CMOS and the CMOS 1:4
@@ -112,6 +112,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **ss_hot lane stops at 31.6 ns.** With the reset driver of `cml_div` on its new taps, the ss_hot lane (hand-set codes) still stops at 31.6 ns with a timestep too small of 5e-24 s, now at the collector of a hold-pair transistor in the error demultiplexer (`xdmxe.xl15.xqhp`). The training on the model did not reach the lane there, because the model's threshold table did not settle at `dlev` 48.
 - **Training stops on the repaired front end.** With the CTLE, `dfe_half` and `rx_term` of the front-end repair merged, the model's pulse deck (`blocksim_pulse`) fails its transient operating point at tt with a timestep too small, so `make lane` stops before the transistor lane. The same lane with the hand-set codes runs through (last row of the table above). The block simulations now start from node sets (see Model), and the model bench trains at all four corners.
 - **First word of the ss_cold lane held a start-up bit.** In the clean-clone CI run at ss_cold (model codes, schematic) the streams compared clean, but the first word, captured at 9.0 ns, read bit 16 wrong in `w0`. That word holds bits shifted in up to 4.4 ns before its capture, so its oldest bit passed the converter at 4.65 ns, while the CMOS 1:4 was still starting and long before the streams' window opens at 8 ns. Word bits older than the oldest bit the streams compare are now left out, as the streams' own are. The same waveforms then give 0 errors in 264 bits at ss_cold and unchanged figures at tt.
+- **ss_hot lane after the latch base shift.** With the demultiplexer and error latches shifted (`signoff sim`, schematic, codes from the model), the ss_hot lane still stops at 31.6 ns with a timestep too small, now at the collector of a clock-pair transistor in `cml_div`'s reset retiming latch (`xdiv.xlr2m.xqcp`). The divider's latches take the base shift from `cml_latch`, but its clock followers have no tap, so its clock pairs sit near 0.41 V at ss_hot. The SOA transient at ss_hot (`signoff sim soa`) gives 0.453 V in the divider's own divide-by-2 slave (`xdiv.xq2shn`). Read per block from the same deck, run again by hand with its waveforms kept, the lowest conducting Vce is 0.534 V in `err_latch`, 0.562 to 0.584 V in the three demultiplexers and 0.564 V in `err_latch_load`, against 0.490 V in `dfe_half`'s master and 0.453 V in `cml_div`. At tt the lane compares 264 bits with no error (eye 180.9 mV, 16 and 17 judged error samples with no mismatch, 13.93 pJ/bit against 12.23 before, 682 CPU s).
 
 ## Logic
 
