@@ -1,166 +1,320 @@
-* tb_dfe_half: both halves on one clock pair with their error latches
+* tb_dfe_half: both halves behind rx_term and the CTLE, clocked as clkswap drives them, with the lane's loads
 
-.param input_cm={vcc-0.22}
-.param data_amplitude=0.2
-.param q_cm={vcc-0.26} q_swing=0.127
+.param far_end_swing=0.2
+.param data_delay=20p
+.param clock_edge=26p
+.param tap1_a_code=63
 
-* first stage of an hbt_demux14 input with its 100 um of wire
-.subckt demux_input_stub dp dn vcc gnd
-xq1 c1 dp tail gnd npn13G2 Nx=2
-xq2 c2 dn tail gnd npn13G2 Nx=2
-r1 vcc c1 300
-r2 vcc c2 300
-rtail tail gnd 2.8k
-cw_dp dp gnd 20f
-cw_dn dn gnd 20f
-.ends demux_input_stub
-
-* supplies, one vcc source a half for its power
+* supplies, half A on its own vcc for its power
 vcc vcc 0 {vcc}
 vcc_a vcc_a 0 {vcc}
-vcc_b vcc_b 0 {vcc}
-vcc_static vcc_static 0 {vcc}
 vdd vdd 0 {vdd}
-iib_a vdd ib_a 100u
-iib_b vdd ib_b 100u
-iib_static vdd ib_static 100u
-iib_err_a vdd ib_err_a 100u
-iib_err_b vdd ib_err_b 100u
-vhigh code_high 0 {vdd}
 
-* 5 GHz CML clocks from 150 ohm, A rising at 15 ps + k 200 ps and B 100 ps later
-vcka_p cka_p_source 0 pulse({vcc-0.35} {vcc-0.05} 0 30p 30p 70p 200p)
-vcka_n cka_n_source 0 pulse({vcc-0.05} {vcc-0.35} 0 30p 30p 70p 200p)
-vckb_p ckb_p_source 0 pulse({vcc-0.35} {vcc-0.05} 100p 30p 30p 70p 200p)
-vckb_n ckb_n_source 0 pulse({vcc-0.05} {vcc-0.35} 100p 30p 30p 70p 200p)
-rcka_p cka_p_source cka_p 150
-rcka_n cka_n_source cka_n 150
-rckb_p ckb_p_source ckb_p 150
-rckb_n ckb_n_source ckb_n 150
-cw_cka_p cka_p 0 20f
-cw_cka_n cka_n 0 20f
-cw_ckb_p ckb_p 0 20f
-cw_ckb_n ckb_n 0 20f
+* bias from rx_bias, as in the lane
+iref vdd iref 100u
+xbias iref ib_ctle ib_dfea ib_dfeb ib_erra ib_errb ib_spare ib_spare ib_diva ib_divb
++ ib_dmxa ib_dmxb ib_dmxe ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare
++ ib_spare ib_spare ib_spare vdd 0 rx_bias
+xmspare ib_spare ib_spare 0 0 sg13_lv_nmos w=52u l=0.5u ng=13 ; 13 unused outputs of 100 uA
 
-* data for half B: 1010 at 200 mVppd from the 100 ohm CTLE loads, changing midway between B samples
-vdata data 0 pulse({-data_amplitude/2} {data_amplitude/2} 0 30p 30p 170p 400p)
-bdata_p data_b_p_source 0 v = {input_cm} + 0.5*v(data)
-bdata_n data_b_n_source 0 v = {input_cm} - 0.5*v(data)
-rdata_b_p data_b_p_source data_b_p 100
-rdata_b_n data_b_n_source data_b_n 100
+* codes: CTLE 0, tap 1 of half A set by tap1_a_code (0 or 63), every other tap off, dlev 32
+vtap1_a tap1_a 0 {vdd*tap1_a_code/63}
+vhigh high 0 {vdd}
 
-* half A sees no data, so its summing node moves only with tap 1
-vdata_a_p data_a_p_source 0 {input_cm}
-vdata_a_n data_a_n_source 0 {input_cm}
-rdata_a_p data_a_p_source data_a_p 100
-rdata_a_n data_a_n_source data_a_n 100
+* far end, 50 ohm a side, DC-coupled at the pad common mode
+* A 2.5 GHz square wave whose edges reach the summing nodes at half A's clock crossings, so that
+* half B samples a level that has settled for 100 ps. 0.2 V a side open circuit gives about
+* 190 mVppd at the CTLE output, close to what the channel leaves of the far end's 800 mVppd.
+vdatacm datacm 0 {0.725*vcc}
+vdata data 0 pulse(-1 1 {200p-data_delay} 30p 30p 170p 400p)
+bsrcp srcp 0 v = v(datacm) + {far_end_swing}*v(data)
+bsrcn srcn 0 v = v(datacm) - {far_end_swing}*v(data)
+rsrcp srcp padp 50
+rsrcn srcn padn 50
 
-* half A: tap 1 at code 63, tap 2 off
-xa data_a_p data_a_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_a_p sum_a_n
-+ code_high code_high code_high code_high code_high code_high 0 0 0 0 0
-+ ib_a vcc_a vdd 0 dfe_half
+* front end
+xterm padp padn vcc 0 rx_term
+xctle padp padn ctle_p ctle_n 0 0 0 ib_ctle vcc vdd 0 ctle
+cw_ctle_p ctle_p 0 40f
+cw_ctle_n ctle_n 0 40f
 
-* half B: both taps off
-xb data_b_p data_b_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_b_p sum_b_n
-+ 0 0 0 0 0 0 0 0 0 0 0
-+ ib_b vcc_b vdd 0 dfe_half
+* cka and ckb as clkswap drives them
+* clkswap steers 4 mA through 75 ohm rppd loads on vcc, so each side is 75 ohm to a level that
+* switches between vcc and vcc - 0.3 V. The source edge gives about 22.7 mV/ps at the dfe_half pins,
+* close to the slowest edge that tb_clkswap measured over the four corners (22.8 mV/ps at ss_hot).
+* The loop delay here is therefore a bound at every corner. cka rises through zero at 15 ps + k 200 ps,
+* ckb 100 ps later.
+vcka_p cka_p_source 0 pulse({vcc-0.3} {vcc} {15p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
+vcka_n cka_n_source 0 pulse({vcc} {vcc-0.3} {15p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
+vckb_p ckb_p_source 0 pulse({vcc-0.3} {vcc} {115p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
+vckb_n ckb_n_source 0 pulse({vcc} {vcc-0.3} {115p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
+xrcka_p cka_p_source cka_p 0 rppd w=4u l=0.88u ; 75 ohm, clkswap's load
+xrcka_n cka_n_source cka_n 0 rppd w=4u l=0.88u
+xrckb_p ckb_p_source ckb_p 0 rppd w=4u l=0.88u
+xrckb_n ckb_n_source ckb_n 0 rppd w=4u l=0.88u
+cw_cka_p cka_p 0 60f
+cw_cka_n cka_n 0 60f
+cw_ckb_p ckb_p 0 60f
+cw_ckb_n ckb_n 0 60f
 
-* error latch on A and its dummy on B, dlev at code 32
-xerr_a sum_a_p sum_a_n cka_p cka_n err_a_p err_a_n code_high 0 0 0 0 0 ib_err_a vcc vdd 0 err_latch
-xerr_b sum_b_p sum_b_n ckb_p ckb_n err_b_p err_b_n code_high 0 0 0 0 0 ib_err_b vcc vdd 0 err_latch
-xerr_a_load err_a_p err_a_n vcc 0 demux_input_stub
-xerr_b_load err_b_p err_b_n vcc 0 demux_input_stub
+* half A and half B, wired as in rx_lane
+xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an
++ tap1_a tap1_a tap1_a tap1_a tap1_a tap1_a 0 0 0 0 0 ib_dfea vcc_a vdd 0 dfe_half
+xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn
++ 0 0 0 0 0 0 0 0 0 0 0 ib_dfeb vcc vdd 0 dfe_half
+cw_qa_p qa_p 0 30f
+cw_qa_n qa_n 0 30f
+cw_qb_p qb_p 0 30f
+cw_qb_n qb_n 0 30f
+cw_sum_ap sum_ap 0 20f
+cw_sum_an sum_an 0 20f
+cw_sum_bp sum_bp 0 20f
+cw_sum_bn sum_bn 0 20f
 
-* output loads: demultiplexer input and 100 um of wire to the other half
-xdemux_a qa_p qa_n vcc 0 demux_input_stub
-xdemux_b qb_p qb_n vcc 0 demux_input_stub
-cw_qa_p qa_p 0 20f
-cw_qa_n qa_n 0 20f
-cw_qb_p qb_p 0 20f
-cw_qb_n qb_n 0 20f
+* error latch on A and its input-stage copy on B
+xerr sum_ap sum_an cka_p cka_n err_p err_n high 0 0 0 0 0 ib_erra vcc vdd 0 err_latch
+xerrdummy sum_bp sum_bn ckb_p ckb_n high 0 0 0 0 0 ib_errb vcc vdd 0 err_latch_load
+cw_err_p err_p 0 20f
+cw_err_n err_n 0 20f
 
-* static half for the tap weights, summing node capacitance and power
-* One nested sweep keeps this to a single operating point. control_signs steps through the four
-* sign pairs of tap 1 and tap 2 (-1.5, -0.5, 0.5, 1.5), and control_code sets both taps to code 1 or to full code (63 and 31).
-vcontrol_signs control_signs 0 1.5
-vcontrol_code control_code 0 0
-btap1_sign control_tap1_sign 0 v = v(control_signs) > 0 ? 1 : -1
-btap2_sign control_tap2_sign 0 v = abs(v(control_signs)) > 1 ? 1 : -1
-btap1_code control_tap1_code 0 v = v(control_code)
-btap2_code control_tap2_code 0 v = v(control_code) > 2 ? 31 : 1
-vstatic_p static_p 0 {input_cm}
-vstatic_n static_n 0 {input_cm}
-bstatic_t1p static_t1p 0 v = {q_cm} + {q_swing}*v(control_tap1_sign)
-bstatic_t1n static_t1n 0 v = {q_cm} - {q_swing}*v(control_tap1_sign)
-bstatic_t2p static_t2p 0 v = {q_cm} + {q_swing}*v(control_tap2_sign)
-bstatic_t2n static_t2n 0 v = {q_cm} - {q_swing}*v(control_tap2_sign)
-istep static_sum_p 0 pulse(0 40u 0.5n 5p 5p 400p 2n)
-vstatic_ckp static_ckp 0 {vcc-0.35}
-vstatic_ckn static_ckn 0 {vcc-0.05}
-bs1_5 s1_5 0 v = {vdd}*(floor((v(control_tap1_code)+0.01)/32)-2*floor((v(control_tap1_code)+0.01)/64))
-bs1_4 s1_4 0 v = {vdd}*(floor((v(control_tap1_code)+0.01)/16)-2*floor((v(control_tap1_code)+0.01)/32))
-bs1_3 s1_3 0 v = {vdd}*(floor((v(control_tap1_code)+0.01)/8)-2*floor((v(control_tap1_code)+0.01)/16))
-bs1_2 s1_2 0 v = {vdd}*(floor((v(control_tap1_code)+0.01)/4)-2*floor((v(control_tap1_code)+0.01)/8))
-bs1_1 s1_1 0 v = {vdd}*(floor((v(control_tap1_code)+0.01)/2)-2*floor((v(control_tap1_code)+0.01)/4))
-bs1_0 s1_0 0 v = {vdd}*(floor(v(control_tap1_code)+0.01)-2*floor((v(control_tap1_code)+0.01)/2))
-bs2_4 s2_4 0 v = {vdd}*(floor((v(control_tap2_code)+0.01)/16)-2*floor((v(control_tap2_code)+0.01)/32))
-bs2_3 s2_3 0 v = {vdd}*(floor((v(control_tap2_code)+0.01)/8)-2*floor((v(control_tap2_code)+0.01)/16))
-bs2_2 s2_2 0 v = {vdd}*(floor((v(control_tap2_code)+0.01)/4)-2*floor((v(control_tap2_code)+0.01)/8))
-bs2_1 s2_1 0 v = {vdd}*(floor((v(control_tap2_code)+0.01)/2)-2*floor((v(control_tap2_code)+0.01)/4))
-bs2_0 s2_0 0 v = {vdd}*(floor(v(control_tap2_code)+0.01)-2*floor((v(control_tap2_code)+0.01)/2))
-xstatic static_p static_n static_t1p static_t1n static_t2p static_t2n static_ckp static_ckn
-+ static_qp static_qn static_sum_p static_sum_n s1_5 s1_4 s1_3 s1_2 s1_1 s1_0 s2_4 s2_3 s2_2 s2_1 s2_0
-+ ib_static vcc_static vdd 0 dfe_half
+* demultiplexers on both halves and the error latch, their clocks held as cml_div holds them in reset
+* Each first stage then has one latch tracking and one holding, as hbt_demux14_load has it.
+xrhold_top vcc clock_hold 0 rppd w=2u l=2.06u ; 300 ohm over 2 kohm puts the low clock near vcc - 0.32 V
+xrhold_bottom clock_hold 0 0 rppd w=0.5u l=3.6u
+xdmxa qa_p qa_n vcc clock_hold vcc clock_hold da0_p da0_n da1_p da1_n da2_p da2_n da3_p da3_n ib_dmxa vcc 0 hbt_demux14
+xdmxb qb_p qb_n vcc clock_hold vcc clock_hold db0_p db0_n db1_p db1_n db2_p db2_n db3_p db3_n ib_dmxb vcc 0 hbt_demux14
+xdmxe err_p err_n vcc clock_hold vcc clock_hold de0_p de0_n de1_p de1_n de2_p de2_n de3_p de3_n ib_dmxe vcc 0 hbt_demux14
 
-* The operating point fails to converge at ff_cold without the ib nodesets and the higher DC iteration limit.
-.options itl1=1000 itl6=200
-.nodeset v(ib_a)=0.42 v(ib_b)=0.42 v(ib_static)=0.42 v(ib_err_a)=0.42 v(ib_err_b)=0.42
-.nodeset v(qa_p)={vcc-0.13} v(qa_n)={vcc-0.39} v(qb_p)={vcc-0.39} v(qb_n)={vcc-0.13}
-.nodeset v(static_qp)={vcc-0.13} v(static_qn)={vcc-0.39}
-.nodeset v(err_a_p)={vcc-0.12} v(err_a_n)={vcc-0.36} v(err_b_p)={vcc-0.12} v(err_b_n)={vcc-0.36}
+* divider clock inputs
+* cml_div's clock input stage stands in for the divider on cka as well as on ckb. Its clock pin
+* is within 0.1 fF of cml_div's, and the whole divider would add 60 HBTs that load no clock.
+xdiva cka_p cka_n ib_diva vcc vdd 0 cml_div_load
+xdivb ckb_p ckb_n ib_divb vcc vdd 0 cml_div_load
+
+* start for the operating point
+* With self-heating at 105 C no operating point converges from zero, so every run starts from node
+* sets on the thermal nodes and bias lines. They come from bench/nodesets.py on a DC sweep of this
+* bench from -45 to 105 C in 5 K steps at ss_hot, and thermal nodes below 0.05 K are left at zero.
+.nodeset v(ib_ctle)=0.79
+.nodeset v(ib_dfea)=0.46
+.nodeset v(ib_dfeb)=0.46
+.nodeset v(ib_diva)=0.755
+.nodeset v(ib_divb)=0.755
+.nodeset v(ib_dmxa)=0.755
+.nodeset v(ib_dmxb)=0.755
+.nodeset v(ib_dmxe)=0.755
+.nodeset v(ib_erra)=0.46
+.nodeset v(ib_errb)=0.46
+.nodeset v(ib_spare)=0.601
+.nodeset v(iref)=0.631
+.nodeset v(xbias.pref)=0.439
+.nodeset v(xctle.mirror_drain)=0.111
+.nodeset v(xctle.mirror_gate)=0.633
+.nodeset v(xctle.xq1.t)=12.3
+.nodeset v(xctle.xq2.t)=14.7
+.nodeset v(xdfea.vbias)=1.33
+.nodeset v(xdfea.xqclock_follower_n.t)=5.95
+.nodeset v(xdfea.xqclock_follower_p.t)=7.55
+.nodeset v(xdfea.xqmain_n.t)=7.91
+.nodeset v(xdfea.xqmain_p.t)=5.48
+.nodeset v(xdfea.xqmaster_clock_track1.t)=3.37
+.nodeset v(xdfea.xqmaster_clock_track2.t)=3.37
+.nodeset v(xdfea.xqmaster_track_n.t)=4.77
+.nodeset v(xdfea.xqmaster_track_p.t)=4.09
+.nodeset v(xdfea.xqslave_clock_hold1.t)=6.25
+.nodeset v(xdfea.xqslave_clock_hold2.t)=6.25
+.nodeset v(xdfea.xqslave_hold_n.t)=5.44
+.nodeset v(xdfea.xqtap1_cascode.t)=2.48
+.nodeset v(xdfea.xqtap1_n.t)=1.84
+.nodeset v(xdfeb.vbias)=1.35
+.nodeset v(xdfeb.xqclock_follower_n.t)=5.95
+.nodeset v(xdfeb.xqclock_follower_p.t)=7.55
+.nodeset v(xdfeb.xqmain_n.t)=7.91
+.nodeset v(xdfeb.xqmain_p.t)=5.91
+.nodeset v(xdfeb.xqmaster_clock_track1.t)=3.67
+.nodeset v(xdfeb.xqmaster_clock_track2.t)=3.67
+.nodeset v(xdfeb.xqmaster_track_n.t)=6.06
+.nodeset v(xdfeb.xqmaster_track_p.t)=1.38
+.nodeset v(xdfeb.xqslave_clock_hold1.t)=6.25
+.nodeset v(xdfeb.xqslave_clock_hold2.t)=6.25
+.nodeset v(xdfeb.xqslave_hold_n.t)=5.44
+.nodeset v(xdiva.xqcn.t)=3.79
+.nodeset v(xdiva.xqcollector_diode.t)=12
+.nodeset v(xdiva.xqfn.t)=3.54
+.nodeset v(xdiva.xqfp.t)=3.88
+.nodeset v(xdivb.xqcn.t)=3.79
+.nodeset v(xdivb.xqcollector_diode.t)=12
+.nodeset v(xdivb.xqfn.t)=3.54
+.nodeset v(xdivb.xqfp.t)=3.88
+.nodeset v(xdmxa.xl1.xqcp.t)=1.77
+.nodeset v(xdmxa.xl1.xqsn.t)=1.75
+.nodeset v(xdmxa.xl2.xqcn.t)=2.19
+.nodeset v(xdmxa.xl2.xqhn.t)=1.33
+.nodeset v(xdmxa.xl3.xqcp.t)=2.19
+.nodeset v(xdmxa.xl3.xqsn.t)=1.33
+.nodeset v(xdmxa.xl4.xqcn.t)=2.19
+.nodeset v(xdmxa.xl4.xqhn.t)=1.33
+.nodeset v(xdmxa.xl5.xqcp.t)=2.19
+.nodeset v(xdmxa.xl5.xqsn.t)=1.33
+.nodeset v(xdmxa.xl6.xqcp.t)=0.8
+.nodeset v(xdmxa.xl6.xqsn.t)=0.488
+.nodeset v(xdmxa.xl7.xqcn.t)=0.798
+.nodeset v(xdmxa.xl7.xqhn.t)=0.49
+.nodeset v(xdmxa.xl8.xqcp.t)=0.798
+.nodeset v(xdmxa.xl8.xqsn.t)=0.49
+.nodeset v(xdmxa.xl9.xqcn.t)=0.798
+.nodeset v(xdmxa.xl9.xqhn.t)=0.49
+.nodeset v(xdmxa.xl10.xqcp.t)=0.798
+.nodeset v(xdmxa.xl10.xqsn.t)=0.49
+.nodeset v(xdmxa.xl11.xqcp.t)=0.8
+.nodeset v(xdmxa.xl11.xqsn.t)=0.488
+.nodeset v(xdmxa.xl12.xqcn.t)=0.798
+.nodeset v(xdmxa.xl12.xqhn.t)=0.49
+.nodeset v(xdmxa.xl13.xqcp.t)=0.798
+.nodeset v(xdmxa.xl13.xqsn.t)=0.49
+.nodeset v(xdmxa.xl14.xqcn.t)=0.798
+.nodeset v(xdmxa.xl14.xqhn.t)=0.49
+.nodeset v(xdmxa.xl15.xqcp.t)=0.798
+.nodeset v(xdmxa.xl15.xqsn.t)=0.49
+.nodeset v(xdmxa.xqf2n.t)=1.43
+.nodeset v(xdmxa.xqf2p.t)=1.28
+.nodeset v(xdmxa.xqf4n.t)=0.947
+.nodeset v(xdmxa.xqf4p.t)=0.845
+.nodeset v(xdmxb.xl1.xqcp.t)=1.77
+.nodeset v(xdmxb.xl1.xqsn.t)=1.75
+.nodeset v(xdmxb.xl2.xqcn.t)=2.19
+.nodeset v(xdmxb.xl2.xqhn.t)=1.33
+.nodeset v(xdmxb.xl3.xqcp.t)=2.19
+.nodeset v(xdmxb.xl3.xqsn.t)=1.33
+.nodeset v(xdmxb.xl4.xqcn.t)=2.19
+.nodeset v(xdmxb.xl4.xqhn.t)=1.33
+.nodeset v(xdmxb.xl5.xqcp.t)=2.19
+.nodeset v(xdmxb.xl5.xqsn.t)=1.33
+.nodeset v(xdmxb.xl6.xqcp.t)=0.8
+.nodeset v(xdmxb.xl6.xqsn.t)=0.488
+.nodeset v(xdmxb.xl7.xqcn.t)=0.798
+.nodeset v(xdmxb.xl7.xqhn.t)=0.49
+.nodeset v(xdmxb.xl8.xqcp.t)=0.798
+.nodeset v(xdmxb.xl8.xqsn.t)=0.49
+.nodeset v(xdmxb.xl9.xqcn.t)=0.798
+.nodeset v(xdmxb.xl9.xqhn.t)=0.49
+.nodeset v(xdmxb.xl10.xqcp.t)=0.798
+.nodeset v(xdmxb.xl10.xqsn.t)=0.49
+.nodeset v(xdmxb.xl11.xqcp.t)=0.8
+.nodeset v(xdmxb.xl11.xqsn.t)=0.488
+.nodeset v(xdmxb.xl12.xqcn.t)=0.798
+.nodeset v(xdmxb.xl12.xqhn.t)=0.49
+.nodeset v(xdmxb.xl13.xqcp.t)=0.798
+.nodeset v(xdmxb.xl13.xqsn.t)=0.49
+.nodeset v(xdmxb.xl14.xqcn.t)=0.798
+.nodeset v(xdmxb.xl14.xqhn.t)=0.49
+.nodeset v(xdmxb.xl15.xqcp.t)=0.798
+.nodeset v(xdmxb.xl15.xqsn.t)=0.49
+.nodeset v(xdmxb.xqf2n.t)=1.43
+.nodeset v(xdmxb.xqf2p.t)=1.28
+.nodeset v(xdmxb.xqf4n.t)=0.947
+.nodeset v(xdmxb.xqf4p.t)=0.845
+.nodeset v(xdmxe.xl1.xqcp.t)=1.79
+.nodeset v(xdmxe.xl1.xqsn.t)=1.73
+.nodeset v(xdmxe.xl2.xqcn.t)=2.19
+.nodeset v(xdmxe.xl2.xqhn.t)=1.33
+.nodeset v(xdmxe.xl3.xqcp.t)=2.19
+.nodeset v(xdmxe.xl3.xqsn.t)=1.33
+.nodeset v(xdmxe.xl4.xqcn.t)=2.19
+.nodeset v(xdmxe.xl4.xqhn.t)=1.33
+.nodeset v(xdmxe.xl5.xqcp.t)=2.19
+.nodeset v(xdmxe.xl5.xqsn.t)=1.33
+.nodeset v(xdmxe.xl6.xqcp.t)=0.8
+.nodeset v(xdmxe.xl6.xqsn.t)=0.488
+.nodeset v(xdmxe.xl7.xqcn.t)=0.798
+.nodeset v(xdmxe.xl7.xqhn.t)=0.49
+.nodeset v(xdmxe.xl8.xqcp.t)=0.798
+.nodeset v(xdmxe.xl8.xqsn.t)=0.49
+.nodeset v(xdmxe.xl9.xqcn.t)=0.798
+.nodeset v(xdmxe.xl9.xqhn.t)=0.49
+.nodeset v(xdmxe.xl10.xqcp.t)=0.798
+.nodeset v(xdmxe.xl10.xqsn.t)=0.49
+.nodeset v(xdmxe.xl11.xqcp.t)=0.8
+.nodeset v(xdmxe.xl11.xqsn.t)=0.488
+.nodeset v(xdmxe.xl12.xqcn.t)=0.798
+.nodeset v(xdmxe.xl12.xqhn.t)=0.49
+.nodeset v(xdmxe.xl13.xqcp.t)=0.798
+.nodeset v(xdmxe.xl13.xqsn.t)=0.49
+.nodeset v(xdmxe.xl14.xqcn.t)=0.798
+.nodeset v(xdmxe.xl14.xqhn.t)=0.49
+.nodeset v(xdmxe.xl15.xqcp.t)=0.798
+.nodeset v(xdmxe.xl15.xqsn.t)=0.49
+.nodeset v(xdmxe.xqf2n.t)=1.43
+.nodeset v(xdmxe.xqf2p.t)=1.28
+.nodeset v(xdmxe.xqf4n.t)=0.947
+.nodeset v(xdmxe.xqf4p.t)=0.845
+.nodeset v(xerr.vbias)=1.34
+.nodeset v(xerr.vthreshold)=2.18
+.nodeset v(xerr.xqclock_follower_n.t)=2.87
+.nodeset v(xerr.xqclock_follower_p.t)=3.69
+.nodeset v(xerr.xqmaster_clock_track1.t)=2.1
+.nodeset v(xerr.xqmaster_clock_track2.t)=2.1
+.nodeset v(xerr.xqmaster_track_n.t)=3.87
+.nodeset v(xerr.xqmaster_track_p.t)=0.731
+.nodeset v(xerr.xqpre_n.t)=2.17
+.nodeset v(xerr.xqpre_p.t)=2.31
+.nodeset v(xerr.xqslave_clock_hold1.t)=2.85
+.nodeset v(xerr.xqslave_clock_hold2.t)=2.85
+.nodeset v(xerr.xqslave_hold_n.t)=5.25
+.nodeset v(xerr.xqthreshold.t)=0.886
+.nodeset v(xerr.xqthreshold_cascode.t)=1.11
+.nodeset v(xerrdummy.vbias)=1.34
+.nodeset v(xerrdummy.vthreshold)=2.18
+.nodeset v(xerrdummy.xqclock_follower_n.t)=2.87
+.nodeset v(xerrdummy.xqclock_follower_p.t)=3.69
+.nodeset v(xerrdummy.xqcollector_diode.t)=4.01
+.nodeset v(xerrdummy.xqmaster_clock_track.t)=2.35
+.nodeset v(xerrdummy.xqmaster_track_n.t)=4.11
+.nodeset v(xerrdummy.xqmaster_track_p.t)=0.0827
+.nodeset v(xerrdummy.xqpre_n.t)=2.27
+.nodeset v(xerrdummy.xqpre_p.t)=1.87
+.nodeset v(xerrdummy.xqslave_clock_hold.t)=3.97
+.nodeset v(xerrdummy.xqthreshold.t)=0.838
+.nodeset v(xerrdummy.xqthreshold_cascode.t)=1.11
+.nodeset v(xterm.tap)=1.72
 
 .control
 set num_threads=1
 
-* tap weights: change of the summing node when a tap input flips, averaged over the other tap's sign
-* points 0-3 are the four sign pairs at code 1, points 4-7 the same at codes 63 and 31
-dc vcontrol_signs -1.5 1.5 1 vcontrol_code 1 63 62
-let s = v(static_sum_p)-v(static_sum_n)
-let tap1_lsb_mv = 500*((s[0]+s[1]) - (s[2]+s[3]))
-let tap2_lsb_mv = 500*((s[1]+s[2]) - (s[0]+s[3]))
-let tap1_full_scale_mv = 500*((s[4]+s[5]) - (s[6]+s[7]))
-let tap2_full_scale_mv = 500*((s[5]+s[6]) - (s[4]+s[7]))
-let static_power = -v(vcc_static)*i(vcc_static) + 100e-6*v(vdd)
-let dfe_power_mw = 1000*static_power[7]
-echo tap1_lsb_mv = $&tap1_lsb_mv
-echo tap1_full_scale_mv = $&tap1_full_scale_mv
-echo tap2_lsb_mv = $&tap2_lsb_mv
-echo tap2_full_scale_mv = $&tap2_full_scale_mv
-echo dfe_power_mw = $&dfe_power_mw
+* loop timing: B samples the data and A sees the decision through tap 1
+* A's summing node also carries the data, so tap 1 is found as the difference between a run with
+* A's tap 1 at code 63 and one with it off. B's taps are off, so B decides alike in both runs.
+tran 1p 1.35n 0 2p
+linearize
+set tap_on = $curplot
+alter vtap1_a dc = 0
+tran 1p 1.35n 0 2p
+linearize
+set tap_off = $curplot
 
-* loop timing: B samples the data, A sees it through tap 1
-tran 4p 2.0n
 let clock_b = v(ckb_p)-v(ckb_n)
+let clock_a = v(cka_p)-v(cka_n)
 let q_b = v(qb_p)-v(qb_n)
-let sum_a = v(sum_a_p)-v(sum_a_n)
-let sum_b = v(sum_b_p)-v(sum_b_n)
+let sum_b = v(sum_bp)-v(sum_bn)
+let ctle_out = v(ctle_p)-v(ctle_n)
+let sum_tap = {$tap_on}.v(sum_ap)-{$tap_on}.v(sum_an) - (v(sum_ap)-v(sum_an))
 
-* B clock edges at 1.515 ns and 1.715 ns, A samples 100 ps after each
-meas tran edge_rise when clock_b=0 rise=8
+* B clock edges at 0.915 ns and 1.115 ns, A samples 100 ps after each
+meas tran edge_rise when clock_b=0 rise=5
 meas tran q_rise when q_b=0 cross=1 from=edge_rise
-meas tran sum_before_rise find sum_a at=edge_rise
-meas tran sum_after_rise find sum_a at=edge_rise+195p
-meas tran sample_rise find sum_a at=edge_rise+100p
+meas tran sum_before_rise find sum_tap at=edge_rise
+meas tran sum_after_rise find sum_tap at=edge_rise+195p
+meas tran sample_rise find sum_tap at=edge_rise+100p
 let target_rise = sum_before_rise + 0.9*(sum_after_rise - sum_before_rise)
-meas tran settle_rise when sum_a=target_rise cross=1 from=edge_rise
+meas tran settle_rise when sum_tap=target_rise cross=1 from=edge_rise
 
-meas tran edge_fall when clock_b=0 rise=9
+meas tran edge_fall when clock_b=0 rise=6
 meas tran q_fall when q_b=0 cross=1 from=edge_fall
-meas tran sum_before_fall find sum_a at=edge_fall
-meas tran sum_after_fall find sum_a at=edge_fall+195p
-meas tran sample_fall find sum_a at=edge_fall+100p
+meas tran sum_before_fall find sum_tap at=edge_fall
+meas tran sum_after_fall find sum_tap at=edge_fall+195p
+meas tran sample_fall find sum_tap at=edge_fall+100p
 let target_fall = sum_before_fall + 0.9*(sum_after_fall - sum_before_fall)
-meas tran settle_fall when sum_a=target_fall cross=1 from=edge_fall
+meas tran settle_fall when sum_tap=target_fall cross=1 from=edge_fall
 
 let ck_to_q_ps = 1e12*((q_rise - edge_rise) + (q_fall - edge_fall))/2
 let tap1_settle_ps = 1e12*((settle_rise - q_rise) + (settle_fall - q_fall))/2
@@ -175,25 +329,33 @@ echo ck_to_q_plus_settle_ps = $&ck_to_q_plus_settle_ps
 echo tap1_settled_at_sample_pct = $&tap1_settled_at_sample_pct
 echo tap1_step_mv = $&tap1_step_mv
 
-* summing node capacitance from the 40 uA step into the static half at 0.5 ns
-meas tran step_base find v(static_sum_p) at=0.495n
-meas tran step_final find v(static_sum_p) at=0.895n
-let step_target = step_base + 0.632*(step_final - step_base)
-meas tran step_time when v(static_sum_p)=step_target cross=1 from=0.5n
-let sum_node_resistance = abs(step_final - step_base)/40e-6
-let sum_node_cap_ff = 1e15*(step_time - 0.5025n)/sum_node_resistance
-echo sum_node_cap_ff = $&sum_node_cap_ff
-
-* main cursor: settled swing of B's summing node for the 200 mVppd input
+* main cursor: settled swing of B's summing node against the CTLE output
 meas tran sum_high find sum_b at=edge_rise-5p
 meas tran sum_low find sum_b at=edge_fall-5p
-let data_b = v(data_b_p)-v(data_b_n)
-meas tran input_high find data_b at=edge_rise-5p
-meas tran input_low find data_b at=edge_fall-5p
+meas tran input_high find ctle_out at=edge_rise-5p
+meas tran input_low find ctle_out at=edge_fall-5p
 let main_swing_mv = 1000*abs(sum_high - sum_low)
+let ctle_swing_mv = 1000*abs(input_high - input_low)
 let summer_gain = abs(sum_high - sum_low)/abs(input_high - input_low)
+echo ctle_swing_mv = $&ctle_swing_mv
 echo main_swing_mv = $&main_swing_mv
 echo summer_gain = $&summer_gain
+
+* clock edges at the dfe_half pins, the slower of rising and falling
+let slope_a = deriv(clock_a)
+meas tran clock_rise when clock_a=0 rise=5
+meas tran clock_fall when clock_a=0 fall=5
+meas tran slope_rise find slope_a at=clock_rise
+meas tran slope_fall find slope_a at=clock_fall
+let clock_edge_mv_per_ps = 1e-9*(slope_rise - slope_fall - abs(slope_rise + slope_fall))/2
+echo clock_edge_mv_per_ps = $&clock_edge_mv_per_ps
+
+* half A's power with tap 1 at code 63
+setplot $tap_on
+let supply_power = -v(vcc_a)*i(vcc_a) + 100e-6*v(vdd)
+meas tran average_power avg supply_power from=0.5n to=1.3n
+let dfe_power_mw = 1000*average_power
+echo dfe_power_mw = $&dfe_power_mw
 shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end
