@@ -1,27 +1,23 @@
-* err_threshold: err_latch threshold at one dlev code
+* err_threshold: err_latch threshold at one dlev code, on half A's summing node behind rx_term and the CTLE
 
 .param code=32
-.param ramp_start=-0.04 ramp_rate=40e6
-.param input_cm={vcc-0.25}
+.param ramp_start=-0.2 ramp_rate=190e6
+.param data_delay=20p
+.param clock_edge=26p
 
-* first stage of an hbt_demux14 input with its 100 um of wire
-.subckt demux_input_stub dp dn vcc gnd
-xq1 c1 dp tail gnd npn13G2 Nx=2
-xq2 c2 dn tail gnd npn13G2 Nx=2
-r1 vcc c1 300
-r2 vcc c2 300
-rtail tail gnd 2.8k
-cw_dp dp gnd 20f
-cw_dn dn gnd 20f
-.ends demux_input_stub
-
-* supplies
+* supplies, the error latch on its own vcc
 vcc vcc 0 {vcc}
 vcc_dut vcc_dut 0 {vcc}
 vdd vdd 0 {vdd}
-iib vdd ib 100u
 
-* threshold code
+* bias from rx_bias, as in the lane
+iref vdd iref 100u
+xbias iref ib_ctle ib_dfea ib_dfeb ib_erra ib_errb ib_spare ib_spare ib_diva ib_divb
++ ib_dmxa ib_dmxb ib_dmxe ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare
++ ib_spare ib_spare ib_spare vdd 0 rx_bias
+xmspare ib_spare ib_spare 0 0 sg13_lv_nmos w=52u l=0.5u ng=13 ; 13 unused outputs of 100 uA
+
+* threshold code, CTLE 0, taps off
 vdlev5 dlev5 0 {vdd*floor(code/32)}
 vdlev4 dlev4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vdlev3 dlev3 0 {vdd*(floor(code/8)-2*floor(code/16))}
@@ -29,49 +25,305 @@ vdlev2 dlev2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vdlev1 dlev1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vdlev0 dlev0 0 {vdd*(code-2*floor(code/2))}
 
-* 5 GHz CML clock from 150 ohm, rising crossings at 15 ps + k 200 ps
-vckp ckp_source 0 pulse({vcc-0.35} {vcc-0.05} 0 30p 30p 70p 200p)
-vckn ckn_source 0 pulse({vcc-0.05} {vcc-0.35} 0 30p 30p 70p 200p)
-rckp ckp_source ckp 150
-rckn ckn_source ckn 150
-cw_ckp ckp 0 20f
-cw_ckn ckn 0 20f
-
-* input: a slow ramp on every other sample, below zero on the samples between
-* Alternating the sign keeps both preamplifier devices near the same average power, as random data does.
-* A plain ramp leaves them heated unequally for the 5 ns thermal time constant and moves the threshold.
+* far end, 50 ohm a side, DC-coupled at the pad common mode
+* Half A's samples alternate between a slow ramp and a level below zero, so that both preamplifier
+* devices stay near one average power, as under random data. A plain ramp heats them unequally for
+* about 5 ns and moves the threshold. Each level is held 200 ps and changes at half B's samples.
+* The summing node moves about 0.21 V per volt of the far end's open-circuit difference.
+vdatacm datacm 0 {0.725*vcc}
 bramp ramp 0 v = {ramp_start} + {ramp_rate}*time
-vsign sign 0 pulse(-1 1 100p 30p 30p 170p 400p)
-bdiff diff 0 v = 0.5*v(ramp)*(1+v(sign)) - 0.5*(abs(v(ramp))+0.02)*(1-v(sign))
-bsp sp_source 0 v = {input_cm} + 0.5*v(diff)
-bsn sn_source 0 v = {input_cm} - 0.5*v(diff)
-rsp sp_source sp 300
-rsn sn_source sn 300
-csp sp 0 40f
-csn sn 0 40f
+vsign sign 0 pulse(-1 1 {100p-data_delay} 30p 30p 170p 400p)
+bdiff diff 0 v = 0.5*v(ramp)*(1+v(sign)) - 0.5*(abs(v(ramp))+0.1)*(1-v(sign))
+bsrcp srcp 0 v = v(datacm) + 0.5*v(diff)
+bsrcn srcn 0 v = v(datacm) - 0.5*v(diff)
+rsrcp srcp padp 50
+rsrcn srcn padn 50
 
-xdut sp sn ckp ckn qp qn dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib vcc_dut vdd 0 err_latch
-xload qp qn vcc 0 demux_input_stub
+* front end
+xterm padp padn vcc 0 rx_term
+xctle padp padn ctle_p ctle_n 0 0 0 ib_ctle vcc vdd 0 ctle
+cw_ctle_p ctle_p 0 40f
+cw_ctle_n ctle_n 0 40f
+
+* cka and ckb as clkswap drives them
+* clkswap steers 4 mA through 75 ohm rppd loads on vcc, so each side is 75 ohm to a level that
+* switches between vcc and vcc - 0.3 V. The source edge gives about 22.7 mV/ps at the dfe_half pins,
+* close to the slowest edge that tb_clkswap measured over the four corners (22.8 mV/ps at ss_hot). cka rises through zero
+* at 15 ps + k 200 ps, so half A's positive samples fall at 215 ps + k 400 ps.
+vcka_p cka_p_source 0 pulse({vcc-0.3} {vcc} {15p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
+vcka_n cka_n_source 0 pulse({vcc} {vcc-0.3} {15p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
+vckb_p ckb_p_source 0 pulse({vcc-0.3} {vcc} {115p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
+vckb_n ckb_n_source 0 pulse({vcc} {vcc-0.3} {115p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
+xrcka_p cka_p_source cka_p 0 rppd w=4u l=0.88u ; 75 ohm, clkswap's load
+xrcka_n cka_n_source cka_n 0 rppd w=4u l=0.88u
+xrckb_p ckb_p_source ckb_p 0 rppd w=4u l=0.88u
+xrckb_n ckb_n_source ckb_n 0 rppd w=4u l=0.88u
+cw_cka_p cka_p 0 60f
+cw_cka_n cka_n 0 60f
+cw_ckb_p ckb_p 0 60f
+cw_ckb_n ckb_n 0 60f
+
+* half A and half B, wired as in rx_lane
+xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an
++ 0 0 0 0 0 0 0 0 0 0 0 ib_dfea vcc vdd 0 dfe_half
+xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn
++ 0 0 0 0 0 0 0 0 0 0 0 ib_dfeb vcc vdd 0 dfe_half
+cw_qa_p qa_p 0 30f
+cw_qa_n qa_n 0 30f
+cw_qb_p qb_p 0 30f
+cw_qb_n qb_n 0 30f
+cw_sum_ap sum_ap 0 20f
+cw_sum_an sum_an 0 20f
+cw_sum_bp sum_bp 0 20f
+cw_sum_bn sum_bn 0 20f
+
+* error latch on A and its input-stage copy on B
+xerr sum_ap sum_an cka_p cka_n err_p err_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_erra vcc_dut vdd 0 err_latch
+xerrdummy sum_bp sum_bn ckb_p ckb_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_errb vcc vdd 0 err_latch_load
+cw_err_p err_p 0 20f
+cw_err_n err_n 0 20f
+
+* demultiplexers on both halves and the error latch, their clocks held as cml_div holds them in reset
+* Each first stage then has one latch tracking and one holding, as hbt_demux14_load has it.
+xrhold_top vcc clock_hold 0 rppd w=2u l=2.06u ; 300 ohm over 2 kohm puts the low clock near vcc - 0.32 V
+xrhold_bottom clock_hold 0 0 rppd w=0.5u l=3.6u
+xdmxa qa_p qa_n vcc clock_hold vcc clock_hold da0_p da0_n da1_p da1_n da2_p da2_n da3_p da3_n ib_dmxa vcc 0 hbt_demux14
+xdmxb qb_p qb_n vcc clock_hold vcc clock_hold db0_p db0_n db1_p db1_n db2_p db2_n db3_p db3_n ib_dmxb vcc 0 hbt_demux14
+xdmxe err_p err_n vcc clock_hold vcc clock_hold de0_p de0_n de1_p de1_n de2_p de2_n de3_p de3_n ib_dmxe vcc 0 hbt_demux14
+
+* divider clock inputs
+* cml_div's clock input stage stands in for the divider on cka as well as on ckb. Its clock pin
+* is within 0.1 fF of cml_div's, and the whole divider would add 60 HBTs that load no clock.
+xdiva cka_p cka_n ib_diva vcc vdd 0 cml_div_load
+xdivb ckb_p ckb_n ib_divb vcc vdd 0 cml_div_load
+
+* start for the operating point
+* With self-heating at 105 C no operating point converges from zero, so every run starts from node
+* sets on the thermal nodes and bias lines. They are tb_dfe_half's, whose front end and loads are
+* the same as here.
+.nodeset v(ib_ctle)=0.79
+.nodeset v(ib_dfea)=0.46
+.nodeset v(ib_dfeb)=0.46
+.nodeset v(ib_diva)=0.755
+.nodeset v(ib_divb)=0.755
+.nodeset v(ib_dmxa)=0.755
+.nodeset v(ib_dmxb)=0.755
+.nodeset v(ib_dmxe)=0.755
+.nodeset v(ib_erra)=0.46
+.nodeset v(ib_errb)=0.46
+.nodeset v(ib_spare)=0.601
+.nodeset v(iref)=0.631
+.nodeset v(xbias.pref)=0.439
+.nodeset v(xctle.mirror_drain)=0.111
+.nodeset v(xctle.mirror_gate)=0.633
+.nodeset v(xctle.xq1.t)=12.3
+.nodeset v(xctle.xq2.t)=14.7
+.nodeset v(xdfea.vbias)=1.33
+.nodeset v(xdfea.xqclock_follower_n.t)=5.95
+.nodeset v(xdfea.xqclock_follower_p.t)=7.55
+.nodeset v(xdfea.xqmain_n.t)=7.91
+.nodeset v(xdfea.xqmain_p.t)=5.48
+.nodeset v(xdfea.xqmaster_clock_track1.t)=3.37
+.nodeset v(xdfea.xqmaster_clock_track2.t)=3.37
+.nodeset v(xdfea.xqmaster_track_n.t)=4.77
+.nodeset v(xdfea.xqmaster_track_p.t)=4.09
+.nodeset v(xdfea.xqslave_clock_hold1.t)=6.25
+.nodeset v(xdfea.xqslave_clock_hold2.t)=6.25
+.nodeset v(xdfea.xqslave_hold_n.t)=5.44
+.nodeset v(xdfea.xqtap1_cascode.t)=2.48
+.nodeset v(xdfea.xqtap1_n.t)=1.84
+.nodeset v(xdfeb.vbias)=1.35
+.nodeset v(xdfeb.xqclock_follower_n.t)=5.95
+.nodeset v(xdfeb.xqclock_follower_p.t)=7.55
+.nodeset v(xdfeb.xqmain_n.t)=7.91
+.nodeset v(xdfeb.xqmain_p.t)=5.91
+.nodeset v(xdfeb.xqmaster_clock_track1.t)=3.67
+.nodeset v(xdfeb.xqmaster_clock_track2.t)=3.67
+.nodeset v(xdfeb.xqmaster_track_n.t)=6.06
+.nodeset v(xdfeb.xqmaster_track_p.t)=1.38
+.nodeset v(xdfeb.xqslave_clock_hold1.t)=6.25
+.nodeset v(xdfeb.xqslave_clock_hold2.t)=6.25
+.nodeset v(xdfeb.xqslave_hold_n.t)=5.44
+.nodeset v(xdiva.xqcn.t)=3.79
+.nodeset v(xdiva.xqcollector_diode.t)=12
+.nodeset v(xdiva.xqfn.t)=3.54
+.nodeset v(xdiva.xqfp.t)=3.88
+.nodeset v(xdivb.xqcn.t)=3.79
+.nodeset v(xdivb.xqcollector_diode.t)=12
+.nodeset v(xdivb.xqfn.t)=3.54
+.nodeset v(xdivb.xqfp.t)=3.88
+.nodeset v(xdmxa.xl1.xqcp.t)=1.77
+.nodeset v(xdmxa.xl1.xqsn.t)=1.75
+.nodeset v(xdmxa.xl2.xqcn.t)=2.19
+.nodeset v(xdmxa.xl2.xqhn.t)=1.33
+.nodeset v(xdmxa.xl3.xqcp.t)=2.19
+.nodeset v(xdmxa.xl3.xqsn.t)=1.33
+.nodeset v(xdmxa.xl4.xqcn.t)=2.19
+.nodeset v(xdmxa.xl4.xqhn.t)=1.33
+.nodeset v(xdmxa.xl5.xqcp.t)=2.19
+.nodeset v(xdmxa.xl5.xqsn.t)=1.33
+.nodeset v(xdmxa.xl6.xqcp.t)=0.8
+.nodeset v(xdmxa.xl6.xqsn.t)=0.488
+.nodeset v(xdmxa.xl7.xqcn.t)=0.798
+.nodeset v(xdmxa.xl7.xqhn.t)=0.49
+.nodeset v(xdmxa.xl8.xqcp.t)=0.798
+.nodeset v(xdmxa.xl8.xqsn.t)=0.49
+.nodeset v(xdmxa.xl9.xqcn.t)=0.798
+.nodeset v(xdmxa.xl9.xqhn.t)=0.49
+.nodeset v(xdmxa.xl10.xqcp.t)=0.798
+.nodeset v(xdmxa.xl10.xqsn.t)=0.49
+.nodeset v(xdmxa.xl11.xqcp.t)=0.8
+.nodeset v(xdmxa.xl11.xqsn.t)=0.488
+.nodeset v(xdmxa.xl12.xqcn.t)=0.798
+.nodeset v(xdmxa.xl12.xqhn.t)=0.49
+.nodeset v(xdmxa.xl13.xqcp.t)=0.798
+.nodeset v(xdmxa.xl13.xqsn.t)=0.49
+.nodeset v(xdmxa.xl14.xqcn.t)=0.798
+.nodeset v(xdmxa.xl14.xqhn.t)=0.49
+.nodeset v(xdmxa.xl15.xqcp.t)=0.798
+.nodeset v(xdmxa.xl15.xqsn.t)=0.49
+.nodeset v(xdmxa.xqf2n.t)=1.43
+.nodeset v(xdmxa.xqf2p.t)=1.28
+.nodeset v(xdmxa.xqf4n.t)=0.947
+.nodeset v(xdmxa.xqf4p.t)=0.845
+.nodeset v(xdmxb.xl1.xqcp.t)=1.77
+.nodeset v(xdmxb.xl1.xqsn.t)=1.75
+.nodeset v(xdmxb.xl2.xqcn.t)=2.19
+.nodeset v(xdmxb.xl2.xqhn.t)=1.33
+.nodeset v(xdmxb.xl3.xqcp.t)=2.19
+.nodeset v(xdmxb.xl3.xqsn.t)=1.33
+.nodeset v(xdmxb.xl4.xqcn.t)=2.19
+.nodeset v(xdmxb.xl4.xqhn.t)=1.33
+.nodeset v(xdmxb.xl5.xqcp.t)=2.19
+.nodeset v(xdmxb.xl5.xqsn.t)=1.33
+.nodeset v(xdmxb.xl6.xqcp.t)=0.8
+.nodeset v(xdmxb.xl6.xqsn.t)=0.488
+.nodeset v(xdmxb.xl7.xqcn.t)=0.798
+.nodeset v(xdmxb.xl7.xqhn.t)=0.49
+.nodeset v(xdmxb.xl8.xqcp.t)=0.798
+.nodeset v(xdmxb.xl8.xqsn.t)=0.49
+.nodeset v(xdmxb.xl9.xqcn.t)=0.798
+.nodeset v(xdmxb.xl9.xqhn.t)=0.49
+.nodeset v(xdmxb.xl10.xqcp.t)=0.798
+.nodeset v(xdmxb.xl10.xqsn.t)=0.49
+.nodeset v(xdmxb.xl11.xqcp.t)=0.8
+.nodeset v(xdmxb.xl11.xqsn.t)=0.488
+.nodeset v(xdmxb.xl12.xqcn.t)=0.798
+.nodeset v(xdmxb.xl12.xqhn.t)=0.49
+.nodeset v(xdmxb.xl13.xqcp.t)=0.798
+.nodeset v(xdmxb.xl13.xqsn.t)=0.49
+.nodeset v(xdmxb.xl14.xqcn.t)=0.798
+.nodeset v(xdmxb.xl14.xqhn.t)=0.49
+.nodeset v(xdmxb.xl15.xqcp.t)=0.798
+.nodeset v(xdmxb.xl15.xqsn.t)=0.49
+.nodeset v(xdmxb.xqf2n.t)=1.43
+.nodeset v(xdmxb.xqf2p.t)=1.28
+.nodeset v(xdmxb.xqf4n.t)=0.947
+.nodeset v(xdmxb.xqf4p.t)=0.845
+.nodeset v(xdmxe.xl1.xqcp.t)=1.79
+.nodeset v(xdmxe.xl1.xqsn.t)=1.73
+.nodeset v(xdmxe.xl2.xqcn.t)=2.19
+.nodeset v(xdmxe.xl2.xqhn.t)=1.33
+.nodeset v(xdmxe.xl3.xqcp.t)=2.19
+.nodeset v(xdmxe.xl3.xqsn.t)=1.33
+.nodeset v(xdmxe.xl4.xqcn.t)=2.19
+.nodeset v(xdmxe.xl4.xqhn.t)=1.33
+.nodeset v(xdmxe.xl5.xqcp.t)=2.19
+.nodeset v(xdmxe.xl5.xqsn.t)=1.33
+.nodeset v(xdmxe.xl6.xqcp.t)=0.8
+.nodeset v(xdmxe.xl6.xqsn.t)=0.488
+.nodeset v(xdmxe.xl7.xqcn.t)=0.798
+.nodeset v(xdmxe.xl7.xqhn.t)=0.49
+.nodeset v(xdmxe.xl8.xqcp.t)=0.798
+.nodeset v(xdmxe.xl8.xqsn.t)=0.49
+.nodeset v(xdmxe.xl9.xqcn.t)=0.798
+.nodeset v(xdmxe.xl9.xqhn.t)=0.49
+.nodeset v(xdmxe.xl10.xqcp.t)=0.798
+.nodeset v(xdmxe.xl10.xqsn.t)=0.49
+.nodeset v(xdmxe.xl11.xqcp.t)=0.8
+.nodeset v(xdmxe.xl11.xqsn.t)=0.488
+.nodeset v(xdmxe.xl12.xqcn.t)=0.798
+.nodeset v(xdmxe.xl12.xqhn.t)=0.49
+.nodeset v(xdmxe.xl13.xqcp.t)=0.798
+.nodeset v(xdmxe.xl13.xqsn.t)=0.49
+.nodeset v(xdmxe.xl14.xqcn.t)=0.798
+.nodeset v(xdmxe.xl14.xqhn.t)=0.49
+.nodeset v(xdmxe.xl15.xqcp.t)=0.798
+.nodeset v(xdmxe.xl15.xqsn.t)=0.49
+.nodeset v(xdmxe.xqf2n.t)=1.43
+.nodeset v(xdmxe.xqf2p.t)=1.28
+.nodeset v(xdmxe.xqf4n.t)=0.947
+.nodeset v(xdmxe.xqf4p.t)=0.845
+.nodeset v(xerr.vbias)=1.34
+.nodeset v(xerr.vthreshold)=2.18
+.nodeset v(xerr.xqclock_follower_n.t)=2.87
+.nodeset v(xerr.xqclock_follower_p.t)=3.69
+.nodeset v(xerr.xqmaster_clock_track1.t)=2.1
+.nodeset v(xerr.xqmaster_clock_track2.t)=2.1
+.nodeset v(xerr.xqmaster_track_n.t)=3.87
+.nodeset v(xerr.xqmaster_track_p.t)=0.731
+.nodeset v(xerr.xqpre_n.t)=2.17
+.nodeset v(xerr.xqpre_p.t)=2.31
+.nodeset v(xerr.xqslave_clock_hold1.t)=2.85
+.nodeset v(xerr.xqslave_clock_hold2.t)=2.85
+.nodeset v(xerr.xqslave_hold_n.t)=5.25
+.nodeset v(xerr.xqthreshold.t)=0.886
+.nodeset v(xerr.xqthreshold_cascode.t)=1.11
+.nodeset v(xerrdummy.vbias)=1.34
+.nodeset v(xerrdummy.vthreshold)=2.18
+.nodeset v(xerrdummy.xqclock_follower_n.t)=2.87
+.nodeset v(xerrdummy.xqclock_follower_p.t)=3.69
+.nodeset v(xerrdummy.xqcollector_diode.t)=4.01
+.nodeset v(xerrdummy.xqmaster_clock_track.t)=2.35
+.nodeset v(xerrdummy.xqmaster_track_n.t)=4.11
+.nodeset v(xerrdummy.xqmaster_track_p.t)=0.0827
+.nodeset v(xerrdummy.xqpre_n.t)=2.27
+.nodeset v(xerrdummy.xqpre_p.t)=1.87
+.nodeset v(xerrdummy.xqslave_clock_hold.t)=3.97
+.nodeset v(xerrdummy.xqthreshold.t)=0.838
+.nodeset v(xerrdummy.xqthreshold_cascode.t)=1.11
+.nodeset v(xterm.tap)=1.72
 
 .control
 set num_threads=1
 
-* coarse ramp at 16 mV a positive sample, then fine ramp at 2 mV
-* Positive samples sit at 215 ps + k 400 ps, where the sign source is high.
-tran 4p 6.4n
-let q_diff = v(qp)-v(qn)
+* coarse ramp at about 16 mV of summing node a positive sample
+tran 1p 6.4n 0 4p
+let q_diff = v(err_p)-v(err_n)
+let sum_a = v(sum_ap)-v(sum_an)
+let coarse_flip = -1
 meas tran coarse_flip when q_diff=0 rise=1 from=0.6n
+if coarse_flip lt 1n
+  echo error: no flip of the error latch inside the coarse ramp
+  shell python3 $ROOT/bench/cputime.py --ngspice
+  quit 1
+end
 let coarse_edge = 215p + 400p*floor((coarse_flip - 215p)/400p)
-let fine_start = -0.04 + 40e6*coarse_edge - 0.032
+
+* fine ramp at an eighth of the rate, from two coarse samples below the flip
+let fine_start = -0.2 + 190e6*(coarse_edge - 800p)
 set fine_start_value = $&fine_start
 alterparam ramp_start = $fine_start_value
-alterparam ramp_rate = 5e6
+alterparam ramp_rate = 23.75e6
 reset
-tran 4p 10.4n
-let q_diff = v(qp)-v(qn)
+tran 1p 10.4n 0 4p
+let q_diff = v(err_p)-v(err_n)
+let sum_a = v(sum_ap)-v(sum_an)
+let fine_flip = -1
 meas tran fine_flip when q_diff=0 rise=1 from=0.6n
+if fine_flip lt 1n
+  echo error: no flip of the error latch inside the fine ramp
+  shell python3 $ROOT/bench/cputime.py --ngspice
+  quit 1
+end
 let fine_edge = 215p + 400p*floor((fine_flip - 215p)/400p)
-let err_threshold_mv = 1000*($fine_start_value + 5e6*(fine_edge - 200p))
+
+* threshold midway between the last positive sample read as 0 and the first read as 1
+meas tran level_one find sum_a at=fine_edge
+meas tran level_zero find sum_a at=fine_edge-400p
+let err_threshold_mv = 500*(level_one + level_zero)
+let err_threshold_step_mv = 1000*(level_one - level_zero)
+echo err_threshold_step_mv = $&err_threshold_step_mv
 echo err_threshold_mv = $&err_threshold_mv
 shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
