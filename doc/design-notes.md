@@ -68,8 +68,8 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **dfe_half main tail near triode after the CTLE change.** The CTLE output common mode fell by about 0.19 V with the new common load, which took the same amount off the main pair's tail drain. The drop resistor is now 250 ohm instead of 400 ohm. In `front_end_op` the main tail drain sits at 0.53 V or more (ss_cold, schematic).
 - **No operating point at ss_hot.** With self-heating at 105 C neither the direct solution nor gmin or source stepping converges for the front end with both halves and their error latches, and the transient operating point ends in a timestep too small after minutes of CPU. The VBIC limiter's NaN message comes up at every corner, on the first iteration, and is not the cause by itself. A DC temperature sweep from -45 C to the corner's temperature converges at every point, because each point starts from the one before, so `front_end_op` takes its figures at the last point of such a sweep with self-heating on (30 CPU s at ss_hot). An ac analysis always solves its own operating point, so `rl` and `tb_ctle` start from node sets on every thermal node and bias line, printed by `bench/nodesets.py` from the same sweep of each bench at ss_hot. With them the ss_hot operating point converges in about 50 CPU s, and the other corners still converge.
 - **Disabling the fallback starved the operating point.** `optran 0 0 0 100p 2n 0` turns off the direct solution and both stepping methods, so the operating point came from a 2 ns transient and `rx_bias` had not settled. No bench sets `optran` this way.
-- **Block benches driven by stand-ins.** `tb_dfe_half` took its data from an ideal source through 100 ohm and its clocks from pulses through 150 ohm, and `tb_err_latch` and `err_threshold` drove the latch from 300 ohm with 40 fF. All three hung a four-transistor stub on the outputs where the lane has `hbt_demux14`. The three benches now share one front end: the far end through 50 ohm into `rx_term` and the CTLE, both halves wired as in `rx_lane`, `err_latch` on half A and `err_latch_load` on half B, a whole `hbt_demux14` on `qa`, `qb` and the error output, `cml_div_load` on both clocks, the lane's wires, and `rx_bias` for every `ib` pin. The demultiplexer clocks are held at the levels that `cml_div` gives them in reset, so that one first-stage latch tracks and one holds, as in `hbt_demux14_load`. `cml_div_load` also stands in for the divider on `cka`, because the whole divider adds some 60 HBTs that load no clock. Each clock comes from clkswap's 75 ohm rppd load with a 26 ps source edge, which gives 22.5 to 22.8 mV/ps at the `dfe_half` pins, close to the slowest edge that `tb_clkswap` measured (22.8 mV/ps at ss_hot), so the loop delay is a bound at every corner. Half A's summing node now carries the data as well as tap 1, so `tb_dfe_half` takes tap 1 as the difference of two runs with A's tap 1 at code 63 and at 0, while half B's taps stay off and it decides alike in both.
-- **No operating point at 105 C with the real front end.** A DC temperature sweep of the new `tb_dfe_half` from -45 to 105 C in 15 K steps at ss_hot stopped at -30 C with a timestep too small in the CTLE input pair (`xctle.xq1`). In 5 K steps every point converges (30 CPU s). Its last point, through `bench/nodesets.py`, gives the node sets on the thermal nodes and bias lines that start `tb_dfe_half`, `tb_err_latch` and `err_threshold`. Thermal nodes below 0.05 K are left out, which halves the list. Self-heating stays on and nothing else is turned off. The direct solution still fails and true gmin stepping finishes the operating point, at 60 to 75 CPU s a run at tt and about half that at ss_hot. A `tb_dfe_half` run therefore costs 87 to 134 CPU s, and 237 at tt, and `err_threshold` 176 to 288 CPU s.
+- **Block benches driven by stand-ins.** `tb_dfe_half` took its data from an ideal source through 100 ohm and its clocks from pulses through 150 ohm, and `tb_err_latch` and `err_threshold` drove the latch from 300 ohm with 40 fF. All three hung a two-transistor stub on the outputs where the lane has `hbt_demux14`. The three benches now share one front end: the far end through 50 ohm into `rx_term` and the CTLE, both halves wired as in `rx_lane`, `err_latch` on half A and `err_latch_load` on half B, a whole `hbt_demux14` on `qa`, `qb` and the error output, `cml_div_load` on both clocks, the lane's wires, and `rx_bias` for every `ib` pin. The demultiplexer clocks are held at the levels that `cml_div` gives them in reset, so that one first-stage latch tracks and one holds, as in `hbt_demux14_load`. `cml_div_load` also stands in for the divider on `cka`, because the whole divider adds some 60 HBTs that load no clock. Each clock comes from clkswap's 75 ohm rppd load with a 26 ps source edge, which gives 22.5 to 22.8 mV/ps at the `dfe_half` pins, close to the slowest edge that `tb_clkswap` measured (22.8 mV/ps at ss_hot), so the loop delay is a bound at every corner. Half A's summing node now carries the data as well as tap 1, so `tb_dfe_half` takes tap 1 as the difference of two runs with A's tap 1 at code 63 and at 0, while half B's taps stay off and it decides alike in both.
+- **No operating point at 105 C with the real front end.** A DC temperature sweep of the new `tb_dfe_half` from -45 to 105 C in 15 K steps at ss_hot stopped at -30 C with a timestep too small in the CTLE input pair (`xctle.xq1`). In 5 K steps every point converges (30 CPU s). Its last point, through `bench/nodesets.py`, gives the node sets on the thermal nodes and bias lines that start `tb_dfe_half`, `tb_err_latch` and `err_threshold`. Thermal nodes below 0.05 K are left out, which halves the list. Self-heating stays on and nothing else is turned off. The direct solution still fails and true gmin stepping finishes the operating point, which takes 60 to 75 CPU s at tt. A `tb_dfe_half` run, with its two operating points, costs 87 to 134 CPU s, and 237 at tt, and `err_threshold` 154 to 299 CPU s.
 
   | Run (schematic) | ck to q | tap-1 settling | loop delay | clock edge at the pins | CPU |
   |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   | tt at 105 C, vdd 1.26 V, vcc 2.375 V (`loop_delay_vdd_high_vcc_low`) | 15.7 ps | 37.9 ps | 53.6 ps | 22.69 mV/ps | 87 s |
 
   The two crossed rows come from `signoff sim signoff/lane.toml tb_dfe_half`, the four locked corners from ngspice on the same deck with each corner's header, run by hand, because no row of `signoff/lane.toml` reads `tb_dfe_half` at those corners.
-- **Error latch threshold with the real drive.** On the shared front end, `err_threshold` gives 127.7 mV at `dlev` 46 at tt (schematic), against 128.7 mV from 300 ohm and 40 fF and about 104 mV where the latch decides in the tt lane. The summing node's real impedance, the kickback of half A's own master onto it, the clock edges and the real loads therefore move the static threshold by about 1 mV and do not close the gap. We also moved the level changes of the same deck from half B's samples to 30 ps after half A's, so that each positive sample follows its negative neighbour by 185 ps instead of 100 ps. That gave 130.7 mV (tt, 342 CPU s), so settling from the previous sample accounts for about 3 mV. Together with the earlier replay of the lane's recorded summing node and clock into a lone latch (threshold above 123 mV), this leaves the gap with what only the lane has: PRBS7 through the channel at CTLE code 7 and tap 1 at 10, and a reading of 104 mV that comes from fitting a point sampler, which the latch does not follow. The cause is still not found, and the lane keeps judging `e0` against the latch's own decision. At `dlev` 32 the same bench gives 96.7 mV at ss_hot (176 CPU s), 76.5 mV at ss_cold (299 CPU s) and 88.0 mV at ff_cold (154 CPU s), so it starts at all four corners. Note that the lane runs this deck as a side deck at every corner. Run by hand through the lane's side-deck function at tt (`dlev` 46, the lane's cells) it gives the same 127.7 mV at 320 CPU s, where the earlier form cost about 10 CPU s.
+- **Error latch threshold with the real drive.** On the shared front end, `err_threshold` gives 127.7 mV at `dlev` 46 at tt (schematic), against 128.7 mV from 300 ohm and 40 fF and about 104 mV where the latch decides in the tt lane. The summing node's real impedance, the kickback of half A's own master onto it, the clock edges and the real loads therefore move the static threshold by about 1 mV and do not close the gap. We also moved the level changes of the same deck from half B's samples to 30 ps after half A's, so that each positive sample comes 170 ps after the edge from its negative neighbour instead of 100 ps. That gave 130.7 mV (tt, 342 CPU s), so settling from the previous sample accounts for about 3 mV. Together with the earlier replay of the lane's recorded summing node and clock into a lone latch (threshold above 123 mV), this leaves the gap with what only the lane has: PRBS7 through the channel at CTLE code 7 and tap 1 at 10, and a reading of 104 mV that comes from fitting a point sampler, which the latch does not follow. The cause is still not found, and the lane keeps judging `e0` against the latch's own decision. At `dlev` 32 the same bench gives 96.7 mV at ss_hot (176 CPU s), 76.5 mV at ss_cold (299 CPU s) and 88.0 mV at ff_cold (154 CPU s), so it starts at all four corners. Note that the lane runs this deck as a side deck at every corner. Run by hand through the lane's side-deck function at tt (`dlev` 46, the lane's cells) it gives the same 127.7 mV at 320 CPU s, where the earlier form cost about 10 CPU s.
 - **Error latch bench on the real drive.** `tb_err_latch` on the same front end gives 7.2 mV at `dlev` 0 and 171.1 mV at 63 at tt, which is 2.60 mV a code and puts `dlev` 46 at 126.9 mV, within 1 mV of `err_threshold`. Clock to output is 14.5 ps and the latch draws 7.44 mW with the far end toggling at `dlev` 32. At ss_hot the figures are 6.8 and 182.7 mV, 19.5 ps and 6.64 mW. Each transient needs its own operating point, so the bench now reads codes 0 and 63 only, where it read 0, 32 and 63, and still costs 716 CPU s at tt and 425 at ss_hot. It has not run at ss_cold or ff_cold, where `err_threshold` starts from the same node sets.
 
 ## Whole lane
