@@ -40,19 +40,19 @@ The upper bound of the `ib` pins (vdd - 0.35 V) moves with the supply, so it is 
 
 ## Results
 
-Figures come from the schematic netlists in each block's own testbench, one run per bench and crossing. "no op" means that ngspice found no operating point, which fails the run, and a dash means that the bench was not run at that crossing. The sweep was run in two parts on different commits (see What was run), and the blocks were being changed by other work during both. The `tb_dfe_half` figures in parentheses and the `tb_clkswap` figures come from the blocks before the front end's change to the CTLE and to `dfe_half`'s main drop resistor (which `tb_clkswap` carries as a clock load). The `tb_dfe_half` figures in parentheses also come from the earlier bench, which drove the halves from ideal sources through 100 and 150 ohm. Every `ib` pin stays between 0.30 V and vdd - 0.35 V at every crossing, the CTLE's up to 0.780 V at ss_fastpass_hot.
+Figures come from the schematic netlists in each block's own testbench, one run per bench and crossing. "no op" means that ngspice found no operating point, which fails the run, and a dash means that the bench was not run at that crossing. The sweep was run in two parts on different commits (see What was run), and the blocks were being changed by other work during both. The `tb_clkswap` figures come from the blocks before the front end's change to the CTLE and to `dfe_half`'s main drop resistor, which `tb_clkswap` carries as a clock load. The `tb_dfe_half` figures come from its new form, which drives the halves through `rx_term` and the CTLE and clocks them from clkswap's impedance with the slowest measured edge. The earlier form, driven from ideal sources through 100 and 150 ohm, gave 41.4 to 46.6 ps at the six cold crossings and no operating point at the four hot ones. Every `ib` pin stays between 0.30 V and vdd - 0.35 V at every crossing, the CTLE's up to 0.780 V at ss_fastpass_hot.
 
 | Crossing | rl return loss (dB) | tb_ctle tail drain (V) | tb_rx_bias ib pins (V) | tb_dfe_half loop (ps) | tb_clkswap edge (mV/ps), lv (V) | tb_cml_div /2, /4 (GHz) |
 |---|---|---|---|---|---|---|
 | ss_fastpass_hot | 13.62 | 0.136 | 0.448 to 0.755 | 47.3 | no op | 2.501, 1.253 |
-| ff_slowpass_cold | 14.34 | 0.139 | 0.399 to 0.616 | (46.3) | 35.9, 1.291 | 2.502, 1.253 |
-| slowdev_fastpass_cold | 12.47 | 0.114 | 0.486 to 0.712 | (41.9) | 32.3, 1.182 | 2.506, 1.253 |
-| fastdev_slowpass_cold | no op | 0.140 | 0.399 to 0.616 | (41.4) | no op | 2.502, 1.252 |
-| ss_cold_high | 14.35 | 0.134 | 0.488 to 0.718 | (46.6) | 34.6, 1.308 | 2.502, 1.253 |
+| ff_slowpass_cold | 14.34 | 0.139 | 0.399 to 0.616 | 55.1 | 35.9, 1.291 | 2.502, 1.253 |
+| slowdev_fastpass_cold | 12.47 | 0.114 | 0.486 to 0.712 | 49.4 | 32.3, 1.182 | 2.506, 1.253 |
+| fastdev_slowpass_cold | no op | 0.140 | 0.399 to 0.616 | 49.6 | no op | 2.502, 1.252 |
+| ss_cold_high | 14.35 | 0.134 | 0.488 to 0.718 | 54.5 | 34.6, 1.308 | 2.502, 1.253 |
 | ff_hot_low | no op | 0.139 | 0.359 to 0.655 | 47.2 | no op | 2.501, 1.253 |
-| vdd_low_vcc_high | 13.90 | 0.126 | 0.441 to 0.661 | (41.4) | 38.3, 1.177 | 2.502, 1.252 |
+| vdd_low_vcc_high | 13.90 | 0.126 | 0.441 to 0.661 | 49.1 | 38.3, 1.177 | 2.502, 1.252 |
 | vdd_high_vcc_low | no op | 0.145 | 0.405 to 0.710 | 53.6 | 29.6, 1.287 | 2.501, 1.253 |
-| sf_cold_low | 13.86 | 0.123 | 0.464 to 0.689 | (42.0) | no op | 2.502, 1.252 |
+| sf_cold_low | 13.86 | 0.123 | 0.464 to 0.689 | 49.7 | no op | 2.502, 1.252 |
 | fs_hot_low | 12.11 | 0.142 | 0.379 to 0.677 | 53.8 | 29.7, 1.163 | 2.501, 1.253 |
 
 The CML to CMOS and CMOS benches. The `err_threshold` figures come from its earlier form, which drove the latch from 300 ohm and 40 fF at `dlev` 32, and the new bench has not run at the crossings yet.
@@ -72,7 +72,7 @@ The CML to CMOS and CMOS benches. The `err_threshold` figures come from its earl
 
 ## Failures
 
-Every failure below is a block that stops, not a row that is missed by a margin. Apart from the one in `fastdev_slowpass_cold`, ngspice reports that the self-heating limiter of an npn13G2 received NaN, then fails the transient operating point, which is the failure that the design review lists for `dfe_half` at ss_hot. The earlier `tb_dfe_half` met it at every crossing at 105 °C. The new bench starts from node sets of a temperature sweep and runs at all four of them, and `tb_ctle` now runs at ss_fastpass_hot on the same kind of start. `tb_clkswap` and `tb_hbt_demux14` met it at -40 °C too.
+Every failure below is a block that stops, not a row that is missed by a margin. Apart from the one in `fastdev_slowpass_cold`, ngspice reports that the self-heating limiter of an npn13G2 received NaN, then fails the transient operating point, which is the failure that the design review lists for `dfe_half` at ss_hot. The earlier `tb_dfe_half` met it at every crossing at 105 °C. The new bench starts from node sets of a temperature sweep and runs at every crossing, and `tb_ctle` now runs at ss_fastpass_hot on the same kind of start. `tb_clkswap` and `tb_hbt_demux14` met it at -40 °C too.
 
 | Bench | Crossing | What happens |
 |---|---|---|
@@ -89,6 +89,6 @@ The crossings that a locked corner can reach by changing only temperature and su
 
 The first part of the sweep ran with `signoff sim` on `signoff/crossed/lane_crossed.toml`, with two ngspice processes at a time and in parts, because the benches' costs differ widely: about 1 CPU second for `tb_rx_bias`, 10 for `err_threshold`, 20 to 30 for `tb_cmos_demux14`, 30 to 45 for the front end's `rl`, `tb_ctle` and `tb_cml2cmos`, 55 to 65 for `tb_clkswap`, 95 to 110 for `tb_dfe_half`, 105 to 170 for `tb_cml_div` and 175 to 230 for `tb_hbt_demux14`. The 104 runs that finished took 76 CPU minutes by the figure each prints, not counting the runs that were stopped after a failed operating point.
 
-The second part ran on the blocks of commit 6e1ff85, with `signoff sim` on the same configuration and one ngspice process at a time, while other work was changing several blocks on its own branches. Its figures hold for those blocks only. It covered `tb_ctle` at all ten crossings (1.9 to 38.1 CPU s a run), the new `tb_dfe_half` at ss_fastpass_hot and fs_hot_low (109 and 95 CPU s) and through the two CI rows, and `tb_cml_div` and `tb_hbt_demux14` at the last five crossings of the table (42 to 80 and 116 to 136 CPU s). These 22 runs took 23 CPU minutes by the figure each prints, and the two CI rows 3.7 more.
+The second part ran on the blocks of commit 6e1ff85, with `signoff sim` on the same configuration and one ngspice process at a time, while other work was changing several blocks on its own branches. Its figures hold for those blocks only. It covered `tb_ctle` at all ten crossings (1.9 to 38.1 CPU s a run), the new `tb_dfe_half` at the eight crossings outside the CI rows (83 to 187 CPU s) and through the two CI rows, and `tb_cml_div` and `tb_hbt_demux14` at the last five crossings of the table (42 to 80 and 116 to 136 CPU s). These 28 runs took 36 CPU minutes by the figure each prints, and the two CI rows 3.7 more.
 
-Left for the next sweep are the trim bench at every crossing, the new `tb_dfe_half` at the six cold crossings, the new `err_threshold` at every crossing, and `rl`, `tb_clkswap` and `tb_hbt_demux14` again on the current blocks where they found no operating point. `make crossed` runs every bench of its list at every crossing.
+Left for the next sweep are the trim bench at every crossing, the new `err_threshold` at every crossing, and `rl`, `tb_clkswap` and `tb_hbt_demux14` again on the current blocks where they found no operating point. `make crossed` runs every bench of its list at every crossing.
