@@ -85,6 +85,21 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Disabling the fallback starved the operating point.** `optran 0 0 0 100p 2n 0` turns off the direct solution and both stepping methods, so the operating point came from a 2 ns transient and `rx_bias` had not settled. No bench sets `optran` this way.
 - **Error latch pairs below 0.5 V.** A hand deck of `err_latch` loaded by `hbt_demux14_load` (schematic, toggling input, 300 ohm drive as in `tb_err_latch`) gave 0.26 V at ss_hot on the master's sampling pair and 0.30 to 0.34 V on the other latch pairs. The pair bases now hang below their drivers as in `cml_latch`: 0.18 V from the preamplifier, 0.15 V from the master outputs for the master's hold pair, 0.2 V for the slave's sampling pair, whose collectors sit lower, and 0.17 V for the slave's hold pair. The master swings 160 mV and the slave 200 mV a side, and the clock pairs hang 0.2 V below their followers (660 ohm taps). The preamplifier pair is then the lowest device at ss_hot with 0.52 V, and every latch pair keeps 0.56 V. The price is at ss_cold, where the master tail drain sits near 0.25 V and its current is about 10% lower.
 - **Shift dividers that remembered the last decision.** With 15 fF across each shift resistor the divider passed about two thirds of a step at once and the rest over a few hundred ps, so after a change the master's hold pair still saw the old state and pulled the master back. The latch then missed +-40 mV inputs at code 0, and `tb_err_latch` read 167 mV at code 0 at ss_hot. Capacitors of about 150 fF (10u by 10u), some eleven times the base node's own, match the dividers' DC ratio. The latch then resolves +-5 mV at ss_hot and +-3 mV at tt in the hand deck, where the latch before the change missed +-3 mV at tt. `tb_err_latch` (`signoff sim`, schematic) gives 2.7, 84.7 and 160.7 mV at codes 0, 32 and 63 at tt and -5.3, 78.7 and 162.7 mV at ss_hot, with 28.5 and 34.4 ps from clock to q. The demultiplexer latches keep their small capacitors, because their inputs are full-swing decisions.
+- **Block benches driven by stand-ins.** `tb_dfe_half` took its data from an ideal source through 100 ohm and its clocks from pulses through 150 ohm, and `tb_err_latch` and `err_threshold` drove the latch from 300 ohm with 40 fF. All three hung a two-transistor stub on the outputs where the lane has `hbt_demux14`. The three benches now share one front end: the far end through 50 ohm into `rx_term` and the CTLE, both halves wired as in `rx_lane`, `err_latch` on half A and `err_latch_load` on half B, a whole `hbt_demux14` on `qa`, `qb` and the error output, `cml_div_load` on both clocks, the lane's wires, and `rx_bias` for every `ib` pin. The demultiplexer clocks are held at the levels that `cml_div` gives them in reset, so that one first-stage latch tracks and one holds, as in `hbt_demux14_load`. `cml_div_load` also stands in for the divider on `cka`, because the whole divider adds some 60 HBTs that load no clock. Each clock comes from clkswap's 75 ohm rppd load with a 26 ps source edge, which gives 22.5 to 22.8 mV/ps at the `dfe_half` pins, close to the slowest edge that `tb_clkswap` measured (22.8 mV/ps at ss_hot), so the loop delay is a bound at every corner. Half A's summing node now carries the data as well as tap 1, so `tb_dfe_half` takes tap 1 as the difference of two runs with A's tap 1 at code 63 and at 0, while half B's taps stay off and it decides alike in both.
+- **No operating point at 105 C with the real front end.** A DC temperature sweep of the new `tb_dfe_half` from -45 to 105 C in 15 K steps at ss_hot stopped at -30 C with a timestep too small in the CTLE input pair (`xctle.xq1`). In 5 K steps every point converges (30 CPU s). Its last point, through `bench/nodesets.py`, gives the node sets on the thermal nodes and bias lines that start `tb_dfe_half`, `tb_err_latch` and `err_threshold`. Thermal nodes below 0.05 K are left out, which halves the list. Self-heating stays on and nothing else is turned off. The direct solution still fails and true gmin stepping finishes the operating point, which takes 60 to 75 CPU s at tt. A `tb_dfe_half` run, with its two operating points, costs 87 to 134 CPU s, and 237 at tt, and `err_threshold` 154 to 299 CPU s.
+
+  | Run (schematic) | ck to q | tap-1 settling | loop delay | clock edge at the pins | CPU |
+  |---|---|---|---|---|---|
+  | tt | 13.9 ps | 37.0 ps | 51.0 ps | 22.66 mV/ps | 237 s |
+  | ss_hot | 18.4 ps | 42.2 ps | 60.5 ps | 22.56 mV/ps | 100 s |
+  | ss_cold | 15.1 ps | 40.2 ps | 55.4 ps | 22.55 mV/ps | 134 s |
+  | ff_cold | 10.6 ps | 33.0 ps | 43.6 ps | 22.63 mV/ps | 127 s |
+  | ff_cold at 105 C, vdd 1.14 V, vcc 2.375 V (`loop_delay_ff_hot_low`) | 13.6 ps | 33.6 ps | 47.2 ps | 22.74 mV/ps | 133 s |
+  | tt at 105 C, vdd 1.26 V, vcc 2.375 V (`loop_delay_vdd_high_vcc_low`) | 15.7 ps | 37.9 ps | 53.6 ps | 22.69 mV/ps | 87 s |
+
+  The two crossed rows come from `signoff sim signoff/lane.toml tb_dfe_half`, the four locked corners from ngspice on the same deck with each corner's header, run by hand, because no row of `signoff/lane.toml` reads `tb_dfe_half` at those corners.
+- **Error latch threshold with the real drive.** On the shared front end, `err_threshold` gives 127.7 mV at `dlev` 46 at tt (schematic), against 128.7 mV from 300 ohm and 40 fF and about 104 mV where the latch decides in the tt lane. The summing node's real impedance, the kickback of half A's own master onto it, the clock edges and the real loads therefore move the static threshold by about 1 mV and do not close the gap. We also moved the level changes of the same deck from half B's samples to 30 ps after half A's, so that each positive sample comes 170 ps after the edge from its negative neighbour instead of 100 ps. That gave 130.7 mV (tt, 342 CPU s), so settling from the previous sample accounts for about 3 mV. Together with the earlier replay of the lane's recorded summing node and clock into a lone latch (threshold above 123 mV), this leaves the gap with what only the lane has: PRBS7 through the channel at CTLE code 7 and tap 1 at 10, and a reading of 104 mV that comes from fitting a point sampler, which the latch does not follow. The cause is still not found, and the lane keeps judging `e0` against the latch's own decision. At `dlev` 32 the same bench gives 96.7 mV at ss_hot (176 CPU s), 76.5 mV at ss_cold (299 CPU s) and 88.0 mV at ff_cold (154 CPU s), so it starts at all four corners. Note that the lane runs this deck as a side deck at every corner. Run by hand through the lane's side-deck function at tt (`dlev` 46, the lane's cells) it gives the same 127.7 mV at 320 CPU s, where the earlier form cost about 10 CPU s.
+- **Error latch bench on the real drive.** `tb_err_latch` on the same front end gives 7.2 mV at `dlev` 0 and 171.1 mV at 63 at tt, which is 2.60 mV a code and puts `dlev` 46 at 126.9 mV, within 1 mV of `err_threshold`. Clock to output is 14.5 ps and the latch draws 7.44 mW with the far end toggling at `dlev` 32. At ss_hot the figures are 6.8 and 182.7 mV, 19.5 ps and 6.64 mW. Each transient needs its own operating point, so the bench now reads codes 0 and 63 only, where it read 0, 32 and 63, and still costs 716 CPU s at tt and 425 at ss_hot. It has not run at ss_cold or ff_cold, where `err_threshold` starts from the same node sets.
 
 ## Whole lane
 
