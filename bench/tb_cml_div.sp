@@ -66,7 +66,7 @@ save @q.xdiv.xq2scp.qnpn13g2[ic] @q.xdiv.xq2scn.qnpn13g2[ic] @q.xdiv.xq2sr.qnpn1
 save @q.xdiv.xqgp.qnpn13g2[ic] @q.xdiv.xqgn.qnpn13g2[ic] @q.xdiv.xq4ssp.qnpn13g2[ic]
 save @q.xdiv.xq4ssn.qnpn13g2[ic] @q.xdiv.xq4shp.qnpn13g2[ic] @q.xdiv.xq4shn.qnpn13g2[ic]
 save @q.xdiv.xq4scp.qnpn13g2[ic] @q.xdiv.xq4scn.qnpn13g2[ic] @q.xdiv.xq4sr.qnpn13g2[ic]
-save @q.xdiv.xqb1.qnpn13g2[ic] @q.xdiv.xqb2.qnpn13g2[ic] @q.xdiv.xqcp.qnpn13g2[ic]
+save @q.xdiv.xq2src.qnpn13g2[ic] @q.xdiv.xq4src.qnpn13g2[ic] @q.xdiv.xqb.qnpn13g2[ic] @q.xdiv.xqcp.qnpn13g2[ic]
 save @q.xdiv.xqcn.qnpn13g2[ic] @q.xdiv.xqdp.qnpn13g2[ic] @q.xdiv.xqdn.qnpn13g2[ic]
 save @q.xdiv.xqd1.qnpn13g2[ic] @q.xdiv.xqd2.qnpn13g2[ic] @q.xdiv.xqdd.qnpn13g2[ic]
 save @q.xdiv.xl2m.xqsp.qnpn13g2[ic] @q.xdiv.xl2m.xqsn.qnpn13g2[ic] @q.xdiv.xl2m.xqhp.qnpn13g2[ic]
@@ -180,7 +180,7 @@ echo "c4q_swing_mv = $&c4q_swing_mv"
 * Smallest Vce of every npn13G2 in the divider while it carries more than 10 uA, from its
 * terminals, after the first release (1.2 ns)
 let late = time gt 1.2n
-let vce_low = vector(63)
+let vce_low = vector(64)
 let on = late*(@q.xdiv.xqfp.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(vcc) - v(xdiv.ksp))*on + 10*(1 - on))
 let vce_low[0] = low
@@ -214,53 +214,53 @@ let low = vecmin((v(xdiv.s2dh) - v(xdiv.s2t))*on + 10*(1 - on))
 let vce_low[7] = low
 echo vce q.xdiv.xq2scn.qnpn13g2 $&low
 let on = late*(@q.xdiv.xq2sr.qnpn13g2[ic] gt 10u)
-let low = vecmin((v(c2ip) - v(xdiv.s2t))*on + 10*(1 - on))
+let low = vecmin((v(xdiv.r2c) - v(xdiv.s2t))*on + 10*(1 - on))
 let vce_low[8] = low
 echo vce q.xdiv.xq2sr.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq2src.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.t2p) - v(xdiv.r2c))*on + 10*(1 - on))
+let vce_low[9] = low
+echo vce q.xdiv.xq2src.qnpn13g2 $&low
 let on = late*(@q.xdiv.xqgp.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(vcc) - v(xdiv.gsp))*on + 10*(1 - on))
-let vce_low[9] = low
+let vce_low[10] = low
 echo vce q.xdiv.xqgp.qnpn13g2 $&low
 let on = late*(@q.xdiv.xqgn.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(vcc) - v(xdiv.gsn))*on + 10*(1 - on))
-let vce_low[10] = low
+let vce_low[11] = low
 echo vce q.xdiv.xqgn.qnpn13g2 $&low
 let on = late*(@q.xdiv.xq4ssp.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(c4in) - v(xdiv.s4ds))*on + 10*(1 - on))
-let vce_low[11] = low
+let vce_low[12] = low
 echo vce q.xdiv.xq4ssp.qnpn13g2 $&low
 let on = late*(@q.xdiv.xq4ssn.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(c4ip) - v(xdiv.s4ds))*on + 10*(1 - on))
-let vce_low[12] = low
+let vce_low[13] = low
 echo vce q.xdiv.xq4ssn.qnpn13g2 $&low
 let on = late*(@q.xdiv.xq4shp.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(c4in) - v(xdiv.s4dh))*on + 10*(1 - on))
-let vce_low[13] = low
+let vce_low[14] = low
 echo vce q.xdiv.xq4shp.qnpn13g2 $&low
 let on = late*(@q.xdiv.xq4shn.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(c4ip) - v(xdiv.s4dh))*on + 10*(1 - on))
-let vce_low[14] = low
+let vce_low[15] = low
 echo vce q.xdiv.xq4shn.qnpn13g2 $&low
 let on = late*(@q.xdiv.xq4scp.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(xdiv.s4ds) - v(xdiv.s4t))*on + 10*(1 - on))
-let vce_low[15] = low
+let vce_low[16] = low
 echo vce q.xdiv.xq4scp.qnpn13g2 $&low
 let on = late*(@q.xdiv.xq4scn.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(xdiv.s4dh) - v(xdiv.s4t))*on + 10*(1 - on))
-let vce_low[16] = low
+let vce_low[17] = low
 echo vce q.xdiv.xq4scn.qnpn13g2 $&low
 let on = late*(@q.xdiv.xq4sr.qnpn13g2[ic] gt 10u)
-let low = vecmin((v(c4ip) - v(xdiv.s4t))*on + 10*(1 - on))
-let vce_low[17] = low
-echo vce q.xdiv.xq4sr.qnpn13g2 $&low
-let on = late*(@q.xdiv.xqb1.qnpn13g2[ic] gt 10u)
-let low = vecmin((v(xdiv.vb) - v(xdiv.vb1))*on + 10*(1 - on))
+let low = vecmin((v(xdiv.r4c) - v(xdiv.s4t))*on + 10*(1 - on))
 let vce_low[18] = low
-echo vce q.xdiv.xqb1.qnpn13g2 $&low
-let on = late*(@q.xdiv.xqb2.qnpn13g2[ic] gt 10u)
-let low = vecmin((v(xdiv.vb1) - 0)*on + 10*(1 - on))
+echo vce q.xdiv.xq4sr.qnpn13g2 $&low
+let on = late*(@q.xdiv.xq4src.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.t4p) - v(xdiv.r4c))*on + 10*(1 - on))
 let vce_low[19] = low
-echo vce q.xdiv.xqb2.qnpn13g2 $&low
+echo vce q.xdiv.xq4src.qnpn13g2 $&low
 let on = late*(@q.xdiv.xqcp.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(xdiv.rcp) - v(xdiv.cep))*on + 10*(1 - on))
 let vce_low[20] = low
@@ -433,6 +433,10 @@ let on = late*(@q.xdiv.xlr2s.xqcn.qnpn13g2[ic] gt 10u)
 let low = vecmin((v(xdiv.xlr2s.dh) - v(xdiv.xlr2s.tail))*on + 10*(1 - on))
 let vce_low[62] = low
 echo vce q.xdiv.xlr2s.xqcn.qnpn13g2 $&low
+let on = late*(@q.xdiv.xqb.qnpn13g2[ic] gt 10u)
+let low = vecmin((v(xdiv.vb) - v(xdiv.vbe))*on + 10*(1 - on))
+let vce_low[63] = low
+echo vce q.xdiv.xqb.qnpn13g2 $&low
 let vce_min_v = vecmin(vce_low)
 echo "vce_min_v = $&vce_min_v"
 let reset_driver_vce_min_v = vecmin(vce_low[24,25])

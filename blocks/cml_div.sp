@@ -17,15 +17,20 @@ ccw_ksn ksn gnd 16f
 * run about 15% above the mirror ratio because their drains sit higher than the diode. A larger
 * swing would take the hold pair below 0.5 V collector to emitter.
 xl2m c2in c2ip ksn ksp c2qn c2qp ib vcc gnd cml_latch hbt_nx=1 tail_w=10u load_r=520
-xr2sp vcc c2ip gnd rppd w=1u l=1.75u
-xr2sn vcc c2in gnd rppd w=1u l=1.75u
+* Each load is split at 300 ohm from vcc. The reset path pulls only the tap, so its cascode
+* keeps VBE less 0.17 V across it while reset is held.
+xr2sp1 vcc t2p gnd rppd w=1u l=0.89u
+xr2sp2 t2p c2ip gnd rppd w=1u l=0.58u
+xr2sn1 vcc t2n gnd rppd w=1u l=0.89u ; tap unused, keeps the loads alike
+xr2sn2 t2n c2in gnd rppd w=1u l=0.58u
 xq2ssp c2in c2qn s2ds gnd npn13G2 Nx=1
 xq2ssn c2ip c2qp s2ds gnd npn13G2 Nx=1
 xq2shp c2in c2ip s2dh gnd npn13G2 Nx=1
 xq2shn c2ip c2in s2dh gnd npn13G2 Nx=1
 xq2scp s2ds ksp s2t gnd npn13G2 Nx=1
 xq2scn s2dh ksn s2t gnd npn13G2 Nx=1
-xq2sr c2ip rc s2t gnd npn13G2 Nx=1
+xq2sr r2c rc s2t gnd npn13G2 Nx=1
+xq2src t2p vcc r2c gnd npn13G2 Nx=1 ; on c2ip, xq2sr would see two VBE when off
 xm2st s2t ib gnd gnd sg13_lv_nmos w=10u l=0.5u
 
 * c2q followers
@@ -40,32 +45,45 @@ xrgn gsn gnd gnd rppd w=1u l=23u
 * divide by 4
 * 0.35 mA on 850 ohm for 300 mV into three clock pins and a converter
 xl4m c4in c4ip gsn gsp c4qn c4qp ib vcc gnd cml_latch hbt_nx=1 tail_w=6u load_r=850
-xr4sp vcc c4ip gnd rppd w=1u l=3.03u
-xr4sn vcc c4in gnd rppd w=1u l=3.03u
+xr4sp1 vcc t4p gnd rppd w=1u l=1.67u ; 500 ohm to the reset tap
+xr4sp2 t4p c4ip gnd rppd w=1u l=1.085u
+xr4sn1 vcc t4n gnd rppd w=1u l=1.67u
+xr4sn2 t4n c4in gnd rppd w=1u l=1.085u
 xq4ssp c4in c4qn s4ds gnd npn13G2 Nx=1
 xq4ssn c4ip c4qp s4ds gnd npn13G2 Nx=1
 xq4shp c4in c4ip s4dh gnd npn13G2 Nx=1
 xq4shn c4ip c4in s4dh gnd npn13G2 Nx=1
 xq4scp s4ds gsp s4t gnd npn13G2 Nx=1
 xq4scn s4dh gsn s4t gnd npn13G2 Nx=1
-xq4sr c4ip rc s4t gnd npn13G2 Nx=1
+xq4sr r4c rc s4t gnd npn13G2 Nx=1
+xq4src t4p vcc r4c gnd npn13G2 Nx=1
 xm4st s4t ib gnd gnd sg13_lv_nmos w=6u l=0.5u
 
 * reset level shift
-* Cascodes keep the lv switches away from vcc. Their bases sit at two VBE, so the switch drains
-* settle near 0.8 V.
-xmip rstb rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmin rstb rst_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xrb vcc vb gnd rppd w=0.5u l=35u ; 50 uA into two diodes
-xqb1 vb vb vb1 gnd npn13G2 Nx=1
-xqb2 vb1 vb1 gnd gnd npn13G2 Nx=1
+* A switch drain must stay below 1.32 V hot while an off cascode stays within 1.6 V of vcc
+* cold, which leaves about 0.3 V for the cascode emitters over all corners. The cascode bases
+* therefore sit one diode above a tap at two thirds of vcc less a VBE. The diode cancels the
+* cascode VBE, so the emitters follow the tap, which moves with temperature by only a third of
+* a VBE. Both cascodes keep a 10 uA bleed, because a floating emitter was pulled down to 0.7 V
+* by the off switch and kicked by the reset edges.
+xmip rstb rst_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives the 20 fF below within 50 ps
+xmin rstb rst_n gnd gnd sg13_lv_nmos w=1u l=0.13u
+xcrstb rstb gnd cap_cmim w=3.7u l=3.7u ; 20 fF damps the Miller bump of a fast rst_n edge
+xrbt vcc vb gnd rppd w=0.5u l=21.7u ; 11.3 kohm, 50 uA through the diode
+xqb vb vb vbe gnd npn13G2 Nx=1
+xrbb vbe gnd gnd rppd w=0.5u l=43.9u ; 22.7 kohm
+xcb vb gnd cap_cmim w=8u l=8u ; 0.1 pF holds vb against the switch edges
 xrcp vcc rcp gnd rppd w=1u l=11.4u ; 3 kohm, 300 mV at 0.1 mA
 xrcn vcc rcn gnd rppd w=1u l=11.4u
 xqcp rcp vb cep gnd npn13G2 Nx=1
 xqcn rcn vb cen gnd npn13G2 Nx=1
+xccep cep gnd cap_cmim w=5.8u l=5.8u ; 50 fF against the switch gate kick
+xccen cen gnd cap_cmim w=5.8u l=5.8u
 xmsp cep rst_n cs gnd sg13_lv_nmos w=2u l=0.13u
 xmsn cen rstb cs gnd sg13_lv_nmos w=2u l=0.13u
 xmcs cs ib gnd gnd sg13_lv_nmos w=2u l=0.5u ; 0.1 mA
+xmbp cep ib gnd gnd sg13_lv_nmos w=0.2u l=0.5u ; 10 uA bleed
+xmbn cen ib gnd gnd sg13_lv_nmos w=0.2u l=0.5u
 
 * reset retiming on the falling edge of cka
 * 0.23 mA on 1.3 kohm, each stage only has to settle within one cka period
