@@ -23,8 +23,8 @@ xcrst rst gnd cap_cmim w=2.6u l=2.6u ; a slower rst edge lets the pull-ups ride 
 xcrstl_n rstl_n gnd cap_cmim w=1.8u l=1.8u
 
 * stage a, takes not b
-* Its input is b_out, a driven copy of bs. Taken from bs itself, the storage capacitors of bs
-* and am shared their charge through the gate and the divider lost count.
+* Its input is b_out, a driven copy of bs. Taken from bs itself, the storage nodes of bs and am
+* shared their charge through the gate and the divider lost count at the slow corners.
 xma_tm_n b_out ckd am gnd sg13_lv_nmos w=0.4u l=0.13u ; near-minimum gates are fast enough at 1.25 GHz
 xma_tm_p b_out ckb am vdd sg13_lv_pmos w=0.6u l=0.13u
 xcam am gnd cap_cmim w=1.4u l=1.4u
@@ -72,7 +72,7 @@ xcb_k b_k gnd cap_cmim w=1.8u l=1.8u
 xmb_fm_tp bm ckd b_k vdd sg13_lv_pmos w=0.15u l=0.13u
 xmb_fm_tn bm ckb b_k gnd sg13_lv_nmos w=0.15u l=0.13u
 xmb_ts_n bmb ckb bs gnd sg13_lv_nmos w=0.4u l=0.13u
-xmb_ts_p bmb ckd bs vdd sg13_lv_pmos w=0.6u l=0.13u
+xmb_ts_p bmb ckd bs vdd sg13_lv_pmos w=0.6u l=0.13u ; bs has no storage capacitor, it times clk312
 xmb_nor_ps b_p1 bs vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmb_nor_pr bsb rst b_p1 vdd sg13_lv_pmos w=0.8u l=0.13u
 xmb_nor_py b_p1 rstl_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u
