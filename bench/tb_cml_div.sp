@@ -56,6 +56,7 @@ cw_ck_b ck_b 0 40f
 * An ideal bias source drives a diode's gate line far off in the first operating point
 * iterations and the HBT thermal nodes then turn to NaN, so the lines start near their values.
 .nodeset v(ib)=0.68 v(ibdmxa)=0.68 v(ibdmxb)=0.68 v(ibdmxe)=0.68 v(ibcvta)=0.45 v(ibcvtb)=0.45
+.nodeset v(xdiv.vb)=1.9 v(xdiv.vbe)=1.1
 
 .control
 * device currents for the Vce check

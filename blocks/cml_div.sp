@@ -17,12 +17,12 @@ ccw_ksn ksn gnd 16f
 * run about 15% above the mirror ratio because their drains sit higher than the diode. A larger
 * swing would take the hold pair below 0.5 V collector to emitter.
 xl2m c2in c2ip ksn ksp c2qn c2qp ib vcc gnd cml_latch hbt_nx=1 tail_w=10u load_r=520
-* Each load is split at 300 ohm from vcc. The reset path pulls only the tap, so its cascode
-* keeps VBE less 0.17 V across it while reset is held.
-xr2sp1 vcc t2p gnd rppd w=1u l=0.89u
-xr2sp2 t2p c2ip gnd rppd w=1u l=0.58u
-xr2sn1 vcc t2n gnd rppd w=1u l=0.89u ; tap unused, keeps the loads alike
-xr2sn2 t2n c2in gnd rppd w=1u l=0.58u
+* Each load is split at 200 ohm from vcc. The reset path pulls only the tap, so its cascode
+* keeps VBE less 0.12 V across it while reset is held.
+xr2sp1 vcc t2p gnd rppd w=1u l=0.5u
+xr2sp2 t2p c2ip gnd rppd w=1u l=0.97u
+xr2sn1 vcc t2n gnd rppd w=1u l=0.5u ; tap unused, keeps the loads alike
+xr2sn2 t2n c2in gnd rppd w=1u l=0.97u
 xq2ssp c2in c2qn s2ds gnd npn13G2 Nx=1
 xq2ssn c2ip c2qp s2ds gnd npn13G2 Nx=1
 xq2shp c2in c2ip s2dh gnd npn13G2 Nx=1
@@ -45,10 +45,10 @@ xrgn gsn gnd gnd rppd w=1u l=23u
 * divide by 4
 * 0.35 mA on 850 ohm for 300 mV into three clock pins and a converter
 xl4m c4in c4ip gsn gsp c4qn c4qp ib vcc gnd cml_latch hbt_nx=1 tail_w=6u load_r=850
-xr4sp1 vcc t4p gnd rppd w=1u l=1.67u ; 500 ohm to the reset tap
-xr4sp2 t4p c4ip gnd rppd w=1u l=1.085u
-xr4sn1 vcc t4n gnd rppd w=1u l=1.67u
-xr4sn2 t4n c4in gnd rppd w=1u l=1.085u
+xr4sp1 vcc t4p gnd rppd w=1u l=1.085u ; 350 ohm to the reset tap
+xr4sp2 t4p c4ip gnd rppd w=1u l=1.67u
+xr4sn1 vcc t4n gnd rppd w=1u l=1.085u
+xr4sn2 t4n c4in gnd rppd w=1u l=1.67u
 xq4ssp c4in c4qn s4ds gnd npn13G2 Nx=1
 xq4ssn c4ip c4qp s4ds gnd npn13G2 Nx=1
 xq4shp c4in c4ip s4dh gnd npn13G2 Nx=1
