@@ -46,7 +46,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Runt word clock at reset assertion.** `tb_div_restart` asserts the divider reset at ten phases of `cka`, changes the swap while the dividers are held and releases them. At ss_cold a `clk312` edge already on its way came through 185 ps after the assertion and left a 282 ps high pulse, while every half-period away from the assertions stayed at 1.516 ns or more (35 of them). At ff_cold the figures are 241 ps and 1.565 ns. The pulse reaches only word-clock registers that the logic holds in reset before it asserts `div_rst_n`, so the circuit is left as it is.
 - **Divider bench loaded by follower stand-ins.** `tb_cml_div` hung ideal resistors on follower pairs where the lane has three `hbt_demux14` and two `cml2cmos`, and `tb_hbt_demux14` did the same for its converters. Both now carry instances of those blocks, and take `cka` from 75 ohm with 12 ps edges as `clkswap` drives it (35 mV/ps at tt in `tb_clkswap`).
 - **Benches measured against a moving reference.** Phases taken from the first `cka` edge after release jumped by 200 ps when the retiming flip-flops got faster. The benches now measure from the divider's start edge.
-- **Reset steering devices over the Vce limit.** `xq2sr` and `xq4sr` took the slave tails with their collectors on the slave outputs. Once reset was released each sat off with its collector near `vcc` and its emitter on the slave tail, two VBE below it: 1.77 V at tt in `tb_cml_div` and 1.84 V at ss_cold in the SOA bench. Each now pulls a tap 300 ohm (500 ohm in the divide-by-4) down its slave's load, through a cascode whose base is on `vcc`. The off device's collector then sits near one VBE below `vcc`, about one VBE lower than before, and the cascode keeps VBE less 0.17 V across it while reset is held. The other load is split the same way so that both sides stay alike. The held slave now shows 170 mV instead of 300 mV, which still sets the master.
+- **Reset steering devices over the Vce limit.** `xq2sr` and `xq4sr` took the slave tails with their collectors on the slave outputs. Once reset was released each sat off with its collector near `vcc` and its emitter on the slave tail, two VBE below it: 1.77 V at tt in `tb_cml_div` and 1.84 V at ss_cold in the SOA bench. Each now pulls a tap 200 ohm (350 ohm in the divide-by-4) down its slave's load, through a cascode whose base is on `vcc`. The off device's collector then sits near one VBE below `vcc`, about one VBE lower than before, and the cascode keeps VBE less 0.12 V across it while reset is held. With the taps at 300 and 500 ohm the cascodes ran at 0.48 V at ss_hot. The other load is split the same way so that both sides stay alike. The held slave now shows about 120 mV instead of 300 mV, which still sets the master. In `tb_cml_div` (schematic, all four corners) the reset cascodes keep at least 0.54 V and the steering devices 0.64 V while conducting (ss_hot), and the reset driver 0.61 V. The SOA checks run on the same deck give 1.47 V at most for any npn13G2 of the divider (`xqd1`, ff_cold). The latch pairs are unchanged (0.297 V at ss_hot, see the open entry above). The tap change cost `tb_cml_div` its operating point at tt (timestep too small at `xqfp`), and node sets on the new bias line bring it back.
 - **Level-shift cascodes over the Vce limit.** With the cascode bases at two diode drops the switch drains sat near 0.8 V, so the off cascode had `vcc` less 0.8 V across it (1.76 V at tt in the SOA bench). Its emitter also floated. The off switch pulled it down to 0.7 V and the reset edges kicked it up to 1.54 V, above the lv limit of the switch (`tb_cml_div`, tt). A switch drain must stay below 1.32 V hot while an off cascode must stay within 1.6 V of `vcc` cold, which leaves about 0.3 V for the emitters. A base line from a plain `vcc` divider cannot hold that, because the cascode VBE moves by about 0.3 V from -40 to 105 C. The bases now sit one diode above a tap at two thirds of `vcc` less a VBE, so the diode cancels the cascode VBE and the emitters move with temperature by only a third of a VBE. A 10 uA bleed keeps each cascode on, 50 fF on each emitter and 0.1 pF on the base line take the switch edges, and `rstb` carries 20 fF against the Miller bump of a fast `rst_n` edge. With the first inverter (1 um PMOS) and that capacitor the reset reached the slaves about 0.8 ns after `rst_n` at ss_hot, after the start of the bench's held window, and `held_swing_mv` read 443 mV. An inverter of twice the width brings it back to 33 mV.
 
 ## CML to CMOS and the CMOS 1:4
@@ -61,7 +61,16 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Storage nodes kicked by the latch gates.** `ckd` came from `ckb` through one more inverter. At each edge one device of every latch gate turned off alone, and its charge kicked the storage nodes 0.12 V past the rails at ff_cold. `ckb` and the word clock's `wb` now pass an always-on transmission gate from the inverter that also drives `ckd` and `wd`, so both phases switch together, and `cmos_demux14_load` copies the new clock inputs. Each storage node of the 1:4 carries 3 fF and each keeper output 5 fF (cap_cmim), which keep the remaining kicks and Miller bumps within about 55 mV of the rails at ff_cold. Note that at `vdd` 1.26 V the lv limit leaves 60 mV.
 - **Divide-by-4 storage node kicked by reset.** In the NAND and NOR stages of `cmos_div4` the reset device sat next to the rail. When reset switched, the channel of the data device moved by about 0.6 V under its storage-node gate and kicked that node 0.3 V past the rail (1.44 V across `xma_ts_n` at ss_cold in `tb_cmos_div4`). The reset devices now sit next to the outputs. A stack node between two off devices then took the charge of a data device turning off in reset, and the operating point left one at 1.31 V at ss_cold, so a small device now holds each stack node at its rail while reset is asserted. The reset lines carry 10 and 5 fF, the NOR reset PMOS is 0.8 um and `ckd` carries 10 fF, each against a Miller bump on the line or on the gate it drives.
 - **Divide-by-4 lost count with storage capacitors.** Stage a took its input straight from `bs`, the storage node of stage b. With 10 fF on every storage node the two nodes shared their charge through the gate, and at ss_hot and ss_cold the divider divided by 10. Stage a now takes a driven copy (`b_out`).
-- **Word capture moved by a slower divide-by-4.** With 10 fF on every storage node and on both internal clocks, `clk312` came 180 ps later at ss_cold (`ck_to_clk312_ps` 624 against 447) and the word capture sat 70 ps before the next shift at ss_hot. The divide-by-4 now keeps 3 fF on `am`, `as` and `bm`, none on `bs`, and 10 fF on `ckd` alone.
+- **Word capture moved by a slower divide-by-4.** With 10 fF on every storage node and on both internal clocks, `clk312` came 180 ps later at ss_cold (`ck_to_clk312_ps` 624 against 447) and the word capture sat 70 ps before the next shift at ss_hot. The divide-by-4 now keeps 3 fF on `am`, `as` and `bm`, none on `bs`, and 10 fF on `ckd` alone. `tb_cmos_demux14` (until now run at tt only) and `tb_cmos_div4` give the figures below (schematic). The SOA checks run on these two decks find at most 1.318 V across an lv device of either block, at ff_cold, where 1.47 V was found at tt before. That leaves 2 mV to the limit.
+
+  | Corner | word errors | branch power | shift to capture, capture to shift | `ck_to_clk312_ps` | divide-by-4 power |
+  |---|---|---|---|---|---|
+  | tt | 0 | 213.3 uW | 422, 378 ps | 343 ps | 0.164 mW |
+  | ss_hot | 0 | 192.4 uW | 599, 201 ps | 486 ps | 0.149 mW |
+  | ss_cold | 0 | 192.7 uW | 588, 212 ps | 472 ps | 0.149 mW |
+  | ff_cold | 0 | 235.4 uW | 301, 499 ps | 248 ps | 0.179 mW |
+
+  The branch power was 166.1 uW at tt before. The storage and keeper capacitors account for most of the rise, which adds about 0.04 pJ a bit over the eight branches that the energy row counts.
 
 ## DFE halves and error latch
 
