@@ -70,7 +70,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ss_cold | 0 | 192.7 uW | 588, 212 ps | 472 ps | 0.149 mW |
   | ff_cold | 0 | 235.4 uW | 301, 499 ps | 248 ps | 0.179 mW |
 
-  The branch power was 166.1 uW at tt before. The storage and keeper capacitors account for most of the rise, which adds about 0.04 pJ a bit over the eight branches that the energy row counts.
+  The branch power was 166.1 uW at tt before. The rise adds about 0.04 pJ a bit over the eight branches that the energy row counts, and the lane at tt (schematic, codes from the model) gives 12.297 pJ against 12.23 pJ, with 0 errors in 264 bits.
 - **Shorter runt at reset assertion.** With the slower reset lines of `cmos_div4`, `tb_div_restart` at tt (schematic) now finds a `clk312` edge that starts 380 ps after the assertion at 101.01 ns and is cut after 72 ps, while the 41 whole half-periods stay at 1.547 ns or more. As with the runt above, it reaches only word-clock registers that the logic holds in reset. The bench was not run at the other corners.
 
 ## DFE halves and error latch
