@@ -48,6 +48,8 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Benches measured against a moving reference.** Phases taken from the first `cka` edge after release jumped by 200 ps when the retiming flip-flops got faster. The benches now measure from the divider's start edge.
 - **Latch pairs below 0.5 V in the demultiplexers.** A pair device of a CML latch turns on at a clock edge while its partner already holds its collector low. With its base on a full-swing output it then has VBE at 10 uA less the swing across it, about 0.64 V less 0.30 V at ss_hot. A hand deck of `tb_hbt_demux14` that prints the smallest Vce of every conducting npn13G2 (schematic) gave 0.28 V in the 2.5 GHz latches of the error demultiplexer. Every pair base of `cml_latch` now hangs about 0.15 V below the node that drives it, on a 6.3 kohm rppd over a 92 kohm rhigh with a small MIM capacitor across the rppd, and the demultiplexer latches swing 220 mV instead of 300 mV, except the four output latches (see the next entry). The shift takes the same 0.15 V from the clock pairs, and a data input that crosses while the latch tracks takes half its swing more, so the clock pins of `hbt_demux14` now hang 0.1 V below their followers (330 ohm taps at 0.3 mA). `xl1` and `xl4` take the flip-flop outputs, which already sit 0.13 V down, and shift them by only 0.05 V. In the hand deck every demultiplexer device then keeps at least 0.525 V at ss_hot (sample pairs of `xl3` and `xl5`, clock pairs of the output latches 0.541 V), and with all latches at 220 mV every device kept 0.6 V at tt and ss_cold. `tb_hbt_demux14` (`signoff sim`, schematic, output latches still at 220 mV) decoded without error with the same lane map at ss_hot and tt and drew 10.95 and 12.40 mW a demultiplexer, against 6.86 mW at ss_hot before. With the output latches back at 300 mV (next entry) it decodes without error with the same map at tt, with outputs of +-0.25 V and 12.36 mW. The latches of `cml_div` take the same base shift, but its clock followers have no tap, so there its clock pairs lose the 0.15 V (0.41 V at ss_hot in the reset retiming latches in the same hand deck).
 - **Converters misread a 220 mV demultiplexer output.** With the output latches at 1.9 kohm the tt lane stopped in its measurement, because `d_a1` and `d_a2` had transitions spread by 218 ps on the 800 ps grid. A copy of the lane deck that saved the demultiplexer's nodes showed clean outputs of demultiplexer A on the clock grid, but only +-0.15 V differential in the lane (+-0.18 V in `tb_hbt_demux14`), and the converters' edges no longer followed them. In `tb_hbt_demux14` at tt the converter delay had already grown from 313 to 340 ps to 376 to 414 ps. The output latches are back at 2.6 kohm, and their bases hang 0.2 V lower (`input_shift_l=16u`, `hold_shift_l=18u`) to keep 0.5 V under the larger swing.
+- **Reset steering devices over the Vce limit.** `xq2sr` and `xq4sr` took the slave tails with their collectors on the slave outputs. Once reset was released each sat off with its collector near `vcc` and its emitter on the slave tail, two VBE below it: 1.77 V at tt in `tb_cml_div` and 1.84 V at ss_cold in the SOA bench. Each now pulls a tap 200 ohm (350 ohm in the divide-by-4) down its slave's load, through a cascode whose base is on `vcc`. The off device's collector then sits near one VBE below `vcc`, about one VBE lower than before, and the cascode keeps VBE less 0.12 V across it while reset is held. With the taps at 300 and 500 ohm the cascodes ran at 0.48 V at ss_hot. The other load is split the same way so that both sides stay alike. The held slave now shows about 120 mV instead of 300 mV, which still sets the master. In `tb_cml_div` (schematic, all four corners) the reset cascodes keep at least 0.54 V and the steering devices 0.64 V while conducting (ss_hot), and the reset driver 0.61 V. The SOA checks run on the same deck give 1.47 V at most for any npn13G2 of the divider (`xqd1`, ff_cold). The latch pairs are unchanged (0.297 V at ss_hot, see the open entry above). The tap change cost `tb_cml_div` its operating point at tt (timestep too small at `xqfp`), and node sets on the new bias line bring it back.
+- **Level-shift cascodes over the Vce limit.** With the cascode bases at two diode drops the switch drains sat near 0.8 V, so the off cascode had `vcc` less 0.8 V across it (1.76 V at tt in the SOA bench). Its emitter also floated. The off switch pulled it down to 0.7 V and the reset edges kicked it up to 1.54 V, above the lv limit of the switch (`tb_cml_div`, tt). A switch drain must stay below 1.32 V hot while an off cascode must stay within 1.6 V of `vcc` cold, which leaves about 0.3 V for the emitters. A base line from a plain `vcc` divider cannot hold that, because the cascode VBE moves by about 0.3 V from -40 to 105 C. The bases now sit one diode above a tap at two thirds of `vcc` less a VBE, so the diode cancels the cascode VBE and the emitters move with temperature by only a third of a VBE. A 10 uA bleed keeps each cascode on, 50 fF on each emitter and 0.1 pF on the base line take the switch edges, and `rstb` carries 20 fF against the Miller bump of a fast `rst_n` edge. With the first inverter (1 um PMOS) and that capacitor the reset reached the slaves about 0.8 ns after `rst_n` at ss_hot, after the start of the bench's held window, and `held_swing_mv` read 443 mV. An inverter of twice the width brings it back to 33 mV.
 
 ## CML to CMOS and the CMOS 1:4
 
@@ -70,6 +72,21 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **ff_cold stops blamed on the `ck_b` converter.** The ff_cold lane stopped at 22.1 ns, and the ff_cold SOA transient at the first step of its transient operating point, both with a timestep too small and ngspice naming `xcvt10.xqfn`. That name follows the netlist order and not the fault, because `xcvt10.xqfn` is the last npn13G2 in `lane/rx_lane.sp`. We reran the SOA bench's ff_cold deck by hand (schematic, about 25 CPU s to the stop). It named the same follower with `xcvt10` moved onto `c4q`, fed from another `rx_bias` output or left without its `ck_b` loads. With `xcvt10` placed ahead of `xcvt0` it named `xcvt9.xqfn`, and with self-heating off in every converter follower it named `xdmxe.xl15.xqcn`, the last HBT ahead of the converters. With KLU it named `xctle.xq1`, the first HBT. The lane deck with the ff_cold codes from the model (7, 7, 1, 40, 8) and its clock phase (201.94 degrees) stopped at 22.12 ns as in CI, and stopped at the same instant with self-heating off in every converter follower. Up to the stop every converter follower of that run stayed between 0.81 and 0.85 V of VBE and within 0.7 K of ambient, and no npn13G2 in the lane had more than 0.36 V of forward Vbc. A deck with `cml_div`, its three demultiplexers, `xcvt9`, `xcvt10` and their lane loads, biased from `rx_bias` and started like the lane, ran 12 ns at ff_cold with the followers between 27 and 92 uA, and 6 ns with a 10 ps maximum step.
 
   At both stops ngspice reports a NaN in the VBIC temperature limiter. With self-heating off in every HBT the SOA start runs through, and the lane deck runs past 22.12 ns (we stopped it at 23 ns). The SOA start also runs through with self-heating off in the slave latches of `dfe_half` alone (their data pairs or their clock pairs), and it still stops with it off in the CTLE, in the error latches, in `clkbuf` and `clkswap`, or in the rest of `dfe_half`. The start is marginal, though, because leaving out any one converter (`xcvt0` or `xcvt10`) also lets it through. The lane at 22.12 ns is no more telling. The same deck at 202.0 degrees ran to 25 ns. With self-heating off in the slave latches of `dfe_half` it still stopped at 22.12 ns, and with it off in the CTLE's input pair alone (the hottest HBTs, 15.5 K above ambient) it ran to 23 ns, where we stopped it. With self-heating on in the CTLE's input pair alone and off everywhere else it also ran to 23 ns, so neither part carries the stop by itself, and we read it as a marginal Newton failure that small changes to the lane move or remove. The device where the NaN starts is not found yet, and the converter is not changed.
+- **Keeper stack nodes past the rails.** The clocked keepers of `cmos_demux14` and `cmos_div4` were stacks of two PMOS and two NMOS. The node inside each stack floated whenever both of its devices were off and was kicked 0.24 V beyond `vdd` or `gnd` by their gate edges, so 1.45 to 1.47 V stood across a keeper device at tt (`tb_cmos_demux14`) and 1.448 V in the SOA bench. Each keeper is now an inverter that always drives, followed by a transmission gate of the least width (0.15 um) onto the storage node, so no node floats.
+- **Storage nodes kicked by the latch gates.** `ckd` came from `ckb` through one more inverter. At each edge one device of every latch gate turned off alone, and its charge kicked the storage nodes 0.12 V past the rails at ff_cold. `ckb` and the word clock's `wb` now pass an always-on transmission gate from the inverter that also drives `ckd` and `wd`, so both phases switch together, and `cmos_demux14_load` copies the new clock inputs. Each storage node of the 1:4 carries 3 fF and each keeper output 5 fF (cap_cmim), which keep the remaining kicks and Miller bumps within about 55 mV of the rails at ff_cold. Note that at `vdd` 1.26 V the lv limit leaves 60 mV.
+- **Divide-by-4 storage node kicked by reset.** In the NAND and NOR stages of `cmos_div4` the reset device sat next to the rail. When reset switched, the channel of the data device moved by about 0.6 V under its storage-node gate and kicked that node 0.3 V past the rail (1.44 V across `xma_ts_n` at ss_cold in `tb_cmos_div4`). The reset devices now sit next to the outputs. A stack node between two off devices then took the charge of a data device turning off in reset, and the operating point left one at 1.31 V at ss_cold, so a small device now holds each stack node at its rail while reset is asserted. The reset lines carry 10 and 5 fF, the NOR reset PMOS is 0.8 um and `ckd` carries 10 fF, each against a Miller bump on the line or on the gate it drives.
+- **Divide-by-4 lost count with storage capacitors.** Stage a took its input straight from `bs`, the storage node of stage b. With 10 fF on every storage node the two nodes shared their charge through the gate, and at ss_hot and ss_cold the divider divided by 10. Stage a now takes a driven copy (`b_out`).
+- **Word capture moved by a slower divide-by-4.** With 10 fF on every storage node and on both internal clocks, `clk312` came 180 ps later at ss_cold (`ck_to_clk312_ps` 624 against 447) and the word capture sat 70 ps before the next shift at ss_hot. The divide-by-4 now keeps 3 fF on `am`, `as` and `bm`, none on `bs`, and 10 fF on `ckd` alone. `tb_cmos_demux14` (until now run at tt only) and `tb_cmos_div4` give the figures below (schematic). The SOA checks run on these two decks find at most 1.318 V across an lv device of either block, at ff_cold, where 1.47 V was found at tt before. That leaves 2 mV to the limit.
+
+  | Corner | word errors | branch power | shift to capture, capture to shift | `ck_to_clk312_ps` | divide-by-4 power |
+  |---|---|---|---|---|---|
+  | tt | 0 | 213.3 uW | 422, 378 ps | 343 ps | 0.164 mW |
+  | ss_hot | 0 | 192.4 uW | 599, 201 ps | 486 ps | 0.149 mW |
+  | ss_cold | 0 | 192.7 uW | 588, 212 ps | 472 ps | 0.149 mW |
+  | ff_cold | 0 | 235.4 uW | 301, 499 ps | 248 ps | 0.179 mW |
+
+  The branch power was 166.1 uW at tt before. The rise adds about 0.04 pJ a bit over the eight branches that the energy row counts, and the lane at tt (schematic, codes from the model) gives 12.297 pJ against 12.23 pJ, with 0 errors in 264 bits.
+- **Shorter runt at reset assertion.** With the slower reset lines of `cmos_div4`, `tb_div_restart` at tt (schematic) now finds a `clk312` edge that starts 380 ps after the assertion at 101.01 ns and is cut after 72 ps, while the 41 whole half-periods stay at 1.547 ns or more. As with the runt above, it reaches only word-clock registers that the logic holds in reset. The bench was not run at the other corners.
 
 ## DFE halves and error latch
 
