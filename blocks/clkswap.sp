@@ -10,14 +10,17 @@ xmb ib ib gnd gnd sg13_lv_nmos w=4u l=0.5u     ; 100 uA reference unit
 * node saw 1.35 to 1.51 V to its bulk.
 xpsw swapb swap vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnsw swapb swap gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xrs0t vcc sel0 gnd rppd w=0.5u l=15.9u         ; 8.4k over 11.6k puts the high level at 0.58 vcc
-xrs0m sel0 k0 gnd rppd w=0.5u l=12u            ; 6.3k over 14.7k puts the low level at 0.43 vcc
-xrs0b k0 gnd gnd rppd w=0.5u l=9.9u            ; 5.3k
-xms0 k0 swap gnd gnd sg13_lv_nmos w=4u l=0.13u  ; about 150 ohm on, 0.6% of the divider
-xrs1t vcc sel1 gnd rppd w=0.5u l=15.9u
-xrs1m sel1 k1 gnd rppd w=0.5u l=12u
-xrs1b k1 gnd gnd rppd w=0.5u l=9.9u
-xms1 k1 swapb gnd gnd sg13_lv_nmos w=4u l=0.13u
+* The dividers draw about 0.24 mA each. At twice the resistance the select pairs' base current
+* pulled the high level down to 1.23 V at ss_hot, and the lines took over 0.5 ns to settle
+* after a swap.
+xrs0t vcc sel0 gnd rppd w=1u l=15.9u           ; 4.2k over 5.8k puts the high level at 0.58 vcc
+xrs0m sel0 k0 gnd rppd w=1u l=12u              ; 3.2k over 7.3k puts the low level at 0.43 vcc
+xrs0b k0 gnd gnd rppd w=1u l=9.9u              ; 2.6k
+xms0 k0 swap gnd gnd sg13_lv_nmos w=8u l=0.13u  ; about 75 ohm on, 0.7% of the divider
+xrs1t vcc sel1 gnd rppd w=1u l=15.9u
+xrs1m sel1 k1 gnd rppd w=1u l=12u
+xrs1b k1 gnd gnd rppd w=1u l=9.9u
+xms1 k1 swapb gnd gnd sg13_lv_nmos w=8u l=0.13u
 
 * multiplexer A
 xqaxp1 ckan ep eax gnd npn13G2 Nx=1    ; four instances a side average the 10% area mismatch
