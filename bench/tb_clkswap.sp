@@ -28,11 +28,15 @@ rsp sp ckinp 50
 rsn sn ckinn 50
 
 * trim code 8, swap off until 0.8 ns and on from 0.83 ns
+* The points of vswap after the swap only place breakpoints, so that no stretch of 2 ps steps
+* runs longer than 600 ps. After several hundred such steps the time can arrive a few hundred
+* ulps short of the next breakpoint or the stop time, and ngspice then fails on a step of that
+* size.
 vt3 trim3 0 {vdd}
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
-vswap swap 0 pwl(0 0 800p 0 830p {vdd})
+vswap swap 0 pwl(0 0 800p 0 830p {vdd} 1400p {vdd} 1900p {vdd} 2350p {vdd})
 
 * dividers released early
 vrst rst_src 0 pwl(0 0 50p 0 80p {vdd})
@@ -84,15 +88,17 @@ cw_sum_bn sum_bn 0 20f
 
 * The first step of the transient operating point below turned NaN at ff_cold, and 1 Gohm from
 * every node to ground (a nanoampere's drop at most) cured it only until the dummies changed.
-* Gear integration starts it at every corner but ss_hot.
 .option rshunt=1e9 method=gear
 
 .control
 * Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
 * stepping then fails or not with the order of the netlist. The operating point comes from a
-* transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half.
-optran 0 0 0 50p 60n 0
-tran 1p 1.6n 0 2p
+* transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half. Whether
+* its first step turns NaN changes from corner to corner with the step (50 ps failed at ff_cold
+* with 105 C and low supplies, 30, 70 and 200 ps failed elsewhere). 20 ps starts all four
+* corners and that crossing, and 10 to 200 ps give the same edges wherever they start.
+optran 0 0 0 20p 60n 0
+tran 1p 2.4n 0 2p
 
 let failed = 0
 let delay_a = vector(2)
@@ -109,10 +115,12 @@ let sa = deriv(da)
 let sb = deriv(db)
 let pw = -(i(vccs) * v(vccs) + i(vdds) * v(vdds))
 
-* one window a swap state, from 0.4 ns with the swap off and from 1.2 ns with it on
+* one window a swap state, from 0.4 ns with the swap off and from 2.0 ns with it on
+* The swap-on window starts 1.2 ns after the swap. 0.4 ns after it the select lines were still
+* settling at ss_hot, and the edges there were 22.8 against 27.8 mV/ps once settled.
 let s = 0
 while s < 2
-  let wfrom = 400p + s*800p
+  let wfrom = 400p + s*1600p
   let wto = wfrom + 350p
 
   * reference edges: even rising and odd falling
@@ -185,8 +193,8 @@ let lv[8] = vecmax(abs(v(xswap.ta) - v(ibs)))
 * select levels in each state
 meas tran sel0_off find v(xswap.sel0) at=700p
 meas tran sel1_off find v(xswap.sel1) at=700p
-meas tran sel0_on find v(xswap.sel0) at=1500p
-meas tran sel1_on find v(xswap.sel1) at=1500p
+meas tran sel0_on find v(xswap.sel0) at=2300p
+meas tran sel1_on find v(xswap.sel1) at=2300p
 
 if failed > 0
   echo error: no figures printed after $&failed failed measurements
