@@ -25,19 +25,21 @@ bsn sn 0 v = v(xbuf.ct) - 0.3*sin(6.2832*{fclk}*time)
 rsp sp ckinp 50
 rsn sn ckinn 50
 
-* trim code counts up from 0, one code every 600 ps after 0.8 ns. Codes 4 and 8, where three
-* and four bits change, get 800 ps. The last point of vswap only places a breakpoint 50 ps
-* before the end. After 540 steps of 2 ps without a breakpoint the time had drifted 5.7e-22 s
-* short of the stop time, and ngspice failed on a last step of that size at ss_hot.
-vt0 trim0 0 pwl(0 0 785p 0 815p {vdd} 1385p {vdd} 1415p 0 1985p 0 2015p {vdd}
-+ 2585p {vdd} 2615p 0 3385p 0 3415p {vdd} 3985p {vdd} 4015p 0 4585p 0 4615p {vdd}
-+ 5185p {vdd} 5215p 0 5985p 0 6015p {vdd} 6585p {vdd} 6615p 0 7185p 0 7215p {vdd}
-+ 7785p {vdd} 7815p 0 8385p 0 8415p {vdd} 8985p {vdd} 9015p 0 9585p 0 9615p {vdd})
-vt1 trim1 0 pwl(0 0 1385p 0 1415p {vdd} 2585p {vdd} 2615p 0 3985p 0 4015p {vdd}
-+ 5185p {vdd} 5215p 0 6585p 0 6615p {vdd} 7785p {vdd} 7815p 0 8985p 0 9015p {vdd})
-vt2 trim2 0 pwl(0 0 2585p 0 2615p {vdd} 5185p {vdd} 5215p 0 7785p 0 7815p {vdd})
-vt3 trim3 0 pwl(0 0 5185p 0 5215p {vdd})
-vswap swap 0 pwl(0 0 10150p 0)
+* trim code counts up from 0 in windows of 1 ns after 0.4 ns. Code 8 gets 1 ns more and codes 4
+* and 12 get 0.4 ns more, because 450 ps after the step from code 7 to 8 the delay still moved by
+* 0.06 ps from one cycle to the next at ss_hot.
+vt0 trim0 0 pwl(0 0 1385p 0 1415p {vdd} 2385p {vdd} 2415p 0 3385p 0 3415p {vdd}
++ 4385p {vdd} 4415p 0 5785p 0 5815p {vdd} 6785p {vdd} 6815p 0 7785p 0 7815p {vdd}
++ 8785p {vdd} 8815p 0 10785p 0 10815p {vdd} 11785p {vdd} 11815p 0 12785p 0 12815p {vdd}
++ 13785p {vdd} 13815p 0 15185p 0 15215p {vdd} 16185p {vdd} 16215p 0 17185p 0 17215p {vdd})
+vt1 trim1 0 pwl(0 0 2385p 0 2415p {vdd} 4385p {vdd} 4415p 0 6785p 0 6815p {vdd}
++ 8785p {vdd} 8815p 0 11785p 0 11815p {vdd} 13785p {vdd} 13815p 0 16185p 0 16215p {vdd})
+vt2 trim2 0 pwl(0 0 4385p 0 4415p {vdd} 8785p {vdd} 8815p 0 13785p 0 13815p {vdd})
+vt3 trim3 0 pwl(0 0 8785p 0 8815p {vdd})
+* vswap only places a breakpoint every 500 ps. After 540 steps of 2 ps without one the time
+* had drifted 5.7e-22 s short of the stop time, and ngspice failed on a last step of that size
+* at ss_hot.
+vswap swap 0 pwl(0 0 500p 0 1000p 0 1500p 0 2000p 0 2500p 0 3000p 0 3500p 0 4000p 0 4500p 0 5000p 0 5500p 0 6000p 0 6500p 0 7000p 0 7500p 0 8000p 0 8500p 0 9000p 0 9500p 0 10000p 0 10500p 0 11000p 0 11500p 0 12000p 0 12500p 0 13000p 0 13500p 0 14000p 0 14500p 0 15000p 0 15500p 0 16000p 0 16500p 0 17000p 0 17500p 0 18000p 0 18150p 0)
 
 * dividers released early, so that they run as they do during calibration
 vrst rst_src 0 pwl(0 0 50p 0 80p {vdd})
@@ -93,35 +95,44 @@ cw_sum_bn sum_bn 0 20f
 .option rshunt=1e9 method=gear
 
 .control
-* one cycle is measured in each window, from the first cka crossing 400 ps after the code edge
-* (600 ps for codes 0, 4 and 8)
-compose starts values 0.6e-9 1.2e-9 1.8e-9 2.4e-9 3.2e-9 3.8e-9 4.4e-9 5.0e-9 5.8e-9 6.4e-9 7.0e-9 7.6e-9 8.2e-9 8.8e-9 9.4e-9 10.0e-9
+* measuring starts in each window, 450 ps after its code edge
+compose starts values 0.85e-9 1.85e-9 2.85e-9 3.85e-9 5.25e-9 6.25e-9 7.25e-9 8.25e-9 10.25e-9 11.25e-9 12.25e-9 13.25e-9 14.65e-9 15.65e-9 16.65e-9 17.65e-9
+let ncycle = 2
 let delay = vector(16)
 let failed = 0
 * Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
 * stepping then fails or not with the order of the netlist. The operating point comes from a
 * transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half.
 optran 0 0 0 50p 60n 0
-tran 1p 10.2n 0 2p
+tran 1p 18.2n 0 2p
 
-* The cka crossing and the next ckb crossing are measured as one interval, because a time that
-* meas returns keeps only 0.01 ps at 10 ns.
+* In each code window, two rising crossings of cka, each paired with the next ckb rising
+* crossing. Each pair is measured as one interval, because a time that meas returns keeps only
+* 0.01 ps at 16 ns.
 let da = v(cka_p) - v(cka_n)
 let db = v(ckb_p) - v(ckb_n)
 let k = 0
 while k < 16
   let from = starts[k]
-  let ta = -1
-  meas tran ta when da=0 rise=1 td=$&from
-  let after = ta + 50p
-  let gap = -1
-  meas tran gap trig da val=0 rise=1 td=$&from targ db val=0 rise=1 td=$&after
-  if ta < 0 or gap < 0
-    let failed = failed + 1
+  let sum = 0
+  let cycles = vector(ncycle)
+  let j = 1
+  while j <= ncycle
+    let ta = -1
+    meas tran ta when da=0 rise=$&j td=$&from
+    let after = ta + 50p
+    let gap = -1
+    meas tran gap trig da val=0 rise=$&j td=$&from targ db val=0 rise=1 td=$&after
+    if ta < 0 or gap < 0
+      let failed = failed + 1
+    end
+    let sum = sum + gap
+    let cycles[j-1] = 1e12 * (gap - 100p)
+    let j = j + 1
   end
-  let dk = 1e12 * (gap - 100p)
+  let dk = 1e12 * (sum / ncycle - 100p)
   let delay[k] = dk
-  echo code $&k delay_ps $&dk
+  echo code $&k delay_ps $&dk cycles $&cycles
   let k = k + 1
 end
 

@@ -12,7 +12,7 @@ xcct ct gnd cap_cmim w=30u l=30u              ; 1.4 pF, 23 ohm at 5 GHz on the c
 
 * tail bias
 xmb ib ib sb gnd sg13_lv_nmos w=4u l=0.5u     ; 100 uA reference unit
-xmbs sb vdd gnd gnd sg13_lv_nmos w=4u l=0.13u ; matches the series device below every unit
+xmbs sb vdd gnd gnd sg13_lv_nmos w=4u l=0.13u ; matches the trim switches below every unit
 
 * input stage
 xqi1 am ckp ei gnd npn13G2 Nx=2               ; 1 mA a device when switched
@@ -62,30 +62,30 @@ xmkefs kef vdd gnd gnd sg13_lv_nmos w=4u l=0.13u
 xrkes se rkes gnd rppd w=0.5u l=3.58u
 xmkes rkes ib kes gnd sg13_lv_nmos w=4u l=0.5u
 xmkess kes vdd gnd gnd sg13_lv_nmos w=4u l=0.13u
-xme3 ce3 ib ne3 gnd sg13_lv_nmos w=4u l=0.5u m=8    ; code 8 steers only the MSB to the slow pair
-xme3b ne3 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=8
-xmes3 res3 vdd ce3 gnd sg13_lv_nmos w=4u l=0.13u m=8
-xmef3 ref3 gnd ce3 gnd sg13_lv_nmos w=4u l=0.13u m=8
 xres3 se res3 gnd rppd w=4u l=3.58u
+xmes3 res3 ib nes3 gnd sg13_lv_nmos w=4u l=0.5u m=8    ; code 8 ties only the MSB to the slow pair
+xmes3s nes3 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=8
 xref3 fe ref3 gnd rppd w=4u l=3.58u
-xme2 ce2 ib ne2 gnd sg13_lv_nmos w=4u l=0.5u m=4
-xme2b ne2 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=4
-xmes2 res2 gnd ce2 gnd sg13_lv_nmos w=4u l=0.13u m=4
-xmef2 ref2 vdd ce2 gnd sg13_lv_nmos w=4u l=0.13u m=4
+xmef3 ref3 ib nef3 gnd sg13_lv_nmos w=4u l=0.5u m=8
+xmef3s nef3 gnd gnd gnd sg13_lv_nmos w=4u l=0.13u m=8
 xres2 se res2 gnd rppd w=2u l=3.58u
+xmes2 res2 ib nes2 gnd sg13_lv_nmos w=4u l=0.5u m=4
+xmes2s nes2 gnd gnd gnd sg13_lv_nmos w=4u l=0.13u m=4
 xref2 fe ref2 gnd rppd w=2u l=3.58u
-xme1 ce1 ib ne1 gnd sg13_lv_nmos w=4u l=0.5u m=2
-xme1b ne1 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=2
-xmes1 res1 gnd ce1 gnd sg13_lv_nmos w=4u l=0.13u m=2
-xmef1 ref1 vdd ce1 gnd sg13_lv_nmos w=4u l=0.13u m=2
+xmef2 ref2 ib nef2 gnd sg13_lv_nmos w=4u l=0.5u m=4
+xmef2s nef2 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=4
 xres1 se res1 gnd rppd w=1u l=3.58u
+xmes1 res1 ib nes1 gnd sg13_lv_nmos w=4u l=0.5u m=2
+xmes1s nes1 gnd gnd gnd sg13_lv_nmos w=4u l=0.13u m=2
 xref1 fe ref1 gnd rppd w=1u l=3.58u
-xme0 ce0 ib ne0 gnd sg13_lv_nmos w=4u l=0.5u
-xme0b ne0 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u
-xmes0 res0 gnd ce0 gnd sg13_lv_nmos w=4u l=0.13u
-xmef0 ref0 vdd ce0 gnd sg13_lv_nmos w=4u l=0.13u
+xmef1 ref1 ib nef1 gnd sg13_lv_nmos w=4u l=0.5u m=2
+xmef1s nef1 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=2
 xres0 se res0 gnd rppd w=0.5u l=3.58u
+xmes0 res0 ib nes0 gnd sg13_lv_nmos w=4u l=0.5u
+xmes0s nes0 gnd gnd gnd sg13_lv_nmos w=4u l=0.13u
 xref0 fe ref0 gnd rppd w=0.5u l=3.58u
+xmef0 ref0 ib nef0 gnd sg13_lv_nmos w=4u l=0.5u
+xmef0s nef0 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u
 
 * odd interpolator
 xqof1 on ap fo gnd npn13G2 Nx=1
@@ -95,11 +95,9 @@ xqos2 op dom so gnd npn13G2 Nx=1
 xrlo1 vcc op gnd rppd w=2u l=1.17u
 xrlo2 vcc on gnd rppd w=2u l=1.17u
 
-* odd tails, bit b steers 2^b units between the pairs
-* Each bit has one current device and a pair of switches above it, so that its drain sits one
-* switch VGS below vdd whichever pair takes the current. With a switched device on each side,
-* a device that turned off left its source node floating, its charge kicked the 2 pF ib line,
-* and the delay took over 1 ns to settle after the step from code 7 to 8.
+* odd tails, bit b steers 2^b units
+* Each switch sits under its current device, so a device that is off keeps its drain on the
+* pair's emitters instead of floating up toward the bases.
 * Every branch reaches the emitters through 2k/2^b of rppd (0.2 V drop). Without it the
 * drains of all 16 units load the emitters of a weak pair, and the steps near code 15 grew
 * to 0.6 ps while the last one shrank.
@@ -109,53 +107,39 @@ xmkofs kof vdd gnd gnd sg13_lv_nmos w=4u l=0.13u
 xrkos so rkos gnd rppd w=0.5u l=3.58u
 xmkos rkos ib kos gnd sg13_lv_nmos w=4u l=0.5u
 xmkoss kos vdd gnd gnd sg13_lv_nmos w=4u l=0.13u
-xmo3 co3 ib no3 gnd sg13_lv_nmos w=4u l=0.5u m=8
-xmo3b no3 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=8
-xmos3 ros3 trimf3 co3 gnd sg13_lv_nmos w=4u l=0.13u m=8
-xmof3 rof3 trim3b co3 gnd sg13_lv_nmos w=4u l=0.13u m=8
 xros3 so ros3 gnd rppd w=4u l=3.58u
+xmos3 ros3 ib nos3 gnd sg13_lv_nmos w=4u l=0.5u m=8
+xmos3s nos3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u m=8
 xrof3 fo rof3 gnd rppd w=4u l=3.58u
-xmo2 co2 ib no2 gnd sg13_lv_nmos w=4u l=0.5u m=4
-xmo2b no2 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=4
-xmos2 ros2 trimf2 co2 gnd sg13_lv_nmos w=4u l=0.13u m=4
-xmof2 rof2 trim2b co2 gnd sg13_lv_nmos w=4u l=0.13u m=4
+xmof3 rof3 ib nof3 gnd sg13_lv_nmos w=4u l=0.5u m=8
+xmof3s nof3 trim3b gnd gnd sg13_lv_nmos w=4u l=0.13u m=8
 xros2 so ros2 gnd rppd w=2u l=3.58u
+xmos2 ros2 ib nos2 gnd sg13_lv_nmos w=4u l=0.5u m=4
+xmos2s nos2 trim2 gnd gnd sg13_lv_nmos w=4u l=0.13u m=4
 xrof2 fo rof2 gnd rppd w=2u l=3.58u
-xmo1 co1 ib no1 gnd sg13_lv_nmos w=4u l=0.5u m=2
-xmo1b no1 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=2
-xmos1 ros1 trimf1 co1 gnd sg13_lv_nmos w=4u l=0.13u m=2
-xmof1 rof1 trim1b co1 gnd sg13_lv_nmos w=4u l=0.13u m=2
+xmof2 rof2 ib nof2 gnd sg13_lv_nmos w=4u l=0.5u m=4
+xmof2s nof2 trim2b gnd gnd sg13_lv_nmos w=4u l=0.13u m=4
 xros1 so ros1 gnd rppd w=1u l=3.58u
+xmos1 ros1 ib nos1 gnd sg13_lv_nmos w=4u l=0.5u m=2
+xmos1s nos1 trim1 gnd gnd sg13_lv_nmos w=4u l=0.13u m=2
 xrof1 fo rof1 gnd rppd w=1u l=3.58u
-xmo0 co0 ib no0 gnd sg13_lv_nmos w=4u l=0.5u
-xmo0b no0 vdd gnd gnd sg13_lv_nmos w=4u l=0.13u
-xmos0 ros0 trimf0 co0 gnd sg13_lv_nmos w=4u l=0.13u
-xmof0 rof0 trim0b co0 gnd sg13_lv_nmos w=4u l=0.13u
+xmof1 rof1 ib nof1 gnd sg13_lv_nmos w=4u l=0.5u m=2
+xmof1s nof1 trim1b gnd gnd sg13_lv_nmos w=4u l=0.13u m=2
 xros0 so ros0 gnd rppd w=0.5u l=3.58u
+xmos0 ros0 ib nos0 gnd sg13_lv_nmos w=4u l=0.5u
+xmos0s nos0 trim0 gnd gnd sg13_lv_nmos w=4u l=0.13u
 xrof0 fo rof0 gnd rppd w=0.5u l=3.58u
-
-* trim input filters
-* Each code input reaches its switch gates through 4.2k/2^b of rppd. With the bench's 30 ps
-* edges straight on the gates, a code change kicked the switch drains up to 1.43 V at ff_cold,
-* and with half these values to 1.36 V. Twice these values left the switch sources creeping up
-* for 400 ps after an edge.
-xrtf3 trim3 trimf3 gnd rppd w=0.5u l=0.74u    ; 525 ohm
-xrtf2 trim2 trimf2 gnd rppd w=0.5u l=1.75u    ; 1.05k
-xrtf1 trim1 trimf1 gnd rppd w=0.5u l=3.77u    ; 2.1k
-xrtf0 trim0 trimf0 gnd rppd w=0.5u l=7.8u     ; 4.2k
+xmof0 rof0 ib nof0 gnd sg13_lv_nmos w=4u l=0.5u
+xmof0s nof0 trim0b gnd gnd sg13_lv_nmos w=4u l=0.13u
 
 * trim inverters
-* Each inverter is scaled with the switch gates it drives, and the three smaller ones get twice
-* that. At one small size for all four, trim3b took about 0.5 ns to fall at ss_hot, and at half
-* the present widths the switch sources pulled the outputs 70 mV below gnd while a code changed
-* at ff_cold.
-xpi3 trim3b trimf3 vdd vdd sg13_lv_pmos w=16u l=0.13u   ; eight switches
-xni3 trim3b trimf3 gnd gnd sg13_lv_nmos w=8u l=0.13u
-xpi2 trim2b trimf2 vdd vdd sg13_lv_pmos w=16u l=0.13u   ; four switches
-xni2 trim2b trimf2 gnd gnd sg13_lv_nmos w=8u l=0.13u
-xpi1 trim1b trimf1 vdd vdd sg13_lv_pmos w=8u l=0.13u    ; two switches
-xni1 trim1b trimf1 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xpi0 trim0b trimf0 vdd vdd sg13_lv_pmos w=4u l=0.13u    ; one switch
-xni0 trim0b trimf0 gnd gnd sg13_lv_nmos w=2u l=0.13u
+xpi3 trim3b trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xni3 trim3b trim3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xpi2 trim2b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xni2 trim2b trim2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xpi1 trim1b trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xni1 trim1b trim1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xpi0 trim0b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xni0 trim0b trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 .ends clkbuf
