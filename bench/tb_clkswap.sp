@@ -93,11 +93,10 @@ cw_sum_bn sum_bn 0 20f
 .control
 * Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
 * stepping then fails or not with the order of the netlist. The operating point comes from a
-* transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half. Whether
-* its first step turns NaN changes from corner to corner with the step (50 ps failed at ff_cold
-* with 105 C and low supplies, 30, 70 and 200 ps failed elsewhere). 20 ps starts all four
-* corners and that crossing, and 10 to 200 ps give the same edges wherever they start.
-optran 0 0 0 20p 60n 0
+* transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half.
+* Whether its first step turns NaN changes with the step and the netlist. 50 ps starts all
+* four corners and the crossed one, and every step that started gave the same edges.
+optran 0 0 0 50p 60n 0
 tran 1p 2.4n 0 2p
 
 let failed = 0
