@@ -33,33 +33,30 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Open: clock edges at ss_hot.** With the real clock inputs on both outputs, the slowest edge at the `dfe_half` clock pins is 22.8 mV/ps at ss_hot (33.8 mV/ps at tt, 39.9 mV/ps at ff_cold), short of the 25 mV/ps that the skew budget assumes. The select levels also close to 1.23 and 1.06 V there, because the select pair's base current drops the selected level across the 4.9 kohm divider. Tails of 4.5 mA on 67 ohm loads would keep the 300 mV swing and give about 12% more slope for 2.4 mW, and a divider of half the resistance would hold the select levels. Neither is simulated yet.
 - **Delays drifted after a static clock.** With the clock at its peak during the operating point, every HBT settled at the temperature of a static state, and the odd-path delay then drifted by 0.3 ps/ns for 8 ns while the devices warmed to a running clock. The sine now starts at zero, so the operating point holds every clock pair at half current, which is close to the running average.
 - **Trim steps settle slowly after the MSB.** With the codes stepped by PWL in one transient, the delay after the step from code 7 to 8 still moved by 0.06 ps between two cycles measured 450 ps after the edge (ss_hot). Code 8 now gets 1 ns more to settle and codes 4 and 12 get 0.4 ns more. The two cycles measured for each code now agree within 0.002 ps. One transient of 18.2 ns costs 229 CPU s at tt and 288 CPU s at ss_cold, against about 50 CPU s for each code run on its own from an operating point (800 CPU s for 16 codes).
-- **Clock input pair saturated.** With the centre tap at 0.74 `vcc` and the input collectors 250 ohm below `vcc`, the input pair of `clkbuf` ran at Vbc up to 0.56 V with Vce down to 0.40 V at ss_cold and 0.32 V at ss_hot, and the delay stages at Vce 0.49 V at ss_hot (first 2.2 ns of the trim deck, schematic). The centre tap now sits at 0.60 `vcc` and the input stage's common load is 300 ohm, which puts the delay stage bases further below their collectors. In the same deck the worst `clkbuf` HBT now runs at Vce 0.57 V (ss_hot) and Vbc 0.33 V (ff_cold).
-- **The ss_hot trim run stopped at its own stop time.** The 18.2 ns transient stopped with a timestep too small of 2.5e-24 s exactly at 18.2 ns, in `xbuf.xqde2`. It also stopped exactly at 18.3 and 18.6 ns, and after the input repair above it stopped at 18.2 ns in `xswap.xqaxn1`, so the device named did not matter. In the 18.3 ns run the last accepted point lay 5.7e-22 s (about 170 ulps) short of the stop time, after some 540 steps of 2 ps since the last breakpoint. That is more than ngspice's end test accepts, so it tried a step of that size, and no Newton iteration converges there. A 16 ns trial stopped the same way at a breakpoint 935 ps after the one before. The trim bench now changes a code every 600 or 800 ps and has a breakpoint 50 ps before its end, and it runs through at all four corners.
-- **Trim settled slowly after every code change.** In a run that measured every cycle at ss_hot (schematic), the delay still moved by 0.01 to 0.04 ps between 240 and 440 ps after a code edge, and after the step from code 7 to 8 for over 1 ns. Each tail unit was switched off at its source, so its source node floated up slowly and its charge kicked the 2 pF `ib` line, and the small trim inverters took about 0.5 ns to swing the switch gates of bit 3. Each bit now has one current device with a pair of switches above it that steers its current to the fast or the slow pair, so no node floats, and the even side copies the odd one with its gates tied for code 8. The inverters are scaled with the gates they drive. With codes 1 ns apart (ss_hot) the delay 440 ps after an edge is now within 0.006 ps of its value 840 ps after it, and within 0.003 ps for all codes but 1, 2, 4 and 8.
-- **Switch drains kicked during a code change.** With the steering switches driven straight from the bench's 30 ps code edges, the drains of the slow-pair switches kicked up to 1.43 V at ff_cold while a code changed, above the 1.32 V lv limit. Each code input now reaches its gates through 4.2k/2^b of rppd, and the inverters got twice their width, because the switch sources otherwise pulled the inverter outputs 70 mV below `gnd`. The largest voltage on any lv device of `clkbuf` over the whole trim run at ff_cold is now 1.319 V (schematic). Half the filter resistance left 1.36 V, and twice of it slowed the switch gates enough that the delay crept for 400 ps after an edge.
-- **Trim bench shortened.** With the faster settling, the bench measures one cycle a code, 440 ps after the edge, and 640 ps after it for codes 0, 4 and 8. The transient is 10.2 ns instead of 18.2 ns. On the schematic:
+- **Clock input pair saturated.** With the centre tap at 0.74 `vcc` and the input collectors 250 ohm below `vcc`, the input pair of `clkbuf` ran at Vbc up to 0.56 V with Vce down to 0.40 V at ss_cold and 0.32 V at ss_hot, and the delay stages at Vce 0.49 V at ss_hot (first 2.2 ns of the trim deck, schematic). The centre tap now sits at 0.60 `vcc` and the input stage's common load is 300 ohm, which puts the delay stage bases further below their collectors. In the same deck the worst `clkbuf` HBT then ran at Vce 0.57 V (ss_hot) and Vbc 0.33 V (ff_cold).
+- **The ss_hot trim run stopped at its own stop time.** The 18.2 ns transient stopped with a timestep too small of 2.5e-24 s exactly at 18.2 ns, in `xbuf.xqde2`. It also stopped exactly at 18.3 and 18.6 ns, and after the input repair above it stopped at 18.2 ns in `xswap.xqaxn1`, so the device named did not matter. In the 18.3 ns run the last accepted point lay 5.7e-22 s (about 170 ulps) short of the stop time, after some 540 steps of 2 ps since the last breakpoint. That is more than ngspice's end test accepts, so it tried a step of that size, where no Newton iteration converges. A 16 ns trial stopped the same way at a breakpoint 935 ps after the one before. The trim bench now has a breakpoint every 500 ps (the points of `vswap`), and the swap bench one at least every 600 ps. The trim bench then runs through at all four corners.
 
   | Corner | Largest step | Smallest step | Span | CPU |
   |---|---|---|---|---|
-  | tt | 0.590 ps | 0.515 ps | 8.30 ps | 84 s |
-  | ss_hot | 0.742 ps | 0.667 ps | 10.56 ps | 74 s |
-  | ss_cold | 0.676 ps | 0.582 ps | 9.45 ps | 96 s |
-  | ff_cold | 0.470 ps | 0.390 ps | 6.39 ps | 102 s |
+  | tt | 0.615 ps | 0.530 ps | 8.45 ps | 127 s |
+  | ss_hot | 0.766 ps | 0.673 ps | 10.71 ps | 102 s |
+  | ss_cold | 0.708 ps | 0.578 ps | 9.58 ps | 154 s |
+  | ff_cold | 0.478 ps | 0.405 ps | 6.55 ps | 165 s |
 
-  The code-8 skew of the bench is now 0.03 to 0.05 ps (0.006 ps before), which the calibration takes out with the rest.
-- **Slow clock edges right after a swap.** The 22.8 mV/ps at ss_hot came from the second window of `tb_clkswap`, which started 0.37 ns after the swap while the select lines were still settling. Measured every cycle on the circuits of that time, the edges were back at 27.6 mV/ps 0.9 ns after the swap and at 27.8 mV/ps from 1.1 ns on, against 28.0 mV/ps before it. The select dividers now have half the resistance (0.24 mA each), which lifts the high select level at ss_hot from 1.231 to 1.307 V and makes the lines settle faster, and the swapped window starts 1.2 ns after the swap. `tb_clkswap` on the schematic:
+- **Trim settles slowly after every code change.** In a run that measured every cycle at ss_hot (schematic), the delay still moved by 0.01 to 0.04 ps between 240 and 440 ps after a code edge, so the trim bench keeps its 18.2 ns schedule. Each tail unit is switched off at its source, so its source node floats up slowly and its charge kicks the 2 pF `ib` line, and the small trim inverters take about 0.5 ns to swing the switch gates of bit 3. We tried steering each bit's current between the pairs with a switch pair above one current device, with scaled inverters. The delay then settled within 0.006 ps 440 ps after an edge and a 10.2 ns bench cost 74 to 102 CPU s a corner. With the bench's 30 ps code edges straight on the gates, the switch drains kicked up to 1.43 V at ff_cold, and rppd filters of 4.2k/2^b on the code inputs brought that to 1.319 V. That version stopped the operating point of the model's clock deck (`blocksim_clock`) at tt with the trim inverter nodes running away, so it was not kept.
+- **Slow clock edges right after a swap.** The 22.8 mV/ps at ss_hot came from the second window of `tb_clkswap`, which started 0.37 ns after the swap while the select lines were still settling. Measured every cycle on the circuits of that time, the edges were back at 27.6 mV/ps 0.9 ns after the swap and at 27.8 mV/ps from 1.1 ns on, against 28.0 mV/ps before it. The select dividers now have half the resistance (0.24 mA each), which lifts the high select level at ss_hot from 1.231 to 1.308 V and makes the lines settle faster, and the swapped window starts 1.2 ns after the swap. `tb_clkswap` on the schematic:
 
   | Corner | Slowest edge | Select high, low | Power | CPU |
   |---|---|---|---|---|
-  | tt | 34.4 mV/ps | 1.435, 1.098 V | 21.6 mW | 53 s |
-  | ss_hot | 28.4 mV/ps | 1.307, 1.050 V | 19.5 mW | 57 s |
-  | ss_cold | 32.8 mV/ps | 1.368, 1.044 V | 19.2 mW | 58 s |
-  | ff_cold | 40.0 mV/ps | 1.526, 1.150 V | 23.7 mW | 48 s |
-  | ff_cold models, 105 C, vdd 1.14 V, vcc 2.375 V | 33.1 mV/ps | 1.365, 1.047 V | 20.8 mW | 43 s |
+  | tt | 35.2 mV/ps | 1.436, 1.099 V | 21.5 mW | 44 s |
+  | ss_hot | 29.2 mV/ps | 1.308, 1.051 V | 19.5 mW | 42 s |
+  | ss_cold | 33.5 mV/ps | 1.368, 1.045 V | 19.2 mW | 42 s |
+  | ff_cold | 40.5 mV/ps | 1.526, 1.150 V | 23.7 mW | 30 s |
+  | ff_cold models, 105 C, vdd 1.14 V, vcc 2.375 V | 34.1 mV/ps | 1.365, 1.047 V | 20.8 mW | 38 s |
 
-  The power is that of `clkswap` alone, and the largest lv voltage in it is 1.27 V (ff_cold).
-- **`tb_clkswap` start depends on the step of its transient operating point.** On the repaired `clkbuf` the first step of `optran` turned NaN at ff_cold with 105 C and low supplies at 50 ps steps. At 30, 70, 100 and 200 ps it failed at one or more of the plain corners instead. 20 ps starts all four corners and the crossing, and every step that started gave the same edges. This is still a fragile start.
-- **Skew bench at tt did not start.** `signoff sim ... skew --corner tt --samples 0` on these blocks stopped in the operating point of its transistor deck, with NaN in the temperature limiter after gmin and source stepping failed (schematic). The saved deck stops the same way with the `clkbuf` and `clkswap` of before these changes put back, so the start of that deck is fragile at tt on its own (the clean-clone CI run also failed there). The residual skew at tt was therefore not measured on these blocks.
+  The power is that of `clkswap` alone, and the largest lv voltage in it is 1.27 V (ff_cold). The tt, ss_hot, ss_cold and crossed runs took their operating point with 20 ps `optran` steps, which gave the same edges as the 50 ps steps the bench keeps.
+- **`tb_clkswap` start depends on the step of its transient operating point.** Whether the first `optran` step turns NaN changes with the step and with the netlist. With the steering tails above, 50 ps failed at the crossed corner, and 30, 70, 100 and 200 ps each failed at one plain corner or more. With the present `clkbuf`, 50 ps starts all four corners and the crossed one. This is still a fragile start.
+- **Model bench at tt on these blocks.** With the repaired `clkbuf` and `clkswap`, `signoff sim ... model --corner tt` trains to the same codes as before (trim 8, settled after 84.2 us, no PRBS error in 6.76 million bits).
 
 ## Dividers and HBT demultiplexers
 
