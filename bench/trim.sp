@@ -36,7 +36,10 @@ vt1 trim1 0 pwl(0 0 2385p 0 2415p {vdd} 4385p {vdd} 4415p 0 6785p 0 6815p {vdd}
 + 8785p {vdd} 8815p 0 11785p 0 11815p {vdd} 13785p {vdd} 13815p 0 16185p 0 16215p {vdd})
 vt2 trim2 0 pwl(0 0 4385p 0 4415p {vdd} 8785p {vdd} 8815p 0 13785p 0 13815p {vdd})
 vt3 trim3 0 pwl(0 0 8785p 0 8815p {vdd})
-vswap swap 0 0
+* vswap only places a breakpoint every 500 ps. After 540 steps of 2 ps without one the time
+* had drifted 5.7e-22 s short of the stop time, and ngspice failed on a last step of that size
+* at ss_hot.
+vswap swap 0 pwl(0 0 500p 0 1000p 0 1500p 0 2000p 0 2500p 0 3000p 0 3500p 0 4000p 0 4500p 0 5000p 0 5500p 0 6000p 0 6500p 0 7000p 0 7500p 0 8000p 0 8500p 0 9000p 0 9500p 0 10000p 0 10500p 0 11000p 0 11500p 0 12000p 0 12500p 0 13000p 0 13500p 0 14000p 0 14500p 0 15000p 0 15500p 0 16000p 0 16500p 0 17000p 0 17500p 0 18000p 0 18150p 0)
 
 * dividers released early, so that they run as they do during calibration
 vrst rst_src 0 pwl(0 0 50p 0 80p {vdd})
