@@ -96,17 +96,17 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - The select pull-down cascode of ``clkswap`` held its drain at the select level (0.58 vcc) with its bulk on ``gnd``: 1.416 V at tt, 1.345 V at ss_cold and 1.509 V at ff_cold from drain to bulk, above the 1.32 V limit of every sg13_lv device.
      - serious
      - Each select level comes from a three-part rppd divider whose lowest part (0.26 vcc) a plain NMOS shorts, so no lv device of ``clkswap`` sees more than its ``vdd`` or about 0.7 V.
-     - ``bench/tb_clkswap.sp`` prints ``lv_max_v`` over both swap states and the slowest edge at the clock pins at every corner (1.29 V at ff_cold, gate to drain of the switch that is on). Its edges at ss_hot are 22.8 mV/ps, short of 25 mV/ps, which stays open. Row ``soa_lv`` covers the lane.
+     - ``bench/tb_clkswap.sp`` prints ``lv_max_v`` over both swap states and the slowest edge at the clock pins at every corner (1.29 V at ff_cold, gate to drain of the switch that is on). With the select dividers at half their resistance, and the swapped state measured once the select lines have settled, the slowest edge is 29.2 mV/ps at ss_hot (``signoff sim``, schematic). Row ``soa_lv`` covers the lane.
    * - L3
      - After reset release the reset driver ``xqd1`` of ``cml_div`` ran at Vce 0.28 V with Vbc +0.50 V at ss_hot, and the ss_hot divider bench and lane stopped with a timestep too small.
      - serious
      - The driver bases sit on taps 0.3 V down the follower pull-downs.
-     - ``bench/tb_cml_div.sp`` runs to its end at all four corners and prints ``vce_min_v``, the smallest Vce of a conducting npn13G2 in the divider. The driver keeps 0.61 V at ss_hot, but the latch pairs reach 0.29 V there, which stays open. The ss_hot lane run is still to be repeated.
+     - ``bench/tb_cml_div.sp`` runs to its end at all four corners and prints ``vce_min_v``, the smallest Vce of a conducting npn13G2 in the divider. The driver keeps 0.61 V at ss_hot. The latch pairs of every CML latch ran at VBE less the swing, which stopped the ss_hot lane in the error demultiplexer. Their bases now hang 0.15 to 0.2 V below the nodes that drive them, on an rppd over rhigh divider bridged by a MIM capacitor, and the swings are smaller where the next stage allows it. Row ``soa_vce_on`` at every corner and the ss_hot lane cover it.
    * - L4
      - ``dfe_half`` had no operating point at ss_hot. With self-heating at 105 C the direct solution, gmin and source stepping and the transient operating point all failed, and every node turned NaN.
      - serious
      - Self-heating stays on. ``front_end_op`` reaches the corner through a DC temperature sweep from -45 C, and ``rl`` and ``tb_ctle`` start from node sets on every thermal node and bias line, taken from that sweep by ``bench/nodesets.py``.
-     - ``front_end_op`` and ``rl`` converge at all four corners. ``tb_dfe_half``, ``tb_err_latch`` and ``err_threshold`` do not have such a start yet and stay listed in ``signoff/pending``.
+     - ``front_end_op`` and ``rl`` converge at all four corners. ``tb_dfe_half``, ``tb_err_latch`` and ``err_threshold`` start from node sets of their own temperature sweep and converge with self-heating on at every corner they were run at (``tb_dfe_half`` at all four and ten crossings, the error-latch benches at tt and ss_hot), with nothing turned off.
    * - L5
      - The clock-path benches loaded their blocks with stand-ins: 3 x 40 fF a side on ``clkswap`` in ``trim.sp``, from which the trim rows and the model's trim table come, follower pairs on ideal resistors for the demultiplexer and converter clock pins, and a 200 ohm source for ``cml2cmos``, whose source in the lane is the 2.6 kohm load of ``hbt_demux14``.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - ``rl`` and ``tb_ctle`` loaded the CTLE with Nx=4 followers on ideal 2 mA sources, ``tb_dfe_half`` was driven from an ideal source through 100 ohm and clocked from pulse sources, and the error-latch benches were driven from 300 ohm.
      - serious
      - ``rl`` and ``tb_ctle`` load the CTLE with both ``dfe_half`` instances on the lane's 40 fF wires, with bias from ``rx_bias``.
-     - ``rl`` and ``tb_ctle`` at all four corners. The ``dfe_half`` and error-latch benches are not rebuilt yet and stay listed in ``signoff/pending``.
+     - ``rl`` and ``tb_ctle`` at all four corners. ``tb_dfe_half``, ``tb_err_latch`` and ``err_threshold`` now run behind ``rx_term`` and the CTLE, clocked through ``clkswap``'s 75 ohm load with its measured edge, with ``err_latch`` or its copy, a whole ``hbt_demux14`` and ``cml_div_load`` as loads. The crossed rows ``loop_delay_ff_hot_low`` and ``loop_delay_vdd_high_vcc_low`` run on that bench.
    * - L6
      - The SOA figure came from one transient operating point with the clocks stopped, the dividers in reset and the swap at 0. Only Vce was checked on the HBTs, devices of unknown kinds were skipped without a word, and a test passed an HBT at Vbe = -1.1 V.
      - serious
