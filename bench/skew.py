@@ -31,19 +31,21 @@ DATA_SWING_V = 0.4
 # linear 0 to 100%, which is 30 ps from 20 to 80% as at the far end
 EDGE_PS = 50.0
 CODE_EDGE_PS = 20.0
-# Maximum steps of 5 and 8 ps stopped with timestep too small, in the CTLE and in clkbuf.
-TSTEP_MAX_PS = 4.0
+# Maximum steps of 5 and 8 ps stopped with a timestep too small, in the CTLE and in clkbuf. Under
+# mismatch the CTLE's input pair stops a run that way at some instant in about one seed in four,
+# at 4 ps as at 3.5 ps, and a smaller step runs it through. Such a run is repeated with the next step.
+TSTEP_MAX_PS = (3.5, 3.0, 2.5)
 
 # The CTLE sits at the lane's code. The taps are off, as during calibration.
 CTLE_CODE = 5
 
 # Source-edge times within each 200 ps period of the bench clock (whose source crosses zero
-# rising at the start of every period) at which the phase 0 and phase 180 samplers flip, from
-# the tt run without mismatch. They only centre the first ladders, which must also reach the
-# flips that a latch's offset moves by up to 3 ps, one way on rising edges and the other way
-# on falling ones.
-PREDICTED_PS = {0: 21.6, 180: 121.2}
-RAW_OFFSETS_PS = (-5.0, -3.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.5, 5.0)
+# rising at the start of every period) at which each sampler flips on rising (+1) and falling
+# (-1) edges, from the tt run without mismatch. They only centre the first ladders, which must
+# also reach flips that mismatch moves by up to 3 ps one way or the other and a latch's offset
+# moves by up to 3 ps more, opposite ways on rising and falling edges.
+PREDICTED_PS = {(0, 1): 22.0, (0, -1): 19.9, (180, 1): 119.9, (180, -1): 121.6}
+RAW_OFFSETS_PS = (-6.5, -4.5, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.0, 4.5, 6.5)
 RESIDUAL_OFFSETS_PS = (-3.0, -1.8, -1.0, -0.5, 0.0, 0.5, 1.0, 1.8, 3.0)
 # clock pin crossing less the source edge that the latch just catches
 LATENCY_PS = 7.0
@@ -67,6 +69,10 @@ class SkewError(Exception):
     pass
 
 
+class StepError(SkewError):
+    pass
+
+
 @dataclass
 class Schedule:
     """What one transient drives, and the ladder points and trim windows to measure."""
@@ -87,8 +93,11 @@ class Schedule:
         """Data edges at both phases of every period, first with phase 0 rising, then falling.
 
         predicted maps (phase, polarity) to the source-edge time of the flip within a period.
-        Each measured edge follows the one before it by about half a period, so all of them see
-        the same history. The lead periods set up that history and are not measured.
+        Each measured edge follows the one before it by about half a period. The rising ladder
+        runs from early to late edges and the falling one from late to early, so every latch
+        meets one edge direction in each order. A latch that favours its previous decision then
+        moves its two flips the same amount in opposite directions, which leaves the instant
+        alone. The lead period of each run sets up that history and is not measured.
         """
         if self.level != -1:
             self.edge(self.time + predicted[(0, -1)])
@@ -97,7 +106,8 @@ class Schedule:
             if polarity == -1:
                 self.edge(self.time + predicted[(0, 1)])
                 self.time += PERIOD_PS
-            for index, offset in enumerate((offsets[0],) + tuple(offsets)):
+            ordered = tuple(offsets) if polarity == 1 else tuple(reversed(offsets))
+            for index, offset in enumerate((ordered[0],) + ordered):
                 for phase, sign in ((0, polarity), (180, -polarity)):
                     at = self.time + predicted[(phase, sign)] + offset
                     level = self.edge(at)
@@ -126,7 +136,6 @@ def by_edge(instants):
 
 
 def raw_schedule(predicted=PREDICTED_PS, offsets=RAW_OFFSETS_PS):
-    predicted = by_edge(predicted)
     schedule = Schedule()
     schedule.ladder(0, predicted, offsets, "raw")
     schedule.trim_table(TRIM_ORDER)
@@ -160,7 +169,7 @@ def data_pwl(edges, sign):
     return " ".join(f"{t:.3f}p {v:.6g}" for t, v in points)
 
 
-def deck(header, netlist, schedule, stop_ps, data_file, vdd):
+def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=None, op_file=None, step_ps=TSTEP_MAX_PS[0]):
     lines = ["* khuskewrx skew bench", f".include {header}", f".include {netlist}",
              f".include {FAR_END}", ""]
 
@@ -224,11 +233,17 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd):
 
     saves = ["cka_p", "cka_n", "ckb_p", "ckb_n", "xdfea.master_p", "xdfea.master_n", "xdfeb.master_p",
              "xdfeb.master_n", "qa_p", "qa_n", "qb_p", "qb_n", "sum_ap", "sum_an", "sum_bp", "sum_bn"]
-    # The repaired CTLE's self-heating turns NaN in a plain operating point, so the deck starts
-    # from tb_ctle's node sets on the thermal nodes and bias lines, as the block simulations do.
-    lines += blocksim.start_cards()
-    lines += [".control", "set num_threads=1", "save " + " ".join(saves),
-              f"tran 1p {stop_ps:.1f}p 0 {TSTEP_MAX_PS:g}p",
+    # The repaired CTLE's self-heating turns NaN in a plain operating point, so the first deck
+    # starts from tb_ctle's node sets on the thermal nodes and bias lines, as the block
+    # simulations do, and writes its operating point for the second.
+    lines += blocksim.start_cards() if start is None else start
+    # KLU halves the run time and moves no flip by more than 0.01 ps. With plain trapezoidal
+    # integration some seeds stopped with a timestep too small in the CTLE's input pair. The
+    # slight damping of xmu=0.49 runs them through and moves the tt skew by 0.01 ps.
+    lines += [".control", "set num_threads=1", "option klu xmu=0.49", "save " + " ".join(saves)]
+    if op_file:
+        lines += ["op", f"wrnodev {op_file}"]
+    lines += [f"tran 1p {stop_ps:.1f}p 0 {step_ps:g}p",
               "let cka = v(cka_p) - v(cka_n)", "let ckb = v(ckb_p) - v(ckb_n)",
               "let master_a = v(xdfea.master_p) - v(xdfea.master_n)",
               "let master_b = v(xdfeb.master_p) - v(xdfeb.master_n)",
@@ -246,8 +261,8 @@ def run_ngspice(path, log_path):
     found = ERROR_PATTERN.search(text)
     if done.returncode != 0 or found:
         reason = text[found.start():].lstrip().split("\n", 1)[0].strip() if found else f"exit code {done.returncode}"
-        raise SkewError(f"ngspice failed on {path.name}: {reason}; see {log_path}")
-
+        kind = StepError if re.search(r"TRAN:\s+Timestep too small; time =", text) else SkewError
+        raise kind(f"ngspice failed on {path.name}: {reason}; see {log_path}")
 
 
 def supply(name):
@@ -257,11 +272,36 @@ def supply(name):
         raise SkewError(f"{name} is not set to a number") from None
 
 
-def simulate(name, header, netlist, schedule, folder):
+def operating_point(path):
+    """Node sets from the operating point that a first deck wrote, on the nodes of the start cards.
+
+    Node sets on every node ran KLU out of memory, so only the thermal nodes and the bias lines
+    that tb_ctle's cards name are taken.
+    """
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SkewError(f"cannot read the operating point: {error}") from None
+    named = {card.split()[1].split("=")[0] for card in blocksim.start_cards() if card.startswith(".nodeset")}
+    values = re.findall(r"(?m)^\.ic\s+(v\(\S+\))\s*=\s*(\S+)\s*$", text)
+    cards = [f".nodeset {node}={value}" for node, value in values if node in named or node.endswith(".t)")]
+    if not any(".t)=" in card for card in cards):
+        raise SkewError(f"{path} holds no thermal node")
+    return ["* start from the first deck's operating point"] + cards + [""]
+
+
+def simulate(name, header, netlist, schedule, folder, start=None, op_file=None):
     path = folder / f"{name}.sp"
     stop = schedule.time + PERIOD_PS
-    path.write_text(deck(header, netlist, schedule, stop, f"{name}.data", supply("SIGNOFF_VDD")))
-    run_ngspice(path, folder / f"{name}.log")
+    for step in TSTEP_MAX_PS:
+        path.write_text(deck(header, netlist, schedule, stop, f"{name}.data", supply("SIGNOFF_VDD"), start, op_file, step))
+        try:
+            run_ngspice(path, folder / f"{name}.log")
+            break
+        except StepError as error:
+            if step == TSTEP_MAX_PS[-1]:
+                raise
+            print(f"skew: {error}; repeating at a smaller maximum step", file=sys.stderr)
     try:
         return lm.read_columns(folder / f"{name}.data", VECTORS)
     except lm.MeasureError as error:
@@ -299,9 +339,11 @@ def calibration_params(found, trim, edge, seed):
     span = np.arange(0.0, sm.HALF_PS + rise + 2 * PULSE_STEP_PS, PULSE_STEP_PS)
     pulse = amplitude * (np.clip(span / rise, 0, 1) - np.clip((span - sm.HALF_PS) / rise, 0, 1))
 
-    def offset_mv(swap, phase):
-        flips = found[("raw", swap, phase)]
-        return slope * (flips["rising"] - flips["falling"]) / 2
+    def offset_mv(latch):
+        """A latch's offset over both swap states, in which its hysteresis shows with opposite signs."""
+        keys = [(swap, phase) for swap in (0, 1) for phase in (0, 180) if sm.sampler(swap, phase) == latch]
+        flips = [found[("raw",) + key] for key in keys]
+        return slope * sum(flip["rising"] - flip["falling"] for flip in flips) / (2 * len(flips))
 
     lines = ["# skew bench: the model's calibrate case on this run's raw skews and trim table"]
     lines += ["pulse_step_ps %g" % PULSE_STEP_PS, "pulse_start_ps 0", "cursor_ps %.3f" % ((rise + sm.HALF_PS) / 2)]
@@ -312,7 +354,7 @@ def calibration_params(found, trim, edge, seed):
     lines += ["trim_ps " + " ".join("%.4f" % value for value in trim)]
     lines += ["ppm_1100 %g" % CALIBRATION_PPM, "ppm_prbs 0", "far_end_phase_ps 0",
               "rj_ps %g" % CALIBRATION_RJ_PS, "noise_mv 0"]
-    lines += ["offset_a_mv %.4f" % offset_mv(0, 0), "offset_b_mv %.4f" % offset_mv(0, 180), "offset_err_mv 0"]
+    lines += ["offset_a_mv %.4f" % offset_mv("a"), "offset_b_mv %.4f" % offset_mv("b"), "offset_err_mv 0"]
     # By clock phase, the swap moves only what belongs to one half.
     lines += ["aperture_a_ps %.4f" % (-half_bound / 2), "aperture_b_ps %.4f" % (half_bound / 2),
               "clock_skew_ps %.4f" % ((direct + swapped) / 2 - trim[RESET_CODE])]
@@ -379,7 +421,7 @@ def main():
 
     try:
         schedule = raw_schedule()
-        columns = simulate("skew_raw", header, netlist, schedule, folder)
+        columns = simulate("skew_raw", header, netlist, schedule, folder, op_file="skew_raw.op")
         found, trim, edge = measure_raw(columns, schedule)
         direct, swapped = sm.skew_ps(found, "raw", 0), sm.skew_ps(found, "raw", 1)
         print(f"raw_skew_direct_ps = {direct:.3f}")
@@ -401,7 +443,8 @@ def main():
         predicted = {(phase, polarity): found[("raw", 0, phase)][edge] + shift[phase]
                      for phase in (0, 180) for polarity, edge in ((1, "rising"), (-1, "falling"))}
         schedule = residual_schedule(code, predicted)
-        columns = simulate("skew_residual", header, netlist, schedule, folder)
+        start = operating_point(folder / "skew_raw.op")
+        columns = simulate("skew_residual", header, netlist, schedule, folder, start)
         readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
         residual = sm.skew_ps(sm.instants(readings), "residual", 0)
     except (SkewError, sm.MeasureError, blocksim.BlockError) as error:

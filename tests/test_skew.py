@@ -23,11 +23,13 @@ def master_value(offset, flip, since_crossing):
     return 0.36 * np.tanh(gain * (flip - offset))
 
 
-def synthetic(schedule, flips, clock_ps=CLOCK_PS):
+def synthetic(schedule, flips, clock_ps=CLOCK_PS, memory_ps=0.0):
     """Waveforms of a bench run whose latches flip at the given offsets.
 
     flips maps (swap, phase, polarity) to the flip offset. Each latch's q and master hold the
-    response to the ladder point that its clock edge catches until its next clock edge.
+    response to the ladder point that its clock edge catches until its next clock edge. A latch
+    with memory favours its previous decision: its flip comes memory_ps later when that decision
+    was the new level and memory_ps earlier when it was the old one.
     """
     stop = schedule.time + sm.PERIOD_PS
     time = np.arange(0.0, stop, STEP_PS)
@@ -43,13 +45,16 @@ def synthetic(schedule, flips, clock_ps=CLOCK_PS):
     for latch in "ab":
         columns[f"q_{latch}"] = np.full_like(time, -0.25)
         columns[f"master_{latch}"] = np.full_like(time, -0.3)
-    for point in schedule.samples:
+    previous = {"a": -1, "b": -1}
+    for point in sorted(schedule.samples, key=lambda point: point.edge):
         latch = sm.sampler(point.swap, point.phase)
         clock_phase = point.phase
         crossing = clock_ps[clock_phase] + sm.PERIOD_PS * round((point.edge - clock_ps[clock_phase]) / sm.PERIOD_PS)
         flip = flips[(point.swap, point.phase, point.polarity)]
+        flip += memory_ps if previous[latch] == point.polarity else -memory_ps
         window = (time >= crossing) & (time < crossing + sm.PERIOD_PS)
         took_new = point.offset < flip
+        previous[latch] = point.polarity if took_new else -point.polarity
         columns[f"q_{latch}"][window] = 0.25 * point.polarity * (1 if took_new else -1)
         columns[f"master_{latch}"][window] = point.polarity * master_value(point.offset, flip, time[window] - crossing)
     for name in ("sum_a", "sum_b"):
@@ -74,8 +79,30 @@ def test_known_flips_give_instants_and_skew():
     assert sm.skew_ps(found, "residual", 0) == pytest.approx(0.74 - 0.13 - 0.4, abs=0.03)
 
 
+@pytest.mark.parametrize("memory_ps", [0.8, 0.3])
+def test_memory_of_the_last_decision_leaves_the_instants(memory_ps):
+    offsets = tuple(np.round(np.arange(-2.5, 2.55, 0.1), 2))
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED), offsets=offsets)
+    columns = synthetic(schedule, FLIPS, memory_ps=memory_ps)
+    found = sm.instants(sm.read_points(schedule.samples, columns, skew.LATENCY_PS))
+    phase0, phase180 = found[("residual", 0, 0)], found[("residual", 0, 180)]
+    assert phase0["instant"] == pytest.approx(PREDICTED[0] + 0.13, abs=0.03)
+    assert phase180["instant"] == pytest.approx(PREDICTED[180] + 0.74, abs=0.03)
+    # half A meets its rising edges early to late and half B its falling ones
+    assert phase0["rising"] - phase0["falling"] == pytest.approx(0.6 + 2 * memory_ps, abs=0.05)
+    assert phase180["rising"] - phase180["falling"] == pytest.approx(0.36 - 2 * memory_ps, abs=0.05)
+
+
+def test_latch_that_favours_the_other_decision_fails():
+    offsets = tuple(np.round(np.arange(-2.5, 2.55, 0.1), 2))
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED), offsets=offsets)
+    readings = sm.read_points(schedule.samples, synthetic(schedule, FLIPS, memory_ps=-0.8), skew.LATENCY_PS)
+    with pytest.raises(sm.MeasureError, match="not monotonic"):
+        sm.instants(readings)
+
+
 def test_coarse_ladder_interpolates_between_decisions():
-    schedule = skew.raw_schedule(PREDICTED)
+    schedule = skew.raw_schedule(skew.by_edge(PREDICTED))
     found = sm.instants(sm.read_points(schedule.samples, synthetic(schedule, FLIPS), skew.LATENCY_PS))
     assert sm.skew_ps(found, "raw", 0) == pytest.approx(0.74 - 0.13 - 0.4, abs=0.1)
     assert sm.skew_ps(found, "raw", 1) == pytest.approx(-0.08 + 0.875 - 0.4, abs=0.1)
@@ -85,7 +112,7 @@ def test_swap_on_takes_phase_0_from_half_b():
     assert sm.sampler(0, 0) == "a" and sm.sampler(0, 180) == "b"
     assert sm.sampler(1, 0) == "b" and sm.sampler(1, 180) == "a"
     # half B's clock leads half A's by half a period with the swap on
-    schedule = skew.raw_schedule(PREDICTED)
+    schedule = skew.raw_schedule(skew.by_edge(PREDICTED))
     columns = synthetic(schedule, FLIPS)
     readings = sm.read_points([p for p in schedule.samples if p.swap == 1], columns, skew.LATENCY_PS)
     for point, crossing, _, _ in readings:
@@ -154,13 +181,13 @@ def clocks_with_trim(schedule, delays):
 
 def test_trim_table_in_code_order():
     delays = [0.55 * code - 4.4 + (0.2 if code == 11 else 0.0) for code in range(16)]
-    schedule = skew.raw_schedule(PREDICTED)
+    schedule = skew.raw_schedule(skew.by_edge(PREDICTED))
     table = sm.trim_delays(*clocks_with_trim(schedule, delays), schedule.trim_windows)
     assert table == pytest.approx(delays, abs=0.01)
 
 
 def test_trim_table_missing_a_code_fails():
-    schedule = skew.raw_schedule(PREDICTED)
+    schedule = skew.raw_schedule(skew.by_edge(PREDICTED))
     time, cka, ckb = clocks_with_trim(schedule, [0.5 * code for code in range(16)])
     with pytest.raises(sm.MeasureError, match="not 0 to 15"):
         sm.trim_delays(time, cka, ckb, schedule.trim_windows[:-1])
@@ -170,7 +197,7 @@ def test_trim_table_missing_a_code_fails():
 
 
 def test_schedule_gives_each_edge_the_same_history():
-    schedule = skew.raw_schedule(PREDICTED)
+    schedule = skew.raw_schedule(skew.by_edge(PREDICTED))
     edges = dict(schedule.edges)
     times = np.array(sorted(edges))
     levels = np.array([edges[t] for t in times])
@@ -184,7 +211,7 @@ def test_schedule_gives_each_edge_the_same_history():
 
 
 def test_msb_change_gets_the_long_settle():
-    schedule = skew.raw_schedule(PREDICTED)
+    schedule = skew.raw_schedule(skew.by_edge(PREDICTED))
     starts = {code: start for code, start, _ in schedule.trim_windows}
     changes = dict((code, at) for at, code in schedule.code)
     assert starts[4] - changes[4] == skew.MSB_SETTLE_PERIODS * sm.PERIOD_PS
@@ -192,11 +219,16 @@ def test_msb_change_gets_the_long_settle():
 
 
 def raw_found(direct, swapped):
-    """Instants whose raw skews are the given ones, with half A's offset showing on its edges."""
-    return {("raw", 0, 0): {"instant": 21.6, "rising": 21.9, "falling": 21.3},
-            ("raw", 0, 180): {"instant": 121.6 + direct, "rising": 121.6 + direct, "falling": 121.6 + direct},
-            ("raw", 1, 0): {"instant": 21.6, "rising": 21.6, "falling": 21.6},
-            ("raw", 1, 180): {"instant": 121.6 + swapped, "rising": 121.6 + swapped, "falling": 121.6 + swapped}}
+    """Instants whose raw skews are the given ones, with unequal offsets showing on the edges.
+
+    Half A's rising flips lie 0.6 ps after its falling ones with the swap off and 0.2 ps with it
+    on, and half B's 0.4 ps before with the swap off and level with it on.
+    """
+    def flips(instant, apart):
+        return {"instant": instant, "rising": instant + apart / 2, "falling": instant - apart / 2}
+
+    return {("raw", 0, 0): flips(21.6, 0.6), ("raw", 0, 180): flips(121.6 + direct, -0.4),
+            ("raw", 1, 0): flips(21.6, 0.0), ("raw", 1, 180): flips(121.6 + swapped, 0.2)}
 
 
 def params(text):
@@ -214,9 +246,9 @@ def test_calibration_params_split_clock_and_half_skew(direct, swapped):
     values = params(skew.calibration_params(raw_found(direct, swapped), trim, (100.0, 15.0), 7))
     assert values["clock_skew_ps"][0] == pytest.approx((direct + swapped) / 2 - 0.1)
     assert values["aperture_b_ps"][0] - values["aperture_a_ps"][0] == pytest.approx((direct - swapped) / 2)
-    # half A's rising flip is 0.6 ps after its falling one: +0.3 ps at 15 mV/ps
-    assert values["offset_a_mv"][0] == pytest.approx(4.5)
-    assert values["offset_b_mv"][0] == pytest.approx(0.0)
+    # half A: (0.6 + 0.2) / 4 ps at 15 mV/ps, half B: (-0.4 + 0) / 4 ps
+    assert values["offset_a_mv"][0] == pytest.approx(3.0)
+    assert values["offset_b_mv"][0] == pytest.approx(-1.5)
     assert values["trim_ps"] == pytest.approx(trim, abs=1e-4)
     assert values["seed"] == [7.0]
     pulse = np.array(values["pulse_ctle0_mv"])
@@ -297,3 +329,17 @@ def test_deck_loads_both_halves_alike():
     wires = {words[0]: words[-1] for words in instances if words[0].startswith("cw_")}
     for net in ("cka_p", "sum_ap", "qa_p"):
         assert wires[f"cw_{net}"] == wires[f"cw_{net.replace('a', 'b', 1)}"]
+
+
+def test_second_deck_starts_from_the_first_operating_point():
+    cards = skew.operating_point(CASES / "skew_op.ic")
+    assert ".nodeset v(ib_ctle)=0.7812" in cards
+    assert ".nodeset v(xctle.xq1.t)=14.92" in cards
+    assert ".nodeset v(xdfea.xqmaster_hold_p2.t)=3.1" in cards
+    assert not any("v(vcc)" in card or "v(sum_ap)" in card for card in cards)
+
+
+@pytest.mark.parametrize("case", ["skew_op_garbled.ic", "skew_op_missing.ic"])
+def test_broken_operating_point_fails(case):
+    with pytest.raises(skew.SkewError):
+        skew.operating_point(CASES / case)
