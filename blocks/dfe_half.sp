@@ -77,14 +77,20 @@ cw_clock_low_n clock_low_n gnd 10f
 xrmaster_common vcc master_top gnd rppd w=4u l=1.67u ; 125 ohm puts the outputs near vcc - 0.25 V
 xrmaster_p master_top master_p gnd rppd w=2u l=1.67u ; 250 ohm for 250 mV a side
 xrmaster_n master_top master_n gnd rppd w=2u l=1.67u
-xqmaster_track_p master_n sump master_track gnd npn13G2 Nx=1 ; 1 mA
+xqmaster_track_p master_n sump master_track gnd npn13G2 Nx=1 ; 1 mA, one a side, as a second one on the summing node slowed tap 1 by 11 ps
 xqmaster_track_n master_p sumn master_track gnd npn13G2 Nx=1
-xqmaster_hold_p master_n master_p master_hold gnd npn13G2 Nx=1
+xqmaster_hold_p master_n master_p master_hold gnd npn13G2 Nx=1 ; two a side average the kit's 10% area mismatch, which reaches the input 1.75 times larger
+xqmaster_hold_p2 master_n master_p master_hold gnd npn13G2 Nx=1
 xqmaster_hold_n master_p master_n master_hold gnd npn13G2 Nx=1
-xqmaster_clock_track1 master_track clock_low_n master_tail gnd npn13G2 Nx=1 ; clock pairs of four instances average their mismatch
+xqmaster_hold_n2 master_p master_n master_hold gnd npn13G2 Nx=1
+xqmaster_clock_track1 master_track clock_low_n master_tail gnd npn13G2 Nx=1 ; clock pairs of four instances a side average their mismatch
 xqmaster_clock_track2 master_track clock_low_n master_tail gnd npn13G2 Nx=1
+xqmaster_clock_track3 master_track clock_low_n master_tail gnd npn13G2 Nx=1
+xqmaster_clock_track4 master_track clock_low_n master_tail gnd npn13G2 Nx=1
 xqmaster_clock_hold1 master_hold clock_low_p master_tail gnd npn13G2 Nx=1
 xqmaster_clock_hold2 master_hold clock_low_p master_tail gnd npn13G2 Nx=1
+xqmaster_clock_hold3 master_hold clock_low_p master_tail gnd npn13G2 Nx=1
+xqmaster_clock_hold4 master_hold clock_low_p master_tail gnd npn13G2 Nx=1
 xmmaster master_tail ib gnd gnd sg13_lv_nmos w=160u l=1u ng=40 ; 1 mA
 
 * slave latch, transparent while ckp is high
