@@ -31,10 +31,11 @@ DATA_SWING_V = 0.4
 # linear 0 to 100%, which is 30 ps from 20 to 80% as at the far end
 EDGE_PS = 50.0
 CODE_EDGE_PS = 20.0
-# Maximum steps of 5 and 8 ps stopped with a timestep too small, in the CTLE and in clkbuf. Under
-# mismatch the CTLE's input pair stops a run that way at some instant in about one seed in four,
-# at 4 ps as at 3.5 ps, and a smaller step runs it through. Such a run is repeated with the next step.
-TSTEP_MAX_PS = (3.5, 3.0, 2.5)
+# Maximum steps of 5 and 8 ps stopped with a timestep too small, in the CTLE and in clkbuf. At 4
+# and 3.5 ps about one run in three stops that way too, at an instant that moves with the step,
+# in the CTLE's input pair or at a data breakpoint. A run that stops so is repeated with the
+# next step, which has run every such case through.
+TSTEP_MAX_PS = (4.0, 3.5, 3.0, 2.5)
 
 # The CTLE sits at the lane's code. The taps are off, as during calibration.
 CTLE_CODE = 5
