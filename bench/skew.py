@@ -238,9 +238,9 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=None, op_file
     # starts from tb_ctle's node sets on the thermal nodes and bias lines, as the block
     # simulations do, and writes its operating point for the second.
     lines += blocksim.start_cards() if start is None else start
-    # KLU halves the run time and moves no flip by more than 0.01 ps. With plain trapezoidal
-    # integration some seeds stopped with a timestep too small in the CTLE's input pair. The
-    # slight damping of xmu=0.49 runs them through and moves the tt skew by 0.01 ps.
+    # KLU halves the run time and moves no flip by more than 0.01 ps. The slight damping of
+    # xmu=0.49 stopped fewer seeds with a timestep too small in the CTLE's input pair than plain
+    # trapezoidal integration, and it moves the tt skew by 0.01 ps.
     lines += [".control", "set num_threads=1", "option klu xmu=0.49", "save " + " ".join(saves)]
     if op_file:
         lines += ["op", f"wrnodev {op_file}"]

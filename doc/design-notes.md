@@ -68,6 +68,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **dfe_half main tail near triode after the CTLE change.** The CTLE output common mode fell by about 0.19 V with the new common load, which took the same amount off the main pair's tail drain. The drop resistor is now 250 ohm instead of 400 ohm. In `front_end_op` the main tail drain sits at 0.53 V or more (ss_cold, schematic).
 - **No operating point at ss_hot.** With self-heating at 105 C neither the direct solution nor gmin or source stepping converges for the front end with both halves and their error latches, and the transient operating point ends in a timestep too small after minutes of CPU. The VBIC limiter's NaN message comes up at every corner, on the first iteration, and is not the cause by itself. A DC temperature sweep from -45 C to the corner's temperature converges at every point, because each point starts from the one before, so `front_end_op` takes its figures at the last point of such a sweep with self-heating on (30 CPU s at ss_hot). An ac analysis always solves its own operating point, so `rl` and `tb_ctle` start from node sets on every thermal node and bias line, printed by `bench/nodesets.py` from the same sweep of each bench at ss_hot. With them the ss_hot operating point converges in about 50 CPU s, and the other corners still converge.
 - **Disabling the fallback starved the operating point.** `optran 0 0 0 100p 2n 0` turns off the direct solution and both stepping methods, so the operating point came from a 2 ns transient and `rx_bias` had not settled. No bench sets `optran` this way.
+- **Master latch averaged against area mismatch.** The kit's 10% area sigma per npn13G2 instance gave latch offsets of tens of mV under mismatch, mostly through the master's hold pair. The hold pair is now two instances a side and the master's clock pairs four (see Skew bench). At tt `tb_dfe_half` gives 16.0 ps from clock to output, 1 ps more than before, and 42.8 ps with the tap-1 settling.
 
 ## Whole lane
 
@@ -135,6 +136,15 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Open: the flips depend on the order of the ladder.** In seed 4 at tt the raw skews were 0.83 and -0.47 ps with the offsets in ascending order, and 1.95 and 1.00 ps with the same offsets sent outside in, alternating sides. With 1100 at one phase at a time (each latch deciding 1 and 0 in turn, as during calibration) every falling flip lay beyond +5 ps while the rising ones lay within 0 to 2.5 ps. So a latch's decision depends on its earlier decisions by a picosecond or more under mismatch, through the master's memory of its last state or its own heating. The bench keeps the ascending order, in which both flips of a latch see runs of equal decisions, until the latch's memory is understood, and its figures under mismatch carry that uncertainty.
 - **Open: latch offsets of tens of millivolts.** Half the distance between a latch's rising and falling flips, times the summing node's slope, gave offsets from -33 to +44 mV over seeds 1 to 6 at tt, against 0.5 to 4 mV at the corners without mismatch. The kit's 10% area mismatch on a single npn13G2 pair accounts for only about 3 mV, so the source is not found yet. These offsets do not fully average out over rising and falling edges. In seed 2 half B's mean flip moved by 1.2 ps between the swap states, the raw skews were 0.69 and -1.65 ps, and the residual at the code found was 1.20 ps.
 - **No operating point on the repaired front end.** In the clean-clone CI run the skew deck's operating point failed at tt and in 16 of the 20 seeds, with the self-heating of the CTLE's input pair (`xctle.xq1`) turning NaN, as in the model's block simulations. The skew deck now starts from the same node sets of `tb_ctle` on the thermal nodes and bias lines.
+- **Latch hysteresis biased the instants.** Every latch favours its previous decision. On a short ladder at tt without mismatch (schematic), half A's flips averaged 22.13 ps when each edge direction ran from early to late and 19.92 ps when it ran from late to early, so the decision moves by about 1.1 ps of edge, or 18 mV at 16.8 mV/ps. The old ladder ran both directions early to late, so both flips of a latch came late by that amount, and under mismatch by a different amount for each latch. The rising ladder now runs early to late and the falling one late to early. The hysteresis then moves a latch's two flips apart by the same amount and leaves the instant alone (mixed order at tt: 21.00 and 120.76 ps, against 21.03 and 120.80 ps for the mean of the two plain orders). It now shows in the offsets instead, with opposite signs in the two swap states, so the model gets each latch's offset averaged over both. This also explains the open ladder-order note above: sending the offsets outside in gives the rising flips the other history, and in sample 130001 it put them 2.4 ps earlier.
+- **Source of the latch offsets.** The kit draws every npn13G2 instance's area with a 10% sigma whatever its Nx, so a pair of single instances differs by 3.7 mV in VBE, and the self-heating, whose thermal resistance follows 1/area, adds a few mV more (in sample 130001 the two main-pair transistors of half A sat 1.6 K apart). We measured how far each device reaches the flips with a copy of the kit's HBT model that takes an area offset per instance (tt, short ladder): 20% more area on one hold-pair transistor of the master moved the offset by 17 mV, on one track-pair transistor by 7 mV and on one main-pair transistor by 2 mV. The hold pair weighs most because the master has gained little when it takes over. The tap DACs carry about 1 nA at code 0, and the summer's rppd loads and degeneration give under 2 mV. Over samples 1 to 8 with the new ladder the offsets had an rms of 26.6 mV, worst -64.6 mV (half A of sample 1).
+- **Half-bound skew from the latch's own devices.** A latch's instant follows the sum of its devices' areas as well: 20% more area on either track transistor moved both flips 0.27 ps earlier. In sample 13 the half-bound skew was -2.66 ps, while both summing nodes crossed zero 9.63 and 9.69 ps after the source edge. With a second copy of the model, whose area draw can be scaled to zero per instance without moving the other draws, it fell to -0.78 ps with no area mismatch in any HBT of `dfe_half`, to -1.57 ps without it in the master's track and hold pairs, -2.16 ps in the master's clock pairs and -2.13 ps in the clock followers (old ladder). The swap takes this part out of the estimate, so it stays in the residual.
+- **Master of `dfe_half` averaged.** The hold pair is now two instances a side and the master's clock pairs four, as in `clkswap`. Over samples 1 and 3 to 8 (new draws, as the netlist changed) the offsets had an rms of 12.3 mV and the half-bound skew 0.34 ps, against 26.6 mV and 0.71 ps over samples 1 to 8 before. `tb_dfe_half` at tt gave 16.0 ps from clock to output (15.0 before) and 42.8 ps with the tap-1 settling (42.7 before), with the summing node unchanged at 26.2 fF. Doubling the track pair as well brought the offsets to 8.6 mV rms and the half-bound skew to 0.43 ps (samples 1, 2 and 4 to 6), but it put 5.5 fF more on each summing node and 11 ps more on the tap-1 settling, so the track pair stays single.
+- **Timestep too small in the CTLE's input pair.** Under mismatch about one run in three stopped with a timestep too small, mostly in `xctle.xq1`, at 4 ps and at 3.5 ps alike, and the instant moved with the step. `xmu=0.49` ran some through and not others, `itl4=100` stopped at the same instant, Gear stopped sample 3 at 1.44 ns, `rshunt` lost the operating point, and a 500 mVppd far end stopped sample 3 too. Every case we tried ran through at a smaller step, so the bench repeats a stopped run at 3.5, 3 and 2.5 ps.
+- **Residual deck without an operating point.** In sample 2 the residual deck found none (transient operating point, timestep too small). The residual deck now starts from the raw deck's operating point on every thermal node and on the bias lines of `tb_ctle`'s node sets. Node sets on all 830 nodes ran KLU out of memory.
+- **KLU halves the run.** With KLU the tt run without mismatch cost 86.9 CPU s against 191 s with the sparse solver, and gave the same residual as the sparse solver after the node-set start (0.327 ps). On a short ladder the flips agreed within 0.01 ps.
+- **Open: half-bound skew in a few samples.** With the ladders in both orders and the averaged master, the 20-sample run at tt (schematic and model) still left 1.83 to 4.61 ps in samples 10, 12, 13, 16 and 20, each with a half-bound skew of 1 to 3 ps. In sample 10 half A's instant lies 9.8 ps before its clock pin's crossing and half B's 7.4 ps, in both swap states. In sample 13 the devices of half A up to the master's track pair keep their draws in the new netlist, and half B still samples 2.0 ps later than half A after its pin (2.2 ps before), which points at the summer, the clock followers and the track pair. A second track transistor a side would cover part of it at the cost of summing-node capacitance (see above).
+- **Open: runs that still stop.** In the same run sample 15 found no operating point for its raw deck, and in sample 14 half A's falling flip moved by more than 3 ps between the raw and the residual ladder, so the residual ladder missed it. Repeated transients doubled the cost of most runs.
 
 ## Test and CI plumbing
 
