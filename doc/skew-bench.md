@@ -93,6 +93,8 @@ Schematic netlists, run by `signoff sim signoff/lane.toml skew` with the ladders
 
 Of the 20 samples 18 ran to the end, 15 of them after repeating at least one transient. The worst residual is 4.61 ps (sample 10), and samples 10, 12, 13, 16 and 20 miss the 1.5 ps limit (4.61, 1.83, 3.76, 3.36 and 2.31 ps). In each of them the raw skews differ between the swap states by 2 to 6 ps, so a half-bound skew of 1 to 3 ps stays after calibration. In sample 10, for example, half A's instant lies 9.8 ps before its clock pin's rising crossing and half B's 7.4 ps, in both swap states. Sample 14 stopped because half A's falling flip moved by more than 3 ps between the raw and the residual ladder, and sample 15 found no operating point for its raw deck. Every corner meets the limit, with 0.32 ps at ss_hot the worst.
 
+Note that signoff counts every run that repeated a transient as failed, because the bench prints the stopped transient's message. In these two runs it therefore took figures only from ss_hot, ss_cold and samples 3, 8 and 13, and rows `residual_skew` and `residual_skew_corners` were not measured. The figures above come from the bench's own output in each run folder.
+
 Runs that repeated no transient cost 104 to 146 CPU s (118 s on average), and a repeated transient adds up to its own length again, so the runs above cost about 200 CPU s on average and up to 357 s.
 
 ## Accuracy
