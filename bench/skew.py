@@ -31,11 +31,8 @@ DATA_SWING_V = 0.4
 # linear 0 to 100%, which is 30 ps from 20 to 80% as at the far end
 EDGE_PS = 50.0
 CODE_EDGE_PS = 20.0
-# Maximum steps of 5 and 8 ps stopped with a timestep too small, in the CTLE and in clkbuf. At 4
-# and 3.5 ps about one run in three stops that way too, at an instant that moves with the step,
-# in the CTLE's input pair or at a data breakpoint. A run that stops so is repeated with the
-# next step, which has run every such case through.
-TSTEP_MAX_PS = (4.0, 3.5, 3.0, 2.5)
+# Maximum steps of 5 and 8 ps stopped with a timestep too small, in the CTLE and in clkbuf.
+TSTEP_MAX_PS = 4.0
 
 # The CTLE sits at the lane's code. The taps are off, as during calibration.
 CTLE_CODE = 5
@@ -67,10 +64,6 @@ VECTORS = ["cka", "ckb", "master_a", "master_b", "q_a", "q_b", "sum_a", "sum_b"]
 
 
 class SkewError(Exception):
-    pass
-
-
-class StepError(SkewError):
     pass
 
 
@@ -170,7 +163,7 @@ def data_pwl(edges, sign):
     return " ".join(f"{t:.3f}p {v:.6g}" for t, v in points)
 
 
-def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=None, op_file=None, step_ps=TSTEP_MAX_PS[0]):
+def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=None, op_file=None):
     lines = ["* khuskewrx skew bench", f".include {header}", f".include {netlist}",
              f".include {FAR_END}", ""]
 
@@ -244,7 +237,7 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=None, op_file
     lines += [".control", "set num_threads=1", "option klu xmu=0.49", "save " + " ".join(saves)]
     if op_file:
         lines += ["op", f"wrnodev {op_file}"]
-    lines += [f"tran 1p {stop_ps:.1f}p 0 {step_ps:g}p",
+    lines += [f"tran 1p {stop_ps:.1f}p 0 {TSTEP_MAX_PS:g}p",
               "let cka = v(cka_p) - v(cka_n)", "let ckb = v(ckb_p) - v(ckb_n)",
               "let master_a = v(xdfea.master_p) - v(xdfea.master_n)",
               "let master_b = v(xdfeb.master_p) - v(xdfeb.master_n)",
@@ -262,8 +255,7 @@ def run_ngspice(path, log_path):
     found = ERROR_PATTERN.search(text)
     if done.returncode != 0 or found:
         reason = text[found.start():].lstrip().split("\n", 1)[0].strip() if found else f"exit code {done.returncode}"
-        kind = StepError if re.search(r"TRAN:\s+Timestep too small; time =", text) else SkewError
-        raise kind(f"ngspice failed on {path.name}: {reason}; see {log_path}")
+        raise SkewError(f"ngspice failed on {path.name}: {reason}; see {log_path}")
 
 
 def supply(name):
@@ -294,15 +286,8 @@ def operating_point(path):
 def simulate(name, header, netlist, schedule, folder, start=None, op_file=None):
     path = folder / f"{name}.sp"
     stop = schedule.time + PERIOD_PS
-    for step in TSTEP_MAX_PS:
-        path.write_text(deck(header, netlist, schedule, stop, f"{name}.data", supply("SIGNOFF_VDD"), start, op_file, step))
-        try:
-            run_ngspice(path, folder / f"{name}.log")
-            break
-        except StepError as error:
-            if step == TSTEP_MAX_PS[-1]:
-                raise
-            print(f"skew: {error}; repeating at a smaller maximum step", file=sys.stderr)
+    path.write_text(deck(header, netlist, schedule, stop, f"{name}.data", supply("SIGNOFF_VDD"), start, op_file))
+    run_ngspice(path, folder / f"{name}.log")
     try:
         return lm.read_columns(folder / f"{name}.data", VECTORS)
     except lm.MeasureError as error:

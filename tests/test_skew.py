@@ -1,5 +1,6 @@
 """Tests of the skew bench's measurements on signals with known answers."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -278,7 +279,6 @@ def test_calibration_needs_a_model_newer_than_its_sources(tmp_path):
     model.chmod(0o755)
     source = tmp_path / "rx_model.sv"
     source.write_text("module rx_model; endmodule\n")
-    import os
     os.utime(model, (1000, 1000))
     with pytest.raises(skew.SkewError, match="older than"):
         skew.calibrate(tmp_path / "p", tmp_path / "log", model=model, sources=[source])
@@ -343,3 +343,19 @@ def test_second_deck_starts_from_the_first_operating_point():
 def test_broken_operating_point_fails(case):
     with pytest.raises(skew.SkewError):
         skew.operating_point(CASES / case)
+
+
+def test_a_transient_that_stops_fails_at_once(tmp_path, monkeypatch):
+    calls = tmp_path / "calls"
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho run >> " + str(calls) + "\n"
+                    "echo 'doAnalyses: TRAN:  Timestep too small; time = 3.4112e-10, timestep = 5e-24: "
+                    "trouble with xctle.xq1:npn13g2_nx_vbic-instance q.xctle.xq1.qnpn13g2'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
+    with pytest.raises(skew.SkewError, match=r"Timestep too small; time = 3\.4112e-10, timestep = 5e-24: trouble with xctle\.xq1"):
+        skew.simulate("skew_residual", Path("header.spice"), Path("cells.spice"), schedule, tmp_path)
+    assert calls.read_text().split() == ["run"]
+    assert f" 0 {skew.TSTEP_MAX_PS:g}p" in (tmp_path / "skew_residual.sp").read_text()
