@@ -31,8 +31,10 @@ DATA_SWING_V = 0.4
 # linear 0 to 100%, which is 30 ps from 20 to 80% as at the far end
 EDGE_PS = 50.0
 CODE_EDGE_PS = 20.0
-# Maximum steps of 5 and 8 ps stopped with a timestep too small, in the CTLE and in clkbuf.
-TSTEP_MAX_PS = 4.0
+# Keep the maximum step at 3 ps. At 4 ps the steps after each data ramp's first corner land
+# exactly on its last, and half the runs stopped late in a ramp with a timestep too small in the
+# CTLE's input pair. At 3.5 ps every raw run stopped on the ramp corner at 17.847 ns.
+TSTEP_MAX_PS = 3.0
 
 # The CTLE sits at the lane's code. The taps are off, as during calibration.
 CTLE_CODE = 5
@@ -231,10 +233,10 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=None, op_file
     # starts from tb_ctle's node sets on the thermal nodes and bias lines, as the block
     # simulations do, and writes its operating point for the second.
     lines += blocksim.start_cards() if start is None else start
-    # KLU halves the run time and moves no flip by more than 0.01 ps. The slight damping of
-    # xmu=0.49 stopped fewer seeds with a timestep too small in the CTLE's input pair than plain
-    # trapezoidal integration, and it moves the tt skew by 0.01 ps.
-    lines += [".control", "set num_threads=1", "option klu xmu=0.49", "save " + " ".join(saves)]
+    # KLU halves the run time and moves no flip by more than 0.01 ps. Plain trapezoidal only:
+    # xmu=0.49 stopped transients with a timestep too small in the CTLE's input pair that ran
+    # through without it.
+    lines += [".control", "set num_threads=1", "option klu", "save " + " ".join(saves)]
     if op_file:
         lines += ["op", f"wrnodev {op_file}"]
     lines += [f"tran 1p {stop_ps:.1f}p 0 {TSTEP_MAX_PS:g}p",

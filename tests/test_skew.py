@@ -358,4 +358,6 @@ def test_a_transient_that_stops_fails_at_once(tmp_path, monkeypatch):
     with pytest.raises(skew.SkewError, match=r"Timestep too small; time = 3\.4112e-10, timestep = 5e-24: trouble with xctle\.xq1"):
         skew.simulate("skew_residual", Path("header.spice"), Path("cells.spice"), schedule, tmp_path)
     assert calls.read_text().split() == ["run"]
-    assert f" 0 {skew.TSTEP_MAX_PS:g}p" in (tmp_path / "skew_residual.sp").read_text()
+    deck = (tmp_path / "skew_residual.sp").read_text()
+    assert f" 0 {skew.TSTEP_MAX_PS:g}p" in deck
+    assert "option klu\n" in deck and "xmu" not in deck
