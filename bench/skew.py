@@ -31,9 +31,9 @@ DATA_SWING_V = 0.4
 # linear 0 to 100%, which is 30 ps from 20 to 80% as at the far end
 EDGE_PS = 50.0
 CODE_EDGE_PS = 20.0
-# Keep the maximum step at 3 ps. At 4 ps the steps after each data ramp's first corner land
-# exactly on its last, and half the runs stopped late in a ramp with a timestep too small in the
-# CTLE's input pair. At 3.5 ps every raw run stopped on the ramp corner at 17.847 ns.
+# Keep the maximum step at 3 ps. At 4 ps half the runs stopped late in a data ramp with a
+# timestep too small in the CTLE's input pair, with either solver and with 51 ps ramps too. At
+# 3.5 ps every raw run stopped on the ramp corner at 17.847 ns.
 TSTEP_MAX_PS = 3.0
 
 # The CTLE sits at the lane's code. The taps are off, as during calibration.
