@@ -145,7 +145,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **KLU halves the run.** With KLU the tt run without mismatch cost 86.9 CPU s against 191 s with the sparse solver, and gave the same residual as the sparse solver after the node-set start (0.327 ps). On a short ladder the flips agreed within 0.01 ps.
 - **Open: half-bound skew in a few samples.** With the ladders in both orders and the averaged master, the 20-sample run at tt (schematic and model) still left 1.83 to 4.61 ps in samples 10, 12, 13, 16 and 20, each with a half-bound skew of 1 to 3 ps. In sample 10 half A's instant lies 9.8 ps before its clock pin's crossing and half B's 7.4 ps, in both swap states. In sample 13 the devices of half A up to the master's track pair keep their draws in the new netlist, and half B still samples 2.0 ps later than half A after its pin (2.2 ps before), which points at the summer, the clock followers and the track pair. A second track transistor a side would cover part of it at the cost of summing-node capacitance (see above).
 - **Open: runs that still stop.** In the same run sample 15 found no operating point for its raw deck, and in sample 14 half A's falling flip moved by more than 3 ps between the raw and the residual ladder, so the residual ladder missed it. Repeated transients doubled the cost of most runs, and signoff counts a run that repeated one as failed, because the bench prints the stop. Stops were rarer with the earlier bench (3 of 20 samples), so KLU, `xmu=0.49`, the larger `dfe_half` or the new ladder order may have made them more frequent. We have not separated these.
-- **Stops from `xmu` and the 4 ps step.** Repeating a stopped transient at a smaller step left signoff without a figure at tt and ff_cold, because it takes none from a run in which ngspice reported an error. Decks of six stopped transients, cut just after the stop, ran through without `xmu=0.49`, three of them having stopped before the first data edge. Without `xmu` the corners still stopped at 4 ps (tt at 4.039 ns, ff_cold at 5.932 ns, late in a data ramp in `xctle.xq1`), at the same instants with the sparse solver and with 51 ps ramps as well. The decks now run on plain trapezoidal integration at a 3 ps maximum step, and a stopped transient fails the run. At 3 ps no transient stopped at the four corners or in the 20 samples at tt, while sample 15 still finds no operating point for its raw deck.
+- **Stops from `xmu` and the 4 ps step.** Repeating a stopped transient at a smaller step left signoff without a figure at tt and ff_cold, because it takes none from a run in which ngspice reported an error. Decks of six stopped transients, cut just after the stop, ran through without `xmu=0.49`, three of them having stopped before the first data edge. Without `xmu` the corners still stopped at 4 ps (tt at 4.039 ns, ff_cold at 5.932 ns, late in a data ramp in `xctle.xq1`), at the same instants with the sparse solver and with 51 ps ramps as well. The decks now run on plain trapezoidal integration at a 3 ps maximum step, and a stopped transient fails the run. At 3 ps no transient stopped at the four corners or in the 20 samples at tt, while sample 15 still finds no operating point for its raw deck, with either solver, after a NaN in the temperature limiter.
 
 ## Test and CI plumbing
 
