@@ -141,6 +141,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   The two crossed rows come from `signoff sim signoff/lane.toml tb_dfe_half`, the four locked corners from ngspice on the same deck with each corner's header, run by hand, because no row of `signoff/lane.toml` reads `tb_dfe_half` at those corners.
 - **Error latch threshold with the real drive.** On the shared front end, `err_threshold` gives 127.7 mV at `dlev` 46 at tt (schematic), against 128.7 mV from 300 ohm and 40 fF and about 104 mV where the latch decides in the tt lane. The summing node's real impedance, the kickback of half A's own master onto it, the clock edges and the real loads therefore move the static threshold by about 1 mV and do not close the gap. We also moved the level changes of the same deck from half B's samples to 30 ps after half A's, so that each positive sample comes 170 ps after the edge from its negative neighbour instead of 100 ps. That gave 130.7 mV (tt, 342 CPU s), so settling from the previous sample accounts for about 3 mV. Together with the earlier replay of the lane's recorded summing node and clock into a lone latch (threshold above 123 mV), this leaves the gap with what only the lane has: PRBS7 through the channel at CTLE code 7 and tap 1 at 10, and a reading of 104 mV that comes from fitting a point sampler, which the latch does not follow. The cause is still not found, and the lane keeps judging `e0` against the latch's own decision. At `dlev` 32 the same bench gives 96.7 mV at ss_hot (176 CPU s), 76.5 mV at ss_cold (299 CPU s) and 88.0 mV at ff_cold (154 CPU s), so it starts at all four corners. Note that the lane runs this deck as a side deck at every corner. Run by hand through the lane's side-deck function at tt (`dlev` 46, the lane's cells) it gives the same 127.7 mV at 320 CPU s, where the earlier form cost about 10 CPU s.
 - **Error latch bench on the real drive.** `tb_err_latch` on the same front end gives 7.2 mV at `dlev` 0 and 171.1 mV at 63 at tt, which is 2.60 mV a code and puts `dlev` 46 at 126.9 mV, within 1 mV of `err_threshold`. Clock to output is 14.5 ps and the latch draws 7.44 mW with the far end toggling at `dlev` 32. At ss_hot the figures are 6.8 and 182.7 mV, 19.5 ps and 6.64 mW. Each transient needs its own operating point, so the bench now reads codes 0 and 63 only, where it read 0, 32 and 63, and still costs 716 CPU s at tt and 425 at ss_hot. It has not run at ss_cold or ff_cold, where `err_threshold` starts from the same node sets.
+- **Master latch averaged against area mismatch.** The kit's 10% area sigma per npn13G2 instance gave latch offsets of tens of mV under mismatch, mostly through the master's hold pair. The hold pair is now two instances a side and the master's clock pairs four (see Skew bench). At tt `tb_dfe_half` gives 16.0 ps from clock to output, 1 ps more than before, and 42.8 ps with the tap-1 settling.
 
 ## Whole lane
 
@@ -211,6 +212,16 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Open: the flips depend on the order of the ladder.** In seed 4 at tt the raw skews were 0.83 and -0.47 ps with the offsets in ascending order, and 1.95 and 1.00 ps with the same offsets sent outside in, alternating sides. With 1100 at one phase at a time (each latch deciding 1 and 0 in turn, as during calibration) every falling flip lay beyond +5 ps while the rising ones lay within 0 to 2.5 ps. So a latch's decision depends on its earlier decisions by a picosecond or more under mismatch, through the master's memory of its last state or its own heating. The bench keeps the ascending order, in which both flips of a latch see runs of equal decisions, until the latch's memory is understood, and its figures under mismatch carry that uncertainty.
 - **Open: latch offsets of tens of millivolts.** Half the distance between a latch's rising and falling flips, times the summing node's slope, gave offsets from -33 to +44 mV over seeds 1 to 6 at tt, against 0.5 to 4 mV at the corners without mismatch. The kit's 10% area mismatch on a single npn13G2 pair accounts for only about 3 mV, so the source is not found yet. These offsets do not fully average out over rising and falling edges. In seed 2 half B's mean flip moved by 1.2 ps between the swap states, the raw skews were 0.69 and -1.65 ps, and the residual at the code found was 1.20 ps.
 - **No operating point on the repaired front end.** In the clean-clone CI run the skew deck's operating point failed at tt and in 16 of the 20 seeds, with the self-heating of the CTLE's input pair (`xctle.xq1`) turning NaN, as in the model's block simulations. The skew deck now starts from the same node sets of `tb_ctle` on the thermal nodes and bias lines.
+- **Latch hysteresis biased the instants.** Every latch favours its previous decision. On a short ladder at tt without mismatch (schematic), half A's flips averaged 22.13 ps when each edge direction ran from early to late and 19.92 ps when it ran from late to early, so the decision moves by about 1.1 ps of edge, or 18 mV at 16.8 mV/ps. The old ladder ran both directions early to late, so both flips of a latch came late by that amount, and under mismatch by a different amount for each latch. The rising ladder now runs early to late and the falling one late to early. The hysteresis then moves a latch's two flips apart by the same amount and leaves the instant alone (mixed order at tt: 21.00 and 120.76 ps, against 21.03 and 120.80 ps for the mean of the two plain orders). It now shows in the offsets instead, with opposite signs in the two swap states, so the model gets each latch's offset averaged over both. This also explains the open ladder-order note above: sending the offsets outside in gives the rising flips the other history, and in sample 130001 it put them 2.4 ps earlier.
+- **Source of the latch offsets.** The kit draws every npn13G2 instance's area with a 10% sigma whatever its Nx, so a pair of single instances differs by 3.7 mV in VBE, and the self-heating, whose thermal resistance follows 1/area, adds a few mV more (in sample 130001 the two main-pair transistors of half A sat 1.6 K apart). We measured how far each device reaches the flips with a copy of the kit's HBT model that takes an area offset per instance (tt, short ladder): 20% more area on one hold-pair transistor of the master moved the offset by 17 mV, on one track-pair transistor by 7 mV and on one main-pair transistor by 2 mV. The hold pair weighs most because the master has gained little when it takes over. The tap DACs carry about 1 nA at code 0, and the summer's rppd loads and degeneration give under 2 mV. Over samples 1 to 8 with the new ladder the offsets had an rms of 26.6 mV, worst -64.6 mV (half A of sample 1).
+- **Half-bound skew from the latch's own devices.** A latch's instant follows the sum of its devices' areas as well: 20% more area on either track transistor moved both flips 0.27 ps earlier. In sample 13 the half-bound skew was -2.66 ps, while both summing nodes crossed zero 9.63 and 9.69 ps after the source edge. With a second copy of the model, whose area draw can be scaled to zero per instance without moving the other draws, it fell to -0.78 ps with no area mismatch in any HBT of `dfe_half`, to -1.57 ps without it in the master's track and hold pairs, -2.16 ps in the master's clock pairs and -2.13 ps in the clock followers (old ladder). The swap takes this part out of the estimate, so it stays in the residual.
+- **Master of `dfe_half` averaged.** The hold pair is now two instances a side and the master's clock pairs four, as in `clkswap`. Over samples 1 and 3 to 8 (new draws, as the netlist changed) the offsets had an rms of 12.3 mV and the half-bound skew 0.34 ps, against 26.6 mV and 0.71 ps over samples 1 to 8 before. `tb_dfe_half` at tt gave 16.0 ps from clock to output (15.0 before) and 42.8 ps with the tap-1 settling (42.7 before), with the summing node unchanged at 26.2 fF. Doubling the track pair as well brought the offsets to 8.6 mV rms and the half-bound skew to 0.43 ps (samples 1, 2 and 4 to 6), but it put 5.5 fF more on each summing node and 11 ps more on the tap-1 settling, so the track pair stays single.
+- **Timestep too small in the CTLE's input pair.** Under mismatch about one run in three stopped with a timestep too small, mostly in `xctle.xq1`, at 4 ps and at 3.5 ps alike, and the instant moved with the step. `xmu=0.49` ran some through and not others, `itl4=100` stopped at the same instant, Gear stopped sample 3 at 1.44 ns, `rshunt` lost the operating point, and a 500 mVppd far end stopped sample 3 too. Every case we tried ran through at a smaller step, so the bench repeats a stopped run at 3.5, 3 and 2.5 ps.
+- **Residual deck without an operating point.** In sample 2 the residual deck found none (transient operating point, timestep too small). The residual deck now starts from the raw deck's operating point on every thermal node and on the bias lines of `tb_ctle`'s node sets. Node sets on all 830 nodes ran KLU out of memory.
+- **KLU halves the run.** With KLU the tt run without mismatch cost 86.9 CPU s against 191 s with the sparse solver, and gave the same residual as the sparse solver after the node-set start (0.327 ps). On a short ladder the flips agreed within 0.01 ps.
+- **Open: half-bound skew in a few samples.** With the ladders in both orders and the averaged master, the 20-sample run at tt (schematic and model) still left 1.83 to 4.61 ps in samples 10, 12, 13, 16 and 20, each with a half-bound skew of 1 to 3 ps. In sample 10 half A's instant lies 9.8 ps before its clock pin's crossing and half B's 7.4 ps, in both swap states. In sample 13 the devices of half A up to the master's track pair keep their draws in the new netlist, and half B still samples 2.0 ps later than half A after its pin (2.2 ps before), which points at the summer, the clock followers and the track pair. A second track transistor a side would cover part of it at the cost of summing-node capacitance (see above).
+- **Open: runs that still stop.** In the same run sample 15 found no operating point for its raw deck, and in sample 14 half A's falling flip moved by more than 3 ps between the raw and the residual ladder, so the residual ladder missed it. Repeated transients doubled the cost of most runs, and signoff counts a run that repeated one as failed, because the bench prints the stop. Stops were rarer with the earlier bench (3 of 20 samples), so KLU, `xmu=0.49`, the larger `dfe_half` or the new ladder order may have made them more frequent. We have not separated these.
+- **Stops from `xmu` and the 4 ps step.** Repeating a stopped transient at a smaller step left signoff without a figure at tt and ff_cold, because it takes none from a run in which ngspice reported an error. Decks of six stopped transients, cut just after the stop, ran through without `xmu=0.49`, three of them having stopped before the first data edge. Without `xmu` the corners still stopped at 4 ps (tt at 4.039 ns, ff_cold at 5.932 ns, late in a data ramp in `xctle.xq1`), at the same instants with the sparse solver and with 51 ps ramps as well. The decks now run on plain trapezoidal integration at a 3 ps maximum step, and a stopped transient fails the run. At 3 ps no transient stopped at the four corners or in the 20 samples at tt, while sample 15 still finds no operating point for its raw deck, with either solver, after a NaN in the temperature limiter.
 
 ## Test and CI plumbing
 
