@@ -183,11 +183,11 @@ echo "c4q_swing_mv = $&c4q_swing_mv"
 let late = time gt 1.2n
 let vce_low = vector(64)
 let on = late*(@q.xdiv.xqfp.qnpn13g2[ic] gt 10u)
-let low = vecmin((v(vcc) - v(xdiv.ksp))*on + 10*(1 - on))
+let low = vecmin((v(vcc) - v(xdiv.kep))*on + 10*(1 - on))
 let vce_low[0] = low
 echo vce q.xdiv.xqfp.qnpn13g2 $&low
 let on = late*(@q.xdiv.xqfn.qnpn13g2[ic] gt 10u)
-let low = vecmin((v(vcc) - v(xdiv.ksn))*on + 10*(1 - on))
+let low = vecmin((v(vcc) - v(xdiv.ken))*on + 10*(1 - on))
 let vce_low[1] = low
 echo vce q.xdiv.xqfn.qnpn13g2 $&low
 let on = late*(@q.xdiv.xq2ssp.qnpn13g2[ic] gt 10u)
@@ -223,11 +223,11 @@ let low = vecmin((v(xdiv.t2p) - v(xdiv.r2c))*on + 10*(1 - on))
 let vce_low[9] = low
 echo vce q.xdiv.xq2src.qnpn13g2 $&low
 let on = late*(@q.xdiv.xqgp.qnpn13g2[ic] gt 10u)
-let low = vecmin((v(vcc) - v(xdiv.gsp))*on + 10*(1 - on))
+let low = vecmin((v(vcc) - v(xdiv.gep))*on + 10*(1 - on))
 let vce_low[10] = low
 echo vce q.xdiv.xqgp.qnpn13g2 $&low
 let on = late*(@q.xdiv.xqgn.qnpn13g2[ic] gt 10u)
-let low = vecmin((v(vcc) - v(xdiv.gsn))*on + 10*(1 - on))
+let low = vecmin((v(vcc) - v(xdiv.gen))*on + 10*(1 - on))
 let vce_low[11] = low
 echo vce q.xdiv.xqgn.qnpn13g2 $&low
 let on = late*(@q.xdiv.xq4ssp.qnpn13g2[ic] gt 10u)

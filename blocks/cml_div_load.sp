@@ -5,10 +5,12 @@
 xmd ib ib gnd gnd sg13_lv_nmos w=2u l=0.5u ; same mirror as cml_div
 
 * clock followers
-xqfp vcc ckp ksp gnd npn13G2 Nx=1
-xqfn vcc ckn ksn gnd npn13G2 Nx=1
-xrfp ksp gnd gnd rppd w=1u l=14u ; 0.4 mA as in cml_div
-xrfn ksn gnd gnd rppd w=1u l=14u
+xqfp vcc ckp kep gnd npn13G2 Nx=1
+xqfn vcc ckn ken gnd npn13G2 Nx=1
+xrtp kep ksp gnd rppd w=1u l=0.7u ; 0.1 V tap as in cml_div
+xrtn ken ksn gnd rppd w=1u l=0.7u
+xrfp ksp gnd gnd rppd w=1u l=13u ; 0.4 mA as in cml_div
+xrfn ksn gnd gnd rppd w=1u l=13u
 ccw_ksp ksp gnd 16f ; 80 um to the six clock pairs
 ccw_ksn ksn gnd 16f
 
