@@ -143,5 +143,6 @@ echo clk312_half_min_ps = $&d
 let d = 1e12*cut_min
 echo clk312_cut_min_ps = $&d
 echo clk312_half_periods = $&whole
+shell python3 $ROOT/bench/cputime.py --ngspice
 .endc
 .end
