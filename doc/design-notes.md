@@ -50,7 +50,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Converters misread a 220 mV demultiplexer output.** With the output latches at 1.9 kohm the tt lane stopped in its measurement, because `d_a1` and `d_a2` had transitions spread by 218 ps on the 800 ps grid. A copy of the lane deck that saved the demultiplexer's nodes showed clean outputs of demultiplexer A on the clock grid, but only +-0.15 V differential in the lane (+-0.18 V in `tb_hbt_demux14`), and the converters' edges no longer followed them. In `tb_hbt_demux14` at tt the converter delay had already grown from 313 to 340 ps to 376 to 414 ps. The output latches are back at 2.6 kohm, and their bases hang 0.2 V lower (`input_shift_l=16u`, `hold_shift_l=18u`) to keep 0.5 V under the larger swing.
 - **Reset steering devices over the Vce limit.** `xq2sr` and `xq4sr` took the slave tails with their collectors on the slave outputs. Once reset was released each sat off with its collector near `vcc` and its emitter on the slave tail, two VBE below it: 1.77 V at tt in `tb_cml_div` and 1.84 V at ss_cold in the SOA bench. Each now pulls a tap 200 ohm (350 ohm in the divide-by-4) down its slave's load, through a cascode whose base is on `vcc`. The off device's collector then sits near one VBE below `vcc`, about one VBE lower than before, and the cascode keeps VBE less 0.12 V across it while reset is held. With the taps at 300 and 500 ohm the cascodes ran at 0.48 V at ss_hot. The other load is split the same way so that both sides stay alike. The held slave now shows about 120 mV instead of 300 mV, which still sets the master. In `tb_cml_div` (schematic, all four corners) the reset cascodes keep at least 0.54 V and the steering devices 0.64 V while conducting (ss_hot), and the reset driver 0.61 V. The SOA checks run on the same deck give 1.47 V at most for any npn13G2 of the divider (`xqd1`, ff_cold). The latch pairs are unchanged (0.297 V at ss_hot, see the open entry above). The tap change cost `tb_cml_div` its operating point at tt (timestep too small at `xqfp`), and node sets on the new bias line bring it back.
 - **Level-shift cascodes over the Vce limit.** With the cascode bases at two diode drops the switch drains sat near 0.8 V, so the off cascode had `vcc` less 0.8 V across it (1.76 V at tt in the SOA bench). Its emitter also floated. The off switch pulled it down to 0.7 V and the reset edges kicked it up to 1.54 V, above the lv limit of the switch (`tb_cml_div`, tt). A switch drain must stay below 1.32 V hot while an off cascode must stay within 1.6 V of `vcc` cold, which leaves about 0.3 V for the emitters. A base line from a plain `vcc` divider cannot hold that, because the cascode VBE moves by about 0.3 V from -40 to 105 C. The bases now sit one diode above a tap at two thirds of `vcc` less a VBE, so the diode cancels the cascode VBE and the emitters move with temperature by only a third of a VBE. A 10 uA bleed keeps each cascode on, 50 fF on each emitter and 0.1 pF on the base line take the switch edges, and `rstb` carries 20 fF against the Miller bump of a fast `rst_n` edge. With the first inverter (1 um PMOS) and that capacitor the reset reached the slaves about 0.8 ns after `rst_n` at ss_hot, after the start of the bench's held window, and `held_swing_mv` read 443 mV. An inverter of twice the width brings it back to 33 mV.
-- **Divider clock pairs and slaves below 0.5 V.** The latches of `cml_div` took the base shift of `cml_latch`, but the `cka` and `c2q` followers had no tap, so the clock pairs lost the 0.15 V, and the hand-built slaves still took their pair bases from full-swing outputs. `tb_cml_div` at ss_hot (`signoff sim`, schematic) gave 0.358 V in a clock pair of `xlr1m` and 0.37 V in the hold pair of the divide-by-2 slave, and the ss_hot lane stopped at 31.6 ns in `xdiv.xlr2m.xqcp`. The clock pins now hang 0.1 V below both follower pairs (250 ohm at 0.4 mA under the `cka` followers, 400 ohm at 0.25 mA under the `c2q` followers). The divide-by-2 latches swing 220 mV (380 ohm), because their loads take them only on clock pairs, and the reset retiming latches and the level-shift collectors that feed them swing 200 mV (870 ohm and 2 kohm). The divide-by-4 latches keep 300 mV for the converters, so their bases hang 0.2 V lower instead (`input_shift_l=16u`, `hold_shift_l=18u`). The hand-built slaves get the dividers of `cml_latch` (0.15 V in the divide-by-2, 0.2 V in the divide-by-4). The reset level `rc` moves down with the clock pins (1.72 V while asserted, 1.25 V once released), because the steering device would otherwise keep part of the slave tail after release. A first cut that shifted the slow `rcp` and `rcn` inputs of `xlr1m` by only 0.05 V left its sample pair at 0.487 V at ss_hot, and the retiming latches now use the default shifts. `cml_div_load` carries the same taps.
+- **Divider clock pairs and slaves below 0.5 V.** The latches of `cml_div` took the base shift of `cml_latch`, but the `cka` and `c2q` followers had no tap, so the clock pairs lost the 0.15 V, and the hand-built slaves still took their pair bases from full-swing outputs. `tb_cml_div` at ss_hot (`signoff sim`, schematic) gave 0.358 V in a clock pair of `xlr1m` and 0.37 V in the hold pair of the divide-by-2 slave, and the ss_hot lane stopped at 31.6 ns in `xdiv.xlr2m.xqcp`. The clock pins now hang 0.1 V below both follower pairs (250 ohm at 0.4 mA under the `cka` followers, 400 ohm at 0.25 mA under the `c2q` followers). The divide-by-2 latches swing 220 mV (380 ohm), because their loads take them only on clock pairs, and the reset retiming latches and the level-shift collectors that feed them swing 200 mV (870 ohm and 2 kohm). The divide-by-4 latches keep 300 mV for the converters, so their bases hang 0.2 V lower instead (`input_shift_l=16u`, `hold_shift_l=18u`). The hand-built slaves get the dividers of `cml_latch` (0.15 V in the divide-by-2, 0.2 V in the divide-by-4). The reset level `rc` moves down with the clock pins (1.72 V while asserted, 1.25 V once released), because the steering device would otherwise keep part of the slave tail after release. A first cut that shifted the slow `rcp` and `rcn` inputs of `xlr1m` by only 0.05 V left its sample pair at 0.487 V at ss_hot, and the retiming latches now use the default shifts. `cml_div_load` carries the same taps. In a small-signal hand deck at tt (schematic, reset held, clock pins at their common mode, 1 to 10 GHz) the clock pin of `cml_div` is 2.07 to 2.82 fF and that of `cml_div_load` 2.07 to 2.73 fF.
 
   | Corner | Smallest conducting Vce | Device | Reset driver | `held_swing_mv` | `start_spread_ps` | Power | CPU |
   |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ss_cold | 0.659 V | `xl2m` sample pair | 0.778 V | 79.2 | 1.91 | 12.24 mW | 82 s |
   | ff_cold | 0.684 V | `xlr1m` clock pair | 0.801 V | 34.7 | 0.56 | 16.95 mW | 109 s |
 
-  These are `tb_cml_div` runs (`signoff sim --samples 0`, schematic). The outputs swing 208 to 243 mV (divide-by-2) and 267 to 298 mV (divide-by-4), and at ss_hot the divide-by-2 starts 38 ps after its `cka` edge, against 31.5 ps on the parent commit. The held swing at ss_hot comes from the second release, where `c2q` still moves 340 mV in the window that starts 850 ps after the assertion. The parent commit read 447 mV at ss_hot in the same bench, so this change did not cause it, and its cause has not been looked into. The SOA bench at ss_hot (179 CPU s) now puts its smallest conducting Vce in `dfe_half`'s master (0.490 V, `xlane.xdfea.xqmaster_track_n`), outside the divider. The ss_hot lane (533 CPU s) still stops at 31.6 ns with a timestep too small, now at the collector of a slave clock pair of the error latch (`xlane.xerr.xqslave_clock_track2`), the instant at which an edge of the far-end source starts (31600 ps). The tt lane compares 264 bits with no error (eye 180.94 mV, 17 and 16 judged error samples with no mismatch, 14.05 pJ/bit, 1037 CPU s). `tb_div_restart` gives 1519.8 ps at ss_cold and 1547.1 ps at tt for the shortest whole `clk312` half-period (41 and 43 of them). The runt at an assertion is 216.7 ps at ss_cold (282 ps before) and 248.7 ps at tt, and it still reaches only registers that the logic holds in reset.
+  These are `tb_cml_div` runs (`signoff sim --samples 0`, schematic). The outputs swing 208 to 243 mV (divide-by-2) and 267 to 298 mV (divide-by-4), and at ss_hot the divide-by-2 starts 38 ps after its `cka` edge, against 31.5 ps on the parent commit. The held swing at ss_hot comes from the second release, where `c2q` still moves 340 mV in the window that starts 850 ps after the assertion. The parent commit read 447 mV at ss_hot in the same bench, so this change did not cause it, and its cause has not been looked into. The SOA bench (`signoff sim`, schematic) now puts its smallest conducting Vce outside the divider, in `dfe_half`'s masters (0.490 V at ss_hot, 179 CPU s, and 0.506 V at tt, 165 CPU s), and its largest Vce in `clkswap` (1.457 and 1.564 V). The SOA checks run for 5 ns on the ff_cold deck of `tb_cml_div` give 1.417 V at most for any npn13G2 of the divider (`xq2sr`, whose emitter now sits 0.1 V lower), 0.271 V forward Vbc, no reverse Veb and 1.308 V on the reset inverter (`xmin`). The ss_hot lane (`signoff sim`, schematic, 533 CPU s) still stops at 31.6 ns with a timestep too small, now at the collector of a slave clock pair of the error latch (`xlane.xerr.xqslave_clock_track2`), the instant at which an edge of the far-end source starts (31600 ps). The tt lane compares 264 bits with no error (eye 180.94 mV, 17 and 16 judged error samples with no mismatch, 14.05 pJ/bit, 1037 CPU s). `tb_div_restart` (`signoff sim`, schematic) gives 1519.8 ps at ss_cold, 1547.1 ps at tt and 1566.8 ps at ff_cold for the shortest whole `clk312` half-period (41, 43 and 32 of them, 157 CPU s at ff_cold). The runt at an assertion is 216.7 ps at ss_cold (282 ps before), 248.7 ps at tt and 178.9 ps at ff_cold (241 ps before), and it still reaches only registers that the logic holds in reset. It was not run at ss_hot.
 
 ## CML to CMOS and the CMOS 1:4
 
