@@ -15,6 +15,8 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*cpu_s\s*=\s*(\S*)\s*$", re.M)
+# a whole CI run, leaving room for the drawn block, the flow and the faults within 180
+BUDGET_MIN = 150.0
 
 
 def own_cpu_s():
@@ -81,10 +83,19 @@ def run_cpu(root):
     return seconds
 
 
+def by_bench(seconds):
+    """{(configuration, bench): CPU seconds} summed over corners and samples."""
+    sums = {}
+    for (configuration, bench, _), value in seconds.items():
+        sums[(configuration, bench)] = sums.get((configuration, bench), 0.0) + value
+    return sums
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("root", nargs="?", help="signoff's output folder, e.g. build/signoff")
     parser.add_argument("--ngspice", action="store_true", help="print the CPU time of the ngspice that runs this")
+    parser.add_argument("--budget", type=float, default=BUDGET_MIN, help="CPU minutes a whole run may cost")
     args = parser.parse_args(argv)
 
     if args.ngspice:
@@ -101,9 +112,22 @@ def main(argv=None):
     seconds = run_cpu(args.root)
     first = max(len(configuration) for configuration, _, _ in seconds)
     width = max(len(bench) for _, bench, _ in seconds)
+
+    # each run
     for (configuration, bench, corner), value in sorted(seconds.items()):
         print(f"{configuration:{first}} {bench:{width}} {corner:10} {value / 60:7.2f} CPU min")
-    print(f"{'total':{first}} {'':{width}} {'':10} {sum(seconds.values()) / 60:7.2f} CPU min")
+
+    # each bench
+    print()
+    for (configuration, bench), value in sorted(by_bench(seconds).items()):
+        print(f"{configuration:{first}} {bench:{width}} {'all':10} {value / 60:7.2f} CPU min")
+
+    total = sum(seconds.values()) / 60
+    print(f"{'total':{first}} {'':{width}} {'':10} {total:7.2f} CPU min")
+    if total <= args.budget:
+        print(f"within the budget of {args.budget:g} CPU min")
+    else:
+        print(f"over the budget of {args.budget:g} CPU min by {total - args.budget:.2f}")
     return 0
 
 

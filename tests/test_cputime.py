@@ -36,7 +36,31 @@ def test_printed_total_in_minutes(tmp_path, capsys):
     assert cputime.main([str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert any("lane" in line and "10.00 CPU min" in line for line in lines)
-    assert lines[-1].startswith("total") and lines[-1].endswith("10.50 CPU min")
+    assert lines[-2].startswith("total") and lines[-2].endswith("10.50 CPU min")
+    assert lines[-1] == "within the budget of 150 CPU min"
+
+
+def test_sum_by_bench_over_corners(tmp_path, capsys):
+    make_run(tmp_path, "lane", "tt", "cpu_s = 600\n")
+    make_run(tmp_path, "lane", "ss_hot", "cpu_s = 900\n")
+    make_run(tmp_path, "soa", "tt", "cpu_s = 240\n")
+    assert cputime.by_bench(cputime.run_cpu(tmp_path)) == {("lane", "lane"): pytest.approx(1500),
+                                                          ("lane", "soa"): pytest.approx(240)}
+    assert cputime.main([str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.split()[:3] == ["lane", "lane", "all"] and line.endswith("25.00 CPU min") for line in lines)
+    assert any(line.split()[:3] == ["lane", "soa", "all"] and line.endswith("4.00 CPU min") for line in lines)
+
+
+@pytest.mark.parametrize("budget, verdict", [("150", "within the budget of 150 CPU min"),
+                                             ("28", "over the budget of 28 CPU min by 1.00")])
+def test_budget_kept_or_not(tmp_path, capsys, budget, verdict):
+    make_run(tmp_path, "lane", "tt", "cpu_s = 1200\n")
+    make_run(tmp_path, "lane", "ss_cold", "cpu_s = 540\n")
+    assert cputime.main([str(tmp_path), "--budget", budget]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2].endswith("29.00 CPU min")
+    assert lines[-1] == verdict
 
 
 @pytest.mark.parametrize("text", ["bits_checked = 264\n", "", "cpu_s = \n", "cpu_s = fast\n", "cpu_s = nan\n",
