@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -67,7 +68,13 @@ TSTEP_MAX_PS = 4
 TRAPEZOIDAL_XMU = 0.49
 # KLU kept the tt lane's bits and eye and saved a quarter of its CPU time
 LINEAR_SOLVER = "klu"
-OPTRAN_NS = 80
+# Newton starts from the node sets of the lane's DC operating point at tt. Where it fails, a short
+# transient operating point goes on from its last iterate. The 80 ns one used before left the
+# thermal nodes at half their rise and vcc at 37 mA against 57 mA.
+OPERATING_POINT = "optran 1 0 0 50p 1n 0"
+NODESETS = Path(__file__).resolve().parent / "lane_nodesets.sp"
+# largest change of the mean vcc current across the compared window of a settled lane
+SETTLED_DRIFT_PCT = 1.0
 # rx_term holds its centre tap at 0.725 vcc with a divider of one material, at every corner
 PAD_CM_OF_VCC = 0.725
 # clkbuf's centre tap sits about 0.65 V below vcc
@@ -206,6 +213,36 @@ def check_repeated_subcircuits(text):
             raise LaneError(f"subcircuit {name} is defined {len(bodies)} times, and the definitions differ")
 
 
+def start_cards(lines, nodesets=NODESETS):
+    """Node sets for the nets of the deck that touch a transistor, and the HBT thermal nodes.
+
+    KLU cannot hold a node set on a net with no element of its own on the diagonal (one between
+    poly resistors or inductors only), and a net that the blocks no longer have is left out too.
+    """
+    import soa
+
+    try:
+        cards = [line.strip() for line in Path(nodesets).read_text().splitlines() if line.startswith(".nodeset")]
+    except OSError as error:
+        raise LaneError(f"cannot read the node sets: {error}") from None
+    with tempfile.TemporaryDirectory() as work:
+        deck = Path(work) / "lane_nets.sp"
+        deck.write_text("\n".join(lines + [".end"]) + "\n")
+        try:
+            devices, _ = soa.flatten(*soa.read_netlist(str(deck)))
+        except soa.SoaError as error:
+            raise LaneError(f"cannot list the lane's nets: {error}") from None
+    nets = set()
+    for path, kind, ports in devices:
+        nets.update(ports.values())
+        if kind == soa.HBT:
+            nets.add(path + ".t")
+    kept = [card for card in cards if card[card.index("v(") + 2:card.index(")")] in nets]
+    if not any(card.split("(")[1].split(")")[0].endswith(".t") for card in kept):
+        raise LaneError(f"{nodesets} holds no node set on a thermal node of this deck")
+    return ["* start for the operating point"] + kept + [""]
+
+
 def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None):
     setup = HAND_SETUP if setup is None else setup
     lines = ["* khuskewrx lane through the channel", f".include {header}", f".include {netlist}",
@@ -256,15 +293,12 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
         return "\n".join(lines) + "\n"
 
     stop_ps = DATA_START_PS + len(bits) * lm.UI_PS
-    # gmin and source stepping never find the whole lane's operating point (its static CMOS
-    # latches among hundreds of HBTs stall them), so it comes from ngspice's transient operating
-    # point alone, long enough for the slowest bias line (about 5 pF on 100 uA) to settle.
     # Pure trapezoidal integration keeps a numerical ringing alive in the channel's lossless LC
-    # ladders at the ESD-loaded pads, which cost the transient operating point most of its time.
-    # A slight damping (xmu below 0.5) removes it.
+    # ladders at the ESD-loaded pads. A slight damping (xmu below 0.5) removes it.
+    lines += start_cards(lines)
     lines += [".control", "set num_threads=1", f"option {LINEAR_SOLVER} xmu={TRAPEZOIDAL_XMU:g}",
               "save " + " ".join(SAVES),
-              f"optran 0 0 0 50p {OPTRAN_NS:g}n 0",
+              OPERATING_POINT,
               f"tran 1p {stop_ps:g}p 0 {TSTEP_MAX_PS}p",
               "let sum_a = v(xlane.sum_ap) - v(xlane.sum_an)",
               "let cka = v(xlane.cka_p) - v(xlane.cka_n)",
@@ -372,6 +406,7 @@ def measure(columns, bits, sampling_delay_ps=0.0):
     figures["error_judged_1"] = judged_one
 
     first, last = lm.word_window(captures, START_PS, stop)
+    figures["supply_drift_pct"] = lm.supply_drift_pct(time, columns["i_vcc"], captures[captures <= last])
     vcc = supply("SIGNOFF_VCC")
     vdd = supply("SIGNOFF_VDD")
     supplies = [(vcc, columns["i_vcc"]), (vdd, columns["i_vdd"]), (vdd, columns["i_iref"])]
@@ -389,6 +424,10 @@ def failures_of(figures, demux_errors):
         if count < lm.ERROR_JUDGED_MIN:
             reasons.append(f"only {count} judged error samples that should read {value}, "
                            f"fewer than {lm.ERROR_JUDGED_MIN}")
+    drift = figures["supply_drift_pct"]
+    if abs(drift) > SETTLED_DRIFT_PCT:
+        reasons.append(f"the vcc current moves by {drift:+.2f}% across the compared window, so the lane "
+                       f"had not settled (at most {SETTLED_DRIFT_PCT:g}%)")
     if demux_errors is not None and demux_errors != 0:
         reasons.append(f"the CMOS 1:4 bench reports {demux_errors:g} word errors")
     return reasons
@@ -476,7 +515,7 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
     try:
         path = folder / "lane.sp"
         path.write_text(deck)
-        run_ngspice(path, folder / "lane.log")
+        lane_log = run_ngspice(path, folder / "lane.log")
         columns = lm.read_columns(folder / "lane.data", VECTORS)
     except (LaneError, lm.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
@@ -519,6 +558,7 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
     print(f"bit_errors = {errors}")
     lane_uw = figures["lane_energy_j"] / (figures["energy_window_ps"] * 1e-12) * 1e6
     print(f"lane_power_mw = {lane_uw / 1e3:.2f}")
+    print(f"supply_drift_pct = {figures['supply_drift_pct']:.2f}")
     if setup.model_eye_mv is not None:
         print(f"model_eye_mv = {setup.model_eye_mv:.2f}")
         error_pct = 100 * abs(setup.model_eye_mv - figures["eye_height_mv"]) / abs(figures["eye_height_mv"])
@@ -527,6 +567,8 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
         energy = lm.energy_pj_per_bit(figures["lane_energy_j"], figures["energy_window_ps"], branch_uw)
         print(f"branch_power_uw = {branch_uw:.1f}")
         print(f"energy_pj_per_bit = {energy:.3f}")
+    found_by = "a short transient after Newton" if "Transient op started" in lane_log else "Newton"
+    print(f"lane: operating point from the node sets by {found_by}", file=sys.stderr)
     print(f"lane: codes {setup.codes}, clock phase {setup.clock_phase_deg:g} degrees, sampling "
           f"{setup.sampling_delay_ps:g} ps after cka, set by {setup.found_by}; alignment D = {figures['offset']}",
           file=sys.stderr)

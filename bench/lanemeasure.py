@@ -339,3 +339,26 @@ def word_window(edges, start, stop):
     if np.max(np.abs(periods - WORD_PS)) > 0.05 * WORD_PS:
         raise MeasureError(f"word clock periods {np.min(periods):.0f} to {np.max(periods):.0f} ps")
     return float(edges[0]), float(edges[-1])
+
+
+def supply_drift_pct(time, current, edges):
+    """Change of the mean supply current per word period across the edges, in % of its mean.
+
+    A straight line is fitted to the means of the whole periods between consecutive edges, and
+    its rise from the first period to the last is returned, negative when the current falls.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 4:
+        raise MeasureError(f"{len(edges)} word clock edges, need at least four for the supply drift")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        means.append(np.trapezoid(np.interp(grid, time, current), grid) / (stop - start))
+    means = np.abs(np.array(means))
+    centres = (edges[:-1] + edges[1:]) / 2
+    level = float(np.mean(means))
+    if not level > 0:
+        raise MeasureError("no supply current over the word periods")
+    slope = np.polyfit(centres, means, 1)[0]
+    return float(100 * slope * (centres[-1] - centres[0]) / level)

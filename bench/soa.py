@@ -310,19 +310,19 @@ def collector_current(path):
     return f"@q.{path}.qnpn13g2[ic]"
 
 
-def control_block(names, raw, stop_ps, settle_ns, xmu, max_step_ps):
+def control_block(names, raw, stop_ps, operating_point, xmu, max_step_ps):
     lines = [".control", "set num_threads=1"]
     if xmu is not None:
         lines.append(f"option xmu={xmu:g}")
     for start in range(0, len(names), 40):
         lines.append("save " + " ".join(names[start:start + 40]))
-    if settle_ns:
-        lines.append(f"optran 0 0 0 50p {settle_ns:g}n 0")
+    if operating_point:
+        lines.append(operating_point)
     lines += [f"tran 1p {stop_ps:g}p 0 {max_step_ps:g}p", "set filetype=binary", f"write {raw}", ".endc", ".end", ""]
     return lines
 
 
-def run_ngspice(lines, names, folder, stop_ps, settle_ns, xmu=None, log_path=None):
+def run_ngspice(lines, names, folder, stop_ps, operating_point, xmu=None, log_path=None):
     """Run the deck's transient, saving the given vectors, and return them by name."""
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
@@ -331,7 +331,7 @@ def run_ngspice(lines, names, folder, stop_ps, settle_ns, xmu=None, log_path=Non
     with tempfile.TemporaryDirectory() as work:
         raw = os.path.join(work, "soa.raw")
         deck = os.path.join(work, "soa.sp")
-        text = "\n".join(lines + control_block(names, raw, stop_ps, settle_ns, xmu, min(TSTEP_MAX_PS, stop_ps / 20)))
+        text = "\n".join(lines + control_block(names, raw, stop_ps, operating_point, xmu, min(TSTEP_MAX_PS, stop_ps / 20)))
         with open(deck, "w") as handle:
             handle.write(text)
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
@@ -498,7 +498,7 @@ def lane_soa_deck(header, netlist, folder):
     for source, line in sequence.items():
         lines[source_line(lines, source)] = line
 
-    return lines, stop_ps, lane.OPTRAN_NS, lane.TRAPEZOIDAL_XMU
+    return lines, stop_ps, lane.OPERATING_POINT, lane.TRAPEZOIDAL_XMU
 
 
 def source_line(lines, source):
@@ -535,6 +535,7 @@ def main(arguments):
             lines = analysis_free(deck.read_text(), str(folder))
             stop_ps = parse_time(args.stop, 1e-12)
             settle_ns = parse_time(args.settle, 1e-9) if args.settle else None
+            operating_point = f"optran 0 0 0 50p {settle_ns:g}n 0" if settle_ns else None
             xmu = None
             source = deck
             log = None
@@ -545,7 +546,7 @@ def main(arguments):
                 folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
             except KeyError as error:
                 raise SoaError(f"{error.args[0]} is not set, and no deck was given") from None
-            lines, stop_ps, settle_ns, xmu = lane_soa_deck(header, netlist, folder)
+            lines, stop_ps, operating_point, xmu = lane_soa_deck(header, netlist, folder)
             source = folder / "soa_lane.sp"
             source.write_text("\n".join(lines + [".end", ""]))
             log = folder / "soa_run.log"
@@ -555,7 +556,7 @@ def main(arguments):
         if hbt_count == 0 or hbt_count == len(devices):
             raise SoaError(f"found {hbt_count} npn13G2 and {len(devices) - hbt_count} sg13_lv devices, need both")
         extra = [] if args.deck else list(COUPLING)
-        vectors = run_ngspice(lines, saved_vectors(devices) + extra, str(folder), stop_ps, settle_ns, xmu, log)
+        vectors = run_ngspice(lines, saved_vectors(devices) + extra, str(folder), stop_ps, operating_point, xmu, log)
         worst = worst_devices(devices, vectors)
         report(devices, unchecked, vectors, worst)
         if extra:

@@ -610,6 +610,7 @@ def test_setup_from_the_model(monkeypatch, tmp_path):
     assert setup.sampling_delay_ps == pytest.approx(33.5)
     assert setup.model_eye_mv == pytest.approx(150.0)
     assert setup.found_by == "model"
+    monkeypatch.setattr(lane, "start_cards", lambda lines: [])
     deck = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1], setup)
     assert "sin(0 0.3 5g 0 0 52)" in deck and "vtap2_1 tap2_1 0 {vdd*1}" in deck
 
@@ -636,3 +637,56 @@ def test_missing_figure_or_failed_training_fails(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "model", FakeModel(error=RuntimeError("no binary")))
     with pytest.raises(lane.LaneError, match="no binary"):
         lane.lane_setup(tmp_path / "h", tmp_path / "n", tmp_path, [0, 1])
+
+
+# start of the operating point
+
+def test_start_cards_keep_transistor_nets_and_thermal_nodes():
+    lines = (CASES / "lane_start_deck.sp").read_text().splitlines()
+    cards = lane.start_cards(lines, CASES / "lane_start_nodesets.sp")
+    assert [card for card in cards if card.startswith(".nodeset")] == [".nodeset v(xcell.xq1.t)=5.2",
+                                                                       ".nodeset v(xcell.tail)=0.81"]
+
+
+def test_start_cards_without_a_thermal_node_or_file_fail():
+    lines = (CASES / "lane_start_deck.sp").read_text().splitlines()
+    with pytest.raises(lane.LaneError):
+        lane.start_cards(lines, CASES / "lane_start_no_thermal.sp")
+    with pytest.raises(lane.LaneError):
+        lane.start_cards(lines, CASES / "lane_start_absent.sp")
+
+
+# settling of the supply
+
+EDGES = np.arange(8) * lm.WORD_PS
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_supply_drift_of_a_ramp(sign):
+    time = np.arange(0.0, EDGES[-1] + 1.0, 5.0)
+    # 40 mA rising to 47 mA, delivered by the source as ngspice gives it
+    current = -(40.0 + 7.0 * time / EDGES[-1]) * 1e-3
+    centres = (EDGES[:-1] + EDGES[1:]) / 2
+    expected = 100 * 7.0 * (centres[-1] - centres[0]) / EDGES[-1] / 43.5
+    assert lm.supply_drift_pct(time, sign * current, EDGES) == pytest.approx(expected, rel=1e-3)
+    assert lm.supply_drift_pct(time, sign * current[::-1], EDGES) == pytest.approx(-expected, rel=1e-3)
+
+
+def test_supply_drift_ignores_ripple_inside_a_word():
+    time = np.arange(0.0, EDGES[-1] + 1.0, 5.0)
+    current = -(45.0 + 3.0 * np.sin(2 * np.pi * time / lm.WORD_PS)) * 1e-3
+    assert abs(lm.supply_drift_pct(time, current, EDGES)) < 0.01
+
+
+def test_supply_drift_needs_edges_and_current():
+    time = np.arange(0.0, EDGES[-1] + 1.0, 5.0)
+    with pytest.raises(lm.MeasureError):
+        lm.supply_drift_pct(time, np.full_like(time, -0.04), EDGES[:3])
+    with pytest.raises(lm.MeasureError):
+        lm.supply_drift_pct(time, np.zeros_like(time), EDGES)
+
+
+def test_unsettled_supply_fails_the_lane():
+    figures = {"error_judged_0": 10, "error_judged_1": 10, "supply_drift_pct": 14.9}
+    assert any("settled" in reason for reason in lane.failures_of(figures, 0))
+    assert lane.failures_of(dict(figures, supply_drift_pct=-0.4), 0) == []

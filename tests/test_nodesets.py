@@ -31,3 +31,20 @@ def test_garbled_value_fails():
 
 def test_no_thermal_node_fails():
     assert run(CASES / "nodesets_no_thermal.txt").returncode == 1
+
+
+def run_raw(path):
+    return subprocess.run([sys.executable, str(SCRIPT), "--raw", str(path)], capture_output=True, text=True)
+
+
+def test_operating_point_every_node_below_the_top():
+    result = run_raw(CASES / "nodesets_op.raw")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == [".nodeset v(xlane.xq1.t)=7.25", ".nodeset v(xlane.tail)=0.8125"]
+    assert "vcc" not in result.stdout and "#" not in result.stdout
+
+
+def test_operating_point_short_or_missing_fails():
+    assert run_raw(CASES / "nodesets_op_short.raw").returncode == 1
+    assert run_raw(CASES / "nodesets_absent.raw").returncode == 1
+    assert run_raw(CASES / "nodesets_sweep.txt").returncode == 1

@@ -209,14 +209,17 @@ def test_garbled_raw_fails(data):
 
 # the lane's own deck with the reset and swap sequence
 
-def test_lane_deck_sequence(tmp_path):
-    lines, stop_ps, settle_ns, _ = soa.lane_soa_deck("/h/header.spice", "/h/cells.spice", tmp_path)
+def test_lane_deck_sequence(tmp_path, monkeypatch):
+    import lane
+    monkeypatch.setattr(lane, "start_cards", lambda lines: [".nodeset v(xlane.xq1.t)=5"])
+    lines, stop_ps, operating_point, _ = soa.lane_soa_deck("/h/header.spice", "/h/cells.spice", tmp_path)
     rst = [line for line in lines if line.startswith("vrst ")]
     swap = [line for line in lines if line.startswith("vswap ")]
     assert rst == ["vrst rst_n 0 pwl(0p 0 400p 0 450p {vdd} 2000p {vdd} 2050p 0 2600p 0 2650p {vdd})"]
     assert swap == ["vswap swap 0 pwl(0p 0 2300p 0 2350p {vdd})"]
     assert stop_ps == 4200
-    assert settle_ns > 0
+    assert operating_point == lane.OPERATING_POINT
+    assert ".nodeset v(xlane.xq1.t)=5" in lines
     assert not any(line.strip().lower().startswith((".control", ".tran", "tran ", ".end")) for line in lines)
     assert any(line.startswith("xlane ") for line in lines)
 
@@ -224,6 +227,7 @@ def test_lane_deck_sequence(tmp_path):
 def test_lane_deck_without_a_swap_source_fails(tmp_path, monkeypatch):
     import lane
     original = lane.lane_deck
+    monkeypatch.setattr(lane, "start_cards", lambda lines: [])
     monkeypatch.setattr(lane, "lane_deck", lambda *args: original(*args).replace("vswap swap", "vother swap"))
     with pytest.raises(soa.SoaError, match="vswap"):
         soa.lane_soa_deck("/h/header.spice", "/h/cells.spice", tmp_path)
