@@ -38,13 +38,13 @@ def run_raw(path):
 
 
 def test_operating_point_every_node_below_the_top():
-    result = run_raw(CASES / "nodesets_op.raw")
+    result = run_raw(CASES / "nodesets_op.txt")
     assert result.returncode == 0, result.stderr
     assert result.stdout.split("\n")[:2] == [".nodeset v(xlane.xq1.t)=7.25", ".nodeset v(xlane.tail)=0.8125"]
     assert "vcc" not in result.stdout and "#" not in result.stdout
 
 
 def test_operating_point_short_or_missing_fails():
-    assert run_raw(CASES / "nodesets_op_short.raw").returncode == 1
+    assert run_raw(CASES / "nodesets_op_short.txt").returncode == 1
     assert run_raw(CASES / "nodesets_absent.raw").returncode == 1
     assert run_raw(CASES / "nodesets_sweep.txt").returncode == 1
