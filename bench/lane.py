@@ -63,6 +63,7 @@ DATA_START_PS = 200.0
 EDGE_PS = 50.0
 DATA_SWING_V = 0.4
 CLOCK_AMPLITUDE_V = 0.3
+CLOCK_PERIOD_PS = 200.0
 IREF_A = 100e-6
 TSTEP_MAX_PS = 4
 TRAPEZOIDAL_XMU = 0.49
@@ -262,14 +263,18 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
                   f"vsrcn srcn datacm pwl({prbs_pwl(bits, -DATA_SWING_V)})"]
     lines += ["xchannel srcp srcn padp padn 0 channel", ""]
 
+    # The sine starts from zero after the delay that gives it its phase. Started at its phase, it
+    # held its first value on the coupling capacitors through the operating point, and the offset
+    # drove clkbuf's input pair into saturation for the first clock periods.
     lines += ["* 5 GHz clock, 50 ohm a side, AC-coupled"]
     lines.append(f"vclockcm clockcm 0 {{vcc-{CLOCK_CM_BELOW_VCC:g}}}")
+    delay_ps = (-setup.clock_phase_deg % 360.0) / 360.0 * CLOCK_PERIOD_PS
     for side, sign in (("p", 1), ("n", -1)):
         if operating_point:
             lines.append(f"vck{side} cksrc{side} clockcm 0")
         else:
-            phase = setup.clock_phase_deg + (0 if sign > 0 else 180)
-            lines.append(f"vck{side} cksrc{side} clockcm sin(0 {CLOCK_AMPLITUDE_V:g} 5g 0 0 {phase:g})")
+            phase = 0 if sign > 0 else 180
+            lines.append(f"vck{side} cksrc{side} clockcm sin(0 {CLOCK_AMPLITUDE_V:g} 5g {delay_ps:.6g}p 0 {phase})")
         lines += [f"rck{side} cksrc{side} ckr{side} 50", f"cck{side} ckr{side} ckin{side} 10p"]
     lines.append("")
 

@@ -391,6 +391,7 @@ def test_prbs_source_edges_and_sign():
     assert lane.prbs_pwl([1, 1, 0], -0.4) == "0p 0 200p 0 250p -0.4 400p -0.4 450p 0.4"
 
 
+
 def test_read_columns_repeated_time_keeps_last(tmp_path):
     path = tmp_path / "repeat.data"
     rows = ["time a", "0 0", "1e-11 1", "2e-11 2", "2e-11 3", "3e-11 4"] + [f"{n}e-11 {n + 1}" for n in range(4, 12)]
@@ -612,7 +613,8 @@ def test_setup_from_the_model(monkeypatch, tmp_path):
     assert setup.found_by == "model"
     monkeypatch.setattr(lane, "start_cards", lambda lines: [])
     deck = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1], setup)
-    assert "sin(0 0.3 5g 0 0 52)" in deck and "vtap2_1 tap2_1 0 {vdd*1}" in deck
+    assert "sin(0 0.3 5g 171.111p 0 0)" in deck and "sin(0 0.3 5g 171.111p 0 180)" in deck
+    assert "vtap2_1 tap2_1 0 {vdd*1}" in deck
 
 
 @pytest.mark.parametrize("change", [{"tap1": 64}, {"dlev": 3.5}, {"sampling_delay_ps": float("nan")},
