@@ -69,9 +69,9 @@ TSTEP_MAX_PS = 4
 TRAPEZOIDAL_XMU = 0.49
 # KLU kept the tt lane's bits and eye and saved a quarter of its CPU time
 LINEAR_SOLVER = "klu"
-# Newton starts from the node sets of the lane's DC operating point at tt. Where it fails, a short
-# transient operating point goes on from its last iterate. The 80 ns one used before left the
-# thermal nodes at half their rise and vcc at 37 mA against 57 mA.
+# Newton starts from the node sets of the lane's DC operating point at tt, and where it fails a
+# short transient operating point goes on from its last iterate. An 80 ns transient operating
+# point alone leaves the thermal nodes at half their rise and vcc at 37 mA against 57 mA.
 OPERATING_POINT = "optran 1 0 0 50p 1n 0"
 NODESETS = Path(__file__).resolve().parent / "lane_nodesets.sp"
 # largest change of the mean vcc current across the compared window of a settled lane

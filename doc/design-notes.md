@@ -99,6 +99,10 @@ Each entry is a design failure met while building the lane, with its cause and t
   | input-stage copies | xmu 0.49, sparse, 8 ps | stopped at 0.43 ns | | |
   | input-stage copies, codes from the model | xmu 0.49, KLU, 4 ps | 264, 0 | 179.83 mV | 16.1 min |
   | input-stage copies, repaired front end and clocks | xmu 0.49, KLU, 4 ps | 264, 0 | 141.04 mV | 14.9 min |
+  | the same, codes from the model, 80 ns transient operating point | xmu 0.49, KLU, 4 ps | 264, 0 | 180.84 mV | 10.1 min |
+  | the same, DC operating point from node sets | xmu 0.49, KLU, 4 ps | 264, 0 | 187.09 mV | 9.8 min |
+  | the same, far end as a B source, clock started late | xmu 0.49, KLU, 4 ps | stopped at 26.3 ns | | 7.0 min |
+  | the same, PWL far end, clock started late | xmu 0.49, KLU, 4 ps | 264, 0 | 187.07 mV | 10.0 min |
 
   With the same loads, `xmu 0.49` and KLU keep the 264 compared bits and move the eye by 0.54 mV. The transient operating point fell from about 23 to 3.3 CPU minutes. The rest is the 35 ns transient, bound by the 4 ps maximum step.
 - **No error sample that should read 1 could be judged.** On the tt lane with the hand-set codes (schematic, 4 ps maximum step) the 16 error samples taken on a 1 all sat within 19 mV of the 94.7 mV threshold at the crossing of `cka`, so only the 17 on a 0 were judged and the lane fails its error-path check. `e0` read 1 on nine of them whose level was below the threshold, so the error latch decides at another instant, or with another threshold, than the summing node shows at the clock crossing. Moving the reading 20 or 35 ps later judged two and one samples on a 1 and found five mismatches. The error latch's own sampling instant is not measured yet. With the codes from the model (`dlev` 46, threshold 128.7 mV) the tt lane judged 24 samples on a 0, none on a 1, and three of the 24 read 1. The swapped lane at tt shows the same three, with 264 bits compared and no stream error.
@@ -108,6 +112,12 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **ss_hot lane stops at 31.6 ns.** With the reset driver of `cml_div` on its new taps, the ss_hot lane (hand-set codes) still stops at 31.6 ns with a timestep too small of 5e-24 s, now at the collector of a hold-pair transistor in the error demultiplexer (`xdmxe.xl15.xqhp`). The training on the model did not reach the lane there, because the model's threshold table did not settle at `dlev` 48.
 - **Training stops on the repaired front end.** With the CTLE, `dfe_half` and `rx_term` of the front-end repair merged, the model's pulse deck (`blocksim_pulse`) fails its transient operating point at tt with a timestep too small, so `make lane` stops before the transistor lane. The same lane with the hand-set codes runs through (last row of the table above). The block simulations now start from node sets (see Model), and the model bench trains at all four corners.
 - **First word of the ss_cold lane held a start-up bit.** In the clean-clone CI run at ss_cold (model codes, schematic) the streams compared clean, but the first word, captured at 9.0 ns, read bit 16 wrong in `w0`. That word holds bits shifted in up to 4.4 ns before its capture, so its oldest bit passed the converter at 4.65 ns, while the CMOS 1:4 was still starting and long before the streams' window opens at 8 ns. Word bits older than the oldest bit the streams compare are now left out, as the streams' own are. The same waveforms then give 0 errors in 264 bits at ss_cold and unchanged figures at tt.
+- **The lane ran on an operating point that had not settled.** The 80 ns transient operating point left the tt lane far from its DC state. Its vcc current was 37.2 mA when the transient began and still rising at its end (41.5 mA at 8 ns, 49.2 mA at 35 ns), a change of 14.9% across the compared window, and the thermal nodes held about half their DC rise (10.3 K against 16.2 K on the CTLE input pair). Newton on the default solver, started from the node voltages of that point, found the DC operating point in 45 iterations, with 56.6 mA from vcc and 4.96 mA from vdd (hand deck at tt, schematic). The lane and the SOA bench now start from node sets of that DC point (`bench/lane_nodesets.sp`, written by `nodesets.py --raw`). KLU takes no node set on a net without a diagonal element of its own, such as a net between poly resistors only or inductors only, so `lane.py` keeps the node sets on nets that touch a transistor and on the HBT thermal nodes (1376 of 2500). From these, Newton alone does not converge at tt in its 100 iterations, and the 1 ns transient operating point that follows ends within 0.02% of the DC vcc current. The start costs 41.7 CPU s in a hand deck at tt, against 68.3 s for the 80 ns transient operating point.
+
+  The lane now prints `supply_drift_pct`, the change of the mean vcc current per word period across the compared window, and fails above 1%. The tt lane from the node sets read -0.08% and compared 264 bits with no error and 127 histories, and judged 28 error samples that should read 0 and 5 that should read 1 with no mismatch (lane at tt, schematic, codes from the model). Because the lane now draws its full current, its figures moved: eye 187.09 mV (180.84 mV before), 150.0 mW and 15.13 pJ/bit (121.0 mW and 12.23 pJ/bit before), and 4.9% between model and transistor eye (1.7% before). The other corners and `lane_swapped` have not been run from this start.
+- **The clock's sine held an offset on its coupling capacitors.** The SOA bench at tt from the settled start found clkbuf's input transistor `xqi2` at 0.296 V Vce and 0.601 V forward Vbc at 117 ps. A sine that starts at its phase holds its first value (0.22 V a side at the hand-set 46 degrees) across the 10 pF coupling capacitors in the operating point, and the clock then swings about that offset until the capacitors discharge. The bench sine now rests at zero and starts after the delay that gives it the same phase. The tt lane was unchanged by it (264 bits, no error, eye 187.07 mV), and the SOA bench at tt then gave 0.453 V forward Vbc on `xqi2` at 320 ps and 0.321 V as the smallest Vce while conducting (half B's master track pair at 31 uA).
+- **A far end without breakpoints stopped the lane.** ngspice makes every corner of a PWL source a breakpoint and restarts the step there at a tenth of its size, so the tt lane takes 9,785 time points where its 4 ps maximum step needs 8,800. A B source with the same corners as a function of time sets no breakpoints and cut the points by 9.4%, but the tt lane then stopped at 26.3 ns with a timestep too small in the input follower of the `ck_b` converter (`xcvt10.xqfn`), after NaN in the self-heating limiter. This is the device that stops the ff_cold lane (`cml2cmos_ff_cold` in `signoff/pending`). The same lane with the PWL source ran through, so the lane keeps it.
+- **Where the lane's CPU time goes.** At tt the lane bench cost 599.9 CPU s from the settled start. Of this, the block simulations take about 47 s, the training on the model about 10 s, the error threshold and CMOS 1:4 side decks about 15 s, the operating point about 40 s and the 35 ns transient the rest, about 490 s. The 4 ps maximum step sets the transient's cost, and the bits compared set its length. These runs were made on the blocks of commit 6e1ff85 while about six other simulations shared the eight cores, and the clean-clone CI run, with eight at once, gave the lane 15 to 20 CPU minutes a corner on an earlier commit, so the same run can cost more under a heavier load.
 
 ## Logic
 
@@ -146,6 +156,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **A stuck error bit passed.** With `dlev` at the mean level of a 1, most judged error samples should read 0, so `e0` stuck low gave no mismatch. The lane now counts the judged samples that should read 0 and 1 apart, and fails when either count is below four.
 - **Failed runs printed no CPU figure.** In the clean-clone CI run `bench/cputime.py` stopped on the logic bench, which printed no `cpu_s`, and would have stopped next on the skew runs that failed, which printed theirs only after a result. The logic runner now prints its figure, and the skew, SOA and model scripts print it on every exit, a failed run too.
 - **Planted fault aimed at a row that already failed.** The window-counter fault (`tests/faults/logic_windows_fixed.patch`) was aimed at `logic_failures`, which fails on the clean logic too while `far_end_jitter_10ps` misses, so it could not turn a passing item into a failing one. It is now aimed at `make logic-r1`, the two cases with unequal clock-path and half-bound skew alone, which pass on the clean logic and both fail with the patch applied (checked on a patched copy, and caught in the clean-clone CI run).
+- **CI showed no CPU budget.** `bench/cputime.py` printed every run and a total, but not what each bench costs over its corners and seeds, or whether the run stayed within the 150 CPU minutes that leave room for the drawn block, the flow and the faults. It now prints the sum of each bench and the total against that budget (`--budget` sets another). It does not fail CI on the budget, because `ci_time` stands in `signoff/pending`.
 
 ## Model
 

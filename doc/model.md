@@ -88,7 +88,7 @@ The sampling instant is found to within about 2.5 ps (the ladder's step for each
 
 At ss_cold the CTLE loop follows the third post-cursor, which is small and changes sign between codes 6 and 7 there. The logic holds the CTLE once it has moved and then stayed for 50 us. In the ss_cold run the CTLE last moved at 67.2 us and stays at 6, and after 100 us tap 1 stays between 11 and 12 and `dlev` between 55 and 56. Note that `dlev` 63 gives 123.0 mV at ss_cold, so the threshold DAC keeps only seven codes of room above the trained value there.
 
-The block simulations take 70 to 79 CPU s a corner on KLU, within the 120 s that the run-time plan gives them, and the model with the logic about 20 to 24 s.
+The block simulations took 70 to 79 CPU s a corner on KLU in the run of the table above, within the 120 s that the run-time plan gives them, and the model with the logic about 20 to 24 s. A later model bench at tt on the blocks of commit 6e1ff85 cost 58.4 CPU s in all, 46.6 s of it in the block simulations and about 10 s in training, while about six other simulations shared the machine (`signoff sim`, schematic). The lane bench runs the same block simulations and one training run before its transistor deck.
 
 ## Training trace
 
