@@ -114,7 +114,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **First word of the ss_cold lane held a start-up bit.** In the clean-clone CI run at ss_cold (model codes, schematic) the streams compared clean, but the first word, captured at 9.0 ns, read bit 16 wrong in `w0`. That word holds bits shifted in up to 4.4 ns before its capture, so its oldest bit passed the converter at 4.65 ns, while the CMOS 1:4 was still starting and long before the streams' window opens at 8 ns. Word bits older than the oldest bit the streams compare are now left out, as the streams' own are. The same waveforms then give 0 errors in 264 bits at ss_cold and unchanged figures at tt.
 - **The lane ran on an operating point that had not settled.** The 80 ns transient operating point left the tt lane far from its DC state. Its vcc current was 37.2 mA when the transient began and still rising at its end (41.5 mA at 8 ns, 49.2 mA at 35 ns), a change of 14.9% across the compared window, and the thermal nodes held about half their DC rise (10.3 K against 16.2 K on the CTLE input pair). Newton on the default solver, started from the node voltages of that point, found the DC operating point in 45 iterations, with 56.6 mA from vcc and 4.96 mA from vdd (hand deck at tt, schematic). The lane and the SOA bench now start from node sets of that DC point (`bench/lane_nodesets.sp`, written by `nodesets.py --raw`). KLU takes no node set on a net without a diagonal element of its own, such as a net between poly resistors only or inductors only, so `lane.py` keeps the node sets on nets that touch a transistor and on the HBT thermal nodes (1376 of 2500). From these, Newton alone does not converge at tt in its 100 iterations, and the 1 ns transient operating point that follows ends within 0.02% of the DC vcc current. The start costs 41.7 CPU s in a hand deck at tt, against 68.3 s for the 80 ns transient operating point.
 
-  The lane now prints `supply_drift_pct`, the change of the mean vcc current per word period across the compared window, and fails above 1%. The tt lane from the node sets read -0.08% and compared 264 bits with no error and 127 histories, and judged 28 error samples that should read 0 and 5 that should read 1 with no mismatch (lane at tt, schematic, codes from the model). Because the lane now draws its full current, its figures moved: eye 187.09 mV (180.84 mV before), 150.0 mW and 15.13 pJ/bit (121.0 mW and 12.23 pJ/bit before), and 4.9% between model and transistor eye (1.7% before). The other corners and `lane_swapped` have not been run from this start.
+  The lane now prints `supply_drift_pct`, the change of the mean vcc current per word period across the compared window, and fails above 1%. The tt lane from the node sets read -0.08% and compared 264 bits with no error and 127 histories, and judged 28 error samples that should read 0 and 5 that should read 1 with no mismatch (lane at tt, schematic, codes from the model). Because the lane now draws its full current, its figures moved: eye 187.09 mV (180.84 mV before), 150.0 mW and 15.13 pJ/bit (121.0 mW and 12.23 pJ/bit before), and 4.9% between model and transistor eye (1.7% before). `lane_swapped` has not been run from this start. At ss_hot, ss_cold and ff_cold the start from the node sets of tt fails with NaN in the self-heating limiter (hand decks of the lane's operating point, schematic), and at ss_cold Newton on the default solver from the 80 ns point did not converge within 400 CPU s either. Those corners need node sets of their own, which we have not found yet, so the lane and SOA benches stop at their operating point there.
 - **The clock's sine held an offset on its coupling capacitors.** The SOA bench at tt from the settled start found clkbuf's input transistor `xqi2` at 0.296 V Vce and 0.601 V forward Vbc at 117 ps. A sine that starts at its phase holds its first value (0.22 V a side at the hand-set 46 degrees) across the 10 pF coupling capacitors in the operating point, and the clock then swings about that offset until the capacitors discharge. The bench sine now rests at zero and starts after the delay that gives it the same phase. The tt lane was unchanged by it (264 bits, no error, eye 187.07 mV), and the SOA bench at tt then gave 0.453 V forward Vbc on `xqi2` at 320 ps and 0.321 V as the smallest Vce while conducting (half B's master track pair at 31 uA).
 - **A far end without breakpoints stopped the lane.** ngspice makes every corner of a PWL source a breakpoint and restarts the step there at a tenth of its size, so the tt lane takes 9,785 time points where its 4 ps maximum step needs 8,800. A B source with the same corners as a function of time sets no breakpoints and cut the points by 9.4%, but the tt lane then stopped at 26.3 ns with a timestep too small in the input follower of the `ck_b` converter (`xcvt10.xqfn`), after NaN in the self-heating limiter. This is the device that stops the ff_cold lane (`cml2cmos_ff_cold` in `signoff/pending`). The same lane with the PWL source ran through, so the lane keeps it.
 - **Where the lane's CPU time goes.** At tt the lane bench cost 599.9 CPU s from the settled start. Of this, the block simulations take about 47 s, the training on the model about 10 s, the error threshold and CMOS 1:4 side decks about 15 s, the operating point about 40 s and the 35 ns transient the rest, about 490 s. The 4 ps maximum step sets the transient's cost, and the bits compared set its length. These runs were made on the blocks of commit 6e1ff85 while about six other simulations shared the eight cores, and the clean-clone CI run, with eight at once, gave the lane 15 to 20 CPU minutes a corner on an earlier commit, so the same run can cost more under a heavier load.
