@@ -69,10 +69,16 @@ TSTEP_MAX_PS = 4
 TRAPEZOIDAL_XMU = 0.49
 # KLU kept the tt lane's bits and eye and saved a quarter of its CPU time
 LINEAR_SOLVER = "klu"
-# Newton starts from the node sets of the lane's DC operating point at tt, and where it fails a
-# short transient operating point goes on from its last iterate. An 80 ns transient operating
-# point alone leaves the thermal nodes at half their rise and vcc at 37 mA against 57 mA.
-OPERATING_POINT = "optran 1 0 0 50p 1n 0"
+# At 25 C Newton starts from the node sets of the lane's DC operating point at tt, and where it
+# fails a short transient operating point goes on from its last iterate. At -40 and 105 C Newton
+# turns NaN within three iterations, even from node sets of the corner's own settled state, so
+# there the transient operating point starts from zero and runs until the bias lines have settled
+# (an 80 ns one left the tt lane at 37 mA against 57 mA). At 105 C it stopped with NaN in the
+# self-heating at 500 ps and 1 ns steps, and at 25 C at 1 ns.
+NODESET_TEMP_C = 25.0
+NODESET_START = "optran 1 0 0 50p 1n 0"
+COLD_START = "optran 0 0 0 1n 500n 0"
+HOT_START = "optran 0 0 0 300p 300n 0"
 NODESETS = Path(__file__).resolve().parent / "lane_nodesets.sp"
 # largest change of the mean vcc current across the compared window of a settled lane
 SETTLED_DRIFT_PCT = 1.0
@@ -244,6 +250,27 @@ def start_cards(lines, nodesets=NODESETS):
     return ["* start for the operating point"] + kept + [""]
 
 
+def header_temperature(header):
+    try:
+        found = re.findall(r"(?mi)^\s*\.temp\s+(\S+)", Path(header).read_text())
+    except OSError as error:
+        raise LaneError(f"cannot read the header: {error}") from None
+    if not found:
+        raise LaneError(f"{header} sets no temperature")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise LaneError(f"{header} sets the temperature to {found[-1]}") from None
+
+
+def operating_start(header):
+    """(node sets or not, the analysis that gives the transient its operating point)."""
+    temperature = header_temperature(header)
+    if temperature == NODESET_TEMP_C:
+        return True, NODESET_START
+    return False, HOT_START if temperature > NODESET_TEMP_C else COLD_START
+
+
 def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None):
     setup = HAND_SETUP if setup is None else setup
     lines = ["* khuskewrx lane through the channel", f".include {header}", f".include {netlist}",
@@ -257,7 +284,7 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
     # need no charge in the transient operating point.
     lines += ["* far end", f"vdatacm datacm 0 {{{PAD_CM_OF_VCC:g}*vcc}}"]
     if operating_point:
-        lines += [f"vsrcp srcp datacm {DATA_SWING_V:g}", f"vsrcn srcn datacm {-DATA_SWING_V:g}"]
+        lines += ["vsrcp srcp datacm 0", "vsrcn srcn datacm 0"]
     else:
         lines += [f"vsrcp srcp datacm pwl({prbs_pwl(bits, DATA_SWING_V)})",
                   f"vsrcn srcn datacm pwl({prbs_pwl(bits, -DATA_SWING_V)})"]
@@ -300,10 +327,12 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
     stop_ps = DATA_START_PS + len(bits) * lm.UI_PS
     # Pure trapezoidal integration keeps a numerical ringing alive in the channel's lossless LC
     # ladders at the ESD-loaded pads. A slight damping (xmu below 0.5) removes it.
-    lines += start_cards(lines)
+    nodesets, start = operating_start(header)
+    if nodesets:
+        lines += start_cards(lines)
     lines += [".control", "set num_threads=1", f"option {LINEAR_SOLVER} xmu={TRAPEZOIDAL_XMU:g}",
               "save " + " ".join(SAVES),
-              OPERATING_POINT,
+              start,
               f"tran 1p {stop_ps:g}p 0 {TSTEP_MAX_PS}p",
               "let sum_a = v(xlane.sum_ap) - v(xlane.sum_an)",
               "let cka = v(xlane.cka_p) - v(xlane.cka_n)",
@@ -464,7 +493,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--swap", action="store_true", help="run with swap = 1")
     parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
-    parser.add_argument("--op", action="store_true", help="static inputs, for a settled state in place of an operating point")
+    parser.add_argument("--op", action="store_true", help="every source held at its value at time zero, without analyses")
     parser.add_argument("--out", help="deck path for --deck-only (default: lane_op.sp or lane.sp in $SIGNOFF_DIR)")
     parser.add_argument("--channel", default=str(CHANNEL), help="channel subcircuit file")
     parser.add_argument("--err-threshold-deck", default=str(ERR_THRESHOLD_DECK))
@@ -572,8 +601,12 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
         energy = lm.energy_pj_per_bit(figures["lane_energy_j"], figures["energy_window_ps"], branch_uw)
         print(f"branch_power_uw = {branch_uw:.1f}")
         print(f"energy_pj_per_bit = {energy:.3f}")
-    found_by = "a short transient after Newton" if "Transient op started" in lane_log else "Newton"
-    print(f"lane: operating point from the node sets by {found_by}", file=sys.stderr)
+    nodesets, start = operating_start(header)
+    if nodesets:
+        found_by = "a short transient after Newton" if "Transient op started" in lane_log else "Newton"
+        print(f"lane: operating point from the node sets by {found_by}", file=sys.stderr)
+    else:
+        print(f"lane: operating point from zero by {start}", file=sys.stderr)
     print(f"lane: codes {setup.codes}, clock phase {setup.clock_phase_deg:g} degrees, sampling "
           f"{setup.sampling_delay_ps:g} ps after cka, set by {setup.found_by}; alignment D = {figures['offset']}",
           file=sys.stderr)

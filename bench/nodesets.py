@@ -1,8 +1,27 @@
 #!/usr/bin/env python3
 """Print .nodeset cards from a DC temperature sweep (wrdata) or an operating point (ASCII raw file)."""
 
+import os
+import re
+import shutil
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_NAME = "ihp-sg13g2"
+CONFIGURATION = ROOT / "signoff" / "lane.toml"
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+# kit library and section of each device class, from the corner's entries
+CORNER_LIBRARIES = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
+                    ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_{cap}"),
+                    ("cornerHBT.lib", "hbt_{hbt}"), ("cornerDIO.lib", "dio_{process}"))
+# Newton on the default solver, which takes a node set on every net, starts from the node sets
+# written last. Where it fails, or where there are none, a transient operating point goes on from
+# its last iterate or from zero. At tt that one stalled for minutes at 300 ps steps after NaN in
+# the self-heating, so it is only the way in for a first file or a changed block.
+SETTLE = "optran 1 0 0 300p 500n 0"
 
 BIAS_LINES = ("ib", "iref", "pref", "vbias", "vthreshold", "mirror_gate", "mirror_drain", "tap")
 
@@ -73,8 +92,85 @@ def operating_point_cards(values):
     return cards
 
 
+# node sets of the whole lane
+
+def corner_header(corner, limits=LIMITS, configuration=CONFIGURATION):
+    """The header that signoff writes for one corner of the locked table."""
+    try:
+        corners = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text()).get("corner", [])}
+        options = tomllib.loads(Path(configuration).read_text()).get("spice", {}).get("options", "")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise NodesetError(f"cannot read the corners: {error}") from None
+    if corner not in corners:
+        raise NodesetError(f"no corner {corner} in {limits}")
+    entry = corners[corner]
+    names = {"process": entry["process"], "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ"),
+             "hbt": entry.get("hbt", "typ")}
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_NAME / "libs.tech" / "ngspice" / "models"
+    lines = [f"* {corner}"]
+    lines += [f".lib {models / library} {section.format(**names)}" for library, section in CORNER_LIBRARIES]
+    lines += [f".include {models / 'sg13g2_bondpad.lib'}", f".option {options}" if options else "",
+              f".temp {entry['temp']:g}", f".param vdd={entry['vdd']:g}"]
+    lines += [f".param {name}={value:g}" for name, value in entry.get("params", {}).items()]
+    return "\n".join(line for line in lines if line) + "\n"
+
+
+def lane_cells(configuration=CONFIGURATION):
+    """Every cell of the lane from its schematic, in the configuration's order."""
+    try:
+        cells = tomllib.loads(Path(configuration).read_text()).get("cell", [])
+        return "\n".join((ROOT / cell["schematic"]).read_text() for cell in cells) + "\n"
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise NodesetError(f"cannot read the lane's cells: {error}") from None
+
+
+def lane_operating_point(corner, folder, previous=None):
+    """Node voltages of the lane's DC operating point with every source at its value at time zero, and how it was found."""
+    import lane
+    import lanemeasure
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(corner_header(corner))
+    (folder / "cells.spice").write_text(lane_cells())
+    deck = lane.lane_deck(folder / "header.spice", folder / "cells.spice", lane.CHANNEL, False, True,
+                          lanemeasure.prbs7(lane.BIT_COUNT))
+    if previous is not None and Path(previous).exists():
+        cards = [line for line in Path(previous).read_text().splitlines() if line.startswith(".nodeset")]
+        deck = deck.replace("\n.end\n", "\n" + "\n".join(["* last node sets"] + cards) + "\n.end\n")
+    control = [".control", "set num_threads=1", f"option xmu={lane.TRAPEZOIDAL_XMU:g}", SETTLE, "op",
+               "set filetype=ascii", "write lane_op.raw all", ".endc", ".end"]
+    (folder / "lane_op.sp").write_text(deck.replace("\n.end\n", "\n") + "\n".join(control) + "\n")
+
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_NAME / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit, folder / ".spiceinit")
+    log = folder / "lane_op.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", "lane_op.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, PDK=KIT_NAME))
+    text = log.read_text(errors="replace")
+    settled = "Transient op finished successfully" in text or "Transient op started" not in text
+    if done.returncode != 0 or lane.ERROR_PATTERN.search(text) or not settled:
+        raise NodesetError(f"the lane's operating point at {corner} failed, see {log}")
+    way = "a transient operating point" if "Transient op started" in text else "Newton"
+    return read_operating_point(folder / "lane_op.raw"), way
+
+
 def main(argv):
-    usage = "usage: nodesets.py WRDATA, or nodesets.py --raw OPERATING_POINT.raw"
+    usage = ("usage: nodesets.py WRDATA, nodesets.py --raw OPERATING_POINT.raw, "
+             "or nodesets.py --lane CORNER OUT")
+    if len(argv) == 4 and argv[1] == "--lane":
+        sys.path.insert(0, str(Path(__file__).resolve().parent))
+        corner, out = argv[2], Path(argv[3])
+        try:
+            values, way = lane_operating_point(corner, ROOT / "build" / "nodesets" / corner, out)
+            cards = operating_point_cards(values)
+        except (OSError, NodesetError) as error:
+            print(f"nodesets: {error}", file=sys.stderr)
+            return 1
+        first = (f"* Node sets of the whole lane and channel at {corner}, written by make lane-nodesets "
+                 f"(nodesets.py --lane {corner}) from its operating point by {way}")
+        out.write_text("\n".join([first] + cards) + "\n")
+        return 0
     if len(argv) == 3 and argv[1] == "--raw":
         reader, writer, path = read_operating_point, operating_point_cards, argv[2]
     elif len(argv) == 2:

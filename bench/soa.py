@@ -479,7 +479,11 @@ def lane_soa_deck(header, netlist, folder):
     import lane
     import lanemeasure
 
-    text = lane.lane_deck(header, netlist, lane.CHANNEL, False, False, lanemeasure.prbs7(BIT_COUNT))
+    try:
+        text = lane.lane_deck(header, netlist, lane.CHANNEL, False, False, lanemeasure.prbs7(BIT_COUNT))
+        start = lane.operating_start(header)[1]
+    except lane.LaneError as error:
+        raise SoaError(f"cannot write the lane's deck: {error}") from None
     lines = analysis_free(text, str(folder))
     second_release = RELEASE_PS + RUN_PS + HOLD_PS
     stop_ps = second_release + RUN_PS
@@ -498,7 +502,7 @@ def lane_soa_deck(header, netlist, folder):
     for source, line in sequence.items():
         lines[source_line(lines, source)] = line
 
-    return lines, stop_ps, lane.OPERATING_POINT, lane.TRAPEZOIDAL_XMU
+    return lines, stop_ps, start, lane.TRAPEZOIDAL_XMU
 
 
 def source_line(lines, source):

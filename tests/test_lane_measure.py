@@ -612,6 +612,7 @@ def test_setup_from_the_model(monkeypatch, tmp_path):
     assert setup.model_eye_mv == pytest.approx(150.0)
     assert setup.found_by == "model"
     monkeypatch.setattr(lane, "start_cards", lambda lines: [])
+    (tmp_path / "h").write_text(".temp 25\n")
     deck = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1], setup)
     assert "sin(0 0.3 5g 171.111p 0 0)" in deck and "sin(0 0.3 5g 171.111p 0 180)" in deck
     assert "vtap2_1 tap2_1 0 {vdd*1}" in deck
@@ -648,6 +649,28 @@ def test_start_cards_keep_transistor_nets_and_thermal_nodes():
     cards = lane.start_cards(lines, CASES / "lane_start_nodesets.sp")
     assert [card for card in cards if card.startswith(".nodeset")] == [".nodeset v(xcell.xq1.t)=5.2",
                                                                        ".nodeset v(xcell.tail)=0.81"]
+
+
+def test_start_by_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vcc=2.5\n")
+    assert lane.operating_start(header) == (True, lane.NODESET_START)
+    header.write_text("* ss_cold\n.TEMP -40\n")
+    assert lane.operating_start(header) == (False, lane.COLD_START)
+    header.write_text("* ss_hot\n.temp 105\n")
+    assert lane.operating_start(header) == (False, lane.HOT_START)
+
+
+def test_start_without_a_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no temperature\n.param vcc=2.5\n")
+    with pytest.raises(lane.LaneError):
+        lane.operating_start(header)
+    header.write_text(".temp hot\n")
+    with pytest.raises(lane.LaneError):
+        lane.operating_start(header)
+    with pytest.raises(lane.LaneError):
+        lane.operating_start(tmp_path / "absent.spice")
 
 
 def test_start_cards_without_a_thermal_node_or_file_fail():

@@ -212,13 +212,19 @@ def test_garbled_raw_fails(data):
 def test_lane_deck_sequence(tmp_path, monkeypatch):
     import lane
     monkeypatch.setattr(lane, "start_cards", lambda lines: [".nodeset v(xlane.xq1.t)=5"])
-    lines, stop_ps, operating_point, _ = soa.lane_soa_deck("/h/header.spice", "/h/cells.spice", tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    lines, stop_ps, operating_point, _ = soa.lane_soa_deck(header, "/h/cells.spice", tmp_path)
     rst = [line for line in lines if line.startswith("vrst ")]
     swap = [line for line in lines if line.startswith("vswap ")]
     assert rst == ["vrst rst_n 0 pwl(0p 0 400p 0 450p {vdd} 2000p {vdd} 2050p 0 2600p 0 2650p {vdd})"]
     assert swap == ["vswap swap 0 pwl(0p 0 2300p 0 2350p {vdd})"]
     assert stop_ps == 4200
-    assert operating_point == lane.OPERATING_POINT
+    assert operating_point == lane.NODESET_START
+    header.write_text(".temp -40\n")
+    cold_lines, _, cold_start, _ = soa.lane_soa_deck(header, "/h/cells.spice", tmp_path)
+    assert cold_start.startswith("optran 0 0 0 ")
+    assert not any(line.startswith(".nodeset") for line in cold_lines)
     assert ".nodeset v(xlane.xq1.t)=5" in lines
     assert not any(line.strip().lower().startswith((".control", ".tran", "tran ", ".end")) for line in lines)
     assert any(line.startswith("xlane ") for line in lines)
@@ -229,8 +235,17 @@ def test_lane_deck_without_a_swap_source_fails(tmp_path, monkeypatch):
     original = lane.lane_deck
     monkeypatch.setattr(lane, "start_cards", lambda lines: [])
     monkeypatch.setattr(lane, "lane_deck", lambda *args: original(*args).replace("vswap swap", "vother swap"))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
     with pytest.raises(soa.SoaError, match="vswap"):
-        soa.lane_soa_deck("/h/header.spice", "/h/cells.spice", tmp_path)
+        soa.lane_soa_deck(header, "/h/cells.spice", tmp_path)
+
+
+def test_lane_deck_without_a_temperature_fails(tmp_path, monkeypatch):
+    import lane
+    monkeypatch.setattr(lane, "start_cards", lambda lines: [])
+    with pytest.raises(soa.SoaError, match="temperature|header"):
+        soa.lane_soa_deck(tmp_path / "absent.spice", "/h/cells.spice", tmp_path)
 
 
 # repeated subcircuits, as ngspice keeps the first
