@@ -5,9 +5,9 @@
 xrtp ckp ct gnd rppd w=5u l=0.7u              ; 50 ohm a side
 xrtn ckn ct gnd rppd w=5u l=0.7u              ; 50 ohm a side
 
-* centre tap bias, about vcc - 0.65 V
-xrct1 vcc ct gnd rppd w=1u l=9.7u             ; 2.6k, with 7.4k below sets 0.74 vcc
-xrct2 ct gnd gnd rppd w=1u l=28.2u            ; 7.4k
+* centre tap bias
+xrct1 vcc ct gnd rppd w=1u l=15.1u            ; 4k over 6k, 0.60 vcc keeps the input pair out of saturation
+xrct2 ct gnd gnd rppd w=1u l=22.8u            ; 6k
 xcct ct gnd cap_cmim w=30u l=30u              ; 1.4 pF, 23 ohm at 5 GHz on the common mode
 
 * tail bias
@@ -19,7 +19,7 @@ xqi1 am ckp ei gnd npn13G2 Nx=2               ; 1 mA a device when switched
 xqi2 ap ckn ei gnd npn13G2 Nx=2
 xrli1 ti ap gnd rppd w=2u l=0.88u             ; 150 ohm, 300 mV swing at 2 mA
 xrli2 ti am gnd rppd w=2u l=0.88u
-xrci vcc ti gnd rppd w=2u l=1.65u             ; 250 ohm drops the common mode to vcc - 0.65 V
+xrci vcc ti gnd rppd w=2u l=2.03u             ; 300 ohm puts the delay stage bases below its collectors
 xmti ei ib si gnd sg13_lv_nmos w=4u l=0.5u m=20   ; 2 mA tail
 xmtis si vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=20
 cw_ap ap gnd 12f
@@ -30,7 +30,7 @@ xqde1 dem ap ede gnd npn13G2 Nx=1
 xqde2 dep am ede gnd npn13G2 Nx=1
 xrlde1 tde dep gnd rppd w=1u l=0.88u          ; 300 ohm, 300 mV swing at 1 mA
 xrlde2 tde dem gnd rppd w=1u l=0.88u
-xrcde vcc tde gnd rppd w=1u l=1.65u           ; 500 ohm, same common mode as the input stage
+xrcde vcc tde gnd rppd w=1u l=1.65u           ; 500 ohm, 0.1 V above the input stage's common mode
 xmtde ede ib sde gnd sg13_lv_nmos w=4u l=0.5u m=10   ; 1 mA tail
 xmtdes sde vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=10
 xcdep dep gnd cap_cmim w=5.25u l=5.25u        ; 42 fF sets the interpolation delay near 10 ps

@@ -33,6 +33,30 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Open: clock edges at ss_hot.** With the real clock inputs on both outputs, the slowest edge at the `dfe_half` clock pins is 22.8 mV/ps at ss_hot (33.8 mV/ps at tt, 39.9 mV/ps at ff_cold), short of the 25 mV/ps that the skew budget assumes. The select levels also close to 1.23 and 1.06 V there, because the select pair's base current drops the selected level across the 4.9 kohm divider. Tails of 4.5 mA on 67 ohm loads would keep the 300 mV swing and give about 12% more slope for 2.4 mW, and a divider of half the resistance would hold the select levels. Neither is simulated yet.
 - **Delays drifted after a static clock.** With the clock at its peak during the operating point, every HBT settled at the temperature of a static state, and the odd-path delay then drifted by 0.3 ps/ns for 8 ns while the devices warmed to a running clock. The sine now starts at zero, so the operating point holds every clock pair at half current, which is close to the running average.
 - **Trim steps settle slowly after the MSB.** With the codes stepped by PWL in one transient, the delay after the step from code 7 to 8 still moved by 0.06 ps between two cycles measured 450 ps after the edge (ss_hot). Code 8 now gets 1 ns more to settle and codes 4 and 12 get 0.4 ns more. The two cycles measured for each code now agree within 0.002 ps. One transient of 18.2 ns costs 229 CPU s at tt and 288 CPU s at ss_cold, against about 50 CPU s for each code run on its own from an operating point (800 CPU s for 16 codes).
+- **Clock input pair saturated.** With the centre tap at 0.74 `vcc` and the input collectors 250 ohm below `vcc`, the input pair of `clkbuf` ran at Vbc up to 0.56 V with Vce down to 0.40 V at ss_cold and 0.32 V at ss_hot, and the delay stages at Vce 0.49 V at ss_hot (first 2.2 ns of the trim deck, schematic). The centre tap now sits at 0.60 `vcc` and the input stage's common load is 300 ohm, which puts the delay stage bases further below their collectors. In the same deck the worst `clkbuf` HBT then ran at Vce 0.57 V (ss_hot) and Vbc 0.33 V (ff_cold).
+- **The ss_hot trim run stopped at its own stop time.** The 18.2 ns transient stopped with a timestep too small of 2.5e-24 s exactly at 18.2 ns, in `xbuf.xqde2`. It also stopped exactly at 18.3 and 18.6 ns, and after the input repair above it stopped at 18.2 ns in `xswap.xqaxn1`, so the device named did not matter. In the 18.3 ns run the last accepted point lay 5.7e-22 s (about 170 ulps) short of the stop time, after some 540 steps of 2 ps since the last breakpoint. That is more than ngspice's end test accepts, so it tried a step of that size, where no Newton iteration converges. A 16 ns trial stopped the same way at a breakpoint 935 ps after the one before. The trim bench now has a breakpoint every 500 ps (the points of `vswap`), and the swap bench one at least every 600 ps. The trim bench then runs through at all four corners.
+
+  | Corner | Largest step | Smallest step | Span | CPU |
+  |---|---|---|---|---|
+  | tt | 0.615 ps | 0.530 ps | 8.45 ps | 127 s |
+  | ss_hot | 0.766 ps | 0.673 ps | 10.71 ps | 102 s |
+  | ss_cold | 0.708 ps | 0.578 ps | 9.58 ps | 154 s |
+  | ff_cold | 0.478 ps | 0.405 ps | 6.55 ps | 165 s |
+
+- **Trim settles slowly after every code change.** In a run that measured every cycle at ss_hot (schematic), the delay still moved by 0.01 to 0.04 ps between 240 and 440 ps after a code edge, so the trim bench keeps its 18.2 ns schedule. Each tail unit is switched off at its source, so its source node floats up slowly and its charge kicks the 2 pF `ib` line, and the small trim inverters take about 0.5 ns to swing the switch gates of bit 3. We tried steering each bit's current between the pairs with a switch pair above one current device, with scaled inverters. The delay then settled within 0.006 ps 440 ps after an edge and a 10.2 ns bench cost 74 to 102 CPU s a corner. With the bench's 30 ps code edges straight on the gates, the switch drains kicked up to 1.43 V at ff_cold, and rppd filters of 4.2k/2^b on the code inputs brought that to 1.319 V. That version stopped the operating point of the model's clock deck (`blocksim_clock`) at tt with the trim inverter nodes running away, so it was not kept.
+- **Slow clock edges right after a swap.** The 22.8 mV/ps at ss_hot came from the second window of `tb_clkswap`, which started 0.37 ns after the swap while the select lines were still settling. Measured every cycle on the circuits of that time, the edges were back at 27.6 mV/ps 0.9 ns after the swap and at 27.8 mV/ps from 1.1 ns on, against 28.0 mV/ps before it. The select dividers now have half the resistance (0.24 mA each), which lifts the high select level at ss_hot from 1.231 to 1.308 V and makes the lines settle faster, and the swapped window starts 1.2 ns after the swap. `tb_clkswap` on the schematic:
+
+  | Corner | Slowest edge | Select high, low | Power | CPU |
+  |---|---|---|---|---|
+  | tt | 35.2 mV/ps | 1.436, 1.099 V | 21.5 mW | 44 s |
+  | ss_hot | 29.2 mV/ps | 1.308, 1.051 V | 19.5 mW | 42 s |
+  | ss_cold | 33.5 mV/ps | 1.368, 1.045 V | 19.2 mW | 42 s |
+  | ff_cold | 40.5 mV/ps | 1.526, 1.150 V | 23.7 mW | 30 s |
+  | ff_cold models, 105 C, vdd 1.14 V, vcc 2.375 V | 34.1 mV/ps | 1.365, 1.047 V | 20.8 mW | 38 s |
+
+  The power is that of `clkswap` alone, and the largest lv voltage in it is 1.27 V (ff_cold). The tt, ss_hot, ss_cold and crossed runs took their operating point with 20 ps `optran` steps, which gave the same edges as the 50 ps steps the bench keeps.
+- **`tb_clkswap` start depends on the step of its transient operating point.** Whether the first `optran` step turns NaN changes with the step and with the netlist. With the steering tails above, 50 ps failed at the crossed corner, and 30, 70, 100 and 200 ps each failed at one plain corner or more. With the present `clkbuf`, 50 ps starts all four corners and the crossed one. This is still a fragile start.
+- **Model bench at tt on these blocks.** With the repaired `clkbuf` and `clkswap`, `signoff sim ... model --corner tt` trains to the same codes as before (trim 8, settled after 84.2 us, no PRBS error in 6.76 million bits).
 
 ## Dividers and HBT demultiplexers
 
@@ -46,6 +70,10 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Runt word clock at reset assertion.** `tb_div_restart` asserts the divider reset at ten phases of `cka`, changes the swap while the dividers are held and releases them. At ss_cold a `clk312` edge already on its way came through 185 ps after the assertion and left a 282 ps high pulse, while every half-period away from the assertions stayed at 1.516 ns or more (35 of them). At ff_cold the figures are 241 ps and 1.565 ns. The pulse reaches only word-clock registers that the logic holds in reset before it asserts `div_rst_n`, so the circuit is left as it is.
 - **Divider bench loaded by follower stand-ins.** `tb_cml_div` hung ideal resistors on follower pairs where the lane has three `hbt_demux14` and two `cml2cmos`, and `tb_hbt_demux14` did the same for its converters. Both now carry instances of those blocks, and take `cka` from 75 ohm with 12 ps edges as `clkswap` drives it (35 mV/ps at tt in `tb_clkswap`).
 - **Benches measured against a moving reference.** Phases taken from the first `cka` edge after release jumped by 200 ps when the retiming flip-flops got faster. The benches now measure from the divider's start edge.
+- **Latch pairs below 0.5 V in the demultiplexers.** A pair device of a CML latch turns on at a clock edge while its partner already holds its collector low. With its base on a full-swing output it then has VBE at 10 uA less the swing across it, about 0.64 V less 0.30 V at ss_hot. A hand deck of `tb_hbt_demux14` that prints the smallest Vce of every conducting npn13G2 (schematic) gave 0.28 V in the 2.5 GHz latches of the error demultiplexer. Every pair base of `cml_latch` now hangs about 0.15 V below the node that drives it, on a 6.3 kohm rppd over a 92 kohm rhigh with a small MIM capacitor across the rppd, and the demultiplexer latches swing 220 mV instead of 300 mV, except the four output latches (see the next entry). The shift takes the same 0.15 V from the clock pairs, and a data input that crosses while the latch tracks takes half its swing more, so the clock pins of `hbt_demux14` now hang 0.1 V below their followers (330 ohm taps at 0.3 mA). `xl1` and `xl4` take the flip-flop outputs, which already sit 0.13 V down, and shift them by only 0.05 V. In the hand deck every demultiplexer device then keeps at least 0.525 V at ss_hot (sample pairs of `xl3` and `xl5`, clock pairs of the output latches 0.541 V), and with all latches at 220 mV every device kept 0.6 V at tt and ss_cold. `tb_hbt_demux14` (`signoff sim`, schematic, output latches still at 220 mV) decoded without error with the same lane map at ss_hot and tt and drew 10.95 and 12.40 mW a demultiplexer, against 6.86 mW at ss_hot before. With the output latches back at 300 mV (next entry) it decodes without error with the same map at tt, with outputs of +-0.25 V and 12.36 mW. The latches of `cml_div` take the same base shift, but its clock followers have no tap, so there its clock pairs lose the 0.15 V (0.41 V at ss_hot in the reset retiming latches in the same hand deck).
+- **Converters misread a 220 mV demultiplexer output.** With the output latches at 1.9 kohm the tt lane stopped in its measurement, because `d_a1` and `d_a2` had transitions spread by 218 ps on the 800 ps grid. A copy of the lane deck that saved the demultiplexer's nodes showed clean outputs of demultiplexer A on the clock grid, but only +-0.15 V differential in the lane (+-0.18 V in `tb_hbt_demux14`), and the converters' edges no longer followed them. In `tb_hbt_demux14` at tt the converter delay had already grown from 313 to 340 ps to 376 to 414 ps. The output latches are back at 2.6 kohm, and their bases hang 0.2 V lower (`input_shift_l=16u`, `hold_shift_l=18u`) to keep 0.5 V under the larger swing.
+- **Reset steering devices over the Vce limit.** `xq2sr` and `xq4sr` took the slave tails with their collectors on the slave outputs. Once reset was released each sat off with its collector near `vcc` and its emitter on the slave tail, two VBE below it: 1.77 V at tt in `tb_cml_div` and 1.84 V at ss_cold in the SOA bench. Each now pulls a tap 200 ohm (350 ohm in the divide-by-4) down its slave's load, through a cascode whose base is on `vcc`. The off device's collector then sits near one VBE below `vcc`, about one VBE lower than before, and the cascode keeps VBE less 0.12 V across it while reset is held. With the taps at 300 and 500 ohm the cascodes ran at 0.48 V at ss_hot. The other load is split the same way so that both sides stay alike. The held slave now shows about 120 mV instead of 300 mV, which still sets the master. In `tb_cml_div` (schematic, all four corners) the reset cascodes keep at least 0.54 V and the steering devices 0.64 V while conducting (ss_hot), and the reset driver 0.61 V. The SOA checks run on the same deck give 1.47 V at most for any npn13G2 of the divider (`xqd1`, ff_cold). The latch pairs are unchanged (0.297 V at ss_hot, see the open entry above). The tap change cost `tb_cml_div` its operating point at tt (timestep too small at `xqfp`), and node sets on the new bias line bring it back.
+- **Level-shift cascodes over the Vce limit.** With the cascode bases at two diode drops the switch drains sat near 0.8 V, so the off cascode had `vcc` less 0.8 V across it (1.76 V at tt in the SOA bench). Its emitter also floated. The off switch pulled it down to 0.7 V and the reset edges kicked it up to 1.54 V, above the lv limit of the switch (`tb_cml_div`, tt). A switch drain must stay below 1.32 V hot while an off cascode must stay within 1.6 V of `vcc` cold, which leaves about 0.3 V for the emitters. A base line from a plain `vcc` divider cannot hold that, because the cascode VBE moves by about 0.3 V from -40 to 105 C. The bases now sit one diode above a tap at two thirds of `vcc` less a VBE, so the diode cancels the cascode VBE and the emitters move with temperature by only a third of a VBE. A 10 uA bleed keeps each cascode on, 50 fF on each emitter and 0.1 pF on the base line take the switch edges, and `rstb` carries 20 fF against the Miller bump of a fast `rst_n` edge. With the first inverter (1 um PMOS) and that capacitor the reset reached the slaves about 0.8 ns after `rst_n` at ss_hot, after the start of the bench's held window, and `held_swing_mv` read 443 mV. An inverter of twice the width brings it back to 33 mV.
 
 ## CML to CMOS and the CMOS 1:4
 
@@ -55,6 +83,34 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Word capture 170 ps before the next shift.** With the divide-by-4 on the rising edge of `ck`, extra `clk312` wire would have eaten the hold margin. On the falling edge the capture sits 394 ps after the last shift and 406 ps before the next one at tt (283 and 517 ps at ff_cold).
 - **Comparisons read as redirections.** In a `.control` block ngspice takes `>` and `<` as redirections, so an error count silently read 0. The decks use `gt`, `lt`, `le` and `ne`.
 - **Measure windows outside the run.** ngspice returns 0 for an average over a window outside the run, and once gave 108 uW from a window starting at 0. The CMOS 1:4 deck presets every sample to -1, checks the windows, and exits non-zero without figures when one is missing.
+- **Converter bench drove the clock converters like data.** `tb_cml2cmos` fed the converter from 300 mV pulses through 2.6 kohm, as an `hbt_demux14` output drives a data converter, and loaded it with one data input of `cmos_demux14`. The converters of `ck_a` and `ck_b` take `c4q` and `c4i` from the divide-by-4 slave of `cml_div` instead, whose 850 ohm loads, latch collectors and 200 um of wire give an edge of 61 ps (20 to 80%) in the ff_cold lane, and they drive the clock inputs of four or five CMOS 1:4. The bench now switches a 0.35 mA tail between two 850 ohm rppd loads with 15 fF a side for the collectors and followers on `c4i` and 40 fF of wire, and loads the output with the four `cmos_demux14_load` of `ck_b` and their wire. It also prints the smallest follower current and the largest forward Vbc of the followers. Each falling input edge outruns the emitter, which only the sink current (about 50 uA) pulls down, so the follower current dips on every falling edge, to 3.9 uA at ss_cold. No row depends on that, and the ss_cold lane of the clean-clone CI run ran to its end.
+
+  | Corner | Duty cycle | Delay | Smallest follower current | Input swing |
+  |---|---|---|---|---|
+  | tt | 50.88% | 325 ps | 12.4 uA | 297 mV |
+  | ff_cold | 51.39% | 284 ps | 17.7 uA | 269 mV |
+  | ss_hot | 49.63% | 396 ps | 10.3 uA | 327 mV |
+  | ss_cold | 49.27% | 356 ps | 3.9 uA | 322 mV |
+
+  These are `signoff sim` runs of `tb_cml2cmos` on the schematic (the old bench gave 49.8 to 51.7%). The forward Vbc of the followers stays at or below 0 V at every corner, since the high input level is `vcc` itself.
+- **ff_cold stops blamed on the `ck_b` converter.** The ff_cold lane stopped at 22.1 ns, and the ff_cold SOA transient at the first step of its transient operating point, both with a timestep too small and ngspice naming `xcvt10.xqfn`. That name follows the netlist order and not the fault, because `xcvt10.xqfn` is the last npn13G2 in `lane/rx_lane.sp`. We reran the SOA bench's ff_cold deck by hand (schematic, about 25 CPU s to the stop). It named the same follower with `xcvt10` moved onto `c4q`, fed from another `rx_bias` output or left without its `ck_b` loads. With `xcvt10` placed ahead of `xcvt0` it named `xcvt9.xqfn`, and with self-heating off in every converter follower it named `xdmxe.xl15.xqcn`, the last HBT ahead of the converters. With KLU it named `xctle.xq1`, the first HBT. The lane deck with the ff_cold codes from the model (7, 7, 1, 40, 8) and its clock phase (201.94 degrees) stopped at 22.12 ns as in CI, and stopped at the same instant with self-heating off in every converter follower. Up to the stop every converter follower of that run stayed between 0.81 and 0.85 V of VBE and within 0.7 K of ambient, and no npn13G2 in the lane had more than 0.36 V of forward Vbc. A deck with `cml_div`, its three demultiplexers, `xcvt9`, `xcvt10` and their lane loads, biased from `rx_bias` and started like the lane, ran 12 ns at ff_cold with the followers between 27 and 92 uA, and 6 ns with a 10 ps maximum step.
+
+  At both stops ngspice reports a NaN in the VBIC temperature limiter. With self-heating off in every HBT the SOA start runs through, and the lane deck runs past 22.12 ns (we stopped it at 23 ns). The SOA start also runs through with self-heating off in the slave latches of `dfe_half` alone (their data pairs or their clock pairs), and it still stops with it off in the CTLE, in the error latches, in `clkbuf` and `clkswap`, or in the rest of `dfe_half`. The start is marginal, though, because leaving out any one converter (`xcvt0` or `xcvt10`) also lets it through. The lane at 22.12 ns is no more telling. The same deck at 202.0 degrees ran to 25 ns. With self-heating off in the slave latches of `dfe_half` it still stopped at 22.12 ns, and with it off in the CTLE's input pair alone (the hottest HBTs, 15.5 K above ambient) it ran to 23 ns, where we stopped it. With self-heating on in the CTLE's input pair alone and off everywhere else it also ran to 23 ns, so neither part carries the stop by itself, and we read it as a marginal Newton failure that small changes to the lane move or remove. The device where the NaN starts is not found yet, and the converter is not changed.
+- **Keeper stack nodes past the rails.** The clocked keepers of `cmos_demux14` and `cmos_div4` were stacks of two PMOS and two NMOS. The node inside each stack floated whenever both of its devices were off and was kicked 0.24 V beyond `vdd` or `gnd` by their gate edges, so 1.45 to 1.47 V stood across a keeper device at tt (`tb_cmos_demux14`) and 1.448 V in the SOA bench. Each keeper is now an inverter that always drives, followed by a transmission gate of the least width (0.15 um) onto the storage node, so no node floats.
+- **Storage nodes kicked by the latch gates.** `ckd` came from `ckb` through one more inverter. At each edge one device of every latch gate turned off alone, and its charge kicked the storage nodes 0.12 V past the rails at ff_cold. `ckb` and the word clock's `wb` now pass an always-on transmission gate from the inverter that also drives `ckd` and `wd`, so both phases switch together, and `cmos_demux14_load` copies the new clock inputs. Each storage node of the 1:4 carries 3 fF and each keeper output 5 fF (cap_cmim), which keep the remaining kicks and Miller bumps within about 55 mV of the rails at ff_cold. Note that at `vdd` 1.26 V the lv limit leaves 60 mV.
+- **Divide-by-4 storage node kicked by reset.** In the NAND and NOR stages of `cmos_div4` the reset device sat next to the rail. When reset switched, the channel of the data device moved by about 0.6 V under its storage-node gate and kicked that node 0.3 V past the rail (1.44 V across `xma_ts_n` at ss_cold in `tb_cmos_div4`). The reset devices now sit next to the outputs. A stack node between two off devices then took the charge of a data device turning off in reset, and the operating point left one at 1.31 V at ss_cold, so a small device now holds each stack node at its rail while reset is asserted. The reset lines carry 10 and 5 fF, the NOR reset PMOS is 0.8 um and `ckd` carries 10 fF, each against a Miller bump on the line or on the gate it drives.
+- **Divide-by-4 lost count with storage capacitors.** Stage a took its input straight from `bs`, the storage node of stage b. With 10 fF on every storage node the two nodes shared their charge through the gate, and at ss_hot and ss_cold the divider divided by 10. Stage a now takes a driven copy (`b_out`).
+- **Word capture moved by a slower divide-by-4.** With 10 fF on every storage node and on both internal clocks, `clk312` came 180 ps later at ss_cold (`ck_to_clk312_ps` 624 against 447) and the word capture sat 70 ps before the next shift at ss_hot. The divide-by-4 now keeps 3 fF on `am`, `as` and `bm`, none on `bs`, and 10 fF on `ckd` alone. `tb_cmos_demux14` (until now run at tt only) and `tb_cmos_div4` give the figures below (schematic). The SOA checks run on these two decks find at most 1.318 V across an lv device of either block, at ff_cold, where 1.47 V was found at tt before. That leaves 2 mV to the limit.
+
+  | Corner | word errors | branch power | shift to capture, capture to shift | `ck_to_clk312_ps` | divide-by-4 power |
+  |---|---|---|---|---|---|
+  | tt | 0 | 213.3 uW | 422, 378 ps | 343 ps | 0.164 mW |
+  | ss_hot | 0 | 192.4 uW | 599, 201 ps | 486 ps | 0.149 mW |
+  | ss_cold | 0 | 192.7 uW | 588, 212 ps | 472 ps | 0.149 mW |
+  | ff_cold | 0 | 235.4 uW | 301, 499 ps | 248 ps | 0.179 mW |
+
+  The branch power was 166.1 uW at tt before. The rise adds about 0.04 pJ a bit over the eight branches that the energy row counts, and the lane at tt (schematic, codes from the model) gives 12.297 pJ against 12.23 pJ, with 0 errors in 264 bits.
+- **Shorter runt at reset assertion.** With the slower reset lines of `cmos_div4`, `tb_div_restart` at tt (schematic) now finds a `clk312` edge that starts 380 ps after the assertion at 101.01 ns and is cut after 72 ps, while the 41 whole half-periods stay at 1.547 ns or more. As with the runt above, it reaches only word-clock registers that the logic holds in reset. The bench was not run at the other corners.
 
 ## DFE halves and error latch
 
@@ -68,6 +124,23 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **dfe_half main tail near triode after the CTLE change.** The CTLE output common mode fell by about 0.19 V with the new common load, which took the same amount off the main pair's tail drain. The drop resistor is now 250 ohm instead of 400 ohm. In `front_end_op` the main tail drain sits at 0.53 V or more (ss_cold, schematic).
 - **No operating point at ss_hot.** With self-heating at 105 C neither the direct solution nor gmin or source stepping converges for the front end with both halves and their error latches, and the transient operating point ends in a timestep too small after minutes of CPU. The VBIC limiter's NaN message comes up at every corner, on the first iteration, and is not the cause by itself. A DC temperature sweep from -45 C to the corner's temperature converges at every point, because each point starts from the one before, so `front_end_op` takes its figures at the last point of such a sweep with self-heating on (30 CPU s at ss_hot). An ac analysis always solves its own operating point, so `rl` and `tb_ctle` start from node sets on every thermal node and bias line, printed by `bench/nodesets.py` from the same sweep of each bench at ss_hot. With them the ss_hot operating point converges in about 50 CPU s, and the other corners still converge.
 - **Disabling the fallback starved the operating point.** `optran 0 0 0 100p 2n 0` turns off the direct solution and both stepping methods, so the operating point came from a 2 ns transient and `rx_bias` had not settled. No bench sets `optran` this way.
+- **Error latch pairs below 0.5 V.** A hand deck of `err_latch` loaded by `hbt_demux14_load` (schematic, toggling input, 300 ohm drive as in `tb_err_latch`) gave 0.26 V at ss_hot on the master's sampling pair and 0.30 to 0.34 V on the other latch pairs. The pair bases now hang below their drivers as in `cml_latch`: 0.18 V from the preamplifier, 0.15 V from the master outputs for the master's hold pair, 0.2 V for the slave's sampling pair, whose collectors sit lower, and 0.17 V for the slave's hold pair. The master swings 160 mV and the slave 200 mV a side, and the clock pairs hang 0.2 V below their followers (660 ohm taps). The preamplifier pair is then the lowest device at ss_hot with 0.52 V, and every latch pair keeps 0.56 V. The price is at ss_cold, where the master tail drain sits near 0.25 V and its current is about 10% lower.
+- **Shift dividers that remembered the last decision.** With 15 fF across each shift resistor the divider passed about two thirds of a step at once and the rest over a few hundred ps, so after a change the master's hold pair still saw the old state and pulled the master back. The latch then missed +-40 mV inputs at code 0, and `tb_err_latch` read 167 mV at code 0 at ss_hot. Capacitors of about 150 fF (10u by 10u), some eleven times the base node's own, match the dividers' DC ratio. The latch then resolves +-5 mV at ss_hot and +-3 mV at tt in the hand deck, where the latch before the change missed +-3 mV at tt. `tb_err_latch` (`signoff sim`, schematic) gives 2.7, 84.7 and 160.7 mV at codes 0, 32 and 63 at tt and -5.3, 78.7 and 162.7 mV at ss_hot, with 28.5 and 34.4 ps from clock to q. The demultiplexer latches keep their small capacitors, because their inputs are full-swing decisions.
+- **Block benches driven by stand-ins.** `tb_dfe_half` took its data from an ideal source through 100 ohm and its clocks from pulses through 150 ohm, and `tb_err_latch` and `err_threshold` drove the latch from 300 ohm with 40 fF. All three hung a two-transistor stub on the outputs where the lane has `hbt_demux14`. The three benches now share one front end: the far end through 50 ohm into `rx_term` and the CTLE, both halves wired as in `rx_lane`, `err_latch` on half A and `err_latch_load` on half B, a whole `hbt_demux14` on `qa`, `qb` and the error output, `cml_div_load` on both clocks, the lane's wires, and `rx_bias` for every `ib` pin. The demultiplexer clocks are held at the levels that `cml_div` gives them in reset, so that one first-stage latch tracks and one holds, as in `hbt_demux14_load`. `cml_div_load` also stands in for the divider on `cka`, because the whole divider adds some 60 HBTs that load no clock. Each clock comes from clkswap's 75 ohm rppd load with a 26 ps source edge, which gives 22.5 to 22.8 mV/ps at the `dfe_half` pins, close to the slowest edge that `tb_clkswap` measured (22.8 mV/ps at ss_hot), so the loop delay is a bound at every corner. Half A's summing node now carries the data as well as tap 1, so `tb_dfe_half` takes tap 1 as the difference of two runs with A's tap 1 at code 63 and at 0, while half B's taps stay off and it decides alike in both.
+- **No operating point at 105 C with the real front end.** A DC temperature sweep of the new `tb_dfe_half` from -45 to 105 C in 15 K steps at ss_hot stopped at -30 C with a timestep too small in the CTLE input pair (`xctle.xq1`). In 5 K steps every point converges (30 CPU s). Its last point, through `bench/nodesets.py`, gives the node sets on the thermal nodes and bias lines that start `tb_dfe_half`, `tb_err_latch` and `err_threshold`. Thermal nodes below 0.05 K are left out, which halves the list. Self-heating stays on and nothing else is turned off. The direct solution still fails and true gmin stepping finishes the operating point, which takes 60 to 75 CPU s at tt. A `tb_dfe_half` run, with its two operating points, costs 87 to 134 CPU s, and 237 at tt, and `err_threshold` 154 to 299 CPU s.
+
+  | Run (schematic) | ck to q | tap-1 settling | loop delay | clock edge at the pins | CPU |
+  |---|---|---|---|---|---|
+  | tt | 13.9 ps | 37.0 ps | 51.0 ps | 22.66 mV/ps | 237 s |
+  | ss_hot | 18.4 ps | 42.2 ps | 60.5 ps | 22.56 mV/ps | 100 s |
+  | ss_cold | 15.1 ps | 40.2 ps | 55.4 ps | 22.55 mV/ps | 134 s |
+  | ff_cold | 10.6 ps | 33.0 ps | 43.6 ps | 22.63 mV/ps | 127 s |
+  | ff_cold at 105 C, vdd 1.14 V, vcc 2.375 V (`loop_delay_ff_hot_low`) | 13.6 ps | 33.6 ps | 47.2 ps | 22.74 mV/ps | 133 s |
+  | tt at 105 C, vdd 1.26 V, vcc 2.375 V (`loop_delay_vdd_high_vcc_low`) | 15.7 ps | 37.9 ps | 53.6 ps | 22.69 mV/ps | 87 s |
+
+  The two crossed rows come from `signoff sim signoff/lane.toml tb_dfe_half`, the four locked corners from ngspice on the same deck with each corner's header, run by hand, because no row of `signoff/lane.toml` reads `tb_dfe_half` at those corners.
+- **Error latch threshold with the real drive.** On the shared front end, `err_threshold` gives 127.7 mV at `dlev` 46 at tt (schematic), against 128.7 mV from 300 ohm and 40 fF and about 104 mV where the latch decides in the tt lane. The summing node's real impedance, the kickback of half A's own master onto it, the clock edges and the real loads therefore move the static threshold by about 1 mV and do not close the gap. We also moved the level changes of the same deck from half B's samples to 30 ps after half A's, so that each positive sample comes 170 ps after the edge from its negative neighbour instead of 100 ps. That gave 130.7 mV (tt, 342 CPU s), so settling from the previous sample accounts for about 3 mV. Together with the earlier replay of the lane's recorded summing node and clock into a lone latch (threshold above 123 mV), this leaves the gap with what only the lane has: PRBS7 through the channel at CTLE code 7 and tap 1 at 10, and a reading of 104 mV that comes from fitting a point sampler, which the latch does not follow. The cause is still not found, and the lane keeps judging `e0` against the latch's own decision. At `dlev` 32 the same bench gives 96.7 mV at ss_hot (176 CPU s), 76.5 mV at ss_cold (299 CPU s) and 88.0 mV at ff_cold (154 CPU s), so it starts at all four corners. Note that the lane runs this deck as a side deck at every corner. Run by hand through the lane's side-deck function at tt (`dlev` 46, the lane's cells) it gives the same 127.7 mV at 320 CPU s, where the earlier form cost about 10 CPU s.
+- **Error latch bench on the real drive.** `tb_err_latch` on the same front end gives 7.2 mV at `dlev` 0 and 171.1 mV at 63 at tt, which is 2.60 mV a code and puts `dlev` 46 at 126.9 mV, within 1 mV of `err_threshold`. Clock to output is 14.5 ps and the latch draws 7.44 mW with the far end toggling at `dlev` 32. At ss_hot the figures are 6.8 and 182.7 mV, 19.5 ps and 6.64 mW. Each transient needs its own operating point, so the bench now reads codes 0 and 63 only, where it read 0, 32 and 63, and still costs 716 CPU s at tt and 425 at ss_hot. It has not run at ss_cold or ff_cold, where `err_threshold` starts from the same node sets.
 
 ## Whole lane
 
@@ -118,6 +191,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **The clock's sine held an offset on its coupling capacitors.** The SOA bench at tt from the settled start found clkbuf's input transistor `xqi2` at 0.296 V Vce and 0.601 V forward Vbc at 117 ps. A sine that starts at its phase holds its first value (0.22 V a side at the hand-set 46 degrees) across the 10 pF coupling capacitors in the operating point, and the clock then swings about that offset until the capacitors discharge. The bench sine now rests at zero and starts after the delay that gives it the same phase. The tt lane was unchanged by it (264 bits, no error, eye 187.07 mV), and the SOA bench at tt then gave 0.453 V forward Vbc on `xqi2` at 320 ps and 0.321 V as the smallest Vce while conducting (half B's master track pair at 31 uA).
 - **A far end without breakpoints stopped the lane.** ngspice makes every corner of a PWL source a breakpoint and restarts the step there at a tenth of its size, so the tt lane takes 9,785 time points where its 4 ps maximum step needs 8,800. A B source with the same corners as a function of time sets no breakpoints and cut the points by 9.4%, but the tt lane then stopped at 26.3 ns with a timestep too small in the input follower of the `ck_b` converter (`xcvt10.xqfn`), after NaN in the self-heating limiter. This is the device that stops the ff_cold lane (`cml2cmos_ff_cold` in `signoff/pending`). The same lane with the PWL source ran through, so the lane keeps it.
 - **Where the lane's CPU time goes.** At tt the lane bench cost 599.9 CPU s from the settled start. Of this, the block simulations take about 47 s, the training on the model about 10 s, the error threshold and CMOS 1:4 side decks about 15 s, the operating point about 40 s and the 35 ns transient the rest, about 490 s. The 4 ps maximum step sets the transient's cost, and the bits compared set its length. These runs were made on the blocks of commit 6e1ff85 while about six other simulations shared the eight cores, and the clean-clone CI run, with eight at once, gave the lane 15 to 20 CPU minutes a corner on an earlier commit, so the same run can cost more under a heavier load.
+- **ss_hot lane after the latch base shift.** With the demultiplexer and error latches shifted (`signoff sim`, schematic, codes from the model), the ss_hot lane still stops at 31.6 ns with a timestep too small, now at the collector of a clock-pair transistor in `cml_div`'s reset retiming latch (`xdiv.xlr2m.xqcp`). The divider's latches take the base shift from `cml_latch`, but its clock followers have no tap, so its clock pairs sit near 0.41 V at ss_hot. The SOA transient at ss_hot (`signoff sim soa`) gives 0.453 V in the divider's own divide-by-2 slave (`xdiv.xq2shn`). Read per block from the same deck, run again by hand with its waveforms kept, the lowest conducting Vce is 0.534 V in `err_latch`, 0.562 to 0.584 V in the three demultiplexers and 0.564 V in `err_latch_load`, against 0.490 V in `dfe_half`'s master and 0.453 V in `cml_div`. At tt the lane compares 264 bits with no error (eye 180.9 mV, 16 and 17 judged error samples with no mismatch, 13.93 pJ/bit against 12.23 before, 682 CPU s).
 
 ## Logic
 
@@ -131,6 +205,8 @@ Figures here come from the logic bench (Verilator, the RTL around the real-numbe
 - **APB writes lost in Verilator.** The harness drove the APB with nonblocking assignments right after the rising edge of `clk_ref`, and under `--timing` the register block sometimes saw the next cycle's values, so the PRBS7 bit never arrived and training ended in FAIL_WAIT. The harness now drives the APB on the falling edge.
 - **slang refused use before declaration.** Yosys's `read_slang` stops on signals used above their declaration, which Verilator accepts. Declarations now come first.
 - **Icarus needs an explicit cast for an enum ternary.** A conditional between two enum constants assigned to an enum failed to elaborate, so the sequencer assigns it in an if statement.
+- **A far end with 10 ps rms of jitter calibrated on some seeds.** With that much jitter a beat has phase 0 repeats in 11% to 16% of its words, against the limit of one word in eight, so a few beats of every measurement passed and seeds 1, 2 and 5 of far_end_jitter_10ps calibrated (seed 1 on trim 5 after ten refusals). Their estimate would have been worth little, because one beat scatters by about 0.75 ps there and the eight beats of an iteration still by about 0.27 ps, more than the 0.2 ps allowed for the estimator. A second rule now limits the runs in which repeats start to three in eight words. Those runs are 9 to 21 a beat in the clean cases, including 15 mV latch offsets, which stretch one run rather than add runs, and 120 to 164 at 10 ps, so every beat is refused and seeds 1 to 9 end in FAIL_MEASURE. The first version counted runs of the phase 0 samples, and with 4 ps rms of jitter its calibrations read between 1.12 and 1.64 ps for c = +1.2 ps, four of the five seeds 0.29 to 0.44 ps high. Those runs fall at the ends of beats, so the limit picked beats by where the hysteresis had closed them. Counting at phase 180, in the middle of the beat, gave 1.15 to 1.39 ps on the same seeds.
+
 ## Skew bench
 
 Figures here come from `bench/skew.py` on schematic netlists, run by hand or by `signoff sim`, at tt without mismatch unless a seed or corner is named.
