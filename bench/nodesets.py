@@ -17,11 +17,12 @@ LIMITS = ROOT / "signoff" / "lane.limits.toml"
 CORNER_LIBRARIES = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
                     ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_{cap}"),
                     ("cornerHBT.lib", "hbt_{hbt}"), ("cornerDIO.lib", "dio_{process}"))
-# Newton on the default solver, which takes a node set on every net, starts from the node sets
-# written last. Where it fails, or where there are none, a transient operating point goes on from
-# its last iterate or from zero. At tt that one stalled for minutes at 300 ps steps after NaN in
-# the self-heating, so it is only the way in for a first file or a changed block.
-SETTLE = "optran 1 0 0 300p 500n 0"
+# The lane's own 80 ns transient operating point comes first, and Newton on the default solver,
+# which takes a node set on every net, goes on from its node voltages. Newton did not converge from
+# the node sets of an earlier netlist, and longer transient operating points from zero stopped or
+# stalled at tt after NaN in the self-heating.
+APPROACH = "optran 0 0 0 50p 80n 0"
+NEWTON = "optran 1 0 0 50p 1n 0"
 
 BIAS_LINES = ("ib", "iref", "pref", "vbias", "vthreshold", "mirror_gate", "mirror_drain", "tap")
 
@@ -124,35 +125,46 @@ def lane_cells(configuration=CONFIGURATION):
         raise NodesetError(f"cannot read the lane's cells: {error}") from None
 
 
-def lane_operating_point(corner, folder, previous=None):
+def run_operating_point(folder, name, deck, control):
+    """Run one operating-point deck in folder and return its log text."""
+    (folder / f"{name}.sp").write_text(deck.replace("\n.end\n", "\n") + "\n".join(control) + "\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, PDK=KIT_NAME))
+    text = log.read_text(errors="replace")
+    import lane
+
+    if done.returncode != 0 or lane.ERROR_PATTERN.search(text) or not (folder / f"{name}.raw").exists():
+        raise NodesetError(f"the lane's operating point failed, see {log}")
+    return text
+
+
+def lane_operating_point(corner, folder):
     """Node voltages of the lane's DC operating point with every source at its value at time zero, and how it was found."""
     import lane
     import lanemeasure
 
     folder.mkdir(parents=True, exist_ok=True)
+    for name in ("approach.raw", "newton.raw"):
+        (folder / name).unlink(missing_ok=True)
     (folder / "header.spice").write_text(corner_header(corner))
     (folder / "cells.spice").write_text(lane_cells())
-    deck = lane.lane_deck(folder / "header.spice", folder / "cells.spice", lane.CHANNEL, False, True,
-                          lanemeasure.prbs7(lane.BIT_COUNT))
-    if previous is not None and Path(previous).exists():
-        cards = [line for line in Path(previous).read_text().splitlines() if line.startswith(".nodeset")]
-        deck = deck.replace("\n.end\n", "\n" + "\n".join(["* last node sets"] + cards) + "\n.end\n")
-    control = [".control", "set num_threads=1", f"option xmu={lane.TRAPEZOIDAL_XMU:g}", SETTLE, "op",
-               "set filetype=ascii", "write lane_op.raw all", ".endc", ".end"]
-    (folder / "lane_op.sp").write_text(deck.replace("\n.end\n", "\n") + "\n".join(control) + "\n")
-
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_NAME / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
-    log = folder / "lane_op.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", "lane_op.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK=KIT_NAME))
-    text = log.read_text(errors="replace")
-    settled = "Transient op finished successfully" in text or "Transient op started" not in text
-    if done.returncode != 0 or lane.ERROR_PATTERN.search(text) or not settled:
-        raise NodesetError(f"the lane's operating point at {corner} failed, see {log}")
-    way = "a transient operating point" if "Transient op started" in text else "Newton"
-    return read_operating_point(folder / "lane_op.raw"), way
+    deck = lane.lane_deck(folder / "header.spice", folder / "cells.spice", lane.CHANNEL, False, True,
+                          lanemeasure.prbs7(lane.BIT_COUNT))
+
+    ending = ["set filetype=ascii", "write {}.raw all", ".endc", ".end"]
+    control = [".control", "set num_threads=1", f"option klu xmu={lane.TRAPEZOIDAL_XMU:g}", APPROACH, "op"]
+    run_operating_point(folder, "approach", deck, control + [line.format("approach") for line in ending])
+
+    cards = operating_point_cards(read_operating_point(folder / "approach.raw"))
+    seeded = deck.replace("\n.end\n", "\n" + "\n".join(["* start"] + cards) + "\n.end\n")
+    control = [".control", "set num_threads=1", f"option xmu={lane.TRAPEZOIDAL_XMU:g}", NEWTON, "op"]
+    text = run_operating_point(folder, "newton", seeded, control + [line.format("newton") for line in ending])
+    way = "a 1 ns transient operating point after Newton" if "Transient op started" in text else "Newton"
+    return read_operating_point(folder / "newton.raw"), way
 
 
 def main(argv):
@@ -162,13 +174,13 @@ def main(argv):
         sys.path.insert(0, str(Path(__file__).resolve().parent))
         corner, out = argv[2], Path(argv[3])
         try:
-            values, way = lane_operating_point(corner, ROOT / "build" / "nodesets" / corner, out)
+            values, way = lane_operating_point(corner, ROOT / "build" / "nodesets" / corner)
             cards = operating_point_cards(values)
         except (OSError, NodesetError) as error:
             print(f"nodesets: {error}", file=sys.stderr)
             return 1
         first = (f"* Node sets of the whole lane and channel at {corner}, written by make lane-nodesets "
-                 f"(nodesets.py --lane {corner}) from its operating point by {way}")
+                 f"(nodesets.py --lane {corner}) from its operating point, found by {way}")
         out.write_text("\n".join([first] + cards) + "\n")
         return 0
     if len(argv) == 3 and argv[1] == "--raw":
