@@ -310,10 +310,10 @@ def collector_current(path):
     return f"@q.{path}.qnpn13g2[ic]"
 
 
-def control_block(names, raw, stop_ps, operating_point, xmu, max_step_ps):
+def control_block(names, raw, stop_ps, operating_point, options, max_step_ps):
     lines = [".control", "set num_threads=1"]
-    if xmu is not None:
-        lines.append(f"option xmu={xmu:g}")
+    if options:
+        lines.append(f"option {options}")
     for start in range(0, len(names), 40):
         lines.append("save " + " ".join(names[start:start + 40]))
     if operating_point:
@@ -322,7 +322,7 @@ def control_block(names, raw, stop_ps, operating_point, xmu, max_step_ps):
     return lines
 
 
-def run_ngspice(lines, names, folder, stop_ps, operating_point, xmu=None, log_path=None):
+def run_ngspice(lines, names, folder, stop_ps, operating_point, options=None, log_path=None):
     """Run the deck's transient, saving the given vectors, and return them by name."""
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
@@ -331,7 +331,7 @@ def run_ngspice(lines, names, folder, stop_ps, operating_point, xmu=None, log_pa
     with tempfile.TemporaryDirectory() as work:
         raw = os.path.join(work, "soa.raw")
         deck = os.path.join(work, "soa.sp")
-        text = "\n".join(lines + control_block(names, raw, stop_ps, operating_point, xmu, min(TSTEP_MAX_PS, stop_ps / 20)))
+        text = "\n".join(lines + control_block(names, raw, stop_ps, operating_point, options, min(TSTEP_MAX_PS, stop_ps / 20)))
         with open(deck, "w") as handle:
             handle.write(text)
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
@@ -475,7 +475,10 @@ def report(devices, unchecked, vectors, worst):
 # decks
 
 def lane_soa_deck(header, netlist, folder):
-    """The lane's own deck with the reset and swap sequence in place of its static levels."""
+    """The lane's own deck, start and solver, with the reset and swap sequence in place of its static levels.
+
+    The start from zero at 105 C turned NaN on the default solver, while the lane's KLU ran through.
+    """
     import lane
     import lanemeasure
 
@@ -502,7 +505,7 @@ def lane_soa_deck(header, netlist, folder):
     for source, line in sequence.items():
         lines[source_line(lines, source)] = line
 
-    return lines, stop_ps, start, lane.TRAPEZOIDAL_XMU
+    return lines, stop_ps, start, f"{lane.LINEAR_SOLVER} xmu={lane.TRAPEZOIDAL_XMU:g}"
 
 
 def source_line(lines, source):
@@ -540,7 +543,7 @@ def main(arguments):
             stop_ps = parse_time(args.stop, 1e-12)
             settle_ns = parse_time(args.settle, 1e-9) if args.settle else None
             operating_point = f"optran 0 0 0 50p {settle_ns:g}n 0" if settle_ns else None
-            xmu = None
+            options = None
             source = deck
             log = None
         else:
@@ -550,7 +553,7 @@ def main(arguments):
                 folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
             except KeyError as error:
                 raise SoaError(f"{error.args[0]} is not set, and no deck was given") from None
-            lines, stop_ps, operating_point, xmu = lane_soa_deck(header, netlist, folder)
+            lines, stop_ps, operating_point, options = lane_soa_deck(header, netlist, folder)
             source = folder / "soa_lane.sp"
             source.write_text("\n".join(lines + [".end", ""]))
             log = folder / "soa_run.log"
@@ -560,7 +563,7 @@ def main(arguments):
         if hbt_count == 0 or hbt_count == len(devices):
             raise SoaError(f"found {hbt_count} npn13G2 and {len(devices) - hbt_count} sg13_lv devices, need both")
         extra = [] if args.deck else list(COUPLING)
-        vectors = run_ngspice(lines, saved_vectors(devices) + extra, str(folder), stop_ps, operating_point, xmu, log)
+        vectors = run_ngspice(lines, saved_vectors(devices) + extra, str(folder), stop_ps, operating_point, options, log)
         worst = worst_devices(devices, vectors)
         report(devices, unchecked, vectors, worst)
         if extra:

@@ -214,7 +214,8 @@ def test_lane_deck_sequence(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "start_cards", lambda lines: [".nodeset v(xlane.xq1.t)=5"])
     header = tmp_path / "header.spice"
     header.write_text(".temp 25\n")
-    lines, stop_ps, operating_point, _ = soa.lane_soa_deck(header, "/h/cells.spice", tmp_path)
+    lines, stop_ps, operating_point, options = soa.lane_soa_deck(header, "/h/cells.spice", tmp_path)
+    assert options == f"{lane.LINEAR_SOLVER} xmu={lane.TRAPEZOIDAL_XMU:g}"
     rst = [line for line in lines if line.startswith("vrst ")]
     swap = [line for line in lines if line.startswith("vswap ")]
     assert rst == ["vrst rst_n 0 pwl(0p 0 400p 0 450p {vdd} 2000p {vdd} 2050p 0 2600p 0 2650p {vdd})"]

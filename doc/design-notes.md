@@ -192,6 +192,25 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **A far end without breakpoints stopped the lane.** ngspice makes every corner of a PWL source a breakpoint and restarts the step there at a tenth of its size, so the tt lane takes 9,785 time points where its 4 ps maximum step needs 8,800. A B source with the same corners as a function of time sets no breakpoints and cut the points by 9.4%, but the tt lane then stopped at 26.3 ns with a timestep too small in the input follower of the `ck_b` converter (`xcvt10.xqfn`), after NaN in the self-heating limiter. This is the device that stops the ff_cold lane (`cml2cmos_ff_cold` in `signoff/pending`). The same lane with the PWL source ran through, so the lane keeps it.
 - **Where the lane's CPU time goes.** At tt the lane bench cost 599.9 CPU s from the settled start. Of this, the block simulations take about 47 s, the training on the model about 10 s, the error threshold and CMOS 1:4 side decks about 15 s, the operating point about 40 s and the 35 ns transient the rest, about 490 s. The 4 ps maximum step sets the transient's cost, and the bits compared set its length. These runs were made on the blocks of commit 6e1ff85 while about six other simulations shared the eight cores, and the clean-clone CI run, with eight at once, gave the lane 15 to 20 CPU minutes a corner on an earlier commit, so the same run can cost more under a heavier load.
 - **ss_hot lane after the latch base shift.** With the demultiplexer and error latches shifted (`signoff sim`, schematic, codes from the model), the ss_hot lane still stops at 31.6 ns with a timestep too small, now at the collector of a clock-pair transistor in `cml_div`'s reset retiming latch (`xdiv.xlr2m.xqcp`). The divider's latches take the base shift from `cml_latch`, but its clock followers have no tap, so its clock pairs sit near 0.41 V at ss_hot. The SOA transient at ss_hot (`signoff sim soa`) gives 0.453 V in the divider's own divide-by-2 slave (`xdiv.xq2shn`). Read per block from the same deck, run again by hand with its waveforms kept, the lowest conducting Vce is 0.534 V in `err_latch`, 0.562 to 0.584 V in the three demultiplexers and 0.564 V in `err_latch_load`, against 0.490 V in `dfe_half`'s master and 0.453 V in `cml_div`. At tt the lane compares 264 bits with no error (eye 180.9 mV, 16 and 17 judged error samples with no mismatch, 13.93 pJ/bit against 12.23 before, 682 CPU s).
+- **No Newton start at -40 and 105 C.** The node sets of tt start Newton at 25 C only. At ss_cold, ss_hot and ff_cold Newton turned NaN within three iterations even from node sets of the corner's own settled state, and the short transient operating point behind it then failed with a singular matrix in `rx_term` (hand decks of the lane with every source at its value at time zero, schematic, cells before the latch, soa and trim merges). It failed in the same way with the node sets on bias lines and thermal nodes alone, without the thermal nodes, on the default solver in place of KLU, with gmin stepping in place of Newton, with `rshunt` at 1 Tohm and at 1 Gohm, and with self-heating off in the CTLE input pair and in every HBT. With the ss models and supplies at 25 C the same node sets converged at once, and a DC temperature sweep from there stopped at 15 C in the CTLE input pair. Starting from `uic` with initial conditions on every net that touches a transistor turned NaN at the first time point, in the CTLE input pair. The lane and SOA benches therefore start from zero away from 25 C, with a transient operating point long enough for the bias lines to settle, and keep the node-set start at 25 C. Nothing is turned off for either start.
+
+  We ran the lane's operating point by hand from zero, followed by 40 ns with every source held (schematic, same cells). The CPU time is that of the whole deck.
+
+  | Corner | Steps, length | CPU | vcc current at 8 ns | Change from 8 to 35 ns |
+  |---|---|---|---|---|
+  | ss_cold | 1 ns, 1 us | 79.1 s | 51.49 mA | under 0.01% |
+  | ss_cold | 1 ns, 500 ns | 50.2 s | 51.49 mA | under 0.01% |
+  | ss_cold | 1 ns, 250 ns | 52.5 s | 51.45 mA | 0.05% |
+  | ss_cold | 300 ps, 400 ns | 71.5 s | 51.49 mA | under 0.01% |
+  | ff_cold | 1 ns, 1 us | 74.7 s | 61.51 mA | under 0.01% |
+  | ff_cold | 300 ps, 400 ns | 78.5 s | 61.51 mA | under 0.01% |
+  | ss_hot | 300 ps, 250 ns | 52.5 s | 52.22 mA | 0.23% |
+  | ss_hot | 300 ps, 500 ns | 78.8 s | 52.45 mA | under 0.01% |
+  | ss_hot | 1 ns or 500 ps, 1 us | stopped with NaN | | |
+  | tt | 1 ns, 500 ns | stopped with NaN after 45.8 s | | |
+
+  The cost hardly depends on the length, because the first nanoseconds, while every block turns on, take most of the steps. Below 25 C the benches now run 500 ns at 1 ns steps, and above it 300 ns at 300 ps steps. The lane at ss_cold from this start (`signoff sim`, schematic, codes from the model, cells before the merges) compared 264 bits with no error and 127 histories, judged 28 and 5 error samples with no mismatch, and read `supply_drift_pct` -0.14%, eye 176.43 mV, 129.76 mW and 13.09 pJ/bit. That run cost 1027.8 CPU s, because its error-threshold side deck was already the new, longer one.
+- **Node sets after a block change.** `make lane-nodesets` writes `bench/lane_nodesets.sp` again (`bench/nodesets.py --lane tt`). It runs the lane's own 80 ns transient operating point and then Newton on the default solver from its node voltages, and the file's first line says whether Newton converged. Newton from the node sets of the earlier netlist did not converge after the latch, soa and trim merges, and a 500 ns transient operating point from zero at 300 ps steps was still running after 4 CPU minutes at tt, after NaN in the self-heating. On the merged blocks Newton converged (110.7 CPU s for the whole script), and the file now holds 3450 node sets.
 
 ## Logic
 
