@@ -73,12 +73,11 @@ LINEAR_SOLVER = "klu"
 # fails a short transient operating point goes on from its last iterate. At -40 and 105 C Newton
 # turns NaN within three iterations, even from node sets of the corner's own settled state, so
 # there the transient operating point starts from zero and runs until the bias lines have settled
-# (an 80 ns one left the tt lane at 37 mA against 57 mA). At 105 C it stopped at the first time
-# point with 200 and 300 ps steps on the merged blocks, and 100 ps steps cost about 150 CPU s.
+# (an 80 ns one left the tt lane at 37 mA against 57 mA). It stopped with 200 ps to 1 ns steps at
+# 105 C and with 1 ns steps at -40 C, and 100 ps steps cost about 150 CPU s.
 NODESET_TEMP_C = 25.0
 NODESET_START = "optran 1 0 0 50p 1n 0"
-COLD_START = "optran 0 0 0 1n 500n 0"
-HOT_START = "optran 0 0 0 100p 300n 0"
+SETTLE_START = "optran 0 0 0 100p 300n 0"
 NODESETS = Path(__file__).resolve().parent / "lane_nodesets.sp"
 # largest change of the mean vcc current across the compared window of a settled lane
 SETTLED_DRIFT_PCT = 1.0
@@ -268,7 +267,7 @@ def operating_start(header):
     temperature = header_temperature(header)
     if temperature == NODESET_TEMP_C:
         return True, NODESET_START
-    return False, HOT_START if temperature > NODESET_TEMP_C else COLD_START
+    return False, SETTLE_START
 
 
 def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None):

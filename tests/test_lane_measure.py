@@ -656,9 +656,9 @@ def test_start_by_temperature(tmp_path):
     header.write_text("* tt\n.temp 25\n.param vcc=2.5\n")
     assert lane.operating_start(header) == (True, lane.NODESET_START)
     header.write_text("* ss_cold\n.TEMP -40\n")
-    assert lane.operating_start(header) == (False, lane.COLD_START)
+    assert lane.operating_start(header) == (False, lane.SETTLE_START)
     header.write_text("* ss_hot\n.temp 105\n")
-    assert lane.operating_start(header) == (False, lane.HOT_START)
+    assert lane.operating_start(header) == (False, lane.SETTLE_START)
 
 
 def test_start_without_a_temperature_fails(tmp_path):
