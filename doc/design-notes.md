@@ -209,8 +209,8 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ss_hot | 1 ns or 500 ps, 1 us | stopped with NaN | | |
   | tt | 1 ns, 500 ns | stopped with NaN after 45.8 s | | |
 
-  The cost hardly depends on the length, because the first nanoseconds, while every block turns on, take most of the steps. Below 25 C the benches now run 500 ns at 1 ns steps. At 105 C we first took 300 ns at 300 ps steps, but on the merged blocks the SOA bench stopped at the first time point with those steps (KLU, and with NaN on the default solver), and a hand copy of its deck stopped with 200 ps steps too, in each case with ngspice naming `xcvt10.xqfn`, the last HBT of the netlist. With 100 ps steps the same copy started (58.7 mA from vcc), and the benches now run 300 ns at 100 ps steps at 105 C. That hand deck cost 170.2 CPU s with its start and a short transient, more than twice the 80 ns start. The lane at ss_cold from this start (`signoff sim`, schematic, codes from the model, cells before the merges) compared 264 bits with no error and 127 histories, judged 28 and 5 error samples with no mismatch, and read `supply_drift_pct` -0.14%, eye 176.43 mV, 129.76 mW and 13.09 pJ/bit. That run cost 1027.8 CPU s, because its error-threshold side deck was already the new, longer one.
-- **Node sets after a block change.** `make lane-nodesets` writes `bench/lane_nodesets.sp` again (`bench/nodesets.py --lane tt`). It runs the lane's own 80 ns transient operating point and then Newton on the default solver from its node voltages, and the file's first line says whether Newton converged. Newton from the node sets of the earlier netlist did not converge after the latch, soa and trim merges, and a 500 ns transient operating point from zero at 300 ps steps was still running after 4 CPU minutes at tt, after NaN in the self-heating. On the merged blocks Newton converged (110.7 CPU s for the whole script), and the file now holds 3450 node sets.
+  The cost hardly depends on the length, because the first nanoseconds, while every block turns on, take most of the steps. The lane at ss_cold from 500 ns at 1 ns steps (`signoff sim`, schematic, codes from the model, cells before the merges) compared 264 bits with no error and 127 histories, judged 28 and 5 error samples with no mismatch, and read `supply_drift_pct` -0.14%, eye 176.43 mV, 129.76 mW and 13.09 pJ/bit (1027.8 CPU s, with the new, longer error-threshold side deck). After the latch, soa and trim merges the same start stopped the ss_cold lane with NaN and a timestep too small, and 300 ps steps stopped the SOA bench at ss_hot at its first time point (KLU, and with NaN on the default solver). A hand copy of that SOA deck also stopped with 200 ps steps, each time with ngspice naming `xcvt10.xqfn`, the last HBT of the netlist, and it started with 100 ps steps (58.7 mA from vcc, 170.2 CPU s with a short transient behind it). The benches now run 300 ns at 100 ps steps at -40 and 105 C. That start costs more than twice the 80 ns one, so away from 25 C the start is settled but misses its cost.
+- **Node sets after a block change.** `make lane-nodesets` writes `bench/lane_nodesets.sp` again (`bench/nodesets.py --lane tt`). It runs the lane's own 80 ns transient operating point and then Newton on the default solver from its node voltages, and the file's first line says whether Newton converged. Newton from the node sets of the earlier netlist did not converge after the latch, soa and trim merges, and a 500 ns transient operating point from zero at 300 ps steps was still running after 4 CPU minutes at tt, after NaN in the self-heating. On the merged blocks Newton converged (110.7 CPU s for the whole script), and the file now holds 3450 node sets. From these the tt lane (`signoff sim`, schematic, codes from the model) compared 264 bits with no error, judged 20 and 13 error samples with no mismatch, and read `supply_drift_pct` -0.11%, eye 187.2 mV and 16.89 pJ/bit, at 947.5 CPU s. Newton alone did not converge there, and the 1 ns transient operating point behind it finished the start.
 
 ## Logic
 
