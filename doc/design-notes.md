@@ -209,7 +209,14 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ss_hot | 1 ns or 500 ps, 1 us | stopped with NaN | | |
   | tt | 1 ns, 500 ns | stopped with NaN after 45.8 s | | |
 
-  The cost hardly depends on the length, because the first nanoseconds, while every block turns on, take most of the steps. The lane at ss_cold from 500 ns at 1 ns steps (`signoff sim`, schematic, codes from the model, cells before the merges) compared 264 bits with no error and 127 histories, judged 28 and 5 error samples with no mismatch, and read `supply_drift_pct` -0.14%, eye 176.43 mV, 129.76 mW and 13.09 pJ/bit (1027.8 CPU s, with the new, longer error-threshold side deck). After the latch, soa and trim merges the same start stopped the ss_cold lane with NaN and a timestep too small, and 300 ps steps stopped the SOA bench at ss_hot at its first time point (KLU, and with NaN on the default solver). A hand copy of that SOA deck also stopped with 200 ps steps, each time with ngspice naming `xcvt10.xqfn`, the last HBT of the netlist, and it started with 100 ps steps (58.7 mA from vcc, 170.2 CPU s with a short transient behind it). The benches now run 300 ns at 100 ps steps at -40 and 105 C. That start costs more than twice the 80 ns one, so away from 25 C the start is settled but misses its cost.
+  The cost hardly depends on the length, because the first nanoseconds, while every block turns on, take most of the steps. The lane at ss_cold from 500 ns at 1 ns steps (`signoff sim`, schematic, codes from the model, cells before the merges) compared 264 bits with no error and 127 histories, judged 28 and 5 error samples with no mismatch, and read `supply_drift_pct` -0.14%, eye 176.43 mV, 129.76 mW and 13.09 pJ/bit (1027.8 CPU s, with the new, longer error-threshold side deck). After the latch, soa and trim merges the same start stopped the ss_cold lane with NaN and a timestep too small, and 300 ps steps stopped the SOA bench at ss_hot at its first time point (KLU, and with NaN on the default solver). A hand copy of that SOA deck also stopped with 200 ps steps, each time with ngspice naming `xcvt10.xqfn`, the last HBT of the netlist, and it started with 100 ps steps (58.7 mA from vcc, 170.2 CPU s with a short transient behind it). The benches now run 300 ns at 100 ps steps at -40 and 105 C. That start costs more than twice the 80 ns one, so away from 25 C it misses its cost.
+
+  The SOA bench from this start on the merged blocks (`signoff sim`, schematic) ran to its end at ss_hot and at ff_cold, where it used to stop at its first point, and the far end's coupling capacitors started at 0.0 mV differential at both.
+
+  | Corner | Largest Vce | Smallest Vce while conducting | Forward Vbc | Largest lv voltage | CPU |
+  |---|---|---|---|---|---|
+  | ss_hot | 1.5447 V (`xclkbuf.xqof2`) | 0.2437 V (`xdfeb.xqmaster_track_n`, 33 uA) | 0.4363 V | 1.2238 V (`xdiv4.xma_nand_nr`) | 203.3 s |
+  | ff_cold | 1.6556 V (`xclkswap.xqasy1`, at 2.4 ns) | 0.3704 V (`xdfea.xqmaster_track_p`, 32 uA) | 0.4485 V | 1.3139 V (`xdiv4.xma_nand_nr`) | 218.4 s |
 - **Node sets after a block change.** `make lane-nodesets` writes `bench/lane_nodesets.sp` again (`bench/nodesets.py --lane tt`). It runs the lane's own 80 ns transient operating point and then Newton on the default solver from its node voltages, and the file's first line says whether Newton converged. Newton from the node sets of the earlier netlist did not converge after the latch, soa and trim merges, and a 500 ns transient operating point from zero at 300 ps steps was still running after 4 CPU minutes at tt, after NaN in the self-heating. On the merged blocks Newton converged (110.7 CPU s for the whole script), and the file now holds 3450 node sets. From these the tt lane (`signoff sim`, schematic, codes from the model) compared 264 bits with no error, judged 20 and 13 error samples with no mismatch, and read `supply_drift_pct` -0.11%, eye 187.2 mV and 16.89 pJ/bit, at 947.5 CPU s. Newton alone did not converge there, and the 1 ns transient operating point behind it finished the start.
 
 ## Logic
