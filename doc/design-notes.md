@@ -209,7 +209,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ss_hot | 1 ns or 500 ps, 1 us | stopped with NaN | | |
   | tt | 1 ns, 500 ns | stopped with NaN after 45.8 s | | |
 
-  The cost hardly depends on the length, because the first nanoseconds, while every block turns on, take most of the steps. The lane at ss_cold from 500 ns at 1 ns steps (`signoff sim`, schematic, codes from the model, cells before the merges) compared 264 bits with no error and 127 histories, judged 28 and 5 error samples with no mismatch, and read `supply_drift_pct` -0.14%, eye 176.43 mV, 129.76 mW and 13.09 pJ/bit (1027.8 CPU s, with the new, longer error-threshold side deck). After the latch, soa and trim merges the same start stopped the ss_cold lane with NaN and a timestep too small, and 300 ps steps stopped the SOA bench at ss_hot at its first time point (KLU, and with NaN on the default solver). A hand copy of that SOA deck also stopped with 200 ps steps, each time with ngspice naming `xcvt10.xqfn`, the last HBT of the netlist, and it started with 100 ps steps (58.7 mA from vcc, 170.2 CPU s with a short transient behind it). The benches now run 300 ns at 100 ps steps at -40 and 105 C. That start costs more than twice the 80 ns one, so away from 25 C it misses its cost.
+  The cost hardly depends on the length, because the first nanoseconds, while every block turns on, take most of the steps. The lane at ss_cold from 500 ns at 1 ns steps (`signoff sim`, schematic, codes from the model, cells before the merges) compared 264 bits with no error and 127 histories, judged 28 and 5 error samples with no mismatch, and read `supply_drift_pct` -0.14%, eye 176.43 mV, 129.76 mW and 13.09 pJ/bit (1027.8 CPU s, with the new, longer error-threshold side deck). After the latch, soa and trim merges the same start stopped the ss_cold lane with NaN and a timestep too small, and 300 ps steps stopped the SOA bench at ss_hot at its first time point (KLU, and with NaN on the default solver). A hand copy of that SOA deck also stopped with 200 ps steps, each time with ngspice naming `xcvt10.xqfn`, the last HBT of the netlist, and it started with 100 ps steps (58.7 mA from vcc, 170.2 CPU s with a short transient behind it). The benches now run 300 ns at 100 ps steps at -40 and 105 C. That start costs more than twice the 80 ns one, so away from 25 C it misses its cost. The ss_cold lane from it on the merged blocks (`signoff sim`, schematic, codes from the model) compared 264 bits with no error and 127 histories, judged 23 and 10 error samples with no mismatch, and read `supply_drift_pct` -0.11%, eye 176.58 mV and 14.23 pJ/bit, at 1051.3 CPU s. The lane has not been run from this start at ss_hot, where it stops at 31.6 ns for the latch headroom above, or at ff_cold.
 
   The SOA bench from this start on the merged blocks (`signoff sim`, schematic) ran to its end at ss_hot and at ff_cold, where it used to stop at its first point, and the far end's coupling capacitors started at 0.0 mV differential at both.
 
