@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Print .nodeset cards from a DC temperature sweep (wrdata) or an operating point (ASCII raw file)."""
+"""Node sets from a DC temperature sweep (wrdata), an operating point (ASCII raw file) or a run of the whole lane."""
 
 import os
 import re
