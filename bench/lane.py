@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,12 +63,24 @@ DATA_START_PS = 200.0
 EDGE_PS = 50.0
 DATA_SWING_V = 0.4
 CLOCK_AMPLITUDE_V = 0.3
+CLOCK_PERIOD_PS = 200.0
 IREF_A = 100e-6
 TSTEP_MAX_PS = 4
 TRAPEZOIDAL_XMU = 0.49
 # KLU kept the tt lane's bits and eye and saved a quarter of its CPU time
 LINEAR_SOLVER = "klu"
-OPTRAN_NS = 80
+# At 25 C Newton starts from the node sets of the lane's DC operating point at tt, and where it
+# fails a short transient operating point goes on from its last iterate. At -40 and 105 C Newton
+# turns NaN within three iterations, even from node sets of the corner's own settled state, so
+# there the transient operating point starts from zero and runs until the bias lines have settled
+# (an 80 ns one left the tt lane at 37 mA against 57 mA). It stopped with 200 ps to 1 ns steps at
+# 105 C and with 1 ns steps at -40 C, and 100 ps steps cost about 150 CPU s.
+NODESET_TEMP_C = 25.0
+NODESET_START = "optran 1 0 0 50p 1n 0"
+SETTLE_START = "optran 0 0 0 100p 300n 0"
+NODESETS = Path(__file__).resolve().parent / "lane_nodesets.sp"
+# largest change of the mean vcc current across the compared window of a settled lane
+SETTLED_DRIFT_PCT = 1.0
 # rx_term holds its centre tap at 0.725 vcc with a divider of one material, at every corner
 PAD_CM_OF_VCC = 0.725
 # clkbuf's centre tap sits about 0.65 V below vcc
@@ -206,6 +219,57 @@ def check_repeated_subcircuits(text):
             raise LaneError(f"subcircuit {name} is defined {len(bodies)} times, and the definitions differ")
 
 
+def start_cards(lines, nodesets=NODESETS):
+    """Node sets for the nets of the deck that touch a transistor, and the HBT thermal nodes.
+
+    KLU cannot hold a node set on a net with no element of its own on the diagonal (one between
+    poly resistors or inductors only), and a net that the blocks no longer have is left out too.
+    """
+    import soa
+
+    try:
+        cards = [line.strip() for line in Path(nodesets).read_text().splitlines() if line.startswith(".nodeset")]
+    except OSError as error:
+        raise LaneError(f"cannot read the node sets: {error}") from None
+    with tempfile.TemporaryDirectory() as work:
+        deck = Path(work) / "lane_nets.sp"
+        deck.write_text("\n".join(lines + [".end"]) + "\n")
+        try:
+            devices, _ = soa.flatten(*soa.read_netlist(str(deck)))
+        except soa.SoaError as error:
+            raise LaneError(f"cannot list the lane's nets: {error}") from None
+    nets = set()
+    for path, kind, ports in devices:
+        nets.update(ports.values())
+        if kind == soa.HBT:
+            nets.add(path + ".t")
+    kept = [card for card in cards if card[card.index("v(") + 2:card.index(")")] in nets]
+    if not any(card.split("(")[1].split(")")[0].endswith(".t") for card in kept):
+        raise LaneError(f"{nodesets} holds no node set on a thermal node of this deck")
+    return ["* start for the operating point"] + kept + [""]
+
+
+def header_temperature(header):
+    try:
+        found = re.findall(r"(?mi)^\s*\.temp\s+(\S+)", Path(header).read_text())
+    except OSError as error:
+        raise LaneError(f"cannot read the header: {error}") from None
+    if not found:
+        raise LaneError(f"{header} sets no temperature")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise LaneError(f"{header} sets the temperature to {found[-1]}") from None
+
+
+def operating_start(header):
+    """(node sets or not, the analysis that gives the transient its operating point)."""
+    temperature = header_temperature(header)
+    if temperature == NODESET_TEMP_C:
+        return True, NODESET_START
+    return False, SETTLE_START
+
+
 def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None):
     setup = HAND_SETUP if setup is None else setup
     lines = ["* khuskewrx lane through the channel", f".include {header}", f".include {netlist}",
@@ -219,20 +283,24 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
     # need no charge in the transient operating point.
     lines += ["* far end", f"vdatacm datacm 0 {{{PAD_CM_OF_VCC:g}*vcc}}"]
     if operating_point:
-        lines += [f"vsrcp srcp datacm {DATA_SWING_V:g}", f"vsrcn srcn datacm {-DATA_SWING_V:g}"]
+        lines += ["vsrcp srcp datacm 0", "vsrcn srcn datacm 0"]
     else:
         lines += [f"vsrcp srcp datacm pwl({prbs_pwl(bits, DATA_SWING_V)})",
                   f"vsrcn srcn datacm pwl({prbs_pwl(bits, -DATA_SWING_V)})"]
     lines += ["xchannel srcp srcn padp padn 0 channel", ""]
 
+    # The sine starts from zero after the delay that gives it its phase. Started at its phase, it
+    # held its first value on the coupling capacitors through the operating point, and the offset
+    # drove clkbuf's input pair into saturation for the first clock periods.
     lines += ["* 5 GHz clock, 50 ohm a side, AC-coupled"]
     lines.append(f"vclockcm clockcm 0 {{vcc-{CLOCK_CM_BELOW_VCC:g}}}")
+    delay_ps = (-setup.clock_phase_deg % 360.0) / 360.0 * CLOCK_PERIOD_PS
     for side, sign in (("p", 1), ("n", -1)):
         if operating_point:
             lines.append(f"vck{side} cksrc{side} clockcm 0")
         else:
-            phase = setup.clock_phase_deg + (0 if sign > 0 else 180)
-            lines.append(f"vck{side} cksrc{side} clockcm sin(0 {CLOCK_AMPLITUDE_V:g} 5g 0 0 {phase:g})")
+            phase = 0 if sign > 0 else 180
+            lines.append(f"vck{side} cksrc{side} clockcm sin(0 {CLOCK_AMPLITUDE_V:g} 5g {delay_ps:.6g}p 0 {phase})")
         lines += [f"rck{side} cksrc{side} ckr{side} 50", f"cck{side} ckr{side} ckin{side} 10p"]
     lines.append("")
 
@@ -256,15 +324,14 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
         return "\n".join(lines) + "\n"
 
     stop_ps = DATA_START_PS + len(bits) * lm.UI_PS
-    # gmin and source stepping never find the whole lane's operating point (its static CMOS
-    # latches among hundreds of HBTs stall them), so it comes from ngspice's transient operating
-    # point alone, long enough for the slowest bias line (about 5 pF on 100 uA) to settle.
     # Pure trapezoidal integration keeps a numerical ringing alive in the channel's lossless LC
-    # ladders at the ESD-loaded pads, which cost the transient operating point most of its time.
-    # A slight damping (xmu below 0.5) removes it.
+    # ladders at the ESD-loaded pads. A slight damping (xmu below 0.5) removes it.
+    nodesets, start = operating_start(header)
+    if nodesets:
+        lines += start_cards(lines)
     lines += [".control", "set num_threads=1", f"option {LINEAR_SOLVER} xmu={TRAPEZOIDAL_XMU:g}",
               "save " + " ".join(SAVES),
-              f"optran 0 0 0 50p {OPTRAN_NS:g}n 0",
+              start,
               f"tran 1p {stop_ps:g}p 0 {TSTEP_MAX_PS}p",
               "let sum_a = v(xlane.sum_ap) - v(xlane.sum_an)",
               "let cka = v(xlane.cka_p) - v(xlane.cka_n)",
@@ -372,6 +439,7 @@ def measure(columns, bits, sampling_delay_ps=0.0):
     figures["error_judged_1"] = judged_one
 
     first, last = lm.word_window(captures, START_PS, stop)
+    figures["supply_drift_pct"] = lm.supply_drift_pct(time, columns["i_vcc"], captures[captures <= last])
     vcc = supply("SIGNOFF_VCC")
     vdd = supply("SIGNOFF_VDD")
     supplies = [(vcc, columns["i_vcc"]), (vdd, columns["i_vdd"]), (vdd, columns["i_iref"])]
@@ -389,6 +457,10 @@ def failures_of(figures, demux_errors):
         if count < lm.ERROR_JUDGED_MIN:
             reasons.append(f"only {count} judged error samples that should read {value}, "
                            f"fewer than {lm.ERROR_JUDGED_MIN}")
+    drift = figures["supply_drift_pct"]
+    if abs(drift) > SETTLED_DRIFT_PCT:
+        reasons.append(f"the vcc current moves by {drift:+.2f}% across the compared window, so the lane "
+                       f"had not settled (at most {SETTLED_DRIFT_PCT:g}%)")
     if demux_errors is not None and demux_errors != 0:
         reasons.append(f"the CMOS 1:4 bench reports {demux_errors:g} word errors")
     return reasons
@@ -420,7 +492,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--swap", action="store_true", help="run with swap = 1")
     parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
-    parser.add_argument("--op", action="store_true", help="static inputs, for a settled state in place of an operating point")
+    parser.add_argument("--op", action="store_true", help="every source held at its value at time zero, without analyses")
     parser.add_argument("--out", help="deck path for --deck-only (default: lane_op.sp or lane.sp in $SIGNOFF_DIR)")
     parser.add_argument("--channel", default=str(CHANNEL), help="channel subcircuit file")
     parser.add_argument("--err-threshold-deck", default=str(ERR_THRESHOLD_DECK))
@@ -476,7 +548,7 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
     try:
         path = folder / "lane.sp"
         path.write_text(deck)
-        run_ngspice(path, folder / "lane.log")
+        lane_log = run_ngspice(path, folder / "lane.log")
         columns = lm.read_columns(folder / "lane.data", VECTORS)
     except (LaneError, lm.MeasureError) as error:
         print(f"lane: {error}", file=sys.stderr)
@@ -519,6 +591,7 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
     print(f"bit_errors = {errors}")
     lane_uw = figures["lane_energy_j"] / (figures["energy_window_ps"] * 1e-12) * 1e6
     print(f"lane_power_mw = {lane_uw / 1e3:.2f}")
+    print(f"supply_drift_pct = {figures['supply_drift_pct']:.2f}")
     if setup.model_eye_mv is not None:
         print(f"model_eye_mv = {setup.model_eye_mv:.2f}")
         error_pct = 100 * abs(setup.model_eye_mv - figures["eye_height_mv"]) / abs(figures["eye_height_mv"])
@@ -527,6 +600,12 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
         energy = lm.energy_pj_per_bit(figures["lane_energy_j"], figures["energy_window_ps"], branch_uw)
         print(f"branch_power_uw = {branch_uw:.1f}")
         print(f"energy_pj_per_bit = {energy:.3f}")
+    nodesets, start = operating_start(header)
+    if nodesets:
+        found_by = "a short transient after Newton" if "Transient op started" in lane_log else "Newton"
+        print(f"lane: operating point from the node sets by {found_by}", file=sys.stderr)
+    else:
+        print(f"lane: operating point from zero by {start}", file=sys.stderr)
     print(f"lane: codes {setup.codes}, clock phase {setup.clock_phase_deg:g} degrees, sampling "
           f"{setup.sampling_delay_ps:g} ps after cka, set by {setup.found_by}; alignment D = {figures['offset']}",
           file=sys.stderr)
