@@ -89,7 +89,6 @@ CLOCK_CM_BELOW_VCC = 0.65
 ROOT = Path(__file__).resolve().parent.parent
 LANE_LEVEL = ROOT / "lane" / "rx_lane.sp"
 CHANNEL = ROOT / "channel" / "channel.sp"
-ERR_THRESHOLD_DECK = ROOT / "bench" / "err_threshold.sp"
 BRANCH_DECK = ROOT / "bench" / "tb_cmos_demux14.sp"
 
 CONVERTED = list(lm.LANE_MAP) + ["e0"]
@@ -495,7 +494,6 @@ def main():
     parser.add_argument("--op", action="store_true", help="every source held at its value at time zero, without analyses")
     parser.add_argument("--out", help="deck path for --deck-only (default: lane_op.sp or lane.sp in $SIGNOFF_DIR)")
     parser.add_argument("--channel", default=str(CHANNEL), help="channel subcircuit file")
-    parser.add_argument("--err-threshold-deck", default=str(ERR_THRESHOLD_DECK))
     parser.add_argument("--branch-deck", default=str(BRANCH_DECK))
     args = parser.parse_args()
 
@@ -544,7 +542,7 @@ def main():
 
 def run_lane(args, header, netlist, folder, bits, setup, deck):
     failures = []
-    threshold_mv = branch_uw = demux_errors = None
+    branch_uw = demux_errors = None
     try:
         path = folder / "lane.sp"
         path.write_text(deck)
@@ -554,12 +552,6 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
-    try:
-        text = side_deck(Path(args.err_threshold_deck), header, netlist, folder, "err_threshold",
-                         {"code": setup.codes["dlev"]})
-        threshold_mv = printed_value(text, "err_threshold_mv")
-    except LaneError as error:
-        failures.append(f"error threshold not measured: {error}")
     try:
         text = side_deck(Path(args.branch_deck), header, netlist, folder, "cmos_branch", {})
         branch_uw = printed_value(text, "branch_power_uw")
@@ -583,8 +575,6 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
     print(f"even_histories = {figures['even_histories']}")
     print(f"eye_height_mv = {figures['eye_height_mv']:.2f}")
     print(f"stream_errors = {figures['stream_errors']}")
-    if threshold_mv is not None:
-        print(f"err_threshold_mv = {threshold_mv:.2f}")
     print(f"error_judged_0 = {figures['error_judged_0']}")
     print(f"error_judged_1 = {figures['error_judged_1']}")
     print(f"error_mismatches = {figures['error_mismatches']}")

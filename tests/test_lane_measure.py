@@ -358,18 +358,18 @@ def test_read_columns_garbled_and_missing():
         lm.read_columns(CASES / "lane_absent.data", ["a", "b"])
 
 
-def test_missing_threshold_deck_fails(tmp_path):
+def test_missing_side_deck_fails(tmp_path):
     with pytest.raises(lane.LaneError):
         lane.side_deck(tmp_path / "absent.sp", tmp_path / "h.spice", tmp_path / "c.spice", tmp_path,
-                       "err_threshold", {"code": 3})
+                       "cmos_branch", {})
 
 
 def test_printed_value_must_be_a_number():
-    assert lane.printed_value("x\nerr_threshold_mv = 1.25e+02\n", "err_threshold_mv") == 125.0
+    assert lane.printed_value("x\nbranch_power_uw = 1.25e+02\n", "branch_power_uw") == 125.0
     with pytest.raises(lane.LaneError):
-        lane.printed_value("err_threshold_mv = nan\n", "err_threshold_mv")
+        lane.printed_value("branch_power_uw = nan\n", "branch_power_uw")
     with pytest.raises(lane.LaneError):
-        lane.printed_value("nothing here\n", "err_threshold_mv")
+        lane.printed_value("nothing here\n", "branch_power_uw")
 
 
 def test_code_pins_msb_first():

@@ -77,9 +77,9 @@ The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yos
 
 `bench/lane.py` runs as signoff's command bench `lane` (and `lane_swapped` with the clock swap on). It first trains the logic on the real-number model at the corner (`bench/model.py`), which gives the codes, the bench clock's phase and half A's effective sampling instant after the rising crossing of `cka`. It then writes one deck with the corner's models, every block, the lane, the channel and the bench sources, and runs it in ngspice with one thread. The far end sends 350 bits of PRBS7 at 10 Gb/s with 30 ps edges. The dividers leave reset at 2 ns, and bits are compared from 8 ns on, which gives 264 distinct bits. Each converter output is sampled in the middle of its 800 ps bits, found from the stream's own transitions. The four outputs of the one transistor CMOS 1:4 are sampled at the rising crossings of `clk312`, where the logic captures them, and all twelve are compared with the bits sent under one alignment. The eye is read at half A's effective sampling instant, over the bits that the streams compared.
 
-Each error bit at the converter (`e0`) is compared with the error latch's own decision, read at the latch's outputs 150 ps after the `cka` crossing that took it, and a decision of 1 where the summing node is more than 20 mV below zero also counts as a mismatch. Mismatches count as bit errors. The run fails when fewer than four judged samples should read 0, or fewer than four should read 1, and when `bench/tb_cmos_demux14.sp` reports word errors. The latch's own threshold is not judged in the lane, because `bench/err_threshold.sp` measures it about 25 mV above where the latch in the lane decides, for a cause not found yet (see `signoff/pending`). The energy is the supply energy over whole word periods, plus eight more CMOS 1:4 branches from that bench, divided by the bits carried.
+Each error bit at the converter (`e0`) is compared with the error latch's own decision, read at the latch's outputs 150 ps after the `cka` crossing that took it, and a decision of 1 where the summing node is more than 20 mV below zero also counts as a mismatch. Mismatches count as bit errors. The run fails when fewer than four judged samples should read 0, or fewer than four should read 1, and when `bench/tb_cmos_demux14.sp` reports word errors. The latch's own threshold is not judged in the lane, because `bench/err_threshold.sp` measures it about 25 mV above where the latch in the lane decides, for a cause not found yet (see `signoff/pending`), and the lane does not run that deck. The energy is the supply energy over whole word periods, plus eight more CMOS 1:4 branches from that bench, divided by the bits carried.
 
-The whole lane has no DC operating point that ngspice's gmin and source stepping find, so the run starts from ngspice's transient operating point (80 ns at 50 ps steps). The channel's delays are LC ladders for the same reason, because a T line passes no DC there. The deck sets `option klu xmu=0.49`: the slight damping of the trapezoidal rule keeps a numerical ringing out of those ladders, and the transient runs with a 4 ps maximum step. Every bench prints its CPU time as `cpu_s`, and `python3 bench/cputime.py build/signoff` adds them up by bench and corner.
+The whole lane has no DC operating point that ngspice's gmin and source stepping find from nothing. At 25 C the run starts Newton from node sets of the lane's settled state (`bench/lane_nodesets.sp`, written by `make lane-nodesets`) with a 1 ns transient operating point behind it. At -40 and 105 C Newton from node sets turns NaN in the HBT self-heating limiter, so the run starts from zero with a 300 ns transient operating point at 100 ps steps. The lane fails when its `vcc` current still drifts by more than 1% across the compared window, because the 80 ns transient operating point used before left it drawing about two thirds of its settled current. The channel's delays are LC ladders, because a T line passes no DC in a transient operating point. The deck sets `option klu xmu=0.49`: the slight damping of the trapezoidal rule keeps a numerical ringing out of those ladders, and the transient runs with a 4 ps maximum step. Every bench prints its CPU time as `cpu_s`, and `python3 bench/cputime.py build/signoff` adds them up by bench and corner.
 
 The lane map (which bit of each group of eight every converter output holds) comes from the transistor lane and agrees with the divider and demultiplexer benches. In time order a group is B.q0, A.q0, B.q1, A.q1, B.q2, A.q2, B.q3, A.q3, in both swap states.
 
