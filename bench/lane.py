@@ -69,15 +69,14 @@ TSTEP_MAX_PS = 4
 TRAPEZOIDAL_XMU = 0.49
 # KLU kept the tt lane's bits and eye and saved a quarter of its CPU time
 LINEAR_SOLVER = "klu"
-# At 25 C Newton starts from the node sets of the lane's DC operating point at tt, and where it
-# fails a short transient operating point goes on from its last iterate. At -40 and 105 C Newton
-# turns NaN within three iterations, even from node sets of the corner's own settled state, so
-# there the transient operating point starts from zero and runs until the bias lines have settled
-# (an 80 ns one left the tt lane at 37 mA against 57 mA). It stopped with 200 ps to 1 ns steps at
-# 105 C and with 1 ns steps at -40 C, and 100 ps steps cost about 150 CPU s.
+# The transient operating point starts from zero and runs until the bias lines have settled (an
+# 80 ns one left the tt lane at 37 mA against 57 mA). It stopped at its first point with 70 ps
+# and 100 ps steps at ff_cold and with 200 ps to 1 ns steps elsewhere, so it takes 50 ps steps.
+# Newton from node sets of the settled lane (--nodeset-start, at 25 C only) costs about 100 CPU s
+# less, but it turns NaN at -40 and 105 C, and at tt on the present blocks too.
 NODESET_TEMP_C = 25.0
 NODESET_START = "optran 1 0 0 50p 1n 0"
-SETTLE_START = "optran 0 0 0 100p 300n 0"
+SETTLE_START = "optran 0 0 0 50p 300n 0"
 NODESETS = Path(__file__).resolve().parent / "lane_nodesets.sp"
 # largest change of the mean vcc current across the compared window of a settled lane
 SETTLED_DRIFT_PCT = 1.0
@@ -261,15 +260,15 @@ def header_temperature(header):
         raise LaneError(f"{header} sets the temperature to {found[-1]}") from None
 
 
-def operating_start(header):
+def operating_start(header, nodesets=False):
     """(node sets or not, the analysis that gives the transient its operating point)."""
     temperature = header_temperature(header)
-    if temperature == NODESET_TEMP_C:
+    if nodesets and temperature == NODESET_TEMP_C:
         return True, NODESET_START
     return False, SETTLE_START
 
 
-def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None):
+def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None, nodesets=False):
     setup = HAND_SETUP if setup is None else setup
     lines = ["* khuskewrx lane through the channel", f".include {header}", f".include {netlist}",
              f".include {LANE_LEVEL}", f".include {channel}", ""]
@@ -325,7 +324,7 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None)
     stop_ps = DATA_START_PS + len(bits) * lm.UI_PS
     # Pure trapezoidal integration keeps a numerical ringing alive in the channel's lossless LC
     # ladders at the ESD-loaded pads. A slight damping (xmu below 0.5) removes it.
-    nodesets, start = operating_start(header)
+    nodesets, start = operating_start(header, nodesets)
     if nodesets:
         lines += start_cards(lines)
     lines += [".control", "set num_threads=1", f"option {LINEAR_SOLVER} xmu={TRAPEZOIDAL_XMU:g}",
@@ -490,6 +489,8 @@ def write_eye(columns, instants, start, path, title):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--swap", action="store_true", help="run with swap = 1")
+    parser.add_argument("--nodeset-start", action="store_true",
+                        help="at 25 C start Newton from bench/lane_nodesets.sp instead of from zero")
     parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
     parser.add_argument("--op", action="store_true", help="every source held at its value at time zero, without analyses")
     parser.add_argument("--out", help="deck path for --deck-only (default: lane_op.sp or lane.sp in $SIGNOFF_DIR)")
@@ -530,7 +531,8 @@ def main():
         try:
             check_repeated_subcircuits(netlist.read_text())
             setup = lane_setup(header.resolve(), netlist.resolve(), folder, bits)
-            deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, False, bits, setup)
+            deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, False, bits, setup,
+                             args.nodeset_start)
         except LaneError as error:
             print(f"lane: {error}", file=sys.stderr)
             return 2
@@ -590,7 +592,7 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
         energy = lm.energy_pj_per_bit(figures["lane_energy_j"], figures["energy_window_ps"], branch_uw)
         print(f"branch_power_uw = {branch_uw:.1f}")
         print(f"energy_pj_per_bit = {energy:.3f}")
-    nodesets, start = operating_start(header)
+    nodesets, start = operating_start(header, args.nodeset_start)
     if nodesets:
         found_by = "a short transient after Newton" if "Transient op started" in lane_log else "Newton"
         print(f"lane: operating point from the node sets by {found_by}", file=sys.stderr)

@@ -654,8 +654,10 @@ def test_start_cards_keep_transistor_nets_and_thermal_nodes():
 def test_start_by_temperature(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 25\n.param vcc=2.5\n")
-    assert lane.operating_start(header) == (True, lane.NODESET_START)
+    assert lane.operating_start(header) == (False, lane.SETTLE_START)
+    assert lane.operating_start(header, nodesets=True) == (True, lane.NODESET_START)
     header.write_text("* ss_cold\n.TEMP -40\n")
+    assert lane.operating_start(header, nodesets=True) == (False, lane.SETTLE_START)
     assert lane.operating_start(header) == (False, lane.SETTLE_START)
     header.write_text("* ss_hot\n.temp 105\n")
     assert lane.operating_start(header) == (False, lane.SETTLE_START)
@@ -715,3 +717,12 @@ def test_unsettled_supply_fails_the_lane():
     figures = {"error_judged_0": 10, "error_judged_1": 10, "supply_drift_pct": 14.9}
     assert any("settled" in reason for reason in lane.failures_of(figures, 0))
     assert lane.failures_of(dict(figures, supply_drift_pct=-0.4), 0) == []
+
+
+def test_node_sets_only_when_asked(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane, "start_cards", lambda lines: [".nodeset v(xlane.xq1.t)=5"])
+    (tmp_path / "h").write_text(".temp 25\n")
+    plain = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1])
+    asked = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1], nodesets=True)
+    assert ".nodeset" not in plain and lane.SETTLE_START in plain
+    assert ".nodeset v(xlane.xq1.t)=5" in asked and lane.NODESET_START in asked

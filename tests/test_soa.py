@@ -221,12 +221,12 @@ def test_lane_deck_sequence(tmp_path, monkeypatch):
     assert rst == ["vrst rst_n 0 pwl(0p 0 400p 0 450p {vdd} 2000p {vdd} 2050p 0 2600p 0 2650p {vdd})"]
     assert swap == ["vswap swap 0 pwl(0p 0 2300p 0 2350p {vdd})"]
     assert stop_ps == 4200
-    assert operating_point == lane.NODESET_START
+    assert operating_point == lane.SETTLE_START
+    assert not any(line.startswith(".nodeset") for line in lines)
     header.write_text(".temp -40\n")
     cold_lines, _, cold_start, _ = soa.lane_soa_deck(header, "/h/cells.spice", tmp_path)
     assert cold_start.startswith("optran 0 0 0 ")
     assert not any(line.startswith(".nodeset") for line in cold_lines)
-    assert ".nodeset v(xlane.xq1.t)=5" in lines
     assert not any(line.strip().lower().startswith((".control", ".tran", "tran ", ".end")) for line in lines)
     assert any(line.startswith("xlane ") for line in lines)
 

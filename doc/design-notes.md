@@ -230,6 +230,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ff_cold | 1.6556 V (`xclkswap.xqasy1`, at 2.4 ns) | 0.3704 V (`xdfea.xqmaster_track_p`, 32 uA) | 0.4485 V | 1.3139 V (`xdiv4.xma_nand_nr`) | 218.4 s |
 - **Node sets after a block change.** `make lane-nodesets` writes `bench/lane_nodesets.sp` again (`bench/nodesets.py --lane tt`). It runs the lane's own 80 ns transient operating point and then Newton on the default solver from its node voltages, and the file's first line says whether Newton converged. Newton from the node sets of the earlier file did not converge in a deck with the clock source at zero (cells before the merges), and a 500 ns transient operating point from zero at 300 ps steps was still running after 4 CPU minutes at tt, after NaN in the self-heating. On the merged blocks Newton converged (110.7 CPU s for the whole script), and the file now holds 3450 node sets. From these the tt lane (`signoff sim`, schematic, codes from the model) compared 264 bits with no error, judged 20 and 13 error samples with no mismatch, and read `supply_drift_pct` -0.11%, eye 187.2 mV and 16.89 pJ/bit, at 947.5 CPU s. Newton alone did not converge there, and the 1 ns transient operating point behind it finished the start.
 - **Threshold side deck dropped from the lane.** The lane ran `err_threshold` after its transient only to print the threshold, which it does not judge. On the rebuilt bench, behind the real front end, that side deck cost about 320 CPU s a corner against about 10 before, so the lane no longer runs it. The threshold stays the figure of the `err_threshold` bench.
+- **Node-set start lost on the merged blocks.** In the clean-clone CI run of commit 98aff31 the tt lane and the swapped lane stopped in their operating point: Newton from the node sets, written by `make lane-nodesets` on the same blocks, turned NaN in the self-heating limiter of `xctle.xq1`, with KLU and with the default solver alike. The ff_cold lane and SOA runs stopped at the first point of the 300 ns transient operating point at 100 ps steps (`xdiv.xq2src`), and 70 ps steps stopped there too. Hand reruns of the CI decks' operating points found 50 ps steps running through at tt (244 CPU s) and ff_cold (259 CPU s), where 100 ps steps took 138 CPU s at tt. Every corner now starts from zero with 50 ps steps, and the node-set start is kept behind `--nodeset-start`.
 
 ## Logic
 
