@@ -92,3 +92,7 @@ The first part of the sweep ran with `signoff sim` on `signoff/crossed/lane_cros
 The second part ran on the blocks of commit 6e1ff85, with `signoff sim` on the same configuration and one ngspice process at a time, while other work was changing several blocks on its own branches. Its figures hold for those blocks only. It covered `tb_ctle` at all ten crossings (1.9 to 38.1 CPU s a run), the new `tb_dfe_half` at the eight crossings outside the CI rows (83 to 187 CPU s) and through the two CI rows, and `tb_cml_div` and `tb_hbt_demux14` at the last five crossings of the table (42 to 80 and 116 to 136 CPU s). These 28 runs took 36 CPU minutes by the figure each prints, and the two CI rows 3.7 more.
 
 Left for the next sweep are the trim bench at every crossing, the new `err_threshold` at every crossing, and `rl`, `tb_clkswap` and `tb_hbt_demux14` again on the current blocks where they found no operating point. `make crossed` runs every bench of its list at every crossing.
+
+## Rerun of rl and tb_clkswap on the repaired blocks
+
+`rl` and `tb_clkswap` ran once more at all ten crossings on commit 98aff31, after the clock buffer, swap, latch and divider repairs (`signoff sim signoff/crossed/lane_crossed.toml rl tb_clkswap -j 1`, schematic). The return loss is met at every crossing, 12.13 dB worst (vdd_high_vcc_low), where three crossings found no operating point before. `tb_clkswap` gives 31.6 to 42.1 mV/ps at eight crossings (slowest at vdd_high_vcc_low), and at ss_fastpass_hot and fs_hot_low it still finds no operating point, with its transient operating point stopping on a timestep too small. Those two stay listed.
