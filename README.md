@@ -18,43 +18,43 @@ Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` jo
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (no block is drawn yet) or from the real-number model, as the last column says. Unless a row names another run, it comes from one run of `.ci/run` in a fresh clone of commit b024e4e, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. That run cost 169.5 CPU minutes by getrusage, or 33 minutes on 8 cores. Its verdict was SIGNOFF FAIL, because six failing rows were not yet in `signoff/pending` and one listed row passed, and `bench/cputime.py` stopped on a bench log with no CPU figure. The list now holds the rows that failed, every bench prints its CPU figure, and the two bench changes made after that run (word bits older than the streams' window left out, the skew deck started from node sets) are named in the rows they move. The rows the lane misses, and the rows whose parts are not built, stand in `signoff/pending`.
+Every figure below comes from ngspice on the schematic netlists (no block is drawn yet) or from the real-number model, as the last column says. Two runs made them. The clean-clone CI run of commit 98aff31 (an empty HOME, the specification's files beside the clone) gave every row but the lane at tt, the swapped lane and the ff_cold lane and SOA runs, which stopped in that run's operating point. Those four come from `signoff sim` runs of commit a8ef11a, which starts every lane and SOA run from zero with 50 ps steps and changes nothing else. In both the logic found every code on the model at the corner. The rows that are not met, and the parts not built, stand in `signoff/pending`.
 
 | Row | Limit | Figure | Bench, source |
 |---|---|---|---|
-| PRBS7 errors through the channel | 0 | 0 of 264 bits at tt; 1 at ss_cold, in the first word, a start-up bit older than the streams' window that the measurement now leaves out (0 on the same waveforms); ss_hot stops at 31.6 ns in the error demultiplexer and ff_cold at 22.1 ns in the `ck_b` converter, both with a timestep too small | lane, schematic |
-| bits compared, seven-bit histories of half A | at least 254, 127 | 264 and 127 at tt and ss_cold | lane, schematic |
-| eye height at half A's summing node | at least 60 mV at the slow corners | 174.8 mV at ss_cold (180.8 mV at tt), none at ss_hot | lane, schematic |
-| model against transistors on that eye | at most 20% | 1.7% at tt (177.8 against 180.8 mV), 3.6% at ss_cold | lane, model and schematic |
-| energy per bit | at most 20 pJ | 12.23 pJ at tt (121.0 mW in the lane run, plus eight CMOS 1:4 branches of 0.166 mW) | lane, tb_cmos_demux14, schematic |
-| PRBS7 errors with the clock swap on | 0 | 0 of 264 bits at tt (eye 183.5 mV) | lane_swapped, schematic |
+| PRBS7 errors through the channel | 0 | 0 of 264 bits at tt, ss_cold and ff_cold; the ss_hot run stops at 31.6 ns with a timestep too small | lane, schematic |
+| bits compared, seven-bit histories of half A | at least 254, 127 | 264 and 127 at tt, ss_cold and ff_cold | lane, schematic |
+| eye height at half A's summing node | at least 60 mV at the slow corners | 176.1 mV at ss_cold, none at ss_hot (186.7 mV at tt, 163.3 mV at ff_cold) | lane, schematic |
+| model against transistors on that eye | at most 20% | 4.8% at tt, 4.3% at ss_cold, 9.0% at ff_cold | lane, model and schematic |
+| energy per bit | at most 20 pJ | 16.92 pJ at tt (167.5 mW in the lane run with a settled operating point, plus eight CMOS 1:4 branches of 0.213 mW) | lane, tb_cmos_demux14, schematic |
+| PRBS7 errors with the clock swap on | 0 | 0 of 264 bits at tt (eye 186.5 mV) | lane_swapped, schematic |
 | return loss, 0.1 to 7.5 GHz | at least 9 dB | 14.18 dB at tt, 10.76 dB worst (ss_hot) | rl, schematic |
-| trim step, smallest step, span | at most 0.8, at least 0.01, at least 6 ps | 0.590, 0.514, 8.31 ps at tt; worst 0.672 ps (ss_cold), 0.385 and 6.39 ps (ff_cold); ss_hot stops at 18.2 ns in `clkbuf` | trim, schematic |
-| residual skew, 20 seeds at tt | at most 1.5 ps | 3.56 ps worst (seed 13) of the 13 seeds that ran to the end, 0.02 ps best; seeds 1 and 10 put a flip outside the raw ladder, seeds 2, 4 and 16 stop in ngspice, 19 and 20 were not run (`signoff sim` after the node-set start, not the CI run, where 16 seeds failed their operating point) | skew, schematic and model |
-| residual skew at the corners | at most 1.5 ps | 0.327 ps at tt, 0.610 ps at ss_hot, 0.342 ps at ss_cold, 0.105 ps at ff_cold (`signoff sim --samples 0` after the node-set start; in the CI run tt failed its operating point) | skew, schematic and model |
-| skew estimate shift under a 15 mV latch offset | at most 0.5 ps | 0.098 ps worst (tt, ss_cold), 0.049 ps at ss_hot and ff_cold | model |
-| settling of every code after reset | at most 500 us | 83.2 us worst (tt), 56.2 us at ff_cold | model with the logic |
-| PRBS7 errors after training | 0 (own row) | 0 in 6.78 to 6.98 million bits at every corner | model with the logic |
-| horizontal margin at 1e-12 (stretch) | at least 0.25 UI | 0.659 UI worst (ss_hot), with 1 ps rms random jitter and 1 mV rms noise | model |
-| logic cases that failed, cases run, unknown outputs after reset | 0, at least 5, 0 | 1 of 29 (`far_end_jitter_10ps` calibrates where a failure is due), 29, 0 | logic, Verilator and Icarus |
-| converter duty cycle | 45 to 55% | 49.8 to 51.7% over the four corners | tb_cml2cmos, schematic |
-| largest Vce, smallest Vce while conducting, largest lv voltage | at most 1.6 V, at least 0.5 V (own), at most 1.32 V | 1.760, 0.493, 1.448 V at tt; worst 1.841 V (ss_cold), 0.433 V and 1.356 V at ss_hot; ff_cold stops at its first point | soa, schematic |
-| forward Vbc, reverse Veb | at most 0.56 V, at most 1.0 V (own) | 0.340 V worst (ss_cold), no reverse Veb; ff_cold stops | soa, schematic |
-| DFE loop and clock edge at crossed corners (own) | at most 85 ps, at least 25 mV/ps | no operating point for `dfe_half` at 105 C with fast parts and low supplies or high vdd against low vcc; 33.1 mV/ps clock edge at ff_cold with 105 C and low supplies | tb_dfe_half, tb_clkswap, schematic |
+| trim step, smallest step, span | at most 0.8, at least 0.01, at least 6 ps | 0.614, 0.527, 8.44 ps at tt; worst 0.763 ps (ss_hot), 0.404 and 6.54 ps (ff_cold) | trim, schematic |
+| residual skew, 20 seeds at tt | at most 1.5 ps | 3.90 ps worst (seed 13) of the 18 seeds that ran to the end, with four more over 1.5 ps; seed 10 found no operating point and seed 14 a flip outside its ladder | skew, schematic and model |
+| residual skew at the corners | at most 1.5 ps | 0.087 ps at tt, 0.183 ps at ss_hot, 0.042 ps at ss_cold, 0.035 ps at ff_cold | skew, schematic and model |
+| skew estimate shift under a 15 mV latch offset | at most 0.5 ps | 0.146 ps worst (tt) | model |
+| settling of every code after reset | at most 500 us | 87.2 us worst (tt), 56.2 us at ff_cold | model with the logic |
+| PRBS7 errors after training | 0 (own row) | 0 in 6.77 to 6.98 million bits at every corner | model with the logic |
+| horizontal margin at 1e-12 (stretch) | at least 0.25 UI | 0.659 UI worst (ss_cold), with 1 ps rms random jitter and 1 mV rms noise | model |
+| logic cases that failed, cases run, unknown outputs after reset | 0, at least 5, 0 | 0, 30, 0 | logic, Verilator and Icarus |
+| converter duty cycle | 45 to 55% | 49.29 to 51.39% over the four corners | tb_cml2cmos, schematic |
+| largest Vce, largest lv voltage | at most 1.6 V, at most 1.32 V | 1.607 V at tt and 1.656 V at ff_cold (`clkswap` while the swap changes), 1.663 V at ss_cold (`clkbuf` at 284 ps); lv 1.314 V worst (ff_cold) | soa, schematic |
+| smallest Vce while conducting, forward Vbc, reverse Veb | at least 0.5 V (own), at most 0.56 V, at most 1.0 V | 0.253 V worst (ss_hot), in `dfe_half`'s master at every corner; Vbc 0.459 V worst (ff_cold); no reverse Veb | soa, schematic |
+| DFE loop and clock edge at crossed corners (own) | at most 85 ps, at least 25 mV/ps | 48.2 ps (fast parts, 105 C, low supplies), 54.6 ps (high vdd against low vcc, 105 C); 34.2 mV/ps | tb_dfe_half, tb_clkswap, schematic |
 | route violations, setup and hold slack | 0, at least 0, at least 0 | the flow is not built | |
 
-The codes that the logic found on the model at each corner (model bench), which the transistor lane then used. The lane prints its clock phase only once its run ends.
+The codes that the logic found on the model at each corner (model bench of the CI run), which the transistor lane then used:
 
-| Corner | ctle | tap1 | tap2 | dlev | trim | settled after | bench clock phase |
-|---|---|---|---|---|---|---|---|
-| tt | 7 | 10 | 0 | 46 | 8 | 83.2 us | 204.3 degrees |
-| ss_hot | 6 | 19 | 0 | 43 | 8 | 68.2 us | not printed, the run stopped |
-| ss_cold | 6 | 11 | 0 | 56 | 8 | 74.2 us | 201.0 degrees |
-| ff_cold | 7 | 7 | 1 | 40 | 8 | 56.2 us | not printed, the run stopped |
+| Corner | ctle | tap1 | tap2 | dlev | trim | settled after |
+|---|---|---|---|---|---|---|
+| tt | 7 | 10 | 0 | 46 | 8 | 87.2 us |
+| ss_hot | 6 | 19 | 0 | 44 | 8 | 72.2 us |
+| ss_cold | 6 | 11 | 0 | 55 | 8 | 73.2 us |
+| ff_cold | 7 | 7 | 1 | 41 | 8 | 56.2 us |
 
-`doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from the lane runs at tt and ss_cold of that CI run (schematic, codes from the model), folded on the 200 ps sampling period around half A's effective sampling instant. `doc/plots/training_trace.png` shows the codes while the logic trains on the model at tt (model bench, block simulations of the schematic), and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
+`doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from the lane runs of an earlier clean-clone CI run (commit b024e4e, schematic, codes from the model), before the latch, divider and start repairs, folded on the 200 ps sampling period around half A's effective sampling instant. `doc/plots/training_trace.png` shows the codes while the logic trains on the model at tt (model bench, block simulations of the schematic), and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
 
-The run is 264 bits long and ngspice's devices make no noise, so no error rate follows from it.
+The runs are 264 bits long and ngspice's devices make no noise, so no error rate follows from them.
 
 ## Running it
 
