@@ -231,6 +231,8 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Node sets after a block change.** `make lane-nodesets` writes `bench/lane_nodesets.sp` again (`bench/nodesets.py --lane tt`). It runs the lane's own 80 ns transient operating point and then Newton on the default solver from its node voltages, and the file's first line says whether Newton converged. Newton from the node sets of the earlier file did not converge in a deck with the clock source at zero (cells before the merges), and a 500 ns transient operating point from zero at 300 ps steps was still running after 4 CPU minutes at tt, after NaN in the self-heating. On the merged blocks Newton converged (110.7 CPU s for the whole script), and the file now holds 3450 node sets. From these the tt lane (`signoff sim`, schematic, codes from the model) compared 264 bits with no error, judged 20 and 13 error samples with no mismatch, and read `supply_drift_pct` -0.11%, eye 187.2 mV and 16.89 pJ/bit, at 947.5 CPU s. Newton alone did not converge there, and the 1 ns transient operating point behind it finished the start.
 - **Threshold side deck dropped from the lane.** The lane ran `err_threshold` after its transient only to print the threshold, which it does not judge. On the rebuilt bench, behind the real front end, that side deck cost about 320 CPU s a corner against about 10 before, so the lane no longer runs it. The threshold stays the figure of the `err_threshold` bench.
 - **Node-set start lost on the merged blocks.** In the clean-clone CI run of commit 98aff31 the tt lane and the swapped lane stopped in their operating point: Newton from the node sets, written by `make lane-nodesets` on the same blocks, turned NaN in the self-heating limiter of `xctle.xq1`, with KLU and with the default solver alike. The ff_cold lane and SOA runs stopped at the first point of the 300 ns transient operating point at 100 ps steps (`xdiv.xq2src`), and 70 ps steps stopped there too. Hand reruns of the CI decks' operating points found 50 ps steps running through at tt (244 CPU s) and ff_cold (259 CPU s), where 100 ps steps took 138 CPU s at tt. Every corner now starts from zero with 50 ps steps, and the node-set start is kept behind `--nodeset-start`.
+- **ff_cold lane runs to its end.** Started from zero with 50 ps steps (`signoff sim` of commit a8ef11a), the ff_cold lane compared 264 bits with no error, eye 163.3 mV, model eye off by 9.0%, 19.46 pJ/bit, in 1058 CPU s. The tt lane gave 0 errors, eye 186.7 mV and 16.92 pJ/bit in 880 CPU s, and the swapped lane 0 errors. The tt energy rose from 12.2 to 16.9 pJ/bit because the lane now runs at its settled current (167.5 mW against 121 mW from the 80 ns start).
+- **ss_hot lane stop tied to the step grid.** The ss_hot lane still stops at 31.6 ns with a 5e-24 s step at the start of a far-end edge, naming whichever device comes last in the iteration. A hand rerun of the CI's ss_hot deck with a 3.5 ps maximum step ran to its end, and one with the far-end edges moved 1 ps later stopped earlier. We keep the 4 ps step, because the device named in the CI run, the master of `dfe_half`, still saturates at ss_hot (0.25 V while conducting), and a step that runs through would hide that if it is the cause.
 
 ## Logic
 
