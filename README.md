@@ -18,7 +18,7 @@ Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` jo
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (no block is drawn yet) or from the real-number model, as the last column says. Two runs made them. The clean-clone CI run of commit 98aff31 (an empty HOME, the specification's files beside the clone) gave every row but the lane at tt, the swapped lane and the ff_cold lane and SOA runs, which stopped in that run's operating point. Those four come from `signoff sim` runs of commit a8ef11a, which starts every lane and SOA run from zero with 50 ps steps and changes nothing else. In both the logic found every code on the model at the corner. The rows that are not met, and the parts not built, stand in `signoff/pending`.
+Every figure below comes from ngspice on the schematic netlists (no block is drawn yet) or from the real-number model, as the last column says. They come from one run of `.ci/run` in a fresh clone of commit 17b85cd, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. That run cost 171.7 CPU minutes by getrusage, or 32 minutes on 8 cores, and its verdict was SIGNOFF OPEN: every row that failed stands in `signoff/pending`, beside the parts not built yet. The commits after it change documents and the pending list only.
 
 | Row | Limit | Figure | Bench, source |
 |---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below comes from ngspice on the schematic netlists (no block is dra
 | DFE loop and clock edge at crossed corners (own) | at most 85 ps, at least 25 mV/ps | 48.2 ps (fast parts, 105 C, low supplies), 54.6 ps (high vdd against low vcc, 105 C); 34.2 mV/ps | tb_dfe_half, tb_clkswap, schematic |
 | route violations, setup and hold slack | 0, at least 0, at least 0 | the flow is not built | |
 
-The codes that the logic found on the model at each corner (model bench of the CI run), which the transistor lane then used:
+The codes that the logic found on the model at each corner (model bench of that run), which the transistor lane then used:
 
 | Corner | ctle | tap1 | tap2 | dlev | trim | settled after |
 |---|---|---|---|---|---|---|
