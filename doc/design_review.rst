@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - The SOA figure came from one transient operating point with the clocks stopped, the dividers in reset and the swap at 0. Only Vce was checked on the HBTs, devices of unknown kinds were skipped without a word, and a test passed an HBT at Vbe = -1.1 V.
      - serious
      - Bench ``soa`` takes the worst over a transient on the lane's own deck with the clocks and PRBS7 running, through reset release in both swap states, the swap changed while the dividers are held. It checks Vce, Vce while conducting, forward Vbc and reverse Veb on every npn13G2 and every terminal pair of every sg13_lv device, and stops on any device that is neither checked nor listed with a reason.
-     - Rows ``soa_vce``, ``soa_lv``, ``soa_vce_on``, ``soa_vbc`` and ``soa_veb`` at every corner, and ``tests/test_soa.py``, in which an HBT at Vbe = -1.1 V fails ``soa_veb``. The bench now starts from the lane's settled operating point. ``soa_lv``, ``soa_vbc`` and ``soa_veb`` are met at every corner. ``soa_vce`` misses in ``clkswap`` while the swap changes and in ``clkbuf`` at start-up (1.663 V worst), and ``soa_vce_on`` in ``dfe_half``'s master latch (0.253 V worst), both listed in ``signoff/pending``.
+     - Rows ``soa_vce``, ``soa_lv``, ``soa_vce_on``, ``soa_vbc`` and ``soa_veb`` at every corner, and ``tests/test_soa.py``, in which an HBT at Vbe = -1.1 V fails ``soa_veb``. The bench now starts from the lane's settled operating point. ``soa_lv``, ``soa_vbc`` and ``soa_veb`` are met at every corner. ``soa_vce`` misses in ``clkswap`` while the swap changes and in ``clkbuf`` at start-up (1.663 V worst), and ``soa_vce_on`` in ``dfe_half``'s master latch (0.253 V worst), both in the clean-clone CI run of commit 17b85cd (schematic) and listed in ``signoff/pending``.
    * - L7
      - ``ck_a`` drove one ``cmos_demux14``, ``cmos_div4`` and 40 fF, where the product hangs five CMOS 1:4 clock inputs on it. ``ck_b`` drove only 40 fF against four in the product.
      - serious
@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - A lane run cost 48 CPU minutes a corner, half in the transient operating point and half at 4.1 CPU s a bit, so CI could not land on two cores.
      - serious
      - See the design notes under Whole lane for the cause and the settings. The dummies on half B and ``ckb`` are copies of the input stages (``err_latch_load``, ``cml_div_load``), not whole blocks. Every bench prints ``cpu_s`` from getrusage or from the kernel's count for its ngspice, and ``bench/cputime.py`` adds them up.
-     - ``bench/cputime.py`` over ``build/signoff`` after every run, which fails on a bench that prints no CPU time and sums the runs by bench against the 150 CPU-minute line. The lane's transient operating point was found unsettled (its ``vcc`` current still rose by 14.9% across the compared window), so the lane now starts from zero with a 300 ns transient operating point at 50 ps steps and fails above 1% drift. A lane run then costs 14 to 18 CPU minutes a corner with its training, and a whole CI run about 185 CPU minutes, so the budget stays open in ``signoff/pending`` (``ci_time``).
+     - ``bench/cputime.py`` over ``build/signoff`` after every run, which fails on a bench that prints no CPU time and sums the runs by bench against the 150 CPU-minute line. The lane's transient operating point was found unsettled (its ``vcc`` current still rose by 14.9% across the compared window), so the lane now starts from zero with a 300 ns transient operating point at 50 ps steps and fails above 1% drift. In the clean-clone CI run of commit 17b85cd a lane run then cost 12.6 to 17 CPU minutes with its training, and the whole run 171.7 CPU minutes by getrusage, so the budget stays open in ``signoff/pending`` (``ci_time``).
    * - L12
      - The eye was read at the crossing of ``cka``, not at the flip-flop's effective sampling instant.
      - minor
