@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,6 +20,7 @@ import skewmeasure as sm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FAR_END = ROOT / "channel" / "far_end.sp"
+NODESETS = ROOT / "bench" / "skew_nodesets.sp"
 
 PERIOD_PS = sm.PERIOD_PS
 # the logic's trim code after reset, where the raw skews are taken
@@ -42,11 +44,14 @@ CTLE_CODE = 5
 # Source-edge times within each 200 ps period of the bench clock (whose source crosses zero
 # rising at the start of every period) at which each sampler flips on rising (+1) and falling
 # (-1) edges, from the tt run without mismatch. They only centre the first ladders, which must
-# also reach flips that mismatch moves by up to 3 ps one way or the other and a latch's offset
-# moves by up to 3 ps more, opposite ways on rising and falling edges.
+# also reach flips that mismatch moves by up to about 4.5 ps either way.
 PREDICTED_PS = {(0, 1): 22.0, (0, -1): 19.9, (180, 1): 119.9, (180, -1): 121.6}
 RAW_OFFSETS_PS = (-6.5, -4.5, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.0, 4.5, 6.5)
-RESIDUAL_OFFSETS_PS = (-3.0, -1.8, -1.0, -0.5, 0.0, 0.5, 1.0, 1.8, 3.0)
+# From the thermal start the residual flips of seeds 10, 13 and 14 lay within 1 ps of their raw ones.
+RESIDUAL_OFFSETS_PS = (-1.8, -1.0, -0.5, 0.0, 0.5, 1.0, 1.8)
+# A latch that favours its last decision by more than the ladder's reach keeps it along the
+# whole residual ladder of seed 14, so each run starts from an edge this far from its flip.
+LEAD_PS = 9.0
 # clock pin crossing less the source edge that the latch just catches
 LATENCY_PS = 7.0
 
@@ -93,17 +98,19 @@ class Schedule:
         runs from early to late edges and the falling one from late to early, so every latch
         meets one edge direction in each order. A latch that favours its previous decision then
         moves its two flips the same amount in opposite directions, which leaves the instant
-        alone. The lead period of each run sets up that history and is not measured.
+        alone. The lead period of each run sets up that history from edges LEAD_PS outside the
+        predicted flips, and is not measured.
         """
         if self.level != -1:
-            self.edge(self.time + predicted[(0, -1)])
+            self.edge(self.time + predicted[(0, -1)] - LEAD_PS)
             self.time += PERIOD_PS
         for polarity in (1, -1):
             if polarity == -1:
-                self.edge(self.time + predicted[(0, 1)])
+                self.edge(self.time + predicted[(0, 1)] - LEAD_PS)
                 self.time += PERIOD_PS
             ordered = tuple(offsets) if polarity == 1 else tuple(reversed(offsets))
-            for index, offset in enumerate((ordered[0],) + ordered):
+            lead = -polarity * max(LEAD_PS, abs(ordered[0]))
+            for index, offset in enumerate((lead,) + ordered):
                 for phase, sign in ((0, polarity), (180, -polarity)):
                     at = self.time + predicted[(phase, sign)] + offset
                     level = self.edge(at)
@@ -165,7 +172,7 @@ def data_pwl(edges, sign):
     return " ".join(f"{t:.3f}p {v:.6g}" for t, v in points)
 
 
-def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=None, op_file=None):
+def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=None):
     lines = ["* khuskewrx skew bench", f".include {header}", f".include {netlist}",
              f".include {FAR_END}", ""]
 
@@ -229,16 +236,13 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=None, op_file
 
     saves = ["cka_p", "cka_n", "ckb_p", "ckb_n", "xdfea.master_p", "xdfea.master_n", "xdfeb.master_p",
              "xdfeb.master_n", "qa_p", "qa_n", "qb_p", "qb_n", "sum_ap", "sum_an", "sum_bp", "sum_bn"]
-    # The repaired CTLE's self-heating turns NaN in a plain operating point, so the first deck
-    # starts from tb_ctle's node sets on the thermal nodes and bias lines, as the block
-    # simulations do, and writes its operating point for the second.
-    lines += blocksim.start_cards() if start is None else start
+    lines += list(start)
     # KLU halves the run time and moves no flip by more than 0.01 ps. Plain trapezoidal only:
     # xmu=0.49 stopped transients with a timestep too small in the CTLE's input pair that ran
     # through without it.
     lines += [".control", "set num_threads=1", "option klu", "save " + " ".join(saves)]
     if op_file:
-        lines += ["op", f"wrnodev {op_file}"]
+        return "\n".join(lines + ["op", f"wrnodev {op_file}", ".endc", ".end"]) + "\n"
     lines += [f"tran 1p {stop_ps:.1f}p 0 {TSTEP_MAX_PS:g}p",
               "let cka = v(cka_p) - v(cka_n)", "let ckb = v(ckb_p) - v(ckb_n)",
               "let master_a = v(xdfea.master_p) - v(xdfea.master_n)",
@@ -267,33 +271,127 @@ def supply(name):
         raise SkewError(f"{name} is not set to a number") from None
 
 
-def operating_point(path):
-    """Node sets from the operating point that a first deck wrote, on the nodes of the start cards.
+def deck_nets(text):
+    """Nets of a deck that touch a transistor, and the thermal node of every HBT."""
+    import soa
 
-    Node sets on every node ran KLU out of memory, so only the thermal nodes and the bias lines
-    that tb_ctle's cards name are taken.
+    with tempfile.TemporaryDirectory() as work:
+        path = Path(work) / "skew_nets.sp"
+        path.write_text(text)
+        try:
+            devices, _ = soa.flatten(*soa.read_netlist(str(path)))
+        except soa.SoaError as error:
+            raise SkewError(f"cannot list the deck's nets: {error}") from None
+    nets = set()
+    for path, kind, ports in devices:
+        nets.update(ports.values())
+        if kind == soa.HBT:
+            nets.add(path + ".t")
+    return nets - set(soa.GROUND)
+
+
+def start_cards(text, nodesets=NODESETS):
+    """Node sets of the settled tt deck on the nets of this deck that touch a transistor.
+
+    KLU cannot hold a node set on a net with no element of its own on the diagonal (one between
+    poly resistors or capacitors only), and it runs out of memory when given one.
     """
+    try:
+        cards = [line.strip() for line in Path(nodesets).read_text().splitlines() if line.startswith(".nodeset")]
+    except OSError as error:
+        raise SkewError(f"cannot read the node sets: {error}") from None
+    nets = deck_nets(text)
+    kept = [card for card in cards if card[card.index("v(") + 2:card.index(")")] in nets]
+    if not any(card.split("(")[1].split(")")[0].endswith(".t") for card in kept):
+        raise SkewError(f"{nodesets} holds no node set on a thermal node of this deck")
+    missing = len(nets) - len(kept)
+    if missing:
+        print(f"skew: {missing} nets of the deck have no node set; rerun skew.py --write-nodesets",
+              file=sys.stderr)
+    return ["* start for the operating point"] + kept + [""]
+
+
+def nominal_header(text):
+    """The corner's header with the kit's nominal model sections in place of its mismatch ones."""
+    return re.sub(r"(?mi)^(\s*\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text)
+
+
+def thermal_cards(header, netlist, folder, code=RESET_CODE):
+    """Initial conditions on every thermal node, from the corner's operating point without mismatch.
+
+    With mismatch the operating point tips every latch and the clock path to one side, and the
+    transistors that carry the whole tail heat by up to 12 K more than their partners. They then
+    cool with time constants of about 5 ns, which moved the clock path of seed 14 by 0.46 ps
+    during its first ladder. Without mismatch the pairs sit balanced, each transistor near the
+    mean power that it has while the clock runs.
+    """
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise SkewError(f"cannot read the header: {error}") from None
+    nominal = folder / "skew_nominal_header.spice"
+    nominal.write_text(nominal_header(text))
+    name = f"skew_nominal_{code}"
+    schedule = residual_schedule(code, PREDICTED_PS)
+    body = deck(nominal, netlist, schedule, schedule.time, "unused.data", supply("SIGNOFF_VDD"),
+                op_file=f"{name}.op")
+    path = folder / f"{name}.sp"
+    path.write_text(deck(nominal, netlist, schedule, schedule.time, "unused.data", supply("SIGNOFF_VDD"),
+                         start_cards(body), op_file=f"{name}.op"))
+    run_ngspice(path, folder / f"{name}.log")
+    cards = [card.replace(".nodeset", ".ic", 1) for card in nodeset_cards(folder / f"{name}.op")
+             if ".t)=" in card]
+    return ["* thermal nodes at the operating point without mismatch"] + cards + [""]
+
+
+def nodeset_cards(path):
+    """A node set on every net of an operating point that ngspice wrote with wrnodev."""
     try:
         text = path.read_text()
     except OSError as error:
         raise SkewError(f"cannot read the operating point: {error}") from None
-    named = {card.split()[1].split("=")[0] for card in blocksim.start_cards() if card.startswith(".nodeset")}
     values = re.findall(r"(?m)^\.ic\s+(v\(\S+\))\s*=\s*(\S+)\s*$", text)
-    cards = [f".nodeset {node}={value}" for node, value in values if node in named or node.endswith(".t)")]
+    cards = []
+    for node, value in values:
+        try:
+            cards.append(f".nodeset {node}={float(value):.5g}")
+        except ValueError:
+            raise SkewError(f"{path}: {node} = {value}") from None
     if not any(".t)=" in card for card in cards):
         raise SkewError(f"{path} holds no thermal node")
-    return ["* start from the first deck's operating point"] + cards + [""]
+    return cards
 
 
-def simulate(name, header, netlist, schedule, folder, start=None, op_file=None):
+def simulate(name, header, netlist, schedule, folder, start=None, thermal=()):
     path = folder / f"{name}.sp"
     stop = schedule.time + PERIOD_PS
-    path.write_text(deck(header, netlist, schedule, stop, f"{name}.data", supply("SIGNOFF_VDD"), start, op_file))
+    vdd = supply("SIGNOFF_VDD")
+    if start is None:
+        start = start_cards(deck(header, netlist, schedule, stop, f"{name}.data", vdd))
+    if thermal:
+        start = [card for card in start if ".t)=" not in card] + list(thermal)
+    path.write_text(deck(header, netlist, schedule, stop, f"{name}.data", vdd, start))
     run_ngspice(path, folder / f"{name}.log")
     try:
         return lm.read_columns(folder / f"{name}.data", VECTORS)
     except lm.MeasureError as error:
         raise SkewError(str(error)) from None
+
+
+def write_nodesets(header, netlist, folder, target=NODESETS):
+    """Node sets from the raw deck's operating point, found from tb_ctle's start cards."""
+    path = folder / "skew_nodesets.sp"
+    schedule = raw_schedule()
+    path.write_text(deck(header, netlist, schedule, schedule.time, "unused.data", supply("SIGNOFF_VDD"),
+                         blocksim.start_cards(), op_file="skew_nodesets.op"))
+    run_ngspice(path, folder / "skew_nodesets.log")
+    nets = deck_nets(path.read_text())
+    cards = [card for card in nodeset_cards(folder / "skew_nodesets.op")
+             if card[card.index("v(") + 2:card.index(")")] in nets]
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    target.write_text(f"* Node sets of the skew bench at {corner}, written by skew.py --write-nodesets\n"
+                      + "\n".join(cards) + "\n")
+    return len(cards)
 
 
 def measure_raw(columns, schedule):
@@ -397,6 +495,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--trim", type=int, choices=range(16), metavar="CODE",
                         help="measure the residual at this code instead of the model's, for design work")
+    parser.add_argument("--write-nodesets", action="store_true",
+                        help=f"write {NODESETS.relative_to(ROOT)} from this corner's operating point and stop")
     args = parser.parse_args()
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -408,8 +508,13 @@ def main():
         return 2
 
     try:
+        if args.write_nodesets:
+            print(f"skew: {write_nodesets(header, netlist, folder)} node sets written to {NODESETS}", file=sys.stderr)
+            return 0
+
+        thermal = thermal_cards(header, netlist, folder)
         schedule = raw_schedule()
-        columns = simulate("skew_raw", header, netlist, schedule, folder, op_file="skew_raw.op")
+        columns = simulate("skew_raw", header, netlist, schedule, folder, thermal=thermal)
         found, trim, edge = measure_raw(columns, schedule)
         direct, swapped = sm.skew_ps(found, "raw", 0), sm.skew_ps(found, "raw", 1)
         print(f"raw_skew_direct_ps = {direct:.3f}")
@@ -431,8 +536,8 @@ def main():
         predicted = {(phase, polarity): found[("raw", 0, phase)][edge] + shift[phase]
                      for phase in (0, 180) for polarity, edge in ((1, "rising"), (-1, "falling"))}
         schedule = residual_schedule(code, predicted)
-        start = operating_point(folder / "skew_raw.op")
-        columns = simulate("skew_residual", header, netlist, schedule, folder, start)
+        thermal = thermal_cards(header, netlist, folder, code)
+        columns = simulate("skew_residual", header, netlist, schedule, folder, thermal=thermal)
         readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
         residual = sm.skew_ps(sm.instants(readings), "residual", 0)
     except (SkewError, sm.MeasureError, blocksim.BlockError) as error:

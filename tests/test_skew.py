@@ -331,18 +331,34 @@ def test_deck_loads_both_halves_alike():
         assert wires[f"cw_{net}"] == wires[f"cw_{net.replace('a', 'b', 1)}"]
 
 
-def test_second_deck_starts_from_the_first_operating_point():
-    cards = skew.operating_point(CASES / "skew_op.ic")
+def test_node_sets_from_an_operating_point_cover_every_net():
+    cards = skew.nodeset_cards(CASES / "skew_op.ic")
     assert ".nodeset v(ib_ctle)=0.7812" in cards
     assert ".nodeset v(xctle.xq1.t)=14.92" in cards
     assert ".nodeset v(xdfea.xqmaster_hold_p2.t)=3.1" in cards
-    assert not any("v(vcc)" in card or "v(sum_ap)" in card for card in cards)
+    assert ".nodeset v(vcc)=2.5" in cards and ".nodeset v(sum_ap)=2.21" in cards
 
 
 @pytest.mark.parametrize("case", ["skew_op_garbled.ic", "skew_op_missing.ic"])
 def test_broken_operating_point_fails(case):
     with pytest.raises(skew.SkewError):
-        skew.operating_point(CASES / case)
+        skew.nodeset_cards(CASES / case)
+
+
+def test_start_keeps_the_transistor_nets_of_this_deck():
+    cards = skew.start_cards((CASES / "skew_nets.sp").read_text(), CASES / "skew_nodesets.sp")
+    nets = {card[card.index("v(") + 2:card.index(")")] for card in cards if card.startswith(".nodeset")}
+    # vcc and the net between two poly resistors touch no transistor, and the deck lost xqold
+    assert nets == {"inp", "inn", "outp", "outn", "tail", "xpair.xqp.t", "xpair.xqn.t"}
+
+
+def test_start_without_a_thermal_node_fails(tmp_path):
+    nodesets = tmp_path / "nodesets.sp"
+    nodesets.write_text(".nodeset v(vcc)=2.5\n.nodeset v(outp)=2.2\n")
+    with pytest.raises(skew.SkewError, match="no node set on a thermal node"):
+        skew.start_cards((CASES / "skew_nets.sp").read_text(), nodesets)
+    with pytest.raises(skew.SkewError, match="cannot read"):
+        skew.start_cards((CASES / "skew_nets.sp").read_text(), tmp_path / "missing.sp")
 
 
 def test_a_transient_that_stops_fails_at_once(tmp_path, monkeypatch):
@@ -356,8 +372,48 @@ def test_a_transient_that_stops_fails_at_once(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
     with pytest.raises(skew.SkewError, match=r"Timestep too small; time = 3\.4112e-10, timestep = 5e-24: trouble with xctle\.xq1"):
-        skew.simulate("skew_residual", Path("header.spice"), Path("cells.spice"), schedule, tmp_path)
+        skew.simulate("skew_residual", Path("header.spice"), Path("cells.spice"), schedule, tmp_path, start=[])
     assert calls.read_text().split() == ["run"]
     deck = (tmp_path / "skew_residual.sp").read_text()
     assert f" 0 {skew.TSTEP_MAX_PS:g}p" in deck
     assert "option klu\n" in deck and "xmu" not in deck
+
+
+def test_nominal_header_takes_the_mismatch_sections_out():
+    text = ("* tt sample 3\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerHBT.lib hbt_typ_mismatch\n"
+            ".lib /kit/cornerDIO.lib dio_tt\n.option seed=3 reltol=1e-3\n.temp 25\n")
+    nominal = skew.nominal_header(text)
+    assert ".lib /kit/cornerMOSlv.lib mos_tt\n" in nominal and ".lib /kit/cornerHBT.lib hbt_typ\n" in nominal
+    assert "mismatch" not in nominal
+    assert ".lib /kit/cornerDIO.lib dio_tt\n" in nominal and ".option seed=3 reltol=1e-3\n" in nominal
+    corner = text.replace("_mismatch", "")
+    assert skew.nominal_header(corner) == corner
+
+
+def test_every_run_starts_from_an_edge_far_from_its_flip():
+    for schedule in (skew.raw_schedule(), skew.residual_schedule(8, skew.PREDICTED_PS)):
+        measured = {point.edge for point in schedule.samples}
+        for at, level in schedule.edges:
+            if at in measured:
+                continue
+            phase = 0 if at % sm.PERIOD_PS < sm.HALF_PS else 180
+            offset = (at - skew.PREDICTED_PS[(phase, level)]) % sm.PERIOD_PS
+            offset = min(offset, sm.PERIOD_PS - offset)
+            assert offset >= skew.LEAD_PS - 1e-6
+
+
+def test_thermal_nodes_start_from_initial_conditions(tmp_path, monkeypatch):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'No. of Data Rows : 0'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
+    start = [".nodeset v(xdfea.xqmain_p.t)=2.1", ".nodeset v(ib_ctle)=0.78"]
+    thermal = [".ic v(xdfea.xqmain_p.t)=3.4"]
+    with pytest.raises(skew.SkewError):
+        skew.simulate("skew_residual", Path("header.spice"), Path("cells.spice"), schedule, tmp_path,
+                      start=start, thermal=thermal)
+    deck = (tmp_path / "skew_residual.sp").read_text()
+    assert ".ic v(xdfea.xqmain_p.t)=3.4" in deck and ".nodeset v(ib_ctle)=0.78" in deck
+    assert ".nodeset v(xdfea.xqmain_p.t)" not in deck
