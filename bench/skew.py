@@ -316,14 +316,15 @@ def nominal_header(text):
     return re.sub(r"(?mi)^(\s*\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text)
 
 
-def thermal_cards(header, netlist, folder, code=RESET_CODE):
-    """Initial conditions on every thermal node, from the corner's operating point without mismatch.
+def nominal_start(header, netlist, folder, code=RESET_CODE):
+    """Start of a deck from the corner's operating point without mismatch at the same trim code.
 
     With mismatch the operating point tips every latch and the clock path to one side, and the
     transistors that carry the whole tail heat by up to 12 K more than their partners. They then
     cool with time constants of about 5 ns, which moved the clock path of seed 14 by 0.46 ps
     during its first ladder. Without mismatch the pairs sit balanced, each transistor near the
-    mean power that it has while the clock runs.
+    mean power that it has while the clock runs, so every thermal node starts from that point
+    and the other nets take it as their node sets.
     """
     try:
         text = Path(header).read_text()
@@ -339,9 +340,14 @@ def thermal_cards(header, netlist, folder, code=RESET_CODE):
     path.write_text(deck(nominal, netlist, schedule, schedule.time, "unused.data", supply("SIGNOFF_VDD"),
                          start_cards(body), op_file=f"{name}.op"))
     run_ngspice(path, folder / f"{name}.log")
-    cards = [card.replace(".nodeset", ".ic", 1) for card in nodeset_cards(folder / f"{name}.op")
-             if ".t)=" in card]
-    return ["* thermal nodes at the operating point without mismatch"] + cards + [""]
+    return held_start(folder / f"{name}.op", deck_nets(body))
+
+
+def held_start(path, nets):
+    """Node sets on the given nets from an operating point, with its thermal nodes held."""
+    cards = [card.replace(".nodeset", ".ic", 1) if ".t)=" in card else card
+             for card in nodeset_cards(path) if card[card.index("v(") + 2:card.index(")")] in nets]
+    return ["* operating point without mismatch, thermal nodes held"] + cards + [""]
 
 
 def nodeset_cards(path):
@@ -362,14 +368,12 @@ def nodeset_cards(path):
     return cards
 
 
-def simulate(name, header, netlist, schedule, folder, start=None, thermal=()):
+def simulate(name, header, netlist, schedule, folder, start=None):
     path = folder / f"{name}.sp"
     stop = schedule.time + PERIOD_PS
     vdd = supply("SIGNOFF_VDD")
     if start is None:
         start = start_cards(deck(header, netlist, schedule, stop, f"{name}.data", vdd))
-    if thermal:
-        start = [card for card in start if ".t)=" not in card] + list(thermal)
     path.write_text(deck(header, netlist, schedule, stop, f"{name}.data", vdd, start))
     run_ngspice(path, folder / f"{name}.log")
     try:
@@ -512,9 +516,9 @@ def main():
             print(f"skew: {write_nodesets(header, netlist, folder)} node sets written to {NODESETS}", file=sys.stderr)
             return 0
 
-        thermal = thermal_cards(header, netlist, folder)
         schedule = raw_schedule()
-        columns = simulate("skew_raw", header, netlist, schedule, folder, thermal=thermal)
+        start = nominal_start(header, netlist, folder)
+        columns = simulate("skew_raw", header, netlist, schedule, folder, start)
         found, trim, edge = measure_raw(columns, schedule)
         direct, swapped = sm.skew_ps(found, "raw", 0), sm.skew_ps(found, "raw", 1)
         print(f"raw_skew_direct_ps = {direct:.3f}")
@@ -536,8 +540,8 @@ def main():
         predicted = {(phase, polarity): found[("raw", 0, phase)][edge] + shift[phase]
                      for phase in (0, 180) for polarity, edge in ((1, "rising"), (-1, "falling"))}
         schedule = residual_schedule(code, predicted)
-        thermal = thermal_cards(header, netlist, folder, code)
-        columns = simulate("skew_residual", header, netlist, schedule, folder, thermal=thermal)
+        start = nominal_start(header, netlist, folder, code)
+        columns = simulate("skew_residual", header, netlist, schedule, folder, start)
         readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
         residual = sm.skew_ps(sm.instants(readings), "residual", 0)
     except (SkewError, sm.MeasureError, blocksim.BlockError) as error:

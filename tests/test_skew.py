@@ -402,18 +402,9 @@ def test_every_run_starts_from_an_edge_far_from_its_flip():
             assert offset >= skew.LEAD_PS - 1e-6
 
 
-def test_thermal_nodes_start_from_initial_conditions(tmp_path, monkeypatch):
-    fake = tmp_path / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'No. of Data Rows : 0'\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
-    start = [".nodeset v(xdfea.xqmain_p.t)=2.1", ".nodeset v(ib_ctle)=0.78"]
-    thermal = [".ic v(xdfea.xqmain_p.t)=3.4"]
-    with pytest.raises(skew.SkewError):
-        skew.simulate("skew_residual", Path("header.spice"), Path("cells.spice"), schedule, tmp_path,
-                      start=start, thermal=thermal)
-    deck = (tmp_path / "skew_residual.sp").read_text()
-    assert ".ic v(xdfea.xqmain_p.t)=3.4" in deck and ".nodeset v(ib_ctle)=0.78" in deck
-    assert ".nodeset v(xdfea.xqmain_p.t)" not in deck
+def test_thermal_nodes_are_held_and_other_nets_set():
+    cards = skew.held_start(CASES / "skew_op.ic", {"ib_ctle", "xctle.xq1.t", "sum_ap"})
+    assert ".ic v(xctle.xq1.t)=14.92" in cards
+    assert ".nodeset v(ib_ctle)=0.7812" in cards and ".nodeset v(sum_ap)=2.21" in cards
+    assert not any("xqmaster_hold_p2" in card or "v(vcc)" in card or ".nodeset v(xctle.xq1.t)" in card
+                   for card in cards)
