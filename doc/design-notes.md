@@ -272,6 +272,16 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Open: half-bound skew in a few samples.** With the ladders in both orders and the averaged master, the 20-sample run at tt (schematic and model) still left 1.83 to 4.61 ps in samples 10, 12, 13, 16 and 20, each with a half-bound skew of 1 to 3 ps. In sample 10 half A's instant lies 9.8 ps before its clock pin's crossing and half B's 7.4 ps, in both swap states. In sample 13 the devices of half A up to the master's track pair keep their draws in the new netlist, and half B still samples 2.0 ps later than half A after its pin (2.2 ps before), which points at the summer, the clock followers and the track pair. A second track transistor a side would cover part of it at the cost of summing-node capacitance (see above).
 - **Open: runs that still stop.** In the same run sample 15 found no operating point for its raw deck, and in sample 14 half A's falling flip moved by more than 3 ps between the raw and the residual ladder, so the residual ladder missed it. Repeated transients doubled the cost of most runs, and signoff counts a run that repeated one as failed, because the bench prints the stop. Stops were rarer with the earlier bench (3 of 20 samples), so KLU, `xmu=0.49`, the larger `dfe_half` or the new ladder order may have made them more frequent. We have not separated these.
 - **Stops from `xmu` and the 4 ps step.** Repeating a stopped transient at a smaller step left signoff without a figure at tt and ff_cold, because it takes none from a run in which ngspice reported an error. Decks of six stopped transients, cut just after the stop, ran through without `xmu=0.49`, three of them having stopped before the first data edge. Without `xmu` the corners still stopped at 4 ps (tt at 4.039 ns, ff_cold at 5.932 ns, late in a data ramp in `xctle.xq1`), at the same instants with the sparse solver and with 51 ps ramps as well. The decks now run on plain trapezoidal integration at a 3 ps maximum step, and a stopped transient fails the run. At 3 ps no transient stopped at the four corners or in the 20 samples at tt, while sample 15 still finds no operating point for its raw deck, with either solver, after a NaN in the temperature limiter.
+- **Seed 10 found no operating point.** In the clean-clone CI run of 17b85cd the raw deck of seed 10 failed in every method that ngspice tries (Newton, dynamic and true gmin stepping, source stepping, the transient operating point), with a singular matrix at the emitter of `xerrdummy.xqpre_n` and NaN on every node after that. We found no part off its bias. Every seed and the corner without mismatch meet a NaN in the VBIC temperature limiter on the first Newton step from `tb_ctle`'s start cards, and all of them but seed 10 are then rescued by gmin stepping (3 to 11 CPU s an operating point). Without the start cards seed 10 converges and seed 13 fails, so the failure moves with the start rather than with a device. In the operating point that seed 10 does reach (hand deck, no start cards) the bias lines and tails sit within 0.12 V of the corner without mismatch, and what differs is the state of the latches and the clock path, which mismatch tips to one side at DC. The CTLE input pair runs at 13.6 and 18.1 K above ambient against 16.2 K, which follows its area draws of 1.23 and 0.90 through the thermal resistance. The operating points now start from node sets on every net that touches a transistor and on every thermal node, taken from the operating point of the raw deck at tt without mismatch (`bench/skew_nodesets.sp`, written by `skew.py --write-nodesets`). With these node sets alone the raw deck's operating point converges in all 20 seeds and at the four corners, 18 of the 24 by Newton in 0.9 to 1.4 CPU s and the others after dynamic gmin stepping in 2.2 to 4.3 CPU s (operating points alone, schematic). The decks now also hold the thermal nodes (next entry). KLU refuses a node set on a net between poly resistors or capacitors only, and runs out of memory on one, so those nets are left out.
+- **Seed 14's falling flip beyond the raw ladder came from the start.** The operating point tips every latch and the clock path to one side, and the transistors that carry a whole tail heat by up to 12 K more than their partners. The npn13G2 thermal time constant is about 5 ns (`rth` times `cth` of the kit's model at Nx=1), so the first ladder ran while they cooled. In the clean-clone CI run the clock-path delay of seed 13 moved from -3.37 to -2.87 ps during its first ladder, against less than 0.06 ps at tt without mismatch. Started from the same node sets, seed 14 drifted from -2.63 to -2.17 ps and its missing flip came back at +4.09 ps. Both decks now start every thermal node at its value in the operating point without mismatch at the same corner and trim code, held there by `.ic` cards, with that operating point's other nets as node sets. There each pair sits balanced near the mean power it has while the clock runs. The clock-path delay of seed 14 then stayed within -1.60 to -1.56 ps during the first ladder, and that flip lay at +3.84 ps. At tt without mismatch the raw skews moved by 0.003 and 0.004 ps and the residual by 0.007 ps against the clean-clone CI run. In seeds 3 and 13 the raw skew with the swap off moved by 0.10 and 0.87 ps, and the one with the swap on, taken 7 ns later, by at most 0.03 ps, so figures under mismatch from the earlier start carry up to about 0.9 ps of the start.
+- **Residual ladder locked by a latch's memory.** With the thermal start, seed 14's residual ladder still missed half A's falling flip by more than 3 ps. Its lead edge sat 3 ps late, as close to the flip as half A's memory reaches in this seed, so the latch kept the new level there and along the whole ladder. The lead edges of every ladder run now sit 9 ps outside the predicted flips, and the flip then lay 0.5 to 1 ps from its raw one.
+- **Residual clock path drifted at a code far from 8.** Seed 10 ends on code 2. Started from the temperatures of code 8, its residual deck's clock-path delay drifted from +0.09 to -0.12 ps in 4 ns, against -0.25 ps in the raw deck's trim table. The residual deck now takes its temperatures from an operating point at its own code.
+- **Where a run spends its CPU.** At tt without mismatch (run by hand, schematic, 9-point residual ladder) the nominal operating point cost 1.3 s, the raw deck 79.2 s, the model 0.1 s and the residual deck 25.7 s. The transients run at the 3 ps maximum step almost everywhere, so their cost follows their length. The two ladders take 66% of the raw deck's time points, the trim table 28% and the start and swap settling 5%. The operating points from `tb_ctle`'s start cards had cost 3 to 11 s each, three to a run.
+- **Raw ladder points that the code depends on.** We read the raw waveforms of the clean-clone CI run again on the ladder without one symmetric pair of points and gave the model each result (model only, no new simulation). Without the points at 1.5, 3 or 4.5 ps the logic ended on another code in two or three of the 22 runs, for example seed 13 on code 14 instead of 13 and seed 18 on code 3 instead of 4, which moves the residual by a whole trim step. Without those at 2 ps every code stayed, but the raw skews moved by up to 0.25 ps, which is as far as a code from its neighbour's boundary can lie. The raw ladder keeps its 15 points. A trim-table transient of its own at a 6 ps maximum step stopped at 0.44 ns with a timestep too small in `xdmxb.xl4.xqcn`, so the table stays in the raw deck at 3 ps.
+- **Residual ladder of seven points.** From the thermal start the residual flips of seeds 10, 13 and 14 lay within 1 ps of their raw ones. Read on the points within 1.8 ps only, the residuals of the clean-clone CI run moved by at most 0.044 ps (22 runs) and those of the thermal start by at most 0.035 ps (tt and seeds 10, 13, 14). The residual ladder now has seven points, 0.8 ns shorter.
+- **Samples from the held start.** In run samples4 (`signoff sim ... skew --samples 20`, schematic and model) every sample found its operating points and gave a figure. The worst residual is 3.52 ps (sample 16), and samples 10, 13, 15 and 16 miss 1.5 ps (3.10, 3.28, 1.80 and 3.52 ps), each with 1.4 to 2.5 ps of half-bound skew. Over the first ladder the clock-path delay drifted by 0.07 ps on average and 0.23 ps at most (sample 20), against 0.33 and 0.73 ps in the clean-clone CI run. Against that run the raw skew with the swap off moved by 0.61 ps on average and up to 1.12 ps (sample 11), mostly towards a smaller magnitude, and the one with the swap on by 0.09 ps on average.
+- **Open: the residual moves with where its ladder sits.** On the raw flips of run corners4 the residual deck of ss_hot gave -0.166 ps with 7 or 9 points, with either lead and with or without the held temperatures, while the clean-clone CI run, whose raw flips lay elsewhere, gave +0.183 ps at the same code. At code 8 the raw skew with the swap off and the residual should agree, and they differ by 0.03 to 0.18 ps in run corners4 and by up to 0.41 ps (ss_hot) in the clean-clone CI run. Each residual edge follows the other phase's edge by 100 ps plus the difference of their centres, so the summing node's settling from that edge may be the cause. We have not tested this.
+- **CPU time follows the load.** The same tt run cost 91.6 CPU s in run samples4 and 125.1 s in run corners5, with five to seven other simulations on the machine each time, so single CPU figures of these runs carry about 30%.
 
 ## Test and CI plumbing
 

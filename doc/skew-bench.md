@@ -27,24 +27,34 @@ Each latch is measured on rising and on falling edges. A latch offset moves the 
 
 by clock phase, so with the swap on phase 0 belongs to half B. A positive skew means the odd sampler is late, as in the logic's estimate.
 
-The latches have a memory. Each one favours its previous decision by about 18 mV at the summing node (1.1 ps of edge at tt), so a flip depends on the decisions that came before it. The rising ladder therefore runs from early to late edges and the falling ladder from late to early. Every latch then meets one edge direction in each order, and the memory moves its two flips apart by the same amount and leaves the instant where it is. During calibration each latch decides 1 and 0 in turn, which cancels the memory in the same way. The memory adds to the offset of one swap state and takes from the other, so the offsets given to the model are the mean over both.
+The latches have a memory. Each one favours its previous decision by about 18 mV at the summing node (1.1 ps of edge at tt), so a flip depends on the decisions that came before it. The rising ladder therefore runs from early to late edges and the falling ladder from late to early. Every latch then meets one edge direction in each order, and the memory moves its two flips apart by the same amount and leaves the instant where it is. During calibration each latch decides 1 and 0 in turn, which cancels the memory in the same way. The memory adds to the offset of one swap state and takes from the other, so the offsets given to the model are the mean over both. Each run of a ladder starts with an unmeasured edge 9 ps outside the predicted flip, so that the first measured edge has a known history. Under mismatch the memory can reach 3 ps (half A of seed 14), and a run that starts closer than that can keep the wrong decision all along.
 
 For example, the raw ladder at tt without mismatch, with the swap off, found half A's rising flip at 22.01 ps (early to late) and its falling flip at 20.15 ps (late to early) after the clock source's rising zero crossing, and half B's flips at 120.02 and 121.71 ps. The instants are 21.08 and 120.87 ps, so the skew at code 8 is -0.215 ps.
 
 ## Run
 
-Each run makes two transients, one ngspice at a time.
+Each run makes two operating points and two transients, one ngspice at a time, and runs the model between them.
 
-| Transient | Content | Length |
+| ngspice run | Content | Length |
 |---|---|---|
+| nominal operating point | the raw deck at code 8 with the kit's nominal models | |
 | raw | ladder of 15 offsets (0.5 ps apart in the middle 4 ps, reaching 6.5 ps either way) with the swap off, the 16 trim codes, the swap turned on, the same ladder again | 21.4 ns |
-| residual | ladder of 9 offsets (0.5 ps apart in the middle 2 ps, reaching 3 ps either way) at the code found with the swap off, each edge centred on its own raw flip moved by the trim table | 4.8 ns |
+| nominal operating point | the residual deck at the code found, with the kit's nominal models | |
+| residual | ladder of 7 offsets (0.5 ps apart in the middle 2 ps, reaching 1.8 ps either way) at the code found with the swap off, each edge centred on its own raw flip moved by the trim table | 4.0 ns |
 
 The trim table is the delay from `cka`'s rising crossing to `ckb`'s, less 100 ps, with the swap off, at each code. The codes run in reversed Gray order from code 8 so that every step flips one bit. The step that flips the MSB gets 600 ps to settle and the others 200 ps, each before a 200 ps measurement.
 
-The raw transient starts from `tb_ctle`'s node sets and writes its operating point, and the residual transient starts from that operating point on every thermal node and bias line. Both run on KLU with plain trapezoidal integration and a 3 ps maximum step. A transient that stops fails the run: the bench exits with 1 and prints ngspice's own message and its CPU figure, and signoff takes no figure from that run.
+Both transients run on KLU with plain trapezoidal integration and a 3 ps maximum step. A transient that stops fails the run: the bench exits with 1 and prints ngspice's own message and its CPU figure, and signoff takes no figure from that run.
 
 Between the two transients the logic calibrates on the model (`build/model/Vtb_top +case=calibrate`). The bench writes the model's params file from its own figures: the trim table, the clock-path skew and the half-bound part from the two raw skews, both latch offsets, and ideal 1100 edges with the swing and steepest slope of half A's summing node. The model runs at +200 ppm with 0.3 ps of random jitter and the run's seed. The taps are zero during calibration, so their tables are zero in that file.
+
+## Start
+
+Each transient starts from the operating point of its own deck without mismatch, at the same corner and trim code. The thermal node of every npn13G2 is held there by an `.ic` card, and every other net that touches a transistor gets its value as a node set. The header of that operating point is signoff's own with each of the kit's `_mismatch` sections replaced by its nominal one.
+
+We hold the temperatures because mismatch tips every latch and the clock path to one side at DC, where the transistor that carries a whole tail heats by up to 12 K more than its partner. The kit's npn13G2 cools with a time constant of about 5 ns, as long as a ladder, so a run that starts from its own operating point measures while the clock path and the latches drift. In the clean-clone CI run of 17b85cd the clock-path delay of seed 13 moved by 0.50 ps during the first ladder, and a flip of seed 14 left the raw ladder. Without mismatch every pair sits balanced, near the mean power it dissipates while the clock runs. From this start the clock-path delay of seed 14 stays within 0.05 ps during the first ladder.
+
+The operating points themselves start from `bench/skew_nodesets.sp`, node sets of the raw deck at tt without mismatch on every net that touches a transistor and on every thermal node. `python3 bench/skew.py --write-nodesets` rewrites it, with signoff's environment of the tt corner, from `tb_ctle`'s start cards. Nets that a deck no longer has are left out, and the bench prints how many of its nets have no node set, which means that the file should be written again. From `tb_ctle`'s start cards alone the operating point cost 3 to 11 CPU s and failed in seed 10 (see the design notes, Skew bench).
 
 ## Printed figures
 
@@ -62,44 +72,63 @@ Rows `residual_skew` (20 mismatch seeds at tt) and `residual_skew_corners` (ever
 
 ## Results
 
-Schematic netlists, run by `signoff sim signoff/lane.toml skew` on KLU at a 3 ps maximum step, at each corner without mismatch (`--samples 0`, run corners3) and over the 20 samples of the typical corner (`--samples 20`, run samples3). No transient stopped in either run, and sample 15 failed in its operating point.
+Schematic netlists, run by `signoff sim signoff/lane.toml skew` on KLU at a 3 ps maximum step, at each corner without mismatch (`--samples 0`, run corners5) and over the 20 samples of the typical corner (`--samples 20`, run samples4, which also ran tt without mismatch). Every run found its operating points and no transient stopped.
 
 | Run | Raw skew, swap off (ps) | Raw skew, swap on (ps) | Code | Residual (ps) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | -0.21 | -0.14 | 8 | -0.24 | 108 |
-| ss_hot | -0.26 | -0.13 | 8 | -0.10 | 113 |
-| ss_cold | -0.10 | -0.14 | 8 | 0.07 | 126 |
-| ff_cold | -0.02 | -0.08 | 8 | -0.05 | 113 |
-| tt sample 1 | 1.86 | 2.26 | 5 | 0.21 | 170 |
-| tt sample 2 | 2.18 | 1.09 | 5 | 0.55 | 135 |
-| tt sample 3 | -0.27 | -0.25 | 8 | -0.33 | 121 |
-| tt sample 4 | -1.65 | -1.28 | 11 | -0.13 | 118 |
-| tt sample 5 | 0.48 | -0.93 | 8 | 0.68 | 123 |
-| tt sample 6 | 0.07 | -0.04 | 8 | -0.01 | 133 |
-| tt sample 7 | -1.33 | -1.31 | 11 | 0.12 | 146 |
-| tt sample 8 | -1.80 | -2.75 | 13 | 0.77 | 114 |
-| tt sample 9 | -0.29 | -0.05 | 8 | -0.30 | 99 |
-| tt sample 10 | 7.46 | 1.51 | 1 | 3.79 | 111 |
-| tt sample 11 | -2.81 | -2.97 | 14 | 0.32 | 107 |
-| tt sample 12 | 3.00 | 0.96 | 5 | 1.82 | 124 |
-| tt sample 13 | -5.22 | -0.13 | 14 | -3.23 | 136 |
-| tt sample 14 | -3.29 | -1.01 | 12 | failed, half A's falling flip lay outside the residual ladder | 151 |
-| tt sample 15 | | | | failed, no operating point for the raw deck | 31 |
-| tt sample 16 | 3.57 | -1.96 | 6 | 3.41 | 143 |
-| tt sample 17 | -2.27 | -1.07 | 11 | -1.10 | 129 |
-| tt sample 18 | 3.53 | 2.59 | 3 | 0.96 | 161 |
-| tt sample 19 | 0.08 | -0.60 | 8 | 0.31 | 154 |
-| tt sample 20 | 4.99 | 2.54 | 2 | 2.27 | 126 |
+| tt | -0.15 | -0.15 | 8 | -0.08 | 125 |
+| ss_hot | -0.06 | -0.30 | 8 | -0.16 | 150 |
+| ss_cold | -0.09 | -0.15 | 8 | 0.09 | 126 |
+| ff_cold | 0.01 | -0.11 | 8 | -0.02 | 154 |
+| tt sample 1 | 1.01 | 1.97 | 5 | -0.89 | 103 |
+| tt sample 2 | 1.51 | 1.02 | 6 | 0.50 | 109 |
+| tt sample 3 | -0.11 | -0.14 | 8 | -0.09 | 136 |
+| tt sample 4 | -0.88 | -1.22 | 10 | 0.31 | 125 |
+| tt sample 5 | 0.97 | -0.83 | 8 | 1.15 | 110 |
+| tt sample 6 | 0.29 | 0.10 | 8 | 0.47 | 147 |
+| tt sample 7 | -0.64 | -0.97 | 10 | 0.49 | 99 |
+| tt sample 8 | -0.95 | -2.68 | 12 | 1.45 | 153 |
+| tt sample 9 | -0.05 | 0.06 | 8 | -0.01 | 123 |
+| tt sample 10 | 6.26 | 1.26 | 2 | 3.10 | 118 |
+| tt sample 11 | -1.52 | -2.63 | 12 | 0.75 | 142 |
+| tt sample 12 | 2.23 | 0.71 | 5 | 0.76 | 144 |
+| tt sample 13 | -4.34 | 0.01 | 12 | -3.28 | 158 |
+| tt sample 14 | -2.49 | -0.81 | 11 | -1.34 | 115 |
+| tt sample 15 | 1.32 | -1.50 | 8 | 1.80 | 121 |
+| tt sample 16 | 3.20 | -1.84 | 7 | 3.52 | 110 |
+| tt sample 17 | -1.24 | -0.97 | 10 | -0.42 | 95 |
+| tt sample 18 | 2.33 | 2.37 | 4 | 0.29 | 152 |
+| tt sample 19 | 0.27 | -0.68 | 8 | 0.42 | 113 |
+| tt sample 20 | 4.13 | 2.19 | 2 | 0.93 | 103 |
 
-Every corner meets the 1.5 ps limit, with 0.24 ps at tt the worst, and signoff judged row `residual_skew_corners` met. Of the 20 samples 18 ran to the end. The worst residual is 3.79 ps (sample 10), and samples 10, 12, 13, 16 and 20 miss the limit (3.79, 1.82, 3.23, 3.41 and 2.27 ps), so row `residual_skew` is not measured and would fail. In each of them the raw skews differ between the swap states by 2 to 6 ps, so a half-bound skew of 1 to 3 ps stays after calibration. Sample 14 failed because half A's falling flip moved by more than 3 ps between the raw and the residual ladder, and sample 15 found no operating point for its raw deck (a transient operating point that ended in a timestep too small), as with the earlier settings.
+Every corner meets the 1.5 ps limit, with 0.16 ps at ss_hot the worst, and signoff judged row `residual_skew_corners` met. The tt run of samples4 gave the same figures at 92 CPU s. All 20 samples gave a figure. The worst residual is 3.52 ps (sample 16), and samples 10, 13, 15 and 16 miss the 1.5 ps limit (3.10, 3.28, 1.80 and 3.52 ps), so row `residual_skew` fails. In each of them the raw skews differ between the swap states by 2.8 to 5.0 ps, so a half-bound skew of 1.4 to 2.5 ps stays after calibration.
 
-The corners cost 108 to 126 CPU s. The samples that ran to the end cost 99 to 170 CPU s, 131 s on average, and all 20 samples 127 s on average.
+Under mismatch these figures differ from those of the clean-clone CI run of 17b85cd, because that run started each transient from its own operating point. There the clock-path delay drifted by 0.33 ps on average over the first ladder of each sample (0.73 ps at most, sample 20), towards a smaller skew in every sample whose clock path started more than 0.3 ps off, against 0.07 ps on average (0.23 ps at most, sample 20) in run samples4. Over the 18 samples that gave figures in both runs, the raw skew with the swap off moved by 0.61 ps on average and 1.12 ps at most (sample 11), towards a smaller magnitude in 11 of the 12 samples where it moved by more than 0.3 ps, and the one with the swap on, taken 14 ns into the run, by 0.09 ps on average and 0.21 ps at most. The codes and residuals followed. Without mismatch the start does not matter: at tt every figure moved by less than 0.01 ps.
+
+## Cost
+
+A run's CPU goes into its two transients, which step at the 3 ps maximum nearly everywhere, so their cost follows their length. At tt without mismatch (run by hand, schematic, with the 9-point residual ladder of the time) the nominal operating point cost 1.3 CPU s, the raw deck 79.2 s, the model 0.1 s and the residual deck 25.7 s. The two ladders take 66% of the raw deck's time points, the trim table 28%, and the start and the swap's settling 5%.
+
+| Change | Effect |
+|---|---|
+| node sets on every transistor net in place of `tb_ctle`'s start cards | operating points of 1 to 4 CPU s in place of 3 to 11 s |
+| no separate operating point before the raw transient | one operating point a run |
+| residual ladder of 7 points in place of 9 | 0.8 ns of 4.8 ns, 17% of the residual deck's time points |
+| two nominal operating points | 1 to 4 CPU s each, added |
+
+The 24 runs that CI makes (the 20 samples of samples4 and the four corners of corners5) cost 50.5 CPU minutes, 126 s a run on average, against 51.9 minutes and 130 s in the clean-clone CI run of 17b85cd. Both were made with five to seven other simulations on the eight cores, and the same tt run cost 92 s in samples4 and 125 s in corners5, so the CPU figures carry about 30%. Newton iterations do not depend on the load. Seed 8's decks took 41702 iterations in the clean-clone CI run (4592 of them in its three operating points) and 37113 from the held start (1332 in its four), 11% fewer, while their CPU time, rerun one after the other by hand, came to 162 and 159 s. So the bench does about a ninth less work than before and sits at the 2-minute line, not below it.
+
+The transients are near their shortest for this accuracy. Raw points cannot be left out without moving codes (see Accuracy), the trim table's 400 ps a code is the settling that a step needs, and a trim table of its own at a 6 ps maximum step stopped with a timestep too small.
 
 ## Accuracy
 
-A flip is known to about 0.1 ps, which is how far the flips moved between `reltol` 1e-3 and 1e-4, and two residual runs at code 8 on different ladders gave -0.19 and -0.15 ps. The raw ladder has coarser outer steps, and its error reaches the calibration as estimator error but not the residual, because the residual is measured again on its own finer ladder. With 1 ps steps it had been off by up to 0.34 ps (ff_cold).
+A flip is known to about 0.1 ps, which is how far the flips moved between `reltol` 1e-3 and 1e-4. The raw ladder has coarser outer steps, and its error reaches the calibration as estimator error but not the residual, because the residual is measured again on its own finer ladder. With 1 ps steps it had been off by up to 0.34 ps (ff_cold). Leaving out the pair at 1.5, 3 or 4.5 ps moved the code of two or three of the 22 runs of the clean-clone CI run, and leaving out the pair at 2 ps kept every code but moved the raw skews by up to 0.25 ps, so the raw ladder keeps all 15 points.
 
-The latches' memory no longer reaches the instants, because every latch meets one edge direction in each order. A flip that a latch's memory and offset move far from its prediction still has to lie inside the raw ladder. The widest in the 20-sample run lay 5.2 ps early and 4.3 ps late (sample 10), against the 6.5 ps that the raw ladder reaches.
+The residual ladder was cut from 9 to 7 points. Read on its inner 7 points only, the residuals of the clean-clone CI run moved by at most 0.044 ps and those of the new start (tt and seeds 10, 13 and 14, run by hand) by at most 0.035 ps.
+
+Where the residual ladder sits moves the residual more than its interpolation does. It is centred on the raw flips, and the residual deck of ss_hot gave -0.166 ps with 7 or 9 points, with or without the held temperatures, and with either lead, all on the raw flips of run corners4. The clean-clone CI run gave +0.183 ps at the same code from its own raw flips. At code 8 the raw skew with the swap off and the residual measure the same thing, and they differ by 0.03 to 0.18 ps in run corners4 and by up to 0.41 ps (ss_hot) in the clean-clone CI run. We take 0.4 ps as the bench's reproducibility until the cause is found.
+
+The latches' memory no longer reaches the instants, because every latch meets one edge direction in each order. A flip that a latch's memory and offset move far from its prediction still has to lie inside the raw ladder.
 
 Note that the trim code also moves the even sampler a little. With the earlier ladder at tt the phase 0 instant was 21.47 ps at code 8 and 21.57 ps at code 9. The model does not know about this, and the residual run includes it.
 
@@ -113,7 +142,7 @@ Under mismatch the residual is mostly the half-bound skew, the part of the raw s
 | 2 | master hold pair of two instances a side and master clock pairs of four, on top of 1 | 1, 3 to 8 | 12.3 mV | 0.34 ps | yes |
 | 3 | master track pair of two instances a side as well | 1, 2, 4 to 6 | 8.6 mV | 0.43 ps | no, it put 5.5 fF more on each summing node and 11 ps more on the tap-1 settling of `tb_dfe_half` at tt |
 
-The samples differ between the rows because the draw follows the netlist. With attempts 1 and 2 the 20-sample run gave the residuals in the table above.
+The samples differ between the rows because the draw follows the netlist. The three attempts were measured from each deck's own operating point, before the held start, so their figures with the swap off carry the drift described under Results. With attempts 1 and 2 the 20-sample run gave the residuals in the table above.
 
 ## Stopped transients
 
