@@ -69,15 +69,19 @@ TSTEP_MAX_PS = 4
 TRAPEZOIDAL_XMU = 0.49
 # KLU kept the tt lane's bits and eye and saved a quarter of its CPU time
 LINEAR_SOLVER = "klu"
-# The transient operating point starts from zero and runs until the bias lines have settled (an
-# 80 ns one left the tt lane at 37 mA against 57 mA). It stopped at its first point with 70 ps
-# and 100 ps steps at ff_cold and with 200 ps to 1 ns steps elsewhere, so it takes 50 ps steps.
-# Newton from node sets of the settled lane (--nodeset-start, at 25 C only) costs about 100 CPU s
-# less, but it turns NaN at -40 and 105 C, and at tt on the present blocks too.
-NODESET_TEMP_C = 25.0
-NODESET_START = "optran 1 0 0 50p 1n 0"
-SETTLE_START = "optran 0 0 0 50p 300n 0"
-NODESETS = Path(__file__).resolve().parent / "lane_nodesets.sp"
+# The lane has no DC operating point that Newton, gmin or source stepping finds from scratch, and
+# rx_bias's gate line (about 30 pF on the 100 uA mirror, near 35 ns of time constant) takes about
+# 300 ns to come down from vdd. A deck of its own with every source held at its value at time zero
+# settles it from zero, and the lane's operating point then pins every transistor net and thermal
+# node at the settled values, which Newton solves in a few hundred iterations.
+SETTLE_NS = 300.0
+# The first step is a hundredth of 50 ps, as in the 50 ps transient operating point that started at
+# every corner, while the later steps may grow. A settle that stops is repeated at 50 ps.
+SETTLE_FIRST_STEP_PS = 50.0
+SETTLE_MAX_STEPS_PS = (200.0, 50.0)
+# the vcc current over the last nanoseconds of the settle
+SETTLE_CHECK_NS = 20.0
+SETTLE_CHECK_PCT = 0.2
 # largest change of the mean vcc current across the compared window of a settled lane
 SETTLED_DRIFT_PCT = 1.0
 # rx_term holds its centre tap at 0.725 vcc with a divider of one material, at every corner
@@ -217,58 +221,97 @@ def check_repeated_subcircuits(text):
             raise LaneError(f"subcircuit {name} is defined {len(bodies)} times, and the definitions differ")
 
 
-def start_cards(lines, nodesets=NODESETS):
-    """Node sets for the nets of the deck that touch a transistor, and the HBT thermal nodes.
+def pinned_nets(deck):
+    """Nets of a deck that touch a transistor, and the HBT thermal nodes.
 
-    KLU cannot hold a node set on a net with no element of its own on the diagonal (one between
-    poly resistors or inductors only), and a net that the blocks no longer have is left out too.
+    KLU cannot pin a net with no element of its own on the diagonal (one between poly resistors
+    or inductors only), so Newton solves those from their neighbours.
     """
     import soa
 
-    try:
-        cards = [line.strip() for line in Path(nodesets).read_text().splitlines() if line.startswith(".nodeset")]
-    except OSError as error:
-        raise LaneError(f"cannot read the node sets: {error}") from None
     with tempfile.TemporaryDirectory() as work:
-        deck = Path(work) / "lane_nets.sp"
-        deck.write_text("\n".join(lines + [".end"]) + "\n")
+        path = Path(work) / "lane_nets.sp"
+        path.write_text(deck)
         try:
-            devices, _ = soa.flatten(*soa.read_netlist(str(deck)))
+            devices, _ = soa.flatten(*soa.read_netlist(str(path)))
         except soa.SoaError as error:
             raise LaneError(f"cannot list the lane's nets: {error}") from None
     nets = set()
     for path, kind, ports in devices:
-        nets.update(ports.values())
+        nets.update(net for net in ports.values() if net not in soa.GROUND)
         if kind == soa.HBT:
             nets.add(path + ".t")
-    kept = [card for card in cards if card[card.index("v(") + 2:card.index(")")] in nets]
-    if not any(card.split("(")[1].split(")")[0].endswith(".t") for card in kept):
-        raise LaneError(f"{nodesets} holds no node set on a thermal node of this deck")
-    return ["* start for the operating point"] + kept + [""]
+    if not any(net.endswith(".t") for net in nets):
+        raise LaneError("the deck has no HBT thermal node")
+    return sorted(nets)
 
 
-def header_temperature(header):
-    try:
-        found = re.findall(r"(?mi)^\s*\.temp\s+(\S+)", Path(header).read_text())
-    except OSError as error:
-        raise LaneError(f"cannot read the header: {error}") from None
-    if not found:
-        raise LaneError(f"{header} sets no temperature")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise LaneError(f"{header} sets the temperature to {found[-1]}") from None
+def settle_deck(static, nets, max_step_ps, raw):
+    """The deck with every source held, run from zero with the nets and the vcc current saved."""
+    body = static.rstrip().removesuffix(".end").rstrip().split("\n")
+    names = nets + ["vvcc#branch"]
+    lines = body + ["", ".control", "set num_threads=1", f"option {LINEAR_SOLVER} xmu={TRAPEZOIDAL_XMU:g}"]
+    lines += ["save " + " ".join(names[start:start + 40]) for start in range(0, len(names), 40)]
+    lines += [f"tran {SETTLE_FIRST_STEP_PS:g}p {SETTLE_NS:g}n {SETTLE_NS - SETTLE_CHECK_NS:g}n {max_step_ps:g}p uic",
+              "set filetype=binary", f"write {raw}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def operating_start(header, nodesets=False):
-    """(node sets or not, the analysis that gives the transient its operating point)."""
-    temperature = header_temperature(header)
-    if nodesets and temperature == NODESET_TEMP_C:
-        return True, NODESET_START
-    return False, SETTLE_START
+def settled_values(vectors, nets):
+    """{net: volts} at the end of a settle, failing when the vcc current still moves."""
+    current = vectors.get("vvcc#branch", vectors.get("vvcc"))
+    if current is None or "time" not in vectors:
+        raise LaneError("the settle saved no vcc current")
+    time = vectors["time"]
+    if time[-1] - time[0] < 0.9 * SETTLE_CHECK_NS * 1e-9 or abs(current[-1]) < 1e-6:
+        raise LaneError(f"the settle ended at {time[-1] * 1e9:.1f} ns with {abs(current[-1]) * 1e3:.3f} mA from vcc")
+    change = 100 * (current[-1] - current[0]) / current[-1]
+    if abs(change) > SETTLE_CHECK_PCT:
+        raise LaneError(f"the vcc current still moved by {change:+.2f}% over the last {SETTLE_CHECK_NS:g} ns "
+                        f"of the settle (at most {SETTLE_CHECK_PCT:g}%)")
+    missing = [net for net in nets if net not in vectors]
+    if missing:
+        raise LaneError(f"the settle saved no {', '.join(missing[:3])}")
+    return {net: float(vectors[net][-1]) for net in nets}, change
 
 
-def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None, nodesets=False):
+def settled_start(static, folder):
+    """Settle the static deck from zero and write the lane's start file, trying each maximum step.
+
+    Returns the file, the maximum step that ran through, and the last change of the vcc current.
+    """
+    import soa
+
+    nets = pinned_nets(static)
+    stops = []
+    for max_step in SETTLE_MAX_STEPS_PS:
+        raw = folder / "lane_settle.raw"
+        raw.unlink(missing_ok=True)
+        path = folder / "lane_settle.sp"
+        path.write_text(settle_deck(static, nets, max_step, raw.name))
+        try:
+            run_ngspice(path, folder / "lane_settle.log")
+        except LaneError as error:
+            stops.append(f"{max_step:g} ps steps: {error}")
+            continue
+        try:
+            vectors = soa.read_raw(raw.read_bytes())
+        except (OSError, soa.SoaError) as error:
+            raise LaneError(f"cannot read the settle: {error}") from None
+        values, change = settled_values(vectors, nets)
+        start = folder / "lane_start.ic"
+        cards = [f".ic v({net})={value:.6g}" for net, value in values.items()]
+        start.write_text("\n".join([f"* lane settled from zero in {SETTLE_NS:g} ns at {max_step:g} ps steps"] + cards)
+                         + "\n")
+        return start, max_step, change
+    raise LaneError("the settle stopped at every step size: " + "; ".join(stops))
+
+
+def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None, start=None):
+    """The lane deck, or with operating_point every source held at its value at time zero and no analysis.
+
+    The transient starts from the operating point that the start file's initial conditions pin.
+    """
     setup = HAND_SETUP if setup is None else setup
     lines = ["* khuskewrx lane through the channel", f".include {header}", f".include {netlist}",
              f".include {LANE_LEVEL}", f".include {channel}", ""]
@@ -278,7 +321,7 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None,
     lines += [f"iiref irefsupply iref {IREF_A:g}", ""]
 
     # The sources ride on the receiver's own common mode, so the channel's coupling capacitors
-    # need no charge in the transient operating point.
+    # need no charge in the operating point.
     lines += ["* far end", f"vdatacm datacm 0 {{{PAD_CM_OF_VCC:g}*vcc}}"]
     if operating_point:
         lines += ["vsrcp srcp datacm 0", "vsrcn srcn datacm 0"]
@@ -316,20 +359,20 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None,
     lines += ["xlane padp padn ckinp ckinn iref swap rst_n " + code_pins,
               "+ d_a0 d_a1 d_a2 d_a3 d_b0 d_b1 d_b2 d_b3 e0 ck_a ck_b w0 w1 w2 w3 clk312 vcc vdd 0 rx_lane", ""]
 
-
     if operating_point:
         lines += [".end"]
         return "\n".join(lines) + "\n"
 
+    if start is None:
+        raise LaneError("the lane deck needs a start file of initial conditions")
+    lines += ["* settled state, pinned for the operating point and released for the transient",
+              f".include {start}", ""]
+
     stop_ps = DATA_START_PS + len(bits) * lm.UI_PS
     # Pure trapezoidal integration keeps a numerical ringing alive in the channel's lossless LC
     # ladders at the ESD-loaded pads. A slight damping (xmu below 0.5) removes it.
-    nodesets, start = operating_start(header, nodesets)
-    if nodesets:
-        lines += start_cards(lines)
     lines += [".control", "set num_threads=1", f"option {LINEAR_SOLVER} xmu={TRAPEZOIDAL_XMU:g}",
               "save " + " ".join(SAVES),
-              start,
               f"tran 1p {stop_ps:g}p 0 {TSTEP_MAX_PS}p",
               "let sum_a = v(xlane.sum_ap) - v(xlane.sum_an)",
               "let cka = v(xlane.cka_p) - v(xlane.cka_n)",
@@ -489,11 +532,6 @@ def write_eye(columns, instants, start, path, title):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--swap", action="store_true", help="run with swap = 1")
-    parser.add_argument("--nodeset-start", action="store_true",
-                        help="at 25 C start Newton from bench/lane_nodesets.sp instead of from zero")
-    parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
-    parser.add_argument("--op", action="store_true", help="every source held at its value at time zero, without analyses")
-    parser.add_argument("--out", help="deck path for --deck-only (default: lane_op.sp or lane.sp in $SIGNOFF_DIR)")
     parser.add_argument("--channel", default=str(CHANNEL), help="channel subcircuit file")
     parser.add_argument("--branch-deck", default=str(BRANCH_DECK))
     args = parser.parse_args()
@@ -501,7 +539,7 @@ def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     except KeyError as error:
         print(f"lane: {error.args[0]} is not set", file=sys.stderr)
         return 2
@@ -510,32 +548,24 @@ def main():
         if not path.exists():
             print(f"lane: {path} is missing", file=sys.stderr)
             return 2
-    if args.op and not args.deck_only:
-        print("lane: --op only writes a deck, with --deck-only", file=sys.stderr)
-        return 2
 
     bits = lm.prbs7(BIT_COUNT)
-    if args.deck_only:
-        try:
-            check_repeated_subcircuits(netlist.read_text())
-            deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, args.op, bits)
-        except LaneError as error:
-            print(f"lane: {error}", file=sys.stderr)
-            return 2
-        out = Path(args.out) if args.out else folder / ("lane_op.sp" if args.op else "lane.sp")
-        out.write_text(deck)
-        print(f"lane: deck written to {out}", file=sys.stderr)
-        return 0
-
     try:
         try:
             check_repeated_subcircuits(netlist.read_text())
             setup = lane_setup(header.resolve(), netlist.resolve(), folder, bits)
+            static = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, True, bits, setup)
+            start, max_step, change = settled_start(static, folder)
             deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, False, bits, setup,
-                             args.nodeset_start)
+                             start)
         except LaneError as error:
             print(f"lane: {error}", file=sys.stderr)
             return 2
+        if max_step != SETTLE_MAX_STEPS_PS[0]:
+            print(f"lane: the settle stopped at {SETTLE_MAX_STEPS_PS[0]:g} ps steps and ran through at {max_step:g} ps",
+                  file=sys.stderr)
+        print(f"lane: settled from zero in {SETTLE_NS:g} ns at {max_step:g} ps steps, vcc current {change:+.3f}% "
+              f"over its last {SETTLE_CHECK_NS:g} ns", file=sys.stderr)
         return run_lane(args, header, netlist, folder, bits, setup, deck)
     finally:
         # the training on the model is simulated too, so a run that stops there still has a CPU figure
@@ -592,12 +622,9 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
         energy = lm.energy_pj_per_bit(figures["lane_energy_j"], figures["energy_window_ps"], branch_uw)
         print(f"branch_power_uw = {branch_uw:.1f}")
         print(f"energy_pj_per_bit = {energy:.3f}")
-    nodesets, start = operating_start(header, args.nodeset_start)
-    if nodesets:
-        found_by = "a short transient after Newton" if "Transient op started" in lane_log else "Newton"
-        print(f"lane: operating point from the node sets by {found_by}", file=sys.stderr)
-    else:
-        print(f"lane: operating point from zero by {start}", file=sys.stderr)
+    stepping = re.search(r"(?i)(gmin|source) stepping completed", lane_log)
+    found_by = f"{stepping.group(1).lower()} stepping" if stepping else "Newton"
+    print(f"lane: operating point found by {found_by} with the settled state pinned", file=sys.stderr)
     print(f"lane: codes {setup.codes}, clock phase {setup.clock_phase_deg:g} degrees, sampling "
           f"{setup.sampling_delay_ps:g} ps after cka, set by {setup.found_by}; alignment D = {figures['offset']}",
           file=sys.stderr)

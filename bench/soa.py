@@ -477,16 +477,19 @@ def report(devices, unchecked, vectors, worst):
 def lane_soa_deck(header, netlist, folder):
     """The lane's own deck, start and solver, with the reset and swap sequence in place of its static levels.
 
+    The lane's settle starts it, with the swap at 0 and the dividers in reset, as at time zero here.
     The start from zero at 105 C turned NaN on the default solver, while the lane's KLU ran through.
     """
     import lane
     import lanemeasure
 
+    bits = lanemeasure.prbs7(BIT_COUNT)
     try:
-        text = lane.lane_deck(header, netlist, lane.CHANNEL, False, False, lanemeasure.prbs7(BIT_COUNT))
-        start = lane.operating_start(header)[1]
+        static = lane.lane_deck(header, netlist, lane.CHANNEL, False, True, bits)
+        start, _, _ = lane.settled_start(static, Path(folder))
+        text = lane.lane_deck(header, netlist, lane.CHANNEL, False, False, bits, start=start)
     except lane.LaneError as error:
-        raise SoaError(f"cannot write the lane's deck: {error}") from None
+        raise SoaError(f"cannot start the lane's deck: {error}") from None
     lines = analysis_free(text, str(folder))
     second_release = RELEASE_PS + RUN_PS + HOLD_PS
     stop_ps = second_release + RUN_PS
@@ -505,7 +508,7 @@ def lane_soa_deck(header, netlist, folder):
     for source, line in sequence.items():
         lines[source_line(lines, source)] = line
 
-    return lines, stop_ps, start, f"{lane.LINEAR_SOLVER} xmu={lane.TRAPEZOIDAL_XMU:g}"
+    return lines, stop_ps, f"{lane.LINEAR_SOLVER} xmu={lane.TRAPEZOIDAL_XMU:g}"
 
 
 def source_line(lines, source):
@@ -553,7 +556,8 @@ def main(arguments):
                 folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
             except KeyError as error:
                 raise SoaError(f"{error.args[0]} is not set, and no deck was given") from None
-            lines, stop_ps, operating_point, options = lane_soa_deck(header, netlist, folder)
+            lines, stop_ps, options = lane_soa_deck(header, netlist, folder)
+            operating_point = None
             source = folder / "soa_lane.sp"
             source.write_text("\n".join(lines + [".end", ""]))
             log = folder / "soa_run.log"

@@ -611,9 +611,8 @@ def test_setup_from_the_model(monkeypatch, tmp_path):
     assert setup.sampling_delay_ps == pytest.approx(33.5)
     assert setup.model_eye_mv == pytest.approx(150.0)
     assert setup.found_by == "model"
-    monkeypatch.setattr(lane, "start_cards", lambda lines: [])
-    (tmp_path / "h").write_text(".temp 25\n")
-    deck = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1], setup)
+    deck = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1], setup,
+                          tmp_path / "start.ic")
     assert "sin(0 0.3 5g 171.111p 0 0)" in deck and "sin(0 0.3 5g 171.111p 0 180)" in deck
     assert "vtap2_1 tap2_1 0 {vdd*1}" in deck
 
@@ -644,43 +643,111 @@ def test_missing_figure_or_failed_training_fails(monkeypatch, tmp_path):
 
 # start of the operating point
 
-def test_start_cards_keep_transistor_nets_and_thermal_nodes():
-    lines = (CASES / "lane_start_deck.sp").read_text().splitlines()
-    cards = lane.start_cards(lines, CASES / "lane_start_nodesets.sp")
-    assert [card for card in cards if card.startswith(".nodeset")] == [".nodeset v(xcell.xq1.t)=5.2",
-                                                                       ".nodeset v(xcell.tail)=0.81"]
+def test_pinned_nets_touch_a_transistor_or_are_thermal():
+    deck = (CASES / "lane_start_deck.sp").read_text()
+    assert lane.pinned_nets(deck) == ["a", "b", "xcell.tail", "xcell.xq1.t"]
 
 
-def test_start_by_temperature(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 25\n.param vcc=2.5\n")
-    assert lane.operating_start(header) == (False, lane.SETTLE_START)
-    assert lane.operating_start(header, nodesets=True) == (True, lane.NODESET_START)
-    header.write_text("* ss_cold\n.TEMP -40\n")
-    assert lane.operating_start(header, nodesets=True) == (False, lane.SETTLE_START)
-    assert lane.operating_start(header) == (False, lane.SETTLE_START)
-    header.write_text("* ss_hot\n.temp 105\n")
-    assert lane.operating_start(header) == (False, lane.SETTLE_START)
+def test_pinned_nets_need_a_thermal_node():
+    deck = "* no HBT\nxm1 d g 0 0 sg13_lv_nmos\nvdd d 0 1.2\n"
+    with pytest.raises(lane.LaneError, match="thermal"):
+        lane.pinned_nets(deck)
 
 
-def test_start_without_a_temperature_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* no temperature\n.param vcc=2.5\n")
-    with pytest.raises(lane.LaneError):
-        lane.operating_start(header)
-    header.write_text(".temp hot\n")
-    with pytest.raises(lane.LaneError):
-        lane.operating_start(header)
-    with pytest.raises(lane.LaneError):
-        lane.operating_start(tmp_path / "absent.spice")
+def test_settle_deck_starts_like_the_transient_operating_point():
+    static = "* lane\nvvcc vcc 0 2.5\n.end\n"
+    deck = lane.settle_deck(static, ["a", "xcell.xq1.t"], 200.0, "lane_settle.raw")
+    assert deck.startswith("* lane\nvvcc vcc 0 2.5\n") and deck.count(".end\n") == 1
+    assert "tran 50p 300n 280n 200p uic" in deck
+    assert "save a xcell.xq1.t vvcc#branch" in deck
+    assert "write lane_settle.raw" in deck and "optran" not in deck
 
 
-def test_start_cards_without_a_thermal_node_or_file_fail():
-    lines = (CASES / "lane_start_deck.sp").read_text().splitlines()
-    with pytest.raises(lane.LaneError):
-        lane.start_cards(lines, CASES / "lane_start_no_thermal.sp")
-    with pytest.raises(lane.LaneError):
-        lane.start_cards(lines, CASES / "lane_start_absent.sp")
+def settle_vectors(start_ma, end_ma, nets=("a", "xcell.xq1.t")):
+    time = np.linspace(280e-9, 300e-9, 11)
+    vectors = {"time": time, "vvcc#branch": -np.linspace(start_ma, end_ma, 11) * 1e-3}
+    for number, net in enumerate(nets):
+        vectors[net] = np.linspace(0.0, 1.0 + number, 11)
+    return vectors
+
+
+def test_settled_values_at_the_last_point():
+    values, change = lane.settled_values(settle_vectors(63.6, 63.7), ["a", "xcell.xq1.t"])
+    assert values == {"a": pytest.approx(1.0), "xcell.xq1.t": pytest.approx(2.0)}
+    assert change == pytest.approx(100 * 0.1 / 63.7, rel=1e-6)
+    _, falling = lane.settled_values(settle_vectors(63.7, 63.6), ["a"])
+    assert falling == pytest.approx(-100 * 0.1 / 63.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, end", [(63.0, 63.7), (63.7, 63.0)])
+def test_unsettled_supply_fails_the_settle(start, end):
+    with pytest.raises(lane.LaneError, match="still moved"):
+        lane.settled_values(settle_vectors(start, end), ["a"])
+
+
+def test_settle_without_a_net_or_current_fails():
+    with pytest.raises(lane.LaneError, match="xcell.gone"):
+        lane.settled_values(settle_vectors(63.7, 63.7), ["a", "xcell.gone"])
+    vectors = settle_vectors(63.7, 63.7)
+    del vectors["vvcc#branch"]
+    with pytest.raises(lane.LaneError, match="vcc current"):
+        lane.settled_values(vectors, ["a"])
+    stopped = settle_vectors(63.7, 63.7)
+    stopped["time"] = np.linspace(280e-9, 281e-9, 11)
+    with pytest.raises(lane.LaneError, match="ended"):
+        lane.settled_values(stopped, ["a"])
+
+
+def write_settle_raw(path, nets):
+    vectors = settle_vectors(63.69, 63.7, nets)
+    names = ["time"] + [f"v({net})" for net in nets] + ["i(vvcc)"]
+    columns = [vectors["time"]] + [vectors[net] for net in nets] + [vectors["vvcc#branch"]]
+    header = (f"Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names)}\n"
+              f"No. Points: {len(columns[0])}\nVariables:\n"
+              + "".join(f"\t{n}\t{name}\tvoltage\n" for n, name in enumerate(names)) + "Binary:\n")
+    path.write_bytes(header.encode() + np.column_stack(columns).astype("<f8").tobytes())
+
+
+def test_settle_repeated_at_the_smaller_step(monkeypatch, tmp_path):
+    static = (CASES / "lane_start_deck.sp").read_text() + ".end\n"
+    steps = []
+
+    def run(path, log):
+        text = path.read_text()
+        steps.append(text.split(" uic")[0].split()[-1])
+        if steps[-1] == "200p":
+            raise lane.LaneError("ngspice failed on lane_settle.sp: Timestep too small")
+        write_settle_raw(tmp_path / "lane_settle.raw", lane.pinned_nets(static))
+
+    monkeypatch.setattr(lane, "run_ngspice", run)
+    start, max_step, _ = lane.settled_start(static, tmp_path)
+    assert steps == ["200p", "50p"] and max_step == 50.0
+    cards = start.read_text().splitlines()
+    assert cards[0].startswith("* lane settled from zero in 300 ns at 50 ps steps")
+    assert cards[1:] == [".ic v(a)=1", ".ic v(b)=2", ".ic v(xcell.tail)=3", ".ic v(xcell.xq1.t)=4"]
+
+
+def test_settle_that_stops_at_every_step_fails(monkeypatch, tmp_path):
+    static = (CASES / "lane_start_deck.sp").read_text() + ".end\n"
+
+    def run(path, log):
+        raise lane.LaneError("ngspice failed on lane_settle.sp: Timestep too small")
+
+    monkeypatch.setattr(lane, "run_ngspice", run)
+    with pytest.raises(lane.LaneError, match="every step size"):
+        lane.settled_start(static, tmp_path)
+
+
+def test_lane_deck_pins_the_settled_state(tmp_path):
+    deck = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1],
+                          start=tmp_path / "lane_start.ic")
+    assert f".include {tmp_path / 'lane_start.ic'}" in deck
+    assert "optran" not in deck and "uic" not in deck
+    with pytest.raises(lane.LaneError, match="start file"):
+        lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1])
+    static = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", True, True, [0, 1, 1])
+    assert ".include" in static and "lane_start.ic" not in static and ".control" not in static
+    assert "vswap swap 0 {vdd*1}" in static and "vrst rst_n 0 0" in static
 
 
 # settling of the supply
@@ -717,12 +784,3 @@ def test_unsettled_supply_fails_the_lane():
     figures = {"error_judged_0": 10, "error_judged_1": 10, "supply_drift_pct": 14.9}
     assert any("settled" in reason for reason in lane.failures_of(figures, 0))
     assert lane.failures_of(dict(figures, supply_drift_pct=-0.4), 0) == []
-
-
-def test_node_sets_only_when_asked(monkeypatch, tmp_path):
-    monkeypatch.setattr(lane, "start_cards", lambda lines: [".nodeset v(xlane.xq1.t)=5"])
-    (tmp_path / "h").write_text(".temp 25\n")
-    plain = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1])
-    asked = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1], nodesets=True)
-    assert ".nodeset" not in plain and lane.SETTLE_START in plain
-    assert ".nodeset v(xlane.xq1.t)=5" in asked and lane.NODESET_START in asked

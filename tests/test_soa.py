@@ -209,44 +209,55 @@ def test_garbled_raw_fails(data):
 
 # the lane's own deck with the reset and swap sequence
 
+def fake_settle(monkeypatch, settles):
+    import lane
+
+    def settle(static, folder):
+        settles.append(static)
+        start = folder / "lane_start.ic"
+        start.write_text("* settled\n.ic v(xlane.xq1.t)=5\n")
+        return start, 200.0, 0.01
+
+    monkeypatch.setattr(lane, "settled_start", settle)
+
+
 def test_lane_deck_sequence(tmp_path, monkeypatch):
     import lane
-    monkeypatch.setattr(lane, "start_cards", lambda lines: [".nodeset v(xlane.xq1.t)=5"])
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n")
-    lines, stop_ps, operating_point, options = soa.lane_soa_deck(header, "/h/cells.spice", tmp_path)
+    settles = []
+    fake_settle(monkeypatch, settles)
+    lines, stop_ps, options = soa.lane_soa_deck(tmp_path / "header.spice", "/h/cells.spice", tmp_path)
     assert options == f"{lane.LINEAR_SOLVER} xmu={lane.TRAPEZOIDAL_XMU:g}"
     rst = [line for line in lines if line.startswith("vrst ")]
     swap = [line for line in lines if line.startswith("vswap ")]
     assert rst == ["vrst rst_n 0 pwl(0p 0 400p 0 450p {vdd} 2000p {vdd} 2050p 0 2600p 0 2650p {vdd})"]
     assert swap == ["vswap swap 0 pwl(0p 0 2300p 0 2350p {vdd})"]
     assert stop_ps == 4200
-    assert operating_point == lane.SETTLE_START
-    assert not any(line.startswith(".nodeset") for line in lines)
-    header.write_text(".temp -40\n")
-    cold_lines, _, cold_start, _ = soa.lane_soa_deck(header, "/h/cells.spice", tmp_path)
-    assert cold_start.startswith("optran 0 0 0 ")
-    assert not any(line.startswith(".nodeset") for line in cold_lines)
-    assert not any(line.strip().lower().startswith((".control", ".tran", "tran ", ".end")) for line in lines)
+    # settled with the dividers in reset and the swap at 0, as the sequence starts
+    assert len(settles) == 1 and "vrst rst_n 0 0" in settles[0] and "vswap swap 0 {vdd*0}" in settles[0]
+    assert f".include {tmp_path / 'lane_start.ic'}" in lines
+    assert not any(line.strip().lower().startswith((".control", ".tran", "tran ", "optran", ".end")) for line in lines)
     assert any(line.startswith("xlane ") for line in lines)
 
 
 def test_lane_deck_without_a_swap_source_fails(tmp_path, monkeypatch):
     import lane
     original = lane.lane_deck
-    monkeypatch.setattr(lane, "start_cards", lambda lines: [])
-    monkeypatch.setattr(lane, "lane_deck", lambda *args: original(*args).replace("vswap swap", "vother swap"))
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n")
+    fake_settle(monkeypatch, [])
+    monkeypatch.setattr(lane, "lane_deck", lambda *args, **named: original(*args, **named).replace("vswap swap",
+                                                                                                  "vother swap"))
     with pytest.raises(soa.SoaError, match="vswap"):
-        soa.lane_soa_deck(header, "/h/cells.spice", tmp_path)
+        soa.lane_soa_deck(tmp_path / "header.spice", "/h/cells.spice", tmp_path)
 
 
-def test_lane_deck_without_a_temperature_fails(tmp_path, monkeypatch):
+def test_lane_deck_that_does_not_settle_fails(tmp_path, monkeypatch):
     import lane
-    monkeypatch.setattr(lane, "start_cards", lambda lines: [])
-    with pytest.raises(soa.SoaError, match="temperature|header"):
-        soa.lane_soa_deck(tmp_path / "absent.spice", "/h/cells.spice", tmp_path)
+
+    def settle(static, folder):
+        raise lane.LaneError("the settle stopped at every step size")
+
+    monkeypatch.setattr(lane, "settled_start", settle)
+    with pytest.raises(soa.SoaError, match="every step size"):
+        soa.lane_soa_deck(tmp_path / "header.spice", "/h/cells.spice", tmp_path)
 
 
 # repeated subcircuits, as ngspice keeps the first
