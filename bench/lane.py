@@ -253,7 +253,8 @@ def settle_deck(static, nets, max_step_ps, raw):
     lines = body + ["", ".control", "set num_threads=1", f"option {LINEAR_SOLVER} xmu={TRAPEZOIDAL_XMU:g}"]
     lines += ["save " + " ".join(names[start:start + 40]) for start in range(0, len(names), 40)]
     lines += [f"tran {SETTLE_FIRST_STEP_PS:g}p {SETTLE_NS:g}n {SETTLE_NS - SETTLE_CHECK_NS:g}n {max_step_ps:g}p uic",
-              "set filetype=binary", f"write {raw}", ".endc", ".end"]
+              "set filetype=binary", f"write {raw}", f"shell python3 {ROOT}/bench/cputime.py --ngspice",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -279,6 +280,7 @@ def settled_start(static, folder):
     """Settle the static deck from zero and write the lane's start file, trying each maximum step.
 
     Returns the file, the maximum step that ran through, and the last change of the vcc current.
+    The settle's own CPU time stays in its log.
     """
     import soa
 

@@ -30,6 +30,12 @@ def test_two_logs_and_two_processes_add_up(tmp_path):
     assert cputime.run_cpu(tmp_path)[("lane", "soa", "tt")] == pytest.approx(210.5)
 
 
+def test_settle_log_of_a_command_bench_is_not_counted_again(tmp_path):
+    folder = make_run(tmp_path, "lane", "tt", "bits_checked = 264\ncpu_s = 760\n", "command")
+    (folder / "lane_settle.log").write_text("cpu_s = 90.5\n")
+    assert cputime.run_cpu(tmp_path) == {("lane", "lane", "tt"): pytest.approx(760)}
+
+
 def test_printed_total_in_minutes(tmp_path, capsys):
     make_run(tmp_path, "lane", "tt", "cpu_s = 600\n")
     make_run(tmp_path, "rl", "tt", "cpu_s = 30\n")

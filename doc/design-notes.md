@@ -187,6 +187,8 @@ Each entry is a design failure met while building the lane, with its cause and t
   | the same, DC operating point from node sets | xmu 0.49, KLU, 4 ps | 264, 0 | 187.09 mV | 9.8 min |
   | the same, far end as a B source, clock started late | xmu 0.49, KLU, 4 ps | stopped at 26.3 ns | | 7.0 min |
   | the same, PWL far end, clock started late | xmu 0.49, KLU, 4 ps | 264, 0 | 187.07 mV | 10.0 min |
+  | the same, codes from the model, 300 ns transient operating point from zero at 50 ps steps (commit a8ef11a) | xmu 0.49, KLU, 4 ps | 264, 0 | 186.7 mV | 14.7 min |
+  | the same, settled start pinned by initial conditions (blocks of commit e3a1faf) | xmu 0.49, KLU, 4 ps | 264, 0 | 186.66 mV | 12.7 min |
 
   With the same loads, `xmu 0.49` and KLU keep the 264 compared bits and move the eye by 0.54 mV. The transient operating point fell from about 23 to 3.3 CPU minutes. The rest is the 35 ns transient, bound by the 4 ps maximum step.
 - **No error sample that should read 1 could be judged.** On the tt lane with the hand-set codes (schematic, 4 ps maximum step) the 16 error samples taken on a 1 all sat within 19 mV of the 94.7 mV threshold at the crossing of `cka`, so only the 17 on a 0 were judged and the lane fails its error-path check. `e0` read 1 on nine of them whose level was below the threshold, so the error latch decides at another instant, or with another threshold, than the summing node shows at the clock crossing. Moving the reading 20 or 35 ps later judged two and one samples on a 1 and found five mismatches. The error latch's own sampling instant is not measured yet. With the codes from the model (`dlev` 46, threshold 128.7 mV) the tt lane judged 24 samples on a 0, none on a 1, and three of the 24 read 1. The swapped lane at tt shows the same three, with 264 bits compared and no stream error.
@@ -233,6 +235,23 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Node-set start lost on the merged blocks.** In the clean-clone CI run of commit 98aff31 the tt lane and the swapped lane stopped in their operating point: Newton from the node sets, written by `make lane-nodesets` on the same blocks, turned NaN in the self-heating limiter of `xctle.xq1`, with KLU and with the default solver alike. The ff_cold lane and SOA runs stopped at the first point of the 300 ns transient operating point at 100 ps steps (`xdiv.xq2src`), and 70 ps steps stopped there too. Hand reruns of the CI decks' operating points found 50 ps steps running through at tt (244 CPU s) and ff_cold (259 CPU s), where 100 ps steps took 138 CPU s at tt. Every corner now starts from zero with 50 ps steps, and the node-set start is kept behind `--nodeset-start`.
 - **ff_cold lane runs to its end.** Started from zero with 50 ps steps (`signoff sim` of commit a8ef11a), the ff_cold lane compared 264 bits with no error, eye 163.3 mV, model eye off by 9.0%, 19.46 pJ/bit, in 1058 CPU s. The tt lane gave 0 errors, eye 186.7 mV and 16.92 pJ/bit in 880 CPU s, and the swapped lane 0 errors. The tt energy rose from 12.2 to 16.9 pJ/bit because the lane now runs at its settled current (167.5 mW against 121 mW from the 80 ns start).
 - **ss_hot lane stop tied to the step grid.** The ss_hot lane still stops at 31.6 ns with a 5e-24 s step at the start of a far-end edge, naming whichever device comes last in the iteration. A hand rerun of the CI's ss_hot deck with a 3.5 ps maximum step ran to its end, and one with the far-end edges moved 1 ps later stopped earlier. We keep the 4 ps step, because the device named in the CI run, the master of `dfe_half`, still saturates at ss_hot (0.25 V while conducting), and a step that runs through would hide that if it is the cause.
+- **Where the 300 ns start spent its CPU time.** We ran the tt lane deck with every source held at its value at time zero as a transient from zero (`tran 50p 300n 0 50p uic`), which starts like the 50 ps transient operating point and ends in the same state, and saved every node (hand deck, schematic, blocks of commit e3a1faf, hand-set codes). It took 6,227 steps and 18,886 Newton iterations in 248 CPU s. Every step converged in three iterations, so the 50 ps step, which `optran` also takes as its largest, set the cost and the circuit did not. The node that settles last is `rx_bias`'s gate line (`xbias.pref`). The first step couples it up to 1.13 V along with `vdd`, and only the 100 uA of the reference mirror pulls it down through about 30 pF of PMOS gate. It reads 0.733 V at 40 ns, 0.577 V at 100 ns, 0.539 V at 200 ns and 0.537 V at 300 ns, and its last approach has a time constant near 35 ns (that gate capacitance on the 1 mS of the diode-connected PMOS). Every `ib_*` line follows it, and the thermal nodes follow their currents with a time constant of about 5 ns. The vcc current reads 21.0 mA at 1 ns, 45.1 mA at 80 ns, 63.15 mA at 200 ns and 63.70 mA at 300 ns. The gate line has to settle, but nothing requires 50 ps steps while it does.
+- **Settled start.** The lane and SOA benches now run two decks. The first holds every source at its value at time zero and runs `tran 50p 300n 280n 200p uic` from zero. Its first step is the same 0.5 ps as that of the 50 ps transient operating point, which started at every corner, and later steps grow to 200 ps. The script takes the last point of every net that touches a transistor and of every HBT thermal node (KLU takes no initial condition on a net between resistors or inductors only), and it fails when the vcc current still moves by more than 0.2% over the last 20 ns. The lane deck includes these values as `.ic` cards (`lane_start.ic`). ngspice pins them while it solves the operating point and releases them for the transient, so Newton only solves the devices' internal nodes and the few unpinned nets. A settle that stops is run again at 50 ps steps. Because the settle runs on the present blocks in every run, there are no stored node sets to go stale after a block change. The lane still fails above 1% vcc drift across its compared window.
+
+  Hand decks of the lane with every source held (schematic, blocks of commit e3a1faf, hand-set codes) gave the following. The CPU time of the settle is that of its ngspice run. The vcc current is read at the first point of a 10 ns transient after the pinned operating point, and again at its end.
+
+  | Corner | Settle steps | Settle CPU | Operating point found by | vcc current, change over 10 ns |
+  |---|---|---|---|---|
+  | tt (500 ps steps) | 965 | 62 s | Newton, 7 iterations | 63.70 mA, +0.012% |
+  | ff_cold | 1,818 | 102 s | Newton, 9 iterations | 69.89 mA, +0.005% |
+  | ss_cold | 1,840 | 111 s | Newton, 8 iterations | 56.27 mA, +0.005% |
+  | ss_hot | 1,860 | 93 s | dynamic gmin stepping after Newton, 236 iterations in all (about 134 s) | 58.81 mA, +0.027% |
+
+  With 500 ps steps the ff_cold settle stopped at 68.1 ns with NaN in the self-heating limiter of `xcvt10.xqfn` and a timestep too small, so the settle takes 200 ps. At 105 C Newton from the pinned state turns NaN in the self-heating limiter, with KLU and with the sparse solver, and with or without the thermal nodes pinned. ngspice's gmin stepping then finds the point, at about 0.57 CPU s an iteration, because every iteration of an operating point with this many pinned nets costs that much on KLU (3.5 s for the 7 iterations at tt).
+
+  Three other starts did not work. The transient operating point with a supply ramp (`optran 0 0 0 200p 300n 20n`) stopped at its start with a singular matrix at the internal node of the termination's `rsil`, with KLU and with the sparse solver. A transient operating point in a second `tran` of the same run started from zero, not from the state that the first `tran` left (`xbias.pref` at 1.07 V). A transient with `uic` and `.ic` cards on every saved node, without an operating point, stopped after two time points, as the earlier attempt from `uic` did.
+
+  The lane from this start (`signoff sim`, schematic, codes from the model, blocks of commit e3a1faf) compared 264 bits with no error and 127 histories at tt and ff_cold, and found its operating point by Newton at both. At tt it read an eye of 186.66 mV, `supply_drift_pct` -0.06% and 16.919 pJ/bit in 759.7 CPU s, and at ff_cold 163.31 mV, -0.06% and 19.456 pJ/bit in 780.1 CPU s, of which the settle took 90.5 s. From the 300 ns transient operating point the clean-clone CI run of commit 17b85cd read 186.7 mV at tt, 163.3 mV at ff_cold and 16.92 pJ/bit at tt, with a drift of -0.06 to -0.11%, and the `signoff sim` runs of commit a8ef11a cost 880 CPU s at tt and 1058 at ff_cold. Six to eight other simulations shared the machine during these runs.
 
 ## Logic
 
@@ -284,6 +303,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Failed runs printed no CPU figure.** In the clean-clone CI run `bench/cputime.py` stopped on the logic bench, which printed no `cpu_s`, and would have stopped next on the skew runs that failed, which printed theirs only after a result. The logic runner now prints its figure, and the skew, SOA and model scripts print it on every exit, a failed run too.
 - **Planted fault aimed at a row that already failed.** The window-counter fault (`tests/faults/logic_windows_fixed.patch`) was aimed at `logic_failures`, which fails on the clean logic too while `far_end_jitter_10ps` misses, so it could not turn a passing item into a failing one. It is now aimed at `make logic-r1`, the two cases with unequal clock-path and half-bound skew alone, which pass on the clean logic and both fail with the patch applied (checked on a patched copy, and caught in the clean-clone CI run).
 - **CI showed no CPU budget.** `bench/cputime.py` printed every run and a total, but not what each bench costs over its corners and seeds, or whether the run stayed within the 150 CPU minutes that leave room for the drawn block, the flow and the faults. It now prints the sum of each bench and the total against that budget (`--budget` sets another). It does not fail CI on the budget, because `ci_time` stands in `signoff/pending`.
+- **CPU time of the lane's settle.** The settle deck ends with the `cputime.py --ngspice` line, so `lane_settle.log` shows its own CPU time. `bench/cputime.py` reads only the bench's command log, whose `cpu_s` already holds the settle as a child of the script, so it is not counted twice.
 
 ## Model
 
