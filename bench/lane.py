@@ -72,14 +72,14 @@ LINEAR_SOLVER = "klu"
 # The lane has no DC operating point that Newton, gmin or source stepping finds from scratch, and
 # rx_bias's gate line (about 30 pF on the 100 uA mirror, near 35 ns of time constant) takes about
 # 300 ns to come down from vdd. A deck of its own with every source held at its value at time zero
-# settles it from zero, and the lane's operating point then pins every transistor net and thermal
-# node at the settled values, which Newton solves in a few hundred iterations.
+# settles it from zero. The lane's operating point then pins every transistor net and thermal node
+# at the settled values, and Newton needs only a few iterations (gmin stepping at 105 C).
 SETTLE_NS = 300.0
 # The first step is a hundredth of 50 ps, as in the 50 ps transient operating point that started at
 # every corner, while the later steps may grow. A settle that stops is repeated at 50 ps.
 SETTLE_FIRST_STEP_PS = 50.0
 SETTLE_MAX_STEPS_PS = (200.0, 50.0)
-# the vcc current over the last nanoseconds of the settle
+# largest change of the vcc current over the last nanoseconds of the settle
 SETTLE_CHECK_NS = 20.0
 SETTLE_CHECK_PCT = 0.2
 # largest change of the mean vcc current across the compared window of a settled lane
