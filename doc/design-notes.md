@@ -247,11 +247,11 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ss_cold | 1,840 | 111 s | Newton, 8 iterations | 56.27 mA, +0.005% |
   | ss_hot | 1,860 | 93 s | dynamic gmin stepping after Newton, 236 iterations in all (about 134 s) | 58.81 mA, +0.027% |
 
-  With 500 ps steps the ff_cold settle stopped at 68.1 ns with NaN in the self-heating limiter of `xcvt10.xqfn` and a timestep too small, so the settle takes 200 ps. At 105 C Newton from the pinned state turns NaN in the self-heating limiter, with KLU and with the sparse solver, and with or without the thermal nodes pinned. ngspice's gmin stepping then finds the point, at about 0.57 CPU s an iteration, because every iteration of an operating point with this many pinned nets costs that much on KLU (3.5 s for the 7 iterations at tt). With Newton limited to 20 iterations (`itl1=20`), or left out (`noopiter`), the gmin stepping at ss_hot failed as well, so the start at 105 C rests on ngspice's own sequence of 100 Newton iterations and then gmin stepping, and it costs about twice as much as at the other corners.
+  With 500 ps steps the ff_cold settle stopped at 68.1 ns with NaN in the self-heating limiter of `xcvt10.xqfn` and a timestep too small, so the settle takes 200 ps. At 105 C Newton from the pinned state does not converge, without any NaN, in 100 iterations and neither in 300, and ngspice's dynamic gmin stepping then finds the point in 136 more. With Newton limited to 30 iterations the gmin stepping took 206, so the count stays near 236 and the start at 105 C costs about twice as much as at the other corners. Every iteration of the pinned operating point costs about 0.5 CPU s on KLU (3.5 s for the 7 iterations at tt), against about 13 ms for an iteration of a transient step. Pinning only the bias lines and thermal nodes was not enough, because Newton then turned NaN in the self-heating limiter even at tt. Note that `.ic` cards pin only the operating point of a transient, so a plain `op` on the same deck starts from nothing and fails.
 
-  Three other starts did not work. The transient operating point with a supply ramp (`optran 0 0 0 200p 300n 20n`) stopped at its start with a singular matrix at the internal node of the termination's `rsil`, with KLU and with the sparse solver. A transient operating point in a second `tran` of the same run started from zero, not from the state that the first `tran` left (`xbias.pref` at 1.07 V). A transient with `uic` and `.ic` cards on every saved node, without an operating point, stopped after two time points, as the earlier attempt from `uic` did.
+  Three other starts did not work. The transient operating point with a supply ramp (`optran 0 0 0 200p 300n 20n`) stopped at its start with a timestep too small, with KLU (which first reported a singular matrix at the internal node of the termination's `rsil`) and with the sparse solver. A transient operating point in a second `tran` of the same run started from zero, not from the state that the first `tran` left (`xbias.pref` at 1.07 V). A transient with `uic` and `.ic` cards on every saved node, without an operating point, stopped after two time points, as the earlier attempt from `uic` did.
 
-  The lane from this start (`signoff sim`, schematic, codes from the model, blocks of commit e3a1faf) compared 264 bits with no error and 127 histories at tt, ss_cold and ff_cold, and found its operating point by Newton at all three. At tt it read an eye of 186.66 mV, `supply_drift_pct` -0.06% and 16.919 pJ/bit in 759.7 CPU s, at ff_cold 163.31 mV, -0.06% and 19.456 pJ/bit in 780.1 CPU s, of which the settle took 90.5 s, and at ss_cold 176.14 mV, -0.11% and 14.251 pJ/bit in 869.4 CPU s, 98.9 s of it in the settle. The ss_cold lane is thus still over 13 CPU minutes. From the 300 ns transient operating point the clean-clone CI run of commit 17b85cd read 186.7 mV at tt, 176.1 mV at ss_cold, 163.3 mV at ff_cold and 16.92 pJ/bit at tt, with a drift of -0.06 to -0.11%, and the `signoff sim` runs of commit a8ef11a cost 880 CPU s at tt and 1058 at ff_cold. The swapped lane at tt, settled with the swap at 1, compared 264 bits with no error and read an eye of 186.45 mV (186.5 mV in the clean-clone CI run) and a drift of -0.11% in 710.5 CPU s, 78.1 s of it in the settle. Six to eight other simulations shared the machine during these runs. At ss_hot the settle ended with the vcc current moving by +0.089% over its last 20 ns (80.3 CPU s), the operating point came from gmin stepping after Newton turned NaN, and the transient stopped at 31.6 ns with a timestep too small at `xdfea.xqmaster_hold_p`, the same instant and device as in the clean-clone CI run of commit 17b85cd (733.0 CPU s to the stop).
+  The lane from this start (`signoff sim`, schematic, codes from the model, blocks of commit e3a1faf) compared 264 bits with no error and 127 histories at tt, ss_cold and ff_cold, and found its operating point by Newton at all three. At tt it read an eye of 186.66 mV, `supply_drift_pct` -0.06% and 16.919 pJ/bit in 759.7 CPU s, at ff_cold 163.31 mV, -0.06% and 19.456 pJ/bit in 780.1 CPU s, of which the settle took 90.5 s, and at ss_cold 176.14 mV, -0.11% and 14.251 pJ/bit in 869.4 CPU s, 98.9 s of it in the settle. The ss_cold lane is thus still over 13 CPU minutes. From the 300 ns transient operating point the clean-clone CI run of commit 17b85cd read 186.7 mV at tt, 176.1 mV at ss_cold, 163.3 mV at ff_cold and 16.92 pJ/bit at tt, with a drift of -0.06 to -0.11%, and the `signoff sim` runs of commit a8ef11a cost 880 CPU s at tt and 1058 at ff_cold. The swapped lane at tt, settled with the swap at 1, compared 264 bits with no error and read an eye of 186.45 mV (186.5 mV in the clean-clone CI run) and a drift of -0.11% in 710.5 CPU s, 78.1 s of it in the settle. Six to eight other simulations shared the machine during these runs. At ss_hot the settle ended with the vcc current moving by +0.089% over its last 20 ns (80.3 CPU s), the operating point came from gmin stepping after Newton had not converged, and the transient stopped at 31.6 ns with a timestep too small at `xdfea.xqmaster_hold_p`, the same instant and device as in the clean-clone CI run of commit 17b85cd (733.0 CPU s to the stop).
 
   The SOA bench settles the same way, with the dividers in reset and the swap at 0 as its sequence begins (`signoff sim`, schematic, hand-set codes). It cost 186.1 CPU s at tt, 108.7 s of it in the settle, and 199.0 s at ff_cold, 98.4 s in the settle, against 4.8 to 5.3 CPU minutes a corner in the clean-clone CI run of commit 17b85cd. Where that run's figures are on record they come out the same to their last digit. At tt it read 1.607 V largest Vce (`xclkswap.xqasy1` at 2.40 ns), 0.3312 V smallest Vce while conducting, 0.4347 V forward Vbc and 1.2541 V on the lv devices, and at ff_cold 1.6556 V, 0.3729 V, 0.4587 V and 1.3137 V. At ss_cold it cost 157.2 CPU s (79.9 s in the settle) and read 1.6626 V, 0.4015 V, 0.4366 V and 1.2446 V. At ss_hot it cost 296 CPU s, because the operating point came from gmin stepping after the settle's 108.1 s, and read 1.5447 V, 0.2531 V, 0.4369 V and 1.2196 V. Its 4.2 ns transient (1,151 instants) costs about 75 s with the reading of the raw file. It holds each swap state for 1.6 ns after a release, two periods of the 1.25 GHz divider outputs, so every divider state comes by twice and the CMOS word clock shows one level. We kept that length, because a shorter run would drop divider states for at most half of those 75 s.
 
