@@ -9,7 +9,7 @@ CORNER ?= tt
 CROSSED_BENCHES := rl tb_ctle tb_rx_bias tb_dfe_half err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 
-.PHONY: test unit signoff lane lane-swapped lane-nodesets blocks corners crossed model logic logic-r1 synth training-trace clean
+.PHONY: test unit signoff lane lane-swapped blocks corners crossed model logic logic-r1 synth training-trace clean
 
 test: unit synth model signoff
 
@@ -29,9 +29,6 @@ lane-swapped: model
 	signoff sim signoff/lane.toml lane_swapped --corner $(CORNER)
 
 # starting guesses for the lane and SOA benches at 25 C, after any change to a block
-lane-nodesets:
-	$(PYTHON) bench/nodesets.py --lane tt bench/lane_nodesets.sp
-
 blocks:
 	@for bench in $(BLOCK_BENCHES); do signoff sim signoff/lane.toml $$bench --corner $(CORNER) || exit 1; done
 

@@ -1,28 +1,9 @@
 #!/usr/bin/env python3
-"""Node sets from a DC temperature sweep (wrdata), an operating point (ASCII raw file) or a run of the whole lane."""
+"""Node sets from a DC temperature sweep (wrdata) or an operating point (ASCII raw file)."""
 
-import os
-import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_NAME = "ihp-sg13g2"
-CONFIGURATION = ROOT / "signoff" / "lane.toml"
-LIMITS = ROOT / "signoff" / "lane.limits.toml"
-# kit library and section of each device class, from the corner's entries
-CORNER_LIBRARIES = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
-                    ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_{cap}"),
-                    ("cornerHBT.lib", "hbt_{hbt}"), ("cornerDIO.lib", "dio_{process}"))
-# The lane's own 80 ns transient operating point comes first, and Newton on the default solver,
-# which takes a node set on every net, goes on from its node voltages. Newton did not converge from
-# the node sets of an earlier netlist, and longer transient operating points from zero stopped or
-# stalled at tt after NaN in the self-heating.
-APPROACH = "optran 0 0 0 50p 80n 0"
-NEWTON = "optran 1 0 0 50p 1n 0"
 
 BIAS_LINES = ("ib", "iref", "pref", "vbias", "vthreshold", "mirror_gate", "mirror_drain", "tap")
 
@@ -93,96 +74,8 @@ def operating_point_cards(values):
     return cards
 
 
-# node sets of the whole lane
-
-def corner_header(corner, limits=LIMITS, configuration=CONFIGURATION):
-    """The header that signoff writes for one corner of the locked table."""
-    try:
-        corners = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text()).get("corner", [])}
-        options = tomllib.loads(Path(configuration).read_text()).get("spice", {}).get("options", "")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise NodesetError(f"cannot read the corners: {error}") from None
-    if corner not in corners:
-        raise NodesetError(f"no corner {corner} in {limits}")
-    entry = corners[corner]
-    names = {"process": entry["process"], "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ"),
-             "hbt": entry.get("hbt", "typ")}
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_NAME / "libs.tech" / "ngspice" / "models"
-    lines = [f"* {corner}"]
-    lines += [f".lib {models / library} {section.format(**names)}" for library, section in CORNER_LIBRARIES]
-    lines += [f".include {models / 'sg13g2_bondpad.lib'}", f".option {options}" if options else "",
-              f".temp {entry['temp']:g}", f".param vdd={entry['vdd']:g}"]
-    lines += [f".param {name}={value:g}" for name, value in entry.get("params", {}).items()]
-    return "\n".join(line for line in lines if line) + "\n"
-
-
-def lane_cells(configuration=CONFIGURATION):
-    """Every cell of the lane from its schematic, in the configuration's order."""
-    try:
-        cells = tomllib.loads(Path(configuration).read_text()).get("cell", [])
-        return "\n".join((ROOT / cell["schematic"]).read_text() for cell in cells) + "\n"
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise NodesetError(f"cannot read the lane's cells: {error}") from None
-
-
-def run_operating_point(folder, name, deck, control):
-    """Run one operating-point deck in folder and return its log text."""
-    (folder / f"{name}.sp").write_text(deck.replace("\n.end\n", "\n") + "\n".join(control) + "\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK=KIT_NAME))
-    text = log.read_text(errors="replace")
-    import lane
-
-    if done.returncode != 0 or lane.ERROR_PATTERN.search(text) or not (folder / f"{name}.raw").exists():
-        raise NodesetError(f"the lane's operating point failed, see {log}")
-    return text
-
-
-def lane_operating_point(corner, folder):
-    """Node voltages of the lane's DC operating point with every source at its value at time zero, and how it was found."""
-    import lane
-    import lanemeasure
-
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("approach.raw", "newton.raw"):
-        (folder / name).unlink(missing_ok=True)
-    (folder / "header.spice").write_text(corner_header(corner))
-    (folder / "cells.spice").write_text(lane_cells())
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_NAME / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(kit, folder / ".spiceinit")
-    deck = lane.lane_deck(folder / "header.spice", folder / "cells.spice", lane.CHANNEL, False, True,
-                          lanemeasure.prbs7(lane.BIT_COUNT))
-
-    ending = ["set filetype=ascii", "write {}.raw all", ".endc", ".end"]
-    control = [".control", "set num_threads=1", f"option klu xmu={lane.TRAPEZOIDAL_XMU:g}", APPROACH, "op"]
-    run_operating_point(folder, "approach", deck, control + [line.format("approach") for line in ending])
-
-    cards = operating_point_cards(read_operating_point(folder / "approach.raw"))
-    seeded = deck.replace("\n.end\n", "\n" + "\n".join(["* start"] + cards) + "\n.end\n")
-    control = [".control", "set num_threads=1", f"option xmu={lane.TRAPEZOIDAL_XMU:g}", NEWTON, "op"]
-    text = run_operating_point(folder, "newton", seeded, control + [line.format("newton") for line in ending])
-    way = "a 1 ns transient operating point after Newton" if "Transient op started" in text else "Newton"
-    return read_operating_point(folder / "newton.raw"), way
-
-
 def main(argv):
-    usage = ("usage: nodesets.py WRDATA, nodesets.py --raw OPERATING_POINT.raw, "
-             "or nodesets.py --lane CORNER OUT")
-    if len(argv) == 4 and argv[1] == "--lane":
-        sys.path.insert(0, str(Path(__file__).resolve().parent))
-        corner, out = argv[2], Path(argv[3])
-        try:
-            values, way = lane_operating_point(corner, ROOT / "build" / "nodesets" / corner)
-            cards = operating_point_cards(values)
-        except (OSError, NodesetError) as error:
-            print(f"nodesets: {error}", file=sys.stderr)
-            return 1
-        first = (f"* Node sets of the whole lane and channel at {corner}, written by make lane-nodesets "
-                 f"(nodesets.py --lane {corner}) from its operating point, found by {way}")
-        out.write_text("\n".join([first] + cards) + "\n")
-        return 0
+    usage = "usage: nodesets.py WRDATA or nodesets.py --raw OPERATING_POINT.raw"
     if len(argv) == 3 and argv[1] == "--raw":
         reader, writer, path = read_operating_point, operating_point_cards, argv[2]
     elif len(argv) == 2:

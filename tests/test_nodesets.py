@@ -2,8 +2,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "bench" / "nodesets.py"
 CASES = ROOT / "tests" / "cases"
@@ -50,40 +48,3 @@ def test_operating_point_short_or_missing_fails():
     assert run_raw(CASES / "nodesets_op_short.txt").returncode == 1
     assert run_raw(CASES / "nodesets_absent.raw").returncode == 1
     assert run_raw(CASES / "nodesets_sweep.txt").returncode == 1
-
-
-# headers and cells of the lane's own operating point
-
-sys.path.insert(0, str(ROOT / "bench"))
-import nodesets  # noqa: E402
-
-
-def test_corner_headers_follow_the_locked_table():
-    hot = nodesets.corner_header("ss_hot")
-    assert ".temp 105" in hot and ".param vcc=2.375" in hot and ".param vdd=1.14" in hot
-    assert "cornerHBT.lib hbt_wcs" in hot and "cornerMOSlv.lib mos_ss" in hot and "cornerDIO.lib dio_ss" in hot
-    typical = nodesets.corner_header("tt")
-    assert ".temp 25" in typical and "cornerRES.lib res_typ" in typical and ".param vcc=2.5" in typical
-    assert "cornerHBT.lib hbt_bcs" in nodesets.corner_header("ff_cold")
-
-
-def test_unknown_corner_or_garbled_table_fails(tmp_path):
-    with pytest.raises(nodesets.NodesetError):
-        nodesets.corner_header("warm")
-    limits = tmp_path / "limits.toml"
-    limits.write_text("[[corner]\nname = 'tt'\n")
-    with pytest.raises(nodesets.NodesetError):
-        nodesets.corner_header("tt", limits=limits)
-
-
-def test_cells_of_every_listed_schematic(tmp_path):
-    assert ".subckt rx_bias " in nodesets.lane_cells() and ".subckt ctle " in nodesets.lane_cells()
-    configuration = tmp_path / "lane.toml"
-    configuration.write_text("[[cell]]\nname = 'gone'\nschematic = 'blocks/gone.sp'\n")
-    with pytest.raises(nodesets.NodesetError):
-        nodesets.lane_cells(configuration)
-
-
-def test_lane_mode_needs_a_corner_and_a_file():
-    result = subprocess.run([sys.executable, str(SCRIPT), "--lane", "tt"], capture_output=True, text=True)
-    assert result.returncode == 2
