@@ -66,44 +66,80 @@ xmtap2_switch4 tap2_bit4 tap2_4 gnd gnd sg13_lv_nmos w=32u l=0.13u ng=16
 * clock level shift
 xqclock_follower_p vcc ckp clock_low_p gnd npn13G2 Nx=1 ; 0.6 mA for about 15 mV/ps falling slew into 40 fF
 xqclock_follower_n vcc ckn clock_low_n gnd npn13G2 Nx=1
-xrclock_drop_p clock_low_p clock_drain_p gnd rppd w=1u l=3.6u ; 1 kohm drops 0.6 V, so the NMOS drain stays under 1.1 V
-xrclock_drop_n clock_low_n clock_drain_n gnd rppd w=1u l=3.6u
+
+* clock taps
+* The clock pairs hang on taps down the follower pull-downs, because the shifted pair bases put
+* their collectors lower, the slave's most. The capacitors carry the clock edges past the taps.
+xrclock_master_p clock_low_p clock_master_p gnd rppd w=2u l=0.8u ; 140 ohm, 0.08 V for the master clock pairs
+xrclock_master_n clock_low_n clock_master_n gnd rppd w=2u l=0.8u
+xrclock_slave_p clock_master_p clock_slave_p gnd rppd w=2u l=1u ; 165 ohm, 0.1 V more for the slave clock pairs
+xrclock_slave_n clock_master_n clock_slave_n gnd rppd w=2u l=1u
+xcclock_master_p clock_low_p clock_master_p cap_cmim w=8u l=8u ; about 100 fF, several times the four clock bases
+xcclock_master_n clock_low_n clock_master_n cap_cmim w=8u l=8u
+xcclock_slave_p clock_low_p clock_slave_p cap_cmim w=8u l=8u
+xcclock_slave_n clock_low_n clock_slave_n cap_cmim w=8u l=8u
+xrclock_drop_p clock_slave_p clock_drain_p gnd rppd w=1u l=2.4u ; 690 ohm keeps the whole pull-down near 1 kohm, so the NMOS drain stays under 1.1 V
+xrclock_drop_n clock_slave_n clock_drain_n gnd rppd w=1u l=2.4u
 xmclock_follower_p clock_drain_p ib gnd gnd sg13_lv_nmos w=96u l=1u ng=24
 xmclock_follower_n clock_drain_n ib gnd gnd sg13_lv_nmos w=96u l=1u ng=24
 cw_clock_low_p clock_low_p gnd 10f
 cw_clock_low_n clock_low_n gnd 10f
 
+* base level shift
+* Every latch pair base hangs below the node that drives it, as in cml_latch, so that a device
+* turning on under a low collector keeps 0.5 V at ss_hot. Each divider is rppd over rhigh (20 to
+* 25 uA), whose temperature coefficient makes the shift smallest at -40 C, where the tails need
+* the headroom. The capacitors are several times the base nodes' own, so a small decision passes
+* at once with the divider's DC gain instead of after a few hundred ps.
+xrshift_master_p master_p master_shift_p gnd rppd w=0.5u l=9.5u ; 0.12 V for the master hold pair
+xrshift_master_n master_n master_shift_n gnd rppd w=0.5u l=9.5u
+xrground_master_p master_shift_p gnd gnd rhigh w=0.5u l=28u
+xrground_master_n master_shift_n gnd gnd rhigh w=0.5u l=28u
+xcshift_master_p master_p master_shift_p cap_cmim w=14u l=14u ; about 300 fF, the largest ratio of the three dividers
+xcshift_master_n master_n master_shift_n cap_cmim w=14u l=14u
+xrshift2_master_p master_p master_low_p gnd rppd w=0.5u l=30u ; 0.35 V puts the slave track bases near q's low level
+xrshift2_master_n master_n master_low_n gnd rppd w=0.5u l=30u
+xrground2_master_p master_low_p gnd gnd rhigh w=0.5u l=28u
+xrground2_master_n master_low_n gnd gnd rhigh w=0.5u l=28u
+xcshift2_master_p master_p master_low_p cap_cmim w=10u l=10u ; about 150 fF
+xcshift2_master_n master_n master_low_n cap_cmim w=10u l=10u
+xrshift_q_p qp q_shift_p gnd rppd w=0.5u l=16u ; 0.2 V for the slave hold pair
+xrshift_q_n qn q_shift_n gnd rppd w=0.5u l=16u
+xrground_q_p q_shift_p gnd gnd rhigh w=0.5u l=28u
+xrground_q_n q_shift_n gnd gnd rhigh w=0.5u l=28u
+xcshift_q_p qp q_shift_p cap_cmim w=14u l=14u ; about 300 fF
+xcshift_q_n qn q_shift_n cap_cmim w=14u l=14u
+
 * master latch, transparent while ckp is low
-xrmaster_common vcc master_top gnd rppd w=4u l=1.67u ; 125 ohm puts the outputs near vcc - 0.25 V
-xrmaster_p master_top master_p gnd rppd w=2u l=1.67u ; 250 ohm for 250 mV a side
-xrmaster_n master_top master_n gnd rppd w=2u l=1.67u
+xrmaster_p vcc master_p gnd rppd w=2u l=0.97u ; 160 ohm straight from vcc keeps the low output above the summing node's high level
+xrmaster_n vcc master_n gnd rppd w=2u l=0.97u
 xqmaster_track_p master_n sump master_track gnd npn13G2 Nx=1 ; 1 mA, one a side, as a second one on the summing node slowed tap 1 by 11 ps
 xqmaster_track_n master_p sumn master_track gnd npn13G2 Nx=1
-xqmaster_hold_p master_n master_p master_hold gnd npn13G2 Nx=1 ; two a side average the kit's 10% area mismatch, which reaches the input 1.75 times larger
-xqmaster_hold_p2 master_n master_p master_hold gnd npn13G2 Nx=1
-xqmaster_hold_n master_p master_n master_hold gnd npn13G2 Nx=1
-xqmaster_hold_n2 master_p master_n master_hold gnd npn13G2 Nx=1
-xqmaster_clock_track1 master_track clock_low_n master_tail gnd npn13G2 Nx=1 ; clock pairs of four instances a side average their mismatch
-xqmaster_clock_track2 master_track clock_low_n master_tail gnd npn13G2 Nx=1
-xqmaster_clock_track3 master_track clock_low_n master_tail gnd npn13G2 Nx=1
-xqmaster_clock_track4 master_track clock_low_n master_tail gnd npn13G2 Nx=1
-xqmaster_clock_hold1 master_hold clock_low_p master_tail gnd npn13G2 Nx=1
-xqmaster_clock_hold2 master_hold clock_low_p master_tail gnd npn13G2 Nx=1
-xqmaster_clock_hold3 master_hold clock_low_p master_tail gnd npn13G2 Nx=1
-xqmaster_clock_hold4 master_hold clock_low_p master_tail gnd npn13G2 Nx=1
+xqmaster_hold_p master_n master_shift_p master_hold gnd npn13G2 Nx=1 ; two a side average the kit's 10% area mismatch, which reaches the input 1.75 times larger
+xqmaster_hold_p2 master_n master_shift_p master_hold gnd npn13G2 Nx=1
+xqmaster_hold_n master_p master_shift_n master_hold gnd npn13G2 Nx=1
+xqmaster_hold_n2 master_p master_shift_n master_hold gnd npn13G2 Nx=1
+xqmaster_clock_track1 master_track clock_master_n master_tail gnd npn13G2 Nx=1 ; clock pairs of four instances a side average their mismatch
+xqmaster_clock_track2 master_track clock_master_n master_tail gnd npn13G2 Nx=1
+xqmaster_clock_track3 master_track clock_master_n master_tail gnd npn13G2 Nx=1
+xqmaster_clock_track4 master_track clock_master_n master_tail gnd npn13G2 Nx=1
+xqmaster_clock_hold1 master_hold clock_master_p master_tail gnd npn13G2 Nx=1
+xqmaster_clock_hold2 master_hold clock_master_p master_tail gnd npn13G2 Nx=1
+xqmaster_clock_hold3 master_hold clock_master_p master_tail gnd npn13G2 Nx=1
+xqmaster_clock_hold4 master_hold clock_master_p master_tail gnd npn13G2 Nx=1
 xmmaster master_tail ib gnd gnd sg13_lv_nmos w=160u l=1u ng=40 ; 1 mA
 
 * slave latch, transparent while ckp is high
 xrslave_common vcc slave_top gnd rppd w=4u l=0.97u ; 80 ohm puts q near vcc - 0.26 V
 xrslave_p slave_top qp gnd rppd w=2u l=0.97u ; 160 ohm for 250 mV a side into about 60 fF
 xrslave_n slave_top qn gnd rppd w=2u l=0.97u
-xqslave_track_p qn master_p slave_track gnd npn13G2 Nx=2 ; 1.6 mA
-xqslave_track_n qp master_n slave_track gnd npn13G2 Nx=2
-xqslave_hold_p qn qp slave_hold gnd npn13G2 Nx=2
-xqslave_hold_n qp qn slave_hold gnd npn13G2 Nx=2
-xqslave_clock_track1 slave_track clock_low_p slave_tail gnd npn13G2 Nx=1
-xqslave_clock_track2 slave_track clock_low_p slave_tail gnd npn13G2 Nx=1
-xqslave_clock_hold1 slave_hold clock_low_n slave_tail gnd npn13G2 Nx=1
-xqslave_clock_hold2 slave_hold clock_low_n slave_tail gnd npn13G2 Nx=1
+xqslave_track_p qn master_low_p slave_track gnd npn13G2 Nx=2 ; 1.6 mA
+xqslave_track_n qp master_low_n slave_track gnd npn13G2 Nx=2
+xqslave_hold_p qn q_shift_p slave_hold gnd npn13G2 Nx=2
+xqslave_hold_n qp q_shift_n slave_hold gnd npn13G2 Nx=2
+xqslave_clock_track1 slave_track clock_slave_p slave_tail gnd npn13G2 Nx=1
+xqslave_clock_track2 slave_track clock_slave_p slave_tail gnd npn13G2 Nx=1
+xqslave_clock_hold1 slave_hold clock_slave_n slave_tail gnd npn13G2 Nx=1
+xqslave_clock_hold2 slave_hold clock_slave_n slave_tail gnd npn13G2 Nx=1
 xmslave slave_tail ib gnd gnd sg13_lv_nmos w=256u l=1u ng=64 ; 1.6 mA
 .ends dfe_half
