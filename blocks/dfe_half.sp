@@ -76,7 +76,7 @@ xrclock_slave_p clock_master_p clock_slave_p gnd rppd w=2u l=1u ; 165 ohm, 0.1 V
 xrclock_slave_n clock_master_n clock_slave_n gnd rppd w=2u l=1u
 xcclock_master_p clock_low_p clock_master_p cap_cmim w=8u l=8u ; about 100 fF, several times the four clock bases
 xcclock_master_n clock_low_n clock_master_n cap_cmim w=8u l=8u
-xcclock_slave_p clock_low_p clock_slave_p cap_cmim w=8u l=8u
+xcclock_slave_p clock_low_p clock_slave_p cap_cmim w=8u l=8u ; the same, so both taps switch with the follower
 xcclock_slave_n clock_low_n clock_slave_n cap_cmim w=8u l=8u
 xrclock_drop_p clock_slave_p clock_drain_p gnd rppd w=1u l=2.4u ; 690 ohm keeps the whole pull-down near 1 kohm, so the NMOS drain stays under 1.1 V
 xrclock_drop_n clock_slave_n clock_drain_n gnd rppd w=1u l=2.4u
@@ -89,21 +89,21 @@ cw_clock_low_n clock_low_n gnd 10f
 * Every latch pair base hangs below the node that drives it, as in cml_latch, so that a device
 * turning on under a low collector keeps 0.5 V at ss_hot. Each divider is rppd over rhigh (20 to
 * 25 uA), whose temperature coefficient makes the shift smallest at -40 C, where the tails need
-* the headroom. The capacitors are several times the base nodes' own, so a small decision passes
-* at once with the divider's DC gain instead of after a few hundred ps.
-xrshift_master_p master_p master_shift_p gnd rppd w=0.5u l=9.5u ; 0.12 V for the master hold pair
+* the headroom. The capacitors are several times the base nodes' own, so that a small decision
+* reaches the hold and slave bases at once rather than through the divider's slow settling.
+xrshift_master_p master_p master_shift_p gnd rppd w=0.5u l=9.5u ; 0.13 V at ss_hot for the master hold pair
 xrshift_master_n master_n master_shift_n gnd rppd w=0.5u l=9.5u
-xrground_master_p master_shift_p gnd gnd rhigh w=0.5u l=28u
+xrground_master_p master_shift_p gnd gnd rhigh w=0.5u l=28u ; about 90 kohm, as in cml_latch
 xrground_master_n master_shift_n gnd gnd rhigh w=0.5u l=28u
 xcshift_master_p master_p master_shift_p cap_cmim w=14u l=14u ; about 300 fF, the largest ratio of the three dividers
 xcshift_master_n master_n master_shift_n cap_cmim w=14u l=14u
-xrshift2_master_p master_p master_low_p gnd rppd w=0.5u l=30u ; 0.35 V puts the slave track bases near q's low level
+xrshift2_master_p master_p master_low_p gnd rppd w=0.5u l=30u ; 0.36 V at ss_hot puts the slave track bases near the low level of q
 xrshift2_master_n master_n master_low_n gnd rppd w=0.5u l=30u
 xrground2_master_p master_low_p gnd gnd rhigh w=0.5u l=28u
 xrground2_master_n master_low_n gnd gnd rhigh w=0.5u l=28u
 xcshift2_master_p master_p master_low_p cap_cmim w=10u l=10u ; about 150 fF
 xcshift2_master_n master_n master_low_n cap_cmim w=10u l=10u
-xrshift_q_p qp q_shift_p gnd rppd w=0.5u l=16u ; 0.2 V for the slave hold pair
+xrshift_q_p qp q_shift_p gnd rppd w=0.5u l=16u ; 0.18 V at ss_hot for the slave hold pair
 xrshift_q_n qn q_shift_n gnd rppd w=0.5u l=16u
 xrground_q_p q_shift_p gnd gnd rhigh w=0.5u l=28u
 xrground_q_n q_shift_n gnd gnd rhigh w=0.5u l=28u

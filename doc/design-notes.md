@@ -152,6 +152,20 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Error latch threshold with the real drive.** On the shared front end, `err_threshold` gives 127.7 mV at `dlev` 46 at tt (schematic), against 128.7 mV from 300 ohm and 40 fF and about 104 mV where the latch decides in the tt lane. The summing node's real impedance, the kickback of half A's own master onto it, the clock edges and the real loads therefore move the static threshold by about 1 mV and do not close the gap. We also moved the level changes of the same deck from half B's samples to 30 ps after half A's, so that each positive sample comes 170 ps after the edge from its negative neighbour instead of 100 ps. That gave 130.7 mV (tt, 342 CPU s), so settling from the previous sample accounts for about 3 mV. Together with the earlier replay of the lane's recorded summing node and clock into a lone latch (threshold above 123 mV), this leaves the gap with what only the lane has: PRBS7 through the channel at CTLE code 7 and tap 1 at 10, and a reading of 104 mV that comes from fitting a point sampler, which the latch does not follow. The cause is still not found, and the lane keeps judging `e0` against the latch's own decision. At `dlev` 32 the same bench gives 96.7 mV at ss_hot (176 CPU s), 76.5 mV at ss_cold (299 CPU s) and 88.0 mV at ff_cold (154 CPU s), so it starts at all four corners. Note that the lane runs this deck as a side deck at every corner. Run by hand through the lane's side-deck function at tt (`dlev` 46, the lane's cells) it gives the same 127.7 mV at 320 CPU s, where the earlier form cost about 10 CPU s.
 - **Error latch bench on the real drive.** `tb_err_latch` on the same front end gives 7.2 mV at `dlev` 0 and 171.1 mV at 63 at tt, which is 2.60 mV a code and puts `dlev` 46 at 126.9 mV, within 1 mV of `err_threshold`. Clock to output is 14.5 ps and the latch draws 7.44 mW with the far end toggling at `dlev` 32. At ss_hot the figures are 6.8 and 182.7 mV, 19.5 ps and 6.64 mW. Each transient needs its own operating point, so the bench now reads codes 0 and 63 only, where it read 0, 32 and 63, and still costs 716 CPU s at tt and 425 at ss_hot. It has not run at ss_cold or ff_cold, where `err_threshold` starts from the same node sets.
 - **Master latch averaged against area mismatch.** The kit's 10% area sigma per npn13G2 instance gave latch offsets of tens of mV under mismatch, mostly through the master's hold pair. The hold pair is now two instances a side and the master's clock pairs four (see Skew bench). At tt `tb_dfe_half` gives 16.0 ps from clock to output, 1 ps more than before, and 42.8 ps with the tap-1 settling.
+- **Latch pairs of `dfe_half` below 0.5 V.** The master's track pair took its bases from the summing node, which reaches vcc - 0.15 V, while its collectors sat on master outputs whose low level was vcc - 0.44 V at ss_hot (125 ohm common and 250 ohm a side at 1 mA), and which dipped to vcc - 0.57 V while the clock crossing recharged the tail node. A track device that turned on at a clock edge under a collector held low by the hold pair then had about 0.27 V across it. The hold pairs and the slave's pairs took full-swing bases and sat at 0.34 V. We read this from a hand deck of `tb_dfe_half` at ss_hot that prints the smallest Vce of every conducting npn13G2 of both halves (schematic, with the checks of `bench/soa.py`). The summing node takes no divider and no follower, because it is the loop's most delay-critical node, and its level is fixed by the main pair, the tap pairs and `err_latch`. So the master now hangs its 160 ohm loads straight from `vcc` with no common resistor, and its low output stays at or above the summing node's high level. The master's hold pair bases hang 0.13 V below the master outputs. The slave's track pair needs 0.36 V, because `qp` and `qn` keep their levels for the demultiplexer and the tap pairs, so it takes a second divider from the master outputs. The slave's hold pair bases hang 0.18 V below q. Each divider is rppd over rhigh with a MIM capacitor across the rppd (150 to 300 fF). The clock pairs follow their collectors down on taps of the clock follower pull-downs, 0.08 V for the master and 0.19 V for the slave, with 100 fF across each tap. With a 0.35 V slave tap the slave's NMOS tail sat at 0.15 V at ss_cold, so the slave tap was cut to what ss_hot needs. The slave's tail now sits at 0.29 V at ss_cold and the master's at 0.46 V, against 0.52 and 0.56 V before.
+
+  Hand decks of `tb_dfe_half` at each locked corner (schematic, codes and stimulus of the bench, old design on the same decks for comparison) give:
+
+  | Corner | Smallest conducting Vce in `dfe_half` | ck to q | tap-1 settling | loop delay | loop delay before | CPU |
+  |---|---|---|---|---|---|---|
+  | tt | 0.632 V (`xdfea.xqslave_hold_p`) | 17.5 ps | 35.1 ps | 52.6 ps | 51.9 ps | 113 s |
+  | ss_hot | 0.568 V (`xdfeb.xqslave_hold_p`) | 22.7 ps | 40.6 ps | 63.3 ps | 61.6 ps | 88 s |
+  | ss_cold | 0.667 V (`xdfea.xqslave_track_p`) | 18.6 ps | 37.9 ps | 56.5 ps | 56.3 ps | 73 s |
+  | ff_cold | 0.695 V (`xdfea.xqtap1_p`) | 13.4 ps | 31.4 ps | 44.8 ps | 44.4 ps | 186 s |
+
+  The old design gave 0.266 V at ss_hot and 0.403 V at ss_cold in the same decks. Clock to output grew by 2 to 3 ps and tap-1 settling fell by about 2 ps, so the loop delay moved by at most 1.7 ps. The largest Vce in `dfe_half` is 1.20 V (clock followers, ff_cold) and the clock follower drains stay under 1.01 V. At tt, half B with its taps off resolves a +-8.5 mV alternating input on its summing node, as the old design did, and neither resolves +-4 mV in every sample (hand deck with the far end at 0.02 and 0.01 V). Its output swing at that point is about 10% smaller than before.
+
+  `signoff sim` of `tb_dfe_half` gives 50.3 ps for `loop_delay_ff_hot_low` and 56.4 ps for `loop_delay_vdd_high_vcc_low` (48.2 and 54.6 ps before). In the lane the SOA bench (`signoff sim`, schematic) now finds its smallest conducting Vce outside `dfe_half`, 0.521 V at ss_hot (`xclkswap.xqaxp1`, 338 CPU s) and 0.568 V at tt (`xclkswap.xqbxp1`, 386 CPU s). At ss_cold it gives 0.626 V (328 CPU s) and at ff_cold 0.601 V (`xclkbuf.xqde2`, 395 CPU s). Its largest Vce is 1.545 V at ss_hot (`xclkbuf.xqof2`), 1.607 V at tt and 1.656 V at ff_cold (`xclkswap.xqasy1` while the swap changes) and 1.663 V at ss_cold, all as before. The tt lane (`signoff sim`, codes from the model) compared 264 bits with no error, with eye 186.06 mV, the model's eye 3.8% off and 16.92 pJ/bit (857 CPU s). The ss_hot lane now runs past 31.6 ns but stops at 33.05 ns with a timestep too small of 5e-24 s, at the end of a far-end edge (a corner of the source's PWL), and names `xclkswap.xqaxn1` (866 CPU s, codes from the model with tap 1 at 18). In the SOA run at ss_hot, 4.2 ns of the same lane with the hand-set codes, no HBT conducts below 0.52 V, so the saturation that the 4 ps step was kept to expose is gone from `dfe_half` there. A hand run of the same lane bench at ss_hot with a 3.5 ps maximum step in place of 4 ps (its own training and measurement, schematic, the same codes) ran to its end. It compared 264 bits with no error and 127 histories, judged 20 and 13 error samples with no mismatch, and read eye 183.41 mV, the model's eye 3.3% off, supply drift -0.04% and 14.86 pJ/bit (912 CPU s). The bench keeps its 4 ps step, so `lane` at ss_hot still stops in `signoff sim`.
 
 ## Whole lane
 

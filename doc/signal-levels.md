@@ -22,6 +22,20 @@ A clock enters every block at CML logic level. A block whose clock pair sits bel
 
 Inside a CML latch every pair base hangs 0.15 to 0.2 V below the output or input that drives it, on an rppd over rhigh divider with a MIM capacitor across the rppd, and the clock pairs hang lower by about as much (0.1 V taps under the clock followers of `hbt_demux14`, 0.2 V in `err_latch`). A pair device that turns on while its partner holds the collector low then keeps 0.5 V at ss_hot. For the same reason the inner latches of `hbt_demux14` swing 220 mV a side and `err_latch`'s outputs 200 mV. The output latches of `hbt_demux14` keep 300 mV, because the converters need it.
 
+In `dfe_half` one pair is an exception. The master track pair takes the summing nodes directly, because a divider there would load the most delay-critical node of the DFE loop. Instead the master's loads hang straight from `vcc` with no common resistor, so that its low output stays at or above the summing node's high level. Every other pair follows the rule, and the slave's track pair needs a larger shift because its collectors sit on `qp` and `qn`, which keep their CML logic level for the demultiplexer and the tap pairs.
+
+| Node in `dfe_half` | Level | Drives |
+|---|---|---|
+| `sump`, `sumn` | vcc - 0.33 V to vcc - 0.15 V | master track pair, `err_latch` |
+| master outputs | `vcc` to vcc - 0.16 V (160 ohm at 1 mA) | shift dividers only |
+| master hold bases | 0.13 V below the master outputs | master hold pair |
+| slave track bases | 0.36 V below the master outputs | slave track pair |
+| `qp`, `qn` | vcc - 0.13 V to vcc - 0.38 V (80 ohm common, 160 ohm a side at 1.6 mA) | tap pairs of the other half, `hbt_demux14` |
+| slave hold bases | 0.18 V below `qp`, `qn` | slave hold pair |
+| clock pair bases | 0.08 V (master) and 0.19 V (slave) below the clock followers | clock pairs |
+
+The summing node range and the shifts are those of a hand deck of `tb_dfe_half` at ss_hot (schematic). The rhigh under each divider makes the shifts about a quarter smaller at ss_cold (0.09, 0.26 and 0.15 V in the same deck run at ss_cold), where the larger VBE leaves room enough and the NMOS tails need the headroom. The clock taps are rppd alone and stay the same at every corner.
+
 Tap and threshold pairs subtract: a positive voltage on `t1p - t1n` lowers `sump - sumn`, so the lane wires `qp` of one half to `t1p` of the other.
 
 ## Bias
