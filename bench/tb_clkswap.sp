@@ -177,17 +177,19 @@ while s < 2
 end
 
 * largest voltage across any lv device of clkswap over the whole run: its nodes against the
-* gnd bulk, and the switch drains against their gates
-let lv = vector(9)
+* gnd bulk, the switch drains against their gates, and the driver nodes against vdd
+let lv = vector(11)
 let lv[0] = vecmax(v(xswap.k0))
 let lv[1] = vecmax(v(xswap.k1))
 let lv[2] = vecmax(v(xswap.ta))
 let lv[3] = vecmax(v(xswap.tb))
 let lv[4] = vecmax(v(ibs))
-let lv[5] = vecmax(v(vdds))
-let lv[6] = vecmax(abs(v(xswap.k0) - v(swap)))
-let lv[7] = vecmax(abs(v(xswap.k1) - v(xswap.swapb)))
+let lv[5] = vecmax(v(xswap.swapb))
+let lv[6] = vecmax(abs(v(xswap.k0) - v(xswap.g0)))
+let lv[7] = vecmax(abs(v(xswap.k1) - v(xswap.g1)))
 let lv[8] = vecmax(abs(v(xswap.ta) - v(ibs)))
+let lv[9] = vecmax(v(vdds) - v(xswap.pg0))
+let lv[10] = vecmax(v(vdds) - v(xswap.pg1))
 
 * select levels in each state
 meas tran sel0_off find v(xswap.sel0) at=700p
@@ -231,7 +233,7 @@ echo select_high_v = $&sel0_off
 echo select_low_v = $&sel1_off
 let d = sel0_on - sel1_on
 echo select_swapped_difference_v = $&d
-echo lv node maxima: k0 k1 ta tb ib vdd, switch k0 k1 and tail drain to gate: $&lv
+echo lv maxima: k0 k1 ta tb ib swapb, switch k0 k1 and tail drain to gate, vdd over pg0 pg1: $&lv
 let d = vecmax(lv)
 echo lv_max_v = $&d
 shell python3 $ROOT/bench/cputime.py --ngspice

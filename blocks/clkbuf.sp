@@ -52,8 +52,9 @@ xqef1 en ap fe gnd npn13G2 Nx=1
 xqef2 ep am fe gnd npn13G2 Nx=1
 xqes1 en dep se gnd npn13G2 Nx=1
 xqes2 ep dem se gnd npn13G2 Nx=1
-xrle1 vcc ep gnd rppd w=2u l=1.17u            ; 187 ohm, 320 mV swing at 1.7 mA
-xrle2 vcc en gnd rppd w=2u l=1.17u
+xrce vcc te gnd rppd w=4u l=0.88u             ; 75 ohm drops 0.13 V, so an interpolator transistor that is off stays under 1.6 V Vce
+xrle1 te ep gnd rppd w=2u l=1.17u             ; 187 ohm, 320 mV swing at 1.7 mA
+xrle2 te en gnd rppd w=2u l=1.17u
 
 * even tails at code 8, one unit is 100 uA
 xrkef fe rkef gnd rppd w=0.5u l=3.58u
@@ -92,8 +93,9 @@ xqof1 on ap fo gnd npn13G2 Nx=1
 xqof2 op am fo gnd npn13G2 Nx=1
 xqos1 on dop so gnd npn13G2 Nx=1
 xqos2 op dom so gnd npn13G2 Nx=1
-xrlo1 vcc op gnd rppd w=2u l=1.17u
-xrlo2 vcc on gnd rppd w=2u l=1.17u
+xrco vcc to gnd rppd w=4u l=0.88u
+xrlo1 to op gnd rppd w=2u l=1.17u
+xrlo2 to on gnd rppd w=2u l=1.17u
 
 * odd tails, bit b steers 2^b units
 * Each switch sits under its current device, so a device that is off keeps its drain on the
