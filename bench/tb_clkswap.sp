@@ -94,8 +94,8 @@ cw_sum_bn sum_bn 0 20f
 * Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
 * stepping then fails or not with the order of the netlist. The operating point comes from a
 * transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half.
-* Whether its first step turns NaN changes with the step and the netlist. 50 ps starts all
-* four corners and the crossed one, and every step that started gave the same edges.
+* Whether that transient turns NaN still changes with the step and the netlist, and 50 ps
+* starts the four corners, the CI crossing and ss_fastpass_hot.
 optran 0 0 0 50p 60n 0
 tran 1p 2.4n 0 2p
 

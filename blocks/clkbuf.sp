@@ -22,6 +22,15 @@ xrli2 ti am gnd rppd w=2u l=0.88u
 xrci vcc ti gnd rppd w=2u l=2.03u             ; 300 ohm puts the delay stage bases below its collectors
 xmti ei ib si gnd sg13_lv_nmos w=4u l=0.5u m=20   ; 2 mA tail
 xmtis si vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=20
+
+* start-up path
+* Until the centre tap has charged, the clock inputs sit too low for the input pair to take its
+* tail current, so ap and am rose to vcc and drove the delay stages 0.65 V into saturation. This
+* transistor takes the tail from ti instead while both inputs are below 0.5 vcc, and stays off
+* about 0.24 V below the clock's crossing once the tap has settled.
+xqstart ti vstart ei gnd npn13G2 Nx=2          ; the input pair's size, for the whole 2 mA tail
+xrst1 vcc vstart gnd rppd w=1u l=19u          ; 5k over 5k, 0.5 vcc
+xrst2 vstart gnd gnd rppd w=1u l=19u
 cw_ap ap gnd 12f
 cw_am am gnd 12f
 

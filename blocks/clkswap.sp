@@ -11,7 +11,7 @@ xcsb swapb gnd cap_cmim w=3.65u l=3.65u        ; 20 fF holds the kick of a fast 
 
 * switch gate drivers, make before break
 * Each switch gate rises through an rppd into a MIM capacitor and falls through its own NMOS.
-* The switch that lowers a select line therefore turns on some 300 ps after the other switch
+* The switch that lowers a select line therefore turns on 150 to 400 ps after the other switch
 * has let its line rise, and for that time both multiplexer sides share the tail. With a gap
 * instead, the tail node fell to 0.15 V and the select transistor that was off reached 1.65 V Vce.
 xpg0 pg0 swapb vdd vdd sg13_lv_pmos w=1u l=0.13u     ; charges pg0 in under 100 ps, so the rppd sets the rise
