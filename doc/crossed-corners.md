@@ -76,7 +76,8 @@ Every failure below is a block that stops, not a row that is missed by a margin.
 
 | Bench | Crossing | What happens |
 |---|---|---|
-| tb_clkswap | ss_fastpass_hot, ff_hot_low, sf_cold_low | no operating point, NaN in the self-heating limiter (before the front-end change; at ff_hot_low it now runs, see below) |
+| tb_clkswap | ss_fastpass_hot, ff_hot_low, sf_cold_low | no operating point, NaN in the self-heating limiter (before the front-end change; at ff_hot_low and ss_fastpass_hot it now runs, see below) |
+| tb_clkswap | fs_hot_low | no operating point on the present blocks, NaN 2.6 to 2.8 ns into the transient operating point while the loads' bias lines charge (see below) |
 | tb_clkswap | fastdev_slowpass_cold | no operating point, timestep too small in `xbuf.xqde1` |
 | rl | fastdev_slowpass_cold, ff_hot_low, vdd_high_vcc_low | no operating point, NaN in the self-heating limiter, after which ngspice kept running and was stopped |
 | tb_hbt_demux14 | ss_fastpass_hot, ss_cold_high | no operating point, NaN in the self-heating limiter |
@@ -96,3 +97,7 @@ Left for the next sweep are the trim bench at every crossing, the new `err_thres
 ## Rerun of rl and tb_clkswap on the repaired blocks
 
 `rl` and `tb_clkswap` ran once more at all ten crossings on commit 98aff31, after the clock buffer, swap, latch and divider repairs (`signoff sim signoff/crossed/lane_crossed.toml rl tb_clkswap -j 1`, schematic). The return loss is met at every crossing, 12.13 dB worst (vdd_high_vcc_low), where three crossings found no operating point before. `tb_clkswap` gives 31.6 to 42.1 mV/ps at eight crossings (slowest at vdd_high_vcc_low), and at ss_fastpass_hot and fs_hot_low it still finds no operating point, with its transient operating point stopping on a timestep too small. Those two stay listed.
+
+## tb_clkswap after the clock path's SOA repair
+
+`tb_clkswap` ran again at ss_fastpass_hot and fs_hot_low on the blocks with the make-before-break select switches of `clkswap` and the common output resistor and start-up transistor of `clkbuf` (`signoff sim signoff/crossed/lane_crossed.toml tb_clkswap --corner NAME`, schematic, 50 ps `optran` steps). At ss_fastpass_hot it now finds its operating point and gives 33.0 mV/ps, with 1.185 V as the largest lv voltage in `clkswap` (23.8 CPU s). At fs_hot_low it still stops in its transient operating point, now 2.6 to 2.8 ns in, while the bias lines of `dfe_half`, `err_latch` and `cml_div` charge. Before the start-up transistor was added it started there (32.1 mV/ps, 1.176 V), and the CI crossing `clock_edges_ff_hot_low` stopped instead. The clock section of the design notes counts the stops over eight step sizes at these crossings. The other eight crossings were not run on these blocks.

@@ -57,6 +57,45 @@ Each entry is a design failure met while building the lane, with its cause and t
   The power is that of `clkswap` alone, and the largest lv voltage in it is 1.27 V (ff_cold). The tt, ss_hot, ss_cold and crossed runs took their operating point with 20 ps `optran` steps, which gave the same edges as the 50 ps steps the bench keeps.
 - **`tb_clkswap` start depends on the step of its transient operating point.** Whether the first `optran` step turns NaN changes with the step and with the netlist. With the steering tails above, 50 ps failed at the crossed corner, and 30, 70, 100 and 200 ps each failed at one plain corner or more. With the present `clkbuf`, 50 ps starts all four corners and the crossed one. This is still a fragile start.
 - **Model bench at tt on these blocks.** With the repaired `clkbuf` and `clkswap`, `signoff sim ... model --corner tt` trains to the same codes as before (trim 8, settled after 84.2 us, no PRBS error in 6.76 million bits).
+- **Select lines with a gap while the swap changes.** The SOA bench found `xclkswap.xqasy1` at 1.607 V Vce at tt and 1.656 V at ff_cold, at 2.40 ns, 50 ps after the swap edge (clean-clone CI run of commit 17b85cd). The switch under `sel0` took its gate straight from `swap`, while the one under `sel1` let go only after the small inverter had pulled `swapb` down, and `sel1` then rose with the RC of its divider. For about 150 ps both select lines sat low, the tail node `ta` followed them down to 0.15 V, and the select transistor that was still off kept its collector on the floating emitters of its clock pair, about 0.7 V below the clock's high level (hand deck of the clock path with the lane's AC-coupled clock, the loads of `tb_clkswap` and the SOA bench's reset and swap sequence, schematic, ss_cold). Each switch gate now has a driver of its own that pulls it down through an NMOS and lets it up through a 4k rppd into 20 fF of MIM, so the switch that lowers a line turns on only after the other line has risen. For 150 to 400 ps, depending on the corner, both multiplexer sides share the tail. They carry two copies of the same 5 GHz clock a few ps apart, so the outputs stay whole. In the same hand deck the select transistors stay under 1.27 V Vce at ff_cold through a swap in each direction, and at ss_cold the lines have changed places about 0.8 ns after the swap edge.
+- **Swap drivers kicked above vdd.** In the first form of these drivers each inverter output between a PMOS and an rppd carried only a few fF, and the swap edge pulled it 0.06 V above vdd through the gate-drain capacitance (1.261 V on `xclkswap.xnp1` in the SOA bench at tt). 20 fF of MIM on `swapb`, `pg0` and `pg1` hold the kick to 1.292 V at ff_cold in the hand deck and 1.301 V in `tb_clkswap`, whose swap edge takes 30 ps. The swap inverter's PMOS is 2u so that `g0` falls before `g1` has risen far when the swap goes back to 0.
+- **Clock buffer interpolator above 1.6 V at -40 C.** The SOA bench found `xclkbuf.xqof2` at 1.663 V Vce at 284 ps at ss_cold. This is not a start-up effect. In the hand deck the same transistor reached 1.699 V in the first clock period and 1.663 V in steady running. An interpolator transistor that is off has its collector at `vcc`, while the emitters dip to the crossing of `ap` and `am`, about vcc - 0.82 V, less a VBE of up to 0.88 V at -40 C. We first raised the input and delay stages by 0.2 V (200 ohm over the input loads, 300 ohm over the delay loads). That brought the interpolator down to 1.49 V at ss_cold, but at ff_cold it put the delay stages' tail drains at 1.33 V and the drains of the trim units that are off, which sit on the emitters, at 1.375 V, over the 1.32 V lv limit. Each interpolator's loads now hang from a common 75 ohm rppd instead. It lowers the outputs by 0.13 V to a common mode of vcc - 0.29 V and leaves every emitter where it was. `clkswap`'s clock pairs gain the same 0.13 V of Vce.
+- **Clock benches stopped at their start on the repaired blocks.** After the two repairs above, the trim bench at ff_cold and `tb_clkswap` at the CI crossing (ff_cold models at 105 C, vdd 1.14 V, vcc 2.375 V) found no operating point with their 50 ps `optran` steps. At that crossing every `optran` of up to 4.95 ns ran and every one from 5.0 ns on turned NaN. By then the electrical nodes had settled, except the centre tap of `clkbuf`, which had reached 1.2 V of its 1.43 V. The benches drive the clock from sources that follow that tap, so until it has charged the input pair takes no current, `ap` and `am` sit at `vcc` and the delay stages run 0.65 V into saturation. They leave it as the tap passes about 1.2 V. The same happens in the product while the tap charges at power-up. A start-up transistor on a 0.5 vcc divider now takes the input stage's tail from `ti` while both clock inputs are low, and sits about 0.24 V below the clock's crossing once the tap has settled. We counted the stops in 10 ns `optran` runs with steps of 20, 30, 40, 50, 60, 70, 100 and 200 ps (hand decks of `tb_clkswap`, schematic):
+
+  | Deck | Blocks before this repair | Repaired, no start-up transistor | With it |
+  |---|---|---|---|
+  | ff_cold models, 105 C, vdd 1.14 V, vcc 2.375 V | | 50, 60 ps | none |
+  | ss_fastpass_hot | 40, 50, 60 ps | none | none |
+  | fs_hot_low | 50, 60 ps | 30 ps | 30, 50 ps |
+
+  At fs_hot_low the stops that are left come 2.6 to 2.8 ns in, while the bias lines of `dfe_half`, `err_latch` and `cml_div` are still charging, and the 60 ns start of `tb_clkswap` stops there with 50 ps steps. The trim bench's own deck at ff_cold (60 ns) stopped at 50 and 60 ps without the start-up transistor, and with it at 40 ps only of 30 to 60 ps. Other changes moved the stops around without removing them:
+
+  - 1 Mohm pull-downs on the sources of the trim units that are off, and a static 50 mV clock difference that keeps the clocked latches off balance, both left the CI crossing stopping at 50 and 60 ps.
+  - Fixed clock sources in place of the ones that follow the tap stopped at 20 and 40 ps of four steps at ss_fastpass_hot (blocks before this repair).
+  - A 2 ns supply ramp stopped at every step tried.
+  - A 20k bleed from each multiplexer's emitter nodes to its tail, where the emitters of the side that is off float, cleared the CI crossing but stopped at five of the eight steps at fs_hot_low.
+- **Clock path figures after these repairs.** The SOA bench (`signoff sim`, schematic) now finds the largest Vce in `clkbuf`'s interpolator, in the first clock periods after the start, at every corner where it ran:
+
+  | Corner | Largest Vce | Device, instant | CPU |
+  |---|---|---|---|
+  | tt | 1.452 V | `xclkbuf.xqof2`, 280 ps | 365 s |
+  | ss_hot | no figure, the start stopped with NaN | | 27 s |
+  | ss_cold | 1.519 V | `xclkbuf.xqof2`, 284 ps | 343 s |
+  | ff_cold | 1.492 V | `xclkbuf.xqof2`, 280 ps | 328 s |
+
+  At ss_hot the lane's own start (300 ns transient operating point from zero at 50 ps steps) turned NaN with the start-up transistor in place. The same deck without it was still running without NaN after 150 CPU s when we stopped it, so that corner's start now depends on this transistor the way the clock benches' starts did, and the ss_hot SOA figures are missing. The select transistors of `clkswap` no longer lead at any corner that ran. The trim bench and `tb_clkswap` on the same blocks:
+
+  | Corner | Largest step | Smallest step | Span | Slowest edge | Select high, low | Largest lv in `clkswap` |
+  |---|---|---|---|---|---|---|
+  | tt | 0.614 ps | 0.528 ps | 8.47 ps | 35.4 mV/ps | 1.433, 1.096 V | 1.241 V |
+  | ss_hot | 0.765 ps | 0.675 ps | 10.75 ps | 29.1 mV/ps | 1.305, 1.048 V | 1.179 V |
+  | ss_cold | 0.716 ps | 0.577 ps | 9.60 ps | 33.8 mV/ps | 1.364, 1.041 V | 1.183 V |
+  | ff_cold | 0.482 ps | 0.407 ps | 6.57 ps | 40.8 mV/ps | 1.524, 1.148 V | 1.301 V |
+  | ff_cold models, 105 C, vdd 1.14 V, vcc 2.375 V | | | | 34.3 mV/ps | 1.363, 1.046 V | 1.176 V |
+
+  Each trim run took 151 to 213 CPU s and each `tb_clkswap` run 24 to 42 CPU s.
+
+  The tt lane on these blocks (`signoff sim`, schematic) trained on the model to the same codes as before (ctle 7, tap1 10, dlev 46, trim 8) and compared 264 bits with no error, with an eye of 186.6 mV, 16.98 pJ/bit and the model's eye 4.8% off, in 883 CPU s. The lane has not been run at the other corners or with the swap on since these repairs.
 
 ## Dividers and HBT demultiplexers
 

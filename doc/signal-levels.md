@@ -20,6 +20,8 @@ Every block of the lane keeps to the levels below, so that any leaf can be simul
 
 A clock enters every block at CML logic level. A block whose clock pair sits below a data pair shifts the clock down inside, with emitter followers, so the clock pin's load is the follower's base. Emitter followers may be loaded by rppd resistors to `gnd`.
 
+The two clocks between `clkbuf` and `clkswap` sit at the low end of that range. Each output pair of `clkbuf` hangs from a common 75 ohm rppd, so it swings between vcc - 0.13 V and vcc - 0.45 V around vcc - 0.29 V. At the top of the range an interpolator transistor that is off would pass the 1.6 V Vce limit at -40 °C, where its emitters sit lowest. `clkswap` changes its select lines make before break. The side being selected turns on 150 to 400 ps before the other side turns off, so neither tail loses its current while `swap` changes.
+
 Inside a CML latch every pair base hangs 0.15 to 0.2 V below the output or input that drives it, on an rppd over rhigh divider with a MIM capacitor across the rppd, and the clock pairs hang lower by about as much (0.1 V taps under the clock followers of `hbt_demux14`, 0.2 V in `err_latch`). A pair device that turns on while its partner holds the collector low then keeps 0.5 V at ss_hot. For the same reason the inner latches of `hbt_demux14` swing 220 mV a side and `err_latch`'s outputs 200 mV. The output latches of `hbt_demux14` keep 300 mV, because the converters need it.
 
 Tap and threshold pairs subtract: a positive voltage on `t1p - t1n` lowers `sump - sumn`, so the lane wires `qp` of one half to `t1p` of the other.
