@@ -94,8 +94,8 @@ cw_sum_bn sum_bn 0 20f
 * Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
 * stepping then fails or not with the order of the netlist. The operating point comes from a
 * transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half.
-* Whether its first step turns NaN changes with the step and the netlist. 50 ps starts all
-* four corners and the crossed one, and every step that started gave the same edges.
+* Whether that transient turns NaN still changes with the step and the netlist, and 50 ps
+* starts the four corners, the CI crossing and ss_fastpass_hot.
 optran 0 0 0 50p 60n 0
 tran 1p 2.4n 0 2p
 
@@ -177,17 +177,19 @@ while s < 2
 end
 
 * largest voltage across any lv device of clkswap over the whole run: its nodes against the
-* gnd bulk, and the switch drains against their gates
-let lv = vector(9)
+* gnd bulk, the switch drains against their gates, and the driver nodes against vdd
+let lv = vector(11)
 let lv[0] = vecmax(v(xswap.k0))
 let lv[1] = vecmax(v(xswap.k1))
 let lv[2] = vecmax(v(xswap.ta))
 let lv[3] = vecmax(v(xswap.tb))
 let lv[4] = vecmax(v(ibs))
-let lv[5] = vecmax(v(vdds))
-let lv[6] = vecmax(abs(v(xswap.k0) - v(swap)))
-let lv[7] = vecmax(abs(v(xswap.k1) - v(xswap.swapb)))
+let lv[5] = vecmax(v(xswap.swapb))
+let lv[6] = vecmax(abs(v(xswap.k0) - v(xswap.g0)))
+let lv[7] = vecmax(abs(v(xswap.k1) - v(xswap.g1)))
 let lv[8] = vecmax(abs(v(xswap.ta) - v(ibs)))
+let lv[9] = vecmax(v(vdds) - v(xswap.pg0))
+let lv[10] = vecmax(v(vdds) - v(xswap.pg1))
 
 * select levels in each state
 meas tran sel0_off find v(xswap.sel0) at=700p
@@ -231,7 +233,7 @@ echo select_high_v = $&sel0_off
 echo select_low_v = $&sel1_off
 let d = sel0_on - sel1_on
 echo select_swapped_difference_v = $&d
-echo lv node maxima: k0 k1 ta tb ib vdd, switch k0 k1 and tail drain to gate: $&lv
+echo lv maxima: k0 k1 ta tb ib swapb, switch k0 k1 and tail drain to gate, vdd over pg0 pg1: $&lv
 let d = vecmax(lv)
 echo lv_max_v = $&d
 shell python3 $ROOT/bench/cputime.py --ngspice

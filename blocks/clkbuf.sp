@@ -22,6 +22,15 @@ xrli2 ti am gnd rppd w=2u l=0.88u
 xrci vcc ti gnd rppd w=2u l=2.03u             ; 300 ohm puts the delay stage bases below its collectors
 xmti ei ib si gnd sg13_lv_nmos w=4u l=0.5u m=20   ; 2 mA tail
 xmtis si vdd gnd gnd sg13_lv_nmos w=4u l=0.13u m=20
+
+* start-up path
+* Until the centre tap has charged, the clock inputs sit too low for the input pair to take its
+* tail current, so ap and am rose to vcc and drove the delay stages 0.65 V into saturation. This
+* transistor takes the tail from ti instead while both inputs are below 0.5 vcc, and stays off
+* about 0.24 V below the clock's crossing once the tap has settled.
+xqstart ti vstart ei gnd npn13G2 Nx=2          ; the input pair's size, for the whole 2 mA tail
+xrst1 vcc vstart gnd rppd w=1u l=19u          ; 5k over 5k, 0.5 vcc
+xrst2 vstart gnd gnd rppd w=1u l=19u
 cw_ap ap gnd 12f
 cw_am am gnd 12f
 
@@ -52,8 +61,9 @@ xqef1 en ap fe gnd npn13G2 Nx=1
 xqef2 ep am fe gnd npn13G2 Nx=1
 xqes1 en dep se gnd npn13G2 Nx=1
 xqes2 ep dem se gnd npn13G2 Nx=1
-xrle1 vcc ep gnd rppd w=2u l=1.17u            ; 187 ohm, 320 mV swing at 1.7 mA
-xrle2 vcc en gnd rppd w=2u l=1.17u
+xrce vcc te gnd rppd w=4u l=0.88u             ; 75 ohm drops 0.13 V, so an interpolator transistor that is off stays under 1.6 V Vce
+xrle1 te ep gnd rppd w=2u l=1.17u             ; 187 ohm, 320 mV swing at 1.7 mA
+xrle2 te en gnd rppd w=2u l=1.17u
 
 * even tails at code 8, one unit is 100 uA
 xrkef fe rkef gnd rppd w=0.5u l=3.58u
@@ -92,8 +102,9 @@ xqof1 on ap fo gnd npn13G2 Nx=1
 xqof2 op am fo gnd npn13G2 Nx=1
 xqos1 on dop so gnd npn13G2 Nx=1
 xqos2 op dom so gnd npn13G2 Nx=1
-xrlo1 vcc op gnd rppd w=2u l=1.17u
-xrlo2 vcc on gnd rppd w=2u l=1.17u
+xrco vcc to gnd rppd w=4u l=0.88u
+xrlo1 to op gnd rppd w=2u l=1.17u
+xrlo2 to on gnd rppd w=2u l=1.17u
 
 * odd tails, bit b steers 2^b units
 * Each switch sits under its current device, so a device that is off keeps its drain on the
