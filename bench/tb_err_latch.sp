@@ -288,9 +288,13 @@ xdivb ckb_p ckb_n ib_divb vcc vdd 0 cml_div_load
 set num_threads=1
 
 * threshold at codes 0 and 63, as err_threshold finds it: a coarse ramp, then a fine one
+* Code 63 starts its coarse ramp 0.5 V higher, because its threshold lies past the end of the
+* ramp at ff_cold.
 foreach code_value 0 63
+  let coarse_start = -0.2 + 0.5*$code_value/63
+  set coarse_start_value = $&coarse_start
   alterparam code = $code_value
-  alterparam ramp_start = -0.2
+  alterparam ramp_start = $coarse_start_value
   alterparam ramp_rate = 190e6
   reset
   tran 1p 6.4n 0 4p
@@ -303,7 +307,7 @@ foreach code_value 0 63
     quit 1
   end
   let coarse_edge = 215p + 400p*floor((coarse_flip - 215p)/400p)
-  let fine_start = -0.2 + 190e6*(coarse_edge - 800p)
+  let fine_start = $coarse_start_value + 190e6*(coarse_edge - 800p)
   set fine_start_value = $&fine_start
   alterparam ramp_start = $fine_start_value
   alterparam ramp_rate = 23.75e6

@@ -31,7 +31,7 @@ xqthreshold_cascode threshold_tail vbias threshold_dac gnd npn13G2 Nx=1
 * The DAC units are 0.7 um fingers, which mirrored the 4 um fingers of xmbias 12% low at tt and
 * 29% low at ss_cold. They now mirror a diode of their own finger width, fed through a PMOS mirror.
 xmdac_feed dac_feed ib gnd gnd sg13_lv_nmos w=16u l=1u ng=4 ; 100 uA, a copy of xmbias
-xmdac_feed_load dac_feed dac_feed vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xmdac_feed_load dac_feed dac_feed vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ; 4 um fingers, one to one
 xmdac_copy dac_gate dac_feed vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xmdac_ref dac_gate dac_gate gnd gnd sg13_lv_nmos w=16.8u l=1u ng=24 ; 24 units, so 4.2 uA a unit
 xcdac_gate dac_gate gnd cap_cmim w=40u l=40u ; holds the gate line while bits switch
@@ -63,9 +63,10 @@ xmclock_follower_n clock_drain_n ib gnd gnd sg13_lv_nmos w=48u l=1u ng=12
 * base level shift
 * Every latch pair base hangs below the node that drives it, as in cml_latch, so that a device
 * turning on under a low collector keeps 0.5 V at ss_hot. Each divider is rppd over rhigh (about
-* 23 uA). Its capacitor is about eleven times the base node's own, as the resistors' ratio asks,
-* so a small decision passes at once with the divider's DC gain. With 15 fF the master remembered
-* its last state for a few hundred ps and missed 40 mV decisions.
+* 23 uA). Its capacitor is the base node's own times the resistors' ratio, so a small decision
+* passes at once with the divider's DC gain. With 15 fF the master remembered its last state for a
+* few hundred ps and missed 40 mV decisions. The shifts stop at 0.10 to 0.13 V, and the clock taps at
+* 0.15 V, so that the tails keep their drain voltage at ss_cold.
 xrshift_pre_p pre_p pre_shift_p gnd rppd w=0.5u l=11.3u ; 0.13 V
 xrshift_pre_n pre_n pre_shift_n gnd rppd w=0.5u l=11.3u
 xrground_pre_p pre_shift_p gnd gnd rhigh w=0.5u l=28u

@@ -20,7 +20,7 @@ Every block of the lane keeps to the levels below, so that any leaf can be simul
 
 A clock enters every block at CML logic level. A block whose clock pair sits below a data pair shifts the clock down inside, with emitter followers, so the clock pin's load is the follower's base. Emitter followers may be loaded by rppd resistors to `gnd`.
 
-Inside a CML latch every pair base hangs 0.15 to 0.2 V below the output or input that drives it, on an rppd over rhigh divider with a MIM capacitor across the rppd, and the clock pairs hang lower by about as much (0.1 V taps under the clock followers of `hbt_demux14`, 0.2 V in `err_latch`). A pair device that turns on while its partner holds the collector low then keeps 0.5 V at ss_hot. For the same reason the inner latches of `hbt_demux14` swing 220 mV a side and `err_latch`'s outputs 200 mV. The output latches of `hbt_demux14` keep 300 mV, because the converters need it.
+Inside a CML latch every pair base hangs 0.15 to 0.2 V below the output or input that drives it, on an rppd over rhigh divider with a MIM capacitor across the rppd, and the clock pairs hang lower by about as much (0.1 V taps under the clock followers of `hbt_demux14`). `err_latch` is the exception, with base shifts of 0.10 to 0.13 V and 0.15 V clock taps, because with the larger shifts its NMOS tails ran short of drain voltage at ss_cold. A pair device that turns on while its partner holds the collector low then keeps 0.5 V at ss_hot. For the same reason the inner latches of `hbt_demux14` swing 220 mV a side and `err_latch`'s outputs 200 mV. The output latches of `hbt_demux14` keep 300 mV, because the converters need it.
 
 Tap and threshold pairs subtract: a positive voltage on `t1p - t1n` lowers `sump - sumn`, so the lane wires `qp` of one half to `t1p` of the other.
 
