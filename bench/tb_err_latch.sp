@@ -5,9 +5,10 @@
 .param data_delay=20p
 .param clock_edge=26p
 
-* supplies, the error latch on its own vcc
+* supplies, the error latch on its own vcc and vdd
 vcc vcc 0 {vcc}
 vcc_dut vcc_dut 0 {vcc}
+vdd_dut vdd_dut 0 {vdd}
 vdd vdd 0 {vdd}
 
 * bias from rx_bias, as in the lane
@@ -78,7 +79,7 @@ cw_sum_bp sum_bp 0 20f
 cw_sum_bn sum_bn 0 20f
 
 * error latch on A and its input-stage copy on B
-xerr sum_ap sum_an cka_p cka_n err_p err_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_erra vcc_dut vdd 0 err_latch
+xerr sum_ap sum_an cka_p cka_n err_p err_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_erra vcc_dut vdd_dut 0 err_latch
 xerrdummy sum_bp sum_bn ckb_p ckb_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_errb vcc vdd 0 err_latch_load
 cw_err_p err_p 0 20f
 cw_err_n err_n 0 20f
@@ -343,7 +344,7 @@ meas tran q_rise when q_diff=0 rise=1 from=clock_rise
 meas tran clock_rise2 when clock_diff=0 rise=7
 meas tran q_fall when q_diff=0 fall=1 from=clock_rise2
 let err_ck_to_q_ps = 1e12*((q_rise - clock_rise) + (q_fall - clock_rise2))/2
-let supply_power = -v(vcc_dut)*i(vcc_dut) + 100e-6*v(vdd)
+let supply_power = -v(vcc_dut)*i(vcc_dut) - v(vdd_dut)*i(vdd_dut) + 100e-6*v(vdd)
 meas tran average_power avg supply_power from=0.615n to=1.415n
 let err_power_mw = 1000*average_power
 echo err_ck_to_q_ps = $&err_ck_to_q_ps
