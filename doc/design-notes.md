@@ -152,7 +152,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Error latch threshold with the real drive.** On the shared front end, `err_threshold` gives 127.7 mV at `dlev` 46 at tt (schematic), against 128.7 mV from 300 ohm and 40 fF and about 104 mV where the latch decides in the tt lane. The summing node's real impedance, the kickback of half A's own master onto it, the clock edges and the real loads therefore move the static threshold by about 1 mV and do not close the gap. We also moved the level changes of the same deck from half B's samples to 30 ps after half A's, so that each positive sample comes 170 ps after the edge from its negative neighbour instead of 100 ps. That gave 130.7 mV (tt, 342 CPU s), so settling from the previous sample accounts for about 3 mV. Together with the earlier replay of the lane's recorded summing node and clock into a lone latch (threshold above 123 mV), this leaves the gap with what only the lane has: PRBS7 through the channel at CTLE code 7 and tap 1 at 10, and a reading of 104 mV that comes from fitting a point sampler, which the latch does not follow. The cause is still not found, and the lane keeps judging `e0` against the latch's own decision. At `dlev` 32 the same bench gives 96.7 mV at ss_hot (176 CPU s), 76.5 mV at ss_cold (299 CPU s) and 88.0 mV at ff_cold (154 CPU s), so it starts at all four corners. Note that the lane runs this deck as a side deck at every corner. Run by hand through the lane's side-deck function at tt (`dlev` 46, the lane's cells) it gives the same 127.7 mV at 320 CPU s, where the earlier form cost about 10 CPU s.
 - **Error latch bench on the real drive.** `tb_err_latch` on the same front end gives 7.2 mV at `dlev` 0 and 171.1 mV at 63 at tt, which is 2.60 mV a code and puts `dlev` 46 at 126.9 mV, within 1 mV of `err_threshold`. Clock to output is 14.5 ps and the latch draws 7.44 mW with the far end toggling at `dlev` 32. At ss_hot the figures are 6.8 and 182.7 mV, 19.5 ps and 6.64 mW. Each transient needs its own operating point, so the bench now reads codes 0 and 63 only, where it read 0, 32 and 63, and still costs 716 CPU s at tt and 425 at ss_hot. It has not run at ss_cold or ff_cold, where `err_threshold` starts from the same node sets.
 - **Master latch averaged against area mismatch.** The kit's 10% area sigma per npn13G2 instance gave latch offsets of tens of mV under mismatch, mostly through the master's hold pair. The hold pair is now two instances a side and the master's clock pairs four (see Skew bench). At tt `tb_dfe_half` gives 16.0 ps from clock to output, 1 ps more than before, and 42.8 ps with the tap-1 settling.
-- **Threshold DAC units mirrored a wider finger.** The DAC's units are single 0.7 um fingers, and they mirrored `xmbias`, whose fingers are 4 um wide. The narrow fingers carry less current at the same gate voltage, and the difference grows at the slow corner: at dlev 63 a unit carried 3.86 uA at tt and 2.99 uA at ss_cold, against 4.4 uA by area (operating point of the `err_threshold` drive, schematic). That, and not the preamplifier, is why dlev 63 gave only about 100% of the main cursor at ss_cold. The units now mirror a diode of 24 such fingers (`xmdac_ref`), which a copy of `xmbias` feeds with 100 uA through a PMOS mirror from `vdd`, for 4.2 uA a unit. Our first try fed the diode with 25 uA, and the model bench at ss_cold then stopped because the threshold at dlev 48 still moved by 2.5 to 5 mV in the last 150 ps of its setting: each bit that turns on kicks the gate line through its source device. With 100 uA and a 2.4 pF MIM capacitor on the line (`xcdac_gate`) the table settles at every corner. `err_latch_load` carries the same DAC, so `pre_p` sits where it sits in `err_latch`.
+- **Threshold DAC units mirrored a wider finger.** The DAC's units are single 0.7 um fingers, and they mirrored `xmbias`, whose fingers are 4 um wide. The narrow fingers carry less current at the same gate voltage, and the difference grows at the slow corner: at dlev 63 a unit carried 3.86 uA at tt and 2.99 uA at ss_cold, against 4.4 uA by area (operating point of the `err_threshold` drive, schematic). That, and not the preamplifier, is why dlev 63 gave only about 100% of the main cursor at ss_cold. The units now mirror a diode of 24 such fingers (`xmdac_ref`), which a copy of `xmbias` feeds with 100 uA through a PMOS mirror from `vdd`, for 4.2 uA a unit. Our first try fed the diode with 25 uA and had no capacitor on its gate line, and the model bench at ss_cold stopped because the threshold at dlev 48 still moved by 5.4 mV in the last 150 ps of its setting (2.5 mV with 100 uA and 0.6 pF). Each bit that turns on kicks the gate line through its source device. With 100 uA and about 2.4 pF of MIM capacitor on the line (`xcdac_gate`) the table settles at every corner. `err_latch_load` carries the same DAC, so `pre_p` sits where it sits in `err_latch`.
 - **Preamplifier device below 0.5 V at dlev 63.** In a hand deck with the far end toggling (the drive of `tb_err_latch`, schematic), the preamplifier device whose collector also takes the DAC current (`xqpre_n`) ran at 0.450 V while conducting at ss_hot with dlev 63, because the whole DAC current drops across its load. The loads are now 500 ohm instead of 600 ohm, which takes the gain from about 0.9 to about 0.75 and leaves the threshold per unit current unchanged. With the larger DAC current it then keeps 0.505 V at ss_hot.
 - **Tails short of drain voltage at ss_cold.** In the same hand deck the master and slave tail drains dipped to 0.222 and 0.215 V at ss_cold while the clock switched (0.365 V at rest, where `vdsat` is 0.16 V and the master tail gives 5% less than its share of `ib`). Each tail sits two VBE and the clock tap below the clock high level, so it loses about 0.25 V between ss_hot and ss_cold. The clock taps are now 0.15 V (500 ohm) and every pair base hangs 0.05 V less below its driver, with each shift capacitor scaled by its divider's ratio, so the clock pairs keep their voltage and the tails gain 0.05 V. The data pairs give up those 0.05 V, and at ss_hot that is all they have.
 
@@ -174,9 +174,19 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ss_cold | 150.7 mV | 44 | 111.6 mV | 135% |
   | ff_cold | 158.0 mV | 35 | 91.5 mV | 173% |
 
-  Against the mean level of a sampled 1 at ss_cold (121.4 mV, the earlier model bench) the top code gives 124%. Note that the table is linear between dlev 0, 16, 48 and 63, and that it flattens above dlev 16 (3.06 mV a code below, 2.0 to 2.2 above at ss_cold), while `tb_err_latch` reads 170.6 mV at dlev 63 at ss_cold. Every corner trained with no PRBS7 error after training (6.86 million bits at ss_cold), and the ss_cold lane (`signoff sim`, schematic, codes from the model, dlev 44) compared 264 bits with no error, judged 23 and 10 error samples with no mismatch, and read eye 176.04 mV, 14.32 pJ/bit and -0.12% supply drift in 1104.8 CPU s.
-- **Where the error latch decides in the lane.** We read the ss_cold lane above again, with the summing node taken at half A's sampling instant plus a shift, and looked for the shift at which one threshold separates the latch's decisions (levels over 20 mV, 31 read as 1 and 38 as 0). At the instant itself no threshold does better than 10 misreads, at +21 ps 2, and from +23 to +50 ps only one remains, with the threshold at 111.8 to 114.5 mV. The model's table gives 111.6 mV at dlev 44. The summing node's 1s are still rising at half A's instant, by 0.67 mV/ps on average, so a threshold read there comes out about 20 mV low. The latch therefore decides at least 23 ps after half A's instant, and that accounts for the gap between `err_threshold` (127.7 mV at dlev 46 at tt, on the earlier latch) and the 104 mV read at half A's instant in the tt lane. The tt lane has not been read again this way. The one sample that fits no threshold is a step from -125 mV to +123 mV within 100 ps, which the latch read as 0, so on the steepest edges the preamplifier also lags. Note that the model takes the error sample at half A's instant, so the transistor latch settles `dlev` on a level that the model puts about 20 mV lower.
-- **Why the block benches' operating points are slow.** The direct solution of the `err_threshold` deck turns NaN in the VBIC temperature limiter on its first iteration. With a node set on every node, taken from a settled operating point at the same corner, Newton converges directly (5 CPU s at tt, hand deck). The tt set does not converge at the other three corners, and leaving out the internal node sets of any one block (the CTLE, either half, either error latch, any demultiplexer or divider load) brings the NaN back, so no single node causes it. Most of the time goes elsewhere. Every operating point that follows a transient and `reset` fails dynamic gmin stepping and ends in true gmin stepping (about 100 CPU s at tt), while one that follows another operating point finishes in dynamic gmin stepping in about 12 s. `tb_err_latch` runs five transients and `err_threshold` two. We have not changed the start. The benches could take their coarse ramps in one transient, or node sets could be written for each corner, but neither is done.
+  Against the mean level of a sampled 1 at ss_cold (121.4 mV, the earlier model bench) the top code gives 124%. Note that the table is linear between dlev 0, 16, 48 and 63, and that it flattens above dlev 16 (3.06 mV a code below, 2.0 to 2.2 above at ss_cold), while `tb_err_latch` reads 170.6 mV at dlev 63 at ss_cold. Training ended with no PRBS7 error at every corner (6.86 million bits at ss_cold), and the ss_cold lane (`signoff sim`, schematic, codes from the model, dlev 44) compared 264 bits with no error, judged 23 and 10 error samples with no mismatch, and read eye 176.04 mV, 14.32 pJ/bit and -0.12% supply drift in 1104.8 CPU s.
+- **Error latch benches at the four corners.** `tb_err_latch` found no flip at dlev 63 at ff_cold, because its coarse ramp ends near 0.98 V at the far end. Code 63's coarse ramp now starts 0.5 V higher. The bench also gives the error latch its own `vdd` source, because the DAC reference now draws about 0.2 mA from `vdd`, which the power figure left out. On the present blocks (`signoff sim`, schematic; the ss_cold run came before both bench changes and the ff_cold run before the second):
+
+  | Corner | tb_err_latch dlev 0, 63 | Clock to q | Power | CPU | err_threshold at dlev 32 | CPU |
+  |---|---|---|---|---|---|---|
+  | tt | 3.0, 181.0 mV | 25.6 ps | 8.22 mW | 1043.9 s | 94.7 mV | 466.8 s |
+  | ss_hot | -4.0, 177.4 mV | 31.8 ps | 7.31 mW | 439.2 s | 87.8 mV | 191.6 s |
+  | ss_cold | 4.7, 170.6 mV | 27.6 ps | 6.58 mW (without the DAC reference) | 372.4 s | 88.8 mV | 187.4 s |
+  | ff_cold | 5.2, 180.1 mV | 20.3 ps | 9.13 mW (without the DAC reference) | 711.3 s | 95.6 mV | 283.3 s |
+
+  At dlev 32, `err_threshold` spread from 76.5 to 96.7 mV over the corners before the DAC change and now from 87.8 to 95.6 mV. The power at tt (8.22 mW, with the DAC reference) and at ff_cold is over the 8 mW planned for the error latch. Clock to q rose from 14.5 to 25.6 ps at tt and from 19.5 to 31.8 ps at ss_hot. Part of that is the smaller overdrive at dlev 32 (the threshold rose by about 13 mV and the preamplifier gain fell), but we have not separated the rest. The error latch is outside the DFE loop, and the ss_cold lane read its decisions 150 ps after the clock with no mismatch. The SOA bench at tt (`signoff sim`, schematic, dlev 33, 362.8 CPU s) gives the same worst figures as before, none of them in `err_latch`.
+- **Where the error latch decides in the lane.** We read the ss_cold lane above again, with the summing node taken at half A's sampling instant plus a shift, and looked for the shift at which one threshold separates the latch's decisions (levels over 20 mV, 31 read as 1 and 38 as 0). At the instant itself no threshold does better than 10 misreads, at +21 ps 2, and from +23 to +50 ps only one remains, with the threshold at 111.8 to 114.5 mV. The model's table gives 111.6 mV at dlev 44. The summing node's 1s are still rising at half A's instant, by 0.67 mV/ps on average, so a threshold read there comes out about 20 mV low. The latch therefore decides at least 23 ps after half A's instant. At 0.67 mV/ps, 23 to 35 ps make 15 to 23 mV, which is about the gap between `err_threshold` (127.7 mV at dlev 46 at tt, on the earlier latch) and the 104 mV read at half A's instant in the tt lane. The tt lane has not been read again this way. Part of the delay is in the clock path: in a hand deck at tt the clock crosses at the error latch's clock pairs 11.7 ps after `cka`, against 3.6 ps at half A's, because the 0.3 mA followers drive the pairs through the taps. The other 15 ps or more are not accounted for yet. The slower clock edge at the error latch's pairs is the likely part. The one sample that fits no threshold is a step from -125 mV to +123 mV within 100 ps, which the latch read as 0, so on the steepest edges the preamplifier also lags. Note that the model takes the error sample at half A's instant, so a code trained on the model sits about 20 mV below the level at which the transistor latch balances its errors.
+- **Why the block benches' operating points are slow.** The direct solution of the `err_threshold` deck turns NaN in the VBIC temperature limiter on its first iteration. With a node set on every node, taken from a settled operating point at the same corner, Newton converges directly (5 CPU s at tt, hand deck). The tt set does not converge at the other three corners, and leaving out the internal node sets of any one block (the CTLE, either half, either error latch, any demultiplexer or divider load) brings the NaN back, so no single node causes it. Most of the time goes elsewhere. Every operating point that follows a transient and `reset` fails dynamic gmin stepping and ends in true gmin stepping (about 100 CPU s at tt), while one that follows another operating point finishes in dynamic gmin stepping in about 12 s. `tb_err_latch` runs five transients and `err_threshold` two. On the present blocks even the first operating point at tt ends in true gmin stepping, and `err_threshold` took 466.8 CPU s at tt against 223.7 s on the blocks before. We have not changed the start. The benches could take their coarse ramps in one transient, or node sets could be written for each corner, but neither is done.
 
 ## Whole lane
 
