@@ -32,7 +32,7 @@ xqthreshold_cascode threshold_tail vbias threshold_dac gnd npn13G2 Nx=1
 * 29% low at ss_cold. They now mirror a diode of their own finger width, fed through a PMOS mirror.
 xmdac_feed dac_feed ib gnd gnd sg13_lv_nmos w=16u l=1u ng=4 ; 100 uA, a copy of xmbias
 xmdac_feed_load dac_feed dac_feed vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ; 4 um fingers, one to one
-xmdac_copy dac_gate dac_feed vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xmdac_copy dac_gate dac_feed vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ; matches xmdac_feed_load
 xmdac_ref dac_gate dac_gate gnd gnd sg13_lv_nmos w=16.8u l=1u ng=24 ; 24 units, so 4.2 uA a unit
 xcdac_gate dac_gate gnd cap_cmim w=40u l=40u ; holds the gate line while bits switch
 
