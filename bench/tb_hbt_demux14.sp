@@ -142,6 +142,7 @@ let start_edge_ps = 200*first_edge_bit
 echo "start_edge_ps = $&start_edge_ps"
 let words = 7
 let demux_errors = 0
+let settled_min = 1
 foreach side a b
   let clk = clk$side
   let launch = launch$side
@@ -163,6 +164,7 @@ foreach side a b
       let level = 0
       meas tran level find dq at=$&ts
       let sample[$out*words + m] = level gt 0
+      let settled_min = (abs(level) lt settled_min)*abs(level) + (abs(level) ge settled_min)*settled_min
     end
     let m = m + 1
   end
@@ -198,6 +200,10 @@ foreach side a b
   end
 end
 echo "demux_errors = $&demux_errors"
+
+* smallest settled output swing per side at the mid-word samples, which the converters read
+let output_swing_min_mv = 1000*settled_min
+echo "output_swing_min_mv = $&output_swing_min_mv"
 
 * power of demux A over two output words, bias current included
 let supply = -(v(vcca)*i(vcca) + v(vdda)*i(vdda))

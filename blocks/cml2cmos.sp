@@ -14,8 +14,11 @@ xqfn vcc inn en gnd npn13G2 Nx=1
 * level shift
 xrsp ep xp gnd rppd w=0.5u l=24u ; 12.5 kohm drops about 0.65 V at tt
 xrsn en xn gnd rppd w=0.5u l=24u
-xcsp ep xp cap_cmim w=5u l=5u ; 40 fF carries the edges past the shift resistor
-xcsn en xn cap_cmim w=5u l=5u
+* The capacitors pass about nine tenths of an edge at once. With 40 fF only about half passed
+* and the rest followed over some 0.6 ns, so an edge after a run of equal bits came up to 80 ps
+* later than one after a single bit at 210 mV a side.
+xcsp ep xp cap_cmim w=10u l=10u ; 150 fF against about 20 fF on xp
+xcsn en xn cap_cmim w=10u l=10u
 xmsp xp gsink gnd gnd sg13_lv_nmos w=4u l=0.5u ng=4 ; four times the loop diode
 xmsn xn gsink gnd gnd sg13_lv_nmos w=4u l=0.5u ng=4
 

@@ -104,8 +104,8 @@ xm4st s4t ib gnd gnd sg13_lv_nmos w=6u l=0.5u
 * cascode VBE, so the emitters follow the tap, which moves with temperature by only a third of
 * a VBE. Both cascodes keep a 10 uA bleed, because a floating emitter was pulled down to 0.7 V
 * by the off switch and kicked by the reset edges.
-xmip rstb rst_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives the 20 fF below within 50 ps
-xmin rstb rst_n gnd gnd sg13_lv_nmos w=1u l=0.13u
+xmip rstb rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u ; rstb switches rcn, so its edge sets the reset latency
+xmin rstb rst_n gnd gnd sg13_lv_nmos w=2u l=0.13u
 xcrstb rstb gnd cap_cmim w=3.7u l=3.7u ; 20 fF damps the Miller bump of a fast rst_n edge
 xrbt vcc vb gnd rppd w=0.5u l=21.7u ; 11.3 kohm, 50 uA through the diode
 xqb vb vb vbe gnd npn13G2 Nx=1
@@ -126,10 +126,14 @@ xmbn cen ib gnd gnd sg13_lv_nmos w=0.2u l=0.5u
 * reset retiming on the falling edge of cka
 * 0.23 mA on 870 ohm for 200 mV, each stage only has to settle within one cka period. At 300 mV
 * their sample pairs fell to 0.46 V at ss_hot.
-xlr1m rcp rcn ksp ksn r1mp r1mn ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=870
-xlr1s r1mp r1mn ksn ksp r1p r1n ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=870
-xlr2m r1p r1n ksp ksn r2mp r2mn ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=870
-xlr2s r2mp r2mn ksn ksp rsp rsn ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=870
+* rst_n comes at any phase, so the first latch must resolve an input that changes at its clock
+* edge. Its base shifts therefore carry 150 fF, which passes a step at the dividers' DC ratio.
+* With 14 fF a hold pair still saw the old state for some 150 ps, a late input left the first
+* latch near zero for a whole cycle, and the reset reached the slaves one cycle late at ss_hot.
+xlr1m rcp rcn ksp ksn r1mp r1mn ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=870 shift_cap_w=10u
+xlr1s r1mp r1mn ksn ksp r1p r1n ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=870 shift_cap_w=10u
+xlr2m r1p r1n ksp ksn r2mp r2mn ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=870 shift_cap_w=10u
+xlr2s r2mp r2mn ksn ksp rsp rsn ib vcc gnd cml_latch hbt_nx=1 tail_w=4u load_r=870 shift_cap_w=10u
 
 * reset level for the slaves
 * rc must sit 150 mV above the tapped clock high (1.56 V) while reset is asserted and 150 mV

@@ -1,5 +1,5 @@
 * HBT CML D latch, transparent while ckp - ckn is high
-.subckt cml_latch dp dn ckp ckn qp qn ib vcc gnd hbt_nx=1 tail_w=6u load_r=1000 input_shift_l=12u hold_shift_l=12u
+.subckt cml_latch dp dn ckp ckn qp qn ib vcc gnd hbt_nx=1 tail_w=6u load_r=1000 input_shift_l=12u hold_shift_l=12u shift_cap_w=3u
 
 * loads
 * rppd at w=1u is about 257 ohm per square plus 70 ohm for its heads.
@@ -13,19 +13,21 @@ xrn vcc qn gnd rppd w=1u l={(load_r-70)/257*1u}
 * capacitors carry the edges past the divider. The rhigh's temperature coefficient makes the shift
 * largest at 105 C, where it is needed. A parent whose inputs already sit lower sets input_shift_l
 * shorter, because its clock pair would otherwise lose the same headroom, and a latch with a larger
-* swing sets both lengths longer.
+* swing sets both lengths longer. The 14 fF default passes about 60% of a step at once and the
+* rest over some 150 ps. That is fine for full-swing inputs on the clock grid, and a latch that
+* must resolve an asynchronous input sets shift_cap_w=10u.
 xrshift_dp dp shift_dp gnd rppd w=0.5u l={input_shift_l}
 xrshift_dn dn shift_dn gnd rppd w=0.5u l={input_shift_l}
 xrground_dp shift_dp gnd gnd rhigh w=0.5u l=28u
 xrground_dn shift_dn gnd gnd rhigh w=0.5u l=28u
-xcshift_dp dp shift_dp cap_cmim w=3u l=3u
-xcshift_dn dn shift_dn cap_cmim w=3u l=3u
+xcshift_dp dp shift_dp cap_cmim w={shift_cap_w} l={shift_cap_w}
+xcshift_dn dn shift_dn cap_cmim w={shift_cap_w} l={shift_cap_w}
 xrshift_qp qp shift_qp gnd rppd w=0.5u l={hold_shift_l} ; 0.15 V at ss_hot for 12u
 xrshift_qn qn shift_qn gnd rppd w=0.5u l={hold_shift_l}
 xrground_qp shift_qp gnd gnd rhigh w=0.5u l=28u
 xrground_qn shift_qn gnd gnd rhigh w=0.5u l=28u
-xcshift_qp qp shift_qp cap_cmim w=3u l=3u
-xcshift_qn qn shift_qn cap_cmim w=3u l=3u
+xcshift_qp qp shift_qp cap_cmim w={shift_cap_w} l={shift_cap_w}
+xcshift_qn qn shift_qn cap_cmim w={shift_cap_w} l={shift_cap_w}
 
 * sample pair
 xqsp qn shift_dp ds gnd npn13G2 Nx={hbt_nx}
