@@ -85,6 +85,25 @@ Each entry is a design failure met while building the lane, with its cause and t
 
   These are `tb_cml_div` runs (`signoff sim --samples 0`, schematic). The outputs swing 208 to 243 mV (divide-by-2) and 267 to 298 mV (divide-by-4), and at ss_hot the divide-by-2 starts 38 ps after its `cka` edge, against 31.5 ps on the parent commit. The held swing at ss_hot comes from the second release, where `c2q` still moves 340 mV in the window that starts 850 ps after the assertion. The parent commit read 447 mV at ss_hot in the same bench, so this change did not cause it, and its cause has not been looked into. The SOA bench (`signoff sim`, schematic) now puts its smallest conducting Vce outside the divider, in `dfe_half`'s masters (0.490 V at ss_hot, 179 CPU s, and 0.506 V at tt, 165 CPU s), and its largest Vce in `clkswap` (1.457 and 1.564 V). The SOA checks run for 5 ns on the ff_cold deck of `tb_cml_div` give 1.417 V at most for any npn13G2 of the divider (`xq2sr`, whose emitter now sits 0.1 V lower), 0.271 V forward Vbc, no reverse Veb and 1.308 V on the reset inverter (`xmin`). The ss_hot lane (`signoff sim`, schematic, 533 CPU s) still stops at 31.6 ns with a timestep too small, now at the collector of a slave clock pair of the error latch (`xlane.xerr.xqslave_clock_track2`), the instant at which an edge of the far-end source starts (31600 ps). The tt lane compares 264 bits with no error (eye 180.94 mV, 17 and 16 judged error samples with no mismatch, 14.05 pJ/bit, 1037 CPU s). `tb_div_restart` (`signoff sim`, schematic) gives 1519.8 ps at ss_cold, 1547.1 ps at tt and 1566.8 ps at ff_cold for the shortest whole `clk312` half-period (41, 43 and 32 of them, 157 CPU s at ff_cold). The runt at an assertion is 216.7 ps at ss_cold (282 ps before), 248.7 ps at tt and 178.9 ps at ff_cold (241 ps before), and it still reaches only registers that the logic holds in reset. It was not run at ss_hot.
 
+- **Held divider still moving at ss_hot.** `tb_cml_div` read 339.7 mV of held swing at ss_hot, all of it in the window that follows the assertion at 2275 ps, which comes 25 ps before a falling edge of `cka`. In a hand copy of the ss_hot deck with its waveforms kept (schematic), `rst_n` reached the retiming latches as a difference on `rcp` and `rcn` that crossed zero 150 ps after the assertion, because `rstb` took about 120 ps to rise and only then steered the level-shift current onto `rcn`. That crossing came 85 ps before the next falling edge, but the first latch `xlr1m` had only reached +90 mV when it closed, and in its hold phase it decayed towards zero instead of regenerating. Its hold pair takes its bases through the 14 fF shift capacitors of `cml_latch`, which pass about 60% of a step at once and the rest over some 150 ps, so right after a change the hold pair still saw the old state. The first flip-flop lost that cycle, the reset reached the slaves 0.8 ns after the assertion, and `c2q` made its last move inside the window. `cml_latch` now takes `shift_cap_w`, and the four retiming latches of `cml_div` set it to 10u (150 fF), which passes a step at the dividers' DC ratio. In the same hand deck `xlr1m` then regenerated to full swing within its hold phase and the slaves were held 0.55 ns after the assertion. The `rstb` inverter is also twice as wide (4u PMOS), which brought the last window at ss_hot from 84.3 to 57.5 mV. The other latches of the divider and the demultiplexers keep 14 fF, because their inputs change on the clock grid. The wider inverter kicks `rstb` further past the rails on a fast `rst_n` edge. In a hand copy of the ff_cold deck with an ideal 50 ps edge on `rst_n`, as the SOA bench gives it, `rstb` peaks at 1.309 V against 1.298 V with the former inverter, so `xmin` keeps 11 mV to the lv limit. 40 fF on `rstb` would bring it back to 1.298 V, at the former speed. `tb_cml_div` on the schematic (`signoff sim --samples 0`, with the converter change under CML to CMOS below):
+
+  | Corner | `held_swing_mv` | `start_spread_ps` | Smallest conducting Vce | Reset driver | c4i, c4q swing | Power | CPU |
+  |---|---|---|---|---|---|---|---|
+  | tt | 41.9 | 0.67 | 0.623 V (`xq2src`) | 0.683 V | 278.6, 278.9 mV | 14.65 mW | 97 s |
+  | ss_hot | 57.5 | 0.50 | 0.535 V (`xq4src`) | 0.547 V | 283.2, 288.4 mV | 12.89 mW | 106 s |
+  | ss_cold | 38.3 | 0.71 | 0.659 V (`xl2m` sample pair) | 0.776 V | 297.1, 298.3 mV | 12.26 mW | 76 s |
+  | ff_cold | 34.7 | 0.43 | 0.688 V (`xq2src`) | 0.800 V | 266.7, 262.2 mV | 16.95 mW | 117 s |
+
+  The held swing that remains, 35 to 57 mV of `c2q`, is the master following its held input of about 120 mV in every transparent phase. Both dividers run at 2.50 and 1.25 GHz at every corner.
+- **HBT demultiplexer at the cold corners.** `tb_hbt_demux14` had run at tt and ss_hot only. With the blocks above (`signoff sim --samples 0`, schematic) it decodes both streams without error at all four corners with the same lane map, and it now also prints the smallest settled output swing a side, read where the converters take each word.
+
+  | Corner | Errors | Smallest output swing | Power of demux A | CPU |
+  |---|---|---|---|---|
+  | tt | 0 | 244.6 mV | 12.38 mW | 137 s |
+  | ss_hot | 0 | 258.1 mV | 10.94 mW | 146 s |
+  | ss_cold | 0 | 249.1 mV | 9.93 mW | 144 s |
+  | ff_cold | 0 | 224.5 mV | 14.43 mW | 183 s |
+
 ## CML to CMOS and the CMOS 1:4
 
 - **Converter duty cycle spread over corners.** One mirror-loaded CMOS stage has unequal rising and falling edges, and the inverter trip point moves with the corner, so the duty cycle spread from 45.9 to 52.9% (44% at ss_cold with 200 mV a side). Two stages of opposite polarity into a cross-coupled pair as strong as the inverters bring it to 48.9 to 51.5%.
@@ -121,6 +140,29 @@ Each entry is a design failure met while building the lane, with its cause and t
 
   The branch power was 166.1 uW at tt before. The rise adds about 0.04 pJ a bit over the eight branches that the energy row counts, and the lane at tt (schematic, codes from the model) gives 12.297 pJ against 12.23 pJ, with 0 errors in 264 bits.
 - **Shorter runt at reset assertion.** With the slower reset lines of `cmos_div4`, `tb_div_restart` at tt (schematic) now finds a `clk312` edge that starts 380 ps after the assertion at 101.01 ns and is cut after 72 ps, while the 41 whole half-periods stay at 1.547 ns or more. As with the runt above, it reaches only word-clock registers that the logic holds in reset. The bench was not run at the other corners.
+
+- **Converter edges late after a run of equal bits.** The converters misread the ±150 mV outputs of `hbt_demux14` in the lane, and the signal-level rules gave no smallest input swing. We drove one converter as a data converter, from 2.6 kohm loads switched by a tail current, with a pattern of runs of five and single bits and the swing stepped from 300 down to 110 mV a side, into one data input of `cmos_demux14` (hand decks, schematic, 80 ns each). At 210 mV a side the edge delays already spread by 78 ps at ss_cold and 80 ps at ss_hot, and at 150 mV by 152 and 156 ps, with three wrong bits at ss_hot. The level shift causes it. Its 40 fF capacitors pass only about half of an edge at once against some 20 fF of gates and drains on `xp` and `xn`, and the rest follows through 12.5 kohm over some 0.6 ns. After a run the difference at the differential stages is larger than after a single bit, so the edge that ends a run comes later. The capacitors are now 150 fF (10u by 10u), which pass about nine tenths of an edge at once. The same decks then give the figures below, as the mean delay over the pattern's edges less that at 300 mV, and the spread of the edge delays.
+
+  | Swing a side | tt | ss_hot | ss_cold | ff_cold |
+  |---|---|---|---|---|
+  | 300 mV (delay) | 258 ps | 324 ps | 290 ps | 219 ps |
+  | 200 mV | +46, 11 ps | +60, 4 ps | +45, 7 ps | +38, 12 ps |
+  | 170 mV | +72, 10 ps | +94, 3 ps | +72, 9 ps | +59, 13 ps |
+  | 150 mV | +96, 10 ps | +128, 4 ps | +98, 11 ps | +78, 14 ps |
+  | 130 mV | +128, 10 ps | +175, 8 ps | +133, 15 ps | +103, 15 ps |
+
+  Every bit came out right down to 110 mV at every corner. We take a swing as read when every bit is right, the edges spread by at most 80 ps (a tenth of a bit) and the delay is at most 100 ps longer than at 300 mV, because the CMOS 1:4 takes each bit on the falling edge of a clock converted from 300 mV. That gives 170 mV at ss_hot and 150 mV at the other three corners. The rule in the signal levels asks 200 mV of every driver, and `tb_cml2cmos` now also drives a data converter at exactly 200 mV. `signoff sim` of `tb_cml2cmos` (schematic):
+
+  | Corner | Duty cycle | Delay | Smallest follower current | Data bits wrong | Data edge spread | Data lag | CPU |
+  |---|---|---|---|---|---|---|---|
+  | tt | 50.73% | 294 ps | 7.0 uA | 0 | 12.4 ps | 10.8 ps | 27 s |
+  | ss_hot | 49.84% | 368 ps | 6.4 uA | 0 | 7.0 ps | 16.6 ps | 31 s |
+  | ss_cold | 49.49% | 334 ps | 2.1 uA | 0 | 8.2 ps | 1.0 ps | 36 s |
+  | ff_cold | 51.20% | 247 ps | 9.6 uA | 0 | 13.9 ps | 10.3 ps | 38 s |
+
+  The clock converter is 31 ps faster at tt than before. Its followers now dip lower on each falling edge (2.1 uA at ss_cold, against 3.9 uA), because the larger capacitor holds the emitter up a little longer, and no row depends on that.
+
+  With this converter and the divider change above, the SOA bench at tt (`signoff sim`, schematic, 323 CPU s) gives the same worst figures as before (1.607 V in `clkswap`, 0.331 V in `dfe_half`'s master track pair) and finds its largest lv voltage, 1.256 V, on the `rstb` inverter of `cml_div` at the second release. The tt lane (`signoff sim`, schematic, codes from the model) compares 264 bits with no error and 127 histories, judges 20 and 13 error samples with no mismatch, and reads eye 186.66 mV, supply drift -0.06% and 16.92 pJ/bit, at 920 CPU s. The lane does not save the converter inputs, so their swing in the lane is not measured.
 
 ## DFE halves and error latch
 

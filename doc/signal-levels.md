@@ -20,9 +20,22 @@ Every block of the lane keeps to the levels below, so that any leaf can be simul
 
 A clock enters every block at CML logic level. A block whose clock pair sits below a data pair shifts the clock down inside, with emitter followers, so the clock pin's load is the follower's base. Emitter followers may be loaded by rppd resistors to `gnd`.
 
-Inside a CML latch every pair base hangs 0.15 to 0.2 V below the output or input that drives it, on an rppd over rhigh divider with a MIM capacitor across the rppd, and the clock pairs hang lower by about as much (0.1 V taps under the clock followers of `hbt_demux14`, 0.2 V in `err_latch`). A pair device that turns on while its partner holds the collector low then keeps 0.5 V at ss_hot. For the same reason the inner latches of `hbt_demux14` swing 220 mV a side and `err_latch`'s outputs 200 mV. The output latches of `hbt_demux14` keep 300 mV, because the converters need it.
+Inside a CML latch every pair base hangs 0.15 to 0.2 V below the output or input that drives it, on an rppd over rhigh divider with a MIM capacitor across the rppd, and the clock pairs hang lower by about as much (0.1 V taps under the clock followers of `hbt_demux14`, 0.2 V in `err_latch`). A pair device that turns on while its partner holds the collector low then keeps 0.5 V at ss_hot. For the same reason the inner latches of `hbt_demux14` swing 220 mV a side and `err_latch`'s outputs 200 mV. The output latches of `hbt_demux14` keep 300 mV, because the converters need the swing below.
 
 Tap and threshold pairs subtract: a positive voltage on `t1p - t1n` lowers `sump - sumn`, so the lane wires `qp` of one half to `t1p` of the other.
+
+## CML into the converters
+
+Every pair that drives a `cml2cmos` input must swing at least 200 mV a side at every corner, settled at the middle of its bit. `tb_cml2cmos` drives a data converter from 2.6 kohm at exactly 200 mV, and at every corner every bit must come out right (`data_bit_errors`), its edge delays must lie within 80 ps of each other (`data_edge_spread_ps`) and its mean delay must be at most 100 ps longer than that of the clock converter beside it (`data_lag_ps`). The converter still meets these bounds at 170 mV at ss_hot and at 150 mV at the other corners, so the rule keeps at least 30 mV in hand.
+
+The drivers are the four output latches of each `hbt_demux14` and the divide-by-4 slave of `cml_div`. Their smallest swing a side on the schematic:
+
+| Driver | Bench figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| `hbt_demux14` outputs, at the middle of each word | `tb_hbt_demux14.output_swing_min_mv` | 245 mV | 258 mV | 249 mV | 224 mV |
+| `cml_div` divide-by-4, `c4i` and `c4q` | `tb_cml_div.c4i_swing_mv`, `c4q_swing_mv` | 279 mV | 283 mV | 297 mV | 262 mV |
+
+The converter's own figures are in the design notes, under CML to CMOS and the CMOS 1:4.
 
 ## Bias
 
