@@ -57,10 +57,11 @@ xm2st s2t ib gnd gnd sg13_lv_nmos w=10u l=0.5u
 * The second divider runs from c2q rather than c2i. Its edges then stay more than 100 ps away
 * from the changes of the first demultiplexer stage in both demultiplexers, which change on
 * the rising edge of their own 2.5 GHz clock.
+* With 400 ohm taps the xl4m clock pairs fell to 0.494 V at 105 C with bcs passives and 2.375 V.
 xqgp vcc c2qp gep gnd npn13G2 Nx=1
 xqgn vcc c2qn gen gnd npn13G2 Nx=1
-xrtgp gep gsp gnd rppd w=1u l=1.3u ; 400 ohm, 0.1 V at 0.25 mA
-xrtgn gen gsn gnd rppd w=1u l=1.3u
+xrtgp gep gsp gnd rppd w=1u l=1.9u ; 560 ohm, 0.14 V at 0.25 mA for the xl4m clock pairs
+xrtgn gen gsn gnd rppd w=1u l=1.9u
 xrgp gsp gnd gnd rppd w=1u l=21.4u ; 0.25 mA, two clock pairs at 2.5 GHz
 xrgn gsn gnd gnd rppd w=1u l=21.4u
 

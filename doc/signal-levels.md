@@ -33,7 +33,7 @@ The drivers are the four output latches of each `hbt_demux14` and the divide-by-
 | Driver | Bench figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | `hbt_demux14` outputs, at the middle of each word | `tb_hbt_demux14.output_swing_min_mv` | 245 mV | 258 mV | 249 mV | 224 mV |
-| `cml_div` divide-by-4, `c4i` and `c4q` | `tb_cml_div.c4i_swing_mv`, `c4q_swing_mv` | 279 mV | 283 mV | 297 mV | 262 mV |
+| `cml_div` divide-by-4, `c4i` and `c4q` | `tb_cml_div.c4i_swing_mv`, `c4q_swing_mv` | 276 mV | 280 mV | 294 mV | 260 mV |
 
 The converter's own figures are in the design notes, under CML to CMOS and the CMOS 1:4.
 
