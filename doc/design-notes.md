@@ -85,7 +85,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 
   These are `tb_cml_div` runs (`signoff sim --samples 0`, schematic). The outputs swing 208 to 243 mV (divide-by-2) and 267 to 298 mV (divide-by-4), and at ss_hot the divide-by-2 starts 38 ps after its `cka` edge, against 31.5 ps on the parent commit. The held swing at ss_hot comes from the second release, where `c2q` still moves 340 mV in the window that starts 850 ps after the assertion. The parent commit read 447 mV at ss_hot in the same bench, so this change did not cause it, and its cause has not been looked into. The SOA bench (`signoff sim`, schematic) now puts its smallest conducting Vce outside the divider, in `dfe_half`'s masters (0.490 V at ss_hot, 179 CPU s, and 0.506 V at tt, 165 CPU s), and its largest Vce in `clkswap` (1.457 and 1.564 V). The SOA checks run for 5 ns on the ff_cold deck of `tb_cml_div` give 1.417 V at most for any npn13G2 of the divider (`xq2sr`, whose emitter now sits 0.1 V lower), 0.271 V forward Vbc, no reverse Veb and 1.308 V on the reset inverter (`xmin`). The ss_hot lane (`signoff sim`, schematic, 533 CPU s) still stops at 31.6 ns with a timestep too small, now at the collector of a slave clock pair of the error latch (`xlane.xerr.xqslave_clock_track2`), the instant at which an edge of the far-end source starts (31600 ps). The tt lane compares 264 bits with no error (eye 180.94 mV, 17 and 16 judged error samples with no mismatch, 14.05 pJ/bit, 1037 CPU s). `tb_div_restart` (`signoff sim`, schematic) gives 1519.8 ps at ss_cold, 1547.1 ps at tt and 1566.8 ps at ff_cold for the shortest whole `clk312` half-period (41, 43 and 32 of them, 157 CPU s at ff_cold). The runt at an assertion is 216.7 ps at ss_cold (282 ps before), 248.7 ps at tt and 178.9 ps at ff_cold (241 ps before), and it still reaches only registers that the logic holds in reset. It was not run at ss_hot.
 
-- **Held divider still moving at ss_hot.** `tb_cml_div` read 339.7 mV of held swing at ss_hot, all of it in the window that follows the assertion at 2275 ps, which comes 25 ps before a falling edge of `cka`. In a hand copy of the ss_hot deck with its waveforms kept (schematic), `rst_n` reached the retiming latches as a difference on `rcp` and `rcn` that crossed zero 150 ps after the assertion, because `rstb` took about 120 ps to rise and only then steered the level-shift current onto `rcn`. That crossing came 85 ps before the next falling edge, but the first latch `xlr1m` had only reached +90 mV when it closed, and in its hold phase it decayed towards zero instead of regenerating. Its hold pair takes its bases through the 14 fF shift capacitors of `cml_latch`, which pass about 60% of a step at once and the rest over some 150 ps, so right after a change the hold pair still saw the old state. The first flip-flop lost that cycle, the reset reached the slaves 0.8 ns after the assertion, and `c2q` made its last move inside the window. `cml_latch` now takes `shift_cap_w`, and the four retiming latches of `cml_div` set it to 10u (150 fF), which passes a step at the dividers' DC ratio. In the same hand deck `xlr1m` then regenerated to full swing within its hold phase and the slaves were held 0.55 ns after the assertion. The `rstb` inverter is also twice as wide (4u PMOS), which brought the last window at ss_hot from 84.3 to 57.5 mV. The other latches of the divider and the demultiplexers keep 14 fF, because their inputs change on the clock grid. The wider inverter kicks `rstb` further past the rails on a fast `rst_n` edge. In a hand copy of the ff_cold deck with an ideal 50 ps edge on `rst_n`, as the SOA bench gives it, `rstb` peaks at 1.309 V against 1.298 V with the former inverter, so `xmin` keeps 11 mV to the lv limit. 40 fF on `rstb` would bring it back to 1.298 V, at the former speed. `tb_cml_div` on the schematic (`signoff sim --samples 0`, with the converter change under CML to CMOS below and the taps of the next entry but one):
+- **Held divider still moving at ss_hot.** `tb_cml_div` read 339.7 mV of held swing at ss_hot, all of it in the window that follows the assertion at 2275 ps, which comes 25 ps before a falling edge of `cka`. In a hand copy of the ss_hot deck with its waveforms kept (schematic), `rst_n` reached the retiming latches as a difference on `rcp` and `rcn` that crossed zero 150 ps after the assertion, because `rstb` took about 120 ps to rise and only then steered the level-shift current onto `rcn`. That crossing came 85 ps before the next falling edge, but the first latch `xlr1m` had only reached +90 mV when it closed, and in its hold phase it decayed towards zero instead of regenerating. Its hold pair takes its bases through the 14 fF shift capacitors of `cml_latch`, which pass about 60% of a step at once and the rest over some 150 ps, so right after a change the hold pair still saw the old state. The first flip-flop lost that cycle, the reset reached the slaves 0.8 ns after the assertion, and `c2q` made its last move inside the window. `cml_latch` now takes `shift_cap_w`, and the four retiming latches of `cml_div` set it to 10u (150 fF), which passes a step at the dividers' DC ratio. In the same hand deck `xlr1m` then regenerated to full swing within its hold phase and the slaves were held 0.55 ns after the assertion. The `rstb` inverter is also twice as wide (4u PMOS), which brought the last window at ss_hot from 84.3 to 57.5 mV. The other latches of the divider and the demultiplexers keep 14 fF, because their inputs change on the clock grid. The wider inverter kicks `rstb` further past the rails on a fast `rst_n` edge. In a hand copy of the ff_cold deck with an ideal 50 ps edge on `rst_n`, as the SOA bench gives it, `rstb` peaks at 1.309 V against 1.298 V with the former inverter, so `xmin` keeps 11 mV to the lv limit. 40 fF on `rstb` would bring it back to 1.298 V, at the former speed. `tb_cml_div` on the schematic (`signoff sim --samples 0`, with the converter change under CML to CMOS below and the taps of the next entry):
 
   | Corner | `held_swing_mv` | `start_spread_ps` | Smallest conducting Vce | Reset driver | c4i, c4q swing | Power | CPU |
   |---|---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ff_cold | 34.9 | 0.38 | 0.687 V (`xq2src`) | 0.800 V | 264.4, 259.9 mV | 16.89 mW | 103 s |
 
   The held swing that remains, 35 to 57 mV of `c2q`, is the master following its held input of about 120 mV in every transparent phase. Both dividers run at 2.50 and 1.25 GHz at every corner.
-- **Divide-by-4 clock pairs below 0.5 V at hot crossings.** At the crossed corners with bcs passives and HBTs at 105 C and `vcc` 2.375 V (ss_fastpass_hot and ff_hot_low), `tb_cml_div` gave 0.494 V on the clock pairs of `xl4m` and 0.495 V on those of the divide-by-4 slave. Fast rppd makes the 400 ohm taps under the `c2q` followers drop less than their 0.1 V, so the clock pins sit higher against the shifted data bases. The taps are now 560 ohm (0.14 V at 0.25 mA), and the same crossings give 0.506 V (`xq4src`, ss_fastpass_hot) and 0.518 V (`xq2src`, ff_hot_low) as the smallest conducting Vce of the divider (`signoff sim` on the crossed configuration, schematic, 109 and 92 CPU s). The `cka` followers and `cml_div_load` are unchanged. The table of the entry before last comes from the blocks with these taps, and the runs of `tb_hbt_demux14` in the next entry from the blocks before them.
+- **Divide-by-4 clock pairs below 0.5 V at hot crossings.** At the crossed corners with bcs passives and HBTs at 105 C and `vcc` 2.375 V (ss_fastpass_hot and ff_hot_low), `tb_cml_div` gave 0.494 V on the clock pairs of `xl4m` and 0.495 V on those of the divide-by-4 slave. Fast rppd makes the 400 ohm taps under the `c2q` followers drop less than their 0.1 V, so the clock pins sit higher against the shifted data bases. The taps are now 560 ohm (0.14 V at 0.25 mA), and the same crossings give 0.506 V (`xq4src`, ss_fastpass_hot) and 0.518 V (`xq2src`, ff_hot_low) as the smallest conducting Vce of the divider (`signoff sim` on the crossed configuration, schematic, 109 and 92 CPU s). The `cka` followers and `cml_div_load` are unchanged. The table in the entry above comes from the blocks with these taps, and the runs of `tb_hbt_demux14` in the next entry from the blocks before them.
 - **HBT demultiplexer at the cold corners.** `tb_hbt_demux14` had run at tt and ss_hot only. With the blocks above (`signoff sim --samples 0`, schematic) it decodes both streams without error at all four corners with the same lane map, and it now also prints the smallest settled output swing a side, read where the converters take each word.
 
   | Corner | Errors | Smallest output swing | Power of demux A | CPU |
