@@ -123,6 +123,9 @@ cw_c4in c4in 0 40f
 .nodeset v(ibd)=0.68 v(iba)=0.68 v(ibb)=0.68 v(ibe)=0.68
 .nodeset v(ibc0)=0.45 v(ibc1)=0.45 v(ibc2)=0.45 v(ibc3)=0.45 v(ibc4)=0.45
 .nodeset v(ibc5)=0.45 v(ibc6)=0.45 v(ibc7)=0.45 v(ibc8)=0.45 v(ibc9)=0.45
+* The divider's reset bias diode starts where tb_cml_div puts it. Without it true gmin stepping
+* failed at 105 C with fast HBTs and passives.
+.nodeset v(xdiv.vb)=1.9 v(xdiv.vbe)=1.1
 
 .control
 tran 4p 8.1n

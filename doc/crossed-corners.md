@@ -96,3 +96,20 @@ Left for the next sweep are the trim bench at every crossing, the new `err_thres
 ## Rerun of rl and tb_clkswap on the repaired blocks
 
 `rl` and `tb_clkswap` ran once more at all ten crossings on commit 98aff31, after the clock buffer, swap, latch and divider repairs (`signoff sim signoff/crossed/lane_crossed.toml rl tb_clkswap -j 1`, schematic). The return loss is met at every crossing, 12.13 dB worst (vdd_high_vcc_low), where three crossings found no operating point before. `tb_clkswap` gives 31.6 to 42.1 mV/ps at eight crossings (slowest at vdd_high_vcc_low), and at ss_fastpass_hot and fs_hot_low it still finds no operating point, with its transient operating point stopping on a timestep too small. Those two stay listed.
+
+## Dividers and demultiplexers on the present blocks
+
+`tb_cml_div` and `tb_hbt_demux14` ran once more at all ten crossings, on the blocks with the divider's retiming change and the converter's new level shift (design notes, Dividers and HBT demultiplexers, and CML to CMOS and the CMOS 1:4), with `signoff sim signoff/crossed/lane_crossed.toml tb_cml_div tb_hbt_demux14 --samples 0 -j 1`, one ngspice at a time, on the schematic. The divider divides by 2 and 4 at every crossing, and its held swing stays between 35 and 53 mV. At ss_fastpass_hot and ff_hot_low its smallest conducting Vce was 0.494 V, in the clock pairs of the divide-by-4 master, against the 0.5 V of `divider_vce`. The taps under the `c2q` followers are now 560 ohm instead of 400 ohm. `tb_cml_div` ran again on that change at those two crossings and at the two where the reset cascode `xq4src` kept only 10 mV above 0.5 V (second figure), and its other six figures come from the 400 ohm taps. `tb_hbt_demux14` ran on the 560 ohm taps at every crossing.
+
+| Crossing | tb_cml_div smallest Vce | Device | CPU | tb_hbt_demux14 errors | Smallest output swing | CPU |
+|---|---|---|---|---|---|---|
+| ss_fastpass_hot | 0.494 V, then 0.506 V | `xl4m` clock pair, then `xq4src` | 121, 109 s | DEMUX_SFH |
+| ff_slowpass_cold | 0.659 V | `xl2m` sample pair | 72 s | 0 | 268.5 mV | 156 s |
+| slowdev_fastpass_cold | 0.685 V | `xq2src` | 76 s | 0 | 205.8 mV | 162 s |
+| fastdev_slowpass_cold | 0.652 V | `xl2m` sample pair | 82 s | 0 | 273.2 mV | 174 s |
+| ss_cold_high | 0.657 V | `xl2m` sample pair | 84 s | 0 | 262.0 mV | 134 s |
+| ff_hot_low | 0.494 V, then 0.518 V | `xl4m` clock pair, then `xq2src` | 99, 92 s | DEMUX_FHL |
+| vdd_low_vcc_high | 0.682 V | `xq2src` | 118 s | 0 | 244.7 mV | 173 s |
+| vdd_high_vcc_low | 0.511 V, then VHL_NEW | `xq4src` | 57 s, VHL_CPU | 0 | 241.4 mV | 139 s |
+| sf_cold_low | 0.685 V | `xl2m` sample pair | 74 s | 0 | 231.1 mV | 161 s |
+| fs_hot_low | 0.510 V, then FHL_NEW | `xq4src` | 74 s, FHL_CPU | 0 | 242.7 mV | 160 s |

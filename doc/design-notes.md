@@ -163,7 +163,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 
   The clock converter is 31 ps faster at tt than before. Its followers now dip lower on each falling edge (2.1 uA at ss_cold, against 3.9 uA), because the larger capacitor holds the emitter up a little longer, and no row depends on that.
 
-  With this converter and the divider change above, the SOA bench at tt (`signoff sim`, schematic, 323 CPU s) gives the same worst figures as before (1.607 V in `clkswap`, 0.331 V in `dfe_half`'s master track pair) and finds its largest lv voltage, 1.256 V, on the `rstb` inverter of `cml_div` at the second release. The tt lane (`signoff sim`, schematic, codes from the model) compares 264 bits with no error and 127 histories, judges 20 and 13 error samples with no mismatch, and reads eye 186.66 mV, supply drift -0.06% and 16.92 pJ/bit, at 920 CPU s. The lane does not save the converter inputs, so their swing in the lane is not measured.
+  With this converter and the divider change above, the SOA bench at tt (`signoff sim`, schematic, 323 CPU s) gives the same worst figures as before (1.607 V in `clkswap`, 0.331 V in `dfe_half`'s master track pair) and finds its largest lv voltage, 1.256 V, on the `rstb` inverter of `cml_div` at the second release. The tt lane (`signoff sim`, schematic, codes from the model) compares 264 bits with no error and 127 histories, judges 20 and 13 error samples with no mismatch, and reads eye 186.66 mV, supply drift -0.06% and 16.92 pJ/bit, at 920 CPU s. Run again with the 560 ohm `c2q` taps of `cml_div` it gives the same bits, eye and judged samples and 16.91 pJ/bit, at 1032 CPU s. The SOA bench has not been run on those taps. The lane does not save the converter inputs, so their swing in the lane is not measured.
 
 ## DFE halves and error latch
 
