@@ -94,7 +94,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ss_cold | 38.4 | 1.51 | 0.659 V (`xl2m` sample pair) | 0.776 V | 294.0, 295.2 mV | 12.22 mW | 96 s |
   | ff_cold | 34.9 | 0.38 | 0.687 V (`xq2src`) | 0.800 V | 264.4, 259.9 mV | 16.89 mW | 103 s |
 
-  The held swing that remains, 35 to 57 mV of `c2q`, is the master following its held input of about 120 mV in every transparent phase. Both dividers run at 2.50 and 1.25 GHz at every corner.
+  The held swing that remains, 35 to 57 mV of `c2q`, is the master following its held input of about 120 mV in every transparent phase. Both dividers run at 2.50 and 1.25 GHz at every corner. On the same blocks `tb_div_restart` (`signoff sim`, schematic) gives 1519.7 ps at ss_cold and 1566.8 ps at ff_cold for the shortest whole `clk312` half-period (41 and 32 of them, 183 and 195 CPU s), as before, and the shortest pulse cut by an assertion is now 443.9 ps at ss_cold and 224.8 ps at ff_cold (216.7 and 178.9 ps before).
 - **Divide-by-4 clock pairs below 0.5 V at hot crossings.** At the crossed corners with bcs passives and HBTs at 105 C and `vcc` 2.375 V (ss_fastpass_hot and ff_hot_low), `tb_cml_div` gave 0.494 V on the clock pairs of `xl4m` and 0.495 V on those of the divide-by-4 slave. Fast rppd makes the 400 ohm taps under the `c2q` followers drop less than their 0.1 V, so the clock pins sit higher against the shifted data bases. The taps are now 560 ohm (0.14 V at 0.25 mA), and the same crossings give 0.506 V (`xq4src`, ss_fastpass_hot) and 0.518 V (`xq2src`, ff_hot_low) as the smallest conducting Vce of the divider (`signoff sim` on the crossed configuration, schematic, 109 and 92 CPU s). The `cka` followers and `cml_div_load` are unchanged. The table in the entry above comes from the blocks with these taps, and the runs of `tb_hbt_demux14` in the next entry from the blocks before them.
 - **HBT demultiplexer at the cold corners.** `tb_hbt_demux14` had run at tt and ss_hot only. With the blocks above (`signoff sim --samples 0`, schematic) it decodes both streams without error at all four corners with the same lane map, and it now also prints the smallest settled output swing a side, read where the converters take each word.
 
