@@ -79,7 +79,7 @@ Every failure below is a block that stops, not a row that is missed by a margin.
 | tb_clkswap | ss_fastpass_hot, ff_hot_low, sf_cold_low | no operating point, NaN in the self-heating limiter (before the front-end change; at ff_hot_low it now runs, see below) |
 | tb_clkswap | fastdev_slowpass_cold | no operating point, timestep too small in `xbuf.xqde1` |
 | rl | fastdev_slowpass_cold, ff_hot_low, vdd_high_vcc_low | no operating point, NaN in the self-heating limiter, after which ngspice kept running and was stopped |
-| tb_hbt_demux14 | ss_fastpass_hot, ss_cold_high | no operating point, NaN in the self-heating limiter |
+| tb_hbt_demux14 | ss_fastpass_hot, ss_cold_high | no operating point, NaN in the self-heating limiter (on the present blocks it starts at both, see the last section) |
 
 In the first part of the sweep `tb_cml_div` printed `vce_min_v = 10` with "latch.: no such variable", because ngspice read `$latch.$q` as a variable named `latch.`. On the blocks of the second part it prints the figure, and at the five crossings run there the smallest Vce of a conducting divider transistor is 0.305 V (vdd_high_vcc_low), 0.305 V (fs_hot_low), 0.327 V (ff_hot_low), 0.445 V (vdd_low_vcc_high) and 0.452 V (sf_cold_low). The row `divider_vce` is missed at all five, for the cause listed as `cml_latch_headroom`. The divider still divides correctly at each of them.
 
@@ -99,17 +99,17 @@ Left for the next sweep are the trim bench at every crossing, the new `err_thres
 
 ## Dividers and demultiplexers on the present blocks
 
-`tb_cml_div` and `tb_hbt_demux14` ran once more at all ten crossings, on the blocks with the divider's retiming change and the converter's new level shift (design notes, Dividers and HBT demultiplexers, and CML to CMOS and the CMOS 1:4), with `signoff sim signoff/crossed/lane_crossed.toml tb_cml_div tb_hbt_demux14 --samples 0 -j 1`, one ngspice at a time, on the schematic. The divider divides by 2 and 4 at every crossing, and its held swing stays between 35 and 53 mV. At ss_fastpass_hot and ff_hot_low its smallest conducting Vce was 0.494 V, in the clock pairs of the divide-by-4 master, against the 0.5 V of `divider_vce`. The taps under the `c2q` followers are now 560 ohm instead of 400 ohm. `tb_cml_div` ran again on that change at those two crossings and at the two where the reset cascode `xq4src` kept only 10 mV above 0.5 V (second figure), and its other six figures come from the 400 ohm taps. `tb_hbt_demux14` ran on the 560 ohm taps at every crossing.
+`tb_cml_div` and `tb_hbt_demux14` ran once more at all ten crossings, on the blocks with the divider's retiming change and the converter's new level shift (design notes, Dividers and HBT demultiplexers, and CML to CMOS and the CMOS 1:4), with `signoff sim signoff/crossed/lane_crossed.toml tb_cml_div tb_hbt_demux14 --samples 0 -j 1`, one ngspice at a time, on the schematic. The divider divides by 2 and 4 at every crossing, and its held swing stays between 35 and 53 mV. At ss_fastpass_hot and ff_hot_low its smallest conducting Vce was 0.494 V, in the clock pairs of the divide-by-4 master, against the 0.5 V of `divider_vce`. The taps under the `c2q` followers are now 560 ohm instead of 400 ohm. `tb_cml_div` ran again on that change at those two crossings and at the two where the reset cascode `xq4src` kept only 10 mV above 0.5 V (second figure), and its other six figures come from the 400 ohm taps. `tb_hbt_demux14` ran on the 560 ohm taps at every crossing. At ss_fastpass_hot and ff_hot_low it first found no operating point: Newton turned NaN in the self-heating limiter and true gmin stepping then failed. `tb_cml_div` starts at the same crossings from node sets on the divider's reset bias diode (`xdiv.vb` and `xdiv.vbe`), which `tb_hbt_demux14` lacked. With those node sets true gmin stepping completes at both, and the second figure comes from that run. The demultiplexer decodes both streams with the lane map of the locked corners wherever it runs. Its smallest output swing is 205.8 mV at slowdev_fastpass_cold, where the fast rppd loads give the least, which still meets the 200 mV that the signal levels ask of a converter's driver. The converter's own smallest readable swing was found at the four locked corners only, and `tb_cml2cmos` and `tb_cmos_demux14` have not run at the crossings since the converter's change. These 26 runs took 48.9 CPU minutes by the figure each prints.
 
 | Crossing | tb_cml_div smallest Vce | Device | CPU | tb_hbt_demux14 errors | Smallest output swing | CPU |
 |---|---|---|---|---|---|---|
-| ss_fastpass_hot | 0.494 V, then 0.506 V | `xl4m` clock pair, then `xq4src` | 121, 109 s | DEMUX_SFH |
+| ss_fastpass_hot | 0.494 V, then 0.506 V | `xl4m` clock pair, then `xq4src` | 121, 109 s | no op, then 0 | 212.7 mV | 77, 170 s |
 | ff_slowpass_cold | 0.659 V | `xl2m` sample pair | 72 s | 0 | 268.5 mV | 156 s |
 | slowdev_fastpass_cold | 0.685 V | `xq2src` | 76 s | 0 | 205.8 mV | 162 s |
 | fastdev_slowpass_cold | 0.652 V | `xl2m` sample pair | 82 s | 0 | 273.2 mV | 174 s |
 | ss_cold_high | 0.657 V | `xl2m` sample pair | 84 s | 0 | 262.0 mV | 134 s |
-| ff_hot_low | 0.494 V, then 0.518 V | `xl4m` clock pair, then `xq2src` | 99, 92 s | DEMUX_FHL |
+| ff_hot_low | 0.494 V, then 0.518 V | `xl4m` clock pair, then `xq2src` | 99, 92 s | no op, then 0 | 218.1 mV | 77, 136 s |
 | vdd_low_vcc_high | 0.682 V | `xq2src` | 118 s | 0 | 244.7 mV | 173 s |
-| vdd_high_vcc_low | 0.511 V, then VHL_NEW | `xq4src` | 57 s, VHL_CPU | 0 | 241.4 mV | 139 s |
+| vdd_high_vcc_low | 0.511 V, then 0.523 V | `xq4src`, then `xq2src` | 57, 73 s | 0 | 241.4 mV | 139 s |
 | sf_cold_low | 0.685 V | `xl2m` sample pair | 74 s | 0 | 231.1 mV | 161 s |
-| fs_hot_low | 0.510 V, then FHL_NEW | `xq4src` | 74 s, FHL_CPU | 0 | 242.7 mV | 160 s |
+| fs_hot_low | 0.510 V, then 0.523 V | `xq4src`, then `xq2src` | 74, 84 s | 0 | 242.7 mV | 160 s |

@@ -104,6 +104,7 @@ Each entry is a design failure met while building the lane, with its cause and t
   | ss_hot | 0 | 258.1 mV | 10.94 mW | 146 s |
   | ss_cold | 0 | 249.1 mV | 9.93 mW | 144 s |
   | ff_cold | 0 | 224.5 mV | 14.43 mW | 183 s |
+- **Demultiplexer bench without an operating point at hot crossings.** At ss_fastpass_hot and ff_hot_low `tb_hbt_demux14` found no operating point, with NaN in the self-heating limiter and then a failed true gmin stepping, while `tb_cml_div` started there. The demultiplexer bench lacked the divider bench's node sets on the reset bias diode (`xdiv.vb` at 1.9 V, `xdiv.vbe` at 1.1 V). With them true gmin stepping completes at both crossings, and the bench decodes without error (`signoff sim` on the crossed configuration, schematic, 212.7 and 218.1 mV smallest output swing, 170 and 136 CPU s).
 
 ## CML to CMOS and the CMOS 1:4
 
