@@ -123,6 +123,9 @@ cw_c4in c4in 0 40f
 .nodeset v(ibd)=0.68 v(iba)=0.68 v(ibb)=0.68 v(ibe)=0.68
 .nodeset v(ibc0)=0.45 v(ibc1)=0.45 v(ibc2)=0.45 v(ibc3)=0.45 v(ibc4)=0.45
 .nodeset v(ibc5)=0.45 v(ibc6)=0.45 v(ibc7)=0.45 v(ibc8)=0.45 v(ibc9)=0.45
+* The divider's reset bias diode starts where tb_cml_div puts it. Without it true gmin stepping
+* failed at 105 C with fast HBTs and passives.
+.nodeset v(xdiv.vb)=1.9 v(xdiv.vbe)=1.1
 
 .control
 tran 4p 8.1n
@@ -142,6 +145,7 @@ let start_edge_ps = 200*first_edge_bit
 echo "start_edge_ps = $&start_edge_ps"
 let words = 7
 let demux_errors = 0
+let settled_min = 1
 foreach side a b
   let clk = clk$side
   let launch = launch$side
@@ -163,6 +167,7 @@ foreach side a b
       let level = 0
       meas tran level find dq at=$&ts
       let sample[$out*words + m] = level gt 0
+      let settled_min = (abs(level) lt settled_min)*abs(level) + (abs(level) ge settled_min)*settled_min
     end
     let m = m + 1
   end
@@ -198,6 +203,10 @@ foreach side a b
   end
 end
 echo "demux_errors = $&demux_errors"
+
+* smallest settled output swing per side at the mid-word samples, which the converters read
+let output_swing_min_mv = 1000*settled_min
+echo "output_swing_min_mv = $&output_swing_min_mv"
 
 * power of demux A over two output words, bias current included
 let supply = -(v(vcca)*i(vcca) + v(vdda)*i(vdda))

@@ -22,7 +22,7 @@ A clock enters every block at CML logic level. A block whose clock pair sits bel
 
 The two clocks between `clkbuf` and `clkswap` sit at the low end of that range. Each output pair of `clkbuf` hangs from a common 75 ohm rppd, so it swings between vcc - 0.13 V and vcc - 0.45 V around vcc - 0.29 V. At the top of the range an interpolator transistor that is off would pass the 1.6 V Vce limit at -40 °C, where its emitters sit lowest. `clkswap` changes its select lines make before break. The side being selected turns on 150 to 400 ps before the other side turns off, so neither tail loses its current while `swap` changes.
 
-Inside a CML latch every pair base hangs 0.15 to 0.2 V below the output or input that drives it, on an rppd over rhigh divider with a MIM capacitor across the rppd, and the clock pairs hang lower by about as much (0.1 V taps under the clock followers of `hbt_demux14`). `err_latch` is the exception, with base shifts of 0.10 to 0.13 V and 0.15 V clock taps, because with the larger shifts its NMOS tails ran short of drain voltage at ss_cold. A pair device that turns on while its partner holds the collector low then keeps 0.5 V at ss_hot. For the same reason the inner latches of `hbt_demux14` swing 220 mV a side and `err_latch`'s outputs 200 mV. The output latches of `hbt_demux14` keep 300 mV, because the converters need it.
+Inside a CML latch every pair base hangs 0.15 to 0.2 V below the output or input that drives it, on an rppd over rhigh divider with a MIM capacitor across the rppd, and the clock pairs hang lower by about as much (0.1 V taps under the clock followers of `hbt_demux14`). `err_latch` is the exception, with base shifts of 0.10 to 0.13 V and 0.15 V clock taps, because with the larger shifts its NMOS tails ran short of drain voltage at ss_cold. A pair device that turns on while its partner holds the collector low then keeps 0.5 V at ss_hot. For the same reason the inner latches of `hbt_demux14` swing 220 mV a side and `err_latch`'s outputs 200 mV. The output latches of `hbt_demux14` keep 300 mV, because the converters need the swing below.
 
 In `dfe_half` one pair is an exception. The master track pair takes the summing nodes directly, because a divider there would load the most delay-critical node of the DFE loop. Instead the master's loads hang straight from `vcc` with no common resistor, so that its low output stays at or above the summing node's high level. Every other pair follows the rule, and the slave's track pair needs a larger shift because its collectors sit on `qp` and `qn`, which keep their CML logic level for the demultiplexer and the tap pairs.
 
@@ -39,6 +39,19 @@ In `dfe_half` one pair is an exception. The master track pair takes the summing 
 The summing node range and the shifts are those of a hand deck of `tb_dfe_half` at ss_hot (schematic). The rhigh under each divider makes the shifts about a quarter smaller at ss_cold (0.09, 0.26 and 0.15 V in the same deck run at ss_cold), where the larger VBE leaves room enough and the NMOS tails need the headroom. The clock taps are rppd alone and stay the same at every corner.
 
 Tap and threshold pairs subtract: a positive voltage on `t1p - t1n` lowers `sump - sumn`, so the lane wires `qp` of one half to `t1p` of the other.
+
+## CML into the converters
+
+Every pair that drives a `cml2cmos` input must swing at least 200 mV a side at every corner, settled at the middle of its bit. `tb_cml2cmos` drives a data converter from 2.6 kohm at exactly 200 mV, and at every corner every bit must come out right (`data_bit_errors`), its edge delays must lie within 80 ps of each other (`data_edge_spread_ps`) and its mean delay must be at most 100 ps longer than that of the clock converter beside it (`data_lag_ps`). The converter still meets these bounds at 170 mV at ss_hot and at 150 mV at the other corners, so the rule keeps at least 30 mV in hand.
+
+The drivers are the four output latches of each `hbt_demux14` and the divide-by-4 slave of `cml_div`. Their smallest swing a side on the schematic:
+
+| Driver | Bench figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| `hbt_demux14` outputs, at the middle of each word | `tb_hbt_demux14.output_swing_min_mv` | 245 mV | 258 mV | 249 mV | 224 mV |
+| `cml_div` divide-by-4, `c4i` and `c4q` | `tb_cml_div.c4i_swing_mv`, `c4q_swing_mv` | 276 mV | 280 mV | 294 mV | 260 mV |
+
+The converter's own figures are in the design notes, under CML to CMOS and the CMOS 1:4.
 
 ## Bias
 
