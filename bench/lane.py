@@ -65,7 +65,10 @@ DATA_SWING_V = 0.4
 CLOCK_AMPLITUDE_V = 0.3
 CLOCK_PERIOD_PS = 200.0
 IREF_A = 100e-6
-TSTEP_MAX_PS = 4
+# The far end's breakpoints lie an odd multiple of 50 ps apart. With 4 ps the steps after a
+# breakpoint (0.4, 0.8, 1.6, 3.2 ps, then 4 ps) can sum to that distance exactly, and the ss_hot lane
+# stopped a few ulps short of one. 3.5 ps never sums to it.
+TSTEP_MAX_PS = 3.5
 TRAPEZOIDAL_XMU = 0.49
 # KLU kept the tt lane's bits and eye and saved a quarter of its CPU time
 LINEAR_SOLVER = "klu"
