@@ -55,7 +55,9 @@ DLEV_DWELL_PS = 500.0
 DLEV_ZERO_READ_PS = 600.0
 DLEV_FIRST_PS = 1000.0
 DLEV_SETTLED_MV = 2.0
-PULSE_MAX_STEP_PS = 10.0
+# With 10 ps the ff_cold pulse deck stopped 87 ps in, with a timestep too small in the CTLE input
+# pair, after the dfe_half headroom change, and 8 ps ran through at all four corners.
+PULSE_MAX_STEP_PS = 8.0
 # With the cascoded CTLE tails the operating point turned NaN in the HBT self-heating at every
 # corner, so both decks start from the node sets of tb_ctle. An 80 ns transient operating point,
 # as in the lane, left the pulse deck at 9 mA of vcc against 21 mA. The pulse deck also damps the

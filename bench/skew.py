@@ -45,7 +45,7 @@ CTLE_CODE = 5
 # rising at the start of every period) at which each sampler flips on rising (+1) and falling
 # (-1) edges, from the tt run without mismatch. They only centre the first ladders, which must
 # also reach flips that mismatch moves by up to about 4.5 ps either way.
-PREDICTED_PS = {(0, 1): 22.0, (0, -1): 19.9, (180, 1): 119.9, (180, -1): 121.6}
+PREDICTED_PS = {(0, 1): 26.3, (0, -1): 23.9, (180, 1): 124.8, (180, -1): 125.5}
 RAW_OFFSETS_PS = (-6.5, -4.5, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.0, 4.5, 6.5)
 # From the thermal start the residual flips of seeds 10, 13 and 14 lay within 1 ps of their raw ones.
 RESIDUAL_OFFSETS_PS = (-1.8, -1.0, -0.5, 0.0, 0.5, 1.0, 1.8)

@@ -436,6 +436,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Samples from the held start.** In run samples4 (`signoff sim ... skew --samples 20`, schematic and model) every sample found its operating points and gave a figure. The worst residual is 3.52 ps (sample 16), and samples 10, 13, 15 and 16 miss 1.5 ps (3.10, 3.28, 1.80 and 3.52 ps), each with 1.4 to 2.5 ps of half-bound skew. Over the first ladder the clock-path delay drifted by 0.07 ps on average and 0.23 ps at most (sample 20), against 0.33 and 0.73 ps in the clean-clone CI run. Against that run the raw skew with the swap off moved by 0.61 ps on average and up to 1.12 ps (sample 11), mostly towards a smaller magnitude, and the one with the swap on by 0.09 ps on average.
 - **Open: the residual moves with where its ladder sits.** On the raw flips of run corners4 the residual deck of ss_hot gave -0.166 ps with 7 or 9 points, with either lead and with or without the held temperatures, while the clean-clone CI run, whose raw flips lay elsewhere, gave +0.183 ps at the same code. At code 8 the raw skew with the swap off and the residual should agree, and they differ by 0.03 to 0.18 ps in run corners4 and by up to 0.41 ps (ss_hot) in the clean-clone CI run. Each residual edge follows the other phase's edge by 100 ps plus the difference of their centres, so the summing node's settling from that edge may be the cause. We have not tested this.
 - **CPU time follows the load.** The same tt run cost 91.6 CPU s in run samples4 and 125.1 s in run corners5, with five to seven other simulations on the machine each time, so single CPU figures of these runs carry about 30%.
+- **Skew ladders left behind by the block repairs.** In the clean-clone CI run of commit 48636a2, 16 of the 20 seeds and the ss_hot and ss_cold corners found every falling edge of a raw ladder ahead of the flip. The `dfe_half` headroom change and `clkbuf`'s lower output level had moved every flip about 4 ps later (tt without mismatch: rising and falling flips at 26.3 and 23.9 ps for phase 0, 124.8 and 125.5 ps for phase 180, against the centres of 22.0, 19.9, 119.9 and 121.6 ps). The centres now follow that run, and `signoff sim` of the skew bench then gave figures for samples 1 and 2 at tt (0.569 and 0.338 ps) and for ss_hot and ss_cold (0.146 and 0.040 ps, schematic and model). The centres must be moved again whenever a block of the clock path or the flip-flop changes its delay.
 
 ## Test and CI plumbing
 
