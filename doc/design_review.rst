@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - The CTLE input pair reached Vce 1.647 V (tt), 1.657 V (ss_cold) and 1.679 V (ff_cold) in the lane's operating point, above the model's 1.6 V limit. A static 1 from the far end nearly turns one input transistor off, and its collector hung 100 ohm below ``vcc``.
      - serious
      - A common 40 ohm rppd above both CTLE loads, and ``dfe_half``'s main drop resistor cut from 400 to 250 ohm to keep its tail NMOS out of triode under the lower CTLE output.
-     - Bench ``front_end_op``: static 800 mVppd of either sign, worst CTLE Vce 1.369 V (ss_hot), 1.423 V (ss_cold), 1.424 V (tt), 1.463 V (ff_cold), worst ``dfe_half`` Vce 1.263 V, main tail drain at least 0.53 V (schematic). ``tb_ctle`` keeps the peaking monotonic from 1.0 to 1.3 dB at code 0 to 10.3 to 11.8 dB at code 7. Row ``soa_vce`` on the whole lane is run after merging.
+     - Bench ``front_end_op``: static 800 mVppd of either sign, worst CTLE Vce 1.369 V (ss_hot), 1.423 V (ss_cold), 1.424 V (tt), 1.463 V (ff_cold), worst ``dfe_half`` Vce 1.263 V, main tail drain at least 0.53 V (schematic). ``tb_ctle`` keeps the peaking monotonic from 1.0 to 1.3 dB at code 0 to 10.3 to 11.8 dB at code 7. Row ``soa_vce`` on the whole lane is met at every corner in the clean-clone CI run of commit b724a72, 1.519 V worst (ss_cold, in ``clkbuf``), after ``clkbuf``'s outputs moved 0.13 V down on a common load resistor and ``clkswap``'s select lines were made to switch make before break.
    * - L2
      - The select pull-down cascode of ``clkswap`` held its drain at the select level (0.58 vcc) with its bulk on ``gnd``: 1.416 V at tt, 1.345 V at ss_cold and 1.509 V at ff_cold from drain to bulk, above the 1.32 V limit of every sg13_lv device.
      - serious
@@ -101,17 +101,17 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - After reset release the reset driver ``xqd1`` of ``cml_div`` ran at Vce 0.28 V with Vbc +0.50 V at ss_hot, and the ss_hot divider bench and lane stopped with a timestep too small.
      - serious
      - The driver bases sit on taps 0.3 V down the follower pull-downs.
-     - ``bench/tb_cml_div.sp`` runs to its end at all four corners and prints ``vce_min_v``, the smallest Vce of a conducting npn13G2 in the divider. The driver keeps 0.61 V at ss_hot. The latch pairs of every CML latch ran at VBE less the swing, which stopped the ss_hot lane in the error demultiplexer. Their bases now hang 0.15 to 0.2 V below the nodes that drive them, on an rppd over rhigh divider bridged by a MIM capacitor, and the swings are smaller where the next stage allows it. Row ``soa_vce_on`` at every corner and the ss_hot lane cover it.
+     - ``bench/tb_cml_div.sp`` runs to its end at all four corners and prints ``vce_min_v``, the smallest Vce of a conducting npn13G2 in the divider. The driver keeps 0.61 V at ss_hot. The latch pairs of every CML latch ran at VBE less the swing, which stopped the ss_hot lane in the error demultiplexer. Their bases now hang 0.15 to 0.2 V below the nodes that drive them, on an rppd over rhigh divider bridged by a MIM capacitor, and the swings are smaller where the next stage allows it. ``dfe_half`` got the same shifts on its master hold, slave and clock pairs, with its master loads straight from ``vcc`` so that the master track pair needs none. Row ``soa_vce_on`` is met at every corner (0.507 V worst, ss_hot) and the ss_hot lane runs to its end with 0 errors in 264 bits, both in the clean-clone CI run of commit b724a72. The ss_hot lane first stopped at a far-end breakpoint with the 4 ps maximum step; the design notes (Whole lane) give the cause we found and why it now runs at 3.5 ps.
    * - L4
      - ``dfe_half`` had no operating point at ss_hot. With self-heating at 105 C the direct solution, gmin and source stepping and the transient operating point all failed, and every node turned NaN.
      - serious
      - Self-heating stays on. ``front_end_op`` reaches the corner through a DC temperature sweep from -45 C, and ``rl`` and ``tb_ctle`` start from node sets on every thermal node and bias line, taken from that sweep by ``bench/nodesets.py``.
-     - ``front_end_op`` and ``rl`` converge at all four corners. ``tb_dfe_half``, ``tb_err_latch`` and ``err_threshold`` start from node sets of their own temperature sweep and converge with self-heating on at every corner they were run at (``tb_dfe_half`` at all four and ten crossings, the error-latch benches at tt and ss_hot), with nothing turned off.
+     - ``front_end_op`` and ``rl`` converge at all four corners. ``tb_dfe_half``, ``tb_err_latch`` and ``err_threshold`` start from node sets of their own temperature sweep and converge with self-heating on at all four corners (``tb_dfe_half`` also at ten crossings), with nothing turned off.
    * - L5
      - The clock-path benches loaded their blocks with stand-ins: 3 x 40 fF a side on ``clkswap`` in ``trim.sp``, from which the trim rows and the model's trim table come, follower pairs on ideal resistors for the demultiplexer and converter clock pins, and a 200 ohm source for ``cml2cmos``, whose source in the lane is the 2.6 kohm load of ``hbt_demux14``.
      - serious
      - Each bench carries instances of the blocks that load its block in the lane, with the lane's wires, and is driven through the previous stage's output impedance (75 ohm from ``clkswap``, 160 ohm from ``dfe_half``, 2.6 kohm and 850 ohm from the HBT stages).
-     - Rows ``trim_step``, ``trim_monotonic`` and ``trim_span`` at every corner (largest step 0.765 ps at ss_hot, smallest 0.385 ps and span 6.39 ps at ff_cold), and the block benches ``tb_cml_div``, ``tb_cml2cmos`` and ``tb_cmos_div4`` at all four corners, ``tb_clkswap`` at all but ss_cold, and ``tb_hbt_demux14`` and ``tb_cmos_demux14`` at tt only so far.
+     - Rows ``trim_step``, ``trim_monotonic`` and ``trim_span`` at every corner (largest step 0.764 ps at ss_hot, smallest 0.407 ps and span 6.57 ps at ff_cold, clean-clone CI run of commit b724a72), and the block benches ``tb_cml_div``, ``tb_cml2cmos``, ``tb_cmos_div4``, ``tb_clkswap``, ``tb_hbt_demux14`` and ``tb_cmos_demux14`` at all four corners (``signoff sim``, schematic).
    * - L5
      - ``rl`` and ``tb_ctle`` loaded the CTLE with Nx=4 followers on ideal 2 mA sources, ``tb_dfe_half`` was driven from an ideal source through 100 ohm and clocked from pulse sources, and the error-latch benches were driven from 300 ohm.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - The SOA figure came from one transient operating point with the clocks stopped, the dividers in reset and the swap at 0. Only Vce was checked on the HBTs, devices of unknown kinds were skipped without a word, and a test passed an HBT at Vbe = -1.1 V.
      - serious
      - Bench ``soa`` takes the worst over a transient on the lane's own deck with the clocks and PRBS7 running, through reset release in both swap states, the swap changed while the dividers are held. It checks Vce, Vce while conducting, forward Vbc and reverse Veb on every npn13G2 and every terminal pair of every sg13_lv device, and stops on any device that is neither checked nor listed with a reason.
-     - Rows ``soa_vce``, ``soa_lv``, ``soa_vce_on``, ``soa_vbc`` and ``soa_veb`` at every corner, and ``tests/test_soa.py``, in which an HBT at Vbe = -1.1 V fails ``soa_veb``. The bench now starts from the lane's settled operating point. ``soa_lv``, ``soa_vbc`` and ``soa_veb`` are met at every corner. ``soa_vce`` misses in ``clkswap`` while the swap changes and in ``clkbuf`` at start-up (1.663 V worst), and ``soa_vce_on`` in ``dfe_half``'s master latch (0.253 V worst), both in the clean-clone CI run of commit 17b85cd (schematic) and listed in ``signoff/pending``.
+     - Rows ``soa_vce``, ``soa_lv``, ``soa_vce_on``, ``soa_vbc`` and ``soa_veb`` at every corner, and ``tests/test_soa.py``, in which an HBT at Vbe = -1.1 V fails ``soa_veb``. The bench now starts from the lane's settled operating point. ``soa_lv``, ``soa_vbc`` and ``soa_veb`` are met at every corner. All five rows are met at every corner in the clean-clone CI run of commit b724a72 (schematic).
    * - L7
      - ``ck_a`` drove one ``cmos_demux14``, ``cmos_div4`` and 40 fF, where the product hangs five CMOS 1:4 clock inputs on it. ``ck_b`` drove only 40 fF against four in the product.
      - serious
@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - A lane run cost 48 CPU minutes a corner, half in the transient operating point and half at 4.1 CPU s a bit, so CI could not land on two cores.
      - serious
      - See the design notes under Whole lane for the cause and the settings. The dummies on half B and ``ckb`` are copies of the input stages (``err_latch_load``, ``cml_div_load``), not whole blocks. Every bench prints ``cpu_s`` from getrusage or from the kernel's count for its ngspice, and ``bench/cputime.py`` adds them up.
-     - ``bench/cputime.py`` over ``build/signoff`` after every run, which fails on a bench that prints no CPU time and sums the runs by bench against the 150 CPU-minute line. The lane's transient operating point was found unsettled (its ``vcc`` current still rose by 14.9% across the compared window), so the lane now starts from zero with a 300 ns transient operating point at 50 ps steps and fails above 1% drift. In the clean-clone CI run of commit 17b85cd a lane run then cost 12.6 to 17 CPU minutes with its training, and the whole run 171.7 CPU minutes by getrusage, so the budget stays open in ``signoff/pending`` (``ci_time``).
+     - ``bench/cputime.py`` over ``build/signoff`` after every run, which fails on a bench that prints no CPU time and sums the runs by bench against the 150 CPU-minute line. The lane's transient operating point was found unsettled (its ``vcc`` current still rose by 14.9% across the compared window), so the lane now settles a copy of its deck with every source held, pins the settled state for its operating point and fails above 1% drift. In the clean-clone CI run of commit b724a72 a lane run cost 13.2 to 15.8 CPU minutes with its training, and the whole run 165.7 CPU minutes by getrusage, so the budget stays open in ``signoff/pending`` (``ci_time``).
    * - L12
      - The eye was read at the crossing of ``cka``, not at the flip-flop's effective sampling instant.
      - minor

@@ -18,39 +18,39 @@ Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` jo
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (no block is drawn yet) or from the real-number model, as the last column says. They come from one run of `.ci/run` in a fresh clone of commit 17b85cd, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. That run cost 171.7 CPU minutes by getrusage, or 32 minutes on 8 cores, and its verdict was SIGNOFF OPEN: every row that failed stands in `signoff/pending`, beside the parts not built yet. The commits after it change documents and the pending list only.
+Every figure below comes from ngspice on the schematic netlists (no block is drawn yet) or from the real-number model, as the last column says. They come from one run of `.ci/run` in a fresh clone of commit b724a72, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. That run cost 165.7 CPU minutes by getrusage, or 30 minutes on 8 cores. Its verdict was SIGNOFF FAIL only because seven rows it met still stood in `signoff/pending`. The next commit removed them and changes nothing else.
 
 | Row | Limit | Figure | Bench, source |
 |---|---|---|---|
-| PRBS7 errors through the channel | 0 | 0 of 264 bits at tt, ss_cold and ff_cold; the ss_hot run stops at 31.6 ns with a timestep too small | lane, schematic |
-| bits compared, seven-bit histories of half A | at least 254, 127 | 264 and 127 at tt, ss_cold and ff_cold | lane, schematic |
-| eye height at half A's summing node | at least 60 mV at the slow corners | 176.1 mV at ss_cold, none at ss_hot (186.7 mV at tt, 163.3 mV at ff_cold) | lane, schematic |
-| model against transistors on that eye | at most 20% | 4.8% at tt, 4.3% at ss_cold, 9.0% at ff_cold | lane, model and schematic |
-| energy per bit | at most 20 pJ | 16.92 pJ at tt (167.5 mW in the lane run with a settled operating point, plus eight CMOS 1:4 branches of 0.213 mW) | lane, tb_cmos_demux14, schematic |
-| PRBS7 errors with the clock swap on | 0 | 0 of 264 bits at tt (eye 186.5 mV) | lane_swapped, schematic |
+| PRBS7 errors through the channel | 0 | 0 of 264 bits at every corner | lane, schematic |
+| bits compared, seven-bit histories of half A | at least 254, 127 | 264 and 127 at every corner | lane, schematic |
+| eye height at half A's summing node | at least 60 mV at the slow corners | 188.3 mV at ss_hot, 180.2 mV at ss_cold (189.2 mV at tt, 167.0 mV at ff_cold) | lane, schematic |
+| model against transistors on that eye | at most 20% | 3.1% at tt, 1.6% at ss_hot, 2.4% at ss_cold, 7.2% at ff_cold | lane, model and schematic |
+| energy per bit | at most 20 pJ | 17.05 pJ at tt (14.96 at ss_hot, 14.32 at ss_cold, 19.60 at ff_cold) | lane, tb_cmos_demux14, schematic |
+| PRBS7 errors with the clock swap on | 0 | 0 of 264 bits at tt (eye 189.0 mV) | lane_swapped, schematic |
 | return loss, 0.1 to 7.5 GHz | at least 9 dB | 14.18 dB at tt, 10.76 dB worst (ss_hot) | rl, schematic |
-| trim step, smallest step, span | at most 0.8, at least 0.01, at least 6 ps | 0.614, 0.527, 8.44 ps at tt; worst 0.763 ps (ss_hot), 0.404 and 6.54 ps (ff_cold) | trim, schematic |
-| residual skew, 20 seeds at tt | at most 1.5 ps | 3.90 ps worst (seed 13) of the 18 seeds that ran to the end, with four more over 1.5 ps; seed 10 found no operating point and seed 14 a flip outside its ladder | skew, schematic and model |
-| residual skew at the corners | at most 1.5 ps | 0.087 ps at tt, 0.183 ps at ss_hot, 0.042 ps at ss_cold, 0.035 ps at ff_cold | skew, schematic and model |
-| skew estimate shift under a 15 mV latch offset | at most 0.5 ps | 0.146 ps worst (tt) | model |
-| settling of every code after reset | at most 500 us | 87.2 us worst (tt), 56.2 us at ff_cold | model with the logic |
-| PRBS7 errors after training | 0 (own row) | 0 in 6.77 to 6.98 million bits at every corner | model with the logic |
-| horizontal margin at 1e-12 (stretch) | at least 0.25 UI | 0.659 UI worst (ss_cold), with 1 ps rms random jitter and 1 mV rms noise | model |
+| trim step, smallest step, span | at most 0.8, at least 0.01, at least 6 ps | 0.614, 0.528, 8.47 ps at tt; worst 0.764 ps (ss_hot), 0.407 and 6.57 ps (ff_cold) | trim, schematic |
+| residual skew, 20 seeds at tt | at most 1.5 ps | 2.966 ps worst (seed 13), with seeds 20, 16, 14 and 10 also over 1.5 ps; 15 seeds within 0.83 ps | skew, schematic and model |
+| residual skew at the corners | at most 1.5 ps | 0.126 ps at tt, 0.146 ps at ss_hot, 0.040 ps at ss_cold, 0.193 ps at ff_cold | skew, schematic and model |
+| skew estimate shift under a 15 mV latch offset | at most 0.5 ps | 0.146 ps worst (tt and ss_cold) | model |
+| settling of every code after reset | at most 500 us | 78.2 us worst (tt), 53.2 us at ff_cold | model with the logic |
+| PRBS7 errors after training | 0 (own row) | 0 in 6.77 to 7.04 million bits at every corner | model with the logic |
+| horizontal margin at 1e-12 (stretch) | at least 0.25 UI | 0.679 UI worst (ss_cold), with 1 ps rms random jitter and 1 mV rms noise | model |
 | logic cases that failed, cases run, unknown outputs after reset | 0, at least 5, 0 | 0, 30, 0 | logic, Verilator and Icarus |
-| converter duty cycle | 45 to 55% | 49.29 to 51.39% over the four corners | tb_cml2cmos, schematic |
-| largest Vce, largest lv voltage | at most 1.6 V, at most 1.32 V | 1.607 V at tt and 1.656 V at ff_cold (`clkswap` while the swap changes), 1.663 V at ss_cold (`clkbuf` at 284 ps); lv 1.314 V worst (ff_cold) | soa, schematic |
-| smallest Vce while conducting, forward Vbc, reverse Veb | at least 0.5 V (own), at most 0.56 V, at most 1.0 V | 0.253 V worst (ss_hot), in `dfe_half`'s master at every corner; Vbc 0.459 V worst (ff_cold); no reverse Veb | soa, schematic |
-| DFE loop and clock edge at crossed corners (own) | at most 85 ps, at least 25 mV/ps | 48.2 ps (fast parts, 105 C, low supplies), 54.6 ps (high vdd against low vcc, 105 C); 34.2 mV/ps | tb_dfe_half, tb_clkswap, schematic |
+| converter duty cycle | 45 to 55% | 49.49 to 51.20% over the four corners | tb_cml2cmos, schematic |
+| largest Vce, largest lv voltage | at most 1.6 V, at most 1.32 V | 1.519 V worst (ss_cold, `clkbuf`'s interpolator `xqof2` at 284 ps); lv 1.314 V worst (ff_cold, `cmos_div4`) | soa, schematic |
+| smallest Vce while conducting, forward Vbc, reverse Veb | at least 0.5 V (own), at most 0.56 V, at most 1.0 V | 0.507 V worst (ss_hot); Vbc 0.328 V worst (ff_cold); no reverse Veb | soa, schematic |
+| DFE loop and clock edge at crossed corners (own) | at most 85 ps, at least 25 mV/ps | 50.1 ps (fast parts, 105 C, low supplies), 56.2 ps (high vdd against low vcc, 105 C); 34.3 mV/ps | tb_dfe_half, tb_clkswap, schematic |
 | route violations, setup and hold slack | 0, at least 0, at least 0 | the flow is not built | |
 
-The codes that the logic found on the model at each corner (model bench of that run), which the transistor lane then used:
+The codes that the logic found on the model at each corner (lane bench of that run), which the transistor lane then used:
 
 | Corner | ctle | tap1 | tap2 | dlev | trim | settled after |
 |---|---|---|---|---|---|---|
-| tt | 7 | 10 | 0 | 46 | 8 | 87.2 us |
-| ss_hot | 6 | 19 | 0 | 44 | 8 | 72.2 us |
-| ss_cold | 6 | 11 | 0 | 55 | 8 | 73.2 us |
-| ff_cold | 7 | 7 | 1 | 41 | 8 | 56.2 us |
+| tt | 7 | 9 | 0 | 42 | 8 | 78.2 us |
+| ss_hot | 6 | 16 | 0 | 42 | 8 | 64.2 us |
+| ss_cold | 6 | 13 | 0 | 44 | 8 | 57.2 us |
+| ff_cold | 7 | 6 | 0 | 36 | 8 | 53.2 us |
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from the lane runs of an earlier clean-clone CI run (commit b024e4e, schematic, codes from the model), before the latch, divider and start repairs, folded on the 200 ps sampling period around half A's effective sampling instant. `doc/plots/training_trace.png` shows the codes while the logic trains on the model at tt (model bench, block simulations of the schematic), and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
 
