@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -232,18 +231,10 @@ def pinned_nets(deck):
     """
     import soa
 
-    with tempfile.TemporaryDirectory() as work:
-        path = Path(work) / "lane_nets.sp"
-        path.write_text(deck)
-        try:
-            devices, _ = soa.flatten(*soa.read_netlist(str(path)))
-        except soa.SoaError as error:
-            raise LaneError(f"cannot list the lane's nets: {error}") from None
-    nets = set()
-    for path, kind, ports in devices:
-        nets.update(net for net in ports.values() if net not in soa.GROUND)
-        if kind == soa.HBT:
-            nets.add(path + ".t")
+    try:
+        nets = soa.transistor_nets(deck)
+    except soa.SoaError as error:
+        raise LaneError(f"cannot list the lane's nets: {error}") from None
     if not any(net.endswith(".t") for net in nets):
         raise LaneError("the deck has no HBT thermal node")
     return sorted(nets)

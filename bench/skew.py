@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -275,19 +274,10 @@ def deck_nets(text):
     """Nets of a deck that touch a transistor, and the thermal node of every HBT."""
     import soa
 
-    with tempfile.TemporaryDirectory() as work:
-        path = Path(work) / "skew_nets.sp"
-        path.write_text(text)
-        try:
-            devices, _ = soa.flatten(*soa.read_netlist(str(path)))
-        except soa.SoaError as error:
-            raise SkewError(f"cannot list the deck's nets: {error}") from None
-    nets = set()
-    for path, kind, ports in devices:
-        nets.update(ports.values())
-        if kind == soa.HBT:
-            nets.add(path + ".t")
-    return nets - set(soa.GROUND)
+    try:
+        return soa.transistor_nets(text)
+    except soa.SoaError as error:
+        raise SkewError(f"cannot list the deck's nets: {error}") from None
 
 
 def start_cards(text, nodesets=NODESETS):

@@ -267,6 +267,20 @@ def flatten(definitions, top, global_nets):
 
 # simulation
 
+
+def transistor_nets(text):
+    """Nets of a deck's text that touch a checked transistor, and the thermal node of every HBT."""
+    with tempfile.TemporaryDirectory() as work:
+        path = Path(work) / "deck.sp"
+        path.write_text(text)
+        devices, _ = flatten(*read_netlist(str(path)))
+    nets = set()
+    for instance, kind, ports in devices:
+        nets.update(net for net in ports.values() if net not in GROUND)
+        if kind == HBT:
+            nets.add(instance + ".t")
+    return nets
+
 def analysis_free(text, folder):
     """A deck's lines without its analyses and .control blocks, with its own includes made absolute."""
     lines = text.splitlines()
