@@ -387,6 +387,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 
   The SOA bench settles the same way, with the dividers in reset and the swap at 0 as its sequence begins (`signoff sim`, schematic, hand-set codes). It cost 186.1 CPU s at tt, 108.7 s of it in the settle, and 199.0 s at ff_cold, 98.4 s in the settle, against 4.8 to 5.3 CPU minutes a corner in the clean-clone CI run of commit 17b85cd. Where that run's figures are on record they come out the same to their last digit. At tt it read 1.607 V largest Vce (`xclkswap.xqasy1` at 2.40 ns), 0.3312 V smallest Vce while conducting, 0.4347 V forward Vbc and 1.2541 V on the lv devices, and at ff_cold 1.6556 V, 0.3729 V, 0.4587 V and 1.3137 V. At ss_cold it cost 157.2 CPU s (79.9 s in the settle) and read 1.6626 V, 0.4015 V, 0.4366 V and 1.2446 V. At ss_hot it cost 296 CPU s, because the operating point came from gmin stepping after the settle's 108.1 s, and read 1.5447 V, 0.2531 V, 0.4369 V and 1.2196 V. Its 4.2 ns transient (1,151 instants) costs about 75 s with the reading of the raw file. It holds each swap state for 1.6 ns after a release, two periods of the 1.25 GHz divider outputs, so every divider state comes by twice and the CMOS word clock shows one level. We kept that length, because a shorter run would drop divider states for at most half of those 75 s.
 - **The ss_hot lane stopped at a far-end breakpoint.** Once `dfe_half`'s master kept its headroom, the ss_hot lane no longer stopped at 31.6 ns but at 33.05 ns, again with a timestep of 5e-24 s, now naming `xclkswap.xqaxn1` (`signoff sim`, schematic, 4 ps maximum step, blocks of the `dfe_half` repair). 33.05 ns is the end of a far-end edge. The far end's breakpoints lie 50 ps or an odd multiple of it apart (150 to 650 ps), and if the steps after a breakpoint start at a tenth of the maximum and double, with 4 ps they run 0.4, 0.8, 1.6 and 3.2 ps and then 4 ps, which sums to 6 + 4k ps and meets every odd multiple of 50 ps exactly. The time then lands on the next breakpoint only to within the rounding of its additions, and the trim bench showed how a point a few hundred ulps short of a breakpoint stops ngspice. With 3.5 ps the same sum is 5.25 + 3.5k ps, which never meets a multiple of 50 ps. We take this as the likely cause but have not traced the steps of the stopped run. At 3.5 ps the ss_hot lane ran to its end with 0 errors in 264 bits, 127 histories, eye 183.41 mV, model eye 3.3% off and 14.86 pJ/bit (827 CPU s), and the tt lane kept 0 errors with an eye of 186.91 mV against 186.06 mV at 4 ps (879 against 857 CPU s, both under shared load; `signoff sim`, schematic, blocks of the `dfe_half` repair). The lane now runs at 3.5 ps.
+- **The ff_cold pulse deck stopped after the dfe_half repair.** In the clean-clone CI run of commit 48636a2 the block simulations' pulse deck stopped 87 ps into its transient at ff_cold, with a timestep too small in the CTLE input pair (`xctle.xq1`), so the model and lane benches at ff_cold gave no figure. Hand reruns of that deck stopped the same way without the node sets and with the default solver, and ran through with 8, 9 and 5 ps maximum steps. The pulse deck now runs at 8 ps, which ran through at all four corners on the CI decks and moved the pulse waveforms by at most 6 mV against 10 ps at tt, ss_hot and ss_cold (hand reruns, schematic). The cause in the CTLE at 87 ps was not found. With 8 ps the clean-clone CI run of commit b724a72 trained at every corner with 0 model PRBS7 errors.
 
 ## Logic
 
