@@ -64,8 +64,10 @@ xmtap2_source4 tap2_dac ib tap2_bit4 gnd sg13_lv_nmos w=12u l=1u ng=16
 xmtap2_switch4 tap2_bit4 tap2_4 gnd gnd sg13_lv_nmos w=32u l=0.13u ng=16
 
 * clock level shift
-xqclock_follower_p vcc ckp clock_low_p gnd npn13G2 Nx=1 ; 0.6 mA for about 15 mV/ps falling slew into 40 fF
+xqclock_follower_p vcc ckp clock_low_p gnd npn13G2 Nx=1 ; 0.6 mA for about 15 mV/ps falling slew into 40 fF, two a side average their area draw
+xqclock_follower_p2 vcc ckp clock_low_p gnd npn13G2 Nx=1
 xqclock_follower_n vcc ckn clock_low_n gnd npn13G2 Nx=1
+xqclock_follower_n2 vcc ckn clock_low_n gnd npn13G2 Nx=1
 
 * clock taps
 * The clock pairs hang on taps down the follower pull-downs, because the shifted pair bases put
@@ -113,12 +115,18 @@ xcshift_q_n qn q_shift_n cap_cmim w=14u l=14u
 * master latch, transparent while ckp is low
 xrmaster_p vcc master_p gnd rppd w=2u l=0.97u ; 160 ohm straight from vcc keeps the low output above the summing node's high level
 xrmaster_n vcc master_n gnd rppd w=2u l=0.97u
-xqmaster_track_p master_n sump master_track gnd npn13G2 Nx=1 ; 1 mA, one a side, as a second one on the summing node slowed tap 1 by 11 ps
+xqmaster_track_p master_n sump master_track gnd npn13G2 Nx=1 ; 1 mA, two a side average the pair that sets the sampling instant
+xqmaster_track_p2 master_n sump master_track gnd npn13G2 Nx=1
 xqmaster_track_n master_p sumn master_track gnd npn13G2 Nx=1
+xqmaster_track_n2 master_p sumn master_track gnd npn13G2 Nx=1
 xqmaster_hold_p master_n master_shift_p master_hold gnd npn13G2 Nx=1 ; two a side average the kit's 10% area mismatch, which reaches the input 1.75 times larger
 xqmaster_hold_p2 master_n master_shift_p master_hold gnd npn13G2 Nx=1
 xqmaster_hold_n master_p master_shift_n master_hold gnd npn13G2 Nx=1
 xqmaster_hold_n2 master_p master_shift_n master_hold gnd npn13G2 Nx=1
+xqmaster_hold_p3 master_n master_shift_p master_hold gnd npn13G2 Nx=1
+xqmaster_hold_p4 master_n master_shift_p master_hold gnd npn13G2 Nx=1
+xqmaster_hold_n3 master_p master_shift_n master_hold gnd npn13G2 Nx=1
+xqmaster_hold_n4 master_p master_shift_n master_hold gnd npn13G2 Nx=1
 xqmaster_clock_track1 master_track clock_master_n master_tail gnd npn13G2 Nx=1 ; clock pairs of four instances a side average their mismatch
 xqmaster_clock_track2 master_track clock_master_n master_tail gnd npn13G2 Nx=1
 xqmaster_clock_track3 master_track clock_master_n master_tail gnd npn13G2 Nx=1
@@ -133,10 +141,14 @@ xmmaster master_tail ib gnd gnd sg13_lv_nmos w=160u l=1u ng=40 ; 1 mA
 xrslave_common vcc slave_top gnd rppd w=4u l=0.97u ; 80 ohm puts q near vcc - 0.26 V
 xrslave_p slave_top qp gnd rppd w=2u l=0.97u ; 160 ohm for 250 mV a side into about 60 fF
 xrslave_n slave_top qn gnd rppd w=2u l=0.97u
-xqslave_track_p qn master_low_p slave_track gnd npn13G2 Nx=2 ; 1.6 mA
-xqslave_track_n qp master_low_n slave_track gnd npn13G2 Nx=2
-xqslave_hold_p qn q_shift_p slave_hold gnd npn13G2 Nx=2
-xqslave_hold_n qp q_shift_n slave_hold gnd npn13G2 Nx=2
+xqslave_track_p qn master_low_p slave_track gnd npn13G2 Nx=1 ; 1.6 mA over two devices a side, the kit's only drawn npn13G2 cell
+xqslave_track_p2 qn master_low_p slave_track gnd npn13G2 Nx=1
+xqslave_track_n qp master_low_n slave_track gnd npn13G2 Nx=1
+xqslave_track_n2 qp master_low_n slave_track gnd npn13G2 Nx=1
+xqslave_hold_p qn q_shift_p slave_hold gnd npn13G2 Nx=1
+xqslave_hold_p2 qn q_shift_p slave_hold gnd npn13G2 Nx=1
+xqslave_hold_n qp q_shift_n slave_hold gnd npn13G2 Nx=1
+xqslave_hold_n2 qp q_shift_n slave_hold gnd npn13G2 Nx=1
 xqslave_clock_track1 slave_track clock_slave_p slave_tail gnd npn13G2 Nx=1
 xqslave_clock_track2 slave_track clock_slave_p slave_tail gnd npn13G2 Nx=1
 xqslave_clock_hold1 slave_hold clock_slave_n slave_tail gnd npn13G2 Nx=1
