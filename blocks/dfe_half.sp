@@ -119,7 +119,7 @@ xqmaster_track_p master_n sump master_track gnd npn13G2 Nx=1 ; 1 mA, two a side 
 xqmaster_track_p2 master_n sump master_track gnd npn13G2 Nx=1
 xqmaster_track_n master_p sumn master_track gnd npn13G2 Nx=1
 xqmaster_track_n2 master_p sumn master_track gnd npn13G2 Nx=1
-xqmaster_hold_p master_n master_shift_p master_hold gnd npn13G2 Nx=1 ; two a side average the kit's 10% area mismatch, which reaches the input 1.75 times larger
+xqmaster_hold_p master_n master_shift_p master_hold gnd npn13G2 Nx=1 ; four a side average the kit's 10% area mismatch, which reaches the input 1.75 times larger
 xqmaster_hold_p2 master_n master_shift_p master_hold gnd npn13G2 Nx=1
 xqmaster_hold_n master_p master_shift_n master_hold gnd npn13G2 Nx=1
 xqmaster_hold_n2 master_p master_shift_n master_hold gnd npn13G2 Nx=1
