@@ -9,9 +9,9 @@ CORNER ?= tt
 CROSSED_BENCHES := rl tb_ctle tb_rx_bias tb_dfe_half err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 
-.PHONY: test unit signoff lane lane-swapped blocks corners crossed model logic logic-r1 synth training-trace clean
+.PHONY: test unit signoff lane lane-swapped blocks corners crossed model logic logic-r1 synth training-trace layout layout-png clean
 
-test: unit synth model signoff
+test: unit synth model layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -69,6 +69,16 @@ training-trace: model
 	signoff sim signoff/lane.toml model --corner tt
 	$(PYTHON) bench/plot_training.py $(TRAINING_TRACE) doc/plots/training_trace.png \
 	  --title "model bench at tt, block simulations of the schematic"
+
+# drawn dfe_half: the script needs the klayout module and the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/dfe_half.py build/gds/dfe_half.gds
+
+layout-png: layout
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/dfe_half.gds doc/plots/dfe_half_layout.png
 
 synth:
 	mkdir -p build/synth

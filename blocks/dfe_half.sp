@@ -16,8 +16,6 @@ xccascode vbias gnd cap_cmim w=10u l=10u ; holds vbias against tap pair kick
 * summer loads
 xrload_p vcc sump gnd rppd w=2u l=2.06u ; 300 ohm, RC near 20 ps with 70 fF
 xrload_n vcc sumn gnd rppd w=2u l=2.06u
-cw_sump sump gnd 10f
-cw_sumn sumn gnd 10f
 
 * main pair
 xqmain_p sumn inp main_emitter_p gnd npn13G2 Nx=1 ; 0.6 mA, Nx=1 keeps the collector small on the summing node
@@ -84,8 +82,6 @@ xrclock_drop_p clock_slave_p clock_drain_p gnd rppd w=1u l=2.4u ; 690 ohm keeps 
 xrclock_drop_n clock_slave_n clock_drain_n gnd rppd w=1u l=2.4u
 xmclock_follower_p clock_drain_p ib gnd gnd sg13_lv_nmos w=96u l=1u ng=24
 xmclock_follower_n clock_drain_n ib gnd gnd sg13_lv_nmos w=96u l=1u ng=24
-cw_clock_low_p clock_low_p gnd 10f
-cw_clock_low_n clock_low_n gnd 10f
 
 * base level shift
 * Every latch pair base hangs below the node that drives it, as in cml_latch, so that a device
