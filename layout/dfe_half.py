@@ -112,11 +112,12 @@ class Drawing:
 class Channel:
     """Horizontal M3 tracks between two rows; each entry holds nets that share one y."""
 
-    def __init__(self, name, tracks):
+    def __init__(self, name, tracks, pitch=PITCH):
         self.name = name
+        self.pitch = pitch
         self.tracks = [entry if isinstance(entry, (list, tuple)) else [entry] for entry in tracks]
         self.widths = [POWER_WIRE if any(net in POWER for net in entry) else WIRE for entry in self.tracks]
-        self.height = sum(width + PITCH - WIRE for width in self.widths) + 0.6
+        self.height = sum(width + pitch - WIRE for width in self.widths) + 0.6
         self.spans = defaultdict(list)
 
     def place(self, top):
@@ -128,7 +129,7 @@ class Channel:
             y -= width / 2
             for net in entry:
                 self.y[net] = snap(y)
-            y -= width / 2 + PITCH - WIRE
+            y -= width / 2 + self.pitch - WIRE
 
     def track_y(self, net):
         if net not in self.y:
@@ -144,7 +145,8 @@ class Block:
         y = 0.0
         for kind, name, value in stack:
             if kind == "channel":
-                channel = Channel(name, value)
+                tracks, pitch = value if isinstance(value, tuple) else (value, PITCH)
+                channel = Channel(name, tracks, pitch)
                 channel.place(y)
                 self.channels[name] = channel
                 y = channel.bottom
@@ -296,8 +298,10 @@ def mim(block, x, y, w, top, bottom, top_x, top_to, bottom_at, bottom_to):
     tab: bottom_at = ("up"|"down", x) leaves the plate's edge, ("left"|"right", None) its side.
     """
     draw = block.drawing
-    draw.pcell("cmim", {"w": f"{w}u", "l": f"{w}u"}, x, y)
     track = block.channels[top_to].track_y(top)
+    if y is None:
+        y = snap(track - 0.31 - 0.6 - 0.6 - w - 0.05)
+    draw.pcell("cmim", {"w": f"{w}u", "l": f"{w}u"}, x, y)
     if track - 0.31 < y + w + 0.6 + 0.6:
         raise ValueError(f"cap at {x},{y}: its top track is too close to the plate")
     draw.box("TM1", x + top_x - 0.82, y + w - 1.5, x + top_x + 0.82, track + 0.63)
@@ -341,18 +345,20 @@ H2_X = 0.0
 STACK = [
     ("channel", "C0", [["vcc"], ["slave_top", "vbias"]]),
     ("row", "R1", 4.4),
-    ("channel", "C1", [["qp", "sump"], ["qn", "sumn"], ["master_p"], ["master_n"]]),
+    # The differential nets of the summer and the latches run far side by side, so their channels
+    # get a wider pitch to keep the coupling between the two sides down.
+    ("channel", "C1", ([["qp", "sump"], ["master_p"], ["qn", "sumn"], ["master_n"]], 1.4)),
     ("row", "H1", 8.4),
-    ("channel", "C2", [
+    ("channel", "C2", ([
         ["master_low_p", "master_hold", "master_track", "tap2_tail"],
         ["master_low_n", "vcc", "tap1_tail"],
         ["q_shift_p", "sump", "t1p", "inp", "t2p"],
-        ["q_shift_n", "sumn", "t1n", "inn", "t2n"],
         ["master_shift_p", "main_emitter_p"],
+        ["q_shift_n", "sumn", "t1n", "inn", "t2n"],
         ["master_shift_n", "main_emitter_n"],
         ["slave_track"],
         ["slave_hold"],
-    ]),
+    ], 1.0)),
     ("row", "H2", 8.4),
     ("channel", "C3", [
         ["clock_low_p", "clock_low_n", "vbias"],
@@ -541,12 +547,12 @@ def build():
     block.link("master_low_n", -30.0, ["C2", "C4"])
 
     # divider capacitors over the latch row
-    mim(block, -23.0, -21.5, 10, "master_p", "master_low_p", 5.0, "C1", ("left", None), "C2")
-    mim(block, -9.0, -21.5, 10, "master_n", "master_low_n", 5.0, "C1", ("left", None), "C2")
-    mim(block, 5.0, -25.8, 14, "qp", "q_shift_p", 7.0, "C1", ("left", None), "C2")
-    mim(block, 23.5, -25.8, 14, "qn", "q_shift_n", 7.0, "C1", ("left", None), "C2")
-    mim(block, 62.0, -25.8, 14, "master_p", "master_shift_p", 7.0, "C1", ("left", None), "C2")
-    mim(block, 82.0, -25.8, 14, "master_n", "master_shift_n", 7.0, "C1", ("left", None), "C2")
+    mim(block, -23.0, None, 10, "master_p", "master_low_p", 5.0, "C1", ("down", 1.0), "C2")
+    mim(block, -9.0, None, 10, "master_n", "master_low_n", 5.0, "C1", ("down", 1.0), "C2")
+    mim(block, 5.0, None, 14, "qp", "q_shift_p", 7.0, "C1", ("down", 1.0), "C2")
+    mim(block, 23.5, None, 14, "qn", "q_shift_n", 7.0, "C1", ("down", 1.0), "C2")
+    mim(block, 62.0, None, 14, "master_p", "master_shift_p", 7.0, "C1", ("down", 1.0), "C2")
+    mim(block, 82.0, None, 14, "master_n", "master_shift_n", 7.0, "C1", ("down", 1.0), "C2")
 
     # cascode bias divider, right of the rows
     top_pin = block.channels["C0"].track_y("vcc") - 0.9
@@ -556,7 +562,7 @@ def build():
 
     # links between channels
     block.link("sump", 140.0, ["C1", "C2"])
-    block.link("sumn", 141.0, ["C1", "C2"])
+    block.link("sumn", 142.5, ["C1", "C2"])
     block.link("vcc", AXIS, ["C0", "C2"])
     block.link("main_emitter_p", 158.5, ["C2", "C3"])
     block.link("main_emitter_n", 165.5, ["C2", "C3"])
@@ -570,7 +576,8 @@ def build():
 
     # ports on the top edge, where the other half's outputs and inputs meet
     for net, x, channel in (("qp", 44.0, "C1"), ("qn", 45.0, "C1"), ("t1p", 146.0, "C2"), ("t1n", 147.0, "C2")):
-        block.link(net, x, [channel], top=TOP_EDGE - 0.15)
+        track = block.land(x, net, channel)
+        draw.box("M4", x - WIRE / 2, track - 0.15, x + WIRE / 2, TOP_EDGE, net)
         draw.label("M4", x, TOP_EDGE - 0.3, net)
 
     # ground strap and rails
