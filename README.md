@@ -68,6 +68,8 @@ The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yos
 | `make model` | builds the logic with the real-number model in Verilator (`build/model/Vtb_top`), which the model, lane, skew and logic benches run |
 | `make logic` | the logic bench: every case of `tb/cases.py` and the Icarus reset test |
 | `make synth` | the logic through Yosys to the kit's standard cells, failing on any latch or multiple driver |
+| `make layout` | draws `dfe_half` with `layout/dfe_half.py` (KLayout's Python module in `$PYTHON_EXE` and the kit's PCells) into `build/gds/dfe_half.gds` |
+| `make layout-png` | the same, and a picture of it in `doc/plots/dfe_half_layout.png` |
 | `make logic-r1` | the two logic cases with unequal clock-path and half-bound skew alone, failing unless both pass (the planted window-counter fault is aimed at it) |
 | `make training-trace` | the model bench at tt, and `doc/plots/training_trace.png` from its codes |
 | `make corners` | the lane, return loss, trim and SOA benches at all four corners |
@@ -99,7 +101,7 @@ The lane map (which bit of each group of eight every converter output holds) com
 
 ## What is not built yet
 
-The logic's OpenROAD flow, the drawn `dfe_half`, the planted circuit and layout faults, the datasheet and the porting note are not built yet. Each stands in `signoff/pending`, beside every row of the specification that is not met, with its figure, and beside the findings that are still open.
+The logic's OpenROAD flow, the loop bench of the drawn `dfe_half`, the return of its extracted netlist to the lane, the planted circuit faults, the datasheet and the porting note are not built yet. The drawn `dfe_half` passes DRC and LVS in `signoff/dfe_half.toml`, which also plants its layout fault. Each stands in `signoff/pending`, beside every row of the specification that is not met, with its figure, and beside the findings that are still open.
 
 ## Repository
 
@@ -112,6 +114,7 @@ The logic's OpenROAD flow, the drawn `dfe_half`, the planted circuit and layout 
 | rtl | the receiver logic (`doc/logic.md`) |
 | model | the real-number model (`doc/model.md`) |
 | tb | the harness of the logic with the model, the logic bench's cases and runner, the Icarus reset test, the synthesis script |
+| layout | the script that draws `dfe_half`, and the one that pictures a GDS |
 | signoff | configuration, the locked limits, `pending`, and the crossed corners |
 | doc | signal levels, block notes, logic, model, skew bench, crossed corners, design review, design notes, plots |
 | tests | tests of the measurement code, with their cases and the planted faults |
