@@ -25,9 +25,12 @@ SPACE = {"M1": 0.18, "M2": 0.21, "M3": 0.21, "M4": 0.21, "M5": 0.21}
 
 WIRE = 0.3          # M2 risers, M3 tracks, M4 links
 PITCH = 0.7         # track pitch in a channel
-POWER_WIRE = 1.0    # vcc and gnd tracks
 VIA = 0.19
-POWER = ("vcc", "gnd")
+VIA_ROWS = {1: (0.0,), 2: (-0.205, 0.205)}
+
+# Tracks that carry a tail or a latch's whole current are drawn wider than the 0.3 um signal tracks.
+TRACK_WIDTH = {"vcc": 1.0, "gnd": 1.0, "slave_tail": 0.6, "master_tail": 0.6, "main_tail": 0.6, "main_drain": 0.6,
+               "slave_top": 0.6, "slave_track": 0.6, "slave_hold": 0.6, "master_track": 0.6, "master_hold": 0.6}
 
 
 def snap(value):
@@ -116,7 +119,7 @@ class Channel:
         self.name = name
         self.pitch = pitch
         self.tracks = [entry if isinstance(entry, (list, tuple)) else [entry] for entry in tracks]
-        self.widths = [POWER_WIRE if any(net in POWER for net in entry) else WIRE for entry in self.tracks]
+        self.widths = [max(TRACK_WIDTH.get(net, WIRE) for net in entry) for entry in self.tracks]
         self.height = sum(width + pitch - WIRE for width in self.widths) + 0.6
         self.spans = defaultdict(list)
 
@@ -160,36 +163,43 @@ class Block:
         return (top + bottom) / 2
 
     # a pin: (x, y, kind) with kind "v1" (M1 under the via), "m1pad" (needs an M1 pad) or "m2"
-    def connect(self, pin, net, channel):
+    def connect(self, pin, net, channel, vias=1):
+        """Riser on M2 from a pin to the net's track; vias=2 doubles the vias of a current path."""
         x, y, kind = pin
         channel = self.channels[channel]
         track = channel.track_y(net)
         draw = self.drawing
-        if kind in ("v1", "m1pad"):
-            draw.square("V1", x, y, VIA)
-            if kind == "m1pad":
-                draw.square("M1", x, y, 0.31, net)
+        offsets = VIA_ROWS[vias]
+        width = WIRE + offsets[-1] - offsets[0]
+        for offset in offsets:
+            if kind in ("v1", "m1pad"):
+                draw.square("V1", x + offset, y, VIA)
+                if kind == "m1pad":
+                    draw.square("M1", x + offset, y, 0.31, net)
+            draw.square("V2", x + offset, track, VIA)
+            channel.spans[net].append(x + offset)
         if track > y:
-            draw.box("M2", x - WIRE / 2, y - 0.1, x + WIRE / 2, track + 0.15, net)
+            draw.box("M2", x - width / 2, y - 0.1, x + width / 2, track + 0.15, net)
         else:
-            draw.box("M2", x - WIRE / 2, track - 0.15, x + WIRE / 2, y + 0.1, net)
-        draw.square("V2", x, track, VIA)
-        channel.spans[net].append(x)
+            draw.box("M2", x - width / 2, track - 0.15, x + width / 2, y + 0.1, net)
 
-    def land(self, x, net, channel):
+    def land(self, x, net, channel, vias=1):
         """A via stack that arrives on M4 at the track (caps, links)."""
         channel = self.channels[channel]
         track = channel.track_y(net)
-        self.drawing.square("V3", x, track, VIA)
-        self.drawing.square("M4", x, track, 0.39, net)
-        channel.spans[net].append(x)
+        offsets = VIA_ROWS[vias]
+        for offset in offsets:
+            self.drawing.square("V3", x + offset, track, VIA)
+            channel.spans[net].append(x + offset)
+        self.drawing.box("M4", x + offsets[0] - 0.195, track - 0.195, x + offsets[-1] + 0.195, track + 0.195, net)
         return track
 
-    def link(self, net, x, channels, top=None):
+    def link(self, net, x, channels, top=None, vias=1):
         """Vertical M4 between the tracks of one net in several channels."""
-        ys = [self.land(x, net, name) for name in channels]
+        ys = [self.land(x, net, name, vias) for name in channels]
         high = max(ys) if top is None else top
-        self.drawing.box("M4", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, high + 0.15, net)
+        half = (WIRE + VIA_ROWS[vias][-1] - VIA_ROWS[vias][0]) / 2
+        self.drawing.box("M4", x - half, min(ys) - 0.15, x + half, high + 0.15, net)
 
     def extend(self, net, channel, x):
         self.channels[channel].spans[net].append(x)
@@ -214,16 +224,16 @@ def npn(block, x, y, collector, base, emitter, collector_to, base_to, emitter_to
     """npn13G2 cell: collector strip above, base strip below, emitter on M2 in the middle."""
     block.drawing.npn(x, y)
     block.drawing.owned["M2"].append((emitter, pya.DBox(x - 0.925, y - 0.785, x + 0.925, y + 0.77)))
-    block.connect((x - 0.5, y + 1.145, "v1"), collector, collector_to)
+    block.connect((x - 0.55, y + 1.145, "v1"), collector, collector_to, vias=2)
     block.connect((x - 0.5, y - 1.155, "v1"), base, base_to)
     channel = block.channels[emitter_to]
     if channel.track_y(emitter) > y:
-        block.connect((x + 0.5, y + 0.6, "m2"), emitter, emitter_to)
+        block.connect((x + 0.5, y + 0.6, "m2"), emitter, emitter_to, vias=2)
     else:
-        block.connect((x + 0.5, y - 0.6, "m2"), emitter, emitter_to)
+        block.connect((x + 0.5, y - 0.6, "m2"), emitter, emitter_to, vias=2)
 
 
-def nmos(block, x, y, w, l, ng, drain, gate, source, up, down, mirror=False, tie=False):
+def nmos(block, x, y, w, l, ng, drain, gate, source, up, down, mirror=False, tie=False, vias=1):
     """sg13_lv_nmos PCell with a gate strap on top, drains on an M2 bus and sources on an M1 bus below.
 
     (x, y) is the lower left corner of the active area (lower right when mirrored).
@@ -272,12 +282,12 @@ def nmos(block, x, y, w, l, ng, drain, gate, source, up, down, mirror=False, tie
         draw.box("M1", xs[0], y - 1.95, xs[1], y - 0.7, source)
 
     block.connect((at(left + 0.2), y + height + 0.38, "v1"), gate, up)
-    block.connect((at(drains[-1]), y + height - 0.2, "m2"), drain, up)
-    block.connect((at(sources[0] + 0.1), y - 0.85, "v1"), source, down)
+    block.connect((at(drains[-1]), y + height - 0.2, "m2"), drain, up, vias)
+    block.connect((at(sources[0] + 0.1), y - 0.85, "v1"), source, down, vias)
     return at(0), at(strips[-1] + 0.15)
 
 
-def resistor(block, kind, x, y, w, l, top, bottom, top_to, bottom_to, top_x=None, bottom_x=None):
+def resistor(block, kind, x, y, w, l, top, bottom, top_to, bottom_to, top_x=None, bottom_x=None, vias=1):
     """rppd or rhigh PCell standing upright, body from (x, y) to (x + w, y + l).
 
     Each contact strip is reached from its own channel; top_to and bottom_to name it.
@@ -286,8 +296,8 @@ def resistor(block, kind, x, y, w, l, top, bottom, top_to, bottom_to, top_x=None
     block.drawing.pcell(kind, {"w": f"{w}u", "l": f"{l}u"}, x, y)
     top_x = w / 2 if top_x is None else top_x
     bottom_x = w / 2 if bottom_x is None else bottom_x
-    block.connect((x + top_x, y + l + 0.28, "v1"), top, top_to)
-    block.connect((x + bottom_x, y - 0.28, "v1"), bottom, bottom_to)
+    block.connect((x + top_x, y + l + 0.28, "v1"), top, top_to, vias)
+    block.connect((x + bottom_x, y - 0.28, "v1"), bottom, bottom_to, vias)
 
 
 def mim(block, x, y, w, top, bottom, top_x, top_to, bottom_at, bottom_to):
@@ -454,13 +464,13 @@ def build():
 
     # resistors under vcc
     y = block.rows["R1"][1] + 0.9
-    resistor(block, "rppd", 11.0, y, 4, 0.97, "vcc", "slave_top", "C0", "C0", top_x=0.5, bottom_x=3.5)
-    resistor(block, "rppd", 26.0, y, 2, 0.97, "slave_top", "qp", "C0", "C1")
-    resistor(block, "rppd", 40.0, y, 2, 0.97, "slave_top", "qn", "C0", "C1")
-    resistor(block, "rppd", 82.0, y, 2, 0.97, "vcc", "master_p", "C0", "C1")
-    resistor(block, "rppd", 110.0, y, 2, 0.97, "vcc", "master_n", "C0", "C1")
-    resistor(block, "rppd", 152.0, y, 2, 2.06, "vcc", "sump", "C0", "C1")
-    resistor(block, "rppd", 166.0, y, 2, 2.06, "vcc", "sumn", "C0", "C1")
+    resistor(block, "rppd", 11.0, y, 4, 0.97, "vcc", "slave_top", "C0", "C0", top_x=0.7, bottom_x=3.3, vias=2)
+    resistor(block, "rppd", 26.0, y, 2, 0.97, "slave_top", "qp", "C0", "C1", vias=2)
+    resistor(block, "rppd", 40.0, y, 2, 0.97, "slave_top", "qn", "C0", "C1", vias=2)
+    resistor(block, "rppd", 82.0, y, 2, 0.97, "vcc", "master_p", "C0", "C1", vias=2)
+    resistor(block, "rppd", 110.0, y, 2, 0.97, "vcc", "master_n", "C0", "C1", vias=2)
+    resistor(block, "rppd", 152.0, y, 2, 2.06, "vcc", "sump", "C0", "C1", vias=2)
+    resistor(block, "rppd", 166.0, y, 2, 2.06, "vcc", "sumn", "C0", "C1", vias=2)
 
     # latch, summer and tap pairs
     y = block.row_center("H1") - 0.225
@@ -494,18 +504,18 @@ def build():
     # emitter degeneration of the main pair
     resistor(block, "rppd", 155.5, y, 2, 1.83, "main_emitter_p", "main_tail", "C3", "C3", top_x=0.35, bottom_x=1.65)
     resistor(block, "rppd", 162.5, y, 2, 1.83, "main_emitter_n", "main_tail", "C3", "C3", top_x=0.35, bottom_x=1.65)
-    resistor(block, "rppd", 169.5, y, 4, 3.6, "main_tail", "main_drain", "C3", "C4", top_x=0.5, bottom_x=2.5)
+    resistor(block, "rppd", 169.5, y, 4, 3.6, "main_tail", "main_drain", "C3", "C4", top_x=0.7, bottom_x=2.5, vias=2)
     mim(block, 176.0, y - 3.0, 10, "vbias", "gnd", 1.5, "C3", ("down", 8.0), "C4")
 
     # tail current sources
     y = block.rows["M1a"][1] + 2.6
-    nmos(block, 37.1, y, 96, 1, 24, "clock_drain_p", "ib", "gnd", "C4", "C4b", tie=True)
-    nmos(block, 73.7, y, 160, 1, 40, "master_tail", "ib", "gnd", "C4", "C4b", tie=True)
-    nmos(block, mirror_x(37.1), y, 96, 1, 24, "clock_drain_n", "ib", "gnd", "C4", "C4b", mirror=True, tie=True)
+    nmos(block, 37.1, y, 96, 1, 24, "clock_drain_p", "ib", "gnd", "C4", "C4b", tie=True, vias=2)
+    nmos(block, 73.7, y, 160, 1, 40, "master_tail", "ib", "gnd", "C4", "C4b", tie=True, vias=2)
+    nmos(block, mirror_x(37.1), y, 96, 1, 24, "clock_drain_n", "ib", "gnd", "C4", "C4b", mirror=True, tie=True, vias=2)
 
     y = block.rows["M1b"][1] + 2.6
-    nmos(block, 5.0, y, 256, 1, 64, "slave_tail", "ib", "gnd", "C4b", "C5", tie=True)
-    nmos(block, 97.0, y, 192, 1, 48, "main_drain", "ib", "gnd", "C4b", "C5", tie=True)
+    nmos(block, 5.0, y, 256, 1, 64, "slave_tail", "ib", "gnd", "C4b", "C5", tie=True, vias=2)
+    nmos(block, 97.0, y, 192, 1, 48, "main_drain", "ib", "gnd", "C4b", "C5", tie=True, vias=2)
     nmos(block, 167.0, y, 16, 1, 4, "ib", "ib", "gnd", "C4b", "C5", tie=True)
 
     # tap DACs: unit sources over their switches
@@ -563,14 +573,14 @@ def build():
     # links between channels
     block.link("sump", 140.0, ["C1", "C2"])
     block.link("sumn", 142.5, ["C1", "C2"])
-    block.link("vcc", AXIS, ["C0", "C2"])
+    block.link("vcc", AXIS, ["C0", "C2"], vias=2)
     block.link("main_emitter_p", 158.5, ["C2", "C3"])
     block.link("main_emitter_n", 165.5, ["C2", "C3"])
     block.link("tap1_dac", 162.0, ["C3", "C5"])
     block.link("tap2_dac", 169.0, ["C3", "C5"])
-    block.link("master_tail", 128.2, ["C3", "C4"])
-    block.link("slave_tail", 92.6, ["C3", "C4b"])
-    block.link("main_drain", 172.5, ["C4", "C4b"])
+    block.link("master_tail", 128.2, ["C3", "C4"], vias=2)
+    block.link("slave_tail", 92.6, ["C3", "C4b"], vias=2)
+    block.link("main_drain", 172.5, ["C4", "C4b"], vias=2)
     block.link("ib", 36.0, ["C4", "C4b", "C5"])
     block.link("vbias", 193.0, ["C0", "C3", "C4b"])
 
