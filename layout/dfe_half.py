@@ -15,7 +15,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCell librar
 KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
     "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
 }
@@ -64,13 +64,6 @@ class Drawing:
     def square(self, layer, x, y, size, net=None):
         return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
-    def via(self, name, x, y, net, pads=True):
-        below, above = {"V1": ("M1", "M2"), "V2": ("M2", "M3"), "V3": ("M3", "M4"), "V4": ("M4", "M5")}[name]
-        self.square(name, x, y, VIA)
-        if pads:
-            self.square(below, x, y, 0.39 if below != "M1" else 0.31, net)
-            self.square(above, x, y, 0.39, net)
-
     def label(self, layer, x, y, net):
         self.top.shapes(self.index(TEXT[layer])).insert(pya.DText(net, pya.DTrans(snap(x), snap(y))))
         self.square(PIN[layer], x, y, 0.3)
@@ -89,7 +82,7 @@ class Drawing:
         for other_x, other_y in self.npn_x:
             if other_y == y and abs(abs(other_x - x) - 7.0) < 1e-6:
                 middle = (x + other_x) / 2
-                self.box((14, 0), middle - 0.3, y - 3.33, middle + 0.3, y + 3.78)
+                self.box("pSD", middle - 0.3, y - 3.33, middle + 0.3, y + 3.78)
         self.npn_x.append((x, y))
         self.top.insert(pya.DCellInstArray(self.npn_cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
@@ -162,9 +155,8 @@ class Block:
         top, bottom = self.rows[name]
         return (top + bottom) / 2
 
-    # a pin: (x, y, kind) with kind "v1" (M1 under the via), "m1pad" (needs an M1 pad) or "m2"
     def connect(self, pin, net, channel, vias=1):
-        """Riser on M2 from a pin to the net's track; vias=2 doubles the vias of a current path."""
+        """Riser on M2 from a pin (x, y, "v1" on M1 or "m2") to the net's track; vias=2 for current paths."""
         x, y, kind = pin
         channel = self.channels[channel]
         track = channel.track_y(net)
@@ -172,10 +164,8 @@ class Block:
         offsets = VIA_ROWS[vias]
         width = WIRE + offsets[-1] - offsets[0]
         for offset in offsets:
-            if kind in ("v1", "m1pad"):
+            if kind == "v1":
                 draw.square("V1", x + offset, y, VIA)
-                if kind == "m1pad":
-                    draw.square("M1", x + offset, y, 0.31, net)
             draw.square("V2", x + offset, track, VIA)
             channel.spans[net].append(x + offset)
         if track > y:
@@ -284,7 +274,6 @@ def nmos(block, x, y, w, l, ng, drain, gate, source, up, down, mirror=False, tie
     block.connect((at(left + 0.2), y + height + 0.38, "v1"), gate, up)
     block.connect((at(drains[-1]), y + height - 0.2, "m2"), drain, up, vias)
     block.connect((at(sources[0] + 0.1), y - 0.85, "v1"), source, down, vias)
-    return at(0), at(strips[-1] + 0.15)
 
 
 def resistor(block, kind, x, y, w, l, top, bottom, top_to, bottom_to, top_x=None, bottom_x=None, vias=1):
@@ -300,43 +289,36 @@ def resistor(block, kind, x, y, w, l, top, bottom, top_to, bottom_to, top_x=None
     block.connect((x + bottom_x, y - 0.28, "v1"), bottom, bottom_to, vias)
 
 
-def mim(block, x, y, w, top, bottom, top_x, top_to, bottom_at, bottom_to):
-    """cap_cmim PCell with MIM from (x, y) to (x + w, y + w).
+def mim(block, x, w, top, bottom, top_x, top_to, bottom_side, bottom_x, bottom_to, y=None):
+    """cap_cmim PCell with its MIM from (x, y) to (x + w, y + w).
 
-    The top plate leaves upward on TopMetal1 at top_x to a TopVia1 over a Metal5 island on
-    the track of top_to. The bottom plate reaches the track of bottom_to through a Metal5
-    tab: bottom_at = ("up"|"down", x) leaves the plate's edge, ("left"|"right", None) its side.
+    The top plate leaves upward on TopMetal1 at top_x, to a TopVia1 and a Metal5 island on the
+    track of top_to; by default the plate sits just under that island. The bottom plate reaches
+    the track of bottom_to through a Metal5 tab at bottom_x, off its upper or lower edge.
     """
     draw = block.drawing
     track = block.channels[top_to].track_y(top)
     if y is None:
         y = snap(track - 0.31 - 0.6 - 0.6 - w - 0.05)
-    draw.pcell("cmim", {"w": f"{w}u", "l": f"{w}u"}, x, y)
     if track - 0.31 < y + w + 0.6 + 0.6:
         raise ValueError(f"cap at {x},{y}: its top track is too close to the plate")
+    draw.pcell("cmim", {"w": f"{w}u", "l": f"{w}u"}, x, y)
+    draw.owned["M5"].append((bottom, pya.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + w + 0.6)))
+
+    # top plate
     draw.box("TM1", x + top_x - 0.82, y + w - 1.5, x + top_x + 0.82, track + 0.63)
     draw.square("TV1", x + top_x, track, 0.42)
     draw.square("M5", x + top_x, track, 0.62, top)
-    draw.via("V4", x + top_x, track, top, pads=False)
-    draw.square("M4", x + top_x, track, 0.39, top)
+    draw.square("V4", x + top_x, track, VIA)
     block.land(x + top_x, top, top_to)
 
-    side, position = bottom_at
+    # bottom plate
     track = block.channels[bottom_to].track_y(bottom)
-    if side in ("up", "down"):
-        edge = y + w + 0.6 if side == "up" else y - 0.6
-        draw.box("M5", x + position - 0.3, edge, x + position + 0.3, track + (0.3 if side == "up" else -0.3), bottom)
-        via_x = x + position
-    else:
-        if not y - 0.6 + 0.3 <= track <= y + w + 0.6 - 0.3:
-            raise ValueError(f"cap at {x},{y}: its bottom track misses the plate")
-        edge = x - 0.6 if side == "left" else x + w + 0.6
-        via_x = edge - 0.9 if side == "left" else edge + 0.9
-        draw.box("M5", edge, track - 0.3, via_x + (-0.3 if side == "left" else 0.3), track + 0.3, bottom)
-    draw.square("V4", via_x, track, VIA)
-    draw.square("M4", via_x, track, 0.39, bottom)
-    draw.owned["M5"].append((bottom, pya.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + w + 0.6)))
-    block.land(via_x, bottom, bottom_to)
+    edge = y + w + 0.6 if bottom_side == "up" else y - 0.6
+    end = track + 0.3 if bottom_side == "up" else track - 0.3
+    draw.box("M5", x + bottom_x - 0.3, edge, x + bottom_x + 0.3, end, bottom)
+    draw.square("V4", x + bottom_x, track, VIA)
+    block.land(x + bottom_x, bottom, bottom_to)
 
 
 def ptap(block, x, y, to):
@@ -350,7 +332,7 @@ def mirror_x(x):
 
 AXIS = 101.5         # clock feed: ckp side to the left, ckn side to the right
 H1_X = 3.5           # HBT pitch 7 um; the second row sits half a pitch over
-H2_X = 0.0
+H2_X = 49.0
 
 STACK = [
     ("channel", "C0", [["vcc"], ["slave_top", "vbias"]]),
@@ -480,7 +462,7 @@ def build():
     # clock pairs, followers and tap cascodes
     y = block.row_center("H2") - 0.225
     for index, (name, collector, base, emitter) in enumerate(H2):
-        npn(block, 49.0 + 7 * index, y, collector, base, emitter, "C2", "C3", "C3")
+        npn(block, H2_X + 7 * index, y, collector, base, emitter, "C2", "C3", "C3")
 
     # clock taps, mirrored about the feed
     y = block.rows["R2"][1] + 4.4
@@ -496,16 +478,16 @@ def build():
         resistor(block, "rppd", x(71.5, 2), y, 2, 1, f"clock_master_{side}", f"clock_slave_{side}", "C3", "C3",
                  top_x=offset(0.35, 2), bottom_x=offset(1.65, 2))
         resistor(block, "rppd", x(57.5, 1), y, 1, 2.4, f"clock_slave_{side}", f"clock_drain_{side}", "C3", "C4")
-        mim(block, x(78.5, 8), y - 2.0, 8, f"clock_low_{side}", f"clock_master_{side}", offset(2.0, 8), "C3",
-            ("up", offset(7.5, 8)), "C3")
-        mim(block, x(60.0, 8), y - 2.0, 8, f"clock_low_{side}", f"clock_slave_{side}", offset(1.5, 8), "C3",
-            ("up", offset(6.5, 8)), "C3")
+        mim(block, x(78.5, 8), 8, f"clock_low_{side}", f"clock_master_{side}", offset(2.0, 8), "C3",
+            "up", offset(7.5, 8), "C3", y=y - 2.0)
+        mim(block, x(60.0, 8), 8, f"clock_low_{side}", f"clock_slave_{side}", offset(1.5, 8), "C3",
+            "up", offset(6.5, 8), "C3", y=y - 2.0)
 
     # emitter degeneration of the main pair
     resistor(block, "rppd", 155.5, y, 2, 1.83, "main_emitter_p", "main_tail", "C3", "C3", top_x=0.35, bottom_x=1.65)
     resistor(block, "rppd", 162.5, y, 2, 1.83, "main_emitter_n", "main_tail", "C3", "C3", top_x=0.35, bottom_x=1.65)
     resistor(block, "rppd", 169.5, y, 4, 3.6, "main_tail", "main_drain", "C3", "C4", top_x=0.7, bottom_x=2.5, vias=2)
-    mim(block, 176.0, y - 3.0, 10, "vbias", "gnd", 1.5, "C3", ("down", 8.0), "C4")
+    mim(block, 176.0, 10, "vbias", "gnd", 1.5, "C3", "down", 8.0, "C4", y=y - 3.0)
 
     # tail current sources
     y = block.rows["M1a"][1] + 2.6
@@ -557,12 +539,12 @@ def build():
     block.link("master_low_n", -30.0, ["C2", "C4"])
 
     # divider capacitors over the latch row
-    mim(block, -23.0, None, 10, "master_p", "master_low_p", 5.0, "C1", ("down", 1.0), "C2")
-    mim(block, -9.0, None, 10, "master_n", "master_low_n", 5.0, "C1", ("down", 1.0), "C2")
-    mim(block, 5.0, None, 14, "qp", "q_shift_p", 7.0, "C1", ("down", 1.0), "C2")
-    mim(block, 23.5, None, 14, "qn", "q_shift_n", 7.0, "C1", ("down", 1.0), "C2")
-    mim(block, 62.0, None, 14, "master_p", "master_shift_p", 7.0, "C1", ("down", 1.0), "C2")
-    mim(block, 82.0, None, 14, "master_n", "master_shift_n", 7.0, "C1", ("down", 1.0), "C2")
+    mim(block, -23.0, 10, "master_p", "master_low_p", 5.0, "C1", "down", 1.0, "C2")
+    mim(block, -9.0, 10, "master_n", "master_low_n", 5.0, "C1", "down", 1.0, "C2")
+    mim(block, 5.0, 14, "qp", "q_shift_p", 7.0, "C1", "down", 1.0, "C2")
+    mim(block, 23.5, 14, "qn", "q_shift_n", 7.0, "C1", "down", 1.0, "C2")
+    mim(block, 62.0, 14, "master_p", "master_shift_p", 7.0, "C1", "down", 1.0, "C2")
+    mim(block, 82.0, 14, "master_n", "master_shift_n", 7.0, "C1", "down", 1.0, "C2")
 
     # cascode bias divider, right of the rows
     top_pin = block.channels["C0"].track_y("vcc") - 0.9
