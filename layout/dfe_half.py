@@ -223,6 +223,23 @@ def npn(block, x, y, collector, base, emitter, collector_to, base_to, emitter_to
         block.connect((x + 0.5, y - 0.6, "m2"), emitter, emitter_to, vias=2)
 
 
+def ring_tie(block, xs, y, edge, tie_x, to):
+    """Contacts and an M1 strip on one edge of the npn13G2 cells' substrate rings, tied to gnd.
+
+    The kit's cell leaves its ring uncontacted. edge is "bottom" or "top"; the strip reaches
+    tie_x, where one riser takes it to the gnd track of channel to.
+    """
+    draw = block.drawing
+    middle = y - 2.88 if edge == "bottom" else y + 3.33
+    draw.box("M1", min(xs[0] - 3.05, tie_x - 0.3), middle - 0.13, xs[-1] + 3.05, middle + 0.13, "gnd")
+    for x in xs:
+        position = x - 2.95
+        while position + 0.16 <= x + 2.95 + 1e-9:
+            draw.box("Cont", position, middle - 0.08, position + 0.16, middle + 0.08)
+            position += 0.5
+    block.connect((tie_x, middle, "v1"), "gnd", to)
+
+
 def nmos(block, x, y, w, l, ng, drain, gate, source, up, down, mirror=False, tie=False, vias=1):
     """sg13_lv_nmos PCell with a gate strap on top, drains on an M2 bus and sources on an M1 bus below.
 
@@ -350,6 +367,7 @@ STACK = [
         ["master_shift_n", "main_emitter_n"],
         ["slave_track"],
         ["slave_hold"],
+        ["gnd"],
     ], 1.0)),
     ("row", "H2", 8.4),
     ("channel", "C3", [
@@ -458,11 +476,13 @@ def build():
     y = block.row_center("H1") - 0.225
     for index, (name, collector, base, emitter) in enumerate(H1):
         npn(block, H1_X + 7 * index, y, collector, base, emitter, "C1", "C2", "C2")
+    ring_tie(block, [H1_X + 7 * index for index in range(len(H1))], y, "bottom", H1_X + 1.7, "C2")
 
     # clock pairs, followers and tap cascodes
     y = block.row_center("H2") - 0.225
     for index, (name, collector, base, emitter) in enumerate(H2):
         npn(block, H2_X + 7 * index, y, collector, base, emitter, "C2", "C3", "C3")
+    ring_tie(block, [H2_X + 7 * index for index in range(len(H2))], y, "top", 6.5, "C2")
 
     # clock taps, mirrored about the feed
     y = block.rows["R2"][1] + 4.4
@@ -573,7 +593,7 @@ def build():
         draw.label("M4", x, TOP_EDGE - 0.3, net)
 
     # ground strap and rails
-    gnd_tracks = [("C4", "gnd"), ("C4b", "gnd"), ("C5", "gnd"), ("C7", "gnd")]
+    gnd_tracks = [("C2", "gnd"), ("C4", "gnd"), ("C4b", "gnd"), ("C5", "gnd"), ("C7", "gnd")]
     ys = []
     for channel, net in gnd_tracks:
         track = block.channels[channel].track_y(net)
