@@ -34,18 +34,18 @@ A 1:2 on the 2.5 GHz clock splits the 5 Gb/s input into an early and a late stre
 
 `layout/dfe_half.py` draws the block with KLayout's Python module, placing the kit's `npn13G2` cell and the kit's PCells and drawing every wire by coordinates. Devices stand in rows, and between two rows runs a channel of horizontal Metal3 tracks. A device pin rises on Metal2 to its net's track, and a net that needs two channels gets a Metal4 link. Each of the 44 HBTs is its own instance, so each keeps its own area draw after extraction.
 
-From the top, the rows are the loads under the `vcc` rail, the latch and summer HBTs, the clock pairs with the followers and tap cascodes, the clock taps, the tail sources and the two tap DACs over their switches, with the `gnd` rail at the bottom. The load resistors of the summing nodes sit right over the tap and main pairs, whose collectors share two short tracks. The clock followers sit on the clock feed, and every clock pair, tap resistor and tap capacitor of the ckp side has its mirror image on the ckn side, so the two clocks see the same wire. The level-shift dividers stand in a column at the left, with their capacitors over the latch row.
+From the top, the rows are the loads under the `vcc` rail, the latch and summer HBTs, the clock pairs with the followers and tap cascodes, the clock taps, the tail sources and the two tap DACs over their switches, with the `gnd` rail at the bottom. The load resistors of the summing nodes sit right over the tap and main pairs, whose collectors share two short tracks. The clock followers sit on the clock feed, and every clock pair, tap resistor and tap capacitor of the ckp side has its mirror image on the ckn side, so the two clocks see the same wire. The level-shift dividers stand in a column at the left, with their capacitors over the latch row. The kit's `npn13G2` cell leaves its substrate ring without contacts, so each HBT row gets contacts and a Metal1 strip along its rings, tied to `gnd` at the left.
 
 qp, qn, t1p and t1n leave on Metal4 at the top edge, q over the slave latch and t1 over the tap-1 pair. Two halves placed top edge to top edge, one turned by 180 degrees, then have each q about 30 um from the other half's t1. The other ports are labelled on their Metal3 tracks, `vcc` and `gnd` on the Metal5 rails, and `vdd`, which no device of the block uses, on a short stub at the left.
 
 | Net | Wiring capacitance |
 |---|---|
-| sump, sumn | 11.4, 11.3 fF (2.0 fF of it between the two) |
+| sump, sumn | 11.5, 11.3 fF (2.0 fF of it between the two) |
 | qp, qn | 16.8, 16.8 fF (2.0 fF between the two) |
-| t1p, t1n | 5.0, 5.3 fF |
+| t1p, t1n | 5.1, 5.3 fF |
 | ckp, ckn | 3.2, 3.2 fF |
-| clock_low_p, clock_low_n | 15.0, 14.8 fF |
+| clock_low_p, clock_low_n | 14.9, 14.8 fF |
 | clock_master_p, clock_master_n | 16.1, 15.7 fF |
 | clock_slave_p, clock_slave_n | 10.7, 10.5 fF |
 
-These are sums of the coupling capacitors on each net in `signoff extract signoff/dfe_half.toml dfe_half` (capacitance only) of the layout of commit 8b0d162. The block measures 24,747 um2 with 940 fF of wiring in all. The schematic no longer carries its estimated wire capacitors, because the extracted netlist holds the real ones.
+These are sums of the coupling capacitors on each net in `signoff extract signoff/dfe_half.toml dfe_half` (capacitance only) of the layout of commit 70397e0. The block measures 25,141 um2 with 949 fF of wiring in all. The schematic no longer carries its estimated wire capacitors, because the extracted netlist holds the real ones.
