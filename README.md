@@ -18,7 +18,7 @@ Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` jo
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (no block is drawn yet) or from the real-number model, as the last column says. They come from one run of `.ci/run` in a fresh clone of commit b724a72, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. Its verdict was SIGNOFF FAIL only because seven rows it met still stood in `signoff/pending`. The next commit, 934df1d, removed them and changed nothing else, and a clean-clone run of that commit gave the same figures with the verdict SIGNOFF OPEN (exit 0): every row that failed stands in `signoff/pending`, beside the parts not built yet. That run cost 160.5 CPU minutes by getrusage, or 30 minutes on 8 cores. The commits after it change documents, apart from e5523d2, which moves the lane's and the skew bench's lists of transistor nets into one function of `bench/soa.py`. That commit was checked by the unit tests and by both lists coming out the same on the decks of the 934df1d run, not by another CI run.
+Every figure below comes from ngspice on the schematic netlists (no block was drawn then) or from the real-number model, as the last column says. They come from one run of `.ci/run` in a fresh clone of commit b724a72, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. Its verdict was SIGNOFF FAIL only because seven rows it met still stood in `signoff/pending`. The next commit, 934df1d, removed them and changed nothing else, and a clean-clone run of that commit gave the same figures with the verdict SIGNOFF OPEN (exit 0): every row that failed stands in `signoff/pending`, beside the parts not built yet. That run cost 160.5 CPU minutes by getrusage, or 30 minutes on 8 cores. The commits after it change documents, apart from e5523d2, which moves the lane's and the skew bench's lists of transistor nets into one function of `bench/soa.py`. That commit was checked by the unit tests and by both lists coming out the same on the decks of the 934df1d run, not by another CI run.
 
 | Row | Limit | Figure | Bench, source |
 |---|---|---|---|
