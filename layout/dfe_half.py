@@ -533,14 +533,14 @@ def build():
 
     # level-shift dividers of the latches, standing left of the rows
     column = [
-        ("rppd", 9.5, "master_p", "master_shift_p", "C1", "C2"),
-        ("rppd", 9.5, "master_n", "master_shift_n", "C1", "C2"),
-        ("rhigh", 28, "master_shift_p", "gnd", "C2", "C4"),
-        ("rhigh", 28, "master_shift_n", "gnd", "C2", "C4"),
         ("rppd", 16, "qp", "q_shift_p", "C1", "C3"),
         ("rppd", 16, "qn", "q_shift_n", "C1", "C3"),
         ("rhigh", 28, "q_shift_p", "gnd", "C2", "C4"),
         ("rhigh", 28, "q_shift_n", "gnd", "C2", "C4"),
+        ("rppd", 9.5, "master_p", "master_shift_p", "C1", "C2"),
+        ("rppd", 9.5, "master_n", "master_shift_n", "C1", "C2"),
+        ("rhigh", 28, "master_shift_p", "gnd", "C2", "C4"),
+        ("rhigh", 28, "master_shift_n", "gnd", "C2", "C4"),
         ("rppd", 30, "master_p", "master_low_p", "C1", "C4"),
         ("rppd", 30, "master_n", "master_low_n", "C1", "C4"),
         ("rhigh", 28, "master_low_p", "gnd", "C2", "C4"),
