@@ -41,11 +41,11 @@ qp, qn, t1p and t1n leave on Metal4 at the top edge, q over the slave latch and 
 | Net | Wiring capacitance |
 |---|---|
 | sump, sumn | 11.5, 11.3 fF (2.0 fF of it between the two) |
-| qp, qn | 16.8, 16.8 fF (2.0 fF between the two) |
+| qp, qn | 16.2, 16.1 fF (2.0 fF between the two) |
 | t1p, t1n | 5.1, 5.3 fF |
 | ckp, ckn | 3.2, 3.2 fF |
 | clock_low_p, clock_low_n | 14.9, 14.8 fF |
 | clock_master_p, clock_master_n | 16.1, 15.7 fF |
 | clock_slave_p, clock_slave_n | 10.7, 10.5 fF |
 
-These are sums of the coupling capacitors on each net in `signoff extract signoff/dfe_half.toml dfe_half` (capacitance only) of the layout of commit 70397e0. The block measures 25,141 um2 with 949 fF of wiring in all. The schematic no longer carries its estimated wire capacitors, because the extracted netlist holds the real ones.
+These are sums of the coupling capacitors on each net in `signoff extract signoff/dfe_half.toml dfe_half` (capacitance only) of the layout of commit 4250a0b. The block measures 25,141 um2 with 951 fF of wiring in all. The schematic no longer carries its estimated wire capacitors, because the extracted netlist holds the real ones.
