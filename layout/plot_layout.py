@@ -23,7 +23,8 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("text-visible", "false")
     view.set_config("grid-visible", "false")
-    index = view.load_layout(args.gds, LAYER_PROPERTIES, True)
+    index = view.load_layout(args.gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     layers = view.begin_layers()
     while not layers.at_end():
