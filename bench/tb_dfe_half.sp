@@ -299,33 +299,24 @@ let sum_b = v(sum_bp)-v(sum_bn)
 let ctle_out = v(ctle_p)-v(ctle_n)
 let sum_tap = {$tap_on}.v(sum_ap)-{$tap_on}.v(sum_an) - (v(sum_ap)-v(sum_an))
 
+* tap 1 for bench/settling.py, which fits its settling after B's clock edges from 0.9 ns on
+set wr_singlescale
+set wr_vecnames
+wrdata tap1_settling.data clock_b q_b sum_tap
+
 * B clock edges at 0.915 ns and 1.115 ns, A samples 100 ps after each
 meas tran edge_rise when clock_b=0 rise=5
-meas tran q_rise when q_b=0 cross=1 from=edge_rise
 meas tran sum_before_rise find sum_tap at=edge_rise
 meas tran sum_after_rise find sum_tap at=edge_rise+195p
 meas tran sample_rise find sum_tap at=edge_rise+100p
-let target_rise = sum_before_rise + 0.9*(sum_after_rise - sum_before_rise)
-meas tran settle_rise when sum_tap=target_rise cross=1 from=edge_rise
-
 meas tran edge_fall when clock_b=0 rise=6
-meas tran q_fall when q_b=0 cross=1 from=edge_fall
 meas tran sum_before_fall find sum_tap at=edge_fall
 meas tran sum_after_fall find sum_tap at=edge_fall+195p
 meas tran sample_fall find sum_tap at=edge_fall+100p
-let target_fall = sum_before_fall + 0.9*(sum_after_fall - sum_before_fall)
-meas tran settle_fall when sum_tap=target_fall cross=1 from=edge_fall
-
-let ck_to_q_ps = 1e12*((q_rise - edge_rise) + (q_fall - edge_fall))/2
-let tap1_settle_ps = 1e12*((settle_rise - q_rise) + (settle_fall - q_fall))/2
-let ck_to_q_plus_settle_ps = 1e12*((settle_rise - edge_rise) + (settle_fall - edge_fall))/2
 let settled_rise = (sample_rise - sum_before_rise)/(sum_after_rise - sum_before_rise)
 let settled_fall = (sample_fall - sum_before_fall)/(sum_after_fall - sum_before_fall)
 let tap1_settled_at_sample_pct = 100*(settled_rise + settled_fall)/2
 let tap1_step_mv = 1000*abs(sum_after_rise - sum_before_rise)
-echo ck_to_q_ps = $&ck_to_q_ps
-echo tap1_settle_ps = $&tap1_settle_ps
-echo ck_to_q_plus_settle_ps = $&ck_to_q_plus_settle_ps
 echo tap1_settled_at_sample_pct = $&tap1_settled_at_sample_pct
 echo tap1_step_mv = $&tap1_step_mv
 

@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Clock edge to tap 1 settled to 90%, read from an exponential fitted to each settling tail."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+DEFAULT_DATA = "tap1_settling.data"
+FIT_LOW, FIT_HIGH = 0.3, 0.98
+TAU_MIN_PS, TAU_MAX_PS = 0.2, 2000.0
+FIT_RMS_MAX = 0.05
+
+
+class SettlingError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    """time in ps, clock, q and tap columns of an ngspice wrdata file with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SettlingError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if len(lines) < 3:
+        raise SettlingError(f"{path}: fewer than two data rows")
+    names, rows = lines[0], lines[1:]
+    if len(names) != 4:
+        raise SettlingError(f"{path}: {len(names)} columns named, expected time, clock, q and tap")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != 4:
+            raise SettlingError(f"{path}: row {number} has {len(row)} values, expected 4")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise SettlingError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise SettlingError(f"{path}: a value is not finite")
+    time = table[:, 0] * 1e12
+    if np.any(np.diff(time) <= 0):
+        raise SettlingError(f"{path}: time does not increase")
+    return time, table[:, 1], table[:, 2], table[:, 3]
+
+
+def crossings(time, signal, rising=True, falling=True):
+    """Times where the signal passes through zero, linearly interpolated."""
+    below = signal < 0
+    found = []
+    for index in np.nonzero(below[:-1] != below[1:])[0]:
+        going_up = below[index]
+        if (going_up and rising) or (not going_up and falling):
+            fraction = signal[index] / (signal[index] - signal[index + 1])
+            found.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return found
+
+
+def fit_residual(t, y, tau):
+    basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
+    coefficients, _, _, _ = np.linalg.lstsq(basis, y, rcond=None)
+    residual = y - basis @ coefficients
+    return float(residual @ residual), coefficients
+
+
+def fit_exponential(t, y):
+    """(final, amplitude, tau) of y = final + amplitude * exp(-t / tau), tau found by golden section."""
+    grid = np.geomspace(TAU_MIN_PS, TAU_MAX_PS, 241)
+    errors = [fit_residual(t, y, tau)[0] for tau in grid]
+    best = int(np.argmin(errors))
+    if best == 0 or best == len(grid) - 1:
+        raise SettlingError(f"the fit does not converge: its time constant runs to the bound of {grid[best]:g} ps")
+
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(200):
+        if high - low < 1e-9:
+            break
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit_residual(t, y, math.exp(left))[0] < fit_residual(t, y, math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    else:
+        raise SettlingError("the fit does not converge in 200 golden-section steps")
+    tau = math.exp((low + high) / 2)
+    error, (final, amplitude) = fit_residual(t, y, tau)
+    return final, amplitude, tau, math.sqrt(error / len(t))
+
+
+def settle_edge(time, clock_edge, q, tap, window_ps, min_step_mv):
+    """Timing of one clock edge: q crossing, fitted 90% point, time constant and step, all in ps and mV."""
+    inside = (time >= clock_edge) & (time <= clock_edge + window_ps)
+    t, y, q_inside = time[inside], tap[inside], q[inside]
+
+    q_times = crossings(t, q_inside)
+    if not q_times:
+        raise SettlingError(f"q does not switch within {window_ps:g} ps of the clock edge at {clock_edge:.1f} ps")
+
+    start = np.interp(clock_edge, time, tap)
+    end = np.interp(clock_edge + window_ps, time, tap)
+    step = end - start
+    if abs(step) * 1e3 < min_step_mv:
+        raise SettlingError(f"tap-1 step of {step * 1e3:.2f} mV after the clock edge at {clock_edge:.1f} ps "
+                            f"is below {min_step_mv:g} mV, too small to fit")
+
+    progress = (y - start) / step
+    first = int(np.argmax(progress >= FIT_LOW))
+    last = int(np.argmax(progress >= FIT_HIGH))
+    if last - first < 4:
+        raise SettlingError(f"only {last - first + 1} samples between {FIT_LOW:.0%} and {FIT_HIGH:.0%} of the step "
+                            f"after the clock edge at {clock_edge:.1f} ps")
+    fit_start = t[first]
+    final, amplitude, tau, rms = fit_exponential(t[first:last + 1] - fit_start, y[first:last + 1])
+
+    swing = final - start
+    if swing * step <= 0 or amplitude * swing >= 0:
+        raise SettlingError(f"the fit after the clock edge at {clock_edge:.1f} ps settles away from the step")
+    if rms > FIT_RMS_MAX * abs(swing):
+        raise SettlingError(f"the fit after the clock edge at {clock_edge:.1f} ps leaves {rms / abs(swing):.1%} "
+                            f"of the step, more than {FIT_RMS_MAX:.0%}")
+    settled = fit_start - tau * math.log(-0.1 * swing / amplitude)
+    if not clock_edge < settled < clock_edge + window_ps:
+        raise SettlingError(f"the fitted 90% point lies outside {window_ps:g} ps after the clock edge at {clock_edge:.1f} ps")
+    return {
+        "edge": clock_edge,
+        "ck_to_q": q_times[0] - clock_edge,
+        "delay": settled - clock_edge,
+        "tau": tau,
+        "step_mv": 1e3 * swing,
+        "fit_rms_pct": 100 * rms / abs(swing),
+    }
+
+
+def measure(path, after_ps=0.0, window_ps=195.0, min_step_mv=5.0):
+    time, clock, q, tap = read_waveforms(path)
+    edges = [edge for edge in crossings(time, clock, falling=False)
+             if edge >= max(after_ps, time[0]) and edge + window_ps <= time[-1]]
+    if not edges:
+        raise SettlingError(f"{path}: no rising clock crossing after {after_ps:g} ps with {window_ps:g} ps of data behind it")
+    results = [settle_edge(time, edge, q, tap, window_ps, min_step_mv) for edge in edges]
+    if not any(result["step_mv"] > 0 for result in results):
+        raise SettlingError(f"{path}: no rising tap-1 step, so one edge direction is not measured")
+    if not any(result["step_mv"] < 0 for result in results):
+        raise SettlingError(f"{path}: no falling tap-1 step, so one edge direction is not measured")
+    return results
+
+
+def figures(results):
+    ck_to_q = [result["ck_to_q"] for result in results]
+    delay = [result["delay"] for result in results]
+    return {
+        "ck_to_q_ps": float(np.mean(ck_to_q)),
+        "tap1_settle_ps": float(np.mean(delay) - np.mean(ck_to_q)),
+        "ck_to_q_plus_settle_ps": float(np.mean(delay)),
+        "delay_ps": max(delay),
+        "settle_rising_step_ps": max(result["delay"] for result in results if result["step_mv"] > 0),
+        "settle_falling_step_ps": max(result["delay"] for result in results if result["step_mv"] < 0),
+        "tap1_tau_ps": max(result["tau"] for result in results),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", nargs="?", help=f"wrdata file (default: {DEFAULT_DATA} in $SIGNOFF_DIR)")
+    parser.add_argument("--after", type=float, default=0.0, help="first clock edge to read, ps")
+    parser.add_argument("--window", type=float, default=195.0, help="settling window after each edge, ps")
+    parser.add_argument("--min-step", type=float, default=5.0, help="smallest tap-1 step to fit, mV")
+    args = parser.parse_args(argv)
+
+    path = args.data
+    if path is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            print("settling: no data file given and SIGNOFF_DIR is not set", file=sys.stderr)
+            return 1
+        path = Path(os.environ["SIGNOFF_DIR"]) / DEFAULT_DATA
+    try:
+        results = measure(path, args.after, args.window, args.min_step)
+    except SettlingError as error:
+        print(f"settling: {error}", file=sys.stderr)
+        print(f"settling failed: {error}")
+        return 1
+
+    for result in results:
+        direction = "rising" if result["step_mv"] > 0 else "falling"
+        print(f"# edge at {result['edge']:.1f} ps: {direction} step of {abs(result['step_mv']):.1f} mV, "
+              f"q after {result['ck_to_q']:.2f} ps, 90% after {result['delay']:.2f} ps, "
+              f"tau {result['tau']:.2f} ps, fit rms {result['fit_rms_pct']:.2f}% of the step")
+    for name, value in figures(results).items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
