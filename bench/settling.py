@@ -106,14 +106,30 @@ def settle_edge(time, clock_edge, q, tap, window_ps, min_step_mv):
         raise SettlingError(f"tap-1 step of {step * 1e3:.2f} mV after the clock edge at {clock_edge:.1f} ps "
                             f"is below {min_step_mv:g} mV, too small to fit")
 
-    progress = (y - start) / step
-    first = int(np.argmax(progress >= FIT_LOW))
-    last = int(np.argmax(progress >= FIT_HIGH))
-    if last - first < 4:
-        raise SettlingError(f"only {last - first + 1} samples between {FIT_LOW:.0%} and {FIT_HIGH:.0%} of the step "
-                            f"after the clock edge at {clock_edge:.1f} ps")
-    fit_start = t[first]
-    final, amplitude, tau, rms = fit_exponential(t[first:last + 1] - fit_start, y[first:last + 1])
+    # The window is set on the fitted final level, not on the level at the end, because the other
+    # half's own clock edge moves the summing node again late in the window.
+    final = end
+    window = None
+    for _ in range(10):
+        swing = final - start
+        if swing * step <= 0:
+            raise SettlingError(f"the fit after the clock edge at {clock_edge:.1f} ps settles away from the step")
+        progress = (y - start) / swing
+        if not np.any(progress >= FIT_HIGH):
+            raise SettlingError(f"tap 1 does not reach {FIT_HIGH:.0%} of its fitted step within {window_ps:g} ps "
+                                f"of the clock edge at {clock_edge:.1f} ps")
+        first = int(np.argmax(progress >= FIT_LOW))
+        last = int(np.argmax(progress >= FIT_HIGH))
+        if last - first < 4:
+            raise SettlingError(f"only {last - first + 1} samples between {FIT_LOW:.0%} and {FIT_HIGH:.0%} of the step "
+                                f"after the clock edge at {clock_edge:.1f} ps")
+        if window == (first, last):
+            break
+        window = (first, last)
+        fit_start = t[first]
+        final, amplitude, tau, rms = fit_exponential(t[first:last + 1] - fit_start, y[first:last + 1])
+    else:
+        raise SettlingError(f"the fit window after the clock edge at {clock_edge:.1f} ps does not settle in 10 fits")
 
     swing = final - start
     if swing * step <= 0 or amplitude * swing >= 0:

@@ -62,6 +62,12 @@ def test_worst_and_mean_in_either_order(case, rising, falling):
     assert figures["ck_to_q_plus_settle_ps"] == pytest.approx((FAST + SLOW) / 2, abs=0.1)
 
 
+def test_late_kick_stays_out_of_the_fit():
+    done, figures = run("settling_late_kick.data")
+    assert done.returncode == 0, done.stderr
+    assert figures["delay_ps"] == pytest.approx(FAST, abs=0.1)
+
+
 def test_swapped_tap_sign_keeps_timing_and_swaps_directions():
     done, figures = run("settling_tap_swapped.data")
     assert done.returncode == 0, done.stderr

@@ -9,7 +9,7 @@ EDGES_PS = (115.0, 315.0)
 STEP_V = 0.06
 
 
-def waveforms(steps, tau_ps=12.0, step_v=STEP_V, clock_sign=1.0, tap_sign=1.0, shape="exponential"):
+def waveforms(steps, tau_ps=12.0, step_v=STEP_V, clock_sign=1.0, tap_sign=1.0, shape="exponential", kick=0.0):
     """steps: (direction, delay in ps) for each clock edge, where the tap step starts; q toggles 15 ps after each edge."""
     rows = []
     level = -0.5 * step_v * steps[0][0]
@@ -25,6 +25,8 @@ def waveforms(steps, tau_ps=12.0, step_v=STEP_V, clock_sign=1.0, tap_sign=1.0, s
                     tap += direction * step_v * (1 - math.exp(-since / tau_ps))
                 else:
                     tap += direction * step_v * min(since / 170, 1.0)
+            if t > edge + 95:
+                tap += direction * kick * step_v * (1 - math.exp(-(t - edge - 95) / 5))
         rows.append((t * 1e-12, clock, q, tap_sign * tap))
     return rows
 
@@ -49,6 +51,7 @@ def main():
     write("settling_clock_swapped.data", waveforms([(1, 20), (-1, 20)], clock_sign=-1))
     write("settling_small_step.data", waveforms([(1, 20), (-1, 20)], step_v=0.002))
     write("settling_one_direction.data", waveforms([(1, 20), (1, 20)]))
+    write("settling_late_kick.data", waveforms([(1, 20), (-1, 20)], kick=0.08))
     write("settling_ramp.data", waveforms([(1, 5), (-1, 5)], shape="ramp"))
     write("settling_garbled.data", waveforms([(1, 20), (-1, 20)]), lambda line: line.replace("e-", "x-", 2))
     write("settling_short_row.data", waveforms([(1, 20), (-1, 20)]), lambda line: line.rsplit(" ", 1)[0])
