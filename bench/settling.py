@@ -107,9 +107,10 @@ def settle_edge(time, clock_edge, q, tap, window_ps, min_step_mv):
                             f"is below {min_step_mv:g} mV, too small to fit")
 
     # The window is set on the fitted final level, not on the level at the end, because the other
-    # half's own clock edge moves the summing node again late in the window.
+    # half's own clock edge moves the summing node again late in the window. Where the window
+    # alternates between two fits, the wider one is taken.
     final = end
-    window = None
+    windows = []
     for _ in range(10):
         swing = final - start
         if swing * step <= 0:
@@ -118,14 +119,18 @@ def settle_edge(time, clock_edge, q, tap, window_ps, min_step_mv):
         if not np.any(progress >= FIT_HIGH):
             raise SettlingError(f"tap 1 does not reach {FIT_HIGH:.0%} of its fitted step within {window_ps:g} ps "
                                 f"of the clock edge at {clock_edge:.1f} ps")
-        first = int(np.argmax(progress >= FIT_LOW))
-        last = int(np.argmax(progress >= FIT_HIGH))
-        if last - first < 4:
-            raise SettlingError(f"only {last - first + 1} samples between {FIT_LOW:.0%} and {FIT_HIGH:.0%} of the step "
-                                f"after the clock edge at {clock_edge:.1f} ps")
-        if window == (first, last):
+        window = (int(np.argmax(progress >= FIT_LOW)), int(np.argmax(progress >= FIT_HIGH)))
+        if window[1] - window[0] < 4:
+            raise SettlingError(f"only {window[1] - window[0] + 1} samples between {FIT_LOW:.0%} and {FIT_HIGH:.0%} "
+                                f"of the step after the clock edge at {clock_edge:.1f} ps")
+        if window in windows:
+            cycle = windows[windows.index(window):]
+            first, last = max(cycle, key=lambda pair: pair[1] - pair[0])
+            fit_start = t[first]
+            final, amplitude, tau, rms = fit_exponential(t[first:last + 1] - fit_start, y[first:last + 1])
             break
-        window = (first, last)
+        windows.append(window)
+        first, last = window
         fit_start = t[first]
         final, amplitude, tau, rms = fit_exponential(t[first:last + 1] - fit_start, y[first:last + 1])
     else:
