@@ -10,7 +10,7 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
 * bias from rx_bias, as in the lane
-* The clkbuf output feeds half B's front end. The 13 outputs left over share one diode.
+* The clkbuf output feeds half B's second CTLE. The 13 outputs left over share one diode.
 iref vdd iref 100u
 xbias iref ib_ctle ib_dfea ib_dfeb ib_erra ib_errb ib_ctle_b ib_spare ib_diva ib_divb
 + ib_dmxa ib_dmxb ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare ib_spare
@@ -45,22 +45,18 @@ xctle_b padp_b padn_b ctle_bp ctle_bn 0 0 0 ib_ctle_b vcc vdd 0 ctle
 cw_ctle_bp ctle_bp 0 40f
 cw_ctle_bn ctle_bn 0 40f
 
-* cka as clkswap drives it: 75 ohm rppd to a level switching between vcc and vcc - 0.3 V
-* cka rises through zero at 15 ps + k 200 ps.
+* cka and ckb as clkswap drives them: 75 ohm rppd to a level switching between vcc and vcc - 0.3 V
+* cka rises through zero at 15 ps + k 200 ps, ckb 100 ps later.
 vcka_p cka_p_source 0 pulse({vcc-0.3} {vcc} {15p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
 vcka_n cka_n_source 0 pulse({vcc} {vcc-0.3} {15p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
+vckb_p ckb_p_source 0 pulse({vcc-0.3} {vcc} {115p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
+vckb_n ckb_n_source 0 pulse({vcc} {vcc-0.3} {115p-clock_edge/2} {clock_edge} {clock_edge} {100p-clock_edge} 200p)
 xrcka_p cka_p_source cka_p 0 rppd w=4u l=0.88u ; 75 ohm, clkswap's load
 xrcka_n cka_n_source cka_n 0 rppd w=4u l=0.88u
-cw_cka_p cka_p 0 60f
-cw_cka_n cka_n 0 60f
-
-* ckb held low through the same loads
-* B's master then tracks its summing node, as it does in the lane while tap 1 arrives, and B's
-* own clock edge and decision stay out of the settling window.
-vckb_p ckb_p_source 0 {vcc-0.3}
-vckb_n ckb_n_source 0 {vcc}
 xrckb_p ckb_p_source ckb_p 0 rppd w=4u l=0.88u
 xrckb_n ckb_n_source ckb_n 0 rppd w=4u l=0.88u
+cw_cka_p cka_p 0 60f
+cw_cka_n cka_n 0 60f
 cw_ckb_p ckb_p 0 60f
 cw_ckb_n ckb_n 0 60f
 
@@ -176,7 +172,7 @@ set num_threads=1
 tran 1p 0.82n 0 2p
 linearize
 
-* A's clock at its pins, A's output and B's summing node, for bench/settling.py
+* A's clock at its pins, A's output and B's summing node, for bench/settling.py from 400 ps on
 let clock_a = v(cka_p)-v(cka_n)
 let q_a = v(qa_p)-v(qa_n)
 let sum_b = v(sum_bp)-v(sum_bn)
