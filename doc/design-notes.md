@@ -284,6 +284,44 @@ Each entry is a design failure met while building the lane, with its cause and t
   At dlev 32, `err_threshold` spread from 76.5 to 96.7 mV over the corners before the DAC change and now from 87.8 to 95.6 mV. The power at tt (8.22 mW, with the DAC reference) and at ff_cold is over the 8 mW planned for the error latch. Clock to q rose from 14.5 to 25.6 ps at tt and from 19.5 to 31.8 ps at ss_hot. Part of that is the smaller overdrive at dlev 32 (the threshold rose by about 13 mV and the preamplifier gain fell), but we have not separated the rest. The error latch is outside the DFE loop, and the ss_cold lane read its decisions 150 ps after the clock with no mismatch. The SOA bench at tt (`signoff sim`, schematic, dlev 33, 362.8 CPU s) gives the same worst figures as before, none of them in `err_latch`.
 - **Where the error latch decides in the lane.** We read the ss_cold lane above again, with the summing node taken at half A's sampling instant plus a shift, and looked for the shift at which one threshold separates the latch's decisions (levels over 20 mV, 31 read as 1 and 38 as 0). At the instant itself no threshold does better than 10 misreads, at +21 ps 2, and from +23 to +50 ps only one remains, with the threshold at 111.8 to 114.5 mV. The model's table gives 111.6 mV at dlev 44. The summing node's 1s are still rising at half A's instant, by 0.67 mV/ps on average, so a threshold read there comes out about 20 mV low. The latch therefore decides at least 23 ps after half A's instant. At 0.67 mV/ps, 23 to 35 ps make 15 to 23 mV, which is about the gap between `err_threshold` (127.7 mV at dlev 46 at tt, on the earlier latch) and the 104 mV read at half A's instant in the tt lane. The tt lane has not been read again this way. Part of the delay is in the clock path: in a hand deck at tt the clock crosses at the error latch's clock pairs 11.7 ps after `cka`, against 3.6 ps at half A's, because the 0.3 mA followers drive the pairs through the taps. The other 15 ps or more are not accounted for yet. The slower clock edge at the error latch's pairs is the likely part. The one sample that fits no threshold is a step from -125 mV to +123 mV within 100 ps, which the latch read as 0, so on the steepest edges the preamplifier also lags. Note that the model takes the error sample at half A's instant, so a code trained on the model sits about 20 mV below the level at which the transistor latch balances its errors.
 - **Why the block benches' operating points are slow.** The direct solution of the `err_threshold` deck turns NaN in the VBIC temperature limiter on its first iteration. With a node set on every node, taken from a settled operating point at the same corner, Newton converges directly (5 CPU s at tt, hand deck). The tt set does not converge at the other three corners, and leaving out the internal node sets of any one block (the CTLE, either half, either error latch, any demultiplexer or divider load) brings the NaN back, so no single node causes it. Most of the time goes elsewhere. Every operating point that follows a transient and `reset` fails dynamic gmin stepping and ends in true gmin stepping (about 100 CPU s at tt), while one that follows another operating point finishes in dynamic gmin stepping in about 12 s. `tb_err_latch` runs five transients and `err_threshold` two. On the present blocks even the first operating point at tt ends in true gmin stepping, and `err_threshold` took 466.8 CPU s at tt against 223.7 s on the blocks before. We have not changed the start. The benches could take their coarse ramps in one transient, or node sets could be written for each corner, but neither is done.
+- **Tap-1 settling read from a fitted tail.** `tb_dfe_half` used to read the 90% point as the first crossing of 90% of the level 195 ps after the clock edge. That level includes the kick that the receiving half's own clock edge puts on its summing node about 100 ps after the edge, which is after that half has sampled. On the same waveforms the single crossing therefore reads 2.2 to 7.4 ps late, and the most with the doubled master track pair, whose kick is larger. The deck now writes the clock, the clocked half's output and the tap-1 difference with `wrdata`, and `bench/settling.py` (the bench's post script) fits a delayed single exponential to each tail between 30% and 98% of the step. The window is placed on the fitted final level and the fit repeated until the window stays put, so that the late kick stays out of the fit. The 90% point comes from the fitted curve. `ck_to_q_plus_settle_ps` keeps its meaning, the mean over a rising and a falling tap step, and the script also prints the worse of the two as `delay_ps`. It fails on a missing or garbled file, on a step under 5 mV, on a fit whose time constant runs to its bounds, and when one step direction is missing. For example, the old block's waveforms at tt at 105 C read 56.4 ps by the single crossing, as the bench printed before this change, and 53.6 ps by the fit.
+- **Track and hold groups weighed on the fitted loop delay.** The master's track pair takes its bases from the summing node, so every track device it carries adds to the tap-1 load. We weighed the present groups (two track and four hold devices a side) against one track with four hold and two track with two hold, in scratch copies of the block. The block before the device-group change (one track and two hold a side, slave pairs as one Nx=2 device, one clock follower a side) is shown for comparison. Each line is `signoff sim signoff/lane.toml tb_dfe_half` at the corner named (schematic), at its crossing with 105 C, vdd 1.14 V and vcc 2.375 V, which is how `signoff sim` applies the `loop_delay_ff_hot_low` row there. The crossing with vdd 1.26 V reads 0.2 to 0.5 ps less in every case. The present block's tt run came before the bench had its post script, so its figures come from `bench/settling.py` run on that run's waveform file. The last column is the loop bench below at the plain corner (tt at 25 C, ss_hot).
+
+  | Track, hold a side | Corner | ck to q | tap-1 settling | Loop delay, fit | Loop delay, single crossing | Power | CPU | Loop bench |
+  |---|---|---|---|---|---|---|---|---|
+  | 1, 2 (before) | tt | 20.2 ps | 33.4 ps | 53.6 ps | 56.4 ps | 13.88 mW | 68 s | 54.7 ps |
+  | 1, 2 (before) | ss_hot | 22.7 ps | 36.7 ps | 59.4 ps | 63.0 ps | 13.18 mW | 65 s | 65.7 ps |
+  | 1, 4 | tt | 19.3 ps | 33.7 ps | 53.0 ps | 55.2 ps | 13.96 mW | 112 s | 53.2 ps |
+  | 1, 4 | ss_hot | 21.4 ps | 37.3 ps | 58.6 ps | 61.2 ps | 13.26 mW | 87 s | 64.1 ps |
+  | 2, 2 | tt | 19.0 ps | 36.0 ps | 55.0 ps | 60.4 ps | 13.96 mW | 86 s | 60.8 ps |
+  | 2, 2 | ss_hot | 21.2 ps | 39.3 ps | 60.5 ps | 67.9 ps | 13.26 mW | 83 s | 72.5 ps |
+  | 2, 4 (present) | tt | 18.9 ps | 35.9 ps | 54.8 ps | 60.0 ps | 13.96 mW | 93 s | 59.2 ps |
+  | 2, 4 (present) | ss_hot | 20.8 ps | 39.6 ps | 60.4 ps | 67.3 ps | 13.26 mW | 95 s | 70.9 ps |
+
+  The second track device a side costs 1.8 ps of fitted loop delay in `tb_dfe_half` and 6 to 7 ps in the loop bench, where the summing node steps through zero. Four hold devices a side are no slower than two, and 1.6 ps faster in the loop bench. With the estimated wire loads the present block stays under 75 ps at ss_hot by both measures (60.4 and 70.9 ps), so we keep the doubled track pair and the four hold devices. Note that the loop bench leaves only 4.1 ps below 75 ps, and the drawn block's own wiring comes on top of that.
+
+  `tb_dfe_half` on the present block at the four locked corners (`signoff sim` of the bench through a configuration outside the repository that holds the lane's corners and cells and none of its crossed rows, schematic):
+
+  | Corner | ck to q | tap-1 settling | Loop delay, fit | Loop delay, single crossing | Power | CPU |
+  |---|---|---|---|---|---|---|
+  | tt | 16.2 ps | 33.6 ps | 49.9 ps | 55.9 ps | 14.85 mW | 260 s |
+  | ss_hot | 20.8 ps | 39.6 ps | 60.4 ps | 67.3 ps | 13.26 mW | 79 s |
+  | ss_cold | 16.6 ps | 36.2 ps | 52.8 ps | 59.8 ps | 12.40 mW | 273 s |
+  | ff_cold | 12.6 ps | 29.5 ps | 42.2 ps | 48.0 ps | 16.88 mW | 189 s |
+
+  The bench's node sets predate the new device names, so the new clock followers, track, hold and slave devices start without one. Every run above converged.
+- **The loop bench of `dfe_half` alone.** `bench/loop.sp` is the bench `loop` of `signoff/dfe_half.toml`, whose `loop_delay` row holds the drawn block to 85 ps. Half A is clocked and its `qp`/`qn` drive half B's tap-1 inputs, as in `rx_lane`. Each half's output carries `hbt_demux14_load` and each summing node `err_latch_load`, both clocks carry `cml_div_load` and come from clkswap's 75 ohm rppd loads to switching levels with 26 ps source edges, and the lane's wire capacitors sit on every net between them. A's data comes through the far end's 50 ohm, `rx_term` and the CTLE. B takes its inputs from a second front end whose far end is held at its common mode, because in the lane every data edge between two of A's samples also lands on B's summing node inside the settling window. B's summing node then carries tap 1 alone, so one transient with B's tap 1 at code 63 is enough. The figure is read on port nets only: A's `ckp`/`ckn`, A's `qp`/`qn` and B's `sump`/`sumn`. The load blocks reach the deck through `[spice] include`, so that `dfe_half` stays the configuration's only cell.
+
+  At 105 C the operating point failed (transient operating point, timestep too small). The deck now starts from node sets on the bias lines and the loads' thermal nodes, from `bench/nodesets.py` on its own DC temperature sweep from -45 to 105 C at ss_hot. `dfe_half`'s own thermal nodes get none, because an extracted netlist may rename merged devices. The same deck with every `npn13G2` of `dfe_half` renamed gave the same figures at ss_hot and ss_cold. A first version held `ckb` low, with B's master tracking, and read 1.2 to 1.8 ps less than the present one, where `ckb` switches 100 ps after `cka`.
+
+  | Corner (`signoff run signoff/dfe_half.toml`, schematic) | ck to q | tap-1 settling | `delay_ps`, worse edge | Time constant | CPU |
+  |---|---|---|---|---|---|
+  | tt | 16.3 ps | 42.9 ps | 59.2 ps | 19.0 ps | 21 s |
+  | ss_hot | 20.9 ps | 49.7 ps | 70.9 ps | 21.6 ps | 10 s |
+  | ss_cold | 16.7 ps | 47.3 ps | 64.4 ps | 21.1 ps | 19 s |
+  | ff_cold | 12.7 ps | 38.8 ps | 51.5 ps | 17.4 ps | 18 s |
+
+  The loop bench reads 9 to 12 ps more than `tb_dfe_half`. In `tb_dfe_half` the tap step rides on about 90 mV of data at the summing node, so the node does not pass through zero during the step as it does in the loop bench. With B's far end held at a static 1 instead, the loop bench gives 68.0 and 64.9 ps for the two edges at ss_hot, against 70.9 and 70.5 ps, so the pass through zero accounts for part of the difference. The rest is not separated yet.
 
 ## Whole lane
 
