@@ -3,7 +3,6 @@
 .param far_end_swing=0.2
 .param data_delay=20p
 .param clock_edge=26p
-.param tap1_code=63
 
 * supplies
 vcc vcc 0 {vcc}
@@ -17,8 +16,7 @@ xbias iref ib_ctle ib_dfea ib_dfeb ib_erra ib_errb ib_ctle_b ib_spare ib_diva ib
 + ib_spare ib_spare ib_spare vdd 0 rx_bias
 xmspare ib_spare ib_spare 0 0 sg13_lv_nmos w=52u l=0.5u ng=13
 
-* codes: tap 1 of half B at tap1_code, every other tap off, dlev 32
-vtap1 tap1 0 {vdd*tap1_code/63}
+* codes: tap 1 of half B at 63, every other tap off, dlev 32
 vhigh high 0 {vdd}
 
 * far end into half A's front end, 50 ohm a side
@@ -64,7 +62,7 @@ cw_ckb_n ckb_n 0 60f
 xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an
 + 0 0 0 0 0 0 0 0 0 0 0 ib_dfea vcc vdd 0 dfe_half
 xdfeb ctle_bp ctle_bn qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn
-+ tap1 tap1 tap1 tap1 tap1 tap1 0 0 0 0 0 ib_dfeb vcc vdd 0 dfe_half
++ high high high high high high 0 0 0 0 0 ib_dfeb vcc vdd 0 dfe_half
 cw_qa_p qa_p 0 30f
 cw_qa_n qa_n 0 30f
 cw_qb_p qb_p 0 30f
