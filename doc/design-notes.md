@@ -285,7 +285,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Where the error latch decides in the lane.** We read the ss_cold lane above again, with the summing node taken at half A's sampling instant plus a shift, and looked for the shift at which one threshold separates the latch's decisions (levels over 20 mV, 31 read as 1 and 38 as 0). At the instant itself no threshold does better than 10 misreads, at +21 ps 2, and from +23 to +50 ps only one remains, with the threshold at 111.8 to 114.5 mV. The model's table gives 111.6 mV at dlev 44. The summing node's 1s are still rising at half A's instant, by 0.67 mV/ps on average, so a threshold read there comes out about 20 mV low. The latch therefore decides at least 23 ps after half A's instant. At 0.67 mV/ps, 23 to 35 ps make 15 to 23 mV, which is about the gap between `err_threshold` (127.7 mV at dlev 46 at tt, on the earlier latch) and the 104 mV read at half A's instant in the tt lane. The tt lane has not been read again this way. Part of the delay is in the clock path: in a hand deck at tt the clock crosses at the error latch's clock pairs 11.7 ps after `cka`, against 3.6 ps at half A's, because the 0.3 mA followers drive the pairs through the taps. The other 15 ps or more are not accounted for yet. The slower clock edge at the error latch's pairs is the likely part. The one sample that fits no threshold is a step from -125 mV to +123 mV within 100 ps, which the latch read as 0, so on the steepest edges the preamplifier also lags. Note that the model takes the error sample at half A's instant, so a code trained on the model sits about 20 mV below the level at which the transistor latch balances its errors.
 - **Why the block benches' operating points are slow.** The direct solution of the `err_threshold` deck turns NaN in the VBIC temperature limiter on its first iteration. With a node set on every node, taken from a settled operating point at the same corner, Newton converges directly (5 CPU s at tt, hand deck). The tt set does not converge at the other three corners, and leaving out the internal node sets of any one block (the CTLE, either half, either error latch, any demultiplexer or divider load) brings the NaN back, so no single node causes it. Most of the time goes elsewhere. Every operating point that follows a transient and `reset` fails dynamic gmin stepping and ends in true gmin stepping (about 100 CPU s at tt), while one that follows another operating point finishes in dynamic gmin stepping in about 12 s. `tb_err_latch` runs five transients and `err_threshold` two. On the present blocks even the first operating point at tt ends in true gmin stepping, and `err_threshold` took 466.8 CPU s at tt against 223.7 s on the blocks before. We have not changed the start. The benches could take their coarse ramps in one transient, or node sets could be written for each corner, but neither is done.
 - **Tap-1 settling read from a fitted tail.** `tb_dfe_half` used to read the 90% point as the first crossing of 90% of the level 195 ps after the clock edge. That level includes the kick that the receiving half's own clock edge puts on its summing node about 100 ps after the edge, which is after that half has sampled. On the same waveforms the single crossing therefore reads 2.2 to 7.4 ps late, and the most with the doubled master track pair, whose kick is larger. The deck now writes the clock, the clocked half's output and the tap-1 difference with `wrdata`, and `bench/settling.py` (the bench's post script) fits a delayed single exponential to each tail between 30% and 98% of the step. The window is placed on the fitted final level and the fit repeated until the window stays put, so that the late kick stays out of the fit. The 90% point comes from the fitted curve. `ck_to_q_plus_settle_ps` keeps its meaning, the mean over a rising and a falling tap step, and the script also prints the worse of the two as `delay_ps`. It fails on a missing or garbled file, on a step under 5 mV, on a fit whose time constant runs to its bounds, and when one step direction is missing. For example, the old block's waveforms at tt at 105 C read 56.4 ps by the single crossing, as the bench printed before this change, and 53.6 ps by the fit.
-- **Track and hold groups weighed on the fitted loop delay.** The master's track pair takes its bases from the summing node, so every track device it carries adds to the tap-1 load. We weighed the present groups (two track and four hold devices a side) against one track with four hold and two track with two hold, in scratch copies of the block. The block before the device-group change (one track and two hold a side, slave pairs as one Nx=2 device, one clock follower a side) is shown for comparison. Each line is `signoff sim signoff/lane.toml tb_dfe_half` at the corner named (schematic), at its crossing with 105 C, vdd 1.14 V and vcc 2.375 V, which is how `signoff sim` applies the `loop_delay_ff_hot_low` row there. The crossing with vdd 1.26 V reads 0.2 to 0.5 ps less in every case. The present block's tt line was run again with the post script in place and gave the same figures (99 CPU s). The last column is the loop bench below at the plain corner (tt at 25 C, ss_hot).
+- **Track and hold groups weighed on the fitted loop delay.** The master's track pair takes its bases from the summing node, so every track device it carries adds to the tap-1 load. We weighed the present groups (two track and four hold devices a side) against one track with four hold and two track with two hold, in scratch copies of the block. The block before the device-group change (one track and two hold a side, slave pairs as one Nx=2 device, one clock follower a side) is shown for comparison. Each line is `signoff sim signoff/lane.toml tb_dfe_half` at the corner named (schematic), at its crossing with 105 C, vdd 1.14 V and vcc 2.375 V, which is how `signoff sim` applies the `loop_delay_ff_hot_low` row there. The crossing with vdd 1.26 V reads 0.2 to 0.5 ps less in every case. The present block's tt line was run again with the post script in place and gave the same figures (110 CPU s). The last column is the loop bench below at the plain corner (tt at 25 C, ss_hot).
 
   | Track, hold a side | Corner | ck to q | tap-1 settling | Loop delay, fit | Loop delay, single crossing | Power | CPU | Loop bench |
   |---|---|---|---|---|---|---|---|---|
