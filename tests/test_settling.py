@@ -123,3 +123,11 @@ def test_reads_the_run_folder(tmp_path):
     done, figures = run(None, env=env)
     assert done.returncode == 0, done.stderr
     assert figures["delay_ps"] == pytest.approx(FAST, abs=0.1)
+
+
+def test_cases_match_their_generator(tmp_path):
+    subprocess.run([sys.executable, os.path.join(CASES, "settling_cases.py"), str(tmp_path)], check=True, timeout=60)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert len(written) == 13
+    for name in written:
+        assert (tmp_path / name).read_text() == open(os.path.join(CASES, name)).read(), name

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the settling_*.data inputs of tests/test_settling.py (python3 tests/cases/settling_cases.py)."""
+"""Writes the settling_*.data inputs of tests/test_settling.py (python3 tests/cases/settling_cases.py [FOLDER])."""
 
 import math
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -31,31 +32,31 @@ def waveforms(steps, tau_ps=12.0, step_v=STEP_V, clock_sign=1.0, tap_sign=1.0, s
     return rows
 
 
-def write(name, rows, damage=None):
+def write(folder, name, rows, damage=None):
     lines = [" ".join(f"{value:.9e}" for value in row) for row in rows]
     if damage:
         lines[200] = damage(lines[200])
-    with open(HERE / name, "w") as handle:
+    with open(Path(folder) / name, "w") as handle:
         handle.write("# written by tests/cases/settling_cases.py\n")
         handle.write("time clock q tap\n")
         handle.write("\n".join(lines) + "\n")
 
 
-def main():
-    write("settling_known.data", waveforms([(1, 20), (-1, 20)]))
-    write("settling_tau_double.data", waveforms([(1, 20), (-1, 20)], tau_ps=24))
-    write("settling_slow_second.data", waveforms([(1, 20), (-1, 30)]))
-    write("settling_slow_first.data", waveforms([(1, 30), (-1, 20)]))
-    write("settling_falling_first.data", waveforms([(-1, 30), (1, 20)]))
-    write("settling_tap_swapped.data", waveforms([(1, 20), (-1, 30)], tap_sign=-1))
-    write("settling_clock_swapped.data", waveforms([(1, 20), (-1, 20)], clock_sign=-1))
-    write("settling_small_step.data", waveforms([(1, 20), (-1, 20)], step_v=0.002))
-    write("settling_one_direction.data", waveforms([(1, 20), (1, 20)]))
-    write("settling_late_kick.data", waveforms([(1, 20), (-1, 20)], kick=0.08))
-    write("settling_ramp.data", waveforms([(1, 5), (-1, 5)], shape="ramp"))
-    write("settling_garbled.data", waveforms([(1, 20), (-1, 20)]), lambda line: line.replace("e-", "x-", 2))
-    write("settling_short_row.data", waveforms([(1, 20), (-1, 20)]), lambda line: line.rsplit(" ", 1)[0])
+def main(folder=HERE):
+    write(folder, "settling_known.data", waveforms([(1, 20), (-1, 20)]))
+    write(folder, "settling_tau_double.data", waveforms([(1, 20), (-1, 20)], tau_ps=24))
+    write(folder, "settling_slow_second.data", waveforms([(1, 20), (-1, 30)]))
+    write(folder, "settling_slow_first.data", waveforms([(1, 30), (-1, 20)]))
+    write(folder, "settling_falling_first.data", waveforms([(-1, 30), (1, 20)]))
+    write(folder, "settling_tap_swapped.data", waveforms([(1, 20), (-1, 30)], tap_sign=-1))
+    write(folder, "settling_clock_swapped.data", waveforms([(1, 20), (-1, 20)], clock_sign=-1))
+    write(folder, "settling_small_step.data", waveforms([(1, 20), (-1, 20)], step_v=0.002))
+    write(folder, "settling_one_direction.data", waveforms([(1, 20), (1, 20)]))
+    write(folder, "settling_late_kick.data", waveforms([(1, 20), (-1, 20)], kick=0.08))
+    write(folder, "settling_ramp.data", waveforms([(1, 5), (-1, 5)], shape="ramp"))
+    write(folder, "settling_garbled.data", waveforms([(1, 20), (-1, 20)]), lambda line: line.replace("e-", "x-", 2))
+    write(folder, "settling_short_row.data", waveforms([(1, 20), (-1, 20)]), lambda line: line.rsplit(" ", 1)[0])
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:])
