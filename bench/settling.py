@@ -14,6 +14,10 @@ DEFAULT_DATA = "tap1_settling.data"
 FIT_LOW, FIT_HIGH = 0.3, 0.98
 TAU_MIN_PS, TAU_MAX_PS = 0.2, 2000.0
 FIT_RMS_MAX = 0.05
+# a fit cut short by --fit-until must still cover most of the step, and settle near the level
+# that the tap reaches at the end of the window
+FIT_UNTIL_LEAST = 0.8
+FINAL_STRAY = 0.1
 
 
 class SettlingError(Exception):
@@ -90,10 +94,13 @@ def fit_exponential(t, y):
     return final, amplitude, tau, math.sqrt(error / len(t))
 
 
-def settle_edge(time, clock_edge, q, tap, window_ps, min_step_mv):
+def settle_edge(time, clock_edge, q, tap, window_ps, min_step_mv, fit_until_ps=None):
     """Timing of one clock edge: q crossing, fitted 90% point, time constant and step, all in ps and mV."""
     inside = (time >= clock_edge) & (time <= clock_edge + window_ps)
     t, y, q_inside = time[inside], tap[inside], q[inside]
+    last_allowed = len(t) - 1
+    if fit_until_ps is not None:
+        last_allowed = int(np.searchsorted(t, clock_edge + fit_until_ps, side="right")) - 1
 
     q_times = crossings(t, q_inside)
     if not q_times:
@@ -116,10 +123,19 @@ def settle_edge(time, clock_edge, q, tap, window_ps, min_step_mv):
         if swing * step <= 0:
             raise SettlingError(f"the fit after the clock edge at {clock_edge:.1f} ps settles away from the step")
         progress = (y - start) / swing
-        if not np.any(progress >= FIT_HIGH):
+        reached = progress[:last_allowed + 1] >= FIT_HIGH
+        if np.any(reached):
+            window_end = int(np.argmax(reached))
+        elif fit_until_ps is not None and progress[last_allowed] >= FIT_UNTIL_LEAST:
+            window_end = last_allowed
+        elif fit_until_ps is not None:
+            raise SettlingError(f"tap 1 reaches only {progress[last_allowed]:.0%} of its fitted step by "
+                                f"{fit_until_ps:g} ps after the clock edge at {clock_edge:.1f} ps, "
+                                f"less than the {FIT_UNTIL_LEAST:.0%} a fit needs")
+        else:
             raise SettlingError(f"tap 1 does not reach {FIT_HIGH:.0%} of its fitted step within {window_ps:g} ps "
                                 f"of the clock edge at {clock_edge:.1f} ps")
-        window = (int(np.argmax(progress >= FIT_LOW)), int(np.argmax(progress >= FIT_HIGH)))
+        window = (int(np.argmax(progress >= FIT_LOW)), window_end)
         if window[1] - window[0] < 4:
             raise SettlingError(f"only {window[1] - window[0] + 1} samples between {FIT_LOW:.0%} and {FIT_HIGH:.0%} "
                                 f"of the step after the clock edge at {clock_edge:.1f} ps")
@@ -137,6 +153,10 @@ def settle_edge(time, clock_edge, q, tap, window_ps, min_step_mv):
         raise SettlingError(f"the fit window after the clock edge at {clock_edge:.1f} ps does not settle in 10 fits")
 
     swing = final - start
+    if abs(final - end) > FINAL_STRAY * abs(step):
+        raise SettlingError(f"the fit after the clock edge at {clock_edge:.1f} ps settles at {final * 1e3:.1f} mV, "
+                            f"more than {FINAL_STRAY:.0%} of the step from the {end * 1e3:.1f} mV "
+                            f"at the end of the window")
     if swing * step <= 0 or amplitude * swing >= 0:
         raise SettlingError(f"the fit after the clock edge at {clock_edge:.1f} ps settles away from the step")
     if rms > FIT_RMS_MAX * abs(swing):
@@ -155,13 +175,13 @@ def settle_edge(time, clock_edge, q, tap, window_ps, min_step_mv):
     }
 
 
-def measure(path, after_ps=0.0, window_ps=195.0, min_step_mv=5.0):
+def measure(path, after_ps=0.0, window_ps=195.0, min_step_mv=5.0, fit_until_ps=None):
     time, clock, q, tap = read_waveforms(path)
     edges = [edge for edge in crossings(time, clock, falling=False)
              if edge >= max(after_ps, time[0]) and edge + window_ps <= time[-1]]
     if not edges:
         raise SettlingError(f"{path}: no rising clock crossing after {after_ps:g} ps with {window_ps:g} ps of data behind it")
-    results = [settle_edge(time, edge, q, tap, window_ps, min_step_mv) for edge in edges]
+    results = [settle_edge(time, edge, q, tap, window_ps, min_step_mv, fit_until_ps) for edge in edges]
     if not any(result["step_mv"] > 0 for result in results):
         raise SettlingError(f"{path}: no rising tap-1 step, so one edge direction is not measured")
     if not any(result["step_mv"] < 0 for result in results):
@@ -189,6 +209,8 @@ def main(argv=None):
     parser.add_argument("--after", type=float, default=0.0, help="first clock edge to read, ps")
     parser.add_argument("--window", type=float, default=195.0, help="settling window after each edge, ps")
     parser.add_argument("--min-step", type=float, default=5.0, help="smallest tap-1 step to fit, mV")
+    parser.add_argument("--fit-until", type=float, default=None,
+                        help="last time after each edge that the fit may use, ps (before the receiving half's own clock kick)")
     args = parser.parse_args(argv)
 
     path = args.data
@@ -198,7 +220,7 @@ def main(argv=None):
             return 1
         path = Path(os.environ["SIGNOFF_DIR"]) / DEFAULT_DATA
     try:
-        results = measure(path, args.after, args.window, args.min_step)
+        results = measure(path, args.after, args.window, args.min_step, args.fit_until)
     except SettlingError as error:
         print(f"settling: {error}", file=sys.stderr)
         print(f"settling failed: {error}")

@@ -128,6 +128,29 @@ def test_reads_the_run_folder(tmp_path):
 def test_cases_match_their_generator(tmp_path):
     subprocess.run([sys.executable, os.path.join(CASES, "settling_cases.py"), str(tmp_path)], check=True, timeout=60)
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert len(written) == 13
+    assert len(written) == 14
     for name in written:
         assert (tmp_path / name).read_text() == open(os.path.join(CASES, name)).read(), name
+
+
+# tau 25 ps leaves the tap at 95% when the kick comes 95 ps after the edge
+SLOW_TAIL = 20 + 25 * math.log(10)
+
+
+def test_fit_until_keeps_a_slow_tail_clear_of_the_kick():
+    done, figures = run("settling_slow_kick.data", "--fit-until", "94")
+    assert done.returncode == 0, done.stderr
+    assert figures["delay_ps"] == pytest.approx(SLOW_TAIL, abs=0.3)
+    assert figures["tap1_tau_ps"] == pytest.approx(25, abs=0.3)
+
+
+def test_fit_until_too_early_fails():
+    done, _ = run("settling_slow_kick.data", "--fit-until", "40")
+    assert done.returncode == 1
+    assert "a fit needs" in done.stdout
+
+
+def test_fit_until_leaves_a_fast_tail_alone():
+    done, figures = run("settling_late_kick.data", "--fit-until", "94")
+    assert done.returncode == 0, done.stderr
+    assert figures["delay_ps"] == pytest.approx(FAST, abs=0.1)

@@ -53,6 +53,7 @@ def main(folder=HERE):
     write(folder, "settling_small_step.data", waveforms([(1, 20), (-1, 20)], step_v=0.002))
     write(folder, "settling_one_direction.data", waveforms([(1, 20), (1, 20)]))
     write(folder, "settling_late_kick.data", waveforms([(1, 20), (-1, 20)], kick=0.08))
+    write(folder, "settling_slow_kick.data", waveforms([(1, 20), (-1, 20)], tau_ps=25, kick=0.08))
     write(folder, "settling_ramp.data", waveforms([(1, 5), (-1, 5)], shape="ramp"))
     write(folder, "settling_garbled.data", waveforms([(1, 20), (-1, 20)]), lambda line: line.replace("e-", "x-", 2))
     write(folder, "settling_short_row.data", waveforms([(1, 20), (-1, 20)]), lambda line: line.rsplit(" ", 1)[0])
