@@ -9,9 +9,9 @@ CORNER ?= tt
 CROSSED_BENCHES := rl tb_ctle tb_rx_bias tb_dfe_half err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 
-.PHONY: test unit signoff lane lane-swapped blocks corners crossed model logic logic-r1 synth training-trace layout layout-png clean
+.PHONY: test unit signoff lane lane-swapped blocks corners crossed model logic logic-r1 synth training-trace layout layout-png extract clean
 
-test: unit synth model layout signoff
+test: unit synth model extract signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -76,6 +76,12 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/dfe_half.py build/gds/dfe_half.gds
+
+# Magic's extraction with each MOS transistor's fingers merged back into one device, which the
+# lane, skew and SOA benches simulate (the split fingers cost 2.5 times the CPU)
+extract: layout
+	signoff extract layout/extract.toml dfe_half
+	$(PYTHON) layout/merge_fingers.py build/extracted/dfe_half.spice build/extracted/dfe_half_merged.spice
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/dfe_half.gds doc/plots/dfe_half_layout.png

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Merges the fingers of each extracted MOS transistor back into one multi-finger device.
+
+Magic extracts every gate finger of a drawn sg13_lv_nmos or sg13_lv_pmos as a device of its
+own, so each dfe_half carries 392 NMOS where the schematic has 28, and a lane transient costs
+about 2.5 times as much. Fingers in parallel (the same gate and bulk, the same pair of
+source/drain nets in either order, the same model, width and length) become one device with
+ng fingers, their total width, and the sums of their junction areas and perimeters, as the
+schematic writes them. Everything else, every npn13G2 and every capacitor among it, is passed
+through as it is, so each HBT keeps its own mismatch draw.
+
+    merge_fingers.py EXTRACTED.spice MERGED.spice
+"""
+
+import re
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED = ("ad", "as", "pd", "ps")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
+
+
+class MergeError(Exception):
+    pass
+
+
+def value(text, where):
+    found = NUMBER.match(text)
+    if not found:
+        raise MergeError(f"{where}: cannot read the value {text!r}")
+    return float(found.group(1)) * SCALE[found.group(2)]
+
+
+def engineering(number, unit):
+    """A value in the unit given (u or p), written as ngspice reads it."""
+    return f"{number / SCALE[unit]:.6g}{unit}"
+
+
+def parse_mos(line, where):
+    fields = line.split()
+    if len(fields) < 7:
+        raise MergeError(f"{where}: a transistor needs four nets, a model and its parameters")
+    name, drain, gate, source, bulk, model = fields[:6]
+    parameters = OrderedDict()
+    for field in fields[6:]:
+        if "=" not in field:
+            raise MergeError(f"{where}: {field!r} is no parameter")
+        key, text = field.split("=", 1)
+        parameters[key.lower()] = text
+    for key in ("w", "l") + SUMMED:
+        if key not in parameters:
+            raise MergeError(f"{where}: {name} has no {key}")
+    if "ng" in parameters and value(parameters["ng"], where) != 1:
+        raise MergeError(f"{where}: {name} already has {parameters['ng']} fingers")
+    return name, (drain, gate, source, bulk), model, parameters
+
+
+def merge(text):
+    """The netlist text with parallel MOS fingers merged; (text, fingers read, devices written)."""
+    lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise MergeError("continuation lines are not read; the extracted netlist has none")
+    subcircuits = [number for number, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    if len(subcircuits) != 1:
+        raise MergeError(f"expected one subcircuit, found {len(subcircuits)}")
+
+    out, groups, order = [], {}, []
+    fingers = 0
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) >= 6 and line[:1] in "Xx" and fields[5] in MOS_MODELS:
+            name, (drain, gate, source, bulk), model, parameters = parse_mos(line, f"line {number}")
+            key = (frozenset((drain, source)), gate, bulk, model,
+                   value(parameters["w"], number), value(parameters["l"], number))
+            if key not in groups:
+                groups[key] = {"first": (name, drain, gate, source, bulk, model, parameters), "count": 0,
+                               "sums": dict.fromkeys(SUMMED, 0.0)}
+                order.append(key)
+                out.append(key)
+            group = groups[key]
+            group["count"] += 1
+            for summed in SUMMED:
+                group["sums"][summed] += value(parameters[summed], number)
+            fingers += 1
+            continue
+        out.append(line)
+
+    written = []
+    for item in out:
+        if not isinstance(item, tuple):
+            written.append(item)
+            continue
+        group = groups[item]
+        name, drain, gate, source, bulk, model, parameters = group["first"]
+        count = group["count"]
+        merged = OrderedDict(parameters)
+        merged["w"] = engineering(value(parameters["w"], name) * count, "u")
+        merged["ng"] = str(count)
+        for summed in SUMMED:
+            merged[summed] = engineering(group["sums"][summed], "p" if summed in ("ad", "as") else "u")
+        written.append(" ".join([name, drain, gate, source, bulk, model]
+                                + [f"{key}={text}" for key, text in merged.items()]))
+    return "\n".join(written) + "\n", fingers, len(order)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
+        return 2
+    source, target = Path(argv[0]), Path(argv[1])
+    try:
+        if not source.is_file():
+            raise MergeError(f"{source}: no such file")
+        text, fingers, devices = merge(source.read_text())
+    except MergeError as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    header = f"* written by layout/merge_fingers.py from {source.name}: {fingers} MOS fingers as {devices} devices\n"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(header + text)
+    print(f"merge_fingers: {fingers} MOS fingers as {devices} devices in {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
