@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeasure as lm  # noqa: E402
+import spicefiles  # noqa: E402
 from cputime import own_cpu_s  # noqa: E402
 
 # Width and pin prefix of each code
@@ -95,6 +96,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LANE_LEVEL = ROOT / "lane" / "rx_lane.sp"
 CHANNEL = ROOT / "channel" / "channel.sp"
 BRANCH_DECK = ROOT / "bench" / "tb_cmos_demux14.sp"
+DRAWN_CELL = "dfe_half"
+DRAWN_SCHEMATIC = ROOT / "blocks" / "dfe_half.sp"
 
 CONVERTED = list(lm.LANE_MAP) + ["e0"]
 WORDS = list(lm.WORD_MAP)
@@ -229,15 +232,24 @@ def pinned_nets(deck):
     KLU cannot pin a net with no element of its own on the diagonal (one between poly resistors
     or inductors only), so Newton solves those from their neighbours.
     """
-    import soa
-
     try:
-        nets = soa.transistor_nets(deck)
-    except soa.SoaError as error:
+        nets = spicefiles.transistor_nets(deck)
+    except spicefiles.SpiceError as error:
         raise LaneError(f"cannot list the lane's nets: {error}") from None
     if not any(net.endswith(".t") for net in nets):
         raise LaneError("the deck has no HBT thermal node")
     return sorted(nets)
+
+
+def check_start(deck, start):
+    """Fail unless the start file pins exactly the transistor nets and thermal nodes of the deck."""
+    try:
+        cards = [line for line in Path(start).read_text().splitlines() if line.startswith(".ic")]
+        spicefiles.check_start_cards(cards, pinned_nets(deck), Path(start).name)
+    except OSError as error:
+        raise LaneError(f"cannot read the start file: {error}") from None
+    except spicefiles.SpiceError as error:
+        raise LaneError(str(error)) from None
 
 
 def settle_deck(static, nets, max_step_ps, raw):
@@ -276,8 +288,6 @@ def settled_start(static, folder):
     Returns the file, the maximum step that ran through, and the last change of the vcc current.
     The settle's own CPU time stays in its log.
     """
-    import soa
-
     nets = pinned_nets(static)
     stops = []
     for max_step in SETTLE_MAX_STEPS_PS:
@@ -291,8 +301,8 @@ def settled_start(static, folder):
             stops.append(f"{max_step:g} ps steps: {error}")
             continue
         try:
-            vectors = soa.read_raw(raw.read_bytes())
-        except (OSError, soa.SoaError) as error:
+            vectors = spicefiles.read_raw(raw.read_bytes())
+        except (OSError, spicefiles.SpiceError) as error:
             raise LaneError(f"cannot read the settle: {error}") from None
         values, change = settled_values(vectors, nets)
         start = folder / "lane_start.ic"
@@ -388,7 +398,19 @@ def run_ngspice(deck_path, log_path):
     if done.returncode != 0 or found:
         reason = text[found.start():].lstrip().split("\n", 1)[0].strip() if found else f"exit code {done.returncode}"
         raise LaneError(f"ngspice failed on {deck_path.name}: {reason}; see {log_path}")
+    try:
+        spicefiles.check_log_cards(text, deck_path.name)
+    except spicefiles.SpiceError as error:
+        raise LaneError(str(error)) from None
     return text
+
+
+def drawn_instances(netlist):
+    """The line on the drawn cell's npn13G2 instances, failing when the simulated netlist has other than its schematic."""
+    try:
+        return spicefiles.instance_count(netlist, DRAWN_SCHEMATIC, DRAWN_CELL)
+    except spicefiles.SpiceError as error:
+        raise LaneError(str(error)) from None
 
 
 def side_deck(deck, header, netlist, folder, name, params):
@@ -549,11 +571,13 @@ def main():
     try:
         try:
             check_repeated_subcircuits(netlist.read_text())
+            print(f"lane: {drawn_instances(netlist)}", file=sys.stderr)
             setup = lane_setup(header.resolve(), netlist.resolve(), folder, bits)
             static = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, True, bits, setup)
             start, max_step, change = settled_start(static, folder)
             deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, False, bits, setup,
                              start)
+            check_start(deck, start)
         except LaneError as error:
             print(f"lane: {error}", file=sys.stderr)
             return 2

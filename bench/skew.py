@@ -16,10 +16,13 @@ import blocksim  # noqa: E402
 from cputime import own_cpu_s  # noqa: E402
 import lanemeasure as lm  # noqa: E402
 import skewmeasure as sm  # noqa: E402
+import spicefiles  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FAR_END = ROOT / "channel" / "far_end.sp"
 NODESETS = ROOT / "bench" / "skew_nodesets.sp"
+DRAWN_CELL = "dfe_half"
+DRAWN_SCHEMATIC = ROOT / "blocks" / "dfe_half.sp"
 
 PERIOD_PS = sm.PERIOD_PS
 # the logic's trim code after reset, where the raw skews are taken
@@ -261,6 +264,10 @@ def run_ngspice(path, log_path):
     if done.returncode != 0 or found:
         reason = text[found.start():].lstrip().split("\n", 1)[0].strip() if found else f"exit code {done.returncode}"
         raise SkewError(f"ngspice failed on {path.name}: {reason}; see {log_path}")
+    try:
+        spicefiles.check_log_cards(text, path.name)
+    except spicefiles.SpiceError as error:
+        raise SkewError(str(error)) from None
 
 
 def supply(name):
@@ -272,11 +279,9 @@ def supply(name):
 
 def deck_nets(text):
     """Nets of a deck that touch a transistor, and the thermal node of every HBT."""
-    import soa
-
     try:
-        return soa.transistor_nets(text)
-    except soa.SoaError as error:
+        return spicefiles.transistor_nets(text)
+    except spicefiles.SpiceError as error:
         raise SkewError(f"cannot list the deck's nets: {error}") from None
 
 
@@ -284,21 +289,21 @@ def start_cards(text, nodesets=NODESETS):
     """Node sets of the settled tt deck on the nets of this deck that touch a transistor.
 
     KLU cannot hold a node set on a net with no element of its own on the diagonal (one between
-    poly resistors or capacitors only), and it runs out of memory when given one.
+    poly resistors or capacitors only), and it runs out of memory when given one. A file that
+    misses a net of the deck, or names one that the deck no longer has, fails: without them the
+    operating point starts as it did when seed 10 failed.
     """
     try:
         cards = [line.strip() for line in Path(nodesets).read_text().splitlines() if line.startswith(".nodeset")]
     except OSError as error:
         raise SkewError(f"cannot read the node sets: {error}") from None
-    nets = deck_nets(text)
-    kept = [card for card in cards if card[card.index("v(") + 2:card.index(")")] in nets]
-    if not any(card.split("(")[1].split(")")[0].endswith(".t") for card in kept):
-        raise SkewError(f"{nodesets} holds no node set on a thermal node of this deck")
-    missing = len(nets) - len(kept)
-    if missing:
-        print(f"skew: {missing} nets of the deck have no node set; rerun skew.py --write-nodesets",
-              file=sys.stderr)
-    return ["* start for the operating point"] + kept + [""]
+    try:
+        if not any(spicefiles.card_net(card).endswith(".t") for card in cards):
+            raise SkewError(f"{nodesets} holds no node set on a thermal node")
+        spicefiles.check_start_cards(cards, deck_nets(text), Path(nodesets).name)
+    except spicefiles.SpiceError as error:
+        raise SkewError(f"{error}; rerun skew.py --write-nodesets") from None
+    return ["* start for the operating point"] + cards + [""]
 
 
 def nominal_header(text):
@@ -336,7 +341,11 @@ def nominal_start(header, netlist, folder, code=RESET_CODE):
 def held_start(path, nets):
     """Node sets on the given nets from an operating point, with its thermal nodes held."""
     cards = [card.replace(".nodeset", ".ic", 1) if ".t)=" in card else card
-             for card in nodeset_cards(path) if card[card.index("v(") + 2:card.index(")")] in nets]
+             for card in nodeset_cards(path) if spicefiles.card_net(card) in nets]
+    try:
+        spicefiles.check_start_cards(cards, nets, path.name)
+    except spicefiles.SpiceError as error:
+        raise SkewError(str(error)) from None
     return ["* operating point without mismatch, thermal nodes held"] + cards + [""]
 
 
@@ -381,7 +390,7 @@ def write_nodesets(header, netlist, folder, target=NODESETS):
     run_ngspice(path, folder / "skew_nodesets.log")
     nets = deck_nets(path.read_text())
     cards = [card for card in nodeset_cards(folder / "skew_nodesets.op")
-             if card[card.index("v(") + 2:card.index(")")] in nets]
+             if spicefiles.card_net(card) in nets]
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     target.write_text(f"* Node sets of the skew bench at {corner}, written by skew.py --write-nodesets\n"
                       + "\n".join(cards) + "\n")
@@ -502,6 +511,10 @@ def main():
         return 2
 
     try:
+        try:
+            print(f"skew: {spicefiles.instance_count(netlist, DRAWN_SCHEMATIC, DRAWN_CELL)}", file=sys.stderr)
+        except spicefiles.SpiceError as error:
+            raise SkewError(str(error)) from None
         if args.write_nodesets:
             print(f"skew: {write_nodesets(header, netlist, folder)} node sets written to {NODESETS}", file=sys.stderr)
             return 0

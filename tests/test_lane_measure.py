@@ -784,3 +784,8 @@ def test_unsettled_supply_fails_the_lane():
     figures = {"error_judged_0": 10, "error_judged_1": 10, "supply_drift_pct": 14.9}
     assert any("settled" in reason for reason in lane.failures_of(figures, 0))
     assert lane.failures_of(dict(figures, supply_drift_pct=-0.4), 0) == []
+
+
+def test_drawn_cell_missing_from_the_netlist_fails():
+    with pytest.raises(lane.LaneError, match="no subcircuit dfe_half"):
+        lane.drawn_instances(CASES / "drawn_no_cell.sp")

@@ -345,11 +345,21 @@ def test_broken_operating_point_fails(case):
         skew.nodeset_cards(CASES / case)
 
 
-def test_start_keeps_the_transistor_nets_of_this_deck():
-    cards = skew.start_cards((CASES / "skew_nets.sp").read_text(), CASES / "skew_nodesets.sp")
+def test_start_sets_every_transistor_net_of_this_deck():
+    cards = skew.start_cards((CASES / "skew_nets.sp").read_text(), CASES / "skew_nodesets_fit.sp")
     nets = {card[card.index("v(") + 2:card.index(")")] for card in cards if card.startswith(".nodeset")}
-    # vcc and the net between two poly resistors touch no transistor, and the deck lost xqold
     assert nets == {"inp", "inn", "outp", "outn", "tail", "xpair.xqp.t", "xpair.xqn.t"}
+
+
+def test_node_set_on_a_net_the_deck_lost_fails():
+    # besides xqold, vcc and the net between two poly resistors touch no transistor
+    with pytest.raises(skew.SkewError, match=r"names 3 net.*vcc, xpair\.mid, xpair\.xqold\.t.*--write-nodesets"):
+        skew.start_cards((CASES / "skew_nets.sp").read_text(), CASES / "skew_nodesets.sp")
+
+
+def test_net_without_a_node_set_fails():
+    with pytest.raises(skew.SkewError, match=r"misses 1 .*xpair\.xqn\.t"):
+        skew.start_cards((CASES / "skew_nets.sp").read_text(), CASES / "skew_nodesets_short.sp")
 
 
 def test_start_without_a_thermal_node_fails(tmp_path):
@@ -408,3 +418,8 @@ def test_thermal_nodes_are_held_and_other_nets_set():
     assert ".nodeset v(ib_ctle)=0.7812" in cards and ".nodeset v(sum_ap)=2.21" in cards
     assert not any("xqmaster_hold_p2" in card or "v(vcc)" in card or ".nodeset v(xctle.xq1.t)" in card
                    for card in cards)
+
+
+def test_held_start_needs_every_net_in_the_operating_point():
+    with pytest.raises(skew.SkewError, match=r"misses 1 .*xdfea\.xqgone\.t"):
+        skew.held_start(CASES / "skew_op.ic", {"ib_ctle", "xctle.xq1.t", "xdfea.xqgone.t"})

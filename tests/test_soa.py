@@ -219,6 +219,7 @@ def fake_settle(monkeypatch, settles):
         return start, 200.0, 0.01
 
     monkeypatch.setattr(lane, "settled_start", settle)
+    monkeypatch.setattr(lane, "check_start", lambda deck, start: settles.append(("checked", start)))
 
 
 def test_lane_deck_sequence(tmp_path, monkeypatch):
@@ -233,7 +234,9 @@ def test_lane_deck_sequence(tmp_path, monkeypatch):
     assert swap == ["vswap swap 0 pwl(0p 0 2300p 0 2350p {vdd})"]
     assert stop_ps == 4200
     # settled with the dividers in reset and the swap at 0, as the sequence starts
-    assert len(settles) == 1 and "vrst rst_n 0 0" in settles[0] and "vswap swap 0 {vdd*0}" in settles[0]
+    assert len(settles) == 2 and "vrst rst_n 0 0" in settles[0] and "vswap swap 0 {vdd*0}" in settles[0]
+    # the start file is held against the deck that it starts
+    assert settles[1] == ("checked", tmp_path / "lane_start.ic")
     assert f".include {tmp_path / 'lane_start.ic'}" in lines
     assert not any(line.strip().lower().startswith((".control", ".tran", "tran ", "optran", ".end")) for line in lines)
     assert any(line.startswith("xlane ") for line in lines)

@@ -1,4 +1,4 @@
-* node sets of the two-transistor deck, with one net it no longer has
+* node sets of the two-transistor deck before xqold was taken out and the file cut to transistor nets
 .nodeset v(vcc)=2.5
 .nodeset v(inp)=1.6
 .nodeset v(inn)=1.6

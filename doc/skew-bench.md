@@ -54,7 +54,11 @@ Each transient starts from the operating point of its own deck without mismatch,
 
 We hold the temperatures because mismatch tips every latch and the clock path to one side at DC, where the transistor that carries a whole tail heats by up to 12 K more than its partner. The kit's npn13G2 cools with a time constant of about 5 ns, as long as a ladder, so a run that starts from its own operating point measures while the clock path and the latches drift. In the clean-clone CI run of 17b85cd the clock-path delay of seed 13 moved by 0.50 ps during the first ladder, and a flip of seed 14 left the raw ladder. Without mismatch every pair sits balanced, near the mean power it dissipates while the clock runs. From this start the clock-path delay of seed 14 stays within 0.05 ps during the first ladder.
 
-The operating points themselves start from `bench/skew_nodesets.sp`, node sets of the raw deck at tt without mismatch on every net that touches a transistor and on every thermal node. `python3 bench/skew.py --write-nodesets` rewrites it, with signoff's environment of the tt corner, from `tb_ctle`'s start cards. Nets that a deck no longer has are left out, and the bench prints how many of its nets have no node set, which means that the file should be written again. From `tb_ctle`'s start cards alone the operating point cost 3 to 11 CPU s and failed in seed 10 (see the design notes, Skew bench).
+The operating points themselves start from `bench/skew_nodesets.sp`, node sets of the raw deck at tt without mismatch on every net that touches a transistor and on every thermal node. `python3 bench/skew.py --write-nodesets` rewrites it, with signoff's environment of the tt corner, from `tb_ctle`'s start cards. The file must hold exactly one node set on every such net of the deck. A node set on a net that the deck does not have, or a net without one, fails the run with the nets' names (for example `skew_nodesets.sp misses 24 transistor net(s) or thermal node(s) of the deck: xdfea.xqclock_follower_n2.t, ...`), and the file must then be written again. Every ngspice run of the bench also fails when its log shows that ngspice dropped a `.nodeset` or `.ic` card on a node the circuit does not have. From `tb_ctle`'s start cards alone the operating point cost 3 to 11 CPU s and failed in seed 10 (see the design notes, Skew bench).
+
+## Drawn block
+
+Before anything is simulated, the bench counts the npn13G2 instances of `dfe_half` in the netlist that signoff simulates (`$SIGNOFF_NETLIST`, which holds the extracted block once it is drawn) and in `blocks/dfe_half.sp`, and prints both counts. A difference fails the run. The kit draws the area of every instance with its own 10% sigma, so only separate instances average, and a pair that extraction merged into one device (or one instance of Nx above 1) averages nothing. Such instances are named in the line. The lane bench makes the same check.
 
 ## Printed figures
 
