@@ -201,77 +201,89 @@
 .nodeset v(xdfea.main_emitter_n)=1.229
 .nodeset v(xdfea.xqmain_n.t)=7.9744
 .nodeset v(xdfea.main_drain)=0.72328
-.nodeset v(qb_p)=2.3228
-.nodeset v(xdfea.tap1_tail)=1.8224
-.nodeset v(xdfea.xqtap1_p.t)=9.2414e-06
-.nodeset v(qb_n)=2.1158
-.nodeset v(xdfea.xqtap1_n.t)=3.6417e-09
-.nodeset v(xdfea.tap1_dac)=0.91911
-.nodeset v(xdfea.xqtap1_cascode.t)=1.7386e-05
+.nodeset v(qb_p)=2.2171
+.nodeset v(xdfea.tap1_tail)=1.7349
+.nodeset v(xdfea.xqtap1_p.t)=5.4579e-06
+.nodeset v(qb_n)=2.2171
+.nodeset v(xdfea.xqtap1_n.t)=5.4594e-06
+.nodeset v(xdfea.tap1_dac)=0.9191
+.nodeset v(xdfea.xqtap1_cascode.t)=1.5705e-05
 .nodeset v(xdfea.tap1_bit0)=0.42122
 .nodeset v(xdfea.tap1_bit1)=0.42122
 .nodeset v(xdfea.tap1_bit2)=0.42122
 .nodeset v(xdfea.tap1_bit3)=0.42122
 .nodeset v(xdfea.tap1_bit4)=0.42122
 .nodeset v(xdfea.tap1_bit5)=0.42122
-.nodeset v(qa_p)=2.3228
-.nodeset v(xdfea.tap2_tail)=1.841
-.nodeset v(xdfea.xqtap2_p.t)=4.374e-06
-.nodeset v(qa_n)=2.1158
-.nodeset v(xdfea.xqtap2_n.t)=1.7646e-09
-.nodeset v(xdfea.tap2_dac)=0.93775
-.nodeset v(xdfea.xqtap2_cascode.t)=8.555e-06
+.nodeset v(qa_p)=2.2777
+.nodeset v(xdfea.tap2_tail)=1.7962
+.nodeset v(xdfea.xqtap2_p.t)=4.7495e-06
+.nodeset v(qa_n)=2.1564
+.nodeset v(xdfea.xqtap2_n.t)=4.7394e-08
+.nodeset v(xdfea.tap2_dac)=0.93774
+.nodeset v(xdfea.xqtap2_cascode.t)=8.1312e-06
 .nodeset v(xdfea.tap2_bit0)=0.42165
 .nodeset v(xdfea.tap2_bit1)=0.42165
 .nodeset v(xdfea.tap2_bit2)=0.42165
 .nodeset v(xdfea.tap2_bit3)=0.42165
 .nodeset v(xdfea.tap2_bit4)=0.42165
-.nodeset v(xdfea.clock_low_p)=1.4938
-.nodeset v(xdfea.xqclock_follower_p.t)=7.6832
-.nodeset v(xdfea.clock_low_n)=1.4938
-.nodeset v(xdfea.xqclock_follower_n.t)=7.6833
-.nodeset v(xdfea.clock_master_p)=1.4007
-.nodeset v(xdfea.clock_master_n)=1.4007
-.nodeset v(xdfea.clock_slave_p)=1.2903
-.nodeset v(xdfea.clock_slave_n)=1.2903
-.nodeset v(xdfea.clock_drain_p)=0.82955
-.nodeset v(xdfea.clock_drain_n)=0.82955
-.nodeset v(xdfea.master_p)=2.4394
-.nodeset v(xdfea.master_shift_p)=2.311
-.nodeset v(xdfea.master_n)=2.3764
-.nodeset v(xdfea.master_shift_n)=2.2536
-.nodeset v(xdfea.master_low_p)=2.0772
-.nodeset v(xdfea.master_low_n)=2.0318
-.nodeset v(xdfea.q_shift_p)=2.1222
-.nodeset v(xdfea.q_shift_n)=1.9404
-.nodeset v(xdfea.master_track)=1.4808
-.nodeset v(xdfea.xqmaster_track_p.t)=2.6701
-.nodeset v(xdfea.xqmaster_track_n.t)=2.8725
-.nodeset v(xdfea.master_hold)=1.4931
-.nodeset v(xdfea.xqmaster_hold_p.t)=2.3158
-.nodeset v(xdfea.xqmaster_hold_p2.t)=2.3158
-.nodeset v(xdfea.xqmaster_hold_n.t)=0.34961
-.nodeset v(xdfea.xqmaster_hold_n2.t)=0.34961
-.nodeset v(xdfea.master_tail)=0.60044
-.nodeset v(xdfea.xqmaster_clock_track1.t)=1.3174
-.nodeset v(xdfea.xqmaster_clock_track2.t)=1.3174
-.nodeset v(xdfea.xqmaster_clock_track3.t)=1.3174
-.nodeset v(xdfea.xqmaster_clock_track4.t)=1.3174
-.nodeset v(xdfea.xqmaster_clock_hold1.t)=1.3366
-.nodeset v(xdfea.xqmaster_clock_hold2.t)=1.3366
-.nodeset v(xdfea.xqmaster_clock_hold3.t)=1.3366
-.nodeset v(xdfea.xqmaster_clock_hold4.t)=1.3366
-.nodeset v(xdfea.slave_track)=1.2477
-.nodeset v(xdfea.xqslave_track_p.t)=3.4311
-.nodeset v(xdfea.xqslave_track_n.t)=1.0038
-.nodeset v(xdfea.slave_hold)=1.2846
-.nodeset v(xdfea.xqslave_hold_p.t)=4.0709
-.nodeset v(xdfea.xqslave_hold_n.t)=0.0079052
-.nodeset v(xdfea.slave_tail)=0.45235
-.nodeset v(xdfea.xqslave_clock_track1.t)=3.6312
-.nodeset v(xdfea.xqslave_clock_track2.t)=3.6312
-.nodeset v(xdfea.xqslave_clock_hold1.t)=3.814
-.nodeset v(xdfea.xqslave_clock_hold2.t)=3.814
+.nodeset v(xdfea.clock_low_p)=1.5213
+.nodeset v(xdfea.xqclock_follower_p.t)=3.7569
+.nodeset v(xdfea.xqclock_follower_p2.t)=3.7569
+.nodeset v(xdfea.clock_low_n)=1.5213
+.nodeset v(xdfea.xqclock_follower_n.t)=3.7569
+.nodeset v(xdfea.xqclock_follower_n2.t)=3.7569
+.nodeset v(xdfea.clock_master_p)=1.4277
+.nodeset v(xdfea.clock_master_n)=1.4277
+.nodeset v(xdfea.clock_slave_p)=1.3167
+.nodeset v(xdfea.clock_slave_n)=1.3167
+.nodeset v(xdfea.clock_drain_p)=0.85347
+.nodeset v(xdfea.clock_drain_n)=0.85347
+.nodeset v(xdfea.master_p)=2.4072
+.nodeset v(xdfea.master_shift_p)=2.2817
+.nodeset v(xdfea.master_n)=2.4072
+.nodeset v(xdfea.master_shift_n)=2.2817
+.nodeset v(xdfea.master_low_p)=2.0541
+.nodeset v(xdfea.master_low_n)=2.054
+.nodeset v(xdfea.q_shift_p)=2.081
+.nodeset v(xdfea.q_shift_n)=1.9774
+.nodeset v(xdfea.master_track)=1.5026
+.nodeset v(xdfea.xqmaster_track_p.t)=1.3627
+.nodeset v(xdfea.xqmaster_track_p2.t)=1.3627
+.nodeset v(xdfea.xqmaster_track_n.t)=1.3627
+.nodeset v(xdfea.xqmaster_track_n2.t)=1.3627
+.nodeset v(xdfea.master_hold)=1.5015
+.nodeset v(xdfea.xqmaster_hold_p.t)=0.68218
+.nodeset v(xdfea.xqmaster_hold_p2.t)=0.68218
+.nodeset v(xdfea.xqmaster_hold_n.t)=0.68217
+.nodeset v(xdfea.xqmaster_hold_n2.t)=0.68217
+.nodeset v(xdfea.xqmaster_hold_p3.t)=0.68218
+.nodeset v(xdfea.xqmaster_hold_p4.t)=0.68218
+.nodeset v(xdfea.xqmaster_hold_n3.t)=0.68217
+.nodeset v(xdfea.xqmaster_hold_n4.t)=0.68217
+.nodeset v(xdfea.master_tail)=0.6272
+.nodeset v(xdfea.xqmaster_clock_track1.t)=1.3204
+.nodeset v(xdfea.xqmaster_clock_track2.t)=1.3204
+.nodeset v(xdfea.xqmaster_clock_track3.t)=1.3204
+.nodeset v(xdfea.xqmaster_clock_track4.t)=1.3204
+.nodeset v(xdfea.xqmaster_clock_hold1.t)=1.3186
+.nodeset v(xdfea.xqmaster_clock_hold2.t)=1.3186
+.nodeset v(xdfea.xqmaster_clock_hold3.t)=1.3186
+.nodeset v(xdfea.xqmaster_clock_hold4.t)=1.3186
+.nodeset v(xdfea.slave_track)=1.2406
+.nodeset v(xdfea.xqslave_track_p.t)=2.1021
+.nodeset v(xdfea.xqslave_track_p2.t)=2.1021
+.nodeset v(xdfea.xqslave_track_n.t)=2.3966
+.nodeset v(xdfea.xqslave_track_n2.t)=2.3966
+.nodeset v(xdfea.slave_hold)=1.2443
+.nodeset v(xdfea.xqslave_hold_p.t)=4.0818
+.nodeset v(xdfea.xqslave_hold_p2.t)=4.0818
+.nodeset v(xdfea.xqslave_hold_n.t)=0.13754
+.nodeset v(xdfea.xqslave_hold_n2.t)=0.13754
+.nodeset v(xdfea.slave_tail)=0.47823
+.nodeset v(xdfea.xqslave_clock_track1.t)=3.5173
+.nodeset v(xdfea.xqslave_clock_track2.t)=3.5173
+.nodeset v(xdfea.xqslave_clock_hold1.t)=3.5359
+.nodeset v(xdfea.xqslave_clock_hold2.t)=3.5359
 .nodeset v(xdfeb.vbias)=1.4195
 .nodeset v(sum_bp)=2.303
 .nodeset v(sum_bn)=2.303
@@ -280,79 +292,91 @@
 .nodeset v(xdfeb.main_emitter_n)=1.229
 .nodeset v(xdfeb.xqmain_n.t)=7.9744
 .nodeset v(xdfeb.main_drain)=0.72328
-.nodeset v(xdfeb.tap1_tail)=1.8224
-.nodeset v(xdfeb.xqtap1_p.t)=9.2414e-06
-.nodeset v(xdfeb.xqtap1_n.t)=3.6417e-09
-.nodeset v(xdfeb.tap1_dac)=0.91911
-.nodeset v(xdfeb.xqtap1_cascode.t)=1.7386e-05
+.nodeset v(xdfeb.tap1_tail)=1.7775
+.nodeset v(xdfeb.xqtap1_p.t)=1.0003e-05
+.nodeset v(xdfeb.xqtap1_n.t)=9.9573e-08
+.nodeset v(xdfeb.tap1_dac)=0.9191
+.nodeset v(xdfeb.xqtap1_cascode.t)=1.6525e-05
 .nodeset v(xdfeb.tap1_bit0)=0.42122
 .nodeset v(xdfeb.tap1_bit1)=0.42122
 .nodeset v(xdfeb.tap1_bit2)=0.42122
 .nodeset v(xdfeb.tap1_bit3)=0.42122
 .nodeset v(xdfeb.tap1_bit4)=0.42122
 .nodeset v(xdfeb.tap1_bit5)=0.42122
-.nodeset v(xdfeb.tap2_tail)=1.841
-.nodeset v(xdfeb.xqtap2_p.t)=4.374e-06
-.nodeset v(xdfeb.xqtap2_n.t)=1.7646e-09
-.nodeset v(xdfeb.tap2_dac)=0.93775
-.nodeset v(xdfeb.xqtap2_cascode.t)=8.555e-06
+.nodeset v(xdfeb.tap2_tail)=1.7535
+.nodeset v(xdfeb.xqtap2_p.t)=2.598e-06
+.nodeset v(xdfeb.xqtap2_n.t)=2.5987e-06
+.nodeset v(xdfeb.tap2_dac)=0.93774
+.nodeset v(xdfeb.xqtap2_cascode.t)=7.7279e-06
 .nodeset v(xdfeb.tap2_bit0)=0.42165
 .nodeset v(xdfeb.tap2_bit1)=0.42165
 .nodeset v(xdfeb.tap2_bit2)=0.42165
 .nodeset v(xdfeb.tap2_bit3)=0.42165
 .nodeset v(xdfeb.tap2_bit4)=0.42165
-.nodeset v(xdfeb.clock_low_p)=1.4938
-.nodeset v(xdfeb.xqclock_follower_p.t)=7.6832
-.nodeset v(xdfeb.clock_low_n)=1.4938
-.nodeset v(xdfeb.xqclock_follower_n.t)=7.6833
-.nodeset v(xdfeb.clock_master_p)=1.4007
-.nodeset v(xdfeb.clock_master_n)=1.4007
-.nodeset v(xdfeb.clock_slave_p)=1.2903
-.nodeset v(xdfeb.clock_slave_n)=1.2903
-.nodeset v(xdfeb.clock_drain_p)=0.82955
-.nodeset v(xdfeb.clock_drain_n)=0.82955
-.nodeset v(xdfeb.master_p)=2.4394
-.nodeset v(xdfeb.master_shift_p)=2.311
-.nodeset v(xdfeb.master_n)=2.3764
-.nodeset v(xdfeb.master_shift_n)=2.2536
-.nodeset v(xdfeb.master_low_p)=2.0772
-.nodeset v(xdfeb.master_low_n)=2.0318
-.nodeset v(xdfeb.q_shift_p)=2.1222
-.nodeset v(xdfeb.q_shift_n)=1.9404
-.nodeset v(xdfeb.master_track)=1.4808
-.nodeset v(xdfeb.xqmaster_track_p.t)=2.6701
-.nodeset v(xdfeb.xqmaster_track_n.t)=2.8725
-.nodeset v(xdfeb.master_hold)=1.4931
-.nodeset v(xdfeb.xqmaster_hold_p.t)=2.3158
-.nodeset v(xdfeb.xqmaster_hold_p2.t)=2.3158
-.nodeset v(xdfeb.xqmaster_hold_n.t)=0.34961
-.nodeset v(xdfeb.xqmaster_hold_n2.t)=0.34961
-.nodeset v(xdfeb.master_tail)=0.60044
-.nodeset v(xdfeb.xqmaster_clock_track1.t)=1.3174
-.nodeset v(xdfeb.xqmaster_clock_track2.t)=1.3174
-.nodeset v(xdfeb.xqmaster_clock_track3.t)=1.3174
-.nodeset v(xdfeb.xqmaster_clock_track4.t)=1.3174
-.nodeset v(xdfeb.xqmaster_clock_hold1.t)=1.3366
-.nodeset v(xdfeb.xqmaster_clock_hold2.t)=1.3366
-.nodeset v(xdfeb.xqmaster_clock_hold3.t)=1.3366
-.nodeset v(xdfeb.xqmaster_clock_hold4.t)=1.3366
-.nodeset v(xdfeb.slave_track)=1.2477
-.nodeset v(xdfeb.xqslave_track_p.t)=3.4311
-.nodeset v(xdfeb.xqslave_track_n.t)=1.0038
-.nodeset v(xdfeb.slave_hold)=1.2846
-.nodeset v(xdfeb.xqslave_hold_p.t)=4.0709
-.nodeset v(xdfeb.xqslave_hold_n.t)=0.0079052
-.nodeset v(xdfeb.slave_tail)=0.45235
-.nodeset v(xdfeb.xqslave_clock_track1.t)=3.6312
-.nodeset v(xdfeb.xqslave_clock_track2.t)=3.6312
-.nodeset v(xdfeb.xqslave_clock_hold1.t)=3.814
-.nodeset v(xdfeb.xqslave_clock_hold2.t)=3.814
+.nodeset v(xdfeb.clock_low_p)=1.5213
+.nodeset v(xdfeb.xqclock_follower_p.t)=3.7569
+.nodeset v(xdfeb.xqclock_follower_p2.t)=3.7569
+.nodeset v(xdfeb.clock_low_n)=1.5213
+.nodeset v(xdfeb.xqclock_follower_n.t)=3.7569
+.nodeset v(xdfeb.xqclock_follower_n2.t)=3.7569
+.nodeset v(xdfeb.clock_master_p)=1.4277
+.nodeset v(xdfeb.clock_master_n)=1.4277
+.nodeset v(xdfeb.clock_slave_p)=1.3167
+.nodeset v(xdfeb.clock_slave_n)=1.3167
+.nodeset v(xdfeb.clock_drain_p)=0.85347
+.nodeset v(xdfeb.clock_drain_n)=0.85347
+.nodeset v(xdfeb.master_p)=2.4072
+.nodeset v(xdfeb.master_shift_p)=2.2817
+.nodeset v(xdfeb.master_n)=2.4072
+.nodeset v(xdfeb.master_shift_n)=2.2817
+.nodeset v(xdfeb.master_low_p)=2.0541
+.nodeset v(xdfeb.master_low_n)=2.0541
+.nodeset v(xdfeb.q_shift_p)=2.0294
+.nodeset v(xdfeb.q_shift_n)=2.0294
+.nodeset v(xdfeb.master_track)=1.5026
+.nodeset v(xdfeb.xqmaster_track_p.t)=1.3627
+.nodeset v(xdfeb.xqmaster_track_p2.t)=1.3627
+.nodeset v(xdfeb.xqmaster_track_n.t)=1.3628
+.nodeset v(xdfeb.xqmaster_track_n2.t)=1.3628
+.nodeset v(xdfeb.master_hold)=1.5015
+.nodeset v(xdfeb.xqmaster_hold_p.t)=0.68219
+.nodeset v(xdfeb.xqmaster_hold_p2.t)=0.68219
+.nodeset v(xdfeb.xqmaster_hold_n.t)=0.68213
+.nodeset v(xdfeb.xqmaster_hold_n2.t)=0.68213
+.nodeset v(xdfeb.xqmaster_hold_p3.t)=0.68219
+.nodeset v(xdfeb.xqmaster_hold_p4.t)=0.68219
+.nodeset v(xdfeb.xqmaster_hold_n3.t)=0.68213
+.nodeset v(xdfeb.xqmaster_hold_n4.t)=0.68213
+.nodeset v(xdfeb.master_tail)=0.6272
+.nodeset v(xdfeb.xqmaster_clock_track1.t)=1.3204
+.nodeset v(xdfeb.xqmaster_clock_track2.t)=1.3204
+.nodeset v(xdfeb.xqmaster_clock_track3.t)=1.3204
+.nodeset v(xdfeb.xqmaster_clock_track4.t)=1.3204
+.nodeset v(xdfeb.xqmaster_clock_hold1.t)=1.3186
+.nodeset v(xdfeb.xqmaster_clock_hold2.t)=1.3186
+.nodeset v(xdfeb.xqmaster_clock_hold3.t)=1.3186
+.nodeset v(xdfeb.xqmaster_clock_hold4.t)=1.3186
+.nodeset v(xdfeb.slave_track)=1.2405
+.nodeset v(xdfeb.xqslave_track_p.t)=2.2524
+.nodeset v(xdfeb.xqslave_track_p2.t)=2.2524
+.nodeset v(xdfeb.xqslave_track_n.t)=2.2522
+.nodeset v(xdfeb.xqslave_track_n2.t)=2.2522
+.nodeset v(xdfeb.slave_hold)=1.216
+.nodeset v(xdfeb.xqslave_hold_p.t)=2.3027
+.nodeset v(xdfeb.xqslave_hold_p2.t)=2.3027
+.nodeset v(xdfeb.xqslave_hold_n.t)=2.303
+.nodeset v(xdfeb.xqslave_hold_n2.t)=2.303
+.nodeset v(xdfeb.slave_tail)=0.47817
+.nodeset v(xdfeb.xqslave_clock_track1.t)=3.5223
+.nodeset v(xdfeb.xqslave_clock_track2.t)=3.5223
+.nodeset v(xdfeb.xqslave_clock_hold1.t)=3.4008
+.nodeset v(xdfeb.xqslave_clock_hold2.t)=3.4008
 .nodeset v(xerr.vthreshold)=2.2985
 .nodeset v(xerr.vbias)=1.4171
 .nodeset v(xerr.pre_p)=2.2798
 .nodeset v(xerr.pre_n)=2.3519
 .nodeset v(xerr.pre_emitter_p)=1.4797
-.nodeset v(xerr.xqpre_p.t)=2.6782
+.nodeset v(xerr.xqpre_p.t)=2.6781
 .nodeset v(xerr.pre_emitter_n)=1.4796
 .nodeset v(xerr.xqpre_n.t)=2.4546
 .nodeset v(xerr.pre_drain)=0.69119
@@ -392,7 +416,7 @@
 .nodeset v(xerr.xqmaster_track_p.t)=0.34024
 .nodeset v(xerr.xqmaster_track_n.t)=2.6702
 .nodeset v(xerr.master_hold)=1.4374
-.nodeset v(xerr.xqmaster_hold_p.t)=0.022843
+.nodeset v(xerr.xqmaster_hold_p.t)=0.022842
 .nodeset v(xerr.xqmaster_hold_n.t)=2.7578
 .nodeset v(xerr.master_tail)=0.54688
 .nodeset v(xerr.xqmaster_clock_track1.t)=1.4766
@@ -400,12 +424,12 @@
 .nodeset v(xerr.xqmaster_clock_hold1.t)=1.5771
 .nodeset v(xerr.xqmaster_clock_hold2.t)=1.5771
 .nodeset v(xerr.slave_track)=1.3841
-.nodeset v(xerr.xqslave_track_p.t)=0.041466
+.nodeset v(xerr.xqslave_track_p.t)=0.041465
 .nodeset v(xerr.xqslave_track_n.t)=3.5958
 .nodeset v(xerr.slave_hold)=1.3994
-.nodeset v(xerr.xqslave_hold_p.t)=0.0050096
+.nodeset v(xerr.xqslave_hold_p.t)=0.0050095
 .nodeset v(xerr.xqslave_hold_n.t)=3.5569
-.nodeset v(xerr.slave_tail)=0.53783
+.nodeset v(xerr.slave_tail)=0.53784
 .nodeset v(xerr.xqslave_clock_track1.t)=1.9888
 .nodeset v(xerr.xqslave_clock_track2.t)=1.9888
 .nodeset v(xerr.xqslave_clock_hold1.t)=2.0268
@@ -415,7 +439,7 @@
 .nodeset v(xerrdummy.pre_p)=2.2798
 .nodeset v(xerrdummy.pre_n)=2.3519
 .nodeset v(xerrdummy.pre_emitter_p)=1.4797
-.nodeset v(xerrdummy.xqpre_p.t)=2.6782
+.nodeset v(xerrdummy.xqpre_p.t)=2.6781
 .nodeset v(xerrdummy.pre_emitter_n)=1.4796
 .nodeset v(xerrdummy.xqpre_n.t)=2.4546
 .nodeset v(xerrdummy.pre_drain)=0.69119
@@ -434,8 +458,8 @@
 .nodeset v(xerrdummy.clock_emitter_p)=1.5213
 .nodeset v(xerrdummy.xqclock_follower_p.t)=3.7622
 .nodeset v(xerrdummy.clock_emitter_n)=1.5213
-.nodeset v(xerrdummy.xqclock_follower_n.t)=3.7622
-.nodeset v(xerrdummy.clock_low_p)=1.3522
+.nodeset v(xerrdummy.xqclock_follower_n.t)=3.7621
+.nodeset v(xerrdummy.clock_low_p)=1.3523
 .nodeset v(xerrdummy.clock_low_n)=1.3523
 .nodeset v(xerrdummy.clock_drain_p)=0.85903
 .nodeset v(xerrdummy.clock_drain_n)=0.85903
@@ -443,35 +467,35 @@
 .nodeset v(xerrdummy.pre_shift_n)=2.2078
 .nodeset v(xerrdummy.master_collector)=2.3709
 .nodeset v(xerrdummy.master_track)=1.3838
-.nodeset v(xerrdummy.xqmaster_track_p.t)=0.33282
-.nodeset v(xerrdummy.xqmaster_track_n.t)=3.1252
-.nodeset v(xerrdummy.master_tail)=0.54718
+.nodeset v(xerrdummy.xqmaster_track_p.t)=0.33281
+.nodeset v(xerrdummy.xqmaster_track_n.t)=3.1253
+.nodeset v(xerrdummy.master_tail)=0.54719
 .nodeset v(xerrdummy.xqmaster_clock_track.t)=1.5729
 .nodeset v(xerrdummy.clock_collector)=1.6484
 .nodeset v(xerrdummy.xqmaster_clock_hold.t)=2.1035
 .nodeset v(xerrdummy.slave_tail)=0.53858
 .nodeset v(xerrdummy.xqslave_clock_track.t)=2.7964
-.nodeset v(xerrdummy.xqslave_clock_hold.t)=2.7967
+.nodeset v(xerrdummy.xqslave_clock_hold.t)=2.7966
 .nodeset v(xerrdummy.xqcollector_diode.t)=5.9132
-.nodeset v(xdivload.kep)=1.5137
+.nodeset v(xdivload.kep)=1.5138
 .nodeset v(xdivload.xqfp.t)=4.6473
-.nodeset v(xdivload.ken)=1.5137
+.nodeset v(xdivload.ken)=1.5138
 .nodeset v(xdivload.xqfn.t)=4.6473
 .nodeset v(xdivload.ksp)=1.41
 .nodeset v(xdivload.ksn)=1.41
 .nodeset v(xdivload.clock_collector)=1.6089
-.nodeset v(xdivload.clock_tail)=0.59623
+.nodeset v(xdivload.clock_tail)=0.59624
 .nodeset v(xdivload.xqcp.t)=2.8585
 .nodeset v(xdivload.xqcn.t)=2.8585
 .nodeset v(xdivload.xqcollector_diode.t)=13.507
-.nodeset v(xdivdummy.kep)=1.5137
+.nodeset v(xdivdummy.kep)=1.5138
 .nodeset v(xdivdummy.xqfp.t)=4.6473
-.nodeset v(xdivdummy.ken)=1.5137
+.nodeset v(xdivdummy.ken)=1.5138
 .nodeset v(xdivdummy.xqfn.t)=4.6473
 .nodeset v(xdivdummy.ksp)=1.41
 .nodeset v(xdivdummy.ksn)=1.41
 .nodeset v(xdivdummy.clock_collector)=1.6089
-.nodeset v(xdivdummy.clock_tail)=0.59623
+.nodeset v(xdivdummy.clock_tail)=0.59624
 .nodeset v(xdivdummy.xqcp.t)=2.8585
 .nodeset v(xdivdummy.xqcn.t)=2.8585
 .nodeset v(xdivdummy.xqcollector_diode.t)=13.507
@@ -482,36 +506,36 @@
 .nodeset v(xdmxa.xqf2n.t)=3.5216
 .nodeset v(xdmxa.k2p)=1.5603
 .nodeset v(xdmxa.k2n)=1.2318
-.nodeset v(xdmxa.l1p)=2.4796
-.nodeset v(xdmxa.l1n)=2.2631
-.nodeset v(xdmxa.xl1.shift_dp)=2.2682
-.nodeset v(xdmxa.xl1.shift_dn)=2.0667
-.nodeset v(xdmxa.xl1.shift_qp)=2.3213
-.nodeset v(xdmxa.xl1.shift_qn)=2.1186
-.nodeset v(xdmxa.xl1.ds)=1.4444
-.nodeset v(xdmxa.xl1.xqsp.t)=2.5416
-.nodeset v(xdmxa.xl1.xqsn.t)=0.0020633
-.nodeset v(xdmxa.xl1.dh)=1.8256
-.nodeset v(xdmxa.xl1.xqhp.t)=7.0372e-06
-.nodeset v(xdmxa.xl1.xqhn.t)=4.849e-09
-.nodeset v(xdmxa.xl1.tail)=0.7361
-.nodeset v(xdmxa.xl1.xqcp.t)=2.2033
-.nodeset v(xdmxa.xl1.xqcn.t)=1.7528e-05
-.nodeset v(xdmxa.l4p)=2.3712
-.nodeset v(xdmxa.l4n)=2.3712
-.nodeset v(xdmxa.xl4.shift_dp)=2.2689
-.nodeset v(xdmxa.xl4.shift_dn)=2.0667
-.nodeset v(xdmxa.xl4.shift_qp)=2.2189
-.nodeset v(xdmxa.xl4.shift_qn)=2.2189
-.nodeset v(xdmxa.xl4.ds)=1.7731
-.nodeset v(xdmxa.xl4.xqsp.t)=9.6354e-06
-.nodeset v(xdmxa.xl4.xqsn.t)=4.5324e-09
-.nodeset v(xdmxa.xl4.dh)=1.4176
-.nodeset v(xdmxa.xl4.xqhp.t)=1.4808
-.nodeset v(xdmxa.xl4.xqhn.t)=1.4808
-.nodeset v(xdmxa.xl4.tail)=0.73602
-.nodeset v(xdmxa.xl4.xqcp.t)=1.6731e-05
-.nodeset v(xdmxa.xl4.xqcn.t)=2.1204
+.nodeset v(xdmxa.l1p)=2.4764
+.nodeset v(xdmxa.l1n)=2.2662
+.nodeset v(xdmxa.xl1.shift_dp)=2.2241
+.nodeset v(xdmxa.xl1.shift_dn)=2.1064
+.nodeset v(xdmxa.xl1.shift_qp)=2.3184
+.nodeset v(xdmxa.xl1.shift_qn)=2.1216
+.nodeset v(xdmxa.xl1.ds)=1.401
+.nodeset v(xdmxa.xl1.xqsp.t)=2.647
+.nodeset v(xdmxa.xl1.xqsn.t)=0.050326
+.nodeset v(xdmxa.xl1.dh)=1.8225
+.nodeset v(xdmxa.xl1.xqhp.t)=7.1689e-06
+.nodeset v(xdmxa.xl1.xqhn.t)=6.0617e-09
+.nodeset v(xdmxa.xl1.tail)=0.73597
+.nodeset v(xdmxa.xl1.xqcp.t)=2.0688
+.nodeset v(xdmxa.xl1.xqcn.t)=1.7564e-05
+.nodeset v(xdmxa.l4p)=2.2631
+.nodeset v(xdmxa.l4n)=2.4793
+.nodeset v(xdmxa.xl4.shift_dp)=2.2249
+.nodeset v(xdmxa.xl4.shift_dn)=2.1064
+.nodeset v(xdmxa.xl4.shift_qp)=2.1186
+.nodeset v(xdmxa.xl4.shift_qn)=2.319
+.nodeset v(xdmxa.xl4.ds)=1.7296
+.nodeset v(xdmxa.xl4.xqsp.t)=1.184e-05
+.nodeset v(xdmxa.xl4.xqsn.t)=9.3329e-08
+.nodeset v(xdmxa.xl4.dh)=1.4951
+.nodeset v(xdmxa.xl4.xqhp.t)=0.0020513
+.nodeset v(xdmxa.xl4.xqhn.t)=2.3843
+.nodeset v(xdmxa.xl4.tail)=0.73624
+.nodeset v(xdmxa.xl4.xqcp.t)=1.5889e-05
+.nodeset v(xdmxa.xl4.xqcn.t)=2.3604
 .nodeset v(xdmxb.c2n)=2.139
 .nodeset v(xdmxb.s2p)=1.6692
 .nodeset v(xdmxb.xqf2p.t)=3.1419
@@ -519,33 +543,33 @@
 .nodeset v(xdmxb.xqf2n.t)=3.5216
 .nodeset v(xdmxb.k2p)=1.5603
 .nodeset v(xdmxb.k2n)=1.2318
-.nodeset v(xdmxb.l1p)=2.4796
-.nodeset v(xdmxb.l1n)=2.2631
-.nodeset v(xdmxb.xl1.shift_dp)=2.2682
-.nodeset v(xdmxb.xl1.shift_dn)=2.0667
-.nodeset v(xdmxb.xl1.shift_qp)=2.3213
-.nodeset v(xdmxb.xl1.shift_qn)=2.1186
-.nodeset v(xdmxb.xl1.ds)=1.4444
-.nodeset v(xdmxb.xl1.xqsp.t)=2.5416
-.nodeset v(xdmxb.xl1.xqsn.t)=0.0020633
-.nodeset v(xdmxb.xl1.dh)=1.8256
-.nodeset v(xdmxb.xl1.xqhp.t)=7.0372e-06
-.nodeset v(xdmxb.xl1.xqhn.t)=4.849e-09
-.nodeset v(xdmxb.xl1.tail)=0.7361
-.nodeset v(xdmxb.xl1.xqcp.t)=2.2033
-.nodeset v(xdmxb.xl1.xqcn.t)=1.7528e-05
+.nodeset v(xdmxb.l1p)=2.3713
+.nodeset v(xdmxb.l1n)=2.3713
+.nodeset v(xdmxb.xl1.shift_dp)=2.1653
+.nodeset v(xdmxb.xl1.shift_dn)=2.1653
+.nodeset v(xdmxb.xl1.shift_qp)=2.2199
+.nodeset v(xdmxb.xl1.shift_qn)=2.22
+.nodeset v(xdmxb.xl1.ds)=1.3641
+.nodeset v(xdmxb.xl1.xqsp.t)=1.5637
+.nodeset v(xdmxb.xl1.xqsn.t)=1.564
+.nodeset v(xdmxb.xl1.dh)=1.7423
+.nodeset v(xdmxb.xl1.xqhp.t)=5.0933e-06
+.nodeset v(xdmxb.xl1.xqhn.t)=5.0974e-06
+.nodeset v(xdmxb.xl1.tail)=0.73587
+.nodeset v(xdmxb.xl1.xqcp.t)=1.9546
+.nodeset v(xdmxb.xl1.xqcn.t)=1.6328e-05
 .nodeset v(xdmxb.l4p)=2.3712
 .nodeset v(xdmxb.l4n)=2.3712
-.nodeset v(xdmxb.xl4.shift_dp)=2.2689
-.nodeset v(xdmxb.xl4.shift_dn)=2.0667
+.nodeset v(xdmxb.xl4.shift_dp)=2.1656
+.nodeset v(xdmxb.xl4.shift_dn)=2.1656
 .nodeset v(xdmxb.xl4.shift_qp)=2.2189
 .nodeset v(xdmxb.xl4.shift_qn)=2.2189
-.nodeset v(xdmxb.xl4.ds)=1.7731
-.nodeset v(xdmxb.xl4.xqsp.t)=9.6354e-06
-.nodeset v(xdmxb.xl4.xqsn.t)=4.5324e-09
+.nodeset v(xdmxb.xl4.ds)=1.6881
+.nodeset v(xdmxb.xl4.xqsp.t)=5.497e-06
+.nodeset v(xdmxb.xl4.xqsn.t)=5.4984e-06
 .nodeset v(xdmxb.xl4.dh)=1.4176
 .nodeset v(xdmxb.xl4.xqhp.t)=1.4808
 .nodeset v(xdmxb.xl4.xqhn.t)=1.4808
 .nodeset v(xdmxb.xl4.tail)=0.73602
-.nodeset v(xdmxb.xl4.xqcp.t)=1.6731e-05
+.nodeset v(xdmxb.xl4.xqcp.t)=1.5355e-05
 .nodeset v(xdmxb.xl4.xqcn.t)=2.1204
