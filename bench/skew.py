@@ -45,9 +45,16 @@ CTLE_CODE = 5
 
 # Source-edge times within each 200 ps period of the bench clock (whose source crosses zero
 # rising at the start of every period) at which each sampler flips on rising (+1) and falling
-# (-1) edges, from the tt run without mismatch. They only centre the first ladders, which must
-# also reach flips that mismatch moves by up to about 4.5 ps either way.
-PREDICTED_PS = {(0, 1): 26.3, (0, -1): 23.9, (180, 1): 124.8, (180, -1): 125.5}
+# (-1) edges with the swap off, from the tt run of the schematic without mismatch. They only
+# centre the wide first ladder of the centre run, which finds each deck's own flips.
+FIRST_GUESS_PS = {(0, 1): 20.8, (0, -1): 17.1, (180, 1): 118.0, (180, -1): 119.8}
+# The centre run's ladder reaches 7.5 ps either way. A flip outside it moves its ladder by
+# CENTRE_SHIFT_PS and the run is made again, at most CENTRE_RUNS times in all.
+CENTRE_OFFSETS_PS = (-7.5, -2.5, 2.5, 7.5)
+CENTRE_SHIFT_PS = 14.0
+CENTRE_RUNS = 3
+# The held start has the clock running from the first period, and the centre run's lead edges are not measured.
+CENTRE_START_PERIODS = 1
 RAW_OFFSETS_PS = (-6.5, -4.5, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.0, 4.5, 6.5)
 # From the thermal start the residual flips of seeds 10, 13 and 14 lay within 1 ps of their raw ones.
 RESIDUAL_OFFSETS_PS = (-1.8, -1.0, -0.5, 0.0, 0.5, 1.0, 1.8)
@@ -140,12 +147,19 @@ def by_edge(instants):
     return {(phase, polarity): at for phase, at in instants.items() for polarity in (1, -1)}
 
 
-def raw_schedule(predicted=PREDICTED_PS, offsets=RAW_OFFSETS_PS):
+def raw_schedule(direct=FIRST_GUESS_PS, swapped=None, offsets=RAW_OFFSETS_PS):
+    """Ladders centred on the predicted flips with the swap off and on (by default the same)."""
     schedule = Schedule()
-    schedule.ladder(0, predicted, offsets, "raw")
+    schedule.ladder(0, direct, offsets, "raw")
     schedule.trim_table(TRIM_ORDER)
     schedule.switch(1, RESET_CODE, SWAP_SETTLE_PERIODS)
-    schedule.ladder(1, predicted, offsets, "raw")
+    schedule.ladder(1, direct if swapped is None else swapped, offsets, "raw")
+    return schedule
+
+
+def centre_schedule(guess, offsets=CENTRE_OFFSETS_PS):
+    schedule = Schedule(time=CENTRE_START_PERIODS * PERIOD_PS)
+    schedule.ladder(0, guess, offsets, "centre")
     return schedule
 
 
@@ -328,7 +342,7 @@ def nominal_start(header, netlist, folder, code=RESET_CODE):
     nominal = folder / "skew_nominal_header.spice"
     nominal.write_text(nominal_header(text))
     name = f"skew_nominal_{code}"
-    schedule = residual_schedule(code, PREDICTED_PS)
+    schedule = residual_schedule(code, FIRST_GUESS_PS)
     body = deck(nominal, netlist, schedule, schedule.time, "unused.data", supply("SIGNOFF_VDD"),
                 op_file=f"{name}.op")
     path = folder / f"{name}.sp"
@@ -395,6 +409,33 @@ def write_nodesets(header, netlist, folder, target=NODESETS):
     target.write_text(f"* Node sets of the skew bench at {corner}, written by skew.py --write-nodesets\n"
                       + "\n".join(cards) + "\n")
     return len(cards)
+
+
+def ladder_centres(header, netlist, folder, start):
+    """Flips of this deck with the swap off and on at the reset code, for the raw ladders.
+
+    A short run from the same start as the raw one puts a wide ladder around each flip with the
+    swap off, and reads the clock pins' crossings. The flips with the swap on follow from those.
+    """
+    guess = dict(FIRST_GUESS_PS)
+    for run in range(CENTRE_RUNS):
+        schedule = centre_schedule(guess)
+        name = "skew_centre" if run == 0 else f"skew_centre_{run + 1}"
+        columns = simulate(name, header, netlist, schedule, folder, start)
+        flips, outside = sm.ladder_flips(sm.read_points(schedule.samples, columns, LATENCY_PS))
+        if not outside:
+            break
+        for (_, phase, polarity), side in outside.items():
+            guess[(phase, polarity)] += side * CENTRE_SHIFT_PS
+        print(f"skew: {name} missed {len(outside)} flips; its ladders move by {CENTRE_SHIFT_PS:g} ps", file=sys.stderr)
+    else:
+        raise SkewError(f"the centre ladder missed a flip in {CENTRE_RUNS} runs, reaching "
+                        f"{CENTRE_RUNS * CENTRE_SHIFT_PS:g} ps from the first guess")
+    direct = {(phase, polarity): flips[(0, phase, polarity)] for phase in (0, 180) for polarity in (1, -1)}
+    time = columns["time"]
+    clock_delay = (sm.clock_phase_ps(time, columns["ckb"], PERIOD_PS, time[-1])
+                   - sm.clock_phase_ps(time, columns["cka"], PERIOD_PS, time[-1])) % PERIOD_PS
+    return direct, sm.swapped_flips(direct, clock_delay)
 
 
 def measure_raw(columns, schedule):
@@ -519,10 +560,19 @@ def main():
             print(f"skew: {write_nodesets(header, netlist, folder)} node sets written to {NODESETS}", file=sys.stderr)
             return 0
 
-        schedule = raw_schedule()
         start = nominal_start(header, netlist, folder)
+        direct, swapped = ladder_centres(header, netlist, folder, start)
+        print("skew: raw ladders centred on " + ", ".join(
+            f"{'swap on' if swap else 'swap off'} {phase} {'rising' if polarity > 0 else 'falling'} {at[(phase, polarity)]:.2f} ps"
+            for swap, at in ((0, direct), (1, swapped)) for phase in (0, 180) for polarity in (1, -1)), file=sys.stderr)
+        schedule = raw_schedule(direct, swapped)
         columns = simulate("skew_raw", header, netlist, schedule, folder, start)
         found, trim, edge = measure_raw(columns, schedule)
+        centres = {(swap, phase, polarity): at[(phase, polarity)] for swap, at in ((0, direct), (1, swapped))
+                   for phase in (0, 180) for polarity in (1, -1)}
+        farthest = max(abs(found[("raw", swap, phase)]["rising" if polarity > 0 else "falling"] - at)
+                       for (swap, phase, polarity), at in centres.items())
+        print(f"skew: raw flips within {farthest:.2f} ps of their centres", file=sys.stderr)
         direct, swapped = sm.skew_ps(found, "raw", 0), sm.skew_ps(found, "raw", 1)
         print(f"raw_skew_direct_ps = {direct:.3f}")
         print(f"raw_skew_swapped_ps = {swapped:.3f}")

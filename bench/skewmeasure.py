@@ -188,3 +188,61 @@ def summing_edge(time, summing, start, stop):
     if not amplitude > 0 or not slope > 0:
         raise MeasureError("the summing node does not move")
     return float(amplitude), float(slope)
+
+
+def ladder_flips(readings):
+    """Flip time within the period of each (swap, phase, polarity) of a ladder, and the ones it missed.
+
+    A ladder whose edges all fell on one side of the instant is returned in the second dict, as +1
+    when the flip lies after its last edge and -1 when it lies before its first.
+    """
+    groups = {}
+    for point, _, decision, masters in readings:
+        key = (point.swap, point.phase, point.polarity)
+        groups.setdefault(key, []).append((point.offset, decision, masters, (point.edge - point.offset) % PERIOD_PS))
+    flips, outside = {}, {}
+    for key, rows in groups.items():
+        rows.sort(key=lambda row: row[0])
+        if len({round(row[3], 6) for row in rows}) != 1:
+            raise MeasureError(f"ladder {key} is not centred on one instant")
+        decisions = np.array([row[1] for row in rows], dtype=float)
+        if not np.all(np.isfinite(decisions)):
+            raise MeasureError(f"non-finite decision on ladder {key}")
+        if len(rows) > 1 and np.all(decisions > 0):
+            outside[key] = 1
+        elif len(rows) > 1 and np.all(decisions <= 0):
+            outside[key] = -1
+        else:
+            try:
+                flips[key] = rows[0][3] + flip_offset([r[0] for r in rows], decisions, [r[2] for r in rows])
+            except MeasureError as error:
+                raise MeasureError(f"ladder {key}: {error}") from None
+    return flips, outside
+
+
+def clock_phase_ps(time, clock, start, stop):
+    """Mean time within the period of a clock's rising crossings between start and stop."""
+    edges = clock_edges(time, clock)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"no rising clock crossing between {start:.0f} and {stop:.0f} ps")
+    angle = 2 * np.pi * edges / PERIOD_PS
+    mean = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) * PERIOD_PS / (2 * np.pi) % PERIOD_PS
+    spread = np.abs((edges - mean + HALF_PS) % PERIOD_PS - HALF_PS)
+    if np.max(spread) > 0.05 * PERIOD_PS:
+        raise MeasureError(f"the clock's rising crossings spread by {np.max(spread):.1f} ps")
+    return float(mean)
+
+
+def swapped_flips(flips, clock_delay_ps):
+    """Flips with the swap on, predicted from those with it off at the same trim code.
+
+    flips maps (phase, polarity) to the flip time with the swap off, and clock_delay_ps is the
+    delay from the phase 0 clock pin's rising crossing to the phase 180 one. Each latch keeps
+    its instant relative to the clock pin it is on, and each phase keeps the spread between
+    its rising and falling flips, which the order of the ladder sets through the latch's memory.
+    """
+    instant = {phase: (flips[(phase, 1)] + flips[(phase, -1)]) / 2 for phase in (0, 180)}
+    move = instant[180] - instant[0] - clock_delay_ps
+    return {(phase, polarity): flips[(phase, polarity)] + (move if phase == 0 else -move)
+            for phase in (0, 180) for polarity in (1, -1)}

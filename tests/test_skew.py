@@ -401,13 +401,13 @@ def test_nominal_header_takes_the_mismatch_sections_out():
 
 
 def test_every_run_starts_from_an_edge_far_from_its_flip():
-    for schedule in (skew.raw_schedule(), skew.residual_schedule(8, skew.PREDICTED_PS)):
+    for schedule in (skew.raw_schedule(), skew.residual_schedule(8, skew.FIRST_GUESS_PS)):
         measured = {point.edge for point in schedule.samples}
         for at, level in schedule.edges:
             if at in measured:
                 continue
             phase = 0 if at % sm.PERIOD_PS < sm.HALF_PS else 180
-            offset = (at - skew.PREDICTED_PS[(phase, level)]) % sm.PERIOD_PS
+            offset = (at - skew.FIRST_GUESS_PS[(phase, level)]) % sm.PERIOD_PS
             offset = min(offset, sm.PERIOD_PS - offset)
             assert offset >= skew.LEAD_PS - 1e-6
 
@@ -423,3 +423,106 @@ def test_thermal_nodes_are_held_and_other_nets_set():
 def test_held_start_needs_every_net_in_the_operating_point():
     with pytest.raises(skew.SkewError, match=r"misses 1 .*xdfea\.xqgone\.t"):
         skew.held_start(CASES / "skew_op.ic", {"ib_ctle", "xctle.xq1.t", "xdfea.xqgone.t"})
+
+
+# ladder centres from the deck's own centre run
+
+def centre_columns(schedule, absolute, memory_ps=0.0):
+    """Waveforms of a centre run whose latches flip at the given times within the period."""
+    bases = {(p.swap, p.phase, p.polarity): (p.edge - p.offset) % sm.PERIOD_PS for p in schedule.samples}
+    return synthetic(schedule, {key: absolute[key[1:]] - base for key, base in bases.items()}, memory_ps=memory_ps)
+
+
+# both phases flip off the first guess, rising and falling apart
+FLIPS_AT = {(0, 1): 23.4, (0, -1): 19.9, (180, 1): 118.2, (180, -1): 124.1}
+
+
+def test_centre_run_finds_both_edge_directions():
+    guess = {key: at - 1.7 for key, at in FLIPS_AT.items()}
+    schedule = skew.centre_schedule(guess)
+    flips, outside = sm.ladder_flips(sm.read_points(schedule.samples, centre_columns(schedule, FLIPS_AT),
+                                                    skew.LATENCY_PS))
+    assert outside == {}
+    for (phase, polarity), at in FLIPS_AT.items():
+        assert flips[(0, phase, polarity)] == pytest.approx(at, abs=0.3)
+
+
+@pytest.mark.parametrize("move, side", [(12.0, 1), (-12.0, -1)])
+def test_centre_run_names_the_side_of_a_missed_flip(move, side):
+    schedule = skew.centre_schedule(FLIPS_AT)
+    shifted = {**FLIPS_AT, (0, -1): FLIPS_AT[(0, -1)] + move}
+    flips, outside = sm.ladder_flips(sm.read_points(schedule.samples, centre_columns(schedule, shifted),
+                                                    skew.LATENCY_PS))
+    assert outside == {(0, 0, -1): side}
+    assert flips[(0, 0, 1)] == pytest.approx(FLIPS_AT[(0, 1)], abs=0.3)
+
+
+def test_centre_run_with_garbled_decisions_fails():
+    schedule = skew.centre_schedule(FLIPS_AT)
+    readings = sm.read_points(schedule.samples, centre_columns(schedule, FLIPS_AT), skew.LATENCY_PS)
+    broken = [(point, crossing, float("nan") if point.offset == skew.CENTRE_OFFSETS_PS[1] else decision, masters)
+              for point, crossing, decision, masters in readings]
+    with pytest.raises(sm.MeasureError, match="non-finite"):
+        sm.ladder_flips(broken)
+    flipped = [(point, crossing, -decision if point.offset == skew.CENTRE_OFFSETS_PS[-1] and point.phase == 0 else decision, masters)
+               for point, crossing, decision, masters in readings]
+    with pytest.raises(sm.MeasureError, match="not monotonic"):
+        sm.ladder_flips(flipped)
+
+
+@pytest.mark.parametrize("crossing", [28.7, 199.6, 0.3])
+def test_clock_phase_known_crossing(crossing):
+    time = np.arange(0.0, 1400.0, STEP_PS)
+    clock = np.sin(2 * np.pi * (time - crossing) / sm.PERIOD_PS)
+    assert sm.clock_phase_ps(time, clock, sm.PERIOD_PS, time[-1]) == pytest.approx(crossing, abs=0.01)
+
+
+def test_clock_phase_of_a_stopped_or_garbled_clock_fails():
+    time = np.arange(0.0, 1400.0, STEP_PS)
+    with pytest.raises(sm.MeasureError, match="no rising"):
+        sm.clock_phase_ps(time, np.full_like(time, -0.3), sm.PERIOD_PS, time[-1])
+    wandering = np.sin(2 * np.pi * (time - 28.7 - 0.03 * time) / sm.PERIOD_PS)
+    with pytest.raises(sm.MeasureError, match="spread"):
+        sm.clock_phase_ps(time, wandering, sm.PERIOD_PS, time[-1])
+
+
+@pytest.mark.parametrize("clock_delay, move", [(101.0, 0.5), (99.0, 2.5), (103.5, -2.0)])
+def test_swap_on_flips_follow_each_latch(clock_delay, move):
+    direct = {(0, 1): 21.0, (0, -1): 19.0, (180, 1): 120.0, (180, -1): 123.0}
+    swapped = sm.swapped_flips(direct, clock_delay)
+    assert swapped == pytest.approx({(0, 1): 21.0 + move, (0, -1): 19.0 + move,
+                                     (180, 1): 120.0 - move, (180, -1): 123.0 - move})
+
+
+def test_swap_on_flips_match_the_swapped_latches():
+    # half A samples 1.3 ps later than half B after its own clock pin, which the swap moves to phase 180
+    pins = {0: 29.0, 180: 129.4}
+    delay = {"a": -8.0, "b": -9.3}
+    split = {0: 1.8, 180: -1.1}
+    at = {(swap, phase, polarity): pins[phase] + delay[sm.sampler(swap, phase)] + polarity * split[phase] / 2
+          for swap in (0, 1) for phase in (0, 180) for polarity in (1, -1)}
+    swapped = sm.swapped_flips({key[1:]: value for key, value in at.items() if key[0] == 0}, pins[180] - pins[0])
+    for (swap, phase, polarity), value in at.items():
+        if swap == 1:
+            assert swapped[(phase, polarity)] == pytest.approx(value)
+
+
+def test_ladder_centres_move_a_missed_ladder_and_run_again(tmp_path, monkeypatch):
+    runs = []
+
+    def simulate(name, header, netlist, schedule, folder, start=None):
+        runs.append(name)
+        return centre_columns(schedule, {key: at % sm.PERIOD_PS for key, at in truth.items()})
+
+    monkeypatch.setattr(skew, "simulate", simulate)
+    monkeypatch.setattr(skew, "FIRST_GUESS_PS", {key: at + 0.6 for key, at in FLIPS_AT.items()})
+    truth = {**FLIPS_AT, (180, 1): FLIPS_AT[(180, 1)] - 14.0}
+    direct, swapped = skew.ladder_centres("h", "n", tmp_path, [])
+    assert runs == ["skew_centre", "skew_centre_2"]
+    assert direct == pytest.approx(truth, abs=0.3)
+    assert set(swapped) == set(truth)
+    truth = {**FLIPS_AT, (0, 1): FLIPS_AT[(0, 1)] + 70.0}
+    runs.clear()
+    with pytest.raises(skew.SkewError, match="missed a flip in 3 runs"):
+        skew.ladder_centres("h", "n", tmp_path, [])
+    assert len(runs) == 3

@@ -33,20 +33,29 @@ For example, the raw ladder at tt without mismatch, with the swap off, found hal
 
 ## Run
 
-Each run makes two operating points and two transients, one ngspice at a time, and runs the model between them.
+Each run makes two operating points and three transients, one ngspice at a time, and runs the model between them.
 
 | ngspice run | Content | Length |
 |---|---|---|
 | nominal operating point | the raw deck at code 8 with the kit's nominal models | |
-| raw | ladder of 15 offsets (0.5 ps apart in the middle 4 ps, reaching 6.5 ps either way) with the swap off, the 16 trim codes, the swap turned on, the same ladder again | 21.4 ns |
+| centre | ladder of 4 offsets (5 ps apart, reaching 7.5 ps either way) with the swap off at code 8, around a first guess | 2.6 ns |
+| raw | ladder of 15 offsets (0.5 ps apart in the middle 4 ps, reaching 6.5 ps either way) with the swap off, the 16 trim codes, the swap turned on, the same ladder again, each edge centred on its own flip from the centre run | 21.4 ns |
 | nominal operating point | the residual deck at the code found, with the kit's nominal models | |
 | residual | ladder of 7 offsets (0.5 ps apart in the middle 2 ps, reaching 1.8 ps either way) at the code found with the swap off, each edge centred on its own raw flip moved by the trim table | 4.0 ns |
 
 The trim table is the delay from `cka`'s rising crossing to `ckb`'s, less 100 ps, with the swap off, at each code. The codes run in reversed Gray order from code 8 so that every step flips one bit. The step that flips the MSB gets 600 ps to settle and the others 200 ps, each before a 200 ps measurement.
 
-Both transients run on KLU with plain trapezoidal integration and a 3 ps maximum step. A transient that stops fails the run: the bench exits with 1 and prints ngspice's own message and its CPU figure, and signoff takes no figure from that run.
+Every transient runs on KLU with plain trapezoidal integration and a 3 ps maximum step. A transient that stops fails the run: the bench exits with 1 and prints ngspice's own message and its CPU figure, and signoff takes no figure from that run.
 
 Between the two transients the logic calibrates on the model (`build/model/Vtb_top +case=calibrate`). The bench writes the model's params file from its own figures: the trim table, the clock-path skew and the half-bound part from the two raw skews, both latch offsets, and ideal 1100 edges with the swing and steepest slope of half A's summing node. The model runs at +200 ppm with 0.3 ps of random jitter and the run's seed. The taps are zero during calibration, so their tables are zero in that file.
+
+## Ladder centres
+
+The raw ladders are centred on the flips of the deck itself, so that a schematic, an extracted block, a corner and a mismatch seed each get their own. The centre run starts from the same held start as the raw run (see Start) and runs the raw deck's first ladder coarsely: four edges 5 ps apart for each clock phase and edge direction, with the swap off at code 8. Its flips give the centres of the raw ladder with the swap off.
+
+With the swap on, each latch samples the other clock phase, so the centres follow from the same run. Each latch keeps its instant relative to the clock pin it is on, and each phase keeps the spread between its rising and falling flips, because the order of the ladder, through the latch's memory, sets most of it. With `d` the delay from `cka`'s rising crossing to `ckb`'s in the centre run and `m` the instant of phase 180 less that of phase 0 less `d`, the phase 0 flips move by `m` and the phase 180 flips by `-m`.
+
+The centre ladders themselves sit around a first guess, the flips of the tt schematic without mismatch. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. Its instants agree with the raw ones within 0.1 ps, while the spread between rising and falling flips comes out about 1 ps wider, because an edge 5 ps from the flip leaves a stronger decision behind than one 0.5 ps away, and the latch's memory is larger after it.
 
 ## Start
 
