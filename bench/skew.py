@@ -55,6 +55,9 @@ CENTRE_SHIFT_PS = 14.0
 CENTRE_RUNS = 3
 # The held start has the clock running from the first period, and the centre run's lead edges are not measured.
 CENTRE_START_PERIODS = 1
+# Each latch favours its previous decision by about this much at the summing node, about 0.7 ps
+# of edge in half A and 1.1 ps in half B at tt, with and without mismatch.
+LATCH_MEMORY_MV = 15.0
 RAW_OFFSETS_PS = (-6.5, -4.5, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.0, 4.5, 6.5)
 # From the thermal start the residual flips of seeds 10, 13 and 14 lay within 1 ps of their raw ones.
 RESIDUAL_OFFSETS_PS = (-1.8, -1.0, -0.5, 0.0, 0.5, 1.0, 1.8)
@@ -435,7 +438,8 @@ def ladder_centres(header, netlist, folder, start):
     time = columns["time"]
     clock_delay = (sm.clock_phase_ps(time, columns["ckb"], PERIOD_PS, time[-1])
                    - sm.clock_phase_ps(time, columns["cka"], PERIOD_PS, time[-1])) % PERIOD_PS
-    return direct, sm.swapped_flips(direct, clock_delay)
+    _, slope = sm.summing_edge(time, columns["sum_a"], PERIOD_PS, time[-1])
+    return direct, sm.swapped_flips(direct, clock_delay, LATCH_MEMORY_MV / slope)
 
 
 def measure_raw(columns, schedule):

@@ -234,15 +234,18 @@ def clock_phase_ps(time, clock, start, stop):
     return float(mean)
 
 
-def swapped_flips(flips, clock_delay_ps):
+def swapped_flips(flips, clock_delay_ps, memory_ps):
     """Flips with the swap on, predicted from those with it off at the same trim code.
 
     flips maps (phase, polarity) to the flip time with the swap off, and clock_delay_ps is the
     delay from the phase 0 clock pin's rising crossing to the phase 180 one. Each latch keeps
-    its instant relative to the clock pin it is on, and each phase keeps the spread between
-    its rising and falling flips, which the order of the ladder sets through the latch's memory.
+    its instant relative to the clock pin it is on, and its offset, which moves its rising and
+    falling flips apart. Its memory moves each flip by memory_ps towards the decision before
+    it, so with the ladder order of the other phase it adds to the spread where it took from
+    it, and the other way round.
     """
     instant = {phase: (flips[(phase, 1)] + flips[(phase, -1)]) / 2 for phase in (0, 180)}
+    half = {phase: (flips[(phase, 1)] - flips[(phase, -1)]) / 2 for phase in (0, 180)}
     move = instant[180] - instant[0] - clock_delay_ps
-    return {(phase, polarity): flips[(phase, polarity)] + (move if phase == 0 else -move)
-            for phase in (0, 180) for polarity in (1, -1)}
+    return {(0, polarity): instant[0] + move + polarity * (half[180] + 2 * memory_ps) for polarity in (1, -1)} | {
+        (180, polarity): instant[180] - move + polarity * (half[0] - 2 * memory_ps) for polarity in (1, -1)}

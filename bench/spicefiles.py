@@ -390,5 +390,5 @@ def instance_count(simulated, schematic, cell):
     if multiplied:
         line += f"; one instance each, drawn as one device: {shown(multiplied)}"
     if len(ours) != len(drawn):
-        raise SpiceError(line)
+        raise SpiceError(line + ", and the two counts must agree")
     return line

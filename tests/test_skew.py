@@ -487,24 +487,33 @@ def test_clock_phase_of_a_stopped_or_garbled_clock_fails():
 
 
 @pytest.mark.parametrize("clock_delay, move", [(101.0, 0.5), (99.0, 2.5), (103.5, -2.0)])
-def test_swap_on_flips_follow_each_latch(clock_delay, move):
+def test_swap_on_flips_known_answer(clock_delay, move):
     direct = {(0, 1): 21.0, (0, -1): 19.0, (180, 1): 120.0, (180, -1): 123.0}
-    swapped = sm.swapped_flips(direct, clock_delay)
-    assert swapped == pytest.approx({(0, 1): 21.0 + move, (0, -1): 19.0 + move,
-                                     (180, 1): 120.0 - move, (180, -1): 123.0 - move})
+    swapped = sm.swapped_flips(direct, clock_delay, 0.4)
+    # phase 0 takes half B's spread of -3 ps plus 1.6 ps, and phase 180 half A's 2 ps less 1.6 ps
+    assert swapped == pytest.approx({(0, 1): 20.0 + move - 0.7, (0, -1): 20.0 + move + 0.7,
+                                     (180, 1): 121.5 - move + 0.2, (180, -1): 121.5 - move - 0.2})
 
 
-def test_swap_on_flips_match_the_swapped_latches():
-    # half A samples 1.3 ps later than half B after its own clock pin, which the swap moves to phase 180
+@pytest.mark.parametrize("late", ["a", "b"])
+def test_swap_on_flips_match_the_swapped_latches(late):
+    # one half samples 1.3 ps later than the other after its own clock pin, with offsets of either sign
     pins = {0: 29.0, 180: 129.4}
-    delay = {"a": -8.0, "b": -9.3}
-    split = {0: 1.8, 180: -1.1}
-    at = {(swap, phase, polarity): pins[phase] + delay[sm.sampler(swap, phase)] + polarity * split[phase] / 2
-          for swap in (0, 1) for phase in (0, 180) for polarity in (1, -1)}
-    swapped = sm.swapped_flips({key[1:]: value for key, value in at.items() if key[0] == 0}, pins[180] - pins[0])
-    for (swap, phase, polarity), value in at.items():
-        if swap == 1:
-            assert swapped[(phase, polarity)] == pytest.approx(value)
+    delay = {"a": -8.0, "b": -8.0}
+    delay[late] += 1.3
+    offset = {"a": 0.9, "b": -1.4}
+    memory = 0.8
+    at = {}
+    for swap in (0, 1):
+        for phase in (0, 180):
+            latch = sm.sampler(swap, phase)
+            for polarity in (1, -1):
+                # phase 0 meets its rising edges early to late, phase 180 its falling ones
+                order = polarity if phase == 0 else -polarity
+                at[(swap, phase, polarity)] = pins[phase] + delay[latch] + polarity * offset[latch] + order * memory
+    swapped = sm.swapped_flips({key[1:]: value for key, value in at.items() if key[0] == 0}, pins[180] - pins[0],
+                               memory)
+    assert swapped == pytest.approx({key[1:]: value for key, value in at.items() if key[0] == 1})
 
 
 def test_ladder_centres_move_a_missed_ladder_and_run_again(tmp_path, monkeypatch):

@@ -53,9 +53,11 @@ Between the two transients the logic calibrates on the model (`build/model/Vtb_t
 
 The raw ladders are centred on the flips of the deck itself, so that a schematic, an extracted block, a corner and a mismatch seed each get their own. The centre run starts from the same held start as the raw run (see Start) and runs the raw deck's first ladder coarsely: four edges 5 ps apart for each clock phase and edge direction, with the swap off at code 8. Its flips give the centres of the raw ladder with the swap off.
 
-With the swap on, each latch samples the other clock phase, so the centres follow from the same run. Each latch keeps its instant relative to the clock pin it is on, and each phase keeps the spread between its rising and falling flips, because the order of the ladder, through the latch's memory, sets most of it. With `d` the delay from `cka`'s rising crossing to `ckb`'s in the centre run and `m` the instant of phase 180 less that of phase 0 less `d`, the phase 0 flips move by `m` and the phase 180 flips by `-m`.
+With the swap on, each latch samples the other clock phase, so the centres follow from the same run. Each latch keeps its instant relative to the clock pin it is on, and its offset, which moves its rising and falling flips apart. Its memory does not stay with it: the phase 0 ladder meets rising edges early to late and the phase 180 ladder falling ones, so the memory widens the rising-to-falling spread of a latch on one phase and narrows it on the other. With `d` the delay from `cka`'s rising crossing to `ckb`'s in the centre run, `u` the instant of phase 180 less that of phase 0 less `d`, and `m` the memory (15 mV over the summing node's steepest slope, 0.94 ps at tt), the instant of phase 0 moves by `u` and takes half B's spread plus `4m`, and the instant of phase 180 moves by `-u` and takes half A's spread less `4m`.
 
-The centre ladders themselves sit around a first guess, the flips of the tt schematic without mismatch. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. Its instants agree with the raw ones within 0.1 ps, while the spread between rising and falling flips comes out about 1 ps wider, because an edge 5 ps from the flip leaves a stronger decision behind than one 0.5 ps away, and the latch's memory is larger after it.
+For example, the raw ladders of seed 4 in the first 20-sample run of this bench (which predicted the swapped spreads from the other phase, without the memory) found half A's spread at 3.78 ps on phase 0 and 1.72 ps on phase 180, and half B's at -4.61 ps on phase 180 and -0.54 ps on phase 0. Over the 20 seeds of that run, half A's spread changed with the swap by -2.87 ps on average (-1.69 to -4.50 ps) and half B's by +4.51 ps (+3.90 to +5.49 ps), which is a memory of 0.72 and 1.13 ps, or 11 and 18 mV at 15.9 mV/ps.
+
+The centre ladders themselves sit around a first guess, the flips of the tt schematic without mismatch. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. Its instants came within 0.7 ps of the raw ones in 18 of the 20 seeds of that run (1.6 and 1.7 ps in seeds 13 and 18), while its spreads (rising less falling flip) came out larger by 1.4 ps on phase 0 and 0.6 ps on phase 180 on average, with a standard deviation of about 0.9 ps.
 
 ## Start
 
