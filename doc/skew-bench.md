@@ -29,7 +29,7 @@ by clock phase, so with the swap on phase 0 belongs to half B. A positive skew m
 
 The latches have a memory. Each one favours its previous decision by about 18 mV at the summing node (1.1 ps of edge at tt), so a flip depends on the decisions that came before it. The rising ladder therefore runs from early to late edges and the falling ladder from late to early. Every latch then meets one edge direction in each order, and the memory moves its two flips apart by the same amount and leaves the instant where it is. During calibration each latch decides 1 and 0 in turn, which cancels the memory in the same way. The memory adds to the offset of one swap state and takes from the other, so the offsets given to the model are the mean over both. Each run of a ladder starts with an unmeasured edge 9 ps outside the predicted flip, so that the first measured edge has a known history. Under mismatch the memory can reach 3 ps (half A of seed 14), and a run that starts closer than that can keep the wrong decision all along.
 
-For example, the raw ladder at tt without mismatch, with the swap off, found half A's rising flip at 22.01 ps (early to late) and its falling flip at 20.15 ps (late to early) after the clock source's rising zero crossing, and half B's flips at 120.02 and 121.71 ps. The instants are 21.08 and 120.87 ps, so the skew at code 8 is -0.215 ps.
+For example, the raw ladder at tt without mismatch (run skew20, see Results), with the swap off, found half A's rising flip at 20.11 ps (early to late) and its falling flip at 17.81 ps (late to early) after the clock source's rising zero crossing, and half B's flips at 118.19 and 119.60 ps. The instants are 18.96 and 118.90 ps, so the skew at code 8 is -0.06 ps.
 
 ## Run
 
@@ -55,9 +55,9 @@ The raw ladders are centred on the flips of the deck itself, so that a schematic
 
 With the swap on, each latch samples the other clock phase, so the centres follow from the same run. Each latch keeps its instant relative to the clock pin it is on, and its offset, which moves its rising and falling flips apart. Its memory does not stay with it: the phase 0 ladder meets rising edges early to late and the phase 180 ladder falling ones, so the memory widens the rising-to-falling spread of a latch on one phase and narrows it on the other. With `d` the delay from `cka`'s rising crossing to `ckb`'s in the centre run, `u` the instant of phase 180 less that of phase 0 less `d`, and `m` the memory (15 mV over the summing node's steepest slope, 0.94 ps at tt), the instant of phase 0 moves by `u` and takes half B's spread plus `4m`, and the instant of phase 180 moves by `-u` and takes half A's spread less `4m`.
 
-For example, the raw ladders of seed 4 in the first 20-sample run of this bench (which predicted the swapped spreads from the other phase, without the memory) found half A's spread at 3.78 ps on phase 0 and 1.72 ps on phase 180, and half B's at -4.61 ps on phase 180 and -0.54 ps on phase 0. Over the 20 seeds of that run, half A's spread changed with the swap by -2.87 ps on average (-1.69 to -4.50 ps) and half B's by +4.51 ps (+3.90 to +5.49 ps), which is a memory of 0.72 and 1.13 ps, or 11 and 18 mV at 15.9 mV/ps.
+For example, the raw ladders of sample 4 in the first 20-sample run of this bench (commit 9001e7f, which predicted the swapped spreads from the other phase, without the memory) found half A's spread at 3.78 ps on phase 0 and 1.72 ps on phase 180, and half B's at -4.61 ps on phase 180 and -0.54 ps on phase 0. Over the 20 samples of that run, half A's spread changed with the swap by -2.87 ps on average (-1.69 to -4.50 ps) and half B's by +4.51 ps (+3.90 to +5.49 ps), which is a memory of 0.72 and 1.13 ps, or 11 and 18 mV at 15.9 mV/ps.
 
-The centre ladders themselves sit around a first guess, the flips of the tt schematic without mismatch. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. Its instants came within 0.7 ps of the raw ones in 18 of the 20 seeds of that run (1.6 and 1.7 ps in seeds 13 and 18), while its spreads (rising less falling flip) came out larger by 1.4 ps on phase 0 and 0.6 ps on phase 180 on average, with a standard deviation of about 0.9 ps.
+The centre ladders themselves sit around a first guess, the flips of the tt schematic without mismatch. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. Its instants came within 0.7 ps of the raw ones in 18 of the 20 samples of that run (1.6 and 1.7 ps in samples 13 and 18), while its spreads (rising less falling flip) came out larger by 1.4 ps on phase 0 and 0.6 ps on phase 180 on average, with a standard deviation of about 0.9 ps.
 
 ## Start
 
@@ -87,42 +87,77 @@ Rows `residual_skew` (20 mismatch seeds at tt) and `residual_skew_corners` (ever
 
 ## Results
 
-Schematic netlists, run by `signoff sim signoff/lane.toml skew` on KLU at a 3 ps maximum step, at each corner without mismatch (`--samples 0`, run corners5) and over the 20 samples of the typical corner (`--samples 20`, run samples4, which also ran tt without mismatch). Every run found its operating points and no transient stopped.
+The present `dfe_half` has two Nx=1 clock followers a side, a master track pair of two instances a side, a master hold pair of four a side and slave pairs of two Nx=1 instances a side, 44 npn13G2 in all. Its schematic netlists were run by `signoff sim signoff/lane.toml skew --corner tt --samples 20 -j 4` at commit b6c663e (run skew20), which also ran tt without mismatch, and by `--samples 0` at tt once more (run tt0). Every run found its operating points, no transient stopped and no centre run had to be repeated. The half-bound skew h is half the raw skew with the swap off less the one with the swap on.
 
-| Run | Raw skew, swap off (ps) | Raw skew, swap on (ps) | Code | Residual (ps) | CPU (s) |
-|---|---|---|---|---|---|
-| tt | -0.15 | -0.15 | 8 | -0.08 | 125 |
-| ss_hot | -0.06 | -0.30 | 8 | -0.16 | 150 |
-| ss_cold | -0.09 | -0.15 | 8 | 0.09 | 126 |
-| ff_cold | 0.01 | -0.11 | 8 | -0.02 | 154 |
-| tt sample 1 | 1.01 | 1.97 | 5 | -0.89 | 103 |
-| tt sample 2 | 1.51 | 1.02 | 6 | 0.50 | 109 |
-| tt sample 3 | -0.11 | -0.14 | 8 | -0.09 | 136 |
-| tt sample 4 | -0.88 | -1.22 | 10 | 0.31 | 125 |
-| tt sample 5 | 0.97 | -0.83 | 8 | 1.15 | 110 |
-| tt sample 6 | 0.29 | 0.10 | 8 | 0.47 | 147 |
-| tt sample 7 | -0.64 | -0.97 | 10 | 0.49 | 99 |
-| tt sample 8 | -0.95 | -2.68 | 12 | 1.45 | 153 |
-| tt sample 9 | -0.05 | 0.06 | 8 | -0.01 | 123 |
-| tt sample 10 | 6.26 | 1.26 | 2 | 3.10 | 118 |
-| tt sample 11 | -1.52 | -2.63 | 12 | 0.75 | 142 |
-| tt sample 12 | 2.23 | 0.71 | 5 | 0.76 | 144 |
-| tt sample 13 | -4.34 | 0.01 | 12 | -3.28 | 158 |
-| tt sample 14 | -2.49 | -0.81 | 11 | -1.34 | 115 |
-| tt sample 15 | 1.32 | -1.50 | 8 | 1.80 | 121 |
-| tt sample 16 | 3.20 | -1.84 | 7 | 3.52 | 110 |
-| tt sample 17 | -1.24 | -0.97 | 10 | -0.42 | 95 |
-| tt sample 18 | 2.33 | 2.37 | 4 | 0.29 | 152 |
-| tt sample 19 | 0.27 | -0.68 | 8 | 0.42 | 113 |
-| tt sample 20 | 4.13 | 2.19 | 2 | 0.93 | 103 |
+| Run | Raw skew, swap off (ps) | Raw skew, swap on (ps) | h (ps) | Code | Residual (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt, skew20 | -0.06 | -0.31 | 0.12 | 8 | -0.01 | 137 |
+| tt, tt0 | -0.06 | -0.31 | 0.12 | 8 | -0.01 | 126 |
+| tt sample 1 | 3.50 | 2.52 | 0.49 | 4 | 0.53 | 133 |
+| tt sample 2 | 1.32 | 1.19 | 0.06 | 6 | -0.03 | 115 |
+| tt sample 3 | 0.03 | -1.46 | 0.74 | 9 | 0.72 | 121 |
+| tt sample 4 | -0.96 | -2.39 | 0.72 | 11 | 1.11 | 119 |
+| tt sample 5 | -0.68 | -2.18 | 0.75 | 11 | 1.45 | 121 |
+| tt sample 6 | -2.09 | -0.09 | -1.00 | 10 | -0.65 | 153 |
+| tt sample 7 | -0.92 | -1.56 | 0.32 | 11 | 1.26 | 130 |
+| tt sample 8 | -0.76 | -2.39 | 0.82 | 11 | 1.34 | 121 |
+| tt sample 9 | -1.57 | -0.22 | -0.67 | 10 | -0.23 | 151 |
+| tt sample 10 | 5.71 | 2.67 | 1.52 | 2 | 1.11 | 190 |
+| tt sample 11 | -2.47 | -3.52 | 0.52 | 14 | 1.08 | 151 |
+| tt sample 12 | 1.80 | 1.76 | 0.02 | 5 | -0.15 | 200 |
+| tt sample 13 | -0.62 | -3.79 | 1.58 | 12 | 1.92 | 264 |
+| tt sample 14 | -3.82 | -1.08 | -1.37 | 13 | -0.50 | 151 |
+| tt sample 15 | -0.19 | 0.00 | -0.09 | 8 | -0.15 | 152 |
+| tt sample 16 | 0.60 | 1.45 | -0.43 | 6 | -0.64 | 253 |
+| tt sample 17 | -0.97 | -0.74 | -0.11 | 10 | 0.35 | 166 |
+| tt sample 18 | 5.61 | 3.08 | 1.26 | 1 | 0.79 | 224 |
+| tt sample 19 | 0.23 | 1.73 | -0.75 | 6 | -1.53 | 203 |
+| tt sample 20 | 5.21 | 4.53 | 0.34 | 0 | -0.51 | 264 |
 
-Every corner meets the 1.5 ps limit, with 0.16 ps at ss_hot the worst, and signoff judged row `residual_skew_corners` met. The tt run of samples4 gave the same figures at 92 CPU s. All 20 samples gave a figure. The worst residual is 3.52 ps (sample 16), and samples 10, 13, 15 and 16 miss the 1.5 ps limit (3.10, 3.28, 1.80 and 3.52 ps), so row `residual_skew` fails. In each of them the raw skews differ between the swap states by 2.8 to 5.0 ps, so a half-bound skew of 1.4 to 2.5 ps stays after calibration.
+Over the 20 samples h has an rms of 0.82 ps (1.58 ps at most, sample 13), against 1.10 ps (2.52 ps, sample 16) in run samples4 below. The worst residual is 1.92 ps (sample 13), and samples 13 and 19 miss the 1.5 ps limit (1.92 and -1.53 ps), so row `residual_skew` still fails, where samples4 had four samples over it and 3.52 ps at worst. The kit draws the mismatch per instance, so the draw follows the netlist, and a sample here is not the same draw as the sample of that number in samples4. Without mismatch the residual at tt is -0.01 ps, against -0.08 ps before.
+
+The CPU figures carry the load of other work on the eight cores: the same tt deck cost 137 s in skew20 and 126 s in tt0, which gave the same figures to the last digit, and the samples cost 115 to 264 s, 169 s on average. Before the present device groups, run samples4 took 92 s at tt and 95 to 158 s a sample (124 s on average).
+
+In skew20 the raw flips lay within 2 ps of their centres in 165 of the 168 flips, and within 3.55 ps in all of them (sample 18, phase 0 with the swap off), so every flip stayed 2.9 ps or more inside its ladder. A first 20-sample run of this bench at commit 9001e7f, which predicted the spreads with the swap on from the other phase, put the swap-on flips of samples 13 and 20 5.3 and 5.5 ps from their centres. Its raw skews with the swap off were the same, while those with the swap on differed from skew20 by 0.79 ps in sample 20 and by 0.2 to 0.4 ps in seven others, and six codes moved by one. A flip in the coarse outer steps of the raw ladder is read that much less accurately.
+
+### Before the present device groups
+
+The `dfe_half` of these runs had one clock follower a side, one master track pair, a master hold pair of two instances a side and single slave devices. Schematic netlists, run by `signoff sim signoff/lane.toml skew` on KLU at a 3 ps maximum step, at each corner without mismatch (`--samples 0`, run corners5) and over the 20 samples of the typical corner (`--samples 20`, run samples4, which also ran tt without mismatch). Every run found its operating points and no transient stopped.
+
+| Run | Raw skew, swap off (ps) | Raw skew, swap on (ps) | h (ps) | Code | Residual (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | -0.15 | -0.15 | 0.00 | 8 | -0.08 | 125 |
+| ss_hot | -0.06 | -0.30 | 0.12 | 8 | -0.16 | 150 |
+| ss_cold | -0.09 | -0.15 | 0.03 | 8 | 0.09 | 126 |
+| ff_cold | 0.01 | -0.11 | 0.06 | 8 | -0.02 | 154 |
+| tt sample 1 | 1.01 | 1.97 | -0.48 | 5 | -0.89 | 103 |
+| tt sample 2 | 1.51 | 1.02 | 0.25 | 6 | 0.50 | 109 |
+| tt sample 3 | -0.11 | -0.14 | 0.02 | 8 | -0.09 | 136 |
+| tt sample 4 | -0.88 | -1.22 | 0.17 | 10 | 0.31 | 125 |
+| tt sample 5 | 0.97 | -0.83 | 0.90 | 8 | 1.15 | 110 |
+| tt sample 6 | 0.29 | 0.10 | 0.10 | 8 | 0.47 | 147 |
+| tt sample 7 | -0.64 | -0.97 | 0.17 | 10 | 0.49 | 99 |
+| tt sample 8 | -0.95 | -2.68 | 0.87 | 12 | 1.45 | 153 |
+| tt sample 9 | -0.05 | 0.06 | -0.06 | 8 | -0.01 | 123 |
+| tt sample 10 | 6.26 | 1.26 | 2.50 | 2 | 3.10 | 118 |
+| tt sample 11 | -1.52 | -2.63 | 0.56 | 12 | 0.75 | 142 |
+| tt sample 12 | 2.23 | 0.71 | 0.76 | 5 | 0.76 | 144 |
+| tt sample 13 | -4.34 | 0.01 | -2.18 | 12 | -3.28 | 158 |
+| tt sample 14 | -2.49 | -0.81 | -0.84 | 11 | -1.34 | 115 |
+| tt sample 15 | 1.32 | -1.50 | 1.41 | 8 | 1.80 | 121 |
+| tt sample 16 | 3.20 | -1.84 | 2.52 | 7 | 3.52 | 110 |
+| tt sample 17 | -1.24 | -0.97 | -0.14 | 10 | -0.42 | 95 |
+| tt sample 18 | 2.33 | 2.37 | -0.02 | 4 | 0.29 | 152 |
+| tt sample 19 | 0.27 | -0.68 | 0.48 | 8 | 0.42 | 113 |
+| tt sample 20 | 4.13 | 2.19 | 0.97 | 2 | 0.93 | 103 |
+
+The half-bound skew h is computed here from the rounded raw skews. Every corner meets the 1.5 ps limit, with 0.16 ps at ss_hot the worst, and signoff judged row `residual_skew_corners` met. The tt run of samples4 gave the same figures at 92 CPU s. All 20 samples gave a figure. The worst residual is 3.52 ps (sample 16), and samples 10, 13, 15 and 16 miss the 1.5 ps limit (3.10, 3.28, 1.80 and 3.52 ps), so row `residual_skew` fails. In each of them the raw skews differ between the swap states by 2.8 to 5.0 ps, so a half-bound skew of 1.4 to 2.5 ps stays after calibration.
 
 Under mismatch these figures differ from those of the clean-clone CI run of 17b85cd, because that run started each transient from its own operating point. There the clock-path delay drifted by 0.33 ps on average over the first ladder of each sample (0.73 ps at most, sample 20), towards a smaller skew in every sample whose clock path started more than 0.3 ps off, against 0.07 ps on average (0.23 ps at most, sample 20) in run samples4. Over the 18 samples that gave figures in both runs, the raw skew with the swap off moved by 0.61 ps on average and 1.12 ps at most (sample 11), towards a smaller magnitude in 11 of the 12 samples where it moved by more than 0.3 ps, and the one with the swap on, taken 14 ns into the run, by 0.09 ps on average and 0.21 ps at most. The codes and residuals followed. Without mismatch the start does not matter: at tt every figure moved by less than 0.01 ps.
 
 ## Cost
 
-A run's CPU goes into its two transients, which step at the 3 ps maximum nearly everywhere, so their cost follows their length. At tt without mismatch (run by hand, schematic, with the 9-point residual ladder of the time) the nominal operating point cost 1.3 CPU s, the raw deck 79.2 s, the model 0.1 s and the residual deck 25.7 s. The two ladders take 66% of the raw deck's time points, the trim table 28%, and the start and the swap's settling 5%.
+A run's CPU goes into its transients, which step at the 3 ps maximum nearly everywhere, so their cost follows their length. At tt without mismatch (run by hand, schematic, with the 9-point residual ladder of the time) the nominal operating point cost 1.3 CPU s, the raw deck 79.2 s, the model 0.1 s and the residual deck 25.7 s. The two ladders take 66% of the raw deck's time points, the trim table 28%, and the start and the swap's settling 5%.
 
 | Change | Effect |
 |---|---|
@@ -130,6 +165,7 @@ A run's CPU goes into its two transients, which step at the 3 ps maximum nearly 
 | no separate operating point before the raw transient | one operating point a run |
 | residual ladder of 7 points in place of 9 | 0.8 ns of 4.8 ns, 17% of the residual deck's time points |
 | two nominal operating points | 1 to 4 CPU s each, added |
+| centre run of 2.6 ns before the raw transient | 1009 time points at tt against 8078 in the raw and 1610 in the residual transient, 10% more, and 13.6 CPU s when run by hand with five other simulations on the machine |
 
 The 24 runs that CI makes (the 20 samples of samples4 and the four corners of corners5) cost 50.5 CPU minutes, 126 s a run on average, against 51.9 minutes and 130 s in the clean-clone CI run of 17b85cd. Both were made with five to seven other simulations on the eight cores, and the same tt run cost 92 s in samples4 and 125 s in corners5, so the CPU figures carry about 30%. Newton iterations do not depend on the load. Seed 8's decks took 41702 iterations in the clean-clone CI run (4592 of them in its three operating points) and 37113 from the held start (1332 in its four), 11% fewer, while their CPU time, rerun one after the other by hand, came to 162 and 159 s. So the bench does about a ninth less work than before and sits at the 2-minute line, not below it.
 
