@@ -81,7 +81,7 @@ layout:
 # lane, skew and SOA benches simulate (the split fingers cost 2.5 times the CPU)
 extract: layout
 	signoff extract layout/extract.toml dfe_half
-	$(PYTHON) layout/merge_fingers.py build/extracted/dfe_half.spice build/extracted/dfe_half_merged.spice
+	$(PYTHON) layout/extraction.py build/extracted/dfe_half.spice build/extracted/dfe_half_merged.spice blocks/dfe_half.sp
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/dfe_half.gds doc/plots/dfe_half_layout.png

@@ -10,14 +10,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
-import merge_fingers  # noqa: E402
+import extraction  # noqa: E402
 
 
 def devices(text):
     found = {}
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0][:1] in "XC":
+        if fields and fields[0][:1] in "XxC":
             found[fields[0]] = fields
     return found
 
@@ -28,7 +28,7 @@ def parameters(fields):
 
 def merged_case():
     with open(os.path.join(CASES, "fingers_extracted.spice")) as handle:
-        return merge_fingers.merge(handle.read())
+        return extraction.merge(handle.read())
 
 
 def test_parallel_fingers_become_one_device_in_either_orientation():
@@ -63,11 +63,12 @@ def test_hbts_and_capacitors_pass_through():
 
 def test_command_writes_its_header(tmp_path):
     target = tmp_path / "merged.spice"
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"),
-                           os.path.join(CASES, "fingers_extracted.spice"), str(target)],
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "extraction.py"),
+                           os.path.join(CASES, "fingers_extracted.spice"), str(target),
+                           os.path.join(CASES, "fingers_schematic.sp")],
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    assert target.read_text().startswith("* written by layout/merge_fingers.py")
+    assert target.read_text().startswith("* written by layout/extraction.py")
     assert "5 MOS fingers as 3 devices" in done.stdout
 
 
@@ -77,9 +78,41 @@ def test_command_writes_its_header(tmp_path):
     ("fingers_missing.spice", "no such file"),
 ])
 def test_bad_input_fails(tmp_path, case, message):
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"),
-                           os.path.join(CASES, case), str(tmp_path / "out.spice")],
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "extraction.py"),
+                           os.path.join(CASES, case), str(tmp_path / "out.spice"),
+                           os.path.join(CASES, "fingers_schematic.sp")],
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
     assert message in done.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_numbered_devices_take_their_schematic_names():
+    text = merged_case()[0]
+    with open(os.path.join(CASES, "fingers_schematic.sp")) as handle:
+        named, renamed = extraction.rename(text, handle.read())
+    assert renamed == 5
+    found = devices(named)
+    assert parameters(found["xmtail"])["ng"] == "3"
+    assert parameters(found["xmshort"])["l"] == "0.13u"
+    assert parameters(found["xmlong"])["l"] == "1u"
+    assert {"xqfollow", "xqfollow2"} <= set(found)
+    assert not any(name.startswith("X") and name[1:].isdigit() for name in found)
+
+
+def test_a_device_without_counterpart_fails():
+    text = merged_case()[0]
+    with open(os.path.join(CASES, "fingers_schematic_other_nets.sp")) as handle:
+        with pytest.raises(extraction.MergeError, match="no schematic device left"):
+            extraction.rename(text, handle.read())
+
+
+def test_command_names_from_the_schematic(tmp_path):
+    target = tmp_path / "named.spice"
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "extraction.py"),
+                           os.path.join(CASES, "fingers_extracted.spice"), str(target),
+                           os.path.join(CASES, "fingers_schematic.sp")],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert "5 devices named after the schematic" in done.stdout
+    assert "xqfollow2" in target.read_text()

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Merges the fingers of each extracted MOS transistor back into one multi-finger device.
+"""Merges the fingers of each extracted MOS transistor back into one multi-finger device, and
+gives every extracted device the name of its schematic counterpart.
 
 Magic extracts every gate finger of a drawn sg13_lv_nmos or sg13_lv_pmos as a device of its
 own, so each dfe_half carries 392 NMOS where the schematic has 28, and a lane transient costs
@@ -9,7 +10,14 @@ ng fingers, their total width, and the sums of their junction areas and perimete
 schematic writes them. Everything else, every npn13G2 and every capacitor among it, is passed
 through as it is, so each HBT keeps its own mismatch draw.
 
-    merge_fingers.py EXTRACTED.spice MERGED.spice
+Magic keeps a schematic name only on a device without a parallel twin, and numbers the rest
+(X433), so the thermal nodes of the averaged HBT groups would change name with every layout
+edit and no node set could follow them. With the schematic given, each unnamed device takes the
+name of a schematic device of the same model on the same nets (for a MOS transistor also the
+same width, length and fingers) that no other device has taken. Parallel twins are alike, so
+which twin gets which name does not matter.
+
+    extraction.py EXTRACTED.spice MERGED.spice SCHEMATIC.sp
 """
 
 import re
@@ -18,6 +26,8 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KNOWN_MODELS = MOS_MODELS + ("npn13g2", "rppd", "rhigh", "rsil", "cap_cmim")
+NUMBERED = re.compile(r"^[Xx][0-9]+$")
 SUMMED = ("ad", "as", "pd", "ps")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
@@ -106,23 +116,92 @@ def merge(text):
     return "\n".join(written) + "\n", fingers, len(order)
 
 
+def device_key(fields, where):
+    """What a device is, apart from its name: model, nets (a MOS source and drain in either order)
+    and, for a MOS transistor, width, length and fingers."""
+    model = next((field.lower() for field in fields[1:] if field.lower() in KNOWN_MODELS), None)
+    if model is None:
+        return None
+    nets = fields[1:fields.index(next(field for field in fields[1:] if field.lower() == model))]
+    parameters = {field.split("=", 1)[0].lower(): field.split("=", 1)[1] for field in fields if "=" in field}
+    if model in MOS_MODELS:
+        if len(nets) != 4:
+            raise MergeError(f"{where}: a transistor needs four nets")
+        drain, gate, source, bulk = nets
+        return (model, frozenset((drain, source)), gate, bulk, round(value(parameters["w"], where) * 1e9),
+                round(value(parameters["l"], where) * 1e9), int(value(parameters.get("ng", "1"), where)))
+    return (model, tuple(nets))
+
+
+def schematic_names(text, subcircuit):
+    """Device names of one subcircuit of a schematic, by device_key."""
+    names, inside = {}, False
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1].lower() == subcircuit
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and fields[0][:1] in "Xx":
+            key = device_key(fields, f"schematic line {number}")
+            if key is not None:
+                names.setdefault(key, []).append(fields[0].lower())
+    if not names:
+        raise MergeError(f"the schematic holds no device of subcircuit {subcircuit}")
+    return names
+
+
+def rename(text, schematic):
+    """The netlist with every device that Magic numbered named after its schematic counterpart;
+    (text, devices renamed). A device that finds no counterpart fails."""
+    lines = text.splitlines()
+    subcircuit = next(line.split()[1].lower() for line in lines if line.lower().startswith(".subckt"))
+    available = schematic_names(schematic, subcircuit)
+    taken = set()
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][:1] in "Xx" and not NUMBERED.match(fields[0]):
+            taken.add(fields[0].lower())
+    out, renamed = [], 0
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if fields and NUMBERED.match(fields[0]):
+            key = device_key(fields, f"line {number}")
+            if key is not None:
+                free = [name for name in available.get(key, []) if name not in taken]
+                if not free:
+                    raise MergeError(f"line {number}: {fields[0]} has no schematic device left of the same kind on the same nets")
+                taken.add(free[0])
+                line = " ".join([free[0]] + fields[1:])
+                renamed += 1
+        out.append(line)
+    return "\n".join(out) + "\n", renamed
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
+    if len(argv) != 3:
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2
     source, target = Path(argv[0]), Path(argv[1])
     try:
-        if not source.is_file():
-            raise MergeError(f"{source}: no such file")
+        for path in (source, Path(argv[2])):
+            if not path.is_file():
+                raise MergeError(f"{path}: no such file")
         text, fingers, devices = merge(source.read_text())
+        text, renamed = rename(text, Path(argv[2]).read_text())
     except MergeError as error:
-        print(f"merge_fingers: {error}", file=sys.stderr)
+        print(f"extraction: {error}", file=sys.stderr)
         return 1
-    header = f"* written by layout/merge_fingers.py from {source.name}: {fingers} MOS fingers as {devices} devices\n"
+    header = (f"* written by layout/extraction.py from {source.name}: {fingers} MOS fingers as {devices} devices, "
+              f"{renamed} devices named after the schematic\n")
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(header + text)
-    print(f"merge_fingers: {fingers} MOS fingers as {devices} devices in {target}")
+    print(f"extraction: {fingers} MOS fingers as {devices} devices, {renamed} devices named after the schematic, in {target}")
     return 0
 
 
