@@ -79,9 +79,11 @@ LINEAR_SOLVER = "klu"
 # at the settled values, and Newton needs only a few iterations (gmin stepping at 105 C).
 SETTLE_NS = 300.0
 # The first step is a hundredth of 50 ps, as in the 50 ps transient operating point that started at
-# every corner, while the later steps may grow. A settle that stops is repeated at 50 ps.
+# every corner, while the later steps may grow. A settle that stops is repeated at 50 ps. With the
+# extracted dfe_half the SOA bench's deck (hand-set codes) stopped at 50 ps in clkbuf at both, and
+# ran through from a first step of a hundredth of 20 ps, so that is the third try.
 SETTLE_FIRST_STEP_PS = 50.0
-SETTLE_MAX_STEPS_PS = (200.0, 50.0)
+SETTLE_STEPS_PS = ((50.0, 200.0), (50.0, 50.0), (20.0, 200.0))
 # largest change of the vcc current over the last nanoseconds of the settle
 SETTLE_CHECK_NS = 20.0
 SETTLE_CHECK_PCT = 0.2
@@ -252,13 +254,13 @@ def check_start(deck, start):
         raise LaneError(str(error)) from None
 
 
-def settle_deck(static, nets, max_step_ps, raw):
+def settle_deck(static, nets, max_step_ps, raw, first_step_ps=SETTLE_FIRST_STEP_PS):
     """The deck with every source held, run from zero with the nets and the vcc current saved."""
     body = static.rstrip().removesuffix(".end").rstrip().split("\n")
     names = nets + ["vvcc#branch"]
     lines = body + ["", ".control", "set num_threads=1", f"option {LINEAR_SOLVER} xmu={TRAPEZOIDAL_XMU:g}"]
     lines += ["save " + " ".join(names[start:start + 40]) for start in range(0, len(names), 40)]
-    lines += [f"tran {SETTLE_FIRST_STEP_PS:g}p {SETTLE_NS:g}n {SETTLE_NS - SETTLE_CHECK_NS:g}n {max_step_ps:g}p uic",
+    lines += [f"tran {first_step_ps:g}p {SETTLE_NS:g}n {SETTLE_NS - SETTLE_CHECK_NS:g}n {max_step_ps:g}p uic",
               "set filetype=binary", f"write {raw}", f"shell python3 {ROOT}/bench/cputime.py --ngspice",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -283,22 +285,22 @@ def settled_values(vectors, nets):
 
 
 def settled_start(static, folder):
-    """Settle the static deck from zero and write the lane's start file, trying each maximum step.
+    """Settle the static deck from zero and write the lane's start file, trying each pair of steps.
 
-    Returns the file, the maximum step that ran through, and the last change of the vcc current.
-    The settle's own CPU time stays in its log.
+    Returns the file, the (first, maximum) steps that ran through, and the last change of the vcc
+    current. The settle's own CPU time stays in its log.
     """
     nets = pinned_nets(static)
     stops = []
-    for max_step in SETTLE_MAX_STEPS_PS:
+    for first_step, max_step in SETTLE_STEPS_PS:
         raw = folder / "lane_settle.raw"
         raw.unlink(missing_ok=True)
         path = folder / "lane_settle.sp"
-        path.write_text(settle_deck(static, nets, max_step, raw.name))
+        path.write_text(settle_deck(static, nets, max_step, raw.name, first_step))
         try:
             run_ngspice(path, folder / "lane_settle.log")
         except LaneError as error:
-            stops.append(f"{max_step:g} ps steps: {error}")
+            stops.append(f"{max_step:g} ps steps from {first_step:g} ps: {error}")
             continue
         try:
             vectors = spicefiles.read_raw(raw.read_bytes())
@@ -307,9 +309,9 @@ def settled_start(static, folder):
         values, change = settled_values(vectors, nets)
         start = folder / "lane_start.ic"
         cards = [f".ic v({net})={value:.6g}" for net, value in values.items()]
-        start.write_text("\n".join([f"* lane settled from zero in {SETTLE_NS:g} ns at {max_step:g} ps steps"] + cards)
-                         + "\n")
-        return start, max_step, change
+        start.write_text("\n".join([f"* lane settled from zero in {SETTLE_NS:g} ns at {max_step:g} ps steps "
+                                    f"from {first_step:g} ps"] + cards) + "\n")
+        return start, (first_step, max_step), change
     raise LaneError("the settle stopped at every step size: " + "; ".join(stops))
 
 
@@ -574,18 +576,18 @@ def main():
             print(f"lane: {drawn_instances(netlist)}", file=sys.stderr)
             setup = lane_setup(header.resolve(), netlist.resolve(), folder, bits)
             static = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, True, bits, setup)
-            start, max_step, change = settled_start(static, folder)
+            start, steps, change = settled_start(static, folder)
             deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, False, bits, setup,
                              start)
             check_start(deck, start)
         except LaneError as error:
             print(f"lane: {error}", file=sys.stderr)
             return 2
-        if max_step != SETTLE_MAX_STEPS_PS[0]:
-            print(f"lane: the settle stopped at {SETTLE_MAX_STEPS_PS[0]:g} ps steps and ran through at {max_step:g} ps",
-                  file=sys.stderr)
-        print(f"lane: settled from zero in {SETTLE_NS:g} ns at {max_step:g} ps steps, vcc current {change:+.3f}% "
-              f"over its last {SETTLE_CHECK_NS:g} ns", file=sys.stderr)
+        if steps != SETTLE_STEPS_PS[0]:
+            print(f"lane: the settle stopped at {SETTLE_STEPS_PS[0][1]:g} ps steps from {SETTLE_STEPS_PS[0][0]:g} ps "
+                  f"and ran through at {steps[1]:g} ps steps from {steps[0]:g} ps", file=sys.stderr)
+        print(f"lane: settled from zero in {SETTLE_NS:g} ns at {steps[1]:g} ps steps from {steps[0]:g} ps, "
+              f"vcc current {change:+.3f}% over its last {SETTLE_CHECK_NS:g} ns", file=sys.stderr)
         return run_lane(args, header, netlist, folder, bits, setup, deck)
     finally:
         # the training on the model is simulated too, so a run that stops there still has a CPU figure

@@ -720,11 +720,28 @@ def test_settle_repeated_at_the_smaller_step(monkeypatch, tmp_path):
         write_settle_raw(tmp_path / "lane_settle.raw", lane.pinned_nets(static))
 
     monkeypatch.setattr(lane, "run_ngspice", run)
-    start, max_step, _ = lane.settled_start(static, tmp_path)
-    assert steps == ["200p", "50p"] and max_step == 50.0
+    start, used, _ = lane.settled_start(static, tmp_path)
+    assert steps == ["200p", "50p"] and used == (50.0, 50.0)
     cards = start.read_text().splitlines()
-    assert cards[0].startswith("* lane settled from zero in 300 ns at 50 ps steps")
+    assert cards[0].startswith("* lane settled from zero in 300 ns at 50 ps steps from 50 ps")
     assert cards[1:] == [".ic v(a)=1", ".ic v(b)=2", ".ic v(xcell.tail)=3", ".ic v(xcell.xq1.t)=4"]
+
+
+def test_settle_tried_last_from_a_smaller_first_step(monkeypatch, tmp_path):
+    static = (CASES / "lane_start_deck.sp").read_text() + ".end\n"
+    tried = []
+
+    def run(path, log):
+        tran = next(line for line in path.read_text().splitlines() if line.startswith("tran "))
+        tried.append((tran.split()[1], tran.split()[4]))
+        if tried[-1][0] == "50p":
+            raise lane.LaneError("ngspice failed on lane_settle.sp: Timestep too small")
+        write_settle_raw(tmp_path / "lane_settle.raw", lane.pinned_nets(static))
+
+    monkeypatch.setattr(lane, "run_ngspice", run)
+    start, used, _ = lane.settled_start(static, tmp_path)
+    assert tried == [("50p", "200p"), ("50p", "50p"), ("20p", "200p")] and used == (20.0, 200.0)
+    assert start.read_text().startswith("* lane settled from zero in 300 ns at 200 ps steps from 20 ps")
 
 
 def test_settle_that_stops_at_every_step_fails(monkeypatch, tmp_path):
