@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic against the kit's model files, with nothing simulated. A second reading of the plan added cases S1 to S4, and a review of the first transistor lane, block by block, added cases L1 to L15. Each row gives the failing case, its severity, the fix that the plan now carries, and the test or run that covers it. Where that test is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic against the kit's model files, with nothing simulated. A second reading of the plan added cases S1 to S4, a review of the first transistor lane, block by block, added cases L1 to L15, and a review of the lane after its corners closed added cases C1 to C5. Each row gives the failing case, its severity, the fix that the plan now carries, and the test or run that covers it. Where that test is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,28 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - minor
      - Cascoded tails with a 1.5 kohm rppd between ``ib`` and the mirror gate. The cascodes stay narrow (66 um) to keep the peaking at code 0 low, and the lift stays small to keep ``ib`` below 0.79 V.
      - ``front_end_op`` prints the difference between the two tails under a static input: 51 to 76 uA of 2.3 mA, so the fix is partial and stays listed in ``signoff/pending``.
+   * - C1
+     - The error latch decides at least 23 ps after half A's sampling instant (ss_cold lane), where the 1s still rise by 0.67 mV/ps, while the model takes the error sample at half A's instant. ``dlev`` trained on the model sits 15 to 23 mV low, and sign-sign LMS on the same error sets both taps and the CTLE code for the wrong instant. No lane row sees it, because the lane runs the model's codes.
+     - serious
+     - Measure the latch's instant with edge ladders on its own bench, split it into clock arrival and input delay, match its clock path to ``dfe_half``'s, hold it within 3 ps of half A's by a row of its own, and give the model the measured instant.
+     - Not built yet. It belongs to the work on the residual skew and the error latch, and stands in ``signoff/pending`` as ``err_latch_sampling_instant``.
+   * - C2
+     - The half-bound skew (half the difference of the two raw skews) had an rms of 1.10 ps over the 20 seeds at tt against the plan's 0.2 ps. The kit's area draw moves one device's VBE by 4.4 to 6.3 mV per sigma, and the single clock followers, the single master track pair and the Nx=2 slave devices each carried one draw.
+     - serious
+     - Every npn13G2 of ``dfe_half`` is an Nx=1 instance of its own: two clock followers a side, two master track devices a side, four master hold devices a side, and the slave's pairs as two instances each. Ranking the remaining causes by zeroing each group's area draw, and a change at the largest, belong to later work.
+     - The 20-seed skew run on these groups (schematic): rms 0.82 ps, worst 1.58 ps, recorded in the skew bench document. Row ``residual_skew`` (worst 1.92 ps on the schematic) stays in ``signoff/pending``.
+   * - C3
+     - In the largest samples the residual is about 1.35 times the half-bound skew, so about a third of it is clock-path skew that the trim left. Sample 13 of the earlier run left -2.966 ps where the trim table predicts about -2.16 ps.
+     - serious
+     - Separate the candidates (trim table read at the clock pins, the even sampler moving with the code, the ladders, the offsets given to the model) with the model's calibration run on the sample's figures, and repair the cause.
+     - Not built yet. It belongs to the work on the residual skew, with a test in ``tests/cases/`` carrying that sample's figures.
+   * - C4
+     - The skew bench would break on the extracted block: its ladder centres were constants read off the tt schematic with about 2 ps of margin, a node set on a net the deck lacks was dropped with a printed count, and a layout that merged an averaged group would lose its averaging unseen.
+     - serious
+     - The raw and residual ladders are centred on each deck's own flips from a short centre run. A node set or ``.ic`` card that names a net the deck lacks, or a transistor net without one, fails the skew, lane and SOA benches with the net's name. The skew and lane benches compare the npn13G2 instances of the simulated ``dfe_half`` with the schematic's and fail on a difference. ``layout/extraction.py`` gives the extracted devices their schematic names, so the node sets hold on the extracted block.
+     - ``tests/test_skew.py``, ``tests/test_spicefiles.py``, ``tests/test_nodesets.py``, ``tests/test_soa.py`` and ``tests/test_extraction.py``. Bench ``skew`` runs on the extracted block at every corner and over the 20 seeds in CI.
+   * - C5
+     - The doubled master track pair was rejected for 11 ps of tap-1 settling, where 2.3 x 300 ohm x 5.5 fF gives about 4 ps.
+     - serious
+     - The 90% point of the tap-1 settling is read from an exponential fitted to each tail (``bench/settling.py``), which keeps the receiving half's own clock kick out of the reading. The single crossing had read 2.2 to 7.4 ps late. Measured again, the second track device a side costs 1.8 ps in ``tb_dfe_half`` and 6 to 7 ps in the loop bench at ss_hot (schematic), and the block keeps it.
+     - ``tests/test_settling.py``. ``tb_dfe_half`` and the loop bench of ``signoff/dfe_half.toml`` (row ``loop_delay`` at every corner on the extracted block) read their delay through the fit.

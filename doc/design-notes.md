@@ -324,6 +324,11 @@ Each entry is a design failure met while building the lane, with its cause and t
   Earlier runs of the same deck on a less loaded machine cost 10 to 21 CPU s a corner. With B's tap 1 at code 16 (the lane trains 6 to 16) the bench reads 56.9 ps at tt and 67.9 ps at ss_hot, so code 63 bounds the lane's codes.
 
   The loop bench reads 9 to 12 ps more than `tb_dfe_half`. In `tb_dfe_half` the tap step rides on about 90 mV of data at the summing node, so the node does not pass through zero during the step as it does in the loop bench. With B's far end held at a static 1 instead, the loop bench gives 68.0 and 64.9 ps for the two edges at ss_hot, against 70.9 and 70.5 ps, so the pass through zero accounts for part of the difference. The rest is not separated yet.
+- **First layout of `dfe_half`.** `layout/dfe_half.py` draws every device as the kit's `npn13G2` cell or a PCell and wires it on explicit tracks. The first passes met these failures, each fixed in the script before it was committed. Cells at a 7 um pitch left 0.30 um between their implant rings, under the 0.31 um rule (42 errors), so the gaps between neighbours are filled. KLayout's mirror flag flips about the x axis, so the `ckn`-side follower NMOS was drawn upside down over `rcascode`'s resistor and formed extra transistors (51 NMOS against 28 in LVS). The mirror is now combined with a 180 degree rotation. The via at the end of each NMOS source bus had too little metal around it (28 errors), so the bus runs past the first finger and the via. NMOS up to 89 um wide left active area more than 20 um from a substrate tie (22 errors), so each grounded-source device has a tie strip joined to its source bus. Adjacent tracks at 0.7 um pitch coupled `sump` to `sumn` by 6.5 fF and `master_p` to `master_n` by 17 fF, so the two phases of a pair now run on tracks that are not adjacent.
+- **Loop delay on the extracted block.** The first clean layout (`signoff run signoff/dfe_half.toml`, extracted, C only) gave 66.3 ps at tt, 68.6 ps at ss_cold, 53.5 ps at ff_cold and 86.2 ps at ss_hot, against 59.2, 64.4, 51.5 and 70.9 ps on the schematic with its estimated wire loads. At ss_hot clock to q rose from about 21 to 30.5 ps. We found where by deleting the extracted capacitors of one group of nets at a time from the ss_hot loop deck (hand runs, extracted): the slave's tails, hold and track nets and `q_shift` gave back 8.8 ps, `sump` and `sumn` with their coupling 8.0 ps, the master's level-shift nets 5.4 ps, the master's tail, hold and track nets 5.1 ps, `qp` and `qn` 3.2 ps, the clock taps 2.1 ps, and `master_p`/`master_n` nothing. Every group together gave 62.9 ps. The latch tails (45 and 50 fF) and the level-shift nets (21 to 28 fF) were long tracks across the block, so the latches were drawn again as compact clusters with their dividers beside the bases they drive.
+- **Split MOS fingers in the extracted netlist.** Magic extracts every gate finger as a device of its own, so each extracted `dfe_half` held 392 NMOS where the schematic has 28. The tt lane's transient alone cost 1265 CPU s on that netlist, against about 780 s for the whole lane run on the schematic. `layout/extraction.py` merges parallel fingers (same gate, bulk, source/drain pair, width and length) into one device with `ng` fingers, as the schematic writes them, and passes every HBT and capacitor through. On the ss_hot loop deck this cut the run from 26.6 to 10.8 CPU s and moved `delay_ps` from 85.91 to 86.18 ps (hand runs, extracted). signoff judges this netlist as the block's own extraction (`extracted` in both configurations), against the schematic by LVS and against Magic's capacitance.
+- **Device names lost in extraction.** Magic keeps a schematic name only on a device without a parallel twin, so 36 of the 44 HBTs came out as `X433` to `X476`, and their thermal nodes changed name with every layout edit. The skew bench's node sets, which must name every thermal node of the deck, then failed on the extracted block. `layout/extraction.py` now gives each numbered device the name of a schematic device of the same model on the same nets (and the same width, length and fingers for a MOS transistor) that no other device has taken. Parallel twins are alike, so which twin takes which name does not matter, and the node sets written on the schematic hold on the extracted block.
+- **SOA start with the extracted block.** The SOA bench's held-source settle (hand-set codes) stopped 50 ps in with a timestep too small in `clkbuf`'s `xqde1`, at both 200 ps and 50 ps maximum steps, on the extracted block at tt. The same deck ran through with a first step of 20 ps (hand run, 200 ps maximum step). The settle now tries that as its third pair of steps, so the lane and SOA decks that started before keep their start.
 
 ## Whole lane
 
