@@ -68,12 +68,12 @@ class Drawing:
         self.top.shapes(self.index(TEXT[layer])).insert(pya.DText(net, pya.DTrans(snap(x), snap(y))))
         self.square(PIN[layer], x, y, 0.3)
 
-    def pcell(self, name, params, x, y, mirror=False):
+    def pcell(self, name, params, x, y, mirror=False, angle=0.0):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise RuntimeError(f"PCell {name} {params} failed")
         # mirrored cells are flipped left to right about their origin
-        trans = pya.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, pya.DVector(x, y))
+        trans = pya.DCplxTrans(1.0, 180.0 if mirror else angle, mirror, pya.DVector(x, y))
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return cell
 
@@ -306,6 +306,13 @@ def resistor(block, kind, x, y, w, l, top, bottom, top_to, bottom_to, top_x=None
     block.connect((x + bottom_x, y - 0.28, "v1"), bottom, bottom_to, vias)
 
 
+def lying_resistor(block, kind, x, y, w, l, left, right, to):
+    """rppd or rhigh PCell turned on its side, body from (x, y) to (x + l, y + w); both heads drop to channel to."""
+    block.drawing.pcell(kind, {"w": f"{w}u", "l": f"{l}u"}, x + l, y, angle=90.0)
+    block.connect((x - 0.28, y + w / 2, "v1"), left, to)
+    block.connect((x + l + 0.28, y + w / 2, "v1"), right, to)
+
+
 def mim(block, x, w, top, bottom, top_x, top_to, bottom_side, bottom_x, bottom_to, y=None):
     """cap_cmim PCell with its MIM from (x, y) to (x + w, y + w).
 
@@ -356,15 +363,28 @@ STACK = [
     ("row", "R1", 4.4),
     # The differential nets of the summer and the latches run far side by side, so their channels
     # get a wider pitch to keep the coupling between the two sides down.
-    ("channel", "C1", ([["qp", "sump"], ["master_p"], ["qn", "sumn"], ["master_n"]], 1.4)),
+    ("row", "D", 12.0),
+    # The divider taps come down from row D into short stubs over the outputs. The vcc track, only
+    # a stub at the feed, leaves a gap between the two sides, so only nets of one phase lie side by side.
+    ("channel", "C1", ([
+        ["gnd"],
+        ["q_shift_p", "master_low_p", "master_shift_p"],
+        ["q_shift_n", "master_low_n", "master_shift_n"],
+        ["qp", "sump"],
+        ["master_p"],
+        ["vcc"],
+        ["master_n"],
+        ["qn", "sumn"],
+    ], 1.2)),
     ("row", "H1", 8.4),
     ("channel", "C2", ([
         ["master_low_p", "master_hold", "master_track", "tap2_tail"],
-        ["master_low_n", "vcc", "tap1_tail"],
-        ["q_shift_p", "sump", "t1p", "inp", "t2p"],
-        ["master_shift_p", "main_emitter_p"],
-        ["q_shift_n", "sumn", "t1n", "inn", "t2n"],
-        ["master_shift_n", "main_emitter_n"],
+        ["q_shift_p", "main_emitter_p"],
+        ["master_shift_p", "sump", "t1p", "inp", "t2p"],
+        ["vcc", "tap1_tail"],
+        ["master_shift_n", "sumn", "t1n", "inn", "t2n"],
+        ["q_shift_n", "main_emitter_n"],
+        ["master_low_n"],
         ["slave_track"],
         ["slave_hold"],
         ["gnd"],
@@ -375,13 +395,13 @@ STACK = [
         ["clock_master_p", "clock_master_n", "tap1_dac"],
         ["clock_slave_p", "clock_slave_n", "main_emitter_p", "tap2_dac"],
         ["ckp", "ckn", "main_emitter_n"],
-        ["q_shift_p", "master_tail", "main_tail"],
-        ["q_shift_n", "slave_tail"],
+        ["master_tail", "main_tail"],
+        ["slave_tail"],
     ]),
     ("row", "R2", 12.6),
     ("channel", "C4", [
-        ["master_low_p", "clock_drain_p", "clock_drain_n", "main_drain"],
-        ["master_low_n", "ib"],
+        ["clock_drain_p", "clock_drain_n", "main_drain"],
+        ["ib"],
         ["master_tail"],
         ["gnd"],
     ]),
@@ -455,7 +475,7 @@ H2 = [
 DAC_ORDER = [("tap1", bit, 2 ** bit) for bit in range(5, -1, -1)] + [("tap2", bit, 2 ** bit) for bit in range(4, -1, -1)]
 
 TOP_EDGE = 3.0
-GND_STRAP = -33.0
+GND_STRAP = -14.0
 
 
 def build():
@@ -531,40 +551,29 @@ def build():
         x += fingers * 1.38 + 0.44 + 1.6
     ptap(block, 3.0, source_y, "C5")
 
-    # level-shift dividers of the latches, standing left of the rows
-    column = [
-        ("rppd", 16, "qp", "q_shift_p", "C1", "C3"),
-        ("rppd", 16, "qn", "q_shift_n", "C1", "C3"),
-        ("rhigh", 28, "q_shift_p", "gnd", "C2", "C4"),
-        ("rhigh", 28, "q_shift_n", "gnd", "C2", "C4"),
-        ("rppd", 9.5, "master_p", "master_shift_p", "C1", "C2"),
-        ("rppd", 9.5, "master_n", "master_shift_n", "C1", "C2"),
-        ("rhigh", 28, "master_shift_p", "gnd", "C2", "C4"),
-        ("rhigh", 28, "master_shift_n", "gnd", "C2", "C4"),
-        ("rppd", 30, "master_p", "master_low_p", "C1", "C4"),
-        ("rppd", 30, "master_n", "master_low_n", "C1", "C4"),
-        ("rhigh", 28, "master_low_p", "gnd", "C2", "C4"),
-        ("rhigh", 28, "master_low_n", "gnd", "C2", "C4"),
-    ]
-    for index, (kind, length, top, bottom, top_to, bottom_to) in enumerate(column):
-        x = -3.0 - 2.0 * index
-        top_pin = block.channels[top_to].track_y(top) - 0.7
-        y = top_pin - 0.28 - length
-        if y - 0.28 < block.channels[bottom_to].track_y(bottom) + 0.7:
-            raise ValueError(f"column resistor {index} reaches past its bottom track")
-        resistor(block, kind, x, y, 0.5, length, top, bottom, top_to, bottom_to)
-    block.link("q_shift_p", -27.0, ["C2", "C3"])
-    block.link("q_shift_n", -28.0, ["C2", "C3"])
-    block.link("master_low_p", -29.0, ["C2", "C4"])
-    block.link("master_low_n", -30.0, ["C2", "C4"])
+    # level-shift dividers lying in row D, each beside the bases it drives
+    # Each line is a top resistor and its resistor to ground end to end, with the tap between them.
+    lines = [block.rows["D"][1] + 0.8 + 2.0 * index for index in range(6)]
+    for line, x, top, tap in ((0, 18.0, "qp", "q_shift_p"), (1, 22.0, "qn", "q_shift_n")):
+        lying_resistor(block, "rppd", x, lines[line], 0.5, 16, top, tap, "C1")
+        lying_resistor(block, "rhigh", x + 18.0, lines[line], 0.5, 28, tap, "gnd", "C1")
+    for line, x, top, tap in ((2, -10.0, "master_p", "master_low_p"), (3, -6.0, "master_n", "master_low_n")):
+        lying_resistor(block, "rhigh", x, lines[line], 0.5, 28, "gnd", tap, "C1")
+        lying_resistor(block, "rppd", x + 30.0, lines[line], 0.5, 30, tap, top, "C1")
+    for line, x, top, tap in ((4, 56.0, "master_p", "master_shift_p"), (5, 74.0, "master_n", "master_shift_n")):
+        lying_resistor(block, "rppd", x, lines[line], 0.5, 9.5, top, tap, "C1")
+        lying_resistor(block, "rhigh", x + 11.5, lines[line], 0.5, 28, tap, "gnd", "C1")
+    for net, x in (("q_shift_p", 35.0), ("q_shift_n", 39.0), ("master_low_p", 19.0), ("master_low_n", 23.0),
+                   ("master_shift_p", 66.5), ("master_shift_n", 84.5)):
+        block.link(net, x, ["C1", "C2"])
 
-    # divider capacitors over the latch row
-    mim(block, -23.0, 10, "master_p", "master_low_p", 5.0, "C1", "down", 1.0, "C2")
-    mim(block, -9.0, 10, "master_n", "master_low_n", 5.0, "C1", "down", 1.0, "C2")
-    mim(block, 5.0, 14, "qp", "q_shift_p", 7.0, "C1", "down", 1.0, "C2")
-    mim(block, 23.5, 14, "qn", "q_shift_n", 7.0, "C1", "down", 1.0, "C2")
-    mim(block, 62.0, 14, "master_p", "master_shift_p", 7.0, "C1", "down", 1.0, "C2")
-    mim(block, 82.0, 14, "master_n", "master_shift_n", 7.0, "C1", "down", 1.0, "C2")
+    # divider capacitors over the latch row, bottom plates up to the tap stubs
+    mim(block, 1.0, 10, "master_p", "master_low_p", 3.0, "C1", "up", 9.0, "C1")
+    mim(block, 13.0, 10, "master_n", "master_low_n", 3.0, "C1", "up", 9.0, "C1")
+    mim(block, 25.0, 14, "qp", "q_shift_p", 3.0, "C1", "up", 9.0, "C1")
+    mim(block, 41.0, 14, "qn", "q_shift_n", 7.0, "C1", "up", 2.0, "C1")
+    mim(block, 62.0, 14, "master_p", "master_shift_p", 10.0, "C1", "up", 4.5, "C1")
+    mim(block, 82.0, 14, "master_n", "master_shift_n", 7.0, "C1", "up", 2.5, "C1")
 
     # cascode bias divider, right of the rows
     top_pin = block.channels["C0"].track_y("vcc") - 0.9
@@ -574,8 +583,9 @@ def build():
 
     # links between channels
     block.link("sump", 140.0, ["C1", "C2"])
-    block.link("sumn", 142.5, ["C1", "C2"])
-    block.link("vcc", AXIS, ["C0", "C2"], vias=2)
+    block.link("sumn", 144.0, ["C1", "C2"])
+    block.link("vcc", AXIS, ["C0", "C1", "C2"], vias=2)
+
     block.link("main_emitter_p", 158.5, ["C2", "C3"])
     block.link("main_emitter_n", 165.5, ["C2", "C3"])
     block.link("tap1_dac", 162.0, ["C3", "C5"])
@@ -587,13 +597,13 @@ def build():
     block.link("vbias", 193.0, ["C0", "C3", "C4b"])
 
     # ports on the top edge, where the other half's outputs and inputs meet
-    for net, x, channel in (("qp", 44.0, "C1"), ("qn", 45.0, "C1"), ("t1p", 146.0, "C2"), ("t1n", 147.0, "C2")):
+    for net, x, channel in (("qp", 42.0, "C1"), ("qn", 47.0, "C1"), ("t1p", 146.0, "C2"), ("t1n", 152.0, "C2")):
         track = block.land(x, net, channel)
         draw.box("M4", x - WIRE / 2, track - 0.15, x + WIRE / 2, TOP_EDGE, net)
         draw.label("M4", x, TOP_EDGE - 0.3, net)
 
     # ground strap and rails
-    gnd_tracks = [("C2", "gnd"), ("C4", "gnd"), ("C4b", "gnd"), ("C5", "gnd"), ("C7", "gnd")]
+    gnd_tracks = [("C1", "gnd"), ("C2", "gnd"), ("C4", "gnd"), ("C4b", "gnd"), ("C5", "gnd"), ("C7", "gnd")]
     ys = []
     for channel, net in gnd_tracks:
         track = block.channels[channel].track_y(net)
@@ -613,7 +623,7 @@ def build():
     block.extend("gnd", "C7", right)
     bottom = block.bottom - 3.0
     draw.box("M5", GND_STRAP - 1.0, bottom, right + 0.5, gnd_y + 0.5, "gnd")
-    busy = [44.0, 45.0, 146.0, 147.0, AXIS, 193.0]
+    busy = [42.0, 47.0, 146.0, 152.0, AXIS, 193.0]
     x = GND_STRAP + 2.5
     while x < right:
         if all(abs(x - other) > 1.2 for other in busy):
