@@ -269,12 +269,13 @@ def nmos(block, x, y, w, l, ng, drain, gate, source, up, down, mirror=False, tie
         draw.box("Cont", at(position), y + height + 0.30, at(position + 0.16), y + height + 0.46)
         position += 0.5
 
-    # drain bus
+    # drain bus, kept 1 um under the gate strap on tall fingers to cut its coupling into ib
+    bus = y + height - (1.0 if height >= 3 else 0.2)
     for strip in drains:
-        draw.square("V1", at(strip), y + height - 0.2, VIA)
-        draw.square("M1", at(strip), y + height - 0.2, 0.31, drain)
+        draw.square("V1", at(strip), bus, VIA)
+        draw.square("M1", at(strip), bus, 0.31, drain)
     xs = sorted((at(drains[0] - 0.15), at(drains[-1] + 0.15)))
-    draw.box("M2", xs[0], y + height - 0.35, xs[1], y + height - 0.05, drain)
+    draw.box("M2", xs[0], bus - 0.15, xs[1], bus + 0.15, drain)
 
     # source bus
     for strip in sources:
@@ -289,7 +290,7 @@ def nmos(block, x, y, w, l, ng, drain, gate, source, up, down, mirror=False, tie
         draw.box("M1", xs[0], y - 1.95, xs[1], y - 0.7, source)
 
     block.connect((at(left + 0.2), y + height + 0.38, "v1"), gate, up)
-    block.connect((at(drains[-1]), y + height - 0.2, "m2"), drain, up, vias)
+    block.connect((at(drains[-1]), bus, "m2"), drain, up, vias)
     block.connect((at(sources[0] + 0.1), y - 0.85, "v1"), source, down, vias)
 
 
@@ -360,12 +361,11 @@ H2_X = 49.0
 
 STACK = [
     ("channel", "C0", [["vcc"], ["slave_top", "vbias"]]),
-    ("row", "R1", 4.4),
-    # The differential nets of the summer and the latches run far side by side, so their channels
-    # get a wider pitch to keep the coupling between the two sides down.
-    ("row", "D", 12.0),
-    # The divider taps come down from row D into short stubs over the outputs. The vcc track, only
-    # a stub at the feed, leaves a gap between the two sides, so only nets of one phase lie side by side.
+    ("row", "D", 8.0),
+    ("row", "R1", 3.6),
+    # The divider taps come down from row D into short stubs over the outputs, past the loads. The
+    # vcc track, only a stub at the feed, leaves a gap between the two sides, so only nets of one
+    # phase lie side by side.
     ("channel", "C1", ([
         ["gnd"],
         ["q_shift_p", "master_low_p", "master_shift_p"],
@@ -391,11 +391,12 @@ STACK = [
     ], 1.0)),
     ("row", "H2", 8.4),
     ("channel", "C3", [
-        ["clock_low_p", "clock_low_n", "vbias"],
+        ["clock_low_p", "clock_low_n"],
         ["clock_master_p", "clock_master_n", "tap1_dac"],
         ["clock_slave_p", "clock_slave_n", "main_emitter_p", "tap2_dac"],
         ["ckp", "ckn", "main_emitter_n"],
         ["master_tail", "main_tail"],
+        ["vbias"],
         ["slave_tail"],
     ]),
     ("row", "R2", 12.6),
@@ -483,7 +484,7 @@ def build():
     draw = block.drawing
 
     # resistors under vcc
-    y = block.rows["R1"][1] + 0.9
+    y = block.rows["R1"][1] + 0.6
     resistor(block, "rppd", 11.0, y, 4, 0.97, "vcc", "slave_top", "C0", "C0", top_x=0.7, bottom_x=3.3, vias=2)
     resistor(block, "rppd", 26.0, y, 2, 0.97, "slave_top", "qp", "C0", "C1", vias=2)
     resistor(block, "rppd", 40.0, y, 2, 0.97, "slave_top", "qn", "C0", "C1", vias=2)
@@ -553,24 +554,24 @@ def build():
 
     # level-shift dividers lying in row D, each beside the bases it drives
     # Each line is a top resistor and its resistor to ground end to end, with the tap between them.
-    lines = [block.rows["D"][1] + 0.8 + 2.0 * index for index in range(6)]
-    for line, x, top, tap in ((0, 18.0, "qp", "q_shift_p"), (1, 22.0, "qn", "q_shift_n")):
-        lying_resistor(block, "rppd", x, lines[line], 0.5, 16, top, tap, "C1")
-        lying_resistor(block, "rhigh", x + 18.0, lines[line], 0.5, 28, tap, "gnd", "C1")
+    lines = [block.rows["D"][1] + 0.8 + 2.0 * index for index in range(4)]
+    for line, x, top, tap in ((0, 2.0, "qp", "q_shift_p"), (1, 7.0, "qn", "q_shift_n")):
+        lying_resistor(block, "rhigh", x, lines[line], 0.5, 28, "gnd", tap, "C1")
+        lying_resistor(block, "rppd", x + 30.0, lines[line], 0.5, 16, tap, top, "C1")
     for line, x, top, tap in ((2, -10.0, "master_p", "master_low_p"), (3, -6.0, "master_n", "master_low_n")):
         lying_resistor(block, "rhigh", x, lines[line], 0.5, 28, "gnd", tap, "C1")
         lying_resistor(block, "rppd", x + 30.0, lines[line], 0.5, 30, tap, top, "C1")
-    for line, x, top, tap in ((4, 56.0, "master_p", "master_shift_p"), (5, 74.0, "master_n", "master_shift_n")):
+    for line, x, top, tap in ((0, 56.0, "master_p", "master_shift_p"), (1, 74.0, "master_n", "master_shift_n")):
         lying_resistor(block, "rppd", x, lines[line], 0.5, 9.5, top, tap, "C1")
         lying_resistor(block, "rhigh", x + 11.5, lines[line], 0.5, 28, tap, "gnd", "C1")
-    for net, x in (("q_shift_p", 35.0), ("q_shift_n", 39.0), ("master_low_p", 19.0), ("master_low_n", 23.0),
+    for net, x in (("q_shift_p", 31.0), ("q_shift_n", 36.0), ("master_low_p", 19.0), ("master_low_n", 23.0),
                    ("master_shift_p", 66.5), ("master_shift_n", 84.5)):
         block.link(net, x, ["C1", "C2"])
 
     # divider capacitors over the latch row, bottom plates up to the tap stubs
     mim(block, 1.0, 10, "master_p", "master_low_p", 3.0, "C1", "up", 9.0, "C1")
     mim(block, 13.0, 10, "master_n", "master_low_n", 3.0, "C1", "up", 9.0, "C1")
-    mim(block, 25.0, 14, "qp", "q_shift_p", 3.0, "C1", "up", 9.0, "C1")
+    mim(block, 25.0, 14, "qp", "q_shift_p", 3.0, "C1", "up", 6.0, "C1")
     mim(block, 41.0, 14, "qn", "q_shift_n", 7.0, "C1", "up", 2.0, "C1")
     mim(block, 62.0, 14, "master_p", "master_shift_p", 10.0, "C1", "up", 4.5, "C1")
     mim(block, 82.0, 14, "master_n", "master_shift_n", 7.0, "C1", "up", 2.5, "C1")
