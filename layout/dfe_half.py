@@ -569,10 +569,11 @@ def build():
         block.link(net, x, ["C1", "C2"])
 
     # divider capacitors over the latch row, bottom plates up to the tap stubs
-    mim(block, 1.0, 10, "master_p", "master_low_p", 3.0, "C1", "up", 9.0, "C1")
-    mim(block, 13.0, 10, "master_n", "master_low_n", 3.0, "C1", "up", 9.0, "C1")
+    # Neighbouring top plates of opposite phase are kept 4 um apart, as TopMetal1's thick sides couple.
+    mim(block, -3.0, 10, "master_p", "master_low_p", 3.0, "C1", "up", 9.0, "C1")
+    mim(block, 11.0, 10, "master_n", "master_low_n", 3.0, "C1", "up", 9.0, "C1")
     mim(block, 25.0, 14, "qp", "q_shift_p", 3.0, "C1", "up", 6.0, "C1")
-    mim(block, 41.0, 14, "qn", "q_shift_n", 7.0, "C1", "up", 2.0, "C1")
+    mim(block, 43.0, 14, "qn", "q_shift_n", 7.0, "C1", "up", 2.0, "C1")
     mim(block, 62.0, 14, "master_p", "master_shift_p", 10.0, "C1", "up", 4.5, "C1")
     mim(block, 82.0, 14, "master_n", "master_shift_n", 7.0, "C1", "up", 2.5, "C1")
 
