@@ -564,7 +564,8 @@ def build():
     for line, x, top, tap in ((0, 56.0, "master_p", "master_shift_p"), (1, 74.0, "master_n", "master_shift_n")):
         lying_resistor(block, "rppd", x, lines[line], 0.5, 9.5, top, tap, "C1")
         lying_resistor(block, "rhigh", x + 11.5, lines[line], 0.5, 28, tap, "gnd", "C1")
-    for net, x in (("q_shift_p", 31.0), ("q_shift_n", 36.0), ("master_low_p", 19.0), ("master_low_n", 23.0),
+    # Each link drops beside the capacitors of the other phase, never under their bottom plates.
+    for net, x in (("q_shift_p", 31.0), ("q_shift_n", 41.0), ("master_low_p", 9.0), ("master_low_n", 23.0),
                    ("master_shift_p", 66.5), ("master_shift_n", 84.5)):
         block.link(net, x, ["C1", "C2"])
 
