@@ -585,8 +585,8 @@ def build():
     resistor(block, "rppd", 191.0, top_pin - 0.28 - 68.8, 0.5, 68.8, "vbias", "gnd", "C0", "C7")
 
     # links between channels
-    block.link("sump", 140.0, ["C1", "C2"])
-    block.link("sumn", 144.0, ["C1", "C2"])
+    block.link("sump", 138.5, ["C1", "C2"])
+    block.link("sumn", 145.0, ["C1", "C2"])
     block.link("vcc", AXIS, ["C0", "C1", "C2"], vias=2)
 
     block.link("main_emitter_p", 158.5, ["C2", "C3"])
@@ -600,7 +600,7 @@ def build():
     block.link("vbias", 193.0, ["C0", "C3", "C4b"])
 
     # ports on the top edge, where the other half's outputs and inputs meet
-    for net, x, channel in (("qp", 42.0, "C1"), ("qn", 47.0, "C1"), ("t1p", 146.0, "C2"), ("t1n", 152.0, "C2")):
+    for net, x, channel in (("qp", 40.0, "C1"), ("qn", 50.0, "C1"), ("t1p", 146.0, "C2"), ("t1n", 152.0, "C2")):
         track = block.land(x, net, channel)
         draw.box("M4", x - WIRE / 2, track - 0.15, x + WIRE / 2, TOP_EDGE, net)
         draw.label("M4", x, TOP_EDGE - 0.3, net)
@@ -626,7 +626,7 @@ def build():
     block.extend("gnd", "C7", right)
     bottom = block.bottom - 3.0
     draw.box("M5", GND_STRAP - 1.0, bottom, right + 0.5, gnd_y + 0.5, "gnd")
-    busy = [42.0, 47.0, 146.0, 152.0, AXIS, 193.0]
+    busy = [40.0, 50.0, 146.0, 152.0, AXIS, 193.0]
     x = GND_STRAP + 2.5
     while x < right:
         if all(abs(x - other) > 1.2 for other in busy):
