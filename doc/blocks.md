@@ -34,18 +34,37 @@ A 1:2 on the 2.5 GHz clock splits the 5 Gb/s input into an early and a late stre
 
 `layout/dfe_half.py` draws the block with KLayout's Python module, placing the kit's `npn13G2` cell and the kit's PCells and drawing every wire by coordinates. Devices stand in rows, and between two rows runs a channel of horizontal Metal3 tracks. A device pin rises on Metal2 to its net's track, and a net that needs two channels gets a Metal4 link. Each of the 44 HBTs is its own instance, so each keeps its own area draw after extraction.
 
-From the top, the rows are the loads under the `vcc` rail, the latch and summer HBTs, the clock pairs with the followers and tap cascodes, the clock taps, the tail sources and the two tap DACs over their switches, with the `gnd` rail at the bottom. The load resistors of the summing nodes sit right over the tap and main pairs, whose collectors share two short tracks. The clock followers sit on the clock feed, and every clock pair, tap resistor and tap capacitor of the ckp side has its mirror image on the ckn side, so the two clocks see the same wire. The level-shift dividers stand in a column at the left, with their capacitors over the latch row. The kit's `npn13G2` cell leaves its substrate ring without contacts, so each HBT row gets contacts and a Metal1 strip along its rings, tied to `gnd` at the left.
+From the top, the rows are the level-shift dividers under the `vcc` rail, the loads, the latch and summer HBTs, the clock pairs with the followers and tap cascodes, the clock taps, the tail sources and the two tap DACs over their switches, with the `gnd` rail at the bottom. The load resistors sit right over the collectors they load, and the summer's tap and main pairs share two short tracks. The clock followers sit on the clock feed, and every clock pair, tap resistor and tap capacitor of the ckp side has its mirror image on the ckn side, so the two clocks see the same wire. The kit's `npn13G2` cell leaves its substrate ring without contacts, so each HBT row gets contacts and a Metal1 strip along its rings, tied to `gnd` at the left.
 
-qp, qn, t1p and t1n leave on Metal4 at the top edge, q over the slave latch and t1 over the tap-1 pair. Two halves placed top edge to top edge, one turned by 180 degrees, then have each q about 30 um from the other half's t1. The other ports are labelled on their Metal3 tracks, `vcc` and `gnd` on the Metal5 rails, and `vdd`, which no device of the block uses, on a short stub at the left.
+Each level-shift divider lies on its side, its rppd end to end with its rhigh, above the latch pair whose bases it drives. Its tap drops into a short stub in the channel over the outputs and goes on Metal4 past the latch row to the bases' own track. The divider capacitors sit over the latch row, between the outputs and those stubs. Because a 150 to 300 fF capacitor ties each tap to a 160 ohm output, the tap's wiring loads that output almost as if it sat on it.
 
-| Net | Wiring capacitance |
-|---|---|
-| sump, sumn | 11.5, 11.3 fF (2.0 fF of it between the two) |
-| qp, qn | 16.2, 16.1 fF (2.0 fF between the two) |
-| t1p, t1n | 5.1, 5.3 fF |
-| ckp, ckn | 3.2, 3.2 fF |
-| clock_low_p, clock_low_n | 14.9, 14.8 fF |
-| clock_master_p, clock_master_n | 16.1, 15.7 fF |
-| clock_slave_p, clock_slave_n | 10.7, 10.5 fF |
+Nets of opposite phase that move at the same time are kept apart, because a neighbour that swings the other way loads a net with twice the coupling capacitance. The tracks of one phase lie together in every channel, divider capacitors of opposite phase stand 4 um apart, and each tap link drops beside the capacitors of the other phase, never under their bottom plates. In signoff runs of `signoff/dfe_half.toml` on the extracted block, moving the two links that ran under such plates took 1.15 ps off the loop delay at ss_hot. The balance between the phases matters as much. A second track order in the bases' channel, tried in the same way and not kept, cut the coupling between the phases there but gave 77.7 ps on the rising edge and 81.3 ps on the falling one, against 78.8 and 78.9 ps.
 
-These are sums of the coupling capacitors on each net in `signoff extract signoff/dfe_half.toml dfe_half` (capacitance only) of the layout of commit 4250a0b. The block measures 25,141 um2 with 951 fF of wiring in all. The schematic no longer carries its estimated wire capacitors, because the extracted netlist holds the real ones.
+qp, qn, t1p and t1n leave on Metal4 at the top edge, q over the slave latch and t1 over the tap-1 pair, with 6 um or more between the two phases. Two halves placed top edge to top edge, one turned by 180 degrees, then have qp about 8 um and qn about 24 um from the other half's t1p and t1n. The other ports are labelled on their Metal3 tracks, `vcc` and `gnd` on the Metal5 rails, and `vdd`, which no device of the block uses, on a short stub at the left.
+
+| Net | Before | Now |
+|---|---|---|
+| sump, sumn | 11.5, 11.3 fF (2.0 fF between the two) | 12.0, 11.9 fF (1.3 fF between the two) |
+| qp, qn | 16.2, 16.1 fF (2.0 fF between the two) | 19.2, 19.8 fF (1.6 fF between the two) |
+| t1p, t1n | 5.1, 5.3 fF | 5.0, 5.0 fF |
+| q_shift_p, q_shift_n (slave hold bases) | 27.4, 28.6 fF | 13.3, 15.5 fF |
+| master_low_p, master_low_n (slave track bases) | 20.5, 22.5 fF | 11.7, 14.2 fF |
+| master_shift_p, master_shift_n (master hold bases) | 26.4, 26.9 fF | 18.3, 20.9 fF |
+| master_p, master_n | 26.0, 26.5 fF | 29.1, 28.0 fF |
+| master_tail, slave_tail | 45.0, 49.7 fF | 39.2, 43.8 fF |
+| clock_low_p, clock_low_n | 14.9, 14.8 fF | 15.1, 15.0 fF |
+| clock_master_p, clock_master_n | 16.0, 15.7 fF | 16.2, 15.9 fF |
+| clock_slave_p, clock_slave_n | 10.6, 10.5 fF | 10.8, 10.6 fF |
+
+These are sums of the coupling capacitors on each net in the extracted netlist (capacitance only) of `signoff run signoff/dfe_half.toml`, before on the layout of commit f6c8f30 and now on that of commit 33a4494. The block now measures 26,116 um2 (25,141 before) with 934 fF of wiring in all (951 before). The schematic carries no estimated wire capacitors, because the extracted netlist holds the real ones.
+
+The same runs give the loop delay of the `loop` bench on the extracted block:
+
+| Corner | Before | Now |
+|---|---|---|
+| tt | 66.1 ps | 62.5 ps |
+| ss_hot | 85.9 ps | 78.8 ps |
+| ss_cold | 69.7 ps | 66.2 ps |
+| ff_cold | 54.3 ps | 52.2 ps |
+
+At ss_hot, clock to q is 28.4 ps and tap-1 settling 50.2 ps. Hand decks of the ss_hot loop bench on the extraction of commit f6c8f30, each with the capacitors of one group of nets removed, put the summing nodes and t1 at about 0.3 ps per fF, the slave's hold taps at 0.13, the outputs and the slave's track taps at 0.1, the master's hold taps at 0.05, and the tails and clocks under 0.04. Hand decks of the same bench on the extraction of commit 33a4494 at ss_hot give 76.3 ps with 270 ohm summing-node loads in place of 300 ohm, and 78.3 ps with the clock followers at 0.8 mA in place of 0.6 mA. The schematic keeps its values.
