@@ -588,7 +588,6 @@ def build():
     block.link("sump", 138.5, ["C1", "C2"])
     block.link("sumn", 145.0, ["C1", "C2"])
     block.link("vcc", AXIS, ["C0", "C1", "C2"], vias=2)
-
     block.link("main_emitter_p", 158.5, ["C2", "C3"])
     block.link("main_emitter_n", 165.5, ["C2", "C3"])
     block.link("tap1_dac", 162.0, ["C3", "C5"])
