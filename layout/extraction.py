@@ -28,6 +28,8 @@ from pathlib import Path
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KNOWN_MODELS = MOS_MODELS + ("npn13g2", "rppd", "rhigh", "rsil", "cap_cmim")
 NUMBERED = re.compile(r"^[Xx][0-9]+$")
+# a resistor's ends may come out in either order; a MIM capacitor keeps its top plate first
+RESISTORS = ("rppd", "rhigh", "rsil")
 SUMMED = ("ad", "as", "pd", "ps")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
@@ -130,6 +132,8 @@ def device_key(fields, where):
         drain, gate, source, bulk = nets
         return (model, frozenset((drain, source)), gate, bulk, round(value(parameters["w"], where) * 1e9),
                 round(value(parameters["l"], where) * 1e9), int(value(parameters.get("ng", "1"), where)))
+    if model in RESISTORS and len(nets) == 3:
+        return (model, frozenset(nets[:2]), nets[2])
     return (model, tuple(nets))
 
 

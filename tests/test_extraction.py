@@ -91,13 +91,18 @@ def test_numbered_devices_take_their_schematic_names():
     text = merged_case()[0]
     with open(os.path.join(CASES, "fingers_schematic.sp")) as handle:
         named, renamed = extraction.rename(text, handle.read())
-    assert renamed == 5
+    assert renamed == 6
+    assert found_resistor(named)
     found = devices(named)
     assert parameters(found["xmtail"])["ng"] == "3"
     assert parameters(found["xmshort"])["l"] == "0.13u"
     assert parameters(found["xmlong"])["l"] == "1u"
     assert {"xqfollow", "xqfollow2"} <= set(found)
     assert not any(name.startswith("X") and name[1:].isdigit() for name in found)
+
+
+def found_resistor(text):
+    return devices(text)["xrdown"][:5] == ["xrdown", "s", "a", "gnd", "rppd"]
 
 
 def test_a_device_without_counterpart_fails():
@@ -114,5 +119,5 @@ def test_command_names_from_the_schematic(tmp_path):
                            os.path.join(CASES, "fingers_schematic.sp")],
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    assert "5 devices named after the schematic" in done.stdout
+    assert "6 devices named after the schematic" in done.stdout
     assert "xqfollow2" in target.read_text()

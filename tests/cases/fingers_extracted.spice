@@ -7,6 +7,7 @@ X3 b g gnd gnd sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre
 X4 b g gnd gnd sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u pre_layout=0
 X5 vcc a s gnd npn13g2 nx=1
 X6 vcc a s gnd npn13g2 nx=1
+X7 s a gnd rppd l=2u w=0.5u b=0
 C0 a gnd 1.5f
 C1 a b 0.2f
 .ends cut

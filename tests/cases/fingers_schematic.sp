@@ -5,4 +5,5 @@ xmshort b g gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
 xmlong b g gnd gnd sg13_lv_nmos w=2u l=1u ng=1
 xqfollow vcc a s gnd npn13G2 Nx=1
 xqfollow2 vcc a s gnd npn13G2 Nx=1
+xrdown a s gnd rppd w=0.5u l=2u ; drawn with its ends the other way round
 .ends cut
