@@ -328,6 +328,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Loop delay on the extracted block.** The first clean layout (`signoff run signoff/dfe_half.toml`, extracted, C only) gave 66.3 ps at tt, 68.6 ps at ss_cold, 53.5 ps at ff_cold and 86.2 ps at ss_hot, against 59.2, 64.4, 51.5 and 70.9 ps on the schematic with its estimated wire loads. At ss_hot clock to q rose from about 21 to 30.5 ps. We found where by deleting the extracted capacitors of one group of nets at a time from the ss_hot loop deck (hand runs, extracted): the slave's tails, hold and track nets and `q_shift` gave back 8.8 ps, `sump` and `sumn` with their coupling 8.0 ps, the master's level-shift nets 5.4 ps, the master's tail, hold and track nets 5.1 ps, `qp` and `qn` 3.2 ps, the clock taps 2.1 ps, and `master_p`/`master_n` nothing. Every group together gave 62.9 ps. The latch tails (45 and 50 fF) and the level-shift nets (21 to 28 fF) were long tracks across the block, so the latches were drawn again as compact clusters with their dividers beside the bases they drive.
 - **Split MOS fingers in the extracted netlist.** Magic extracts every gate finger as a device of its own, so each extracted `dfe_half` held 392 NMOS where the schematic has 28. The tt lane's transient alone cost 1265 CPU s on that netlist, against about 780 s for the whole lane run on the schematic. `layout/extraction.py` merges parallel fingers (same gate, bulk, source/drain pair, width and length) into one device with `ng` fingers, as the schematic writes them, and passes every HBT and capacitor through. On the ss_hot loop deck this cut the run from 26.6 to 10.8 CPU s and moved `delay_ps` from 85.91 to 86.18 ps (hand runs, extracted). signoff judges this netlist as the block's own extraction (`extracted` in both configurations), against the schematic by LVS and against Magic's capacitance.
 - **Device names lost in extraction.** Magic keeps a schematic name only on a device without a parallel twin, so 36 of the 44 HBTs came out as `X433` to `X476`, and their thermal nodes changed name with every layout edit. The skew bench's node sets, which must name every thermal node of the deck, then failed on the extracted block. `layout/extraction.py` now gives each numbered device the name of a schematic device of the same model on the same nets (and the same width, length and fingers for a MOS transistor) that no other device has taken. Parallel twins are alike, so which twin takes which name does not matter, and the node sets written on the schematic hold on the extracted block.
+- **Resistor bodies left floating by the extraction.** Magic puts each rppd and rhigh body of `dfe_half` on a net of its own, tied off by 1e15 ohm, so its capacitance (65.2 fF over 30 bodies, up to 9.3 fF on the `vbias` divider and about 4 fF on each level-shift divider) reaches neither end of the resistor. We moved every body's capacitance onto the signal net it couples to most strongly, which overstates the load on that end, and ran the ss_hot loop deck by hand on the final extraction: 79.25 ps against 77.98 ps, with clock to q at 28.5 ps. This stays open in `signoff/pending` as a fault of the tool.
 - **SOA start with the extracted block.** The SOA bench's held-source settle (hand-set codes) stopped 50 ps in with a timestep too small in `clkbuf`'s `xqde1`, at both 200 ps and 50 ps maximum steps, on the extracted block at tt. The same deck ran through with a first step of 20 ps (hand run, 200 ps maximum step). The settle now tries that as its third pair of steps, so the lane and SOA decks that started before keep their start.
 
 ## Whole lane
