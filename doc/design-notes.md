@@ -325,7 +325,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 
   The loop bench reads 9 to 12 ps more than `tb_dfe_half`. In `tb_dfe_half` the tap step rides on about 90 mV of data at the summing node, so the node does not pass through zero during the step as it does in the loop bench. With B's far end held at a static 1 instead, the loop bench gives 68.0 and 64.9 ps for the two edges at ss_hot, against 70.9 and 70.5 ps, so the pass through zero accounts for part of the difference. The rest is not separated yet.
 - **First layout of `dfe_half`.** `layout/dfe_half.py` draws every device as the kit's `npn13G2` cell or a PCell and wires it on explicit tracks. The first passes met these failures, each fixed in the script before it was committed. Cells at a 7 um pitch left 0.30 um between their implant rings, under the 0.31 um rule (42 errors), so the gaps between neighbours are filled. KLayout's mirror flag flips about the x axis, so the `ckn`-side follower NMOS was drawn upside down over `rcascode`'s resistor and formed extra transistors (51 NMOS against 28 in LVS). The mirror is now combined with a 180 degree rotation. The via at the end of each NMOS source bus had too little metal around it (28 errors), so the bus runs past the first finger and the via. NMOS up to 89 um wide left active area more than 20 um from a substrate tie (22 errors), so each grounded-source device has a tie strip joined to its source bus. Adjacent tracks at 0.7 um pitch coupled `sump` to `sumn` by 6.5 fF and `master_p` to `master_n` by 17 fF, so the two phases of a pair now run on tracks that are not adjacent.
-- **Loop delay on the extracted block.** The first clean layout (`signoff run signoff/dfe_half.toml`, extracted, C only) gave 66.3 ps at tt, 68.6 ps at ss_cold, 53.5 ps at ff_cold and 86.2 ps at ss_hot, against 59.2, 64.4, 51.5 and 70.9 ps on the schematic with its estimated wire loads. At ss_hot clock to q rose from about 21 to 30.5 ps. We found where by deleting the extracted capacitors of one group of nets at a time from the ss_hot loop deck (hand runs, extracted): the slave's tails, hold and track nets and `q_shift` gave back 8.8 ps, `sump` and `sumn` with their coupling 8.0 ps, the master's level-shift nets 5.4 ps, the master's tail, hold and track nets 5.1 ps, `qp` and `qn` 3.2 ps, the clock taps 2.1 ps, and `master_p`/`master_n` nothing. Every group together gave 62.9 ps. The latch tails (45 and 50 fF) and the level-shift nets (21 to 28 fF) were long tracks across the block, so the latches were drawn again as compact clusters with their dividers beside the bases they drive.
+- **Loop delay on the extracted block.** The first clean layout (`signoff run signoff/dfe_half.toml`, extracted, C only) gave 66.3 ps at tt, 68.6 ps at ss_cold, 53.5 ps at ff_cold and 86.2 ps at ss_hot, against 59.2, 64.4, 51.5 and 70.9 ps on the schematic with its estimated wire loads. At ss_hot clock to q rose from about 21 to 30.5 ps. We found where by deleting the extracted capacitors of one group of nets at a time from the ss_hot loop deck (hand runs, extracted): the slave's tails, hold and track nets and `q_shift` gave back 8.8 ps, `sump` and `sumn` with their coupling 8.0 ps, the master's level-shift nets 5.4 ps, the master's tail, hold and track nets 5.1 ps, `qp` and `qn` 3.2 ps, the clock taps 2.1 ps, and `master_p`/`master_n` nothing. Every group together gave 62.9 ps. The level-shift dividers then lay in a column at the block's left edge, so `master_shift`, `master_low` and `q_shift` (21 to 28 fF) ran across the block. They now lie in a row over the latch outputs, beside the bases they drive, with the capacitors of opposite phase 4 um apart and no tap link under the other phase's plate (which had coupled 2.3 to 2.5 fF between the phases). The three level-shift nets fell to 12 to 21 fF and the tails to 39 and 44 fF, while `qp`/`qn` rose to 19 fF. Grouping the clock pairs under their own latches cut 10 fF from each tail but moved the clock taps away from the pairs and read 89.3 ps, so the mirrored clock row stays. A vcc shield track between `master_p` and `master_n` added 7 fF to each and was dropped, and a tidier track order in the bases' channel unbalanced the two edges (77.7 and 81.3 ps) and was dropped. On the final layout (`signoff run signoff/dfe_half.toml`, extracted, MOS fingers merged) the loop delay is 61.8 ps at tt, 78.0 ps at ss_hot, 64.9 ps at ss_cold and 51.3 ps at ff_cold, for 26,116 um2. Hand decks at ss_hot on that extraction gave 76.3 ps with 270 ohm summing-node loads and 78.3 ps with 0.8 mA clock followers, neither of which was taken into the block.
 - **Split MOS fingers in the extracted netlist.** Magic extracts every gate finger as a device of its own, so each extracted `dfe_half` held 392 NMOS where the schematic has 28. The tt lane's transient alone cost 1265 CPU s on that netlist, against about 780 s for the whole lane run on the schematic. `layout/extraction.py` merges parallel fingers (same gate, bulk, source/drain pair, width and length) into one device with `ng` fingers, as the schematic writes them, and passes every HBT and capacitor through. On the ss_hot loop deck this cut the run from 26.6 to 10.8 CPU s and moved `delay_ps` from 85.91 to 86.18 ps (hand runs, extracted). signoff judges this netlist as the block's own extraction (`extracted` in both configurations), against the schematic by LVS and against Magic's capacitance.
 - **Device names lost in extraction.** Magic keeps a schematic name only on a device without a parallel twin, so 36 of the 44 HBTs came out as `X433` to `X476`, and their thermal nodes changed name with every layout edit. The skew bench's node sets, which must name every thermal node of the deck, then failed on the extracted block. `layout/extraction.py` now gives each numbered device the name of a schematic device of the same model on the same nets (and the same width, length and fingers for a MOS transistor) that no other device has taken. Parallel twins are alike, so which twin takes which name does not matter, and the node sets written on the schematic hold on the extracted block.
 - **Resistor bodies left floating by the extraction.** Magic puts each rppd and rhigh body of `dfe_half` on a net of its own, tied off by 1e15 ohm, so its capacitance (65.2 fF over 30 bodies, up to 9.3 fF on the `vbias` divider and about 4 fF on each level-shift divider) reaches neither end of the resistor. We moved every body's capacitance onto the signal net it couples to most strongly, which overstates the load on that end, and ran the ss_hot loop deck by hand on the final extraction: 79.25 ps against 77.98 ps, with clock to q at 28.5 ps. This stays open in `signoff/pending` as a fault of the tool.
