@@ -63,13 +63,14 @@ The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yos
 | Command | What it does |
 |---|---|
 | `make lane` | the transistor lane through the channel at tt: prints bits compared, errors, eye height and energy, and writes the eye to `build/lane_eye_tt.png` (about 16 CPU minutes with the training on the model) |
-| `make test` | the tests of the measurement code, the synthesis check, the Verilator build of the logic with the model, then `signoff run` on every configuration in `signoff/`; this is what CI runs |
+| `make test` | the tests of the measurement code, the synthesis check, the Verilator build of the logic with the model, the drawn `dfe_half` and its extraction, then `signoff run` on every configuration in `signoff/`; this is what CI runs |
 | `make blocks` | every block testbench at tt |
 | `make model` | builds the logic with the real-number model in Verilator (`build/model/Vtb_top`), which the model, lane, skew and logic benches run |
 | `make logic` | the logic bench: every case of `tb/cases.py` and the Icarus reset test |
 | `make synth` | the logic through Yosys to the kit's standard cells, failing on any latch or multiple driver |
 | `make layout` | draws `dfe_half` with `layout/dfe_half.py` (KLayout's Python module in `$PYTHON_EXE` and the kit's PCells) into `build/gds/dfe_half.gds` |
 | `make layout-png` | the same, and a picture of it in `doc/plots/dfe_half_layout.png` |
+| `make extract` | the GDS, Magic's extraction of it (`signoff extract`), and `build/extracted/dfe_half_merged.spice`, that extraction with each MOS transistor's fingers merged and every device under its schematic name, which every bench simulates |
 | `make logic-r1` | the two logic cases with unequal clock-path and half-bound skew alone, failing unless both pass (the planted window-counter fault is aimed at it) |
 | `make training-trace` | the model bench at tt, and `doc/plots/training_trace.png` from its codes |
 | `make corners` | the lane, return loss, trim and SOA benches at all four corners |
@@ -101,7 +102,7 @@ The lane map (which bit of each group of eight every converter output holds) com
 
 ## What is not built yet
 
-The logic's OpenROAD flow, the loop bench of the drawn `dfe_half`, the return of its extracted netlist to the lane, the planted circuit faults, the datasheet and the porting note are not built yet. The drawn `dfe_half` passes DRC and LVS in `signoff/dfe_half.toml`, which also plants its layout fault. Each stands in `signoff/pending`, beside every row of the specification that is not met, with its figure, and beside the findings that are still open.
+The logic's OpenROAD flow, the planted circuit faults, the datasheet and the porting note are not built yet. Each stands in `signoff/pending`, beside every row of the specification that is not met, with its figure, and beside the findings that are still open.
 
 ## Repository
 
@@ -114,7 +115,7 @@ The logic's OpenROAD flow, the loop bench of the drawn `dfe_half`, the return of
 | rtl | the receiver logic (`doc/logic.md`) |
 | model | the real-number model (`doc/model.md`) |
 | tb | the harness of the logic with the model, the logic bench's cases and runner, the Icarus reset test, the synthesis script |
-| layout | the script that draws `dfe_half`, and the one that pictures a GDS |
+| layout | the script that draws `dfe_half`, the one that pictures a GDS, and the one that merges the extracted MOS fingers |
 | signoff | configuration, the locked limits, `pending`, and the crossed corners |
 | doc | signal levels, block notes, logic, model, skew bench, crossed corners, design review, design notes, plots |
 | tests | tests of the measurement code, with their cases and the planted faults |
