@@ -64,6 +64,10 @@ RESIDUAL_OFFSETS_PS = (-1.8, -1.0, -0.5, 0.0, 0.5, 1.0, 1.8)
 # A latch that favours its last decision by more than the ladder's reach keeps it along the
 # whole residual ladder of seed 14, so each run starts from an edge this far from its flip.
 LEAD_PS = 9.0
+# The extracted dfe_half remembers its decisions over several periods. After a single lead
+# period the first edges of the residual's falling run still carried the rising run's decisions,
+# and at tt its phase 180 flip lay 1.8 ps or more later than on a longer ladder.
+RESIDUAL_LEADS = 2
 # clock pin crossing less the source edge that the latch just catches
 LATENCY_PS = 7.0
 
@@ -102,7 +106,7 @@ class Schedule:
         self.edges.append((at, self.level))
         return self.level
 
-    def ladder(self, swap, predicted, offsets, label):
+    def ladder(self, swap, predicted, offsets, label, leads=1):
         """Data edges at both phases of every period, first with phase 0 rising, then falling.
 
         predicted maps (phase, polarity) to the source-edge time of the flip within a period.
@@ -110,8 +114,8 @@ class Schedule:
         runs from early to late edges and the falling one from late to early, so every latch
         meets one edge direction in each order. A latch that favours its previous decision then
         moves its two flips the same amount in opposite directions, which leaves the instant
-        alone. The lead period of each run sets up that history from edges LEAD_PS outside the
-        predicted flips, and is not measured.
+        alone. The lead periods of each run set up that history from edges LEAD_PS outside the
+        predicted flips, and are not measured.
         """
         if self.level != -1:
             self.edge(self.time + predicted[(0, -1)] - LEAD_PS)
@@ -122,11 +126,11 @@ class Schedule:
                 self.time += PERIOD_PS
             ordered = tuple(offsets) if polarity == 1 else tuple(reversed(offsets))
             lead = -polarity * max(LEAD_PS, abs(ordered[0]))
-            for index, offset in enumerate((lead,) + ordered):
+            for index, offset in enumerate((lead,) * leads + ordered):
                 for phase, sign in ((0, polarity), (180, -polarity)):
                     at = self.time + predicted[(phase, sign)] + offset
                     level = self.edge(at)
-                    if index > 0:
+                    if index >= leads:
                         self.samples.append(sm.LadderPoint(label, swap, phase, level, offset, at))
                 self.time += PERIOD_PS
 
@@ -160,15 +164,15 @@ def raw_schedule(direct=FIRST_GUESS_PS, swapped=None, offsets=RAW_OFFSETS_PS):
     return schedule
 
 
-def centre_schedule(guess, offsets=CENTRE_OFFSETS_PS):
-    schedule = Schedule(time=CENTRE_START_PERIODS * PERIOD_PS)
+def centre_schedule(guess, offsets=CENTRE_OFFSETS_PS, code=RESET_CODE):
+    schedule = Schedule(time=CENTRE_START_PERIODS * PERIOD_PS, code=[(0.0, code)])
     schedule.ladder(0, guess, offsets, "centre")
     return schedule
 
 
 def residual_schedule(code, predicted, offsets=RESIDUAL_OFFSETS_PS):
     schedule = Schedule(code=[(0.0, code)])
-    schedule.ladder(0, predicted, offsets, "residual")
+    schedule.ladder(0, predicted, offsets, "residual", RESIDUAL_LEADS)
     return schedule
 
 
@@ -414,32 +418,55 @@ def write_nodesets(header, netlist, folder, target=NODESETS):
     return len(cards)
 
 
-def ladder_centres(header, netlist, folder, start):
-    """Flips of this deck with the swap off and on at the reset code, for the raw ladders.
+def centre_flips(header, netlist, folder, start, guess, code=RESET_CODE, name="skew_centre"):
+    """Flips of a deck with the swap off at one trim code, from a short run around a guess.
 
-    A short run from the same start as the raw one puts a wide ladder around each flip with the
-    swap off, and reads the clock pins' crossings. The flips with the swap on follow from those.
+    The run starts from the same held start as the deck it centres. A ladder that misses its flip
+    moves CENTRE_SHIFT_PS that way and the run is made again.
     """
-    guess = dict(FIRST_GUESS_PS)
+    guess = dict(guess)
     for run in range(CENTRE_RUNS):
-        schedule = centre_schedule(guess)
-        name = "skew_centre" if run == 0 else f"skew_centre_{run + 1}"
-        columns = simulate(name, header, netlist, schedule, folder, start)
+        schedule = centre_schedule(guess, code=code)
+        run_name = name if run == 0 else f"{name}_{run + 1}"
+        columns = simulate(run_name, header, netlist, schedule, folder, start)
         flips, outside = sm.ladder_flips(sm.read_points(schedule.samples, columns, LATENCY_PS))
         if not outside:
             break
         for (_, phase, polarity), side in outside.items():
             guess[(phase, polarity)] += side * CENTRE_SHIFT_PS
-        print(f"skew: {name} missed {len(outside)} flips; its ladders move by {CENTRE_SHIFT_PS:g} ps", file=sys.stderr)
+        print(f"skew: {run_name} missed {len(outside)} flips; its ladders move by {CENTRE_SHIFT_PS:g} ps", file=sys.stderr)
     else:
         raise SkewError(f"the centre ladder missed a flip in {CENTRE_RUNS} runs, reaching "
-                        f"{CENTRE_RUNS * CENTRE_SHIFT_PS:g} ps from the first guess")
+                        f"{CENTRE_RUNS * CENTRE_SHIFT_PS:g} ps from its first guess")
     direct = {(phase, polarity): flips[(0, phase, polarity)] for phase in (0, 180) for polarity in (1, -1)}
+    return direct, columns
+
+
+def ladder_centres(header, netlist, folder, start):
+    """Flips of the raw deck with the swap off and on at the reset code, for the raw ladders.
+
+    The centre run also reads the clock pins' crossings, and the flips with the swap on follow
+    from those.
+    """
+    direct, columns = centre_flips(header, netlist, folder, start, FIRST_GUESS_PS)
     time = columns["time"]
     clock_delay = (sm.clock_phase_ps(time, columns["ckb"], PERIOD_PS, time[-1])
                    - sm.clock_phase_ps(time, columns["cka"], PERIOD_PS, time[-1])) % PERIOD_PS
     _, slope = sm.summing_edge(time, columns["sum_a"], PERIOD_PS, time[-1])
     return direct, sm.swapped_flips(direct, clock_delay, LATCH_MEMORY_MV / slope)
+
+
+def residual_centres(header, netlist, folder, start, found, trim, code):
+    """Flips of the residual deck at the code found, around the raw flips moved by the trim table.
+
+    The extracted dfe_half decides partly on the decisions of several periods before, so its
+    flips move with the ladder that leads up to them, by more than the residual ladder's reach
+    between the raw and the residual ladder at tt. We therefore centre the residual ladder on a
+    run of its own deck.
+    """
+    guess = sm.moved_flips(found, "raw", trim[code] - trim[RESET_CODE])
+    direct, _ = centre_flips(header, netlist, folder, start, guess, code, "skew_residual_centre")
+    return direct
 
 
 def measure_raw(columns, schedule):
@@ -593,14 +620,20 @@ def main():
             print(f"skew: residual at trim code {code} as asked, not from the model", file=sys.stderr)
         print(f"trim_code = {code}")
 
-        shift = {0: 0.0, 180: trim[code] - trim[RESET_CODE]}
-        predicted = {(phase, polarity): found[("raw", 0, phase)][edge] + shift[phase]
-                     for phase in (0, 180) for polarity, edge in ((1, "rising"), (-1, "falling"))}
-        schedule = residual_schedule(code, predicted)
         start = nominal_start(header, netlist, folder, code)
+        centres = residual_centres(header, netlist, folder, start, found, trim, code)
+        print("skew: residual ladder centred on " + ", ".join(
+            f"{phase} {'rising' if polarity > 0 else 'falling'} {at:.2f} ps"
+            for (phase, polarity), at in sorted(centres.items(), key=lambda item: (item[0][0], -item[0][1]))),
+            file=sys.stderr)
+        schedule = residual_schedule(code, centres)
         columns = simulate("skew_residual", header, netlist, schedule, folder, start)
         readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
-        residual = sm.skew_ps(sm.instants(readings), "residual", 0)
+        measured = sm.instants(readings)
+        farthest = max(abs(measured[("residual", 0, phase)]["rising" if polarity > 0 else "falling"] - at)
+                       for (phase, polarity), at in centres.items())
+        print(f"skew: residual flips within {farthest:.2f} ps of their centres", file=sys.stderr)
+        residual = sm.skew_ps(measured, "residual", 0)
     except (SkewError, sm.MeasureError, blocksim.BlockError) as error:
         print(f"skew: {error}", file=sys.stderr)
         return 1

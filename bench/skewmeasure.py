@@ -249,3 +249,22 @@ def swapped_flips(flips, clock_delay_ps, memory_ps):
     move = instant[180] - instant[0] - clock_delay_ps
     return {(0, polarity): instant[0] + move + polarity * (half[180] + 2 * memory_ps) for polarity in (1, -1)} | {
         (180, polarity): instant[180] - move + polarity * (half[0] - 2 * memory_ps) for polarity in (1, -1)}
+
+
+def moved_flips(found, label, odd_shift_ps):
+    """Flips of a ladder with the swap off, the phase 180 ones moved by odd_shift_ps.
+
+    found is what instants() returns. Only the odd clock follows the trim code, so a step of
+    the trim table moves the phase 180 flips alone.
+    """
+    flips = {}
+    for phase, shift in ((0, 0.0), (180, odd_shift_ps)):
+        try:
+            rising, falling = found[(label, 0, phase)]["rising"], found[(label, 0, phase)]["falling"]
+        except (KeyError, TypeError):
+            raise MeasureError(f"no flips for ladder {label} with the swap off at phase {phase}") from None
+        if not np.all(np.isfinite([rising, falling, shift])):
+            raise MeasureError(f"non-finite flip on ladder {label} at phase {phase}")
+        flips[(phase, 1)] = rising + shift
+        flips[(phase, -1)] = falling + shift
+    return flips

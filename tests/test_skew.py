@@ -535,3 +535,99 @@ def test_ladder_centres_move_a_missed_ladder_and_run_again(tmp_path, monkeypatch
     with pytest.raises(skew.SkewError, match="missed a flip in 3 runs"):
         skew.ladder_centres("h", "n", tmp_path, [])
     assert len(runs) == 3
+
+
+# residual ladder centred on its own deck
+
+def test_moved_flips_move_phase_180_alone():
+    found = raw_found(0.3, -0.2)
+    for shift in (0.7, -1.9):
+        moved = sm.moved_flips(found, "raw", shift)
+        assert moved == pytest.approx({(0, 1): 21.9, (0, -1): 21.3,
+                                       (180, 1): 121.7 + shift, (180, -1): 122.1 + shift})
+
+
+@pytest.mark.parametrize("case", ["missing", "nan"])
+def test_moved_flips_of_garbled_input_fail(case):
+    found = raw_found(0.3, -0.2)
+    if case == "missing":
+        del found[("raw", 0, 180)]
+        match = "no flips"
+    else:
+        found[("raw", 0, 0)]["falling"] = float("nan")
+        match = "non-finite"
+    with pytest.raises(sm.MeasureError, match=match):
+        sm.moved_flips(found, "raw", 0.5)
+
+
+def residual_run(monkeypatch, truth):
+    """residual_centres on a deck whose latches flip at the given times, with the runs it made."""
+    runs = []
+
+    def simulate(name, header, netlist, schedule, folder, start=None):
+        runs.append((name, schedule.code))
+        return centre_columns(schedule, {key: at % sm.PERIOD_PS for key, at in truth.items()})
+
+    monkeypatch.setattr(skew, "simulate", simulate)
+    return runs
+
+
+# raw flips 21.9, 21.3, 121.7 and 122.1 ps, and a trim table whose code 5 moves phase 180 by -1.2 ps
+TRIM = [0.4 * (code - 8) for code in range(16)]
+
+
+@pytest.mark.parametrize("phase, polarity, move", [(180, 1, 3.1), (180, -1, -2.6), (0, 1, -2.9), (0, -1, 2.4)])
+def test_residual_centres_follow_the_residual_deck(tmp_path, monkeypatch, phase, polarity, move):
+    expected = sm.moved_flips(raw_found(0.3, -0.2), "raw", TRIM[5] - TRIM[8])
+    truth = {**expected, (phase, polarity): expected[(phase, polarity)] + move}
+    runs = residual_run(monkeypatch, truth)
+    centres = skew.residual_centres("h", "n", tmp_path, [], raw_found(0.3, -0.2), TRIM, 5)
+    assert runs == [("skew_residual_centre", [(0.0, 5)])]
+    assert centres == pytest.approx(truth, abs=0.3)
+    # the residual ladder on those centres holds every flip well inside its reach
+    schedule = skew.residual_schedule(5, centres)
+    columns = centre_columns(schedule, truth)
+    found = sm.instants(sm.read_points(schedule.samples, columns, skew.LATENCY_PS))
+    for (phase, polarity), at in truth.items():
+        assert found[("residual", 0, phase)]["rising" if polarity > 0 else "falling"] == pytest.approx(at, abs=0.05)
+
+
+@pytest.mark.parametrize("move", [12.0, -12.0])
+def test_residual_centre_run_moves_a_missed_ladder(tmp_path, monkeypatch, move):
+    expected = sm.moved_flips(raw_found(0.3, -0.2), "raw", TRIM[11] - TRIM[8])
+    truth = {**expected, (180, 1): expected[(180, 1)] + move}
+    runs = residual_run(monkeypatch, truth)
+    centres = skew.residual_centres("h", "n", tmp_path, [], raw_found(0.3, -0.2), TRIM, 11)
+    assert [name for name, _ in runs] == ["skew_residual_centre", "skew_residual_centre_2"]
+    assert centres == pytest.approx(truth, abs=0.3)
+    truth = {**expected, (0, -1): expected[(0, -1)] + 5 * move}
+    runs = residual_run(monkeypatch, truth)
+    with pytest.raises(skew.SkewError, match="missed a flip in 3 runs"):
+        skew.residual_centres("h", "n", tmp_path, [], raw_found(0.3, -0.2), TRIM, 11)
+    assert len(runs) == 3
+
+
+def test_residual_centre_run_with_garbled_raw_flips_fails(tmp_path, monkeypatch):
+    runs = residual_run(monkeypatch, FLIPS_AT)
+    found = raw_found(0.3, -0.2)
+    found[("raw", 0, 180)]["rising"] = float("nan")
+    with pytest.raises(sm.MeasureError, match="non-finite"):
+        skew.residual_centres("h", "n", tmp_path, [], found, TRIM, 5)
+    assert runs == []
+
+
+def test_residual_runs_lead_in_with_the_decision_before_the_flip():
+    schedule = skew.residual_schedule(7, skew.FIRST_GUESS_PS)
+    measured = {point.edge for point in schedule.samples}
+    assert len(schedule.samples) == 4 * len(skew.RESIDUAL_OFFSETS_PS)
+    edges = sorted(schedule.edges)
+    for polarity in (1, -1):
+        first = min(point.edge for point in schedule.samples if point.polarity == polarity and point.phase == 0)
+        index = [at for at, _ in edges].index(first)
+        leads = edges[index - 2 * skew.RESIDUAL_LEADS:index]
+        assert not measured & {at for at, _ in leads}
+        for at, level in leads:
+            phase = 0 if at % sm.PERIOD_PS < sm.HALF_PS else 180
+            offset = at % sm.PERIOD_PS - skew.FIRST_GUESS_PS[(phase, level)]
+            # rising runs lead in with early edges, falling runs with late ones
+            assert offset == pytest.approx(-polarity * skew.LEAD_PS)
