@@ -27,13 +27,13 @@ Each latch is measured on rising and on falling edges. A latch offset moves the 
 
 by clock phase, so with the swap on phase 0 belongs to half B. A positive skew means the odd sampler is late, as in the logic's estimate.
 
-The latches have a memory. Each one favours its previous decision by about 18 mV at the summing node (1.1 ps of edge at tt), so a flip depends on the decisions that came before it. The rising ladder therefore runs from early to late edges and the falling ladder from late to early. Every latch then meets one edge direction in each order, and the memory moves its two flips apart by the same amount and leaves the instant where it is. During calibration each latch decides 1 and 0 in turn, which cancels the memory in the same way. The memory adds to the offset of one swap state and takes from the other, so the offsets given to the model are the mean over both. Each run of a ladder starts with an unmeasured edge 9 ps outside the predicted flip, so that the first measured edge has a known history. Under mismatch the memory can reach 3 ps (half A of seed 14), and a run that starts closer than that can keep the wrong decision all along.
+The latches have a memory. Each one favours its previous decision by about 18 mV at the summing node (1.1 ps of edge at tt), so a flip depends on the decisions that came before it. The rising ladder therefore runs from early to late edges and the falling ladder from late to early. Every latch then meets one edge direction in each order, and the memory moves its two flips apart by the same amount and leaves the instant where it is. During calibration each latch decides 1 and 0 in turn, which cancels the memory in the same way. The memory adds to the offset of one swap state and takes from the other, so the offsets given to the model are the mean over both. Each run of a ladder starts with an unmeasured edge 9 ps outside the predicted flip, so that the first measured edge has a known history (two such periods in the residual ladder, see Residual ladder centres). Under mismatch the memory can reach 3 ps (half A of seed 14), and a run that starts closer than that can keep the wrong decision all along.
 
 For example, the raw ladder at tt without mismatch (run skew20, see Results), with the swap off, found half A's rising flip at 20.11 ps (early to late) and its falling flip at 17.81 ps (late to early) after the clock source's rising zero crossing, and half B's flips at 118.19 and 119.60 ps. The instants are 18.96 and 118.90 ps, so the skew at code 8 is -0.06 ps.
 
 ## Run
 
-Each run makes two operating points and three transients, one ngspice at a time, and runs the model between them.
+Each run makes two operating points and four transients, one ngspice at a time, and runs the model between them.
 
 | ngspice run | Content | Length |
 |---|---|---|
@@ -41,7 +41,8 @@ Each run makes two operating points and three transients, one ngspice at a time,
 | centre | ladder of 4 offsets (5 ps apart, reaching 7.5 ps either way) with the swap off at code 8, around a first guess | 2.6 ns |
 | raw | ladder of 15 offsets (0.5 ps apart in the middle 4 ps, reaching 6.5 ps either way) with the swap off, the 16 trim codes, the swap turned on, the same ladder again, each edge centred on its own flip from the centre run | 21.4 ns |
 | nominal operating point | the residual deck at the code found, with the kit's nominal models | |
-| residual | ladder of 7 offsets (0.5 ps apart in the middle 2 ps, reaching 1.8 ps either way) at the code found with the swap off, each edge centred on its own raw flip moved by the trim table | 4.0 ns |
+| residual centre | the centre run's ladder at the code found, around the raw flips with the swap off moved by the trim table | 2.6 ns |
+| residual | ladder of 7 offsets (0.5 ps apart in the middle 2 ps, reaching 1.8 ps either way) at the code found with the swap off, two lead periods a run, each edge centred on its own flip from the residual centre run | 4.4 ns |
 
 The trim table is the delay from `cka`'s rising crossing to `ckb`'s, less 100 ps, with the swap off, at each code. The codes run in reversed Gray order from code 8 so that every step flips one bit. The step that flips the MSB gets 600 ps to settle and the others 200 ps, each before a 200 ps measurement.
 
@@ -58,6 +59,24 @@ With the swap on, each latch samples the other clock phase, so the centres follo
 For example, the raw ladders of sample 4 in the first 20-sample run of this bench (commit 9001e7f, which predicted the swapped spreads from the other phase, without the memory) found half A's spread at 3.78 ps on phase 0 and 1.72 ps on phase 180, and half B's at -4.61 ps on phase 180 and -0.54 ps on phase 0. Over the 20 samples of that run, half A's spread changed with the swap by -2.87 ps on average (-1.69 to -4.50 ps) and half B's by +4.51 ps (+3.90 to +5.49 ps), which is a memory of 0.72 and 1.13 ps, or 11 and 18 mV at 15.9 mV/ps.
 
 The centre ladders themselves sit around a first guess, the flips of the tt schematic without mismatch. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. Its instants came within 0.7 ps of the raw ones in 18 of the 20 samples of that run (1.6 and 1.7 ps in samples 13 and 18), while its spreads (rising less falling flip) came out larger by 1.4 ps on phase 0 and 0.6 ps on phase 180 on average, with a standard deviation of about 0.9 ps.
+
+## Residual ladder centres
+
+The residual ladder is centred on a centre run of the residual deck itself, made like the raw deck's (four edges 5 ps apart for each clock phase and edge direction) at the code found with the swap off, from the residual deck's own held start. Its ladders sit around the raw flips with the swap off, the phase 180 ones moved by the trim table from code 8 to the code found, and a ladder that misses its flip moves 14 ps as in the raw deck's centre run. Each run of the residual ladder then starts with two unmeasured lead periods instead of one.
+
+We need both because the extracted `dfe_half` remembers its decisions over several periods, not only the last one, so a flip moves with the ladder that leads up to it. The residual's falling run starts one period after the rising run, and with a single lead period its first edges still carried the rising run's decisions. The table below gives half B's rising flip (phase 180, swap off) at tt without mismatch on the extracted block. The decks were made by hand from the failing run's netlists and raw figures (those of run tt-extracted-before, see Results), each from the held start at its own code. The raw flip there was 113.02 ps.
+
+| Code | Ladder | Lead periods | Centred on | Flip (ps) |
+|---|---|---|---|---|
+| 8 | raw, 15 points | 1 | raw flips | 112.86 |
+| 8 | residual, 7 points | 1 | raw flips | beyond 114.8 |
+| 8 | residual, 7 points | 3 | raw flips | 112.98 |
+| 8 | residual, 7 points | 6 | raw flips | 111.35 |
+| 8 | residual, 7 points | 1 | residual centre run | beyond 115.4 |
+| 8 | residual, 7 points | 2 | residual centre run | 113.18 |
+| 7 | raw, 15 points | 1 | raw flips moved by the trim table (112.40) | 112.27 |
+
+The code and the start moved the flip as the trim table predicts, to within 0.13 ps (last row), and the ladder did the rest. A centre run alone did not help, because its own flips came from a different history (113.66 ps at code 8). With two lead periods the residual flips lay within 0.64 ps of the residual centre run's at code 7 and 0.48 ps at code 8, and with three within 1.26 ps. The residual itself agreed within 0.05 ps between two and three lead periods (-0.857 and -0.910 ps at code 7, -0.106 and -0.126 ps at code 8), and within 0.02 ps when the centre run had three lead periods as well.
 
 ## Start
 
@@ -165,6 +184,7 @@ A run's CPU goes into its transients, which step at the 3 ps maximum nearly ever
 | no separate operating point before the raw transient | one operating point a run |
 | residual ladder of 7 points in place of 9 | 0.8 ns of 4.8 ns, 17% of the residual deck's time points |
 | two nominal operating points | 1 to 4 CPU s each, added |
+| residual centre run of 2.6 ns and a second lead period in the residual ladder | 13.1 CPU s for the centre run, and 1.2 and 5.0 s more for the residual deck in two repeats against the old one, by hand on the decks of run tt-extracted beside other simulations |
 | centre run of 2.6 ns before the raw transient | 1009 time points at tt against 8078 in the raw and 1610 in the residual transient, 10% more, and 13.6 CPU s when run by hand with five other simulations on the machine |
 
 The 24 runs that CI makes (the 20 samples of samples4 and the four corners of corners5) cost 50.5 CPU minutes, 126 s a run on average, against 51.9 minutes and 130 s in the clean-clone CI run of 17b85cd. Both were made with five to seven other simulations on the eight cores, and the same tt run cost 92 s in samples4 and 125 s in corners5, so the CPU figures carry about 30%. Newton iterations do not depend on the load. Seed 8's decks took 41702 iterations in the clean-clone CI run (4592 of them in its three operating points) and 37113 from the held start (1332 in its four), 11% fewer, while their CPU time, rerun one after the other by hand, came to 162 and 159 s. So the bench does about a ninth less work than before and sits at the 2-minute line, not below it.
