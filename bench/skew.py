@@ -45,9 +45,10 @@ CTLE_CODE = 5
 
 # Source-edge times within each 200 ps period of the bench clock (whose source crosses zero
 # rising at the start of every period) at which each sampler flips on rising (+1) and falling
-# (-1) edges with the swap off, from the tt run of the schematic without mismatch. They only
-# centre the wide first ladder of the centre run, which finds each deck's own flips.
-FIRST_GUESS_PS = {(0, 1): 20.8, (0, -1): 17.1, (180, 1): 118.0, (180, -1): 119.8}
+# (-1) edges with the swap off, from the centre run at tt without mismatch on the extracted
+# dfe_half. They only centre the wide first ladder of the centre run, which finds each deck's
+# own flips. The schematic's lie about 6.5 ps later.
+FIRST_GUESS_PS = {(0, 1): 14.9, (0, -1): 10.8, (180, 1): 113.2, (180, -1): 113.0}
 # The centre run's ladder reaches 7.5 ps either way. A flip outside it moves its ladder by
 # CENTRE_SHIFT_PS and the run is made again, at most CENTRE_RUNS times in all.
 CENTRE_OFFSETS_PS = (-7.5, -2.5, 2.5, 7.5)
@@ -425,6 +426,7 @@ def centre_flips(header, netlist, folder, start, guess, code=RESET_CODE, name="s
     moves CENTRE_SHIFT_PS that way and the run is made again.
     """
     guess = dict(guess)
+    moved = {}
     for run in range(CENTRE_RUNS):
         schedule = centre_schedule(guess, code=code)
         run_name = name if run == 0 else f"{name}_{run + 1}"
@@ -432,9 +434,14 @@ def centre_flips(header, netlist, folder, start, guess, code=RESET_CODE, name="s
         flips, outside = sm.ladder_flips(sm.read_points(schedule.samples, columns, LATENCY_PS))
         if not outside:
             break
-        for (_, phase, polarity), side in outside.items():
-            guess[(phase, polarity)] += side * CENTRE_SHIFT_PS
-        print(f"skew: {run_name} missed {len(outside)} flips; its ladders move by {CENTRE_SHIFT_PS:g} ps", file=sys.stderr)
+        for (_, phase, polarity), side in sorted(outside.items()):
+            # A flip in the overlap of two ladders can lie outside both, because each ladder
+            # gives the latch its own history there. A ladder sent back moves half as far.
+            step = side * CENTRE_SHIFT_PS / (2 if moved.get((phase, polarity)) == -side else 1)
+            guess[(phase, polarity)] += step
+            moved[(phase, polarity)] = side
+            print(f"skew: {run_name} missed the flip of phase {phase} on {'rising' if polarity > 0 else 'falling'} "
+                  f"edges; its ladder moves by {step:+g} ps", file=sys.stderr)
     else:
         raise SkewError(f"the centre ladder missed a flip in {CENTRE_RUNS} runs, reaching "
                         f"{CENTRE_RUNS * CENTRE_SHIFT_PS:g} ps from its first guess")

@@ -631,3 +631,27 @@ def test_residual_runs_lead_in_with_the_decision_before_the_flip():
             offset = at % sm.PERIOD_PS - skew.FIRST_GUESS_PS[(phase, level)]
             # rising runs lead in with early edges, falling runs with late ones
             assert offset == pytest.approx(-polarity * skew.LEAD_PS)
+
+
+def test_centre_ladder_sent_back_moves_half_as_far(tmp_path, monkeypatch):
+    # a latch whose memory keeps phase 0's falling flip just outside each ladder that ends near it
+    flip = 13.9
+    runs = []
+
+    def simulate(name, header, netlist, schedule, folder, start=None):
+        centre = {(p.phase, p.polarity): (p.edge - p.offset) % sm.PERIOD_PS for p in schedule.samples}
+        runs.append(centre[(0, -1)])
+        truth = dict(FLIPS_AT)
+        reach = max(skew.CENTRE_OFFSETS_PS)
+        if abs(centre[(0, -1)] - flip) > reach - 1.0:
+            truth[(0, -1)] = centre[(0, -1)] + np.sign(flip - centre[(0, -1)]) * (reach + 0.5)
+        else:
+            truth[(0, -1)] = flip
+        return centre_columns(schedule, truth)
+
+    monkeypatch.setattr(skew, "simulate", simulate)
+    guess = {**FLIPS_AT, (0, -1): flip + 7.0}
+    direct, _ = skew.centre_flips("h", "n", tmp_path, [], guess)
+    assert runs == pytest.approx([flip + 7.0, flip - 7.0, flip])
+    assert direct[(0, -1)] == pytest.approx(flip, abs=0.3)
+    assert direct[(180, 1)] == pytest.approx(FLIPS_AT[(180, 1)], abs=0.3)
