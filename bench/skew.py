@@ -47,7 +47,7 @@ CTLE_CODE = 5
 # rising at the start of every period) at which each sampler flips on rising (+1) and falling
 # (-1) edges with the swap off, from the centre run at tt without mismatch on the extracted
 # dfe_half. They only centre the wide first ladder of the centre run, which finds each deck's
-# own flips. The schematic's lie about 6.5 ps later.
+# own flips. The schematic's lie 6 to 8 ps later.
 FIRST_GUESS_PS = {(0, 1): 14.9, (0, -1): 10.8, (180, 1): 113.2, (180, -1): 113.0}
 # The centre run's ladder reaches 7.5 ps either way. A flip outside it moves its ladder by
 # CENTRE_SHIFT_PS and the run is made again, at most CENTRE_RUNS times in all.
