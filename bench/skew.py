@@ -476,6 +476,26 @@ def residual_centres(header, netlist, folder, start, found, trim, code):
     return direct
 
 
+def measure_residual(header, netlist, folder, start, code, centres):
+    """Flips and instants of the residual ladder at the code found, centred on the given flips.
+
+    Under mismatch the extracted dfe_half's flips can lie several picoseconds from those of the
+    residual centre run, because each ladder gives the latches its own history. A flip beyond
+    the residual ladder is measured again on a ladder with the raw ladder's offsets.
+    """
+    for name, offsets in (("skew_residual", RESIDUAL_OFFSETS_PS), ("skew_residual_wide", RAW_OFFSETS_PS)):
+        schedule = residual_schedule(code, centres, offsets)
+        columns = simulate(name, header, netlist, schedule, folder, start)
+        readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
+        _, outside = sm.ladder_flips(readings)
+        if not outside or offsets == RAW_OFFSETS_PS:
+            return sm.instants(readings)
+        print("skew: the residual ladder missed " + ", ".join(
+            f"phase {phase} {'rising' if polarity > 0 else 'falling'} ({'after' if side > 0 else 'before'} it)"
+            for (_, phase, polarity), side in sorted(outside.items()))
+            + f"; measured again on {len(RAW_OFFSETS_PS)} offsets reaching {max(RAW_OFFSETS_PS):g} ps", file=sys.stderr)
+
+
 def measure_raw(columns, schedule):
     """Instants, both raw skews, the trim table and half A's summing-node edge."""
     readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
@@ -633,10 +653,7 @@ def main():
             f"{phase} {'rising' if polarity > 0 else 'falling'} {at:.2f} ps"
             for (phase, polarity), at in sorted(centres.items(), key=lambda item: (item[0][0], -item[0][1]))),
             file=sys.stderr)
-        schedule = residual_schedule(code, centres)
-        columns = simulate("skew_residual", header, netlist, schedule, folder, start)
-        readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
-        measured = sm.instants(readings)
+        measured = measure_residual(header, netlist, folder, start, code, centres)
         farthest = max(abs(measured[("residual", 0, phase)]["rising" if polarity > 0 else "falling"] - at)
                        for (phase, polarity), at in centres.items())
         print(f"skew: residual flips within {farthest:.2f} ps of their centres", file=sys.stderr)

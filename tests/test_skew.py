@@ -655,3 +655,55 @@ def test_centre_ladder_sent_back_moves_half_as_far(tmp_path, monkeypatch):
     assert runs == pytest.approx([flip + 7.0, flip - 7.0, flip])
     assert direct[(0, -1)] == pytest.approx(flip, abs=0.3)
     assert direct[(180, 1)] == pytest.approx(FLIPS_AT[(180, 1)], abs=0.3)
+
+
+def residual_measure_run(monkeypatch, truth, garble=False):
+    """measure_residual on a deck whose latches flip at the given times, with the runs it made."""
+    runs = []
+
+    def simulate(name, header, netlist, schedule, folder, start=None):
+        runs.append((name, len(schedule.samples) // 4))
+        columns = centre_columns(schedule, {key: at % sm.PERIOD_PS for key, at in truth.items()})
+        if garble:
+            columns["q_a"][:] = float("nan")
+        return columns
+
+    monkeypatch.setattr(skew, "simulate", simulate)
+    return runs
+
+
+def test_residual_inside_its_ladder_takes_one_run(tmp_path, monkeypatch):
+    truth = {**FLIPS_AT, (180, 1): FLIPS_AT[(180, 1)] + 0.7, (0, -1): FLIPS_AT[(0, -1)] - 0.6}
+    runs = residual_measure_run(monkeypatch, truth)
+    measured = skew.measure_residual("h", "n", tmp_path, [], 6, FLIPS_AT)
+    assert runs == [("skew_residual", len(skew.RESIDUAL_OFFSETS_PS))]
+    assert measured[("residual", 0, 180)]["rising"] == pytest.approx(truth[(180, 1)], abs=0.05)
+    assert measured[("residual", 0, 0)]["falling"] == pytest.approx(truth[(0, -1)], abs=0.05)
+    # 180 less 0 instants less half a period, from the flips themselves
+    expected = (truth[(180, 1)] + truth[(180, -1)] - truth[(0, 1)] - truth[(0, -1)]) / 2 - sm.HALF_PS
+    assert sm.skew_ps(measured, "residual", 0) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("key, move", [((0, -1), -3.4), ((180, 1), 4.8), ((0, 1), 2.6), ((180, -1), -5.1)])
+def test_residual_flip_beyond_its_ladder_is_measured_on_the_wide_one(tmp_path, monkeypatch, key, move):
+    truth = {**FLIPS_AT, key: FLIPS_AT[key] + move}
+    runs = residual_measure_run(monkeypatch, truth)
+    measured = skew.measure_residual("h", "n", tmp_path, [], 6, FLIPS_AT)
+    assert runs == [("skew_residual", len(skew.RESIDUAL_OFFSETS_PS)), ("skew_residual_wide", len(skew.RAW_OFFSETS_PS))]
+    phase, polarity = key
+    assert measured[("residual", 0, phase)]["rising" if polarity > 0 else "falling"] == pytest.approx(truth[key], abs=0.15)
+
+
+@pytest.mark.parametrize("move", [7.5, -7.5])
+def test_residual_flip_beyond_the_wide_ladder_fails(tmp_path, monkeypatch, move):
+    runs = residual_measure_run(monkeypatch, {**FLIPS_AT, (0, 1): FLIPS_AT[(0, 1)] + move})
+    with pytest.raises(sm.MeasureError, match="outside"):
+        skew.measure_residual("h", "n", tmp_path, [], 6, FLIPS_AT)
+    assert len(runs) == 2
+
+
+def test_garbled_residual_fails_without_a_second_run(tmp_path, monkeypatch):
+    runs = residual_measure_run(monkeypatch, FLIPS_AT, garble=True)
+    with pytest.raises(sm.MeasureError, match="non-finite"):
+        skew.measure_residual("h", "n", tmp_path, [], 6, FLIPS_AT)
+    assert len(runs) == 1
