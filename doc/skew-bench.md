@@ -33,7 +33,7 @@ For example, the raw ladder at tt without mismatch (run skew20, see Results), wi
 
 ## Run
 
-Each run makes two operating points and four transients, one ngspice at a time, and runs the model between them.
+Each run makes two operating points and four transients (five when the residual ladder misses a flip), one ngspice at a time, and runs the model between them.
 
 | ngspice run | Content | Length |
 |---|---|---|
@@ -43,6 +43,7 @@ Each run makes two operating points and four transients, one ngspice at a time, 
 | nominal operating point | the residual deck at the code found, with the kit's nominal models | |
 | residual centre | the centre run's ladder at the code found, around the raw flips with the swap off moved by the trim table | 2.6 ns |
 | residual | ladder of 7 offsets (0.5 ps apart in the middle 2 ps, reaching 1.8 ps either way) at the code found with the swap off, two lead periods a run, each edge centred on its own flip from the residual centre run | 4.4 ns |
+| wide residual, only if the residual ladder missed a flip | the same with the raw ladder's 15 offsets | 7.6 ns |
 
 The trim table is the delay from `cka`'s rising crossing to `ckb`'s, less 100 ps, with the swap off, at each code. The codes run in reversed Gray order from code 8 so that every step flips one bit. The step that flips the MSB gets 600 ps to settle and the others 200 ps, each before a 200 ps measurement.
 
@@ -77,6 +78,8 @@ We need both because the extracted `dfe_half` remembers its decisions over sever
 | 7 | raw, 15 points | 1 | raw flips moved by the trim table (112.40) | 112.27 |
 
 The code and the start moved the flip as the trim table predicts, to within 0.13 ps (last row), and the ladder did the rest. A centre run alone did not help, because its own flips came from a different history (113.66 ps at code 8). With two lead periods the residual flips lay within 0.64 ps of the residual centre run's at code 7 and 0.48 ps at code 8, and with three within 1.26 ps. The residual itself agreed within 0.05 ps between two and three lead periods (-0.857 and -0.910 ps at code 7, -0.106 and -0.126 ps at code 8), and within 0.02 ps when the centre run had three lead periods as well.
+
+Under mismatch that is not enough. In samples 1 to 3 at tt (run samples20-first, see Results) a flip of the residual ladder lay beyond its reach, and in sample 2 the raw ladder's 15 offsets around the same centres found half B's rising flip 4.8 ps and half A's falling flip 3.8 ps from the residual centre run's. A residual ladder that misses a flip is therefore run again with the raw ladder's offsets around the same centres, which costs about twice the residual deck once more. The bench prints which flips the first ladder missed. A flip beyond the wide ladder, or decisions that do not flip once, fail the run as before.
 
 ## Start
 
