@@ -59,7 +59,7 @@ With the swap on, each latch samples the other clock phase, so the centres follo
 
 For example, the raw ladders of sample 4 in the first 20-sample run of this bench (commit 9001e7f, which predicted the swapped spreads from the other phase, without the memory) found half A's spread at 3.78 ps on phase 0 and 1.72 ps on phase 180, and half B's at -4.61 ps on phase 180 and -0.54 ps on phase 0. Over the 20 samples of that run, half A's spread changed with the swap by -2.87 ps on average (-1.69 to -4.50 ps) and half B's by +4.51 ps (+3.90 to +5.49 ps), which is a memory of 0.72 and 1.13 ps, or 11 and 18 mV at 15.9 mV/ps.
 
-The centre ladders themselves sit around a first guess, the centre run's flips at tt without mismatch on the extracted `dfe_half` (run tt-extracted, see Results). The schematic's flips lie 6 to 8 ps later, so a run of the schematic can need a second centre run. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. A ladder sent back the way it came moves 7 ps instead. Two ladders 14 ps apart overlap by 1 ps, and a flip there can lie outside both, because each ladder gives the latch its own history. In sample 3 at tt on the extracted block, half A's falling flip lay before every edge of the ladder centred at 17.1 ps and after every edge of the one at 3.1 ps, and the third run repeated the first. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. Its instants came within 0.7 ps of the raw ones in 18 of the 20 samples of that run (1.6 and 1.7 ps in samples 13 and 18), while its spreads (rising less falling flip) came out larger by 1.4 ps on phase 0 and 0.6 ps on phase 180 on average, with a standard deviation of about 0.9 ps.
+The centre ladders themselves sit around a first guess, the centre run's flips at tt without mismatch on the extracted `dfe_half` (run tt-extracted-before, see Results). The schematic's flips lie 6 to 8 ps later, so a run of the schematic can need a second centre run. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. A ladder sent back the way it came moves 7 ps instead. Two ladders 14 ps apart overlap by 1 ps, and a flip there can lie outside both, because each ladder gives the latch its own history. In sample 3 at tt on the extracted block, half A's falling flip lay before every edge of the ladder centred at 17.1 ps and after every edge of the one at 3.1 ps, and the third run repeated the first. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. Its instants came within 0.7 ps of the raw ones in 18 of the 20 samples of that run (1.6 and 1.7 ps in samples 13 and 18), while its spreads (rising less falling flip) came out larger by 1.4 ps on phase 0 and 0.6 ps on phase 180 on average, with a standard deviation of about 0.9 ps.
 
 ## Residual ladder centres
 
@@ -79,7 +79,7 @@ We need both because the extracted `dfe_half` remembers its decisions over sever
 
 The code and the start moved the flip as the trim table predicts, to within 0.13 ps (last row), and the ladder did the rest. A centre run alone did not help, because its own flips came from a different history (113.66 ps at code 8). With two lead periods the residual flips lay within 0.64 ps of the residual centre run's at code 7 and 0.48 ps at code 8, and with three within 1.26 ps. The residual itself agreed within 0.05 ps between two and three lead periods (-0.857 and -0.910 ps at code 7, -0.106 and -0.126 ps at code 8), and within 0.02 ps when the centre run had three lead periods as well.
 
-Under mismatch that is not enough. In samples 1 to 3 at tt (run samples20-first, see Results) a flip of the residual ladder lay beyond its reach, and in sample 2 the raw ladder's 15 offsets around the same centres found half B's rising flip 4.8 ps and half A's falling flip 3.8 ps from the residual centre run's. A residual ladder that misses a flip is therefore run again with the raw ladder's offsets around the same centres, which costs about twice the residual deck once more. The bench prints which flips the first ladder missed. A flip beyond the wide ladder, or decisions that do not flip once, fail the run as before.
+Under mismatch that is not enough. In samples 1 to 3 at tt (a 20-sample run at commit ed306c6, stopped after three samples) a flip of the residual ladder lay beyond its reach, and in sample 2 the raw ladder's 15 offsets around the same centres found half B's rising flip 4.8 ps and half A's falling flip 3.8 ps from the residual centre run's. A residual ladder that misses a flip is therefore run again with the raw ladder's offsets around the same centres, which costs about twice the residual deck once more. The bench prints which flips the first ladder missed. A flip beyond the wide ladder, or decisions that do not flip once, fail the run as before.
 
 ## Start
 
@@ -142,6 +142,19 @@ The CPU figures carry the load of other work on the eight cores: the same tt dec
 
 In skew20 the raw flips lay within 2 ps of their centres in 165 of the 168 flips, and within 3.55 ps in all of them (sample 18, phase 0 with the swap off), so every flip stayed 2.9 ps or more inside its ladder. A first 20-sample run of this bench at commit 9001e7f, which predicted the spreads with the swap on from the other phase, put the swap-on flips of samples 13 and 20 5.3 and 5.5 ps from their centres. Its raw skews with the swap off were the same, while those with the swap on differed from skew20 by 0.79 ps in sample 20 and by 0.2 to 0.4 ps in seven others, and six codes moved by one. A flip in the coarse outer steps of the raw ladder is read that much less accurately.
 
+### Extracted `dfe_half`
+
+From commit 8c47bb1 the lane configuration simulates `dfe_half` from its drawn layout (capacitance only, each MOS transistor's fingers merged), with the schematic's device and net names. The runs below are `signoff sim signoff/lane.toml skew --corner tt` on that netlist, with the other blocks as schematics. Run tt-extracted-before (commit 8c47bb1, `--samples 0`) failed in its residual ladder. Run tt-extracted-final (commit ed306c6, `--samples 0`) and run samples20 (commit 3636fc4, `--samples 20 -j 4`, which also ran tt without mismatch and gave the same figures at 155 CPU s) have the residual centre run and two lead periods, and samples20 also the wide residual ladder. Each run found its operating points and no transient stopped.
+
+| Run | Raw skew, swap off (ps) | Raw skew, swap on (ps) | h (ps) | Code | Residual (ps) | Wide residual | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, tt-extracted-before | 0.637 | 0.534 | 0.05 | 7 | none, a flip outside the ladder | | 158 |
+| tt, tt-extracted-final | -0.582 | 0.032 | -0.31 | 8 | 0.007 | no | 193 |
+| tt sample 13, samples20 | -1.752 | -1.273 | -0.24 | 11 | 1.417 | no | 199 |
+| tt sample 19, samples20 | -1.383 | 2.097 | -1.74 | 8 | -0.740 | no | 153 |
+
+The raw skews at tt differ by 1.2 ps between the first two runs, whose only difference on the way to the raw ladders is the first guess (see Ladder centres), so on the extracted block the raw figures follow where the ladders sit (see the design notes, Skew bench). In samples20, 17 of the 20 samples gave a residual. Samples 8, 18 and 20 found a flip outside the raw ladder with the swap on, 6.5 ps or more from its predicted centre. Thirteen of the 17 needed the wide residual ladder, and 10 of them miss the 1.5 ps limit, with 4.56 ps at worst (sample 4) and a mean of 1.64 ps, positive in all but two. Over the 17, h has an rms of 1.05 ps. The samples cost 153 to 445 CPU s, 239 s on average, against 169 s for the schematic in run skew20.
+
 ### Before the present device groups
 
 The `dfe_half` of these runs had one clock follower a side, one master track pair, a master hold pair of two instances a side and single slave devices. Schematic netlists, run by `signoff sim signoff/lane.toml skew` on KLU at a 3 ps maximum step, at each corner without mismatch (`--samples 0`, run corners5) and over the 20 samples of the typical corner (`--samples 20`, run samples4, which also ran tt without mismatch). Every run found its operating points and no transient stopped.
@@ -187,7 +200,7 @@ A run's CPU goes into its transients, which step at the 3 ps maximum nearly ever
 | no separate operating point before the raw transient | one operating point a run |
 | residual ladder of 7 points in place of 9 | 0.8 ns of 4.8 ns, 17% of the residual deck's time points |
 | two nominal operating points | 1 to 4 CPU s each, added |
-| residual centre run of 2.6 ns and a second lead period in the residual ladder | 13.1 CPU s for the centre run, and 1.2 and 5.0 s more for the residual deck in two repeats against the old one, by hand on the decks of run tt-extracted beside other simulations |
+| residual centre run of 2.6 ns and a second lead period in the residual ladder | 13.1 CPU s for the centre run, and 1.2 and 5.0 s more for the residual deck in two repeats against the old one, by hand on the decks of a tt run of the extracted block at commit 963e4e1, beside other simulations |
 | centre run of 2.6 ns before the raw transient | 1009 time points at tt against 8078 in the raw and 1610 in the residual transient, 10% more, and 13.6 CPU s when run by hand with five other simulations on the machine |
 
 The 24 runs that CI makes (the 20 samples of samples4 and the four corners of corners5) cost 50.5 CPU minutes, 126 s a run on average, against 51.9 minutes and 130 s in the clean-clone CI run of 17b85cd. Both were made with five to seven other simulations on the eight cores, and the same tt run cost 92 s in samples4 and 125 s in corners5, so the CPU figures carry about 30%. Newton iterations do not depend on the load. Seed 8's decks took 41702 iterations in the clean-clone CI run (4592 of them in its three operating points) and 37113 from the held start (1332 in its four), 11% fewer, while their CPU time, rerun one after the other by hand, came to 162 and 159 s. So the bench does about a ninth less work than before and sits at the 2-minute line, not below it.
