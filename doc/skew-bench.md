@@ -59,7 +59,7 @@ With the swap on, each latch samples the other clock phase, so the centres follo
 
 For example, the raw ladders of sample 4 in the first 20-sample run of this bench (commit 9001e7f, which predicted the swapped spreads from the other phase, without the memory) found half A's spread at 3.78 ps on phase 0 and 1.72 ps on phase 180, and half B's at -4.61 ps on phase 180 and -0.54 ps on phase 0. Over the 20 samples of that run, half A's spread changed with the swap by -2.87 ps on average (-1.69 to -4.50 ps) and half B's by +4.51 ps (+3.90 to +5.49 ps), which is a memory of 0.72 and 1.13 ps, or 11 and 18 mV at 15.9 mV/ps.
 
-The centre ladders themselves sit around a first guess, the centre run's flips at tt without mismatch on the extracted `dfe_half` (run tt-extracted-before, see Results). The schematic's flips lie 6 to 8 ps later, so a run of the schematic can need a second centre run. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. A ladder sent back the way it came moves 7 ps instead. Two ladders 14 ps apart overlap by 1 ps, and a flip there can lie outside both, because each ladder gives the latch its own history. In sample 3 at tt on the extracted block, half A's falling flip lay before every edge of the ladder centred at 17.1 ps and after every edge of the one at 3.1 ps, and the third run repeated the first. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. Its instants came within 0.7 ps of the raw ones in 18 of the 20 samples of that run (1.6 and 1.7 ps in samples 13 and 18), while its spreads (rising less falling flip) came out larger by 1.4 ps on phase 0 and 0.6 ps on phase 180 on average, with a standard deviation of about 0.9 ps.
+The centre ladders themselves sit around a first guess, the centre run's flips at tt without mismatch on the extracted `dfe_half` (run tt-extracted-before, see Results). The schematic's flips lie 6 to 8 ps later, so a run of the schematic can need a second centre run. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. A ladder sent back the way it came moves 7 ps instead. Two ladders 14 ps apart overlap by 1 ps, and a flip there can lie outside both, because each ladder gives the latch its own history. In sample 3 at tt on the extracted block, half A's falling flip lay before every edge of the ladder centred at 17.1 ps and after every edge of the one at 3.1 ps, and the third run repeated the first. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. In the first 20-sample run (commit 9001e7f, schematic) its instants came within 0.7 ps of the raw ones in 18 of the 20 samples (1.6 and 1.7 ps in samples 13 and 18), while its spreads (rising less falling flip) came out larger by 1.4 ps on phase 0 and 0.6 ps on phase 180 on average, with a standard deviation of about 0.9 ps.
 
 ## Residual ladder centres
 
