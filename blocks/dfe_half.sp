@@ -93,8 +93,8 @@ xrshift_master_p master_p master_shift_p gnd rppd w=0.5u l=9.5u ; 0.13 V at ss_h
 xrshift_master_n master_n master_shift_n gnd rppd w=0.5u l=9.5u
 xrground_master_p master_shift_p gnd gnd rhigh w=0.5u l=28u ; about 90 kohm, as in cml_latch
 xrground_master_n master_shift_n gnd gnd rhigh w=0.5u l=28u
-xcshift_master_p master_p master_shift_p cap_cmim w=14u l=14u ; about 300 fF, the largest ratio of the three dividers
-xcshift_master_n master_n master_shift_n cap_cmim w=14u l=14u
+xcshift_master_p master_shift_p master_p cap_cmim w=24u l=24u ; about 870 fF, R1 C1 = R2 C2 against the hold bases and wiring; bottom plate on master_p
+xcshift_master_n master_shift_n master_n cap_cmim w=24u l=24u
 xrshift2_master_p master_p master_low_p gnd rppd w=0.5u l=30u ; 0.36 V at ss_hot puts the slave track bases near the low level of q
 xrshift2_master_n master_n master_low_n gnd rppd w=0.5u l=30u
 xrground2_master_p master_low_p gnd gnd rhigh w=0.5u l=28u

@@ -566,7 +566,7 @@ def build():
         lying_resistor(block, "rhigh", x + 11.5, lines[line], 0.5, 28, tap, "gnd", "C1")
     # Each link drops beside the capacitors of the other phase, never under their bottom plates.
     for net, x in (("q_shift_p", 31.0), ("q_shift_n", 41.0), ("master_low_p", 9.0), ("master_low_n", 23.0),
-                   ("master_shift_p", 66.5), ("master_shift_n", 84.5)):
+                   ("master_shift_p", 66.5), ("master_shift_n", 88.0)):
         block.link(net, x, ["C1", "C2"])
 
     # divider capacitors over the latch row, bottom plates up to the tap stubs
@@ -575,8 +575,12 @@ def build():
     mim(block, 11.0, 10, "master_n", "master_low_n", 3.0, "C1", "up", 9.0, "C1")
     mim(block, 25.0, 14, "qp", "q_shift_p", 3.0, "C1", "up", 6.0, "C1")
     mim(block, 43.0, 14, "qn", "q_shift_n", 7.0, "C1", "up", 2.0, "C1")
-    mim(block, 62.0, 14, "master_p", "master_shift_p", 10.0, "C1", "up", 4.5, "C1")
-    mim(block, 82.0, 14, "master_n", "master_shift_n", 7.0, "C1", "up", 2.5, "C1")
+    # The master hold caps turn over, bottom plates on master_p/n and below their tracks, to keep the
+    # bottom plate's substrate capacitance off the high-impedance shifted bases.
+    for x, side, top_x, bottom_x in ((62.0, "p", 4.5, 10.0), (90.0, "n", 2.0, 6.0)):
+        bottom_track = block.channels["C1"].track_y(f"master_{side}")
+        mim(block, x, 24, f"master_shift_{side}", f"master_{side}", top_x, "C1", "up", bottom_x, "C1",
+            y=snap(bottom_track - 1.56 - 24))
 
     # cascode bias divider, right of the rows
     top_pin = block.channels["C0"].track_y("vcc") - 0.9
