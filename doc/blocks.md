@@ -36,7 +36,9 @@ A 1:2 on the 2.5 GHz clock splits the 5 Gb/s input into an early and a late stre
 
 From the top, the rows are the level-shift dividers under the `vcc` rail, the loads, the latch and summer HBTs, the clock pairs with the followers and tap cascodes, the clock taps, the tail sources and the two tap DACs over their switches, with the `gnd` rail at the bottom. The load resistors sit right over the collectors they load, and the summer's tap and main pairs share two short tracks. The clock followers sit on the clock feed, and every clock pair, tap resistor and tap capacitor of the ckp side has its mirror image on the ckn side, so the two clocks see the same wire. The kit's `npn13G2` cell leaves its substrate ring without contacts, so each HBT row gets contacts and a Metal1 strip along its rings, tied to `gnd` at the left.
 
-Each level-shift divider lies on its side, its rppd end to end with its rhigh, above the latch pair whose bases it drives. Its tap drops into a short stub in the channel over the outputs and goes on Metal4 past the latch row to the bases' own track. The divider capacitors sit over the latch row, between the outputs and those stubs. Because a 150 to 300 fF capacitor ties each tap to a 160 ohm output, the tap's wiring loads that output almost as if it sat on it.
+Each level-shift divider lies on its side, its rppd end to end with its rhigh, above the latch pair whose bases it drives. Its tap drops into a short stub in the channel over the outputs and goes on Metal4 past the latch row to the bases' own track. The divider capacitors sit over the latch row, between the outputs and those stubs. Because a 150 to 870 fF capacitor ties each tap to a 160 ohm output, the tap's wiring loads that output almost as if it sat on it.
+
+The master hold pair's capacitors are 24 um squares of about 870 fF, turned over so that the bottom plate and its substrate capacitance sit on the low-impedance `master_p` and `master_n`, and they compensate their divider (R1 C1 = R2 C2) against the four hold bases and their wiring, so that a decision reaches the hold bases at once rather than through the divider's slow settling. In the `signoff run signoff/dfe_half.toml` of commit c16d121 on the extracted layout, the wiring is 43.4 and 42.2 fF on `master_p` and `master_n` and 20.1 and 22.8 fF on `master_shift_p` and `master_shift_n` (29.1, 28.0, 18.3 and 20.9 fF with the 14 um capacitors, as in the table below), and the loop delay is 61.3 ps at tt, 77.5 ps at ss_hot, 64.5 ps at ss_cold and 50.8 ps at ff_cold.
 
 Nets of opposite phase that move at the same time are kept apart, because a neighbour that swings the other way loads a net with twice the coupling capacitance. The tracks of one phase lie together in every channel, divider capacitors of opposite phase stand 4 um apart, and each tap link drops beside the capacitors of the other phase, never under their bottom plates. In signoff runs of `signoff/dfe_half.toml` on the extracted block, moving the two links that ran under such plates took 1.15 ps off the loop delay at ss_hot. The balance between the phases matters as much. A second track order in the bases' channel, tried in the same way and not kept, cut the coupling between the phases there but gave 77.7 ps on the rising edge and 81.3 ps on the falling one, against 78.8 and 78.9 ps.
 
