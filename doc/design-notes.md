@@ -235,7 +235,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Error latch threshold with the real drive.** On the shared front end, `err_threshold` gives 127.7 mV at `dlev` 46 at tt (schematic), against 128.7 mV from 300 ohm and 40 fF and about 104 mV where the latch decides in the tt lane. The summing node's real impedance, the kickback of half A's own master onto it, the clock edges and the real loads therefore move the static threshold by about 1 mV and do not close the gap. We also moved the level changes of the same deck from half B's samples to 30 ps after half A's, so that each positive sample comes 170 ps after the edge from its negative neighbour instead of 100 ps. That gave 130.7 mV (tt, 342 CPU s), so settling from the previous sample accounts for about 3 mV. Together with the earlier replay of the lane's recorded summing node and clock into a lone latch (threshold above 123 mV), this leaves the gap with what only the lane has: PRBS7 through the channel at CTLE code 7 and tap 1 at 10, and a reading of 104 mV that comes from fitting a point sampler, which the latch does not follow. The cause is still not found, and the lane keeps judging `e0` against the latch's own decision. At `dlev` 32 the same bench gives 96.7 mV at ss_hot (176 CPU s), 76.5 mV at ss_cold (299 CPU s) and 88.0 mV at ff_cold (154 CPU s), so it starts at all four corners. Note that the lane runs this deck as a side deck at every corner. Run by hand through the lane's side-deck function at tt (`dlev` 46, the lane's cells) it gives the same 127.7 mV at 320 CPU s, where the earlier form cost about 10 CPU s.
 - **Error latch bench on the real drive.** `tb_err_latch` on the same front end gives 7.2 mV at `dlev` 0 and 171.1 mV at 63 at tt, which is 2.60 mV a code and puts `dlev` 46 at 126.9 mV, within 1 mV of `err_threshold`. Clock to output is 14.5 ps and the latch draws 7.44 mW with the far end toggling at `dlev` 32. At ss_hot the figures are 6.8 and 182.7 mV, 19.5 ps and 6.64 mW. Each transient needs its own operating point, so the bench now reads codes 0 and 63 only, where it read 0, 32 and 63, and still costs 716 CPU s at tt and 425 at ss_hot. It has not run at ss_cold or ff_cold, where `err_threshold` starts from the same node sets.
 - **Master latch averaged against area mismatch.** The kit's 10% area sigma per npn13G2 instance gave latch offsets of tens of mV under mismatch, mostly through the master's hold pair. The hold pair is now two instances a side and the master's clock pairs four (see Skew bench). At tt `tb_dfe_half` gives 16.0 ps from clock to output, 1 ps more than before, and 42.8 ps with the tap-1 settling.
-- **Latch pairs of `dfe_half` below 0.5 V.** The master's track pair took its bases from the summing node, which reaches vcc - 0.15 V, while its collectors sat on master outputs whose low level was vcc - 0.44 V at ss_hot (125 ohm common and 250 ohm a side at 1 mA), and which dipped to vcc - 0.57 V while the clock crossing recharged the tail node. A track device that turned on at a clock edge under a collector held low by the hold pair then had about 0.27 V across it. The hold pairs and the slave's pairs took full-swing bases and sat at 0.34 V. We read this from a hand deck of `tb_dfe_half` at ss_hot that prints the smallest Vce of every conducting npn13G2 of both halves (schematic, with the checks of `bench/soa.py`). The summing node takes no divider and no follower, because it is the loop's most delay-critical node, and its level is fixed by the main pair, the tap pairs and `err_latch`. So the master now hangs its 160 ohm loads straight from `vcc` with no common resistor, and its low output stays at or above the summing node's high level. The master's hold pair bases hang 0.13 V below the master outputs. The slave's track pair needs 0.36 V, because `qp` and `qn` keep their levels for the demultiplexer and the tap pairs, so it takes a second divider from the master outputs. The slave's hold pair bases hang 0.18 V below q. Each divider is rppd over rhigh with a MIM capacitor across the rppd (150 to 300 fF). The clock pairs follow their collectors down on taps of the clock follower pull-downs, 0.08 V for the master and 0.19 V for the slave, with 100 fF across each tap. With a 0.35 V slave tap the slave's NMOS tail sat at 0.15 V at ss_cold, so the slave tap was cut to what ss_hot needs. The slave's tail now sits at 0.29 V at ss_cold and the master's at 0.46 V, against 0.52 and 0.56 V before.
+- **Latch pairs of `dfe_half` below 0.5 V.** The master's track pair took its bases from the summing node, which reaches vcc - 0.15 V, while its collectors sat on master outputs whose low level was vcc - 0.44 V at ss_hot (125 ohm common and 250 ohm a side at 1 mA), and which dipped to vcc - 0.57 V while the clock crossing recharged the tail node. A track device that turned on at a clock edge under a collector held low by the hold pair then had about 0.27 V across it. The hold pairs and the slave's pairs took full-swing bases and sat at 0.34 V. We read this from a hand deck of `tb_dfe_half` at ss_hot that prints the smallest Vce of every conducting npn13G2 of both halves (schematic, with the checks of `bench/soa.py`). The summing node takes no divider and no follower, because it is the loop's most delay-critical node, and its level is fixed by the main pair, the tap pairs and `err_latch`. So the master now hangs its 160 ohm loads straight from `vcc` with no common resistor, and its low output stays at or above the summing node's high level. The master's hold pair bases hang 0.13 V below the master outputs. The slave's track pair needs 0.36 V, because `qp` and `qn` keep their levels for the demultiplexer and the tap pairs, so it takes a second divider from the master outputs. The slave's hold pair bases hang 0.18 V below q. Each divider is rppd over rhigh with a MIM capacitor across the rppd (150 to 300 fF, later 870 fF on the master's hold bases, see the entry on the drawn block's skew). The clock pairs follow their collectors down on taps of the clock follower pull-downs, 0.08 V for the master and 0.19 V for the slave, with 100 fF across each tap. With a 0.35 V slave tap the slave's NMOS tail sat at 0.15 V at ss_cold, so the slave tap was cut to what ss_hot needs. The slave's tail now sits at 0.29 V at ss_cold and the master's at 0.46 V, against 0.52 and 0.56 V before.
 
   Hand decks of `tb_dfe_half` at each locked corner (schematic, codes and stimulus of the bench, old design on the same decks for comparison) give:
 
@@ -328,6 +328,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Loop delay on the extracted block.** The first clean layout (`signoff run signoff/dfe_half.toml`, extracted, C only) gave 66.3 ps at tt, 68.6 ps at ss_cold, 53.5 ps at ff_cold and 86.2 ps at ss_hot, against 59.2, 64.4, 51.5 and 70.9 ps on the schematic with its estimated wire loads. At ss_hot clock to q rose from about 21 to 30.5 ps. We found where by deleting the extracted capacitors of one group of nets at a time from the ss_hot loop deck (hand runs, extracted): the slave's tails, hold and track nets and `q_shift` gave back 8.8 ps, `sump` and `sumn` with their coupling 8.0 ps, the master's level-shift nets 5.4 ps, the master's tail, hold and track nets 5.1 ps, `qp` and `qn` 3.2 ps, the clock taps 2.1 ps, and `master_p`/`master_n` nothing. Every group together gave 62.9 ps. The level-shift dividers then lay in a column at the block's left edge, so `master_shift`, `master_low` and `q_shift` (21 to 28 fF) ran across the block. They now lie in a row over the latch outputs, beside the bases they drive, with the capacitors of opposite phase 4 um apart and no tap link under the other phase's plate (which had coupled 2.3 to 2.5 fF between the phases). The three level-shift nets fell to 12 to 21 fF and the tails to 39 and 44 fF, while `qp`/`qn` rose to 19 fF. Grouping the clock pairs under their own latches cut 10 fF from each tail but moved the clock taps away from the pairs and read 89.3 ps, so the mirrored clock row stays. A vcc shield track between `master_p` and `master_n` added 7 fF to each and was dropped, and a tidier track order in the bases' channel unbalanced the two edges (77.7 and 81.3 ps) and was dropped. On the final layout (`signoff run signoff/dfe_half.toml`, extracted, MOS fingers merged) the loop delay is 61.8 ps at tt, 78.0 ps at ss_hot, 64.9 ps at ss_cold and 51.3 ps at ff_cold, for 26,116 um2. Hand decks at ss_hot on that extraction gave 76.3 ps with 270 ohm summing-node loads and 78.3 ps with 0.8 mA clock followers, neither of which was taken into the block.
 - **Split MOS fingers in the extracted netlist.** Magic extracts every gate finger as a device of its own, so each extracted `dfe_half` held 392 NMOS where the schematic has 28. The tt lane's transient alone cost 1265 CPU s on that netlist, against about 780 s for the whole lane run on the schematic. `layout/extraction.py` merges parallel fingers (same gate, bulk, source/drain pair, width and length) into one device with `ng` fingers, as the schematic writes them, and passes every HBT and capacitor through. On the ss_hot loop deck this cut the run from 26.6 to 10.8 CPU s and moved `delay_ps` from 85.91 to 86.18 ps (hand runs, extracted). signoff judges this netlist as the block's own extraction (`extracted` in both configurations), against the schematic by LVS and against Magic's capacitance.
 - **Device names lost in extraction.** Magic keeps a schematic name only on a device without a parallel twin, so 36 of the 44 HBTs came out as `X433` to `X476`, and their thermal nodes changed name with every layout edit. The skew bench's node sets, which must name every thermal node of the deck, then failed on the extracted block. `layout/extraction.py` now gives each numbered device the name of a schematic device of the same model on the same nets (and the same width, length and fingers for a MOS transistor) that no other device has taken. Parallel twins are alike, so which twin takes which name does not matter, and the node sets written on the schematic hold on the extracted block.
+- **Uncompensated level shift on the master's hold bases.** On the extracted block the skew bench missed `residual_skew_corners` at both slow corners without mismatch: 1.744 ps at ss_hot and 1.918 ps at ss_cold (`signoff sim`, extracted, against 0.146 and 0.040 ps on the schematic in run corners5), with raw skews of 1.548 and -0.150 ps at ss_cold, a half-bound skew of 0.85 ps between two identical halves. The flips also moved with where the ladders sat and with the decisions of several periods before (see the skew bench document). The master's hold bases hang on rppd (about 4.9 kohm) over rhigh (about 90 kohm), bridged by a MIM capacitor. Such a divider passes a step at once only where R1 C1 = R2 C2. Four hold bases a side and the drawn `master_shift` wiring (18 to 21 fF) put C2 near 45 fF, which needs about 800 fF against the 300 fF drawn, so after each decision the hold bases lagged by several millivolts for about 1.6 ns, eight periods. The two capacitors are now 24 um square (about 870 fF), with their bottom plates (14 fF to the substrate) on `master_p`/`master_n`, the low-impedance side. In a hand experiment on the extracted netlist with the larger capacitors the ss_cold raw skews became 0.309 and 0.207 ps and the residual 0.230 ps, and tt gave 0.030 ps (`signoff sim`, extracted, capacitors changed in the netlist). The divider of the slave's track bases (150 fF, about 25 fF of base and wire) and that of the slave's hold bases (300 fF, about 27 fF) are close to compensated already. The loop delay on the drawn block with the larger capacitors is 61.3 ps at tt, 77.5 ps at ss_hot, 64.5 ps at ss_cold and 50.8 ps at ff_cold (`signoff run signoff/dfe_half.toml`, extracted).
 - **Resistor bodies left floating by the extraction.** Magic puts each rppd and rhigh body of `dfe_half` on a net of its own, tied off by 1e15 ohm, so its capacitance (65.2 fF over 30 bodies, up to 9.3 fF on the `vbias` divider and about 4 fF on each level-shift divider) reaches neither end of the resistor. We moved every body's capacitance onto the signal net it couples to most strongly, which overstates the load on that end, and ran the ss_hot loop deck by hand on the final extraction: 79.25 ps against 77.98 ps, with clock to q at 28.5 ps. This stays open in `signoff/pending` as a fault of the tool.
 - **SOA start with the extracted block.** The SOA bench's held-source settle (hand-set codes) stopped 50 ps in with a timestep too small in `clkbuf`'s `xqde1`, at both 200 ps and 50 ps maximum steps, on the extracted block at tt. The same deck ran through with a first step of 20 ps (hand run, 200 ps maximum step). The settle now tries that as its third pair of steps, so the lane and SOA decks that started before keep their start.
 
