@@ -61,7 +61,7 @@ def test_hbts_and_capacitors_pass_through():
     assert text.count("npn13g2") == 2
 
 
-def test_command_writes_its_header(tmp_path):
+def test_command_merges_and_names(tmp_path):
     target = tmp_path / "merged.spice"
     done = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "extraction.py"),
                            os.path.join(CASES, "fingers_extracted.spice"), str(target),
@@ -69,7 +69,8 @@ def test_command_writes_its_header(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert target.read_text().startswith("* written by layout/extraction.py")
-    assert "5 MOS fingers as 3 devices" in done.stdout
+    assert "5 MOS fingers as 3 devices, 6 devices named after the schematic" in done.stdout
+    assert "xqfollow2" in target.read_text()
 
 
 @pytest.mark.parametrize("case, message", [
@@ -110,14 +111,3 @@ def test_a_device_without_counterpart_fails():
     with open(os.path.join(CASES, "fingers_schematic_other_nets.sp")) as handle:
         with pytest.raises(extraction.MergeError, match="no schematic device left"):
             extraction.rename(text, handle.read())
-
-
-def test_command_names_from_the_schematic(tmp_path):
-    target = tmp_path / "named.spice"
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "extraction.py"),
-                           os.path.join(CASES, "fingers_extracted.spice"), str(target),
-                           os.path.join(CASES, "fingers_schematic.sp")],
-                          capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
-    assert "6 devices named after the schematic" in done.stdout
-    assert "xqfollow2" in target.read_text()
