@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -203,6 +204,12 @@ def figures(results):
     }
 
 
+def own_cpu_s():
+    """CPU seconds of this process, from getrusage, for bench/cputime.py's sum."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", help=f"wrdata file (default: {DEFAULT_DATA} in $SIGNOFF_DIR)")
@@ -225,6 +232,8 @@ def main(argv=None):
         print(f"settling: {error}", file=sys.stderr)
         print(f"settling failed: {error}")
         return 1
+    finally:
+        print(f"cpu_s = {own_cpu_s():.2f}")
 
     for result in results:
         direction = "rising" if result["step_mv"] > 0 else "falling"

@@ -110,7 +110,7 @@ def test_ramp_does_not_converge():
 def test_missing_or_garbled_file_fails(case):
     done, figures = run(case)
     assert done.returncode == 1
-    assert not figures
+    assert set(figures) == {"cpu_s"}
     assert "settling" in done.stderr
 
 
@@ -154,3 +154,11 @@ def test_fit_until_leaves_a_fast_tail_alone():
     done, figures = run("settling_late_kick.data", "--fit-until", "94")
     assert done.returncode == 0, done.stderr
     assert figures["delay_ps"] == pytest.approx(FAST, abs=0.1)
+
+
+def test_cpu_time_printed_on_success_and_failure():
+    _, figures = run("settling_known.data")
+    assert 0 <= figures["cpu_s"] < 60
+    failed, _ = run("settling_small_step.data")
+    assert failed.returncode == 1
+    assert "cpu_s = " in failed.stdout
