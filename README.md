@@ -18,39 +18,41 @@ Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` jo
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (no block was drawn then) or from the real-number model, as the last column says. They come from one run of `.ci/run` in a fresh clone of commit b724a72, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. Its verdict was SIGNOFF FAIL only because seven rows it met still stood in `signoff/pending`. The next commit, 934df1d, removed them and changed nothing else, and a clean-clone run of that commit gave the same figures with the verdict SIGNOFF OPEN (exit 0): every row that failed stands in `signoff/pending`, beside the parts not built yet. That run cost 160.5 CPU minutes by getrusage, or 30 minutes on 8 cores. The commits after it change documents, apart from e5523d2, which moves the lane's and the skew bench's lists of transistor nets into one function of `bench/soa.py`. That commit was checked by the unit tests and by both lists coming out the same on the decks of the 934df1d run, not by another CI run.
+Every figure below comes from ngspice or from the real-number model, as the last column says. "Extracted" marks a bench in which `dfe_half` (both halves) is its drawn layout, extracted with capacitance only, and every other block is its schematic netlist. They come from one run of `.ci/run` in a fresh clone of commit 47960d5, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. Its verdicts were SIGNOFF PASS for `dfe_half` and SIGNOFF OPEN for the lane (every row that failed stands in `signoff/pending`, beside the parts not built yet). The run then exited 1, because the settling script of the loop bench printed no CPU figure for `bench/cputime.py`. Commit 19a99da adds that figure and changes nothing that a bench measures, and its own clean-clone run is named in the last paragraph of this section. The benches' figures add up to 190.4 CPU minutes by getrusage, 33 minutes on 8 cores, which is over the 180 of a whole CI and stands in `signoff/pending`.
 
 | Row | Limit | Figure | Bench, source |
 |---|---|---|---|
-| PRBS7 errors through the channel | 0 | 0 of 264 bits at every corner | lane, schematic |
-| bits compared, seven-bit histories of half A | at least 254, 127 | 264 and 127 at every corner | lane, schematic |
-| eye height at half A's summing node | at least 60 mV at the slow corners | 188.3 mV at ss_hot, 180.2 mV at ss_cold (189.2 mV at tt, 167.0 mV at ff_cold) | lane, schematic |
-| model against transistors on that eye | at most 20% | 3.1% at tt, 1.6% at ss_hot, 2.4% at ss_cold, 7.2% at ff_cold | lane, model and schematic |
-| energy per bit | at most 20 pJ | 17.05 pJ at tt (14.96 at ss_hot, 14.32 at ss_cold, 19.60 at ff_cold) | lane, tb_cmos_demux14, schematic |
-| PRBS7 errors with the clock swap on | 0 | 0 of 264 bits at tt (eye 189.0 mV) | lane_swapped, schematic |
-| return loss, 0.1 to 7.5 GHz | at least 9 dB | 14.18 dB at tt, 10.76 dB worst (ss_hot) | rl, schematic |
-| trim step, smallest step, span | at most 0.8, at least 0.01, at least 6 ps | 0.614, 0.528, 8.47 ps at tt; worst 0.764 ps (ss_hot), 0.407 and 6.57 ps (ff_cold) | trim, schematic |
-| residual skew, 20 seeds at tt | at most 1.5 ps | 2.966 ps worst (seed 13), with seeds 20, 16, 14 and 10 also over 1.5 ps; 15 seeds within 0.83 ps | skew, schematic and model |
-| residual skew at the corners | at most 1.5 ps | 0.126 ps at tt, 0.146 ps at ss_hot, 0.040 ps at ss_cold, 0.193 ps at ff_cold | skew, schematic and model |
-| skew estimate shift under a 15 mV latch offset | at most 0.5 ps | 0.146 ps worst (tt and ss_cold) | model |
-| settling of every code after reset | at most 500 us | 78.2 us worst (tt), 53.2 us at ff_cold | model with the logic |
-| PRBS7 errors after training | 0 (own row) | 0 in 6.77 to 7.04 million bits at every corner | model with the logic |
-| horizontal margin at 1e-12 (stretch) | at least 0.25 UI | 0.679 UI worst (ss_cold), with 1 ps rms random jitter and 1 mV rms noise | model |
+| PRBS7 errors through the channel | 0 | 0 of 264 bits at every corner | lane, extracted |
+| bits compared, seven-bit histories of half A | at least 254, 127 | 264 and 127 at every corner | lane, extracted |
+| eye height at half A's summing node | at least 60 mV at the slow corners | 172.3 mV at ss_hot, 172.0 mV at ss_cold (179.3 mV at tt, 154.8 mV at ff_cold) | lane, extracted |
+| model against transistors on that eye | at most 20% | 1.7% at tt, 4.8% at ss_hot, 0.9% at ss_cold, 3.2% at ff_cold | lane, model and extracted |
+| energy per bit | at most 20 pJ | 17.07 pJ at tt (14.98 at ss_hot, 14.34 at ss_cold, 19.62 at ff_cold) | lane, tb_cmos_demux14, extracted |
+| PRBS7 errors with the clock swap on | 0 | 0 of 264 bits at tt (eye 179.1 mV) | lane_swapped, extracted |
+| DFE loop of `dfe_half` alone | at most 85 ps | 61.3 ps at tt, 77.5 ps at ss_hot, 64.5 ps at ss_cold, 50.8 ps at ff_cold | loop, extracted |
+| DRC, LVS of `dfe_half` | 0 errors, match | 0 errors, match (113 devices, 26,116 um2); the planted missing via is caught | signoff/dfe_half.toml |
+| return loss, 0.1 to 7.5 GHz | at least 9 dB | 14.18 dB at tt, 10.77 dB worst (ss_hot) | rl, extracted |
+| trim step, smallest step, span | at most 0.8, at least 0.01, at least 6 ps | 0.620, 0.529, 8.48 ps at tt; worst 0.769 ps (ss_hot), 0.403 and 6.57 ps (ff_cold) | trim, extracted |
+| residual skew, 20 seeds at tt | at most 1.5 ps | 3.184 ps worst (seed 10), with seeds 20, 5, 4 and 11 also over 1.5 ps; 15 seeds within 1.35 ps | skew, extracted and model |
+| residual skew at the corners | at most 1.5 ps | 0.047 ps at tt, 1.177 ps at ss_hot, 0.093 ps at ss_cold, 0.122 ps at ff_cold | skew, extracted and model |
+| skew estimate shift under a 15 mV latch offset | at most 0.5 ps | 0.195 ps worst (ss_hot) | model |
+| settling of every code after reset | at most 500 us | 69.2 us worst (tt), 41.2 us at ss_hot | model with the logic |
+| PRBS7 errors after training | 0 (own row) | 0 in 6.84 to 7.21 million bits at every corner | model with the logic |
+| horizontal margin at 1e-12 (stretch) | at least 0.25 UI | 0.679 UI worst (ss_hot and ss_cold), with 1 ps rms random jitter and 1 mV rms noise | model |
 | logic cases that failed, cases run, unknown outputs after reset | 0, at least 5, 0 | 0, 30, 0 | logic, Verilator and Icarus |
 | converter duty cycle | 45 to 55% | 49.49 to 51.20% over the four corners | tb_cml2cmos, schematic |
-| largest Vce, largest lv voltage | at most 1.6 V, at most 1.32 V | 1.519 V worst (ss_cold, `clkbuf`'s interpolator `xqof2` at 284 ps); lv 1.314 V worst (ff_cold, `cmos_div4`) | soa, schematic |
-| smallest Vce while conducting, forward Vbc, reverse Veb | at least 0.5 V (own), at most 0.56 V, at most 1.0 V | 0.507 V worst (ss_hot); Vbc 0.328 V worst (ff_cold); no reverse Veb | soa, schematic |
-| DFE loop and clock edge at crossed corners (own) | at most 85 ps, at least 25 mV/ps | 50.1 ps (fast parts, 105 C, low supplies), 56.2 ps (high vdd against low vcc, 105 C); 34.3 mV/ps | tb_dfe_half, tb_clkswap, schematic |
+| largest Vce, largest lv voltage | at most 1.6 V, at most 1.32 V | 1.519 V worst (ss_cold, `clkbuf`'s interpolator `xqof2` at 284 ps); lv 1.314 V worst (ff_cold, `cmos_div4`) | soa, extracted |
+| smallest Vce while conducting, forward Vbc, reverse Veb | at least 0.5 V (own), at most 0.56 V, at most 1.0 V | 0.506 V worst (ss_hot, the error latch's slave track pair at 10 uA); Vbc 0.328 V worst (ff_cold); no reverse Veb | soa, extracted |
+| DFE loop and clock edge at crossed corners (own) | at most 85 ps, at least 25 mV/ps | 57.6 ps (fast parts, 105 C, low supplies), 64.9 ps (high vdd against low vcc, 105 C); 33.5 mV/ps | tb_dfe_half (extracted), tb_clkswap (schematic) |
 | route violations, setup and hold slack | 0, at least 0, at least 0 | the flow is not built | |
 
-The codes that the logic found on the model at each corner (lane bench of that run), which the transistor lane then used:
+The codes that the logic found on the model at each corner (lane bench of that run, block simulations with the extracted `dfe_half`), which the transistor lane then used:
 
 | Corner | ctle | tap1 | tap2 | dlev | trim | settled after |
 |---|---|---|---|---|---|---|
-| tt | 7 | 9 | 0 | 42 | 8 | 78.2 us |
-| ss_hot | 6 | 16 | 0 | 42 | 8 | 64.2 us |
-| ss_cold | 6 | 13 | 0 | 44 | 8 | 57.2 us |
-| ff_cold | 7 | 6 | 0 | 36 | 8 | 53.2 us |
+| tt | 7 | 13 | 0 | 41 | 8 | 69.2 us |
+| ss_hot | 5 | 20 | 0 | 39 | 8 | 41.2 us |
+| ss_cold | 6 | 13 | 0 | 44 | 8 | 58.2 us |
+| ff_cold | 7 | 9 | 0 | 35 | 8 | 50.2 us |
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from the lane runs of an earlier clean-clone CI run (commit b024e4e, schematic, codes from the model), before the latch, divider and start repairs, folded on the 200 ps sampling period around half A's effective sampling instant. `doc/plots/training_trace.png` shows the codes while the logic trains on the model at tt (model bench, block simulations of the schematic), and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
 
