@@ -155,6 +155,39 @@ From commit 8c47bb1 the lane configuration simulates `dfe_half` from its drawn l
 
 The raw skews at tt differ by 1.2 ps between the first two runs, whose only difference on the way to the raw ladders is the first guess (see Ladder centres), so on the extracted block the raw figures follow where the ladders sit (see the design notes, Skew bench). In samples20, 17 of the 20 samples gave a residual. Samples 8, 18 and 20 found a flip outside the raw ladder with the swap on, 6.5 ps or more from its predicted centre. Thirteen of the 17 needed the wide residual ladder, and 10 of them miss the 1.5 ps limit, with 4.56 ps at worst (sample 4) and a mean of 1.64 ps, positive in all but two. Over the 17, h has an rms of 1.05 ps. The samples cost 153 to 445 CPU s, 239 s on average, against 169 s for the schematic in run skew20.
 
+### Extracted `dfe_half` with the compensated hold-base dividers
+
+The master's hold-base capacitors are 870 fF from commit c16d121 (see the design notes, Drawn dfe_half). The runs below are the skew bench of the clean-clone CI run of commit 47960d5 (extracted `dfe_half`, the other blocks schematic). Every run gave a residual, and three samples needed the wide residual ladder.
+
+| Run | Raw skew, swap off (ps) | Raw skew, swap on (ps) | h (ps) | Code | Residual (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.027 | 0.062 | -0.02 | 8 | 0.047 | 151 |
+| ss_hot | -0.105 | 0.900 | -0.50 | 7 | -1.177 | 339 |
+| ss_cold | -0.469 | 0.264 | -0.37 | 8 | -0.093 | 200 |
+| ff_cold | 0.065 | 0.002 | 0.03 | 8 | -0.122 | 192 |
+| tt sample 1 | 2.372 | 3.297 | -0.46 | 4 | -0.817 | 234 |
+| tt sample 2 | -0.073 | 3.169 | -1.62 | 5 | -1.167 | 196 |
+| tt sample 3 | -0.600 | -0.509 | -0.05 | 9 | 0.134 | 226 |
+| tt sample 4 | 0.236 | -2.321 | 1.28 | 10 | 2.110 | 164 |
+| tt sample 5 | 0.077 | -1.593 | 0.83 | 10 | 2.187 | 167 |
+| tt sample 6 | -0.376 | -1.124 | 0.37 | 10 | 0.547 | 242 |
+| tt sample 7 | -0.723 | -1.183 | 0.23 | 10 | 1.122 | 182 |
+| tt sample 8 | -2.235 | 0.174 | -1.20 | 10 | -0.754 | 168 |
+| tt sample 9 | -0.804 | 0.073 | -0.44 | 9 | -0.599 | 299 |
+| tt sample 10 | 3.154 | 6.039 | -1.44 | 1 | -3.184 | 217 |
+| tt sample 11 | -2.330 | -3.618 | 0.64 | 14 | 1.560 | 223 |
+| tt sample 12 | 2.038 | 1.771 | 0.13 | 5 | 0.284 | 164 |
+| tt sample 13 | -2.811 | -0.976 | -0.92 | 12 | 0.543 | 176 |
+| tt sample 14 | -3.372 | -0.377 | -1.50 | 12 | -0.978 | 187 |
+| tt sample 15 | 0.187 | 0.204 | -0.01 | 8 | 0.246 | 157 |
+| tt sample 16 | 0.784 | 1.055 | -0.14 | 6 | 0.472 | 164 |
+| tt sample 17 | -1.537 | 0.454 | -1.00 | 9 | -0.554 | 156 |
+| tt sample 18 | 5.076 | 5.061 | 0.01 | 0 | -1.350 | 232 |
+| tt sample 19 | 0.373 | 1.747 | -0.69 | 6 | -1.092 | 184 |
+| tt sample 20 | 4.990 | 6.110 | -0.56 | 0 | -2.449 | 211 |
+
+Over the 20 samples h has an rms of 0.85 ps (1.62 ps at most, sample 2). The worst residual is 3.184 ps (sample 10), and samples 20, 5, 4 and 11 also miss 1.5 ps, so row `residual_skew` still fails. Without mismatch the residual stays within 1.5 ps at every corner, with 1.177 ps at ss_hot, where the two raw skews differ by 1.0 ps between two identical halves. The samples cost 156 to 299 CPU s, 203 s on average.
+
 ### Before the present device groups
 
 The `dfe_half` of these runs had one clock follower a side, one master track pair, a master hold pair of two instances a side and single slave devices. Schematic netlists, run by `signoff sim signoff/lane.toml skew` on KLU at a 3 ps maximum step, at each corner without mismatch (`--samples 0`, run corners5) and over the 20 samples of the typical corner (`--samples 20`, run samples4, which also ran tt without mismatch). Every run found its operating points and no transient stopped.
