@@ -186,7 +186,7 @@ The master's hold-base capacitors are 870 fF from commit c16d121 (see the design
 | tt sample 19 | 0.373 | 1.747 | -0.69 | 6 | -1.092 | 184 |
 | tt sample 20 | 4.990 | 6.110 | -0.56 | 0 | -2.449 | 211 |
 
-Over the 20 samples h has an rms of 0.85 ps (1.62 ps at most, sample 2). The worst residual is 3.184 ps (sample 10), and samples 20, 5, 4 and 11 also miss 1.5 ps, so row `residual_skew` still fails. Without mismatch the residual stays within 1.5 ps at every corner, with 1.177 ps at ss_hot, where the two raw skews differ by 1.0 ps between two identical halves. The samples cost 156 to 299 CPU s, 203 s on average.
+Over the 20 samples h has an rms of 0.85 ps (1.62 ps at most, sample 2). The worst residual is 3.184 ps (sample 10), and samples 20, 5, 4 and 11 also miss 1.5 ps, so row `residual_skew` still fails. Without mismatch the residual stays within 1.5 ps at every corner, with 1.177 ps at ss_hot, where the two raw skews differ by 1.0 ps between two identical halves. The samples cost 156 to 299 CPU s, 197 s on average.
 
 ### Before the present device groups
 
