@@ -176,7 +176,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic ag
      - The half-bound skew (half the difference of the two raw skews) had an rms of 1.10 ps over the 20 seeds at tt against the plan's 0.2 ps. The kit's area draw moves one device's VBE by 4.4 to 6.3 mV per sigma, and the single clock followers, the single master track pair and the Nx=2 slave devices each carried one draw.
      - serious
      - Every npn13G2 of ``dfe_half`` is an Nx=1 instance of its own: two clock followers a side, two master track devices a side, four master hold devices a side, and the slave's pairs as two instances each. Ranking the remaining causes by zeroing each group's area draw, and a change at the largest, belong to later work.
-     - The 20-seed skew run on these groups (schematic): rms 0.82 ps, worst 1.58 ps, recorded in the skew bench document. Row ``residual_skew`` (worst 1.92 ps on the schematic) stays in ``signoff/pending``.
+     - The 20-seed skew runs on these groups, recorded in the skew bench document: an rms of 0.82 ps on the schematic and 0.85 ps on the extracted block (clean-clone CI run of commit 47960d5). Row ``residual_skew`` (3.184 ps worst on the extracted block) stays in ``signoff/pending``.
    * - C3
      - In the largest samples the residual is about 1.35 times the half-bound skew, so about a third of it is clock-path skew that the trim left. Sample 13 of the earlier run left -2.966 ps where the trim table predicts about -2.16 ps.
      - serious
