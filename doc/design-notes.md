@@ -488,7 +488,8 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Skew ladders left behind by the block repairs.** In the clean-clone CI run of commit 48636a2, 16 of the 20 seeds and the ss_hot and ss_cold corners found every falling edge of a raw ladder ahead of the flip. The `dfe_half` headroom change and `clkbuf`'s lower output level had moved every flip about 4 ps later (tt without mismatch: rising and falling flips at 26.3 and 23.9 ps for phase 0, 124.8 and 125.5 ps for phase 180, against the centres of 22.0, 19.9, 119.9 and 121.6 ps). The centres now follow that run, and `signoff sim` of the skew bench then gave figures for samples 1 and 2 at tt (0.569 and 0.338 ps) and for ss_hot and ss_cold (0.146 and 0.040 ps, schematic and model). The centres must be moved again whenever a block of the clock path or the flip-flop changes its delay.
 - **Residual ladder missed its flip on the extracted `dfe_half`.** In the first skew run with `dfe_half` simulated from its layout (`signoff sim signoff/lane.toml skew --corner tt --samples 0` at commit 8c47bb1, run tt-extracted-before), the raw skews were 0.637 and 0.534 ps, the logic ended on code 7, and every phase 180 rising edge of the residual ladder fell ahead of the flip, so the run failed. The extracted latches remember their decisions over several periods, not only the last one, and the residual's falling run began one lead period after its rising run, whose decisions they still carried. At code 8, on the raw flips, half B's rising flip lay at 112.86 ps on the raw ladder and beyond 114.8 ps on the residual ladder, while the code and the start moved it as the trim table predicts to within 0.13 ps (decks made by hand from that run). A centre run of the residual deck alone did not help (113.66 ps, and the residual ladder missed it again). The residual ladder now starts each run with two lead periods and is centred on a centre run of its own deck at the code found, and at tt the run then went through. Under mismatch the residual ladder still missed flips in samples 1 to 3 of a first 20-sample run, so a residual ladder that misses a flip is now run again on the raw ladder's 15 offsets. In run samples20 (commit 3636fc4) 13 of the 17 samples that gave a residual needed it, and samples 13 and 19 gave 1.417 and -0.740 ps without it (see the skew bench's Results).
 - **Centre ladder sent back and forth.** In sample 3 at tt on the extracted block (a 20-sample run at 963e4e1, stopped after six samples), half A's falling flip lay before every edge of the centre ladder around 17.1 ps and after every edge of the one around 3.1 ps, so the third centre run repeated the first and the run failed. The two ladders overlap by 1 ps and each gives the latch its own history there. A ladder sent back the way it came now moves 7 ps instead of 14. The first guess now holds the centre run's flips of the extracted block at tt (14.9, 10.8, 113.2 and 113.0 ps), 6 to 8 ps earlier than the schematic's.
-- **Open: the extracted latch's history moves its flips by picoseconds.** The extracted master follows the summing node slowly. 30 ps after the clock pin's crossing it read 0.08 V for an edge about 6 ps ahead of the flip, where the schematic's master read 0.17 V for one 3.4 ps ahead, and its flips sit 6 to 8 ps earlier against the clock source than the schematic's (about 2 ps of that in the summing node's later crossing). A master that has gained little passes the slave's own offset and memory to the input, so the flips follow the ladder. At tt without mismatch the raw skew with the swap off was 0.637 ps with the old first guess, -0.582 ps with the new one (run tt-extracted-final) and -0.35 ps on the raw ladder centred on the raw flips, and the residual ladder gave -0.106 ps at the same code 8. Under mismatch the flips moved further: in sample 2 the wide residual ladder found half A's rising and falling flips 14.4 ps apart and two flips 3.8 and 4.8 ps from the residual centre run's. So figures of the extracted block carry about a picosecond of the ladder at tt, far beyond the 0.4 ps we took as the bench's reproducibility, and the master of the drawn `dfe_half` needs to regain the schematic's gain before its skew figures mean much.
+- **Open: the extracted latch's history moves its flips by picoseconds.** The extracted master follows the summing node slowly. 30 ps after the clock pin's crossing it read 0.08 V for an edge about 6 ps ahead of the flip, where the schematic's master read 0.17 V for one 3.4 ps ahead, and its flips sit 6 to 8 ps earlier against the clock source than the schematic's (about 2 ps of that in the summing node's later crossing). A master that has gained little passes the slave's own offset and memory to the input, so the flips follow the ladder. At tt without mismatch the raw skew with the swap off was 0.637 ps with the old first guess, -0.582 ps with the new one (run tt-extracted-final) and -0.35 ps on the raw ladder centred on the raw flips, and the residual ladder gave -0.106 ps at the same code 8. Under mismatch the flips moved further: in sample 2 the wide residual ladder found half A's rising and falling flips 14.4 ps apart and two flips 3.8 and 4.8 ps from the residual centre run's. So figures of the extracted block carry about a picosecond of the ladder at tt, far beyond the 0.4 ps we took as the bench's reproducibility, and the master of the drawn `dfe_half` needs to regain the schematic's gain before its skew figures mean much. These runs were on the 300 fF hold-base capacitors. With the compensated 870 fF ones (see Drawn dfe_half under DFE halves) the clean-clone CI run of commit 47960d5 gave every seed and corner a figure, with the wide residual ladder in three samples, and 0.05 to 1.18 ps without mismatch, so part of this memory was the divider's. Whether the master's gain still moves the flips by the ladder has not been measured again.
+- **Raw ladder missed its flips after the device-group change.** On the schematic with the new groups the tt skew run failed in its raw ladder (every falling edge behind the instant), because the latches now sample 4 to 9 ps earlier against the clock pin, while the pin's crossing stayed at 29.0 ps. The node-set file also lacked the 24 thermal nodes of the new instances and was written again. The ladders are now centred from a centre run of each deck.
 
 ## Test and CI plumbing
 
