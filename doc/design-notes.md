@@ -235,7 +235,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Error latch threshold with the real drive.** On the shared front end, `err_threshold` gives 127.7 mV at `dlev` 46 at tt (schematic), against 128.7 mV from 300 ohm and 40 fF and about 104 mV where the latch decides in the tt lane. The summing node's real impedance, the kickback of half A's own master onto it, the clock edges and the real loads therefore move the static threshold by about 1 mV and do not close the gap. We also moved the level changes of the same deck from half B's samples to 30 ps after half A's, so that each positive sample comes 170 ps after the edge from its negative neighbour instead of 100 ps. That gave 130.7 mV (tt, 342 CPU s), so settling from the previous sample accounts for about 3 mV. Together with the earlier replay of the lane's recorded summing node and clock into a lone latch (threshold above 123 mV), this leaves the gap with what only the lane has: PRBS7 through the channel at CTLE code 7 and tap 1 at 10, and a reading of 104 mV that comes from fitting a point sampler, which the latch does not follow. The cause is still not found, and the lane keeps judging `e0` against the latch's own decision. At `dlev` 32 the same bench gives 96.7 mV at ss_hot (176 CPU s), 76.5 mV at ss_cold (299 CPU s) and 88.0 mV at ff_cold (154 CPU s), so it starts at all four corners. Note that the lane runs this deck as a side deck at every corner. Run by hand through the lane's side-deck function at tt (`dlev` 46, the lane's cells) it gives the same 127.7 mV at 320 CPU s, where the earlier form cost about 10 CPU s.
 - **Error latch bench on the real drive.** `tb_err_latch` on the same front end gives 7.2 mV at `dlev` 0 and 171.1 mV at 63 at tt, which is 2.60 mV a code and puts `dlev` 46 at 126.9 mV, within 1 mV of `err_threshold`. Clock to output is 14.5 ps and the latch draws 7.44 mW with the far end toggling at `dlev` 32. At ss_hot the figures are 6.8 and 182.7 mV, 19.5 ps and 6.64 mW. Each transient needs its own operating point, so the bench now reads codes 0 and 63 only, where it read 0, 32 and 63, and still costs 716 CPU s at tt and 425 at ss_hot. It has not run at ss_cold or ff_cold, where `err_threshold` starts from the same node sets.
 - **Master latch averaged against area mismatch.** The kit's 10% area sigma per npn13G2 instance gave latch offsets of tens of mV under mismatch, mostly through the master's hold pair. The hold pair is now two instances a side and the master's clock pairs four (see Skew bench). At tt `tb_dfe_half` gives 16.0 ps from clock to output, 1 ps more than before, and 42.8 ps with the tap-1 settling.
-- **Latch pairs of `dfe_half` below 0.5 V.** The master's track pair took its bases from the summing node, which reaches vcc - 0.15 V, while its collectors sat on master outputs whose low level was vcc - 0.44 V at ss_hot (125 ohm common and 250 ohm a side at 1 mA), and which dipped to vcc - 0.57 V while the clock crossing recharged the tail node. A track device that turned on at a clock edge under a collector held low by the hold pair then had about 0.27 V across it. The hold pairs and the slave's pairs took full-swing bases and sat at 0.34 V. We read this from a hand deck of `tb_dfe_half` at ss_hot that prints the smallest Vce of every conducting npn13G2 of both halves (schematic, with the checks of `bench/soa.py`). The summing node takes no divider and no follower, because it is the loop's most delay-critical node, and its level is fixed by the main pair, the tap pairs and `err_latch`. So the master now hangs its 160 ohm loads straight from `vcc` with no common resistor, and its low output stays at or above the summing node's high level. The master's hold pair bases hang 0.13 V below the master outputs. The slave's track pair needs 0.36 V, because `qp` and `qn` keep their levels for the demultiplexer and the tap pairs, so it takes a second divider from the master outputs. The slave's hold pair bases hang 0.18 V below q. Each divider is rppd over rhigh with a MIM capacitor across the rppd (150 to 300 fF, later 870 fF on the master's hold bases, see the entry on the drawn block's skew). The clock pairs follow their collectors down on taps of the clock follower pull-downs, 0.08 V for the master and 0.19 V for the slave, with 100 fF across each tap. With a 0.35 V slave tap the slave's NMOS tail sat at 0.15 V at ss_cold, so the slave tap was cut to what ss_hot needs. The slave's tail now sits at 0.29 V at ss_cold and the master's at 0.46 V, against 0.52 and 0.56 V before.
+- **Latch pairs of `dfe_half` below 0.5 V.** The master's track pair took its bases from the summing node, which reaches vcc - 0.15 V, while its collectors sat on master outputs whose low level was vcc - 0.44 V at ss_hot (125 ohm common and 250 ohm a side at 1 mA), and which dipped to vcc - 0.57 V while the clock crossing recharged the tail node. A track device that turned on at a clock edge under a collector held low by the hold pair then had about 0.27 V across it. The hold pairs and the slave's pairs took full-swing bases and sat at 0.34 V. We read this from a hand deck of `tb_dfe_half` at ss_hot that prints the smallest Vce of every conducting npn13G2 of both halves (schematic, with the checks of `bench/soa.py`). The summing node takes no divider and no follower, because it is the loop's most delay-critical node, and its level is fixed by the main pair, the tap pairs and `err_latch`. So the master now hangs its 160 ohm loads straight from `vcc` with no common resistor, and its low output stays at or above the summing node's high level. The master's hold pair bases hang 0.13 V below the master outputs. The slave's track pair needs 0.36 V, because `qp` and `qn` keep their levels for the demultiplexer and the tap pairs, so it takes a second divider from the master outputs. The slave's hold pair bases hang 0.18 V below q. Each divider is rppd over rhigh with a MIM capacitor across the rppd (150 to 300 fF, later 870 fF on the master's hold bases, see the uncompensated level shift below). The clock pairs follow their collectors down on taps of the clock follower pull-downs, 0.08 V for the master and 0.19 V for the slave, with 100 fF across each tap. With a 0.35 V slave tap the slave's NMOS tail sat at 0.15 V at ss_cold, so the slave tap was cut to what ss_hot needs. The slave's tail now sits at 0.29 V at ss_cold and the master's at 0.46 V, against 0.52 and 0.56 V before.
 
   Hand decks of `tb_dfe_half` at each locked corner (schematic, codes and stimulus of the bench, old design on the same decks for comparison) give:
 
@@ -488,7 +488,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Skew ladders left behind by the block repairs.** In the clean-clone CI run of commit 48636a2, 16 of the 20 seeds and the ss_hot and ss_cold corners found every falling edge of a raw ladder ahead of the flip. The `dfe_half` headroom change and `clkbuf`'s lower output level had moved every flip about 4 ps later (tt without mismatch: rising and falling flips at 26.3 and 23.9 ps for phase 0, 124.8 and 125.5 ps for phase 180, against the centres of 22.0, 19.9, 119.9 and 121.6 ps). The centres now follow that run, and `signoff sim` of the skew bench then gave figures for samples 1 and 2 at tt (0.569 and 0.338 ps) and for ss_hot and ss_cold (0.146 and 0.040 ps, schematic and model). The centres must be moved again whenever a block of the clock path or the flip-flop changes its delay.
 - **Residual ladder missed its flip on the extracted `dfe_half`.** In the first skew run with `dfe_half` simulated from its layout (`signoff sim signoff/lane.toml skew --corner tt --samples 0` at commit 8c47bb1, run tt-extracted-before), the raw skews were 0.637 and 0.534 ps, the logic ended on code 7, and every phase 180 rising edge of the residual ladder fell ahead of the flip, so the run failed. The extracted latches remember their decisions over several periods, not only the last one, and the residual's falling run began one lead period after its rising run, whose decisions they still carried. At code 8, on the raw flips, half B's rising flip lay at 112.86 ps on the raw ladder and beyond 114.8 ps on the residual ladder, while the code and the start moved it as the trim table predicts to within 0.13 ps (decks made by hand from that run). A centre run of the residual deck alone did not help (113.66 ps, and the residual ladder missed it again). The residual ladder now starts each run with two lead periods and is centred on a centre run of its own deck at the code found, and at tt the run then went through. Under mismatch the residual ladder still missed flips in samples 1 to 3 of a first 20-sample run, so a residual ladder that misses a flip is now run again on the raw ladder's 15 offsets. In run samples20 (commit 3636fc4) 13 of the 17 samples that gave a residual needed it, and samples 13 and 19 gave 1.417 and -0.740 ps without it (see the skew bench's Results).
 - **Centre ladder sent back and forth.** In sample 3 at tt on the extracted block (a 20-sample run at 963e4e1, stopped after six samples), half A's falling flip lay before every edge of the centre ladder around 17.1 ps and after every edge of the one around 3.1 ps, so the third centre run repeated the first and the run failed. The two ladders overlap by 1 ps and each gives the latch its own history there. A ladder sent back the way it came now moves 7 ps instead of 14. The first guess now holds the centre run's flips of the extracted block at tt (14.9, 10.8, 113.2 and 113.0 ps), 6 to 8 ps earlier than the schematic's.
-- **Open: the extracted latch's history moves its flips by picoseconds.** The extracted master follows the summing node slowly. 30 ps after the clock pin's crossing it read 0.08 V for an edge about 6 ps ahead of the flip, where the schematic's master read 0.17 V for one 3.4 ps ahead, and its flips sit 6 to 8 ps earlier against the clock source than the schematic's (about 2 ps of that in the summing node's later crossing). A master that has gained little passes the slave's own offset and memory to the input, so the flips follow the ladder. At tt without mismatch the raw skew with the swap off was 0.637 ps with the old first guess, -0.582 ps with the new one (run tt-extracted-final) and -0.35 ps on the raw ladder centred on the raw flips, and the residual ladder gave -0.106 ps at the same code 8. Under mismatch the flips moved further: in sample 2 the wide residual ladder found half A's rising and falling flips 14.4 ps apart and two flips 3.8 and 4.8 ps from the residual centre run's. So figures of the extracted block carry about a picosecond of the ladder at tt, far beyond the 0.4 ps we took as the bench's reproducibility, and the master of the drawn `dfe_half` needs to regain the schematic's gain before its skew figures mean much. These runs were on the 300 fF hold-base capacitors. With the compensated 870 fF ones (see Drawn dfe_half under DFE halves) the clean-clone CI run of commit 47960d5 gave every seed and corner a figure, with the wide residual ladder in three samples, and 0.05 to 1.18 ps without mismatch, so part of this memory was the divider's. Whether the master's gain still moves the flips by the ladder has not been measured again.
+- **Open: the extracted latch's history moves its flips by picoseconds.** The extracted master follows the summing node slowly. 30 ps after the clock pin's crossing it read 0.08 V for an edge about 6 ps ahead of the flip, where the schematic's master read 0.17 V for one 3.4 ps ahead, and its flips sit 6 to 8 ps earlier against the clock source than the schematic's (about 2 ps of that in the summing node's later crossing). A master that has gained little passes the slave's own offset and memory to the input, so the flips follow the ladder. At tt without mismatch the raw skew with the swap off was 0.637 ps with the old first guess, -0.582 ps with the new one (run tt-extracted-final) and -0.35 ps on the raw ladder centred on the raw flips, and the residual ladder gave -0.106 ps at the same code 8. Under mismatch the flips moved further: in sample 2 the wide residual ladder found half A's rising and falling flips 14.4 ps apart and two flips 3.8 and 4.8 ps from the residual centre run's. So figures of the extracted block carry about a picosecond of the ladder at tt, far beyond the 0.4 ps we took as the bench's reproducibility, and the master of the drawn `dfe_half` needs to regain the schematic's gain before its skew figures mean much. These runs were on the 300 fF hold-base capacitors. With the compensated 870 fF ones (see the uncompensated level shift under DFE halves and error latch) the clean-clone CI run of commit 47960d5 gave every seed and corner a figure, with the wide residual ladder in three samples, and 0.05 to 1.18 ps without mismatch, so part of this memory was the divider's. Whether the master's gain still moves the flips by the ladder has not been measured again.
 - **Raw ladder missed its flips after the device-group change.** On the schematic with the new groups the tt skew run failed in its raw ladder (every falling edge behind the instant), because the latches now sample 4 to 9 ps earlier against the clock pin, while the pin's crossing stayed at 29.0 ps. The node-set file also lacked the 24 thermal nodes of the new instances and was written again. The ladders are now centred from a centre run of each deck.
 
 ## Test and CI plumbing
