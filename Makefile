@@ -78,7 +78,7 @@ layout:
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/dfe_half.py build/gds/dfe_half.gds
 
 # Magic's extraction with each MOS transistor's fingers merged back into one device, which the
-# lane, skew and SOA benches simulate (the split fingers cost 2.5 times the CPU)
+# lane, skew and SOA benches simulate (the split fingers cost 1.6 times the CPU in the tt lane)
 extract: layout
 	signoff extract layout/extract.toml dfe_half
 	$(PYTHON) layout/extraction.py build/extracted/dfe_half.spice build/extracted/dfe_half_merged.spice blocks/dfe_half.sp

@@ -3,8 +3,8 @@
 gives every extracted device the name of its schematic counterpart.
 
 Magic extracts every gate finger of a drawn sg13_lv_nmos or sg13_lv_pmos as a device of its
-own, so each dfe_half carries 392 NMOS where the schematic has 28, and a lane transient costs
-about 2.5 times as much. Fingers in parallel (the same gate and bulk, the same pair of
+own, so each dfe_half carries 392 NMOS where the schematic has 28, and a tt lane run costs
+1.6 times as much. Fingers in parallel (the same gate and bulk, the same pair of
 source/drain nets in either order, the same model, width and length) become one device with
 ng fingers, their total width, and the sums of their junction areas and perimeters, as the
 schematic writes them. Everything else, every npn13G2 and every capacitor among it, is passed

@@ -106,7 +106,7 @@ The lane map (which bit of each group of eight every converter output holds) com
 
 `dfe_half` (the even half's summer and flip-flop, and its copy in half B) is drawn by `layout/dfe_half.py`, a klayout.db script that places every device as the kit's `npn13G2` cell or a PCell and draws each wire, via and label by explicit coordinates. Each of the 44 npn13G2 is an Nx=1 instance of its own, so every averaged group keeps one mismatch draw per device. `signoff/dfe_half.toml` judges the block alone: DRC, LVS, and row `loop_delay` on bench `loop` (`bench/loop.sp`), from the clock edge at one half's clock pins to tap 1 settled to 90% at the other half's summing node, with the lane's loads. The 90% point comes from an exponential fitted to each settling tail (`bench/settling.py`). Its planted fault drops the via under the `t1p` pin strap, which LVS must catch.
 
-Every bench of `signoff/lane.toml` that holds `dfe_half` simulates the extracted block (capacitance only). Magic extracts each MOS gate finger as a device of its own, which made the lane transient about 2.5 times slower, so `make extract` merges parallel fingers back into one multi-finger device as the schematic has them, and gives every device its schematic name, and both configurations name that netlist as the block's extraction. The layout is in `doc/plots/dfe_half_layout.png`, and its figures are in the layout section of `doc/blocks.md`.
+Every bench of `signoff/lane.toml` that holds `dfe_half` simulates the extracted block (capacitance only). Magic extracts each MOS gate finger as a device of its own, which made the tt lane run cost 1.6 times and the loop bench 2.5 times as much CPU, so `make extract` merges parallel fingers back into one multi-finger device as the schematic has them, and gives every device its schematic name, and both configurations name that netlist as the block's extraction. The layout is in `doc/plots/dfe_half_layout.png`, and its figures are in the layout section of `doc/blocks.md`.
 
 ## What is not built yet
 

@@ -326,11 +326,13 @@ Each entry is a design failure met while building the lane, with its cause and t
   The loop bench reads 9 to 12 ps more than `tb_dfe_half`. In `tb_dfe_half` the tap step rides on about 90 mV of data at the summing node, so the node does not pass through zero during the step as it does in the loop bench. With B's far end held at a static 1 instead, the loop bench gives 68.0 and 64.9 ps for the two edges at ss_hot, against 70.9 and 70.5 ps, so the pass through zero accounts for part of the difference. The rest is not separated yet.
 - **First layout of `dfe_half`.** `layout/dfe_half.py` draws every device as the kit's `npn13G2` cell or a PCell and wires it on explicit tracks. The first passes met these failures, each fixed in the script before it was committed. Cells at a 7 um pitch left 0.30 um between their implant rings, under the 0.31 um rule (42 errors), so the gaps between neighbours are filled. KLayout's mirror flag flips about the x axis, so the `ckn`-side follower NMOS was drawn upside down over `rcascode`'s resistor and formed extra transistors (51 NMOS against 28 in LVS). The mirror is now combined with a 180 degree rotation. The via at the end of each NMOS source bus had too little metal around it (28 errors), so the bus runs past the first finger and the via. NMOS up to 89 um wide left active area more than 20 um from a substrate tie (22 errors), so each grounded-source device has a tie strip joined to its source bus. Adjacent tracks at 0.7 um pitch coupled `sump` to `sumn` by 6.5 fF and `master_p` to `master_n` by 17 fF, so the two phases of a pair now run on tracks that are not adjacent.
 - **Loop delay on the extracted block.** The first clean layout (`signoff run signoff/dfe_half.toml`, extracted, C only) gave 66.3 ps at tt, 68.6 ps at ss_cold, 53.5 ps at ff_cold and 86.2 ps at ss_hot, against 59.2, 64.4, 51.5 and 70.9 ps on the schematic with its estimated wire loads. At ss_hot clock to q rose from about 21 to 30.5 ps. We found where by deleting the extracted capacitors of one group of nets at a time from the ss_hot loop deck (hand runs, extracted): the slave's tails, hold and track nets and `q_shift` gave back 8.8 ps, `sump` and `sumn` with their coupling 8.0 ps, the master's level-shift nets 5.4 ps, the master's tail, hold and track nets 5.1 ps, `qp` and `qn` 3.2 ps, the clock taps 2.1 ps, and `master_p`/`master_n` nothing. Every group together gave 62.9 ps. The level-shift dividers then lay in a column at the block's left edge, so `master_shift`, `master_low` and `q_shift` (21 to 28 fF) ran across the block. They now lie in a row over the latch outputs, beside the bases they drive, with the capacitors of opposite phase 4 um apart and no tap link under the other phase's plate (which had coupled 2.3 to 2.5 fF between the phases). The three level-shift nets fell to 12 to 21 fF and the tails to 39 and 44 fF, while `qp`/`qn` rose to 19 fF. Grouping the clock pairs under their own latches cut 10 fF from each tail but moved the clock taps away from the pairs and read 89.3 ps, so the mirrored clock row stays. A vcc shield track between `master_p` and `master_n` added 7 fF to each and was dropped, and a tidier track order in the bases' channel unbalanced the two edges (77.7 and 81.3 ps) and was dropped. On the final layout (`signoff run signoff/dfe_half.toml`, extracted, MOS fingers merged) the loop delay is 61.8 ps at tt, 78.0 ps at ss_hot, 64.9 ps at ss_cold and 51.3 ps at ff_cold, for 26,116 um2. Hand decks at ss_hot on that extraction gave 76.3 ps with 270 ohm summing-node loads and 78.3 ps with 0.8 mA clock followers, neither of which was taken into the block.
-- **Split MOS fingers in the extracted netlist.** Magic extracts every gate finger as a device of its own, so each extracted `dfe_half` held 392 NMOS where the schematic has 28. The tt lane's transient alone cost 1265 CPU s on that netlist, against about 780 s for the whole lane run on the schematic. `layout/extraction.py` merges parallel fingers (same gate, bulk, source/drain pair, width and length) into one device with `ng` fingers, as the schematic writes them, and passes every HBT and capacitor through. On the ss_hot loop deck this cut the run from 26.6 to 10.8 CPU s and moved `delay_ps` from 85.91 to 86.18 ps (hand runs, extracted). signoff judges this netlist as the block's own extraction (`extracted` in both configurations), against the schematic by LVS and against Magic's capacitance.
+- **Fit of the tap-1 tail stopped by the receiving half's kick.** On the first extracted block the ss_hot loop bench gave no figure: the tail was still at about 92% of its step when half B's own clock edge, 100 ps after half A's, kicked the summing node, so the fit's window never reached 98% of the fitted step. `bench/settling.py` now takes `--fit-until`, the last time after the edge that the fit may use, and fails when the tail has not reached 80% of the step by then or when the fitted final level lies more than 10% of the step from the level at the end of the window. The loop bench fits up to 94 ps. On that block the fit then read 85.9 ps at ss_hot, against 85.4 ps from a crossing of 90% of the level reached 160 to 185 ps after the edge.
+- **Split MOS fingers in the extracted netlist.** Magic extracts every gate finger as a device of its own, so each extracted `dfe_half` held 392 NMOS where the schematic has 28. The tt lane run cost 1265.7 CPU s on that netlist (`signoff sim`, extracted, split fingers; it then stopped at its eye plot, because matplotlib was not installed on this machine outside CI), against 779 to 784 CPU s with the fingers merged. `layout/extraction.py` merges parallel fingers (same gate, bulk, source/drain pair, width and length) into one device with `ng` fingers, as the schematic writes them, and passes every HBT and capacitor through. On the ss_hot loop deck this cut the run from 26.6 to 10.8 CPU s and moved `delay_ps` from 85.91 to 86.18 ps (hand runs, extracted). signoff judges this netlist as the block's own extraction (`extracted` in both configurations), against the schematic by LVS and against Magic's capacitance.
 - **Device names lost in extraction.** Magic keeps a schematic name only on a device without a parallel twin, so 36 of the 44 HBTs came out as `X433` to `X476`, and their thermal nodes changed name with every layout edit. The skew bench's node sets, which must name every thermal node of the deck, then failed on the extracted block. `layout/extraction.py` now gives each numbered device the name of a schematic device of the same model on the same nets (and the same width, length and fingers for a MOS transistor) that no other device has taken. Parallel twins are alike, so which twin takes which name does not matter, and the node sets written on the schematic hold on the extracted block.
 - **Uncompensated level shift on the master's hold bases.** On the extracted block the skew bench missed `residual_skew_corners` at both slow corners without mismatch: 1.744 ps at ss_hot and 1.918 ps at ss_cold (`signoff sim`, extracted, against 0.146 and 0.040 ps on the schematic in run corners5), with raw skews of 1.548 and -0.150 ps at ss_cold, a half-bound skew of 0.85 ps between two identical halves. The flips also moved with where the ladders sat and with the decisions of several periods before (see the skew bench document). The master's hold bases hang on rppd (about 4.9 kohm) over rhigh (about 90 kohm), bridged by a MIM capacitor. Such a divider passes a step at once only where R1 C1 = R2 C2. Four hold bases a side and the drawn `master_shift` wiring (18 to 21 fF) put C2 near 45 fF, which needs about 800 fF against the 300 fF drawn, so after each decision the hold bases lagged by several millivolts for about 1.6 ns, eight periods. The two capacitors are now 24 um square (about 870 fF), with their bottom plates (14 fF to the substrate) on `master_p`/`master_n`, the low-impedance side. In a hand experiment on the extracted netlist with the larger capacitors the ss_cold raw skews became 0.309 and 0.207 ps and the residual 0.230 ps, and tt gave 0.030 ps (`signoff sim`, extracted, capacitors changed in the netlist). The divider of the slave's track bases (150 fF, about 25 fF of base and wire) and that of the slave's hold bases (300 fF, about 27 fF) are close to compensated already. The loop delay on the drawn block with the larger capacitors is 61.3 ps at tt, 77.5 ps at ss_hot, 64.5 ps at ss_cold and 50.8 ps at ff_cold (`signoff run signoff/dfe_half.toml`, extracted).
 - **Cost of the extracted block.** In the clean-clone CI run of commit 47960d5 (extracted `dfe_half`, MOS fingers merged) the lane cost 865, 967, 1081 and 1043 CPU s at tt, ss_hot, ss_cold and ff_cold and 665 s swapped, against 56.5 CPU minutes for the four corners on the schematic in the run of d0ff0ac. The skew bench cost 151 to 339 CPU s a run, 80.5 CPU minutes over its 24 runs against 53.3 before, of which the centre runs of the raw and residual decks (2.6 ns each), the two lead periods of the residual ladder and three wide residual ladders (7.6 ns) are new. The SOA bench cost 12.1 CPU minutes, the trim bench 12.0 and the loop bench 1.4 at four corners, and the whole run 190.4 CPU minutes by the benches' own figures. The clean-clone run of commit 19a99da, with the same figures, cost 184.0 CPU minutes (skew 74.7, lane 56.0 and 11.0 swapped). Both are over the 180 of a whole CI, which stands in `signoff/pending`.
 - **Resistor bodies left floating by the extraction.** Magic puts each rppd and rhigh body of `dfe_half` on a net of its own, tied off by 1e15 ohm, so its capacitance (65.2 fF over 30 bodies, up to 9.3 fF on the `vbias` divider and about 4 fF on each level-shift divider) reaches neither end of the resistor. We moved every body's capacitance onto the signal net it couples to most strongly, which overstates the load on that end, and ran the ss_hot loop deck by hand on the final extraction: 79.25 ps against 77.98 ps, with clock to q at 28.5 ps. This stays open in `signoff/pending` as a fault of the tool.
+- **Resistor ends in either order.** After the second layout, `layout/extraction.py` stopped on an rhigh whose two ends Magic wrote in the order opposite to the schematic's, so no schematic device matched it. A resistor's two ends now match in either order, while a MIM capacitor keeps its top plate first, as LVS reads it.
 - **SOA start with the extracted block.** The SOA bench's held-source settle (hand-set codes) stopped 50 ps in with a timestep too small in `clkbuf`'s `xqde1`, at both 200 ps and 50 ps maximum steps, on the extracted block at tt. The same deck ran through with a first step of 20 ps (hand run, 200 ps maximum step). The settle now tries that as its third pair of steps, so the lane and SOA decks that started before keep their start.
 
 ## Whole lane
@@ -503,6 +505,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Planted fault aimed at a row that already failed.** The window-counter fault (`tests/faults/logic_windows_fixed.patch`) was aimed at `logic_failures`, which fails on the clean logic too while `far_end_jitter_10ps` misses, so it could not turn a passing item into a failing one. It is now aimed at `make logic-r1`, the two cases with unequal clock-path and half-bound skew alone, which pass on the clean logic and both fail with the patch applied (checked on a patched copy, and caught in the clean-clone CI run).
 - **CI showed no CPU budget.** `bench/cputime.py` printed every run and a total, but not what each bench costs over its corners and seeds, or whether the run stayed within the 150 CPU minutes that leave room for the drawn block, the flow and the faults. It now prints the sum of each bench and the total against that budget (`--budget` sets another). It does not fail CI on the budget, because `ci_time` stands in `signoff/pending`.
 - **CPU time of the lane's settle.** The settle deck ends with the `cputime.py --ngspice` line, so `lane_settle.log` shows its own CPU time. `bench/cputime.py` reads only the bench's command log, whose `cpu_s` already holds the settle as a child of the script, so it is not counted twice.
+- **A post script without a CPU figure.** The clean-clone CI run of commit 47960d5 passed every signoff check and then exited 1, because `bench/cputime.py` fails on a log without `cpu_s`, and the loop bench's and `tb_dfe_half`'s post script `bench/settling.py` printed none. The script now prints its own CPU time from getrusage, also when it fails, and the clean-clone run of 19a99da exited 0.
 
 ## Model
 
