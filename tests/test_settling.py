@@ -76,34 +76,18 @@ def test_swapped_tap_sign_keeps_timing_and_swaps_directions():
     assert figures["delay_ps"] == pytest.approx(SLOW, abs=0.1)
 
 
-def test_swapped_clock_sign_fails():
-    done, _ = run("settling_clock_swapped.data")
+@pytest.mark.parametrize("case, options, message", [
+    ("settling_clock_swapped.data", (), "settling"),
+    ("settling_one_direction.data", (), "falling"),
+    ("settling_known.data", ("--after", "200"), "rising tap-1 step"),
+    ("settling_small_step.data", (), "too small"),
+    ("settling_ramp.data", (), "does not converge"),
+])
+def test_unfit_waveform_fails(case, options, message):
+    done, figures = run(case, *options)
     assert done.returncode == 1
-    assert "settling" in done.stderr
-
-
-def test_only_one_edge_direction_fails():
-    done, _ = run("settling_one_direction.data")
-    assert done.returncode == 1
-    assert "falling" in done.stderr
-
-
-def test_edges_before_after_are_left_out():
-    done, _ = run("settling_known.data", "--after", "200")
-    assert done.returncode == 1
-    assert "rising tap-1 step" in done.stderr
-
-
-def test_small_step_fails():
-    done, _ = run("settling_small_step.data")
-    assert done.returncode == 1
-    assert "too small" in done.stderr
-
-
-def test_ramp_does_not_converge():
-    done, _ = run("settling_ramp.data")
-    assert done.returncode == 1
-    assert "does not converge" in done.stderr
+    assert message in done.stderr
+    assert set(figures) == {"cpu_s"}
 
 
 @pytest.mark.parametrize("case", ["settling_absent.data", "settling_garbled.data", "settling_short_row.data"])
