@@ -18,7 +18,7 @@ Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` jo
 
 ## Results
 
-Every figure below comes from ngspice or from the real-number model, as the last column says. "Extracted" marks a bench in which `dfe_half` (both halves) is its drawn layout, extracted with capacitance only, and every other block is its schematic netlist. They come from one run of `.ci/run` in a fresh clone of commit 19a99da, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. Its verdicts were SIGNOFF PASS for `dfe_half` and SIGNOFF OPEN for the lane (every row that failed stands in `signoff/pending`, beside the parts not built yet), and it exited 0 after 32 minutes on 8 cores. The benches' figures add up to 184.0 CPU minutes by getrusage, over the 180 of a whole CI, which stands in `signoff/pending`. An earlier clean-clone run of commit 47960d5 gave the same figures and exited 1, because the loop bench's settling script printed no CPU figure for `bench/cputime.py`, which 19a99da adds. The commits after 19a99da change documents and one row description in `signoff/lane.toml`, and were not run again.
+Every figure below comes from ngspice or from the real-number model, as the last column says. "Extracted" marks a bench in which `dfe_half` (both halves) is its drawn layout, extracted with capacitance only, and every other block is its schematic netlist. They come from one run of `.ci/run` in a fresh clone of commit 19a99da, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. Its verdicts were SIGNOFF PASS for `dfe_half` and SIGNOFF OPEN for the lane (every row that failed stands in `signoff/pending`, beside the parts not built yet), and it exited 0 after 32 minutes on 8 cores. The benches' figures add up to 184.0 CPU minutes by getrusage, over the 180 of a whole CI, which stands in `signoff/pending`. An earlier clean-clone run of commit 47960d5 gave the same figures and exited 1, because the loop bench's settling script printed no CPU figure for `bench/cputime.py`, which 19a99da adds. A third clean-clone run, of commit 10538c8 (documents, two row descriptions in `signoff/lane.toml` and one test file changed since 19a99da), also exited 0 with the same figures and cost 198.8 CPU minutes, so the cost moves by about 8% between runs of the same tree.
 
 | Row | Limit | Figure | Bench, source |
 |---|---|---|---|

@@ -330,7 +330,7 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **Split MOS fingers in the extracted netlist.** Magic extracts every gate finger as a device of its own, so each extracted `dfe_half` held 392 NMOS where the schematic has 28. The tt lane run cost 1265.7 CPU s on that netlist (`signoff sim`, extracted, split fingers; it then stopped at its eye plot, because matplotlib was not installed on this machine outside CI), against 779 to 784 CPU s with the fingers merged. `layout/extraction.py` merges parallel fingers (same gate, bulk, source/drain pair, width and length) into one device with `ng` fingers, as the schematic writes them, and passes every HBT and capacitor through. On the ss_hot loop deck this cut the run from 26.6 to 10.8 CPU s and moved `delay_ps` from 85.91 to 86.18 ps (hand runs, extracted). signoff judges this netlist as the block's own extraction (`extracted` in both configurations), against the schematic by LVS and against Magic's capacitance.
 - **Device names lost in extraction.** Magic keeps a schematic name only on a device without a parallel twin, so 36 of the 44 HBTs came out as `X433` to `X476`, and their thermal nodes changed name with every layout edit. The skew bench's node sets, which must name every thermal node of the deck, then failed on the extracted block. `layout/extraction.py` now gives each numbered device the name of a schematic device of the same model on the same nets (and the same width, length and fingers for a MOS transistor) that no other device has taken. Parallel twins are alike, so which twin takes which name does not matter, and the node sets written on the schematic hold on the extracted block.
 - **Uncompensated level shift on the master's hold bases.** On the extracted block the skew bench missed `residual_skew_corners` at both slow corners without mismatch: 1.744 ps at ss_hot and 1.918 ps at ss_cold (`signoff sim`, extracted, against 0.146 and 0.040 ps on the schematic in run corners5), with raw skews of 1.548 and -0.150 ps at ss_cold, a half-bound skew of 0.85 ps between two identical halves. The flips also moved with where the ladders sat and with the decisions of several periods before (see the skew bench document). The master's hold bases hang on rppd (about 4.9 kohm) over rhigh (about 90 kohm), bridged by a MIM capacitor. Such a divider passes a step at once only where R1 C1 = R2 C2. Four hold bases a side and the drawn `master_shift` wiring (18 to 21 fF) put C2 near 45 fF, which needs about 800 fF against the 300 fF drawn, so after each decision the hold bases lagged by several millivolts for about 1.6 ns, eight periods. The two capacitors are now 24 um square (about 870 fF), with their bottom plates (14 fF to the substrate) on `master_p`/`master_n`, the low-impedance side. In a hand experiment on the extracted netlist with the larger capacitors the ss_cold raw skews became 0.309 and 0.207 ps and the residual 0.230 ps, and tt gave 0.030 ps (`signoff sim`, extracted, capacitors changed in the netlist). The divider of the slave's track bases (150 fF, about 25 fF of base and wire) and that of the slave's hold bases (300 fF, about 27 fF) are close to compensated already. The loop delay on the drawn block with the larger capacitors is 61.3 ps at tt, 77.5 ps at ss_hot, 64.5 ps at ss_cold and 50.8 ps at ff_cold (`signoff run signoff/dfe_half.toml`, extracted).
-- **Cost of the extracted block.** In the clean-clone CI run of commit 47960d5 (extracted `dfe_half`, MOS fingers merged) the lane cost 865, 967, 1081 and 1043 CPU s at tt, ss_hot, ss_cold and ff_cold and 665 s swapped, against 56.5 CPU minutes for the four corners on the schematic in the run of d0ff0ac. The skew bench cost 151 to 339 CPU s a run, 80.5 CPU minutes over its 24 runs against 53.3 before, of which the centre runs of the raw and residual decks (2.6 ns each), the two lead periods of the residual ladder and three wide residual ladders (7.6 ns) are new. The SOA bench cost 12.1 CPU minutes, the trim bench 12.0 and the loop bench 1.4 at four corners, and the whole run 190.4 CPU minutes by the benches' own figures. The clean-clone run of commit 19a99da, with the same figures, cost 184.0 CPU minutes (skew 74.7, lane 56.0 and 11.0 swapped). Both are over the 180 of a whole CI, which stands in `signoff/pending`.
+- **Cost of the extracted block.** In the clean-clone CI run of commit 47960d5 (extracted `dfe_half`, MOS fingers merged) the lane cost 865, 967, 1081 and 1043 CPU s at tt, ss_hot, ss_cold and ff_cold and 665 s swapped, against 56.5 CPU minutes for the four corners on the schematic in the run of d0ff0ac. The skew bench cost 151 to 339 CPU s a run, 80.5 CPU minutes over its 24 runs against 53.3 before, of which the centre runs of the raw and residual decks (2.6 ns each), the two lead periods of the residual ladder and three wide residual ladders (7.6 ns) are new. The SOA bench cost 12.1 CPU minutes, the trim bench 12.0 and the loop bench 1.4 at four corners, and the whole run 190.4 CPU minutes by the benches' own figures. The clean-clone run of commit 19a99da, with the same figures, cost 184.0 CPU minutes (skew 74.7, lane 56.0 and 11.0 swapped). A third run, of commit 10538c8, gave the same figures for 198.8 CPU minutes (skew 82.7, lane 61.9), so the cost of the same tree moves by about 8% between runs. All three are over the 180 of a whole CI, which stands in `signoff/pending`.
 - **Resistor bodies left floating by the extraction.** Magic puts each rppd and rhigh body of `dfe_half` on a net of its own, tied off by 1e15 ohm, so its capacitance (65.2 fF over 30 bodies, up to 9.3 fF on the `vbias` divider and about 4 fF on each level-shift divider) reaches neither end of the resistor. We moved every body's capacitance onto the signal net it couples to most strongly, which overstates the load on that end, and ran the ss_hot loop deck by hand on the final extraction: 79.25 ps against 77.98 ps, with clock to q at 28.5 ps. This stays open in `signoff/pending` as a fault of the tool.
 - **Resistor ends in either order.** After the second layout, `layout/extraction.py` stopped on an rhigh whose two ends Magic wrote in the order opposite to the schematic's, so no schematic device matched it. A resistor's two ends now match in either order, while a MIM capacitor keeps its top plate first, as LVS reads it.
 - **SOA start with the extracted block.** The SOA bench's held-source settle (hand-set codes) stopped 50 ps in with a timestep too small in `clkbuf`'s `xqde1`, at both 200 ps and 50 ps maximum steps, on the extracted block at tt. The same deck ran through with a first step of 20 ps (hand run, 200 ps maximum step). The settle now tries that as its third pair of steps, so the lane and SOA decks that started before keep their start.
