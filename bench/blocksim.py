@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "channel" / "channel.sp"
 FAR_END = ROOT / "channel" / "far_end.sp"
+LANE_LEVEL = ROOT / "lane" / "rx_lane.sp"
 
 UI_PS = 100.0
 CLOCK_PS = 200.0
@@ -149,22 +150,19 @@ def far_end_lines(points):
             f"vsrcn srcn datacm pwl({pwl_text(points, -1.0)})"]
 
 
-def summers(clock_a, clock_b, error_latch="err_latch"):
-    """ctle to both halves with the error latch (or its input-stage copy) and the dummy, and the lane's wire loads."""
+def summers(clock_a, clock_b):
+    """The CTLE into rx_halves, the lane's two halves with their latches, dummies and wires, and the HBT 1:4 inputs."""
     tap1 = " ".join(f"tap1_{bit}" for bit in reversed(range(6)))
     tap2 = " ".join(f"tap2_{bit}" for bit in reversed(range(5)))
     dlev = " ".join(f"dlev{bit}" for bit in reversed(range(6)))
     return [
-        "* ctle and both halves, wired as in rx_lane",
+        "* ctle and both halves as in rx_lane",
         "xctle padp padn ctle_p ctle_n ctle2 ctle1 ctle0 ib_ctle vcc vdd 0 ctle",
-        "cw_ctle_p ctle_p 0 40f", "cw_ctle_n ctle_n 0 40f",
-        f"xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n {clock_a} qa_p qa_n sum_ap sum_an {tap1} {tap2} ib_dfea vcc vdd 0 dfe_half",
-        f"xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n {clock_b} qb_p qb_n sum_bp sum_bn {tap1} {tap2} ib_dfeb vcc vdd 0 dfe_half",
-        "cw_qa_p qa_p 0 30f", "cw_qa_n qa_n 0 30f", "cw_qb_p qb_p 0 30f", "cw_qb_n qb_n 0 30f",
-        "cw_sum_ap sum_ap 0 20f", "cw_sum_an sum_an 0 20f", "cw_sum_bp sum_bp 0 20f", "cw_sum_bn sum_bn 0 20f",
-        (f"xerr sum_ap sum_an {clock_a} err_p err_n {dlev} ib_erra vcc vdd 0 err_latch" if error_latch == "err_latch"
-         else f"xerr sum_ap sum_an {clock_a} {dlev} ib_erra vcc vdd 0 err_latch_load"),
-        f"xerrdummy sum_bp sum_bn {clock_b} {dlev} ib_errb vcc vdd 0 err_latch_load", ""]
+        f"xhalves ctle_p ctle_n {clock_a} {clock_b} qa_p qa_n qb_p qb_n sum_ap sum_an err_p err_n {tap1} {tap2}",
+        f"+ {dlev} ib_dfea ib_dfeb ib_erra ib_errb ib_divb vcc vdd 0 rx_halves",
+        "xdmxa qa_p qa_n ib_dmxa vcc 0 hbt_demux14_load",
+        "xdmxb qb_p qb_n ib_dmxb vcc 0 hbt_demux14_load",
+        "xdmxe err_p err_n ib_dmxe vcc 0 hbt_demux14_load", ""]
 
 
 def start_cards(deck=ROOT / "bench" / "tb_ctle.sp"):
@@ -178,7 +176,7 @@ def start_cards(deck=ROOT / "bench" / "tb_ctle.sp"):
         node = card[card.index("v(") + 2:card.index(")")]
         if node == "ib_spare":
             continue
-        node = {"ib": "ib_ctle"}.get(node, node).replace("xdfe_a.", "xdfea.").replace("xdfe_b.", "xdfeb.")
+        node = {"ib": "ib_ctle"}.get(node, node).replace("xdfe_a.", "xhalves.xdfea.").replace("xdfe_b.", "xhalves.xdfeb.")
         renamed.append(f".nodeset v({node}){card[card.index(')') + 1:]}")
     if not any(".t)" in card for card in renamed):
         raise BlockError(f"{deck} holds no node set on a thermal node")
@@ -233,18 +231,19 @@ def pulse_schedule():
 def pulse_deck(header, netlist):
     timing = pulse_schedule()
     lines = ["* khuskewrx block simulation: pulse response of every CTLE code and the error threshold",
-             f".include {header}", f".include {netlist}", f".include {CHANNEL}", ""]
+             f".include {header}", f".include {netlist}", f".include {LANE_LEVEL}", f".include {CHANNEL}", ""]
     lines += supplies_and_bias()
     lines += far_end_lines(timing["points"])
     lines += ["xchannel srcp srcn padp padn 0 channel", "xterm padp padn vcc 0 rx_term", ""]
     lines += ["* static clocks, masters transparent",
               f"vckl ckl 0 {{vcc-{CLOCK_LOW_BELOW_VCC:g}}}", f"vckh ckh 0 {{vcc-{CLOCK_HIGH_BELOW_VCC:g}}}",
-              "rcka_p ckl cka_p 150", "rcka_n ckh cka_n 150", "rckb_p ckl ckb_p 150", "rckb_n ckh ckb_n 150", ""]
+              "rcka_p ckl cka_p 150", "rcka_n ckh cka_n 150", "rckb_p ckl ckb_p 150", "rckb_n ckh ckb_n 150",
+              "xdiv cka_p cka_n ib_diva vcc vdd 0 cml_div_load", ""]
     lines += ["* codes"] + code_pwl("ctle", 3, timing["codes"]) + static_codes("tap1_", 6, 0)
     lines += static_codes("tap2_", 5, 0) + code_pwl("dlev", 6, timing["dlev"]) + [""]
     lines += summers("cka_p cka_n", "ckb_p ckb_n")
-    saves = ["sum_ap", "sum_an", "xerr.pre_p", "xerr.pre_n"]
-    lets = ["sum_a = v(sum_ap) - v(sum_an)", "pre = v(xerr.pre_p) - v(xerr.pre_n)"]
+    saves = ["sum_ap", "sum_an", "xhalves.xerr.pre_p", "xhalves.xerr.pre_n"]
+    lets = ["sum_a = v(sum_ap) - v(sum_an)", "pre = v(xhalves.xerr.pre_p) - v(xhalves.xerr.pre_n)"]
     lines += control(timing["stop"], PULSE_MAX_STEP_PS, saves, lets, ["sum_a", "pre"], "pulse.data",
                      f"option klu xmu={TRAPEZOIDAL_XMU:g}")
     return "\n".join(lines) + "\n", timing
@@ -401,7 +400,7 @@ def clock_deck(header, netlist):
     trim_schedule = [(0.0, 8)] + [(clock_source_zero_ps(p) - 50.0, code) for p, code, _ in trims]
 
     lines = ["* khuskewrx block simulation: clocks, sampling instant, trim and tap weights",
-             f".include {header}", f".include {netlist}", f".include {FAR_END}", ""]
+             f".include {header}", f".include {netlist}", f".include {LANE_LEVEL}", f".include {FAR_END}", ""]
     lines += supplies_and_bias()
     lines += far_end_lines(data_pwl(edges, 0))
     lines += ["xfar srcp srcn padp padn 0 far_end", "xterm padp padn vcc 0 rx_term", ""]
@@ -412,17 +411,14 @@ def clock_deck(header, netlist):
     lines += ["xclkbuf ckinp ckinn cke_p cke_n cko_p cko_n trim3 trim2 trim1 trim0 ib_clkbuf vcc vdd 0 clkbuf",
               "xclkswap cke_p cke_n cko_p cko_n swap cka_p cka_n ckb_p ckb_n ib_clkswap vcc vdd 0 clkswap",
               "cw_ckinp ckinp 0 20f", "cw_ckinn ckinn 0 20f", "cw_cke_p cke_p 0 10f", "cw_cke_n cke_n 0 10f",
-              "cw_cko_p cko_p 0 10f", "cw_cko_n cko_n 0 10f", "cw_cka_p cka_p 0 60f", "cw_cka_n cka_n 0 60f",
-              "cw_ckb_p ckb_p 0 60f", "cw_ckb_n ckb_n 0 60f", ""]
+              "cw_cko_p cko_p 0 10f", "cw_cko_n cko_n 0 10f", ""]
     # The divider on cka is its clock input stage too, the copy that loads ckb in the lane, because
     # the 60 transistors behind it load cka no further and would double the run time.
-    lines += ["* divider clock inputs",
-              "xdiv cka_p cka_n ib_diva vcc vdd 0 cml_div_load",
-              "xdivdummy ckb_p ckb_n ib_divb vcc vdd 0 cml_div_load", ""]
+    lines += ["* divider clock input", "xdiv cka_p cka_n ib_diva vcc vdd 0 cml_div_load", ""]
     lines += ["* codes", "vswap swap 0 0"] + static_codes("ctle", 3, THRESHOLD_CTLE)
     lines += code_pwl("tap1_", 6, tap_schedule1) + code_pwl("tap2_", 5, tap_schedule2)
     lines += static_codes("dlev", 6, 32) + code_pwl("trim", 4, trim_schedule) + [""]
-    lines += summers("cka_p cka_n", "ckb_p ckb_n", "err_latch_load")
+    lines += summers("cka_p cka_n", "ckb_p ckb_n")
     saves = ["sum_ap", "sum_an", "cka_p", "cka_n", "ckb_p", "ckb_n", "qa_p", "qa_n", "qb_p", "qb_n"]
     lets = ["sum_a = v(sum_ap) - v(sum_an)", "cka = v(cka_p) - v(cka_n)", "ckb = v(ckb_p) - v(ckb_n)",
             "qa = v(qa_p) - v(qa_n)", "qb = v(qb_p) - v(qb_n)"]

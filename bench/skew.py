@@ -20,6 +20,7 @@ import spicefiles  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FAR_END = ROOT / "channel" / "far_end.sp"
+LANE_LEVEL = ROOT / "lane" / "rx_lane.sp"
 NODESETS = ROOT / "bench" / "skew_nodesets.sp"
 DRAWN_CELL = "dfe_half"
 DRAWN_SCHEMATIC = ROOT / "blocks" / "dfe_half.sp"
@@ -198,11 +199,11 @@ def data_pwl(edges, sign):
 
 def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=None):
     lines = ["* khuskewrx skew bench", f".include {header}", f".include {netlist}",
-             f".include {FAR_END}", ""]
+             f".include {LANE_LEVEL}", f".include {FAR_END}", ""]
 
     lines += ["* supplies and reference", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", f"iiref vdd iref {IREF_A:g}"]
     lines += ["xbias iref ib_ctle ib_dfea ib_dfeb ib_erra ib_errb ib_clkbuf ib_clkswap ib_diva ib_divb",
-              "+ ib_dmxa ib_dmxb " + " ".join(["vdd"] * 12) + " vdd 0 rx_bias", ""]
+              "+ ib_dmxa ib_dmxb ib_dmxe " + " ".join(["vdd"] * 11) + " vdd 0 rx_bias", ""]
 
     lines += ["* 5 GHz clock, 50 ohm a side, AC-coupled", f"vclockcm clockcm 0 {{vcc-{CLOCK_CM_BELOW_VCC:g}}}"]
     for side, sign in (("p", 1), ("n", -1)):
@@ -222,7 +223,7 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=N
     ctle_bits = [(CTLE_CODE >> bit) & 1 for bit in (2, 1, 0)]
     lines += ["xctle padp padn ctle_p ctle_n " + " ".join(f"ctle{b}" for b in (2, 1, 0)) + " ib_ctle vcc vdd 0 ctle"]
     lines += [f"vctle{b} ctle{b} 0 {{vdd*{value}}}" for b, value in zip((2, 1, 0), ctle_bits)]
-    lines += ["cw_ctle_p ctle_p 0 40f", "cw_ctle_n ctle_n 0 40f", ""]
+    lines.append("")
 
     lines += ["* trim, swap, taps and threshold"]
     for bit in range(4):
@@ -235,31 +236,24 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=N
     lines += ["* clock buffer and swap",
               "xclkbuf ckinp ckinn cke_p cke_n cko_p cko_n trim3 trim2 trim1 trim0 ib_clkbuf vcc vdd 0 clkbuf",
               "xclkswap cke_p cke_n cko_p cko_n swap cka_p cka_n ckb_p ckb_n ib_clkswap vcc vdd 0 clkswap",
-              "cw_cke_p cke_p 0 10f", "cw_cke_n cke_n 0 10f", "cw_cko_p cko_p 0 10f", "cw_cko_n cko_n 0 10f",
-              "cw_cka_p cka_p 0 60f", "cw_cka_n cka_n 0 60f", "cw_ckb_p ckb_p 0 60f", "cw_ckb_n ckb_n 0 60f", ""]
+              "cw_cke_p cke_p 0 10f", "cw_cke_n cke_n 0 10f", "cw_cko_p cko_p 0 10f", "cw_cko_n cko_n 0 10f", ""]
 
     taps = " ".join(["zero"] * 11)
-    lines += ["* both halves with taps off",
-              f"xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an {taps} ib_dfea vcc vdd 0 dfe_half",
-              f"xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn {taps} ib_dfeb vcc vdd 0 dfe_half",
-              "cw_qa_p qa_p 0 30f", "cw_qa_n qa_n 0 30f", "cw_qb_p qb_p 0 30f", "cw_qb_n qb_n 0 30f",
-              "cw_sum_ap sum_ap 0 20f", "cw_sum_an sum_an 0 20f", "cw_sum_bp sum_bp 0 20f", "cw_sum_bn sum_bn 0 20f", ""]
-
     dlev = " ".join(["dlev"] + ["zero"] * 5)
-    lines += ["* error latch on half A, its input-stage copy on half B",
-              f"xerr sum_ap sum_an cka_p cka_n err_p err_n {dlev} ib_erra vcc vdd 0 err_latch",
-              f"xerrdummy sum_bp sum_bn ckb_p ckb_n {dlev} ib_errb vcc vdd 0 err_latch_load",
-              "cw_err_p err_p 0 20f", "cw_err_n err_n 0 20f", ""]
+    lines += ["* both halves with taps off, as in the lane",
+              f"xhalves ctle_p ctle_n cka_p cka_n ckb_p ckb_n qa_p qa_n qb_p qb_n sum_ap sum_an err_p err_n {taps}",
+              f"+ {dlev} ib_dfea ib_dfeb ib_erra ib_errb ib_divb vcc vdd 0 rx_halves", ""]
 
-    # No divider runs in this bench, so both clocks carry cml_div's clock input stage.
-    lines += ["* divider clock inputs, HBT 1:4 inputs",
+    # No divider runs in this bench, so cka carries cml_div's clock input stage as ckb does.
+    lines += ["* divider clock input, HBT 1:4 inputs",
               "xdivload cka_p cka_n ib_diva vcc vdd 0 cml_div_load",
-              "xdivdummy ckb_p ckb_n ib_divb vcc vdd 0 cml_div_load",
               "xdmxa qa_p qa_n ib_dmxa vcc 0 hbt_demux14_load",
-              "xdmxb qb_p qb_n ib_dmxb vcc 0 hbt_demux14_load", ""]
+              "xdmxb qb_p qb_n ib_dmxb vcc 0 hbt_demux14_load",
+              "xdmxe err_p err_n ib_dmxe vcc 0 hbt_demux14_load", ""]
 
-    saves = ["cka_p", "cka_n", "ckb_p", "ckb_n", "xdfea.master_p", "xdfea.master_n", "xdfeb.master_p",
-             "xdfeb.master_n", "qa_p", "qa_n", "qb_p", "qb_n", "sum_ap", "sum_an", "sum_bp", "sum_bn"]
+    saves = ["cka_p", "cka_n", "ckb_p", "ckb_n", "xhalves.xdfea.master_p", "xhalves.xdfea.master_n",
+             "xhalves.xdfeb.master_p", "xhalves.xdfeb.master_n", "qa_p", "qa_n", "qb_p", "qb_n", "sum_ap", "sum_an",
+             "xhalves.sum_bp", "xhalves.sum_bn"]
     lines += list(start)
     # KLU halves the run time and moves no flip by more than 0.01 ps. Plain trapezoidal only:
     # xmu=0.49 stopped transients with a timestep too small in the CTLE's input pair that ran
@@ -269,10 +263,10 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=N
         return "\n".join(lines + ["op", f"wrnodev {op_file}", ".endc", ".end"]) + "\n"
     lines += [f"tran 1p {stop_ps:.1f}p 0 {TSTEP_MAX_PS:g}p",
               "let cka = v(cka_p) - v(cka_n)", "let ckb = v(ckb_p) - v(ckb_n)",
-              "let master_a = v(xdfea.master_p) - v(xdfea.master_n)",
-              "let master_b = v(xdfeb.master_p) - v(xdfeb.master_n)",
+              "let master_a = v(xhalves.xdfea.master_p) - v(xhalves.xdfea.master_n)",
+              "let master_b = v(xhalves.xdfeb.master_p) - v(xhalves.xdfeb.master_n)",
               "let q_a = v(qa_p) - v(qa_n)", "let q_b = v(qb_p) - v(qb_n)",
-              "let sum_a = v(sum_ap) - v(sum_an)", "let sum_b = v(sum_bp) - v(sum_bn)",
+              "let sum_a = v(sum_ap) - v(sum_an)", "let sum_b = v(xhalves.sum_bp) - v(xhalves.sum_bn)",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data_file} " + " ".join(VECTORS), ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -1,4 +1,49 @@
 * khuskewrx receiver lane, pads to converter outputs
+
+* The two halves with everything that loads them alike: the error latch on half A and its
+* input-stage copy on half B, the divider's clock input stage on ckb (the divider itself sits on
+* cka), and the wires. The lane, the skew bench and the model's block simulations all take the
+* halves from here, so a dummy that goes missing shows in every one of them.
+.subckt rx_halves ctle_p ctle_n cka_p cka_n ckb_p ckb_n qa_p qa_n qb_p qb_n sum_ap sum_an err_p err_n
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_dfea ib_dfeb ib_erra ib_errb ib_divb vcc vdd gnd
+
+* half A, half B
+xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 ib_dfea vcc vdd gnd dfe_half
+xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 ib_dfeb vcc vdd gnd dfe_half
+
+* error latch, its copy on half B
+xerr sum_ap sum_an cka_p cka_n err_p err_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_erra vcc vdd gnd err_latch
+xerrdummy sum_bp sum_bn ckb_p ckb_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_errb vcc vdd gnd err_latch_load
+
+* divider clock input stage on ckb
+xdivdummy ckb_p ckb_n ib_divb vcc vdd gnd cml_div_load
+
+* 200 um from the CTLE to both halves
+cw_ctle_p ctle_p gnd 40f
+cw_ctle_n ctle_n gnd 40f
+* 300 um to each half, its error latch and its divider, equal on both sides
+cw_cka_p cka_p gnd 60f
+cw_cka_n cka_n gnd 60f
+cw_ckb_p ckb_p gnd 60f
+cw_ckb_n ckb_n gnd 60f
+* 150 um tap-1 cross wires, also to the demultiplexer inputs
+cw_qa_p qa_p gnd 30f
+cw_qa_n qa_n gnd 30f
+cw_qb_p qb_p gnd 30f
+cw_qb_n qb_n gnd 30f
+* 100 um summing-node taps to the error latch and its copy
+cw_sum_ap sum_ap gnd 20f
+cw_sum_an sum_an gnd 20f
+cw_sum_bp sum_bp gnd 20f
+cw_sum_bn sum_bn gnd 20f
+* 100 um to the error demultiplexer
+cw_err_p err_p gnd 20f
+cw_err_n err_n gnd 20f
+.ends rx_halves
+
 .subckt rx_lane padp padn ckinp ckinn iref swap rst_n ctle2 ctle1 ctle0
 + tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
 + dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 trim3 trim2 trim1 trim0
@@ -12,9 +57,6 @@ xbias iref ib_ctle ib_dfea ib_dfeb ib_erra ib_errb ib_clkbuf ib_clkswap ib_diva 
 * front end
 xterm padp padn vcc gnd rx_term
 xctle padp padn ctle_p ctle_n ctle2 ctle1 ctle0 ib_ctle vcc vdd gnd ctle
-* 200 um to both halves
-cw_ctle_p ctle_p gnd 40f
-cw_ctle_n ctle_n gnd 40f
 
 * clocks
 xclkbuf ckinp ckinn cke_p cke_n cko_p cko_n trim3 trim2 trim1 trim0 ib_clkbuf vcc vdd gnd clkbuf
@@ -27,38 +69,14 @@ cw_cke_p cke_p gnd 10f
 cw_cke_n cke_n gnd 10f
 cw_cko_p cko_p gnd 10f
 cw_cko_n cko_n gnd 10f
-* 300 um to each half, its error latch and its divider, equal on both sides
-cw_cka_p cka_p gnd 60f
-cw_cka_n cka_n gnd 60f
-cw_ckb_p ckb_p gnd 60f
-cw_ckb_n ckb_n gnd 60f
 
-* half A, half B
-xdfea ctle_p ctle_n qb_p qb_n qa_p qa_n cka_p cka_n qa_p qa_n sum_ap sum_an
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 ib_dfea vcc vdd gnd dfe_half
-xdfeb ctle_p ctle_n qa_p qa_n qb_p qb_n ckb_p ckb_n qb_p qb_n sum_bp sum_bn
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 ib_dfeb vcc vdd gnd dfe_half
-* 150 um tap-1 cross wires, also to the demultiplexer inputs
-cw_qa_p qa_p gnd 30f
-cw_qa_n qa_n gnd 30f
-cw_qb_p qb_p gnd 30f
-cw_qb_n qb_n gnd 30f
-* 100 um summing-node taps to the error latch and its dummy
-cw_sum_ap sum_ap gnd 20f
-cw_sum_an sum_an gnd 20f
-cw_sum_bp sum_bp gnd 20f
-cw_sum_bn sum_bn gnd 20f
+* both halves with their error latches, dummies and wires
+xhalves ctle_p ctle_n cka_p cka_n ckb_p ckb_n qa_p qa_n qb_p qb_n sum_ap sum_an err_p err_n
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_dfea ib_dfeb ib_erra ib_errb ib_divb vcc vdd gnd rx_halves
 
-* error latch and its dummy on half B
-xerr sum_ap sum_an cka_p cka_n err_p err_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_erra vcc vdd gnd err_latch
-xerrdummy sum_bp sum_bn ckb_p ckb_n dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 ib_errb vcc vdd gnd err_latch_load
-* 100 um to the error demultiplexer
-cw_err_p err_p gnd 20f
-cw_err_n err_n gnd 20f
-
-* divider, and its clock input stage as the load on ckb
+* divider on cka, its clock input stage sits on ckb inside rx_halves
 xdiv cka_p cka_n rst_n c2i_p c2i_n c2q_p c2q_n c4i_p c4i_n c4q_p c4q_n ib_diva vcc vdd gnd cml_div
-xdivdummy ckb_p ckb_n ib_divb vcc vdd gnd cml_div_load
 * 200 um to the three demultiplexers and two converters
 cw_c2i_p c2i_p gnd 40f
 cw_c2i_n c2i_n gnd 40f

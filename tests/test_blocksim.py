@@ -211,12 +211,12 @@ def test_tap_weights_from_the_differences():
 def test_start_cards_renamed_to_the_bench():
     cards = blocksim.start_cards(CASES / "blocksim_nodesets.sp")
     assert cards[1:-1] == [".nodeset v(ib_ctle)=0.79", ".nodeset v(xctle.xq1.t)=14.5",
-                           ".nodeset v(xdfea.vbias)=1.34", ".nodeset v(xdfeb.xqmain_n.t)=6.76"]
+                           ".nodeset v(xhalves.xdfea.vbias)=1.34", ".nodeset v(xhalves.xdfeb.xqmain_n.t)=6.76"]
 
 
 def test_start_cards_of_the_front_end_bench():
     cards = blocksim.start_cards()
-    assert any(card.startswith(".nodeset v(xdfea.") for card in cards)
+    assert any(card.startswith(".nodeset v(xhalves.xdfea.") for card in cards)
     assert not any("xdfe_a." in card or "ib_spare" in card for card in cards)
 
 
@@ -227,3 +227,13 @@ def test_start_cards_missing_or_without_thermal_node(tmp_path):
     deck.write_text(".nodeset v(ib)=0.79\n")
     with pytest.raises(blocksim.BlockError):
         blocksim.start_cards(deck)
+
+
+@pytest.mark.parametrize("make_deck", [blocksim.clock_deck, blocksim.pulse_deck])
+def test_decks_take_the_halves_from_the_lane(make_deck):
+    deck, _ = make_deck(Path("header.spice"), Path("cells.spice"))
+    assert f".include {blocksim.LANE_LEVEL}" in deck
+    cells = [line.split()[-1] for line in deck.replace("\n+", " ").splitlines() if line[:1] == "x"]
+    assert cells.count("rx_halves") == 1
+    assert not {"dfe_half", "err_latch", "err_latch_load"} & set(cells)
+    assert sorted(cell for cell in cells if cell.endswith("_load")) == ["cml_div_load"] + ["hbt_demux14_load"] * 3

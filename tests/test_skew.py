@@ -313,10 +313,30 @@ def test_flip_stays_inside_the_decision_bracket():
     assert sm.flip_offset([0.0, 1.0, 2.0], [1, 1, -1], lopsided) == pytest.approx(1.25)
 
 
+def expanded_halves(deck):
+    """Top-level x and c cards of a deck, with its rx_halves instance replaced by the subcircuit's cards."""
+    text = skew.LANE_LEVEL.read_text().replace("\n+", " ")
+    body = text[text.index(".subckt rx_halves"):text.index(".ends rx_halves")].splitlines()
+    ports = body[0].split()[2:]
+    cards = [line.split() for line in deck.replace("\n+", " ").splitlines() if line[:1] in ("x", "c")]
+    expanded = []
+    for words in cards:
+        if words[-1] != "rx_halves":
+            expanded.append(words)
+            continue
+        mapping = dict(zip(ports, words[1:-1]))
+        for line in body[1:]:
+            if line[:1] in ("x", "c"):
+                inner = line.split()
+                expanded.append([inner[0]] + [mapping.get(net, net) for net in inner[1:-1]] + [inner[-1]])
+    return expanded
+
+
 def test_deck_loads_both_halves_alike():
     schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
     deck = skew.deck(Path("header.spice"), Path("cells.spice"), schedule, schedule.time, "run.data", 1.2)
-    instances = [line.split() for line in deck.splitlines() if line[:1] in ("x", "c")]
+    instances = expanded_halves(deck)
+    assert sum(words[-1] == "dfe_half" for words in instances) == 2
 
     def loads(*nets):
         return sorted((words[-1] if words[0].startswith("x") else words[-1] + " " + words[0][:3])
@@ -329,6 +349,14 @@ def test_deck_loads_both_halves_alike():
     wires = {words[0]: words[-1] for words in instances if words[0].startswith("cw_")}
     for net in ("cka_p", "sum_ap", "qa_p"):
         assert wires[f"cw_{net}"] == wires[f"cw_{net.replace('a', 'b', 1)}"]
+
+
+def test_deck_takes_the_halves_from_the_lane():
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
+    deck = skew.deck(Path("header.spice"), Path("cells.spice"), schedule, schedule.time, "run.data", 1.2)
+    assert f".include {skew.LANE_LEVEL}" in deck
+    assert not any(line.split()[-1] in ("dfe_half", "err_latch", "err_latch_load")
+                   for line in deck.splitlines() if line[:1] == "x")
 
 
 def test_node_sets_from_an_operating_point_cover_every_net():
