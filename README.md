@@ -14,7 +14,7 @@ What sets it apart is its even/odd skew calibration. The two half-rate DFE flip-
                                                            └ ckb: B, dummy err_latch, dummy cml_div
 ```
 
-Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` joins them. Half B carries a dummy error latch on its summing node and `ckb` carries a dummy divider, so both halves and both clocks are loaded alike. The signal levels, bias and safe-operating-area rules that the blocks share are in `doc/signal-levels.md`.
+Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` joins them. Half B carries a dummy error latch on its summing node and `ckb` carries a dummy divider, so both halves and both clocks are loaded alike. The two halves, the error latch, both dummies and their wires form one subcircuit, `rx_halves` in `lane/rx_lane.sp`, which the lane, the skew bench and the model's block simulations all instantiate. The signal levels, bias and safe-operating-area rules that the blocks share are in `doc/signal-levels.md`.
 
 ## Results
 
