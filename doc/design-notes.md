@@ -439,6 +439,8 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **The ss_hot lane stopped at a far-end breakpoint.** Once `dfe_half`'s master kept its headroom, the ss_hot lane no longer stopped at 31.6 ns but at 33.05 ns, again with a timestep of 5e-24 s, now naming `xclkswap.xqaxn1` (`signoff sim`, schematic, 4 ps maximum step, blocks of the `dfe_half` repair). 33.05 ns is the end of a far-end edge. The far end's breakpoints lie 50 ps or an odd multiple of it apart (150 to 650 ps), and if the steps after a breakpoint start at a tenth of the maximum and double, with 4 ps they run 0.4, 0.8, 1.6 and 3.2 ps and then 4 ps, which sums to 6 + 4k ps and meets every odd multiple of 50 ps exactly. The time then lands on the next breakpoint only to within the rounding of its additions, and the trim bench showed how a point a few hundred ulps short of a breakpoint stops ngspice. With 3.5 ps the same sum is 5.25 + 3.5k ps, which never meets a multiple of 50 ps. We take this as the likely cause but have not traced the steps of the stopped run. At 3.5 ps the ss_hot lane ran to its end with 0 errors in 264 bits, 127 histories, eye 183.41 mV, model eye 3.3% off and 14.86 pJ/bit (827 CPU s), and the tt lane kept 0 errors with an eye of 186.91 mV against 186.06 mV at 4 ps (879 against 857 CPU s, both under shared load; `signoff sim`, schematic, blocks of the `dfe_half` repair). The lane now runs at 3.5 ps.
 - **The ff_cold pulse deck stopped after the dfe_half repair.** In the clean-clone CI run of commit 48636a2 the block simulations' pulse deck stopped 87 ps into its transient at ff_cold, with a timestep too small in the CTLE input pair (`xctle.xq1`), so the model and lane benches at ff_cold gave no figure. Hand reruns of that deck stopped the same way without the node sets and with the default solver, and ran through with 8, 9 and 5 ps maximum steps. The pulse deck now runs at 8 ps, which ran through at all four corners on the CI decks and moved the pulse waveforms by at most 6 mV against 10 ps at tt, ss_hot and ss_cold (hand reruns, schematic). The cause in the CTLE at 87 ps was not found. With 8 ps the clean-clone CI run of commit b724a72 trained at every corner with 0 model PRBS7 errors.
 
+- **Three copies of the halves.** The lane, the skew bench and the block simulations each wrote their own two halves with the error latch, its copy on half B, the divider's clock input on `ckb` and the wires, so a slip in the lane's dummies would never have reached the skew rows. The block simulations' clock deck also carried the error latch's input copy on half A and no HBT 1:4 input on either flip-flop output. All three now instantiate `rx_halves` from `lane/rx_lane.sp`, and the skew bench and block simulations put `hbt_demux14_load` on both flip-flop outputs and on the error latch's output, where the lane has its three demultiplexers. On the new decks the skew bench at tt without mismatch read raw skews of 0.085 and 0.010 ps, trim code 8 and a residual of 0.156 ps (0.027, 0.062 ps, code 8 and 0.047 ps before, `signoff sim`, extracted `dfe_half`, 148 CPU s both). The model bench at tt trained to tap 1 12 instead of 13 (the other codes as before), and the tt lane on those codes compared 264 bits with no error and 127 histories, with eye 181.75 mV (179.33 mV before), the model's eye 2.3% off and 17.062 pJ/bit (17.065), at 822 CPU s (`signoff sim`, extracted `dfe_half`). The real error latch in place of its input copy costs the clock deck little (39 CPU s before, 41 s with it but still without the 1:4 inputs, each deck run alone by hand at tt). The 1:4 inputs were not timed on their own.
+
 ## Logic
 
 Figures here come from the logic bench (Verilator, the RTL around the real-number model on the parameter sets of `tb/cases.py`), which runs at no corner.

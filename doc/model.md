@@ -51,9 +51,9 @@ The model stops with `$fatal` on an unknown code or pattern and with `$error` wh
 
 `bench/blocksim.py` makes the tables from two transients at the corner, with every code stepped by PWL inside them rather than one run a code.
 
-The pulse deck drives the far end through `channel/channel.sp` and `rx_term` into the CTLE, both halves, the error latch and the dummy input on half B, with static clocks that keep the masters transparent. One step of the far end follows each CTLE code, 1 ns apart. Because the channel delays each step by about 750 ps, the next step is launched while the last is still on the summing node, and the windows are cleared of every earlier step by superposition. Each code is seen to an age of 1.5 ns and then takes code 7's slow tail, which is seen to 3.6 ns. A ramp across both levels at dlev 16 gives the error latch's preamplifier transfer and that code's threshold directly, and the thresholds of codes 48 and 63 (held 500 ps each) and of code 0 (read in the operating point) come from the drop each causes against that transfer. The DAC only ever turns bits on in this sequence, because a bit turning off settles far more slowly, and the codes between are taken as linear.
+The pulse deck drives the far end through `channel/channel.sp` and `rx_term` into the CTLE and the lane's own `rx_halves` (both halves, the error latch, the dummy error latch on half B, the divider's clock input on `ckb` and the lane's wires), with the divider's clock input on `cka` and the HBT 1:4 inputs on both flip-flop outputs and the error latch, and with static clocks that keep the masters transparent. One step of the far end follows each CTLE code, 1 ns apart. Because the channel delays each step by about 750 ps, the next step is launched while the last is still on the summing node, and the windows are cleared of every earlier step by superposition. Each code is seen to an age of 1.5 ns and then takes code 7's slow tail, which is seen to 3.6 ns. A ramp across both levels at dlev 16 gives the error latch's preamplifier transfer and that code's threshold directly, and the thresholds of codes 48 and 63 (held 500 ps each) and of code 0 (read in the operating point) come from the drop each causes against that transfer. The DAC only ever turns bits on in this sequence, because a bit turning off settles far more slowly, and the codes between are taken as linear.
 
-The clock deck drives the 5 GHz sine through 50 ohm into `clkbuf` and `clkswap`, with both halves, the error latch's input copy and the divider's clock input on `cka` and `ckb`, and data from the far-end driver straight into `rx_term`. It first repeats a 16-bit pattern with both taps off and then at tap 1 48 and tap 2 24, so that the differences at half A's instant give the four tap weights, which are taken as linear in the code. Then one data edge a period moves in 5 ps steps past half A's instant (rising and falling edges interleaved), while the trim code steps in Gray order every two periods (five after the MSB turns on, which settles slowly). Half A's effective sampling instant is where its decision flips, averaged over rising and falling edges, and the trim table is the `ckb` crossing less the `cka` crossing less 100 ps, averaged over both edges of each code's last period.
+The clock deck drives the 5 GHz sine through 50 ohm into `clkbuf` and `clkswap`, with the same `rx_halves` and loads as the pulse deck, and data from the far-end driver straight into `rx_term`. It first repeats a 16-bit pattern with both taps off and then at tap 1 48 and tap 2 24, so that the differences at half A's instant give the four tap weights, which are taken as linear in the code. Then one data edge a period moves in 5 ps steps past half A's instant (rising and falling edges interleaved), while the trim code steps in Gray order every two periods (five after the MSB turns on, which settles slowly). Half A's effective sampling instant is where its decision flips, averaged over rising and falling edges, and the trim table is the `ckb` crossing less the `cka` crossing less 100 ps, averaged over both edges of each code's last period.
 
 The bench clock phase for the transistor lane follows from these: the phase that puts half A's instant at `cursor_ps` after a launch, given the `cka` crossing's delay from the sine and the sampling instant after it. The cursor is where the pulse response of the trained CTLE code gives the widest eye with ideal taps.
 
