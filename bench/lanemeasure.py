@@ -18,7 +18,7 @@ ERROR_DECIDED_MV = 100.0
 # least four mismatches, and a run with fewer cannot tell a working error path from a stuck one.
 ERROR_JUDGED_MIN = 4
 
-# Lane map, as measured on the behavioural stand-ins. The converter output of octet j holds
+# Lane map, as measured on the transistor lane. The converter output of octet j holds
 # bit 8 j + slot + D, where j counts d_a0's bit centres and D is the one alignment of the run.
 # A CMOS 1:4 output holds bit 8 j + slot + D, where j counts the d_a0 transition nearest its
 # own bit centre. The order inside an octet follows the demultiplexer's own wiring, so the
