@@ -62,13 +62,17 @@ logic-r1: model
 	SIGNOFF_DIR=build/logic-r1 $(PYTHON) tb/run_cases.py --only skew_c_pos_d_neg skew_c_neg_d_pos | tee build/logic-r1/run.log
 	@grep -q '^failed_cases = 0$$' build/logic-r1/run.log
 
-# codes during the model bench's training at tt, for doc/model.md
-TRAINING_TRACE := build/signoff/lane.sim.model/spec/model/tt/train_trace.csv
+# codes during the model bench's training at tt, without mismatch and on a seed whose trim moves
+# The samples run from seed 1, so seeds 1 to 3 run as well.
+TRAINING_SEED := 4
+TRAINING_RUNS := build/training-trace/spec/model
 
 training-trace: model
-	signoff sim signoff/lane.toml model --corner tt
-	$(PYTHON) bench/plot_training.py $(TRAINING_TRACE) doc/plots/training_trace.png \
-	  --title "model bench at tt, block simulations of the schematic"
+	signoff sim signoff/lane.toml model --corner tt --samples $(TRAINING_SEED) -j 2 --out build/training-trace
+	$(PYTHON) bench/plot_training.py doc/plots/training_trace.png \
+	  --trace $(TRAINING_RUNS)/tt/train_trace.csv "model bench, tt, no mismatch, extracted dfe_half" \
+	  --trace $(TRAINING_RUNS)/tt_sample_$(TRAINING_SEED)/train_trace.csv \
+	  "model bench, tt, mismatch seed $(TRAINING_SEED), extracted dfe_half"
 
 # drawn dfe_half: the script needs the klayout module and the kit's PCells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

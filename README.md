@@ -54,7 +54,7 @@ The codes that the logic found on the model at each corner (lane bench of that r
 | ss_cold | 6 | 13 | 0 | 44 | 8 | 58.2 us |
 | ff_cold | 7 | 9 | 0 | 35 | 8 | 50.2 us |
 
-`doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from the lane runs of an earlier clean-clone CI run (commit b024e4e, schematic, codes from the model), before the latch, divider and start repairs, folded on the 200 ps sampling period around half A's effective sampling instant. `doc/plots/training_trace.png` shows the codes while the logic trains on the model at tt (model bench, block simulations of the schematic), and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
+`doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from the lane runs of an earlier clean-clone CI run (commit b024e4e, schematic, codes from the model), before the latch, divider and start repairs, folded on the 200 ps sampling period around half A's effective sampling instant. `doc/plots/training_trace.png` shows the codes while the logic trains on the model at tt, without mismatch and on mismatch seed 4, whose trim moves (model bench, block simulations with the extracted `dfe_half`), and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
 
 The runs are 264 bits long and ngspice's devices make no noise, so no error rate follows from them.
 
@@ -74,7 +74,7 @@ The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yos
 | `make layout-png` | the same, and a picture of it in `doc/plots/dfe_half_layout.png` |
 | `make extract` | the GDS, Magic's extraction of it (`signoff extract`), and `build/extracted/dfe_half_merged.spice`, that extraction with each MOS transistor's fingers merged and every device under its schematic name, which every bench simulates |
 | `make logic-r1` | the two logic cases with unequal clock-path and half-bound skew alone, failing unless both pass (the planted window-counter fault is aimed at it) |
-| `make training-trace` | the model bench at tt, and `doc/plots/training_trace.png` from its codes |
+| `make training-trace` | the model bench at tt without mismatch and on seeds 1 to 4, and `doc/plots/training_trace.png` from the codes of the run without mismatch and of seed 4 (about 6 CPU minutes) |
 | `make corners` | the lane, return loss, trim and SOA benches at all four corners |
 | `make crossed` | each block's short bench at the crossed corners of `signoff/crossed/lane_crossed.toml`, outside CI (results in `doc/crossed-corners.md`) |
 

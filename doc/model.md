@@ -92,6 +92,10 @@ The block simulations took 70 to 79 CPU s a corner on KLU in the run of the tabl
 
 ## Training trace
 
-![Codes during training at tt](plots/training_trace.png)
+![Codes during training at tt, without mismatch and on mismatch seed 4](plots/training_trace.png)
 
-The plot comes from the training run of the model bench at tt in the table above. `make training-trace` runs that bench again and redraws `doc/plots/training_trace.png` from its trace (`build/signoff/lane.sim.model/spec/model/tt/train_trace.csv`).
+The left column shows the training run of the model bench at tt without mismatch, and the right column that of mismatch seed 4 at tt. Both come from one run of `make training-trace`, which runs `signoff sim signoff/lane.toml model --corner tt --samples 4 -j 2` and draws the plot from the two runs' traces (`build/training-trace/spec/model/tt/train_trace.csv` and `tt_sample_4/train_trace.csv`). The block simulations behind both use the extracted `dfe_half` and the schematics of every other block.
+
+The skew calibration runs before the adaptation, so the trim moves early or not at all. Without mismatch code 8 lies 0.003 ps from zero in the trim table, well within the 0.39 ps at which the calibration stops, and the trim stays at 8. On seed 4 the table puts code 8 at 0.47 ps, so the calibration steps once to code 7 (-0.12 ps) at 11.2 us and stays there. In an earlier run of seeds 1 to 8 (`--samples 12`, stopped after seed 8, the same figures for seeds 1 to 4) only seed 4 moved the trim, because the others put code 8 between -0.24 and 0.14 ps. Note that the model bench takes its skew from the trim table alone, with the latch offsets and apertures at zero, so its trim moves far less often than in the skew bench, whose calibration ended between codes 0 and 14 over its 20 seeds in the last clean-clone CI run (commit 10538c8).
+
+After the calibration both runs train alike. The CTLE reaches code 7 at 66 us without mismatch and at 78 us on seed 4, tap 2 rises to 3 and returns to 0, and after 100 us tap 1 and `dlev` move by one code, between 12 and 13 and between 40 and 41 without mismatch, and between 13 and 14 and between 43 and 44 on seed 4.
