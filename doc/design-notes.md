@@ -526,3 +526,38 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Open: the threshold DAC's range is short at ss_cold.** At ss_cold dlev 63 gives 122.6 mV at the summing node, against a mean level of a sampled 1 of 121.4 mV with the codes trained there, so `dlev` settles at its top code and sign-sign LMS on it has no room (model bench at ss_cold, schematic). The plan asks for 120% of the main cursor, and the DAC gives about 100% at that corner. `err_latch` needs a larger unit current or load at ss_cold. With the CTLE now held at 6 there, the latest model bench at ss_cold ends on `dlev` 57, which leaves the loop six codes of room, but the DAC's range is unchanged.
 - **CTLE code dithered at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moved between them every few hundred microseconds. `dlev` and tap 1 followed by four and three codes, and `settle_us` read 800 (the whole run) in both runs on KLU. The logic now holds the CTLE in RUN once it has moved and then stayed for 50 us (see Logic). The model bench at ss_cold (schematic) then holds it at 6 from 50.2 us, keeps tap 1 within 10 to 11 and `dlev` within 56 to 57 after 100 us, and gives `settle_us` 55.2 with 0 PRBS7 errors in 7.00 million bits.
 - **No operating point for the block simulations on the repaired front end.** With the cascoded CTLE tails, the pulse deck's operating point failed at tt with a timestep too small, and the HBT self-heating of the CTLE input pair (`xctle.xq1`) turned NaN. The clock deck still started at tt, but not at ss_hot or ff_cold. We first gave both decks the lane's transient operating point (`optran` of 80 ns). The pulse deck then started at every corner, the clock deck still not at ss_hot (`xerrdummy`) or ff_cold (`xclkbuf.xqde1`), and where they started they were unsettled. The pulse deck drew 9.1 mA from `vcc` against 21.3 mA in a true operating point, and the clock deck 22.9 against 44.5 mA at tt, so 80 ns is far too short for these decks to settle. On those tables, training ended at `dlev` 63 and the tap DACs read 0.43 mV a code against 1.14 mV. A 300 ns `optran` settled the clock deck (44.4 mA) but cost 147 CPU s for that deck alone. Both decks now take the node sets of `tb_ctle` (made by `bench/nodesets.py` at ss_hot) on the thermal nodes and bias lines, and find a true operating point at all four corners. The pulse deck keeps the lane's `xmu=0.49` because it carries the channel's LC ladders. The model bench (schematic) then spends 70 to 79 CPU s a corner on the two decks.
+- **Training trace without a trim move.** The plot of the codes during training came from a model bench run before the present codes (tap 1 at 10 to 11), and at tt without mismatch the trim never leaves code 8, so the plot showed no calibration step. `make training-trace` now runs the model bench at tt with `--samples 4` and plots the run without mismatch beside that of seed 4, on which the trim table puts code 8 at 0.47 ps and the calibration steps to code 7 at 11.2 us (model bench, extracted `dfe_half`). Of seeds 1 to 8 only seed 4 moved the trim. The model bench takes its skew from the trim table alone, and on the other seeds code 8 lay within 0.24 ps of zero, inside the 0.39 ps at which the calibration stops.
+
+## Energy
+
+- **Energy per bit from 12.2 to 17.1 pJ.** At tt the lane's energy rose from 12.23 pJ/bit (121.0 mW in the lane, clean-clone CI run of commit b024e4e) to 17.07 pJ/bit (168.94 mW, clean-clone CI run of commit 10538c8). 2.90 pJ of that is no repair. The 121.0 mW came from a lane that started from its 80 ns transient operating point and had not settled, and the first lane started from node sets of its DC point read 150.0 mW and 15.13 pJ/bit on the same blocks (lane transients at tt, schematic). The other 1.93 pJ come from the repairs below: 18.94 mW more in the lane, and 0.38 mW more in the eight CMOS 1:4 branches that the energy row adds.
+
+  For the table we measured the supply currents of each lane instance at tt on the commit of each repair and on its parent, in a hand deck of its own. It holds the block's schematic on its own `vcc` and `vdd` sources, 100 uA into its `ib` pin, and every input at its voltage in the settled tt lane (the lane bench's start cards from the CI run of 10538c8), and finds the `op` from node sets of that lane. Current that a block draws through its inputs, such as the base-shift dividers on the demultiplexer inputs, counts as that block's `vcc` current, because the driver's loads take it from `vcc`. Every current is from `op` except those of `cml_div`, whose operating point in reset follows its reset path, which changed several times. Its currents come from a 40 ns transient with static clocks and `rst_n` released at 1 ns, started from an 80 ns transient operating point in reset on the older commits, which gives the same 5.765 mA as an `op` with `rst_n` high on the present block. The CMOS 1:4 branch power is from `tb_cmos_demux14` transients. The present `dfe_half` draws the same 5.582 mA extracted as in its schematic. Multiple instances show the first instance's currents, and mW and pJ/bit (at 10 Gb/s) cover all of them.
+
+  | Repair | Block (instances) | vcc before, after (mA) | vdd before, after (mA) | mW | pJ/bit | Commit |
+  |---|---|---|---|---|---|---|
+  | Latch pair bases shifted, clock followers at 0.3 mA | `hbt_demux14` (3) | 2.963, 5.027 | 0, 0 | +15.56 | +1.556 | c0e45b2 |
+  | Latch pair bases shifted | `err_latch` | 2.936, 2.977 | 0, 0 | +0.10 | +0.010 | c0e45b2 |
+  | Latch pair bases shifted | `err_latch_load` | 2.936, 2.882 | 0, 0 | -0.13 | -0.013 | c0e45b2 |
+  | Latch bases shifted and reset path cascoded, both together | `cml_div` | 5.179, 5.558 | 0, 0 | +0.95 | +0.095 | c0e45b2, aba1cc9, 19fce4a, merged in 0b32564 |
+  | Error latch shift dividers compensated | `err_latch` | 2.977, 3.021 | 0, 0 | +0.11 | +0.011 | 07f4451 |
+  | Hold pair of two instances a side | `dfe_half` (2) | 5.534, 5.540 | 0, 0 | +0.03 | +0.003 | 3d9103c |
+  | Demultiplexer output latches back to 300 mV | `hbt_demux14` (3) | 5.027, 5.014 | 0, 0 | -0.10 | -0.010 | 9f386f4 |
+  | Clock input pair out of saturation | `clkbuf` | 8.140, 7.804 | 0, 0 | -0.84 | -0.084 | 39bb499 |
+  | Select dividers at half the resistance | `clkswap` | 8.207, 8.565 | 0, 0 | +0.90 | +0.090 | 967a981 |
+  | Divider clock pins on follower taps | `cml_div` | 5.558, 5.785 | 0, 0 | +0.57 | +0.057 | 834385a |
+  | Divider clock pins on follower taps | `cml_div_load` | 3.392, 3.342 | 0, 0 | -0.12 | -0.012 | 834385a |
+  | Switched trim tails kept | `clkbuf` | 7.804, 7.962 | 0, 0 | +0.40 | +0.040 | da050db |
+  | Common load resistor, make-before-break select switches | `clkbuf`, `clkswap` | 7.962, 7.962 and 8.565, 8.565 | 0, 0 | 0.00 | 0.000 | 8bf1f64 |
+  | Reset retiming | `cml_div` | 5.785, 5.784 | 0, 0 | 0.00 | 0.000 | 3e7ea93 |
+  | Converter level shift | `cml2cmos` (11) | 0.107, 0.107 | 0.232, 0.232 | 0.00 | 0.000 | 3e7ea93 |
+  | Threshold DAC on a reference of its own | `err_latch` | 3.021, 3.083 | 0, 0.210 | +0.41 | +0.041 | 9067a21 |
+  | Threshold DAC on a reference of its own | `err_latch_load` | 2.882, 2.941 | 0, 0.210 | +0.40 | +0.040 | 9067a21 |
+  | Latch pair bases shifted, clocks tapped | `dfe_half` (2) | 5.540, 5.553 | 0, 0 | +0.06 | +0.006 | a0dcd5a |
+  | Wider taps under the `c2q` followers | `cml_div` | 5.784, 5.766 | 0, 0 | -0.04 | -0.004 | afad720 |
+  | Start-up transistor in the input stage | `clkbuf` | 7.962, 8.214 | 0, 0 | +0.63 | +0.063 | f9b54c5 |
+  | Separate Nx=1 device groups, hold pair four a side | `dfe_half` (2) | 5.553, 5.582 | 0, 0 | +0.15 | +0.015 | fa9d983 |
+  | Gate keepers, matched clock phases (branch power 0.166, 0.214 mW) | CMOS 1:4 branches (8) | | | +0.38 | +0.038 | 44606dd |
+  | All repairs | | | | +19.38 | +1.938 | |
+
+  Over all instances the decks give 147.8 mW on the blocks of b024e4e and 166.8 mW on the present ones, with the dividers running. The lane transients read about 2.2 mW more at both ends (150.0 and 168.94 mW), which is the switching that an `op` does not see. With the dividers in reset as in the lane's settle, the present decks draw 64.30 mA from `vcc` against 64.05 mA at the end of the settle in the 10538c8 run. Four fifths of the repairs' share is the demultiplexers' latch base shift. Each `hbt_demux14` draws 2.06 mA more, about 0.7 mA of it in the clock followers that went from 0.15 and 0.1 mA to 0.3 mA a side, and the rest in the base-shift dividers of its 15 latches, part of it drawn through its inputs. Taken apart, the divider's three changes give +0.22, -0.33 and +0.05 mA, but together they give +0.38 mA, so the table shows them as one row. The CTLE's cascoded tails (f2ad470 to 9e020c4, 4.334 to 4.631 mA) and the shorter main drop of `dfe_half` in f2ad470 (5.476 to 5.534 mA each) came before b024e4e, so the 121.0 mW already held them.
