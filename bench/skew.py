@@ -59,16 +59,27 @@ CENTRE_START_PERIODS = 1
 # Each latch favours its previous decision by about this much at the summing node, about 0.7 ps
 # of edge in half A and 1.1 ps in half B at tt, with and without mismatch.
 LATCH_MEMORY_MV = 15.0
-RAW_OFFSETS_PS = (-6.5, -4.5, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.0, 4.5, 6.5)
-# From the thermal start the residual flips of seeds 10, 13 and 14 lay within 1 ps of their raw ones.
-RESIDUAL_OFFSETS_PS = (-1.8, -1.0, -0.5, 0.0, 0.5, 1.0, 1.8)
+# The raw flips lie further from the centre run's than their scatter, because the centre run's
+# coarse ladder gives each latch a stronger memory. This is the mean of the raw flips less the
+# centre run's prediction, by (swap, phase, polarity), over the 24 runs of the clean-clone CI
+# run of commit 10538c8 (extracted dfe_half).
+CENTRE_BIAS_PS = {(0, 0, 1): -0.84, (0, 0, -1): 1.11, (0, 180, 1): -0.19, (0, 180, -1): 0.32,
+                  (1, 0, 1): -1.62, (1, 0, -1): 1.53, (1, 180, 1): 0.50, (1, 180, -1): 0.07}
+# The swap moves each latch's flips by its half-bound part, which no run before the raw deck
+# knows, so the ladder with the swap on reaches further.
+DIRECT_OFFSETS_PS = (-1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5)
+SWAPPED_OFFSETS_PS = (-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0)
+RESIDUAL_OFFSETS_PS = SWAPPED_OFFSETS_PS
+# A step of the trim code moves the odd sampler's instant by about this many times the step of
+# the clock pins' delay in the trim table (fit over the 20 samples of the same CI run).
+TRIM_INSTANT_GAIN = 1.23
+# A raw or residual ladder that misses its flip moves this far that way and its deck runs
+# again, at most LADDER_RUNS times in all.
+LADDER_SHIFT_PS = 3.5
+LADDER_RUNS = 3
 # A latch that favours its last decision by more than the ladder's reach keeps it along the
 # whole residual ladder of seed 14, so each run starts from an edge this far from its flip.
 LEAD_PS = 9.0
-# The extracted dfe_half remembers its decisions over several periods. After a single lead
-# period the first edges of the residual's falling run still carried the rising run's decisions,
-# and at tt its phase 180 flip lay 1.8 ps or more later than on a longer ladder.
-RESIDUAL_LEADS = 2
 # clock pin crossing less the source edge that the latch just catches
 LATENCY_PS = 7.0
 
@@ -155,13 +166,13 @@ def by_edge(instants):
     return {(phase, polarity): at for phase, at in instants.items() for polarity in (1, -1)}
 
 
-def raw_schedule(direct=FIRST_GUESS_PS, swapped=None, offsets=RAW_OFFSETS_PS):
+def raw_schedule(direct=FIRST_GUESS_PS, swapped=None):
     """Ladders centred on the predicted flips with the swap off and on (by default the same)."""
     schedule = Schedule()
-    schedule.ladder(0, direct, offsets, "raw")
+    schedule.ladder(0, direct, DIRECT_OFFSETS_PS, "raw")
     schedule.trim_table(TRIM_ORDER)
     schedule.switch(1, RESET_CODE, SWAP_SETTLE_PERIODS)
-    schedule.ladder(1, direct if swapped is None else swapped, offsets, "raw")
+    schedule.ladder(1, direct if swapped is None else swapped, SWAPPED_OFFSETS_PS, "raw")
     return schedule
 
 
@@ -172,8 +183,9 @@ def centre_schedule(guess, offsets=CENTRE_OFFSETS_PS, code=RESET_CODE):
 
 
 def residual_schedule(code, predicted, offsets=RESIDUAL_OFFSETS_PS):
+    """The raw deck's first ladder at another trim code, so that every flip has the same history."""
     schedule = Schedule(code=[(0.0, code)])
-    schedule.ladder(0, predicted, offsets, "residual", RESIDUAL_LEADS)
+    schedule.ladder(0, predicted, offsets, "residual")
     return schedule
 
 
@@ -196,7 +208,7 @@ def data_pwl(edges, sign):
     return " ".join(f"{t:.3f}p {v:.6g}" for t, v in points)
 
 
-def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=None):
+def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=None, first_step=False):
     lines = ["* khuskewrx skew bench", f".include {header}", f".include {netlist}",
              f".include {FAR_END}", ""]
 
@@ -266,7 +278,8 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=N
     # through without it.
     lines += [".control", "set num_threads=1", "option klu", "save " + " ".join(saves)]
     if op_file:
-        return "\n".join(lines + ["op", f"wrnodev {op_file}", ".endc", ".end"]) + "\n"
+        solve = [f"tran 1p {TSTEP_MAX_PS:g}p 0 {TSTEP_MAX_PS:g}p"] if first_step else ["op"]
+        return "\n".join(lines + solve + [f"wrnodev {op_file}", ".endc", ".end"]) + "\n"
     lines += [f"tran 1p {stop_ps:.1f}p 0 {TSTEP_MAX_PS:g}p",
               "let cka = v(cka_p) - v(cka_n)", "let ckb = v(ckb_p) - v(ckb_n)",
               "let master_a = v(xdfea.master_p) - v(xdfea.master_n)",
@@ -333,7 +346,7 @@ def nominal_header(text):
     return re.sub(r"(?mi)^(\s*\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text)
 
 
-def nominal_start(header, netlist, folder, code=RESET_CODE):
+def nominal_start(header, netlist, folder, code=RESET_CODE, guess=None):
     """Start of a deck from the corner's operating point without mismatch at the same trim code.
 
     With mismatch the operating point tips every latch and the clock path to one side, and the
@@ -342,6 +355,9 @@ def nominal_start(header, netlist, folder, code=RESET_CODE):
     during its first ladder. Without mismatch the pairs sit balanced, each transistor near the
     mean power that it has while the clock runs, so every thermal node starts from that point
     and the other nets take it as their node sets.
+
+    guess names an operating point of the same corner at another code, whose node sets then
+    start this one in place of the tt file's.
     """
     try:
         text = Path(header).read_text()
@@ -354,21 +370,55 @@ def nominal_start(header, netlist, folder, code=RESET_CODE):
     body = deck(nominal, netlist, schedule, schedule.time, "unused.data", supply("SIGNOFF_VDD"),
                 op_file=f"{name}.op")
     path = folder / f"{name}.sp"
+    start = start_cards(body) if guess is None else held_start(guess, deck_nets(body), hold=False)
     path.write_text(deck(nominal, netlist, schedule, schedule.time, "unused.data", supply("SIGNOFF_VDD"),
-                         start_cards(body), op_file=f"{name}.op"))
+                         start, op_file=f"{name}.op"))
     run_ngspice(path, folder / f"{name}.log")
     return held_start(folder / f"{name}.op", deck_nets(body))
 
 
-def held_start(path, nets):
-    """Node sets on the given nets from an operating point, with its thermal nodes held."""
-    cards = [card.replace(".nodeset", ".ic", 1) if ".t)=" in card else card
+def first_step(header, netlist, folder, held):
+    """Node sets from the first time point of the deck itself at the reset code, reached once from the held start.
+
+    From the node sets of the operating point without mismatch, ngspice reaches the first time
+    point of a deck with mismatch only by gmin stepping (14 CPU s of a 15 s run in sample 18 at
+    tt), and at ss_hot without mismatch as well. Every transient would repeat that, so a run of
+    one step pays it once, and the transients start from its solution with the thermal nodes
+    still held. From there ngspice found the first time point of the residual deck at code 0 of
+    sample 18 in 63 iterations.
+    """
+    name = "skew_first_step"
+    schedule = residual_schedule(RESET_CODE, FIRST_GUESS_PS)
+    path = folder / f"{name}.sp"
+    path.write_text(deck(header, netlist, schedule, TSTEP_MAX_PS, "unused.data", supply("SIGNOFF_VDD"), held,
+                         op_file=f"{name}.op", first_step=True))
+    run_ngspice(path, folder / f"{name}.log")
+    return nodeset_cards(folder / f"{name}.op")
+
+
+def from_first_step(held, first):
+    """The held start with every node set taken from the first time point instead."""
+    values = {spicefiles.card_net(card): card for card in first}
+    cards = []
+    for card in held:
+        if card.startswith(".nodeset"):
+            net = spicefiles.card_net(card)
+            if net not in values:
+                raise SkewError(f"the first time point misses net {net}")
+            card = values[net]
+        cards.append(card)
+    return cards
+
+
+def held_start(path, nets, hold=True):
+    """Node sets on the given nets from an operating point, with its thermal nodes held unless hold is False."""
+    cards = [card.replace(".nodeset", ".ic", 1) if hold and ".t)=" in card else card
              for card in nodeset_cards(path) if spicefiles.card_net(card) in nets]
     try:
         spicefiles.check_start_cards(cards, nets, path.name)
     except spicefiles.SpiceError as error:
         raise SkewError(str(error)) from None
-    return ["* operating point without mismatch, thermal nodes held"] + cards + [""]
+    return ["* operating point without mismatch" + (", thermal nodes held" if hold else "")] + cards + [""]
 
 
 def nodeset_cards(path):
@@ -450,50 +500,90 @@ def centre_flips(header, netlist, folder, start, guess, code=RESET_CODE, name="s
 
 
 def ladder_centres(header, netlist, folder, start):
-    """Flips of the raw deck with the swap off and on at the reset code, for the raw ladders.
+    """Centres of the raw ladders by (swap, phase, polarity), from the centre run.
 
     The centre run also reads the clock pins' crossings, and the flips with the swap on follow
-    from those.
+    from those. Each prediction then moves by its CENTRE_BIAS_PS.
     """
     direct, columns = centre_flips(header, netlist, folder, start, FIRST_GUESS_PS)
     time = columns["time"]
     clock_delay = (sm.clock_phase_ps(time, columns["ckb"], PERIOD_PS, time[-1])
                    - sm.clock_phase_ps(time, columns["cka"], PERIOD_PS, time[-1])) % PERIOD_PS
     _, slope = sm.summing_edge(time, columns["sum_a"], PERIOD_PS, time[-1])
-    return direct, sm.swapped_flips(direct, clock_delay, LATCH_MEMORY_MV / slope)
+    swapped = sm.swapped_flips(direct, clock_delay, LATCH_MEMORY_MV / slope)
+    return {(swap, phase, polarity): at[(phase, polarity)] + CENTRE_BIAS_PS[(swap, phase, polarity)]
+            for swap, at in ((0, direct), (1, swapped)) for phase in (0, 180) for polarity in (1, -1)}
 
 
-def residual_centres(header, netlist, folder, start, found, trim, code):
-    """Flips of the residual deck at the code found, around the raw flips moved by the trim table.
+def edge_name(phase, polarity):
+    return f"phase {phase} {'rising' if polarity > 0 else 'falling'}"
 
-    The extracted dfe_half decides partly on the decisions of several periods before, so its
-    flips move with the ladder that leads up to them, by more than the residual ladder's reach
-    between the raw and the residual ladder at tt. We therefore centre the residual ladder on a
-    run of its own deck.
+
+def rerun_ladders(name, centres, outside):
+    """Centres with every ladder that missed its flip moved LADDER_SHIFT_PS towards it."""
+    moved = dict(centres)
+    for key, side in sorted(outside.items()):
+        moved[key] += side * LADDER_SHIFT_PS
+    print(f"skew: {name} missed " + ", ".join(
+        f"{'swap on ' if key[0] else ''}{edge_name(*key[1:])} ({'after' if side > 0 else 'before'} it)"
+        for key, side in sorted(outside.items())) + f"; its ladders move by {LADDER_SHIFT_PS:g} ps", file=sys.stderr)
+    return moved
+
+
+def raw_flips(header, netlist, folder, start, centres):
+    """Raw deck around the given centres, keyed by (swap, phase, polarity), with the centres used.
+
+    A ladder that misses its flip moves LADDER_SHIFT_PS that way and the deck runs again.
     """
-    guess = sm.moved_flips(found, "raw", trim[code] - trim[RESET_CODE])
-    direct, _ = centre_flips(header, netlist, folder, start, guess, code, "skew_residual_centre")
-    return direct
+    for run in range(LADDER_RUNS):
+        schedule = raw_schedule(*[{key[1:]: at for key, at in centres.items() if key[0] == swap} for swap in (0, 1)])
+        name = "skew_raw" if run == 0 else f"skew_raw_{run + 1}"
+        columns = simulate(name, header, netlist, schedule, folder, start)
+        _, outside = sm.ladder_flips(sm.read_points(schedule.samples, columns, LATENCY_PS))
+        if not outside:
+            return measure_raw(columns, schedule), centres
+        centres = rerun_ladders(name, centres, outside)
+    raise SkewError(f"a raw ladder missed its flip in {LADDER_RUNS} runs")
 
 
 def measure_residual(header, netlist, folder, start, code, centres):
-    """Flips and instants of the residual ladder at the code found, centred on the given flips.
+    """Instants of the residual ladder at the code found, with the centres used.
 
-    Under mismatch the extracted dfe_half's flips can lie several picoseconds from those of the
-    residual centre run, because each ladder gives the latches its own history. A flip beyond
-    the residual ladder is measured again on a ladder with the raw ladder's offsets.
+    centres maps (phase, polarity) to the raw flips with the swap off, the phase 180 ones moved
+    by the trim table. A ladder that misses its flip moves LADDER_SHIFT_PS that way and the
+    deck runs again.
     """
-    for name, offsets in (("skew_residual", RESIDUAL_OFFSETS_PS), ("skew_residual_wide", RAW_OFFSETS_PS)):
-        schedule = residual_schedule(code, centres, offsets)
+    centres = {(0,) + key: at for key, at in centres.items()}
+    for run in range(LADDER_RUNS):
+        schedule = residual_schedule(code, {key[1:]: at for key, at in centres.items()})
+        name = "skew_residual" if run == 0 else f"skew_residual_{run + 1}"
         columns = simulate(name, header, netlist, schedule, folder, start)
         readings = sm.read_points(schedule.samples, columns, LATENCY_PS)
         _, outside = sm.ladder_flips(readings)
-        if not outside or offsets == RAW_OFFSETS_PS:
-            return sm.instants(readings)
-        print("skew: the residual ladder missed " + ", ".join(
-            f"phase {phase} {'rising' if polarity > 0 else 'falling'} ({'after' if side > 0 else 'before'} it)"
-            for (_, phase, polarity), side in sorted(outside.items()))
-            + f"; measured again on {len(RAW_OFFSETS_PS)} offsets reaching {max(RAW_OFFSETS_PS):g} ps", file=sys.stderr)
+        if not outside:
+            return sm.instants(readings), {key[1:]: at for key, at in centres.items()}
+        centres = rerun_ladders(name, centres, outside)
+    raise SkewError(f"a residual ladder missed its flip in {LADDER_RUNS} runs")
+
+
+def residual_skew(header, netlist, folder, found, trim, code, first=None):
+    """Skew with the swap off at the code found, on the raw ladder centred on the raw flips moved by the trim table."""
+    if code == RESET_CODE:
+        # That deck would be the raw deck's first ladder once more, from the same start.
+        print("skew: the residual at the reset code is the raw skew with the swap off", file=sys.stderr)
+        return sm.skew_ps(found, "raw", 0)
+    centres = sm.moved_flips(found, "raw", TRIM_INSTANT_GAIN * (trim[code] - trim[RESET_CODE]))
+    held = nominal_start(header, netlist, folder, code, folder / f"skew_nominal_{RESET_CODE}.op")
+    start = held if first is None else from_first_step(held, first)
+    print("skew: residual ladder centred on " + ", ".join(
+        f"{phase} {'rising' if polarity > 0 else 'falling'} {at:.2f} ps"
+        for (phase, polarity), at in sorted(centres.items(), key=lambda item: (item[0][0], -item[0][1]))),
+        file=sys.stderr)
+    measured, centres = measure_residual(header, netlist, folder, start, code, centres)
+    farthest = max(abs(measured[("residual", 0, phase)]["rising" if polarity > 0 else "falling"] - at)
+                   for (phase, polarity), at in centres.items())
+    print(f"skew: residual flips within {farthest:.2f} ps of their centres", file=sys.stderr)
+    return sm.skew_ps(measured, "residual", 0)
 
 
 def measure_raw(columns, schedule):
@@ -618,16 +708,14 @@ def main():
             print(f"skew: {write_nodesets(header, netlist, folder)} node sets written to {NODESETS}", file=sys.stderr)
             return 0
 
-        start = nominal_start(header, netlist, folder)
-        direct, swapped = ladder_centres(header, netlist, folder, start)
+        held = nominal_start(header, netlist, folder)
+        first = first_step(header, netlist, folder, held)
+        start = from_first_step(held, first)
+        centres = ladder_centres(header, netlist, folder, start)
         print("skew: raw ladders centred on " + ", ".join(
-            f"{'swap on' if swap else 'swap off'} {phase} {'rising' if polarity > 0 else 'falling'} {at[(phase, polarity)]:.2f} ps"
-            for swap, at in ((0, direct), (1, swapped)) for phase in (0, 180) for polarity in (1, -1)), file=sys.stderr)
-        schedule = raw_schedule(direct, swapped)
-        columns = simulate("skew_raw", header, netlist, schedule, folder, start)
-        found, trim, edge = measure_raw(columns, schedule)
-        centres = {(swap, phase, polarity): at[(phase, polarity)] for swap, at in ((0, direct), (1, swapped))
-                   for phase in (0, 180) for polarity in (1, -1)}
+            f"swap {'on' if swap else 'off'} {phase} {'rising' if polarity > 0 else 'falling'} {at:.2f} ps"
+            for (swap, phase, polarity), at in centres.items()), file=sys.stderr)
+        (found, trim, edge), centres = raw_flips(header, netlist, folder, start, centres)
         farthest = max(abs(found[("raw", swap, phase)]["rising" if polarity > 0 else "falling"] - at)
                        for (swap, phase, polarity), at in centres.items())
         print(f"skew: raw flips within {farthest:.2f} ps of their centres", file=sys.stderr)
@@ -647,17 +735,7 @@ def main():
             print(f"skew: residual at trim code {code} as asked, not from the model", file=sys.stderr)
         print(f"trim_code = {code}")
 
-        start = nominal_start(header, netlist, folder, code)
-        centres = residual_centres(header, netlist, folder, start, found, trim, code)
-        print("skew: residual ladder centred on " + ", ".join(
-            f"{phase} {'rising' if polarity > 0 else 'falling'} {at:.2f} ps"
-            for (phase, polarity), at in sorted(centres.items(), key=lambda item: (item[0][0], -item[0][1]))),
-            file=sys.stderr)
-        measured = measure_residual(header, netlist, folder, start, code, centres)
-        farthest = max(abs(measured[("residual", 0, phase)]["rising" if polarity > 0 else "falling"] - at)
-                       for (phase, polarity), at in centres.items())
-        print(f"skew: residual flips within {farthest:.2f} ps of their centres", file=sys.stderr)
-        residual = sm.skew_ps(measured, "residual", 0)
+        residual = residual_skew(header, netlist, folder, found, trim, code, first)
     except (SkewError, sm.MeasureError, blocksim.BlockError) as error:
         print(f"skew: {error}", file=sys.stderr)
         return 1

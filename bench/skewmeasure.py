@@ -8,8 +8,10 @@ PERIOD_PS = 200.0
 HALF_PS = PERIOD_PS / 2
 # slave output read well after it has followed the master, and before the next edge
 DECISION_DELAY_PS = 100.0
-# master read after the clock pin's rising crossing, latest first
-READ_DELAYS_PS = (30.0, 25.0, 20.0, 15.0, 10.0)
+# Master read after the clock pin's rising crossing, latest first. The extracted dfe_half
+# regenerates slowly, and near its flip the master's sign agrees with the decision only 35 ps
+# after the crossing at tt and 70 ps at ss_hot. It holds until the falling crossing 100 ps on.
+READ_DELAYS_PS = (80.0, 70.0, 60.0, 50.0, 45.0, 40.0, 35.0, 30.0, 25.0, 20.0, 15.0, 10.0)
 # a master reading above this share of its largest value is taken as saturated
 LINEAR_SHARE = 0.45
 

@@ -206,7 +206,7 @@ def test_schedule_gives_each_edge_the_same_history():
     for point in schedule.samples:
         index = np.searchsorted(times, point.edge)
         assert levels[index] == point.polarity
-        assert point.edge - times[index - 1] == pytest.approx(sm.HALF_PS, abs=7.0)
+        assert point.edge - times[index - 1] == pytest.approx(sm.HALF_PS, abs=skew.LEAD_PS)
     assert sorted(code for code, _, _ in schedule.trim_windows) == list(range(16))
     assert {(p.swap, p.phase, p.polarity) for p in schedule.samples} == set(FLIPS)
 
@@ -526,10 +526,11 @@ def test_ladder_centres_move_a_missed_ladder_and_run_again(tmp_path, monkeypatch
     monkeypatch.setattr(skew, "simulate", simulate)
     monkeypatch.setattr(skew, "FIRST_GUESS_PS", {key: at + 0.6 for key, at in FLIPS_AT.items()})
     truth = {**FLIPS_AT, (180, 1): FLIPS_AT[(180, 1)] - 14.0}
-    direct, swapped = skew.ladder_centres("h", "n", tmp_path, [])
+    centres = skew.ladder_centres("h", "n", tmp_path, [])
     assert runs == ["skew_centre", "skew_centre_2"]
+    direct = {key[1:]: at - skew.CENTRE_BIAS_PS[key] for key, at in centres.items() if key[0] == 0}
     assert direct == pytest.approx(truth, abs=0.3)
-    assert set(swapped) == set(truth)
+    assert set(centres) == set(skew.CENTRE_BIAS_PS)
     truth = {**FLIPS_AT, (0, 1): FLIPS_AT[(0, 1)] + 70.0}
     runs.clear()
     with pytest.raises(skew.SkewError, match="missed a flip in 3 runs"):
@@ -537,100 +538,19 @@ def test_ladder_centres_move_a_missed_ladder_and_run_again(tmp_path, monkeypatch
     assert len(runs) == 3
 
 
-# residual ladder centred on its own deck
-
-def test_moved_flips_move_phase_180_alone():
-    found = raw_found(0.3, -0.2)
-    for shift in (0.7, -1.9):
-        moved = sm.moved_flips(found, "raw", shift)
-        assert moved == pytest.approx({(0, 1): 21.9, (0, -1): 21.3,
-                                       (180, 1): 121.7 + shift, (180, -1): 122.1 + shift})
-
-
-@pytest.mark.parametrize("case", ["missing", "nan"])
-def test_moved_flips_of_garbled_input_fail(case):
-    found = raw_found(0.3, -0.2)
-    if case == "missing":
-        del found[("raw", 0, 180)]
-        match = "no flips"
-    else:
-        found[("raw", 0, 0)]["falling"] = float("nan")
-        match = "non-finite"
-    with pytest.raises(sm.MeasureError, match=match):
-        sm.moved_flips(found, "raw", 0.5)
-
-
-def residual_run(monkeypatch, truth):
-    """residual_centres on a deck whose latches flip at the given times, with the runs it made."""
-    runs = []
-
-    def simulate(name, header, netlist, schedule, folder, start=None):
-        runs.append((name, schedule.code))
-        return centre_columns(schedule, {key: at % sm.PERIOD_PS for key, at in truth.items()})
-
-    monkeypatch.setattr(skew, "simulate", simulate)
-    return runs
-
-
-# raw flips 21.9, 21.3, 121.7 and 122.1 ps, and a trim table whose code 5 moves phase 180 by -1.2 ps
-TRIM = [0.4 * (code - 8) for code in range(16)]
-
-
-@pytest.mark.parametrize("phase, polarity, move", [(180, 1, 3.1), (180, -1, -2.6), (0, 1, -2.9), (0, -1, 2.4)])
-def test_residual_centres_follow_the_residual_deck(tmp_path, monkeypatch, phase, polarity, move):
-    expected = sm.moved_flips(raw_found(0.3, -0.2), "raw", TRIM[5] - TRIM[8])
-    truth = {**expected, (phase, polarity): expected[(phase, polarity)] + move}
-    runs = residual_run(monkeypatch, truth)
-    centres = skew.residual_centres("h", "n", tmp_path, [], raw_found(0.3, -0.2), TRIM, 5)
-    assert runs == [("skew_residual_centre", [(0.0, 5)])]
-    assert centres == pytest.approx(truth, abs=0.3)
-    # the residual ladder on those centres holds every flip well inside its reach
-    schedule = skew.residual_schedule(5, centres)
-    columns = centre_columns(schedule, truth)
-    found = sm.instants(sm.read_points(schedule.samples, columns, skew.LATENCY_PS))
-    for (phase, polarity), at in truth.items():
-        assert found[("residual", 0, phase)]["rising" if polarity > 0 else "falling"] == pytest.approx(at, abs=0.05)
-
-
-@pytest.mark.parametrize("move", [12.0, -12.0])
-def test_residual_centre_run_moves_a_missed_ladder(tmp_path, monkeypatch, move):
-    expected = sm.moved_flips(raw_found(0.3, -0.2), "raw", TRIM[11] - TRIM[8])
-    truth = {**expected, (180, 1): expected[(180, 1)] + move}
-    runs = residual_run(monkeypatch, truth)
-    centres = skew.residual_centres("h", "n", tmp_path, [], raw_found(0.3, -0.2), TRIM, 11)
-    assert [name for name, _ in runs] == ["skew_residual_centre", "skew_residual_centre_2"]
-    assert centres == pytest.approx(truth, abs=0.3)
-    truth = {**expected, (0, -1): expected[(0, -1)] + 5 * move}
-    runs = residual_run(monkeypatch, truth)
-    with pytest.raises(skew.SkewError, match="missed a flip in 3 runs"):
-        skew.residual_centres("h", "n", tmp_path, [], raw_found(0.3, -0.2), TRIM, 11)
-    assert len(runs) == 3
-
-
-def test_residual_centre_run_with_garbled_raw_flips_fails(tmp_path, monkeypatch):
-    runs = residual_run(monkeypatch, FLIPS_AT)
-    found = raw_found(0.3, -0.2)
-    found[("raw", 0, 180)]["rising"] = float("nan")
-    with pytest.raises(sm.MeasureError, match="non-finite"):
-        skew.residual_centres("h", "n", tmp_path, [], found, TRIM, 5)
-    assert runs == []
-
-
-def test_residual_runs_lead_in_with_the_decision_before_the_flip():
-    schedule = skew.residual_schedule(7, skew.FIRST_GUESS_PS)
-    measured = {point.edge for point in schedule.samples}
-    assert len(schedule.samples) == 4 * len(skew.RESIDUAL_OFFSETS_PS)
-    edges = sorted(schedule.edges)
-    for polarity in (1, -1):
-        first = min(point.edge for point in schedule.samples if point.polarity == polarity and point.phase == 0)
-        index = [at for at, _ in edges].index(first)
-        leads = edges[index - 2 * skew.RESIDUAL_LEADS:index]
-        assert not measured & {at for at, _ in leads}
-        for at, level in leads:
-            phase = 0 if at % sm.PERIOD_PS < sm.HALF_PS else 180
-            offset = at % sm.PERIOD_PS - skew.FIRST_GUESS_PS[(phase, level)]
-            # rising runs lead in with early edges, falling runs with late ones
-            assert offset == pytest.approx(-polarity * skew.LEAD_PS)
+def test_ladder_centres_move_each_prediction_by_its_bias(tmp_path, monkeypatch):
+    monkeypatch.setattr(skew, "simulate", lambda name, header, netlist, schedule, folder, start=None:
+                        centre_columns(schedule, FLIPS_AT))
+    monkeypatch.setattr(skew, "FIRST_GUESS_PS", {key: at + 0.6 for key, at in FLIPS_AT.items()})
+    monkeypatch.setattr(skew, "CENTRE_BIAS_PS", {key: 0.0 for key in skew.CENTRE_BIAS_PS})
+    plain = skew.ladder_centres("h", "n", tmp_path, [])
+    # unequal and of both signs, so that an exchanged key or sign shows
+    bias = {key: 0.1 * (index + 1) * (-1) ** index for index, key in enumerate(sorted(plain))}
+    monkeypatch.setattr(skew, "CENTRE_BIAS_PS", bias)
+    moved = skew.ladder_centres("h", "n", tmp_path, [])
+    assert {key: moved[key] - plain[key] for key in plain} == pytest.approx(bias, abs=1e-9)
+    direct = {key[1:]: at for key, at in plain.items() if key[0] == 0}
+    assert direct == pytest.approx(FLIPS_AT, abs=0.3)
 
 
 def test_centre_ladder_sent_back_moves_half_as_far(tmp_path, monkeypatch):
@@ -657,13 +577,39 @@ def test_centre_ladder_sent_back_moves_half_as_far(tmp_path, monkeypatch):
     assert direct[(180, 1)] == pytest.approx(FLIPS_AT[(180, 1)], abs=0.3)
 
 
-def residual_measure_run(monkeypatch, truth, garble=False):
-    """measure_residual on a deck whose latches flip at the given times, with the runs it made."""
+
+
+def test_slow_latch_is_read_where_its_master_agrees_with_its_decision():
+    # The master still tracks 30 ps after the crossing, where it reads a flip at 0.2 ps, and
+    # holds the decision's flip at 0.7 ps from 50 ps on.
+    offsets = [-3.0, 0.5, 1.5, 4.0]
+    flips = [0.7 if delay >= 50.0 else 0.2 for delay in sm.READ_DELAYS_PS]
+    masters = np.array([[0.3 * np.tanh(0.5 * (flip - offset)) for flip in flips] for offset in offsets])
+    assert sm.flip_offset(offsets, [1, 1, -1, -1], masters) == pytest.approx(0.7, abs=0.03)
+    assert max(sm.READ_DELAYS_PS) < sm.HALF_PS
+
+
+# raw and residual ladders that miss their flips
+
+def deck_runs(monkeypatch, truth, garble=False):
+    """A simulate() whose latches flip at the given times, keyed (swap, phase, polarity), and the runs it made."""
     runs = []
 
     def simulate(name, header, netlist, schedule, folder, start=None):
-        runs.append((name, len(schedule.samples) // 4))
-        columns = centre_columns(schedule, {key: at % sm.PERIOD_PS for key, at in truth.items()})
+        runs.append((name, schedule.code[0][1]))
+        bases = {(p.swap, p.phase, p.polarity): (p.edge - p.offset) % sm.PERIOD_PS for p in schedule.samples}
+        columns = synthetic(schedule, {key: truth[key] - base for key, base in bases.items()})
+        time = columns["time"]
+        shift = np.zeros_like(time)
+        for at, code in schedule.code:
+            shift[time >= at + 20.0] = 0.4 * (code - 8)
+        # the odd clock follows the code, and the swap takes effect at the end of its ramp
+        swapped = np.zeros_like(time, dtype=bool)
+        for at, swap in schedule.swap:
+            swapped[time >= at + skew.CODE_EDGE_PS] = bool(swap)
+        even = np.sin(2 * np.pi * (time - CLOCK_PS[0]) / sm.PERIOD_PS)
+        odd = np.sin(2 * np.pi * (time - CLOCK_PS[180] - shift) / sm.PERIOD_PS)
+        columns["cka"], columns["ckb"] = np.where(swapped, odd, even), np.where(swapped, even, odd)
         if garble:
             columns["q_a"][:] = float("nan")
         return columns
@@ -672,38 +618,140 @@ def residual_measure_run(monkeypatch, truth, garble=False):
     return runs
 
 
+RAW_AT = {(swap, phase, polarity): at for swap in (0, 1) for (phase, polarity), at in FLIPS_AT.items()}
+
+
+def test_raw_flips_inside_their_ladders_take_one_run(tmp_path, monkeypatch):
+    truth = {**RAW_AT, (1, 180, -1): RAW_AT[(1, 180, -1)] + 1.3, (0, 0, 1): RAW_AT[(0, 0, 1)] - 0.9}
+    runs = deck_runs(monkeypatch, truth)
+    (found, trim, _), centres = skew.raw_flips("h", "n", tmp_path, [], RAW_AT)
+    assert runs == [("skew_raw", 8)] and centres == RAW_AT
+    for (swap, phase, polarity), at in truth.items():
+        assert found[("raw", swap, phase)]["rising" if polarity > 0 else "falling"] == pytest.approx(at, abs=0.05)
+    assert trim == pytest.approx([0.4 * (code - 8) for code in range(16)], abs=0.01)
+
+
+@pytest.mark.parametrize("key, move", [((0, 0, -1), -2.4), ((1, 180, 1), 3.1), ((1, 0, 1), -4.5)])
+def test_raw_ladder_that_misses_moves_and_runs_again(tmp_path, monkeypatch, key, move):
+    truth = {**RAW_AT, key: RAW_AT[key] + move}
+    runs = deck_runs(monkeypatch, truth)
+    (found, _, _), centres = skew.raw_flips("h", "n", tmp_path, [], RAW_AT)
+    assert [name for name, _ in runs] == ["skew_raw", "skew_raw_2"]
+    assert centres == {**RAW_AT, key: RAW_AT[key] + np.sign(move) * skew.LADDER_SHIFT_PS}
+    swap, phase, polarity = key
+    assert found[("raw", swap, phase)]["rising" if polarity > 0 else "falling"] == pytest.approx(truth[key], abs=0.05)
+
+
+def test_raw_flip_beyond_every_run_fails(tmp_path, monkeypatch):
+    runs = deck_runs(monkeypatch, {**RAW_AT, (0, 180, 1): RAW_AT[(0, 180, 1)] + 4 * skew.LADDER_SHIFT_PS})
+    with pytest.raises(skew.SkewError, match="raw ladder missed its flip in 3 runs"):
+        skew.raw_flips("h", "n", tmp_path, [], RAW_AT)
+    assert len(runs) == skew.LADDER_RUNS
+
+
 def test_residual_inside_its_ladder_takes_one_run(tmp_path, monkeypatch):
-    truth = {**FLIPS_AT, (180, 1): FLIPS_AT[(180, 1)] + 0.7, (0, -1): FLIPS_AT[(0, -1)] - 0.6}
-    runs = residual_measure_run(monkeypatch, truth)
-    measured = skew.measure_residual("h", "n", tmp_path, [], 6, FLIPS_AT)
-    assert runs == [("skew_residual", len(skew.RESIDUAL_OFFSETS_PS))]
-    assert measured[("residual", 0, 180)]["rising"] == pytest.approx(truth[(180, 1)], abs=0.05)
-    assert measured[("residual", 0, 0)]["falling"] == pytest.approx(truth[(0, -1)], abs=0.05)
+    truth = {(0,) + key: at for key, at in FLIPS_AT.items()}
+    truth = {**truth, (0, 180, 1): truth[(0, 180, 1)] + 0.7, (0, 0, -1): truth[(0, 0, -1)] - 0.6}
+    runs = deck_runs(monkeypatch, truth)
+    measured, centres = skew.measure_residual("h", "n", tmp_path, [], 6, FLIPS_AT)
+    assert runs == [("skew_residual", 6)] and centres == FLIPS_AT
     # 180 less 0 instants less half a period, from the flips themselves
-    expected = (truth[(180, 1)] + truth[(180, -1)] - truth[(0, 1)] - truth[(0, -1)]) / 2 - sm.HALF_PS
+    expected = (truth[(0, 180, 1)] + truth[(0, 180, -1)] - truth[(0, 0, 1)] - truth[(0, 0, -1)]) / 2 - sm.HALF_PS
     assert sm.skew_ps(measured, "residual", 0) == pytest.approx(expected, abs=0.05)
 
 
-@pytest.mark.parametrize("key, move", [((0, -1), -3.4), ((180, 1), 4.8), ((0, 1), 2.6), ((180, -1), -5.1)])
-def test_residual_flip_beyond_its_ladder_is_measured_on_the_wide_one(tmp_path, monkeypatch, key, move):
-    truth = {**FLIPS_AT, key: FLIPS_AT[key] + move}
-    runs = residual_measure_run(monkeypatch, truth)
-    measured = skew.measure_residual("h", "n", tmp_path, [], 6, FLIPS_AT)
-    assert runs == [("skew_residual", len(skew.RESIDUAL_OFFSETS_PS)), ("skew_residual_wide", len(skew.RAW_OFFSETS_PS))]
+@pytest.mark.parametrize("key, move", [((0, -1), -2.6), ((180, 1), 4.8), ((0, 1), 3.3), ((180, -1), -5.1)])
+def test_residual_flip_beyond_its_ladder_moves_it_and_runs_again(tmp_path, monkeypatch, key, move):
+    truth = {(0,) + k: at for k, at in FLIPS_AT.items()}
+    truth[(0,) + key] += move
+    runs = deck_runs(monkeypatch, truth)
+    measured, centres = skew.measure_residual("h", "n", tmp_path, [], 6, FLIPS_AT)
+    assert runs == [("skew_residual", 6), ("skew_residual_2", 6)]
+    assert centres == {**FLIPS_AT, key: FLIPS_AT[key] + np.sign(move) * skew.LADDER_SHIFT_PS}
     phase, polarity = key
-    assert measured[("residual", 0, phase)]["rising" if polarity > 0 else "falling"] == pytest.approx(truth[key], abs=0.15)
+    assert measured[("residual", 0, phase)]["rising" if polarity > 0 else "falling"] == pytest.approx(
+        truth[(0,) + key], abs=0.05)
 
 
-@pytest.mark.parametrize("move", [7.5, -7.5])
-def test_residual_flip_beyond_the_wide_ladder_fails(tmp_path, monkeypatch, move):
-    runs = residual_measure_run(monkeypatch, {**FLIPS_AT, (0, 1): FLIPS_AT[(0, 1)] + move})
-    with pytest.raises(sm.MeasureError, match="outside"):
+@pytest.mark.parametrize("move", [12.0, -12.0])
+def test_residual_flip_beyond_every_run_fails(tmp_path, monkeypatch, move):
+    truth = {(0,) + k: at for k, at in FLIPS_AT.items()}
+    truth[(0, 0, 1)] += move
+    runs = deck_runs(monkeypatch, truth)
+    with pytest.raises(skew.SkewError, match="residual ladder missed its flip in 3 runs"):
         skew.measure_residual("h", "n", tmp_path, [], 6, FLIPS_AT)
-    assert len(runs) == 2
+    assert len(runs) == skew.LADDER_RUNS
 
 
 def test_garbled_residual_fails_without_a_second_run(tmp_path, monkeypatch):
-    runs = residual_measure_run(monkeypatch, FLIPS_AT, garble=True)
+    runs = deck_runs(monkeypatch, {(0,) + k: at for k, at in FLIPS_AT.items()}, garble=True)
     with pytest.raises(sm.MeasureError, match="non-finite"):
         skew.measure_residual("h", "n", tmp_path, [], 6, FLIPS_AT)
     assert len(runs) == 1
+
+
+# the trim table moves phase 180 by 0.4 ps a code from code 8
+TRIM = [0.4 * (code - 8) for code in range(16)]
+
+
+def test_residual_at_the_reset_code_is_the_direct_raw_skew(tmp_path, monkeypatch):
+    runs = deck_runs(monkeypatch, {})
+    for direct in (0.7, -0.45):
+        found = raw_found(direct, -direct)
+        assert skew.residual_skew("h", "n", tmp_path, found, TRIM, skew.RESET_CODE) == pytest.approx(direct)
+    assert runs == []
+
+
+@pytest.mark.parametrize("code", [5, 11])
+def test_residual_ladder_sits_on_the_raw_flips_moved_by_the_trim_table(tmp_path, monkeypatch, code):
+    monkeypatch.setattr(skew, "nominal_start", lambda header, netlist, folder, code=8, guess=None: [])
+    found = raw_found(0.3, -0.2)
+    move = skew.TRIM_INSTANT_GAIN * (TRIM[code] - TRIM[skew.RESET_CODE])
+    expected = {(0, 1): 21.9, (0, -1): 21.3, (180, 1): 121.7 + move, (180, -1): 122.1 + move}
+    # the odd sampler lands 0.3 ps past the prediction, the even one where it was
+    truth = {(0,) + key: at + (0.3 if key[0] == 180 else 0.0) for key, at in expected.items()}
+    runs = deck_runs(monkeypatch, truth)
+    centred = {}
+    monkeypatch.setattr(skew, "residual_schedule", lambda code, predicted, offsets=skew.RESIDUAL_OFFSETS_PS:
+                        centred.update(predicted) or ladder_of(code, predicted, offsets))
+    residual = skew.residual_skew("h", "n", tmp_path, found, TRIM, code)
+    assert runs == [("skew_residual", code)]
+    assert centred == pytest.approx(expected)
+    assert residual == pytest.approx(0.3 + move + 0.3, abs=0.05)
+
+
+def ladder_of(code, predicted, offsets):
+    schedule = skew.Schedule(code=[(0.0, code)])
+    schedule.ladder(0, predicted, offsets, "residual")
+    return schedule
+
+
+def test_residual_of_garbled_raw_flips_fails_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(skew, "nominal_start", lambda header, netlist, folder, code=8, guess=None: [])
+    runs = deck_runs(monkeypatch, {})
+    found = raw_found(0.3, -0.2)
+    found[("raw", 0, 180)]["rising"] = float("nan")
+    with pytest.raises(sm.MeasureError, match="non-finite"):
+        skew.residual_skew("h", "n", tmp_path, found, TRIM, 5)
+    assert runs == []
+
+
+def test_first_step_replaces_node_sets_and_keeps_temperatures_held():
+    held = skew.held_start(CASES / "skew_op.ic", {"ib_ctle", "xctle.xq1.t", "sum_ap"})
+    first = [".nodeset v(ib_ctle)=0.7903", ".nodeset v(sum_ap)=2.1874", ".nodeset v(xctle.xq1.t)=15.3",
+             ".nodeset v(extra)=1.0"]
+    cards = skew.from_first_step(held, first)
+    assert ".nodeset v(ib_ctle)=0.7903" in cards and ".nodeset v(sum_ap)=2.1874" in cards
+    assert ".ic v(xctle.xq1.t)=14.92" in cards
+    assert not any("extra" in card or "0.7812" in card or "15.3" in card for card in cards)
+    with pytest.raises(skew.SkewError, match="misses net sum_ap"):
+        skew.from_first_step(held, first[:1])
+
+
+def test_first_step_deck_takes_one_step_and_writes_its_solution():
+    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
+    text = skew.deck(Path("header.spice"), Path("cells.spice"), schedule, 3.0, "unused.data", 1.2,
+                     op_file="first.op", first_step=True)
+    control = text[text.index(".control"):].splitlines()
+    assert f"tran 1p {skew.TSTEP_MAX_PS:g}p 0 {skew.TSTEP_MAX_PS:g}p" in control
+    assert "wrnodev first.op" in control and "op" not in control
