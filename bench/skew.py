@@ -208,7 +208,7 @@ def data_pwl(edges, sign):
     return " ".join(f"{t:.3f}p {v:.6g}" for t, v in points)
 
 
-def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=None, first_step=False):
+def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=None):
     lines = ["* khuskewrx skew bench", f".include {header}", f".include {netlist}",
              f".include {FAR_END}", ""]
 
@@ -278,8 +278,7 @@ def deck(header, netlist, schedule, stop_ps, data_file, vdd, start=(), op_file=N
     # through without it.
     lines += [".control", "set num_threads=1", "option klu", "save " + " ".join(saves)]
     if op_file:
-        solve = [f"tran 1p {TSTEP_MAX_PS:g}p 0 {TSTEP_MAX_PS:g}p"] if first_step else ["op"]
-        return "\n".join(lines + solve + [f"wrnodev {op_file}", ".endc", ".end"]) + "\n"
+        return "\n".join(lines + ["op", f"wrnodev {op_file}", ".endc", ".end"]) + "\n"
     lines += [f"tran 1p {stop_ps:.1f}p 0 {TSTEP_MAX_PS:g}p",
               "let cka = v(cka_p) - v(cka_n)", "let ckb = v(ckb_p) - v(ckb_n)",
               "let master_a = v(xdfea.master_p) - v(xdfea.master_n)",
@@ -377,34 +376,48 @@ def nominal_start(header, netlist, folder, code=RESET_CODE, guess=None):
     return held_start(folder / f"{name}.op", deck_nets(body))
 
 
-def first_step(header, netlist, folder, held):
-    """Node sets from the first time point of the deck itself at the reset code, reached once from the held start.
+def initial_solution(log_path):
+    """Node sets from the initial transient solution that ngspice printed in a log.
 
-    From the node sets of the operating point without mismatch, ngspice reaches the first time
-    point of a deck with mismatch only by gmin stepping (14 CPU s of a 15 s run in sample 18 at
-    tt), and at ss_hot without mismatch as well. Every transient would repeat that, so a run of
-    one step pays it once, and the transients start from its solution with the thermal nodes
-    still held. From there ngspice found the first time point of the residual deck at code 0 of
-    sample 18 in 63 iterations.
+    ngspice reaches the first time point of a deck with mismatch only by gmin stepping from the
+    node sets of the operating point without mismatch (14 of the 15 CPU s of a 3 ps run in
+    sample 18 at tt). Every deck at the same corner and sample starts from nearly the same
+    point, so the decks after the first take their node sets from its solution, and ngspice
+    then needs 49 iterations for the raw deck and 70 for the residual deck at code 0 of that
+    sample. At ss_hot the transients still need gmin stepping from there.
     """
-    name = "skew_first_step"
-    schedule = residual_schedule(RESET_CODE, FIRST_GUESS_PS)
-    path = folder / f"{name}.sp"
-    path.write_text(deck(header, netlist, schedule, TSTEP_MAX_PS, "unused.data", supply("SIGNOFF_VDD"), held,
-                         op_file=f"{name}.op", first_step=True))
-    run_ngspice(path, folder / f"{name}.log")
-    return nodeset_cards(folder / f"{name}.op")
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        raise SkewError(f"cannot read {log_path}: {error}") from None
+    found = re.search(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n\s*-+\s*-+\s*\n", text)
+    if not found:
+        raise SkewError(f"{Path(log_path).name} holds no initial transient solution")
+    cards = []
+    for line in text[found.end():].splitlines():
+        words = line.split()
+        if len(words) != 2:
+            break
+        if "#" in words[0]:
+            continue
+        try:
+            cards.append(f".nodeset v({words[0]})={float(words[1]):.6g}")
+        except ValueError:
+            raise SkewError(f"{Path(log_path).name}: {words[0]} = {words[1]}") from None
+    if not cards:
+        raise SkewError(f"{Path(log_path).name} holds an empty initial transient solution")
+    return cards
 
 
-def from_first_step(held, first):
-    """The held start with every node set taken from the first time point instead."""
-    values = {spicefiles.card_net(card): card for card in first}
+def with_node_sets(held, solution):
+    """The held start with every node set taken from a solution of the same deck instead."""
+    values = {spicefiles.card_net(card): card for card in solution}
     cards = []
     for card in held:
         if card.startswith(".nodeset"):
             net = spicefiles.card_net(card)
             if net not in values:
-                raise SkewError(f"the first time point misses net {net}")
+                raise SkewError(f"the initial transient solution misses net {net}")
             card = values[net]
         cards.append(card)
     return cards
@@ -566,7 +579,7 @@ def measure_residual(header, netlist, folder, start, code, centres):
     raise SkewError(f"a residual ladder missed its flip in {LADDER_RUNS} runs")
 
 
-def residual_skew(header, netlist, folder, found, trim, code, first=None):
+def residual_skew(header, netlist, folder, found, trim, code, solution=None):
     """Skew with the swap off at the code found, on the raw ladder centred on the raw flips moved by the trim table."""
     if code == RESET_CODE:
         # That deck would be the raw deck's first ladder once more, from the same start.
@@ -574,7 +587,7 @@ def residual_skew(header, netlist, folder, found, trim, code, first=None):
         return sm.skew_ps(found, "raw", 0)
     centres = sm.moved_flips(found, "raw", TRIM_INSTANT_GAIN * (trim[code] - trim[RESET_CODE]))
     held = nominal_start(header, netlist, folder, code, folder / f"skew_nominal_{RESET_CODE}.op")
-    start = held if first is None else from_first_step(held, first)
+    start = held if solution is None else with_node_sets(held, solution)
     print("skew: residual ladder centred on " + ", ".join(
         f"{phase} {'rising' if polarity > 0 else 'falling'} {at:.2f} ps"
         for (phase, polarity), at in sorted(centres.items(), key=lambda item: (item[0][0], -item[0][1]))),
@@ -709,9 +722,9 @@ def main():
             return 0
 
         held = nominal_start(header, netlist, folder)
-        first = first_step(header, netlist, folder, held)
-        start = from_first_step(held, first)
-        centres = ladder_centres(header, netlist, folder, start)
+        centres = ladder_centres(header, netlist, folder, held)
+        solution = initial_solution(folder / "skew_centre.log")
+        start = with_node_sets(held, solution)
         print("skew: raw ladders centred on " + ", ".join(
             f"swap {'on' if swap else 'off'} {phase} {'rising' if polarity > 0 else 'falling'} {at:.2f} ps"
             for (swap, phase, polarity), at in centres.items()), file=sys.stderr)
@@ -735,7 +748,7 @@ def main():
             print(f"skew: residual at trim code {code} as asked, not from the model", file=sys.stderr)
         print(f"trim_code = {code}")
 
-        residual = residual_skew(header, netlist, folder, found, trim, code, first)
+        residual = residual_skew(header, netlist, folder, found, trim, code, solution)
     except (SkewError, sm.MeasureError, blocksim.BlockError) as error:
         print(f"skew: {error}", file=sys.stderr)
         return 1

@@ -736,22 +736,25 @@ def test_residual_of_garbled_raw_flips_fails_before_any_run(tmp_path, monkeypatc
     assert runs == []
 
 
-def test_first_step_replaces_node_sets_and_keeps_temperatures_held():
+def test_initial_solution_gives_node_sets_on_every_node():
+    cards = skew.initial_solution(CASES / "skew_initial_solution.log")
+    assert cards == [".nodeset v(vcc)=2.5", ".nodeset v(ib_ctle)=0.7903", ".nodeset v(sum_ap)=2.18741",
+                     ".nodeset v(xctle.xq1.t)=15.3021"]
+
+
+@pytest.mark.parametrize("case, message", [("skew_initial_solution_garbled.log", "sum_ap = 2.1x74"),
+                                           ("skew_calibrate_done.txt", "no initial transient solution"),
+                                           ("missing.log", "cannot read")])
+def test_initial_solution_missing_or_garbled_fails(case, message):
+    with pytest.raises(skew.SkewError, match=message):
+        skew.initial_solution(CASES / case)
+
+
+def test_node_sets_from_a_solution_keep_temperatures_held():
     held = skew.held_start(CASES / "skew_op.ic", {"ib_ctle", "xctle.xq1.t", "sum_ap"})
-    first = [".nodeset v(ib_ctle)=0.7903", ".nodeset v(sum_ap)=2.1874", ".nodeset v(xctle.xq1.t)=15.3",
-             ".nodeset v(extra)=1.0"]
-    cards = skew.from_first_step(held, first)
-    assert ".nodeset v(ib_ctle)=0.7903" in cards and ".nodeset v(sum_ap)=2.1874" in cards
+    cards = skew.with_node_sets(held, skew.initial_solution(CASES / "skew_initial_solution.log"))
+    assert ".nodeset v(ib_ctle)=0.7903" in cards and ".nodeset v(sum_ap)=2.18741" in cards
     assert ".ic v(xctle.xq1.t)=14.92" in cards
-    assert not any("extra" in card or "0.7812" in card or "15.3" in card for card in cards)
+    assert not any("vcc" in card or "0.7812" in card or "15.3021" in card for card in cards)
     with pytest.raises(skew.SkewError, match="misses net sum_ap"):
-        skew.from_first_step(held, first[:1])
-
-
-def test_first_step_deck_takes_one_step_and_writes_its_solution():
-    schedule = skew.residual_schedule(8, skew.by_edge(PREDICTED))
-    text = skew.deck(Path("header.spice"), Path("cells.spice"), schedule, 3.0, "unused.data", 1.2,
-                     op_file="first.op", first_step=True)
-    control = text[text.index(".control"):].splitlines()
-    assert f"tran 1p {skew.TSTEP_MAX_PS:g}p 0 {skew.TSTEP_MAX_PS:g}p" in control
-    assert "wrnodev first.op" in control and "op" not in control
+        skew.with_node_sets(held, [".nodeset v(ib_ctle)=0.7903"])
