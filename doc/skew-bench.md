@@ -19,7 +19,9 @@ There is no channel, so the data edges at the summing nodes (about 16 mV/ps at t
 
 ## Effective sampling instant
 
-A latch's effective sampling instant is where its decision flips as a data edge moves past it. The bench sends data edges at both clock phases of every 200 ps period, each at a known offset from a predicted instant, and reads the flip-flop's decision 100 ps after its clock edge. Along a ladder of offsets the decision changes once, and the master latch's differential voltage, read 10 to 30 ps after the clock pin's crossing, interpolates between the two points around the change. It is read at the latest delay at which neither point is near saturation, because earlier the master still tracks the summing node.
+A latch's effective sampling instant is where its decision flips as a data edge moves past it. The bench sends data edges at both clock phases of every 200 ps period, each at a known offset from a predicted instant, and reads the flip-flop's decision 100 ps after its clock edge. Along a ladder of offsets the decision changes once, and the master latch's differential voltage, read 10 to 80 ps after the clock pin's crossing, interpolates between the two points around the change. It is read at the latest delay at which both points agree in sign with their decisions and neither is near saturation (45% of the largest reading on the ladder), because earlier the master still tracks the summing node.
+
+The extracted `dfe_half` regenerates slowly. Near its flip the master agrees with the decision only about 35 ps after the crossing at tt and 70 ps at ss_hot, where one point of the pair is close to metastable. Until the read reached 80 ps, no reading agreed with the decisions for 117 of the 192 raw flips of the clean-clone CI run of commit 10538c8, and each of those flips was put in the middle of its bracket, up to 0.25 ps from where it lay on the 0.5 ps steps and up to 1 ps on the outer ones. Read up to 80 ps, one flip of the 192 falls back to the middle and ten take their least saturated reading.
 
 Each latch is measured on rising and on falling edges. A latch offset moves the two flips in opposite directions, so their mean is the instant and half their difference, times the summing node's slope, is the offset. The skew is then
 
@@ -27,23 +29,25 @@ Each latch is measured on rising and on falling edges. A latch offset moves the 
 
 by clock phase, so with the swap on phase 0 belongs to half B. A positive skew means the odd sampler is late, as in the logic's estimate.
 
-The latches have a memory. Each one favours its previous decision by about 18 mV at the summing node (1.1 ps of edge at tt), so a flip depends on the decisions that came before it. The rising ladder therefore runs from early to late edges and the falling ladder from late to early. Every latch then meets one edge direction in each order, and the memory moves its two flips apart by the same amount and leaves the instant where it is. During calibration each latch decides 1 and 0 in turn, which cancels the memory in the same way. The memory adds to the offset of one swap state and takes from the other, so the offsets given to the model are the mean over both. Each run of a ladder starts with an unmeasured edge 9 ps outside the predicted flip, so that the first measured edge has a known history (two such periods in the residual ladder, see Residual ladder centres). Under mismatch the memory can reach 3 ps (half A of seed 14), and a run that starts closer than that can keep the wrong decision all along.
+The latches have a memory. Each one favours its previous decision by about 18 mV at the summing node (1.1 ps of edge at tt), so a flip depends on the decisions that came before it. The rising ladder therefore runs from early to late edges and the falling ladder from late to early. Every latch then meets one edge direction in each order, and the memory moves its two flips apart by the same amount and leaves the instant where it is. During calibration each latch decides 1 and 0 in turn, which cancels the memory in the same way. The memory adds to the offset of one swap state and takes from the other, so the offsets given to the model are the mean over both. Each run of a ladder starts with an unmeasured edge 9 ps outside the predicted flip, so that the first measured edge has a known history. Under mismatch the memory can reach 3 ps (half A of seed 14), and a run that starts closer than that can keep the wrong decision all along.
 
 For example, the raw ladder at tt without mismatch (run skew20, see Results), with the swap off, found half A's rising flip at 20.11 ps (early to late) and its falling flip at 17.81 ps (late to early) after the clock source's rising zero crossing, and half B's flips at 118.19 and 119.60 ps. The instants are 18.96 and 118.90 ps, so the skew at code 8 is -0.06 ps.
 
 ## Run
 
-Each run makes two operating points and four transients (five when the residual ladder misses a flip), one ngspice at a time, and runs the model between them.
+Each run makes one or two operating points and two or three transients, one ngspice at a time, and runs the model between them.
 
 | ngspice run | Content | Length |
 |---|---|---|
 | nominal operating point | the raw deck at code 8 with the kit's nominal models | |
 | centre | ladder of 4 offsets (5 ps apart, reaching 7.5 ps either way) with the swap off at code 8, around a first guess | 2.6 ns |
-| raw | ladder of 15 offsets (0.5 ps apart in the middle 4 ps, reaching 6.5 ps either way) with the swap off, the 16 trim codes, the swap turned on, the same ladder again, each edge centred on its own flip from the centre run | 21.4 ns |
-| nominal operating point | the residual deck at the code found, with the kit's nominal models | |
-| residual centre | the centre run's ladder at the code found, around the raw flips with the swap off moved by the trim table | 2.6 ns |
-| residual | ladder of 7 offsets (0.5 ps apart in the middle 2 ps, reaching 1.8 ps either way) at the code found with the swap off, two lead periods a run, each edge centred on its own flip from the residual centre run | 4.4 ns |
-| wide residual, only if the residual ladder missed a flip | the same with the raw ladder's 15 offsets | 7.6 ns |
+| raw | ladder of 7 offsets (0.5 ps apart, reaching 1.5 ps either way) with the swap off, the 16 trim codes, the swap turned on, a ladder of 9 offsets (reaching 2 ps) with the swap on, each edge centred on its own flip predicted by the centre run | 15.8 ns |
+| nominal operating point, unless the code found is 8 | the residual deck at the code found, with the kit's nominal models | |
+| residual, unless the code found is 8 | the 9-offset ladder at the code found with the swap off, each edge centred on its raw flip moved by the trim table | 4.8 ns |
+
+A raw or residual ladder that misses its flip (all its decisions on one side) is moved 3.5 ps that way and its deck runs again, three runs at most, after which the run fails. The bench prints which flips a run missed.
+
+At code 8 the residual deck would be the raw deck's first ladder again from the same start, so the residual is then the raw skew with the swap off and no residual deck runs.
 
 The trim table is the delay from `cka`'s rising crossing to `ckb`'s, less 100 ps, with the swap off, at each code. The codes run in reversed Gray order from code 8 so that every step flips one bit. The step that flips the MSB gets 600 ps to settle and the others 200 ps, each before a 200 ps measurement.
 
@@ -57,33 +61,30 @@ The raw ladders are centred on the flips of the deck itself, so that a schematic
 
 With the swap on, each latch samples the other clock phase, so the centres follow from the same run. Each latch keeps its instant relative to the clock pin it is on, and its offset, which moves its rising and falling flips apart. Its memory does not stay with it: the phase 0 ladder meets rising edges early to late and the phase 180 ladder falling ones, so the memory widens the rising-to-falling spread of a latch on one phase and narrows it on the other. With `d` the delay from `cka`'s rising crossing to `ckb`'s in the centre run, `u` the instant of phase 180 less that of phase 0 less `d`, and `m` the memory (15 mV over the summing node's steepest slope, 0.94 ps at tt), the instant of phase 0 moves by `u` and takes half B's spread plus `4m`, and the instant of phase 180 moves by `-u` and takes half A's spread less `4m`.
 
-For example, the raw ladders of sample 4 in the first 20-sample run of this bench (commit 9001e7f, which predicted the swapped spreads from the other phase, without the memory) found half A's spread at 3.78 ps on phase 0 and 1.72 ps on phase 180, and half B's at -4.61 ps on phase 180 and -0.54 ps on phase 0. Over the 20 samples of that run, half A's spread changed with the swap by -2.87 ps on average (-1.69 to -4.50 ps) and half B's by +4.51 ps (+3.90 to +5.49 ps), which is a memory of 0.72 and 1.13 ps, or 11 and 18 mV at 15.9 mV/ps.
+The coarse ladder gives each latch a stronger memory than the fine one, because its decisions before the flip come from edges several picoseconds away, so its spreads come out larger than the raw ladder's. On the extracted block the raw flips lay from the centre run's predictions by the amounts below on average over the 24 runs of the clean-clone CI run of commit 10538c8 (4 corners and the 20 samples at tt, its own waveforms read up to 80 ps). The bench adds them to the predictions. The flips then lay within 0.3 to 0.7 ps (one standard deviation) and 1.65 ps at most of their centres in that run.
 
-The centre ladders themselves sit around a first guess, the centre run's flips at tt without mismatch on the extracted `dfe_half` (run tt-extracted-before, see Results). The schematic's flips lie 6 to 8 ps later, so a run of the schematic can need a second centre run. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. A ladder sent back the way it came moves 7 ps instead. Two ladders 14 ps apart overlap by 1 ps, and a flip there can lie outside both, because each ladder gives the latch its own history. In sample 3 at tt on the extracted block, half A's falling flip lay before every edge of the ladder centred at 17.1 ps and after every edge of the one at 3.1 ps, and the third run repeated the first. The centre run needs no accuracy of its own beyond keeping the raw flips in the fine middle of their ladders. In the first 20-sample run (commit 9001e7f, schematic) its instants came within 0.7 ps of the raw ones in 18 of the 20 samples (1.6 and 1.7 ps in samples 13 and 18), while its spreads (rising less falling flip) came out larger by 1.4 ps on phase 0 and 0.6 ps on phase 180 on average, with a standard deviation of about 0.9 ps.
+| Swap | Phase | Rising (ps) | Falling (ps) |
+|---|---|---|---|
+| off | 0 | -0.84 | +1.11 |
+| off | 180 | -0.19 | +0.32 |
+| on | 0 | -1.62 | +1.53 |
+| on | 180 | +0.50 | +0.07 |
 
-## Residual ladder centres
+The swap moves each latch's flips by its half-bound part as well, which nothing before the raw deck measures, so the ladder with the swap on reaches 2 ps against 1.5 ps with the swap off. Predicted from the raw flips with the swap off instead of the centre run, the flips with the swap on scattered just as widely (0.64 ps, one standard deviation, in the same CI run).
 
-The residual ladder is centred on a centre run of the residual deck itself, made like the raw deck's (four edges 5 ps apart for each clock phase and edge direction) at the code found with the swap off, from the residual deck's own held start. Its ladders sit around the raw flips with the swap off, the phase 180 ones moved by the trim table from code 8 to the code found, and a ladder that misses its flip moves 14 ps as in the raw deck's centre run. Each run of the residual ladder then starts with two unmeasured lead periods instead of one.
+The centre ladders themselves sit around a first guess, the centre run's flips at tt without mismatch on the extracted `dfe_half` (run tt-extracted-before, see Results). The schematic's flips lie 6 to 8 ps later, so a run of the schematic can need a second centre run. A ladder whose edges all fall on one side of its flip is moved 14 ps that way and the centre run is made again, three runs at most, after which the run fails. A ladder sent back the way it came moves 7 ps instead. Two ladders 14 ps apart overlap by 1 ps, and a flip there can lie outside both, because each ladder gives the latch its own history. In sample 3 at tt on the extracted block, half A's falling flip lay before every edge of the ladder centred at 17.1 ps and after every edge of the one at 3.1 ps, and the third run repeated the first.
 
-We need both because the extracted `dfe_half` remembers its decisions over several periods, not only the last one, so a flip moves with the ladder that leads up to it. The residual's falling run starts one period after the rising run, and with a single lead period its first edges still carried the rising run's decisions. The table below gives half B's rising flip (phase 180, swap off) at tt without mismatch on the extracted block. The decks were made by hand from the failing run's netlists and raw figures (those of run tt-extracted-before, see Results), each from the held start at its own code. The raw flip there was 113.02 ps.
+## Residual ladder
 
-| Code | Ladder | Lead periods | Centred on | Flip (ps) |
-|---|---|---|---|---|
-| 8 | raw, 15 points | 1 | raw flips | 112.86 |
-| 8 | residual, 7 points | 1 | raw flips | beyond 114.8 |
-| 8 | residual, 7 points | 3 | raw flips | 112.98 |
-| 8 | residual, 7 points | 6 | raw flips | 111.35 |
-| 8 | residual, 7 points | 1 | residual centre run | beyond 115.4 |
-| 8 | residual, 7 points | 2 | residual centre run | 113.18 |
-| 7 | raw, 15 points | 1 | raw flips moved by the trim table (112.40) | 112.27 |
+The residual ladder is the raw deck's ladder with the swap on, run with the swap off at the code found, from the residual deck's own held start. Its edges are centred on the raw flips with the swap off, with the phase 180 ones moved by 1.23 times the trim table's step from code 8 to the code found. A step of the trim code moves the odd sampler's instant by more than the clock pins' delay: over the 20 samples of the clean-clone CI run of commit 10538c8, the phase 180 instant moved by 1.23 times the trim table's step (0.17 ps standard deviation around that, 0.40 ps at most), while the phase 0 instant moved by 0.32 ps (standard deviation) without following the code. For example, at code 4 and tt without mismatch (by hand on the raw figures of a tt run), the trim table moved `ckb` by -2.31 ps and the residual came out at -3.21 ps against a raw skew of 0.04 ps at code 8.
 
-The code and the start moved the flip as the trim table predicts, to within 0.13 ps (last row), and the ladder did the rest. A centre run alone did not help, because its own flips came from a different history (113.66 ps at code 8). With two lead periods the residual flips lay within 0.64 ps of the residual centre run's at code 7 and 0.48 ps at code 8, and with three within 1.26 ps. The residual itself agreed within 0.05 ps between two and three lead periods (-0.857 and -0.910 ps at code 7, -0.106 and -0.126 ps at code 8), and within 0.02 ps when the centre run had three lead periods as well.
-
-Under mismatch that is not enough. In samples 1 to 3 at tt (a 20-sample run at commit ed306c6, stopped after three samples) a flip of the residual ladder lay beyond its reach, and in sample 2 the raw ladder's 15 offsets around the same centres found half B's rising flip 4.8 ps and half A's falling flip 3.8 ps from the residual centre run's. A residual ladder that misses a flip is therefore run again with the raw ladder's offsets around the same centres, which costs about twice the residual deck once more. The bench prints which flips the first ladder missed. A flip beyond the wide ladder, or decisions that do not flip once, fail the run as before.
+The extracted `dfe_half` remembers its decisions over several periods, not only the last one, so a flip moves with the ladder that leads up to it. Before, the residual ladder had 7 points, two lead periods and a centre run of its own, and under mismatch it still needed a second run on the raw ladder's 15 offsets in 3 of the 24 runs of the clean-clone CI run. With the raw ladder's own shape and lead, the residual flips follow the raw ones: at tt without mismatch and code 8, residual ladders of 5, 7 and 9 points centred on the raw flips gave -0.005, 0.000 and -0.001 ps, and at code 4 ladders of 5 and 7 points gave -3.17 and -3.21 ps (by hand on the figures of one tt run of the 9-point raw ladder).
 
 ## Start
 
-Each transient starts from the operating point of its own deck without mismatch, at the same corner and trim code. The thermal node of every npn13G2 is held there by an `.ic` card, and every other net that touches a transistor gets its value as a node set. The header of that operating point is signoff's own with each of the kit's `_mismatch` sections replaced by its nominal one.
+Each transient starts from the operating point of its own deck without mismatch, at the same corner and trim code. The thermal node of every npn13G2 is held there by an `.ic` card, and every other net that touches a transistor gets its value as a node set. The header of that operating point is signoff's own with each of the kit's `_mismatch` sections replaced by its nominal one. The operating point at the code found starts from the node sets of the one at code 8.
+
+From those node sets ngspice finds the first time point of a deck with mismatch only by gmin stepping, which cost 14 of the 15 CPU s of a 3 ps run of sample 18's centre deck at tt. The decks after the centre run therefore take their node sets from the centre run's initial transient solution, which ngspice prints in its log, with the thermal nodes still held at the nominal operating point. From there the raw deck of sample 18 found its first time point in 49 iterations and its residual deck at code 0 in 70. The residual deck of sample 13 at code 12 still needed gmin stepping. At ss_hot every transient needs gmin stepping, without mismatch too, and in a hand run it needed it even with node sets or `.ic` cards on every node from the deck's own initial solution. We have not found why. Note that the cards that start the coupling capacitors at their AC charge put about 19 mV between the clock inputs at the first time point, which the operating point does not have.
 
 We hold the temperatures because mismatch tips every latch and the clock path to one side at DC, where the transistor that carries a whole tail heats by up to 12 K more than its partner. The kit's npn13G2 cools with a time constant of about 5 ns, as long as a ladder, so a run that starts from its own operating point measures while the clock path and the latches drift. In the clean-clone CI run of 17b85cd the clock-path delay of seed 13 moved by 0.50 ps during the first ladder, and a flip of seed 14 left the raw ladder. Without mismatch every pair sits balanced, near the mean power it dissipates while the clock runs. From this start the clock-path delay of seed 14 stays within 0.05 ps during the first ladder.
 
@@ -108,6 +109,41 @@ Before anything is simulated, the bench counts the npn13G2 instances of `dfe_hal
 Rows `residual_skew` (20 mismatch seeds at tt) and `residual_skew_corners` (every corner without mismatch) judge `residual_ps`. The kit's mismatch comes in through signoff's header, which takes the `_mismatch` model sections and sets `.option seed` from the sample number.
 
 ## Results
+
+### Present method on the extracted `dfe_half`
+
+The runs below simulate `dfe_half` from its drawn layout and the other blocks as schematics. Each cell gives the clean-clone CI run of commit 10538c8 first and the present method second: run after20 (`signoff sim signoff/lane.toml skew --corner tt --samples 20 -j 3` at commit 3a6d727, which also ran tt without mismatch) and run aftercorners (the same with `--corner ss_hot,ss_cold,ff_cold --samples 0`). The column before the CPU figures gives the residual of the clean-clone CI run read again from its own waveforms with the master read up to 80 ps. Every run found its operating points, no transient stopped, no centre run had to be repeated and no ladder missed its flip.
+
+| Run | Raw skew, swap off (ps) | Raw skew, swap on (ps) | h (ps) | Code | Residual (ps) | Residual read to 80 ps, before | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.027 / 0.020 | 0.062 / 0.116 | -0.02 / -0.05 | 8 / 8 | 0.047 / 0.020 | 0.102 | 148 / 118 |
+| ss_hot | -0.105 / -0.017 | 0.900 / 0.750 | -0.50 / -0.38 | 7 / 8 | -1.177 / -0.017 | -1.081 | 321 / 190 |
+| ss_cold | -0.469 / 0.007 | 0.264 / -0.037 | -0.37 / 0.02 | 8 / 8 | -0.093 / 0.007 | 0.137 | 169 / 132 |
+| ff_cold | 0.065 / 0.046 | 0.002 / -0.041 | 0.03 / 0.04 | 8 / 8 | -0.122 / 0.046 | 0.029 | 170 / 138 |
+| tt sample 1 | 2.372 / 2.732 | 3.297 / 3.578 | -0.46 / -0.42 | 4 / 3 | -0.817 / -2.020 | -0.806 | 264 / 131 |
+| tt sample 2 | -0.073 / 0.098 | 3.169 / 3.036 | -1.62 / -1.47 | 5 / 5 | -1.167 / -2.449 | -1.315 | 209 / 107 |
+| tt sample 3 | -0.600 / -0.694 | -0.509 / -0.091 | -0.05 / -0.30 | 9 / 9 | 0.134 / 0.104 | 0.097 | 225 / 100 |
+| tt sample 4 | 0.236 / -0.001 | -2.321 / -2.308 | 1.28 / 1.15 | 10 / 10 | 2.110 / 1.446 | 1.823 | 172 / 154 |
+| tt sample 5 | 0.077 / 0.257 | -1.593 / -2.121 | 0.83 / 1.19 | 10 / 10 | 2.187 / 1.757 | 2.165 | 195 / 145 |
+| tt sample 6 | -0.376 / -0.746 | -1.124 / -0.798 | 0.37 / 0.03 | 10 / 10 | 0.547 / 0.879 | 0.611 | 266 / 145 |
+| tt sample 7 | -0.723 / -0.812 | -1.183 / -0.850 | 0.23 / 0.02 | 10 / 10 | 1.122 / 0.739 | 0.997 | 191 / 100 |
+| tt sample 8 | -2.235 / -2.372 | 0.174 / 0.264 | -1.20 / -1.32 | 10 / 10 | -0.754 / -1.061 | -0.973 | 185 / 102 |
+| tt sample 9 | -0.804 / -1.214 | 0.073 / 0.315 | -0.44 / -0.76 | 9 / 9 | -0.599 / -0.575 | -0.542 | 300 / 186 |
+| tt sample 10 | 3.154 / 3.353 | 6.039 / 6.134 | -1.44 / -1.39 | 1 / 1 | -3.184 / -2.882 | -2.981 | 202 / 185 |
+| tt sample 11 | -2.330 / -2.863 | -3.618 / -3.155 | 0.64 / 0.15 | 14 / 14 | 1.560 / 1.345 | 1.316 | 228 / 167 |
+| tt sample 12 | 2.038 / 2.198 | 1.771 / 1.888 | 0.13 / 0.16 | 5 / 4 | 0.284 / -1.019 | 0.148 | 160 / 135 |
+| tt sample 13 | -2.811 / -2.632 | -0.976 / -1.177 | -0.92 / -0.73 | 12 / 12 | 0.543 / 0.539 | 0.523 | 183 / 188 |
+| tt sample 14 | -3.372 / -3.697 | -0.377 / -0.268 | -1.50 / -1.71 | 12 / 12 | -0.978 / -0.515 | -0.944 | 208 / 146 |
+| tt sample 15 | 0.187 / 0.150 | 0.204 / 0.157 | -0.01 / -0.00 | 8 / 8 | 0.246 / 0.150 | -0.064 | 182 / 124 |
+| tt sample 16 | 0.784 / 1.343 | 1.055 / 0.667 | -0.14 / 0.34 | 6 / 6 | 0.472 / -0.104 | 0.161 | 188 / 138 |
+| tt sample 17 | -1.537 / -1.569 | 0.454 / 0.346 | -1.00 / -0.96 | 9 / 9 | -0.554 / -0.728 | -0.720 | 189 / 147 |
+| tt sample 18 | 5.076 / 5.071 | 5.061 / 4.815 | 0.01 / 0.13 | 0 / 0 | -1.350 / -1.863 | -1.841 | 244 / 147 |
+| tt sample 19 | 0.373 / 0.353 | 1.747 / 1.604 | -0.69 / -0.63 | 6 / 6 | -1.092 / -1.527 | -1.085 | 186 / 196 |
+| tt sample 20 | 4.990 / 4.655 | 6.110 / 6.216 | -0.56 / -0.78 | 0 / 0 | -2.449 / -1.878 | -1.937 | 180 / 168 |
+
+Over the 20 samples h has an rms of 0.87 ps (1.71 ps at most, sample 14) against 0.85 ps (1.62 ps, sample 2) before. The worst residual is 2.882 ps (sample 10) against 3.184 ps, and 7 samples miss the 1.5 ps limit against 5, so row `residual_skew` still fails. Without mismatch every corner meets 1.5 ps, with 0.046 ps at ff_cold the largest. The residual at ss_hot fell from -1.177 to -0.017 ps because the logic now ends on code 8 there (see Accuracy). Accuracy explains the other differences.
+
+### Schematic
 
 The present `dfe_half` has two Nx=1 clock followers a side, a master track pair of two instances a side, a master hold pair of four a side and slave pairs of two Nx=1 instances a side, 44 npn13G2 in all. Its schematic netlists were run by `signoff sim signoff/lane.toml skew --corner tt --samples 20 -j 4` at commit b6c663e (run skew20), which also ran tt without mismatch, and by `--samples 0` at tt once more (run tt0). Every run found its operating points, no transient stopped and no centre run had to be repeated. The half-bound skew h is half the raw skew with the swap off less the one with the swap on.
 
@@ -225,32 +261,53 @@ Under mismatch these figures differ from those of the clean-clone CI run of 17b8
 
 ## Cost
 
-A run's CPU goes into its transients, which step at the 3 ps maximum nearly everywhere, so their cost follows their length. At tt without mismatch (run by hand, schematic, with the 9-point residual ladder of the time) the nominal operating point cost 1.3 CPU s, the raw deck 79.2 s, the model 0.1 s and the residual deck 25.7 s. The two ladders take 66% of the raw deck's time points, the trim table 28%, and the start and the swap's settling 5%.
+A run's CPU goes into its transients, which step at the 3 ps maximum nearly everywhere, so their cost follows their length, and into the first time point of each transient wherever ngspice needs gmin stepping to find it (see Start). The table gives a run's transients before (the clean-clone CI run of commit 10538c8) and now.
 
-| Change | Effect |
+| Transient | Before (ns) | Now (ns) |
+|---|---|---|
+| centre | 2.6 | 2.6 |
+| raw | 21.4 | 15.8 |
+| residual centre | 2.6 | none |
+| residual | 4.4 | 4.8, none at code 8 |
+| wide residual | 7.6, in 3 of the 24 runs | none |
+
+In the raw deck the two ladders went from 6.6 ns each to 3.4 ns (swap off) and 4.2 ns (swap on). The trim table keeps its 6.6 ns, because each code settles 320 ps before the crossing that is read, which is about where the trim bench still sees 0.01 to 0.04 ps of drift. The start (0.4 ns), the swap's settling (0.8 ns) and the closing period (0.2 ns) are unchanged. A raw deck now has 5860 time points at tt against 8093 before.
+
+The CPU figures below come from runs beside other simulations on the eight cores, and the same deck costs 20 to 40% more under a heavier load, so only runs made side by side compare well. Runs pair-tt and pair-s7 ran the deck before (commit b96fdb5) and now (commit 3a6d727) at the same time, by hand on the headers and netlists of the clean-clone CI run.
+
+| Run | Before (CPU s) | Now (CPU s) |
+|---|---|---|
+| tt, pair-tt | 164.6 | 111.2 |
+| tt sample 7, pair-s7 | PB7 | PA7 |
+| tt, signoff sim (runs before-tt and after20) | 142.4 | 118.1 |
+| ss_hot, signoff sim (runs before-sshot and aftercorners) | 330.7 | 190.1 |
+| ss_cold, clean-clone CI and aftercorners | 169.0 | 132.4 |
+| ff_cold, clean-clone CI and aftercorners | 170.4 | 137.6 |
+| 20 samples at tt, mean, clean-clone CI and after20 | 207.7 | 145.6 |
+
+Run after20 is `signoff sim signoff/lane.toml skew --corner tt --samples 20 -j 3` at commit 3a6d727, and run aftercorners the same with `--corner ss_hot,ss_cold,ff_cold --samples 0`, both beside three to five other simulations. The clean-clone CI run had eight. ss_hot gains most, because the residual centre run, the wide residual ladder and the second operating point each needed gmin stepping there, and it now ends on code 8.
+
+What was tried and left out:
+
+| Change | Result |
 |---|---|
-| node sets on every transistor net in place of `tb_ctle`'s start cards | operating points of 1 to 4 CPU s in place of 3 to 11 s |
-| no separate operating point before the raw transient | one operating point a run |
-| residual ladder of 7 points in place of 9 | 0.8 ns of 4.8 ns, 17% of the residual deck's time points |
-| two nominal operating points | 1 to 4 CPU s each, added |
-| residual centre run of 2.6 ns and a second lead period in the residual ladder | 13.1 CPU s for the centre run, and 1.2 and 5.0 s more for the residual deck in two repeats against the old one, by hand on the decks of a tt run of the extracted block at commit 963e4e1, beside other simulations |
-| centre run of 2.6 ns before the raw transient | 1009 time points at tt against 8078 in the raw and 1610 in the residual transient, 10% more, and 13.6 CPU s when run by hand with five other simulations on the machine |
-
-The 24 runs that CI makes (the 20 samples of samples4 and the four corners of corners5) cost 50.5 CPU minutes, 126 s a run on average, against 51.9 minutes and 130 s in the clean-clone CI run of 17b85cd. Both were made with five to seven other simulations on the eight cores, and the same tt run cost 92 s in samples4 and 125 s in corners5, so the CPU figures carry about 30%. Newton iterations do not depend on the load. Seed 8's decks took 41702 iterations in the clean-clone CI run (4592 of them in its three operating points) and 37113 from the held start (1332 in its four), 11% fewer, while their CPU time, rerun one after the other by hand, came to 162 and 159 s. So the bench does about a ninth less work than before and sits at the 2-minute line, not below it.
-
-The transients are near their shortest for this accuracy. Raw points cannot be left out without moving codes (see Accuracy), the trim table's 400 ps a code is the settling that a step needs, and a trim table of its own at a 6 ps maximum step stopped with a timestep too small.
+| ladder with the swap on of 7 offsets | ss_hot missed its phase 180 falling flip, and the second raw run, with that ladder moved, missed the rising flip of the same latch (hand run on the clean-clone CI run's netlists) |
+| residual ladder of 7 offsets | sample 18 at code 0 missed its phase 0 rising flip (hand run) |
+| ladders of 1 ps steps | the raw waveforms of the clean-clone CI run, read on every second point of their 0.5 ps ladders, gave raw skews 0.04 ps (median) and 0.32 ps at most from those of every point |
+| trim table from codes 8, 9, 10, 12 and 0 by superposition | the tables of the clean-clone CI run are off by up to 0.73 ps at the other codes (ss_cold), so every code is still measured |
+| a one-step transient to find the first time point before the centre run | costs a gmin stepping of its own, and at ss_hot the decks after it still needed gmin stepping from its 3 ps state |
 
 ## Accuracy
 
-A flip is known to about 0.1 ps, which is how far the flips moved between `reltol` 1e-3 and 1e-4. The raw ladder has coarser outer steps, and its error reaches the calibration as estimator error but not the residual, because the residual is measured again on its own finer ladder. With 1 ps steps it had been off by up to 0.34 ps (ff_cold). Leaving out the pair at 1.5, 3 or 4.5 ps moved the code of two or three of the 22 runs of the clean-clone CI run, and leaving out the pair at 2 ps kept every code but moved the raw skews by up to 0.25 ps, so the raw ladder keeps all 15 points.
+A flip is known to about 0.1 ps, which is how far the flips moved between `reltol` 1e-3 and 1e-4, as long as the master's reading agrees with the decision (see Effective sampling instant). Read up to 30 ps only, 117 of the 192 raw flips of the clean-clone CI run lay in the middle of their bracket. Read again up to 80 ps, the same waveforms gave raw skews 0.18 ps (rms) and up to 0.47 ps (sample 20, swap off) from the figures of that run, and residuals 0.22 ps (rms) and up to 0.51 ps (sample 20).
 
-The residual ladder was cut from 9 to 7 points. Read on its inner 7 points only, the residuals of the clean-clone CI run moved by at most 0.044 ps and those of the new start (tt and seeds 10, 13 and 14, run by hand) by at most 0.035 ps.
+The ladders now keep 0.5 ps steps everywhere and reach 1.5 ps (swap off) and 2 ps (swap on and residual) from centres that lie within 0.3 to 0.7 ps (one standard deviation) of the flips. In the 24 runs of after20 and aftercorners the farthest raw flip of a run lay 0.45 to 1.76 ps (ss_hot) from its centre, the farthest residual flip 0.14 to 1.09 ps, and no ladder missed its flip.
 
-Where the residual ladder sits moves the residual more than its interpolation does. It is centred on the raw flips, and the residual deck of ss_hot gave -0.166 ps with 7 or 9 points, with or without the held temperatures, and with either lead, all on the raw flips of run corners4. The clean-clone CI run gave +0.183 ps at the same code from its own raw flips. At code 8 the raw skew with the swap off and the residual measure the same thing, and they differ by 0.03 to 0.18 ps in run corners4 and by up to 0.41 ps (ss_hot) in the clean-clone CI run. We take 0.4 ps as the bench's reproducibility until the cause is found.
+Where a ladder sits and how it leads up to the flip move the extracted block's flips by more than the interpolation does, because its latches remember their decisions over several periods. Against the clean-clone CI run read again up to 80 ps, the raw skews of run after20 moved by 0.28 ps (rms) and 0.75 ps at most (sample 11 with the swap off), with the 15-point ladders there and the 7- and 9-point ones here on the same netlists. Against the clean-clone CI run as printed they moved by 0.27 ps (rms) and 0.56 ps at most. The logic ended on another code in samples 1 (4 to 3) and 12 (5 to 4) and at ss_hot (7 to 8). In each the estimate had lain within 0.3 ps of where the code changes (2.81 and 3.08 ps in sample 1, 1.93 and 2.08 ps in sample 12, 0.464 and 0.366 ps at ss_hot, before and now), well inside how far the ladders move the raw skews. RESHIFT
 
-The latches' memory no longer reaches the instants, because every latch meets one edge direction in each order. A flip that a latch's memory and offset move far from its prediction still has to lie inside the raw ladder.
+The residual moved further, by 0.60 ps (rms) and 1.30 ps at most against the clean-clone CI run. Part of that is the code in samples 1 and 12 and the read in samples 18 and 20. The rest is the old residual ladder's own placement. The trim code moves mainly the odd sampler. With the present residual ladder the phase 0 instant follows the code by -0.107 times the trim table's step, within 0.06 ps (rms) and 0.17 ps at most, over the 19 samples of run after20 that ended off code 8, and the phase 180 instant by 1.25 times the step within 0.15 ps (rms). The old residual ladder, with its own centre run and two lead periods, put the phase 0 instant 0.33 ps (rms) and up to 0.94 ps from such a line (-0.80 ps from its raw one in sample 2, whose residual is now -2.449 ps against -1.167 ps). At code 8 the residual is now the raw skew with the swap off, so the two agree by construction, where the clean-clone CI run had them 0.02 ps (tt) to 0.38 ps (ss_cold) apart.
 
-Note that the trim code also moves the even sampler a little. With the earlier ladder at tt the phase 0 instant was 21.47 ps at code 8 and 21.57 ps at code 9. The model does not know about this, and the residual run includes it.
+Note that the trim code also moves the even sampler a little. The model does not know about this, and the residual run includes it.
 
 ## Residual skew under mismatch
 
