@@ -527,5 +527,5 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **CTLE code dithered at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moved between them every few hundred microseconds. `dlev` and tap 1 followed by four and three codes, and `settle_us` read 800 (the whole run) in both runs on KLU. The logic now holds the CTLE in RUN once it has moved and then stayed for 50 us (see Logic). The model bench at ss_cold (schematic) then holds it at 6 from 50.2 us, keeps tap 1 within 10 to 11 and `dlev` within 56 to 57 after 100 us, and gives `settle_us` 55.2 with 0 PRBS7 errors in 7.00 million bits.
 - **No operating point for the block simulations on the repaired front end.** With the cascoded CTLE tails, the pulse deck's operating point failed at tt with a timestep too small, and the HBT self-heating of the CTLE input pair (`xctle.xq1`) turned NaN. The clock deck still started at tt, but not at ss_hot or ff_cold. We first gave both decks the lane's transient operating point (`optran` of 80 ns). The pulse deck then started at every corner, the clock deck still not at ss_hot (`xerrdummy`) or ff_cold (`xclkbuf.xqde1`), and where they started they were unsettled. The pulse deck drew 9.1 mA from `vcc` against 21.3 mA in a true operating point, and the clock deck 22.9 against 44.5 mA at tt, so 80 ns is far too short for these decks to settle. On those tables, training ended at `dlev` 63 and the tap DACs read 0.43 mV a code against 1.14 mV. A 300 ns `optran` settled the clock deck (44.4 mA) but cost 147 CPU s for that deck alone. Both decks now take the node sets of `tb_ctle` (made by `bench/nodesets.py` at ss_hot) on the thermal nodes and bias lines, and find a true operating point at all four corners. The pulse deck keeps the lane's `xmu=0.49` because it carries the channel's LC ladders. The model bench (schematic) then spends 70 to 79 CPU s a corner on the two decks.
 - **Skew bench read its extracted latches in the middle of each bracket.** The master of the extracted `dfe_half` regenerates slowly, and 30 ps after the clock pin's crossing its reading still disagreed with the decision for 117 of the 192 raw flips of the clean-clone CI run of commit 10538c8, so each of those flips went to the middle of its ladder step (up to 0.25 ps off on the fine steps and 1 ps on the outer ones). The master is now read up to 80 ps after the crossing, where it agrees with the decision (35 ps at tt and 70 ps at ss_hot near the flip). Read that way, the same waveforms give raw skews 0.18 ps (rms) and up to 0.47 ps, and residuals up to 0.51 ps, from the figures of that run.
-- **Skew bench cost.** The skew bench took 82.7 CPU minutes in the clean-clone CI run of commit 10538c8 (24 runs, 31 ns of transients a run and 7.6 ns more in 3 of them). With the late master reading the ladders could narrow: the centre run's predictions are moved by the mean bias of the raw flips from them in that CI run (up to 1.6 ps, because the coarse ladder gives the latches a stronger memory), the raw ladders have 7 offsets with the swap off and 9 with it on (0.5 ps apart), the residual runs on the ladder with the swap on around the raw flips, the odd phase moved by 1.23 times the trim table's step, and at code 8 the residual is the raw skew with the swap off. The residual centre run and the wide residual ladder are gone, and the decks after the centre run take their node sets from its initial transient solution, which saved the gmin stepping of the raw and most residual decks under mismatch (14 CPU s each in sample 18). A run now has 18.4 ns of transients, 23.2 ns off code 8. Side by side, tt took 111.2 CPU s against 164.6 s before (run pair-tt, by hand), and run after20 (20 samples at tt, `signoff sim` at commit 3a6d727 beside three to five other simulations) took 145.6 s a sample against 207.7 s in the CI run, and ss_hot 190.1 s against 321.2 s. A 7-offset ladder with the swap on (ss_hot) and a 7-offset residual ladder (sample 18) missed flips, 1 ps steps moved raw skews by up to 0.32 ps, and a trim table from five codes by superposition was off by up to 0.73 ps, so those were left out. The figures move with the ladders: against the CI run the raw skews moved by 0.27 ps (rms) and up to 0.56 ps, the code by one in samples 1 and 12 and at ss_hot (each estimate within 0.3 ps of its boundary), and the residuals by 0.60 ps (rms) and up to 1.30 ps (sample 12). The worst residual is 2.882 ps (sample 10) against 3.184 ps. See the skew bench document, Accuracy.
-- **Open: the trim code moves the odd sampler 1.25 times as far as the trim table says.** With the present residual ladder the phase 180 instant followed the trim code by 1.25 times the step of the clock pins' delay in the trim table (0.15 ps rms around that, 19 samples of run after20), and the phase 0 instant by -0.107 times. The model's trim table holds the pins' delay, so the logic over-corrects large raw skews by about a quarter: sample 18 ends on code 0 with a raw skew of 5.07 ps and a residual of -1.86 ps. The seven samples over 1.5 ps in run after20 are the ones with the largest raw skews or half-bound parts.
+- **Skew bench cost.** The skew bench took 82.7 CPU minutes in the clean-clone CI run of commit 10538c8 (24 runs, 31 ns of transients a run and 7.6 ns more in 3 of them). With the late master reading the ladders could narrow: the centre run's predictions are moved by the mean bias of the raw flips from them in that CI run (up to 1.6 ps, because the coarse ladder gives the latches a stronger memory), the raw ladders have 7 offsets with the swap off and 9 with it on (0.5 ps apart), the residual runs on the ladder with the swap on around the raw flips, the odd phase moved by 1.23 times the trim table's step, and at code 8 the residual is the raw skew with the swap off. The residual centre run and the wide residual ladder are gone, and the decks after the centre run take their node sets from its initial transient solution, which saved the gmin stepping of the raw and most residual decks under mismatch (14 CPU s each in sample 18). A run now has 18.4 ns of transients, 23.2 ns off code 8. Side by side, tt took 111.2 CPU s against 164.6 s before (run pair-tt, by hand), and run after20 (20 samples at tt, `signoff sim` at commit 3a6d727 beside three to five other simulations) took 145.6 s a sample against 207.7 s in the CI run, and ss_hot 190.1 s against 321.2 s. A 7-offset ladder with the swap on (ss_hot) and a 7-offset residual ladder (sample 18) missed flips, 1 ps steps moved raw skews by up to 0.32 ps, and a trim table from five codes by superposition was off by up to 0.73 ps, so those were left out. The figures move with the ladders: against the CI run the raw skews moved by 0.27 ps (rms) and up to 0.56 ps, the code by one in samples 1 and 12 and at ss_hot (each estimate within 0.3 ps of its boundary), and the residuals by 0.60 ps (rms) and up to 1.30 ps (sample 12). The bench before moved as far on its own: with its first guess 1 ps later (by hand) sample 2's residual went from -1.167 to -1.994 ps and sample 11's raw skew with the swap on from -3.618 to -2.792 ps, where the present figures are -2.449 and -3.155 ps. The worst residual is 2.882 ps (sample 10) against 3.184 ps. See the skew bench document, Accuracy.
+- **Open: the trim code moves the odd sampler 1.25 times as far as the trim table says.** With the present residual ladder the phase 180 instant followed the trim code by 1.25 times the step of the clock pins' delay in the trim table (0.15 ps rms around that, 19 samples of run after20), and the phase 0 instant by -0.107 times. The model's trim table holds the pins' delay, so the logic over-corrects large raw skews by about a quarter: sample 18 ends on code 0 with a raw skew of 5.07 ps and a residual of -1.86 ps. Four of the seven samples over 1.5 ps in run after20 (1, 10, 18 and 20) have raw skews of 2.7 ps or more.

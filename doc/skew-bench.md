@@ -278,7 +278,7 @@ The CPU figures below come from runs beside other simulations on the eight cores
 | Run | Before (CPU s) | Now (CPU s) |
 |---|---|---|
 | tt, pair-tt | 164.6 | 111.2 |
-| tt sample 7, pair-s7 | PB7 | PA7 |
+| tt sample 7, pair-s7 | 177.8 | 133.8 |
 | tt, signoff sim (runs before-tt and after20) | 142.4 | 118.1 |
 | ss_hot, signoff sim (runs before-sshot and aftercorners) | 330.7 | 190.1 |
 | ss_cold, clean-clone CI and aftercorners | 169.0 | 132.4 |
@@ -296,6 +296,8 @@ What was tried and left out:
 | ladders of 1 ps steps | the raw waveforms of the clean-clone CI run, read on every second point of their 0.5 ps ladders, gave raw skews 0.04 ps (median) and 0.32 ps at most from those of every point |
 | trim table from codes 8, 9, 10, 12 and 0 by superposition | the tables of the clean-clone CI run are off by up to 0.73 ps at the other codes (ss_cold), so every code is still measured |
 | a one-step transient to find the first time point before the centre run | costs a gmin stepping of its own, and at ss_hot the decks after it still needed gmin stepping from its 3 ps state |
+| node sets of the centre deck from an operating point with mismatch | sample 18's centre deck still needed gmin stepping (by hand, 3 ps) |
+| `uic` with `.ic` cards on every node from the held start | stopped at the first time point with a timestep too small in `xdmxa.xl4.xqhp` (by hand, sample 18) |
 
 ## Accuracy
 
@@ -303,7 +305,9 @@ A flip is known to about 0.1 ps, which is how far the flips moved between `relto
 
 The ladders now keep 0.5 ps steps everywhere and reach 1.5 ps (swap off) and 2 ps (swap on and residual) from centres that lie within 0.3 to 0.7 ps (one standard deviation) of the flips. In the 24 runs of after20 and aftercorners the farthest raw flip of a run lay 0.45 to 1.76 ps (ss_hot) from its centre, the farthest residual flip 0.14 to 1.09 ps, and no ladder missed its flip.
 
-Where a ladder sits and how it leads up to the flip move the extracted block's flips by more than the interpolation does, because its latches remember their decisions over several periods. Against the clean-clone CI run read again up to 80 ps, the raw skews of run after20 moved by 0.28 ps (rms) and 0.75 ps at most (sample 11 with the swap off), with the 15-point ladders there and the 7- and 9-point ones here on the same netlists. Against the clean-clone CI run as printed they moved by 0.27 ps (rms) and 0.56 ps at most. The logic ended on another code in samples 1 (4 to 3) and 12 (5 to 4) and at ss_hot (7 to 8). In each the estimate had lain within 0.3 ps of where the code changes (2.81 and 3.08 ps in sample 1, 1.93 and 2.08 ps in sample 12, 0.464 and 0.366 ps at ss_hot, before and now), well inside how far the ladders move the raw skews. RESHIFT
+Where a ladder sits and how it leads up to the flip move the extracted block's flips by more than the interpolation does, because its latches remember their decisions over several periods. Against the clean-clone CI run read again up to 80 ps, the raw skews of run after20 moved by 0.28 ps (rms) and 0.75 ps at most (sample 11 with the swap off), with the 15-point ladders there and the 7- and 9-point ones here on the same netlists. Against the clean-clone CI run as printed they moved by 0.27 ps (rms) and 0.56 ps at most. The logic ended on another code in samples 1 (4 to 3) and 12 (5 to 4) and at ss_hot (7 to 8). In each the estimate had lain within 0.3 ps of where the code changes (2.81 and 3.08 ps in sample 1, 1.93 and 2.08 ps in sample 12, 0.464 and 0.366 ps at ss_hot, before and now), well inside how far the ladders move the raw skews.
+
+The method before moved its own figures as far when only its first guess moved. Run shift (the bench of commit b96fdb5 with every first guess 1 ps later, by hand on the headers and netlists of the clean-clone CI run) gave sample 2 raw skews of -0.452 and 3.409 ps and a residual of -1.994 ps at code 5, against -0.073, 3.169 and -1.167 ps in the CI run, and sample 11 raw skews of -2.801 and -2.792 ps and a residual of 1.422 ps at code 14, against -2.330, -3.618 and 1.560 ps. The present figures of those samples (0.098, 3.036 and -2.449 ps, and -2.863, -3.155 and 1.345 ps) lie as far from the CI run's as these do, and on the extracted block the bench is reproducible to about 0.8 ps, not the 0.4 ps found on the schematic.
 
 The residual moved further, by 0.60 ps (rms) and 1.30 ps at most against the clean-clone CI run. Part of that is the code in samples 1 and 12 and the read in samples 18 and 20. The rest is the old residual ladder's own placement. The trim code moves mainly the odd sampler. With the present residual ladder the phase 0 instant follows the code by -0.107 times the trim table's step, within 0.06 ps (rms) and 0.17 ps at most, over the 19 samples of run after20 that ended off code 8, and the phase 180 instant by 1.25 times the step within 0.15 ps (rms). The old residual ladder, with its own centre run and two lead periods, put the phase 0 instant 0.33 ps (rms) and up to 0.94 ps from such a line (-0.80 ps from its raw one in sample 2, whose residual is now -2.449 ps against -1.167 ps). At code 8 the residual is now the raw skew with the swap off, so the two agree by construction, where the clean-clone CI run had them 0.02 ps (tt) to 0.38 ps (ss_cold) apart.
 
