@@ -76,7 +76,7 @@ The centre ladders themselves sit around a first guess, the centre run's flips a
 
 ## Residual ladder
 
-The residual ladder is the raw deck's ladder with the swap on, run with the swap off at the code found, from the residual deck's own held start. Its edges are centred on the raw flips with the swap off, with the phase 180 ones moved by 1.23 times the trim table's step from code 8 to the code found. A step of the trim code moves the odd sampler's instant by more than the clock pins' delay: over the 20 samples of the clean-clone CI run of commit 10538c8, the phase 180 instant moved by 1.23 times the trim table's step (0.17 ps standard deviation around that, 0.40 ps at most), while the phase 0 instant moved by 0.32 ps (standard deviation) without following the code. For example, at code 4 and tt without mismatch (by hand on the raw figures of a tt run), the trim table moved `ckb` by -2.31 ps and the residual came out at -3.21 ps against a raw skew of 0.04 ps at code 8.
+The residual ladder has the 9 offsets of the raw deck's ladder with the swap on and one lead period, and runs with the swap off at the code found, from the residual deck's own held start. Its edges are centred on the raw flips with the swap off, with the phase 180 ones moved by 1.23 times the trim table's step from code 8 to the code found. A step of the trim code moves the odd sampler's instant by more than the clock pins' delay: over the 20 samples of the clean-clone CI run of commit 10538c8, the phase 180 instant moved by 1.23 times the trim table's step (0.17 ps standard deviation around that, 0.40 ps at most), while the phase 0 instant moved by 0.32 ps (standard deviation) without following the code. For example, at code 4 and tt without mismatch (by hand on the raw figures of a tt run), the trim table moved `ckb` by -2.31 ps and the residual came out at -3.21 ps against a raw skew of 0.04 ps at code 8.
 
 The extracted `dfe_half` remembers its decisions over several periods, not only the last one, so a flip moves with the ladder that leads up to it. Before, the residual ladder had 7 points, two lead periods and a centre run of its own, and under mismatch it still needed a second run on the raw ladder's 15 offsets in 3 of the 24 runs of the clean-clone CI run. With the raw ladder's own shape and lead, the residual flips follow the raw ones: at tt without mismatch and code 8, residual ladders of 5, 7 and 9 points centred on the raw flips gave -0.005, 0.000 and -0.001 ps, and at code 4 ladders of 5 and 7 points gave -3.17 and -3.21 ps (by hand on the figures of one tt run of the 9-point raw ladder).
 
@@ -307,7 +307,7 @@ The ladders now keep 0.5 ps steps everywhere and reach 1.5 ps (swap off) and 2 p
 
 Where a ladder sits and how it leads up to the flip move the extracted block's flips by more than the interpolation does, because its latches remember their decisions over several periods. Against the clean-clone CI run read again up to 80 ps, the raw skews of run after20 moved by 0.28 ps (rms) and 0.75 ps at most (sample 11 with the swap off), with the 15-point ladders there and the 7- and 9-point ones here on the same netlists. Against the clean-clone CI run as printed they moved by 0.27 ps (rms) and 0.56 ps at most. The logic ended on another code in samples 1 (4 to 3) and 12 (5 to 4) and at ss_hot (7 to 8). In each the estimate had lain within 0.3 ps of where the code changes (2.81 and 3.08 ps in sample 1, 1.93 and 2.08 ps in sample 12, 0.464 and 0.366 ps at ss_hot, before and now), well inside how far the ladders move the raw skews.
 
-The method before moved its own figures as far when only its first guess moved. Run shift (the bench of commit b96fdb5 with every first guess 1 ps later, by hand on the headers and netlists of the clean-clone CI run) gave sample 2 raw skews of -0.452 and 3.409 ps and a residual of -1.994 ps at code 5, against -0.073, 3.169 and -1.167 ps in the CI run, and sample 11 raw skews of -2.801 and -2.792 ps and a residual of 1.422 ps at code 14, against -2.330, -3.618 and 1.560 ps. The present figures of those samples (0.098, 3.036 and -2.449 ps, and -2.863, -3.155 and 1.345 ps) lie as far from the CI run's as these do, and on the extracted block the bench is reproducible to about 0.8 ps, not the 0.4 ps found on the schematic.
+The method before moved its own figures as far when only its first guess moved. Run shift (the bench of commit b96fdb5 with every first guess 1 ps later, by hand on the headers and netlists of the clean-clone CI run) gave sample 2 raw skews of -0.452 and 3.409 ps and a residual of -1.994 ps at code 5, against -0.073, 3.169 and -1.167 ps in the CI run, and sample 11 raw skews of -2.801 and -2.792 ps and a residual of 1.422 ps at code 14, against -2.330, -3.618 and 1.560 ps. The present figures of those samples (0.098, 3.036 and -2.449 ps, and -2.863, -3.155 and 1.345 ps) differ from the CI run's by 0.13 to 1.28 ps, and those of run shift by 0.14 to 0.83 ps. Under mismatch on the extracted block the bench is therefore reproducible to about 0.8 ps, not the 0.4 ps found on the schematic.
 
 The residual moved further, by 0.60 ps (rms) and 1.30 ps at most against the clean-clone CI run. Part of that is the code in samples 1 and 12 and the read in samples 18 and 20. The rest is the old residual ladder's own placement. The trim code moves mainly the odd sampler. With the present residual ladder the phase 0 instant follows the code by -0.107 times the trim table's step, within 0.06 ps (rms) and 0.17 ps at most, over the 19 samples of run after20 that ended off code 8, and the phase 180 instant by 1.25 times the step within 0.15 ps (rms). The old residual ladder, with its own centre run and two lead periods, put the phase 0 instant 0.33 ps (rms) and up to 0.94 ps from such a line (-0.80 ps from its raw one in sample 2, whose residual is now -2.449 ps against -1.167 ps). At code 8 the residual is now the raw skew with the swap off, so the two agree by construction, where the clean-clone CI run had them 0.02 ps (tt) to 0.38 ps (ss_cold) apart.
 
