@@ -59,10 +59,10 @@ CENTRE_START_PERIODS = 1
 # Each latch favours its previous decision by about this much at the summing node, about 0.7 ps
 # of edge in half A and 1.1 ps in half B at tt, with and without mismatch.
 LATCH_MEMORY_MV = 15.0
-# The raw flips lie further from the centre run's than their scatter, because the centre run's
-# coarse ladder gives each latch a stronger memory. This is the mean of the raw flips less the
-# centre run's prediction, by (swap, phase, polarity), over the 24 runs of the clean-clone CI
-# run of commit 10538c8 (extracted dfe_half).
+# The centre run's coarse ladder gives each latch a stronger memory, so its predictions miss the
+# raw flips by more than those scatter. This is the mean of the raw flips less the prediction, by
+# (swap, phase, polarity), over the 24 runs of the clean-clone CI run of commit 10538c8
+# (extracted dfe_half).
 CENTRE_BIAS_PS = {(0, 0, 1): -0.84, (0, 0, -1): 1.11, (0, 180, 1): -0.19, (0, 180, -1): 0.32,
                   (1, 0, 1): -1.62, (1, 0, -1): 1.53, (1, 180, 1): 0.50, (1, 180, -1): 0.07}
 # The swap moves each latch's flips by its half-bound part, which no run before the raw deck
@@ -183,7 +183,7 @@ def centre_schedule(guess, offsets=CENTRE_OFFSETS_PS, code=RESET_CODE):
 
 
 def residual_schedule(code, predicted, offsets=RESIDUAL_OFFSETS_PS):
-    """The raw deck's first ladder at another trim code, so that every flip has the same history."""
+    """A ladder with the swap off at another trim code, with the offsets and lead of the raw one with the swap on."""
     schedule = Schedule(code=[(0.0, code)])
     schedule.ladder(0, predicted, offsets, "residual")
     return schedule
