@@ -298,6 +298,7 @@ What was tried and left out:
 | a one-step transient to find the first time point before the centre run | costs a gmin stepping of its own, and at ss_hot the decks after it still needed gmin stepping from its 3 ps state |
 | node sets of the centre deck from an operating point with mismatch | sample 18's centre deck still needed gmin stepping (by hand, 3 ps) |
 | `uic` with `.ic` cards on every node from the held start | stopped at the first time point with a timestep too small in `xdmxa.xl4.xqhp` (by hand, sample 18) |
+| `itl1` of 300 or 1000, `gminfactor` of 3 or 100 | the same gmin stepping, 660 to 789 iterations (by hand, sample 18's centre deck, 3 ps) |
 
 ## Accuracy
 
