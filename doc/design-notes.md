@@ -494,6 +494,9 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Centre ladder sent back and forth.** In sample 3 at tt on the extracted block (a 20-sample run at 963e4e1, stopped after six samples), half A's falling flip lay before every edge of the centre ladder around 17.1 ps and after every edge of the one around 3.1 ps, so the third centre run repeated the first and the run failed. The two ladders overlap by 1 ps and each gives the latch its own history there. A ladder sent back the way it came now moves 7 ps instead of 14. The first guess now holds the centre run's flips of the extracted block at tt (14.9, 10.8, 113.2 and 113.0 ps), 6 to 8 ps earlier than the schematic's.
 - **Open: the extracted latch's history moves its flips by picoseconds.** The extracted master follows the summing node slowly. 30 ps after the clock pin's crossing it read 0.08 V for an edge about 6 ps ahead of the flip, where the schematic's master read 0.17 V for one 3.4 ps ahead, and its flips sit 6 to 8 ps earlier against the clock source than the schematic's (about 2 ps of that in the summing node's later crossing). A master that has gained little passes the slave's own offset and memory to the input, so the flips follow the ladder. At tt without mismatch the raw skew with the swap off was 0.637 ps with the old first guess, -0.582 ps with the new one (run tt-extracted-final) and -0.35 ps on the raw ladder centred on the raw flips, and the residual ladder gave -0.106 ps at the same code 8. Under mismatch the flips moved further: in sample 2 the wide residual ladder found half A's rising and falling flips 14.4 ps apart and two flips 3.8 and 4.8 ps from the residual centre run's. So figures of the extracted block carry about a picosecond of the ladder at tt, far beyond the 0.4 ps we took as the bench's reproducibility, and the master of the drawn `dfe_half` needs to regain the schematic's gain before its skew figures mean much. These runs were on the 300 fF hold-base capacitors. With the compensated 870 fF ones (see the uncompensated level shift under DFE halves and error latch) the clean-clone CI run of commit 47960d5 gave every seed and corner a figure, with the wide residual ladder in three samples, and 0.05 to 1.18 ps without mismatch, so part of this memory was the divider's. Whether the master's gain still moves the flips by the ladder has not been measured again.
 - **Raw ladder missed its flips after the device-group change.** On the schematic with the new groups the tt skew run failed in its raw ladder (every falling edge behind the instant), because the latches now sample 4 to 9 ps earlier against the clock pin, while the pin's crossing stayed at 29.0 ps. The node-set file also lacked the 24 thermal nodes of the new instances and was written again. The ladders are now centred from a centre run of each deck.
+- **Skew bench read its extracted latches in the middle of each bracket.** The master of the extracted `dfe_half` regenerates slowly, and 30 ps after the clock pin's crossing its reading still disagreed with the decision for 117 of the 192 raw flips of the clean-clone CI run of commit 10538c8, so each of those flips went to the middle of its ladder step (up to 0.25 ps off on the fine steps and 1 ps on the outer ones). The master is now read up to 80 ps after the crossing, where it agrees with the decision (35 ps at tt and 70 ps at ss_hot near the flip). Read that way, the same waveforms give raw skews 0.18 ps (rms) and up to 0.47 ps, and residuals up to 0.51 ps, from the figures of that run.
+- **Skew bench cost.** The skew bench took 82.7 CPU minutes in the clean-clone CI run of commit 10538c8 (24 runs, 31 ns of transients a run and 7.6 ns more in 3 of them). With the late master reading the ladders could narrow: the centre run's predictions are moved by the mean bias of the raw flips from them in that CI run (up to 1.6 ps, because the coarse ladder gives the latches a stronger memory), the raw ladders have 7 offsets with the swap off and 9 with it on (0.5 ps apart), the residual runs on the ladder with the swap on around the raw flips, the odd phase moved by 1.23 times the trim table's step, and at code 8 the residual is the raw skew with the swap off. The residual centre run and the wide residual ladder are gone, and the decks after the centre run take their node sets from its initial transient solution, which saved the gmin stepping of the raw and most residual decks under mismatch (14 CPU s each in sample 18). A run now has 18.4 ns of transients, 23.2 ns off code 8. Side by side, tt took 111.2 CPU s against 164.6 s before (run pair-tt, by hand), and run after20 (20 samples at tt, `signoff sim` at commit 3a6d727 beside three to five other simulations) took 145.6 s a sample against 207.7 s in the CI run, and ss_hot 190.1 s against 321.2 s. A 7-offset ladder with the swap on (ss_hot) and a 7-offset residual ladder (sample 18) missed flips, 1 ps steps moved raw skews by up to 0.32 ps, and a trim table from five codes by superposition was off by up to 0.73 ps, so those were left out. The figures move with the ladders: against the CI run the raw skews moved by 0.27 ps (rms) and up to 0.56 ps, the code by one in samples 1 and 12 and at ss_hot (each estimate within 0.3 ps of its boundary), and the residuals by 0.60 ps (rms) and up to 1.30 ps (sample 12). The bench before moved as far on its own: with its first guess 1 ps later (by hand) sample 2's residual went from -1.167 to -1.994 ps and sample 11's raw skew with the swap on from -3.618 to -2.792 ps, where the present figures are -2.449 and -3.155 ps. The worst residual is 2.882 ps (sample 10) against 3.184 ps. See the skew bench document, Accuracy.
+- **Open: the trim code moves the odd sampler 1.25 times as far as the trim table says.** With the present residual ladder the phase 180 instant followed the trim code by 1.25 times the step of the clock pins' delay in the trim table (0.15 ps rms around that, 19 samples of run after20), and the phase 0 instant by -0.107 times. The model's trim table holds the pins' delay, so the logic over-corrects large raw skews by about a quarter: sample 18 ends on code 0 with a raw skew of 5.07 ps and a residual of -1.86 ps. Four of the seven samples over 1.5 ps in run after20 (1, 10, 18 and 20) have raw skews of 2.7 ps or more.
 
 ## Test and CI plumbing
 
