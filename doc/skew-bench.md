@@ -9,10 +9,9 @@ The skew bench (`bench/skew.py`, bench `skew`) measures how far the two DFE latc
 | 5 GHz clock | sine of 1.2 Vppd open circuit, 50 ohm a side, 10 pF coupling, 20 fF of pad wire | the lane's clock source |
 | far end, pads and CTLE | `far_end`, `rx_term`, `ctle` at code 5 | the data reaches the `dfe_half` inputs through the CTLE's own output |
 | clock path | `clkbuf`, `clkswap`, the lane's `cw_*` on every clock net | what is trimmed and swapped |
-| half A | `dfe_half`, `err_latch` on its summing node and `cka` | |
-| half B | `dfe_half`, `err_latch_load` on its summing node and `ckb` | the dummy of the lane |
-| divider | `cml_div_load` on both `cka` and `ckb` | no divider runs here, so both clocks carry its clock input stage |
-| 1:4 inputs | `hbt_demux14_load` on both flip-flop outputs | the first-stage latches with the 2.5 GHz clock held as in reset |
+| both halves | `rx_halves` from `lane/rx_lane.sp`: two `dfe_half`, `err_latch` on half A's summing node and `cka`, `err_latch_load` on half B's and `ckb`, `cml_div_load` on `ckb`, and the lane's wires | the lane's own subcircuit, so a change to a dummy reaches this bench |
+| divider | `cml_div_load` on `cka` | no divider runs here, so `cka` carries its clock input stage as `ckb` does |
+| 1:4 inputs | `hbt_demux14_load` on both flip-flop outputs and on the error latch's output | the first-stage latches with the 2.5 GHz clock held as in reset |
 | bias | `rx_bias` from a 100 uA reference | |
 
 There is no channel, so the data edges at the summing nodes (about 16 mV/ps at tt) are steeper than those of 1100 after the stripline. The taps are at code 0, as during calibration, and the swap and trim are driven by PWL sources.
