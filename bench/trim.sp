@@ -25,21 +25,30 @@ bsn sn 0 v = v(xbuf.ct) - 0.3*sin(6.2832*{fclk}*time)
 rsp sp ckinp 50
 rsn sn ckinn 50
 
-* trim code counts up from 0 in windows of 1 ns after 0.4 ns. Code 8 gets 1 ns more and codes 4
-* and 12 get 0.4 ns more, because 450 ps after the step from code 7 to 8 the delay still moved by
-* 0.06 ps from one cycle to the next at ss_hot.
-vt0 trim0 0 pwl(0 0 1385p 0 1415p {vdd} 2385p {vdd} 2415p 0 3385p 0 3415p {vdd}
-+ 4385p {vdd} 4415p 0 5785p 0 5815p {vdd} 6785p {vdd} 6815p 0 7785p 0 7815p {vdd}
-+ 8785p {vdd} 8815p 0 10785p 0 10815p {vdd} 11785p {vdd} 11815p 0 12785p 0 12815p {vdd}
-+ 13785p {vdd} 13815p 0 15185p 0 15215p {vdd} 16185p {vdd} 16215p 0 17185p 0 17215p {vdd})
-vt1 trim1 0 pwl(0 0 2385p 0 2415p {vdd} 4385p {vdd} 4415p 0 6785p 0 6815p {vdd}
-+ 8785p {vdd} 8815p 0 11785p 0 11815p {vdd} 13785p {vdd} 13815p 0 16185p 0 16215p {vdd})
-vt2 trim2 0 pwl(0 0 4385p 0 4415p {vdd} 8785p {vdd} 8815p 0 13785p 0 13815p {vdd})
-vt3 trim3 0 pwl(0 0 8785p 0 8815p {vdd})
-* vswap only places a breakpoint every 500 ps. After 540 steps of 2 ps without one the time
-* had drifted 5.7e-22 s short of the stop time, and ngspice failed on a last step of that size
-* at ss_hot.
-vswap swap 0 pwl(0 0 500p 0 1000p 0 1500p 0 2000p 0 2500p 0 3000p 0 3500p 0 4000p 0 4500p 0 5000p 0 5500p 0 6000p 0 6500p 0 7000p 0 7500p 0 8000p 0 8500p 0 9000p 0 9500p 0 10000p 0 10500p 0 11000p 0 11500p 0 12000p 0 12500p 0 13000p 0 13500p 0 14000p 0 14500p 0 15000p 0 15500p 0 16000p 0 16500p 0 17000p 0 17500p 0 18000p 0 18150p 0)
+* The trim code counts up from 0 and each code is read on one clock cycle, code 0 on the two
+* cycles at 1.03 and 1.23 ns, after the clock's start. A code edge comes 170 ps after the last
+* cka crossing read, and the code is read at the cka crossing 430 ps after its edge. Codes 13 to
+* 15 get 630 ps, code 4 830 ps, code 12 1030 ps and code 8 1430 ps, because after the edges of
+* bits 2 and 3 and near the top of the range the delay still moves by 0.003 to 0.01 ps between
+* 430 ps and 1 ns.
+vt0 trim0 0 pwl(0 0 1385p 0 1415p {vdd} 1985p {vdd} 2015p 0 2585p 0 2615p {vdd}
++ 3185p {vdd} 3215p 0 4185p 0 4215p {vdd} 4785p {vdd} 4815p 0 5385p 0 5415p {vdd}
++ 5985p {vdd} 6015p 0 7585p 0 7615p {vdd} 8185p {vdd} 8215p 0 8785p 0 8815p {vdd}
++ 9385p {vdd} 9415p 0 10585p 0 10615p {vdd} 11385p {vdd} 11415p 0 12185p 0 12215p {vdd})
+vt1 trim1 0 pwl(0 0 1985p 0 2015p {vdd} 3185p {vdd} 3215p 0 4785p 0 4815p {vdd}
++ 5985p {vdd} 6015p 0 8185p 0 8215p {vdd} 9385p {vdd} 9415p 0 11385p 0 11415p {vdd})
+vt2 trim2 0 pwl(0 0 3185p 0 3215p {vdd} 5985p {vdd} 6015p 0 9385p 0 9415p {vdd})
+vt3 trim3 0 pwl(0 0 5985p 0 6015p {vdd})
+* vswap only places a breakpoint every 400 ps. After 540 steps of 2 ps without one the time had
+* drifted 5.7e-22 s short of the stop time, and ngspice failed on a last step of that size at
+* ss_hot. Each breakpoint restarts the steps small and at first order, which moved a crossing
+* within 30 ps after it by up to 0.01 ps. The breakpoints therefore sit 50 ps after every
+* second cka crossing, halfway to the next crossing of either clock, and the code edges 30 ps
+* before a cka crossing that is never read, so every cycle read sees the same steps.
+vswap swap 0 pwl(0 0 80p 0 480p 0 880p 0 1280p 0 1680p 0 2080p 0 2480p 0 2880p 0 3280p 0
++ 3680p 0 4080p 0 4480p 0 4880p 0 5280p 0 5680p 0 6080p 0 6480p 0 6880p 0 7280p 0 7680p 0
++ 8080p 0 8480p 0 8880p 0 9280p 0 9680p 0 10080p 0 10480p 0 10880p 0 11280p 0 11680p 0
++ 12080p 0 12480p 0 12880p 0)
 
 * dividers released early, so that they run as they do during calibration
 vrst rst_src 0 pwl(0 0 50p 0 80p {vdd})
@@ -95,25 +104,27 @@ cw_sum_bn sum_bn 0 20f
 .option rshunt=1e9 method=gear
 
 .control
-* measuring starts in each window, 450 ps after its code edge
-compose starts values 0.85e-9 1.85e-9 2.85e-9 3.85e-9 5.25e-9 6.25e-9 7.25e-9 8.25e-9 10.25e-9 11.25e-9 12.25e-9 13.25e-9 14.65e-9 15.65e-9 16.65e-9 17.65e-9
-let ncycle = 2
+* each code's cycles are read from 100 ps before its first cka crossing on
+compose starts values 0.93e-9 1.73e-9 2.33e-9 2.93e-9 3.93e-9 4.53e-9 5.13e-9 5.73e-9 7.33e-9 7.93e-9 8.53e-9 9.13e-9 10.33e-9 11.13e-9 11.93e-9 12.73e-9
+compose reads values 2 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
 let delay = vector(16)
 let failed = 0
 * Newton iterations from zero turn the HBT thermal nodes to NaN with these loads, and gmin
 * stepping then fails or not with the order of the netlist. The operating point comes from a
-* transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half.
-optran 0 0 0 50p 60n 0
-tran 1p 18.2n 0 2p
+* transient with static sources instead, 60 ns for the 7 pF bias line of each dfe_half. Steps
+* of 100 ps leave every node within 0.5 mV and every HBT within 0.1 mK of the operating point
+* from 50 ps steps at the four corners, while steps of 200 ps turned NaN at ss_cold.
+optran 0 0 0 100p 60n 0
+tran 1p 13n 0 2p
 
-* In each code window, two rising crossings of cka, each paired with the next ckb rising
-* crossing. Each pair is measured as one interval, because a time that meas returns keeps only
-* 0.01 ps at 16 ns.
+* Each rising crossing of cka read is paired with the next ckb rising crossing and measured as
+* one interval, because a time that meas returns keeps only 0.01 ps at 13 ns.
 let da = v(cka_p) - v(cka_n)
 let db = v(ckb_p) - v(ckb_n)
 let k = 0
 while k < 16
   let from = starts[k]
+  let ncycle = reads[k]
   let sum = 0
   let cycles = vector(ncycle)
   let j = 1
