@@ -526,7 +526,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **Open: the threshold DAC's range is short at ss_cold.** At ss_cold dlev 63 gives 122.6 mV at the summing node, against a mean level of a sampled 1 of 121.4 mV with the codes trained there, so `dlev` settles at its top code and sign-sign LMS on it has no room (model bench at ss_cold, schematic). The plan asks for 120% of the main cursor, and the DAC gives about 100% at that corner. `err_latch` needs a larger unit current or load at ss_cold. With the CTLE now held at 6 there, the latest model bench at ss_cold ends on `dlev` 57, which leaves the loop six codes of room, but the DAC's range is unchanged.
 - **CTLE code dithered at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moved between them every few hundred microseconds. `dlev` and tap 1 followed by four and three codes, and `settle_us` read 800 (the whole run) in both runs on KLU. The logic now holds the CTLE in RUN once it has moved and then stayed for 50 us (see Logic). The model bench at ss_cold (schematic) then holds it at 6 from 50.2 us, keeps tap 1 within 10 to 11 and `dlev` within 56 to 57 after 100 us, and gives `settle_us` 55.2 with 0 PRBS7 errors in 7.00 million bits.
 - **No operating point for the block simulations on the repaired front end.** With the cascoded CTLE tails, the pulse deck's operating point failed at tt with a timestep too small, and the HBT self-heating of the CTLE input pair (`xctle.xq1`) turned NaN. The clock deck still started at tt, but not at ss_hot or ff_cold. We first gave both decks the lane's transient operating point (`optran` of 80 ns). The pulse deck then started at every corner, the clock deck still not at ss_hot (`xerrdummy`) or ff_cold (`xclkbuf.xqde1`), and where they started they were unsettled. The pulse deck drew 9.1 mA from `vcc` against 21.3 mA in a true operating point, and the clock deck 22.9 against 44.5 mA at tt, so 80 ns is far too short for these decks to settle. On those tables, training ended at `dlev` 63 and the tap DACs read 0.43 mV a code against 1.14 mV. A 300 ns `optran` settled the clock deck (44.4 mA) but cost 147 CPU s for that deck alone. Both decks now take the node sets of `tb_ctle` (made by `bench/nodesets.py` at ss_hot) on the thermal nodes and bias lines, and find a true operating point at all four corners. The pulse deck keeps the lane's `xmu=0.49` because it carries the channel's LC ladders. The model bench (schematic) then spends 70 to 79 CPU s a corner on the two decks.
-- **Trim bench cost.** In the clean-clone CI run of commit 10538c8 the trim bench cost 178 to 224 CPU s a corner. Run alone at tt it took 131.6 s, of which the 60 ns `optran` took 14.4 s and the 18.2 ns transient 118.6 s, at 3.5 Newton iterations on each of its 9302 points (hand copy of the deck with `rusage all`, extracted `dfe_half`). The transient steps at its 2 ps maximum almost everywhere, and that step has to stay. At 3 ps the two cycles of a code differed by up to 0.035 ps and the span at tt grew by 0.11 ps. Each code is now read on one cycle instead of two, its edge comes 170 ps after the last crossing read, and it is read 430 ps after its edge, 630 ps near the top of the range, 830 and 1030 ps after the edges of bit 2 and 1430 ps after that of bit 3. Read 230 ps after the edge, code 11 came out 0.025 ps low at ss_hot. Gray order was dropped, because a Gray step moves the delay by up to eight units at once and its slow settling grows with it, so that with settling times chosen by bit code 5 read 0.022 ps high at tt. Single cycles also showed that a breakpoint less than 30 ps before a crossing moves it by up to 0.01 ps, and the breakpoints every 500 ps fell at two phases of the clock. Every breakpoint now sits at one phase, halfway between crossings, and successive cycles then lie within 0.001 ps of a smooth curve (ff_cold). The run takes 13 ns, and the `optran` takes 100 ps steps, which give the same operating point as 50 ps steps in about half the iterations (200 ps turned NaN at ss_cold). At tt the run takes 25674 Newton iterations against 36757, at ff_cold about 31000 against 44266, and at every corner the figures move by 0.006 ps at most (`signoff sim` of commit 275133b against the CI run, extracted `dfe_half`, before / after):
+- **Trim bench cost.** In the clean-clone CI run of commit 10538c8 the trim bench cost 178 to 224 CPU s a corner. Run by hand at tt it took 131.6 s, of which the 60 ns `optran` took 14.4 s and the 18.2 ns transient 118.6 s, at 3.5 Newton iterations on each of its 9302 points (hand copy of the deck with `rusage all`, extracted `dfe_half`). The transient steps at its 2 ps maximum almost everywhere, and that step has to stay. At 3 ps the two cycles of a code differed by up to 0.035 ps and the span at tt grew by 0.11 ps. Each code is now read on one cycle instead of two, its edge comes 170 ps after the last crossing read, and it is read 430 ps after its edge, 630 ps near the top of the range, 830 and 1030 ps after the edges of bit 2 and 1430 ps after that of bit 3. Read 230 ps after the edge, code 11 came out 0.025 ps low at ss_hot. Gray order was dropped, because a Gray step moves the delay by up to eight units at once and its slow settling grows with it, so that with settling times chosen by bit code 5 read 0.022 ps high at tt. Single cycles also showed that a breakpoint less than 30 ps before a crossing moves it by up to 0.01 ps, and the breakpoints every 500 ps fell at two phases of the clock. Every breakpoint now sits at one phase, halfway between crossings, and successive cycles then lie within 0.001 ps of a smooth curve (ff_cold). The run takes 13 ns, and the `optran` takes 100 ps steps, which give the same operating point as 50 ps steps in about half the iterations (200 ps turned NaN at ss_cold). At tt the run takes 25674 Newton iterations against 36757, at ff_cold about 31000 against 44266, and at every corner the figures move by 0.006 ps at most (`signoff sim` of commit 275133b against the CI run, extracted `dfe_half`, before / after):
 
   | Corner | step_max_ps | step_min_ps | span_ps | skew_code8_ps | CPU s |
   |---|---|---|---|---|---|
