@@ -96,6 +96,16 @@ Each entry is a design failure met while building the lane, with its cause and t
   Each trim run took 151 to 213 CPU s and each `tb_clkswap` run 24 to 42 CPU s.
 
   The tt lane on these blocks (`signoff sim`, schematic) trained on the model to the same codes as before (ctle 7, tap1 10, dlev 46, trim 8) and compared 264 bits with no error, with an eye of 186.6 mV, 16.98 pJ/bit and the model's eye 4.8% off, in 883 CPU s. The lane has not been run at the other corners or with the swap on since these repairs.
+- **Trim bench cost.** In the clean-clone CI run of commit 10538c8 the trim bench cost 178 to 224 CPU s a corner. Run by hand at tt it took 131.6 s, of which the 60 ns `optran` took 14.4 s and the 18.2 ns transient 118.6 s, at 3.5 Newton iterations on each of its 9302 points (hand copy of the deck with `rusage all`, extracted `dfe_half`). The transient steps at its 2 ps maximum almost everywhere, and that step has to stay. At 3 ps the two cycles of a code differed by up to 0.035 ps and the span at tt grew by 0.11 ps. Each code is now read on one cycle instead of two, its edge comes 170 ps after the last crossing read, and it is read 430 ps after its edge, 630 ps near the top of the range, 830 and 1030 ps after the edges of bit 2 and 1430 ps after that of bit 3. Read 230 ps after the edge, code 11 came out 0.025 ps low at ss_hot. Gray order was dropped, because a Gray step moves the delay by up to eight units at once and its slow settling grows with it, so that with settling times chosen by bit code 5 read 0.022 ps high at tt. Single cycles also showed that a breakpoint less than 30 ps before a crossing moves it by up to 0.01 ps, and the breakpoints every 500 ps fell at two phases of the clock. Every breakpoint now sits at one phase, halfway between crossings, and successive cycles then lie within 0.001 ps of a smooth curve (ff_cold). The run takes 13 ns, and the `optran` takes 100 ps steps, which give the same operating point as 50 ps steps in about half the iterations (200 ps turned NaN at ss_cold). At tt the run takes 25674 Newton iterations against 36757, at ff_cold about 31000 against 44266, and at every corner the figures move by 0.006 ps at most (`signoff sim` of commit 275133b against the CI run, extracted `dfe_half`, before / after):
+
+  | Corner | step_max_ps | step_min_ps | span_ps | skew_code8_ps | CPU s |
+  |---|---|---|---|---|---|
+  | tt | 0.6197 / 0.6217 | 0.5294 / 0.5283 | 8.4787 / 8.4755 | -0.0015 / 0.0009 | 181.5 / 114.2 |
+  | ss_hot | 0.7694 / 0.7696 | 0.6732 / 0.6742 | 10.7658 / 10.7600 | -0.0038 / -0.0048 | 178.0 / 108.8 |
+  | ss_cold | 0.7066 / 0.7079 | 0.5833 / 0.5807 | 9.6041 / 9.6003 | -0.0057 / -0.0034 | 223.9 / 163.6 |
+  | ff_cold | 0.4811 / 0.4807 | 0.4027 / 0.3974 | 6.5749 / 6.5725 | -0.0010 / 0.0040 | 206.3 / 155.9 |
+
+  The CPU before comes from eight runs on the eight cores, and after from a load average of about 5 with the cold corners run two at a time. The bench still costs more than half of what it did, because the start and the codes after the edges of bits 2 and 3 take 5.2 of the 13 ns, and shorter reads moved the figures by more than the bench's 0.01 ps resolution.
 
 ## Dividers and HBT demultiplexers
 
