@@ -9,7 +9,7 @@ CORNER ?= tt
 CROSSED_BENCHES := rl tb_ctle tb_rx_bias tb_dfe_half err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 BLOCK_BENCHES := tb_ctle tb_rx_bias tb_dfe_half tb_err_latch err_threshold tb_clkswap tb_cml_div tb_hbt_demux14 tb_cml2cmos tb_cmos_demux14 tb_cmos_div4
 
-.PHONY: test unit signoff lane lane-swapped blocks corners crossed model logic logic-r1 synth training-trace layout layout-png extract clean
+.PHONY: test unit signoff lane lane-swapped lane-start blocks corners crossed model logic logic-r1 synth training-trace layout layout-png extract clean
 
 test: unit synth model extract signoff
 
@@ -27,6 +27,11 @@ lane: model
 
 lane-swapped: model
 	signoff sim signoff/lane.toml lane_swapped --corner $(CORNER)
+
+# settled states that start the lane and SOA benches, after any change to a block, the lane or the trained codes
+lane-start: model
+	LANE_WRITE_START=1 signoff sim signoff/lane.toml lane soa --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/lane-start
+	LANE_WRITE_START=1 signoff sim signoff/lane.toml lane_swapped --corner tt --out build/lane-start-swapped
 
 # starting guesses for the lane and SOA benches at 25 C, after any change to a block
 blocks:

@@ -2,6 +2,7 @@
 """Whole-lane PRBS7 run through the channel at one corner, with the figures of bench lane."""
 
 import argparse
+import hashlib
 import os
 import re
 import subprocess
@@ -32,33 +33,15 @@ class Setup:
     model_eye_mv: float = None
 
 
-# Set by hand until bench/model.py trains the logic on the model. The sampling delay is left at
-# the clock pin's crossing, because only the model's block simulation measures it.
-HAND_SETUP = Setup(
-    codes={
-        # code 7 over-equalises and leaves a negative second post-cursor
-        "ctle": 5,
-        # 81 mV at the summing node leaves under 5 mV of first post-cursor at the sampling instant
-        "tap1": 32,
-        # the second post-cursor is within 2 mV of zero, and tap 2 can only subtract
-        "tap2": 0,
-        # 94 mV, the mean level of a sampled 1 at tt, where sign-sign LMS on the 1s would settle
-        "dlev": 33,
-        # code 8 is the nominal zero of the even/odd skew
-        "trim": 8,
-    },
-    # At 46 degrees the rising crossing of cka falls where half A's summing-node eye is widest
-    # on the tt lane, 30 ps after the crossing that 100 degrees gave.
-    clock_phase_deg=46.0,
-    sampling_delay_ps=0.0,
-    found_by="hand",
-)
 SETUP_KEYS = ("ctle", "tap1", "tap2", "dlev", "trim", "clock_phase_deg", "sampling_delay_ps")
 
-BIT_COUNT = 350
+# 264 bits compared at every corner, where the specification asks for 254
+BIT_COUNT = 320
 RESET_RELEASE_PS = 2000.0
-# dividers out of reset, the channel filled and the first CMOS 1:4 words out
-START_PS = 8000.0
+# The streams and words compare clean from 4 ns on. From 5 ns the eye takes no bit that half A
+# sampled while the dividers left reset, and the vcc current has left the steepest part of its
+# thermal drift after the release.
+START_PS = 5000.0
 DATA_START_PS = 200.0
 EDGE_PS = 50.0
 DATA_SWING_V = 0.4
@@ -77,6 +60,8 @@ LINEAR_SOLVER = "klu"
 # 300 ns to come down from vdd. A deck of its own with every source held at its value at time zero
 # settles it from zero. The lane's operating point then pins every transistor net and thermal node
 # at the settled values, and Newton needs only a few iterations (gmin stepping at 105 C).
+# The settled state of each bench and corner is committed, and the settle runs only when the
+# static deck differs from the one that state was written from.
 SETTLE_NS = 300.0
 # The first step is a hundredth of 50 ps, as in the 50 ps transient operating point that started at
 # every corner, while the later steps may grow. A settle that stops is repeated at 50 ps. With the
@@ -95,6 +80,10 @@ PAD_CM_OF_VCC = 0.725
 CLOCK_CM_BELOW_VCC = 0.65
 
 ROOT = Path(__file__).resolve().parent.parent
+START_FOLDER = ROOT / "bench" / "lane_start"
+START_COMMAND = "make lane-start"
+# set by the command above, which settles from zero, writes the state and stops
+WRITE_START = "LANE_WRITE_START"
 LANE_LEVEL = ROOT / "lane" / "rx_lane.sp"
 CHANNEL = ROOT / "channel" / "channel.sp"
 BRANCH_DECK = ROOT / "bench" / "tb_cmos_demux14.sp"
@@ -115,9 +104,8 @@ class LaneError(Exception):
     pass
 
 
-def all_code_pins(codes=None):
+def all_code_pins(codes):
     """(pin, 0 or 1) of every code, MSB first."""
-    codes = HAND_SETUP.codes if codes is None else codes
     pins = []
     for name, (width, prefix) in CODE_PINS.items():
         value = codes[name]
@@ -130,12 +118,12 @@ def all_code_pins(codes=None):
 def lane_setup(header, netlist, folder, bits):
     """Codes, clock phase and sampling delay from training the logic on the model at this corner.
 
-    Without bench/model.py the hand-set codes stand. A model that is there but fails, or returns
-    something unusable, fails the lane.
+    A missing model, one that fails, or one that returns something unusable fails the lane.
     """
-    if not (Path(__file__).resolve().parent / "model.py").exists():
-        return HAND_SETUP
-    import model
+    try:
+        import model
+    except ImportError as error:
+        raise LaneError(f"the lane takes its codes from the model, which cannot be loaded: {error}") from None
 
     try:
         found = model.train(header, netlist, folder / "model", bits=bits, data_start_ps=DATA_START_PS)
@@ -284,11 +272,51 @@ def settled_values(vectors, nets):
     return {net: float(vectors[net][-1]) for net in nets}, change
 
 
-def settled_start(static, folder):
+def included_lines(path, chain=()):
+    """Lines of a netlist file with its .include cards replaced by the files they name."""
+    path = Path(path)
+    if path in chain:
+        raise LaneError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LaneError(f"cannot read {path}: {error}") from None
+    return expanded_lines(text, path.parent, chain + (path,))
+
+
+def expanded_lines(text, folder, chain=()):
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc") and len(words) > 1:
+            lines += included_lines(Path(folder) / words[1].strip("'\""), chain)
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck_fingerprint(text):
+    """SHA-256 of a deck with every include written out and without comments or blank lines.
+
+    The kit's .lib sections stay as named, so a committed state follows the kit's corner names.
+    """
+    kept = [line.rstrip() for line in expanded_lines(text, ROOT) if line.strip() and not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
+
+
+def stored_fingerprint(path):
+    """The deck fingerprint that a committed start file was written for, or None."""
+    try:
+        found = re.search(r"(?m)^\* static deck sha256 ([0-9a-f]{64})$", Path(path).read_text())
+    except OSError:
+        return None
+    return found.group(1) if found else None
+
+
+def settled_from_zero(static, folder):
     """Settle the static deck from zero and write the lane's start file, trying each pair of steps.
 
-    Returns the file, the (first, maximum) steps that ran through, and the last change of the vcc
-    current. The settle's own CPU time stays in its log.
+    Returns the file and a line on how it settled. The settle's own CPU time stays in its log.
     """
     nets = pinned_nets(static)
     stops = []
@@ -311,16 +339,51 @@ def settled_start(static, folder):
         cards = [f".ic v({net})={value:.6g}" for net, value in values.items()]
         start.write_text("\n".join([f"* lane settled from zero in {SETTLE_NS:g} ns at {max_step:g} ps steps "
                                     f"from {first_step:g} ps"] + cards) + "\n")
-        return start, (first_step, max_step), change
+        how = (f"settled from zero in {SETTLE_NS:g} ns at {max_step:g} ps steps from {first_step:g} ps, "
+               f"vcc current {change:+.3f}% over its last {SETTLE_CHECK_NS:g} ns")
+        if stops:
+            how += f" ({'; '.join(stops)})"
+        return start, how
     raise LaneError("the settle stopped at every step size: " + "; ".join(stops))
 
 
-def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None, start=None):
+def settled_start(static, folder, name):
+    """The start file of a bench's deck at this corner, and a line on where it came from.
+
+    The committed state serves when it was written from this very static deck. Otherwise the deck
+    settles from zero, and with $LANE_WRITE_START set the result is committed for the next run.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if not re.fullmatch(r"[a-z0-9_]+", corner):
+        raise LaneError(f"SIGNOFF_CORNER is {corner!r}, which names no corner")
+    stored = START_FOLDER / f"{name}_{corner}.ic"
+    fingerprint = deck_fingerprint(static)
+    writing = bool(os.environ.get(WRITE_START))
+    if not writing:
+        found = stored_fingerprint(stored)
+        if found == fingerprint:
+            start = folder / "lane_start.ic"
+            start.write_text(stored.read_text())
+            return start, f"started from the settled state in {os.path.relpath(stored, ROOT)}"
+        missed = "is missing" if found is None else "was written from another deck"
+        note = f"{os.path.relpath(stored, ROOT)} {missed}, so the deck settles from zero ({START_COMMAND} writes it again); "
+    else:
+        note = ""
+    start, how = settled_from_zero(static, folder)
+    if writing:
+        START_FOLDER.mkdir(exist_ok=True)
+        cards = [line for line in start.read_text().splitlines() if line.startswith(".ic ")]
+        stored.write_text("\n".join([f"* Settled state of bench {name} at {corner}, written by {START_COMMAND}",
+                                     f"* static deck sha256 {fingerprint}", f"* {how}"] + cards) + "\n")
+        how += f", written to {os.path.relpath(stored, ROOT)}"
+    return start, note + how
+
+
+def lane_deck(header, netlist, channel, swap, operating_point, bits, setup, start=None):
     """The lane deck, or with operating_point every source held at its value at time zero and no analysis.
 
     The transient starts from the operating point that the start file's initial conditions pin.
     """
-    setup = HAND_SETUP if setup is None else setup
     lines = ["* khuskewrx lane through the channel", f".include {header}", f".include {netlist}",
              f".include {LANE_LEVEL}", f".include {channel}", ""]
 
@@ -387,7 +450,8 @@ def lane_deck(header, netlist, channel, swap, operating_point, bits, setup=None,
               "let err_q = v(xlane.err_p) - v(xlane.err_n)",
               "let i_vcc = vvcc#branch", "let i_vdd = vvdd#branch", "let i_iref = viref#branch",
               "set wr_singlescale", "set wr_vecnames",
-              "wrdata lane.data " + " ".join(VECTORS), ".endc", ".end"]
+              "wrdata lane.data " + " ".join(VECTORS), f"shell python3 {ROOT}/bench/cputime.py --ngspice",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -576,18 +640,16 @@ def main():
             print(f"lane: {drawn_instances(netlist)}", file=sys.stderr)
             setup = lane_setup(header.resolve(), netlist.resolve(), folder, bits)
             static = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, True, bits, setup)
-            start, steps, change = settled_start(static, folder)
+            start, how = settled_start(static, folder, "lane_swapped" if args.swap else "lane")
+            print(f"lane: {how}", file=sys.stderr)
+            if os.environ.get(WRITE_START):
+                return 0
             deck = lane_deck(header.resolve(), netlist.resolve(), channel.resolve(), args.swap, False, bits, setup,
                              start)
             check_start(deck, start)
         except LaneError as error:
             print(f"lane: {error}", file=sys.stderr)
             return 2
-        if steps != SETTLE_STEPS_PS[0]:
-            print(f"lane: the settle stopped at {SETTLE_STEPS_PS[0][1]:g} ps steps from {SETTLE_STEPS_PS[0][0]:g} ps "
-                  f"and ran through at {steps[1]:g} ps steps from {steps[0]:g} ps", file=sys.stderr)
-        print(f"lane: settled from zero in {SETTLE_NS:g} ns at {steps[1]:g} ps steps from {steps[0]:g} ps, "
-              f"vcc current {change:+.3f}% over its last {SETTLE_CHECK_NS:g} ns", file=sys.stderr)
         return run_lane(args, header, netlist, folder, bits, setup, deck)
     finally:
         # the training on the model is simulated too, so a run that stops there still has a CPU figure
@@ -606,12 +668,14 @@ def run_lane(args, header, netlist, folder, bits, setup, deck):
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
-    try:
-        text = side_deck(Path(args.branch_deck), header, netlist, folder, "cmos_branch", {})
-        branch_uw = printed_value(text, "branch_power_uw")
-        demux_errors = printed_value(text, "demux_errors")
-    except LaneError as error:
-        failures.append(f"CMOS 1:4 bench incomplete: {error}")
+    # The swap does not reach the CMOS 1:4 deck, so the swapped lane leaves it to the lane.
+    if not args.swap:
+        try:
+            text = side_deck(Path(args.branch_deck), header, netlist, folder, "cmos_branch", {})
+            branch_uw = printed_value(text, "branch_power_uw")
+            demux_errors = printed_value(text, "demux_errors")
+        except LaneError as error:
+            failures.append(f"CMOS 1:4 bench incomplete: {error}")
 
     try:
         figures = measure(columns, bits, setup.sampling_delay_ps)

@@ -31,6 +31,26 @@ EDGE_PS = 50.0
 BIT_COUNT = 90
 # At 10 ps the self-heating of a cml2cmos follower turned NaN at 235 ps and the run stopped.
 TSTEP_MAX_PS = 4
+# Codes and clock phase set by hand on the tt lane, so the bench needs no training on the model
+SOA_SETUP = lane.Setup(
+    codes={
+        # code 7 over-equalises and leaves a negative second post-cursor
+        "ctle": 5,
+        # 81 mV at the summing node leaves under 5 mV of first post-cursor at the sampling instant
+        "tap1": 32,
+        # the second post-cursor is within 2 mV of zero, and tap 2 can only subtract
+        "tap2": 0,
+        # 94 mV, the mean level of a sampled 1 at tt, where sign-sign LMS on the 1s would settle
+        "dlev": 33,
+        # code 8 is the nominal zero of the even/odd skew
+        "trim": 8,
+    },
+    # At 46 degrees the rising crossing of cka fell where half A's summing-node eye was widest on
+    # the tt lane with these codes, 30 ps after the crossing that 100 degrees gave.
+    clock_phase_deg=46.0,
+    sampling_delay_ps=0.0,
+    found_by="soa.py",
+)
 # both sides of the far end's coupling capacitors
 COUPLING = ("xchannel.xfar_end.drvp", "xchannel.linep", "xchannel.xfar_end.drvn", "xchannel.linen")
 
@@ -217,14 +237,18 @@ def report(devices, unchecked, vectors, worst):
 def lane_soa_deck(header, netlist, folder):
     """The lane's own deck, start and solver, with the reset and swap sequence in place of its static levels.
 
-    The lane's settle starts it, with the swap at 0 and the dividers in reset, as at time zero here.
+    The lane's start serves it, with the swap at 0 and the dividers in reset, as at time zero here.
     The start from zero at 105 C turned NaN on the default solver, while the lane's KLU ran through.
+    Returns None once the start has been written with $LANE_WRITE_START set.
     """
     bits = lanemeasure.prbs7(BIT_COUNT)
     try:
-        static = lane.lane_deck(header, netlist, lane.CHANNEL, False, True, bits)
-        start, _, _ = lane.settled_start(static, Path(folder))
-        text = lane.lane_deck(header, netlist, lane.CHANNEL, False, False, bits, start=start)
+        static = lane.lane_deck(header, netlist, lane.CHANNEL, False, True, bits, SOA_SETUP)
+        start, how = lane.settled_start(static, Path(folder), "soa")
+        print(f"soa: {how}", file=sys.stderr)
+        if os.environ.get(lane.WRITE_START):
+            return None
+        text = lane.lane_deck(header, netlist, lane.CHANNEL, False, False, bits, SOA_SETUP, start)
         lane.check_start(text, start)
     except lane.LaneError as error:
         raise SoaError(f"cannot start the lane's deck: {error}") from None
@@ -294,7 +318,10 @@ def main(arguments):
                 folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
             except KeyError as error:
                 raise SoaError(f"{error.args[0]} is not set, and no deck was given") from None
-            lines, stop_ps, options = lane_soa_deck(header, netlist, folder)
+            built = lane_soa_deck(header, netlist, folder)
+            if built is None:
+                return 0
+            lines, stop_ps, options = built
             operating_point = None
             source = folder / "soa_lane.sp"
             source.write_text("\n".join(lines + [".end", ""]))

@@ -372,14 +372,17 @@ def test_printed_value_must_be_a_number():
         lane.printed_value("nothing here\n", "branch_power_uw")
 
 
+CODES = {"ctle": 5, "tap1": 32, "tap2": 0, "dlev": 33, "trim": 8}
+
+
 def test_code_pins_msb_first():
-    pins = dict(lane.all_code_pins())
-    names = [pin for pin, _ in lane.all_code_pins()]
+    pins = dict(lane.all_code_pins(CODES))
+    names = [pin for pin, _ in lane.all_code_pins(CODES)]
     assert names[:3] == ["ctle2", "ctle1", "ctle0"]
     assert "tap1_5" in pins and "trim3" in pins and "dlev0" in pins
     value = sum(pins[f"tap1_{bit}"] << bit for bit in range(6))
-    assert value == lane.HAND_SETUP.codes["tap1"]
-    codes = dict(lane.HAND_SETUP.codes, tap2=19)
+    assert value == CODES["tap1"]
+    codes = dict(CODES, tap2=19)
     pins = dict(lane.all_code_pins(codes))
     assert [pins[f"tap2_{bit}"] for bit in range(4, -1, -1)] == [1, 0, 0, 1, 1]
     with pytest.raises(lane.LaneError):
@@ -630,6 +633,12 @@ def test_sampling_instant_just_before_the_crossing(monkeypatch, tmp_path):
     assert lane.lane_setup(tmp_path / "h", tmp_path / "n", tmp_path, [0, 1]).sampling_delay_ps == pytest.approx(-0.8)
 
 
+def test_missing_model_fails(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "model", None)
+    with pytest.raises(lane.LaneError, match="codes from the model"):
+        lane.lane_setup(tmp_path / "h", tmp_path / "n", tmp_path, [0, 1])
+
+
 def test_missing_figure_or_failed_training_fails(monkeypatch, tmp_path):
     found = dict(GOOD_TRAINING)
     del found["sampling_delay_ps"]
@@ -720,8 +729,8 @@ def test_settle_repeated_at_the_smaller_step(monkeypatch, tmp_path):
         write_settle_raw(tmp_path / "lane_settle.raw", lane.pinned_nets(static))
 
     monkeypatch.setattr(lane, "run_ngspice", run)
-    start, used, _ = lane.settled_start(static, tmp_path)
-    assert steps == ["200p", "50p"] and used == (50.0, 50.0)
+    start, how = lane.settled_from_zero(static, tmp_path)
+    assert steps == ["200p", "50p"] and how.startswith("settled from zero in 300 ns at 50 ps steps from 50 ps")
     cards = start.read_text().splitlines()
     assert cards[0].startswith("* lane settled from zero in 300 ns at 50 ps steps from 50 ps")
     assert cards[1:] == [".ic v(a)=1", ".ic v(b)=2", ".ic v(xcell.tail)=3", ".ic v(xcell.xq1.t)=4"]
@@ -739,8 +748,9 @@ def test_settle_tried_last_from_a_smaller_first_step(monkeypatch, tmp_path):
         write_settle_raw(tmp_path / "lane_settle.raw", lane.pinned_nets(static))
 
     monkeypatch.setattr(lane, "run_ngspice", run)
-    start, used, _ = lane.settled_start(static, tmp_path)
-    assert tried == [("50p", "200p"), ("50p", "50p"), ("20p", "200p")] and used == (20.0, 200.0)
+    start, how = lane.settled_from_zero(static, tmp_path)
+    assert tried == [("50p", "200p"), ("50p", "50p"), ("20p", "200p")]
+    assert how.startswith("settled from zero in 300 ns at 200 ps steps from 20 ps")
     assert start.read_text().startswith("* lane settled from zero in 300 ns at 200 ps steps from 20 ps")
 
 
@@ -752,17 +762,114 @@ def test_settle_that_stops_at_every_step_fails(monkeypatch, tmp_path):
 
     monkeypatch.setattr(lane, "run_ngspice", run)
     with pytest.raises(lane.LaneError, match="every step size"):
-        lane.settled_start(static, tmp_path)
+        lane.settled_from_zero(static, tmp_path)
+
+
+# committed settled states
+
+@pytest.fixture
+def stored_starts(monkeypatch, tmp_path):
+    """A start folder of its own, the tt corner, and a settle from zero that counts its runs."""
+    folder = tmp_path / "lane_start"
+    monkeypatch.setattr(lane, "START_FOLDER", folder)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv(lane.WRITE_START, raising=False)
+    runs = []
+
+    def run(path, log):
+        runs.append(path.name)
+        write_settle_raw(path.parent / "lane_settle.raw", lane.pinned_nets(path.read_text()))
+
+    monkeypatch.setattr(lane, "run_ngspice", run)
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    return folder, run_folder, runs
+
+
+def start_deck(tmp_path, vcc="2.5"):
+    """The start case's circuit behind an include, as the lane deck holds its cells."""
+    cells = tmp_path / "cells.sp"
+    cells.write_text((CASES / "lane_start_deck.sp").read_text().replace("vcc 0 2.5", f"vcc 0 {vcc}"))
+    return f"* lane\n.include {cells}\nrload b 0 1k\n.end\n"
+
+
+def test_written_state_starts_the_next_run(stored_starts, monkeypatch, tmp_path):
+    folder, run_folder, runs = stored_starts
+    static = start_deck(tmp_path)
+    monkeypatch.setenv(lane.WRITE_START, "1")
+    start, how = lane.settled_start(static, run_folder, "lane")
+    assert runs == ["lane_settle.sp"] and "written to" in how
+    stored = (folder / "lane_tt.ic").read_text().splitlines()
+    assert stored[0] == "* Settled state of bench lane at tt, written by make lane-start"
+    assert stored[1] == f"* static deck sha256 {lane.deck_fingerprint(static)}"
+    assert [line for line in stored if line.startswith(".ic")] == start.read_text().splitlines()[1:]
+
+    monkeypatch.delenv(lane.WRITE_START)
+    (run_folder / "lane_start.ic").unlink()
+    start, how = lane.settled_start(static, run_folder, "lane")
+    assert runs == ["lane_settle.sp"] and how.startswith("started from the settled state in ")
+    assert start == run_folder / "lane_start.ic" and start.read_text() == (folder / "lane_tt.ic").read_text()
+    lane.check_start(static, start)
+
+
+@pytest.mark.parametrize("name, corner", [("lane_swapped", "tt"), ("lane", "ss_hot")])
+def test_state_of_another_bench_or_corner_is_not_taken(stored_starts, monkeypatch, tmp_path, name, corner):
+    folder, run_folder, runs = stored_starts
+    static = start_deck(tmp_path)
+    monkeypatch.setenv(lane.WRITE_START, "1")
+    lane.settled_start(static, run_folder, "lane")
+    monkeypatch.delenv(lane.WRITE_START)
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    _, how = lane.settled_start(static, run_folder, name)
+    assert runs == ["lane_settle.sp"] * 2
+    assert f"lane_start/{name}_{corner}.ic is missing, so the deck settles from zero" in how
+
+
+def test_state_of_a_changed_deck_is_not_taken(stored_starts, monkeypatch, tmp_path):
+    folder, run_folder, runs = stored_starts
+    monkeypatch.setenv(lane.WRITE_START, "1")
+    lane.settled_start(start_deck(tmp_path), run_folder, "lane")
+    monkeypatch.delenv(lane.WRITE_START)
+    _, how = lane.settled_start(start_deck(tmp_path, vcc="2.375"), run_folder, "lane")
+    assert runs == ["lane_settle.sp"] * 2 and "was written from another deck" in how
+
+
+def test_fingerprint_follows_the_circuit_not_its_comments(tmp_path):
+    first = lane.deck_fingerprint(start_deck(tmp_path))
+    assert lane.deck_fingerprint(start_deck(tmp_path).replace("* lane", "* the lane\n\n* at tt")) == first
+    assert lane.deck_fingerprint(start_deck(tmp_path).replace("1k", "1.1k")) != first
+    assert lane.deck_fingerprint(start_deck(tmp_path, vcc="2.375")) != first
+    with pytest.raises(lane.LaneError, match="cannot read"):
+        lane.deck_fingerprint(f"* lane\n.include {tmp_path / 'absent.sp'}\n")
+
+
+def test_start_needs_a_corner(stored_starts, monkeypatch, tmp_path):
+    _, run_folder, runs = stored_starts
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(lane.LaneError, match="SIGNOFF_CORNER"):
+        lane.settled_start(start_deck(tmp_path), run_folder, "lane")
+    assert runs == []
+
+
+def test_committed_states_name_the_deck_they_were_written_from():
+    stored = sorted(lane.START_FOLDER.glob("*.ic"))
+    assert {path.stem for path in stored} >= {f"{name}_{corner}" for name in ("lane", "soa")
+                                             for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")} | {"lane_swapped_tt"}
+    for path in stored:
+        assert lane.stored_fingerprint(path) is not None, path.name
+
+
+SETUP = lane.Setup(CODES, 46.0, 0.0, "test")
 
 
 def test_lane_deck_pins_the_settled_state(tmp_path):
-    deck = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1],
+    deck = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1], SETUP,
                           start=tmp_path / "lane_start.ic")
     assert f".include {tmp_path / 'lane_start.ic'}" in deck
     assert "optran" not in deck and "uic" not in deck
     with pytest.raises(lane.LaneError, match="start file"):
-        lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1])
-    static = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", True, True, [0, 1, 1])
+        lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", False, False, [0, 1, 1], SETUP)
+    static = lane.lane_deck(tmp_path / "h", tmp_path / "n", tmp_path / "c", True, True, [0, 1, 1], SETUP)
     assert ".include" in static and "lane_start.ic" not in static and ".control" not in static
     assert "vswap swap 0 {vdd*1}" in static and "vrst rst_n 0 0" in static
 

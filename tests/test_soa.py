@@ -212,11 +212,11 @@ def test_garbled_raw_fails(data):
 def fake_settle(monkeypatch, settles):
     import lane
 
-    def settle(static, folder):
-        settles.append(static)
+    def settle(static, folder, name):
+        settles.append((name, static))
         start = folder / "lane_start.ic"
         start.write_text("* settled\n.ic v(xlane.xq1.t)=5\n")
-        return start, 200.0, 0.01
+        return start, "settled"
 
     monkeypatch.setattr(lane, "settled_start", settle)
     monkeypatch.setattr(lane, "check_start", lambda deck, start: settles.append(("checked", start)))
@@ -233,8 +233,11 @@ def test_lane_deck_sequence(tmp_path, monkeypatch):
     assert rst == ["vrst rst_n 0 pwl(0p 0 400p 0 450p {vdd} 2000p {vdd} 2050p 0 2600p 0 2650p {vdd})"]
     assert swap == ["vswap swap 0 pwl(0p 0 2300p 0 2350p {vdd})"]
     assert stop_ps == 4200
-    # settled with the dividers in reset and the swap at 0, as the sequence starts
-    assert len(settles) == 2 and "vrst rst_n 0 0" in settles[0] and "vswap swap 0 {vdd*0}" in settles[0]
+    # settled with the dividers in reset and the swap at 0, as the sequence starts, on its own codes
+    name, static = settles[0]
+    assert len(settles) == 2 and name == "soa"
+    assert "vrst rst_n 0 0" in static and "vswap swap 0 {vdd*0}" in static
+    assert "vtap1_5 tap1_5 0 {vdd*1}" in static and "vtap1_4 tap1_4 0 {vdd*0}" in static
     # the start file is held against the deck that it starts
     assert settles[1] == ("checked", tmp_path / "lane_start.ic")
     assert f".include {tmp_path / 'lane_start.ic'}" in lines
@@ -255,12 +258,28 @@ def test_lane_deck_without_a_swap_source_fails(tmp_path, monkeypatch):
 def test_lane_deck_that_does_not_settle_fails(tmp_path, monkeypatch):
     import lane
 
-    def settle(static, folder):
+    def settle(static, folder, name):
         raise lane.LaneError("the settle stopped at every step size")
 
     monkeypatch.setattr(lane, "settled_start", settle)
     with pytest.raises(soa.SoaError, match="every step size"):
         soa.lane_soa_deck(tmp_path / "header.spice", "/h/cells.spice", tmp_path)
+
+
+def test_writing_the_start_runs_no_transient(tmp_path, monkeypatch):
+    import lane
+    settles = []
+    fake_settle(monkeypatch, settles)
+    monkeypatch.setenv(lane.WRITE_START, "1")
+    assert soa.lane_soa_deck(tmp_path / "header.spice", "/h/cells.spice", tmp_path) is None
+    assert len(settles) == 1
+
+
+def test_stated_codes_fit_their_pins():
+    import lane
+    pins = dict(lane.all_code_pins(soa.SOA_SETUP.codes))
+    assert [pins[f"tap1_{bit}"] for bit in range(5, -1, -1)] == [1, 0, 0, 0, 0, 0]
+    assert [pins[f"ctle{bit}"] for bit in range(2, -1, -1)] == [1, 0, 1]
 
 
 # repeated subcircuits, as ngspice keeps the first
