@@ -29,9 +29,13 @@ lane-swapped: model
 	signoff sim signoff/lane.toml lane_swapped --corner $(CORNER)
 
 # settled states that start the lane and SOA benches, after any change to a block, the lane or the trained codes
+# (signoff sim reports every row unmeasured, because these runs stop after the settle)
+LANE_STARTS := lane_tt lane_ss_hot lane_ss_cold lane_ff_cold soa_tt soa_ss_hot soa_ss_cold soa_ff_cold lane_swapped_tt
 lane-start: model
-	LANE_WRITE_START=1 signoff sim signoff/lane.toml lane soa --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/lane-start
-	LANE_WRITE_START=1 signoff sim signoff/lane.toml lane_swapped --corner tt --out build/lane-start-swapped
+	rm -f $(LANE_STARTS:%=bench/lane_start/%.ic)
+	-LANE_WRITE_START=1 signoff sim signoff/lane.toml lane soa --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/lane-start
+	-LANE_WRITE_START=1 signoff sim signoff/lane.toml lane_swapped --corner tt --out build/lane-start-swapped
+	@for name in $(LANE_STARTS); do test -f bench/lane_start/$$name.ic || { echo "bench/lane_start/$$name.ic was not written"; exit 1; }; done
 
 # starting guesses for the lane and SOA benches at 25 C, after any change to a block
 blocks:

@@ -328,7 +328,8 @@ def settled_from_zero(static, folder):
         try:
             run_ngspice(path, folder / "lane_settle.log")
         except LaneError as error:
-            stops.append(f"{max_step:g} ps steps from {first_step:g} ps: {error}")
+            # ngspice's own words would read as a failure of the bench in its log
+            stops.append((f"{max_step:g} ps steps from {first_step:g} ps", error))
             continue
         try:
             vectors = spicefiles.read_raw(raw.read_bytes())
@@ -339,12 +340,12 @@ def settled_from_zero(static, folder):
         cards = [f".ic v({net})={value:.6g}" for net, value in values.items()]
         start.write_text("\n".join([f"* lane settled from zero in {SETTLE_NS:g} ns at {max_step:g} ps steps "
                                     f"from {first_step:g} ps"] + cards) + "\n")
-        how = (f"settled from zero in {SETTLE_NS:g} ns at {max_step:g} ps steps from {first_step:g} ps, "
-               f"vcc current {change:+.3f}% over its last {SETTLE_CHECK_NS:g} ns")
+        how = f"settled from zero in {SETTLE_NS:g} ns at {max_step:g} ps steps from {first_step:g} ps"
         if stops:
-            how += f" ({'; '.join(stops)})"
+            how += f" after it stopped at {' and '.join(steps for steps, _ in stops)}"
+        how += f", vcc current {change:+.3f}% over its last {SETTLE_CHECK_NS:g} ns"
         return start, how
-    raise LaneError("the settle stopped at every step size: " + "; ".join(stops))
+    raise LaneError("the settle stopped at every step size: " + "; ".join(f"{steps}: {error}" for steps, error in stops))
 
 
 def settled_start(static, folder, name):
