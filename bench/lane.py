@@ -298,7 +298,7 @@ def expanded_lines(text, folder, chain=()):
 def deck_fingerprint(text):
     """SHA-256 of a deck with every include written out and without comments or blank lines.
 
-    The kit's .lib sections stay as named, so a committed state follows the kit's corner names.
+    The model files behind the kit's .lib cards are not read, so a new kit needs the states written again.
     """
     kept = [line.rstrip() for line in expanded_lines(text, ROOT) if line.strip() and not line.lstrip().startswith("*")]
     return hashlib.sha256("\n".join(kept).encode()).hexdigest()
