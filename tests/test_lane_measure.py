@@ -417,10 +417,10 @@ def test_read_columns_time_going_back_fails(tmp_path):
 LANE_BITS = np.array(lm.prbs7(lane.BIT_COUNT))
 ANCHOR = 345.0
 OFFSET = -16
-FIRST_CROSSING = 4817.0
+FIRST_CROSSING = 4017.0
 DELAY = 35.0
-# Half A decides the even bits from bit 26 on, one every cka period
-FIRST_DECIDED = 26
+# Half A decides the even bits from bit 18 on, one every cka period
+FIRST_DECIDED = 18
 THRESHOLD_MV = 200.0
 WEAK_ONE, WEAK_ZERO, OUTSIDE_ONE = 0.11, -0.03, 0.01
 
@@ -511,7 +511,7 @@ def test_synthetic_lane_known_figures(supplies):
     assert figures["error_judged_1"] >= lm.ERROR_JUDGED_MIN
     assert lane.failures_of(figures, 0) == []
     # 50 mW from vcc, 12 mW from vdd and 1.2 mW through the reference, over the seven whole word
-    # periods between the captures at 10360 and 32760 ps
+    # periods between the captures at 7160 and 29560 ps
     assert figures["energy_window_ps"] == pytest.approx(7 * lm.WORD_PS, abs=0.5)
     assert figures["lane_energy_j"] == pytest.approx(0.0632 * 7 * lm.WORD_PS * 1e-12, rel=1e-4)
 
