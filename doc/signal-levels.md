@@ -65,7 +65,7 @@ CMOS signals swing from `gnd` to `vdd`. Code pins (`ctle2..0`, `tap1_5..0`, `tap
 
 ## Safe operating area
 
-Every device of the lane must stay inside the limits below at every corner, over the whole of normal operation. The bench `soa` checks this on the lane's own netlist, as `bench/lane.py` builds it with the hand-set codes, with the clocks and PRBS7 data running. After the lane's own settled start (see the README, lane bench) it holds the dividers in reset for 0.4 ns, releases them for 1.6 ns, holds them again for 0.6 ns while the swap goes from 0 to 1, as the logic does it, and releases them for another 1.6 ns. The run cost 2.6 to 4.9 CPU minutes a corner in `signoff sim` runs of the present start on the blocks of commit e3a1faf (schematic), 80 to 110 CPU s of it in the settle. The worst value of each figure over that transient is printed together with the device and the instant.
+Every device of the lane must stay inside the limits below at every corner, over the whole of normal operation. The bench `soa` checks this on the lane's own netlist, as `bench/lane.py` builds it with the hand-set codes that `bench/soa.py` states, with the clocks and PRBS7 data running. After the lane's own settled start (see the README, lane bench) it holds the dividers in reset for 0.4 ns, releases them for 1.6 ns, holds them again for 0.6 ns while the swap goes from 0 to 1, as the logic does it, and releases them for another 1.6 ns. From the committed settled states the run cost 70 CPU s at tt and 89 CPU s at ss_cold (`signoff sim`, extracted `dfe_half`), where settling from zero added 80 to 100 CPU s. The worst value of each figure over that transient is printed together with the device and the instant.
 
 | Row | Device | Limit at every corner | Source of the limit |
 |---|---|---|---|
