@@ -450,6 +450,27 @@ Each entry is a design failure met while building the lane, with its cause and t
 - **The ff_cold pulse deck stopped after the dfe_half repair.** In the clean-clone CI run of commit 48636a2 the block simulations' pulse deck stopped 87 ps into its transient at ff_cold, with a timestep too small in the CTLE input pair (`xctle.xq1`), so the model and lane benches at ff_cold gave no figure. Hand reruns of that deck stopped the same way without the node sets and with the default solver, and ran through with 8, 9 and 5 ps maximum steps. The pulse deck now runs at 8 ps, which ran through at all four corners on the CI decks and moved the pulse waveforms by at most 6 mV against 10 ps at tt, ss_hot and ss_cold (hand reruns, schematic). The cause in the CTLE at 87 ps was not found. With 8 ps the clean-clone CI run of commit b724a72 trained at every corner with 0 model PRBS7 errors.
 
 - **Three copies of the halves.** The lane, the skew bench and the block simulations each wrote their own two halves with the error latch, its copy on half B, the divider's clock input on `ckb` and the wires, so a slip in the lane's dummies would never have reached the skew rows. The block simulations' clock deck also carried the error latch's input copy on half A and no HBT 1:4 input on either flip-flop output. All three now instantiate `rx_halves` from `lane/rx_lane.sp`, and the skew bench and block simulations put `hbt_demux14_load` on both flip-flop outputs and on the error latch's output, where the lane has its three demultiplexers. On the new decks the skew bench at tt without mismatch read raw skews of 0.085 and 0.010 ps, trim code 8 and a residual of 0.156 ps (0.027, 0.062 ps, code 8 and 0.047 ps before, `signoff sim`, extracted `dfe_half`, 148 CPU s both). The model bench at tt trained to tap 1 12 instead of 13 (the other codes as before), and the tt lane on those codes compared 264 bits with no error and 127 histories, with eye 181.75 mV (179.33 mV before), the model's eye 2.3% off and 17.062 pJ/bit (17.065), at 822 CPU s (`signoff sim`, extracted `dfe_half`). The real error latch in place of its input copy costs the clock deck little (39 CPU s before, 41 s with it but still without the 1:4 inputs, each deck run alone by hand at tt). The 1:4 inputs were not timed on their own.
+- **Settled starts committed.** Every lane and SOA run settled its held deck from zero, 80 to 100 CPU s a run and about 15 CPU minutes over the nine runs of a CI, although nothing in a CI run changes that deck. The settled state of each bench and corner is now committed in `bench/lane_start/` with a SHA-256 of the held deck, its includes written out and its comments left out. `make lane-start` writes all nine files (about 20 CPU minutes) by running the benches with `LANE_WRITE_START=1`, which settle from zero as before, write the state and stop. A run whose held deck has the stored fingerprint pins the committed state, and any other run settles from zero and names the file it could not use, so a stale file costs CPU time but moves no figure. The lane states written from commit 19343bb equal the `lane_start.ic` files of the clean-clone CI run of commit 10538c8 in every printed digit at all four corners. We first tried a 40 ns settle from the tt lane's state for the other decks, but on the SOA deck (hand-set codes, hand deck at tt, 13.8 CPU s) it left `xctle.s1p` and `s1n` 0.87 V and the bit lines of the tap-1 DAC 42 mV away from that deck's own settled state, so each bench keeps a state of its own.
+- **Lane transient cut to the compared bits.** On the waveforms of the clean-clone CI run of commit 10538c8, with the dividers released at 2 ns, the streams and words compare without error from 4 ns on at every corner. The eye stays the same from 5 ns on, but from 4.5 ns the swapped lane's eye takes a bit that half A sampled about 1.4 ns after the release and reads 177.29 mV against 179.14 mV, and from 4 ns the supply drift roughly doubles (-0.15 to -0.17%), because the window then takes in the vcc current's fall after the release. The dividers are now released at 1.2 ns and the bits compared from 4.2 ns, and the far end sends 312 bits, so the transient runs 31.4 ns instead of 35.2 ns and still compares 264 bits. A release at 1 ns moved the alignment by two bits, and the error path then judged only three samples that should read 1 at tt and ss_cold, under the minimum of four (`signoff sim`, extracted). The swapped lane also no longer runs the CMOS 1:4 side deck, which the swap does not reach and which the lane runs at the same corner, so it prints no energy.
+
+  These are the figures of the clean-clone CI run of commit 10538c8 (before) and of `signoff sim` of commit af0d556 for the lane and 5df82fd for the SOA bench (after), all with the extracted `dfe_half` and the codes from the model. The CI run shared the eight cores with seven other simulations and ours with one to five, so the CPU times come from unequal loads.
+
+  | Figure | tt before | tt after | ss_cold before | ss_cold after |
+  |---|---|---|---|---|
+  | `bits_checked`, `even_histories` | 264, 127 | 264, 127 | 264, 127 | 264, 127 |
+  | `eye_height_mv` | 179.33 | 179.33 | 172.04 | 172.04 |
+  | `stream_errors`, `error_mismatches`, `bit_errors` | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+  | `error_judged_0`, `error_judged_1` | 23, 10 | 23, 10 | 25, 8 | 24, 9 |
+  | `lane_power_mw` | 168.94 | 168.95 | 141.83 | 141.84 |
+  | `supply_drift_pct` | -0.04 | -0.10 | -0.09 | -0.10 |
+  | `model_eye_error_pct` | 1.7 | 1.7 | 0.9 | 0.9 |
+  | `energy_pj_per_bit` | 17.065 | 17.066 | 14.338 | 14.339 |
+  | lane `cpu_s` | 800.8 | 558.2 | 1026.6 | 740.1 |
+  | SOA `vce_max_v`, `vce_on_min_v` | 1.4521, 0.5760 | 1.4521, 0.5760 | 1.5190, 0.6275 | 1.5190, 0.6275 |
+  | SOA `vbc_max_v`, `veb_max_v`, `lv_max_v` | 0.3004, -0.2311, 1.2559 | the same | 0.3069, -0.3185, 1.2143 | the same |
+  | SOA `cpu_s` | 200.9 | 69.9 | 188.9 | 89.2 |
+
+  Of the 558.2 CPU s at tt the transient with its operating point took 492.0, the CMOS 1:4 side deck 9.7 and the block simulations and training on the model the remaining 56.5. At ss_cold the transient took 672.6 of 740.1 CPU s, 21.4 CPU s a simulated nanosecond against 15.7 at tt with the same number of time points, so the ss_cold lane still misses 10 CPU minutes.
 
 ## Logic
 
