@@ -36,14 +36,13 @@ class Setup:
 SETUP_KEYS = ("ctle", "tap1", "tap2", "dlev", "trim", "clock_phase_deg", "sampling_delay_ps")
 
 # 264 bits compared at every corner, where the specification asks for 254
-BIT_COUNT = 312
-# Four clock periods after a nanosecond of running clock. A release at 1 ns moved the alignment by
-# two bits, and the error path then judged only three samples that should read 1.
-RESET_RELEASE_PS = 1200.0
-# The streams and words compare clean from 2 ns after the release. From 3 ns after it the eye takes
-# no bit that half A sampled while the dividers left reset, and the window misses the steepest part
-# of the vcc current's drift after the release.
-START_PS = 4200.0
+BIT_COUNT = 320
+RESET_RELEASE_PS = 2000.0
+# The streams and words compare clean from 4 ns on. Before 4.8 ns the swapped lane's eye takes a bit
+# sent 2 ns after the data started, with the channel's long tail not yet filled, whenever the
+# dividers leave reset. From 5 ns the window also misses the steepest part of the vcc current's
+# drift after the release.
+START_PS = 5000.0
 DATA_START_PS = 200.0
 EDGE_PS = 50.0
 DATA_SWING_V = 0.4

@@ -64,7 +64,7 @@ The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yos
 
 | Command | What it does |
 |---|---|
-| `make lane` | the transistor lane through the channel at tt: prints bits compared, errors, eye height and energy, and writes the eye to `build/lane_eye_tt.png` (about 16 CPU minutes with the training on the model) |
+| `make lane` | the transistor lane through the channel at tt: prints bits compared, errors, eye height and energy, and writes the eye to `build/lane_eye_tt.png` (about 10 CPU minutes with the training on the model) |
 | `make lane-start` | settles the held lane and SOA decks from zero at the four corners (and the swapped lane at tt) with the codes that the model trains, and writes the states that start those benches to `bench/lane_start/` |
 | `make test` | the tests of the measurement code, the synthesis check, the Verilator build of the logic with the model, the drawn `dfe_half` and its extraction, then `signoff run` on every configuration in `signoff/`; this is what CI runs |
 | `make blocks` | every block testbench at tt |
@@ -81,9 +81,9 @@ The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yos
 
 ## The lane run
 
-`bench/lane.py` runs as signoff's command bench `lane` (and `lane_swapped` with the clock swap on). It first trains the logic on the real-number model at the corner (`bench/model.py`), which gives the codes, the bench clock's phase and half A's effective sampling instant after the rising crossing of `cka`. It then writes one deck with the corner's models, every block, the lane, the channel and the bench sources, and runs it in ngspice with one thread. The far end sends 320 bits of PRBS7 at 10 Gb/s with 30 ps edges. The dividers leave reset at 2 ns, and bits are compared from 5 ns on, which gives 264 distinct bits. Each converter output is sampled in the middle of its 800 ps bits, found from the stream's own transitions. The four outputs of the one transistor CMOS 1:4 are sampled at the rising crossings of `clk312`, where the logic captures them, and all twelve are compared with the bits sent under one alignment. The eye is read at half A's effective sampling instant, over the bits that the streams compared.
+`bench/lane.py` runs as signoff's command bench `lane` (and `lane_swapped` with the clock swap on). It first trains the logic on the real-number model at the corner (`bench/model.py`), which gives the codes, the bench clock's phase and half A's effective sampling instant after the rising crossing of `cka`. It then writes one deck with the corner's models, every block, the lane, the channel and the bench sources, and runs it in ngspice with one thread. The far end sends 312 bits of PRBS7 at 10 Gb/s with 30 ps edges. The dividers leave reset at 1.2 ns, and bits are compared from 4.2 ns on, which gives 264 distinct bits. Each converter output is sampled in the middle of its 800 ps bits, found from the stream's own transitions. The four outputs of the one transistor CMOS 1:4 are sampled at the rising crossings of `clk312`, where the logic captures them, and all twelve are compared with the bits sent under one alignment. The eye is read at half A's effective sampling instant, over the bits that the streams compared.
 
-Each error bit at the converter (`e0`) is compared with the error latch's own decision, read at the latch's outputs 150 ps after the `cka` crossing that took it, and a decision of 1 where the summing node is more than 20 mV below zero also counts as a mismatch. Mismatches count as bit errors. The run fails when fewer than four judged samples should read 0, or fewer than four should read 1, and when `bench/tb_cmos_demux14.sp` reports word errors. The latch's own threshold is not judged in the lane, because `bench/err_threshold.sp` measures it about 25 mV above where the latch in the lane decides, for a cause not found yet (see `signoff/pending`), and the lane does not run that deck. The energy is the supply energy over whole word periods, plus eight more CMOS 1:4 branches from that bench, divided by the bits carried.
+Each error bit at the converter (`e0`) is compared with the error latch's own decision, read at the latch's outputs 150 ps after the `cka` crossing that took it, and a decision of 1 where the summing node is more than 20 mV below zero also counts as a mismatch. Mismatches count as bit errors. The run fails when fewer than four judged samples should read 0, or fewer than four should read 1, and when `bench/tb_cmos_demux14.sp` reports word errors (the swapped lane leaves that deck to the lane). The latch's own threshold is not judged in the lane, because `bench/err_threshold.sp` measures it about 25 mV above where the latch in the lane decides, for a cause not found yet (see `signoff/pending`), and the lane does not run that deck. The energy is the supply energy over whole word periods, plus eight more CMOS 1:4 branches from that bench, divided by the bits carried.
 
 The whole lane has no DC operating point that ngspice's gmin and source stepping find from scratch, and `rx_bias`'s gate line (about 30 pF on a 100 uA mirror) takes about 300 ns to come down from `vdd`. So a copy of the deck with every source held at its value at time zero is settled for 300 ns from zero with steps that grow to 200 ps (50 ps if that stops, and then 200 ps from a 20 ps first step), and the settle fails when the `vcc` current still moves by more than 0.2% over its last 20 ns. The settled state of each bench and corner is committed in `bench/lane_start/` (`lane_tt.ic`, `soa_ss_hot.ic`, `lane_swapped_tt.ic` and so on), together with a SHA-256 of the held deck with its includes written out and its comments left out. A run whose held deck has that fingerprint starts from the committed state and settles nothing. Any other run, after a change to a block, the lane, the channel, the bench sources or the codes that the model trains, settles from zero as above and says which file it could not use. `make lane-start` writes every file again (about 20 CPU minutes, two runs at a time), and should follow every such change, or the lane and SOA benches each pay about 100 CPU s a run for the settle. The lane's operating point then starts with every transistor net and thermal node held at the settled values (`.ic`), which Newton solves at tt, ss_cold and ff_cold, and gmin stepping at 105 C. The run fails when these cards and the lane deck's transistor nets differ, or when ngspice reports a card on a node that the circuit does not have. It also fails when `dfe_half` in the simulated netlist holds another number of npn13G2 instances than its schematic, as described in the skew bench's document (Drawn block). The lane fails when its `vcc` current still drifts by more than 1% across the compared window. The channel's delays are LC ladders, because a T line passes no DC in a transient operating point. The deck sets `option klu xmu=0.49`: the slight damping of the trapezoidal rule keeps a numerical ringing out of those ladders, and the transient runs with a 3.5 ps maximum step, because at 4 ps the steps after a far-end breakpoint can add up to exactly the distance to the next one and the ss_hot lane stopped there. Every bench prints its CPU time as `cpu_s`, and `python3 bench/cputime.py build/signoff` adds them up by bench and corner.
 

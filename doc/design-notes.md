@@ -546,4 +546,4 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
   | SOA `vbc_max_v`, `veb_max_v`, `lv_max_v` | 0.3004, -0.2311, 1.2559 | the same | 0.3069, -0.3185, 1.2143 | the same |
   | SOA `cpu_s` | 200.9 | 69.9 | 188.9 | 89.2 |
 
-  Of the 558.2 CPU s at tt the transient with its operating point took 492.0, the CMOS 1:4 side deck 9.7 and the block simulations and training on the model the remaining 56.5. At ss_cold the transient took 672.6 of 740.1 CPU s, 21.4 CPU s a simulated nanosecond against 15.7 at tt with the same number of time points, so the ss_cold lane still misses 10 CPU minutes.
+  Of the 558.2 CPU s at tt the transient with its operating point took 492.0, the CMOS 1:4 side deck 9.7 and the block simulations and training on the model the remaining 56.5. At ss_cold the transient took 672.6 of 740.1 CPU s, 21.4 CPU s a simulated nanosecond against 15.7 at tt with the same number of time points, so the ss_cold lane still misses 10 CPU minutes. A spot check of commit b96fdb5 (`signoff sim` at ss_cold, run beside the ss_hot lane below) cost 925.7 CPU s with the same figures as the CI run, 89.4 s of it in the settle, so at equal load the ss_cold lane falls by about a fifth. On the same version the ss_hot lane gave 264 bits, 127 histories, eye 172.31 mV, 22 and 11 judged error samples with no mismatch, 148.27 mW, a drift of -0.13%, 4.8% model error and 14.981 pJ/bit in 670.7 CPU s (gmin stepping still finishes its operating point), against 172.31 mV, -0.05%, 14.977 pJ/bit and 867.9 CPU s in the CI run. The ff_cold lane gave 264 bits, 127 histories, eye 154.84 mV, 24 and 9 judged samples with no mismatch, 194.34 mW, -0.10%, 3.2% and 19.623 pJ/bit in 775.1 CPU s, against 154.84 mV, 26 and 7, -0.04%, 19.620 pJ/bit and 1021.2 CPU s.
