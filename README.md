@@ -81,7 +81,7 @@ The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yos
 
 ## The lane run
 
-`bench/lane.py` runs as signoff's command bench `lane` (and `lane_swapped` with the clock swap on). It first trains the logic on the real-number model at the corner (`bench/model.py`), which gives the codes, the bench clock's phase and half A's effective sampling instant after the rising crossing of `cka`. It then writes one deck with the corner's models, every block, the lane, the channel and the bench sources, and runs it in ngspice with one thread. The far end sends 312 bits of PRBS7 at 10 Gb/s with 30 ps edges. The dividers leave reset at 1.2 ns, and bits are compared from 4.2 ns on, which gives 264 distinct bits. Each converter output is sampled in the middle of its 800 ps bits, found from the stream's own transitions. The four outputs of the one transistor CMOS 1:4 are sampled at the rising crossings of `clk312`, where the logic captures them, and all twelve are compared with the bits sent under one alignment. The eye is read at half A's effective sampling instant, over the bits that the streams compared.
+`bench/lane.py` runs as signoff's command bench `lane` (and `lane_swapped` with the clock swap on). It first trains the logic on the real-number model at the corner (`bench/model.py`), which gives the codes, the bench clock's phase and half A's effective sampling instant after the rising crossing of `cka`. It then writes one deck with the corner's models, every block, the lane, the channel and the bench sources, and runs it in ngspice with one thread. The far end sends 320 bits of PRBS7 at 10 Gb/s with 30 ps edges. The dividers leave reset at 2 ns, and bits are compared from 5 ns on, which gives 264 distinct bits. Each converter output is sampled in the middle of its 800 ps bits, found from the stream's own transitions. The four outputs of the one transistor CMOS 1:4 are sampled at the rising crossings of `clk312`, where the logic captures them, and all twelve are compared with the bits sent under one alignment. The eye is read at half A's effective sampling instant, over the bits that the streams compared.
 
 Each error bit at the converter (`e0`) is compared with the error latch's own decision, read at the latch's outputs 150 ps after the `cka` crossing that took it, and a decision of 1 where the summing node is more than 20 mV below zero also counts as a mismatch. Mismatches count as bit errors. The run fails when fewer than four judged samples should read 0, or fewer than four should read 1, and when `bench/tb_cmos_demux14.sp` reports word errors (the swapped lane leaves that deck to the lane). The latch's own threshold is not judged in the lane, because `bench/err_threshold.sp` measures it about 25 mV above where the latch in the lane decides, for a cause not found yet (see `signoff/pending`), and the lane does not run that deck. The energy is the supply energy over whole word periods, plus eight more CMOS 1:4 branches from that bench, divided by the bits carried.
 

@@ -527,23 +527,23 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **CTLE code dithered at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moved between them every few hundred microseconds. `dlev` and tap 1 followed by four and three codes, and `settle_us` read 800 (the whole run) in both runs on KLU. The logic now holds the CTLE in RUN once it has moved and then stayed for 50 us (see Logic). The model bench at ss_cold (schematic) then holds it at 6 from 50.2 us, keeps tap 1 within 10 to 11 and `dlev` within 56 to 57 after 100 us, and gives `settle_us` 55.2 with 0 PRBS7 errors in 7.00 million bits.
 - **No operating point for the block simulations on the repaired front end.** With the cascoded CTLE tails, the pulse deck's operating point failed at tt with a timestep too small, and the HBT self-heating of the CTLE input pair (`xctle.xq1`) turned NaN. The clock deck still started at tt, but not at ss_hot or ff_cold. We first gave both decks the lane's transient operating point (`optran` of 80 ns). The pulse deck then started at every corner, the clock deck still not at ss_hot (`xerrdummy`) or ff_cold (`xclkbuf.xqde1`), and where they started they were unsettled. The pulse deck drew 9.1 mA from `vcc` against 21.3 mA in a true operating point, and the clock deck 22.9 against 44.5 mA at tt, so 80 ns is far too short for these decks to settle. On those tables, training ended at `dlev` 63 and the tap DACs read 0.43 mV a code against 1.14 mV. A 300 ns `optran` settled the clock deck (44.4 mA) but cost 147 CPU s for that deck alone. Both decks now take the node sets of `tb_ctle` (made by `bench/nodesets.py` at ss_hot) on the thermal nodes and bias lines, and find a true operating point at all four corners. The pulse deck keeps the lane's `xmu=0.49` because it carries the channel's LC ladders. The model bench (schematic) then spends 70 to 79 CPU s a corner on the two decks.
 - **Settled starts committed.** Every lane and SOA run settled its held deck from zero, 80 to 100 CPU s a run and about 15 CPU minutes over the nine runs of a CI, although nothing in a CI run changes that deck. The settled state of each bench and corner is now committed in `bench/lane_start/` with a SHA-256 of the held deck, its includes written out and its comments left out. `make lane-start` writes all nine files (about 20 CPU minutes) by running the benches with `LANE_WRITE_START=1`, which settle from zero as before, write the state and stop. A run whose held deck has the stored fingerprint pins the committed state, and any other run settles from zero and names the file it could not use, so a stale file costs CPU time but moves no figure. The lane states written from commit 19343bb equal the `lane_start.ic` files of the clean-clone CI run of commit 10538c8 in every printed digit at all four corners. We first tried a 40 ns settle from the tt lane's state for the other decks, but on the SOA deck (hand-set codes, hand deck at tt, 13.8 CPU s) it left `xctle.s1p` and `s1n` 0.87 V and the bit lines of the tap-1 DAC 42 mV away from that deck's own settled state, so each bench keeps a state of its own.
-- **Lane transient cut to the compared bits.** On the waveforms of the clean-clone CI run of commit 10538c8, with the dividers released at 2 ns, the streams and words compare without error from 4 ns on at every corner. The eye stays the same from 5 ns on, but from 4.5 ns the swapped lane's eye takes a bit that half A sampled about 1.4 ns after the release and reads 177.29 mV against 179.14 mV, and from 4 ns the supply drift roughly doubles (-0.15 to -0.17%), because the window then takes in the vcc current's fall after the release. The dividers are now released at 1.2 ns and the bits compared from 4.2 ns, and the far end sends 312 bits, so the transient runs 31.4 ns instead of 35.2 ns and still compares 264 bits. A release at 1 ns moved the alignment by two bits, and the error path then judged only three samples that should read 1 at tt and ss_cold, under the minimum of four (`signoff sim`, extracted). The swapped lane also no longer runs the CMOS 1:4 side deck, which the swap does not reach and which the lane runs at the same corner, so it prints no energy.
+- **Lane transient cut to the compared bits.** On the waveforms of the clean-clone CI run of commit 10538c8, with the dividers released at 2 ns, the streams and words compare without error from 4 ns on at every corner, and every figure but the drift stays the same from 5 ns on. From 4.5 ns the swapped lane's eye takes a bit sent about 2 ns after the data started, before the channel's long tail has filled, and reads 177.29 mV against 179.14 mV, and from 4 ns the supply drift roughly doubles (-0.15 to -0.17%), because the window then takes in the vcc current's fall after the release. The bits are now compared from 5 ns on and the far end sends 320 bits, so the transient runs 32.2 ns instead of 35.2 ns and still compares 264 bits with 127 histories at every corner. Releasing the dividers earlier did not let the window start earlier. With the release at 1 ns the alignment moved by two bits and the error path judged only three samples that should read 1 at tt and ss_cold, under the minimum of four, and with the release at 1.2 ns (bits compared from 4.2 ns, 31.4 ns in all) the swapped lane's eye again read 177.29 mV, from the same early bit (`signoff sim` of commit af0d556, extracted). The swapped lane also no longer runs the CMOS 1:4 side deck, which the swap does not reach and which the lane runs at the same corner, so it prints no energy.
 
-  These are the figures of the clean-clone CI run of commit 10538c8 (before) and of `signoff sim` of commit af0d556 for the lane and 5df82fd for the SOA bench (after), all with the extracted `dfe_half` and the codes from the model. The CI run shared the eight cores with seven other simulations and ours with one to five, so the CPU times come from unequal loads.
+  These are the figures of the clean-clone CI run of commit 10538c8 (before) and of `signoff sim` of commit 24819de for the lane and 5df82fd for the SOA bench (after), all with the extracted `dfe_half` and the codes from the model. The lane of commit 24819de runs the same decks as that of commit e2eb9cf. The CI run shared the eight cores with seven other simulations and ours with about five, so the CPU times come from unequal loads.
 
   | Figure | tt before | tt after | ss_cold before | ss_cold after |
   |---|---|---|---|---|
   | `bits_checked`, `even_histories` | 264, 127 | 264, 127 | 264, 127 | 264, 127 |
   | `eye_height_mv` | 179.33 | 179.33 | 172.04 | 172.04 |
   | `stream_errors`, `error_mismatches`, `bit_errors` | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-  | `error_judged_0`, `error_judged_1` | 23, 10 | 23, 10 | 25, 8 | 24, 9 |
-  | `lane_power_mw` | 168.94 | 168.95 | 141.83 | 141.84 |
-  | `supply_drift_pct` | -0.04 | -0.10 | -0.09 | -0.10 |
+  | `error_judged_0`, `error_judged_1` | 23, 10 | 23, 10 | 25, 8 | 25, 8 |
+  | `lane_power_mw` | 168.94 | 168.94 | 141.83 | 141.83 |
+  | `supply_drift_pct` | -0.04 | -0.08 | -0.09 | -0.09 |
   | `model_eye_error_pct` | 1.7 | 1.7 | 0.9 | 0.9 |
-  | `energy_pj_per_bit` | 17.065 | 17.066 | 14.338 | 14.339 |
-  | lane `cpu_s` | 800.8 | 558.2 | 1026.6 | 740.1 |
+  | `energy_pj_per_bit` | 17.065 | 17.065 | 14.338 | 14.338 |
+  | lane `cpu_s` | 800.8 | 705.5 | 1026.6 | 875.2 |
   | SOA `vce_max_v`, `vce_on_min_v` | 1.4521, 0.5760 | 1.4521, 0.5760 | 1.5190, 0.6275 | 1.5190, 0.6275 |
   | SOA `vbc_max_v`, `veb_max_v`, `lv_max_v` | 0.3004, -0.2311, 1.2559 | the same | 0.3069, -0.3185, 1.2143 | the same |
   | SOA `cpu_s` | 200.9 | 69.9 | 188.9 | 89.2 |
 
-  Of the 558.2 CPU s at tt the transient with its operating point took 492.0, the CMOS 1:4 side deck 9.7 and the block simulations and training on the model the remaining 56.5. At ss_cold the transient took 672.6 of 740.1 CPU s, 21.4 CPU s a simulated nanosecond against 15.7 at tt with the same number of time points, so the ss_cold lane still misses 10 CPU minutes. A spot check of commit b96fdb5 (`signoff sim` at ss_cold, run beside the ss_hot lane below) cost 925.7 CPU s with the same figures as the CI run, 89.4 s of it in the settle, so at equal load the ss_cold lane falls by about a fifth. On the same version the ss_hot lane gave 264 bits, 127 histories, eye 172.31 mV, 22 and 11 judged error samples with no mismatch, 148.27 mW, a drift of -0.13%, 4.8% model error and 14.981 pJ/bit in 670.7 CPU s (gmin stepping still finishes its operating point), against 172.31 mV, -0.05%, 14.977 pJ/bit and 867.9 CPU s in the CI run. The ff_cold lane gave 264 bits, 127 histories, eye 154.84 mV, 24 and 9 judged samples with no mismatch, 194.34 mW, -0.10%, 3.2% and 19.623 pJ/bit in 775.1 CPU s, against 154.84 mV, 26 and 7, -0.04%, 19.620 pJ/bit and 1021.2 CPU s.
+  Of the 705.5 CPU s at tt the transient with its operating point took 623.0, the CMOS 1:4 side deck 11.0 and the block simulations and training on the model the remaining 71.5. At ss_cold the transient took 790.1 of 875.2 CPU s, 24.5 CPU s a simulated nanosecond against 19.3 at tt with the same number of time points, so the ss_cold lane still misses 10 CPU minutes. A spot check of commit b96fdb5 (`signoff sim` at ss_cold, beside one lane run of ours) cost 925.7 CPU s with the same figures as the CI run, 89.4 s of it in the settle. The 31.4 ns lane of commit af0d556 cost 558.2 CPU s at tt and 740.1 at ss_cold under that lighter load, which puts the present 32.2 ns lane near 570 and 760 CPU s there, about a fifth below the spot check. The SOA bench gave the CI run's figures to the last digit at ss_hot in 162.0 CPU s against 279.7, and at tt again in 65.1 CPU s from its state written anew (`signoff sim` of commit fdbe182). At ss_hot gmin stepping still finishes the operating point, which costs about 90 CPU s there.
