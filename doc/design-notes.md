@@ -527,7 +527,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **CTLE code dithered at ss_cold.** The CTLE loop follows sgn(e) d(n-3), and at ss_cold the third post-cursor is +1.1 mV at code 6 and -0.3 mV at code 7, so the code moved between them every few hundred microseconds. `dlev` and tap 1 followed by four and three codes, and `settle_us` read 800 (the whole run) in both runs on KLU. The logic now holds the CTLE in RUN once it has moved and then stayed for 50 us (see Logic). The model bench at ss_cold (schematic) then holds it at 6 from 50.2 us, keeps tap 1 within 10 to 11 and `dlev` within 56 to 57 after 100 us, and gives `settle_us` 55.2 with 0 PRBS7 errors in 7.00 million bits.
 - **No operating point for the block simulations on the repaired front end.** With the cascoded CTLE tails, the pulse deck's operating point failed at tt with a timestep too small, and the HBT self-heating of the CTLE input pair (`xctle.xq1`) turned NaN. The clock deck still started at tt, but not at ss_hot or ff_cold. We first gave both decks the lane's transient operating point (`optran` of 80 ns). The pulse deck then started at every corner, the clock deck still not at ss_hot (`xerrdummy`) or ff_cold (`xclkbuf.xqde1`), and where they started they were unsettled. The pulse deck drew 9.1 mA from `vcc` against 21.3 mA in a true operating point, and the clock deck 22.9 against 44.5 mA at tt, so 80 ns is far too short for these decks to settle. On those tables, training ended at `dlev` 63 and the tap DACs read 0.43 mV a code against 1.14 mV. A 300 ns `optran` settled the clock deck (44.4 mA) but cost 147 CPU s for that deck alone. Both decks now take the node sets of `tb_ctle` (made by `bench/nodesets.py` at ss_hot) on the thermal nodes and bias lines, and find a true operating point at all four corners. The pulse deck keeps the lane's `xmu=0.49` because it carries the channel's LC ladders. The model bench (schematic) then spends 70 to 79 CPU s a corner on the two decks.
 - **Settled starts committed.** Every lane and SOA run settled its held deck from zero, 80 to 100 CPU s a run and about 15 CPU minutes over the nine runs of a CI, although nothing in a CI run changes that deck. The settled state of each bench and corner is now committed in `bench/lane_start/` with a SHA-256 of the held deck, its includes written out and its comments left out. `make lane-start` writes all nine files (about 20 CPU minutes) by running the benches with `LANE_WRITE_START=1`, which settle from zero as before, write the state and stop. A run whose held deck has the stored fingerprint pins the committed state, and any other run settles from zero and names the file it could not use, so a stale file costs CPU time but moves no figure. The lane states written from commit 19343bb equal the `lane_start.ic` files of the clean-clone CI run of commit 10538c8 in every printed digit at all four corners. We first tried a 40 ns settle from the tt lane's state for the other decks, but on the SOA deck (hand-set codes, hand deck at tt, 13.8 CPU s) it left `xctle.s1p` and `s1n` 0.87 V and the bit lines of the tap-1 DAC 42 mV away from that deck's own settled state, so each bench keeps a state of its own.
-- **Lane transient cut to the compared bits.** On the waveforms of the clean-clone CI run of commit 10538c8, with the dividers released at 2 ns, the streams and words compare without error from 4 ns on at every corner, and every figure but the drift stays the same from 5 ns on. From 4.5 ns the swapped lane's eye takes a bit sent about 2 ns after the data started, before the channel's long tail has filled, and reads 177.29 mV against 179.14 mV, and from 4 ns the supply drift roughly doubles (-0.15 to -0.17%), because the window then takes in the vcc current's fall after the release. The bits are now compared from 5 ns on and the far end sends 320 bits, so the transient runs 32.2 ns instead of 35.2 ns and still compares 264 bits with 127 histories at every corner. Releasing the dividers earlier did not let the window start earlier. With the release at 1 ns the alignment moved by two bits and the error path judged only three samples that should read 1 at tt and ss_cold, under the minimum of four, and with the release at 1.2 ns (bits compared from 4.2 ns, 31.4 ns in all) the swapped lane's eye again read 177.29 mV, from the same early bit (`signoff sim` of commit af0d556, extracted). The swapped lane also no longer runs the CMOS 1:4 side deck, which the swap does not reach and which the lane runs at the same corner, so it prints no energy.
+- **Lane transient cut to the compared bits.** On the waveforms of the clean-clone CI run of commit 10538c8, with the dividers released at 2 ns, the streams and words compare without error from 4 ns on at every corner, and every figure but the drift stays the same from 5 ns on. From 4.5 ns the swapped lane's eye takes a bit sent about 2 ns after the data started, before the channel's long tail has filled, and reads 177.29 mV against 179.14 mV, and from 4 ns the supply drift roughly doubles (-0.15 to -0.17%), because the window then takes in the vcc current's fall after the release. The bits are now compared from 5 ns on and the far end sends 320 bits, so the transient runs 32.2 ns instead of 35.2 ns and still compares 264 bits with 127 histories at every corner. Releasing the dividers earlier did not let the window start earlier. With the release at 1 ns (commit 24819de with that one change) the alignment moved by two bits and the error path judged only three samples that should read 1 at tt and ss_cold, under the minimum of four. With the release at 1.2 ns and the bits compared from 4.2 ns (commit af0d556, 31.4 ns in all) the swapped lane's eye again read 177.29 mV, from the same early bit (`signoff sim`, extracted). The swapped lane also no longer runs the CMOS 1:4 side deck, which the swap does not reach and which the lane runs at the same corner, so it prints no energy.
 
   These are the figures of the clean-clone CI run of commit 10538c8 (before) and of `signoff sim` of commit 24819de for the lane and 5df82fd for the SOA bench (after), all with the extracted `dfe_half` and the codes from the model. The lane of commit 24819de runs the same decks as that of commit e2eb9cf. The CI run shared the eight cores with seven other simulations and ours with about five, so the CPU times come from unequal loads.
 
