@@ -73,18 +73,16 @@ The horizontal margin is an estimate from the model's tables over two PRBS7 peri
 
 ## Results
 
-The model bench at each corner, on block simulations of the schematic netlists (`signoff sim signoff/lane.toml model`). The bench clock phase follows from the cursor and the sampling instant. The PRBS7 counts come from the logic's checker after training.
+The model bench at each corner, on block simulations with the extracted `dfe_half` and every other block's schematic (`signoff sim signoff/lane.toml model` at the four corners, commit 94e81e9, seven simulations sharing the eight cores). The bench clock phase follows from the cursor and the sampling instant. The PRBS7 counts come from the logic's checker after training.
 
 | Corner | ctle, tap1, tap2, dlev, trim | Cursor (ps) | Instant after cka (ps) | settle_us | skew_shift_ps | Eye (mV) | h_margin_ui | PRBS7 errors in bits | CPU s (blocks, all) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 10, 0, 46, 8 | 915 | -0.4 | 83.2 | 0.098 | 177.8 | 0.679 | 0 in 6.78e6 | 70, 90 |
-| ss_hot | 6, 19, 0, 43, 8 | 920 | 2.6 | 68.2 | 0.049 | 174.8 | 0.659 | 0 in 6.83e6 | 70, 91 |
-| ss_cold | 6, 11, 0, 56, 8 | 920 | -0.8 | 74.2 | 0.098 | 168.5 | 0.659 | 0 in 6.83e6 | 79, 102 |
-| ff_cold | 7, 7, 1, 40, 8 | 910 | -1.1 | 56.2 | 0.049 | 148.4 | 0.669 | 0 in 6.98e6 | 74, 99 |
+| tt | 7, 12, 0, 41, 8 | 915 | -7.8 | 74.2 | 0.122 | 177.6 | 0.689 | 0 in 6.85e6 | 83, 96 |
+| ss_hot | 6, 20, 0, 39, 8 | 920 | -4.6 | 58.2 | 0.073 | 178.0 | 0.679 | 0 in 6.98e6 | 82, 93 |
+| ss_cold | 6, 13, 0, 44, 8 | 920 | -10.7 | 58.2 | 0.146 | 170.4 | 0.679 | 0 in 6.96e6 | 89, 100 |
+| ff_cold | 7, 9, 0, 36, 8 | 910 | -8.6 | 50.2 | 0.122 | 149.7 | 0.689 | 0 in 7.04e6 | 87, 98 |
 
-All four rows come from one run of `signoff sim signoff/lane.toml model` over the four corners, on the repaired CTLE, `dfe_half` and `rx_term`, with both decks started from node sets (see the design notes).
-
-The sampling instant is found to within about 2.5 ps (the ladder's step for each edge), so at every corner it reads as zero within about one step. At tt the trim table is monotonic, with steps of 0.43 to 0.66 ps and 8.18 ps from code 0 to 15, and the tap DACs give 1.14 mV a code (tap 1) and 1.34 mV a code (tap 2) at the summing node. What remains of the value before, at the sampling instant, is -4% of tap 1 and -15% of tap 2, so both overshoot slightly rather than settle short. Note that the step from trim code 0 to 1 is negative at ss_hot (-0.61 ps) and ss_cold (-0.45 ps), while every other step lies between 0.40 and 0.99 ps. The logic stays at code 8 at every corner, so training does not reach it.
+The sampling instant is found to within about 2.5 ps (the ladder's step for each edge). On these blocks half A samples 4.6 to 10.7 ps before the rising crossing of `cka`. At tt the trim table is monotonic, with steps of 0.43 to 0.71 ps and 8.34 ps from code 0 to 15, and the tap DACs give 1.10 mV a code (tap 1) and 1.33 mV a code (tap 2) at the summing node. What remains of the value before, at the sampling instant, is -5% of tap 1 and -16% of tap 2, so both overshoot slightly rather than settle short. Note that the step from trim code 0 to 1 is negative at ss_hot (-0.69 ps) and ss_cold (-0.57 ps), while every other step lies between 0.31 and 1.00 ps at the four corners. Training stays at code 8 at every corner without mismatch, so it does not reach that step.
 
 At ss_cold the CTLE loop follows the third post-cursor, which is small and changes sign between codes 6 and 7 there. The logic holds the CTLE once it has moved and then stayed for 50 us. In the ss_cold run the CTLE last moved at 67.2 us and stays at 6, and after 100 us tap 1 stays between 11 and 12 and `dlev` between 55 and 56. Note that `dlev` 63 gives 123.0 mV at ss_cold, so the threshold DAC keeps only seven codes of room above the trained value there.
 
