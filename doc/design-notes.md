@@ -546,4 +546,4 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
   | SOA `vbc_max_v`, `veb_max_v`, `lv_max_v` | 0.3004, -0.2311, 1.2559 | the same | 0.3069, -0.3185, 1.2143 | the same |
   | SOA `cpu_s` | 200.9 | 69.9 | 188.9 | 89.2 |
 
-  Of the 705.5 CPU s at tt the transient with its operating point took 623.0, the CMOS 1:4 side deck 11.0 and the block simulations and training on the model the remaining 71.5. At ss_cold the transient took 790.1 of 875.2 CPU s, 24.5 CPU s a simulated nanosecond against 19.3 at tt with the same number of time points, so the ss_cold lane still misses 10 CPU minutes. A spot check of commit b96fdb5 (`signoff sim` at ss_cold, beside one lane run of ours) cost 925.7 CPU s with the same figures as the CI run, 89.4 s of it in the settle. The 31.4 ns lane of commit af0d556 cost 558.2 CPU s at tt and 740.1 at ss_cold under that lighter load, which puts the present 32.2 ns lane near 570 and 760 CPU s there, about a fifth below the spot check. The SOA bench gave the CI run's figures to the last digit at ss_hot in 162.0 CPU s against 279.7, and at tt again in 65.1 CPU s from its state written anew (`signoff sim` of commit fdbe182). At ss_hot gmin stepping still finishes the operating point, which costs about 95 CPU s there. On commit e2eb9cf the ss_hot lane gave 264 bits, 127 histories, eye 172.31 mV, 21 and 12 judged error samples with no mismatch, 148.26 mW, a drift of -0.11%, 4.8% model error and 14.980 pJ/bit in 699.3 CPU s, against 172.31 mV, 22 and 11, 148.23 mW, -0.05%, 14.977 pJ/bit and 867.9 CPU s in the CI run. The ff_cold lane gave 264 bits, 127 histories, eye 154.84 mV, 25 and 8 judged samples with no mismatch, 194.32 mW, -0.08%, 3.2% and 19.621 pJ/bit in 778.3 CPU s, against 154.84 mV, 26 and 7, 194.31 mW, -0.04%, 19.620 pJ/bit and 1021.2 CPU s (`signoff sim`, both beside each other). Run beside each other on commit b0e904b, the tt lane gave the figures of the table above in 675.7 CPU s and the swapped lane 264 bits, 127 histories, eye 179.14 mV, 27 and 6 judged samples with no mismatch and a drift of -0.08% in 664.1 CPU s, against 179.14 mV, 25 and 8, -0.04% and 686.1 CPU s in the CI run.
+  Of the 705.5 CPU s at tt the transient with its operating point took 623.0, the CMOS 1:4 side deck 11.0 and the block simulations and training on the model the remaining 71.5. At ss_cold the transient took 790.1 of 875.2 CPU s, 24.5 CPU s a simulated nanosecond against 19.3 at tt with the same number of time points, so the ss_cold lane still misses 10 CPU minutes. A spot check of commit b96fdb5 (`signoff sim` at ss_cold, beside one lane run of ours) cost 925.7 CPU s with the same figures as the CI run, 89.4 s of it in the settle. The 31.4 ns lane of commit af0d556 cost 558.2 CPU s at tt and 740.1 at ss_cold under that lighter load, which puts the present 32.2 ns lane near 570 and 760 CPU s there, about a fifth below the spot check. The SOA bench gave the CI run's figures to the last digit at ss_hot in 162.0 CPU s against 279.7, and at tt again in 65.1 CPU s from its state written anew (`signoff sim` of commit fdbe182). At ss_hot gmin stepping still finishes the operating point, which costs about 95 CPU s there. On commit e2eb9cf the ss_hot lane gave 264 bits, 127 histories, eye 172.31 mV, 21 and 12 judged error samples with no mismatch, 148.26 mW, a drift of -0.11%, 4.8% model error and 14.980 pJ/bit in 699.3 CPU s, against 172.31 mV, 22 and 11, 148.23 mW, -0.05%, 14.977 pJ/bit and 867.9 CPU s in the CI run. The ff_cold lane gave 264 bits, 127 histories, eye 154.84 mV, 25 and 8 judged samples with no mismatch, 194.32 mW, -0.08%, 3.2% and 19.621 pJ/bit in 778.3 CPU s, against 154.84 mV, 26 and 7, 194.31 mW, -0.04%, 19.620 pJ/bit and 1021.2 CPU s (`signoff sim`, both beside each other). Run beside each other on commit ef1ef1b (the lane of e2eb9cf), the tt lane gave the figures of the table above in 675.7 CPU s and the swapped lane 264 bits, 127 histories, eye 179.14 mV, 27 and 6 judged samples with no mismatch and a drift of -0.08% in 664.1 CPU s, against 179.14 mV, 25 and 8, -0.04% and 686.1 CPU s in the CI run.
