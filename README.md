@@ -18,25 +18,25 @@ Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` jo
 
 ## Results
 
-Every figure below comes from ngspice or from the real-number model, as the last column says. "Extracted" marks a bench in which `dfe_half` (both halves) is its drawn layout, extracted with capacitance only, and every other block is its schematic netlist. They come from one run of `.ci/run` in a fresh clone of commit 19a99da, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. Its verdicts were SIGNOFF PASS for `dfe_half` and SIGNOFF OPEN for the lane (every row that failed stands in `signoff/pending`, beside the parts not built yet), and it exited 0 after 32 minutes on 8 cores. The benches' figures add up to 184.0 CPU minutes by getrusage, over the 180 of a whole CI, which stands in `signoff/pending`. An earlier clean-clone run of commit 47960d5 gave the same figures and exited 1, because the loop bench's settling script printed no CPU figure for `bench/cputime.py`, which 19a99da adds. A third clean-clone run, of commit 10538c8 (documents, two row descriptions in `signoff/lane.toml` and one test file changed since 19a99da), also exited 0 with the same figures and cost 198.8 CPU minutes, so the cost moves by about 8% between runs of the same tree.
+Every figure below comes from ngspice or from the real-number model, as the last column says. "Extracted" marks a bench in which `dfe_half` (both halves) is its drawn layout, extracted with capacitance only, and every other block is its schematic netlist. They come from one run of `.ci/run` in a fresh clone of commit 29241c1, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. Its verdicts were SIGNOFF PASS for `dfe_half` and SIGNOFF OPEN for the lane (every row that failed stands in `signoff/pending`, beside the parts not built yet), and it exited 0 after 29 minutes on 8 cores. The benches' figures add up to 151.4 CPU minutes by getrusage. That is within the 180 of a whole CI but over the 135 that would leave room for the flow and the planted faults, and the lane at ss_cold and ff_cold costs more than 12 CPU minutes a corner, both of which stand in `signoff/pending`.
 
 | Row | Limit | Figure | Bench, source |
 |---|---|---|---|
 | PRBS7 errors through the channel | 0 | 0 of 264 bits at every corner | lane, extracted |
 | bits compared, seven-bit histories of half A | at least 254, 127 | 264 and 127 at every corner | lane, extracted |
-| eye height at half A's summing node | at least 60 mV at the slow corners | 172.3 mV at ss_hot, 172.0 mV at ss_cold (179.3 mV at tt, 154.8 mV at ff_cold) | lane, extracted |
-| model against transistors on that eye | at most 20% | 1.7% at tt, 4.8% at ss_hot, 0.9% at ss_cold, 3.2% at ff_cold | lane, model and extracted |
-| energy per bit | at most 20 pJ | 17.07 pJ at tt (14.98 at ss_hot, 14.34 at ss_cold, 19.62 at ff_cold) | lane, tb_cmos_demux14, extracted |
-| PRBS7 errors with the clock swap on | 0 | 0 of 264 bits at tt (eye 179.1 mV) | lane_swapped, extracted |
+| eye height at half A's summing node | at least 60 mV at the slow corners | 179.2 mV at ss_hot, 172.0 mV at ss_cold (181.8 mV at tt, 154.8 mV at ff_cold) | lane, extracted |
+| model against transistors on that eye | at most 20% | 2.3% at tt, 0.7% at ss_hot, 0.9% at ss_cold, 3.3% at ff_cold | lane, model and extracted |
+| energy per bit | at most 20 pJ | 17.06 pJ at tt (14.98 at ss_hot, 14.34 at ss_cold, 19.62 at ff_cold) | lane, tb_cmos_demux14, extracted |
+| PRBS7 errors with the clock swap on | 0 | 0 of 264 bits at tt (eye 181.6 mV) | lane_swapped, extracted |
 | DFE loop of `dfe_half` alone | at most 85 ps | 61.3 ps at tt, 77.5 ps at ss_hot, 64.5 ps at ss_cold, 50.8 ps at ff_cold | loop, extracted |
 | DRC, LVS of `dfe_half` | 0 errors, match | 0 errors, match (113 devices, 26,116 um2); the planted missing via is caught | signoff/dfe_half.toml |
 | return loss, 0.1 to 7.5 GHz | at least 9 dB | 14.18 dB at tt, 10.77 dB worst (ss_hot) | rl, extracted |
-| trim step, smallest step, span | at most 0.8, at least 0.01, at least 6 ps | 0.620, 0.529, 8.48 ps at tt; worst 0.769 ps (ss_hot), 0.403 and 6.57 ps (ff_cold) | trim, extracted |
-| residual skew, 20 seeds at tt | at most 1.5 ps | 3.184 ps worst (seed 10), with seeds 20, 5, 4 and 11 also over 1.5 ps; 15 seeds within 1.35 ps | skew, extracted and model |
-| residual skew at the corners | at most 1.5 ps | 0.047 ps at tt, 1.177 ps at ss_hot, 0.093 ps at ss_cold, 0.122 ps at ff_cold | skew, extracted and model |
-| skew estimate shift under a 15 mV latch offset | at most 0.5 ps | 0.195 ps worst (ss_hot) | model |
-| settling of every code after reset | at most 500 us | 69.2 us worst (tt), 41.2 us at ss_hot | model with the logic |
-| PRBS7 errors after training | 0 (own row) | 0 in 6.84 to 7.21 million bits at every corner | model with the logic |
+| trim step, smallest step, span | at most 0.8, at least 0.01, at least 6 ps | 0.622, 0.528, 8.48 ps at tt; worst 0.770 ps (ss_hot), 0.397 and 6.57 ps (ff_cold) | trim, extracted |
+| residual skew, 20 seeds at tt | at most 1.5 ps | 2.648 ps worst (seed 10), with seeds 1, 18, 2, 19, 20, 5 and 4 also over 1.5 ps; 12 seeds within 1.21 ps | skew, extracted and model |
+| residual skew at the corners | at most 1.5 ps | 0.162 ps at tt, 0.017 ps at ss_hot, 0.007 ps at ss_cold, 0.046 ps at ff_cold | skew, extracted and model |
+| skew estimate shift under a 15 mV latch offset | at most 0.5 ps | 0.146 ps worst (ss_cold) | model |
+| settling of every code after reset | at most 500 us | 74.2 us worst (tt), 50.2 us at ff_cold | model with the logic |
+| PRBS7 errors after training | 0 (own row) | 0 in 6.85 to 7.04 million bits at every corner | model with the logic |
 | horizontal margin at 1e-12 (stretch) | at least 0.25 UI | 0.679 UI worst (ss_hot and ss_cold), with 1 ps rms random jitter and 1 mV rms noise | model |
 | logic cases that failed, cases run, unknown outputs after reset | 0, at least 5, 0 | 0, 30, 0 | logic, Verilator and Icarus |
 | converter duty cycle | 45 to 55% | 49.49 to 51.20% over the four corners | tb_cml2cmos, schematic |
@@ -45,14 +45,14 @@ Every figure below comes from ngspice or from the real-number model, as the last
 | DFE loop and clock edge at crossed corners (own) | at most 85 ps, at least 25 mV/ps | 57.6 ps (fast parts, 105 C, low supplies), 64.9 ps (high vdd against low vcc, 105 C); 33.5 mV/ps | tb_dfe_half (extracted), tb_clkswap (schematic) |
 | route violations, setup and hold slack | 0, at least 0, at least 0 | the flow is not built | |
 
-The codes that the logic found on the model at each corner (lane bench of that run, block simulations with the extracted `dfe_half`), which the transistor lane then used:
+The codes that the logic found on the model at each corner (lane bench of that run, block simulations with the extracted `dfe_half`), which the transistor lane then used, and the time after reset at which they settled in the model bench of the same run:
 
 | Corner | ctle | tap1 | tap2 | dlev | trim | settled after |
 |---|---|---|---|---|---|---|
-| tt | 7 | 13 | 0 | 41 | 8 | 69.2 us |
-| ss_hot | 5 | 20 | 0 | 39 | 8 | 41.2 us |
+| tt | 7 | 12 | 0 | 41 | 8 | 74.2 us |
+| ss_hot | 6 | 20 | 0 | 39 | 8 | 58.2 us |
 | ss_cold | 6 | 13 | 0 | 44 | 8 | 58.2 us |
-| ff_cold | 7 | 9 | 0 | 35 | 8 | 50.2 us |
+| ff_cold | 7 | 9 | 0 | 36 | 8 | 50.2 us |
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from the lane runs of an earlier clean-clone CI run (commit b024e4e, schematic, codes from the model), before the latch, divider and start repairs, folded on the 200 ps sampling period around half A's effective sampling instant. `doc/plots/training_trace.png` shows the codes while the logic trains on the model at tt, without mismatch and on mismatch seed 4, whose trim moves (model bench, block simulations with the extracted `dfe_half`), and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
 
