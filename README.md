@@ -54,7 +54,7 @@ The codes that the logic found on the model at each corner (lane bench of that r
 | ss_cold | 6 | 13 | 0 | 44 | 8 | 58.2 us |
 | ff_cold | 7 | 9 | 0 | 36 | 8 | 50.2 us |
 
-`doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from the lane runs of an earlier clean-clone CI run (commit b024e4e, schematic, codes from the model), before the latch, divider and start repairs, folded on the 200 ps sampling period around half A's effective sampling instant. `doc/plots/training_trace.png` shows the codes while the logic trains on the model at tt, without mismatch and on mismatch seed 4, whose trim moves (model bench, block simulations with the extracted `dfe_half`), and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
+`doc/plots/eye_tt.png` and `doc/plots/eye_ss_cold.png` show half A's summing node from the lane runs of that clean-clone CI run (written by `bench/lane.py`, extracted `dfe_half`, codes from the model), folded on the 200 ps sampling period around half A's effective sampling instant. `doc/plots/training_trace.png` shows the codes while the logic trains on the model at tt, without mismatch and on mismatch seed 4, whose trim moves (model bench, block simulations with the extracted `dfe_half`), and `doc/plots/channel_loss.png` the channel's loss from its ngspice model.
 
 The runs are 264 bits long and ngspice's devices make no noise, so no error rate follows from them.
 
