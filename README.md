@@ -64,7 +64,7 @@ The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yos
 
 | Command | What it does |
 |---|---|
-| `make lane` | the transistor lane through the channel at tt: prints bits compared, errors, eye height and energy, and writes the eye to `build/lane_eye_tt.png` (about 10 CPU minutes with the training on the model) |
+| `make lane` | the transistor lane through the channel at tt: prints bits compared, errors, eye height and energy, and writes the eye to `build/lane_eye_tt.png` (about 11 CPU minutes with the training on the model in the clean-clone CI runs of 29241c1 and 17e9072) |
 | `make lane-start` | settles the held lane and SOA decks from zero at the four corners (and the swapped lane at tt) with the codes that the model trains, and writes the states that start those benches to `bench/lane_start/` |
 | `make test` | the tests of the measurement code, the synthesis check, the Verilator build of the logic with the model, the drawn `dfe_half` and its extraction, then `signoff run` on every configuration in `signoff/`; this is what CI runs |
 | `make blocks` | every block testbench at tt |

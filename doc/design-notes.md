@@ -542,6 +542,7 @@ Figures here come from `bench/skew.py` on schematic netlists, run by hand or by 
 - **CI showed no CPU budget.** `bench/cputime.py` printed every run and a total, but not what each bench costs over its corners and seeds, or whether the run stayed within the 150 CPU minutes that leave room for the drawn block, the flow and the faults. It now prints the sum of each bench and the total against that budget (`--budget` sets another). It does not fail CI on the budget, because `ci_time` stands in `signoff/pending`.
 - **CPU time of the lane's settle.** The settle deck ends with the `cputime.py --ngspice` line, so `lane_settle.log` shows its own CPU time. `bench/cputime.py` reads only the bench's command log, whose `cpu_s` already holds the settle as a child of the script, so it is not counted twice.
 - **A post script without a CPU figure.** The clean-clone CI run of commit 47960d5 passed every signoff check and then exited 1, because `bench/cputime.py` fails on a log without `cpu_s`, and the loop bench's and `tb_dfe_half`'s post script `bench/settling.py` printed none. The script now prints its own CPU time from getrusage, also when it fails, and the clean-clone run of 19a99da exited 0.
+- **Block simulations stopped on a load missing from the cells.** The first tt lane on `rx_halves` failed in its training with `unknown subckt` on `hbt_demux14_load`, because signoff writes only a bench's listed cells into its netlist and that load was listed only for the skew bench. The lane, swapped lane and model benches now list it too (`signoff sim`, 9 CPU minutes lost to the run).
 - **CI over its CPU budget with the drawn block.** The three clean-clone CI runs with the extracted `dfe_half` cost 184.0 to 198.8 CPU minutes. The skew bench now reads its masters late enough and runs shorter ladders with the residual on the raw ladder, the lane and SOA benches start from committed settled states, the lane's transient is 32.2 ns instead of 35.2 ns, and the trim bench reads one cycle a code (see the entries under Skew bench, Whole lane and Clock buffer and swap). The clean-clone CI run of commit 29241c1 then cost 151.4 CPU minutes and exited 0 after 29 minutes on 8 cores, and a second one of commit 17e9072, which changes only documents and `signoff/pending`, cost 171.1 CPU minutes with the same figures (32 minutes).
 
   | Bench | 10538c8 (CPU min) | 29241c1 (CPU min) | 17e9072 (CPU min) |
