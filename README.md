@@ -31,7 +31,7 @@ Every figure below comes from ngspice or from the real-number model, as the last
 | DFE loop of `dfe_half` alone | at most 85 ps | 61.3 ps at tt, 77.5 ps at ss_hot, 64.5 ps at ss_cold, 50.8 ps at ff_cold | loop, extracted |
 | DRC, LVS of `dfe_half` | 0 errors, match | 0 errors, match (113 devices, 26,116 um2); the planted missing via is caught | signoff/dfe_half.toml |
 | return loss, 0.1 to 7.5 GHz | at least 9 dB | 14.18 dB at tt, 10.77 dB worst (ss_hot) | rl, extracted |
-| trim step, smallest step, span | at most 0.8, at least 0.01, at least 6 ps | 0.622, 0.528, 8.48 ps at tt; worst 0.770 ps (ss_hot), 0.397 and 6.57 ps (ff_cold) | trim, extracted |
+| trim step, smallest step, span | at most 0.8, at least 0.01, at least 6 ps | 0.622, 0.528, 8.48 ps at tt; worst 0.770 ps (ss_hot), 0.397 and 6.57 ps (ff_cold) | trim with the 5 GHz sine of the lane port table, extracted |
 | residual skew, 20 seeds at tt | at most 1.5 ps | 2.648 ps worst (seed 10), with seeds 1, 18, 2, 19, 20, 5 and 4 also over 1.5 ps; 12 seeds within 1.21 ps | skew, extracted and model |
 | residual skew at the corners | at most 1.5 ps | 0.162 ps at tt, 0.017 ps at ss_hot, 0.007 ps at ss_cold, 0.046 ps at ff_cold | skew, extracted and model |
 | skew estimate shift under a 15 mV latch offset | at most 0.5 ps | 0.146 ps worst (ss_cold) | model |
@@ -44,6 +44,8 @@ Every figure below comes from ngspice or from the real-number model, as the last
 | smallest Vce while conducting, forward Vbc, reverse Veb | at least 0.5 V (own), at most 0.56 V, at most 1.0 V | 0.506 V worst (ss_hot, the error latch's slave track pair at 10 uA); Vbc 0.328 V worst (ff_cold); no reverse Veb | soa, extracted |
 | DFE loop and clock edge at crossed corners (own) | at most 85 ps, at least 25 mV/ps | 57.6 ps (fast parts, 105 C, low supplies), 64.9 ps (high vdd against low vcc, 105 C); 33.5 mV/ps | tb_dfe_half (extracted), tb_clkswap (schematic) |
 | route violations, setup and hold slack | 0, at least 0, at least 0 | the flow is not built | |
+
+The trim figures hold for the 5 GHz sine of the lane port table. A clock of the same amplitude with 30 ps edges gives larger steps, and its largest step misses the specification's 0.8 ps at ss_hot and ss_cold.
 
 The codes that the logic found on the model at each corner (lane bench of that run, block simulations with the extracted `dfe_half`), which the transistor lane then used, and the time after reset at which they settled in the model bench of the same run:
 
@@ -92,7 +94,7 @@ The lane map (which bit of each group of eight every converter output holds) com
 | Lane port | Direction | Function |
 |---|---|---|
 | padp, padn | in | receiver pads, from the channel |
-| ckinp, ckinn | in | 5 GHz clock, AC-coupled by the bench |
+| ckinp, ckinn | in | 5 GHz sine of 1.2 Vppd open circuit from 50 ohm a side, AC-coupled by the bench |
 | iref | in | 100 uA reference into `rx_bias` |
 | swap, rst_n | in | clock swap, divider reset (active low) |
 | ctle2..0, tap1_5..0, tap2_4..0, dlev5..0, trim3..0 | in | static codes |
