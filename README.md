@@ -45,7 +45,7 @@ Every figure below comes from ngspice or from the real-number model, as the last
 | DFE loop and clock edge at crossed corners (own) | at most 85 ps, at least 25 mV/ps | 57.6 ps (fast parts, 105 C, low supplies), 64.9 ps (high vdd against low vcc, 105 C); 33.5 mV/ps | tb_dfe_half (extracted), tb_clkswap (schematic) |
 | route violations, setup and hold slack | 0, at least 0, at least 0 | the flow is not built | |
 
-The trim figures hold for the 5 GHz sine of the lane port table. A clock of the same amplitude with 30 ps edges gives larger steps, and its largest step misses the specification's 0.8 ps at ss_hot and ss_cold.
+The trim figures hold for the 5 GHz sine of the lane port table. A clock of the same amplitude with 30 ps edges (0 to 100%) gives larger steps, and its largest step misses the specification's 0.8 ps at ss_hot and ss_cold (0.857 and 0.824 ps in hand runs of the trim bench of commit 3ed9f65 with only its clock sources changed, extracted `dfe_half`).
 
 The codes that the logic found on the model at each corner (lane bench of that run, block simulations with the extracted `dfe_half`), which the transistor lane then used, and the time after reset at which they settled in the model bench of the same run:
 
