@@ -18,7 +18,7 @@ Every leaf is one hand-written subcircuit in `blocks/`, and `lane/rx_lane.sp` jo
 
 ## Results
 
-Every figure below comes from ngspice or from the real-number model, as the last column says. "Extracted" marks a bench in which `dfe_half` (both halves) is its drawn layout, extracted with capacitance only, and every other block is its schematic netlist. They come from one run of `.ci/run` in a fresh clone of commit 29241c1, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. Its verdicts were SIGNOFF PASS for `dfe_half` and SIGNOFF OPEN for the lane (every row that failed stands in `signoff/pending`, beside the parts not built yet), and it exited 0 after 29 minutes on 8 cores. The benches' figures add up to 151.4 CPU minutes by getrusage. A second clean-clone run, of commit 17e9072 (only documents and `signoff/pending` changed since 29241c1), gave the same figures and verdicts, exited 0 after 32 minutes and cost 171.1 CPU minutes, so the cost of one tree moves by about 13% between runs. Both are within the 180 of a whole CI but over the 135 that would leave room for the flow and the planted faults, and the lane at ss_cold and ff_cold costs more than 12 CPU minutes a corner. Three later clean-clone runs, of commits 3ed9f65, 47ecadc and 5aaf674 (only the README and `signoff/pending` changed), gave the same figures and verdicts and cost 170.5, 245.3 and 243.1 CPU minutes. Every bench of the second cost 1.16 to 1.76 times as much as in the first, the Verilator logic bench included, so the machine's speed alone moves the total that much, and the last two runs were over the 180. The cost over the 135 and the lane's cost a corner stand in `signoff/pending`.
+Every figure below comes from ngspice or from the real-number model, as the last column says. "Extracted" marks a bench in which `dfe_half` (both halves) is its drawn layout, extracted with capacitance only, and every other block is its schematic netlist. They come from one run of `.ci/run` in a fresh clone of commit 29241c1, with an empty HOME and the specification's files beside it, in which the logic found every code on the model at each corner. Its verdicts were SIGNOFF PASS for `dfe_half` and SIGNOFF OPEN for the lane (every row that failed stands in `signoff/pending`, beside the parts not built yet), and it exited 0 after 29 minutes on 8 cores. The benches' figures add up to 151.4 CPU minutes by getrusage. Five later clean-clone runs, of trees in which only documents and `signoff/pending` changed, gave the same figures and verdicts and cost 151.4 to 245.3 CPU minutes, because every bench's cost, the Verilator logic bench's too, moves with the machine's speed by up to 1.76 times between runs. The cost over the 135 that would leave room for the flow and the planted faults, the two runs over the 180 and the lane's cost over 12 CPU minutes a corner at ss_cold and ff_cold stand in `signoff/pending` under `ci_time`, which lists each run.
 
 | Row | Limit | Figure | Bench, source |
 |---|---|---|---|
